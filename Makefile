@@ -1,0 +1,60 @@
+# ============================================================================
+# Makefile  --  Clevra build, benches and checks
+# ============================================================================
+
+PYTHON_BASE ?= python3
+VENV        := .venv
+PY          := $(VENV)/bin/python
+CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES     := sparam compress startup wakeup supply burst
+CORNER      ?= typical
+JOBS        ?= 2
+
+.PHONY: all venv benches tables test check pending clean
+
+all: venv benches
+
+# Python environment
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+# Benches at one corner, nominal only
+# signoff sim exits non-zero on a missed row, so every bench runs and the
+# table below tells which figures are missing or missed.
+benches: venv
+	@mkdir -p build/benches
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(CORNER)"; \
+	  signoff sim signoff/clevra.toml $$bench --corner $(CORNER) --samples 0 -j $(JOBS) \
+	    --out build/benches/$$bench > build/benches/$$bench.$(CORNER).log 2>&1 || true; \
+	  grep "^$$bench $(CORNER):" build/benches/$$bench.$(CORNER).log || tail -5 build/benches/$$bench.$(CORNER).log; \
+	done
+	@echo
+	@$(PY) -m clevra.results build/benches $(CORNER) --config signoff/clevra.toml
+
+# Device tables
+tables: venv
+	$(PY) tables/generate.py
+
+# Tests and sign-off
+test: venv
+	$(PY) -m pytest -q tests tables
+
+check: test
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $$(nproc) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+Clevra small-signal S-parameters, 0.1 to 60 GHz
+* ============================================================================
+* sparam.sp  --  S-parameters, stability factor and bias point
+* ============================================================================
+
+.include ../spice/clevra_pa.sp
+.include fixture.sp
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+Vsup   vsup   0  {vdd}
+Vpdin  pdin   0  0
+Vport1 rfin   0  dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout  0  dc 0 ac 1 portnum 2 z0 50
+
+.control
+op
+
+* bias point
+let ic1_ma   = 1000*i(l.xdut.xlc1.lw)
+let ic2_ma   = 1000*i(l.xdut.xlc2.lw)
+let ic3_ma   = 1000*i(l.xdut.xlc3.lw)
+let ratio1   = i(l.xdut.xlc1.lw)/i(viref1)
+let ratio2   = i(l.xdut.xlc2.lw)/i(viref2)
+let ratio3   = i(l.xdut.xlc3.lw)/i(viref3)
+let vb1_v    = v(xdut.xcore.x1.vb)
+let vb2_v    = v(xdut.xcore.x2.vb)
+let vb3_v    = v(xdut.xcore.x3.vb)
+let viref1_v = v(iref1)
+let viref2_v = v(iref2)
+let viref3_v = v(iref3)
+let vcc_v    = v(vccpin)
+print ic1_ma ic2_ma ic3_ma ratio1 ratio2 ratio3
+print vb1_v vb2_v vb3_v viref1_v viref2_v viref3_v vcc_v
+
+* two-port, 0.1 GHz grid
+sp lin 600 0.1e9 60e9
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.dat S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

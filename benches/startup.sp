@@ -1,0 +1,29 @@
+Clevra power-up with no input
+* ============================================================================
+* startup.sp  --  supply ramp from zero, output must stay quiet
+* ============================================================================
+
+.include ../spice/clevra_pa.sp
+.include fixture.sp
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* Everything starts at zero (uic), so this is the one bench that begins
+* unpowered; the supply ramps in 5 ns with PD held low.
+Vsup   vsup   0  pwl(0 0 5n {vdd})
+Vpdin  pdin   0  0
+Rgen   rfin   0  50
+Rload  rfout  0  50
+
+.control
+save v(rfout) v(vccpin) v(xdut.c3)
+tran 1p 50n uic
+let tran_end_ns = 1e9*time[length(time)-1]
+print tran_end_ns
+meas tran vcc_end_v  avg v(vccpin) from=45n to=50n
+meas tran out_pp     pp  v(rfout)  from=40n to=50n
+let osc_vpp_mv = 1000*out_pp
+print osc_vpp_mv
+.endc
+.end

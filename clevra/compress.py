@@ -1,0 +1,128 @@
+# ============================================================================
+# compress.py  --  1-dB compression point from a stepped 27 GHz drive
+# ============================================================================
+
+import sys
+
+import numpy as np
+
+from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, dbm,
+                             fundamental, load_power, main, read_table, watts, whole_cycles, window_mean,
+                             window_peak)
+
+# ----------------------------------------------------------------------------
+# Step detection
+# ----------------------------------------------------------------------------
+
+STEP_TOLERANCE = 0.005  # relative amplitude change that still counts as one step
+SHORTEST_STEP  = 8      # cycles
+QUIET_FRACTION = 0.01   # of the largest step, below which the source counts as off
+COMPRESSION    = 1.0    # dB
+
+VECTORS = ("src", "out", "vce", "c1", "c2", "icunit", "vcc", "isup")
+
+
+def find_steps(time, source, frequency=FREQUENCY):
+    period = 1 / frequency
+    start = time[0]
+    amplitudes = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency)
+
+    # Group cycles against the first cycle of each group, so that a slow ramp cannot pass as a step.
+    groups, first = [], 0
+    for index in range(1, len(amplitudes) + 1):
+        if index == len(amplitudes) or abs(amplitudes[index] - amplitudes[first]) > STEP_TOLERANCE * amplitudes[first]:
+            groups.append((first, index))
+            first = index
+
+    # First half dropped for settling. The last cycle goes too, because a cycle that runs a few
+    # picoseconds into the next ramp still passes the 0.5 % test.
+    largest = amplitudes.max()
+    steps = []
+    for first, stop in groups:
+        level = amplitudes[first:stop].mean()
+        if stop - first >= SHORTEST_STEP and level > QUIET_FRACTION * largest:
+            settled = first + (stop - first) // 2
+            steps.append((start + settled * period, stop - 1 - settled))
+    return steps
+
+
+# ----------------------------------------------------------------------------
+# Per-step figures
+# ----------------------------------------------------------------------------
+
+def measure_step(time, signals, start, cycles, frequency=FREQUENCY):
+    stop = start + cycles / frequency
+    source = abs(fundamental(time, signals["src"], start, cycles, frequency))
+    output = abs(fundamental(time, signals["out"], start, cycles, frequency))
+    if output <= 0:
+        raise MeasurementError(f"out carries no 27 GHz tone in the step at {start * 1e9:.3f} ns")
+
+    supply = window_mean(time, signals["vcc"] * signals["isup"], start, stop, frequency)
+    return {
+        "time":      start,
+        "pin_dbm":   dbm(available_power(source)),
+        "pout_dbm":  dbm(load_power(output)),
+        "vce_peak":  window_peak(time, signals["vce"], start, stop, frequency),
+        "c1_amp":    abs(fundamental(time, signals["c1"], start, cycles, frequency)),
+        "c2_amp":    abs(fundamental(time, signals["c2"], start, cycles, frequency)),
+        "icunit_ma": window_peak(time, signals["icunit"], start, stop, frequency) * 1e3,
+        "pdc":       supply,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Compression point
+# ----------------------------------------------------------------------------
+
+def compression_point(steps):
+    if len(steps) < 2:
+        raise MeasurementError(f"src holds {len(steps)} constant-amplitude steps, too few for a sweep")
+    pin = np.array([step["pin_dbm"] for step in steps])
+    rises = np.diff(pin)
+    if np.any(rises <= 0):
+        index = int(np.flatnonzero(rises <= 0)[0])
+        raise MeasurementError(f"the drive does not rise from the step at {steps[index]['time'] * 1e9:.3f} ns")
+
+    gain = np.array([step["pout_dbm"] for step in steps]) - pin
+    compression = gain[0] - gain
+    beyond = np.flatnonzero(compression >= COMPRESSION)
+    if not len(beyond):
+        raise MeasurementError(f"no 1-dB point, as the gain falls by {compression.max():.3f} dB at most "
+                               f"up to {pin[-1]:.2f} dBm in")
+
+    # Linear in dB between the two steps around the point
+    upper = int(beyond[0])
+    lower = upper - 1
+    fraction = (COMPRESSION - compression[lower]) / (compression[upper] - compression[lower])
+    pin_1db = pin[lower] + fraction * (pin[upper] - pin[lower])
+
+    def at_point(key):
+        return steps[lower][key] + fraction * (steps[upper][key] - steps[lower][key])
+
+    op1db = pin_1db + gain[0] - COMPRESSION
+    supply = at_point("pdc")
+    if supply <= 0:
+        raise MeasurementError(f"the supply delivers {supply * 1e3:.3f} mW at the 1-dB point")
+
+    return {
+        "op1db_dbm":      op1db,
+        "vce_peak_v":     at_point("vce_peak"),
+        "pae_pct":        100 * (watts(op1db) - watts(pin_1db)) / supply,
+        "pin1db_dbm":     pin_1db,
+        "gain_ss_db":     gain[0],
+        "c1_amp_v":       at_point("c1_amp"),
+        "c2_amp_v":       at_point("c2_amp"),
+        "icunit_peak_ma": at_point("icunit_ma"),
+    }
+
+
+def measure(folder):
+    table = read_table(folder / "compress.dat")
+    time = table.require_scale("time")
+    signals = {name: table.vector(name) for name in VECTORS}
+    steps = [measure_step(time, signals, start, cycles) for start, cycles in find_steps(time, signals["src"])]
+    return compression_point(steps)
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure, "clevra.compress"))

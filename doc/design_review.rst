@@ -1,0 +1,121 @@
+Clevra design review
+====================
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan, and who worked concrete cases through it by hand
+from the kit's VBIC and corner files. Each finding below was fixed in the plan
+before the first circuit. The last column names the bench or run that covers
+the finding, as it stands in this tree.
+
+1. Findings
+-----------
+
+The table gives each finding with its failing case, its severity, the fix and
+the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A reference unit at a lower density than its array, with a ratioed
+       ballast, runs the array at the reference's density. The IREF pin then
+       sits at 0.976 V at slow_cold and the tile's PMOS source keeps 0.095 V
+       instead of 0.15 V.
+     - blocks a requirement
+     - One density, 0.75 mA a unit, for array and reference, with equal
+       ballast. Stage 3 has 34 units.
+     - sparam prints each IREF pin voltage and bias-node voltage; op1db and
+       s21_27g at slow_cold
+   * - DR2
+     - Beta of 164 to 221 at slow_hot with a mirror ratio near 60 takes 23 to
+       30 % of IREF3 as base current, so stage 3 runs 14 to 25 % low and
+       OP1dB falls near 3 dBm.
+     - blocks a requirement
+     - Mirror ratios of 4, 5 and 8.5 with references of several units, and
+       IREF3 of 3 mA. No beta helper fits at 1.08 V.
+     - op1db at slow_hot; sparam prints each stage's current over its IREF
+   * - DR3
+     - An L-section output match moves the collector load from 7.8 to
+       10.6 ohm as cap_cmim moves 10 %, and Vce peaks at 1.61 to 1.65 V at
+       the fast corners.
+     - likely to fail a row
+     - A line section near a quarter wave does most of the transformation;
+       the shunt cap_cmim only trims.
+     - vce_peak at fast_hot and fast_cold
+   * - DR4
+     - The load line assumed a fundamental collector current equal to the
+       quiescent current. With the base held by the mirror it is 1.3 to 1.9
+       times larger, and Vce peaks at 1.63 to 1.81 V at the fast corners.
+     - blocks a requirement
+     - The load (near 6.8 ohm) is set from the current at the output stage's
+       own 1-dB point at fast_cold, and vce_peak_v is read at the
+       interpolated 1-dB input with 0.5 dB steps near compression.
+     - vce_peak and vce_peak_mismatch
+   * - DR5
+     - At 9 ohm and 0.25 V the collector gives 5.4 dBm, which is 3.7 dBm at
+       RFOUT after the line and damping. Second-harmonic current adds 40 to
+       70 mV to the peak where the collector sees 10 ohm or more at 54 GHz.
+     - blocks a requirement
+     - Collector power is budgeted rather than amplitude (0.23 V at 34 mA),
+       damping at the output is kept under 0.3 dB, and 30 mV is reserved for
+       harmonics.
+     - op1db and s22_band; compress prints the collector peak
+   * - DR6
+     - Stage 2 at 9 mA reaches its own 1-dB point 0.5 to 2 dB before the
+       output stage needs its drive, so two stages compress together.
+     - likely to fail a row
+     - Gain moves to the output stage, and each driver reaches its own 1-dB
+       point at least 3 dB after the next stage.
+     - compress prints each driver's collector amplitude at the 1-dB input
+   * - DR7
+     - One reference instance against its array gives a 10 % mirror-ratio
+       sigma, so one of 8 seeds fails op1db_mismatch with 20 to 90 %
+       likelihood and quiescent_mismatch with 51 to 87 %.
+     - likely to fail a row
+     - References of several separate instances at the array centre, and a
+       2.5 sigma allowance in the power and OP1dB budgets.
+     - op1db_mismatch, quiescent_mismatch
+   * - DR8
+     - The first plan's 15 or 16 output units carry 3.6 to 7.4 mA peaks each
+       at OP1dB, outside the model's 3 mA range.
+     - weakens margin
+     - 0.75 mA a unit quiescent, so that the peak is near 2 mA.
+     - compress prints icunit_peak_ma
+   * - DR9
+     - Benches that start at zero HBT current stall on self-heating. After PD
+       the supply rings for 40 to 60 ns, and units enabled within 15 ns of
+       power-down start warm.
+     - likely to fail a row
+     - Benches start enabled and assert PD inside the run, at least 25 ns
+       before an enable and 50 ns before the power-down current is averaged.
+       startup alone starts from zero with uic. Every transient prints the
+       time that it reached.
+     - wakeup, burst, supply and startup at slow_cold and fast_cold
+   * - DR10
+     - An operating point from ngspice's transient fallback can leave a bias
+       node part-charged, so mu could pass at a bias that the amplifier never
+       has.
+     - likely to fail a row, or pass one falsely
+     - sparam prints the stage currents and bias-node voltages, and its
+       measurement fails on the fallback.
+     - sparam at every corner; tests/test_sparam.py
+   * - DR11
+     - The CPU budget did not add up to the plan's 60 minutes.
+     - weakens margin (CI time)
+     - One transient of at most 80 ns per corner for the model bench, a 1 ps
+       step on the RF benches and about 24 compress steps.
+     - CI wall time in README.md; the model bench is not built yet
+   * - DR12
+     - At enable about 40 mA rises within nanoseconds through the 0.5 nH
+       feed, so VCC droops near 50 mV and the reference sources lose
+       headroom.
+     - weakens margin
+     - The droop is carried in the wake-up budget and the decoupling is
+       damped to a Q near 2.
+     - wakeup at slow_cold

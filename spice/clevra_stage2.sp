@@ -1,0 +1,52 @@
+* ============================================================================
+* clevra_stage2.sp  --  second driver, 10 units with mirror bias
+* ============================================================================
+
+
+* ----------------------------------------------------------------------------
+* Unit
+* ----------------------------------------------------------------------------
+
+.subckt clevra_stage2_unit IN OUT VB GND
+Xq    OUT   base  GND  GND  npn13G2 Nx=1
+Xbal  base  VB    GND       rppd w=0.5u l=0.70u
+Xrs   base  mid   GND       rsil w=2u l=1.51u
+Xcc   IN    mid             cap_cmim w=2.54u l=2.54u
+.ends clevra_stage2_unit
+
+* ----------------------------------------------------------------------------
+* Reference unit
+* ----------------------------------------------------------------------------
+
+.subckt clevra_stage2_ref VB GND
+Xq    VB    base  GND  GND  npn13G2 Nx=1
+Xbal  base  VB    GND       rppd w=0.5u l=0.70u
+.ends clevra_stage2_ref
+
+* ----------------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------------
+
+.subckt clevra_stage2 IN OUT IREF PD VCC GND
+
+* array, references at its centre
+Xu01  IN  OUT  VB  GND  clevra_stage2_unit
+Xu02  IN  OUT  VB  GND  clevra_stage2_unit
+Xu03  IN  OUT  VB  GND  clevra_stage2_unit
+Xu04  IN  OUT  VB  GND  clevra_stage2_unit
+Xu05  IN  OUT  VB  GND  clevra_stage2_unit
+Xr1   VB  GND  clevra_stage2_ref
+Xr2   VB  GND  clevra_stage2_ref
+Xu06  IN  OUT  VB  GND  clevra_stage2_unit
+Xu07  IN  OUT  VB  GND  clevra_stage2_unit
+Xu08  IN  OUT  VB  GND  clevra_stage2_unit
+Xu09  IN  OUT  VB  GND  clevra_stage2_unit
+Xu10  IN  OUT  VB  GND  clevra_stage2_unit
+
+* bias node bypass
+Xcvb  VB  GND  cap_cmim w=81.60u l=81.60u
+
+* power-down switches
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=110 as=1.06e-10 ad=1.045e-10 ps=602.4u pd=591.8u
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
+.ends clevra_stage2

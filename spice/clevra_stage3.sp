@@ -1,0 +1,77 @@
+* ============================================================================
+* clevra_stage3.sp  --  output stage, 34 units with mirror bias
+* ============================================================================
+
+
+* ----------------------------------------------------------------------------
+* Unit
+* ----------------------------------------------------------------------------
+
+.subckt clevra_stage3_unit IN OUT VB GND
+Xq    OUT   base  GND  GND  npn13G2 Nx=1
+Xbal  base  VB    GND       rppd w=0.5u l=3.62u
+Xcc   IN    base            cap_cmim w=1.77u l=1.77u
+.ends clevra_stage3_unit
+
+* ----------------------------------------------------------------------------
+* Reference unit
+* ----------------------------------------------------------------------------
+
+.subckt clevra_stage3_ref VB GND
+Xq    VB    base  GND  GND  npn13G2 Nx=1
+Xbal  base  VB    GND       rppd w=0.5u l=3.62u
+.ends clevra_stage3_ref
+
+* ----------------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------------
+
+.subckt clevra_stage3 IN OUT IREF PD VCC GND
+
+* array, references at its centre
+Xu01  IN  OUT  VB  GND  clevra_stage3_unit
+Xu02  IN  OUT  VB  GND  clevra_stage3_unit
+Xu03  IN  OUT  VB  GND  clevra_stage3_unit
+Xu04  IN  OUT  VB  GND  clevra_stage3_unit
+Xu05  IN  OUT  VB  GND  clevra_stage3_unit
+Xu06  IN  OUT  VB  GND  clevra_stage3_unit
+Xu07  IN  OUT  VB  GND  clevra_stage3_unit
+Xu08  IN  OUT  VB  GND  clevra_stage3_unit
+Xu09  IN  OUT  VB  GND  clevra_stage3_unit
+Xu10  IN  OUT  VB  GND  clevra_stage3_unit
+Xu11  IN  OUT  VB  GND  clevra_stage3_unit
+Xu12  IN  OUT  VB  GND  clevra_stage3_unit
+Xu13  IN  OUT  VB  GND  clevra_stage3_unit
+Xu14  IN  OUT  VB  GND  clevra_stage3_unit
+Xu15  IN  OUT  VB  GND  clevra_stage3_unit
+Xu16  IN  OUT  VB  GND  clevra_stage3_unit
+Xu17  IN  OUT  VB  GND  clevra_stage3_unit
+Xr1   VB  GND  clevra_stage3_ref
+Xr2   VB  GND  clevra_stage3_ref
+Xr3   VB  GND  clevra_stage3_ref
+Xr4   VB  GND  clevra_stage3_ref
+Xu18  IN  OUT  VB  GND  clevra_stage3_unit
+Xu19  IN  OUT  VB  GND  clevra_stage3_unit
+Xu20  IN  OUT  VB  GND  clevra_stage3_unit
+Xu21  IN  OUT  VB  GND  clevra_stage3_unit
+Xu22  IN  OUT  VB  GND  clevra_stage3_unit
+Xu23  IN  OUT  VB  GND  clevra_stage3_unit
+Xu24  IN  OUT  VB  GND  clevra_stage3_unit
+Xu25  IN  OUT  VB  GND  clevra_stage3_unit
+Xu26  IN  OUT  VB  GND  clevra_stage3_unit
+Xu27  IN  OUT  VB  GND  clevra_stage3_unit
+Xu28  IN  OUT  VB  GND  clevra_stage3_unit
+Xu29  IN  OUT  VB  GND  clevra_stage3_unit
+Xu30  IN  OUT  VB  GND  clevra_stage3_unit
+Xu31  IN  OUT  VB  GND  clevra_stage3_unit
+Xu32  IN  OUT  VB  GND  clevra_stage3_unit
+Xu33  IN  OUT  VB  GND  clevra_stage3_unit
+Xu34  IN  OUT  VB  GND  clevra_stage3_unit
+
+* bias node bypass
+Xcvb  VB  GND  cap_cmim w=36.46u l=36.46u
+
+* power-down switches
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=1090u l=0.3u ng=218 as=2.086e-10 ad=2.071e-10 ps=1183u pd=1173u
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
+.ends clevra_stage3
