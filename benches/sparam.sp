@@ -18,12 +18,12 @@ Vport2 rfout  0  dc 0 ac 1 portnum 2 z0 50
 op
 
 * bias point
-let ic1_ma   = 1000*i(l.xdut.xlc1.lw)
-let ic2_ma   = 1000*i(l.xdut.xlc2.lw)
-let ic3_ma   = 1000*i(l.xdut.xlc3.lw)
-let ratio1   = i(l.xdut.xlc1.lw)/i(viref1)
-let ratio2   = i(l.xdut.xlc2.lw)/i(viref2)
-let ratio3   = i(l.xdut.xlc3.lw)/i(viref3)
+let ic1_ma   = -1000*i(l.xdut.xlc1.lw)
+let ic2_ma   = -1000*i(l.xdut.xlc2.lw)
+let ic3_ma   = -1000*i(l.xdut.xlc3.lw)
+let ratio1   = -i(l.xdut.xlc1.lw)/i(viref1)
+let ratio2   = -i(l.xdut.xlc2.lw)/i(viref2)
+let ratio3   = -i(l.xdut.xlc3.lw)/i(viref3)
 let vb1_v    = v(xdut.xcore.x1.vb)
 let vb2_v    = v(xdut.xcore.x2.vb)
 let vb3_v    = v(xdut.xcore.x3.vb)

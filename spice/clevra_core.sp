@@ -10,51 +10,55 @@
 * Core
 * ----------------------------------------------------------------------------
 
+* VD is the filtered supply of the two driver chokes.
 .subckt clevra_core RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND IREF1 IREF2 IREF3 PD
 
 * input termination and match
-Xrin   RFIN  GND   GND  rppd w=0.5u l=3.66u
-Xcin   RFIN  GND        cap_cmim w=2.60u l=2.60u
+Xrin    RFIN    GND     GND             rppd w=0.5u l=3.62u    $ 2 kohm, sets RFIN and damps it below 1 GHz
+Xcin    RFIN    GND                     cap_cmim w=2.60u l=2.60u $ 11 fF shunt trim
 
 * stages
 X1     INL   C1    IREF1  PD  VCC  GND  clevra_stage1
 X2     M1    C2    IREF2  PD  VCC  GND  clevra_stage2
 X3     M2    C3    IREF3  PD  VCC  GND  clevra_stage3
 
-* stage 1 shunt feedback
-Xrf1   C1    f1    GND    rppd w=1u l=0.75u
-Xcf1   f1    INL          cap_cmim w=25.77u l=25.77u
-Xrf2   C2    M1    GND    rppd w=0.5u l=1.86u
-Xrf3   C3    M2    GND    rppd w=0.5u l=0.82u
+* shunt feedback
+Xrf1    C1      f1      GND             rppd w=1u l=0.75u      $ 264 ohm, flattens the first stage
+Xcf1    f1      INL                     cap_cmim w=25.77u l=25.77u $ 1 pF DC block
+Xrf2    C2      M1      GND             rppd w=0.5u l=1.86u    $ 1098 ohm
+Xrf3    C3      M2      GND             rppd w=0.5u l=0.82u    $ 562 ohm, under 0.3 dB of output power
 
 * collector damping
-Xrd2   C2    d2    GND    rppd w=2u l=0.60u
-Xcd2   d2    GND          cap_cmim w=36.46u l=36.46u
+Xrd2    C2      d2      GND             rppd w=2u l=0.60u      $ 113 ohm, keeps C2 near 50 ohm, resistive
+Xcd2    d2      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF
 
 * output match and pin termination
-Xcout  OUTL  GND          cap_cmim w=3.08u l=3.08u
-Xcb3   OUTL  RFOUT        cap_cmim w=33.95u l=33.95u
-Xrout  RFOUT GND   GND    rppd w=0.5u l=3.66u
+Xcout   OUTL    GND                     cap_cmim w=3.08u l=3.08u $ 15 fF trim, the line does the rest
+Xcb3    OUTL    RFOUT                   cap_cmim w=33.95u l=33.95u $ 1.73 pF DC block
+Xrout   RFOUT   GND     GND             rppd w=0.5u l=3.62u    $ 2 kohm, sets RFOUT and damps it below 1 GHz
 
 * supply decoupling
-Xdc1   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdc2   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdc3   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdc4   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdc5   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdc6   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdc7   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdc8   VCC   dmp          cap_cmim w=57.68u l=57.68u
-Xdr    dmp   GND   GND    rsil w=10u l=1u
-Xdh    VCC   GND          cap_cmim w=51.59u l=51.59u
+* The damping resistor keeps the resonance with the 0.5 nH grid feed near a Q of 2.
+Xdc1    VCC     dmp                     cap_cmim w=57.68u l=57.68u $ 5 pF
+Xdc2    VCC     dmp                     cap_cmim w=57.68u l=57.68u
+Xdc3    VCC     dmp                     cap_cmim w=57.68u l=57.68u
+Xdc4    VCC     dmp                     cap_cmim w=57.68u l=57.68u
+Xdc5    VCC     dmp                     cap_cmim w=57.68u l=57.68u
+Xdc6    VCC     dmp                     cap_cmim w=57.68u l=57.68u
+Xdc7    VCC     dmp                     cap_cmim w=57.68u l=57.68u
+Xdc8    VCC     dmp                     cap_cmim w=57.68u l=57.68u
+Xdr     dmp     GND     GND             rsil w=10u l=1u        $ 1.6 ohm
+Xdh     VCC     GND                     cap_cmim w=51.59u l=51.59u $ 4 pF undamped, for 27 GHz
 
 * driver supply filter
-Xrvd   VCC   VD    GND    rsil w=2u l=0.50u
-Xvd1   VD    vdm          cap_cmim w=57.68u l=57.68u
-Xvd2   VD    vdm          cap_cmim w=57.68u l=57.68u
-Xvd3   VD    vdm          cap_cmim w=57.68u l=57.68u
-Xvd4   VD    vdm          cap_cmim w=57.68u l=57.68u
-Xvdr   vdm   GND   GND    rsil w=10u l=1u
+* The driver chokes return here rather than to VCC, because the output stage's
+* current on VCC closed a loop through the drivers near 2 to 3 GHz.
+Xrvd    VCC     VD      GND             rsil w=2u l=0.50u      $ 6.3 ohm, 85 mV at 13.5 mA
+Xvd1    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
+Xvd2    VD      vdm                     cap_cmim w=57.68u l=57.68u
+Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u
+Xvd4    VD      vdm                     cap_cmim w=57.68u l=57.68u
+Xvdr    vdm     GND     GND             rsil w=10u l=1u        $ 1.6 ohm
 
 * estimated wire loads
 * Plain capacitors stand for the wiring until the core is extracted, because

@@ -2,15 +2,17 @@
 * clevra_stage1.sp  --  first driver, 4 units with mirror bias
 * ============================================================================
 
+* Unit sizes follow tables/npn13g2_unit.md and the switches tables/switch_mos.md.
+* Every unit is its own instance, so that each draws its own mismatch.
 
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
 
 .subckt clevra_stage1_unit IN OUT VB GND
-Xq    OUT   base  GND  GND  npn13G2 Nx=1
-Xbal  base  VB    GND       rppd w=0.5u l=3.62u
-Xcc   IN    base            cap_cmim w=2.96u l=2.96u
+Xq      OUT     base    GND     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
+Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ 2.0 kohm, equal in the reference units
+Xcc     IN      base                    cap_cmim w=2.96u l=2.96u $ 14 fF, 1/4 of the series coupling
 .ends clevra_stage1_unit
 
 * ----------------------------------------------------------------------------
@@ -18,8 +20,8 @@ Xcc   IN    base            cap_cmim w=2.96u l=2.96u
 * ----------------------------------------------------------------------------
 
 .subckt clevra_stage1_ref VB GND
-Xq    VB    base  GND  GND  npn13G2 Nx=1
-Xbal  base  VB    GND       rppd w=0.5u l=3.62u
+Xq      VB      base    GND     GND     npn13G2 Nx=1           $ diode at the array's density
+Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as the array
 .ends clevra_stage1_ref
 
 * ----------------------------------------------------------------------------
@@ -29,6 +31,7 @@ Xbal  base  VB    GND       rppd w=0.5u l=3.62u
 .subckt clevra_stage1 IN OUT IREF PD VCC GND
 
 * array, references at its centre
+* 4 units against 1 reference, a mirror ratio of 4, so 0.75 mA gives 3 mA
 Xu01  IN  OUT  VB  GND  clevra_stage1_unit
 Xu02  IN  OUT  VB  GND  clevra_stage1_unit
 Xr1   VB  GND  clevra_stage1_ref
@@ -36,9 +39,11 @@ Xu03  IN  OUT  VB  GND  clevra_stage1_unit
 Xu04  IN  OUT  VB  GND  clevra_stage1_unit
 
 * bias node bypass
-Xcvb  VB  GND  cap_cmim w=18.20u l=18.20u
+Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, charged in 0.6 ns from IREF
 
 * power-down switches
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=270u l=0.3u ng=54 as=5.28e-11 ad=5.13e-11 ps=301.1u pd=290.5u
-Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=270u l=0.3u ng=54
++ as=5.28e-11 ad=5.13e-11 ps=301.1u pd=290.5u                  $ 27 ohm at ss -20 C, 20 mV
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1

@@ -2,16 +2,18 @@
 * clevra_stage2.sp  --  second driver, 10 units with mirror bias
 * ============================================================================
 
+* Unit sizes follow tables/npn13g2_unit.md and the switches tables/switch_mos.md.
+* Every unit is its own instance, so that each draws its own mismatch.
 
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
 
 .subckt clevra_stage2_unit IN OUT VB GND
-Xq    OUT   base  GND  GND  npn13G2 Nx=1
-Xbal  base  VB    GND       rppd w=0.5u l=0.70u
-Xrs   base  mid   GND       rsil w=2u l=1.51u
-Xcc   IN    mid             cap_cmim w=2.54u l=2.54u
+Xq      OUT     base    GND     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
+Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ 0.5 kohm, equal in the reference units
+Xrs     base    mid     GND             rsil w=2u l=1.51u      $ 10 ohm series loss for stability
+Xcc     IN      mid                     cap_cmim w=2.54u l=2.54u $ 10 fF, 1/10 of the series coupling
 .ends clevra_stage2_unit
 
 * ----------------------------------------------------------------------------
@@ -19,8 +21,8 @@ Xcc   IN    mid             cap_cmim w=2.54u l=2.54u
 * ----------------------------------------------------------------------------
 
 .subckt clevra_stage2_ref VB GND
-Xq    VB    base  GND  GND  npn13G2 Nx=1
-Xbal  base  VB    GND       rppd w=0.5u l=0.70u
+Xq      VB      base    GND     GND     npn13G2 Nx=1           $ diode at the array's density
+Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ same ballast as the array
 .ends clevra_stage2_ref
 
 * ----------------------------------------------------------------------------
@@ -30,6 +32,7 @@ Xbal  base  VB    GND       rppd w=0.5u l=0.70u
 .subckt clevra_stage2 IN OUT IREF PD VCC GND
 
 * array, references at its centre
+* 10 units against 2 references, a mirror ratio of 5, so 1.5 mA gives 7.5 mA
 Xu01  IN  OUT  VB  GND  clevra_stage2_unit
 Xu02  IN  OUT  VB  GND  clevra_stage2_unit
 Xu03  IN  OUT  VB  GND  clevra_stage2_unit
@@ -44,9 +47,11 @@ Xu09  IN  OUT  VB  GND  clevra_stage2_unit
 Xu10  IN  OUT  VB  GND  clevra_stage2_unit
 
 * bias node bypass
-Xcvb  VB  GND  cap_cmim w=81.60u l=81.60u
+Xcvb    VB      GND                     cap_cmim w=81.60u l=81.60u $ 10 pF, charged in 6.0 ns from IREF
 
 * power-down switches
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=110 as=1.06e-10 ad=1.045e-10 ps=602.4u pd=591.8u
-Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=110
++ as=1.06e-10 ad=1.045e-10 ps=602.4u pd=591.8u                 $ 13 ohm at ss -20 C, 20 mV
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage2

@@ -2,15 +2,17 @@
 * clevra_stage3.sp  --  output stage, 34 units with mirror bias
 * ============================================================================
 
+* Unit sizes follow tables/npn13g2_unit.md and the switches tables/switch_mos.md.
+* Every unit is its own instance, so that each draws its own mismatch.
 
 * ----------------------------------------------------------------------------
 * Unit
 * ----------------------------------------------------------------------------
 
 .subckt clevra_stage3_unit IN OUT VB GND
-Xq    OUT   base  GND  GND  npn13G2 Nx=1
-Xbal  base  VB    GND       rppd w=0.5u l=3.62u
-Xcc   IN    base            cap_cmim w=1.77u l=1.77u
+Xq      OUT     base    GND     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
+Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ 2.0 kohm, equal in the reference units
+Xcc     IN      base                    cap_cmim w=1.77u l=1.77u $ 5 fF, 1/34 of the series coupling
 .ends clevra_stage3_unit
 
 * ----------------------------------------------------------------------------
@@ -18,8 +20,8 @@ Xcc   IN    base            cap_cmim w=1.77u l=1.77u
 * ----------------------------------------------------------------------------
 
 .subckt clevra_stage3_ref VB GND
-Xq    VB    base  GND  GND  npn13G2 Nx=1
-Xbal  base  VB    GND       rppd w=0.5u l=3.62u
+Xq      VB      base    GND     GND     npn13G2 Nx=1           $ diode at the array's density
+Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as the array
 .ends clevra_stage3_ref
 
 * ----------------------------------------------------------------------------
@@ -29,6 +31,7 @@ Xbal  base  VB    GND       rppd w=0.5u l=3.62u
 .subckt clevra_stage3 IN OUT IREF PD VCC GND
 
 * array, references at its centre
+* 34 units against 4 references, a mirror ratio of 8.5, so 3 mA gives 25.5 mA
 Xu01  IN  OUT  VB  GND  clevra_stage3_unit
 Xu02  IN  OUT  VB  GND  clevra_stage3_unit
 Xu03  IN  OUT  VB  GND  clevra_stage3_unit
@@ -69,9 +72,11 @@ Xu33  IN  OUT  VB  GND  clevra_stage3_unit
 Xu34  IN  OUT  VB  GND  clevra_stage3_unit
 
 * bias node bypass
-Xcvb  VB  GND  cap_cmim w=36.46u l=36.46u
+Xcvb    VB      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF, charged in 0.6 ns from IREF
 
 * power-down switches
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=1090u l=0.3u ng=218 as=2.086e-10 ad=2.071e-10 ps=1183u pd=1173u
-Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=1090u l=0.3u ng=218
++ as=2.086e-10 ad=2.071e-10 ps=1183u pd=1173u                  $ 7 ohm at ss -20 C, 20 mV
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage3

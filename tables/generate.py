@@ -36,7 +36,7 @@ SEARCH_ITERATIONS = 40
 
 MOS_CORNERS       = ("mos_tt", "mos_ss", "mos_ff")
 SUPPLIES          = (1.08, 1.2, 1.32)
-SWITCH_LENGTH_UM  = 0.13
+SWITCH_LENGTHS_UM = (0.13, 0.3)
 SWITCH_WIDTH_UM   = 10.0
 DIFFUSION_UM      = 0.34
 PIN_VOLTAGE       = 0.93
@@ -164,12 +164,12 @@ def unit_deck(header, temperature):
     })
 
 
-def switch_deck(header, temperature):
+def switch_deck(header, temperature, length):
     template = (TABLES / "switch_sweep.sp").read_text()
     values = {
         "HEADER":    header,
         "TEMP":      temperature,
-        "LENGTH":    spice_number(SWITCH_LENGTH_UM * 1e-6),
+        "LENGTH":    spice_number(length * 1e-6),
         "WIDTH":     spice_number(SWITCH_WIDTH_UM * 1e-6),
         "DIFFUSION": spice_number(DIFFUSION_UM * 1e-6),
         "PIN":       spice_number(PIN_VOLTAGE),
@@ -461,16 +461,16 @@ def switch_markdown(rows, version, solves, stepped):
 
     def on_table(kind):
         return markdown_table(
-            ["Corner", "T (C)"] + supplies,
-            [[row["corner"], str(row["temperature"])]
+            ["L (um)", "Corner", "T (C)"] + supplies,
+            [[f"{row['length']:g}", row["corner"], str(row["temperature"])]
              + [f"{row[(kind, supply)]:.0f}" for supply in SUPPLIES]
-             for row in rows])
+             for row in rows], left=2)
 
     leak_table = markdown_table(
-        ["Corner", "T (C)", "sg13_lv_pmos (pA/um)", "sg13_lv_nmos (pA/um)"],
-        [[row["corner"], str(row["temperature"]),
+        ["L (um)", "Corner", "T (C)", "sg13_lv_pmos (pA/um)", "sg13_lv_nmos (pA/um)"],
+        [[f"{row['length']:g}", row["corner"], str(row["temperature"]),
           significant(row["pmos_off"]), significant(row["nmos_off"])]
-         for row in rows])
+         for row in rows], left=2)
 
     junction = SWITCH_WIDTH_UM * DIFFUSION_UM
     perimeter = 2 * (SWITCH_WIDTH_UM + DIFFUSION_UM)
@@ -482,7 +482,7 @@ def switch_markdown(rows, version, solves, stepped):
 
 ## 1. Conditions
 
-Each device is sg13_lv_pmos or sg13_lv_nmos with L = {SWITCH_LENGTH_UM} um and one finger of W = {SWITCH_WIDTH_UM:g} um, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD = {junction:.2f} um2 and PS = PD = {perimeter:.2f} um, for {DIFFUSION_UM} um of diffusion on each side, because the kit's defaults are zero. VCC is the supply of the column.
+Each device is sg13_lv_pmos or sg13_lv_nmos with L = {" or ".join(f"{length:g}" for length in SWITCH_LENGTHS_UM)} um and one finger of W = {SWITCH_WIDTH_UM:g} um, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD = {junction:.2f} um2 and PS = PD = {perimeter:.2f} um, for {DIFFUSION_UM} um of diffusion on each side, because the kit's defaults are zero. VCC is the supply of the column.
 
 The bias of each figure is given below.
 
@@ -533,19 +533,23 @@ def main():
         for temperature in TEMPERATURES:
             jobs.append(("unit", corner, temperature,
                          unit_deck(headers[corner], temperature)))
-    for corner in MOS_CORNERS:
-        for temperature in TEMPERATURES:
-            jobs.append(("switch", corner, temperature,
-                         switch_deck(headers[corner], temperature)))
+    for length in SWITCH_LENGTHS_UM:
+        for corner in MOS_CORNERS:
+            for temperature in TEMPERATURES:
+                jobs.append(("switch", (corner, length), temperature,
+                             switch_deck(headers[corner], temperature, length)))
 
     def execute(job):
         kind, corner, temperature, text = job
-        name = f"{kind}_{corner}_{temperature}"
-        stdout, elapsed, solves, stepped = run_deck(ngspice, name, text, temperature)
         if kind == "unit":
+            name = f"{kind}_{corner}_{temperature}"
+            stdout, elapsed, solves, stepped = run_deck(ngspice, name, text, temperature)
             result = unit_rows(name, corner, temperature, parse_unit(name, stdout))
         else:
-            result = switch_row(name, corner, temperature, parse_switch(name, stdout))
+            corner, length = corner
+            name = f"{kind}_{corner}_l{length:g}_{temperature}"
+            stdout, elapsed, solves, stepped = run_deck(ngspice, name, text, temperature)
+            result = switch_row(name, corner, temperature, parse_switch(name, stdout)) | {"length": length}
         print(f"  {name:<24} {elapsed:6.2f} s  {solves:4d} solves  "
               f"{stepped:3d} by gmin stepping", flush=True)
         return kind, result, solves, stepped

@@ -109,7 +109,7 @@ def test_fill_unused_value_fails():
 
 def test_decks_fill_completely(tmp_path):
     header = tmp_path / "header.sp"
-    for deck in (generate.unit_deck(header, 85), generate.switch_deck(header, -20)):
+    for deck in (generate.unit_deck(header, 85), generate.switch_deck(header, -20, 0.13)):
         assert "@" not in deck.replace("$&", "")
     assert "0.00075" in generate.unit_deck(header, 27)
 
