@@ -19,9 +19,9 @@ Xtlin   RFIN    INL     GND             clevra_line z0=65.9 deg=119 $ with Cin, 
 * chokes
 Xlc1    C1      VD                      clevra_coil l=336p rdc=0.336 $ tunes the first collector
 Xlc2    C2      VD                      clevra_coil l=238p rdc=0.238 $ tunes the second collector
-Xlc3    C3      VCC                     clevra_coil l=447p rdc=2.500 $ narrow winding, see below
-* The output choke's winding is drawn narrow for 2.5 ohm, so that its 65 mV drop
-* keeps the collector peak under 1.6 V at 1.32 V; Q stays 15 at 27 GHz.
+Xlc3    C3      VCC                     clevra_coil l=447p rdc=3.000 $ narrow winding, see below
+* The output choke's winding is drawn narrow, for 3 ohm, so that its 81 mV drop
+* keeps the collector peak under 1.6 V at 1.32 V. Its Q is still 15 at 27 GHz.
 
 * interstage series coils
 Xls1    C1      M1                      clevra_coil l=40p rdc=0.040

@@ -1,5 +1,5 @@
 * ============================================================================
-* clevra_stage3.sp  --  output stage, 34 units with mirror bias
+* clevra_stage3.sp  --  output stage, 36 units with mirror bias
 * ============================================================================
 
 * Unit sizes follow tables/npn13g2_unit.md and the switches tables/switch_mos.md.
@@ -12,7 +12,7 @@
 .subckt clevra_stage3_unit IN OUT VB GND
 Xq      OUT     base    GND     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ 2.0 kohm, equal in the reference units
-Xcc     IN      base                    cap_cmim w=1.77u l=1.77u $ 5 fF, 1/34 of the series coupling
+Xcc     IN      base                    cap_cmim w=1.77u l=1.77u $ 5 fF, 1/36 of the series coupling
 .ends clevra_stage3_unit
 
 * ----------------------------------------------------------------------------
@@ -31,7 +31,7 @@ Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as
 .subckt clevra_stage3 IN OUT IREF PD VCC GND
 
 * array, references at its centre
-* 34 units against 4 references, a mirror ratio of 8.5, so 3 mA gives 25.5 mA
+* 36 units against 4 references, a mirror ratio of 9, so 3 mA gives 27 mA
 Xu01  IN  OUT  VB  GND  clevra_stage3_unit
 Xu02  IN  OUT  VB  GND  clevra_stage3_unit
 Xu03  IN  OUT  VB  GND  clevra_stage3_unit
@@ -49,11 +49,11 @@ Xu14  IN  OUT  VB  GND  clevra_stage3_unit
 Xu15  IN  OUT  VB  GND  clevra_stage3_unit
 Xu16  IN  OUT  VB  GND  clevra_stage3_unit
 Xu17  IN  OUT  VB  GND  clevra_stage3_unit
+Xu18  IN  OUT  VB  GND  clevra_stage3_unit
 Xr1   VB  GND  clevra_stage3_ref
 Xr2   VB  GND  clevra_stage3_ref
 Xr3   VB  GND  clevra_stage3_ref
 Xr4   VB  GND  clevra_stage3_ref
-Xu18  IN  OUT  VB  GND  clevra_stage3_unit
 Xu19  IN  OUT  VB  GND  clevra_stage3_unit
 Xu20  IN  OUT  VB  GND  clevra_stage3_unit
 Xu21  IN  OUT  VB  GND  clevra_stage3_unit
@@ -70,6 +70,8 @@ Xu31  IN  OUT  VB  GND  clevra_stage3_unit
 Xu32  IN  OUT  VB  GND  clevra_stage3_unit
 Xu33  IN  OUT  VB  GND  clevra_stage3_unit
 Xu34  IN  OUT  VB  GND  clevra_stage3_unit
+Xu35  IN  OUT  VB  GND  clevra_stage3_unit
+Xu36  IN  OUT  VB  GND  clevra_stage3_unit
 
 * bias node bypass
 Xcvb    VB      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF, charged in 0.6 ns from IREF

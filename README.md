@@ -1,0 +1,81 @@
+# Clevra
+
+Clevra is a 27 GHz power amplifier hard macro on IHP SG13G2. It drives the
+contactless chip-to-chip link between accelerator tiles from a 1.2 V supply
+(1.08 to 1.32 V), and it has a power-down pin so that the link can idle
+between bursts. The amplifier is three common-emitter stages of npn13G2 units,
+each biased by its own current mirror with MOS power-down switches, with series
+coupling and shunt chokes between the stages and a near quarter-wave line that
+transforms 50 ohm to the output stage's 7 ohm load line.
+
+This tree holds the first cut on transistors. The core is not drawn yet, so
+every figure below comes from the schematic with estimated wire loads.
+
+## 1. Block diagram
+
+The signal path is shown below. Coils (L) and lines (TL) are lumped models
+outside the drawn core. Everything else is inside clevra_core.
+
+```
+                                   VD                       VD                       VCC
+                                    |                        |                        |
+                                   Lc1                      Lc2                      Lc3
+                                    |                        |                        |
+RFIN --+-- TLin --INL--Cc1--+--Q1--C1--Ls1--M1--Cc2--+--Q2--C2--Ls2--M2--Cc3--+--Q3--C3-- TLout --OUTL--+--Cb3-- RFOUT
+       |                    |                        |                        |                         |
+      Cin                 BIAS1                    BIAS2                    BIAS3                     Cout
+      GND               IREF1 PD                 IREF2 PD                 IREF3 PD                     GND
+```
+
+The coupling capacitors Cc1 to Cc3 are split into one cap_cmim per unit, so
+that each unit keeps its own base ballast. VD is the drivers' supply, filtered
+from VCC inside the core.
+
+## 2. Pins
+
+The macro clevra_pa has the pins below, in this order.
+
+| Pin | Kind | Description |
+|---|---|---|
+| RFIN | RF input | 50 ohm, DC-blocked inside, 2 kohm to GND |
+| RFOUT | RF output | 50 ohm, DC-blocked inside, 2 kohm to GND |
+| VCC | supply | 1.08 to 1.32 V |
+| GND | ground | emitters, substrate, RF ground |
+| IREF1, IREF2, IREF3 | current input | 0.75, 1.5 and 3.0 mA into the pin when enabled |
+| PD | CMOS input | high (VCC) powers down, low enables |
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Building and checking
+
+Two commands do all the set-up on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make` | creates the Python environment, runs every bench once at the typical corner (nominal, no mismatch) and prints the results table |
+| `make check` | runs the tests, then `signoff run` on each configuration in signoff/, whole, and prints signoff/pending |
+| `make tables` | rebuilds the device tables in tables/ |
+
+The project needs `signoff`, the sign-off tool that is installed on the
+machine (`signoff help`), ngspice 45 with the IHP SG13G2 kit under PDK_ROOT,
+and Python 3.11. The Python packages are numpy, scipy, scikit-rf, matplotlib,
+gdstk and pytest, installed into .venv by `make`. The last line of a sign-off
+run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in signoff/pending, which CI prints.
+
+CI (.ci/run) installs the system packages it uses and calls `make check`.
+CI_TIME
+
+## 5. Tree
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa |
+| benches/ | the ngspice decks that signoff runs, with the shared tile fixture |
+| clevra/ | the Python measurements that the benches call |
+| tables/ | npn13G2 unit and switch MOSFET tables, with their generator |
+| tests/ | tests of the measurements, test inputs in cases/, planted faults in faults/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table, and notes on each design failure met |
