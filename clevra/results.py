@@ -25,14 +25,18 @@ class ResultsError(Exception):
 # Inputs
 # ----------------------------------------------------------------------------
 
-def read_limits(path):
+def read_toml(path):
     try:
         with open(path, "rb") as stream:
-            limits = tomllib.load(stream)
+            return tomllib.load(stream)
     except FileNotFoundError:
         raise ResultsError(f"{path} is missing") from None
     except tomllib.TOMLDecodeError as error:
         raise ResultsError(f"{path} cannot be read ({error})") from None
+
+
+def read_limits(path):
+    limits = read_toml(path)
     rows = limits.get("spec", [])
     if not rows:
         raise ResultsError(f"{path} has no [[spec]] rows")
@@ -76,14 +80,7 @@ def read_log(path, bench, corner):
 
 def read_benches(path):
     """Names of the benches that the configuration runs."""
-    try:
-        with open(path, "rb") as stream:
-            config = tomllib.load(stream)
-    except FileNotFoundError:
-        raise ResultsError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ResultsError(f"{path} cannot be read ({error})") from None
-    return {bench["name"] for bench in config.get("bench", [])}
+    return {bench["name"] for bench in read_toml(path).get("bench", [])}
 
 
 def limit_text(row):

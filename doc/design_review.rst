@@ -7,6 +7,14 @@ from the kit's VBIC and corner files. Each finding below was fixed in the plan
 before the first circuit. The last column names the bench or run that covers
 the finding, as it stands in this tree.
 
+The first circuit departs from the corrected plan in three places, each with
+its note under doc/notes. The output stage has 36 units against 4 references
+(a mirror ratio of 9, 27 mA), because 34 units gave 3.8 dBm at slow_hot. The
+driver chokes return to VD, a supply filtered from VCC inside the core,
+because a shared VCC closed a loop through the three stages near 2 to 3 GHz.
+The interstage series capacitors are split into one cap_cmim per unit, so
+that each unit keeps its own base ballast.
+
 1. Findings
 -----------
 
@@ -29,9 +37,9 @@ the covering run.
        instead of 0.15 V.
      - blocks a requirement
      - One density, 0.75 mA a unit, for array and reference, with equal
-       ballast. Stage 3 has 34 units.
-     - sparam prints each IREF pin voltage and bias-node voltage; op1db and
-       s21_27g at slow_cold
+       ballast. Stage 3 has 34 units in the plan and 36 as built.
+     - sparam prints each IREF pin voltage and bias-node voltage (IREF pins
+       at 0.927 V at slow_cold, schematic); op1db and s21_27g at slow_cold
    * - DR2
      - Beta of 164 to 221 at slow_hot with a mirror ratio near 60 takes 23 to
        30 % of IREF3 as base current, so stage 3 runs 14 to 25 % low and
@@ -110,7 +118,8 @@ the covering run.
      - weakens margin (CI time)
      - One transient of at most 80 ns per corner for the model bench, a 1 ps
        step on the RF benches and about 24 compress steps.
-     - CI wall time in README.md; the model bench is not built yet
+     - CI wall time in README.md; the model bench is not built yet, so its
+       share of the budget is not measured
    * - DR12
      - At enable about 40 mA rises within nanoseconds through the 0.5 nH
        feed, so VCC droops near 50 mV and the reference sources lose

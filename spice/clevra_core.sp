@@ -53,7 +53,7 @@ Xdh     VCC     GND                     cap_cmim w=51.59u l=51.59u $ 4 pF undamp
 * driver supply filter
 * The driver chokes return here rather than to VCC, because the output stage's
 * current on VCC closed a loop through the drivers near 2 to 3 GHz.
-Xrvd    VCC     VD      GND             rsil w=2u l=0.50u      $ 6.3 ohm, 85 mV at 13.5 mA
+Xrvd    VCC     VD      GND             rsil w=2u l=0.50u      $ 6.3 ohm, 66 mV at 10.5 mA
 Xvd1    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
 Xvd2    VD      vdm                     cap_cmim w=57.68u l=57.68u
 Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u

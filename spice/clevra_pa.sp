@@ -14,7 +14,7 @@
 Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND IREF1 IREF2 IREF3 PD clevra_core
 
 * input line
-Xtlin   RFIN    INL     GND             clevra_line z0=65.9 deg=119 $ with Cin, 50 ohm to the first bases
+Xtlin   RFIN    INL     GND             clevra_line z0=65.9 deg=119 $ with Cin, matches the first stage
 
 * chokes
 Xlc1    C1      VD                      clevra_coil l=336p rdc=0.336 $ tunes the first collector

@@ -46,7 +46,39 @@ The macro clevra_pa has the pins below, in this order.
 
 ## 3. Results
 
-RESULTS_TABLE
+The table below gives every row of the specification from one whole run of
+`signoff run signoff/clevra.toml` on this tree, at the five corners and over 8
+fixed mismatch seeds at typical. Every figure comes from the schematic with
+estimated wire loads, since the core is not drawn yet. The worst figure is the
+one nearest its limit, with the corner or sample where it fell.
+
+| Row | Limit | Typical | Worst (where) | Status |
+|---|---|---|---|---|
+| s21_27g | >= 10 dB | 19.35 dB | 15.53 dB (slow_hot) | met |
+| s21_band | >= 7 dB | 18.81 dB | 14.81 dB (slow_hot) | met |
+| s11_band | <= -7 dB | -10.82 dB | -10.40 dB (slow_hot) | met |
+| s22_band | <= -5 dB | -8.25 dB | -7.41 dB (slow_hot) | met |
+| mu | > 1 | 1.052 | 1.048 (slow_hot) | met |
+| op1db | >= 4 dBm | 6.43 dBm | 4.07 dBm (slow_hot) | met, 0.07 dB of margin |
+| vce_peak | <= 1.6 V | 1.365 V | 1.544 V (fast_hot) | met |
+| startup | <= 1 mV | 0.0008 mV | 0.0015 mV (fast_cold) | met |
+| wakeup | <= 50 ns | 5.7 ns | 6.8 ns (slow_cold) | met |
+| pd_current | <= 2 uA | held at 85 C only | 0.79 uA (fast_hot) | met |
+| quiescent | <= 60 mW | 50.3 mW | 50.3 mW (typical) | met |
+| function_typical | >= 10 dB | 19.1 dB | 19.1 dB (typical) | met |
+| function | >= 10 dB | 19.1 dB | 15.3 dB (slow_hot) | met |
+| model_gain | <= 0.5 dB | not measured | | open, the model is not built |
+| s21_27g_mismatch | >= 10 dB | 18.86 to 20.07 dB | 18.86 dB (sample 3) | met |
+| op1db_mismatch | >= 4 dBm | 5.93 to 6.94 dBm | 5.93 dBm (sample 3) | met |
+| vce_peak_mismatch | <= 1.6 V | 1.354 to 1.376 V | 1.376 V (sample 2) | met |
+| quiescent_mismatch | <= 60 mW | 47.0 to 53.5 mW | 53.5 mW (sample 5) | met |
+| pae (stretch) | >= 12 % | 6.7 % | 6.7 % (typical) | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 6.43 dBm | 6.43 dBm (typical) | missed, gates nothing |
+
+The slow_hot corner sets the margin of most rows, because its gain is 4 dB
+below typical and its 1-dB point comes at about the same input power. The
+model row and the parts not built yet are listed in signoff/pending, and the
+design failures met so far are noted under doc/notes/.
 
 ## 4. Building and checking
 

@@ -13,8 +13,9 @@ VCC.
 
 ## Fix
 
-The output choke's winding is drawn narrow, for 2.5 ohm of DC resistance with
-its Q still 15 at 27 GHz. Its 65 mV drop lowers the collector's idle point, and
-the peak falls to 1.563 V at fast_cold and 1.566 V at fast_hot. A lower load
-line was tried first (15.3 ohm output line, about 5.9 ohm at the collector),
-and it lowered OP1dB at slow_hot from 3.8 to 3.3 dBm, so it was not kept.
+The output choke's winding is drawn narrow, for 3 ohm of DC resistance with
+its Q still 15 at 27 GHz. Its 80 mV drop lowers the collector's idle point.
+With 2.5 ohm the peak fell to 1.563 V at fast_cold and 1.566 V at fast_hot
+(signoff sim compress, schematic, 34 output units). A lower load line was
+tried first (15.3 ohm output line, about 5.9 ohm at the collector), and it
+lowered OP1dB at slow_hot from 3.8 to 3.3 dBm, so it was not kept.
