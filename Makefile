@@ -46,12 +46,13 @@ tables: venv
 test: venv
 	$(PY) -m pytest -q tests tables
 
+# The pending list is printed first, so that the last line is the verdict.
 check: test
+	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config -j $$(nproc) || status=1; \
-	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	done; exit $$status
 
 pending:
 	@cat signoff/pending

@@ -87,7 +87,7 @@ Two commands do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python environment, runs every bench once at the typical corner (nominal, no mismatch) and prints the results table |
-| `make check` | runs the tests, then `signoff run` on each configuration in signoff/, whole, and prints signoff/pending |
+| `make check` | runs the tests, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
@@ -98,7 +98,10 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-CI_TIME
+A whole CI run on a clean clone took 14 minutes of wall time on this
+machine's 8 cores and 86 minutes of CPU time, almost all of it the sign-off
+run (12 minutes for the specification rows, 2 minutes for the planted fault).
+A 2-core machine was not tried; the CPU time suggests about 45 minutes there.
 
 ## 5. Tree
 

@@ -13,14 +13,14 @@ The generated files and the decks that they come from are listed below.
 
 ## 2. Conditions
 
-Every combination of the values below is simulated. One ngspice run covers one corner at one temperature.
+Every combination of the values below is simulated. One ngspice run covers one corner at one temperature, and for the switches one length.
 
 | Quantity | npn13G2 unit | Switch MOSFETs |
 |---|---|---|
 | Corners | hbt_typ, hbt_wcs, hbt_bcs | mos_tt, mos_ss, mos_ff |
 | Temperature | -20, 27, 85 C | -20, 27, 85 C |
 | Bias | Ic of 0.1, 0.2, 0.3, 0.5, 0.75, 1.0, 1.5, 2.0 and 3.0 mA at Vce = 1.2 V | VCC of 1.08, 1.2 and 1.32 V, leakage at 1.32 V |
-| Device | npn13G2, Nx = 1, bn at ground, self-heating on | L = 0.13 um, one 10 um finger, AS, AD, PS and PD for 0.34 um of diffusion |
+| Device | npn13G2, Nx = 1, bn at ground, self-heating on | L = 0.13 or 0.3 um, one 10 um finger, AS, AD, PS and PD for 0.34 um of diffusion |
 
 ## 3. Method
 
@@ -42,6 +42,6 @@ At 85 C (hbt_wcs) and at -20 C (hbt_bcs), some of the unit's operating points ar
 
 ## 4. Regeneration
 
-The tables are regenerated with `make tables`, which runs `.venv/bin/python tables/generate.py`. It needs ngspice on PATH and the kit under $PDK_ROOT/ihp-sg13g2 ($PDK_ROOT defaults to /opt/pdk, and may also point at the kit itself). The filled decks, the per-corner headers, the .spiceinit (OSDI files, one thread per run) and the logs go to build/tables/. The 18 runs go two at a time and took under 2 s in all on this machine.
+The tables are regenerated with `make tables`, which runs `.venv/bin/python tables/generate.py`. It needs ngspice on PATH and the kit under $PDK_ROOT/ihp-sg13g2 ($PDK_ROOT defaults to /opt/pdk, and may also point at the kit itself). The filled decks, the per-corner headers, the .spiceinit (OSDI files, one thread per run) and the logs go to build/tables/. The 27 runs go two at a time and took under 3 s in all on this machine.
 
-The generator's own checks are run with `.venv/bin/python -m pytest -q tables`. `make test` collects tests/ only and does not run them.
+The generator's own checks are run with `.venv/bin/python -m pytest -q tables`, and `make test` runs them with the tests under tests/.

@@ -2,7 +2,7 @@
 
 ## Seen
 
-sparam at typical printed a stage 3 mirror ratio of 8.7 but a collector
+sparam at typical (schematic) printed a stage 3 mirror ratio of 8.7 but a collector
 current of 22.0 mA, so IREF3 was 2.53 mA rather than 3.0 mA.
 
 ## Cause
