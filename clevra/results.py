@@ -48,6 +48,11 @@ def read_limits(path):
     return [corner["name"] for corner in limits.get("corner", [])], rows
 
 
+def read_benches(path):
+    """Names of the benches that the configuration runs."""
+    return {bench["name"] for bench in read_toml(path).get("bench", [])}
+
+
 def read_log(path, bench, corner):
     """The figures of the nominal run, or None and the reason when the run printed none."""
     try:
@@ -77,11 +82,6 @@ def read_log(path, bench, corner):
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
-
-def read_benches(path):
-    """Names of the benches that the configuration runs."""
-    return {bench["name"] for bench in read_toml(path).get("bench", [])}
-
 
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
