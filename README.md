@@ -98,9 +98,10 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-A whole CI run on a clean clone took 14 minutes of wall time on this
-machine's 8 cores and 86 minutes of CPU time, almost all of it the sign-off
-run (12 minutes for the specification rows, 2 minutes for the planted fault).
+A whole CI run on a clean clone took 14 to 15 minutes of wall time on this
+machine's 8 cores (three runs) and 86 to 88 minutes of CPU time, almost all of
+it the sign-off run (12 minutes for the specification rows, 2 minutes for the
+planted fault).
 A 2-core machine was not tried; the CPU time suggests about 45 minutes there.
 
 ## 5. Tree
