@@ -20,5 +20,6 @@ The networks were sized again with each stage's gain and its driver's class-A
 drive capability in the cost, and with the collector loads kept close to
 resistive. The result uses short series coils, a 5 fF coupling capacitor per
 output unit as a capacitive divider, and a 113 ohm RC shunt at the second
-collector. At the 1-dB input the second collector now swings 0.28 V at
-slow_hot and 0.41 V at fast_hot.
+collector. At the 1-dB input the second collector now swings 0.27 V at
+slow_hot and 0.41 V at fast_hot (compress in the CI run of commit af796d7,
+schematic).

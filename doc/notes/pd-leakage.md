@@ -13,5 +13,6 @@ tables/switch_mos.md gives 3.25 nA/um of off-leakage at mos_ff and 85 C.
 
 The switches are drawn at L = 0.3 um, where the leakage is 399 pA/um and the
 on-resistance 7311 ohm um at ss, -20 C (tables/switch_mos.md). They are 270,
-550 and 1090 um wide, so each still drops 20 mV at its IREF, and the
-switches leak about 0.76 uA in all at fast_hot.
+550 and 1090 um wide, so each still drops 20 mV at its IREF. supply at
+fast_hot then gave 0.79 uA for the whole macro (CI run of commit af796d7,
+schematic).

@@ -20,4 +20,5 @@ The driver chokes return to VD, a driver supply filtered from VCC by a 6 ohm
 rsil and 20 pF of damped cap_cmim inside the core, so VD is a core port. The
 second driver's ballast was lowered to 500 ohm with a 10 pF bias bypass, which
 loads its bases at low frequency and costs little at 27 GHz. Together these
-lifted mu above 1.04 at fast_cold, the corner of highest gain.
+lifted mu to 1.058 at fast_cold, the corner of highest gain (sparam in the CI
+run of commit af796d7, schematic).
