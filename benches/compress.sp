@@ -34,14 +34,14 @@ Rgen   gen    rfin   50
 Rload  rfout  0      50
 
 .control
-save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
+save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e3) v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
 save @q.xdut.xcore.x3.xu17.xq.qnpn13g2[ic]
 tran 1p 24.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src    = v(gen)
 let out    = v(rfout)
-let vce    = v(xdut.c3)
+let vce    = v(xdut.c3) - v(xdut.e3)
 let c1     = v(xdut.c1)
 let c2     = v(xdut.c2)
 let icunit = @q.xdut.xcore.x3.xu17.xq.qnpn13g2[ic]

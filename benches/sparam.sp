@@ -31,8 +31,14 @@ let viref1_v = v(iref1)
 let viref2_v = v(iref2)
 let viref3_v = v(iref3)
 let vcc_v    = v(vccpin)
+let ve1_mv   = 1000*v(xdut.e1)
+let ve2_mv   = 1000*v(xdut.e2)
+let ve3_mv   = 1000*v(xdut.e3)
 print ic1_ma ic2_ma ic3_ma ratio1 ratio2 ratio3
 print vb1_v vb2_v vb3_v viref1_v viref2_v viref3_v vcc_v
+
+* DC drop across each emitter return
+print ve1_mv ve2_mv ve3_mv
 
 * two-port, 0.1 GHz grid
 sp lin 600 0.1e9 60e9

@@ -11,16 +11,16 @@
 * ----------------------------------------------------------------------------
 
 * VD is the filtered supply of the two driver chokes.
-.subckt clevra_core RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND IREF1 IREF2 IREF3 PD
+.subckt clevra_core RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND E1 E2 E3 IREF1 IREF2 IREF3 PD
 
 * input termination and match
 Xrin    RFIN    GND     GND             rppd w=0.5u l=3.62u    $ 2 kohm, sets RFIN and damps it below 1 GHz
 Xcin    RFIN    GND                     cap_cmim w=2.60u l=2.60u $ 11 fF shunt trim
 
 * stages
-X1     INL   C1    IREF1  PD  VCC  GND  clevra_stage1
-X2     M1    C2    IREF2  PD  VCC  GND  clevra_stage2
-X3     M2    C3    IREF3  PD  VCC  GND  clevra_stage3
+X1     INL   C1    IREF1  PD  VCC  E1  GND  clevra_stage1
+X2     M1    C2    IREF2  PD  VCC  E2  GND  clevra_stage2
+X3     M2    C3    IREF3  PD  VCC  E3  GND  clevra_stage3
 
 * shunt feedback
 Xrf1    C1      f1      GND             rppd w=1u l=0.75u      $ 264 ohm, flattens the first stage
@@ -62,14 +62,17 @@ Xvdr    vdm     GND     GND             rsil w=10u l=1u        $ 1.6 ohm
 
 * estimated wire loads
 * Plain capacitors stand for the wiring until the core is extracted, because
-* the sign-off netlist reader does not take the kit's cparasitic.
-Cwrfin   RFIN  GND  10f
-Cwinl    INL   GND  8f
-Cwc1     C1    GND  10f
-Cwm1     M1    GND  6f
-Cwc2     C2    GND  15f
-Cwm2     M2    GND  15f
-Cwc3     C3    GND  30f
-Cwoutl   OUTL  GND  10f
-Cwrfout  RFOUT GND  10f
+* the sign-off netlist reader does not take the kit's cparasitic. Each value is
+* worked from the floorplan's lengths over the kit's typical stack. A base feed
+* over an array takes 0.2 fF/um, the TopMetal1 figure of the design review of
+* the Clevra plan (LR5), and a collector strap 0.4 fF.
+Cwrfin   RFIN  GND  3f     $ 30 um TopMetal2, 5 um wide, to Rin and Cin
+Cwinl    INL   GND  9f     $ 20 um TopMetal2 lead, 34 um TopMetal1 feed to 4 units
+Cwc1     C1    GND  7f     $ 20 um TopMetal2 lead, 34 um TopMetal2 bus, 4 straps
+Cwm1     M1    GND  18f    $ 20 um TopMetal2 lead, 80 um TopMetal1 feed to 10 units
+Cwc2     C2    GND  13f    $ 20 um TopMetal2 lead, 80 um TopMetal2 bus, 10 straps
+Cwm2     M2    GND  29f    $ 20 um TopMetal2 lead, 134 um TopMetal1 feed to 36 units
+Cwc3     C3    GND  37f    $ 20 um lead and 134 um bus on TopMetal2, 20 um wide, 36 straps
+Cwoutl   OUTL  GND  3f     $ 30 um TopMetal2, 10 um wide, to Cout and Cb3
+Cwrfout  RFOUT GND  3f     $ 30 um TopMetal2, 5 um wide, to Cb3 and Rout
 .ends clevra_core

@@ -9,8 +9,8 @@
 * Unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage1_unit IN OUT VB GND
-Xq      OUT     base    GND     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
+.subckt clevra_stage1_unit IN OUT VB VEE GND
+Xq      OUT     base    VEE     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ 2.0 kohm, equal in the reference units
 Xcc     IN      base                    cap_cmim w=2.96u l=2.96u $ 14 fF, 1/4 of the series coupling
 .ends clevra_stage1_unit
@@ -19,8 +19,8 @@ Xcc     IN      base                    cap_cmim w=2.96u l=2.96u $ 14 fF, 1/4 of
 * Reference unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage1_ref VB GND
-Xq      VB      base    GND     GND     npn13G2 Nx=1           $ diode at the array's density
+.subckt clevra_stage1_ref VB VEE GND
+Xq      VB      base    VEE     GND     npn13G2 Nx=1           $ diode at the array's density
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as the array
 .ends clevra_stage1_ref
 
@@ -28,15 +28,15 @@ Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as
 * Stage
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage1 IN OUT IREF PD VCC GND
+.subckt clevra_stage1 IN OUT IREF PD VCC VEE GND
 
 * array, references at its centre
 * 4 units against 1 reference, a mirror ratio of 4, so 0.75 mA gives 3 mA
-Xu01  IN  OUT  VB  GND  clevra_stage1_unit
-Xu02  IN  OUT  VB  GND  clevra_stage1_unit
-Xr1   VB  GND  clevra_stage1_ref
-Xu03  IN  OUT  VB  GND  clevra_stage1_unit
-Xu04  IN  OUT  VB  GND  clevra_stage1_unit
+Xu01  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu02  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xr1   VB  VEE  GND  clevra_stage1_ref
+Xu03  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu04  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 
 * bias node bypass
 Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, charged in 0.6 ns from IREF

@@ -9,8 +9,8 @@
 * Unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage2_unit IN OUT VB GND
-Xq      OUT     base    GND     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
+.subckt clevra_stage2_unit IN OUT VB VEE GND
+Xq      OUT     base    VEE     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
 Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ 0.5 kohm, equal in the reference units
 Xrs     base    mid     GND             rsil w=2u l=1.51u      $ 10 ohm series loss for stability
 Xcc     IN      mid                     cap_cmim w=2.54u l=2.54u $ 10 fF, 1/10 of the series coupling
@@ -20,8 +20,8 @@ Xcc     IN      mid                     cap_cmim w=2.54u l=2.54u $ 10 fF, 1/10 o
 * Reference unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage2_ref VB GND
-Xq      VB      base    GND     GND     npn13G2 Nx=1           $ diode at the array's density
+.subckt clevra_stage2_ref VB VEE GND
+Xq      VB      base    VEE     GND     npn13G2 Nx=1           $ diode at the array's density
 Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ same ballast as the array
 .ends clevra_stage2_ref
 
@@ -29,22 +29,22 @@ Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ same ballast as
 * Stage
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage2 IN OUT IREF PD VCC GND
+.subckt clevra_stage2 IN OUT IREF PD VCC VEE GND
 
 * array, references at its centre
 * 10 units against 2 references, a mirror ratio of 5, so 1.5 mA gives 7.5 mA
-Xu01  IN  OUT  VB  GND  clevra_stage2_unit
-Xu02  IN  OUT  VB  GND  clevra_stage2_unit
-Xu03  IN  OUT  VB  GND  clevra_stage2_unit
-Xu04  IN  OUT  VB  GND  clevra_stage2_unit
-Xu05  IN  OUT  VB  GND  clevra_stage2_unit
-Xr1   VB  GND  clevra_stage2_ref
-Xr2   VB  GND  clevra_stage2_ref
-Xu06  IN  OUT  VB  GND  clevra_stage2_unit
-Xu07  IN  OUT  VB  GND  clevra_stage2_unit
-Xu08  IN  OUT  VB  GND  clevra_stage2_unit
-Xu09  IN  OUT  VB  GND  clevra_stage2_unit
-Xu10  IN  OUT  VB  GND  clevra_stage2_unit
+Xu01  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu02  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu03  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu04  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu05  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xr1   VB  VEE  GND  clevra_stage2_ref
+Xr2   VB  VEE  GND  clevra_stage2_ref
+Xu06  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu07  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu08  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu09  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu10  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 
 * bias node bypass
 Xcvb    VB      GND                     cap_cmim w=81.60u l=81.60u $ 10 pF, charged in 6.0 ns from IREF

@@ -9,8 +9,8 @@
 * Unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage3_unit IN OUT VB GND
-Xq      OUT     base    GND     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
+.subckt clevra_stage3_unit IN OUT VB VEE GND
+Xq      OUT     base    VEE     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ 2.0 kohm, equal in the reference units
 Xcc     IN      base                    cap_cmim w=1.77u l=1.77u $ 5 fF, 1/36 of the series coupling
 .ends clevra_stage3_unit
@@ -19,8 +19,8 @@ Xcc     IN      base                    cap_cmim w=1.77u l=1.77u $ 5 fF, 1/36 of
 * Reference unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage3_ref VB GND
-Xq      VB      base    GND     GND     npn13G2 Nx=1           $ diode at the array's density
+.subckt clevra_stage3_ref VB VEE GND
+Xq      VB      base    VEE     GND     npn13G2 Nx=1           $ diode at the array's density
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as the array
 .ends clevra_stage3_ref
 
@@ -28,50 +28,50 @@ Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as
 * Stage
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage3 IN OUT IREF PD VCC GND
+.subckt clevra_stage3 IN OUT IREF PD VCC VEE GND
 
 * array, references at its centre
 * 36 units against 4 references, a mirror ratio of 9, so 3 mA gives 27 mA
-Xu01  IN  OUT  VB  GND  clevra_stage3_unit
-Xu02  IN  OUT  VB  GND  clevra_stage3_unit
-Xu03  IN  OUT  VB  GND  clevra_stage3_unit
-Xu04  IN  OUT  VB  GND  clevra_stage3_unit
-Xu05  IN  OUT  VB  GND  clevra_stage3_unit
-Xu06  IN  OUT  VB  GND  clevra_stage3_unit
-Xu07  IN  OUT  VB  GND  clevra_stage3_unit
-Xu08  IN  OUT  VB  GND  clevra_stage3_unit
-Xu09  IN  OUT  VB  GND  clevra_stage3_unit
-Xu10  IN  OUT  VB  GND  clevra_stage3_unit
-Xu11  IN  OUT  VB  GND  clevra_stage3_unit
-Xu12  IN  OUT  VB  GND  clevra_stage3_unit
-Xu13  IN  OUT  VB  GND  clevra_stage3_unit
-Xu14  IN  OUT  VB  GND  clevra_stage3_unit
-Xu15  IN  OUT  VB  GND  clevra_stage3_unit
-Xu16  IN  OUT  VB  GND  clevra_stage3_unit
-Xu17  IN  OUT  VB  GND  clevra_stage3_unit
-Xu18  IN  OUT  VB  GND  clevra_stage3_unit
-Xr1   VB  GND  clevra_stage3_ref
-Xr2   VB  GND  clevra_stage3_ref
-Xr3   VB  GND  clevra_stage3_ref
-Xr4   VB  GND  clevra_stage3_ref
-Xu19  IN  OUT  VB  GND  clevra_stage3_unit
-Xu20  IN  OUT  VB  GND  clevra_stage3_unit
-Xu21  IN  OUT  VB  GND  clevra_stage3_unit
-Xu22  IN  OUT  VB  GND  clevra_stage3_unit
-Xu23  IN  OUT  VB  GND  clevra_stage3_unit
-Xu24  IN  OUT  VB  GND  clevra_stage3_unit
-Xu25  IN  OUT  VB  GND  clevra_stage3_unit
-Xu26  IN  OUT  VB  GND  clevra_stage3_unit
-Xu27  IN  OUT  VB  GND  clevra_stage3_unit
-Xu28  IN  OUT  VB  GND  clevra_stage3_unit
-Xu29  IN  OUT  VB  GND  clevra_stage3_unit
-Xu30  IN  OUT  VB  GND  clevra_stage3_unit
-Xu31  IN  OUT  VB  GND  clevra_stage3_unit
-Xu32  IN  OUT  VB  GND  clevra_stage3_unit
-Xu33  IN  OUT  VB  GND  clevra_stage3_unit
-Xu34  IN  OUT  VB  GND  clevra_stage3_unit
-Xu35  IN  OUT  VB  GND  clevra_stage3_unit
-Xu36  IN  OUT  VB  GND  clevra_stage3_unit
+Xu01  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu02  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu03  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu04  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu05  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu06  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu07  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu08  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu09  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu10  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu11  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu12  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu13  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu14  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu15  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu16  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu17  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu18  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xr1   VB  VEE  GND  clevra_stage3_ref
+Xr2   VB  VEE  GND  clevra_stage3_ref
+Xr3   VB  VEE  GND  clevra_stage3_ref
+Xr4   VB  VEE  GND  clevra_stage3_ref
+Xu19  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu20  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu21  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu22  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu23  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu24  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu25  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu26  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu27  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu28  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu29  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu30  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu31  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu32  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu33  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu34  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu35  IN  OUT  VB  VEE  GND  clevra_stage3_unit
+Xu36  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 
 * bias node bypass
 Xcvb    VB      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF, charged in 0.6 ns from IREF
