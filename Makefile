@@ -9,9 +9,10 @@ CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES     := sparam compress startup wakeup supply burst
 CORNER      ?= typical
-JOBS        ?= 2
 
-.PHONY: all venv benches tables test check pending clean
+PYTHON_EXE  ?= python3
+
+.PHONY: all venv benches tables layout layout-picture test check pending clean
 
 all: venv benches
 
@@ -25,14 +26,17 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # Benches at one corner, nominal only
-# signoff sim exits non-zero on a missed row, so every bench runs and the
-# table below tells which figures are missing or missed.
-benches: venv
+# The benches run side by side, one a core. signoff sim exits non-zero on a
+# missed row, so every bench runs and the table below tells which figures are
+# missing or missed.
+benches: venv layout
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
+	  signoff sim signoff/clevra.toml $$bench --corner $(CORNER) --samples 0 -j 1 \
+	    --out build/benches/$$bench > build/benches/$$bench.$(CORNER).log 2>&1 & \
+	done; wait
+	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim signoff/clevra.toml $$bench --corner $(CORNER) --samples 0 -j $(JOBS) \
-	    --out build/benches/$$bench > build/benches/$$bench.$(CORNER).log 2>&1 || true; \
 	  grep "^$$bench $(CORNER):" build/benches/$$bench.$(CORNER).log || tail -5 build/benches/$$bench.$(CORNER).log; \
 	done
 	@echo
@@ -42,12 +46,20 @@ benches: venv
 tables: venv
 	$(PY) tables/generate.py
 
+# Core layout
+# Each kit PCell is made in its own klayout process, under PYTHON_EXE.
+layout: venv
+	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/clevra_core.py
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/clevra_core.gds doc/clevra_core_layout.png
+
 # Tests and sign-off
 test: venv
 	$(PY) -m pytest -q tests tables
 
 # The pending list is printed first, so that the last line is the verdict.
-check: test
+check: test layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

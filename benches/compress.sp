@@ -33,9 +33,11 @@ Bgen   gen    0      V = v(env)*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
 
+* The output array's current is read on its collector bus outside the core,
+* shared by its 36 units, because the extracted core renumbers its devices.
 .control
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e3) v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
-save @q.xdut.xcore.x3.xu17.xq.qnpn13g2[ic]
+save i(l.xdut.lc3w)
 tran 1p 24.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
@@ -44,7 +46,7 @@ let out    = v(rfout)
 let vce    = v(xdut.c3) - v(xdut.e3)
 let c1     = v(xdut.c1)
 let c2     = v(xdut.c2)
-let icunit = @q.xdut.xcore.x3.xu17.xq.qnpn13g2[ic]
+let icunit = -i(l.xdut.lc3w)/36
 let vcc    = v(vccpin)
 let isup   = i(vicc) + i(viref1) + i(viref2) + i(viref3)
 set wr_singlescale

@@ -24,9 +24,8 @@ let ic3_ma   = -1000*i(l.xdut.xlc3.lw)
 let ratio1   = -i(l.xdut.xlc1.lw)/i(viref1)
 let ratio2   = -i(l.xdut.xlc2.lw)/i(viref2)
 let ratio3   = -i(l.xdut.xlc3.lw)/i(viref3)
-let vb1_v    = v(xdut.xcore.x1.vb)
-let vb2_v    = v(xdut.xcore.x2.vb)
-let vb3_v    = v(xdut.xcore.x3.vb)
+* Each bias node is read at its IREF pin, one on-switch away, because the
+* extracted core's inner nets are not reachable through clevra_pa.
 let viref1_v = v(iref1)
 let viref2_v = v(iref2)
 let viref3_v = v(iref3)
@@ -35,7 +34,7 @@ let ve1_mv   = 1000*v(xdut.e1)
 let ve2_mv   = 1000*v(xdut.e2)
 let ve3_mv   = 1000*v(xdut.e3)
 print ic1_ma ic2_ma ic3_ma ratio1 ratio2 ratio3
-print vb1_v vb2_v vb3_v viref1_v viref2_v viref3_v vcc_v
+print viref1_v viref2_v viref3_v vcc_v
 
 * DC drop across each emitter return
 print ve1_mv ve2_mv ve3_mv

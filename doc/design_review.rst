@@ -38,8 +38,9 @@ the covering run.
      - blocks a requirement
      - One density, 0.75 mA a unit, for array and reference, with equal
        ballast. Stage 3 has 34 units in the plan and 36 as built.
-     - sparam prints each IREF pin voltage and bias-node voltage (IREF pins
-       at 0.927 V at slow_cold, schematic); op1db and s21_27g at slow_cold
+     - sparam prints each IREF pin voltage, one on-switch from its bias
+       node (0.927 V at slow_cold on the first schematic); op1db and s21_27g
+       at slow_cold
    * - DR2
      - Beta of 164 to 221 at slow_hot with a mirror ratio near 60 takes 23 to
        30 % of IREF3 as base current, so stage 3 runs 14 to 25 % low and
@@ -94,7 +95,8 @@ the covering run.
        at OP1dB, outside the model's 3 mA range.
      - weakens margin
      - 0.75 mA a unit quiescent, so that the peak is near 2 mA.
-     - compress prints icunit_peak_ma
+     - compress prints icunit_peak_ma, the output array's collector bus
+       current over its 36 units
    * - DR9
      - Benches that start at zero HBT current stall on self-heating. After PD
        the supply rings for 40 to 60 ns, and units enabled within 15 ns of
@@ -110,7 +112,7 @@ the covering run.
        node part-charged, so mu could pass at a bias that the amplifier never
        has.
      - likely to fail a row, or pass one falsely
-     - sparam prints the stage currents and bias-node voltages, and its
+     - sparam prints the stage currents and the IREF pin voltages, and its
        measurement fails on the fallback.
      - sparam at every corner; tests/test_sparam.py
    * - DR11

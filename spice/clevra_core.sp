@@ -60,19 +60,4 @@ Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u
 Xvd4    VD      vdm                     cap_cmim w=57.68u l=57.68u
 Xvdr    vdm     GND     GND             rsil w=10u l=1u        $ 1.6 ohm
 
-* estimated wire loads
-* Plain capacitors stand for the wiring until the core is extracted, because
-* the sign-off netlist reader does not take the kit's cparasitic. Each value is
-* worked from the floorplan's lengths over the kit's typical stack. A base feed
-* over an array takes 0.2 fF/um, the TopMetal1 figure of the design review of
-* the Clevra plan (LR5), and a collector strap 0.4 fF.
-Cwrfin   RFIN  GND  3f     $ 30 um TopMetal2, 5 um wide, to Rin and Cin
-Cwinl    INL   GND  9f     $ 20 um TopMetal2 lead, 34 um TopMetal1 feed to 4 units
-Cwc1     C1    GND  7f     $ 20 um TopMetal2 lead, 34 um TopMetal2 bus, 4 straps
-Cwm1     M1    GND  18f    $ 20 um TopMetal2 lead, 80 um TopMetal1 feed to 10 units
-Cwc2     C2    GND  13f    $ 20 um TopMetal2 lead, 80 um TopMetal2 bus, 10 straps
-Cwm2     M2    GND  29f    $ 20 um TopMetal2 lead, 134 um TopMetal1 feed to 36 units
-Cwc3     C3    GND  37f    $ 20 um lead and 134 um bus on TopMetal2, 20 um wide, 36 straps
-Cwoutl   OUTL  GND  3f     $ 30 um TopMetal2, 10 um wide, to Cout and Cb3
-Cwrfout  RFOUT GND  3f     $ 30 um TopMetal2, 5 um wide, to Cb3 and Rout
 .ends clevra_core

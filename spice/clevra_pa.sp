@@ -17,13 +17,19 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND E1 E2 E3 IREF1 IREF2 IREF3 
 * Series wiring of the core
 * ----------------------------------------------------------------------------
 * Extraction is capacitance only, so the wiring's series R and L sit here, at
-* the core's ports. Each return includes its link from the E pin to the
-* macro's ground, which has no drawn length and is estimated apart.
-.param le1 = 8p     re1 = 0.10    $ stage 1 return, pre-layout estimate
-.param le2 = 10p    re2 = 0.10    $ stage 2 return, pre-layout estimate
-.param le3 = 12p    re3 = 0.10    $ stage 3 return, floor of design-review LR2
-.param lc3 = 10p    rc3 = 0.05    $ stage 3 collector bus, pre-layout estimate
-.param lm2 = 30p    rm2 = 0.10    $ stage 3 base feed, pre-layout estimate
+* the core's ports. Each value is the drawn path that make layout prints
+* (layout/clevra_core.py, typical sheet and via resistance, Grover's
+* inductance). Each return also carries its link from the E pin into the
+* tile's TopMetal2 ground, which has no drawn length and is estimated apart as
+* a 10 um strap of the pin's 14 um width, 3 pH and 10 mohm.
+.param le1  = 9.4p    re1  = 0.092    $ stage 1 bar to pin 6.4 pH, with the link
+.param le2  = 6.2p    re2  = 0.046    $ stage 2 bar to pin 3.2 pH, with the link
+.param le3  = 13.4p   re3  = 0.024    $ stage 3 bars and end straps 10.4 pH, with the link
+.param linl = 19.1p   rinl = 0.364    $ stage 1 base feed, 50 um, centre fed
+.param lm1  = 20.3p   rm1  = 0.168    $ stage 2 base feed, 74 um, centre fed
+.param lc2  = 4.5p    rc2  = 0.335    $ stage 2 collector bus, 76 um
+.param lm2  = 32.5p   rm2  = 0.238    $ stage 3 base feed, 110 um, centre fed
+.param lc3  = 13.5p   rc3  = 0.120    $ stage 3 collector buses and strap, 71 um
 
 * emitter returns
 Re1     E1      e1w     {re1}
@@ -33,26 +39,34 @@ Le2     e2w     GND     {le2}
 Re3     E3      e3w     {re3}
 Le3     e3w     GND     {le3}
 
-* stage 3 collector bus and base feed
-Rc3     C3      c3w     {rc3}
-Lc3w    c3w     C3X     {lc3}
+* base feeds
+Rinl    INLX    inlw    {rinl}
+Linlw   inlw    INL     {linl}
+Rm1     M1X     m1w     {rm1}
+Lm1w    m1w     M1      {lm1}
 Rm2     M2X     m2w     {rm2}
 Lm2w    m2w     M2      {lm2}
 
+* collector buses
+Rc2     C2      c2w     {rc2}
+Lc2w    c2w     C2X     {lc2}
+Rc3     C3      c3w     {rc3}
+Lc3w    c3w     C3X     {lc3}
+
 * input line
-Xtlin   RFIN    INL     GND             clevra_line z0=65.9 deg=119 $ with Cin, matches the first stage
+Xtlin   RFIN    INLX    GND             clevra_line z0=65.9 deg=119 $ with Cin, matches the first stage
 
 * chokes
 Xlc1    C1      VD                      clevra_coil l=250p rdc=0.250 $ tunes the first collector at 27 GHz
-Xlc2    C2      VD                      clevra_coil l=160p rdc=0.160 $ tunes the second collector at 27 GHz
+Xlc2    C2X     VD                      clevra_coil l=160p rdc=0.160 $ tunes the second collector at 27 GHz
 Xlc3    C3X     VCC                     clevra_coil l=447p rdc=4.500 $ narrow winding, see below
 * The output choke's winding is drawn narrow, for 4.5 ohm, so that the drop of
 * the DC current that rises under drive keeps the collector peak under 1.56 V at
 * 1.32 V. Its Q is still 15 at 27 GHz, and 5 ohm is the most that allows.
 
 * interstage series coils
-Xls1    C1      M1                      clevra_coil l=40p rdc=0.040
-Xls2    C2      M2X                     clevra_coil l=30p rdc=0.030
+Xls1    C1      M1X                     clevra_coil l=40p rdc=0.040
+Xls2    C2X     M2X                     clevra_coil l=30p rdc=0.030
 
 * output line
 Xtlout  C3X     OUTL    GND             clevra_line z0=21.5 deg=80 $ 50 to 11 ohm, near-real at the array

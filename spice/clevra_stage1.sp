@@ -42,8 +42,10 @@ Xu04  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, charged in 0.6 ns from IREF
 
 * power-down switches
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=270u l=0.3u ng=54
-+ as=5.28e-11 ad=5.13e-11 ps=301.1u pd=290.5u                  $ 27 ohm at ss -20 C, 20 mV
+* The series switch has 55 um fingers, because the extraction makes one device
+* of every finger and each one costs simulation time.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=275u l=0.3u ng=5
++ as=6.27e-11 ad=6.27e-11 ps=332.3u pd=332.3u                  $ 26 ohm at ss -20 C, 20 mV
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1

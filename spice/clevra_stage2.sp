@@ -47,11 +47,15 @@ Xu09  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu10  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 
 * bias node bypass
-Xcvb    VB      GND                     cap_cmim w=81.60u l=81.60u $ 10 pF, charged in 6.0 ns from IREF
+* The 10 pF is two halves, because cap_cmim stops at 8 pF.
+Xcvb1   VB      GND                     cap_cmim w=57.70u l=57.70u $ 5 pF, 10 pF charged in 6.0 ns from IREF
+Xcvb2   VB      GND                     cap_cmim w=57.70u l=57.70u
 
 * power-down switches
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=110
-+ as=1.06e-10 ad=1.045e-10 ps=602.4u pd=591.8u                 $ 13 ohm at ss -20 C, 20 mV
+* The series switch has 55 um fingers, because the extraction makes one device
+* of every finger and each one costs simulation time.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=10
++ as=1.254e-10 ad=1.045e-10 ps=664.6u pd=553.8u                $ 13 ohm at ss -20 C, 20 mV
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage2

@@ -77,8 +77,10 @@ Xu36  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xcvb    VB      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF, charged in 0.6 ns from IREF
 
 * power-down switches
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=1090u l=0.3u ng=218
-+ as=2.086e-10 ad=2.071e-10 ps=1183u pd=1173u                  $ 7 ohm at ss -20 C, 20 mV
+* The series switch has 55 um fingers, because the extraction makes one device
+* of every finger and each one costs simulation time.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=1100u l=0.3u ng=20
++ as=2.299e-10 ad=2.09e-10 ps=1218.4u pd=1107.6u               $ 7 ohm at ss -20 C, 20 mV
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage3

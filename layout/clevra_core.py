@@ -1,0 +1,1155 @@
+# ============================================================================
+# clevra_core.py  --  layout of the Clevra core, drawn with gdstk
+# ============================================================================
+
+import math
+import os
+import subprocess
+
+import gdstk
+import numpy
+import scipy.sparse
+import scipy.sparse.linalg
+
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD  = os.path.join(ROOT, "build", "layout")
+KIT    = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+PYTHON = os.environ.get("PYTHON_EXE", "python3")
+
+# ----------------------------------------------------------------------------
+# Devices, as sized in spice/ (um)
+# ----------------------------------------------------------------------------
+# The stage 2 bias bypass is drawn as two equal halves in parallel, because
+# the cmim PCell stops at 8 pF and MIM.g at 5625 um2 per device.
+
+DEVICES = {
+    # cell            PCell   w        l        ng     schematic instance
+    "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
+    "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
+    "s1_bypass":    ("cmim",  18.20,   18.20,   None),  # X1.Xcvb
+    "s1_series":    ("pmos",  275.0,   0.30,    5),     # X1.Xsw
+    "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
+    "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
+    "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
+    "s2_couple":    ("cmim",  2.54,    2.54,    None),  # X2.Xu*.Xcc
+    "s2_bypass":    ("cmim",  57.70,   57.70,   None),  # X2.Xcvb1, X2.Xcvb2
+    "s2_series":    ("pmos",  550.0,   0.30,    10),    # X2.Xsw
+    "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
+    "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
+    "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
+    "s3_bypass":    ("cmim",  36.46,   36.46,   None),  # X3.Xcvb
+    "s3_series":    ("pmos",  1100.0,  0.30,    20),    # X3.Xsw
+    "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
+    "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
+    "in_trim":      ("cmim",  2.60,    2.60,    None),  # Xcin
+    "fb1_res":      ("rppd",  1.00,    0.75,    None),  # Xrf1
+    "fb1_cap":      ("cmim",  25.77,   25.77,   None),  # Xcf1
+    "fb2_res":      ("rppd",  0.50,    1.86,    None),  # Xrf2
+    "fb3_res":      ("rppd",  0.50,    0.82,    None),  # Xrf3
+    "damp2_res":    ("rppd",  2.00,    0.60,    None),  # Xrd2
+    "damp2_cap":    ("cmim",  36.46,   36.46,   None),  # Xcd2
+    "out_trim":     ("cmim",  3.08,    3.08,    None),  # Xcout
+    "out_block":    ("cmim",  33.95,   33.95,   None),  # Xcb3
+    "out_term":     ("rppd",  0.50,    3.62,    None),  # Xrout
+    "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd1..Xvd4
+    "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh
+    "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr, Xvdr
+    "supply_res":   ("rsil",  2.00,    0.50,    None),  # Xrvd
+}
+
+NPN_CELL = "npn13G2"
+NPN_GDS  = os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+
+# Array order: units left, references, units right
+# Stage 3 is two mirrored rows of this order, so its four references sit at
+# the centre of the pair.
+ARRAYS = {
+    1: (2,  1, 2),
+    2: (5,  2, 5),
+    3: (9,  2, 9),
+}
+
+# ----------------------------------------------------------------------------
+# Layers and rules (um)
+# ----------------------------------------------------------------------------
+
+LAYER = {
+    "activ": (1, 0),   "poly": (5, 0),   "cont": (6, 0),   "psd": (14, 0),
+    "nwell": (31, 0),  "m1": (8, 0),     "m2": (10, 0),    "m3": (30, 0),
+    "m4": (50, 0),     "m5": (67, 0),    "tm1": (126, 0),  "tm2": (134, 0),
+    "v1": (19, 0),     "v2": (29, 0),    "v3": (49, 0),    "v4": (66, 0),
+    "tv1": (125, 0),   "tv2": (133, 0),
+}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+
+# via between a metal and the next: cut, space, lower and upper enclosure
+VIA = {
+    "m1":  ("v1",  0.19, 0.29, 0.05, 0.05),
+    "m2":  ("v2",  0.19, 0.29, 0.05, 0.05),
+    "m3":  ("v3",  0.19, 0.29, 0.05, 0.05),
+    "m4":  ("v4",  0.19, 0.29, 0.05, 0.05),
+    "m5":  ("tv1", 0.42, 0.42, 0.10, 0.42),
+    "tm1": ("tv2", 0.90, 1.06, 0.50, 0.50),
+}
+
+# Typical sheet resistance (ohm/sq), via resistance (ohm/cut) and thickness
+# (um) from the kit's sg13g2_typ.itf. The slow corner adds 10 %.
+SHEET  = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
+CUT    = {"m1": 9.0,   "m2": 9.0,   "m3": 9.0,   "m4": 9.0,   "m5": 2.2,   "tm1": 1.1}
+THICK  = {"m1": 0.42,  "m2": 0.49,  "m3": 0.49,  "m4": 0.49,  "m5": 0.49,  "tm1": 2.00,  "tm2": 3.00}
+SLOW   = 1.10
+I_UNIT = 0.70e-3  # A per unit at slow_hot
+
+GRID = 0.005
+
+# ----------------------------------------------------------------------------
+# Floorplan (um, core origin at its lower left corner)
+# ----------------------------------------------------------------------------
+# The RF band runs along the top of the core, with the arrays against its top
+# edge. The decoupling block fills the bottom, and the bias pins leave through
+# the channel at its left.
+
+PITCH     = 6.70    # unit pitch, the kit cell's width
+HEIGHT    = 128.0   # RF band height
+ROW       = HEIGHT - 14.6   # row centre of stages 1 and 2; the collector bus ends at the top edge
+ROW3      = HEIGHT - 19.0   # upper row centre of stage 3
+BAR       = {1: 8.0, 2: 8.0, 3: 8.0}   # emitter bar width
+FEED      = {1: 3.0, 2: 4.0, 3: 6.0}   # TopMetal1 base feed width
+ARRAY_X   = {1: 62.0, 2: 128.0, 3: 290.0}   # left edge of each array
+LEAD      = {1: 5.0, 2: 8.0, 3: 6.0}   # width of the TopMetal2 leads INL, M1, M2
+STUB      = 8.0     # TopMetal2 stub of the stage 2 feedback resistor
+LANDING   = 5.0     # TopMetal1 under each lead above its feed, for TopVia2
+PAD       = {1: 8.0, 2: 12.0}   # width of the collector ports of stages 1 and 2
+CAP_GAP   = 4.3     # emitter bar to the coupling capacitors and base feed
+ARM       = (10.0, 26.8)   # width and pitch of the emitter sheet over a collector bus
+KNEE      = -2.0    # top of the emitter sheet's full width, from the row centre
+CLEAR     = 2.0     # TopMetal1 and TopMetal2 kept from a crossing lead
+
+# stage 3 (um)
+MID_GAP   = 2.5     # between the coupling capacitors of the two rows
+BUS3      = 8.0     # height of each collector bus
+STRAP3    = 5.5     # half width of the collector strap over the references
+E3_STRAP  = 14.0    # width of the emitter straps at the array ends
+
+DECAP_X     = 62.0
+DECAP_PITCH = 62.0
+DECAP_TOP   = 130.0
+BAND_Y      = 146.0          # RF band origin above the decoupling block
+WIDTH       = DECAP_X + 7 * DECAP_PITCH + 2.0
+OUTPUT_X    = WIDTH - 52.0
+CORE_HEIGHT = BAND_Y + HEIGHT
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+class Sheet:
+    """Shapes of one cell, in um, raised by dy."""
+
+    def __init__(self, cell, dy=0.0):
+        self.cell = cell
+        self.dy = dy
+
+    def rect(self, layer, x0, y0, x1, y1):
+        number, datatype = LAYER[layer]
+        y0, y1 = y0 + self.dy, y1 + self.dy
+        corners = (snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.add(gdstk.rectangle(*corners, layer=number, datatype=datatype))
+
+    def cuts(self, metal, x0, y0, x1, y1):
+        via, size, space, lower, upper = VIA[metal]
+        margin = max(lower, upper)
+        count = []
+        for low, high in ((x0, x1), (y0, y1)):
+            room = high - low - 2 * margin
+            count.append(max(0, int((room + space) // (size + space) + 1e-9)))
+        if 0 in count:
+            raise ValueError(f"no {via} fits in ({x0}, {y0}, {x1}, {y1})")
+        pitch = size + space
+        left = snap((x0 + x1) / 2 - (count[0] * pitch - space) / 2)
+        bottom = snap((y0 + y1) / 2 - (count[1] * pitch - space) / 2)
+        for i in range(count[0]):
+            for j in range(count[1]):
+                x, y = round(left + i * pitch, 4), round(bottom + j * pitch, 4)
+                self.rect(via, x, y, x + size, y + size)
+        return count[0] * count[1]
+
+    def stack(self, low, high, x0, y0, x1, y1):
+        """Metals low to high on one box, with every via between. Returns the cuts of each via."""
+        metals = METALS[METALS.index(low):METALS.index(high) + 1]
+        for metal in metals:
+            self.rect(metal, x0, y0, x1, y1)
+        return {metal: self.cuts(metal, x0, y0, x1, y1) for metal in metals[:-1]}
+
+    def label(self, layer, text, x, y):
+        number, _ = LAYER[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y + self.dy)), layer=number, texttype=25))
+
+    def place(self, device, x, y, turned=False):
+        """A device at (x, y), turned by 90 degrees counter-clockwise if asked."""
+        rotation = math.pi / 2 if turned else 0.0
+        self.cell.add(gdstk.Reference(device.cell, (snap(x), snap(y + self.dy)), rotation=rotation))
+        return device.moved(snap(x), snap(y), turned)
+
+    def refer(self, cell, x, y, mirrored=False):
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y + self.dy)), x_reflection=mirrored))
+
+    def merged(self, layer, boxes):
+        """The union of boxes (x0, y0, x1, y1) on one layer."""
+        number, datatype = LAYER[layer]
+        shapes = [gdstk.rectangle((snap(x0), snap(y0 + self.dy)), (snap(x1), snap(y1 + self.dy))) for x0, y0, x1, y1 in boxes]
+        for polygon in gdstk.boolean(shapes, [], "or", layer=number, datatype=datatype):
+            self.cell.add(polygon)
+
+
+class Device:
+    """A kit cell and the boxes of its terminals, in its own frame."""
+
+    def __init__(self, cell, boxes=None):
+        self.cell = cell
+        self.boxes = boxes if boxes is not None else {}
+
+    def pads(self, layer):
+        """Bounding boxes of one layer's shapes, bottom first. The PCells draw
+        some shapes twice, so equal boxes count once."""
+        if layer not in self.boxes:
+            number, datatype = LAYER[layer]
+            found = {tuple(numpy.round(polygon.bounding_box(), 4).flatten()) for polygon in
+                     self.cell.get_polygons(layer=number, datatype=datatype)}
+            self.boxes[layer] = sorted(found, key=lambda box: (box[1], box[0]))
+        return self.boxes[layer]
+
+    def moved(self, x, y, turned=False):
+        placed = Device(self.cell)
+        for layer in LAYER:
+            boxes = self.pads(layer)
+            if turned:
+                boxes = [(-y1, x0, -y0, x1) for x0, y0, x1, y1 in boxes]
+            placed.boxes[layer] = [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in boxes]
+        return placed
+
+
+def make_pcell(kind, name, parameters):
+    """A kit PCell, made in its own klayout process into build/layout/NAME.gds."""
+    target = os.path.join(BUILD, f"{name}.gds")
+    subprocess.run([PYTHON, os.path.join(ROOT, "layout", "pcells.py"), kind, name, target, *parameters], check=True)
+    found = gdstk.read_gds(target)
+    return next(cell for cell in found.cells if cell.name == name), found.cells
+
+
+# ----------------------------------------------------------------------------
+# Unit and reference cells
+# ----------------------------------------------------------------------------
+# Heights are from the row centre (the npn13G2 origin). The kit cell has its
+# collector on Metal1 at the top, its base on Metal1 at the bottom and its
+# emitter on a Metal2 pad at the centre. Stage 3 puts its bias rail between
+# the ballasts and the coupling capacitors, so that the rail stays clear of
+# the base feed that the two rows share.
+
+BAR_TOP   = -4.40            # top of the emitter bar
+COLLECTOR = 4.60             # bottom of the collector bus
+JUMP      = (-2.45, -1.55)   # base jumper lane, Metal3 over the bar
+TAP       = (-0.95, 1.20)    # emitter tap lane, Metal2 to Metal4
+RETURN    = (1.55, 2.45)     # reference collector lane, Metal3 to the rail
+SEGMENT   = (JUMP[1] + 0.6, PITCH + JUMP[0] - 0.6)   # Metal4 and Metal5 of the bar
+STACK     = (-0.7, COLLECTOR, 0.7, COLLECTOR + 3.0)    # collector stack up to the bus, narrow for its load
+
+
+def frame(stage, parts):
+    """Heights of one stage's base network, the same for units and references."""
+    bottom = BAR_TOP - BAR[stage]
+    landing = (bottom - 1.75, bottom - 1.10)
+    ballast = parts[f"s{stage}_ballast"]
+    ballast_y = landing[1] - 0.1 - ballast.pads("m1")[-1][3]
+    lowest = ballast_y + ballast.pads("m1")[0][1]
+    side = DEVICES[f"s{stage}_couple"][1]
+    found = {"bottom": bottom, "landing": landing, "ballast_y": ballast_y}
+    if stage == 2:
+        loss = parts["s2_loss"]
+        loss_y = landing[1] - 0.1 - loss.pads("m1")[-1][3]
+        mid = loss.pads("m1")[0]
+        found["loss_y"] = loss_y
+        found["mid"] = (mid[0] - 1.0, loss_y + mid[1] - 0.8, mid[2] - 1.0, loss_y + mid[3])
+        cap_y = found["mid"][1] + 0.5 - 0.6 - side
+    elif stage == 1:
+        cap_y = bottom - CAP_GAP - side
+    if stage == 3:
+        found["rail"] = (lowest - 1.6, lowest - 0.6)
+        cap_y = found["rail"][0] - 0.8 - side
+    else:
+        rail_top = min(lowest, cap_y - 0.6) - 1.0
+        found["rail"] = (rail_top - 1.0, rail_top)
+    found["cap_y"] = cap_y
+    found["mim_top"] = cap_y + side
+    found["feed"] = (found["mim_top"] - 0.065 - FEED[stage], found["mim_top"] - 0.065)
+    return found
+
+
+def unit_cell(library, stage, reference, parts, heights):
+    cell = library.new_cell(f"stage{stage}_{'reference' if reference else 'unit'}")
+    draw = Sheet(cell)
+    bottom, landing, rail = heights["bottom"], heights["landing"], heights["rail"]
+    cell.add(gdstk.Reference(parts["npn"].cell, (0, 0)))
+
+    # collector
+    if reference:
+        draw.rect("m1", -0.925, 1.01, 0.925, 5.5)
+        draw.rect("m1", -0.925, COLLECTOR, RETURN[1], 5.5)
+        draw.stack("m1", "m3", RETURN[0], COLLECTOR, RETURN[1], 5.5)
+        draw.rect("m3", RETURN[0], rail[0], RETURN[1], 5.5)
+        draw.stack("m2", "m3", RETURN[0], rail[0], RETURN[1], rail[1])
+    else:
+        draw.rect("m1", -0.3, 1.01, 0.3, COLLECTOR + 0.2)
+        draw.stack("m1", "tm1", *STACK)
+
+    # base jumper over the emitter bar
+    draw.rect("m1", JUMP[0], -1.26, -0.975, -1.02)
+    draw.stack("m1", "m3", JUMP[0], -1.66, JUMP[1], -1.02)
+    draw.rect("m3", JUMP[0] + 0.2, landing[0], JUMP[1] - 0.2, -1.02)
+    top = "m5" if stage != 2 and not reference else "m3"
+    draw.stack("m1", top, JUMP[0], landing[0], JUMP[1], landing[1])
+
+    # emitter tap up to the Metal4 strip over the bar
+    draw.stack("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
+
+    # ballast to the bias rail
+    ballast = draw.place(parts[f"s{stage}_ballast"], -2.25, heights["ballast_y"])
+    lower = ballast.pads("m1")[0]
+    draw.rect("m1", lower[0], rail[1] - 0.2, lower[2], lower[3])
+    if reference:
+        return cell
+
+    # series loss and coupling capacitor
+    side = DEVICES[f"s{stage}_couple"][1]
+    if stage == 2:
+        loss = draw.place(parts["s2_loss"], -1.0, heights["loss_y"])
+        upper = loss.pads("m1")[-1]
+        draw.rect("m1", JUMP[1] - 0.1, upper[1], upper[0] + 0.1, upper[3])
+        draw.stack("m1", "m5", *heights["mid"])
+    else:
+        draw.rect("m5", JUMP[0], heights["cap_y"] + side + 0.1, -0.9, landing[1])
+    draw.place(parts[f"s{stage}_couple"], -0.4, heights["cap_y"])
+    return cell
+
+
+# ----------------------------------------------------------------------------
+# Arrays
+# ----------------------------------------------------------------------------
+
+def pieces(low, high, gaps):
+    """The parts of (low, high) outside every gap."""
+    found = [(low, high)]
+    for gap_low, gap_high in gaps:
+        found = [part for a, b in found for part in ((a, min(b, gap_low)), (max(a, gap_high), b)) if part[1] - part[0] > 0.5]
+    return found
+
+
+def bar(draw, stage, centres, x0, x1, y0, y1, gaps, segment_y):
+    """Emitter bar on Metal1 and Metal2, Metal4 to TopMetal1 between the base
+    jumpers, TopMetal1 along its length and TopMetal2 except at the gaps,
+    where a lead crosses on TopMetal2."""
+    draw.stack("m1", "m2", x0, y0, x1, y1)
+    for x in centres:
+        draw.stack("m4", "tm1", x + SEGMENT[0], segment_y[0], min(x + SEGMENT[1], x1), segment_y[1])
+    draw.rect("tm1", x0, y0, x1, y1)
+    for a, b in pieces(x0, x1, gaps):
+        draw.stack("tm1", "tm2", a, y0, b, y1)
+
+
+def array(draw, stage, cells, heights, ports):
+    """Places one stage's row and draws its bar, straps, rail, buses and leads.
+    The base feed is fed at its centre by a TopMetal2 lead over the
+    references, and the collector port sits beside that lead."""
+    left, middle, right = ARRAYS[stage]
+    kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
+    x0 = ARRAY_X[stage]
+    centres = [x0 + PITCH / 2 + k * PITCH for k in range(len(kinds))]
+    x1 = x0 + len(kinds) * PITCH
+    centre = (x0 + x1) / 2
+    bottom, rail, feed = heights["bottom"], heights["rail"], heights["feed"]
+    for kind, x in zip(kinds, centres):
+        draw.refer(cells[kind], x, ROW)
+    lead = (centre - LEAD[stage] / 2, centre + LEAD[stage] / 2)
+    pad = (lead[1] + 3.0, lead[1] + 3.0 + PAD[stage])
+    gap = (lead[0] - CLEAR, lead[1] + CLEAR)
+
+    # emitter bar and one strap per emitter
+    bar(draw, stage, centres, x0 - 0.5, x1 + 0.5, ROW + bottom, ROW + BAR_TOP, [gap], (ROW + bottom, ROW + BAR_TOP))
+    for x in centres:
+        draw.rect("m2", x - 0.9, ROW + BAR_TOP - 0.2, x + 1.3, ROW - 0.6)
+
+    # bias rail
+    draw.stack("m1", "m2", x0 - 0.5, ROW + rail[0], x1 + 0.5, ROW + rail[1])
+
+    # collector bus and its port
+    units = [x for kind, x in zip(kinds, centres) if kind == "unit"]
+    draw.rect("tm1", units[0] - 1.2, ROW + COLLECTOR, units[-1] + 1.2, HEIGHT)
+    draw.stack("tm1", "tm2", pad[0], ROW + COLLECTOR + 2.0, pad[1], HEIGHT)
+    draw.label("tm2", f"C{stage}", (pad[0] + pad[1]) / 2, HEIGHT - 3.0)
+
+    # emitter sheet on TopMetal2, clear of the lead
+    # Over the bus it runs in arms, which keeps the collector's load to the
+    # emitter return low.
+    knee = ROW + KNEE
+    boxes = [(a, ROW + bottom, b, knee) for a, b in pieces(x0 - 0.5, x1 + 0.5, [gap])]
+    arms = []
+    for low, high in ((x0 - 0.5, gap[0] - 1.0), (pad[1] + 3.0, x1 + 0.5)):
+        if high - low < 4.0:
+            continue
+        width = min(ARM[0], high - low)
+        count = int((high - low - width) // ARM[1]) + 1
+        step = (high - low - width) / (count - 1) if count > 1 else 0.0
+        arms += [(low + k * step, low + k * step + width) for k in range(count)]
+    boxes += [(a, knee - 0.5, b, HEIGHT) for a, b in arms]
+    draw.merged("tm2", boxes)
+    draw.label("tm2", f"E{stage}", (arms[0][0] + arms[0][1]) / 2, HEIGHT - 3.0)
+
+    # base feed on TopMetal1 and its lead from the top edge
+    # The stub at the left end carries only the feedback resistor of stage 2.
+    stub = (x0 - 5.5 - STUB, x0 - 5.5)
+    draw.rect("tm1", stub[0] - 1.0, ROW + feed[0], x1 + 0.5, ROW + feed[1])
+    if stage == 2:
+        draw.rect("tm2", stub[0], ROW + feed[0], stub[1], ROW - 1.0)
+        draw.rect("tm1", stub[0], ROW + feed[0], stub[1], ROW + feed[1] + LANDING)
+        draw.cuts("tm1", stub[0], ROW + feed[0], stub[1], ROW + feed[1] + LANDING)
+    landing = min(ROW + feed[1] + LANDING, ROW + bottom - 1.7)
+    draw.rect("tm2", lead[0], ROW + feed[0], lead[1], HEIGHT)
+    draw.rect("tm1", lead[0], ROW + feed[0], lead[1], landing)
+    draw.cuts("tm1", lead[0], ROW + feed[0], lead[1], landing)
+    draw.label("tm2", ports[stage], centre, HEIGHT - 3.0)
+
+    # bias line from the rail centre
+    draw.stack("m2", "m3", centre - 0.6, ROW + rail[0], centre + 0.6, ROW + rail[1])
+    return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "stub": stub,
+            "pad": pad, "arms": arms, "feed": feed, "rail": rail, "bottom": bottom, "bus": units[0] - 1.2,
+            "bus_end": units[-1] + 1.2, "line_x": centre, "line_y": ROW + rail[0]}
+
+
+def array3(draw, cells, heights, parts):
+    """Stage 3: two mirrored rows that share one base feed between them. Each
+    row has its own emitter bar and collector bus, the upper bus along the top
+    edge. A TopMetal2 strap over the references joins the lower bus to the
+    upper one at the port C3, and the lead M2 comes up beside it."""
+    left, middle, right = ARRAYS[3]
+    kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
+    x0 = ARRAY_X[3]
+    centres = [x0 + PITCH / 2 + k * PITCH for k in range(len(kinds))]
+    x1 = x0 + len(kinds) * PITCH
+    centre = (x0 + x1) / 2
+    bottom, rail, cap_y = heights["bottom"], heights["rail"], heights["cap_y"]
+    side = DEVICES["s3_couple"][1]
+    upper = ROW3
+    lower = ROW3 + 2 * cap_y - MID_GAP
+    feed = (upper + cap_y - MID_GAP - side + 0.065, upper + cap_y + side - 0.065)
+
+    def flipped(row, y0, y1):
+        return (row - y1, row - y0) if row == lower else (row + y0, row + y1)
+
+    for row in (upper, lower):
+        for kind, x in zip(kinds, centres):
+            draw.refer(cells[kind], x, row, mirrored=row == lower)
+    strap = (centre - STRAP3, centre + STRAP3)
+    lead = (strap[0] - 5.0 - LEAD[3], strap[0] - 5.0)
+    gaps = {upper: [(lead[0] - CLEAR, strap[1] + CLEAR)], lower: [(strap[0] - CLEAR, strap[1] + CLEAR)]}
+    ends = ((x0 - 1.0 - E3_STRAP, x0 - 1.0), (x1 + 1.0, x1 + 1.0 + E3_STRAP))
+
+    # emitter bars, straps and rails
+    for row in (upper, lower):
+        y0, y1 = flipped(row, bottom, BAR_TOP)
+        bar(draw, 3, centres, ends[0][1], ends[1][0], y0, y1, gaps[row], (y0, y1))
+        for x in centres:
+            strap_y = flipped(row, BAR_TOP - 0.2, -0.6)
+            draw.rect("m2", x - 0.9, strap_y[0], x + 1.3, strap_y[1])
+        rail_y = flipped(row, *rail)
+        draw.stack("m1", "m2", x0 - 0.5, rail_y[0], x1 + 0.5, rail_y[1])
+
+    # rails joined under the strap, bias line down from a lower reference
+    top_rail, bottom_rail = flipped(upper, *rail), flipped(lower, *rail)
+    draw.stack("m2", "m3", centre - 0.6, top_rail[0], centre + 0.6, top_rail[1])
+    draw.stack("m2", "m3", centre - 0.6, bottom_rail[0], centre + 0.6, bottom_rail[1])
+    draw.rect("m3", centre - 0.6, bottom_rail[0], centre + 0.6, top_rail[1])
+    line_x = centre + PITCH / 2 + (RETURN[0] + RETURN[1]) / 2
+
+    # emitter straps at the array ends, up to the pins E3 on the top edge
+    for a, b in ends:
+        draw.stack("m1", "tm2", a, flipped(lower, bottom, BAR_TOP)[0], b, HEIGHT)
+    draw.label("tm2", "E3", (ends[0][0] + ends[0][1]) / 2, HEIGHT - 3.0)
+
+    # collector buses, the strap between them and the port
+    units = [x for kind, x in zip(kinds, centres) if kind == "unit"]
+    bus = (units[0] - 1.2, units[-1] + 1.2)
+    resistor_x = lead[0] + 1.1
+    island = (resistor_x - 1.0, upper + 15.0, resistor_x + 1.0, upper + 17.0)
+    top_bus = (upper + COLLECTOR, upper + COLLECTOR + BUS3)
+    low_bus = (lower - COLLECTOR - BUS3, lower - COLLECTOR)
+    for y0, y1 in (top_bus, low_bus):
+        draw.rect("tm1", bus[0], y0, bus[1], y1)
+        draw.cuts("tm1", strap[0], y0, strap[1], y1)
+    draw.rect("tm2", strap[0], low_bus[0], strap[1], HEIGHT)
+    draw.label("tm2", "C3", centre, HEIGHT - 3.0)
+
+    # shared base feed and its lead
+    draw.rect("tm1", x0 + 1.0, feed[0], x1 - 1.0, feed[1])
+    draw.rect("tm2", lead[0], feed[0], lead[1], HEIGHT)
+    draw.cuts("tm1", lead[0], feed[0], lead[1], feed[1])
+    draw.label("tm2", "M2", (lead[0] + lead[1]) / 2, HEIGHT - 3.0)
+
+    # output feedback resistor under the lead, its upper end above the bus
+    resistor = draw.place(parts["fb3_res"], resistor_x - 0.25, upper + 10.6)
+    low, high = resistor.pads("m1")
+    draw.rect("m1", low[0], upper + 8.6, low[2], low[3])
+    draw.stack("m1", "tm1", resistor_x - 0.75, upper + 8.6, resistor_x + 0.75, upper + 9.9)
+    draw.rect("m1", high[0], high[1], high[2], island[1] + 0.5)
+    draw.stack("m1", "tm1", *island)
+    draw.cuts("tm1", *island)
+    return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "strap": strap,
+            "ends": ends, "feed": feed, "rail": rail, "bottom": bottom, "bus": bus[0], "bus_end": bus[1],
+            "upper": upper, "lower": lower, "low_bus": low_bus, "gaps": gaps,
+            "line_x": line_x, "line_y": lower - COLLECTOR - 0.5}
+
+
+# ----------------------------------------------------------------------------
+# Bias blocks: series and shunt switches, bypass capacitor
+# ----------------------------------------------------------------------------
+
+GND_RAIL  = (0.5, 4.5)    # Metal1 and Metal2 ground rail over a substrate tie, in the band and below
+PD_LINE   = (6.0, 7.0)    # Metal4
+VCC_LINE  = (8.5, 9.5)    # Metal4
+WELL_Y    = 11.5          # NWell tie under each series switch
+SOURCE    = (13.0, 14.6)  # Metal2 and Metal3 source bus under each series switch
+SERIES_Y  = 15.2          # series switch, turned so that its fingers run along x
+SWITCH_Y  = 14.0          # shunt switch
+COLUMN    = (2.0, 4.5)    # width and pitch of the Metal2 and Metal3 straps across the fingers
+BIAS_UP   = 1.6           # Metal3 bias line centre over the series switch
+BYPASS_Y  = 24.0          # bias bypass tap, under the capacitors
+
+BIAS = {
+    # stage   switch x   bypass origins                    pin x
+    1:      (8.0,      [(20.6, 40.0)],                  34.0),
+    2:      (100.0,    [(94.6, 28.1), (156.6, 28.1)],    136.0),
+    3:      (300.0,    [(OUTPUT_X + 10.0, 28.0)],       352.0),
+}
+
+# Bias pins on the bottom edge of the core: pad x and, for a pin that crosses
+# to the channel, the core height of its Metal4 track
+PINS = {
+    # pin      pad x   track y
+    "PD":     (10.0,  None),
+    "IREF1":  (34.0,  None),
+    "IREF2":  (46.0,  141.0),
+    "IREF3":  (22.0,  136.5),
+}
+
+
+def pin(draw, name, x, low="m3"):
+    """A TopMetal2 pin on the bottom edge, stacked down to a lower metal."""
+    draw.rect("tm2", x - 5.0, 0.0, x + 5.0, 5.0)
+    draw.stack(low, "tm2", x - 4.0, 0.5, x + 4.0, 4.5)
+    draw.label("tm2", name, x, 2.5)
+
+
+def bottom_pin(core, name, band_x, band_y):
+    """Metal3 from a point of the band to the pin, through the channel on a
+    Metal4 track where the pad lies elsewhere."""
+    pad_x, track = PINS[name]
+    top = BAND_Y + band_y
+    if track is not None:
+        core.rect("m3", band_x - 1.0, track, band_x + 1.0, top)
+        core.stack("m3", "m4", band_x - 1.0, track, band_x + 1.0, track + 1.5)
+        core.rect("m4", pad_x - 1.0, track, band_x + 1.0, track + 1.5)
+        core.stack("m3", "m4", pad_x - 1.0, track, pad_x + 1.0, track + 1.5)
+        top = track + 1.5
+    core.rect("m3", pad_x - 1.0, 0.5, pad_x + 1.0, top)
+    pin(core, name, pad_x)
+
+
+def ground(draw, x0, x1, top):
+    """A Metal5 strap from a capacitor's bottom plate down to the ground rail."""
+    draw.rect("m5", x0, GND_RAIL[0], x1, top)
+    draw.stack("m2", "m5", x0, GND_RAIL[0], x1, GND_RAIL[1])
+
+
+def bias(draw, stage, parts, ties, line_x, rail_y):
+    switch_x, bypasses, pin_x = BIAS[stage]
+    _, width, _, fingers = DEVICES[f"s{stage}_series"]
+    series = draw.place(parts[f"s{stage}_series"], switch_x + width / fingers, SERIES_Y, turned=True)
+    strips, gates = series.pads("m1"), series.pads("poly")
+    left, right, top = strips[0][0], strips[0][2], strips[-1][3] + 0.07
+    bias_y = top + BIAS_UP
+
+    # source and drain straps across the fingers
+    # Even strips go down to the source bus and odd ones up to the bias line.
+    middles = [(strip[1] + strip[3]) / 2 for strip in strips]
+    for middle in middles:
+        draw.rect("m1", left, middle - 0.15, right, middle + 0.15)
+    count = int((right - left - COLUMN[0]) // COLUMN[1]) + 1
+    start = (left + right - (count - 1) * COLUMN[1] - COLUMN[0]) / 2
+    for column in range(count):
+        x0 = start + column * COLUMN[1]
+        x1 = x0 + COLUMN[0]
+        own = middles[column % 2::2]
+        for middle in own:
+            draw.cuts("m1", x0, middle - 0.15, x1, middle + 0.15)
+        y0, y1 = (SOURCE[0], own[-1] + 0.15) if column % 2 == 0 else (own[0] - 0.15, bias_y + 1.0)
+        draw.rect("m2", x0, y0, x1, y1)
+        draw.rect("m3", x0, y0, x1, y1)
+        draw.cuts("m2", x0, max(y0, SOURCE[1] + 0.25), x1, y1)
+    draw.stack("m2", "m3", left, SOURCE[0], right, SOURCE[1])
+
+    # gates joined by a poly bar at the right end
+    draw.rect("poly", right + 0.10, gates[0][1], right + 0.60, gates[-1][3])
+    for gate in gates:
+        middle = (gate[1] + gate[3]) / 2
+        draw.rect("cont", right + 0.27, middle - 0.08, right + 0.43, middle + 0.08)
+    stub = (right + 1.4, right + 2.0)
+    draw.rect("m1", right + 0.22, gates[0][1], right + 0.48, gates[-1][3])
+    draw.rect("m1", right + 0.22, SWITCH_Y + 2.6, stub[1] + 0.4, SWITCH_Y + 3.3)
+    draw.stack("m1", "m3", stub[0], SWITCH_Y + 2.6, stub[1] + 0.4, SWITCH_Y + 3.3)
+    draw.rect("m3", stub[0], PD_LINE[0], stub[1], SWITCH_Y + 3.3)
+    draw.stack("m3", "m4", stub[0], PD_LINE[0], stub[1], PD_LINE[1])
+
+    # NWell tie to VCC
+    tie = draw.place(ties[stage], switch_x, WELL_Y)
+    strip = tie.pads("m1")[0]
+    draw.rect("nwell", left - 0.31, WELL_Y - 0.24, right + 0.31, top + 0.31)
+    draw.stack("m1", "m4", strip[0] + 1.0, strip[1], strip[0] + 3.0, strip[3])
+    draw.rect("m4", strip[0] + 1.0, VCC_LINE[0], strip[0] + 3.0, strip[3])
+
+    # shunt switch, its substrate tie and its gate
+    x = right + 4.0
+    draw.place(parts[f"s{stage}_shunt"], x, SWITCH_Y)
+    draw.rect("poly", x + 0.255, SWITCH_Y + 2.10, x + 0.555, SWITCH_Y + 2.60)
+    draw.rect("cont", x + 0.325, SWITCH_Y + 2.27, x + 0.485, SWITCH_Y + 2.43)
+    draw.rect("m1", x + 0.275, SWITCH_Y + 2.22, x + 0.535, SWITCH_Y + 2.75)
+    draw.stack("m1", "m3", x - 0.2, SWITCH_Y + 2.6, x + 0.8, SWITCH_Y + 3.3)
+    draw.rect("m3", stub[0], SWITCH_Y + 2.6, x + 0.8, SWITCH_Y + 3.3)
+    draw.rect("m1", x + 0.58, SWITCH_Y + 0.3, x + 1.9, SWITCH_Y + 1.7)
+    draw.stack("m1", "m3", x + 1.1, SWITCH_Y + 0.3, x + 1.9, SWITCH_Y + 1.7)
+    draw.rect("m3", x + 1.1, SWITCH_Y + 0.3, x + 1.9, bias_y + 0.5)
+    substrate = draw.place(ties["shunt"], x - 0.5, SWITCH_Y - 2.6)
+    contact = substrate.pads("m1")[0]
+    draw.rect("m1", x + 0.07, contact[1], x + 0.23, SWITCH_Y + 0.5)
+    draw.stack("m1", "m2", *contact)
+    draw.rect("m2", contact[0], GND_RAIL[0], contact[2], contact[3])
+
+    # bias line: rail centre, series drain straps, shunt drain, bypass
+    taps = [line_x, left + 1.0, right - 1.0, x + 1.5]
+    draw.stack("m3", "m4", line_x - 2.0, bias_y - 1.0, line_x + 1.0, rail_y)
+    for origin in bypasses:
+        cap = draw.place(parts[f"s{stage}_bypass"], *origin)
+        plate, metal5 = cap.pads("tm1")[0], cap.pads("m5")[0]
+        if origin is not bypasses[0]:
+            first = placed[0]
+            draw.rect("tm1", first[0][2] - 1.0, plate[1] + 20.0, plate[0] + 1.0, plate[1] + 30.0)
+            draw.rect("m5", first[1][2] - 1.0, metal5[1] + 20.0, metal5[0] + 1.0, metal5[1] + 30.0)
+            continue
+        placed = [(plate, metal5)]
+        sx = plate[0] + 4.0
+        draw.stack("m3", "tm1", sx, BYPASS_Y - 0.5, sx + 2.6, BYPASS_Y + 2.2)
+        draw.rect("tm1", sx, BYPASS_Y - 0.5, sx + 2.6, plate[1] + 1.5)
+        draw.rect("m3", sx, min(bias_y, BYPASS_Y) - 0.5, sx + 2.6, max(bias_y, BYPASS_Y) + 0.5)
+        taps.append(sx + 1.3)
+        ground(draw, metal5[0] + 0.5, metal5[0] + 3.5, metal5[1] + 1.0)
+    draw.rect("m3", min(taps) - 1.0, bias_y - 1.0, max(taps) + 1.0, bias_y + 1.0)
+
+    # reference current pin, through the channel to the bottom edge
+    draw.rect("m3", pin_x - 1.0, 0.0, pin_x + 1.0, SOURCE[1])
+    return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4, "tie": strip[0] + 3.0,
+            "line": bias_y}
+
+
+# ----------------------------------------------------------------------------
+# Supply decoupling and the driver supply filter
+# ----------------------------------------------------------------------------
+# Two rows of seven places below the RF band. Columns 0 and 1 hold the VD
+# filter, column 2 the undamped 27 GHz capacitor over a place for the three
+# rsil, and columns 3 to 6 the damped VCC capacitors. TopMetal2 combs join the
+# top plates at the bottom edge, and the arm of column 2 carries VCC up to the
+# band.
+
+def decoupling(draw, parts):
+    def place(column, row):
+        return DECAP_X + column * DECAP_PITCH, 6.0 + row * DECAP_PITCH
+
+    plates = {}
+    for column in range(7):
+        for row in range(2):
+            x, y = place(column, row)
+            if column == 2 and row == 0:
+                continue
+            name = "decouple_rf" if column == 2 else "decouple"
+            offset = 0.6 + (DEVICES["decouple"][1] - DEVICES[name][1]) / 2
+            cap = draw.place(parts[name], x + offset, y + offset)
+            plates[column, row] = (cap.pads("tm1")[0], cap.pads("m5")[0])
+
+    # bottom plates: vdm in columns 0 and 1, dmp in columns 3 to 6
+    for columns in ((0, 1), (3, 4, 5, 6)):
+        for column in columns:
+            low, high = plates[column, 0][1], plates[column, 1][1]
+            middle = (low[0] + low[2]) / 2
+            draw.rect("m5", middle - 10.0, low[3] - 1.0, middle + 10.0, high[1] + 1.0)
+        for column in columns[:-1]:
+            for row in range(2):
+                low, high = plates[column, row][1], plates[column + 1, row][1]
+                middle = (low[1] + low[3]) / 2
+                draw.rect("m5", low[2] - 1.0, middle - 10.0, high[0] + 1.0, middle + 10.0)
+
+    # top plate combs
+    for name, columns in (("VD", (0, 1)), ("VCC", (2, 3, 4, 5, 6))):
+        arms = []
+        for column in columns:
+            x, _ = place(column, 0)
+            middle = x + 29.4
+            arms.append((middle - 12.5, middle + 12.5))
+            draw.rect("tm2", middle - 12.5, 0.0, middle + 12.5, DECAP_TOP - 2.0)
+            for row in range(2):
+                if (column, row) in plates:
+                    plate = plates[column, row][0]
+                    draw.cuts("tm1", middle - 12.5, plate[1] + 1.0, middle + 12.5, plate[3] - 1.0)
+        draw.rect("tm2", arms[0][0], 0.0, arms[-1][1], 8.0)
+        draw.label("tm2", name, arms[0][0] + 3.0, 3.0)
+
+    # place under column 2: supply resistor, VD and VCC dampers
+    x, y = place(2, 0)
+    supply = draw.place(parts["supply_res"], x + 4.0, y + 34.0)
+    low, high = supply.pads("m1")
+    draw.rect("m1", low[0], y + 26.0, low[2], low[3])
+    draw.stack("m1", "tm1", x + 3.5, y + 26.0, x + 6.5, y + 28.8)
+    draw.rect("tm1", plates[1, 0][0][2] - 2.0, y + 26.0, x + 6.5, y + 28.8)
+    draw.rect("m1", high[0], high[1], high[2], y + 41.8)
+    draw.stack("m1", "tm1", x + 3.5, y + 39.0, x + 6.5, y + 41.8)
+    draw.rect("tm1", x + 3.5, y + 39.0, x + 54.0, y + 41.8)
+
+    for offset, plate, reach in ((10.0, plates[1, 0][1], "left"), (34.0, plates[3, 0][1], "right")):
+        damper = draw.place(parts["decouple_res"], x + offset, y + 14.0)
+        low, high = damper.pads("m1")
+        draw.rect("m1", low[0], GND_RAIL[0], low[0] + 2.0, low[3])
+        draw.stack("m1", "m5", high[0], high[1], high[2], high[3] + 0.6)
+        if reach == "left":
+            draw.rect("m5", plate[2] - 2.0, high[1], high[2], high[3] + 2.5)
+        else:
+            draw.rect("m5", high[0], high[1], plate[0] + 2.0, high[3] + 2.5)
+
+    rf_plate, rf_bottom = plates[2, 1]
+    ground(draw, x + 26.0, x + 29.0, rf_bottom[1] + 1.0)
+    draw.rect("tm1", x + 50.0, y + 39.0, x + 54.0, rf_plate[1] + 2.0)
+
+    # VCC up to the band's Metal4 line, clear of the damping capacitor's ground
+    middle = x + 29.4
+    draw.rect("tm2", middle - 12.5, DECAP_TOP - 10.0, middle, BAND_Y + VCC_LINE[1] + 1.1)
+    draw.stack("m4", "tm2", middle - 12.5, BAND_Y + VCC_LINE[0] - 0.9, middle, BAND_Y + VCC_LINE[1] + 1.1)
+    return middle
+
+
+# ----------------------------------------------------------------------------
+# Input, feedback, collector damping and output
+# ----------------------------------------------------------------------------
+
+def feedback(draw, device, x, inner, outer):
+    """A feedback resistor under a lead: its upper end to a collector bus on
+    TopMetal1 at x = inner, its lower end stacked to outer (a metal name) or
+    strapped on TopMetal1 to x = outer."""
+    resistor = draw.place(device, x, ROW + 1.0)
+    low, high = resistor.pads("m1")
+    middle = (low[0] + low[2]) / 2
+    draw.rect("m1", high[0], high[1], high[2], ROW + 6.5)
+    draw.stack("m1", "tm1", middle - 1.5, ROW + 5.0, middle + 1.5, ROW + 8.0)
+    draw.rect("tm1", min(middle - 1.5, inner), ROW + 5.0, max(middle + 1.5, inner), ROW + 8.0)
+    draw.rect("m1", low[0], ROW - 3.0, low[2], low[3])
+    if isinstance(outer, str):
+        draw.stack("m1", outer, middle - 1.5, ROW - 4.0, middle + 1.5, ROW - 1.0)
+    else:
+        draw.stack("m1", "tm1", middle - 1.5, ROW - 4.0, middle + 1.5, ROW - 1.0)
+        draw.rect("tm1", min(middle - 1.5, outer), ROW - 4.0, max(middle + 1.5, outer), ROW - 1.0)
+    return middle
+
+
+def input_network(draw, parts, stage1):
+    # RFIN pin, termination and shunt trim
+    draw.rect("tm2", 0.0, 60.0, 9.0, 72.0)
+    draw.stack("m1", "tm2", 0.5, 60.5, 8.5, 71.5)
+    draw.label("tm2", "RFIN", 3.0, 66.0)
+    trim = draw.place(parts["in_trim"], 13.0, 64.5)
+    plate, bottom = trim.pads("tm1")[0], trim.pads("m5")[0]
+    draw.rect("tm1", 8.0, plate[1] + 0.15, plate[0] + 1.0, plate[3] - 0.15)
+    ground(draw, bottom[0], bottom[0] + 3.0, bottom[1] + 1.0)
+    term = draw.place(parts["in_term"], 4.0, 40.0)
+    low, high = term.pads("m1")
+    draw.rect("m1", high[0], high[1], high[2], 61.0)
+    draw.rect("m1", low[0], GND_RAIL[0], low[2], low[3])
+
+    # first-stage feedback: C1, rppd, f1, cmim, INL
+    block = draw.place(parts["fb1_cap"], 10.6, ROW - 20.0)
+    plate, bottom = block.pads("tm1")[0], block.pads("m5")[0]
+    lead, feed = stage1["stub"], stage1["feed"]
+    draw.rect("m5", bottom[2] - 1.0, ROW + feed[0], lead[0] + 6.0, ROW + feed[1])
+    draw.stack("m5", "tm1", lead[0] + 0.5, ROW + feed[0], lead[0] + 6.0, ROW + feed[1])
+    feedback(draw, parts["fb1_res"], lead[0] + 3.0, stage1["bus"], plate[2] - 2.0)
+
+
+def damping(draw, parts, stage2):
+    resistor = draw.place(parts["damp2_res"], stage2["x1"] + 3.5, ROW + 1.0)
+    low, high = resistor.pads("m1")
+    middle = (low[0] + low[2]) / 2
+    draw.rect("m1", high[0], high[1], high[2], ROW + 6.5)
+    draw.stack("m1", "tm1", middle - 1.5, ROW + 5.0, middle + 1.5, ROW + 8.0)
+    draw.rect("tm1", stage2["bus_end"] - 1.5, ROW + 5.0, middle + 1.5, ROW + 8.0)
+    draw.rect("m1", low[0], ROW - 3.0, low[2], low[3])
+    draw.stack("m1", "m3", middle - 1.5, ROW - 4.0, middle + 1.5, ROW - 1.0)
+    cap = draw.place(parts["damp2_cap"], 221.0, 45.0)
+    plate, bottom = cap.pads("tm1")[0], cap.pads("m5")[0]
+    draw.rect("m3", middle - 0.5, 85.0, middle + 0.5, ROW - 1.0)
+    draw.rect("m3", middle - 0.5, 85.0, plate[0] + 5.0, 86.0)
+    draw.stack("m3", "tm1", plate[0] + 1.0, 84.5, plate[0] + 5.0, 87.0)
+    draw.rect("tm1", plate[0] + 1.5, plate[3] - 3.0, plate[0] + 4.5, 87.0)
+    ground(draw, bottom[0], bottom[0] + 3.0, bottom[1] + 1.0)
+
+
+def output_network(draw, parts):
+    x = OUTPUT_X
+    block = draw.place(parts["out_block"], x + 3.6, HEIGHT - 2.6 - DEVICES["out_block"][1])
+    plate, bottom = block.pads("tm1")[0], block.pads("m5")[0]
+    draw.rect("tm2", x + 8.0, HEIGHT - 14.0, x + 33.0, HEIGHT)
+    draw.cuts("tm1", x + 8.0, HEIGHT - 14.0, x + 33.0, plate[3] - 0.5)
+    draw.label("tm2", "OUTL", x + 20.0, HEIGHT - 3.0)
+
+    trim = draw.place(parts["out_trim"], x + 5.0, 76.0)
+    small, small_bottom = trim.pads("tm1")[0], trim.pads("m5")[0]
+    draw.rect("tm1", small[0] + 0.2, small[1] + 0.2, small[2] - 0.2, plate[1] + 1.5)
+    ground(draw, small_bottom[0], small_bottom[0] + 3.0, small_bottom[1] + 1.0)
+
+    draw.rect("m5", bottom[2] - 1.0, 93.0, WIDTH - 1.0, 101.0)
+    draw.stack("m1", "tm2", WIDTH - 7.5, 93.0, WIDTH - 1.0, 101.0)
+    draw.rect("tm2", WIDTH - 8.0, 92.0, WIDTH, 102.0)
+    draw.label("tm2", "RFOUT", WIDTH - 2.0, 97.0)
+    term = draw.place(parts["out_term"], WIDTH - 5.0, 60.0)
+    low, high = term.pads("m1")
+    draw.rect("m1", high[0], high[1], high[2], 93.5)
+    draw.rect("m1", low[0], GND_RAIL[0], low[2], low[3])
+
+
+# ----------------------------------------------------------------------------
+# Wiring estimates
+# ----------------------------------------------------------------------------
+# Extraction gives capacitance only, so the series R and L of the longer paths
+# are estimated here from the drawn lengths and widths and carried in
+# spice/clevra_pa.sp. Each segment counts f squared times its R and L, where f
+# is the share of the stage's current that it carries, since the units behave
+# as equal current sources. A segment that feeds its devices evenly along its
+# length counts a third of that. A centre-fed bus is so two halves, each a
+# sixth of a half's R and L.
+
+MU0 = 4e-7 * math.pi
+
+
+def grover(length, width, thickness):
+    """Partial self-inductance (H) of a straight rectangular bar, lengths in um.
+    Grover's bar formula holds for a bar longer than wide. A sheet wider than
+    long is taken as a flat strip instead: the mutual inductance of two
+    filaments, averaged over every pair across the width."""
+    l, wt = length * 1e-6, (width + thickness) * 1e-6
+    if l >= wt:
+        return MU0 / (2 * math.pi) * l * (math.log(2 * l / wt) + 0.5 + wt / (3 * l))
+    gaps = (numpy.arange(4000) + 0.5) / 4000 * wt
+    mutual = MU0 / (2 * math.pi) * (l * numpy.arcsinh(l / gaps) - numpy.sqrt(l * l + gaps * gaps) + gaps)
+    return float(2 / wt ** 2 * numpy.sum((wt - gaps) * mutual) * wt / 4000)
+
+
+def sheet(metal, length, width, slow=False):
+    return SHEET[metal] * (SLOW if slow else 1.0) * length / width
+
+
+def parallel(metals, length, width, slow=False):
+    """Sheet resistance of stacked metals in parallel."""
+    return 1.0 / sum(1.0 / sheet(metal, length, width, slow) for metal in metals)
+
+
+def stack_ohm(cuts, slow=False):
+    return sum(CUT[metal] / count for metal, count in cuts.items()) * (SLOW if slow else 1.0)
+
+
+def via_count(low, high, x0, y0, x1, y1):
+    metals = METALS[METALS.index(low):METALS.index(high)]
+    counted = {}
+    for metal in metals:
+        via, size, space, lower, upper = VIA[metal]
+        margin, pitch = max(lower, upper), size + space
+        counts = [int((high_ - low_ - 2 * margin + space) // pitch + 1e-9) for low_, high_ in ((x0, x1), (y0, y1))]
+        counted[metal] = counts[0] * counts[1]
+    return counted
+
+
+def centre_fed(metal, width, feed_x, x0, x1, shares=1.0):
+    """R and L of a bus from x0 to x1 fed at feed_x, its devices spread evenly."""
+    r = l = 0.0
+    for half in (feed_x - x0, x1 - feed_x):
+        share = shares * half / (x1 - x0)
+        r += share ** 2 * sheet(metal, half, width) / 3
+        l += share ** 2 * grover(half, width, THICK[metal]) / 3
+    return r, l
+
+
+def paths(stages):
+    """(name, length, width, R ohm, L H, note) of each estimated path, at typical."""
+    found = []
+    for stage in (1, 2):
+        array_ = stages[stage]
+        units = array_["kinds"].count("unit")
+        count = len(array_["kinds"])
+        width = array_["x1"] - array_["x0"] + 1.0 - (LEAD[stage] + 2 * CLEAR)
+        bottom = array_["bottom"]
+        taps = via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
+        along = {metal: cuts * count for metal, cuts in via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP).items()}
+        along |= via_count("tm1", "tm2", array_["x0"] - 0.5, bottom, array_["x1"] + 0.5, BAR_TOP)
+        strap = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
+        knee = KNEE - (bottom + BAR_TOP) / 2
+        upper = HEIGHT - (ROW + KNEE)
+        arms = [b - a for a, b in array_["arms"]]
+        r = strap + stack_ohm(taps) / count + stack_ohm(along) + sheet("tm2", knee, width) \
+            + 1.0 / sum(1.0 / sheet("tm2", upper, arm) for arm in arms)
+        l = grover(knee, width, THICK["tm2"]) + 1.0 / sum(1.0 / grover(upper, arm, THICK["tm2"]) for arm in arms)
+        found.append((f"E{stage} return, bar to pin", knee + upper, width, r, l,
+                      f"{count} taps, TopMetal2 sheet, {len(arms)} arms over the bus"))
+
+        pad = array_["pad"]
+        stack = via_count("m1", "tm1", *STACK)
+        cuts = via_count("tm1", "tm2", pad[0], 0.0, pad[1], HEIGHT - ROW - COLLECTOR - 2.0)
+        r, l = centre_fed("tm1", HEIGHT - ROW - COLLECTOR, (pad[0] + pad[1]) / 2, array_["bus"], array_["bus_end"])
+        found.append((f"C{stage} collector bus, fed beside the lead", array_["bus_end"] - array_["bus"], 10.0,
+                      r + stack_ohm(stack) / units + stack_ohm(cuts), l, "TopMetal1, port beside the centre"))
+
+        feed = array_["feed"]
+        feed_width = feed[1] - feed[0]
+        lead = HEIGHT - (ROW + (feed[0] + feed[1]) / 2)
+        cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], min(feed[1] + LANDING, bottom - 1.7) - feed[0])
+        r, l = centre_fed("tm1", feed_width, array_["centre"], array_["x0"], array_["x1"])
+        r += sheet("tm2", lead, LEAD[stage]) + stack_ohm(cuts)
+        l += grover(lead, LEAD[stage], THICK["tm2"])
+        found.append((f"{PORT_LEADS[stage]} base feed, centre fed", lead + (array_["x1"] - array_["x0"]) / 2, feed_width,
+                      r, l, "TopMetal2 lead over the references, TopMetal1 feed"))
+    found += paths3(stages[3])
+    return found
+
+
+def paths3(array_):
+    """Stage 3: emitter straps and bars, the two collector buses and the strap
+    between them, and the base lead and shared feed."""
+    found = []
+    units = array_["kinds"].count("unit")
+    count = 2 * len(array_["kinds"])
+    x0, x1, upper, lower = array_["x0"], array_["x1"], array_["upper"], array_["lower"]
+    bottom = array_["bottom"]
+    top_bar = upper + (bottom + BAR_TOP) / 2
+    low_bar = lower - (bottom + BAR_TOP) / 2
+    strap_width = E3_STRAP
+    stack = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], 1.0, 1.0)
+    half = (x1 - x0) / 2 + 1.0 + E3_STRAP / 2
+    bar_sheet = parallel(["m1", "m2", "tm1", "tm2"], 1.0, 1.0)
+    taps = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)) / count
+    emitter = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
+    rise, link = HEIGHT - top_bar, top_bar - low_bar
+    r = emitter + taps + 2 * 0.5 ** 2 * stack * rise / strap_width + 2 * 0.25 ** 2 * stack * link / strap_width \
+        + 4 * 0.25 ** 2 * bar_sheet * half / BAR[3] / 3
+    l = 2 * 0.5 ** 2 * grover(rise, strap_width, THICK["tm2"]) + 2 * 0.25 ** 2 * grover(link, strap_width, THICK["tm2"]) \
+        + 4 * 0.25 ** 2 * grover(half, BAR[3], THICK["tm1"] + THICK["tm2"]) / 3
+    found.append(("E3 return, bars and end straps", rise + half, strap_width, r, l,
+                  f"{count} taps, two bars, straps at both ends to the pins"))
+
+    strap = array_["strap"]
+    length = upper + COLLECTOR - array_["low_bus"][1] + BUS3 + (HEIGHT - upper - COLLECTOR - BUS3)
+    cells = via_count("m1", "tm1", *STACK)
+    joint = via_count("tm1", "tm2", strap[0], 0.0, strap[1], BUS3)
+    r_top, l_top = centre_fed("tm1", BUS3, array_["centre"], array_["bus"], array_["bus_end"], 0.5)
+    r_low, l_low = centre_fed("tm1", BUS3, array_["centre"], array_["bus"], array_["bus_end"], 0.5)
+    r = r_top + r_low + 0.25 * (sheet("tm2", length, strap[1] - strap[0]) + stack_ohm(joint)) + stack_ohm(cells) / (2 * units)
+    l = l_top + l_low + 0.25 * grover(length, strap[1] - strap[0], THICK["tm2"])
+    found.append(("C3 collector buses, centre fed", length, strap[1] - strap[0], r, l,
+                  "TopMetal1 buses, TopMetal2 strap over the references"))
+
+    feed = array_["feed"]
+    lead_x = (array_["lead"][0] + array_["lead"][1]) / 2
+    lead = HEIGHT - (feed[0] + feed[1]) / 2
+    width = array_["lead"][1] - array_["lead"][0]
+    cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], feed[1] - feed[0])
+    r, l = centre_fed("tm1", feed[1] - feed[0], lead_x, x0 + 1.0, x1 - 1.0)
+    r += sheet("tm2", lead, width) + stack_ohm(cuts)
+    l += grover(lead, width, THICK["tm2"])
+    found.append(("M2 base feed, centre fed", lead + (x1 - x0) / 2, feed[1] - feed[0], r, l,
+                  "TopMetal2 lead beside the strap, shared TopMetal1 feed"))
+    return found
+
+
+def lines(stages, blocks):
+    """(name, length, width, R ohm) of the bias lines, the power-down line and the well supply."""
+    found = []
+    for stage, array_ in stages.items():
+        down = array_["line_y"] - (blocks[stage]["line"] - 1.0)
+        across = abs(array_["line_x"] - sum(blocks[stage]["series"]) / 2)
+        r = down / 3.0 * SHEET["m3"] / 2 + across / 2.0 * SHEET["m3"]
+        found.append((f"VB{stage} line, rail to switches", down + across, 3.0, r))
+    reach = max(block["stub"] for block in blocks.values()) - PINS["PD"][0] + BAND_Y
+    found.append(("PD line, Metal4 and Metal3", reach, 1.0, sheet("m4", reach, 1.0)))
+    reach = max(block["tie"] for block in blocks.values()) - BIAS[1][0]
+    found.append(("VCC line to the NWell ties, Metal4", reach, 1.0, sheet("m4", reach, 1.0)))
+    return found
+
+
+def bar_offsets(array_):
+    """Emitter voltage of each stage 3 unit above the mean of the references
+    (V), at slow_hot: a ladder of the Metal1 and Metal2 bar and the TopMetal1
+    and TopMetal2 over it (TopMetal1 alone where a lead crosses), joined at
+    each tap, for both rows. The ends of the
+    bars meet the end straps; the lower bar reaches them through the straps'
+    link past the upper row."""
+    kinds, centres = array_["kinds"], array_["centres"]
+    count = len(kinds)
+    bottom = array_["bottom"]
+    lower_rail = 1.0 / (1.0 / SHEET["m1"] + 1.0 / SHEET["m2"]) * SLOW * PITCH / BAR[3]
+    upper_rail = 1.0 / (1.0 / SHEET["tm1"] + 1.0 / SHEET["tm2"]) * SLOW * PITCH / BAR[3]
+    crossed_rail = SHEET["tm1"] * SLOW * PITCH / BAR[3]
+    tap = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP), slow=True) \
+        + stack_ohm(via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP), slow=True)
+    end = (PITCH / 2 + 1.0 + E3_STRAP / 2) / PITCH
+    link = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], array_["upper"] - array_["lower"], E3_STRAP, slow=True)
+
+    # nodes per row: lower rail k, upper rail k; then the two link nodes of the lower row
+    size = 4 * count + 2
+    matrix = scipy.sparse.lil_matrix((size, size))
+
+    def join(a, b, ohm):
+        g = 1.0 / ohm
+        matrix[a, a] += g
+        if b is not None:
+            matrix[b, b] += g
+            matrix[a, b] -= g
+            matrix[b, a] -= g
+
+    links = (4 * count, 4 * count + 1)
+    for row, row_ in enumerate((array_["upper"], array_["lower"])):
+        base = 2 * count * row
+        open_ = [any(x + SEGMENT[0] < b + 1.7 and x + SEGMENT[1] > a - 1.7 for a, b in array_["gaps"][row_]) for x in centres]
+        for k in range(count):
+            join(base + k, base + count + k, tap)
+            if k + 1 < count:
+                join(base + k, base + k + 1, lower_rail)
+                join(base + count + k, base + count + k + 1, crossed_rail if open_[k] or open_[k + 1] else upper_rail)
+        for k, side in ((0, 0), (count - 1, 1)):
+            target = links[side] if row == 1 else None
+            join(base + k, target, lower_rail * end)
+            join(base + count + k, target, upper_rail * end)
+    for node in links:
+        join(node, None, link)
+    current = numpy.zeros(size)
+    for row in range(2):
+        current[2 * count * row:2 * count * row + count] = I_UNIT
+    volts = scipy.sparse.linalg.spsolve(matrix.tocsr(), current)
+    found = [(row, k, kind, volts[2 * count * row + k]) for row in range(2) for k, kind in enumerate(kinds)]
+    references = numpy.mean([v for _, _, kind, v in found if kind == "reference"])
+    return [(row, k, kind, v - references) for row, k, kind, v in found]
+
+
+def report(stages, blocks):
+    print("clevra_core wiring estimates, typical sheet and via resistance, Grover inductance")
+    print(f"{'path':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  note")
+    for name, length, width, r, l, note in paths(stages):
+        print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f} {1e12 * l:7.2f}  {note}")
+    print()
+    print("bias and supply lines, direct current only, not in spice/clevra_pa.sp")
+    print(f"{'line':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s}")
+    for name, length, width, r in lines(stages, blocks):
+        print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f}")
+    offsets = bar_offsets(stages[3])
+    print()
+    print("stage 3 emitter offsets from the drawn bars at slow_hot, 0.70 mA a unit, metals +10 %")
+    for row, name in ((0, "upper"), (1, "lower")):
+        print(f"  {name} " + " ".join(f"{1e3 * v:+.3f}" for r, _, kind, v in offsets if r == row and kind == "unit"))
+    worst = max(offsets, key=lambda item: abs(item[3]) if item[2] == "unit" else 0)
+    row = "upper" if worst[0] == 0 else "lower"
+    print(f"worst unit offset {1e3 * worst[3]:+.3f} mV ({row} row, unit {worst[1] + 1} of {len(stages[3]['kinds'])}), limit 0.5 mV")
+
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+PORT_LEADS = {1: "INL", 2: "M1", 3: "M2"}
+
+
+def build():
+    os.makedirs(BUILD, exist_ok=True)
+    library = gdstk.Library("clevra_core", unit=1e-6, precision=1e-9)
+    kit = gdstk.read_gds(NPN_GDS)
+    npn = next(cell for cell in kit.cells if cell.name == NPN_CELL)
+    for cell in [npn, *npn.dependencies(True)]:
+        library.add(cell)
+    parts = {"npn": Device(npn)}
+
+    # kit PCells
+    def made(kind, name, parameters):
+        cell, cells = make_pcell(kind, name, parameters)
+        for one in cells:
+            library.add(one)
+        return Device(cell)
+
+    for name, (kind, width, length, fingers) in DEVICES.items():
+        parameters = [f"w={width}u", f"l={length}u"] + ([f"ng={fingers}"] if fingers else [])
+        parts[name] = made(kind, name, parameters)
+    ties = {"shunt": made("ptap1", "shunt_tie", ["w=2u", "l=1u"]),
+            "rail": made("ptap1", "rail_tie", [f"w={WIDTH - 2.0:.2f}u", "l=3u"])}
+    for stage in ARRAYS:
+        _, width, _, fingers = DEVICES[f"s{stage}_series"]
+        ties[stage] = made("ntap1", f"s{stage}_well_tie", [f"w={width / fingers:.2f}u", "l=1u"])
+
+    top = library.new_cell("clevra_core")
+    band = Sheet(top, BAND_Y)
+    core = Sheet(top)
+
+    # arrays
+    stages = {}
+    for stage in ARRAYS:
+        heights = frame(stage, parts)
+        cells = {kind: unit_cell(library, stage, kind == "reference", parts, heights) for kind in ("unit", "reference")}
+        if stage == 3:
+            stages[stage] = array3(band, cells, heights, parts)
+        else:
+            stages[stage] = array(band, stage, cells, heights, PORT_LEADS)
+
+    # bias blocks
+    blocks = {stage: bias(band, stage, parts, ties, found["line_x"], found["line_y"]) for stage, found in stages.items()}
+
+    # networks beside the arrays
+    input_network(band, parts, stages[1])
+    feedback(band, parts["fb2_res"], stages[2]["stub"][0] + 3.75, stages[2]["bus"] + 0.5, "tm2")
+    damping(band, parts, stages[2])
+    output_network(band, parts)
+    decoupling(core, parts)
+
+    # ground rails with their substrate ties, joined in the channel
+    for draw in (band, core):
+        draw.place(ties["rail"], 1.0, 1.0)
+        draw.stack("m1", "m2", 0.5, GND_RAIL[0], WIDTH - 0.5, GND_RAIL[1])
+    core.stack("m1", "m2", 0.5, GND_RAIL[1], 4.0, BAND_Y + GND_RAIL[0])
+    core.rect("tm2", 53.0, 0.0, 61.0, 5.0)
+    core.stack("m2", "tm2", 53.5, GND_RAIL[0], 60.5, GND_RAIL[1])
+    core.label("tm2", "GND", 57.0, 2.5)
+
+    # power-down and supply lines, bias pins
+    pd_x = PINS["PD"][0]
+    band.rect("m4", pd_x - 1.0, PD_LINE[0], max(block["stub"] for block in blocks.values()), PD_LINE[1])
+    band.stack("m3", "m4", pd_x - 1.0, PD_LINE[0], pd_x + 1.0, PD_LINE[1])
+    band.rect("m4", BIAS[1][0], VCC_LINE[0], max(block["tie"] for block in blocks.values()), VCC_LINE[1])
+    bottom_pin(core, "PD", pd_x, PD_LINE[1])
+    for stage, block in blocks.items():
+        bottom_pin(core, f"IREF{stage}", block["pin"], 1.0)
+
+    library.write_gds(os.path.join(BUILD, "clevra_core.gds"))
+    return stages, blocks
+
+
+if __name__ == "__main__":
+    report(*build())
