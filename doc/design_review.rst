@@ -130,3 +130,90 @@ the covering run.
      - The droop is carried in the wake-up budget and the decoupling is
        damped to a Q near 2.
      - wakeup at slow_cold
+
+2. Layout and wiring
+--------------------
+
+The change of plan that draws and extracts the core was reviewed in the same
+way, by a reviewer who had the specification, the plan, the kit notes and the
+first circuit. A second reading of the plan added the case SR2, which is the
+same fault as LR1 and LR2 seen from the output stage's transconductance. The
+table gives each finding with the run or printout that covers it. Figures
+named there come from the extracted core unless the row says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR1
+     - ngspice ties every node named GND to ground, even a subcircuit port,
+       so a return impedance placed at the core's GND port is shorted and
+       S21 does not move.
+     - blocks a requirement
+     - The stage subcircuits' emitter port is VEE and the core has the
+       emitter-return ports E1, E2 and E3, which clevra_pa joins to GND
+       through their series R and L.
+     - sparam prints the DC drop across each return (ve1_mv, ve2_mv,
+       ve3_mv, near 0.4, 0.9 and 3 mV)
+   * - LR2
+     - 10 pH and 0.1 ohm on the stage 3 return cost 1.3 to 1.7 dB of S21
+       and lowered OP1dB at slow_hot from 4.07 to 3.90 dBm (schematic).
+     - blocks a requirement
+     - The schematic was sized with 12 pH and 0.1 ohm on that return, then
+       with the drawn returns that make layout prints plus a 3 pH link from
+       each E pin into the tile's ground (13.4 pH on E3).
+     - op1db at slow_hot with the estimates in clevra_pa; the printout of
+       make layout
+   * - LR3
+     - A bar fed at its centre puts the output units' emitters 0.9 to
+       1.8 mV above the references at slow_hot, which no run sees because
+       the extraction has no resistance.
+     - likely to fail a row
+     - The stage 3 units have one emitter bar a row, tapped at every unit
+       and strapped at both ends. The layout script prints every unit's
+       offset.
+     - make layout prints the offsets; the worst is -0.375 mV (upper row,
+       first unit) against 0.5 mV
+   * - LR4
+     - The kit cell brings its emitter to Metal2 through its own vias, so a
+       left-out via between strap and bar opens nothing and the layout
+       fault would go uncaught.
+     - blocks a requirement
+     - The layout fault is an emitter strap of one output unit that stops
+       short of its bar.
+     - the stage3_emitter_strap fault in signoff/clevra_core.toml, caught by
+       LVS (port E3 lacks one npn13g2 emitter)
+   * - LR5
+     - The base feed to the 36 coupling capacitors carries 27 to 39 fF
+       against the 15 fF estimated, which moves the interstage peak near
+       21 GHz and lowers OP1dB at slow_hot by 0.3 to 0.6 dB.
+     - likely to fail a row
+     - The wire loads were worked from the floorplan and the networks
+       re-centred on the schematic, then re-centred again on the extracted
+       core, whose M2 carries 46 fF and C3 113 fF.
+     - op1db at slow_hot; compress prints c1_amp_v and c2_amp_v
+   * - LR6
+     - Once every row simulates the extracted core, a circuit fault that
+       patches only the schematic leaves the drawn circuit unchanged and
+       goes uncaught.
+     - blocks a requirement
+     - The stage 3 switch fault patches the layout script as well as the
+       schematic, and its entry remakes the GDS with make layout.
+     - the stage3_series_switch_nmos fault in signoff/clevra.toml, caught by
+       function_typical on the extracted core
+   * - SR2
+     - With no series wiring in the core, a stage 3 transconductance near
+       1 S and 10 pH in its emitter return (1.7 ohm at 27 GHz) halve the
+       effective gain, so a design that signs off at 13 dB gives about 7 dB.
+       Collector inductance also moves the 7 ohm load line.
+     - blocks a requirement
+     - As LR1 and LR2. clevra_pa also carries the drawn series R and L of
+       the stage 3 collector bus (13.5 pH), its base feed (32.5 pH) and every
+       other RF path longer than about 50 um.
+     - every row; sparam and compress read the output at the core's own
+       ports, v(C3) minus v(E3) for the collector peak

@@ -54,20 +54,21 @@ Rc3     C3      c3w     {rc3}
 Lc3w    c3w     C3X     {lc3}
 
 * input line
-Xtlin   RFIN    INLX    GND             clevra_line z0=65.9 deg=119 $ with Cin, matches the first stage
+Xtlin   RFIN    INLX    GND             clevra_line z0=56 deg=100 $ with Cin, matches the first stage
 
 * chokes
-Xlc1    C1      VD                      clevra_coil l=250p rdc=0.250 $ tunes the first collector at 27 GHz
-Xlc2    C2X     VD                      clevra_coil l=160p rdc=0.160 $ tunes the second collector at 27 GHz
-Xlc3    C3X     VCC                     clevra_coil l=447p rdc=4.500 $ narrow winding, see below
-* The output choke's winding is drawn narrow, for 4.5 ohm, so that the drop of
-* the DC current that rises under drive keeps the collector peak under 1.56 V at
-* 1.32 V. Its Q is still 15 at 27 GHz, and 5 ohm is the most that allows.
+Xlc1    C1      VD                      clevra_coil l=230p rdc=0.230 $ tunes the first collector at 27 GHz
+Xlc2    C2X     VD                      clevra_coil l=110p rdc=0.110 $ tunes the second collector at 27 GHz
+Xlc3    C3X     VCC                     clevra_coil l=700p rdc=7.500 $ narrow winding, see below
+* The output choke's winding is drawn narrow, for 7.5 ohm, so that the drop of
+* the DC current, which rises under drive, keeps the collector peak under
+* 1.56 V at 1.32 V. Its Q is still 15 at 27 GHz; 7.9 ohm is the most that a Q
+* of 15 allows on 700 pH, past which the coil model's loss turns negative.
 
 * interstage series coils
 Xls1    C1      M1X                     clevra_coil l=40p rdc=0.040
-Xls2    C2X     M2X                     clevra_coil l=30p rdc=0.030
+Xls2    C2X     M2X                     clevra_coil l=10p rdc=0.010 $ the 32 pH base feed does the rest
 
 * output line
-Xtlout  C3X     OUTL    GND             clevra_line z0=21.5 deg=80 $ 50 to 11 ohm, near-real at the array
+Xtlout  C3X     OUTL    GND             clevra_line z0=21.5 deg=86 $ 50 to 11 ohm at the array
 .ends clevra_pa
