@@ -141,6 +141,15 @@ same fault as LR1 and LR2 seen from the output stage's transconductance. The
 table gives each finding with the run or printout that covers it. Figures
 named there come from the extracted core unless the row says schematic.
 
+The drawn core departs from the plan in four places, each with its note
+under doc/notes. The output stage sees about 11 ohm rather than 6.8 ohm,
+through a 21.5 ohm line of 86 degrees, and its choke is 700 pH with a
+7.5 ohm winding, whose drop of the DC current that rises under drive holds
+the collector peak at the fast corners. The power-down switches have 55 um
+fingers, because the extraction makes a device of every finger. VCC and GND
+enter along the bottom edge only. The bias nodes are read at the IREF pins,
+because the extracted core's inner nets cannot be probed through clevra_pa.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 12 28 20

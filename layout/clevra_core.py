@@ -914,7 +914,7 @@ def paths(stages):
             + 1.0 / sum(1.0 / sheet("tm2", upper, arm) for arm in arms)
         l = grover(knee, width, THICK["tm2"]) + 1.0 / sum(1.0 / grover(upper, arm, THICK["tm2"]) for arm in arms)
         found.append((f"E{stage} return, bar to pin", knee + upper, width, r, l,
-                      f"{count} taps, TopMetal2 sheet, {len(arms)} arms over the bus"))
+                      f"{count} taps, TopMetal2 sheet, {len(arms)} arm{'s' if len(arms) > 1 else ''} over the bus"))
 
         pad = array_["pad"]
         stack = via_count("m1", "tm1", *STACK)

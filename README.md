@@ -5,11 +5,12 @@ contactless chip-to-chip link between accelerator tiles from a 1.2 V supply
 (1.08 to 1.32 V), and it has a power-down pin so that the link can idle
 between bursts. The amplifier is three common-emitter stages of npn13G2 units,
 each biased by its own current mirror with MOS power-down switches, with series
-coupling and shunt chokes between the stages and a near quarter-wave line that
-transforms 50 ohm to the output stage's 7 ohm load line.
+coupling and shunt chokes between the stages and a line section that
+transforms 50 ohm to the output stage's load of about 11 ohm.
 
-This tree holds the first cut on transistors. The core is not drawn yet, so
-every figure below comes from the schematic with estimated wire loads.
+The core is drawn by a gdstk script and extracted, and every row of the
+specification is simulated on the extracted core between its lumped coils and
+lines, with the drawn wiring's series R and L at the core's ports.
 
 ## 1. Block diagram
 
@@ -25,11 +26,14 @@ RFIN --+-- TLin --INL--Cc1--+--Q1--C1--Ls1--M1--Cc2--+--Q2--C2--Ls2--M2--Cc3--+-
        |                    |                        |                        |                         |
       Cin                 BIAS1                    BIAS2                    BIAS3                     Cout
       GND               IREF1 PD                 IREF2 PD                 IREF3 PD                     GND
+                          E1                       E2                       E3
 ```
 
 The coupling capacitors Cc1 to Cc3 are split into one cap_cmim per unit, so
 that each unit keeps its own base ballast. VD is the drivers' supply, filtered
-from VCC inside the core.
+from VCC inside the core. Each array returns its emitters through its own
+core port (E1 to E3), which clevra_pa joins to GND through the return's
+estimated series R and L.
 
 ## 2. Pins
 
@@ -47,71 +51,125 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml` on this tree, at the five corners and over 8
-fixed mismatch seeds at typical. Every figure comes from the schematic with
-estimated wire loads, since the core is not drawn yet. The worst figure is the
-one nearest its limit, with the corner or sample where it fell.
+`signoff run signoff/clevra.toml`, the CI run of commit 05acc3a on a clean
+clone, at the five corners and over 8 fixed mismatch seeds at typical. Every
+figure of that run comes from the extracted core between its lumped coils and
+lines, with the drawn wiring's series R and L in clevra_pa. signoff's own
+table labels these figures "schematic" in a configuration of kind models, but
+its netlists are the extraction (868 wiring capacitors), and the extracted
+S21 of `signoff run signoff/clevra_core.toml` in the same CI run equals the
+s21_27g row at every corner. The worst figure is the one nearest its limit,
+with the corner or sample where it fell, and the margin is its distance from
+the limit. The last column gives the worst figure of the schematic before the
+core was drawn, with floorplan wire loads and the wiring estimates in place
+(signoff sim of commit 8b20254).
 
-| Row | Limit | Typical | Worst (where) | Status |
+| Row | Limit | Typical | Worst (where) | Margin | Schematic worst | Status |
+|---|---|---|---|---|---|---|
+| s21_27g | >= 10 dB | 16.41 dB | 13.19 dB (slow_hot) | 3.19 dB | 14.66 dB | met |
+| s21_band | >= 7 dB | 15.78 dB | 12.24 dB (slow_hot) | 5.24 dB | 14.02 dB | met |
+| s11_band | <= -7 dB | -12.52 dB | -11.49 dB (slow_hot) | 4.49 dB | -9.35 dB | met |
+| s22_band | <= -5 dB | -9.05 dB | -8.34 dB (fast_hot) | 3.34 dB | -9.78 dB | met |
+| mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | 1.048 | met |
+| op1db | >= 4 dBm | 6.91 dBm | 4.18 dBm (slow_hot) | 0.18 dB | 5.07 dBm | met |
+| vce_peak | <= 1.6 V | 1.356 V | 1.555 V (fast_hot) | 45 mV | 1.534 V | met |
+| startup | <= 1 mV | 0.0009 mV | 0.0022 mV (fast_hot) | 1.0 mV | 0.0018 mV | met |
+| wakeup | <= 50 ns | 6.3 ns | 8.0 ns (slow_cold) | 42 ns | 6.9 ns | met |
+| pd_current | <= 2 uA | held at 85 C only | 0.044 uA (slow_hot) | 1.96 uA | 0.79 uA | met |
+| quiescent | <= 60 mW | 49.4 mW | 49.4 mW (typical) | 10.6 mW | 50.1 mW | met |
+| function_typical | >= 10 dB | 16.3 dB | 16.3 dB (typical) | 6.3 dB | 17.7 dB | met |
+| function | >= 10 dB | 16.3 dB | 13.0 dB (slow_hot) | 3.0 dB | 14.5 dB | met |
+| model_gain | <= 0.5 dB | not measured | | | | open, the model is not built |
+| s21_27g_mismatch | >= 10 dB | 16.00 to 17.72 dB | 16.00 dB (sample 4) | 6.00 dB | not run | met |
+| op1db_mismatch | >= 4 dBm | 6.63 to 7.70 dBm | 6.63 dBm (sample 6) | 2.63 dB | 6.71 dBm | met |
+| vce_peak_mismatch | <= 1.6 V | 1.348 to 1.383 V | 1.383 V (sample 3) | 217 mV | 1.386 V | met |
+| quiescent_mismatch | <= 60 mW | 47.1 to 52.6 mW | 52.6 mW (sample 3) | 7.4 mW | 53.2 mW | met |
+| pae (stretch) | >= 12 % | 8.1 % | 8.1 % (typical) | -3.9 % | 8.5 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 6.91 dBm | 6.91 dBm (typical) | -0.09 dB | 7.24 dBm | missed, gates nothing |
+
+The slow_hot corner sets the margin of most rows, because its gain is 3 dB
+below typical. OP1dB at slow_hot keeps only 0.18 dB over its limit, and the
+4.5 dBm that the schematic reached before drawing was not held once the core
+was extracted. The networks were re-centred on the extracted core, and the
+output line and choke trade OP1dB at slow_hot against the collector peak at
+fast_hot (doc/notes/output-choke-extracted.md). The model row and the parts
+not built yet are listed in signoff/pending. In the same CI run,
+signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC error, an LVS match
+of 211 devices and 19 ports, 2272 fF of extracted wiring, and S21 at 27 GHz
+of 13.19 to 18.91 dB on the extracted core. Both planted faults were caught, the stage 3 switch drawn as
+an NMOS by function_typical (-5.96 dB against 10 dB) and the emitter strap
+left short by LVS (port E3 lacks one npn13g2 emitter).
+
+## 4. Layout
+
+The core clevra_core is 498 by 274 um (0.136 mm2). layout/clevra_core.py
+draws it with gdstk from the kit's npn13G2 cell and the kit's PCells, and
+`make layout` writes build/layout/clevra_core.gds. The RF path runs left to
+right along the top edge, where the coils and lines attach, and the
+decoupling block and the driver supply filter fill the bottom. The output
+stage is two mirrored rows of 18 units with 2 references each at their
+centre, sharing one centre-fed base feed, each row with its own emitter bar
+and collector bus. The picture below comes from `make layout-picture`
+(layout/picture.py, KLayout).
+
+![clevra_core layout](doc/clevra_core_layout.png)
+
+The wiring estimates that clevra_pa carries at the core's ports are printed
+by `make layout` and listed below (typical sheet and via resistance, Grover's
+inductance). Each emitter return also carries a 3 pH and 10 mohm link into
+the tile's ground, which has no drawn length.
+
+| Path | Length (um) | Width (um) | R (mohm) | L (pH) |
 |---|---|---|---|---|
-| s21_27g | >= 10 dB | 19.35 dB | 15.53 dB (slow_hot) | met |
-| s21_band | >= 7 dB | 18.81 dB | 14.81 dB (slow_hot) | met |
-| s11_band | <= -7 dB | -10.82 dB | -10.40 dB (slow_hot) | met |
-| s22_band | <= -5 dB | -8.25 dB | -7.41 dB (slow_hot) | met |
-| mu | > 1 | 1.052 | 1.048 (slow_hot) | met |
-| op1db | >= 4 dBm | 6.43 dBm | 4.07 dBm (slow_hot) | met, 0.07 dB of margin |
-| vce_peak | <= 1.6 V | 1.365 V | 1.544 V (fast_hot) | met |
-| startup | <= 1 mV | 0.0008 mV | 0.0015 mV (fast_cold) | met |
-| wakeup | <= 50 ns | 5.7 ns | 6.8 ns (slow_cold) | met |
-| pd_current | <= 2 uA | held at 85 C only | 0.79 uA (fast_hot) | met |
-| quiescent | <= 60 mW | 50.3 mW | 50.3 mW (typical) | met |
-| function_typical | >= 10 dB | 19.1 dB | 19.1 dB (typical) | met |
-| function | >= 10 dB | 19.1 dB | 15.3 dB (slow_hot) | met |
-| model_gain | <= 0.5 dB | not measured | | open, the model is not built |
-| s21_27g_mismatch | >= 10 dB | 18.86 to 20.07 dB | 18.86 dB (sample 3) | met |
-| op1db_mismatch | >= 4 dBm | 5.93 to 6.94 dBm | 5.93 dBm (sample 3) | met |
-| vce_peak_mismatch | <= 1.6 V | 1.354 to 1.376 V | 1.376 V (sample 2) | met |
-| quiescent_mismatch | <= 60 mW | 47.0 to 53.5 mW | 53.5 mW (sample 5) | met |
-| pae (stretch) | >= 12 % | 6.7 % | 6.7 % (typical) | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 6.43 dBm | 6.43 dBm (typical) | missed, gates nothing |
+| E1 return, bar to pin | 23.0 | 25.5 | 82.1 | 6.43 |
+| E2 return, bar to pin | 23.0 | 69.4 | 35.6 | 3.23 |
+| E3 return, two bars and end straps | 102.4 | 14.0 | 13.5 | 10.37 |
+| INL, stage 1 base feed | 49.6 | 3.0 | 364.1 | 19.06 |
+| M1, stage 2 base feed | 73.5 | 4.0 | 167.7 | 20.29 |
+| C2, stage 2 collector bus | 76.1 | 10.0 | 334.6 | 4.54 |
+| M2, stage 3 base feed | 109.5 | 5.9 | 237.8 | 32.47 |
+| C3, stage 3 collector buses | 70.6 | 11.0 | 119.5 | 13.52 |
 
-The slow_hot corner sets the margin of most rows, because its gain is 4 dB
-below typical and its 1-dB point comes at about the same input power. The
-model row and the parts not built yet are listed in signoff/pending, and the
-design failures met so far are noted under doc/notes/.
+The extraction has no resistance, so the script also prints each output
+unit's emitter offset from the drawn bars' resistance at slow_hot. The worst
+is -0.375 mV (the first unit of the upper row), about 0.6 % of its current.
 
-## 4. Building and checking
+## 5. Building and checking
 
 Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment, runs every bench once at the typical corner (nominal, no mismatch) and prints the results table |
-| `make check` | runs the tests, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
+| `make` | creates the Python environment, draws the core, runs every bench once at the typical corner on the extracted core (nominal, no mismatch, one bench a core) and prints the results table |
+| `make check` | runs the tests, draws the core, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
+| `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
+| `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
 machine (`signoff help`), ngspice 45 with the IHP SG13G2 kit under PDK_ROOT,
-and Python 3.11. The Python packages are numpy, scipy, scikit-rf, matplotlib,
+Python 3.11, and a Python with the klayout module in PYTHON_EXE for the kit's
+PCells. The Python packages are numpy, scipy, scikit-rf, matplotlib,
 gdstk and pytest, installed into .venv by `make`. The last line of a sign-off
 run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-A whole CI run on a clean clone took 14 to 15 minutes of wall time on this
-machine's 8 cores (three runs) and 86 to 88 minutes of CPU time, almost all of
-it the sign-off run (12 minutes for the specification rows, 2 minutes for the
-planted fault).
-A 2-core machine was not tried; the CPU time suggests about 45 minutes there.
+The CI run of commit 05acc3a on a clean clone, with an empty HOME, took
+30.4 minutes of wall time on this machine's 8 cores and 175 minutes of CPU
+time. The specification rows took 22 minutes and the stage 3 switch fault
+5 minutes of it, and the drawn core's configuration 3 minutes. A 2-core
+machine was not tried; the CPU time suggests about 90 minutes there.
 
-## 5. Tree
+## 6. Tree
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa |
+| layout/ | the gdstk script of the core, its PCell maker and the picture script |
 | benches/ | the ngspice decks that signoff runs, with the shared tile fixture |
 | clevra/ | the Python measurements that the benches call |
 | tables/ | npn13G2 unit and switch MOSFET tables, with their generator |
 | tests/ | tests of the measurements, test inputs in cases/, planted faults in faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, and notes on each design failure met |
+| signoff/ | the two sign-off configurations (clevra.toml, every row; clevra_core.toml, the drawn core), the locked limits and the pending list |
+| doc/ | the design review table, the layout picture, and notes on each design failure met |
