@@ -167,8 +167,9 @@ because the extracted core's inner nets cannot be probed through clevra_pa.
      - The stage subcircuits' emitter port is VEE and the core has the
        emitter-return ports E1, E2 and E3, which clevra_pa joins to GND
        through their series R and L.
-     - sparam prints the DC drop across each return (ve1_mv, ve2_mv,
-       ve3_mv, near 0.4, 0.9 and 3 mV)
+     - sparam prints the DC drop across each return (ve1_mv, ve2_mv and
+       ve3_mv of 0.34, 0.41 and 0.69 mV at typical in the CI run of commit
+       05acc3a)
    * - LR2
      - 10 pH and 0.1 ohm on the stage 3 return cost 1.3 to 1.7 dB of S21
        and lowered OP1dB at slow_hot from 4.07 to 3.90 dBm (schematic).
@@ -187,7 +188,7 @@ because the extracted core's inner nets cannot be probed through clevra_pa.
        and strapped at both ends. The layout script prints every unit's
        offset.
      - make layout prints the offsets; the worst is -0.375 mV (upper row,
-       first unit) against 0.5 mV
+       first unit) against 0.5 mV, from the drawing of commit 05acc3a
    * - LR4
      - The kit cell brings its emitter to Metal2 through its own vias, so a
        left-out via between strap and bar opens nothing and the layout
@@ -204,7 +205,8 @@ because the extracted core's inner nets cannot be probed through clevra_pa.
      - likely to fail a row
      - The wire loads were worked from the floorplan and the networks
        re-centred on the schematic, then re-centred again on the extracted
-       core, whose M2 carries 46 fF and C3 113 fF.
+       core, whose M2 carries 46 fF and C3 113 fF (extraction of commit
+       c18be3d).
      - op1db at slow_hot; compress prints c1_amp_v and c2_amp_v
    * - LR6
      - Once every row simulates the extracted core, a circuit fault that

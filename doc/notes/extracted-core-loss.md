@@ -29,5 +29,6 @@ their centres. That gave 14.5 and 11.1 dB. clevra_pa then took the drawn
 series R and L that make layout prints, and the networks were re-centred on
 the extracted core (first choke 250 to 230 pH, second choke 160 to 110 pH,
 second series coil 30 to 10 pH, input line 65.9 ohm and 119 degrees to
-56 ohm and 100 degrees). signoff sim sparam on the extracted core then gave
-16.41 dB at typical and 13.19 dB at slow_hot, with S11 at most -11.5 dB.
+56 ohm and 100 degrees). The CI run of commit 05acc3a then gave 16.41 dB at
+typical and 13.19 dB at slow_hot on the extracted core, with S11 at most
+-11.5 dB.

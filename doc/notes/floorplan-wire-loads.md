@@ -29,7 +29,7 @@ by 0.7 dB, but compress at slow_hot gave 4.05 to 4.07 dBm, because the 1-dB
 input fell by as much as the gain rose and the output stage still set the
 point. The coupling capacitors were left at their sizes.
 
-The figures of this note come from the schematic. The intermediate ones were
+The figures of this note come from the schematic of commit 8b20254. The intermediate ones were
 made by running the sparam and compress decks on ngspice with each corner's
 kit header copied from a signoff sim run folder; that route gave the same
 figures as signoff sim to four digits on the starting and the final netlist.

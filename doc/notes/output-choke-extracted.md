@@ -21,7 +21,7 @@ netlist, 74, 80 and 86 degrees gave 3.96, 4.17 and 4.35 dBm at slow_hot and
 A longer choke allows a larger winding resistance at a Q of 15, whose drop
 of the DC current that rises under drive lowers the collector at the fast
 corners more than at slow_hot. With 700 pH and 7.5 ohm the line was taken
-to 86 degrees. signoff sim compress on the extracted core then gave OP1dB of
-4.18 dBm at slow_hot and collector peaks of 1.555 V at fast_hot and 1.543 V
-at fast_cold. The 4.5 dBm that the schematic reached before drawing (5.07 dBm
+to 86 degrees. The CI run of commit 05acc3a then gave, on the extracted
+core, OP1dB of 4.18 dBm at slow_hot and collector peaks of 1.555 V at
+fast_hot and 1.543 V at fast_cold. The 4.5 dBm that the schematic reached before drawing (5.07 dBm
 at slow_hot with floorplan wire loads) is not reached on the extracted core.

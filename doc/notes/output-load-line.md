@@ -36,6 +36,6 @@ higher load, which raises OP1dB at slow_hot, where the output stage is
 limited by current and not by swing. A winding of 4.5 ohm is near the 5 ohm
 that a Q of 15 allows on 447 pH. The final state gave OP1dB of 5.07 dBm at
 slow_hot and collector peaks of 1.530 V at fast_hot and 1.534 V at fast_cold
-(signoff sim compress, schematic). The steps before the last were run with
+(signoff sim compress, schematic of commit 8b20254). The steps before the last were run with
 the compress deck on ngspice and each corner's kit header from a signoff sim
 run folder, which gave the same figures as signoff sim to four digits.
