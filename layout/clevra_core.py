@@ -964,10 +964,9 @@ def paths3(array_):
     length = upper + COLLECTOR - array_["low_bus"][1] + BUS3 + (HEIGHT - upper - COLLECTOR - BUS3)
     cells = via_count("m1", "tm1", *STACK)
     joint = via_count("tm1", "tm2", strap[0], 0.0, strap[1], BUS3)
-    r_top, l_top = centre_fed("tm1", BUS3, array_["centre"], array_["bus"], array_["bus_end"], 0.5)
-    r_low, l_low = centre_fed("tm1", BUS3, array_["centre"], array_["bus"], array_["bus_end"], 0.5)
-    r = r_top + r_low + 0.25 * (sheet("tm2", length, strap[1] - strap[0]) + stack_ohm(joint)) + stack_ohm(cells) / (2 * units)
-    l = l_top + l_low + 0.25 * grover(length, strap[1] - strap[0], THICK["tm2"])
+    r_bus, l_bus = centre_fed("tm1", BUS3, array_["centre"], array_["bus"], array_["bus_end"], 0.5)
+    r = 2 * r_bus + 0.25 * (sheet("tm2", length, strap[1] - strap[0]) + stack_ohm(joint)) + stack_ohm(cells) / (2 * units)
+    l = 2 * l_bus + 0.25 * grover(length, strap[1] - strap[0], THICK["tm2"])
     found.append(("C3 collector buses, centre fed", length, strap[1] - strap[0], r, l,
                   "TopMetal1 buses, TopMetal2 strap over the references"))
 

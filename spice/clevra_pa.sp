@@ -21,7 +21,7 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND E1 E2 E3 IREF1 IREF2 IREF3 
 * (layout/clevra_core.py, typical sheet and via resistance, Grover's
 * inductance). Each return also carries its link from the E pin into the
 * tile's TopMetal2 ground, which has no drawn length and is estimated apart as
-* a 10 um strap of the pin's 14 um width, 3 pH and 10 mohm.
+* a TopMetal2 strap 10 um long and 14 um wide, 3 pH and 10 mohm.
 .param le1  = 9.4p    re1  = 0.092    $ stage 1 bar to pin 6.4 pH, with the link
 .param le2  = 6.2p    re2  = 0.046    $ stage 2 bar to pin 3.2 pH, with the link
 .param le3  = 13.4p   re3  = 0.024    $ stage 3 bars and end straps 10.4 pH, with the link
