@@ -96,9 +96,10 @@ fast_hot (doc/notes/output-choke-extracted.md). The model row and the parts
 not built yet are listed in signoff/pending. In the same CI run,
 signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC error, an LVS match
 of 211 devices and 19 ports, 2272 fF of extracted wiring, and S21 at 27 GHz
-of 13.19 to 18.91 dB on the extracted core. Both planted faults were caught, the stage 3 switch drawn as
-an NMOS by function_typical (-5.96 dB against 10 dB) and the emitter strap
-left short by LVS (port E3 lacks one npn13g2 emitter).
+of 13.19 to 18.91 dB on the extracted core. Both planted faults were
+caught, the stage 3 switch drawn as an NMOS by function_typical (-5.96 dB
+against 10 dB) and the emitter strap left short by LVS (port E3 lacks one
+npn13g2 emitter).
 
 ## 4. Layout
 
@@ -115,8 +116,8 @@ and collector bus. The picture below comes from `make layout-picture`
 ![clevra_core layout](doc/clevra_core_layout.png)
 
 The wiring estimates that clevra_pa carries at the core's ports are printed
-by `make layout` and listed below (typical sheet and via resistance, Grover's
-inductance). Each emitter return also carries a 3 pH and 10 mohm link into
+by `make layout` and listed below, as the drawing of commit 05acc3a gave them
+(typical sheet and via resistance, Grover's inductance). Each emitter return also carries a 3 pH and 10 mohm link into
 the tile's ground, which has no drawn length.
 
 | Path | Length (um) | Width (um) | R (mohm) | L (pH) |
@@ -131,8 +132,8 @@ the tile's ground, which has no drawn length.
 | C3, stage 3 collector buses | 70.6 | 11.0 | 119.5 | 13.52 |
 
 The extraction has no resistance, so the script also prints each output
-unit's emitter offset from the drawn bars' resistance at slow_hot. The worst
-is -0.375 mV (the first unit of the upper row), about 0.6 % of its current.
+unit's emitter offset from the drawn bars' resistance at slow_hot. On the
+same drawing the worst is -0.375 mV (the first unit of the upper row), about 0.6 % of its current.
 
 ## 5. Building and checking
 
