@@ -161,8 +161,8 @@ The CI run of commit 05acc3a on a clean clone, with an empty HOME, took
 time. The specification rows took 22 minutes and the stage 3 switch fault
 5 minutes of it, and the drawn core's configuration 3 minutes. A second
 clean-clone run, of commit 1971b56, took 26.7 minutes and 146 CPU minutes and
-gave the same figures. A 2-core
-machine was not tried; the CPU time suggests about 90 minutes there.
+gave the same figures. A 2-core machine was not tried; the CPU time
+suggests about 90 minutes there.
 `make` on a fresh clone of commit 8767e13, with an empty HOME, took
 5.5 minutes of wall time on the same machine, most of it the six benches
 side by side on the extracted core.
