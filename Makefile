@@ -7,12 +7,12 @@ VENV        := .venv
 PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES     := sparam compress startup wakeup supply burst
+BENCHES     := sparam compress startup wakeup supply burst model
 CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture test check pending clean
+.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone test check pending clean
 
 all: venv benches
 
@@ -29,7 +29,7 @@ venv: $(VENV)/.done
 # The benches run side by side, one a core. signoff sim exits non-zero on a
 # missed row, so every bench runs and the table below tells which figures are
 # missing or missed.
-benches: venv layout
+benches: venv layout model
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/clevra.toml $$bench --corner $(CORNER) --samples 0 -j 1 \
@@ -54,12 +54,34 @@ layout: venv
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/clevra_core.gds doc/clevra_core_layout.png
 
+# Behavioural model
+model: build/model/clevra_pa.osdi
+
+build/model/clevra_pa.osdi: model/clevra_pa.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Datasheet, model records and Touchstone files
+# All read a finished signoff run of signoff/clevra.toml. Only the model
+# records simulate, and only the Verilog-A model.
+RUN ?= signoff run in build/signoff/clevra
+
+datasheet: venv model-records
+	$(PY) -m clevra.plots build/signoff/clevra doc --run "$(RUN)"
+	$(PY) -m clevra.characteristics build/signoff/clevra doc/datasheet.rst --run "$(RUN)"
+
+model-records: venv model
+	$(PY) -m clevra.records build/signoff/clevra build/records --plot doc/clevra_model.png --run "$(RUN)"
+
+touchstone: venv
+	$(PY) -m clevra.touchstone build/signoff/clevra build/touchstone
+
 # Tests and sign-off
-test: venv
+test: venv model
 	$(PY) -m pytest -q tests tables
 
 # The pending list is printed first, so that the last line is the verdict.
-check: test layout
+check: test layout model
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

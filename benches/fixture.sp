@@ -42,7 +42,8 @@ Viref3  mir3  iref3  0
 * ----------------------------------------------------------------------------
 * PD driver
 * ----------------------------------------------------------------------------
-Xpdbuf  pd  pdin  vcc  0  sg13g2_buf_8
+Xpdbuf  pddrv  pdin  vcc  0  sg13g2_buf_8
+Vipd    pddrv  pd    0                      $ PD pin current, for its capacitance
 
 * ----------------------------------------------------------------------------
 * Macro

@@ -22,17 +22,22 @@ COMPRESSION    = 1.0    # dB
 VECTORS = ("src", "out", "vce", "c1", "c2", "icunit", "vcc", "isup")
 
 
-def find_steps(time, source, frequency=FREQUENCY):
-    period = 1 / frequency
-    start = time[0]
-    amplitudes = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency)
-
-    # Group cycles against the first cycle of each group, so that a slow ramp cannot pass as a step.
+def cycle_groups(amplitudes):
+    """Runs of cycles of one amplitude, as (first, stop) index pairs."""
+    # Grouped against the first cycle of each group, so that a slow ramp cannot pass as a step.
     groups, first = [], 0
     for index in range(1, len(amplitudes) + 1):
         if index == len(amplitudes) or abs(amplitudes[index] - amplitudes[first]) > STEP_TOLERANCE * amplitudes[first]:
             groups.append((first, index))
             first = index
+    return groups
+
+
+def find_steps(time, source, frequency=FREQUENCY):
+    period = 1 / frequency
+    start = time[0]
+    amplitudes = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency)
+    groups = cycle_groups(amplitudes)
 
     # First half dropped for settling. The last cycle goes too, because a cycle that runs a few
     # picoseconds into the next ramp still passes the 0.5 % test.
@@ -74,16 +79,8 @@ def measure_step(time, signals, start, cycles, frequency=FREQUENCY):
 # Compression point
 # ----------------------------------------------------------------------------
 
-def compression_point(steps):
-    if len(steps) < 2:
-        raise MeasurementError(f"src holds {len(steps)} constant-amplitude steps, too few for a sweep")
-    pin = np.array([step["pin_dbm"] for step in steps])
-    rises = np.diff(pin)
-    if np.any(rises <= 0):
-        index = int(np.flatnonzero(rises <= 0)[0])
-        raise MeasurementError(f"the drive does not rise from the step at {steps[index]['time'] * 1e9:.3f} ns")
-
-    gain = np.array([step["pout_dbm"] for step in steps]) - pin
+def one_db_input(pin, gain):
+    """Step below the 1-dB point, the point's fraction of the way to the next, and its input."""
     compression = gain[0] - gain
     beyond = np.flatnonzero(compression >= COMPRESSION)
     if not len(beyond):
@@ -94,7 +91,21 @@ def compression_point(steps):
     upper = int(beyond[0])
     lower = upper - 1
     fraction = (COMPRESSION - compression[lower]) / (compression[upper] - compression[lower])
-    pin_1db = pin[lower] + fraction * (pin[upper] - pin[lower])
+    return lower, fraction, pin[lower] + fraction * (pin[upper] - pin[lower])
+
+
+def compression_point(steps):
+    if len(steps) < 2:
+        raise MeasurementError(f"src holds {len(steps)} constant-amplitude steps, too few for a sweep")
+    pin = np.array([step["pin_dbm"] for step in steps])
+    rises = np.diff(pin)
+    if np.any(rises <= 0):
+        index = int(np.flatnonzero(rises <= 0)[0])
+        raise MeasurementError(f"the drive does not rise from the step at {steps[index]['time'] * 1e9:.3f} ns")
+
+    gain = np.array([step["pout_dbm"] for step in steps]) - pin
+    lower, fraction, pin_1db = one_db_input(pin, gain)
+    upper = lower + 1
 
     def at_point(key):
         return steps[lower][key] + fraction * (steps[upper][key] - steps[lower][key])

@@ -9,37 +9,72 @@ import numpy as np
 from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db10, edges,
                              fundamental, load_power, logic_levels, main, read_table, whole_cycles)
 
-SETTLED_WINDOW = 5e-9   # s, at the end of the record
-GAIN_BAND      = 1.0    # dB either side of the settled gain
+START_SETTLING    = 2e-9    # s from the start of the record to the reference window
+REFERENCE_GUARD   = 0.1e-9  # s between the reference window and PD being asserted
+REFERENCE_MINIMUM = 1e-9    # s of whole cycles in the reference window
+REFERENCE_SPREAD  = 0.1     # dB between the halves of the reference window
+DOWN_MINIMUM      = 25e-9   # s that PD is asserted before the enable
+TAIL_MINIMUM      = 60e-9   # s of record after the enable
+EDGE_SLACK        = 1e-12   # s, for the rounding of a 50 % point
+GAIN_BAND         = 1.0     # dB either side of the settled gain
 
 
-def enable_time(time, pd):
-    low, high = logic_levels(time, pd, "PD")
-    falls = [moment for direction, moment in edges(time, pd, low, high) if direction < 0]
+def command_edges(time, pdin):
+    low, high = logic_levels(time, pdin, "pdin")
+    found = edges(time, pdin, low, high)
+    rises = [moment for direction, moment in found if direction > 0]
+    falls = [moment for direction, moment in found if direction < 0]
+
+    def listed(moments):
+        return ", ".join(f"{moment * 1e9:.3f}" for moment in moments)
+
     if not falls:
-        raise MeasurementError("PD has no falling edge")
+        raise MeasurementError("pdin has no falling edge, so the amplifier is never enabled")
     if len(falls) > 1:
-        moments = ", ".join(f"{moment * 1e9:.3f}" for moment in falls)
-        raise MeasurementError(f"PD falls {len(falls)} times, at {moments} ns")
-    return falls[0]
+        raise MeasurementError(f"pdin falls {len(falls)} times, at {listed(falls)} ns")
+    if not rises:
+        raise MeasurementError("pdin has no rising edge, so PD is never asserted before the enable")
+    if len(rises) > 1:
+        raise MeasurementError(f"pdin rises {len(rises)} times, at {listed(rises)} ns")
+    asserted, enable = rises[0], falls[0]
+    if asserted > enable:
+        raise MeasurementError(f"pdin rises at {asserted * 1e9:.3f} ns, after the enable at {enable * 1e9:.3f} ns")
+    return asserted, enable
 
 
-def wake_time(time, source, output, enable, frequency=FREQUENCY):
+def gain(time, source, output, start, cycles, frequency=FREQUENCY):
+    source_power = available_power(abs(fundamental(time, source, start, cycles, frequency)))
+    output_power = load_power(abs(fundamental(time, output, start, cycles, frequency)))
+    if source_power <= 0 or output_power <= 0:
+        raise MeasurementError("src or out carries no 27 GHz tone in the reference window")
+    return output_power / source_power
+
+
+def settled_gain(time, source, output, asserted, frequency=FREQUENCY):
     period = 1 / frequency
-    if time[-1] - enable < SETTLED_WINDOW:
+    start = time[0] + START_SETTLING
+    cycles = whole_cycles(start, asserted - REFERENCE_GUARD, frequency)
+    if cycles * period < REFERENCE_MINIMUM - EDGE_SLACK:
+        raise MeasurementError(f"the reference window before PD is asserted holds {cycles} whole cycles, "
+                               f"short of {REFERENCE_MINIMUM * 1e9:g} ns")
+
+    # Both halves of the window, so that a start still settling fails
+    half = cycles // 2
+    first = db10(gain(time, source, output, start, half, frequency))
+    second = db10(gain(time, source, output, start + (cycles - half) * period, half, frequency))
+    if abs(second - first) > REFERENCE_SPREAD:
+        raise MeasurementError(f"the reference window is not settled, its halves differ by "
+                               f"{abs(second - first):.3f} dB, more than {REFERENCE_SPREAD:g} dB")
+    return gain(time, source, output, start, cycles, frequency)
+
+
+def wake_time(time, source, output, enable, settled, frequency=FREQUENCY):
+    period = 1 / frequency
+    if time[-1] - enable < TAIL_MINIMUM - EDGE_SLACK:
         raise MeasurementError(f"the record ends {(time[-1] - enable) * 1e9:.3f} ns after the enable, "
-                               f"short of the {SETTLED_WINDOW * 1e9:g} ns settling window")
+                               f"short of {TAIL_MINIMUM * 1e9:g} ns")
 
-    # Settled gain over the last whole cycles
-    settled_cycles = whole_cycles(0, SETTLED_WINDOW, frequency)
-    settled_start = time[-1] - settled_cycles * period
-    settled_in = available_power(abs(fundamental(time, source, settled_start, settled_cycles, frequency)))
-    settled_out = load_power(abs(fundamental(time, output, settled_start, settled_cycles, frequency)))
-    if settled_in <= 0 or settled_out <= 0:
-        raise MeasurementError("src or out carries no 27 GHz tone in the settling window")
-    settled = settled_out / settled_in
-
-    # Per-cycle envelope from the enable
+    # Per-cycle gain from the enable
     cycles = whole_cycles(enable, time[-1], frequency)
     source_envelope = cycle_amplitudes(time, source, enable, cycles, frequency)
     if source_envelope.min() <= 0:
@@ -48,24 +83,31 @@ def wake_time(time, source, output, enable, frequency=FREQUENCY):
     ratio = load_power(output_envelope) / available_power(source_envelope) / settled
 
     # Linear bounds, so that a cycle with no output at all needs no logarithm
-    outside = np.flatnonzero((ratio < 10 ** (-GAIN_BAND / 10)) | (ratio > 10 ** (GAIN_BAND / 10)))
-    if not len(outside):
+    outside = (ratio < 10 ** (-GAIN_BAND / 10)) | (ratio > 10 ** (GAIN_BAND / 10))
+    if not outside.any():
         raise MeasurementError("the gain is within 1 dB of settled from the first cycle after the enable, "
                                "so PD did not power the amplifier down")
-    end = enable + (int(outside[-1]) + 1) * period
-    if end > settled_start:
-        raise MeasurementError(f"the gain is still more than 1 dB from settled at {end * 1e9:.3f} ns, "
-                               f"inside the last {SETTLED_WINDOW * 1e9:g} ns")
-    return end - enable, db10(settled)
+    if outside.all():
+        raise MeasurementError(f"the gain never comes within 1 dB of settled ({db10(settled):.2f} dB) "
+                               f"after the enable")
+    if outside[-1]:
+        left = enable + int(np.flatnonzero(~outside)[-1] + 1) * period
+        raise MeasurementError(f"the gain leaves the 1 dB band again at {left * 1e9:.3f} ns "
+                               f"and is outside it when the record ends")
+    return (int(np.flatnonzero(outside)[-1]) + 1) * period
 
 
 def measure(folder):
     table = read_table(folder / "wakeup.dat")
     time = table.require_scale("time")
-    pd, source, output = (table.vector(name) for name in ("pd", "src", "out"))
-    enable = enable_time(time, pd)
-    wake, gain = wake_time(time, source, output, enable)
-    return {"t_wake_ns": wake * 1e9, "gain_settled_db": gain}
+    pdin, source, output = (table.vector(name) for name in ("pdin", "src", "out"))
+    asserted, enable = command_edges(time, pdin)
+    if enable - asserted < DOWN_MINIMUM - EDGE_SLACK:
+        raise MeasurementError(f"PD is asserted for {(enable - asserted) * 1e9:.3f} ns before the enable, "
+                               f"short of {DOWN_MINIMUM * 1e9:g} ns")
+    settled = settled_gain(time, source, output, asserted)
+    wake = wake_time(time, source, output, enable, settled)
+    return {"t_wake_ns": wake * 1e9, "gain_settled_db": db10(settled)}
 
 
 if __name__ == "__main__":

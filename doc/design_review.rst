@@ -228,3 +228,44 @@ because the extracted core's inner nets cannot be probed through clevra_pa.
        other RF path longer than about 50 um.
      - every row; sparam and compress read the output at the core's own
        ports, v(C3) minus v(E3) for the collector peak
+
+3. Wake-up bench
+----------------
+
+A second reading of the plan found the case SR1 in the wake-up bench. It
+was fixed in the bench and its measurement, and clevra/wakeup.py's tests
+hold the failing case.
+
+The bench powers down for 25 ns, so it would understate the wake-up if a
+longer power-down emptied the bias nodes further. A copy of the bench with
+PD asserted for 100 ns gave 7.19 ns at typical against 7.15 ns with 25 ns
+(signoff sim at typical on the extracted core), so the shunt switches empty
+the bias nodes of the drawn core within the bench's power-down. That holds
+only for the core as drawn. In a run of a copy with the stage 2 bias bypass
+drawn at ten times its value, VB2 fell only from 862 to 638 mV in the 25 ns,
+and the bench read 19.0 ns, where after a long power-down the 100 pF would
+take about 60 ns to recharge from IREF2 (estimated, not run). A change to
+the bias network must therefore repeat the 100 ns run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The wake-up run ended 50 ns after the enable and took its last 5 ns
+       as the settled gain. A gain short of settled by 6 dB x exp(-t/30 ns)
+       enters the 1 dB band at 54 ns and misses the limit, but it is still
+       low at the end of such a run, so the bench read about 30 ns and
+       passed it.
+     - passes a row falsely
+     - The settled gain is taken over whole cycles before PD is asserted,
+       the enable is the PD driver's input edge, the run goes on 61 ns
+       after it, and the figure is the last entry into the 1 dB band. A band
+       never entered, or left again, fails the measurement.
+     - wakeup at every corner; tests/test_wakeup.py gives 53.74 ns for that
+       tail

@@ -11,26 +11,43 @@ from conftest import PERIOD, jittered_time, pulse, tone, write_table
 
 GAIN     = 4.0              # voltage gain from the amplifier input, 12.04 dB of power gain
 SOURCE   = 0.02             # V, about -30 dBm available
-DOWN     = 1e-9             # s, PD rises
-ENABLE   = 5e-9             # s, PD falls
+DOWN     = 4e-9             # s, pdin rises
+ENABLE   = 29e-9            # s, pdin falls
+STOP     = 90e-9            # s, end of the record
+LAG      = 3e-9             # s from pdin to the PD pin, and the pin's edge
 DELAY    = 0.5e-9           # s before the envelope moves
 TAU      = 1e-9             # s
+SLOW     = 30e-9            # s, slow tail
 BAND     = 10 ** (-1 / 20)  # 1 dB, as a voltage ratio
 
 
-def record(folder, envelope, stop=25e-9, pd=None):
+def lagging(time, rise=DOWN, fall=ENABLE):
+    return pulse(time, rise + LAG, fall + LAG, edge=LAG)
+
+
+def record(folder, envelope, stop=STOP, pdin=None, pd=lagging):
     time = jittered_time(stop)
     source = tone(time, SOURCE)
     output = GAIN * envelope(time) * source / 2
-    pd = pulse(time, DOWN, ENABLE) if pd is None else pd(time)
-    write_table(folder / "wakeup.dat", {"time": time, "pd": pd, "src": source, "out": output})
+    pdin = pulse(time, DOWN, ENABLE) if pdin is None else pdin(time)
+    columns = {"time": time, "pdin": pdin, "pd": pd(time), "src": source, "out": output}
+    write_table(folder / "wakeup.dat", columns)
     return folder
 
 
 def first_order(time):
-    """On until PD rises, off while it is high, then a first-order rise after DELAY."""
+    """On until pdin rises, off while it is high, then a first-order rise after DELAY."""
     rising = 1 - np.exp(-np.clip(time - ENABLE - DELAY, 0, None) / TAU)
     return np.where(time < DOWN, 1.0, np.where(time < ENABLE + DELAY, 0.0, rising))
+
+
+def slow_tail(time):
+    """Off while pdin is high, then short of the reference by 6 dB x exp(-t/SLOW)."""
+    short_db = 6 * np.exp(-np.clip(time - ENABLE, 0, None) / SLOW)
+    return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, 10 ** (-short_db / 20)))
+
+
+FIRST_ORDER = DELAY + TAU * np.log(1 / (1 - BAND))
 
 
 # ----------------------------------------------------------------------------
@@ -39,14 +56,20 @@ def first_order(time):
 
 def test_first_order_settling(tmp_path):
     figures = wakeup.measure(record(tmp_path, first_order))
-    expected = DELAY + TAU * np.log(1 / (1 - BAND))
     assert figures["gain_settled_db"] == pytest.approx(20 * np.log10(GAIN), abs=1e-4)
-    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(expected, abs=PERIOD)
+    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
+
+
+def test_slow_tail_is_timed_against_the_gain_before_power_down(tmp_path):
+    figures = wakeup.measure(record(tmp_path, slow_tail))
+    assert figures["gain_settled_db"] == pytest.approx(20 * np.log10(GAIN), abs=1e-4)
+    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(SLOW * np.log(6), abs=2 * PERIOD)
 
 
 def test_overshoot_counts_as_outside(tmp_path):
     def overshoot(time):
-        return np.where(time < ENABLE, 0.0, 1 + 0.5 * np.exp(-np.clip(time - ENABLE, 0, None) / TAU))
+        settling = 1 + 0.5 * np.exp(-np.clip(time - ENABLE, 0, None) / TAU)
+        return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, settling))
 
     figures = wakeup.measure(record(tmp_path, overshoot))
     expected = TAU * np.log(0.5 / (1 / BAND - 1))
@@ -54,45 +77,99 @@ def test_overshoot_counts_as_outside(tmp_path):
 
 
 def test_wake_up_is_timed_from_the_50_percent_point(tmp_path):
-    figures = wakeup.measure(record(tmp_path, first_order, pd=lambda time: pulse(time, DOWN, ENABLE, edge=1e-9)))
-    expected = DELAY + TAU * np.log(1 / (1 - BAND))
-    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(expected, abs=PERIOD)
+    figures = wakeup.measure(record(tmp_path, first_order, pdin=lambda time: pulse(time, DOWN, ENABLE, edge=1e-9)))
+    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
+
+
+@pytest.mark.parametrize("lag", [0.0, 2e-9, 5e-9])
+def test_wake_up_is_timed_from_pdin_not_pd(tmp_path, lag):
+    def pd(time):
+        return pulse(time, DOWN + lag, ENABLE + lag, edge=max(lag, 100e-12))
+
+    figures = wakeup.measure(record(tmp_path, first_order, pd=pd))
+    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
 
 
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("pd, message", [
-    (lambda time: np.zeros(len(time)), "never switches"),
-    (lambda time: pulse(time, DOWN, 30e-9), "no falling edge"),
-    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 8e-9, 9e-9), "falls 2 times"),
+@pytest.mark.parametrize("pdin, message", [
+    (lambda time: np.zeros(len(time)), "pdin never switches"),
+    (lambda time: pulse(time, DOWN, 95e-9), "pdin has no falling edge, so the amplifier is never enabled"),
+    (lambda time: pulse(time, -1e-9, ENABLE), "pdin has no rising edge, so PD is never asserted"),
+    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 32e-9, 33e-9), "pdin falls 2 times, at 29.000, 33.000"),
+    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 85e-9, 95e-9), "pdin rises 2 times, at 4.000, 85.000"),
+    (lambda time: 1.2 - pulse(time, DOWN, ENABLE), "pdin rises at 29.000 ns, after the enable at 4.000 ns"),
 ])
-def test_pd_without_one_enable_fails(tmp_path, pd, message):
+def test_pd_without_one_enable_fails(tmp_path, pdin, message):
     with pytest.raises(MeasurementError, match=message):
-        wakeup.measure(record(tmp_path, first_order, pd=pd))
+        wakeup.measure(record(tmp_path, first_order, pdin=pdin))
 
 
-def test_short_tail_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="short of"):
-        wakeup.measure(record(tmp_path, first_order, stop=9e-9))
+def test_short_power_down_fails(tmp_path):
+    with pytest.raises(MeasurementError, match=r"PD is asserted for 15\.000 ns before the enable, short of 25 ns"):
+        wakeup.measure(record(tmp_path, first_order, pdin=lambda time: pulse(time, 14e-9, ENABLE)))
 
 
-def test_slow_settling_fails(tmp_path):
-    def slow(time):
-        return np.where(time < ENABLE, 0.0, 1 - np.exp(-np.clip(time - ENABLE, 0, None) / 30e-9))
+def test_short_record_after_the_enable_fails(tmp_path):
+    with pytest.raises(MeasurementError, match=r"the record ends 59\.500 ns after the enable, short of 60 ns"):
+        wakeup.measure(record(tmp_path, first_order, stop=ENABLE + 59.5e-9))
 
-    with pytest.raises(MeasurementError, match="still more than 1 dB"):
-        wakeup.measure(record(tmp_path, slow))
+
+def test_unsettled_reference_fails(tmp_path):
+    def drifting(time):
+        """0.4 dB of rise across the reference window."""
+        drift = 10 ** (0.4 * (np.clip(time, 2e-9, DOWN) - DOWN) / 2e-9 / 20)
+        return np.where(time < DOWN, drift, first_order(time))
+
+    with pytest.raises(MeasurementError, match=r"reference window is not settled, "
+                                               r"its halves differ by 0\.19\d dB, more than 0\.1 dB"):
+        wakeup.measure(record(tmp_path, drifting))
+
+
+def test_short_reference_fails(tmp_path):
+    def late_sleep(time):
+        return pulse(time, 2.5e-9, ENABLE)
+
+    with pytest.raises(MeasurementError, match="reference window before PD is asserted holds 10 whole cycles, "
+                                               "short of 1 ns"):
+        wakeup.measure(record(tmp_path, first_order, pdin=late_sleep))
+
+
+def test_band_never_entered_fails(tmp_path):
+    def low(time):
+        return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, 0.5 * first_order(time)))
+
+    with pytest.raises(MeasurementError, match=r"never comes within 1 dB of settled \(12\.04 dB\)"):
+        wakeup.measure(record(tmp_path, low))
+
+
+def test_band_left_at_the_end_fails(tmp_path):
+    def sagging(time):
+        return np.where(time < 85e-9, first_order(time), 0.5)
+
+    with pytest.raises(MeasurementError, match=r"leaves the 1 dB band again at 85\.0\d+ ns "
+                                               r"and is outside it when the record ends"):
+        wakeup.measure(record(tmp_path, sagging))
 
 
 def test_amplifier_that_never_sleeps_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="did not power the amplifier down"):
+    with pytest.raises(MeasurementError, match="within 1 dB of settled from the first cycle after the enable, "
+                                               "so PD did not power the amplifier down"):
         wakeup.measure(record(tmp_path, lambda time: np.ones(len(time))))
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="missing"):
+    with pytest.raises(MeasurementError, match="wakeup.dat is missing"):
+        wakeup.measure(tmp_path)
+
+
+def test_missing_pdin_fails(tmp_path):
+    time = jittered_time(10e-9)
+    write_table(tmp_path / "wakeup.dat", {"time": time, "pd": lagging(time), "src": tone(time, SOURCE),
+                                          "out": tone(time, SOURCE)})
+    with pytest.raises(MeasurementError, match="has no vector pdin"):
         wakeup.measure(tmp_path)
 
 
@@ -102,7 +179,7 @@ def test_garbled_line_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[1000] = lines[1000][:20] + "?" + lines[1000][21:]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasurementError, match="line 1001"):
+    with pytest.raises(MeasurementError, match="line 1001 holds a word that is not a number"):
         wakeup.measure(tmp_path)
 
 
@@ -111,5 +188,5 @@ def test_truncated_record_fails(tmp_path):
     path = tmp_path / "wakeup.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 4]) + "\n")
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="pdin has no falling edge"):
         wakeup.measure(tmp_path)

@@ -1,0 +1,203 @@
+# ============================================================================
+# characteristics.py  --  datasheet tables from a sign-off run
+# ============================================================================
+
+import argparse
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from clevra.plots import CORNERS, corner_folder, spec_folder
+from clevra.waveform import MeasurementError
+
+LIMITS  = Path(__file__).resolve().parent.parent / "signoff" / "clevra.limits.toml"
+PRINTED = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# Model figures: key in fit.json, heading, format
+MODEL_COLUMNS = [
+    ("model_gain_db",     "G (dB)",           "{:.2f}"),
+    ("model_psat_dbm",    "Psat (dBm)",       "{:.2f}"),
+    ("model_smoothness",  "p",                "{:.3f}"),
+    ("model_tau_ns",      "tau (ns)",         "{:.3f}"),
+    ("model_cpd_pf",      "Cpd (pF)",         "{:.2f}"),
+    ("model_iq_ma",       "Iq (mA)",          "{:.1f}"),
+    ("gain_error_db",     "gain error (dB)",  "{:.3f}"),
+    ("wake_1db_ns",       "wake, transistors (ns)", "{:.2f}"),
+    ("model_wake_1db_ns", "wake, model (ns)", "{:.2f}"),
+]
+
+PIN_COLUMNS = [
+    ("model_cpd_pf", "capacitance (pF)",        "{:.2f}"),
+    ("pd_delay_ns",  "delay from command (ns)", "{:.2f}"),
+    ("pd_fall_ns",   "fall, 90 to 10 % (ns)",   "{:.2f}"),
+]
+
+# Coils that carry DC, with the sparam figure of their current
+DC_COLUMNS = [
+    ("ic1_ma", "Lc1 (mA)"),
+    ("ic2_ma", "Lc2 (mA)"),
+    ("ic3_ma", "Lc3 (mA)"),
+]
+
+
+# ----------------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------------
+
+def read_limits(path=LIMITS):
+    try:
+        rows = tomllib.loads(path.read_text())["spec"]
+    except (FileNotFoundError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path} does not give the specification rows ({error})") from None
+    return rows
+
+
+def read_values(root):
+    path = spec_folder(root) / "values.csv"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing") from None
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise MeasurementError(f"{path} does not start with the header row,where,value")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split(",")
+        try:
+            values.setdefault(fields[0], {})[fields[1]] = float(fields[2])
+        except (IndexError, ValueError):
+            raise MeasurementError(f"{path} line {number} is not a row, a place and a number") from None
+    return values
+
+
+def read_fits(root):
+    fits = {}
+    for corner in CORNERS:
+        path = corner_folder(root, "model", corner) / "fit.json"
+        try:
+            fits[corner] = json.loads(path.read_text())["figures"]
+        except FileNotFoundError:
+            raise MeasurementError(f"{path} is missing") from None
+        except (json.JSONDecodeError, KeyError) as error:
+            raise MeasurementError(f"{path} cannot be read ({error})") from None
+    return fits
+
+
+def read_printed(root, bench, names):
+    printed = {}
+    for corner in CORNERS:
+        path = corner_folder(root, bench, corner) / "run.log"
+        try:
+            text = path.read_text(errors="replace")
+        except FileNotFoundError:
+            raise MeasurementError(f"{path} is missing") from None
+        found = {match[1]: float(match[2]) for match in map(PRINTED.match, text.splitlines()) if match}
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise MeasurementError(f"{path} prints no {', '.join(missing)}")
+        printed[corner] = found
+    return printed
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def grid(headings, rows):
+    """An RST simple table."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    def line(cells):
+        return "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
+
+    lines = [rule, line(headings), rule] + [line(row) for row in rows]
+    return "\n".join(lines + [rule])
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}{unit}")
+    return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+
+
+def characteristics_table(limits, values):
+    rows = []
+    for row in limits:
+        name = row["name"]
+        found = values.get(name)
+        if not found:
+            raise MeasurementError(f"the run holds no value of row {name}")
+        if row.get("samples"):
+            samples = [value for where, value in found.items() if " sample " in where]
+            if not samples:
+                raise MeasurementError(f"the run holds no mismatch sample of row {name}")
+            cells = [f"{min(samples):.4g} to {max(samples):.4g} over {len(samples)} samples"] + [""] * 4
+        else:
+            cells = [f"{found[corner]:.4g}" if corner in found else "" for corner in CORNERS]
+            if not any(cells):
+                raise MeasurementError(f"the run holds row {name} at none of the five corners")
+        rows.append([name, limit_text(row)] + cells)
+    return grid(["Row", "Limit", *CORNERS], rows)
+
+
+def corner_table(fits, columns):
+    rows = []
+    for corner in CORNERS:
+        try:
+            rows.append([corner] + [form.format(fits[corner][key]) for key, _, form in columns])
+        except KeyError as error:
+            raise MeasurementError(f"the model bench at {corner} printed no {error}") from None
+    return grid(["Corner", *(heading for _, heading, _ in columns)], rows)
+
+
+def dc_table(printed):
+    rows = [[corner] + [f"{printed[corner][key]:.2f}" for key, _ in DC_COLUMNS] for corner in CORNERS]
+    return grid(["Corner", *(heading for _, heading in DC_COLUMNS)], rows)
+
+
+# ----------------------------------------------------------------------------
+# Datasheet blocks
+# ----------------------------------------------------------------------------
+
+def replace_block(text, name, body, label):
+    begin, end = f".. {name} begin", f".. {name} end"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise MeasurementError(f"the datasheet must hold the lines '{begin}' and '{end}' once each, in order")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    note = f"\n.. Written by clevra/characteristics.py from the {label}; make datasheet rewrites it.\n\n"
+    return f"{head}{begin}{note}{body}\n\n{end}{tail}"
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="clevra.characteristics")
+    parser.add_argument("run_root", type=Path, help="folder that holds spec/ of a signoff run")
+    parser.add_argument("datasheet", type=Path, help="RST datasheet whose marked blocks are rewritten")
+    parser.add_argument("--run", default="signoff run", help="name of the run")
+    options = parser.parse_args(arguments)
+    try:
+        fits = read_fits(options.run_root)
+        blocks = {
+            "characteristics": characteristics_table(read_limits(), read_values(options.run_root)),
+            "model": corner_table(fits, MODEL_COLUMNS),
+            "pd pin": corner_table(fits, PIN_COLUMNS),
+            "coil currents": dc_table(read_printed(options.run_root, "sparam", [key for key, _ in DC_COLUMNS])),
+        }
+        text = options.datasheet.read_text()
+        for name, body in blocks.items():
+            text = replace_block(text, name, body, options.run)
+    except (MeasurementError, OSError) as error:
+        print(f"clevra.characteristics: {error}", file=sys.stderr)
+        return 1
+    options.datasheet.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

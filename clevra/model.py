@@ -1,0 +1,413 @@
+# ============================================================================
+# model.py  --  Verilog-A model fitted to one transistor run
+# ============================================================================
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+from scipy.optimize import least_squares
+
+from clevra.compress import QUIET_FRACTION, cycle_groups, one_db_input
+from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, cycle_amplitudes, db20,
+                             dbm, edges, fundamental, load_power, logic_levels, main, read_table, whole_cycles)
+
+# ----------------------------------------------------------------------------
+# Files and settings
+# ----------------------------------------------------------------------------
+
+ROOT      = Path(__file__).resolve().parent.parent
+DECK      = ROOT / "benches" / "model.sp"
+FIXTURE   = ROOT / "benches" / "fixture.sp"
+MACRO     = ROOT / "spice" / "clevra_pa.sp"
+OSDI      = ROOT / "build" / "model" / "clevra_pa.osdi"
+STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_OSDI  = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+VECTORS        = ("cmd", "pd", "src", "out", "ipd", "icc")
+RUN_END        = 80e-9     # s, as the deck's tran
+SHORTEST_STEP  = 40        # cycles
+SETTLED_CYCLES = 27        # cycles at the end of each step that are measured, 1 ns
+EDGE_WINDOW    = 10e-9     # s after the enable, for the charge of the PD pin
+GAIN_BAND      = 1.0       # dB, for the wake-up time
+SETTLED_BAND   = 0.1       # dB, drift that still counts as settled before the first step
+SETTLED_TAUS   = 5         # time constants of the model's wake-up before the first step is measured
+ANGLES         = 256       # samples of a cycle in the describing function
+
+# Pins of the macro, for the model's wrapper
+PINS = "RFIN RFOUT VCC GND IREF1 IREF2 IREF3 PD"
+
+
+# ----------------------------------------------------------------------------
+# Rapp curve
+# ----------------------------------------------------------------------------
+
+def rapp(voltage, gain, vsat, smooth):
+    linear = gain * voltage
+    return linear / (1 + np.abs(linear / vsat) ** (2 * smooth)) ** (1 / (2 * smooth))
+
+
+def describing(amplitude, gain, vsat, smooth):
+    """Fundamental amplitude of the Rapp curve driven by a sine of each amplitude."""
+    angle = 2 * np.pi * (np.arange(ANGLES) + 0.5) / ANGLES
+    amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
+    wave = rapp(np.outer(amplitude, np.sin(angle)), gain, vsat, smooth)
+    return 2 * np.mean(wave * np.sin(angle), axis=1)
+
+
+# ----------------------------------------------------------------------------
+# Drive steps
+# ----------------------------------------------------------------------------
+
+def find_steps(time, source, frequency=FREQUENCY):
+    """The last whole cycles of every constant-amplitude step, as (start, cycles)."""
+    period = 1 / frequency
+    start = time[0]
+    amplitudes = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency)
+    largest = amplitudes.max()
+    if largest <= 0:
+        raise MeasurementError("src carries no 27 GHz tone")
+
+    # The last cycle is left out, because one that runs into the next ramp still passes as the step.
+    steps = []
+    for first, stop in cycle_groups(amplitudes):
+        if stop - first >= SHORTEST_STEP and amplitudes[first:stop].mean() > QUIET_FRACTION * largest:
+            steps.append((start + (stop - 1 - SETTLED_CYCLES) * period, SETTLED_CYCLES))
+    if len(steps) < 4:
+        raise MeasurementError(f"src holds {len(steps)} drive steps of {SHORTEST_STEP} cycles or more, "
+                               f"too few to fit and check a curve")
+    return steps
+
+
+def step_amplitudes(time, source, output, steps, frequency=FREQUENCY):
+    """Source and output amplitudes of each step, checked to rise step by step."""
+    source_amplitude = np.array([abs(fundamental(time, source, start, cycles, frequency))
+                                 for start, cycles in steps])
+    output_amplitude = np.array([abs(fundamental(time, output, start, cycles, frequency))
+                                 for start, cycles in steps])
+    falls = np.flatnonzero(np.diff(source_amplitude) <= 0)
+    if len(falls):
+        raise MeasurementError(f"the drive does not rise from the step at {steps[int(falls[0])][0] * 1e9:.3f} ns")
+    if output_amplitude.min() <= 0:
+        index = int(np.argmin(output_amplitude))
+        raise MeasurementError(f"out carries no 27 GHz tone in the step at {steps[index][0] * 1e9:.3f} ns")
+    return source_amplitude, output_amplitude
+
+
+def transducer_gain(source_amplitude, output_amplitude):
+    return db20(2 * output_amplitude / source_amplitude)
+
+
+def compression_input(source_amplitude, output_amplitude):
+    """Available input power (dBm) where the gain has fallen 1 dB from the first step."""
+    pin = dbm(available_power(source_amplitude))
+    return one_db_input(pin, transducer_gain(source_amplitude, output_amplitude))[2]
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def fit_rapp(source_amplitude, output_amplitude):
+    """G, Vsat and p of the Rapp curve whose fundamental matches the steps, in dB."""
+    # The model's input is 50 ohm, so it sees half the open-circuit amplitude.
+    drive = source_amplitude / 2
+    if len(drive) < 3:
+        raise MeasurementError(f"{len(drive)} steps cannot fit three Rapp parameters")
+
+    def residual(logs):
+        gain, vsat, smooth = np.exp(logs)
+        return db20(describing(drive, gain, vsat, smooth) / output_amplitude)
+
+    start = np.log([output_amplitude[0] / drive[0], 1.3 * output_amplitude.max(), 2.0])
+    bounds = (np.log([1e-3, 1e-3, 0.2]), np.log([1e4, 1e2, 20.0]))
+    result = least_squares(residual, start, bounds=bounds, x_scale=1.0, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not result.success:
+        raise MeasurementError(f"the Rapp fit did not converge ({result.message})")
+    gain, vsat, smooth = np.exp(result.x)
+    return {"gain": gain, "vsat": vsat, "smooth": smooth, "residual_db": float(np.abs(result.fun).max())}
+
+
+def envelope(time, source, output, start, stop, reference, frequency=FREQUENCY):
+    """Per-cycle voltage gain from start to stop, over the reference gain, with the cycles' times."""
+    cycles = whole_cycles(start, stop, frequency)
+    source_envelope = cycle_amplitudes(time, source, start, cycles, frequency)
+    if source_envelope.min() <= 0:
+        raise MeasurementError("src has a cycle with no 27 GHz tone during the wake-up")
+    ratio = cycle_amplitudes(time, output, start, cycles, frequency) / source_envelope / reference
+    return start + (np.arange(cycles) + 0.5) / frequency, ratio
+
+
+def fit_tau(moments, ratio, start, span):
+    """Time constant of the first-order envelope that enters the 1 dB band when the record does.
+
+    A least-squares fit would trade the bias's slewing delay against the final
+    rise and give the model a slow tail, so the model is made to wake exactly
+    as fast as the transistors instead.
+    """
+    tau = wake_time(moments, ratio, start) / math.log(1 / (1 - 10 ** (-GAIN_BAND / 20)))
+    if tau * SETTLED_TAUS > span:
+        raise MeasurementError(f"the wake-up time constant of {tau * 1e9:.2f} ns does not settle within the "
+                               f"{span * 1e9:.2f} ns before the first drive step is measured")
+    return tau
+
+
+def wake_time(moments, ratio, enable):
+    """Last entry into the 1 dB band around the settled gain, from the enable."""
+    outside = np.flatnonzero(np.abs(db20(np.maximum(ratio, 1e-30))) > GAIN_BAND)
+    if not len(outside):
+        raise MeasurementError("the gain is within 1 dB of settled from the first cycle after the enable")
+    if outside[-1] == len(ratio) - 1:
+        raise MeasurementError("the gain is not within 1 dB of settled when the drive steps begin")
+    return moments[outside[-1]] + 0.5 / FREQUENCY - enable
+
+
+# ----------------------------------------------------------------------------
+# One run's figures
+# ----------------------------------------------------------------------------
+
+def enable_edge(time, command, name="the PD command"):
+    low, high = logic_levels(time, command, name)
+    found = edges(time, command, low, high)
+    falls = [moment for direction, moment in found if direction < 0]
+    rises = [moment for direction, moment in found if direction > 0]
+    if len(falls) != 1 or len(rises) != 1 or not rises[0] < falls[0]:
+        raise MeasurementError(f"{name} must rise once and then fall once, "
+                               f"it rises {len(rises)} and falls {len(falls)} times")
+    return rises[0], falls[0], high - low
+
+
+def fall_time(time, values, low, high, after):
+    """90 % to 10 % time of the first fall after a moment."""
+    def crossing(level):
+        below = np.flatnonzero((time > after) & (values < level))
+        if not len(below) or below[0] == 0:
+            raise MeasurementError(f"the PD pin does not fall through {level:.3f} V after {after * 1e9:.3f} ns")
+        index = int(below[0])
+        fraction = (values[index - 1] - level) / (values[index - 1] - values[index])
+        return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+    return crossing(low + 0.1 * (high - low)) - crossing(low + 0.9 * (high - low))
+
+
+def analyse(table):
+    """Steps, wake-up and pin figures of one run of the deck."""
+    time = table.require_scale("time")
+    if time[-1] < RUN_END * (1 - 1e-6):
+        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, short of {RUN_END * 1e9:g} ns")
+    signals = {name: table.vector(name) for name in VECTORS}
+
+    steps = find_steps(time, signals["src"])
+    source_amplitude, output_amplitude = step_amplitudes(time, signals["src"], signals["out"], steps)
+
+    # Wake-up, from the command edge, against the first step's settled gain
+    _, enable, _ = enable_edge(time, signals["cmd"])
+    _, pin_edge, swing = enable_edge(time, signals["pd"], "the PD pin")
+    low, high = logic_levels(time, signals["pd"], "the PD pin")
+    pin_fall = fall_time(time, signals["pd"], low, high, enable)
+    if not enable < pin_edge < steps[0][0]:
+        raise MeasurementError(f"the PD pin falls at {pin_edge * 1e9:.3f} ns, not between the enable at "
+                               f"{enable * 1e9:.3f} ns and the first step's measurement")
+    reference = output_amplitude[0] / source_amplitude[0]
+    moments, ratio = envelope(time, signals["src"], signals["out"], enable, steps[0][0], reference)
+    drift = db20(ratio[-SETTLED_CYCLES:].mean())
+    if abs(drift) > SETTLED_BAND:
+        raise MeasurementError(f"the gain moves by {drift:.3f} dB in the last nanosecond before the first step "
+                               f"is measured, so the wake-up has not settled")
+
+    # PD pin charge on the enable edge
+    window = (time >= enable - 0.5e-9) & (time <= enable + EDGE_WINDOW)
+    charge = -trapezoid(signals["ipd"][window], time[window])
+
+    # Supply current over the first step's measurement
+    start, cycles = steps[0]
+    settled = (time >= start) & (time <= start + cycles / FREQUENCY)
+    supply = float(trapezoid(signals["icc"][settled], time[settled]) / (time[settled][-1] - time[settled][0]))
+
+    return {
+        "source":    source_amplitude,
+        "output":    output_amplitude,
+        "enable":    enable,
+        "pin_edge":  pin_edge,
+        "span":      steps[0][0] - pin_edge,
+        "pin_fall":  pin_fall,
+        "moments":   moments,
+        "ratio":     ratio,
+        "cpd":       charge / swing,
+        "supply":    supply,
+    }
+
+
+def fit(run):
+    """Model parameters from the even steps and the wake-up of a transistor run."""
+    even = slice(0, None, 2)
+    curve = fit_rapp(run["source"][even], run["output"][even])
+    if run["cpd"] <= 0:
+        raise MeasurementError(f"the PD pin takes {run['cpd'] * 1e12:.3f} pF on its falling edge")
+    if run["supply"] <= 0:
+        raise MeasurementError(f"the VCC pin draws {run['supply'] * 1e3:.3f} mA when enabled")
+    return {
+        "gain":   curve["gain"],
+        "vsat":   curve["vsat"],
+        "smooth": curve["smooth"],
+        "tau":    fit_tau(run["moments"], run["ratio"], run["pin_edge"], run["span"]),
+        "cpd":    run["cpd"],
+        "iq":     run["supply"],
+    }
+
+
+def compare(transistor, model):
+    """Worst gain difference on the odd steps up to the transistors' 1-dB input."""
+    if len(model["source"]) != len(transistor["source"]):
+        raise MeasurementError(f"the model run holds {len(model['source'])} steps, "
+                               f"the transistor run {len(transistor['source'])}")
+    pin = dbm(available_power(transistor["source"]))
+    limit = compression_input(transistor["source"], transistor["output"])
+    checked = [index for index in range(1, len(pin), 2) if pin[index] <= limit]
+    if not checked:
+        raise MeasurementError(f"no odd step lies at or below the 1-dB input of {limit:.2f} dBm")
+    error = (transducer_gain(model["source"], model["output"])
+             - transducer_gain(transistor["source"], transistor["output"]))
+    return float(np.abs(error[checked]).max()), limit, checked
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasurementError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    return Path(root)
+
+
+def spiceinit(folder, extra=()):
+    osdi = kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in KIT_OSDI] + [f"osdi {path}" for path in extra]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def macro_text():
+    """clevra_pa and its coils and lines, without the core, which the netlist brings."""
+    lines = []
+    for line in MACRO.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"]:
+            if words[1] != "clevra_core.sp":
+                lines.append(f".include {MACRO.parent / words[1]}")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def model_text(parameters):
+    values = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    return "\n".join([
+        f".model clevra_fit clevra_pa {values}",
+        f".subckt clevra_pa {PINS}",
+        f"Nmodel {PINS} clevra_fit",
+        ".ends clevra_pa",
+    ])
+
+
+def write_deck(folder, macro, header):
+    text = DECK.read_text()
+    pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
+    if pa not in text or fixture not in text:
+        raise MeasurementError(f"{DECK} no longer includes the macro and the fixture as expected")
+    cells = kit_root() / STDCELLS
+    block = "\n".join([f".include {header}", f".include {cells}", macro])
+    text = text.replace(pa, block).replace(fixture, f".include {FIXTURE}")
+    (folder / "run.sp").write_text(text)
+
+
+def simulate(folder, what):
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice stopped with code {result.returncode} on the {what} "
+                               f"(see {folder / 'run.log'})")
+    text = (folder / "run.log").read_text(errors="replace")
+    if "tran_end_ns" not in text:
+        raise MeasurementError(f"the {what} printed no tran_end_ns (see {folder / 'run.log'})")
+    return read_table(folder / "run.dat")
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def model_parameters(fitted):
+    return {"gain": fitted["gain"], "vsat": fitted["vsat"], "smooth": fitted["smooth"],
+            "tau": fitted["tau"], "cpd": fitted["cpd"], "iq": fitted["iq"]}
+
+
+def figures(transistor, model, fitted):
+    error, limit, checked = compare(transistor, model)
+    return {
+        "gain_error_db":      error,
+        "gain_ss_db":         transducer_gain(transistor["source"][:1], transistor["output"][:1])[0],
+        "pin1db_dbm":         limit,
+        "checked_steps":      len(checked),
+        "pd_delay_ns":        (transistor["pin_edge"] - transistor["enable"]) * 1e9,
+        "pd_fall_ns":         transistor["pin_fall"] * 1e9,
+        "wake_1db_ns":        wake_time(transistor["moments"], transistor["ratio"], transistor["enable"]) * 1e9,
+        "model_wake_1db_ns":  wake_time(model["moments"], model["ratio"], model["enable"]) * 1e9,
+        "model_gain_db":      db20(fitted["gain"]),
+        "model_psat_dbm":     dbm(load_power(fitted["vsat"])),
+        "model_smoothness":   fitted["smooth"],
+        "model_tau_ns":       fitted["tau"] * 1e9,
+        "model_cpd_pf":       fitted["cpd"] * 1e12,
+        "model_iq_ma":        fitted["iq"] * 1e3,
+    }
+
+
+def record(folder, transistor, model, fitted, results):
+    pin = dbm(available_power(transistor["source"]))
+    rows = ["step,pin_dbm,gain_transistor_db,gain_model_db,fitted"]
+    gains = zip(transducer_gain(transistor["source"], transistor["output"]),
+                transducer_gain(model["source"], model["output"]))
+    for index, (measured, modelled) in enumerate(gains):
+        rows.append(f"{index},{pin[index]:.4f},{measured:.4f},{modelled:.4f},{int(index % 2 == 0)}")
+    (folder / "steps.csv").write_text("\n".join(rows) + "\n")
+    summary = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": model_parameters(fitted),
+               "figures": results}
+    (folder / "fit.json").write_text(json.dumps(summary, indent=2) + "\n")
+
+
+def measure(folder):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells")
+    if not OSDI.is_file():
+        raise MeasurementError(f"{OSDI} is missing; make model compiles it")
+
+    # Transistors
+    transistor_folder = folder / "transistor"
+    transistor_folder.mkdir(exist_ok=True)
+    spiceinit(transistor_folder)
+    write_deck(transistor_folder, f".include {netlist}\n{macro_text()}", header)
+    transistor = analyse(simulate(transistor_folder, "transistor run"))
+    fitted = fit(transistor)
+
+    # Model, same stimulus
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    spiceinit(model_folder, [OSDI])
+    write_deck(model_folder, model_text(model_parameters(fitted)), header)
+    model = analyse(simulate(model_folder, "model run"))
+
+    results = figures(transistor, model, fitted)
+    record(folder, transistor, model, fitted, results)
+    return results
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure, "clevra.model"))

@@ -1,0 +1,223 @@
+Clevra 27 GHz power amplifier
+=============================
+
+Clevra is a power amplifier hard macro on IHP SG13G2 for the contactless
+chip-to-chip link between accelerator tiles. It gives at least 4 dBm of
+output power at 1 dB compression at 27 GHz from a 1.2 V supply, and it has a
+power-down pin so that the link can idle between bursts. Three
+common-emitter stages of npn13G2 units are matched by series L-C networks,
+and each stage has its own current-mirror bias with MOS power-down switches.
+
+Every figure in this datasheet names the run that made it and says whether
+it comes from the extracted core, the schematic or the Verilog-A model.
+Unless a section says otherwise, the figures come from the one whole
+sign-off run that each table's note and each plot's caption name, in which
+every row simulated the extracted core between the lumped coils and lines,
+with the drawn wiring's series R and L at the core's ports.
+
+1. Block diagram
+----------------
+
+The signal runs from RFIN to RFOUT through the three stages. Coils (L) and
+lines (TL) are lumped models outside the drawn core, and everything else is
+inside clevra_core.
+
+.. code-block:: text
+
+                                      VD                       VD                       VCC
+                                       |                        |                        |
+                                      Lc1                      Lc2                      Lc3
+                                       |                        |                        |
+   RFIN --+-- TLin --INL--Cc1--+--Q1--C1--Ls1--M1--Cc2--+--Q2--C2--Ls2--M2--Cc3--+--Q3--C3-- TLout --OUTL--+--Cb3-- RFOUT
+          |                    |                        |                        |                         |
+         Cin                 BIAS1                    BIAS2                    BIAS3                     Cout
+         GND               IREF1 PD                 IREF2 PD                 IREF3 PD                     GND
+                             E1                       E2                       E3
+
+Stage 1 has 4 units at 3 mA, stage 2 has 10 units at 7.5 mA, and stage 3
+has 36 units at 27 mA, each unit an npn13G2 of one emitter at 0.75 mA with
+its own base ballast. Each mirror copies its IREF pin's current by the ratio
+of units to reference units (4, 5 and 9). VD is the drivers' supply,
+filtered from VCC inside the core.
+
+2. Pins
+-------
+
+The macro clevra_pa has the pins below, in this order.
+
+=====================  ==============  ================================================
+Pin                    Kind            Description
+=====================  ==============  ================================================
+RFIN                   RF input        50 ohm, DC-blocked inside, 2 kohm to GND
+RFOUT                  RF output       50 ohm, DC-blocked inside, 2 kohm to GND
+VCC                    supply          1.08 to 1.32 V
+GND                    ground          emitters, substrate, RF ground
+IREF1, IREF2, IREF3    current input   0.75, 1.5 and 3.0 mA into the pin when enabled
+PD                     CMOS input      high (VCC) powers down, low enables
+=====================  ==============  ================================================
+
+PD is the gates of the three series and three shunt power-down switches.
+The table below gives the pin's large-signal capacitance, as the charge that
+the kit buffer sg13g2_buf_8 of the test fixture takes from the pin on the
+enable edge over the swing, and the edge that this buffer gives the pin. It
+comes from the transistor run of the model bench at each corner.
+
+.. pd pin begin
+.. pd pin end
+
+3. Absolute maximum ratings
+---------------------------
+
+The output transistors break down near 1.6 V, so the collector-emitter
+voltage of stage 3 must never exceed 1.6 V peak. The output load line, the
+choke's winding resistance and the bias hold it below that at the 1-dB
+point at every corner (section 5, row vce_peak). Drive beyond the 1-dB
+point was not characterised for this voltage.
+
+==============================================  ==========
+Rating                                          Limit
+==============================================  ==========
+Stage 3 collector-emitter voltage, peak         1.6 V
+Supply VCC                                      1.32 V
+==============================================  ==========
+
+4. Operating conditions
+-----------------------
+
+The macro is specified over the conditions below. The five corners of
+section 5 are the process corners at the ends of these ranges.
+
+=========================  ==========================  ==========================================
+Condition                  Range                       Note
+=========================  ==========================  ==========================================
+Supply VCC                 1.08 to 1.32 V              through the tile's grid, 0.5 nH and 0.2 ohm
+Temperature                -20 to 85 C
+IREF1, IREF2, IREF3        0.75, 1.5, 3.0 mA           from a PMOS mirror on VCC, 0.15 V of compliance
+PD                         0 or VCC                    CMOS levels
+Source and load            50 ohm
+=========================  ==========================  ==========================================
+
+The corners are typical (tt, 1.2 V, 27 C), slow_hot and slow_cold (ss,
+1.08 V, 85 and -20 C, with the resistor, capacitor and HBT corners at wcs),
+and fast_hot and fast_cold (ff, 1.32 V, 85 and -20 C, at bcs).
+
+5. Electrical characteristics
+-----------------------------
+
+The table gives every row of the specification at each corner. Mismatch
+rows give the range over 8 fixed seeds at typical. A row held at fewer
+corners has empty cells at the others. The wake-up time runs from the PD
+command (the buffer's input edge) to the last entry into the 1 dB band
+around the gain before PD was asserted.
+
+.. characteristics begin
+.. characteristics end
+
+6. Typical curves
+-----------------
+
+The curves below come from the run folders of the same sign-off run
+(`make datasheet`), on the extracted core unless the caption says model.
+
+.. image:: clevra_sparam.png
+
+.. image:: clevra_mu.png
+
+.. image:: clevra_compression.png
+
+.. image:: clevra_wakeup.png
+
+Touchstone files of the S-parameters at each corner, from 0.1 to 60 GHz,
+are written by `make touchstone` into build/touchstone/clevra_CORNER.s2p
+from the same run (scikit-rf, 50 ohm, real and imaginary parts).
+
+7. Behavioural model
+--------------------
+
+model/clevra_pa.va is a continuous-time Verilog-A model of clevra_pa with the
+same pins, compiled by OpenVAF (`make model`, build/model/clevra_pa.osdi).
+Its input and output are 50 ohm, its gain follows a memoryless Rapp curve of
+the instantaneous input, and a first-order envelope that follows PD scales
+its output and its supply current. The model has no AM-PM, no memory other
+than the envelope, and no bias network: the IREF pins are 1 Mohm to GND.
+
+.. code-block:: text
+
+   v_out = E G v_in / (1 + |G v_in / Vsat|^(2p))^(1/(2p))   output, as a Thevenin source 2 v_out behind 50 ohm
+   tau dE/dt = E0 - E                                       wake-up envelope
+   E0 = (1 - tanh((V(PD) - V(VCC)/2) / 20 mV)) / 2          1 when PD is low
+   I(VCC) = Iq E                                            supply current
+   I(PD) = Cpd dV(PD)/dt                                    PD pin
+
+The model bench fits the parameters at each corner to one transistor run of
+at most 80 ns on the extracted core: an enable edge under a -30 dBm tone,
+then 16 drive steps from -30 to -3.5 dBm of available power at 27 GHz. G,
+Vsat and p are fitted to the fundamental of the even steps, tau is the time
+constant whose first-order response enters the 1 dB band when the
+transistors do, timed from the PD pin's edge, and Cpd and Iq are the pin's
+charge and the VCC pin's current. The model then runs the same deck, and
+the gain error is the worst difference of gain on the odd steps up to the
+transistors' 1-dB input, which the fit did not see. The specification
+holds it to 0.5 dB.
+
+.. model begin
+.. model end
+
+The records below come from the model with these parameters (`make
+model-records`, build/records/): gain against input power from 20 dB below
+to 3 dB beyond the 1-dB input in 0.5 dB steps, with the transistors' steps
+of the model bench as points, and the model's wake-up envelope. The model's
+AM-PM is zero by construction.
+
+.. image:: clevra_model.png
+
+8. Layout
+---------
+
+The core clevra_core is 498 by 274 um (0.136 mm2). The RF path runs left to
+right along the top edge, where the coils and lines attach on TopMetal2,
+and the decoupling and the driver supply filter fill the bottom. VCC, GND,
+IREF1 to IREF3 and PD enter on the bottom edge. layout/clevra_core.py draws
+it with gdstk (`make layout`, build/layout/clevra_core.gds), and
+signoff/clevra_core.toml holds its DRC, LVS and extraction.
+
+.. image:: clevra_core_layout.png
+
+9. External coils and lines
+---------------------------
+
+The macro expects the coils and lines below around its core. They are part
+of clevra_pa as lumped models, each with a Q of 15 at 27 GHz, the coils with
+their winding resistance explicit so that the DC drop is real.
+
+===========  ================  ===================  ========  ====================
+Element      From, to          Value                DC R      DC current
+===========  ================  ===================  ========  ====================
+TLin         RFIN, INL         56 ohm, 100 degrees            none
+Lc1          C1, VD            230 pH               0.23 ohm  stage 1 collector
+Ls1          C1, M1            40 pH                0.04 ohm  none
+Lc2          C2, VD            110 pH               0.11 ohm  stage 2 collector
+Ls2          C2, M2            10 pH                0.01 ohm  none
+Lc3          C3, VCC           700 pH               7.5 ohm   stage 3 collector
+TLout        C3, OUTL          21.5 ohm, 86 degrees           none
+===========  ================  ===================  ========  ====================
+
+Lc3's winding is narrow on purpose: its drop of the collector current, which
+rises under drive, keeps the collector peak below 1.6 V at 1.32 V. The DC
+current that each choke carries at each corner, without drive, is given
+below from the sparam bench's operating point.
+
+.. coil currents begin
+.. coil currents end
+
+10. Test fixture
+----------------
+
+Every bench drives the macro as a tile would (benches/fixture.sp). RFIN sees
+a 50 ohm source and RFOUT a 50 ohm load. VCC comes through 0.5 nH and
+0.2 ohm. Each IREF pin is fed by a 1:1 kit PMOS mirror on VCC whose master
+current follows VCC up to its nominal value, and PD is driven by the kit's
+sg13g2_buf_8 on VCC from a command with 100 ps edges. The supply current is
+the current into VCC and the three IREF pins. Benches start from the enabled
+operating point and assert PD inside the run, at least 25 ns before an
+enable.

@@ -1,0 +1,107 @@
+# ============================================================================
+# test_characteristics.py  --  datasheet tables from a synthetic run
+# ============================================================================
+
+import json
+
+import pytest
+
+from clevra import characteristics
+from clevra.plots import CORNERS
+
+SHEET = """Datasheet
+.. characteristics begin
+stale line
+.. characteristics end
+text between
+.. model begin
+.. model end
+.. pd pin begin
+.. pd pin end
+.. coil currents begin
+.. coil currents end
+"""
+
+
+def run(root, values=None, skip_fit=None):
+    spec = root / "spec"
+    spec.mkdir(parents=True)
+    lines = ["row,where,value,unit,netlist"]
+    for row in characteristics.read_limits():
+        if row.get("samples"):
+            lines += [f"{row['name']},typical sample {seed},{value},x,schematic"
+                      for seed, value in zip((1, 2, 3), (3.0, 1.0, 2.0))]
+        else:
+            for index, corner in enumerate(row.get("corners", CORNERS)):
+                lines.append(f"{row['name']},{corner},{10 + index},x,schematic")
+    (spec / "values.csv").write_text("\n".join(values if values is not None else lines) + "\n")
+
+    for index, corner in enumerate(CORNERS):
+        model = spec / "model" / corner
+        model.mkdir(parents=True)
+        figures = {key: 1.0 + index for key, _, _ in characteristics.MODEL_COLUMNS + characteristics.PIN_COLUMNS}
+        if corner != skip_fit:
+            (model / "fit.json").write_text(json.dumps({"parameters": {}, "figures": figures}))
+        sparam = spec / "sparam" / corner
+        sparam.mkdir(parents=True)
+        (sparam / "run.log").write_text(f"ic1_ma = {3 + index}\nic2_ma = 7.5\nic3_ma = 2.7e+01\nother text\n")
+    sheet = root / "datasheet.rst"
+    sheet.write_text(SHEET)
+    return sheet
+
+
+def test_blocks_are_written(tmp_path):
+    sheet = run(tmp_path)
+    assert characteristics.main([str(tmp_path), str(sheet), "--run", "test run"]) == 0
+    text = sheet.read_text()
+    assert "stale line" not in text and "text between" in text
+    assert "from the test run" in text
+
+    # Each corner in its own column, in the corners' order
+    line = next(line for line in text.splitlines() if line.startswith("s21_27g "))
+    assert line.split()[-5:] == ["10", "11", "12", "13", "14"]
+
+    # Mismatch as a range, whichever order the samples come in
+    line = next(line for line in text.splitlines() if line.startswith("op1db_mismatch"))
+    assert "1 to 3 over 3 samples" in line
+
+    # A row at fewer corners leaves the others empty
+    line = next(line for line in text.splitlines() if line.startswith("quiescent "))
+    assert "10" in line and "11" not in line
+
+    # Model, pin and coil rows of the last corner
+    model, pin, coils = [line.split() for line in text.splitlines() if line.startswith("fast_cold")]
+    assert model[1] == pin[1] == "5.00"
+    assert coils[1:] == ["7.00", "7.50", "27.00"]
+
+
+def test_missing_row_fails(tmp_path):
+    sheet = run(tmp_path, values=["row,where,value,unit,netlist", "s21_27g,typical,16,dB,schematic"])
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "stale line" in sheet.read_text()
+
+
+def test_garbled_values_fail(tmp_path, capsys):
+    sheet = run(tmp_path, values=["row,where,value,unit,netlist", "s21_27g,typical,sixteen,dB,schematic"])
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "line 2" in capsys.readouterr().err
+
+
+def test_missing_fit_fails(tmp_path, capsys):
+    sheet = run(tmp_path, skip_fit="slow_cold")
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "slow_cold" in capsys.readouterr().err
+
+
+def test_missing_marker_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    sheet.write_text(SHEET.replace(".. model end\n", ""))
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "model end" in capsys.readouterr().err
+
+
+def test_missing_current_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "sparam" / "fast_hot" / "run.log").write_text("ic1_ma = 3\n")
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "ic2_ma" in capsys.readouterr().err

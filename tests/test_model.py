@@ -1,0 +1,247 @@
+# ============================================================================
+# test_model.py  --  model fit on synthetic Rapp and wake-up records
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from clevra import model
+from clevra.waveform import MeasurementError, read_table
+from conftest import PERIOD, jittered_time, pulse, write_table
+
+GAIN    = 6.0       # voltage gain into 50 ohm, 15.56 dB
+VSAT    = 0.8       # V
+SMOOTH  = 1.5
+TAU     = 2e-9      # s
+CPD     = 4e-12     # F
+IQ      = 35e-3     # A
+DOWN    = 1e-9      # s, command rises
+ENABLE  = 26e-9     # s, command falls
+LAG     = 1.5e-9    # s from the command to the pin
+VDD     = 1.2
+
+# Available power of each step (dBm), as benches/model.sp
+LEVELS = [-30, -24, -20, -17, -15, -13.5, -12.5, -11.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -4.5, -3.5]
+
+
+def staircase(time, levels=LEVELS, first=50e-9, length=2e-9, ramp=50e-12):
+    amplitudes = np.sqrt(8 * 50 * 10 ** (np.asarray(levels) / 10) * 1e-3)
+    edges = first + length * np.arange(len(levels) - 1)
+    envelope = np.full(len(time), amplitudes[0])
+    for edge, before, after in zip(edges, amplitudes[:-1], amplitudes[1:]):
+        envelope += (after - before) * np.clip((time - edge + ramp) / ramp, 0, 1)
+    return envelope
+
+
+def awake(time, tau=TAU):
+    """1 until the pin rises, first-order fall while PD is high, first-order rise after it falls."""
+    rise, fall = DOWN + LAG, ENABLE + LAG
+    falling = np.exp(-np.clip(time - rise, 0, None) / tau)
+    low = falling[np.searchsorted(time, fall)]
+    rising = 1 - (1 - low) * np.exp(-np.clip(time - fall, 0, None) / tau)
+    return np.where(time < fall, falling, rising)
+
+
+def record(folder, levels=LEVELS, tau=TAU, stop=model.RUN_END):
+    time = jittered_time(stop)
+    command = pulse(time, DOWN, ENABLE, high=VDD)
+    pin = pulse(time, DOWN + LAG, ENABLE + LAG, edge=1e-9, high=VDD)
+    source = staircase(time, levels) * np.sin(2 * np.pi * time / PERIOD)
+    enabled = awake(time, tau)
+    output = enabled * model.rapp(source / 2, GAIN, VSAT, SMOOTH)
+    columns = {"time": time, "cmd": command, "pd": pin, "src": source, "out": output,
+               "ipd": CPD * np.gradient(pin, time), "icc": IQ * enabled}
+    write_table(folder / "run.dat", columns)
+    return folder / "run.dat"
+
+
+def assert_given(fitted, tau, cpd):
+    """Fitted parameters against the ones that made the record, to relative tolerances."""
+    expected = {"gain": (GAIN, 5e-3), "vsat": (VSAT, 2e-2), "smooth": (SMOOTH, 5e-2),
+                "tau": (TAU, tau), "cpd": (CPD, cpd), "iq": (IQ, 1e-2)}
+    for name, (value, tolerance) in expected.items():
+        assert fitted[name] == pytest.approx(value, rel=tolerance), name
+
+
+@pytest.fixture(scope="module")
+def synthetic(tmp_path_factory):
+    return model.analyse(read_table(record(tmp_path_factory.mktemp("synthetic"))))
+
+
+# ----------------------------------------------------------------------------
+# Rapp curve
+# ----------------------------------------------------------------------------
+
+def test_describing_function_is_linear_at_small_drive():
+    assert model.describing(1e-4, GAIN, VSAT, SMOOTH)[0] == pytest.approx(GAIN * 1e-4, rel=1e-6)
+
+
+def test_describing_function_of_a_hard_clip():
+    # A square wave of height Vsat has a fundamental of 4 Vsat / pi.
+    assert model.describing(1e3, GAIN, VSAT, 20.0)[0] == pytest.approx(4 * VSAT / np.pi, rel=2e-3)
+
+
+@pytest.mark.parametrize("gain, vsat, smooth", [(6.0, 0.8, 1.5), (3.0, 0.4, 3.0), (12.0, 1.6, 0.8)])
+def test_rapp_fit_gives_its_parameters_back(gain, vsat, smooth):
+    source = np.sqrt(8 * 50 * 10 ** (np.array(LEVELS[::2]) / 10) * 1e-3)
+    output = model.describing(source / 2, gain, vsat, smooth)
+    fitted = model.fit_rapp(source, output)
+    assert fitted["gain"] == pytest.approx(gain, rel=1e-3)
+    assert fitted["vsat"] == pytest.approx(vsat, rel=1e-2)
+    assert fitted["smooth"] == pytest.approx(smooth, rel=2e-2)
+
+
+def test_time_constant_fit_gives_it_back():
+    moments = np.arange(0, 24e-9, PERIOD) + PERIOD / 2
+    ratio = np.where(moments > 1e-9, 1 - np.exp(-(moments - 1e-9) / 2.5e-9), 0.0)
+    assert model.fit_tau(moments, ratio, 1e-9, 23e-9) == pytest.approx(2.5e-9, rel=2e-2)
+
+
+# ----------------------------------------------------------------------------
+# Whole record
+# ----------------------------------------------------------------------------
+
+def test_record_gives_its_parameters_back(synthetic):
+    assert_given(model.fit(synthetic), tau=3e-2, cpd=1e-2)
+
+
+def test_steps_and_edges_are_found(synthetic):
+    assert len(synthetic["source"]) == len(LEVELS)
+    assert model.dbm(model.available_power(synthetic["source"])) == pytest.approx(LEVELS, abs=0.02)
+    assert synthetic["enable"] == pytest.approx(ENABLE, abs=5e-12)
+    assert synthetic["pin_edge"] == pytest.approx(ENABLE + LAG, abs=5e-12)
+
+
+def test_wake_time_is_timed_from_the_command(synthetic):
+    # First order from the pin's edge: 1 dB in tau ln(1 / (1 - 10^(-1/20))).
+    expected = LAG + TAU * np.log(1 / (1 - 10 ** (-1 / 20)))
+    assert model.wake_time(synthetic["moments"], synthetic["ratio"], synthetic["enable"]) == \
+        pytest.approx(expected, abs=2 * PERIOD)
+
+
+def test_compression_input_of_the_record(synthetic):
+    pin = model.compression_input(synthetic["source"], synthetic["output"])
+    drive = np.sqrt(8 * 50 * 10 ** (np.linspace(-30, 0, 3001) / 10) * 1e-3)
+    gain = model.db20(model.describing(drive / 2, GAIN, VSAT, SMOOTH) / (drive / 2))
+    expected = np.linspace(-30, 0, 3001)[np.argmax(gain[0] - gain >= 1)]
+    assert pin == pytest.approx(expected, abs=0.15)
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def runs(errors):
+    """A transistor run and a model run whose gains differ by errors, step by step."""
+    source = np.sqrt(8 * 50 * 10 ** (np.array(LEVELS) / 10) * 1e-3)
+    output = model.describing(source / 2, GAIN, VSAT, SMOOTH)
+    return {"source": source, "output": output}, {"source": source, "output": output * 10 ** (np.asarray(errors) / 20)}
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.4), (-0.4, 0.3)])
+def test_worst_checked_step_in_either_order(first, second):
+    errors = np.zeros(len(LEVELS))
+    errors[1], errors[3] = first, second
+    error, _, checked = model.compare(*runs(errors))
+    assert error == pytest.approx(0.4, abs=1e-9)
+    assert all(index % 2 == 1 for index in checked)
+
+
+def test_fitted_and_compressed_steps_are_not_checked():
+    errors = np.zeros(len(LEVELS))
+    errors[0], errors[2], errors[15] = 2.0, 2.0, 2.0
+    error, limit, checked = model.compare(*runs(errors))
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert 15 not in checked and limit < LEVELS[15]
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_steps_that_do_not_rise_fail(tmp_path):
+    levels = list(LEVELS)
+    levels[6], levels[7] = levels[7], levels[6]
+    with pytest.raises(MeasurementError, match="does not rise"):
+        model.analyse(read_table(record(tmp_path, levels)))
+
+
+def test_wake_up_too_slow_to_settle_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="has not settled"):
+        model.analyse(read_table(record(tmp_path, tau=20e-9)))
+
+
+def test_time_constant_too_long_for_the_window_fails():
+    moments = np.arange(0, 24e-9, PERIOD) + PERIOD / 2
+    ratio = np.where(moments > 1e-9, 1 - np.exp(-(moments - 1e-9) / 5e-9), 0.0)
+    with pytest.raises(MeasurementError, match="does not settle"):
+        model.fit_tau(moments, ratio, 1e-9, 23e-9)
+
+
+def test_short_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="short of"):
+        model.analyse(read_table(record(tmp_path, stop=60e-9)))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        model.analyse(read_table(tmp_path / "run.dat"))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = record(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[5000] = lines[5000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="line 5001"):
+        model.analyse(read_table(path))
+
+
+def test_missing_vector_fails(tmp_path):
+    path = record(tmp_path)
+    table = read_table(path)
+    del table.vectors["ipd"]
+    with pytest.raises(MeasurementError, match="no vector ipd"):
+        model.analyse(table)
+
+
+def test_bench_without_its_environment_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
+        model.measure(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Verilog-A model in ngspice
+# ----------------------------------------------------------------------------
+
+def test_compiled_model_matches_its_equations(tmp_path):
+    """The model, run on the bench's own deck, gives back the parameters that it was given."""
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing; make model compiles it")
+    kit = model.kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join([
+        f".lib {kit / 'cornerMOSlv.lib'} mos_tt",
+        ".option method=gear reltol=1e-4",
+        ".temp 27",
+        f".param vdd={VDD}",
+    ]) + "\n")
+    given = {"gain": GAIN, "vsat": VSAT, "smooth": SMOOTH, "tau": TAU, "cpd": CPD, "iq": IQ}
+    model.spiceinit(tmp_path, [model.OSDI])
+    model.write_deck(tmp_path, model.model_text(given), header)
+    assert_given(model.fit(model.analyse(model.simulate(tmp_path, "model run"))), tau=5e-2, cpd=2e-2)
+
+
+@pytest.mark.parametrize("ratio, message", [
+    (np.ones(100), "from the first cycle"),
+    (np.concatenate([np.zeros(50), np.ones(49), [0.5]]), "not within 1 dB"),
+])
+def test_wake_time_without_one_entry_fails(ratio, message):
+    with pytest.raises(MeasurementError, match=message):
+        model.wake_time(np.arange(100) * PERIOD, ratio, 0.0)
+
+
+def test_pin_edge_of_the_record(synthetic):
+    # The conftest pulse is a linear ramp of 1 ns between its 0 and 100 % points.
+    assert synthetic["pin_fall"] == pytest.approx(0.8e-9, abs=5e-12)

@@ -145,10 +145,14 @@ Two commands do all the set-up on a fresh machine.
 | `make check` | runs the tests, draws the core, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
 | `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
 | `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
+| `make model` | compiles model/clevra_pa.va with OpenVAF into build/model/clevra_pa.osdi |
+| `make datasheet` | after `make check`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records |
+| `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
+| `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
-machine (`signoff help`), ngspice 45 with the IHP SG13G2 kit under PDK_ROOT,
+machine (`signoff help`), ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, OpenVAF for the model,
 Python 3.11, and a Python with the klayout module in PYTHON_EXE for the kit's
 PCells. The Python packages are numpy, scipy, scikit-rf, matplotlib,
 gdstk and pytest, installed into .venv by `make`. The last line of a sign-off
@@ -173,9 +177,10 @@ side by side on the extracted core.
 |---|---|
 | spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa |
 | layout/ | the gdstk script of the core, its PCell maker and the picture script |
+| model/ | the Verilog-A model of clevra_pa |
 | benches/ | the ngspice decks that signoff runs, with the shared tile fixture |
-| clevra/ | the Python measurements that the benches call |
+| clevra/ | the Python measurements that the benches call, the model fit, and the datasheet's plots, tables and Touchstone writer |
 | tables/ | npn13G2 unit and switch MOSFET tables, with their generator |
 | tests/ | tests of the measurements, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the two sign-off configurations (clevra.toml, every row; clevra_core.toml, the drawn core), the locked limits and the pending list |
-| doc/ | the design review table, the layout picture, and notes on each design failure met |
+| doc/ | the datasheet with its plots, the design review table, and notes on each design failure met |
