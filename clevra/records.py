@@ -133,7 +133,7 @@ def wake(folder, header, parameters):
 
 
 def corner_record(run_root, corner, out):
-    folder = run_root / "spec" / "model" / corner
+    folder = (run_root / "spec" / "model" / corner).resolve()
     try:
         summary = json.loads((folder / "fit.json").read_text())
     except FileNotFoundError:

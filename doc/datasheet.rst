@@ -63,6 +63,18 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
+.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+
+=========  ================  =======================  =====================
+Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
+=========  ================  =======================  =====================
+typical    3.68              0.85                     1.93
+slow_hot   3.68              1.34                     3.11
+slow_cold  3.84              1.28                     3.10
+fast_hot   3.50              0.72                     1.46
+fast_cold  3.69              0.61                     1.32
+=========  ================  =======================  =====================
+
 .. pd pin end
 
 3. Absolute maximum ratings
@@ -78,8 +90,10 @@ point was not characterised for this voltage.
 Rating                                          Limit
 ==============================================  ==========
 Stage 3 collector-emitter voltage, peak         1.6 V
-Supply VCC                                      1.32 V
 ==============================================  ==========
+
+No other rating was characterised. The supply and temperature ranges of
+section 4 are the ranges that were simulated, not ratings.
 
 4. Operating conditions
 -----------------------
@@ -111,6 +125,33 @@ command (the buffer's input edge) to the last entry into the 1 dB band
 around the gain before PD was asserted.
 
 .. characteristics begin
+.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+
+==================  ==================  =============================  =========  =========  ========  =========
+Row                 Limit               typical                        slow_hot   slow_cold  fast_hot  fast_cold
+==================  ==================  =============================  =========  =========  ========  =========
+s21_27g             >= 10 dB            16.41                          13.19      16.2       15.46     18.91
+s21_band            >= 7 dB             15.78                          12.24      15.28      15.11     18.55
+s11_band            <= -7 dB            -12.52                         -11.49     -12.1      -12.08    -12.64
+s22_band            <= -5 dB            -9.048                         -9.161     -9.806     -8.339    -8.959
+mu                  >= 1                1.053                          1.048      1.049      1.058     1.058
+op1db               >= 4 dBm            6.908                          4.181      5.018      9.043     8.439
+vce_peak            <= 1.6 V            1.356                          1.155      1.191      1.555     1.542
+startup             <= 1 mV             0.0009005                      0.0002727  0.0001067  0.002162  0.002056
+wakeup              <= 50 ns            7.148                          8.407      9.111      5.407     6
+pd_current          <= 2 uA                                            0.04353               0.02551
+quiescent           <= 60 mW            49.43
+function_typical    >= 10 dB            16.25
+function            >= 10 dB            16.25                          12.99      15.96      15.39     18.77
+model_gain          <= 0.5 dB           0.01885                        0.02582    0.02003    0.02002   0.03884
+s21_27g_mismatch    >= 10 dB            15.99 to 17.72 over 8 samples
+op1db_mismatch      >= 4 dBm            6.627 to 7.699 over 8 samples
+vce_peak_mismatch   <= 1.6 V            1.348 to 1.383 over 8 samples
+quiescent_mismatch  <= 60 mW            47.08 to 52.62 over 8 samples
+pae                 >= 12 % (stretch)   8.143
+op1db_stretch       >= 7 dBm (stretch)  6.908
+==================  ==================  =============================  =========  =========  ========  =========
+
 .. characteristics end
 
 6. Typical curves
@@ -161,6 +202,18 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
+.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+
+=========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
+Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
+=========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
+typical    16.25   12.78       0.959  2.838     3.68      36.4     0.019            7.15                    7.37
+slow_hot   12.98   9.65        1.009  3.203     3.68      33.8     0.026            8.44                    8.85
+slow_cold  16.02   10.70       0.971  3.530     3.84      32.4     0.020            9.11                    9.52
+fast_hot   15.31   15.14       0.951  2.098     3.50      38.5     0.020            5.37                    5.44
+fast_cold  18.73   13.55       1.051  2.427     3.69      38.2     0.039            6.00                    6.11
+=========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
+
 .. model end
 
 The records below come from the model with these parameters (`make
@@ -208,6 +261,18 @@ current that each choke carries at each corner, without drive, is given
 below from the sparam bench's operating point.
 
 .. coil currents begin
+.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+
+=========  ========  ========  ========
+Corner     Lc1 (mA)  Lc2 (mA)  Lc3 (mA)
+=========  ========  ========  ========
+typical    2.97      7.65      25.82
+slow_hot   2.76      7.07      23.97
+slow_cold  2.63      6.78      22.95
+fast_hot   3.16      8.16      27.48
+fast_cold  3.15      8.15      27.15
+=========  ========  ========  ========
+
 .. coil currents end
 
 10. Test fixture

@@ -120,8 +120,9 @@ the covering run.
      - weakens margin (CI time)
      - One transient of at most 80 ns per corner for the model bench, a 1 ps
        step on the RF benches and about 24 compress steps.
-     - CI wall time in README.md; the model bench is not built yet, so its
-       share of the budget is not measured
+     - CI wall time in README.md. The model bench took about 10 minutes a
+       corner in the CI run of commit c398bb6, and that run took 65 minutes,
+       over the 30-minute aim, most of the excess in the planted faults
    * - DR12
      - At enable about 40 mA rises within nanoseconds through the 0.5 nH
        feed, so VCC droops near 50 mV and the reference sources lose

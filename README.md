@@ -10,7 +10,15 @@ transforms 50 ohm to the output stage's load of about 11 ohm.
 
 The core is drawn by a gdstk script and extracted, and every row of the
 specification is simulated on the extracted core between its lumped coils and
-lines, with the drawn wiring's series R and L at the core's ports.
+lines, with the drawn wiring's series R and L at the core's ports. A
+Verilog-A model (model/clevra_pa.va) gives the gain, AM-AM compression and
+wake-up envelope, fitted at each corner to a transistor run of the extracted
+core. The datasheet, doc/datasheet.rst, gives the pins, ratings, electrical
+characteristics per corner, the model's parameters, the layout, and the coils
+and lines that the macro expects. Its S-parameter plot, from the CI run named
+in section 3 on the extracted core, is below.
+
+![S21, S11 and S22 per corner](doc/clevra_sparam.png)
 
 ## 1. Block diagram
 
@@ -51,55 +59,70 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit 05acc3a on a clean
+`signoff run signoff/clevra.toml`, the CI run of commit c398bb6 on a clean
 clone, at the five corners and over 8 fixed mismatch seeds at typical. Every
 figure of that run comes from the extracted core between its lumped coils and
-lines, with the drawn wiring's series R and L in clevra_pa. signoff's own
-table labels these figures "schematic" in a configuration of kind models, but
-its netlists are the extraction (868 wiring capacitors), and the extracted
-S21 of `signoff run signoff/clevra_core.toml` in the same CI run equals the
-s21_27g row at every corner. The worst figure is the one nearest its limit,
-with the corner or sample where it fell, and the margin is its distance from
-the limit. The last column gives the worst figure of the schematic before the
-core was drawn, with floorplan wire loads and the wiring estimates in place
-(signoff sim of commit 8b20254).
+lines, with the drawn wiring's series R and L in clevra_pa, except model_gain,
+which compares the Verilog-A model with a transistor run of the extracted
+core. signoff's own table labels these figures "schematic" in a configuration
+of kind models, but its netlists are the extraction, and the extracted S21 of
+`signoff run signoff/clevra_core.toml` in the same CI run equals the s21_27g
+row at every corner. The worst figure is the one nearest its limit, with the
+corner or sample where it fell, and the margin is its distance from the
+limit. The datasheet gives every corner.
 
-| Row | Limit | Typical | Worst (where) | Margin | Schematic worst | Status |
-|---|---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 16.41 dB | 13.19 dB (slow_hot) | 3.19 dB | 14.66 dB | met |
-| s21_band | >= 7 dB | 15.78 dB | 12.24 dB (slow_hot) | 5.24 dB | 14.02 dB | met |
-| s11_band | <= -7 dB | -12.52 dB | -11.49 dB (slow_hot) | 4.49 dB | -9.35 dB | met |
-| s22_band | <= -5 dB | -9.05 dB | -8.34 dB (fast_hot) | 3.34 dB | -9.78 dB | met |
-| mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | 1.048 | met |
-| op1db | >= 4 dBm | 6.91 dBm | 4.18 dBm (slow_hot) | 0.18 dB | 5.07 dBm | met |
-| vce_peak | <= 1.6 V | 1.356 V | 1.555 V (fast_hot) | 45 mV | 1.534 V | met |
-| startup | <= 1 mV | 0.0009 mV | 0.0022 mV (fast_hot) | 1.0 mV | 0.0018 mV | met |
-| wakeup | <= 50 ns | 6.3 ns | 8.0 ns (slow_cold) | 42 ns | 6.9 ns | met |
-| pd_current | <= 2 uA | held at 85 C only | 0.044 uA (slow_hot) | 1.96 uA | 0.79 uA | met |
-| quiescent | <= 60 mW | 49.4 mW | 49.4 mW (typical) | 10.6 mW | 50.1 mW | met |
-| function_typical | >= 10 dB | 16.3 dB | 16.3 dB (typical) | 6.3 dB | 17.7 dB | met |
-| function | >= 10 dB | 16.3 dB | 13.0 dB (slow_hot) | 3.0 dB | 14.5 dB | met |
-| model_gain | <= 0.5 dB | not measured | | | | open, the model is not built |
-| s21_27g_mismatch | >= 10 dB | 16.00 to 17.72 dB | 16.00 dB (sample 4) | 6.00 dB | not run | met |
-| op1db_mismatch | >= 4 dBm | 6.63 to 7.70 dBm | 6.63 dBm (sample 6) | 2.63 dB | 6.71 dBm | met |
-| vce_peak_mismatch | <= 1.6 V | 1.348 to 1.383 V | 1.383 V (sample 3) | 217 mV | 1.386 V | met |
-| quiescent_mismatch | <= 60 mW | 47.1 to 52.6 mW | 52.6 mW (sample 3) | 7.4 mW | 53.2 mW | met |
-| pae (stretch) | >= 12 % | 8.1 % | 8.1 % (typical) | -3.9 % | 8.5 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 6.91 dBm | 6.91 dBm (typical) | -0.09 dB | 7.24 dBm | missed, gates nothing |
+| Row | Limit | Typical | Worst (where) | Margin | Status |
+|---|---|---|---|---|---|
+| s21_27g | >= 10 dB | 16.41 dB | 13.19 dB (slow_hot) | 3.19 dB | met |
+| s21_band | >= 7 dB | 15.78 dB | 12.24 dB (slow_hot) | 5.24 dB | met |
+| s11_band | <= -7 dB | -12.52 dB | -11.49 dB (slow_hot) | 4.49 dB | met |
+| s22_band | <= -5 dB | -9.05 dB | -8.34 dB (fast_hot) | 3.34 dB | met |
+| mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
+| op1db | >= 4 dBm | 6.91 dBm | 4.18 dBm (slow_hot) | 0.18 dB | met |
+| vce_peak | <= 1.6 V | 1.356 V | 1.555 V (fast_hot) | 45 mV | met |
+| startup | <= 1 mV | 0.0009 mV | 0.0022 mV (fast_hot) | 1.0 mV | met |
+| wakeup | <= 50 ns | 7.15 ns | 9.11 ns (slow_cold) | 40.9 ns | met |
+| pd_current | <= 2 uA | held at 85 C only | 0.044 uA (slow_hot) | 1.96 uA | met |
+| quiescent | <= 60 mW | 49.4 mW | 49.4 mW (typical) | 10.6 mW | met |
+| function_typical | >= 10 dB | 16.25 dB | 16.25 dB (typical) | 6.25 dB | met |
+| function | >= 10 dB | 16.25 dB | 12.99 dB (slow_hot) | 2.99 dB | met |
+| model_gain | <= 0.5 dB | 0.019 dB | 0.039 dB (fast_cold) | 0.46 dB | met |
+| s21_27g_mismatch | >= 10 dB | 15.99 to 17.72 dB | 15.99 dB (sample 4) | 5.99 dB | met |
+| op1db_mismatch | >= 4 dBm | 6.63 to 7.70 dBm | 6.63 dBm (sample 6) | 2.63 dB | met |
+| vce_peak_mismatch | <= 1.6 V | 1.348 to 1.383 V | 1.383 V (sample 3) | 217 mV | met |
+| quiescent_mismatch | <= 60 mW | 47.1 to 52.6 mW | 52.6 mW (sample 3) | 7.4 mW | met |
+| pae (stretch) | >= 12 % | 8.1 % | 8.1 % (typical) | -3.9 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 6.91 dBm | 6.91 dBm (typical) | -0.09 dB | missed, gates nothing |
 
 The slow_hot corner sets the margin of most rows, because its gain is 3 dB
-below typical. OP1dB at slow_hot keeps only 0.18 dB over its limit, and the
-4.5 dBm that the schematic reached before drawing was not held once the core
-was extracted. The networks were re-centred on the extracted core, and the
+below typical. OP1dB at slow_hot keeps only 0.18 dB over its limit. The
 output line and choke trade OP1dB at slow_hot against the collector peak at
-fast_hot (doc/notes/output-choke-extracted.md). The model row and the parts
-not built yet are listed in signoff/pending. In the same CI run,
-signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC error, an LVS match
-of 211 devices and 19 ports, 2272 fF of extracted wiring, and S21 at 27 GHz
-of 13.19 to 18.91 dB on the extracted core. Both planted faults were
-caught, the stage 3 switch drawn as an NMOS by function_typical (-5.96 dB
-against 10 dB) and the emitter strap left short by LVS (port E3 lacks one
-npn13g2 emitter).
+fast_hot (doc/notes/output-choke-extracted.md). The wake-up is timed from the
+PD command, the buffer's input edge, to the last entry into the 1 dB band
+around the gain before PD was asserted, with the run going on 61 ns after
+the enable. The model's gain error is the worst difference on drive steps
+that the fit did not see, from small signal to the transistors' 1-dB input.
+
+In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
+error, an LVS match, and S21 at 27 GHz of 13.19 to 18.91 dB on the extracted
+core. Four faults are planted, each a patch under tests/faults that the
+sign-off applies to a copy and, for the circuit faults, remakes the GDS from.
+
+| Fault | Row that catches it | Figure with the fault |
+|---|---|---|
+| stage 3 series switch drawn as an NMOS | function_typical | burst gain -5.96 dB at typical |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 3.74 to 9.03 dB, every corner |
+| stage 2 bias bypass drawn at ten times its value | none, listed in signoff/pending | wake-up 16.1 to 23.3 ns |
+| one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | port E3 lacks one emitter |
+
+The feedback fault moves the model's fitted gain from 16.25 dB to 6.54 dB at
+typical (signoff sim of the model bench on the patched core). The bypass
+fault is not caught: after the bench's 25 ns of power-down the shunt switch
+has emptied only part of the 100 pF, so the slip wakes in 19.0 ns
+(measured on the saved waveforms of a signoff sim at typical), inside the
+50 ns limit. It stays in the sign-off as a listed miss. The drawn core does
+not depend on the power-down's length: 100 ns of power-down gave 7.19 ns
+against 7.15 ns at typical (doc/design_review.rst, section 3).
 
 ## 4. Layout
 
@@ -160,16 +183,16 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit 05acc3a on a clean clone, with an empty HOME, took
-30.4 minutes of wall time on this machine's 8 cores and 175 minutes of CPU
-time. The specification rows took 22 minutes and the stage 3 switch fault
-5 minutes of it, and the drawn core's configuration 3 minutes. A second
-clean-clone run, of commit 1971b56, took 26.7 minutes and 146 CPU minutes and
-gave the same figures. A 2-core machine was not tried; the CPU time
-suggests about 90 minutes there.
+The CI run of commit c398bb6 on a clean clone, with an empty HOME, took
+64.7 minutes of wall time on this machine's 8 cores, against the 30-minute
+aim. The specification rows took 34 minutes, of which the model bench (about
+10 minutes a corner) started last, and the three circuit faults 25 minutes,
+most of it the bias bypass fault's five wake-up runs. The drawn core's
+configuration took 3 minutes. A 2-core machine was not tried.
 `make` on a fresh clone of commit 8767e13, with an empty HOME, took
 5.5 minutes of wall time on the same machine, most of it the six benches
-side by side on the extracted core.
+side by side on the extracted core. `make` has not been timed since the
+model bench joined them, which alone took about 10 minutes a corner in CI.
 
 ## 6. Tree
 
