@@ -10,10 +10,13 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
-Unless a section says otherwise, the figures come from the one whole
-sign-off run that each table's note and each plot's caption name, in which
-every row simulated the extracted core between the lumped coils and lines,
-with the drawn wiring's series R and L at the core's ports.
+Unless a section says otherwise, the figures come from one whole sign-off
+run, the CI run of commit c398bb6 on a clean clone, in which every row
+simulated the extracted core between the lumped coils and lines, with the
+drawn wiring's series R and L at the core's ports. Each plot's caption names
+that run. The tables of sections 2, 5, 7 and 9 are written from its run
+folders by `make datasheet` (clevra/characteristics.py), and the plots by
+clevra/plots.py and clevra/records.py.
 
 1. Block diagram
 ----------------

@@ -118,9 +118,8 @@ sign-off applies to a copy and, for the circuit faults, remakes the GDS from.
 The feedback fault moves the model's fitted gain from 16.25 dB to 6.54 dB at
 typical (signoff sim of the model bench on the patched core). The bypass
 fault is not caught: after the bench's 25 ns of power-down the shunt switch
-has emptied only part of the 100 pF, so the slip wakes in 19.0 ns
-(measured on the saved waveforms of a signoff sim at typical), inside the
-50 ns limit. It stays in the sign-off as a listed miss. The drawn core does
+has emptied only part of the 100 pF, so the slip woke in 16.1 to 23.3 ns
+over the five corners in the same CI run, inside the 50 ns limit. It stays in the sign-off as a listed miss. The drawn core does
 not depend on the power-down's length: 100 ns of power-down gave 7.19 ns
 against 7.15 ns at typical (doc/design_review.rst, section 3).
 
