@@ -187,7 +187,8 @@ The CI run of commit c398bb6 on a clean clone, with an empty HOME, took
 aim. The specification rows took 34 minutes, of which the model bench (about
 10 minutes a corner) started last, and the three circuit faults 25 minutes,
 most of it the bias bypass fault's five wake-up runs. The drawn core's
-configuration took 3 minutes. A 2-core machine was not tried.
+configuration took 3 minutes. A second clean-clone run, of commit 0018e8a,
+took 61.8 minutes and gave the same figures. A 2-core machine was not tried.
 `make` on a fresh clone of commit 8767e13, with an empty HOME, took
 5.5 minutes of wall time on the same machine, most of it the six benches
 side by side on the extracted core. `make` has not been timed since the
