@@ -14,8 +14,9 @@ from scipy.integrate import trapezoid
 from scipy.optimize import least_squares
 
 from clevra.compress import QUIET_FRACTION, cycle_groups, one_db_input
-from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, cycle_amplitudes, db20,
-                             dbm, edges, fundamental, load_power, logic_levels, main, read_table, whole_cycles)
+from clevra.wakeup import command_edges
+from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db20, dbm,
+                             fundamental, load_power, logic_levels, main, read_table, whole_cycles)
 
 # ----------------------------------------------------------------------------
 # Files and settings
@@ -171,17 +172,6 @@ def wake_time(moments, ratio, enable):
 # One run's figures
 # ----------------------------------------------------------------------------
 
-def enable_edge(time, command, name="the PD command"):
-    low, high = logic_levels(time, command, name)
-    found = edges(time, command, low, high)
-    falls = [moment for direction, moment in found if direction < 0]
-    rises = [moment for direction, moment in found if direction > 0]
-    if len(falls) != 1 or len(rises) != 1 or not rises[0] < falls[0]:
-        raise MeasurementError(f"{name} must rise once and then fall once, "
-                               f"it rises {len(rises)} and falls {len(falls)} times")
-    return rises[0], falls[0], high - low
-
-
 def fall_time(time, values, low, high, after):
     """90 % to 10 % time of the first fall after a moment."""
     def crossing(level):
@@ -206,8 +196,8 @@ def analyse(table):
     source_amplitude, output_amplitude = step_amplitudes(time, signals["src"], signals["out"], steps)
 
     # Wake-up, from the command edge, against the first step's settled gain
-    _, enable, _ = enable_edge(time, signals["cmd"])
-    _, pin_edge, swing = enable_edge(time, signals["pd"], "the PD pin")
+    _, enable = command_edges(time, signals["cmd"], "the PD command")
+    _, pin_edge = command_edges(time, signals["pd"], "the PD pin")
     low, high = logic_levels(time, signals["pd"], "the PD pin")
     pin_fall = fall_time(time, signals["pd"], low, high, enable)
     if not enable < pin_edge < steps[0][0]:
@@ -238,7 +228,7 @@ def analyse(table):
         "pin_fall":  pin_fall,
         "moments":   moments,
         "ratio":     ratio,
-        "cpd":       charge / swing,
+        "cpd":       charge / (high - low),
         "supply":    supply,
     }
 
@@ -344,11 +334,6 @@ def simulate(folder, what):
 # Bench
 # ----------------------------------------------------------------------------
 
-def model_parameters(fitted):
-    return {"gain": fitted["gain"], "vsat": fitted["vsat"], "smooth": fitted["smooth"],
-            "tau": fitted["tau"], "cpd": fitted["cpd"], "iq": fitted["iq"]}
-
-
 def figures(transistor, model, fitted):
     error, limit, checked = compare(transistor, model)
     return {
@@ -377,7 +362,7 @@ def record(folder, transistor, model, fitted, results):
     for index, (measured, modelled) in enumerate(gains):
         rows.append(f"{index},{pin[index]:.4f},{measured:.4f},{modelled:.4f},{int(index % 2 == 0)}")
     (folder / "steps.csv").write_text("\n".join(rows) + "\n")
-    summary = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": model_parameters(fitted),
+    summary = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": fitted,
                "figures": results}
     (folder / "fit.json").write_text(json.dumps(summary, indent=2) + "\n")
 
@@ -401,7 +386,7 @@ def measure(folder):
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     spiceinit(model_folder, [OSDI])
-    write_deck(model_folder, model_text(model_parameters(fitted)), header)
+    write_deck(model_folder, model_text(fitted), header)
     model = analyse(simulate(model_folder, "model run"))
 
     results = figures(transistor, model, fitted)

@@ -4,7 +4,6 @@
 
 import argparse
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,8 @@ import numpy as np
 
 from clevra import model
 from clevra.plots import CORNERS
-from clevra.waveform import MeasurementError, available_power, dbm, fundamental, load_power, read_table
+from clevra.wakeup import command_edges
+from clevra.waveform import MeasurementError, available_power, dbm, fundamental, load_power
 
 BELOW      = 20.0      # dB under the 1-dB input
 BEYOND     = 3.0       # dB over it
@@ -90,11 +90,7 @@ def run_deck(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     model.spiceinit(folder, [model.OSDI])
     (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or "tran_end_ns" not in (folder / "run.log").read_text(errors="replace"):
-        raise MeasurementError(f"ngspice failed on {folder / 'run.sp'} (see its run.log)")
-    return read_table(folder / "run.dat")
+    return model.simulate(folder, "model record")
 
 
 # ----------------------------------------------------------------------------
@@ -125,7 +121,7 @@ def wake(folder, header, parameters):
                        fixture=model.FIXTURE, tone=TONE, stop=f"{26e-9 + AFTER:.6e}")
     table = run_deck(folder, text)
     time, source, output = table.require_scale("time"), table.vector("src"), table.vector("out")
-    _, enable, _ = model.enable_edge(time, table.vector("cmd"))
+    _, enable = command_edges(time, table.vector("cmd"), "the PD command")
     settled = time[-1] - 27 / 27e9
     reference = abs(fundamental(time, output, settled, 27)) / abs(fundamental(time, source, settled, 27))
     moments, ratio = model.envelope(time, source, output, enable, time[-1], reference)

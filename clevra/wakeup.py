@@ -19,8 +19,8 @@ EDGE_SLACK        = 1e-12   # s, for the rounding of a 50 % point
 GAIN_BAND         = 1.0     # dB either side of the settled gain
 
 
-def command_edges(time, pdin):
-    low, high = logic_levels(time, pdin, "pdin")
+def command_edges(time, pdin, name="pdin"):
+    low, high = logic_levels(time, pdin, name)
     found = edges(time, pdin, low, high)
     rises = [moment for direction, moment in found if direction > 0]
     falls = [moment for direction, moment in found if direction < 0]
@@ -29,16 +29,16 @@ def command_edges(time, pdin):
         return ", ".join(f"{moment * 1e9:.3f}" for moment in moments)
 
     if not falls:
-        raise MeasurementError("pdin has no falling edge, so the amplifier is never enabled")
+        raise MeasurementError(f"{name} has no falling edge, so the amplifier is never enabled")
     if len(falls) > 1:
-        raise MeasurementError(f"pdin falls {len(falls)} times, at {listed(falls)} ns")
+        raise MeasurementError(f"{name} falls {len(falls)} times, at {listed(falls)} ns")
     if not rises:
-        raise MeasurementError("pdin has no rising edge, so PD is never asserted before the enable")
+        raise MeasurementError(f"{name} has no rising edge, so PD is never asserted before the enable")
     if len(rises) > 1:
-        raise MeasurementError(f"pdin rises {len(rises)} times, at {listed(rises)} ns")
+        raise MeasurementError(f"{name} rises {len(rises)} times, at {listed(rises)} ns")
     asserted, enable = rises[0], falls[0]
     if asserted > enable:
-        raise MeasurementError(f"pdin rises at {asserted * 1e9:.3f} ns, after the enable at {enable * 1e9:.3f} ns")
+        raise MeasurementError(f"{name} rises at {asserted * 1e9:.3f} ns, after the enable at {enable * 1e9:.3f} ns")
     return asserted, enable
 
 
