@@ -242,11 +242,13 @@ longer power-down emptied the bias nodes further. A copy of the bench with
 PD asserted for 100 ns gave 7.19 ns at typical against 7.15 ns with 25 ns
 (signoff sim at typical on the extracted core), so the shunt switches empty
 the bias nodes of the drawn core within the bench's power-down. That holds
-only for the core as drawn. In a run of a copy with the stage 2 bias bypass
-drawn at ten times its value, VB2 fell only from 862 to 638 mV in the 25 ns,
-and the bench read 19.0 ns, where after a long power-down the 100 pF would
-take about 60 ns to recharge from IREF2 (estimated, not run). A change to
-the bias network must therefore repeat the 100 ns run.
+only for the core as drawn. In a signoff sim at typical of a copy with the
+stage 2 bias bypass drawn at ten times its value, extracted, VB2 fell only
+from 862 to 638 mV in the 25 ns, and the bench read 19.0 ns (16.1 to
+23.3 ns over the corners in the CI run of c398bb6, where that slip is a
+planted fault that no row catches). After a long power-down the 100 pF
+would take about 60 ns to recharge from IREF2 (estimated, not run). A change
+to the bias network must therefore repeat the 100 ns run.
 
 .. list-table::
    :header-rows: 1

@@ -22,7 +22,8 @@ the transistors do not have.
 
 The time constant is now the one whose first-order response enters the
 1 dB band when the transistors do, timed from the PD pin's edge (tau is the
-1-dB time over ln(1 / (1 - 10^(-1/20))), 2.84 ns at typical). The model
+1-dB time over ln(1 / (1 - 10^(-1/20))), 2.84 ns at typical in the CI run
+of c398bb6, extracted core). The model
 then wakes as fast as the transistors in the one figure that the
 specification holds, and settles in the drive steps. The -30 dBm step that
 holds the wake-up was lengthened from 14 ns to 24 ns after the enable, and
