@@ -4,7 +4,9 @@
 
 import math
 import os
+import re
 import subprocess
+import sys
 
 import gdstk
 import numpy
@@ -45,7 +47,7 @@ DEVICES = {
     "fb1_res":      ("rppd",  1.00,    0.75,    None),  # Xrf1
     "fb1_cap":      ("cmim",  25.77,   25.77,   None),  # Xcf1
     "fb2_res":      ("rppd",  0.50,    1.86,    None),  # Xrf2
-    "fb3_res":      ("rppd",  0.50,    0.82,    None),  # Xrf3
+    "fb3_res":      ("rppd",  1.00,    1.895,   None),  # Xrf3
     "damp2_res":    ("rppd",  2.00,    0.60,    None),  # Xrd2
     "damp2_cap":    ("cmim",  36.46,   36.46,   None),  # Xcd2
     "out_trim":     ("cmim",  3.08,    3.08,    None),  # Xcout
@@ -54,7 +56,7 @@ DEVICES = {
     "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd1..Xvd4
     "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh
     "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr, Xvdr
-    "supply_res":   ("rsil",  2.00,    0.50,    None),  # Xrvd
+    "supply_res":   ("rsil",  26.00,   21.88,   None),  # Xrvd
 }
 
 NPN_CELL = "npn13G2"
@@ -68,6 +70,7 @@ ARRAYS = {
     2: (5,  2, 5),
     3: (9,  2, 9),
 }
+ROWS = {1: 1, 2: 1, 3: 2}
 
 # ----------------------------------------------------------------------------
 # Layers and rules (um)
@@ -130,14 +133,19 @@ MID_GAP   = 2.5     # between the coupling capacitors of the two rows
 BUS3      = 8.0     # height of each collector bus
 STRAP3    = 5.5     # half width of the collector strap over the references
 E3_STRAP  = 14.0    # width of the emitter straps at the array ends
+TEE       = 3.0     # height of the Metal3 tee that feeds the lower references' lanes
 
-DECAP_X     = 62.0
-DECAP_PITCH = 62.0
-DECAP_TOP   = 130.0
-BAND_Y      = 146.0          # RF band origin above the decoupling block
-WIDTH       = DECAP_X + 7 * DECAP_PITCH + 2.0
-OUTPUT_X    = WIDTH - 52.0
-CORE_HEIGHT = BAND_Y + HEIGHT
+DECAP_X      = 62.0
+DECAP_PITCH  = 62.0
+DECAP_TOP    = 130.0
+COMB_BAR     = 8.0            # TopMetal2 bar of the VD and VCC combs along the bottom edge
+COMB_ARM     = 25.0           # width of each comb's TopMetal2 arms
+SUPPLY_STRAP = 2.8            # TopMetal1 straps at the supply resistor's ends
+RISER        = 4.0            # TopMetal1 from the supply resistor up to the 27 GHz capacitor
+BAND_Y       = 146.0          # RF band origin above the decoupling block
+WIDTH        = DECAP_X + 7 * DECAP_PITCH + 2.0
+OUTPUT_X     = WIDTH - 52.0
+CORE_HEIGHT  = BAND_Y + HEIGHT
 
 
 def snap(value):
@@ -251,13 +259,16 @@ def make_pcell(kind, name, parameters):
 # the ballasts and the coupling capacitors, so that the rail stays clear of
 # the base feed that the two rows share.
 
-BAR_TOP   = -4.40            # top of the emitter bar
-COLLECTOR = 4.60             # bottom of the collector bus
-JUMP      = (-2.45, -1.55)   # base jumper lane, Metal3 over the bar
-TAP       = (-0.95, 1.20)    # emitter tap lane, Metal2 to Metal4
-RETURN    = (1.55, 2.45)     # reference collector lane, Metal3 to the rail
-SEGMENT   = (JUMP[1] + 0.6, PITCH + JUMP[0] - 0.6)   # Metal4 and Metal5 of the bar
-STACK     = (-0.7, COLLECTOR, 0.7, COLLECTOR + 3.0)    # collector stack up to the bus, narrow for its load
+BAR_TOP       = -4.40                                    # top of the emitter bar
+COLLECTOR     = 4.60                                     # bottom of the collector bus
+JUMP          = (-2.45, -1.55)                           # base jumper lane, Metal3 over the bar
+TAP           = (-0.95, 1.20)                            # emitter tap lane, Metal2 to Metal4
+RETURN        = (1.55, 2.45)                             # reference collector lane, Metal3 to the rail
+LINK          = (COLLECTOR, 5.5)                         # reference collector's Metal1 link to its lane
+BASE_PAD      = (-1.66, -1.02)                           # base jumper's stack over the kit cell's base
+EMITTER_STRAP = (-0.9, 1.3)                              # Metal2 strap from the emitter pad down to the bar
+SEGMENT       = (JUMP[1] + 0.6, PITCH + JUMP[0] - 0.6)   # Metal4 and Metal5 of the bar
+STACK         = (-0.7, COLLECTOR, 0.7, COLLECTOR + 3.0)  # collector stack up to the bus, narrow for its load
 
 
 def frame(stage, parts):
@@ -297,19 +308,22 @@ def unit_cell(library, stage, reference, parts, heights):
     cell.add(gdstk.Reference(parts["npn"].cell, (0, 0)))
 
     # collector
+    # Both straps cover the kit cell's whole collector strip, because a narrow
+    # one leaves the unit's current running along the strip's 0.24 um.
+    strip = parts["npn"].pads("m1")[-1]
     if reference:
-        draw.rect("m1", -0.925, 1.01, 0.925, 5.5)
-        draw.rect("m1", -0.925, COLLECTOR, RETURN[1], 5.5)
-        draw.stack("m1", "m3", RETURN[0], COLLECTOR, RETURN[1], 5.5)
-        draw.rect("m3", RETURN[0], rail[0], RETURN[1], 5.5)
+        draw.rect("m1", strip[0], strip[1], strip[2], LINK[1])
+        draw.rect("m1", strip[0], LINK[0], RETURN[1], LINK[1])
+        draw.stack("m1", "m3", RETURN[0], LINK[0], RETURN[1], LINK[1])
+        draw.rect("m3", RETURN[0], rail[0], RETURN[1], LINK[1])
         draw.stack("m2", "m3", RETURN[0], rail[0], RETURN[1], rail[1])
     else:
-        draw.rect("m1", -0.3, 1.01, 0.3, COLLECTOR + 0.2)
+        draw.rect("m1", strip[0], strip[1], strip[2], COLLECTOR + 0.2)
         draw.stack("m1", "tm1", *STACK)
 
     # base jumper over the emitter bar
     draw.rect("m1", JUMP[0], -1.26, -0.975, -1.02)
-    draw.stack("m1", "m3", JUMP[0], -1.66, JUMP[1], -1.02)
+    draw.stack("m1", "m3", JUMP[0], BASE_PAD[0], JUMP[1], BASE_PAD[1])
     draw.rect("m3", JUMP[0] + 0.2, landing[0], JUMP[1] - 0.2, -1.02)
     top = "m5" if stage != 2 and not reference else "m3"
     draw.stack("m1", top, JUMP[0], landing[0], JUMP[1], landing[1])
@@ -381,7 +395,7 @@ def array(draw, stage, cells, heights, ports):
     # emitter bar and one strap per emitter
     bar(draw, stage, centres, x0 - 0.5, x1 + 0.5, ROW + bottom, ROW + BAR_TOP, [gap], (ROW + bottom, ROW + BAR_TOP))
     for x in centres:
-        draw.rect("m2", x - 0.9, ROW + BAR_TOP - 0.2, x + 1.3, ROW - 0.6)
+        draw.rect("m2", x + EMITTER_STRAP[0], ROW + BAR_TOP - 0.2, x + EMITTER_STRAP[1], ROW - 0.6)
 
     # bias rail
     draw.stack("m1", "m2", x0 - 0.5, ROW + rail[0], x1 + 0.5, ROW + rail[1])
@@ -464,7 +478,7 @@ def array3(draw, cells, heights, parts):
         bar(draw, 3, centres, ends[0][1], ends[1][0], y0, y1, gaps[row], (y0, y1))
         for x in centres:
             strap_y = flipped(row, BAR_TOP - 0.2, -0.6)
-            draw.rect("m2", x - 0.9, strap_y[0], x + 1.3, strap_y[1])
+            draw.rect("m2", x + EMITTER_STRAP[0], strap_y[0], x + EMITTER_STRAP[1], strap_y[1])
         rail_y = flipped(row, *rail)
         draw.stack("m1", "m2", x0 - 0.5, rail_y[0], x1 + 0.5, rail_y[1])
 
@@ -474,6 +488,14 @@ def array3(draw, cells, heights, parts):
     draw.stack("m2", "m3", centre - 0.6, bottom_rail[0], centre + 0.6, bottom_rail[1])
     draw.rect("m3", centre - 0.6, bottom_rail[0], centre + 0.6, top_rail[1])
     line_x = centre + PITCH / 2 + (RETURN[0] + RETURN[1]) / 2
+
+    # bias line entry, a tee under the lower references
+    # IREF3 splits between their lanes, because one lane could not carry the
+    # current of the other three references and the upper row.
+    lanes = [x for kind, x in zip(kinds, centres) if kind == "reference"]
+    tee_y = flipped(lower, COLLECTOR, COLLECTOR + TEE)
+    tee = (lanes[0] + RETURN[0], tee_y[0], lanes[-1] + RETURN[1], tee_y[1])
+    draw.rect("m3", *tee)
 
     # emitter straps at the array ends, up to the pins E3 on the top edge
     for a, b in ends:
@@ -500,17 +522,16 @@ def array3(draw, cells, heights, parts):
     draw.label("tm2", "M2", (lead[0] + lead[1]) / 2, HEIGHT - 3.0)
 
     # output feedback resistor under the lead, its upper end above the bus
-    resistor = draw.place(parts["fb3_res"], resistor_x - 0.25, upper + 10.6)
+    resistor = draw.place(parts["fb3_res"], resistor_x - DEVICES["fb3_res"][1] / 2, upper + 10.6)
     low, high = resistor.pads("m1")
     draw.rect("m1", low[0], upper + 8.6, low[2], low[3])
-    draw.stack("m1", "tm1", resistor_x - 0.75, upper + 8.6, resistor_x + 0.75, upper + 9.9)
+    bus_end = draw.stack("m1", "tm1", resistor_x - 0.75, upper + 8.6, resistor_x + 0.75, upper + 9.9)
     draw.rect("m1", high[0], high[1], high[2], island[1] + 0.5)
-    draw.stack("m1", "tm1", *island)
-    draw.cuts("tm1", *island)
+    lead_end = draw.stack("m1", "tm1", *island) | {"tm1": draw.cuts("tm1", *island)}
     return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "strap": strap,
             "ends": ends, "feed": feed, "rail": rail, "bottom": bottom, "bus": bus[0], "bus_end": bus[1],
-            "upper": upper, "lower": lower, "low_bus": low_bus, "gaps": gaps,
-            "line_x": line_x, "line_y": lower - COLLECTOR - 0.5}
+            "upper": upper, "lower": lower, "low_bus": low_bus, "gaps": gaps, "tee": tee, "entries": len(lanes),
+            "feedback_ends": (bus_end, lead_end), "line_x": line_x, "line_y": lower - COLLECTOR - 0.5}
 
 
 # ----------------------------------------------------------------------------
@@ -536,36 +557,39 @@ BIAS = {
 }
 
 # Bias pins on the bottom edge of the core: pad x and, for a pin that crosses
-# to the channel, the core height of its Metal4 track
+# to the channel, the core height and width of its Metal4 track
 PINS = {
-    # pin      pad x   track y
-    "PD":     (10.0,  None),
-    "IREF1":  (34.0,  None),
-    "IREF2":  (46.0,  141.0),
-    "IREF3":  (22.0,  136.5),
+    # pin      pad x   track y   track width
+    "PD":     (10.0,  None,     None),
+    "IREF1":  (34.0,  None,     None),
+    "IREF2":  (46.0,  141.0,    1.5),
+    "IREF3":  (22.0,  136.5,    2.5),
 }
 
 
 def pin(draw, name, x, low="m3"):
     """A TopMetal2 pin on the bottom edge, stacked down to a lower metal."""
     draw.rect("tm2", x - 5.0, 0.0, x + 5.0, 5.0)
-    draw.stack(low, "tm2", x - 4.0, 0.5, x + 4.0, 4.5)
+    cuts = draw.stack(low, "tm2", x - 4.0, 0.5, x + 4.0, 4.5)
     draw.label("tm2", name, x, 2.5)
+    return cuts
 
 
 def bottom_pin(core, name, band_x, band_y):
     """Metal3 from a point of the band to the pin, through the channel on a
-    Metal4 track where the pad lies elsewhere."""
-    pad_x, track = PINS[name]
+    Metal4 track where the pad lies elsewhere. Returns the cuts of the pin's
+    stack and of the track's ends."""
+    pad_x, track, width = PINS[name]
     top = BAND_Y + band_y
+    ends = {}
     if track is not None:
         core.rect("m3", band_x - 1.0, track, band_x + 1.0, top)
-        core.stack("m3", "m4", band_x - 1.0, track, band_x + 1.0, track + 1.5)
-        core.rect("m4", pad_x - 1.0, track, band_x + 1.0, track + 1.5)
-        core.stack("m3", "m4", pad_x - 1.0, track, pad_x + 1.0, track + 1.5)
-        top = track + 1.5
+        ends = core.stack("m3", "m4", band_x - 1.0, track, band_x + 1.0, track + width)
+        core.rect("m4", pad_x - 1.0, track, band_x + 1.0, track + width)
+        core.stack("m3", "m4", pad_x - 1.0, track, pad_x + 1.0, track + width)
+        top = track + width
     core.rect("m3", pad_x - 1.0, 0.5, pad_x + 1.0, top)
-    pin(core, name, pad_x)
+    return pin(core, name, pad_x), ends
 
 
 def ground(draw, x0, x1, top):
@@ -589,12 +613,13 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
         draw.rect("m1", left, middle - 0.15, right, middle + 0.15)
     count = int((right - left - COLUMN[0]) // COLUMN[1]) + 1
     start = (left + right - (count - 1) * COLUMN[1] - COLUMN[0]) / 2
+    crossings = []
     for column in range(count):
         x0 = start + column * COLUMN[1]
         x1 = x0 + COLUMN[0]
         own = middles[column % 2::2]
         for middle in own:
-            draw.cuts("m1", x0, middle - 0.15, x1, middle + 0.15)
+            crossings.append(draw.cuts("m1", x0, middle - 0.15, x1, middle + 0.15))
         y0, y1 = (SOURCE[0], own[-1] + 0.15) if column % 2 == 0 else (own[0] - 0.15, bias_y + 1.0)
         draw.rect("m2", x0, y0, x1, y1)
         draw.rect("m3", x0, y0, x1, y1)
@@ -659,8 +684,13 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
 
     # reference current pin, through the channel to the bottom edge
     draw.rect("m3", pin_x - 1.0, 0.0, pin_x + 1.0, SOURCE[1])
+    # finger strips, for the current densities
+    contacts = [sum(contact_count(box) for box in series.pads("cont") if a[1] <= (box[1] + box[3]) / 2 <= a[3])
+                for a in strips]
+    fingers = {"columns": count, "crossing": min(crossings), "contacts": min(contacts),
+               "strip": min(max(b[3] - b[1], 0.3) for b in strips)}
     return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4, "tie": strip[0] + 3.0,
-            "line": bias_y}
+            "line": bias_y, "fingers": fingers}
 
 
 # ----------------------------------------------------------------------------
@@ -700,30 +730,34 @@ def decoupling(draw, parts):
                 draw.rect("m5", low[2] - 1.0, middle - 10.0, high[0] + 1.0, middle + 10.0)
 
     # top plate combs
+    vias = {}
     for name, columns in (("VD", (0, 1)), ("VCC", (2, 3, 4, 5, 6))):
         arms = []
         for column in columns:
             x, _ = place(column, 0)
             middle = x + 29.4
-            arms.append((middle - 12.5, middle + 12.5))
-            draw.rect("tm2", middle - 12.5, 0.0, middle + 12.5, DECAP_TOP - 2.0)
+            arms.append((middle - COMB_ARM / 2, middle + COMB_ARM / 2))
+            draw.rect("tm2", arms[-1][0], 0.0, arms[-1][1], DECAP_TOP - 2.0)
             for row in range(2):
                 if (column, row) in plates:
                     plate = plates[column, row][0]
-                    draw.cuts("tm1", middle - 12.5, plate[1] + 1.0, middle + 12.5, plate[3] - 1.0)
-        draw.rect("tm2", arms[0][0], 0.0, arms[-1][1], 8.0)
+                    vias[column, row] = draw.cuts("tm1", arms[-1][0], plate[1] + 1.0, arms[-1][1], plate[3] - 1.0)
+        draw.rect("tm2", arms[0][0], 0.0, arms[-1][1], COMB_BAR)
         draw.label("tm2", name, arms[0][0] + 3.0, 3.0)
 
     # place under column 2: supply resistor, VD and VCC dampers
+    # The supply resistor is as wide as its contacts need for both drivers'
+    # current, and each end has a stack across its whole width.
     x, y = place(2, 0)
-    supply = draw.place(parts["supply_res"], x + 4.0, y + 34.0)
+    supply = draw.place(parts["supply_res"], x + 1.5, y + 24.0)
     low, high = supply.pads("m1")
-    draw.rect("m1", low[0], y + 26.0, low[2], low[3])
-    draw.stack("m1", "tm1", x + 3.5, y + 26.0, x + 6.5, y + 28.8)
-    draw.rect("tm1", plates[1, 0][0][2] - 2.0, y + 26.0, x + 6.5, y + 28.8)
-    draw.rect("m1", high[0], high[1], high[2], y + 41.8)
-    draw.stack("m1", "tm1", x + 3.5, y + 39.0, x + 6.5, y + 41.8)
-    draw.rect("tm1", x + 3.5, y + 39.0, x + 54.0, y + 41.8)
+    draw.rect("m1", low[0], y + 20.0, low[2], low[3])
+    vd_end = draw.stack("m1", "tm1", low[0], y + 20.0, low[2], y + 20.0 + SUPPLY_STRAP)
+    draw.rect("tm1", plates[1, 0][0][2] - 2.0, y + 20.0, low[2], y + 20.0 + SUPPLY_STRAP)
+    top = high[3] + 0.8
+    draw.rect("m1", high[0], high[1], high[2], top + SUPPLY_STRAP)
+    vcc_end = draw.stack("m1", "tm1", high[0], top, high[2], top + SUPPLY_STRAP)
+    draw.rect("tm1", high[0], top, x + 54.0, top + SUPPLY_STRAP)
 
     for offset, plate, reach in ((10.0, plates[1, 0][1], "left"), (34.0, plates[3, 0][1], "right")):
         damper = draw.place(parts["decouple_res"], x + offset, y + 14.0)
@@ -736,14 +770,14 @@ def decoupling(draw, parts):
             draw.rect("m5", high[0], high[1], plate[0] + 2.0, high[3] + 2.5)
 
     rf_plate, rf_bottom = plates[2, 1]
-    ground(draw, x + 26.0, x + 29.0, rf_bottom[1] + 1.0)
-    draw.rect("tm1", x + 50.0, y + 39.0, x + 54.0, rf_plate[1] + 2.0)
+    ground(draw, x + 30.0, x + 33.0, rf_bottom[1] + 1.0)
+    draw.rect("tm1", x + 54.0 - RISER, top, x + 54.0, rf_plate[1] + 2.0)
 
     # VCC up to the band's Metal4 line, clear of the damping capacitor's ground
     middle = x + 29.4
     draw.rect("tm2", middle - 12.5, DECAP_TOP - 10.0, middle, BAND_Y + VCC_LINE[1] + 1.1)
     draw.stack("m4", "tm2", middle - 12.5, BAND_Y + VCC_LINE[0] - 0.9, middle, BAND_Y + VCC_LINE[1] + 1.1)
-    return middle
+    return {"resistor": supply, "ends": (vd_end, vcc_end), "vd_vias": vias[1, 0], "vcc_vias": vias[2, 1]}
 
 
 # ----------------------------------------------------------------------------
@@ -1073,6 +1107,305 @@ def report(stages, blocks):
 
 
 # ----------------------------------------------------------------------------
+# Current densities
+# ----------------------------------------------------------------------------
+# DRC and LVS do not check electromigration, so every drawn path that carries
+# direct current is listed with its worst current against the kit's limit.
+# The worst current is the one at the fast corners' 1-dB input. The mirrors
+# hold the base voltage, so each stage's DC current rises under drive. In the
+# compress bench at fast_hot on the extracted core of commit f1af2fc, the
+# output stage reached 1.37 times its nominal 27 mA at the 1-dB input and the
+# two drivers together 1.55 times their 10.5 mA, stage 2 the most.
+
+IREF  = {1: 0.75e-3, 2: 1.5e-3, 3: 3.0e-3}   # A into each IREF pin
+DRIVE = {1: 1.7, 2: 1.7, 3: 1.6}             # DC current at the 1-dB input over the quiescent current
+BETA  = 200                                  # lowest current gain of the corners, at slow_hot
+
+UNITS      = {stage: ROWS[stage] * (left + right) for stage, (left, _, right) in ARRAYS.items()}
+REFERENCES = {stage: ROWS[stage] * middle for stage, (_, middle, _) in ARRAYS.items()}
+STAGE      = {stage: DRIVE[stage] * IREF[stage] * UNITS[stage] / REFERENCES[stage] for stage in ARRAYS}
+UNIT       = {stage: STAGE[stage] / UNITS[stage] for stage in ARRAYS}
+BASE       = {stage: UNIT[stage] / BETA for stage in ARRAYS}
+REFERENCE  = {stage: IREF[stage] / REFERENCES[stage] for stage in ARRAYS}
+RETURNS    = {stage: STAGE[stage] + IREF[stage] for stage in ARRAYS}   # E pins: collectors, references and bases
+DRIVERS    = STAGE[1] + STAGE[2]
+SUPPLY     = DRIVERS + STAGE[3]                                        # VCC pin
+
+# Kit limits at 11 years and 105 C (A). A line up to its metal's narrow width
+# has one limit, a wider line a limit per um of width. Cuts are keyed like
+# VIA, by the metal below.
+WIRE_LIMIT = {
+    # metal   narrow width   narrow limit   per um
+    "m1":    (0.36,         0.36e-3,       1.0e-3),
+    "m2":    (0.30,         0.60e-3,       2.0e-3),
+    "m3":    (0.30,         0.60e-3,       2.0e-3),
+    "m4":    (0.30,         0.60e-3,       2.0e-3),
+    "m5":    (0.30,         0.60e-3,       2.0e-3),
+    "tm1":   (0.0,          0.0,           15.0e-3),
+    "tm2":   (0.0,          0.0,           16.0e-3),
+}
+CUT_LIMIT  = {"cont": 0.3e-3, "m1": 0.4e-3, "m2": 0.4e-3, "m3": 0.4e-3, "m4": 0.4e-3, "m5": 1.4e-3, "tm1": 10.0e-3}
+RPPD_LIMIT = 1.2e-3          # A per um of rppd width
+CONTACT    = (0.16, 0.18)    # contact size and space
+
+METAL_NAME = {"m1": "M1", "m2": "M2", "m3": "M3", "m4": "M4", "m5": "M5", "tm1": "TM1", "tm2": "TM2"}
+CUT_NAME   = {"cont": "Cont", "m1": "V1", "m2": "V2", "m3": "V3", "m4": "V4", "m5": "TV1", "tm1": "TV2"}
+
+# Kit resistors at the fast corners, from the kit's models: sheet resistance
+# (ohm/sq), width added (um) and resistance of each end (ohm um)
+RESISTOR = {
+    # kind    sheet    added   end
+    "rppd":  (234.0,   0.012,  35.0),
+}
+
+# Supply of each collector port in spice/clevra_pa.sp: its choke and the
+# parameter of its wiring estimate. The feedback resistors join two
+# collectors' DC levels (M1 and M2 sit at those of C1 and C2).
+PA_DECK  = os.path.join(ROOT, "spice", "clevra_pa.sp")
+CHOKES   = {1: ("Xlc1", None), 2: ("Xlc2", "rc2"), 3: ("Xlc3", "rc3")}
+FEEDBACK = {"fb2_res": (2, 1), "fb3_res": (3, 2)}
+
+
+def resistance(kind, width, length):
+    sheet_ohm, added, end = RESISTOR[kind]
+    return sheet_ohm * length / (width + added) + 2 * end / width
+
+
+def deck_value(text, pattern, what):
+    found = re.search(pattern, text, re.MULTILINE)
+    if found is None:
+        sys.exit(f"clevra_core: spice/clevra_pa.sp has no {what}")
+    return float(found.group(1))
+
+
+def feedback_currents():
+    """DC current (A) of each feedback resistor: the difference of its two
+    collectors' drops below their supplies, over its resistance at the fast
+    corners. The drop of VD below VCC is left out, which overstates the
+    current of the output stage's resistor."""
+    with open(PA_DECK) as deck:
+        text = deck.read()
+    drops = {}
+    for stage, (choke, wiring) in CHOKES.items():
+        ohm = deck_value(text, rf"^{choke}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", f"winding of {choke}")
+        if wiring:
+            ohm += deck_value(text, rf"^\.param\b.*\b{wiring}\s*=\s*([0-9.]+)", f"parameter {wiring}")
+        drops[stage] = ohm * STAGE[stage]
+    return {name: abs(drops[a] - drops[b]) / resistance(*DEVICES[name][:3]) for name, (a, b) in FEEDBACK.items()}
+
+
+def contact_count(box):
+    """Contacts in a contact box: a bar counts the contacts that fit along it."""
+    size, space = CONTACT
+    return int((max(box[2] - box[0], box[3] - box[1]) + space) / (size + space) + 1e-9)
+
+
+def line_limit(metal, width):
+    narrow, fixed, density = WIRE_LIMIT[metal]
+    return fixed if width <= narrow else density * width
+
+
+def wire(path, current, metals, width):
+    """A line of one metal, or of stacked metals that share its current by
+    their sheet conductance."""
+    metals = (metals,) if isinstance(metals, str) else tuple(metals)
+    conductance = {metal: 1.0 / SHEET[metal] for metal in metals}
+    total = sum(conductance.values())
+    limit = min(line_limit(metal, width) * total / conductance[metal] for metal in metals)
+    names = [METAL_NAME[metal] for metal in metals]
+    layer = f"{names[0]}..{names[-1]}" if len(names) > 3 else "+".join(names)
+    return path, current, layer, f"{width:.2f} um", limit
+
+
+def cuts(path, current, counts):
+    """A via stack, {metal below: cuts}, judged at its weakest level."""
+    level = min(counts, key=lambda metal: CUT_LIMIT[metal] * counts[metal])
+    size = f"{counts[level]} cut" + ("s" if counts[level] != 1 else "")
+    return path, current, CUT_NAME[level], size, CUT_LIMIT[level] * counts[level]
+
+
+def contacts(path, current, device):
+    """The contacts of a kit resistor's end, or of a kit cell's collector,
+    whichever of its contact rows has fewer."""
+    boxes = device.pads("cont")
+    middle = (boxes[0][1] + boxes[-1][3]) / 2
+    rows = [[box for box in boxes if (box[1] + box[3] < 2 * middle) == low] for low in (True, False)]
+    return cuts(path, current, {"cont": min(sum(contact_count(box) for box in row) for row in rows if row)})
+
+
+def body(path, current, width):
+    return path, current, "rppd", f"{width:.2f} um", RPPD_LIMIT * width
+
+
+def weakest(*stacks):
+    return {metal: min(stack[metal] for stack in stacks) for metal in stacks[0]}
+
+
+def densities(stages, blocks, drawn):
+    """(path, current A, layer, width or cuts, limit A) of every drawn DC path."""
+    parts = drawn["parts"]
+    npn = parts["npn"]
+    base_strip, collector_strip = npn.pads("m1")[0], npn.pads("m1")[-1]
+    feedback = feedback_currents()
+    vd = DRIVERS + feedback["fb3_res"]
+    rows = []
+
+    # units, references and bias rails
+    for stage in ARRAYS:
+        array_, block = stages[stage], blocks[stage]
+        bottom, rail = array_["bottom"], array_["rail"]
+        unit, emitter, base = UNIT[stage], UNIT[stage] + BASE[stage], BASE[stage]
+        # a lane that the bias line enters carries its share of IREF
+        lane = max(REFERENCE[stage], IREF[stage] / array_.get("entries", math.inf))
+        label = f"S{stage}"
+        rows += [
+            cuts(f"{label} unit collector contacts, kit cell", unit, {"cont": contact_count(npn.pads("cont")[-1])}),
+            wire(f"{label} unit collector strap", unit, "m1", collector_strip[2] - collector_strip[0]),
+            cuts(f"{label} unit collector stack", unit, via_count("m1", "tm1", *STACK)),
+            cuts(f"{label} unit emitter, kit cell", emitter, {"m1": len(npn.pads("v1"))}),
+            wire(f"{label} unit emitter strap", emitter, "m2", EMITTER_STRAP[1] - EMITTER_STRAP[0]),
+            cuts(f"{label} unit emitter tap", emitter, via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
+                 | via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP)),
+            contacts(f"{label} unit ballast, each end", base, parts[f"s{stage}_ballast"]),
+            wire(f"{label} unit base jumper", base, "m3", JUMP[1] - JUMP[0] - 0.4),
+            cuts(f"{label} unit base jumper stack", base, via_count("m1", "m3", JUMP[0], BASE_PAD[0], JUMP[1], BASE_PAD[1])),
+            wire(f"{label} unit base link, kit cell strip", base, "m1", base_strip[3] - base_strip[1]),
+            wire(f"{label} reference collector strap", REFERENCE[stage], "m1", collector_strip[2] - collector_strip[0]),
+            wire(f"{label} reference collector link", REFERENCE[stage], "m1", LINK[1] - LINK[0]),
+            cuts(f"{label} reference link stack", REFERENCE[stage], via_count("m1", "m3", RETURN[0], LINK[0], RETURN[1], LINK[1])),
+            wire(f"{label} reference lane", lane, "m3", RETURN[1] - RETURN[0]),
+            cuts(f"{label} reference lane to rail", lane, via_count("m2", "m3", RETURN[0], rail[0], RETURN[1], rail[1])),
+            wire(f"{label} bias rail", IREF[stage] / ROWS[stage], ("m1", "m2"), rail[1] - rail[0]),
+        ]
+        if stage == 3:
+            tee = array_["tee"]
+            rows += [
+                wire("S3 bias tee under the references", IREF[3], "m3", tee[3] - tee[1]),
+                wire("S3 rail joint between the rows", IREF[3] / 2, "m3", 1.2),
+                cuts("S3 rail joint stacks", IREF[3] / 2, via_count("m2", "m3", -0.6, rail[0], 0.6, rail[1])),
+            ]
+        else:
+            rows.append(cuts(f"{label} bias line to rail", IREF[stage], via_count("m2", "m3", -0.6, rail[0], 0.6, rail[1])))
+
+        # bias line and power-down switch
+        fingers, count = block["fingers"], DEVICES[f"s{stage}_series"][3]
+        strip = 2 * IREF[stage] / count
+        rows += [
+            wire(f"{label} bias line", IREF[stage], ("m3", "m4"), 3.0),
+            wire(f"{label} bias line over the switches", IREF[stage], "m3", 2.0),
+            wire(f"{label} series switch source bus", IREF[stage], ("m2", "m3"), SOURCE[1] - SOURCE[0]),
+            wire(f"{label} series switch straps", IREF[stage] / (fingers["columns"] // 2), ("m2", "m3"), COLUMN[0]),
+            cuts(f"{label} series switch strap to strip", strip, {"m1": fingers["crossing"]}),
+            wire(f"{label} series switch strip", strip, "m1", fingers["strip"]),
+            cuts(f"{label} series switch contacts, each strip", strip, {"cont": fingers["contacts"]}),
+        ]
+
+        # IREF pin and its path through the channel
+        pin_cuts, track_ends = drawn["pins"][f"IREF{stage}"]
+        _, track, width = PINS[f"IREF{stage}"]
+        rows += [
+            cuts(f"IREF{stage} pin stack", IREF[stage], pin_cuts),
+            wire(f"IREF{stage} pin lane", IREF[stage], "m3", 2.0),
+            wire(f"IREF{stage} entry to the switch", IREF[stage], "m3", 2.0),
+        ]
+        if track is not None:
+            rows += [
+                wire(f"IREF{stage} track", IREF[stage], "m4", width),
+                cuts(f"IREF{stage} track ends", IREF[stage], track_ends),
+            ]
+
+    # collector buses and ports
+    for stage in (1, 2):
+        array_ = stages[stage]
+        pad = array_["pad"]
+        current = STAGE[stage] + (feedback["fb2_res"] if stage == 2 else 0.0)
+        rows += [
+            wire(f"C{stage} collector bus", current, "tm1", HEIGHT - ROW - COLLECTOR),
+            cuts(f"C{stage} bus to port", current, via_count("tm1", "tm2", pad[0], ROW + COLLECTOR + 2.0, pad[1], HEIGHT)),
+            wire(f"C{stage} port", current, "tm2", PAD[stage]),
+        ]
+    strap = stages[3]["strap"]
+    rows += [
+        wire("C3 collector bus, each row", STAGE[3] / 2, "tm1", BUS3),
+        cuts("C3 bus to strap, each row", STAGE[3] / 2, via_count("tm1", "tm2", strap[0], 0.0, strap[1], BUS3)),
+        wire("C3 strap and port", STAGE[3], "tm2", strap[1] - strap[0]),
+    ]
+
+    # emitter bars, sheets and straps up to the E pins
+    for stage in (1, 2):
+        array_ = stages[stage]
+        bottom, lead = array_["bottom"], array_["lead"]
+        gap = (lead[0] - CLEAR, lead[1] + CLEAR)
+        sheet = sum(via_count("tm1", "tm2", a, bottom, b, BAR_TOP)["tm1"]
+                    for a, b in pieces(array_["x0"] - 0.5, array_["x1"] + 0.5, [gap]))
+        rows += [
+            wire(f"E{stage} bar under the lead", RETURNS[stage], ("m1", "m2", "tm1"), BAR[stage]),
+            cuts(f"E{stage} bar to sheet", RETURNS[stage], {"tm1": sheet}),
+            wire(f"E{stage} sheet arm to the pin", RETURNS[stage], "tm2", min(b - a for a, b in array_["arms"])),
+        ]
+    rows += [
+        wire("E3 bar under a lead, each row", RETURNS[3] / 2, ("m1", "m2", "tm1"), BAR[3]),
+        wire("E3 end strap and pin", RETURNS[3], METALS, E3_STRAP),
+    ]
+
+    # base feeds and feedback resistors
+    bus_end, lead_end = stages[3]["feedback_ends"]
+    fb2, fb3 = feedback["fb2_res"], feedback["fb3_res"]
+    rows += [
+        wire("INL base feed, no DC", 0.0, "tm1", FEED[1]),
+        wire("M1 base feed and stub", fb2, "tm1", FEED[2]),
+        contacts("Xrf2 feedback resistor, each end", fb2, parts["fb2_res"]),
+        body("Xrf2 feedback resistor", fb2, DEVICES["fb2_res"][1]),
+        wire("M2 base lead", fb3, "tm2", LEAD[3]),
+        cuts("Xrf3 stack to the M2 lead", fb3, lead_end),
+        contacts("Xrf3 feedback resistor, each end", fb3, parts["fb3_res"]),
+        body("Xrf3 feedback resistor", fb3, DEVICES["fb3_res"][1]),
+        wire("Xrf3 straps", fb3, "m1", parts["fb3_res"].pads("m1")[0][2] - parts["fb3_res"].pads("m1")[0][0]),
+        cuts("Xrf3 stack to the C3 bus", fb3, bus_end),
+    ]
+
+    # supply: VCC pin, VD resistor and the VD pin
+    supply = drawn["supply"]
+    resistor = supply["resistor"].pads("m1")[0]
+    rows += [
+        wire("VCC pin, comb bar", SUPPLY, "tm2", COMB_BAR),
+        wire("VCC comb arm", vd, "tm2", COMB_ARM),
+        cuts("VCC arm to the 27 GHz capacitor", vd, {"tm1": supply["vcc_vias"]}),
+        wire("VCC riser to the VD resistor", vd, "tm1", RISER),
+        wire("VD resistor TopMetal1 straps", vd, "tm1", SUPPLY_STRAP),
+        cuts("VD resistor end stacks", vd, weakest(*supply["ends"])),
+        wire("VD resistor Metal1 straps", vd, "m1", resistor[2] - resistor[0]),
+        contacts("VD resistor Xrvd, each end", vd, parts["supply_res"]),
+        cuts("VD filter capacitor to its arm", vd, {"tm1": supply["vd_vias"]}),
+        wire("VD comb bar and pin", vd, "tm2", COMB_BAR),
+    ]
+
+    # lines that carry no DC in operation
+    rows += [
+        wire("PD line, gate current only", 0.0, "m4", PD_LINE[1] - PD_LINE[0]),
+        wire("VCC line to the well ties, no DC", 0.0, "m4", VCC_LINE[1] - VCC_LINE[0]),
+        wire("GND rail, no DC", 0.0, ("m1", "m2"), GND_RAIL[1] - GND_RAIL[0]),
+    ]
+    return rows
+
+
+def density_report(rows):
+    """Prints the table and returns the paths above their limits."""
+    print("clevra_core current densities at the fast corners' 1-dB input, kit limits at 11 years and 105 C")
+    print("stage currents " + ", ".join(f"{1e3 * STAGE[stage]:.2f}" for stage in ARRAYS)
+          + " mA (" + ", ".join(f"{DRIVE[stage]:.1f}" for stage in ARRAYS) + " times quiescent), IREF "
+          + ", ".join(f"{1e3 * IREF[stage]:.2f}" for stage in ARRAYS) + f" mA, VCC {1e3 * SUPPLY:.2f} mA")
+    print(f"{'path':42s} {'current mA':>10s}  {'layer':9s} {'width/cuts':>10s} {'limit mA':>9s} {'ratio':>6s}")
+    ratios = {}
+    for path, current, layer, size, limit in rows:
+        ratios[path] = current / limit if limit > 0 else math.inf
+        print(f"{path:42s} {1e3 * current:10.3f}  {layer:9s} {size:>10s} {1e3 * limit:9.3f} {ratios[path]:6.3f}")
+    worst = max(ratios, key=ratios.get)
+    print(f"worst ratio {ratios[worst]:.3f} ({worst}), limit 1")
+    return [path for path, ratio in ratios.items() if ratio > 1.0]
+
+
+# ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 
@@ -1126,7 +1459,7 @@ def build():
     feedback(band, parts["fb2_res"], stages[2]["stub"][0] + 3.75, stages[2]["bus"] + 0.5, "tm2")
     damping(band, parts, stages[2])
     output_network(band, parts)
-    decoupling(core, parts)
+    supply = decoupling(core, parts)
 
     # ground rails with their substrate ties, joined in the channel
     for draw in (band, core):
@@ -1142,13 +1475,18 @@ def build():
     band.rect("m4", pd_x - 1.0, PD_LINE[0], max(block["stub"] for block in blocks.values()), PD_LINE[1])
     band.stack("m3", "m4", pd_x - 1.0, PD_LINE[0], pd_x + 1.0, PD_LINE[1])
     band.rect("m4", BIAS[1][0], VCC_LINE[0], max(block["tie"] for block in blocks.values()), VCC_LINE[1])
-    bottom_pin(core, "PD", pd_x, PD_LINE[1])
+    pins = {"PD": bottom_pin(core, "PD", pd_x, PD_LINE[1])}
     for stage, block in blocks.items():
-        bottom_pin(core, f"IREF{stage}", block["pin"], 1.0)
+        pins[f"IREF{stage}"] = bottom_pin(core, f"IREF{stage}", block["pin"], 1.0)
 
     library.write_gds(os.path.join(BUILD, "clevra_core.gds"))
-    return stages, blocks
+    return stages, blocks, {"parts": parts, "supply": supply, "pins": pins}
 
 
 if __name__ == "__main__":
-    report(*build())
+    stages, blocks, drawn = build()
+    report(stages, blocks)
+    print()
+    over = density_report(densities(stages, blocks, drawn))
+    if over:
+        sys.exit("clevra_core: above the kit's current density: " + ", ".join(over))

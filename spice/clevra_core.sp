@@ -26,7 +26,7 @@ X3     M2    C3    IREF3  PD  VCC  E3  GND  clevra_stage3
 Xrf1    C1      f1      GND             rppd w=1u l=0.75u      $ 264 ohm, flattens the first stage
 Xcf1    f1      INL                     cap_cmim w=25.77u l=25.77u $ 1 pF DC block
 Xrf2    C2      M1      GND             rppd w=0.5u l=1.86u    $ 1098 ohm
-Xrf3    C3      M2      GND             rppd w=0.5u l=0.82u    $ 562 ohm, under 0.3 dB of output power
+Xrf3    C3      M2      GND             rppd w=1u l=1.895u     $ 557 ohm, under 0.3 dB of output power
 
 * collector damping
 Xrd2    C2      d2      GND             rppd w=2u l=0.60u      $ 113 ohm, keeps C2 near 50 ohm, resistive
@@ -53,7 +53,7 @@ Xdh     VCC     GND                     cap_cmim w=51.59u l=51.59u $ 4 pF undamp
 * driver supply filter
 * The driver chokes return here rather than to VCC, because the output stage's
 * current on VCC closed a loop through the drivers near 2 to 3 GHz.
-Xrvd    VCC     VD      GND             rsil w=2u l=0.50u      $ 6.3 ohm, 66 mV at 10.5 mA
+Xrvd    VCC     VD      GND             rsil w=26u l=21.88u    $ 6.23 ohm, 65 mV at 10.5 mA, wide for its contacts
 Xvd1    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
 Xvd2    VD      vdm                     cap_cmim w=57.68u l=57.68u
 Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u
