@@ -1,0 +1,94 @@
+# Drawn DC paths above the kit's current densities
+
+## Seen
+
+The current-density report that `make layout` prints since commit a47a9a2
+was run on the geometry of commit f1af2fc (the same script with the old
+device sizes, straps and IREF3 entry put back in a copy of the tree). With
+the currents at the fast corners' 1-dB input and the kit's limits at 11 years
+and 105 C (SG13G2 Process Specification, section 2.15 Maximum Current
+Densities), the paths below were above their limits and two more stood
+exactly at them.
+
+| Path | Current | Limit | Ratio |
+|---|---|---|---|
+| VD resistor Xrvd, 6 contacts an end | 18.5 mA | 1.8 mA | 10.3 |
+| VD resistor Metal1 straps, 1.96 um | 18.5 mA | 1.96 mA | 9.4 |
+| VD resistor end stacks, 6 TopVia1 cuts | 18.5 mA | 8.4 mA | 2.2 |
+| Unit collector strap, Metal1 0.6 um, stages 1 and 2 | 1.28 mA | 0.6 mA | 2.1 |
+| Unit collector strap, Metal1 0.6 um, stage 3 | 1.20 mA | 0.6 mA | 2.0 |
+| Kit cell collector strip beside that strap, Metal1 0.24 um | 0.46 to 0.48 mA | 0.36 mA | 1.3 |
+| Xrf3 feedback resistor, 1 contact an end | 0.63 mA | 0.3 mA | 2.1 |
+| Xrf3 Metal1 straps, 0.46 um | 0.63 mA | 0.46 mA | 1.4 |
+| Xrf3 body, rppd 0.5 um | 0.63 mA | 0.6 mA | 1.05 |
+| Stage 3 entry lane to the rail, 4 Via2 cuts | 2.25 mA | 1.6 mA | 1.4 |
+| Stage 3 entry lane, Metal3 0.9 um | 2.25 mA | 1.8 mA | 1.25 |
+| Stage 3 bias rail, Metal1 and Metal2 1.0 um | 2.25 mA | 2.25 mA | 1.00 |
+| IREF3 track, Metal4 1.5 um | 3.0 mA | 3.0 mA | 1.00 |
+
+The currents follow the compress bench at fast_hot on the extracted core of
+commit f1af2fc (`signoff sim signoff/clevra.toml compress --corner fast_hot
+--samples 0 -j 1`). At its 1-dB input of -5.29 dBm the C3 port carried
+36.6 mA against 27.6 mA at small signal, and VD carried 16.6 mA against
+11.4 mA. The drivers therefore rise to about 1.55 times their nominal
+10.5 mA under drive, not 1.1 times. The report takes 1.6 times the nominal
+current for the output stage and 1.7 times for each driver.
+
+## Cause
+
+The first drawing sized these paths for their RF load and not for their
+direct current. The VD resistor was a 2 by 0.5 um rsil, whose 6.23 ohm come
+mostly from its two ends, so both drivers' current passed through 6 contacts
+at each end. Each unit's collector left the kit cell's 1.85 um collector
+strip through a 0.6 um strap, kept narrow for the collector's load, so part
+of the current also ran along the strip's 0.24 um of Metal1. IREF3 entered on
+one reference's lane, which then carried the current of the other three
+references and of the upper row's bases.
+
+The output feedback resistor Xrf3 joins M2 to C3, and C3 sits below C2 by the
+output choke's drop, so Xrf3 carries direct current. In the run above its
+two ends differed by 0.16 V at the 1-dB input, about 0.31 mA through a single
+contact at each end. The report bounds it at 0.63 mA from the choke's drop
+alone, because the drop of VD below VCC, which lowers it, is left out.
+
+## Fix
+
+Each path was redrawn in commit a47a9a2, as listed below, with the
+schematic's sizes in spice/clevra_core.sp changed to match.
+
+| Path | Change | Ratio after |
+|---|---|---|
+| VD resistor Xrvd | rsil 26 by 21.88 um (6.232 ohm at typical against 6.233 ohm), 76 contacts an end, end stacks across its whole width, and the 27 GHz capacitor's ground strap moved 4 um to make room | 0.81 |
+| Unit collector straps | over the kit cell's whole 1.85 um collector strip, as the references' straps already were | 0.69 |
+| IREF3 entry | a 3 um Metal3 tee joins the bias line to both lower references' lanes, so that each lane carries at most half of IREF3 | 0.94 |
+| IREF3 track | 2.5 um of Metal4 | 0.60 |
+| Xrf3 | rppd 1 by 1.895 um (556.9 ohm at typical against 556.4 ohm), 3 contacts an end | 0.71 |
+
+Every path is now within its limit. The worst ratio, 0.94, is that of
+three stacks of 4 Via2 cuts at 1.5 mA (the stage 2 bias line into its rail,
+the stage 3 entry lanes into theirs and the joint between the stage 3
+rails). `make layout` exits non-zero and names each path above its limit.
+DRC and LVS pass (`signoff run signoff/clevra_core.toml --only drc,lvs`),
+the planted emitter strap fault is still caught by LVS, and the wiring
+estimates and emitter offsets that `make layout` prints are unchanged.
+
+The RF figures moved by the amounts below, each from `signoff sim
+signoff/clevra.toml BENCH --corner CORNER --samples 0 -j 1` on the
+extracted core of the commit named.
+
+| Bench | Figure | Corner | f1af2fc | a47a9a2 |
+|---|---|---|---|---|
+| sparam | S21 at 27 GHz | typical | 16.411 dB | 16.405 dB |
+| sparam | S11 in band, worst | typical | -12.521 dB | -12.573 dB |
+| sparam | S22 in band, worst | typical | -9.048 dB | -9.121 dB |
+| sparam | S21 at 27 GHz | slow_hot | 13.186 dB | 13.192 dB |
+| compress | OP1dB | slow_hot | 4.1815 dBm | 4.1619 dBm |
+| compress | collector peak | fast_hot | 1.5548 V | 1.5559 V |
+
+OP1dB at slow_hot keeps 0.16 dB over its limit and the collector peak 44 mV
+under it. Both moves come from the VD resistor. Its value now comes from its
+body and moves with the sheet by 14 % at the slow and fast corners, where the
+value of the 2 by 0.5 um part moved by about 4 %. The new drawing with the old
+resistor put back, in a copy of the tree that was not committed, gave
+4.1925 dBm and 1.5538 V, so the resistor alone costs 0.03 dB at slow_hot and
+2.1 mV at fast_hot.
