@@ -18,7 +18,7 @@ Vicc    vcc    vccpin 0
 * ----------------------------------------------------------------------------
 * The tile's reference follows its own supply while that ramps, so each
 * master current is scaled by VCC over its nominal value up to the nominal.
-.param iref1 = 0.75m
+.param iref1 = 1.5m
 .param iref2 = 1.5m
 .param iref3 = 3.0m
 Bmaster1  gate1  0  I = {iref1}*min(1, max(0, v(vcc)/{vdd}))
@@ -27,8 +27,8 @@ Bmaster3  gate3  0  I = {iref3}*min(1, max(0, v(vcc)/{vdd}))
 
 * 1:1 PMOS mirrors, long for output resistance and wide for 0.15 V of
 * compliance at slow_cold
-Xpd1  gate1  gate1  vcc  vcc  sg13_lv_pmos w=1000u l=1u ng=100 as=1.93e-10 ad=1.9e-10 ps=1059u pd=1038u
-Xpo1  mir1   gate1  vcc  vcc  sg13_lv_pmos w=1000u l=1u ng=100 as=1.93e-10 ad=1.9e-10 ps=1059u pd=1038u
+Xpd1  gate1  gate1  vcc  vcc  sg13_lv_pmos w=2000u l=1u ng=200 as=3.83e-10 ad=3.8e-10 ps=2097u pd=2076u
+Xpo1  mir1   gate1  vcc  vcc  sg13_lv_pmos w=2000u l=1u ng=200 as=3.83e-10 ad=3.8e-10 ps=2097u pd=2076u
 Xpd2  gate2  gate2  vcc  vcc  sg13_lv_pmos w=2000u l=1u ng=200 as=3.83e-10 ad=3.8e-10 ps=2097u pd=2076u
 Xpo2  mir2   gate2  vcc  vcc  sg13_lv_pmos w=2000u l=1u ng=200 as=3.83e-10 ad=3.8e-10 ps=2097u pd=2076u
 Xpd3  gate3  gate3  vcc  vcc  sg13_lv_pmos w=4000u l=1u ng=400 as=7.63e-10 ad=7.6e-10 ps=4173u pd=4152u

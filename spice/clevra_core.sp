@@ -10,8 +10,9 @@
 * Core
 * ----------------------------------------------------------------------------
 
-* VD is the filtered supply of the two driver chokes.
-.subckt clevra_core RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND E1 E2 E3 IREF1 IREF2 IREF3 PD
+* VD is the filtered supply of the two driver chokes, and VO the supply end of
+* the output choke.
+.subckt clevra_core RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IREF3 PD
 
 * input termination and match
 Xrin    RFIN    GND     GND             rppd w=0.5u l=3.62u    $ 2 kohm, sets RFIN and damps it below 1 GHz
@@ -49,6 +50,14 @@ Xdc7    VCC     dmp                     cap_cmim w=57.68u l=57.68u
 Xdc8    VCC     dmp                     cap_cmim w=57.68u l=57.68u
 Xdr     dmp     GND     GND             rsil w=10u l=1u        $ 1.6 ohm
 Xdh     VCC     GND                     cap_cmim w=51.59u l=51.59u $ 4 pF undamped, for 27 GHz
+
+* output choke supply
+* The output stage's DC current rises under drive, most at the fast corners,
+* so its drop here lowers the collector's peak there more than at slow_hot.
+* rppd holds its value over temperature, where a longer choke winding would
+* lose a fifth of its drop at -20 C. It is wide for its contacts at 43 mA.
+Xrdrop  VCC     VO      GND             rppd w=63u l=1.194u    $ 6.0 ohm, 0.16 V at 27 mA
+Xcvo    VO      GND                     cap_cmim w=51.59u l=51.59u $ 4 pF, RF ground of the choke
 
 * driver supply filter
 * The driver chokes return here rather than to VCC, because the output stage's

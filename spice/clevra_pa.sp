@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt clevra_pa RFIN RFOUT VCC GND IREF1 IREF2 IREF3 PD
-Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD GND E1 E2 E3 IREF1 IREF2 IREF3 PD clevra_core
+Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IREF3 PD clevra_core
 
 * ----------------------------------------------------------------------------
 * Series wiring of the core
@@ -57,18 +57,17 @@ Lc3w    c3w     C3X     {lc3}
 Xtlin   RFIN    INLX    GND             clevra_line z0=56 deg=100 $ with Cin, matches the first stage
 
 * chokes
-Xlc1    C1      VD                      clevra_coil l=230p rdc=0.230 $ tunes the first collector at 27 GHz
-Xlc2    C2X     VD                      clevra_coil l=110p rdc=0.110 $ tunes the second collector at 27 GHz
-Xlc3    C3X     VCC                     clevra_coil l=700p rdc=7.500 $ narrow winding, see below
-* The output choke's winding is drawn narrow, for 7.5 ohm, so that the drop of
-* the DC current, which rises under drive, keeps the collector peak under
-* 1.56 V at 1.32 V. Its Q is still 15 at 27 GHz; 7.9 ohm is the most that a Q
-* of 15 allows on 700 pH, past which the coil model's loss turns negative.
+* Each winding resistance is that of a TopMetal2 spiral that carries its
+* current, from tables/coils.md. The output choke returns to VO, behind the
+* core's drop resistor.
+Xlc1    C1      VD                      clevra_coil l=230p rdc=0.651 $ tunes the first collector at 27 GHz
+Xlc2    C2X     VD                      clevra_coil l=110p rdc=0.392 $ tunes the second collector at 27 GHz
+Xlc3    C3X     VO                      clevra_coil l=700p rdc=1.463 $ 2 turns of 5 um, 43 mA under drive
 
 * interstage series coils
-Xls1    C1      M1X                     clevra_coil l=40p rdc=0.040
-Xls2    C2X     M2X                     clevra_coil l=10p rdc=0.010 $ the 32 pH base feed does the rest
+Xls1    C1      M1X                     clevra_coil l=40p rdc=0.194
+Xls2    C2X     M2X                     clevra_coil l=10p rdc=0.077 $ the 32 pH base feed does the rest
 
 * output line
-Xtlout  C3X     OUTL    GND             clevra_line z0=21.5 deg=86 $ 50 to 11 ohm at the array
+Xtlout  C3X     OUTL    GND             clevra_line z0=21.5 deg=82 $ 50 to 11 ohm at the array
 .ends clevra_pa

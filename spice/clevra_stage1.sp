@@ -1,5 +1,5 @@
 * ============================================================================
-* clevra_stage1.sp  --  first driver, 4 units with mirror bias
+* clevra_stage1.sp  --  first driver, 6 units with mirror bias
 * ============================================================================
 
 * Unit sizes follow tables/npn13g2_unit.md and the switches tables/switch_mos.md.
@@ -12,7 +12,7 @@
 .subckt clevra_stage1_unit IN OUT VB VEE GND
 Xq      OUT     base    VEE     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ 2.0 kohm, equal in the reference units
-Xcc     IN      base                    cap_cmim w=2.96u l=2.96u $ 14 fF, 1/4 of the series coupling
+Xcc     IN      base                    cap_cmim w=2.96u l=2.96u $ 14 fF, 1/6 of the series coupling
 .ends clevra_stage1_unit
 
 * ----------------------------------------------------------------------------
@@ -31,21 +31,25 @@ Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as
 .subckt clevra_stage1 IN OUT IREF PD VCC VEE GND
 
 * array, references at its centre
-* 4 units against 1 reference, a mirror ratio of 4, so 0.75 mA gives 3 mA
+* 6 units against 2 references, a mirror ratio of 3, so 1.5 mA gives 4.5 mA.
+* The second reference halves the spread of the mirror ratio over mismatch.
 Xu01  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xu02  IN  OUT  VB  VEE  GND  clevra_stage1_unit
-Xr1   VB  VEE  GND  clevra_stage1_ref
 Xu03  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xr1   VB  VEE  GND  clevra_stage1_ref
+Xr2   VB  VEE  GND  clevra_stage1_ref
 Xu04  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu05  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu06  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 
 * bias node bypass
-Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, charged in 0.6 ns from IREF
+Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, charged in 0.3 ns from IREF
 
 * power-down switches
 * The series switch has 55 um fingers, because the extraction makes one device
 * of every finger and each one costs simulation time.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=275u l=0.3u ng=5
-+ as=6.27e-11 ad=6.27e-11 ps=332.3u pd=332.3u                  $ 26 ohm at ss -20 C, 20 mV
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=10
++ as=1.254e-10 ad=1.045e-10 ps=664.6u pd=553.8u                $ 13 ohm at ss -20 C, 20 mV
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1

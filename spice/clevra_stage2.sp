@@ -1,5 +1,5 @@
 * ============================================================================
-* clevra_stage2.sp  --  second driver, 10 units with mirror bias
+* clevra_stage2.sp  --  second driver, 12 units with mirror bias
 * ============================================================================
 
 * Unit sizes follow tables/npn13g2_unit.md and the switches tables/switch_mos.md.
@@ -13,7 +13,7 @@
 Xq      OUT     base    VEE     GND     npn13G2 Nx=1           $ 0.75 mA: fT 282 GHz, Vbe 0.91 V at slow_cold
 Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ 0.5 kohm, equal in the reference units
 Xrs     base    mid     GND             rsil w=2u l=1.51u      $ 10 ohm series loss for stability
-Xcc     IN      mid                     cap_cmim w=2.54u l=2.54u $ 10 fF, 1/10 of the series coupling
+Xcc     IN      mid                     cap_cmim w=2.54u l=2.54u $ 10 fF, 1/12 of the series coupling
 .ends clevra_stage2_unit
 
 * ----------------------------------------------------------------------------
@@ -32,19 +32,21 @@ Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ same ballast as
 .subckt clevra_stage2 IN OUT IREF PD VCC VEE GND
 
 * array, references at its centre
-* 10 units against 2 references, a mirror ratio of 5, so 1.5 mA gives 7.5 mA
+* 12 units against 2 references, a mirror ratio of 6, so 1.5 mA gives 9 mA
 Xu01  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu02  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu03  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu04  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu05  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu06  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xr1   VB  VEE  GND  clevra_stage2_ref
 Xr2   VB  VEE  GND  clevra_stage2_ref
-Xu06  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu07  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu08  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu09  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu10  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu11  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu12  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 
 * bias node bypass
 * The 10 pF is two halves, because cap_cmim stops at 8 pF.
