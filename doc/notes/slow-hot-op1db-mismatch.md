@@ -37,9 +37,9 @@ doc/notes/output-choke-winding.md, and compared at slow_hot and fast_cold.
 | 6 units, 2 references | 12 units, 3 references | 5.06 dBm | 1.556 V |
 
 Stage 1 now has 6 units on 2 references (IREF1 1.5 mA, 4.5 mA) and stage 2
-has 12 units on its 2 references (9 mA), which draws 3.75 mA more, about
-4.5 mW at typical. Over
-the same 8 seeds at slow_hot that design gave 4.88 to 5.65 dBm. These
+has 12 units on its 2 references (9 mA). Together they draw 3.75 mA more,
+about 4.5 mW at typical. Over the same 8 seeds at slow_hot that design gave
+4.88 to 5.65 dBm. These
 figures come from the compress deck run on ngspice with each corner's kit
 header and the extracted netlist of commit f1af2fc from a signoff sim run
 folder, with the added units drawn by hand into that netlist. The figures of
