@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone test check pending clean
+.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone ruggedness test check pending clean
 
 all: venv benches
 
@@ -75,6 +75,23 @@ model-records: venv model
 
 touchstone: venv
 	$(PY) -m clevra.touchstone build/signoff/clevra build/touchstone
+
+# Ruggedness into a 2:1 VSWR load, not in CI
+# Each fast corner's compress run gives its 50 ohm 1-dB drive, its kit header
+# and the extracted core, on which clevra.ruggedness runs the eight phases two
+# at a time. A phase above 1.6 V is recorded, not an error; a phase that was
+# not measured fails the target and leaves the datasheet as it was.
+RUGGED_CORNERS := fast_hot fast_cold
+RUGGED_RUN      = make ruggedness run of commit $(shell git describe --always --dirty) on the extracted core
+
+ruggedness: venv layout
+	@rm -rf build/ruggedness
+	@for corner in $(RUGGED_CORNERS); do \
+	  mkdir -p build/ruggedness/$$corner; \
+	  signoff sim signoff/clevra.toml compress --corner $$corner --samples 0 -j 1 \
+	    --out build/ruggedness/$$corner/compress > build/ruggedness/$$corner/compress.log 2>&1 & \
+	done; wait
+	$(PY) -m clevra.ruggedness build/ruggedness --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)"
 
 # Tests and sign-off
 test: venv model

@@ -165,13 +165,13 @@ def dc_table(printed):
 # Datasheet blocks
 # ----------------------------------------------------------------------------
 
-def replace_block(text, name, body, label):
+def replace_block(text, name, body, label, writer="clevra/characteristics.py", command="make datasheet"):
     begin, end = f".. {name} begin", f".. {name} end"
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise MeasurementError(f"the datasheet must hold the lines '{begin}' and '{end}' once each, in order")
     head, rest = text.split(begin, 1)
     _, tail = rest.split(end, 1)
-    note = f"\n.. Written by clevra/characteristics.py from the {label}; make datasheet rewrites it.\n\n"
+    note = f"\n.. Written by {writer} from the {label}; {command} rewrites it.\n\n"
     return f"{head}{begin}{note}{body}\n\n{end}{tail}"
 
 

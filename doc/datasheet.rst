@@ -16,7 +16,9 @@ simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9 are written from its run
 folders by `make datasheet` (clevra/characteristics.py), and the plots by
-clevra/plots.py and clevra/records.py.
+clevra/plots.py and clevra/records.py. The table of section 11 comes from a
+run of its own, named there, and is written by `make ruggedness`
+(clevra/ruggedness.py).
 
 1. Block diagram
 ----------------
@@ -289,3 +291,29 @@ sg13g2_buf_8 on VCC from a command with 100 ps edges. The supply current is
 the current into VCC and the three IREF pins. Benches start from the enabled
 operating point and assert PD inside the run, at least 25 ns before an
 enable.
+
+11. Ruggedness
+--------------
+
+A contactless coupler's impedance moves with the tile spacing, so the output
+must stand a mismatched load in normal use. For this rating the amplifier is
+driven at 27 GHz through the 50 ohm source, at the available power of the
+corner's own 1-dB point into 50 ohm, and RFOUT is loaded by a lossless
+50 ohm line that ends in 100 ohm. A line of 180 degrees less half the phase
+gives a reflection of 1/3 (2:1 VSWR) referred to 50 ohm at RFOUT, at eight
+phases from 0 to 315 degrees, and the harmonics see the same line. The
+drive and the extracted core of each corner come from a compress run at that
+corner (benches/ruggedness.sp).
+
+The collector peak is v(C3) minus v(E3) at the core's ports, and the output
+power is the fundamental power in the 100 ohm end. Both are read over the
+last 27 cycles of a 20 ns run. A phase counts as measured only when the peak
+moves by at most 1 mV and the power by at most 0.01 dB from the nanosecond
+before, and when RFOUT sees a reflection within 0.01 and 1 degree of the
+nominal one.
+
+The table below gives the output power and collector peak at each phase of
+the fast corners, with the load that RFOUT sees at 27 GHz.
+
+.. ruggedness begin
+.. ruggedness end

@@ -1,0 +1,345 @@
+# ============================================================================
+# ruggedness.py  --  collector peak into a 2:1 VSWR load
+# ============================================================================
+
+import argparse
+import cmath
+import csv
+import math
+import re
+import sys
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from clevra import compress
+from clevra.characteristics import grid, replace_block
+from clevra.model import macro_text, simulate, spiceinit
+from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, dbm, fundamental,
+                             load_power, window_peak)
+
+# ----------------------------------------------------------------------------
+# Sweep and limits
+# ----------------------------------------------------------------------------
+
+ROOT    = Path(__file__).resolve().parent.parent
+DECK    = ROOT / "benches" / "ruggedness.sp"
+FIXTURE = ROOT / "benches" / "fixture.sp"
+
+CORNERS        = ("fast_hot", "fast_cold")
+PHASES         = tuple(range(0, 360, 45))   # degrees of gamma at RFOUT
+GAMMA          = 1 / 3                      # 2:1 VSWR
+LINE_END       = 100.0                      # ohm, as the deck
+DESIGN_PEAK    = 1.6                        # V, collector-emitter
+RUN_END        = 20e-9                      # s, as the deck's tran
+SETTLED_CYCLES = 27                         # cycles a window, 1 ns
+SIMULTANEOUS   = 2                          # ngspice runs at once
+
+# Settling and load checks between the last two windows
+PEAK_DRIFT     = 1e-3                       # V
+POWER_DRIFT    = 0.01                       # dB
+GAMMA_ERROR    = 0.01                       # magnitude
+ANGLE_ERROR    = 1.0                        # degrees
+
+VECTORS = ("src", "out", "iout", "far", "vce")
+FIELDS  = ("corner", "phase_deg", "drive_dbm", "pin_dbm", "load_r_ohm", "load_x_ohm", "gamma_mag",
+           "gamma_deg", "pout_dbm", "vce_peak_v", "peak_drift_mv", "power_drift_db", "status")
+
+
+# ----------------------------------------------------------------------------
+# Load
+# ----------------------------------------------------------------------------
+
+def nominal_gamma(phase):
+    return GAMMA * cmath.exp(1j * math.radians(phase))
+
+
+def impedance(gamma):
+    return RESISTANCE * (1 + gamma) / (1 - gamma)
+
+
+def reflection(impedance_value):
+    return (impedance_value - RESISTANCE) / (impedance_value + RESISTANCE)
+
+
+def angle_difference(first, second):
+    return (first - second + 180) % 360 - 180
+
+
+# ----------------------------------------------------------------------------
+# One phase
+# ----------------------------------------------------------------------------
+
+def window_figures(time, signals, start, cycles):
+    stop = start + cycles / FREQUENCY
+    voltage = fundamental(time, signals["out"], start, cycles)
+    current = fundamental(time, signals["iout"], start, cycles)
+    if abs(current) <= 0:
+        raise MeasurementError(f"iout carries no 27 GHz tone from {start * 1e9:.3f} ns")
+    far = abs(fundamental(time, signals["far"], start, cycles))
+    if far <= 0:
+        raise MeasurementError(f"far carries no 27 GHz tone from {start * 1e9:.3f} ns")
+    return {
+        "pin_dbm":    dbm(available_power(abs(fundamental(time, signals["src"], start, cycles)))),
+        "load":       voltage / current,
+        "pout_dbm":   dbm(load_power(far, LINE_END)),
+        "vce_peak_v": window_peak(time, signals["vce"], start, stop),
+    }
+
+
+def measure_phase(table, phase, run_end=RUN_END):
+    """Figures of the last settled nanosecond of one run, checked against the one before."""
+    time = table.require_scale("time")
+    if time[-1] < run_end * (1 - 1e-6):
+        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, short of {run_end * 1e9:g} ns")
+    signals = {name: table.vector(name) for name in VECTORS}
+
+    span = SETTLED_CYCLES / FREQUENCY
+    last = window_figures(time, signals, time[-1] - span, SETTLED_CYCLES)
+    before = window_figures(time, signals, time[-1] - 2 * span, SETTLED_CYCLES)
+
+    # Settling
+    peak_drift = last["vce_peak_v"] - before["vce_peak_v"]
+    if abs(peak_drift) > PEAK_DRIFT:
+        raise MeasurementError(f"the collector peak moves by {peak_drift * 1e3:.2f} mV over the last "
+                               f"nanosecond, so the run has not settled")
+    power_drift = last["pout_dbm"] - before["pout_dbm"]
+    if abs(power_drift) > POWER_DRIFT:
+        raise MeasurementError(f"the output power moves by {power_drift:.3f} dB over the last nanosecond, "
+                               f"so the run has not settled")
+
+    # Load seen at RFOUT
+    gamma = reflection(last["load"])
+    expected = nominal_gamma(phase)
+    error = angle_difference(math.degrees(cmath.phase(gamma)), phase)
+    if abs(abs(gamma) - abs(expected)) > GAMMA_ERROR or abs(error) > ANGLE_ERROR:
+        raise MeasurementError(f"RFOUT sees gamma {abs(gamma):.4f} at {math.degrees(cmath.phase(gamma)):.1f} "
+                               f"degrees, not {abs(expected):.4f} at {phase} degrees")
+
+    return {
+        "phase_deg":      phase,
+        "pin_dbm":        last["pin_dbm"],
+        "load_r_ohm":     last["load"].real,
+        "load_x_ohm":     last["load"].imag,
+        "gamma_mag":      abs(gamma),
+        "gamma_deg":      math.degrees(cmath.phase(gamma)) % 360,
+        "pout_dbm":       last["pout_dbm"],
+        "vce_peak_v":     last["vce_peak_v"],
+        "peak_drift_mv":  peak_drift * 1e3,
+        "power_drift_db": power_drift,
+    }
+
+
+def worst(records):
+    """The measured record of the highest collector peak, the first of equals."""
+    measured = [record for record in records if record.get("status") == "measured"]
+    if not measured:
+        raise MeasurementError("no phase was measured")
+    return max(measured, key=lambda record: record["vce_peak_v"])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def compress_folder(root, corner):
+    return root / corner / "compress" / "spec" / "compress" / corner
+
+
+def one_db_drive(folder):
+    """Available input power of the 1-dB point of a compress run."""
+    figures = compress.measure(folder)
+    return figures["pin1db_dbm"], figures
+
+
+def kit_header(folder):
+    """The corner's model, option and parameter lines from a compress run's deck."""
+    path = folder / "run.sp"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing") from None
+    cells = folder / "cells.spice"
+    if ".include cells.spice" not in lines or not cells.is_file():
+        raise MeasurementError(f"{path} does not include the cells.spice of its folder")
+    header = lines[:lines.index(".include cells.spice")]
+    for start in (".lib ", ".temp ", ".param vdd="):
+        if not any(line.startswith(start) for line in header):
+            raise MeasurementError(f"{path} has no '{start.strip()}' line before its cells")
+    return header + [f".include {cells}"]
+
+
+def set_parameter(text, name, value, deck):
+    pattern = re.compile(rf"^\.param {name}\s*=.*$", re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise MeasurementError(f"{deck} must set .param {name} on one line of its own")
+    return pattern.sub(f".param {name} = {value}", text)
+
+
+def write_deck(folder, header, drive, phase, deck=DECK):
+    text = deck.read_text()
+    pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
+    if pa not in text or fixture not in text:
+        raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
+    text = text.replace(pa, "\n".join(header + [macro_text()])).replace(fixture, f".include {FIXTURE}")
+    text = set_parameter(text, "drive_dbm", f"{drive:.4f}", deck)
+    text = set_parameter(text, "phase", f"{phase}", deck)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "run.sp").write_text(text)
+
+
+def run_phase(folder, corner, header, drive, phase, deck=DECK, run_end=RUN_END):
+    record = {"corner": corner, "phase_deg": phase, "drive_dbm": drive}
+    try:
+        # Warnings are errors here too, so that a broken record cannot pass with a NaN.
+        with warnings.catch_warnings(), np.errstate(all="raise", under="ignore"):
+            warnings.simplefilter("error")
+            write_deck(folder, header, drive, phase, deck)
+            table = simulate(folder, f"ruggedness run at {corner}, {phase} degrees")
+            record.update(measure_phase(table, phase, run_end))
+        record["status"] = "measured"
+    except MeasurementError as error:
+        record["status"] = " ".join(str(error).split())
+    except Exception as error:
+        record["status"] = f"crashed with {type(error).__name__}: {error}"
+    return record
+
+
+def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END):
+    drives, jobs, missing = {}, [], {}
+    for corner in corners:
+        folder = compress_folder(root, corner)
+        try:
+            drives[corner] = one_db_drive(folder)[0]
+            header = kit_header(folder)
+        except MeasurementError as error:
+            missing[corner] = f"no 1-dB drive: {' '.join(str(error).split())}"
+            continue
+        for phase in phases:
+            jobs.append((root / corner / f"phase_{phase:03d}", corner, header, drives[corner], phase))
+
+    with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
+        futures = [pool.submit(run_phase, *job, deck, run_end) for job in jobs]
+        records = [future.result() for future in futures]
+
+    # A corner without its drive is recorded as failed at every phase.
+    for corner, reason in missing.items():
+        records += [{"corner": corner, "phase_deg": phase, "drive_dbm": math.nan, "status": reason}
+                    for phase in phases]
+    order = {corner: index for index, corner in enumerate(corners)}
+    return drives, sorted(records, key=lambda record: (order[record["corner"]], record["phase_deg"]))
+
+
+# ----------------------------------------------------------------------------
+# Records and tables
+# ----------------------------------------------------------------------------
+
+def write_records(path, records):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, FIELDS)
+        writer.writeheader()
+        for record in records:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
+                             for key, value in record.items()})
+
+
+def ohms(value):
+    reactance = round(value.imag, 1) + 0.0
+    return f"{value.real:.1f} {'-' if reactance < 0 else '+'} j{abs(reactance):.1f}"
+
+
+def above_target(records):
+    return [record for record in records
+            if record.get("status") == "measured" and record["vce_peak_v"] > DESIGN_PEAK]
+
+
+def summary(records):
+    found, above = worst(records), above_target(records)
+    verdict = (f"above {DESIGN_PEAK:g} V at {len(above)} of {len(records)} phases" if above
+               else f"within {DESIGN_PEAK:g} V at every phase")
+    return (f"worst collector peak {found['vce_peak_v']:.3f} V at {found['corner']}, "
+            f"{found['phase_deg']} degrees, {verdict}")
+
+
+def rating(drives, records):
+    """The datasheet's sentences on the drive and the worst phase."""
+    found, above = worst(records), above_target(records)
+    drive = " and ".join(f"{value:.2f} dBm at {corner}" for corner, value in drives.items())
+    text = [f"The drive was {drive}.",
+            f"The worst collector peak is {found['vce_peak_v']:.3f} V, at {found['corner']} and "
+            f"{found['phase_deg']} degrees."]
+    if above:
+        text.append(f"It exceeds {DESIGN_PEAK:g} V at {len(above)} of the {len(records)} phases, so a 2:1 "
+                    f"VSWR load at every phase does not keep the collector within {DESIGN_PEAK:g} V.")
+    else:
+        text.append(f"A 2:1 VSWR load keeps the collector within {DESIGN_PEAK:g} V at every phase.")
+    return " ".join(text)
+
+
+def printed_table(drives, records):
+    rows = []
+    for record in records:
+        if record["status"] == "measured":
+            load = complex(record["load_r_ohm"], record["load_x_ohm"])
+            rows.append([record["corner"], f"{record['phase_deg']}", ohms(load), f"{record['pout_dbm']:.2f}",
+                         f"{record['vce_peak_v']:.3f}"])
+        else:
+            rows.append([record["corner"], f"{record['phase_deg']}", "failed", "", record["status"]])
+    drive = ", ".join(f"{corner} {value:.2f} dBm" for corner, value in drives.items())
+    table = grid(["Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)", "Vce peak (V)"], rows)
+    return f"1-dB drive into 50 ohm: {drive}\n{table}"
+
+
+def datasheet_table(drives, records):
+    """One row a phase, with the output power and collector peak of each corner."""
+    found = {(record["corner"], record["phase_deg"]): record for record in records}
+    corners = list(drives)
+    rows = []
+    for phase in sorted({record["phase_deg"] for record in records}):
+        row = [f"{phase}", ohms(impedance(nominal_gamma(phase)))]
+        for corner in corners:
+            record = found.get((corner, phase))
+            if record is None or record["status"] != "measured":
+                raise MeasurementError(f"{corner} at {phase} degrees was not measured")
+            row += [f"{record['pout_dbm']:.2f}", f"{record['vce_peak_v']:.3f}"]
+        rows.append(row)
+    headings = ["Phase (deg)", "Load (ohm)"]
+    for corner in corners:
+        headings += [f"{corner} Pout (dBm)", f"{corner} Vce peak (V)"]
+    return f"{grid(headings, rows)}\n\n{rating(drives, records)}"
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="clevra.ruggedness")
+    parser.add_argument("root", type=Path, help="records folder that holds CORNER/compress of each corner")
+    parser.add_argument("--datasheet", type=Path, help="RST datasheet whose ruggedness block is rewritten")
+    parser.add_argument("--run", default="make ruggedness", help="name of the run, for the datasheet")
+    options = parser.parse_args(arguments)
+    try:
+        drives, records = sweep(options.root)
+        write_records(options.root / "ruggedness.csv", records)
+        print(printed_table(drives, records))
+        if any(record["status"] == "measured" for record in records):
+            print(summary(records))
+        failed = [record for record in records if record["status"] != "measured"]
+        if failed:
+            raise MeasurementError(f"{len(failed)} of {len(records)} phases were not measured")
+        if options.datasheet:
+            text = replace_block(options.datasheet.read_text(), "ruggedness", datasheet_table(drives, records),
+                                 options.run, writer="clevra/ruggedness.py", command="make ruggedness")
+            options.datasheet.write_text(text)
+    except (MeasurementError, OSError) as error:
+        print(f"clevra.ruggedness: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,287 @@
+# ============================================================================
+# test_ruggedness.py  --  collector peak and power into known loads
+# ============================================================================
+
+import cmath
+import csv
+import math
+
+import numpy as np
+import pytest
+
+from clevra import ruggedness
+from clevra.waveform import MeasurementError, read_table
+from conftest import FREQUENCY, case_text, jittered_time, write_table
+
+DRIVE   = -5.0      # dBm available
+STOP    = 4e-9      # s, end of the synthetic records
+PHASE   = 135       # degrees
+DC      = 1.25      # V, collector idle
+FIRST   = 0.30      # V, collector fundamental
+SECOND  = 0.06      # V, collector second harmonic
+
+
+def source_amplitude(drive=DRIVE):
+    return math.sqrt(8 * 50 * 10 ** (drive / 10) * 1e-3)
+
+
+def collector(time, drift=0.0):
+    angle = 2 * np.pi * FREQUENCY * time
+    return DC + drift * time / 1e-9 + FIRST * np.sin(angle) + SECOND * np.sin(2 * angle + 0.7)
+
+
+def collector_peak():
+    angle = np.linspace(0, 2 * np.pi, 200001)
+    return float(np.max(DC + FIRST * np.sin(angle) + SECOND * np.sin(2 * angle + 0.7)))
+
+
+def record(folder, phase=PHASE, drive=DRIVE, current_sign=1, drift=0.0, stop=STOP, drop=None):
+    """A 50 ohm source into a lossless line of reflection gamma, with its far end at 100 ohm."""
+    gamma = ruggedness.nominal_gamma(phase)
+    load = ruggedness.impedance(gamma)
+    source = source_amplitude(drive)
+    current = source / (50 + load)
+    voltage = current * load
+    delivered = 0.5 * (voltage * current.conjugate()).real
+    far = math.sqrt(2 * ruggedness.LINE_END * delivered)
+
+    time = jittered_time(stop)
+    carrier = np.exp(2j * np.pi * FREQUENCY * time)
+    harmonic = 0.1 * np.cos(4 * np.pi * FREQUENCY * time)
+    columns = {
+        "time": time,
+        "src":  source * carrier.real,
+        "out":  (voltage * carrier).real + 0.1 * harmonic,
+        "iout": current_sign * ((current * carrier).real + 0.002 * harmonic),
+        "far":  far * np.cos(2 * np.pi * FREQUENCY * time - 1.1) + 0.05 * harmonic,
+        "vce":  collector(time, drift),
+    }
+    if drop:
+        del columns[drop]
+    path = folder / "run.dat"
+    write_table(path, columns)
+    return read_table(path), delivered
+
+
+def measured(records):
+    return [dict(record, status="measured") for record in records]
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [0, 135, 270])
+def test_figures_of_a_known_load(tmp_path, phase):
+    table, delivered = record(tmp_path, phase=phase)
+    figures = ruggedness.measure_phase(table, phase, run_end=STOP)
+
+    # 2:1 VSWR from a matched source delivers 8/9 of the available power.
+    assert figures["pout_dbm"] == pytest.approx(DRIVE + 10 * math.log10(8 / 9), abs=0.01)
+    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(delivered * 1e3), abs=0.01)
+    assert figures["pin_dbm"] == pytest.approx(DRIVE, abs=0.01)
+    assert figures["vce_peak_v"] == pytest.approx(collector_peak(), abs=1e-3)
+
+    load = ruggedness.impedance(ruggedness.nominal_gamma(phase))
+    assert figures["load_r_ohm"] == pytest.approx(load.real, abs=0.05)
+    assert figures["load_x_ohm"] == pytest.approx(load.imag, abs=0.05)
+    assert figures["gamma_mag"] == pytest.approx(1 / 3, abs=1e-3)
+    assert ruggedness.angle_difference(figures["gamma_deg"], phase) == pytest.approx(0, abs=0.1)
+
+
+def test_line_lengths_of_the_deck_give_each_phase():
+    # A lossless line of 180 - phase/2 degrees ending in 100 ohm, as the deck draws it
+    for phase in ruggedness.PHASES:
+        theta = math.radians(180 - phase / 2)
+        end = (ruggedness.LINE_END - 50) / (ruggedness.LINE_END + 50)
+        gamma = end * cmath.exp(-2j * theta)
+        assert gamma == pytest.approx(ruggedness.nominal_gamma(phase), abs=1e-12)
+
+
+def test_load_table_values():
+    assert ruggedness.impedance(ruggedness.nominal_gamma(0)) == pytest.approx(100)
+    assert ruggedness.impedance(ruggedness.nominal_gamma(180)) == pytest.approx(25)
+    assert ruggedness.impedance(ruggedness.nominal_gamma(90)) == pytest.approx(40 + 30j)
+    assert ruggedness.impedance(ruggedness.nominal_gamma(270)) == pytest.approx(40 - 30j)
+
+
+# ----------------------------------------------------------------------------
+# Worst phase
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("peaks, worst_phase", [((1.55, 1.62), 45), ((1.62, 1.55), 0)])
+def test_worst_peak_in_either_order(peaks, worst_phase):
+    records = measured([{"corner": "fast_hot", "phase_deg": phase, "vce_peak_v": peak}
+                        for phase, peak in zip((0, 45), peaks)])
+    assert ruggedness.worst(records)["phase_deg"] == worst_phase
+    assert ruggedness.worst(records)["vce_peak_v"] == 1.62
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_peak_over_corners(order):
+    records = measured([{"corner": "fast_hot", "phase_deg": 90, "vce_peak_v": 1.58},
+                        {"corner": "fast_cold", "phase_deg": 180, "vce_peak_v": 1.61}])[::order]
+    found = ruggedness.worst(records)
+    assert (found["corner"], found["phase_deg"]) == ("fast_cold", 180)
+
+
+def test_summary_counts_the_phases_above_the_target():
+    records = measured([{"corner": "fast_hot", "phase_deg": phase, "vce_peak_v": peak}
+                        for phase, peak in zip((0, 45, 90), (1.59, 1.63, 1.61))])
+    text = ruggedness.summary(records)
+    assert "1.630 V at fast_hot, 45 degrees" in text and "above 1.6 V at 2 of 3 phases" in text
+    text = ruggedness.summary(measured([{"corner": "fast_cold", "phase_deg": 0, "vce_peak_v": 1.59}]))
+    assert "within 1.6 V at every phase" in text
+
+
+def test_failed_phase_is_never_the_worst():
+    records = [{"corner": "fast_hot", "phase_deg": 0, "status": "ngspice stopped"},
+               {"corner": "fast_hot", "phase_deg": 45, "vce_peak_v": 1.5, "status": "measured"}]
+    assert ruggedness.worst(records)["phase_deg"] == 45
+    with pytest.raises(MeasurementError, match="no phase"):
+        ruggedness.worst(records[:1])
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_swapped_current_sign_fails(tmp_path):
+    table, _ = record(tmp_path, current_sign=-1)
+    with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
+        ruggedness.measure_phase(table, PHASE, run_end=STOP)
+
+
+def test_load_at_another_phase_fails(tmp_path):
+    table, _ = record(tmp_path, phase=PHASE)
+    with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
+        ruggedness.measure_phase(table, PHASE + 45, run_end=STOP)
+
+
+def test_drifting_collector_fails(tmp_path):
+    table, _ = record(tmp_path, drift=3e-3)
+    with pytest.raises(MeasurementError, match="not settled"):
+        ruggedness.measure_phase(table, PHASE, run_end=STOP)
+
+
+def test_short_run_fails(tmp_path):
+    table, _ = record(tmp_path)
+    with pytest.raises(MeasurementError, match="short of"):
+        ruggedness.measure_phase(table, PHASE, run_end=2 * STOP)
+
+
+def test_missing_vector_fails(tmp_path):
+    table, _ = record(tmp_path, drop="far")
+    with pytest.raises(MeasurementError, match="no vector far"):
+        ruggedness.measure_phase(table, PHASE, run_end=STOP)
+
+
+def test_garbled_record_fails(tmp_path):
+    record(tmp_path)
+    path = tmp_path / "run.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        read_table(path)
+
+
+def test_missing_compress_run_fails_every_phase(tmp_path):
+    drives, records = ruggedness.sweep(tmp_path, corners=("fast_hot",), phases=(0, 45))
+    assert drives == {}
+    assert [record["phase_deg"] for record in records] == [0, 45]
+    assert all(record["status"].startswith("no 1-dB drive") for record in records)
+
+
+def test_command_records_failures_and_fails(tmp_path, capsys):
+    assert ruggedness.main([str(tmp_path)]) == 1
+    with open(tmp_path / "ruggedness.csv") as stream:
+        rows = list(csv.DictReader(stream))
+    assert len(rows) == len(ruggedness.CORNERS) * len(ruggedness.PHASES)
+    assert all(row["status"].startswith("no 1-dB drive") for row in rows)
+    assert "phases were not measured" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def compress_run(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(text)
+    (folder / "cells.spice").write_text("* cells\n")
+    return folder
+
+
+def test_kit_header_of_a_compress_run(tmp_path):
+    folder = compress_run(tmp_path / "run", case_text("compress_run.sp"))
+    header = ruggedness.kit_header(folder)
+    assert header[-1] == f".include {folder / 'cells.spice'}"
+    assert ".temp 85" in header and ".param vdd=1.32" in header
+    assert not any("clevra_coil" in line for line in header)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".include cells.spice\n", ""),
+    lambda text: text.replace(".temp 85\n", ""),
+])
+def test_kit_header_without_its_lines_fails(tmp_path, change):
+    folder = compress_run(tmp_path / "run", change(case_text("compress_run.sp")))
+    with pytest.raises(MeasurementError):
+        ruggedness.kit_header(folder)
+
+
+def test_kit_header_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        ruggedness.kit_header(tmp_path)
+
+
+def test_deck_gets_its_drive_and_phase(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    header = [".temp 85", ".param vdd=1.32"]
+    ruggedness.write_deck(tmp_path / "phase", header, -5.2906, 225)
+    text = (tmp_path / "phase" / "run.sp").read_text()
+    assert text.splitlines()[0].startswith("Clevra ruggedness")
+    assert ".param drive_dbm = -5.2906" in text and ".param phase = 225" in text
+    assert ".include ../spice/clevra_pa.sp" not in text and "clevra_core.sp" not in text
+    assert f".include {ruggedness.FIXTURE}" in text
+
+
+def test_deck_that_sets_a_parameter_twice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "deck.sp"
+    deck.write_text(ruggedness.DECK.read_text().replace(".param phase", ".param phase = 1\n.param phase"))
+    with pytest.raises(MeasurementError, match="phase"):
+        ruggedness.write_deck(tmp_path / "phase", [], -5.0, 0, deck)
+
+
+# ----------------------------------------------------------------------------
+# Datasheet block
+# ----------------------------------------------------------------------------
+
+def test_datasheet_table_has_both_corners_a_row():
+    records = []
+    for corner, base in (("fast_hot", 1.50), ("fast_cold", 1.40)):
+        records += measured([{"corner": corner, "phase_deg": phase, "pout_dbm": 8.0,
+                              "vce_peak_v": base + phase / 4500} for phase in ruggedness.PHASES])
+    text = ruggedness.datasheet_table({"fast_hot": -5.29, "fast_cold": -9.31}, records)
+    row = next(line for line in text.splitlines() if line.startswith("180 "))
+    assert row.split()[-4:] == ["8.00", "1.540", "8.00", "1.440"]
+    assert "25.0 + j0.0" in row
+    assert "The worst collector peak is 1.570 V, at fast_hot and 315 degrees." in text
+    assert "within 1.6 V at every phase" in text and "-5.29 dBm at fast_hot" in text
+
+
+def test_datasheet_table_with_a_failed_phase_fails():
+    records = measured([{"corner": "fast_hot", "phase_deg": 0, "pout_dbm": 8.0, "vce_peak_v": 1.5}])
+    records.append({"corner": "fast_hot", "phase_deg": 45, "status": "ngspice stopped"})
+    with pytest.raises(MeasurementError, match="45 degrees"):
+        ruggedness.datasheet_table({"fast_hot": -5.29}, records)
+
+
+def test_rating_names_the_phases_above_the_target():
+    records = measured([{"corner": "fast_hot", "phase_deg": phase, "pout_dbm": 8.0, "vce_peak_v": peak}
+                        for phase, peak in zip((0, 45, 90, 135), (1.58, 1.66, 1.61, 1.59))])
+    text = ruggedness.rating({"fast_hot": -5.29}, records)
+    assert "1.660 V, at fast_hot and 45 degrees" in text
+    assert "exceeds 1.6 V at 2 of the 4 phases" in text and "does not keep" in text
