@@ -161,7 +161,7 @@ def kit_header(folder):
         lines = path.read_text().splitlines()
     except FileNotFoundError:
         raise MeasurementError(f"{path} is missing") from None
-    cells = folder / "cells.spice"
+    cells = (folder / "cells.spice").resolve()
     if ".include cells.spice" not in lines or not cells.is_file():
         raise MeasurementError(f"{path} does not include the cells.spice of its folder")
     header = lines[:lines.index(".include cells.spice")]
@@ -282,14 +282,15 @@ def rating(drives, records):
 def printed_table(drives, records):
     rows = []
     for record in records:
+        row = [record["corner"], f"{record['phase_deg']}"]
         if record["status"] == "measured":
             load = complex(record["load_r_ohm"], record["load_x_ohm"])
-            rows.append([record["corner"], f"{record['phase_deg']}", ohms(load), f"{record['pout_dbm']:.2f}",
-                         f"{record['vce_peak_v']:.3f}"])
+            row += [ohms(load), f"{record['pout_dbm']:.2f}", f"{record['vce_peak_v']:.3f}"]
         else:
-            rows.append([record["corner"], f"{record['phase_deg']}", "failed", "", record["status"]])
+            row += ["", "", ""]
+        rows.append(row + [record["status"]])
     drive = ", ".join(f"{corner} {value:.2f} dBm" for corner, value in drives.items())
-    table = grid(["Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)", "Vce peak (V)"], rows)
+    table = grid(["Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)", "Vce peak (V)", "Status"], rows)
     return f"1-dB drive into 50 ohm: {drive}\n{table}"
 
 

@@ -5,6 +5,7 @@
 import cmath
 import csv
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -213,10 +214,12 @@ def compress_run(folder, text):
     return folder
 
 
-def test_kit_header_of_a_compress_run(tmp_path):
+def test_kit_header_of_a_compress_run(tmp_path, monkeypatch):
+    # Named from the project's root, as make names it, while ngspice runs in each phase's folder
     folder = compress_run(tmp_path / "run", case_text("compress_run.sp"))
-    header = ruggedness.kit_header(folder)
-    assert header[-1] == f".include {folder / 'cells.spice'}"
+    monkeypatch.chdir(tmp_path)
+    header = ruggedness.kit_header(Path("run"))
+    assert header[-1] == f".include {folder.resolve() / 'cells.spice'}"
     assert ".temp 85" in header and ".param vdd=1.32" in header
     assert not any("clevra_coil" in line for line in header)
 
