@@ -8,6 +8,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import warnings
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -246,6 +247,36 @@ def write_records(path, records):
                              for key, value in record.items()})
 
 
+def read_records(path):
+    """Records as write_records leaves them, with their numbers back as floats."""
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if tuple(reader.fieldnames or ()) != FIELDS:
+                raise MeasurementError(f"{path} does not start with the header {','.join(FIELDS)}")
+            rows = list(reader)
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing") from None
+    if not rows:
+        raise MeasurementError(f"{path} holds no phase")
+
+    records = []
+    for number, row in enumerate(rows, 2):
+        record = {"corner": row["corner"], "status": row["status"]}
+        try:
+            record["phase_deg"] = int(row["phase_deg"])
+            names = FIELDS[2:-1] if row["status"] == "measured" else ("drive_dbm",)
+            record.update({name: float(row[name]) for name in names})
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{path} line {number} is not a whole record") from None
+        records.append(record)
+    return records
+
+
+def drives_of(records):
+    return {record["corner"]: record["drive_dbm"] for record in records if math.isfinite(record["drive_dbm"])}
+
+
 def ohms(value):
     reactance = round(value.imag, 1) + 0.0
     return f"{value.real:.1f} {'-' if reactance < 0 else '+'} j{abs(reactance):.1f}"
@@ -276,7 +307,7 @@ def rating(drives, records):
                     f"VSWR load at every phase does not keep the collector within {DESIGN_PEAK:g} V.")
     else:
         text.append(f"A 2:1 VSWR load keeps the collector within {DESIGN_PEAK:g} V at every phase.")
-    return " ".join(text)
+    return textwrap.fill(" ".join(text), 76)
 
 
 def printed_table(drives, records):
@@ -324,8 +355,11 @@ def main(arguments=None):
     parser.add_argument("--run", default="make ruggedness", help="name of the run, for the datasheet")
     options = parser.parse_args(arguments)
     try:
-        drives, records = sweep(options.root)
-        write_records(options.root / "ruggedness.csv", records)
+        # The tables are written from the records file, as it is kept.
+        path = options.root / "ruggedness.csv"
+        write_records(path, sweep(options.root)[1])
+        records = read_records(path)
+        drives = drives_of(records)
         print(printed_table(drives, records))
         if any(record["status"] == "measured" for record in records):
             print(summary(records))

@@ -89,7 +89,9 @@ The output transistors break down near 1.6 V, so the collector-emitter
 voltage of stage 3 must never exceed 1.6 V peak. The output load line, the
 choke's winding resistance and the bias hold it below that at the 1-dB
 point at every corner (section 5, row vce_peak). Drive beyond the 1-dB
-point was not characterised for this voltage.
+point was not characterised for this voltage. Into a 2:1 VSWR load at the
+fast corners' 50 ohm 1-dB drive the collector goes above 1.6 V at some
+phases (section 11), so such a load is outside this rating at that drive.
 
 ==============================================  ==========
 Rating                                          Limit

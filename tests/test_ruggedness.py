@@ -203,6 +203,39 @@ def test_command_records_failures_and_fails(tmp_path, capsys):
     assert "phases were not measured" in capsys.readouterr().err
 
 
+def test_records_read_back_as_written(tmp_path):
+    table, _ = record(tmp_path)
+    figures = ruggedness.measure_phase(table, PHASE, run_end=STOP)
+    written = [dict(figures, corner="fast_hot", drive_dbm=DRIVE, status="measured"),
+               {"corner": "fast_hot", "phase_deg": 180, "drive_dbm": DRIVE, "status": "ngspice stopped"}]
+    ruggedness.write_records(tmp_path / "records.csv", written)
+    found = ruggedness.read_records(tmp_path / "records.csv")
+    assert found[0]["vce_peak_v"] == pytest.approx(figures["vce_peak_v"], abs=1e-5)
+    assert found[0]["phase_deg"] == PHASE and found[1]["status"] == "ngspice stopped"
+    assert ruggedness.drives_of(found) == {"fast_hot": DRIVE}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1], "holds no phase"),
+    (lambda lines: [lines[0].replace("vce_peak_v", "vce_v")] + lines[1:], "header"),
+    (lambda lines: [lines[0], lines[1].replace("1.", "x.", 1)], "line 2"),
+])
+def test_garbled_records_fail(tmp_path, change, message):
+    written = [{"corner": "fast_hot", "phase_deg": 0, "drive_dbm": DRIVE, "pin_dbm": DRIVE, "load_r_ohm": 100.0,
+                "load_x_ohm": 0.0, "gamma_mag": 1 / 3, "gamma_deg": 0.0, "pout_dbm": 7.6, "vce_peak_v": 1.51,
+                "peak_drift_mv": 0.05, "power_drift_db": 0.001, "status": "measured"}]
+    path = tmp_path / "records.csv"
+    ruggedness.write_records(path, written)
+    path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
+    with pytest.raises(MeasurementError, match=message):
+        ruggedness.read_records(path)
+
+
+def test_missing_records_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        ruggedness.read_records(tmp_path / "records.csv")
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -269,6 +302,7 @@ def test_datasheet_table_has_both_corners_a_row():
                               "vce_peak_v": base + phase / 4500} for phase in ruggedness.PHASES])
     text = ruggedness.datasheet_table({"fast_hot": -5.29, "fast_cold": -9.31}, records)
     row = next(line for line in text.splitlines() if line.startswith("180 "))
+    text = " ".join(text.split())
     assert row.split()[-4:] == ["8.00", "1.540", "8.00", "1.440"]
     assert "25.0 + j0.0" in row
     assert "The worst collector peak is 1.570 V, at fast_hot and 315 degrees." in text
@@ -285,6 +319,6 @@ def test_datasheet_table_with_a_failed_phase_fails():
 def test_rating_names_the_phases_above_the_target():
     records = measured([{"corner": "fast_hot", "phase_deg": phase, "pout_dbm": 8.0, "vce_peak_v": peak}
                         for phase, peak in zip((0, 45, 90, 135), (1.58, 1.66, 1.61, 1.59))])
-    text = ruggedness.rating({"fast_hot": -5.29}, records)
+    text = " ".join(ruggedness.rating({"fast_hot": -5.29}, records).split())
     assert "1.660 V, at fast_hot and 45 degrees" in text
     assert "exceeds 1.6 V at 2 of the 4 phases" in text and "does not keep" in text
