@@ -298,14 +298,15 @@ enable.
 --------------
 
 A contactless coupler's impedance moves with the tile spacing, so the output
-must stand a mismatched load in normal use. For this rating the amplifier is
-driven at 27 GHz through the 50 ohm source, at the available power of the
+must stand a mismatched load in normal use. The rating is given at the fast
+corners, where the collector has the least headroom at 1.32 V. The amplifier
+is driven at 27 GHz through the 50 ohm source, at the available power of the
 corner's own 1-dB point into 50 ohm, and RFOUT is loaded by a lossless
-50 ohm line that ends in 100 ohm. A line of 180 degrees less half the phase
-gives a reflection of 1/3 (2:1 VSWR) referred to 50 ohm at RFOUT, at eight
-phases from 0 to 315 degrees, and the harmonics see the same line. The
-drive and the extracted core of each corner come from a compress run at that
-corner (benches/ruggedness.sp).
+50 ohm line that ends in 100 ohm. The line is 180 degrees less half the
+wanted phase long, so RFOUT sees a reflection of 1/3 (2:1 VSWR, referred to
+50 ohm) at eight phases from 0 to 315 degrees, and the harmonics see the
+same line. The drive and the extracted core of each corner come from a
+compress run at that corner (benches/ruggedness.sp).
 
 The collector peak is v(C3) minus v(E3) at the core's ports, and the output
 power is the fundamental power in the 100 ohm end. Both are read over the
@@ -318,4 +319,24 @@ The table below gives the output power and collector peak at each phase of
 the fast corners, with the load that RFOUT sees at 27 GHz.
 
 .. ruggedness begin
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 9394d4d on the extracted core; make ruggedness rewrites it.
+
+===========  ============  ===================  =====================  ====================  ======================
+Phase (deg)  Load (ohm)    fast_hot Pout (dBm)  fast_hot Vce peak (V)  fast_cold Pout (dBm)  fast_cold Vce peak (V)
+===========  ============  ===================  =====================  ====================  ======================
+0            100.0 + j0.0  7.63                 1.514                  7.02                  1.503
+45           69.5 + j36.8  7.75                 1.400                  7.18                  1.398
+90           40.0 + j30.0  8.32                 1.338                  7.75                  1.344
+135          28.1 + j14.9  9.10                 1.464                  8.53                  1.466
+180          25.0 + j0.0   9.54                 1.664                  8.93                  1.650
+225          28.1 - j14.9  9.26                 1.768                  8.64                  1.740
+270          40.0 - j30.0  8.58                 1.735                  7.95                  1.707
+315          69.5 - j36.8  7.94                 1.633                  7.32                  1.611
+===========  ============  ===================  =====================  ====================  ======================
+
+The drive was -5.29 dBm at fast_hot and -9.31 dBm at fast_cold. The worst
+collector peak is 1.768 V, at fast_hot and 225 degrees. It exceeds 1.6 V at
+8 of the 16 phases, so a 2:1 VSWR load at every phase does not keep the
+collector within 1.6 V.
+
 .. ruggedness end
