@@ -13,7 +13,9 @@ START_SETTLING    = 2e-9    # s from the start of the record to the reference wi
 REFERENCE_GUARD   = 0.1e-9  # s between the reference window and PD being asserted
 REFERENCE_MINIMUM = 1e-9    # s of whole cycles in the reference window
 REFERENCE_SPREAD  = 0.1     # dB between the halves of the reference window
-DOWN_MINIMUM      = 25e-9   # s that PD is asserted before the enable
+DOWN_MINIMUM      = 1e-6    # s that PD is asserted before the enable
+TONE_LEAD         = 2e-9    # s before the enable from which the tone must be steady
+TONE_TOLERANCE    = 0.01    # of the reference amplitude, for a steady tone
 TAIL_MINIMUM      = 60e-9   # s of record after the enable
 EDGE_SLACK        = 1e-12   # s, for the rounding of a 50 % point
 GAIN_BAND         = 1.0     # dB either side of the settled gain
@@ -50,13 +52,18 @@ def gain(time, source, output, start, cycles, frequency=FREQUENCY):
     return output_power / source_power
 
 
-def settled_gain(time, source, output, asserted, frequency=FREQUENCY):
-    period = 1 / frequency
+def reference_window(time, asserted, frequency=FREQUENCY):
     start = time[0] + START_SETTLING
     cycles = whole_cycles(start, asserted - REFERENCE_GUARD, frequency)
-    if cycles * period < REFERENCE_MINIMUM - EDGE_SLACK:
+    if cycles / frequency < REFERENCE_MINIMUM - EDGE_SLACK:
         raise MeasurementError(f"the reference window before PD is asserted holds {cycles} whole cycles, "
                                f"short of {REFERENCE_MINIMUM * 1e9:g} ns")
+    return start, cycles
+
+
+def settled_gain(time, source, output, asserted, frequency=FREQUENCY):
+    period = 1 / frequency
+    start, cycles = reference_window(time, asserted, frequency)
 
     # Both halves of the window, so that a start still settling fails
     half = cycles // 2
@@ -68,6 +75,22 @@ def settled_gain(time, source, output, asserted, frequency=FREQUENCY):
     return gain(time, source, output, start, cycles, frequency)
 
 
+def check_tone(time, source, asserted, enable, frequency=FREQUENCY):
+    """The tone back at its reference amplitude from TONE_LEAD before the enable to the end."""
+    period = 1 / frequency
+    level = abs(fundamental(time, source, *reference_window(time, asserted, frequency), frequency))
+    start = enable - whole_cycles(enable - TONE_LEAD, enable, frequency) * period
+    ratio = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency) / level
+    off = np.flatnonzero(np.abs(ratio - 1) > TONE_TOLERANCE)
+    if not len(off):
+        return
+    moment = start + int(off[0]) * period
+    found = f"src is at {ratio[off[0]]:.1%} of its reference amplitude in the cycle from {moment * 1e9:.3f} ns"
+    if moment < enable:
+        raise MeasurementError(f"the tone is not on at the enable, {found}")
+    raise MeasurementError(f"the tone does not hold after the enable, {found}")
+
+
 def wake_time(time, source, output, enable, settled, frequency=FREQUENCY):
     period = 1 / frequency
     if time[-1] - enable < TAIL_MINIMUM - EDGE_SLACK:
@@ -77,8 +100,6 @@ def wake_time(time, source, output, enable, settled, frequency=FREQUENCY):
     # Per-cycle gain from the enable
     cycles = whole_cycles(enable, time[-1], frequency)
     source_envelope = cycle_amplitudes(time, source, enable, cycles, frequency)
-    if source_envelope.min() <= 0:
-        raise MeasurementError("src has a cycle with no 27 GHz tone after the enable")
     output_envelope = cycle_amplitudes(time, output, enable, cycles, frequency)
     ratio = load_power(output_envelope) / available_power(source_envelope) / settled
 
@@ -106,6 +127,7 @@ def measure(folder):
         raise MeasurementError(f"PD is asserted for {(enable - asserted) * 1e9:.3f} ns before the enable, "
                                f"short of {DOWN_MINIMUM * 1e9:g} ns")
     settled = settled_gain(time, source, output, asserted)
+    check_tone(time, source, asserted, enable)
     wake = wake_time(time, source, output, enable, settled)
     return {"t_wake_ns": wake * 1e9, "gain_settled_db": db10(settled)}
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from clevra import plots, sparam
-from conftest import FREQUENCY, PERIOD, case_text, jittered_time, pulse, tone, write_table
+from conftest import FREQUENCY, PERIOD, case_text, idle_time, jittered_time, pulse, tone, write_table
 
 SWEEP    = np.round(np.arange(1, 601) * 0.1e9)
 PLOTS    = ("clevra_sparam.png", "clevra_mu.png", "clevra_compression.png", "clevra_wakeup.png")
@@ -18,8 +18,9 @@ STEP     = 0.6e-9               # s, 16 cycles a step
 RAMP     = 20e-12               # s between steps
 LEVELS   = 0.02 * 10 ** (np.arange(12) * 2.6 / 20)   # V of src, 2.6 dB apart up to 0.54 V
 DOWN     = 4e-9                 # s, pdin rises
-ENABLE   = 29e-9                # s, pdin falls
-STOP     = 90e-9                # s
+IDLE     = (4.5e-9, 1005e-9)    # s, tone off
+ENABLE   = 1010e-9              # s, pdin falls
+STOP     = 1071e-9              # s
 DELAY    = 0.5e-9               # s before the envelope moves
 TAU      = 1e-9                 # s
 ASLEEP   = 0.01                 # voltage ratio while powered down, -40 dB
@@ -74,8 +75,8 @@ def first_order(time):
 
 
 def write_wakeup(folder):
-    time = jittered_time(STOP)
-    source = tone(time, 0.02)
+    time = idle_time(STOP, IDLE)
+    source = tone(time, 0.02) * ((time < IDLE[0]) | (time >= IDLE[1]))
     columns = {"time": time, "pdin": pulse(time, DOWN, ENABLE), "pd": pulse(time, DOWN + 3e-9, ENABLE + 3e-9),
                "src": source, "out": GAIN * first_order(time) * source / 2}
     write_table(folder / "wakeup.dat", columns)

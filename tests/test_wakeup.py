@@ -7,30 +7,40 @@ import pytest
 
 from clevra import wakeup
 from clevra.waveform import MeasurementError
-from conftest import PERIOD, jittered_time, pulse, tone, write_table
+from conftest import PERIOD, idle_time, pulse, tone, write_table
 
 GAIN     = 4.0              # voltage gain from the amplifier input, 12.04 dB of power gain
 SOURCE   = 0.02             # V, about -30 dBm available
 DOWN     = 4e-9             # s, pdin rises
-ENABLE   = 29e-9            # s, pdin falls
-STOP     = 90e-9            # s, end of the record
+TONE_OFF = 4.5e-9           # s
+TONE_ON  = 1005e-9          # s
+ENABLE   = 1010e-9          # s, pdin falls
+STOP     = 1071e-9          # s, end of the record
 LAG      = 3e-9             # s from pdin to the PD pin, and the pin's edge
 DELAY    = 0.5e-9           # s before the envelope moves
 TAU      = 1e-9             # s
 SLOW     = 30e-9            # s, slow tail
 BAND     = 10 ** (-1 / 20)  # 1 dB, as a voltage ratio
 
+# The record is sampled finely wherever an edge or the tone can fall.
+IDLE = (6e-9, 1003e-9)
+
 
 def lagging(time, rise=DOWN, fall=ENABLE):
     return pulse(time, rise + LAG, fall + LAG, edge=LAG)
 
 
-def record(folder, envelope, stop=STOP, pdin=None, pd=lagging):
-    time = jittered_time(stop)
-    source = tone(time, SOURCE)
-    output = GAIN * envelope(time) * source / 2
+def gated(time, off=TONE_OFF, on=TONE_ON, level=1.0):
+    """The tone's envelope, off between off and on, and at level after on."""
+    return np.where(time < off, 1.0, np.where(time < on, 0.0, level))
+
+
+def record(folder, envelope, stop=STOP, pdin=None, pd=lagging, source=gated):
+    time = idle_time(stop, IDLE)
+    drive = tone(time, SOURCE) * source(time)
+    output = GAIN * envelope(time) * drive / 2
     pdin = pulse(time, DOWN, ENABLE) if pdin is None else pdin(time)
-    columns = {"time": time, "pdin": pdin, "pd": pd(time), "src": source, "out": output}
+    columns = {"time": time, "pdin": pdin, "pd": pd(time), "src": drive, "out": output}
     write_table(folder / "wakeup.dat", columns)
     return folder
 
@@ -90,17 +100,24 @@ def test_wake_up_is_timed_from_pdin_not_pd(tmp_path, lag):
     assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
 
 
+@pytest.mark.parametrize("off, on", [(80e-9, 1007.5e-9), (1e-6, 1007.9e-9)])
+def test_tone_back_in_time_is_accepted(tmp_path, off, on):
+    figures = wakeup.measure(record(tmp_path, first_order, source=lambda time: gated(time, off, on)))
+    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("pdin, message", [
     (lambda time: np.zeros(len(time)), "pdin never switches"),
-    (lambda time: pulse(time, DOWN, 95e-9), "pdin has no falling edge, so the amplifier is never enabled"),
+    (lambda time: pulse(time, DOWN, 1080e-9), "pdin has no falling edge, so the amplifier is never enabled"),
     (lambda time: pulse(time, -1e-9, ENABLE), "pdin has no rising edge, so PD is never asserted"),
-    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 32e-9, 33e-9), "pdin falls 2 times, at 29.000, 33.000"),
-    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 85e-9, 95e-9), "pdin rises 2 times, at 4.000, 85.000"),
-    (lambda time: 1.2 - pulse(time, DOWN, ENABLE), "pdin rises at 29.000 ns, after the enable at 4.000 ns"),
+    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 1013e-9, 1014e-9),
+     "pdin falls 2 times, at 1010.000, 1014.000"),
+    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 1065e-9, 1080e-9), "pdin rises 2 times, at 4.000, 1065.000"),
+    (lambda time: 1.2 - pulse(time, DOWN, ENABLE), "pdin rises at 1010.000 ns, after the enable at 4.000 ns"),
 ])
 def test_pd_without_one_enable_fails(tmp_path, pdin, message):
     with pytest.raises(MeasurementError, match=message):
@@ -108,13 +125,27 @@ def test_pd_without_one_enable_fails(tmp_path, pdin, message):
 
 
 def test_short_power_down_fails(tmp_path):
-    with pytest.raises(MeasurementError, match=r"PD is asserted for 15\.000 ns before the enable, short of 25 ns"):
-        wakeup.measure(record(tmp_path, first_order, pdin=lambda time: pulse(time, 14e-9, ENABLE)))
+    with pytest.raises(MeasurementError, match=r"PD is asserted for 999\.500 ns before the enable, short of 1000 ns"):
+        wakeup.measure(record(tmp_path, first_order, pdin=lambda time: pulse(time, DOWN, 1003.5e-9)))
 
 
 def test_short_record_after_the_enable_fails(tmp_path):
     with pytest.raises(MeasurementError, match=r"the record ends 59\.500 ns after the enable, short of 60 ns"):
         wakeup.measure(record(tmp_path, first_order, stop=ENABLE + 59.5e-9))
+
+
+@pytest.mark.parametrize("source, message", [
+    (lambda time: gated(time, on=1008.5e-9), r"not on at the enable, src is at 0\.0% .* from 1008\.000 ns"),
+    (lambda time: gated(time, on=1011e-9), r"not on at the enable, src is at 0\.0% .* from 1008\.000 ns"),
+    (lambda time: gated(time, on=np.inf), r"not on at the enable, src is at 0\.0% .* from 1008\.000 ns"),
+    (lambda time: gated(time, level=0.9), r"not on at the enable, src is at 90\.0% of its reference amplitude"),
+    (lambda time: gated(time, level=1.1), r"not on at the enable, src is at 110\.0% of its reference amplitude"),
+    (lambda time: gated(time) * np.where(np.abs(time - 1030.5e-9) < 0.5e-9, 0.5, 1.0),
+     r"does not hold after the enable, src is at 50\.0% .* from 1030\.000 ns"),
+])
+def test_tone_not_on_at_the_enable_fails(tmp_path, source, message):
+    with pytest.raises(MeasurementError, match=message):
+        wakeup.measure(record(tmp_path, first_order, source=source))
 
 
 def test_unsettled_reference_fails(tmp_path):
@@ -147,9 +178,9 @@ def test_band_never_entered_fails(tmp_path):
 
 def test_band_left_at_the_end_fails(tmp_path):
     def sagging(time):
-        return np.where(time < 85e-9, first_order(time), 0.5)
+        return np.where(time < 1065e-9, first_order(time), 0.5)
 
-    with pytest.raises(MeasurementError, match=r"leaves the 1 dB band again at 85\.0\d+ ns "
+    with pytest.raises(MeasurementError, match=r"leaves the 1 dB band again at 1065\.0\d+ ns "
                                                r"and is outside it when the record ends"):
         wakeup.measure(record(tmp_path, sagging))
 
@@ -166,7 +197,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_missing_pdin_fails(tmp_path):
-    time = jittered_time(10e-9)
+    time = idle_time(10e-9, IDLE)
     write_table(tmp_path / "wakeup.dat", {"time": time, "pd": lagging(time), "src": tone(time, SOURCE),
                                           "out": tone(time, SOURCE)})
     with pytest.raises(MeasurementError, match="has no vector pdin"):
