@@ -1,5 +1,5 @@
 # ============================================================================
-# model.py  --  Verilog-A model fitted to one transistor run
+# model.py  --  Verilog-A model fitted to transistor runs
 # ============================================================================
 
 import json
@@ -14,7 +14,7 @@ from scipy.integrate import trapezoid
 from scipy.optimize import least_squares
 
 from clevra.compress import QUIET_FRACTION, cycle_groups, one_db_input
-from clevra.wakeup import command_edges
+from clevra.wakeup import DOWN_MINIMUM, EDGE_SLACK, command_edges
 from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db20, dbm,
                              fundamental, load_power, logic_levels, main, read_table, whole_cycles)
 
@@ -23,21 +23,23 @@ from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle
 # ----------------------------------------------------------------------------
 
 ROOT      = Path(__file__).resolve().parent.parent
-DECK      = ROOT / "benches" / "model.sp"
+DECKS     = {"steps": ROOT / "benches" / "model.sp", "wake": ROOT / "benches" / "model_wake.sp"}
 FIXTURE   = ROOT / "benches" / "fixture.sp"
 MACRO     = ROOT / "spice" / "clevra_pa.sp"
 OSDI      = ROOT / "build" / "model" / "clevra_pa.osdi"
 STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_OSDI  = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
-VECTORS        = ("cmd", "pd", "src", "out", "ipd", "icc")
-RUN_END        = 80e-9     # s, as the deck's tran
-SHORTEST_STEP  = 40        # cycles
+STEP_VECTORS   = ("src", "out", "icc")
+WAKE_VECTORS   = ("cmd", "pd", "src", "out", "ipd")
+STEPS_END      = 20.25e-9  # s, as model.sp's tran
+WAKE_END       = 1031e-9   # s, as model_wake.sp's tran
+SHORTEST_STEP  = 30        # cycles
 SETTLED_CYCLES = 27        # cycles at the end of each step that are measured, 1 ns
 EDGE_WINDOW    = 10e-9     # s after the enable, for the charge of the PD pin
 GAIN_BAND      = 1.0       # dB, for the wake-up time
-SETTLED_BAND   = 0.1       # dB, drift that still counts as settled before the first step
-SETTLED_TAUS   = 5         # time constants of the model's wake-up before the first step is measured
+SETTLED_BAND   = 0.1       # dB, drift that still counts as settled before the wake-up reference
+SETTLED_TAUS   = 5         # time constants of the model's wake-up before its reference
 ANGLES         = 256       # samples of a cycle in the describing function
 
 # Pins of the macro, for the model's wrapper
@@ -154,7 +156,7 @@ def fit_tau(moments, ratio, start, span):
     tau = wake_time(moments, ratio, start) / math.log(1 / (1 - 10 ** (-GAIN_BAND / 20)))
     if tau * SETTLED_TAUS > span:
         raise MeasurementError(f"the wake-up time constant of {tau * 1e9:.2f} ns does not settle within the "
-                               f"{span * 1e9:.2f} ns before the first drive step is measured")
+                               f"{span * 1e9:.2f} ns before the settled reference")
     return tau
 
 
@@ -164,7 +166,7 @@ def wake_time(moments, ratio, enable):
     if not len(outside):
         raise MeasurementError("the gain is within 1 dB of settled from the first cycle after the enable")
     if outside[-1] == len(ratio) - 1:
-        raise MeasurementError("the gain is not within 1 dB of settled when the drive steps begin")
+        raise MeasurementError("the gain is not within 1 dB of settled at the end of the wake-up record")
     return moments[outside[-1]] + 0.5 / FREQUENCY - enable
 
 
@@ -185,56 +187,71 @@ def fall_time(time, values, low, high, after):
     return crossing(low + 0.1 * (high - low)) - crossing(low + 0.9 * (high - low))
 
 
-def analyse(table):
-    """Steps, wake-up and pin figures of one run of the deck."""
-    time = table.require_scale("time")
-    if time[-1] < RUN_END * (1 - 1e-6):
-        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, short of {RUN_END * 1e9:g} ns")
-    signals = {name: table.vector(name) for name in VECTORS}
+def require_end(time, end, what):
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasurementError(f"the {what} ends at {time[-1] * 1e9:.3f} ns, short of {end * 1e9:g} ns")
 
+
+def analyse_steps(table):
+    """Step amplitudes and supply current of one run of model.sp."""
+    time = table.require_scale("time")
+    require_end(time, STEPS_END, "staircase run")
+    signals = {name: table.vector(name) for name in STEP_VECTORS}
     steps = find_steps(time, signals["src"])
     source_amplitude, output_amplitude = step_amplitudes(time, signals["src"], signals["out"], steps)
-
-    # Wake-up, from the command edge, against the first step's settled gain
-    _, enable = command_edges(time, signals["cmd"], "the PD command")
-    _, pin_edge = command_edges(time, signals["pd"], "the PD pin")
-    low, high = logic_levels(time, signals["pd"], "the PD pin")
-    pin_fall = fall_time(time, signals["pd"], low, high, enable)
-    if not enable < pin_edge < steps[0][0]:
-        raise MeasurementError(f"the PD pin falls at {pin_edge * 1e9:.3f} ns, not between the enable at "
-                               f"{enable * 1e9:.3f} ns and the first step's measurement")
-    reference = output_amplitude[0] / source_amplitude[0]
-    moments, ratio = envelope(time, signals["src"], signals["out"], enable, steps[0][0], reference)
-    drift = db20(ratio[-SETTLED_CYCLES:].mean())
-    if abs(drift) > SETTLED_BAND:
-        raise MeasurementError(f"the gain moves by {drift:.3f} dB in the last nanosecond before the first step "
-                               f"is measured, so the wake-up has not settled")
-
-    # PD pin charge on the enable edge
-    window = (time >= enable - 0.5e-9) & (time <= enable + EDGE_WINDOW)
-    charge = -trapezoid(signals["ipd"][window], time[window])
 
     # Supply current over the first step's measurement
     start, cycles = steps[0]
     settled = (time >= start) & (time <= start + cycles / FREQUENCY)
     supply = float(trapezoid(signals["icc"][settled], time[settled]) / (time[settled][-1] - time[settled][0]))
+    return {"source": source_amplitude, "output": output_amplitude, "supply": supply}
+
+
+def analyse_wake(table):
+    """Wake-up envelope and PD pin figures of one run of model_wake.sp."""
+    time = table.require_scale("time")
+    require_end(time, WAKE_END, "wake-up run")
+    signals = {name: table.vector(name) for name in WAKE_VECTORS}
+
+    # Edges
+    asserted, enable = command_edges(time, signals["cmd"], "the PD command")
+    if enable - asserted < DOWN_MINIMUM - EDGE_SLACK:
+        raise MeasurementError(f"the PD command is asserted for {(enable - asserted) * 1e9:.3f} ns before the "
+                               f"enable, short of {DOWN_MINIMUM * 1e9:g} ns")
+    _, pin_edge = command_edges(time, signals["pd"], "the PD pin")
+    low, high = logic_levels(time, signals["pd"], "the PD pin")
+    pin_fall = fall_time(time, signals["pd"], low, high, enable)
+    reference_start = time[-1] - SETTLED_CYCLES / FREQUENCY
+    if not enable < pin_edge < reference_start:
+        raise MeasurementError(f"the PD pin falls at {pin_edge * 1e9:.3f} ns, not between the enable at "
+                               f"{enable * 1e9:.3f} ns and the settled reference")
+
+    # Envelope against the gain of the run's last nanosecond
+    reference = (abs(fundamental(time, signals["out"], reference_start, SETTLED_CYCLES))
+                 / abs(fundamental(time, signals["src"], reference_start, SETTLED_CYCLES)))
+    moments, ratio = envelope(time, signals["src"], signals["out"], enable, reference_start, reference)
+    drift = db20(ratio[-SETTLED_CYCLES:].mean())
+    if abs(drift) > SETTLED_BAND:
+        raise MeasurementError(f"the gain moves by {drift:.3f} dB in the last nanosecond before the settled "
+                               f"reference, so the wake-up has not settled")
+
+    # PD pin charge on the enable edge
+    window = (time >= enable - 0.5e-9) & (time <= enable + EDGE_WINDOW)
+    charge = -trapezoid(signals["ipd"][window], time[window])
 
     return {
-        "source":    source_amplitude,
-        "output":    output_amplitude,
         "enable":    enable,
         "pin_edge":  pin_edge,
-        "span":      steps[0][0] - pin_edge,
+        "span":      reference_start - pin_edge,
         "pin_fall":  pin_fall,
         "moments":   moments,
         "ratio":     ratio,
         "cpd":       charge / (high - low),
-        "supply":    supply,
     }
 
 
 def fit(run):
-    """Model parameters from the even steps and the wake-up of a transistor run."""
+    """Model parameters from the even steps and the wake-up of the transistor runs."""
     even = slice(0, None, 2)
     curve = fit_rapp(run["source"][even], run["output"][even])
     if run["cpd"] <= 0:
@@ -307,11 +324,11 @@ def model_text(parameters):
     ])
 
 
-def write_deck(folder, macro, header):
-    text = DECK.read_text()
+def write_deck(folder, deck, macro, header):
+    text = deck.read_text()
     pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
     if pa not in text or fixture not in text:
-        raise MeasurementError(f"{DECK} no longer includes the macro and the fixture as expected")
+        raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
     cells = kit_root() / STDCELLS
     block = "\n".join([f".include {header}", f".include {cells}", macro])
     text = text.replace(pa, block).replace(fixture, f".include {FIXTURE}")
@@ -328,6 +345,18 @@ def simulate(folder, what):
     if "tran_end_ns" not in text:
         raise MeasurementError(f"the {what} printed no tran_end_ns (see {folder / 'run.log'})")
     return read_table(folder / "run.dat")
+
+
+def run_decks(folder, what, macro, header, extra=()):
+    """Both decks on one netlist, their figures merged into one run."""
+    run = {}
+    for name, analyse in (("steps", analyse_steps), ("wake", analyse_wake)):
+        deck_folder = folder / name
+        deck_folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(deck_folder, extra)
+        write_deck(deck_folder, DECKS[name], macro, header)
+        run |= analyse(simulate(deck_folder, f"{what} of {DECKS[name].name}"))
+    return run
 
 
 # ----------------------------------------------------------------------------
@@ -375,19 +404,11 @@ def measure(folder):
         raise MeasurementError(f"{OSDI} is missing; make model compiles it")
 
     # Transistors
-    transistor_folder = folder / "transistor"
-    transistor_folder.mkdir(exist_ok=True)
-    spiceinit(transistor_folder)
-    write_deck(transistor_folder, f".include {netlist}\n{macro_text()}", header)
-    transistor = analyse(simulate(transistor_folder, "transistor run"))
+    transistor = run_decks(folder / "transistor", "transistor run", f".include {netlist}\n{macro_text()}", header)
     fitted = fit(transistor)
 
     # Model, same stimulus
-    model_folder = folder / "model"
-    model_folder.mkdir(exist_ok=True)
-    spiceinit(model_folder, [OSDI])
-    write_deck(model_folder, model_text(fitted), header)
-    model = analyse(simulate(model_folder, "model run"))
+    model = run_decks(folder / "model", "model run", model_text(fitted), header, [OSDI])
 
     results = figures(transistor, model, fitted)
     record(folder, transistor, model, fitted, results)

@@ -109,8 +109,10 @@ def wake_time(time, source, output, enable, settled, frequency=FREQUENCY):
         raise MeasurementError("the gain is within 1 dB of settled from the first cycle after the enable, "
                                "so PD did not power the amplifier down")
     if outside.all():
-        raise MeasurementError(f"the gain never comes within 1 dB of settled ({db10(settled):.2f} dB) "
-                               f"after the enable")
+        end = float(db10(max(ratio[-1], 1e-30)))
+        raise MeasurementError(f"the gain never comes within 1 dB of settled ({db10(settled):.2f} dB) after the "
+                               f"enable, and is {abs(end):.2f} dB {'below' if end < 0 else 'above'} it "
+                               f"when the record ends")
     if outside[-1]:
         left = enable + int(np.flatnonzero(~outside)[-1] + 1) * period
         raise MeasurementError(f"the gain leaves the 1 dB band again at {left * 1e9:.3f} ns "

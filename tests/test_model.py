@@ -7,7 +7,7 @@ import pytest
 
 from clevra import model
 from clevra.waveform import MeasurementError, read_table
-from conftest import PERIOD, jittered_time, pulse, write_table
+from conftest import PERIOD, idle_time, jittered_time, pulse, write_table
 
 GAIN    = 6.0       # voltage gain into 50 ohm, 15.56 dB
 VSAT    = 0.8       # V
@@ -16,15 +16,20 @@ TAU     = 2e-9      # s
 CPD     = 4e-12     # F
 IQ      = 35e-3     # A
 DOWN    = 1e-9      # s, command rises
-ENABLE  = 26e-9     # s, command falls
+ENABLE  = 1007e-9   # s, command falls
+TONE_ON = 1002e-9   # s
 LAG     = 1.5e-9    # s from the command to the pin
 VDD     = 1.2
+TONE    = 0.02      # V open-circuit, -30 dBm available
+
+# The wake-up record is sampled coarsely in its idle, as under the deck's TMAX.
+IDLE = (4e-9, 1001e-9)
 
 # Available power of each step (dBm), as benches/model.sp
 LEVELS = [-30, -24, -20, -17, -15, -13.5, -12.5, -11.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -4.5, -3.5]
 
 
-def staircase(time, levels=LEVELS, first=50e-9, length=2e-9, ramp=50e-12):
+def staircase(time, levels=LEVELS, first=1.5e-9, length=1.25e-9, ramp=50e-12):
     amplitudes = np.sqrt(8 * 50 * 10 ** (np.asarray(levels) / 10) * 1e-3)
     edges = first + length * np.arange(len(levels) - 1)
     envelope = np.full(len(time), amplitudes[0])
@@ -33,24 +38,31 @@ def staircase(time, levels=LEVELS, first=50e-9, length=2e-9, ramp=50e-12):
     return envelope
 
 
-def awake(time, tau=TAU):
+def awake(time, tau=TAU, down=DOWN):
     """1 until the pin rises, first-order fall while PD is high, first-order rise after it falls."""
-    rise, fall = DOWN + LAG, ENABLE + LAG
+    rise, fall = down + LAG, ENABLE + LAG
     falling = np.exp(-np.clip(time - rise, 0, None) / tau)
     low = falling[np.searchsorted(time, fall)]
     rising = 1 - (1 - low) * np.exp(-np.clip(time - fall, 0, None) / tau)
     return np.where(time < fall, falling, rising)
 
 
-def record(folder, levels=LEVELS, tau=TAU, stop=model.RUN_END):
+def steps_record(folder, levels=LEVELS, stop=model.STEPS_END):
     time = jittered_time(stop)
-    command = pulse(time, DOWN, ENABLE, high=VDD)
-    pin = pulse(time, DOWN + LAG, ENABLE + LAG, edge=1e-9, high=VDD)
     source = staircase(time, levels) * np.sin(2 * np.pi * time / PERIOD)
-    enabled = awake(time, tau)
-    output = enabled * model.rapp(source / 2, GAIN, VSAT, SMOOTH)
+    output = model.rapp(source / 2, GAIN, VSAT, SMOOTH)
+    write_table(folder / "run.dat", {"time": time, "src": source, "out": output, "icc": np.full(len(time), IQ)})
+    return folder / "run.dat"
+
+
+def wake_record(folder, tau=TAU, stop=model.WAKE_END, down=DOWN):
+    time = idle_time(stop, IDLE)
+    command = pulse(time, down, ENABLE, high=VDD)
+    pin = pulse(time, down + LAG, ENABLE + LAG, edge=1e-9, high=VDD)
+    source = np.where(time < TONE_ON, 0.0, TONE) * np.sin(2 * np.pi * time / PERIOD)
+    output = awake(time, tau, down) * model.rapp(source / 2, GAIN, VSAT, SMOOTH)
     columns = {"time": time, "cmd": command, "pd": pin, "src": source, "out": output,
-               "ipd": CPD * np.gradient(pin, time), "icc": IQ * enabled}
+               "ipd": CPD * np.gradient(pin, time)}
     write_table(folder / "run.dat", columns)
     return folder / "run.dat"
 
@@ -65,7 +77,8 @@ def assert_given(fitted, tau, cpd):
 
 @pytest.fixture(scope="module")
 def synthetic(tmp_path_factory):
-    return model.analyse(read_table(record(tmp_path_factory.mktemp("synthetic"))))
+    steps = model.analyse_steps(read_table(steps_record(tmp_path_factory.mktemp("steps"))))
+    return steps | model.analyse_wake(read_table(wake_record(tmp_path_factory.mktemp("wake"))))
 
 
 # ----------------------------------------------------------------------------
@@ -163,12 +176,12 @@ def test_steps_that_do_not_rise_fail(tmp_path):
     levels = list(LEVELS)
     levels[6], levels[7] = levels[7], levels[6]
     with pytest.raises(MeasurementError, match="does not rise"):
-        model.analyse(read_table(record(tmp_path, levels)))
+        model.analyse_steps(read_table(steps_record(tmp_path, levels)))
 
 
 def test_wake_up_too_slow_to_settle_fails(tmp_path):
     with pytest.raises(MeasurementError, match="has not settled"):
-        model.analyse(read_table(record(tmp_path, tau=20e-9)))
+        model.analyse_wake(read_table(wake_record(tmp_path, tau=20e-9)))
 
 
 def test_time_constant_too_long_for_the_window_fails():
@@ -178,31 +191,45 @@ def test_time_constant_too_long_for_the_window_fails():
         model.fit_tau(moments, ratio, 1e-9, 23e-9)
 
 
-def test_short_record_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="short of"):
-        model.analyse(read_table(record(tmp_path, stop=60e-9)))
+def test_short_staircase_fails(tmp_path):
+    with pytest.raises(MeasurementError, match=r"staircase run ends at 19\.000 ns, short of 20\.25 ns"):
+        model.analyse_steps(read_table(steps_record(tmp_path, stop=19e-9)))
+
+
+def test_short_wake_up_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match=r"wake-up run ends at 1020\.000 ns, short of 1031 ns"):
+        model.analyse_wake(read_table(wake_record(tmp_path, stop=1020e-9)))
+
+
+def test_short_power_down_fails(tmp_path):
+    with pytest.raises(MeasurementError, match=r"PD command is asserted for 999\.500 ns before the enable, "
+                                               r"short of 1000 ns"):
+        model.analyse_wake(read_table(wake_record(tmp_path, down=7.5e-9)))
 
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
-        model.analyse(read_table(tmp_path / "run.dat"))
+        model.analyse_steps(read_table(tmp_path / "run.dat"))
 
 
 def test_garbled_table_fails(tmp_path):
-    path = record(tmp_path)
+    path = steps_record(tmp_path)
     lines = path.read_text().splitlines()
     lines[5000] = lines[5000].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="line 5001"):
-        model.analyse(read_table(path))
+        model.analyse_steps(read_table(path))
 
 
-def test_missing_vector_fails(tmp_path):
-    path = record(tmp_path)
-    table = read_table(path)
-    del table.vectors["ipd"]
-    with pytest.raises(MeasurementError, match="no vector ipd"):
-        model.analyse(table)
+@pytest.mark.parametrize("record, analyse, name", [
+    (steps_record, model.analyse_steps, "icc"),
+    (wake_record, model.analyse_wake, "ipd"),
+])
+def test_missing_vector_fails(tmp_path, record, analyse, name):
+    table = read_table(record(tmp_path))
+    del table.vectors[name]
+    with pytest.raises(MeasurementError, match=f"no vector {name}"):
+        analyse(table)
 
 
 def test_bench_without_its_environment_fails(tmp_path, monkeypatch):
@@ -216,7 +243,7 @@ def test_bench_without_its_environment_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_compiled_model_matches_its_equations(tmp_path):
-    """The model, run on the bench's own deck, gives back the parameters that it was given."""
+    """The model, run on the bench's own decks, gives back the parameters that it was given."""
     if not model.OSDI.is_file():
         pytest.fail(f"{model.OSDI} is missing; make model compiles it")
     kit = model.kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -228,9 +255,8 @@ def test_compiled_model_matches_its_equations(tmp_path):
         f".param vdd={VDD}",
     ]) + "\n")
     given = {"gain": GAIN, "vsat": VSAT, "smooth": SMOOTH, "tau": TAU, "cpd": CPD, "iq": IQ}
-    model.spiceinit(tmp_path, [model.OSDI])
-    model.write_deck(tmp_path, model.model_text(given), header)
-    assert_given(model.fit(model.analyse(model.simulate(tmp_path, "model run"))), tau=5e-2, cpd=2e-2)
+    run = model.run_decks(tmp_path, "model run", model.model_text(given), header, [model.OSDI])
+    assert_given(model.fit(run), tau=5e-2, cpd=2e-2)
 
 
 @pytest.mark.parametrize("ratio, message", [

@@ -168,12 +168,17 @@ def test_short_reference_fails(tmp_path):
         wakeup.measure(record(tmp_path, first_order, pdin=late_sleep))
 
 
-def test_band_never_entered_fails(tmp_path):
-    def low(time):
-        return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, 0.5 * first_order(time)))
+@pytest.mark.parametrize("after, message", [
+    (lambda time: 0.5 * first_order(time), "6.02 dB below"),
+    (lambda time: np.full(len(time), 2.0), "6.02 dB above"),
+])
+def test_band_never_entered_fails(tmp_path, after, message):
+    def off_band(time):
+        return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, after(time)))
 
-    with pytest.raises(MeasurementError, match=r"never comes within 1 dB of settled \(12\.04 dB\)"):
-        wakeup.measure(record(tmp_path, low))
+    with pytest.raises(MeasurementError, match=rf"never comes within 1 dB of settled \(12\.04 dB\) after the "
+                                               rf"enable, and is {message} it when the record ends"):
+        wakeup.measure(record(tmp_path, off_band))
 
 
 def test_band_left_at_the_end_fails(tmp_path):
