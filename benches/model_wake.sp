@@ -16,9 +16,9 @@ Clevra model fit: wake-up after a long power-down
 * zero current. PD is held from 1 ns to the enable at 1007 ns, as in the
 * wakeup bench, so that the bias and bypass nodes start from their
 * powered-down state, and the idle runs in TMAX steps. The -30 dBm tone comes
-* on 5 ns before the enable. The last nanosecond of the run, 23 ns after the
-* enable, is the settled reference, so that the model's first-order wake-up
-* settles before it.
+* on 5 ns before the enable. The last nanosecond of the run, from 23 ns after
+* the enable, is the settled reference, so that the model's first-order
+* wake-up settles before it.
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-6)}
 Vsup   vsup   0  {vdd}

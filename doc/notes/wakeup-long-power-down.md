@@ -15,8 +15,9 @@ with the stage 2 bias node probed in that copy's wakeup deck (signoff sim
 wakeup at typical, extracted core), VB2 fell from 862 mV to 642 mV in the
 first 25 ns of power-down, to 173 mV after 100 ns, and to 0 mV within
 500 ns. The short bench therefore timed a wake-up from a bias node that was
-still three quarters charged. The drawn 10 pF empties within the short
-power-down, so the drawn core's figure hardly depended on it.
+still three quarters charged. The drawn 10 pF empties mostly within the
+short power-down, so the drawn core's figure moved by at most 0.8 ns with a
+long one (table below).
 
 ## Fix
 
@@ -43,12 +44,17 @@ layout`, the same bench at typical and slow_cold never reached the 1 dB
 band. When the run ended, the gain was still 1.80 dB below settled at
 typical and 26.8 dB below at slow_cold, with VB2 at 837 mV of 862 mV and
 738 mV of 906 mV. The measurement fails, so the fault is caught by the
-wakeup row.
+wakeup row. A copy of the bench that runs on to 150 ns after the enable,
+on the same patched copy, read 62.9 ns at typical and 76.3 ns at slow_cold.
 
 The model bench fitted its wake-up time constant after the same 25 ns of
 power-down, which at slow_cold would have left it 0.8 ns faster than the
-wakeup row. Its wake-up now has its own deck, benches/model_wake.sp, with
-the same long power-down and TMAX. The drive steps moved to a separate run
-of benches/model.sp that starts enabled and keeps 1 ps steps, because
-steps left to the truncation-error control put the 1-dB input of the
-compress bench at typical 0.3 dB higher (-8.00 against -8.31 dBm).
+wakeup row. Its wake-up now has its own deck, benches/model_wake.sp, with the
+same long power-down and TMAX. The drive steps moved to benches/model.sp, a
+run that starts enabled and keeps 1 ps steps, because steps left to the
+truncation-error control are less accurate at 27 GHz. A copy of the compress
+deck with a 250 ps TMAX put the 1-dB input at typical at -8.00 dBm against
+-8.31 dBm with 1 ps steps (signoff sim compress, extracted core). The steps
+are 1.25 ns long, because within the former 2 ns steps the gain moved by at
+most 0.016 dB from 0.2 ns after each ramp (signoff sim model at typical,
+extracted core, with the staircase still in 2 ns steps).
