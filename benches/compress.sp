@@ -39,10 +39,13 @@ Rload  rfout  0      50
 
 * The output array's current is read on its collector bus outside the core,
 * shared by its 36 units, because the extracted core renumbers its devices.
+* The run keeps 0.5 ps steps: at 1 ps, gear integration read OP1dB at
+* slow_hot 0.1 dB high and the collector peak at fast_cold 19 mV high, against
+* runs at 0.5 and 0.25 ps that agree within 0.01 dB and 4 mV.
 .control
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e3) v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
 save i(l.xdut.lc3w)
-tran 1p 29.50n
+tran 0.5p 29.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src    = v(gen)

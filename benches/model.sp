@@ -34,11 +34,12 @@ Bgen   gen    0      V = v(env)*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
 
-* The staircase keeps 1 ps steps, because steps left to the truncation-error
-* control put the compress bench's 1-dB input 0.3 dB higher at typical.
+* The staircase runs in fixed 0.5 ps steps, as compress does, because gear
+* integration at 1 ps steps read the 27 GHz gain 0.2 dB low, and steps left to
+* the truncation-error control put the 1-dB input 0.3 dB high.
 .control
 save v(gen) v(rfout) i(vicc)
-tran 1p 20.25n
+tran 0.5p 20.25n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src  = v(gen)

@@ -38,7 +38,7 @@ Rend   end    0      100
 
 .control
 save v(gen) v(rfout) v(end) i(vout) v(xdut.c3) v(xdut.e3)
-tran 1p 20n
+tran 0.5p 20n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src  = v(gen)
