@@ -29,7 +29,7 @@ DEVICES = {
     "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
     "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
     "s1_bypass":    ("cmim",  18.20,   18.20,   None),  # X1.Xcvb
-    "s1_series":    ("pmos",  275.0,   0.30,    5),     # X1.Xsw
+    "s1_series":    ("pmos",  550.0,   0.30,    10),    # X1.Xsw
     "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
     "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
     "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
@@ -54,9 +54,10 @@ DEVICES = {
     "out_block":    ("cmim",  33.95,   33.95,   None),  # Xcb3
     "out_term":     ("rppd",  0.50,    3.62,    None),  # Xrout
     "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd1..Xvd4
-    "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh
+    "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh, Xcvo
     "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr, Xvdr
-    "supply_res":   ("rsil",  26.00,   21.88,   None),  # Xrvd
+    "supply_res":   ("rsil",  31.00,   26.33,   None),  # Xrvd
+    "drop_res":     ("rppd",  63.00,   1.195,   None),  # Xrdrop
 }
 
 NPN_CELL = "npn13G2"
@@ -66,8 +67,8 @@ NPN_GDS  = os.path.join(KIT, "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 # Stage 3 is two mirrored rows of this order, so its four references sit at
 # the centre of the pair.
 ARRAYS = {
-    1: (2,  1, 2),
-    2: (5,  2, 5),
+    1: (3,  2, 3),
+    2: (6,  2, 6),
     3: (9,  2, 9),
 }
 ROWS = {1: 1, 2: 1, 3: 2}
@@ -118,7 +119,7 @@ ROW       = HEIGHT - 14.6   # row centre of stages 1 and 2; the collector bus en
 ROW3      = HEIGHT - 19.0   # upper row centre of stage 3
 BAR       = {1: 8.0, 2: 8.0, 3: 8.0}   # emitter bar width
 FEED      = {1: 3.0, 2: 4.0, 3: 6.0}   # TopMetal1 base feed width
-ARRAY_X   = {1: 62.0, 2: 128.0, 3: 290.0}   # left edge of each array
+ARRAY_X   = {1: 62.0, 2: 136.0, 3: 260.0}   # left edge of each array
 LEAD      = {1: 5.0, 2: 8.0, 3: 6.0}   # width of the TopMetal2 leads INL, M1, M2
 STUB      = 8.0     # TopMetal2 stub of the stage 2 feedback resistor
 LANDING   = 5.0     # TopMetal1 under each lead above its feed, for TopVia2
@@ -143,8 +144,21 @@ COMB_ARM     = 25.0           # width of each comb's TopMetal2 arms
 SUPPLY_STRAP = 2.8            # TopMetal1 straps at the supply resistor's ends
 RISER        = 4.0            # TopMetal1 from the supply resistor up to the 27 GHz capacitor
 BAND_Y       = 146.0          # RF band origin above the decoupling block
-WIDTH        = DECAP_X + 7 * DECAP_PITCH + 2.0
-OUTPUT_X     = WIDTH - 52.0
+
+# output choke supply (band)
+# The drop resistor lies under the right half of the output stage, over the
+# VCC comb arm that feeds it. VO leaves it on TopMetal2 below the lower C3 bus
+# and rises beside the stage's end strap to its capacitor and pin at the top
+# edge.
+DROP         = (338.0, 38.5)  # drop resistor origin
+DROP_GAP     = 0.3            # from each end's Metal1 to its via stack
+DROP_STACK   = 5.0            # height of the via stack at each end
+DROP_ARM     = 5              # decoupling column whose comb arm feeds it
+VO_X         = ARRAY_X[3] + sum(ARRAYS[3]) * PITCH + 1.0 + E3_STRAP + 5.0
+VO_STRAP     = 12.0           # width of the TopMetal2 strap up to the VO pin
+VO_LANE      = 6.0            # height of the TopMetal2 from the resistor to that strap
+OUTPUT_X     = VO_X + 50.5
+WIDTH        = OUTPUT_X + 52.0
 CORE_HEIGHT  = BAND_Y + HEIGHT
 
 
@@ -699,8 +713,8 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
 # Two rows of seven places below the RF band. Columns 0 and 1 hold the VD
 # filter, column 2 the undamped 27 GHz capacitor over a place for the three
 # rsil, and columns 3 to 6 the damped VCC capacitors. TopMetal2 combs join the
-# top plates at the bottom edge, and the arm of column 2 carries VCC up to the
-# band.
+# top plates at the bottom edge. The arm of column 2 carries VCC up to the
+# band, and that of column 5 up to the output choke's drop resistor.
 
 def decoupling(draw, parts):
     def place(column, row):
@@ -731,12 +745,14 @@ def decoupling(draw, parts):
 
     # top plate combs
     vias = {}
+    comb = {}
     for name, columns in (("VD", (0, 1)), ("VCC", (2, 3, 4, 5, 6))):
         arms = []
         for column in columns:
             x, _ = place(column, 0)
             middle = x + 29.4
             arms.append((middle - COMB_ARM / 2, middle + COMB_ARM / 2))
+            comb[column] = arms[-1]
             draw.rect("tm2", arms[-1][0], 0.0, arms[-1][1], DECAP_TOP - 2.0)
             for row in range(2):
                 if (column, row) in plates:
@@ -749,7 +765,7 @@ def decoupling(draw, parts):
     # The supply resistor is as wide as its contacts need for both drivers'
     # current, and each end has a stack across its whole width.
     x, y = place(2, 0)
-    supply = draw.place(parts["supply_res"], x + 1.5, y + 24.0)
+    supply = draw.place(parts["supply_res"], x - 2.0, y + 24.0)
     low, high = supply.pads("m1")
     draw.rect("m1", low[0], y + 20.0, low[2], low[3])
     vd_end = draw.stack("m1", "tm1", low[0], y + 20.0, low[2], y + 20.0 + SUPPLY_STRAP)
@@ -777,7 +793,7 @@ def decoupling(draw, parts):
     middle = x + 29.4
     draw.rect("tm2", middle - 12.5, DECAP_TOP - 10.0, middle, BAND_Y + VCC_LINE[1] + 1.1)
     draw.stack("m4", "tm2", middle - 12.5, BAND_Y + VCC_LINE[0] - 0.9, middle, BAND_Y + VCC_LINE[1] + 1.1)
-    return {"resistor": supply, "ends": (vd_end, vcc_end), "vd_vias": vias[1, 0], "vcc_vias": vias[2, 1]}
+    return {"resistor": supply, "ends": (vd_end, vcc_end), "vd_vias": vias[1, 0], "vcc_vias": vias[2, 1], "arms": comb}
 
 
 # ----------------------------------------------------------------------------
@@ -835,7 +851,7 @@ def damping(draw, parts, stage2):
     draw.rect("tm1", stage2["bus_end"] - 1.5, ROW + 5.0, middle + 1.5, ROW + 8.0)
     draw.rect("m1", low[0], ROW - 3.0, low[2], low[3])
     draw.stack("m1", "m3", middle - 1.5, ROW - 4.0, middle + 1.5, ROW - 1.0)
-    cap = draw.place(parts["damp2_cap"], 221.0, 45.0)
+    cap = draw.place(parts["damp2_cap"], 221.0, 26.0)
     plate, bottom = cap.pads("tm1")[0], cap.pads("m5")[0]
     draw.rect("m3", middle - 0.5, 85.0, middle + 0.5, ROW - 1.0)
     draw.rect("m3", middle - 0.5, 85.0, plate[0] + 5.0, 86.0)
@@ -865,6 +881,45 @@ def output_network(draw, parts):
     low, high = term.pads("m1")
     draw.rect("m1", high[0], high[1], high[2], 93.5)
     draw.rect("m1", low[0], GND_RAIL[0], low[2], low[3])
+
+
+# ----------------------------------------------------------------------------
+# Output choke supply: drop resistor, VO pin and its capacitor
+# ----------------------------------------------------------------------------
+
+def choke_supply(band, core, parts, supply):
+    x, y = DROP
+    resistor = band.place(parts["drop_res"], x, y)
+    low, high = resistor.pads("m1")
+    vcc_y = (low[1] - DROP_GAP - DROP_STACK, low[1] - DROP_GAP)
+    vo_y = (high[3] + DROP_GAP, high[3] + DROP_GAP + DROP_STACK)
+
+    # end stacks across the whole width
+    # The VCC end stops at TopMetal1 outside the arm's landing, because
+    # TopMetal2 at both ends would run 63 um at 2.7 um apart (TM2.bR).
+    band.rect("m1", low[0], vcc_y[0], low[2], low[3])
+    band.rect("m1", high[0], high[1], high[2], vo_y[1])
+    vcc_end = band.stack("m1", "tm1", low[0], vcc_y[0], low[2], vcc_y[1])
+    vo_end = band.stack("m1", "tm2", high[0], vo_y[0], high[2], vo_y[1])
+
+    # VCC comb arm up to the resistor
+    arm = supply["arms"][DROP_ARM]
+    core.rect("tm2", arm[0], DECAP_TOP - 10.0, arm[1], BAND_Y + vcc_y[1])
+    vcc_end["tm1"] = band.cuts("tm1", arm[0], vcc_y[0], low[2], vcc_y[1])
+
+    # VO strap and pin
+    lane = (vo_y[0], vo_y[0] + VO_LANE)
+    band.rect("tm2", high[0], lane[0], VO_X + VO_STRAP, lane[1])
+    band.rect("tm2", VO_X, lane[0], VO_X + VO_STRAP, HEIGHT)
+    band.label("tm2", "VO", VO_X + VO_STRAP / 2, HEIGHT - 3.0)
+
+    # RF ground of the choke under the pin
+    side = DEVICES["decouple_rf"][1]
+    cap = band.place(parts["decouple_rf"], VO_X + 0.5, HEIGHT - 2.6 - side)
+    plate, bottom = cap.pads("tm1")[0], cap.pads("m5")[0]
+    band.cuts("tm1", max(VO_X, plate[0]), plate[1], VO_X + VO_STRAP, plate[3])
+    ground(band, bottom[0] + 2.0, bottom[0] + 26.0, bottom[1] + 1.0)
+    return {"resistor": resistor, "ends": (vcc_end, vo_end), "arm": arm, "vcc_y": vcc_y, "lane": lane}
 
 
 # ----------------------------------------------------------------------------
@@ -1017,8 +1072,9 @@ def paths3(array_):
     return found
 
 
-def lines(stages, blocks):
-    """(name, length, width, R ohm) of the bias lines, the power-down line and the well supply."""
+def lines(stages, blocks, drawn):
+    """(name, length, width, R ohm) of the bias lines, the power-down line, the
+    well supply and the output choke's supply path."""
     found = []
     for stage, array_ in stages.items():
         down = array_["line_y"] - (blocks[stage]["line"] - 1.0)
@@ -1029,6 +1085,20 @@ def lines(stages, blocks):
     found.append(("PD line, Metal4 and Metal3", reach, 1.0, sheet("m4", reach, 1.0)))
     reach = max(block["tie"] for block in blocks.values()) - BIAS[1][0]
     found.append(("VCC line to the NWell ties, Metal4", reach, 1.0, sheet("m4", reach, 1.0)))
+
+    # from the VCC label on column 2's arm along the comb bar and up the arm,
+    # and from the resistor's VO end to the pin
+    choke = drawn["choke"]
+    arm, lane = choke["arm"], choke["lane"]
+    along = (arm[0] + arm[1]) / 2 - (drawn["supply"]["arms"][2][0] + 3.0)
+    rise = BAND_Y + choke["vcc_y"][0] - COMB_BAR / 2
+    found.append(("VCC feed, pin to the drop resistor", along + rise, COMB_BAR,
+                  sheet("tm2", along, COMB_BAR) + sheet("tm2", rise, COMB_ARM)))
+    drop = choke["resistor"].pads("m1")[-1]
+    across = VO_X + VO_STRAP / 2 - (drop[0] + drop[2]) / 2
+    up = HEIGHT - (lane[0] + lane[1]) / 2
+    found.append(("VO strap, drop resistor to the pin", across + up, VO_STRAP,
+                  sheet("tm2", across, lane[1] - lane[0]) + sheet("tm2", up, VO_STRAP)))
     return found
 
 
@@ -1086,7 +1156,7 @@ def bar_offsets(array_):
     return [(row, k, kind, v - references) for row, k, kind, v in found]
 
 
-def report(stages, blocks):
+def report(stages, blocks, drawn):
     print("clevra_core wiring estimates, typical sheet and via resistance, Grover inductance")
     print(f"{'path':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  note")
     for name, length, width, r, l, note in paths(stages):
@@ -1094,7 +1164,7 @@ def report(stages, blocks):
     print()
     print("bias and supply lines, direct current only, not in spice/clevra_pa.sp")
     print(f"{'line':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s}")
-    for name, length, width, r in lines(stages, blocks):
+    for name, length, width, r in lines(stages, blocks, drawn):
         print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f}")
     offsets = bar_offsets(stages[3])
     print()
@@ -1117,7 +1187,7 @@ def report(stages, blocks):
 # output stage reached 1.37 times its nominal 27 mA at the 1-dB input and the
 # two drivers together 1.55 times their 10.5 mA, stage 2 the most.
 
-IREF  = {1: 0.75e-3, 2: 1.5e-3, 3: 3.0e-3}   # A into each IREF pin
+IREF  = {1: 1.5e-3, 2: 1.5e-3, 3: 3.0e-3}    # A into each IREF pin
 DRIVE = {1: 1.7, 2: 1.7, 3: 1.6}             # DC current at the 1-dB input over the quiescent current
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
 
@@ -1158,11 +1228,12 @@ RESISTOR = {
     "rppd":  (234.0,   0.012,  35.0),
 }
 
-# Supply of each collector port in spice/clevra_pa.sp: its choke and the
-# parameter of its wiring estimate. The feedback resistors join two
-# collectors' DC levels (M1 and M2 sit at those of C1 and C2).
+# Supply of each collector port: its choke and the parameter of its wiring
+# estimate in spice/clevra_pa.sp, and the core's own drop resistor. The
+# feedback resistors join two collectors' DC levels (M1 and M2 sit at those
+# of C1 and C2).
 PA_DECK  = os.path.join(ROOT, "spice", "clevra_pa.sp")
-CHOKES   = {1: ("Xlc1", None), 2: ("Xlc2", "rc2"), 3: ("Xlc3", "rc3")}
+CHOKES   = {1: ("Xlc1", None, None), 2: ("Xlc2", "rc2", None), 3: ("Xlc3", "rc3", "drop_res")}
 FEEDBACK = {"fb2_res": (2, 1), "fb3_res": (3, 2)}
 
 
@@ -1186,10 +1257,12 @@ def feedback_currents():
     with open(PA_DECK) as deck:
         text = deck.read()
     drops = {}
-    for stage, (choke, wiring) in CHOKES.items():
+    for stage, (choke, wiring, drop) in CHOKES.items():
         ohm = deck_value(text, rf"^{choke}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", f"winding of {choke}")
         if wiring:
             ohm += deck_value(text, rf"^\.param\b.*\b{wiring}\s*=\s*([0-9.]+)", f"parameter {wiring}")
+        if drop:
+            ohm += resistance(*DEVICES[drop][:3])
         drops[stage] = ohm * STAGE[stage]
     return {name: abs(drops[a] - drops[b]) / resistance(*DEVICES[name][:3]) for name, (a, b) in FEEDBACK.items()}
 
@@ -1380,6 +1453,21 @@ def densities(stages, blocks, drawn):
         wire("VD comb bar and pin", vd, "tm2", COMB_BAR),
     ]
 
+    # output choke supply: VCC comb arm, drop resistor Xrdrop, VO strap and pin
+    choke = drawn["choke"]
+    drop = choke["resistor"].pads("m1")[0]
+    vcc_y, lane = choke["vcc_y"], choke["lane"]
+    rows += [
+        wire("VCC comb arm to the drop resistor", STAGE[3], "tm2", choke["arm"][1] - choke["arm"][0]),
+        wire("Xrdrop VCC strap", STAGE[3], "tm1", vcc_y[1] - vcc_y[0]),
+        cuts("Xrdrop end stacks", STAGE[3], weakest(*choke["ends"])),
+        wire("Xrdrop Metal1 straps", STAGE[3], "m1", drop[2] - drop[0]),
+        contacts("Xrdrop drop resistor, each end", STAGE[3], parts["drop_res"]),
+        body("Xrdrop drop resistor", STAGE[3], DEVICES["drop_res"][1]),
+        wire("VO strap from the drop resistor", STAGE[3], "tm2", lane[1] - lane[0]),
+        wire("VO strap and pin", STAGE[3], "tm2", VO_STRAP),
+    ]
+
     # lines that carry no DC in operation
     rows += [
         wire("PD line, gate current only", 0.0, "m4", PD_LINE[1] - PD_LINE[0]),
@@ -1460,6 +1548,7 @@ def build():
     damping(band, parts, stages[2])
     output_network(band, parts)
     supply = decoupling(core, parts)
+    choke = choke_supply(band, core, parts, supply)
 
     # ground rails with their substrate ties, joined in the channel
     for draw in (band, core):
@@ -1480,12 +1569,12 @@ def build():
         pins[f"IREF{stage}"] = bottom_pin(core, f"IREF{stage}", block["pin"], 1.0)
 
     library.write_gds(os.path.join(BUILD, "clevra_core.gds"))
-    return stages, blocks, {"parts": parts, "supply": supply, "pins": pins}
+    return stages, blocks, {"parts": parts, "supply": supply, "choke": choke, "pins": pins}
 
 
 if __name__ == "__main__":
     stages, blocks, drawn = build()
-    report(stages, blocks)
+    report(stages, blocks, drawn)
     print()
     over = density_report(densities(stages, blocks, drawn))
     if over:

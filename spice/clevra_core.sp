@@ -56,13 +56,14 @@ Xdh     VCC     GND                     cap_cmim w=51.59u l=51.59u $ 4 pF undamp
 * so its drop here lowers the collector's peak there more than at slow_hot.
 * rppd holds its value over temperature, where a longer choke winding would
 * lose a fifth of its drop at -20 C. It is wide for its contacts at 43 mA.
-Xrdrop  VCC     VO      GND             rppd w=63u l=1.194u    $ 6.0 ohm, 0.16 V at 27 mA
+* Its length is kept on the 5 nm grid, because the PCell draws it as given.
+Xrdrop  VCC     VO      GND             rppd w=63u l=1.195u    $ 6.0 ohm, 0.16 V at 27 mA
 Xcvo    VO      GND                     cap_cmim w=51.59u l=51.59u $ 4 pF, RF ground of the choke
 
 * driver supply filter
 * The driver chokes return here rather than to VCC, because the output stage's
 * current on VCC closed a loop through the drivers near 2 to 3 GHz.
-Xrvd    VCC     VD      GND             rsil w=26u l=21.88u    $ 6.23 ohm, 65 mV at 10.5 mA, wide for its contacts
+Xrvd    VCC     VD      GND             rsil w=31u l=26.33u    $ 6.23 ohm, 84 mV at 13.5 mA, wide for its contacts
 Xvd1    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
 Xvd2    VD      vdm                     cap_cmim w=57.68u l=57.68u
 Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u

@@ -22,12 +22,12 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IRE
 * inductance). Each return also carries its link from the E pin into the
 * tile's TopMetal2 ground, which has no drawn length and is estimated apart as
 * a TopMetal2 strap 10 um long and 14 um wide, 3 pH and 10 mohm.
-.param le1  = 9.4p    re1  = 0.092    $ stage 1 bar to pin 6.4 pH, with the link
-.param le2  = 6.2p    re2  = 0.046    $ stage 2 bar to pin 3.2 pH, with the link
+.param le1  = 6.4p    re1  = 0.059    $ stage 1 bar to pin 3.4 pH, with the link
+.param le2  = 5.2p    re2  = 0.039    $ stage 2 bar to pin 2.2 pH, with the link
 .param le3  = 13.4p   re3  = 0.024    $ stage 3 bars and end straps 10.4 pH, with the link
-.param linl = 19.1p   rinl = 0.364    $ stage 1 base feed, 50 um, centre fed
-.param lm1  = 20.3p   rm1  = 0.168    $ stage 2 base feed, 74 um, centre fed
-.param lc2  = 4.5p    rc2  = 0.335    $ stage 2 collector bus, 76 um
+.param linl = 20.3p   rinl = 0.374    $ stage 1 base feed, 60 um, centre fed
+.param lm1  = 21.2p   rm1  = 0.173    $ stage 2 base feed, 80 um, centre fed
+.param lc2  = 5.2p    rc2  = 0.290    $ stage 2 collector bus, 90 um
 .param lm2  = 32.5p   rm2  = 0.238    $ stage 3 base feed, 110 um, centre fed
 .param lc3  = 13.5p   rc3  = 0.120    $ stage 3 collector buses and strap, 71 um
 

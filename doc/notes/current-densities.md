@@ -92,3 +92,26 @@ value of the 2 by 0.5 um part moved by about 4 %. The new drawing with the old
 resistor put back, in a copy of the tree that was not committed, gave
 4.1925 dBm and 1.5538 V, so the resistor alone costs 0.03 dB at slow_hot and
 2.1 mV at fast_hot.
+
+## Resized drivers and the drop resistor
+
+With the drivers at six and twelve units (4.5 and 9 mA nominal, 7.65 and
+15.3 mA at the fast corners' 1-dB input) and the output choke behind the
+core's drop resistor Xrdrop, the report of `make layout` put the VD resistor
+Xrvd at 23.5 mA against the 22.8 mA of its 76 contacts an end (ratio 1.03),
+and its Metal1 straps at 0.91. The drivers' current at that input rose by
+5.1 mA, and the output feedback resistor Xrf3 now draws up to 0.59 mA from
+VD, because C3 sits below VCC by the drop resistor's 0.24 V as well as the
+choke's drop.
+
+Xrvd is now rsil 31 by 26.33 um, with 6.232 ohm at typical against 6.232 ohm
+and within 0.15 % at the slow and fast corners at -20 and 85 C (ngspice
+operating points of the kit's rsil model). It has 91 contacts an end (ratio
+0.86) and 30.96 um Metal1 straps (0.76), and it is placed 3.5 um further
+left, so that the 27 GHz capacitor's ground strap still passes it. Xrdrop
+(rppd 63 by 1.195 um) is drawn as one kit PCell, whose single contact bar at
+each end counts as 185 contacts at 43.2 mA (0.78). Its body is at 0.57 of
+1.2 mA/um, and its straps, the comb arm that feeds it and the VO strap and
+pin are at 0.69 or below. The worst ratio is still 0.94, now that of four
+stacks of 4 Via2 cuts at 1.5 mA, because the stage 1 bias line into its rail
+carries the new IREF1 of 1.5 mA.
