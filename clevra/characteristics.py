@@ -134,10 +134,19 @@ def characteristics_table(limits, values):
         if not found:
             raise MeasurementError(f"the run holds no value of row {name}")
         if row.get("samples"):
-            samples = [value for where, value in found.items() if " sample " in where]
+            samples = {}
+            for where, value in found.items():
+                if " sample " in where:
+                    samples.setdefault(where.split(" sample ")[0], []).append(value)
             if not samples:
                 raise MeasurementError(f"the run holds no mismatch sample of row {name}")
-            cells = [f"{min(samples):.4g} to {max(samples):.4g} over {len(samples)} samples"] + [""] * 4
+            unknown = sorted(set(samples) - set(CORNERS))
+            if unknown:
+                raise MeasurementError(f"row {name} has samples at {', '.join(unknown)}, which is no corner")
+
+            # Each corner's range in its own column
+            cells = [f"{min(samples[corner]):.4g} to {max(samples[corner]):.4g} over {len(samples[corner])} samples"
+                     if corner in samples else "" for corner in CORNERS]
         else:
             cells = [f"{found[corner]:.4g}" if corner in found else "" for corner in CORNERS]
             if not any(cells):

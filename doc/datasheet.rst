@@ -29,7 +29,7 @@ inside clevra_core.
 
 .. code-block:: text
 
-                                      VD                       VD                       VCC
+                                      VD                       VD                       VO
                                        |                        |                        |
                                       Lc1                      Lc2                      Lc3
                                        |                        |                        |
@@ -39,11 +39,13 @@ inside clevra_core.
          GND               IREF1 PD                 IREF2 PD                 IREF3 PD                     GND
                              E1                       E2                       E3
 
-Stage 1 has 4 units at 3 mA, stage 2 has 10 units at 7.5 mA, and stage 3
+Stage 1 has 6 units at 4.5 mA, stage 2 has 12 units at 9 mA, and stage 3
 has 36 units at 27 mA, each unit an npn13G2 of one emitter at 0.75 mA with
 its own base ballast. Each mirror copies its IREF pin's current by the ratio
-of units to reference units (4, 5 and 9). VD is the drivers' supply,
-filtered from VCC inside the core.
+of units to reference units (3, 6 and 9), with 2, 2 and 4 reference units.
+VD is the drivers' supply, filtered from VCC inside the core. VO is the
+output choke's supply, 6 ohm of rppd below VCC inside the core and bypassed
+there by 4 pF.
 
 2. Pins
 -------
@@ -57,7 +59,7 @@ RFIN                   RF input        50 ohm, DC-blocked inside, 2 kohm to GND
 RFOUT                  RF output       50 ohm, DC-blocked inside, 2 kohm to GND
 VCC                    supply          1.08 to 1.32 V
 GND                    ground          emitters, substrate, RF ground
-IREF1, IREF2, IREF3    current input   0.75, 1.5 and 3.0 mA into the pin when enabled
+IREF1, IREF2, IREF3    current input   1.5, 1.5 and 3.0 mA into the pin when enabled
 PD                     CMOS input      high (VCC) powers down, low enables
 =====================  ==============  ================================================
 
@@ -87,8 +89,8 @@ fast_cold  3.69              0.61                     1.32
 
 The output transistors break down near 1.6 V, so the collector-emitter
 voltage of stage 3 must never exceed 1.6 V peak. The output load line, the
-choke's winding resistance and the bias hold it below that at the 1-dB
-point at every corner (section 5, row vce_peak). Drive beyond the 1-dB
+drop resistor at VO and the bias hold it below that at the 1-dB point at
+every corner (section 5, row vce_peak). Drive beyond the 1-dB
 point was not characterised for this voltage. Into a 2:1 VSWR load at the
 fast corners' 50 ohm 1-dB drive the collector goes above 1.6 V at some
 phases (section 11), so such a load is outside this rating at that drive.
@@ -113,7 +115,7 @@ Condition                  Range                       Note
 =========================  ==========================  ==========================================
 Supply VCC                 1.08 to 1.32 V              through the tile's grid, 0.5 nH and 0.2 ohm
 Temperature                -20 to 85 C
-IREF1, IREF2, IREF3        0.75, 1.5, 3.0 mA           from a PMOS mirror on VCC, 0.15 V of compliance
+IREF1, IREF2, IREF3        1.5, 1.5, 3.0 mA            from a PMOS mirror on VCC, 0.15 V of compliance
 PD                         0 or VCC                    CMOS levels
 Source and load            50 ohm
 =========================  ==========================  ==========================================
@@ -126,7 +128,9 @@ and fast_hot and fast_cold (ff, 1.32 V, 85 and -20 C, at bcs).
 -----------------------------
 
 The table gives every row of the specification at each corner. Mismatch
-rows give the range over 8 fixed seeds at typical. A row held at fewer
+rows give the range over 8 fixed seeds at the corner where the figure is
+worst: slow_hot for S21 and OP1dB, fast_hot for the collector peak, and
+typical for the quiescent power, where the specification holds it. A row held at fewer
 corners has empty cells at the others. The wake-up time runs from the PD
 command (the buffer's input edge) to the last entry into the 1 dB band
 around the gain before PD was asserted.
@@ -197,13 +201,15 @@ than the envelope, and no bias network: the IREF pins are 1 Mohm to GND.
    I(VCC) = Iq E                                            supply current
    I(PD) = Cpd dV(PD)/dt                                    PD pin
 
-The model bench fits the parameters at each corner to one transistor run of
-at most 80 ns on the extracted core: an enable edge under a -30 dBm tone,
-then 16 drive steps from -30 to -3.5 dBm of available power at 27 GHz. G,
-Vsat and p are fitted to the fundamental of the even steps, tau is the time
-constant whose first-order response enters the 1 dB band when the
-transistors do, timed from the PD pin's edge, and Cpd and Iq are the pin's
-charge and the VCC pin's current. The model then runs the same deck, and
+The model bench fits the parameters at each corner to two transistor runs
+on the extracted core. The first is a drive staircase at 27 GHz that starts
+enabled, 16 steps of 1.25 ns from -30 to -3.5 dBm of available power in
+0.5 ps time steps (benches/model.sp). The second is the wakeup bench's
+stimulus, 1 us of power-down with the tone off and an enable under a
+-30 dBm tone (benches/model_wake.sp). G, Vsat and p are fitted to the
+fundamental of the even steps, tau is the time constant whose first-order
+response enters the 1 dB band when the transistors do, timed from the PD
+pin's edge, and Cpd and Iq are the pin's charge and the VCC pin's current. The model then runs the same deck, and
 the gain error is the worst difference of gain on the odd steps up to the
 transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
@@ -234,9 +240,10 @@ AM-PM is zero by construction.
 8. Layout
 ---------
 
-The core clevra_core is 498 by 274 um (0.136 mm2). The RF path runs left to
-right along the top edge, where the coils and lines attach on TopMetal2,
-and the decoupling and the driver supply filter fill the bottom. VCC, GND,
+The core clevra_core is 516.5 by 274 um (0.142 mm2). The RF path runs left
+to right along the top edge, where the coils and lines attach on TopMetal2,
+and the decoupling, the driver supply filter and the drop resistor of VO fill
+the bottom. VCC, GND,
 IREF1 to IREF3 and PD enter on the bottom edge. layout/clevra_core.py draws
 it with gdstk (`make layout`, build/layout/clevra_core.gds), and
 signoff/clevra_core.toml holds its DRC, LVS and extraction.
@@ -248,22 +255,28 @@ signoff/clevra_core.toml holds its DRC, LVS and extraction.
 
 The macro expects the coils and lines below around its core. They are part
 of clevra_pa as lumped models, each with a Q of 15 at 27 GHz, the coils with
-their winding resistance explicit so that the DC drop is real.
+their winding resistance explicit so that the DC drop is real. Each coil is
+a square TopMetal2 spiral with 2 um between turns, sized in tables/coils.md
+(tables/coils.py) to carry its worst direct current, the stage's quiescent
+current times its rise under drive at the fast corners' 1-dB input (1.7 for
+a driver, 1.6 for the output stage), within 16 mA/um. The winding
+resistance is given at 27 C and moves by 3800 ppm/K in the model.
 
-===========  ================  ===================  ========  ====================
-Element      From, to          Value                DC R      DC current
-===========  ================  ===================  ========  ====================
-TLin         RFIN, INL         56 ohm, 100 degrees            none
-Lc1          C1, VD            230 pH               0.23 ohm  stage 1 collector
-Ls1          C1, M1            40 pH                0.04 ohm  none
-Lc2          C2, VD            110 pH               0.11 ohm  stage 2 collector
-Ls2          C2, M2            10 pH                0.01 ohm  none
-Lc3          C3, VCC           700 pH               7.5 ohm   stage 3 collector
-TLout        C3, OUTL          21.5 ohm, 86 degrees           none
-===========  ================  ===================  ========  ====================
+===========  ================  ====================  ================  =========  =========  =====================
+Element      From, to          Value                 Winding           DC R       Worst DC   DC current
+===========  ================  ====================  ================  =========  =========  =====================
+TLin         RFIN, INL         56 ohm, 100 degrees                                           none
+Lc1          C1, VD            230 pH                2 turns, 5 um     0.651 ohm  7.6 mA     stage 1 collector
+Ls1          C1, M1            40 pH                 1 turn, 5 um      0.194 ohm  0.1 mA     Xrf2 feedback
+Lc2          C2, VD            110 pH                1.5 turns, 5 um   0.392 ohm  15.3 mA    stage 2 collector
+Ls2          C2, M2            10 pH                 1 turn, 5 um      0.077 ohm  1.0 mA     Xrf3 feedback
+Lc3          C3, VO            700 pH                2 turns, 5 um     1.463 ohm  43.2 mA    stage 3 collector
+TLout        C3, OUTL          21.5 ohm, 82 degrees                                          none
+===========  ================  ====================  ================  =========  =========  =====================
 
-Lc3's winding is narrow on purpose: its drop of the collector current, which
-rises under drive, keeps the collector peak below 1.6 V at 1.32 V. The DC
+The DC drop that holds the collector peak at 1.32 V is not in Lc3 but in
+the core's rppd resistor between VCC and VO, whose value moves by about 1 %
+over temperature where a metal winding would move by a fifth. The DC
 current that each choke carries at each corner, without drive, is given
 below from the sparam bench's operating point.
 
@@ -291,8 +304,9 @@ a 50 ohm source and RFOUT a 50 ohm load. VCC comes through 0.5 nH and
 current follows VCC up to its nominal value, and PD is driven by the kit's
 sg13g2_buf_8 on VCC from a command with 100 ps edges. The supply current is
 the current into VCC and the three IREF pins. Benches start from the enabled
-operating point and assert PD inside the run, at least 25 ns before an
-enable.
+operating point and assert PD inside the run. The wakeup bench and the
+model's wake-up run hold PD for 1 us with the tone off before the enable,
+as a link idles between bursts, and the burst bench for 25 ns.
 
 11. Ruggedness
 --------------

@@ -29,7 +29,7 @@ def run(root, values=None, skip_fit=None):
     lines = ["row,where,value,unit,netlist"]
     for row in characteristics.read_limits():
         if row.get("samples"):
-            lines += [f"{row['name']},typical sample {seed},{value},x,schematic"
+            lines += [f"{row['name']},{row['corners'][0]} sample {seed},{value},x,schematic"
                       for seed, value in zip((1, 2, 3), (3.0, 1.0, 2.0))]
         else:
             for index, corner in enumerate(row.get("corners", CORNERS)):
@@ -61,9 +61,14 @@ def test_blocks_are_written(tmp_path):
     line = next(line for line in text.splitlines() if line.startswith("s21_27g "))
     assert line.split()[-5:] == ["10", "11", "12", "13", "14"]
 
-    # Mismatch as a range, whichever order the samples come in
-    line = next(line for line in text.splitlines() if line.startswith("op1db_mismatch"))
+    # Mismatch as a range, whichever order the samples come in, in the column of its corner
+    lines = text.splitlines()
+    header = next(line for line in lines if line.startswith("Row "))
+    line = next(line for line in lines if line.startswith("op1db_mismatch"))
     assert "1 to 3 over 3 samples" in line
+    assert line.index("1 to 3") == header.index("slow_hot")
+    line = next(line for line in lines if line.startswith("vce_peak_mismatch"))
+    assert line.index("1 to 3") == header.index("fast_hot")
 
     # A row at fewer corners leaves the others empty
     line = next(line for line in text.splitlines() if line.startswith("quiescent "))
@@ -98,6 +103,14 @@ def test_missing_marker_fails(tmp_path, capsys):
     sheet.write_text(SHEET.replace(".. model end\n", ""))
     assert characteristics.main([str(tmp_path), str(sheet)]) == 1
     assert "model end" in capsys.readouterr().err
+
+
+def test_sample_at_no_corner_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    values = tmp_path / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("op1db_mismatch,slow_hot sample 2", "op1db_mismatch,lukewarm sample 2"))
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "lukewarm" in capsys.readouterr().err
 
 
 def test_missing_current_fails(tmp_path, capsys):

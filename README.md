@@ -26,7 +26,7 @@ The signal path is shown below. Coils (L) and lines (TL) are lumped models
 outside the drawn core. Everything else is inside clevra_core.
 
 ```
-                                   VD                       VD                       VCC
+                                   VD                       VD                       VO
                                     |                        |                        |
                                    Lc1                      Lc2                      Lc3
                                     |                        |                        |
@@ -39,9 +39,12 @@ RFIN --+-- TLin --INL--Cc1--+--Q1--C1--Ls1--M1--Cc2--+--Q2--C2--Ls2--M2--Cc3--+-
 
 The coupling capacitors Cc1 to Cc3 are split into one cap_cmim per unit, so
 that each unit keeps its own base ballast. VD is the drivers' supply, filtered
-from VCC inside the core. Each array returns its emitters through its own
-core port (E1 to E3), which clevra_pa joins to GND through the return's
-estimated series R and L.
+from VCC inside the core. VO is the output choke's supply, 6 ohm of rppd below
+VCC inside the core and bypassed there, whose drop of the output stage's
+current, which rises under drive, holds the collector peak at the fast
+corners. Each array returns its emitters through its own core port (E1 to
+E3), which clevra_pa joins to GND through the return's estimated series R
+and L.
 
 ## 2. Pins
 
@@ -53,7 +56,7 @@ The macro clevra_pa has the pins below, in this order.
 | RFOUT | RF output | 50 ohm, DC-blocked inside, 2 kohm to GND |
 | VCC | supply | 1.08 to 1.32 V |
 | GND | ground | emitters, substrate, RF ground |
-| IREF1, IREF2, IREF3 | current input | 0.75, 1.5 and 3.0 mA into the pin when enabled |
+| IREF1, IREF2, IREF3 | current input | 1.5, 1.5 and 3.0 mA into the pin when enabled |
 | PD | CMOS input | high (VCC) powers down, low enables |
 
 ## 3. Results
@@ -125,37 +128,48 @@ against 7.15 ns at typical (doc/design_review.rst, section 3).
 
 ## 4. Layout
 
-The core clevra_core is 498 by 274 um (0.136 mm2). layout/clevra_core.py
+The core clevra_core is 516.5 by 274 um (0.142 mm2). layout/clevra_core.py
 draws it with gdstk from the kit's npn13G2 cell and the kit's PCells, and
 `make layout` writes build/layout/clevra_core.gds. The RF path runs left to
 right along the top edge, where the coils and lines attach, and the
-decoupling block and the driver supply filter fill the bottom. The output
-stage is two mirrored rows of 18 units with 2 references each at their
-centre, sharing one centre-fed base feed, each row with its own emitter bar
-and collector bus. The picture below comes from `make layout-picture`
-(layout/picture.py, KLayout).
+decoupling block, the driver supply filter and the output choke's drop
+resistor fill the bottom. The output stage is two mirrored rows of 18 units
+with 2 references each at their centre, sharing one centre-fed base feed,
+each row with its own emitter bar and collector bus. The picture below comes
+from `make layout-picture` (layout/picture.py, KLayout).
 
 ![clevra_core layout](doc/clevra_core_layout.png)
 
 The wiring estimates that clevra_pa carries at the core's ports are printed
-by `make layout` and listed below, as the drawing of commit 05acc3a gave them
-(typical sheet and via resistance, Grover's inductance). Each emitter return also carries a 3 pH and 10 mohm link into
-the tile's ground, which has no drawn length.
+by `make layout` and listed below, as the drawing of commit f83ce14 gave them
+(typical sheet and via resistance, Grover's inductance). Each emitter return
+also carries a 3 pH and 10 mohm link into the tile's ground, which has no
+drawn length.
 
 | Path | Length (um) | Width (um) | R (mohm) | L (pH) |
 |---|---|---|---|---|
-| E1 return, bar to pin | 23.0 | 25.5 | 82.1 | 6.43 |
-| E2 return, bar to pin | 23.0 | 69.4 | 35.6 | 3.23 |
+| E1 return, bar to pin | 23.0 | 45.6 | 48.9 | 3.37 |
+| E2 return, bar to pin | 23.0 | 82.8 | 28.7 | 2.24 |
 | E3 return, two bars and end straps | 102.4 | 14.0 | 13.5 | 10.37 |
-| INL, stage 1 base feed | 49.6 | 3.0 | 364.1 | 19.06 |
-| M1, stage 2 base feed | 73.5 | 4.0 | 167.7 | 20.29 |
-| C2, stage 2 collector bus | 76.1 | 10.0 | 334.6 | 4.54 |
+| INL, stage 1 base feed | 59.7 | 3.0 | 374.1 | 20.28 |
+| M1, stage 2 base feed | 80.2 | 4.0 | 172.7 | 21.23 |
+| C2, stage 2 collector bus | 89.5 | 10.0 | 290.4 | 5.15 |
 | M2, stage 3 base feed | 109.5 | 5.9 | 237.8 | 32.47 |
 | C3, stage 3 collector buses | 70.6 | 11.0 | 119.5 | 13.52 |
 
 The extraction has no resistance, so the script also prints each output
 unit's emitter offset from the drawn bars' resistance at slow_hot. On the
-same drawing the worst is -0.375 mV (the first unit of the upper row), about 0.6 % of its current.
+same drawing the worst is -0.375 mV (the first unit of the upper row), about
+0.6 % of its current. Two DC paths are not simulated at all: the VCC feed to
+the drop resistor (0.35 ohm) and the strap from the resistor to VO
+(0.17 ohm). They add about 8.5 % to the drop, 12 mV at slow_hot without
+drive, which the runs of section 3 leave out.
+
+The script also prints every drawn DC path with its current at the fast
+corners' 1-dB input, its width or cut count and its ratio to the kit's
+current density (SG13G2 Process Specification, section 2.15), and `make
+layout` fails above a ratio of 1. The worst path on the drawing of f83ce14
+is the stage 1 bias line's Via2 stack into its rail, at 0.938.
 
 ## 5. Building and checking
 
