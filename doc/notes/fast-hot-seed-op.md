@@ -1,0 +1,25 @@
+# Operating point failed on one mismatch seed at fast_hot
+
+## Seen
+
+compress over 8 fixed seeds at fast_hot (`signoff sim signoff/clevra.toml
+compress --corner fast_hot --samples 8`, extracted core of commit 69ad72d)
+stopped on seed 4 with "Transient op failed, timestep too small" before the
+transient began, so vce_peak_mismatch was not measured. The nominal run and
+the other seven seeds ran.
+
+## Cause
+
+The operating point of the extracted core is found by gmin stepping after
+the first Newton solve meets a singular matrix at a base node. On that seed
+each gmin step ran out of the default DC iteration limits while the HBT
+self-heating nodes moved, the self-heating model met a NaN, and source
+stepping and the transient fallback failed after it. An operating-point run
+of the same deck finished its dynamic gmin stepping with itl1 and itl2 at
+1000, and also with gmin at 1e-11 S.
+
+## Fix
+
+Both configurations set itl1=1000 and itl2=1000 in their simulator options.
+They raise only the iteration limits of the DC solve, so a solution found
+with the defaults is unchanged.
