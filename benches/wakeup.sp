@@ -15,8 +15,9 @@ Clevra wake-up from power-down
 * PD is then held for 1006 ns, as a link idles between bursts, so that every
 * bias and bypass node reaches its powered-down state. The tone is off from
 * 4.5 ns and back on at 1005 ns, 5 ns before the enable (the fall of pdin at
-* 1010 ns). The run ends 61 ns after the enable, so that a wake-up slower
-* than the 50 ns limit is seen to settle or not.
+* 1010 ns). The run ends 100 ns after the enable, so that a wake-up slower
+* than the 50 ns limit is still measured, and fails its row by its figure
+* rather than by a band never entered, which signoff counts as no value.
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-6)}
 Vsup   vsup   0  {vdd}
@@ -30,7 +31,7 @@ Rload  rfout  0      50
 * is on, the truncation-error control still keeps the steps near 1 ps.
 .control
 save v(gen) v(rfout) v(pdin) v(pd)
-tran 1p 1071n 0 250p
+tran 1p 1110n 0 250p
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src  = v(gen)
