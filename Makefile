@@ -45,6 +45,7 @@ benches: venv layout model
 # Device tables
 tables: venv
 	$(PY) tables/generate.py
+	$(PY) tables/coils.py
 
 # Core layout
 # Each kit PCell is made in its own klayout process, under PYTHON_EXE.

@@ -1,0 +1,48 @@
+# ============================================================================
+# test_coils.py  --  coil winding sizes against hand-worked values
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import coils  # noqa: E402
+
+
+def test_wheeler_by_hand():
+    # 2 turns of 5 um in 95.1 um: inner 71.1 um, mean 83.1 um, fill 0.1444
+    henry = 2.34 * 4e-7 * 3.141592653589793 * 4 * 83.1e-6 / (1 + 2.75 * 24 / 166.2)
+    assert coils.inductance(95.1, 2, 5.0) == pytest.approx(henry, rel=1e-9)
+    assert henry == pytest.approx(700e-12, rel=0.002)
+
+
+def test_size_for_inductance():
+    outer = coils.outer_for(700e-12, 2, 5.0)
+    assert coils.inductance(outer, 2, 5.0) == pytest.approx(700e-12, rel=1e-6)
+    assert coils.outer_for(1400e-12, 2, 5.0) > 1.5 * outer
+
+
+def test_winding_resistance_and_current():
+    found = coils.winding(700e-12, 2, 5.0, 43.2)
+    assert found["length_um"] == pytest.approx(4 * 2 * 83.1, rel=0.002)
+    assert found["rdc_ohm"] == pytest.approx(0.011 * found["length_um"] / 5.0, rel=1e-9)
+    assert found["ratio"] == pytest.approx(43.2 / 80.0, rel=1e-9)
+
+
+def test_temperature_coefficient_sign():
+    assert coils.rdc_at(1.0, 85) == pytest.approx(1 + 3.8e-3 * 58, rel=1e-9)
+    assert coils.rdc_at(1.0, -20) == pytest.approx(1 - 3.8e-3 * 47, rel=1e-9)
+
+
+def test_narrow_winding_fails(monkeypatch):
+    monkeypatch.setattr(coils, "COILS", [("Lx", "Xlx", 700e-12, 2.0, 2.0, 43.2, "output collector")])
+    with pytest.raises(SystemExit, match="43.2 mA"):
+        coils.table()
+
+
+def test_winding_that_does_not_fit_fails():
+    with pytest.raises(ValueError):
+        coils.inductance(20.0, 2, 5.0)

@@ -1,6 +1,6 @@
 # Device tables
 
-The stages are sized from two generated tables of kit devices. npn13g2_unit.md gives the Nx = 1 npn13G2 unit against collector current, and switch_mos.md gives the on-resistance and off-leakage of the low-voltage MOSFETs used as power-down switches. Both come from the kit's ngspice models through tables/generate.py, and neither is edited by hand.
+The stages are sized from two generated tables of kit devices. npn13g2_unit.md gives the Nx = 1 npn13G2 unit against collector current, and switch_mos.md gives the on-resistance and off-leakage of the low-voltage MOSFETs used as power-down switches. Both come from the kit's ngspice models through tables/generate.py, and neither is edited by hand. A third table, coils.md, gives the TopMetal2 winding of each coil of clevra_pa for its inductance and worst direct current, from the modified Wheeler expression and the kit's sheet resistance, temperature coefficient and current density (tables/coils.py, no simulation).
 
 ## 1. Tables
 
@@ -10,6 +10,7 @@ The generated files and the decks that they come from are listed below.
 |---|---|---|
 | npn13g2_unit.md | Vbe, beta, gm/Ic, fT and Cin of one unit, with a summary at 0.75 mA | unit_sweep.sp |
 | switch_mos.md | on-resistance (ohm um) and off-leakage (pA/um) of sg13_lv_pmos and sg13_lv_nmos | switch_sweep.sp |
+| coils.md | winding, outer size, DC resistance and current ratio of every coil of clevra_pa | none, tables/coils.py computes it |
 
 ## 2. Conditions
 
@@ -42,6 +43,6 @@ At 85 C (hbt_wcs) and at -20 C (hbt_bcs), some of the unit's operating points ar
 
 ## 4. Regeneration
 
-The tables are regenerated with `make tables`, which runs `.venv/bin/python tables/generate.py`. It needs ngspice on PATH and the kit under $PDK_ROOT/ihp-sg13g2 ($PDK_ROOT defaults to /opt/pdk, and may also point at the kit itself). The filled decks, the per-corner headers, the .spiceinit (OSDI files, one thread per run) and the logs go to build/tables/. The 27 runs go two at a time and took under 3 s in all on this machine.
+The tables are regenerated with `make tables`, which runs `.venv/bin/python tables/generate.py` and then `.venv/bin/python tables/coils.py`. It needs ngspice on PATH and the kit under $PDK_ROOT/ihp-sg13g2 ($PDK_ROOT defaults to /opt/pdk, and may also point at the kit itself). The filled decks, the per-corner headers, the .spiceinit (OSDI files, one thread per run) and the logs go to build/tables/. The 27 runs go two at a time and took under 3 s in all on this machine.
 
 The generator's own checks are run with `.venv/bin/python -m pytest -q tables`, and `make test` runs them with the tests under tests/.
