@@ -18,8 +18,21 @@ stepping and the transient fallback failed after it. An operating-point run
 of the same deck finished its dynamic gmin stepping with itl1 and itl2 at
 1000, and also with gmin at 1e-11 S.
 
+The ruggedness deck then failed the same way at fast_hot on every phase
+with itl1 and itl2 at 1000 (make ruggedness of commit a52380f), although its
+circuit differs from compress only in the load. Its operating point came out
+with the limits at 3000, with gmin at 1e-11 S, or with a 1 Gohm shunt at
+every node, and failed with gmin at 1e-11 S and 20 gmin steps, so the gmin
+stepping path of this netlist is fragile.
+
 ## Fix
 
-Both configurations set itl1=1000 and itl2=1000 in their simulator options.
+Both configurations set itl1=3000 and itl2=3000 in their simulator options.
 They raise only the iteration limits of the DC solve, so a solution found
-with the defaults is unchanged.
+with the defaults is unchanged. With them, the operating point of every
+deck that signoff sim had written for this design (59 decks: sparam at the
+five corners, compress at five corners with 8 seeds at slow_hot and at
+fast_hot, supply with 8 seeds at typical, wakeup, burst) converged with no
+transient fallback, run as an operating point alone. A larger gmin or a
+shunt at every node would also have converged, but both add leakage to the
+power-down current.
