@@ -237,18 +237,14 @@ A second reading of the plan found the case SR1 in the wake-up bench. It
 was fixed in the bench and its measurement, and clevra/wakeup.py's tests
 hold the failing case.
 
-The bench powers down for 25 ns, so it would understate the wake-up if a
-longer power-down emptied the bias nodes further. A copy of the bench with
-PD asserted for 100 ns gave 7.19 ns at typical against 7.15 ns with 25 ns
-(signoff sim at typical on the extracted core), so the shunt switches empty
-the bias nodes of the drawn core within the bench's power-down. That holds
-only for the core as drawn. In a signoff sim at typical of a copy with the
-stage 2 bias bypass drawn at ten times its value, extracted, VB2 fell only
-from 862 to 638 mV in the 25 ns, and the bench read 19.0 ns (16.1 to
-23.3 ns over the corners in the CI run of c398bb6, where that slip is a
-planted fault that no row catches). After a long power-down the 100 pF
-would take about 60 ns to recharge from IREF2 (estimated, not run). A change
-to the bias network must therefore repeat the 100 ns run.
+The bench first powered down for 25 ns, which left the planted bypass fault
+(the stage 2 bias bypass at 100 pF) uncaught, because VB2 fell only from
+862 to 642 mV in that time (finding AR5 of section 4). The bench now holds
+PD for 1 us with the tone off and turns the tone on 5 ns before the enable
+(doc/notes/wakeup-long-power-down.md). The drawn core wakes 0.7 to 0.8 ns
+later at the slow corners after the long power-down, and within 0.04 ns of
+the old figures elsewhere (signoff sim wakeup at each corner, extracted core
+of commit cc2ed7d).
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +268,99 @@ to the bias network must therefore repeat the 100 ns run.
        never entered, or left again, fails the measurement.
      - wakeup at every corner; tests/test_wakeup.py gives 53.74 ns for that
        tail
+
+
+4. Drawn and extracted amplifier
+--------------------------------
+
+The landed amplifier of commit 994221a was read by one reviewer, who had
+the project, the kit's process specification and its model files and
+worked each case by hand from the drawn widths and the kit's tables. The
+table gives each finding with the run that covers it. Unless a row says
+otherwise, its figures come from `signoff sim` on the extracted core of
+commit 69ad72d, the resized design, run one bench at a time.
+
+The resized design departs from the plan in one place. The plan's target of
+57 mW over mismatch is missed: the 8 seeds at typical span 51.2 to
+58.1 mW (signoff sim supply --corner typical --samples 8), inside the
+60 mW limit, because the larger drivers of AR1 add about 4.5 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR1
+     - OP1dB at slow_hot over 8 fixed seeds spanned 3.94 to 5.07 dBm, two
+       seeds below 4 dBm, while the mismatch rows ran at typical only. The
+       stage 1 mirror ratio spanned 3.52 to 5.21 over the same seeds, on a
+       single reference instance.
+     - blocks a requirement
+     - Each mismatch row runs where its figure is worst. Stage 1 has 6
+       units on 2 references (IREF1 1.5 mA) and stage 2 12 units on its 2
+       references (doc/notes/slow-hot-op1db-mismatch.md).
+     - op1db_mismatch at slow_hot: 4.72 to 5.35 dBm over the 8 seeds,
+       4.88 dBm nominal (signoff sim compress --corner slow_hot
+       --samples 8)
+   * - AR2
+     - The VD resistor carried both drivers' current through 6 contacts at
+       each end and 1.96 um of Metal1, 5 to 10 times the kit's density.
+     - blocks a requirement (wear-out open)
+     - make layout prints every drawn DC path with its current at the fast
+       corners' 1-dB input and its ratio to the kit's limit, and fails
+       above 1. The VD resistor is rsil 31 by 26.33 um with 91 contacts an
+       end (doc/notes/current-densities.md).
+     - make layout: worst ratio 0.938 (the stage 1 bias line's Via2 stack)
+       on the drawing of commit f83ce14
+   * - AR3
+     - Each unit's collector left through a 0.6 um Metal1 strap at 1.2 mA,
+       and IREF3 ran 2.25 mA up a 0.9 um Metal3 lane and 3 mA along a
+       1.5 um Metal4 track.
+     - blocks a requirement (wear-out open)
+     - As AR2. The collector straps cover the kit cell's 1.85 um strip, a
+       3 um Metal3 tee feeds both lower references and the track is 2.5 um.
+       The output feedback resistor, which carries DC, was widened too.
+     - make layout, as AR2
+   * - AR4
+     - The output choke's 7.5 ohm winding on 700 pH cannot carry 43 mA,
+       and with the metal's temperature coefficient the same winding put the
+       collector at 1.591 V at fast_cold and OP1dB at 4.03 dBm at slow_hot.
+     - blocks a requirement
+     - Every coil is a TopMetal2 spiral sized for its current
+       (tables/coils.md) with 3800 ppm/K in the model. The drop is a
+       6.0 ohm rppd in the core between VCC and VO, 63 um wide for its
+       contacts, bypassed at VO, and the output line is 82 degrees
+       (doc/notes/output-choke-winding.md).
+     - vce_peak: 1.551 V at fast_cold and 1.517 V at fast_hot;
+       vce_peak_mismatch at fast_hot 1.512 to 1.525 V over the 8 seeds
+       (signoff sim compress); the datasheet's coil table
+   * - AR5
+     - The wakeup bench powered down for 25 ns, so the bypass fault at
+       100 pF woke in 16 to 23 ns and went uncaught.
+     - likely to pass a slip
+     - PD is held 1 us with the tone off before the enable, and the model
+       bench's wake-up run does the same.
+     - wakeup: 7.37 ns at typical, 10.30 ns at slow_cold; the bypass fault
+       never enters the 1 dB band within the run at typical and slow_cold
+       (doc/notes/wakeup-long-power-down.md, extracted core of commit
+       7ea4a49)
+   * - AR6
+     - Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the
+       collector peaked above 1.6 V at some phases.
+     - weakens margin (no row)
+     - make ruggedness records the collector peak and output power at
+       eight phases at each fast corner, and the datasheet gives the
+       rating. The target of 1.6 V at every phase is not met
+       (doc/notes/vswr-collector-peak.md).
+     - make ruggedness; datasheet section 11
+   * - AR7
+     - CI took 62 to 65 minutes on 8 cores against its 30-minute aim.
+     - weakens margin (CI time)
+     - Idles run with the tone off under a 250 ps TMAX, the model bench's
+       staircase starts enabled with 1.25 ns steps, and the bypass fault
+       is caught on the wakeup bench.
+     - CI wall time in README.md

@@ -30,9 +30,9 @@ stepping path of this netlist is fragile.
 Both configurations set itl1=3000 and itl2=3000 in their simulator options.
 They raise only the iteration limits of the DC solve, so a solution found
 with the defaults is unchanged. With them, the operating point of every
-deck that signoff sim had written for this design (59 decks: sparam at the
-five corners, compress at five corners with 8 seeds at slow_hot and at
-fast_hot, supply with 8 seeds at typical, wakeup, burst) converged with no
-transient fallback, run as an operating point alone. A larger gmin or a
+deck that signoff sim had written for this design and two of its faults
+converged with no transient fallback, run as an operating point alone: 59
+decks of sparam, compress, supply, startup, wakeup and burst, among them
+8 seeds of compress at slow_hot and at fast_hot and 14 seeds of supply. A larger gmin or a
 shunt at every node would also have converged, but both add leakage to the
 power-down current.
