@@ -333,24 +333,24 @@ The table below gives the output power and collector peak at each phase of
 the fast corners, with the load that RFOUT sees at 27 GHz.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 9394d4d on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit f8db998 on the extracted core; make ruggedness rewrites it.
 
 ===========  ============  ===================  =====================  ====================  ======================
 Phase (deg)  Load (ohm)    fast_hot Pout (dBm)  fast_hot Vce peak (V)  fast_cold Pout (dBm)  fast_cold Vce peak (V)
 ===========  ============  ===================  =====================  ====================  ======================
-0            100.0 + j0.0  7.63                 1.514                  7.02                  1.503
-45           69.5 + j36.8  7.75                 1.400                  7.18                  1.398
-90           40.0 + j30.0  8.32                 1.338                  7.75                  1.344
-135          28.1 + j14.9  9.10                 1.464                  8.53                  1.466
-180          25.0 + j0.0   9.54                 1.664                  8.93                  1.650
-225          28.1 - j14.9  9.26                 1.768                  8.64                  1.740
-270          40.0 - j30.0  8.58                 1.735                  7.95                  1.707
-315          69.5 - j36.8  7.94                 1.633                  7.32                  1.611
+0            100.0 + j0.0  7.35                 1.466                  7.33                  1.500
+45           69.5 + j36.8  7.50                 1.360                  7.50                  1.397
+90           40.0 + j30.0  8.12                 1.315                  8.13                  1.351
+135          28.1 + j14.9  8.97                 1.474                  8.97                  1.507
+180          25.0 + j0.0   9.43                 1.649                  9.41                  1.682
+225          28.1 - j14.9  9.13                 1.731                  9.08                  1.760
+270          40.0 - j30.0  8.36                 1.678                  8.31                  1.706
+315          69.5 - j36.8  7.67                 1.576                  7.63                  1.607
 ===========  ============  ===================  =====================  ====================  ======================
 
-The drive was -5.29 dBm at fast_hot and -9.31 dBm at fast_cold. The worst
-collector peak is 1.768 V, at fast_hot and 225 degrees. It exceeds 1.6 V at
-8 of the 16 phases, so a 2:1 VSWR load at every phase does not keep the
+The drive was -8.03 dBm at fast_hot and -11.39 dBm at fast_cold. The worst
+collector peak is 1.760 V, at fast_cold and 225 degrees. It exceeds 1.6 V at
+7 of the 16 phases, so a 2:1 VSWR load at every phase does not keep the
 collector within 1.6 V.
 
 .. ruggedness end

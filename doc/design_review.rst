@@ -356,7 +356,9 @@ The resized design departs from the plan in one place. The plan's target of
        eight phases at each fast corner, and the datasheet gives the
        rating. The target of 1.6 V at every phase is not met
        (doc/notes/vswr-collector-peak.md).
-     - make ruggedness; datasheet section 11
+     - make ruggedness of commit f8db998: worst 1.760 V at fast_cold and
+       225 degrees, above 1.6 V at 7 of 16 phases (180 to 315 degrees);
+       datasheet section 11
    * - AR7
      - CI took 62 to 65 minutes on 8 cores against its 30-minute aim.
      - weakens margin (CI time)
