@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit c398bb6 on a clean clone, in which every row
+run, the CI run of commit 0b72291 on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9 are written from its run
@@ -70,16 +70,16 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
 =========  ================  =======================  =====================
-typical    3.68              0.85                     1.93
-slow_hot   3.68              1.34                     3.11
-slow_cold  3.84              1.28                     3.10
-fast_hot   3.50              0.72                     1.46
-fast_cold  3.69              0.61                     1.32
+typical    4.19              0.96                     2.20
+slow_hot   4.18              1.50                     3.59
+slow_cold  4.34              1.43                     3.52
+fast_hot   3.99              0.81                     1.73
+fast_cold  4.21              0.69                     1.50
 =========  ================  =======================  =====================
 
 .. pd pin end
@@ -136,32 +136,32 @@ command (the buffer's input edge) to the last entry into the 1 dB band
 around the gain before PD was asserted.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
 
-==================  ==================  =============================  =========  =========  ========  =========
-Row                 Limit               typical                        slow_hot   slow_cold  fast_hot  fast_cold
-==================  ==================  =============================  =========  =========  ========  =========
-s21_27g             >= 10 dB            16.41                          13.19      16.2       15.46     18.91
-s21_band            >= 7 dB             15.78                          12.24      15.28      15.11     18.55
-s11_band            <= -7 dB            -12.52                         -11.49     -12.1      -12.08    -12.64
-s22_band            <= -5 dB            -9.048                         -9.161     -9.806     -8.339    -8.959
-mu                  >= 1                1.053                          1.048      1.049      1.058     1.058
-op1db               >= 4 dBm            6.908                          4.181      5.018      9.043     8.439
-vce_peak            <= 1.6 V            1.356                          1.155      1.191      1.555     1.542
-startup             <= 1 mV             0.0009005                      0.0002727  0.0001067  0.002162  0.002056
-wakeup              <= 50 ns            7.148                          8.407      9.111      5.407     6
-pd_current          <= 2 uA                                            0.04353               0.02551
-quiescent           <= 60 mW            49.43
-function_typical    >= 10 dB            16.25
-function            >= 10 dB            16.25                          12.99      15.96      15.39     18.77
-model_gain          <= 0.5 dB           0.01885                        0.02582    0.02003    0.02002   0.03884
-s21_27g_mismatch    >= 10 dB            15.99 to 17.72 over 8 samples
-op1db_mismatch      >= 4 dBm            6.627 to 7.699 over 8 samples
-vce_peak_mismatch   <= 1.6 V            1.348 to 1.383 over 8 samples
-quiescent_mismatch  <= 60 mW            47.08 to 52.62 over 8 samples
-pae                 >= 12 % (stretch)   8.143
-op1db_stretch       >= 7 dBm (stretch)  6.908
-==================  ==================  =============================  =========  =========  ========  =========
+==================  ==================  =============================  =============================  =========  =============================  =========
+Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
+==================  ==================  =============================  =============================  =========  =============================  =========
+s21_27g             >= 10 dB            18.64                          15.09                          18.23      17.94                          21.31
+s21_band            >= 7 dB             17.73                          13.92                          17.09      17.32                          20.69
+s11_band            <= -7 dB            -12.09                         -10.46                         -11.08     -12.81                         -13.29
+s22_band            <= -5 dB            -8.856                         -8.854                         -9.49      -8.207                         -8.863
+mu                  >= 1                1.053                          1.048                          1.049      1.058                          1.058
+op1db               >= 4 dBm            7.441                          4.882                          5.859      8.848                          8.832
+vce_peak            <= 1.6 V            1.344                          1.127                          1.183      1.517                          1.551
+startup             <= 1 mV             0.000898                       0.0001744                      6.986e-05  0.002157                       0.002061
+wakeup              <= 50 ns            7.37                           9.444                          10.3       5.519                          6.111
+pd_current          <= 2 uA                                            0.05292                                   0.02916
+quiescent           <= 60 mW            53.68
+function_typical    >= 10 dB            18.41
+function            >= 10 dB            18.41                          14.85                          17.94      17.79                          21.08
+model_gain          <= 0.5 dB           0.0465                         0.003541                       0.04498    0.01418                        0.1052
+s21_27g_mismatch    >= 10 dB                                           15 to 15.88 over 8 samples
+op1db_mismatch      >= 4 dBm                                           4.717 to 5.351 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                     1.512 to 1.525 over 8 samples
+quiescent_mismatch  <= 60 mW            51.24 to 58.09 over 8 samples
+pae                 >= 12 % (stretch)   8.514
+op1db_stretch       >= 7 dBm (stretch)  7.441
+==================  ==================  =============================  =============================  =========  =============================  =========
 
 .. characteristics end
 
@@ -215,16 +215,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    16.25   12.78       0.959  2.838     3.68      36.4     0.019            7.15                    7.37
-slow_hot   12.98   9.65        1.009  3.203     3.68      33.8     0.026            8.44                    8.85
-slow_cold  16.02   10.70       0.971  3.530     3.84      32.4     0.020            9.11                    9.52
-fast_hot   15.31   15.14       0.951  2.098     3.50      38.5     0.020            5.37                    5.44
-fast_cold  18.73   13.55       1.051  2.427     3.69      38.2     0.039            6.00                    6.11
+typical    18.54   11.13       1.243  2.891     4.19      39.4     0.046            7.37                    7.63
+slow_hot   15.03   9.53        1.080  3.579     4.18      36.5     0.004            9.44                    9.85
+slow_cold  18.12   9.52        1.248  3.995     4.34      35.0     0.045            10.30                   10.70
+fast_hot   17.90   13.86       1.036  2.123     3.99      42.0     0.014            5.52                    5.59
+fast_cold  21.18   12.25       1.352  2.442     4.21      41.8     0.105            6.11                    6.26
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -281,16 +281,16 @@ current that each choke carries at each corner, without drive, is given
 below from the sparam bench's operating point.
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit c398bb6; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
 
 =========  ========  ========  ========
 Corner     Lc1 (mA)  Lc2 (mA)  Lc3 (mA)
 =========  ========  ========  ========
-typical    2.97      7.65      25.82
-slow_hot   2.76      7.07      23.97
-slow_cold  2.63      6.78      22.95
-fast_hot   3.16      8.16      27.48
-fast_cold  3.15      8.15      27.15
+typical    4.44      9.05      25.82
+slow_hot   4.13      8.35      23.90
+slow_cold  3.94      8.02      22.92
+fast_hot   4.73      9.65      27.50
+fast_cold  4.71      9.63      27.26
 =========  ========  ========  ========
 
 .. coil currents end

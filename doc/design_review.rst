@@ -122,7 +122,8 @@ the covering run.
        step on the RF benches and about 24 compress steps.
      - CI wall time in README.md. The model bench took about 10 minutes a
        corner in the CI run of commit c398bb6, and that run took 65 minutes,
-       over the 30-minute aim, most of the excess in the planted faults
+       over the 30-minute aim, most of the excess in the planted faults.
+       The CI run of commit 0b72291 took 34.2 minutes (AR7)
    * - DR12
      - At enable about 40 mA rises within nanoseconds through the 0.5 nH
        feed, so VCC droops near 50 mV and the reference sources lose
@@ -144,9 +145,11 @@ named there come from the extracted core unless the row says schematic.
 
 The drawn core departs from the plan in four places, each with its note
 under doc/notes. The output stage sees about 11 ohm rather than 6.8 ohm,
-through a 21.5 ohm line of 86 degrees, and its choke is 700 pH with a
-7.5 ohm winding, whose drop of the DC current that rises under drive holds
-the collector peak at the fast corners. The power-down switches have 55 um
+through a 21.5 ohm line of 86 degrees, and its choke was 700 pH with a
+7.5 ohm winding, whose drop of the DC current that rises under drive held
+the collector peak at the fast corners. That winding could not be built,
+and section 4 (AR4) moved the drop into a drawn rppd resistor and the line
+to 82 degrees. The power-down switches have 55 um
 fingers, because the extraction makes a device of every finger. VCC and GND
 enter along the bottom edge only. The bias nodes are read at the IREF pins,
 because the extracted core's inner nets cannot be probed through clevra_pa.
@@ -344,10 +347,11 @@ The resized design departs from the plan in one place. The plan's target of
      - likely to pass a slip
      - PD is held 1 us with the tone off before the enable, and the model
        bench's wake-up run does the same.
-     - wakeup: 7.37 ns at typical, 10.30 ns at slow_cold; the bypass fault
-       never enters the 1 dB band within the run at typical and slow_cold
-       (doc/notes/wakeup-long-power-down.md, extracted core of commit
-       7ea4a49)
+     - wakeup: 7.37 to 10.30 ns over the corners; the bypass fault wakes
+       in 51.9 to 76.3 ns and fails the row at every corner (CI run of
+       commit 0b72291). The run goes on 100 ns past the enable, because
+       signoff counts a band never entered as no value, which catches no
+       fault
    * - AR6
      - Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the
        collector peaked above 1.6 V at some phases.
@@ -365,4 +369,6 @@ The resized design departs from the plan in one place. The plan's target of
      - Idles run with the tone off under a 250 ps TMAX, the model bench's
        staircase starts enabled with 1.25 ns steps, and the bypass fault
        is caught on the wakeup bench.
-     - CI wall time in README.md
+     - CI wall time in README.md: 34.2 minutes for the CI run of commit
+       0b72291, of which the bypass fault's wake-up runs took most of the
+       12.5 minutes of faults, still over the 30-minute aim

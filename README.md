@@ -62,13 +62,15 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit c398bb6 on a clean
-clone, at the five corners and over 8 fixed mismatch seeds at typical. Every
-figure of that run comes from the extracted core between its lumped coils and
-lines, with the drawn wiring's series R and L in clevra_pa, except model_gain,
-which compares the Verilog-A model with a transistor run of the extracted
-core. signoff's own table labels these figures "schematic" in a configuration
-of kind models, but its netlists are the extraction, and the extracted S21 of
+`signoff run signoff/clevra.toml`, the CI run of commit 0b72291 on a clean
+clone, at the five corners, with 8 fixed mismatch seeds at the corner where
+each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot for the
+collector peak, typical for the quiescent power). Every figure of that run
+comes from the extracted core between its lumped coils and lines, with the
+drawn wiring's series R and L in clevra_pa, except model_gain, which
+compares the Verilog-A model with a transistor run of the extracted core.
+signoff's own table labels these figures "schematic" in a configuration of
+kind models, but its netlists are the extraction, and the extracted S21 of
 `signoff run signoff/clevra_core.toml` in the same CI run equals the s21_27g
 row at every corner. The worst figure is the one nearest its limit, with the
 corner or sample where it fell, and the margin is its distance from the
@@ -76,55 +78,63 @@ limit. The datasheet gives every corner.
 
 | Row | Limit | Typical | Worst (where) | Margin | Status |
 |---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 16.41 dB | 13.19 dB (slow_hot) | 3.19 dB | met |
-| s21_band | >= 7 dB | 15.78 dB | 12.24 dB (slow_hot) | 5.24 dB | met |
-| s11_band | <= -7 dB | -12.52 dB | -11.49 dB (slow_hot) | 4.49 dB | met |
-| s22_band | <= -5 dB | -9.05 dB | -8.34 dB (fast_hot) | 3.34 dB | met |
+| s21_27g | >= 10 dB | 18.64 dB | 15.09 dB (slow_hot) | 5.09 dB | met |
+| s21_band | >= 7 dB | 17.73 dB | 13.92 dB (slow_hot) | 6.92 dB | met |
+| s11_band | <= -7 dB | -12.09 dB | -10.46 dB (slow_hot) | 3.46 dB | met |
+| s22_band | <= -5 dB | -8.86 dB | -8.21 dB (fast_hot) | 3.21 dB | met |
 | mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
-| op1db | >= 4 dBm | 6.91 dBm | 4.18 dBm (slow_hot) | 0.18 dB | met |
-| vce_peak | <= 1.6 V | 1.356 V | 1.555 V (fast_hot) | 45 mV | met |
+| op1db | >= 4 dBm | 7.44 dBm | 4.88 dBm (slow_hot) | 0.88 dB | met |
+| vce_peak | <= 1.6 V | 1.344 V | 1.551 V (fast_cold) | 49 mV | met |
 | startup | <= 1 mV | 0.0009 mV | 0.0022 mV (fast_hot) | 1.0 mV | met |
-| wakeup | <= 50 ns | 7.15 ns | 9.11 ns (slow_cold) | 40.9 ns | met |
-| pd_current | <= 2 uA | held at 85 C only | 0.044 uA (slow_hot) | 1.96 uA | met |
-| quiescent | <= 60 mW | 49.4 mW | 49.4 mW (typical) | 10.6 mW | met |
-| function_typical | >= 10 dB | 16.25 dB | 16.25 dB (typical) | 6.25 dB | met |
-| function | >= 10 dB | 16.25 dB | 12.99 dB (slow_hot) | 2.99 dB | met |
-| model_gain | <= 0.5 dB | 0.019 dB | 0.039 dB (fast_cold) | 0.46 dB | met |
-| s21_27g_mismatch | >= 10 dB | 15.99 to 17.72 dB | 15.99 dB (sample 4) | 5.99 dB | met |
-| op1db_mismatch | >= 4 dBm | 6.63 to 7.70 dBm | 6.63 dBm (sample 6) | 2.63 dB | met |
-| vce_peak_mismatch | <= 1.6 V | 1.348 to 1.383 V | 1.383 V (sample 3) | 217 mV | met |
-| quiescent_mismatch | <= 60 mW | 47.1 to 52.6 mW | 52.6 mW (sample 3) | 7.4 mW | met |
-| pae (stretch) | >= 12 % | 8.1 % | 8.1 % (typical) | -3.9 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 6.91 dBm | 6.91 dBm (typical) | -0.09 dB | missed, gates nothing |
+| wakeup | <= 50 ns | 7.37 ns | 10.30 ns (slow_cold) | 39.7 ns | met |
+| pd_current | <= 2 uA | held at 85 C only | 0.053 uA (slow_hot) | 1.95 uA | met |
+| quiescent | <= 60 mW | 53.7 mW | 53.7 mW (typical) | 6.3 mW | met |
+| function_typical | >= 10 dB | 18.41 dB | 18.41 dB (typical) | 8.41 dB | met |
+| function | >= 10 dB | 18.41 dB | 14.85 dB (slow_hot) | 4.85 dB | met |
+| model_gain | <= 0.5 dB | 0.046 dB | 0.105 dB (fast_cold) | 0.39 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 15.00 dB (slow_hot, sample 2) | 5.00 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.72 dBm (slow_hot, sample 2) | 0.72 dB | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot | 1.525 V (fast_hot, sample 2) | 75 mV | met |
+| quiescent_mismatch | <= 60 mW | 51.2 to 58.1 mW | 58.1 mW (sample 4) | 1.9 mW | met |
+| pae (stretch) | >= 12 % | 8.5 % | 8.5 % (typical) | -3.5 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.44 dBm | 7.44 dBm (typical) | 0.44 dB | met, gates nothing |
 
-The slow_hot corner sets the margin of most rows, because its gain is 3 dB
-below typical. OP1dB at slow_hot keeps only 0.18 dB over its limit. The
-output line and choke trade OP1dB at slow_hot against the collector peak at
-fast_hot (doc/notes/output-choke-extracted.md). The wake-up is timed from the
-PD command, the buffer's input edge, to the last entry into the 1 dB band
-around the gain before PD was asserted, with the run going on 61 ns after
-the enable. The model's gain error is the worst difference on drive steps
-that the fit did not see, from small signal to the transistors' 1-dB input.
+The slow_hot corner sets the margin of most rows, because its gain is 3.5 dB
+below typical. OP1dB there is 4.88 dBm nominal and 4.72 to 5.35 dBm over the
+8 seeds, with stage 1 on 2 reference units and both drivers enlarged for it
+(doc/notes/slow-hot-op1db-mismatch.md). The collector peak is highest at
+fast_cold, where the choke winding's drop is lowest, and the drop resistor
+at VO keeps it 49 mV under its limit (doc/notes/output-choke-winding.md).
+The quiescent power over mismatch keeps 1.9 mW under its limit, and misses
+the plan's 57 mW target on two seeds. The wake-up is timed from the PD
+command, the buffer's input edge, to the last entry into the 1 dB band
+around the gain before PD was asserted, after 1 us of power-down with the
+tone off, and the run goes on 100 ns after the enable. The model's gain
+error is the worst difference on drive steps that the fit did not see, from
+small signal to the transistors' 1-dB input. The 27 GHz transients run in
+0.5 ps steps, where OP1dB and the collector peak agree with 0.25 ps
+(doc/notes/transient-step.md).
 
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
-error, an LVS match, and S21 at 27 GHz of 13.19 to 18.91 dB on the extracted
+error, an LVS match, and S21 at 27 GHz of 15.09 to 21.31 dB on the extracted
 core. Four faults are planted, each a patch under tests/faults that the
-sign-off applies to a copy and, for the circuit faults, remakes the GDS from.
+sign-off applies to a copy and, for the circuit faults, remakes the GDS
+from. Every one is caught.
 
 | Fault | Row that catches it | Figure with the fault |
 |---|---|---|
-| stage 3 series switch drawn as an NMOS | function_typical | burst gain -5.96 dB at typical |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 3.74 to 9.03 dB, every corner |
-| stage 2 bias bypass drawn at ten times its value | none, listed in signoff/pending | wake-up 16.1 to 23.3 ns |
+| stage 3 series switch drawn as an NMOS | function_typical | burst gain -4.05 dB at typical |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 7.02 to 12.31 dB, below 10 dB at 3 corners |
+| stage 2 bias bypass drawn at ten times its value | wakeup | wake-up 51.9 to 76.3 ns at every corner |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | port E3 lacks one emitter |
 
-The feedback fault moves the model's fitted gain from 16.25 dB to 6.54 dB at
-typical (signoff sim of the model bench on the patched core). The bypass
-fault is not caught: after the bench's 25 ns of power-down the shunt switch
-has emptied only part of the 100 pF, so the slip woke in 16.1 to 23.3 ns
-over the five corners in the same CI run, inside the 50 ns limit. It stays in the sign-off as a listed miss. The drawn core does
-not depend on the power-down's length: 100 ns of power-down gave 7.19 ns
-against 7.15 ns at typical (doc/design_review.rst, section 3).
+The feedback fault moves the model's fitted gain from 18.54 dB to 9.95 dB at
+typical (signoff sim of the model bench on a patched copy of commit 0b72291).
+Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the collector
+peaks at up to 1.760 V (fast_cold, 225 degrees) and stays within 1.6 V at 9
+of 16 phases (`make ruggedness` of commit f8db998, datasheet section 11).
+No row of the specification holds this, and the plan's target of 1.6 V at
+every phase is not met.
 
 ## 4. Layout
 
@@ -197,17 +207,16 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit c398bb6 on a clean clone, with an empty HOME, took
-64.7 minutes of wall time on this machine's 8 cores, against the 30-minute
-aim. The specification rows took 34 minutes, of which the model bench (about
-10 minutes a corner) started last, and the three circuit faults 25 minutes,
-most of it the bias bypass fault's five wake-up runs. The drawn core's
-configuration took 3 minutes. A second clean-clone run, of commit 0018e8a,
-took 61.8 minutes and gave the same figures. A 2-core machine was not tried.
-`make` on a fresh clone of commit 8767e13, with an empty HOME, took
-5.5 minutes of wall time on the same machine, most of it the six benches
-side by side on the extracted core. `make` has not been timed since the
-model bench joined them, which alone took about 10 minutes a corner in CI.
+The CI run of commit 0b72291 on a clean clone, with an empty HOME, took
+34.2 minutes of wall time on this machine's 8 cores, against the 30-minute
+aim and the 62 to 65 minutes of the earlier runs. The specification rows
+took 19.1 minutes and the three circuit faults 12.5 minutes, of which the
+bias bypass fault's five wake-up runs, each 100 ns past the enable with the
+tone on, took most. The drawn core's configuration took under 2 minutes and
+the tests 1 minute. A 2-core machine was not tried. `make` was not timed on
+this design; on a fresh clone of commit 8767e13 it took 5.5 minutes, before
+the model bench joined its benches. `make ruggedness` took about 18 minutes
+on the same machine.
 
 ## 6. Tree
 

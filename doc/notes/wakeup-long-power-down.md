@@ -23,7 +23,8 @@ long one (table below).
 
 The wakeup bench now holds PD for 1006 ns. The tone is off from 4.5 ns to
 1005 ns, 5 ns before the enable, and a TMAX of 250 ps lets the idle run in
-about 4000 steps. The run ends 61 ns after the enable. clevra/wakeup.py
+about 4000 steps. The run ended 61 ns after the enable at first, and now
+ends 100 ns after it (see the last paragraph). clevra/wakeup.py
 refuses a power-down shorter than 1 us and a tone that is not at its
 reference amplitude from 2 ns before the enable to the end of the record.
 
@@ -43,9 +44,9 @@ With the fault applied to a copy of the tree and the core rebuilt by `make
 layout`, the same bench at typical and slow_cold never reached the 1 dB
 band. When the run ended, the gain was still 1.80 dB below settled at
 typical and 26.8 dB below at slow_cold, with VB2 at 837 mV of 862 mV and
-738 mV of 906 mV. The measurement fails, so the fault is caught by the
-wakeup row. A copy of the bench that runs on to 150 ns after the enable,
-on the same patched copy, read 62.9 ns at typical and 76.3 ns at slow_cold.
+738 mV of 906 mV. The measurement fails on such a run. A copy of the
+bench that runs on to 150 ns after the enable, on the same patched copy,
+read 62.9 ns at typical and 76.3 ns at slow_cold.
 
 The model bench fitted its wake-up time constant after the same 25 ns of
 power-down, which at slow_cold would have left it 0.8 ns faster than the
@@ -58,3 +59,10 @@ deck with a 250 ps TMAX put the 1-dB input at typical at -8.00 dBm against
 are 1.25 ns long, because within the former 2 ns steps the gain moved by at
 most 0.016 dB from 0.2 ns after each ramp (signoff sim model at typical,
 extracted core, with the staircase still in 2 ns steps).
+
+signoff counts a bench whose measurement fails as giving no value, which
+catches no fault, so the run now goes on 100 ns past the enable and the
+slow wake-up is timed. On the resized design the bypass fault woke in 51.9
+to 76.3 ns over the five corners and failed the wakeup row at each, and the
+drawn core woke in 5.52 to 10.30 ns (CI run of commit 0b72291, extracted
+core).
