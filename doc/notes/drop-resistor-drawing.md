@@ -3,7 +3,7 @@
 ## Seen
 
 The first drawing of the output choke's drop resistor Xrdrop (rppd 63 by
-1.194 um, commit f83ce14 in progress) failed the kit's DRC with off-grid
+1.194 um), made before commit f83ce14, failed the kit's DRC with off-grid
 errors at both of its ends. After that was mended, the TopMetal2 rule for
 wide parallel lines (TM2.bR) flagged the two TopMetal2 straps that run side
 by side to the resistor's VCC and VO ends.
