@@ -1187,7 +1187,18 @@ def report(stages, blocks, drawn):
 # output stage reached 1.37 times its nominal 27 mA at the 1-dB input and the
 # two drivers together 1.55 times their 10.5 mA, stage 2 the most.
 
-IREF  = {1: 1.5e-3, 2: 1.5e-3, 3: 3.0e-3}    # A into each IREF pin
+def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
+    found = re.search(pattern, text, re.MULTILINE)
+    if found is None:
+        sys.exit(f"clevra_core: {deck} has no {what}")
+    return float(found.group(1))
+
+
+# The IREF pins carry what the tile's mirrors of benches/fixture.sp deliver.
+with open(os.path.join(ROOT, "benches", "fixture.sp")) as fixture:
+    FIXTURE = fixture.read()
+IREF  = {stage: 1e-3 * deck_value(FIXTURE, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$", f"iref{stage} in mA",
+                                  "benches/fixture.sp") for stage in (1, 2, 3)}   # A into each IREF pin
 DRIVE = {1: 1.7, 2: 1.7, 3: 1.6}             # DC current at the 1-dB input over the quiescent current
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
 
@@ -1240,13 +1251,6 @@ FEEDBACK = {"fb2_res": (2, 1), "fb3_res": (3, 2)}
 def resistance(kind, width, length):
     sheet_ohm, added, end = RESISTOR[kind]
     return sheet_ohm * length / (width + added) + 2 * end / width
-
-
-def deck_value(text, pattern, what):
-    found = re.search(pattern, text, re.MULTILINE)
-    if found is None:
-        sys.exit(f"clevra_core: spice/clevra_pa.sp has no {what}")
-    return float(found.group(1))
 
 
 def feedback_currents():
