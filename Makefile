@@ -26,9 +26,9 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # Benches at one corner, nominal only
-# The benches run side by side, one a core. signoff sim exits non-zero on a
-# missed row, so every bench runs and the table below tells which figures are
-# missing or missed.
+# The benches run side by side, one a core, and each prints the summary and
+# row lines of its signoff sim. signoff sim exits non-zero on a missed row, so
+# every bench runs, and a bench whose log has no summary line shows its tail.
 benches: venv layout model
 	@mkdir -p build/benches
 	@for bench in $(BENCHES); do \
@@ -37,10 +37,9 @@ benches: venv layout model
 	done; wait
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(CORNER)"; \
-	  grep "^$$bench $(CORNER):" build/benches/$$bench.$(CORNER).log || tail -5 build/benches/$$bench.$(CORNER).log; \
+	  grep -E "^($$bench $(CORNER):|row )" build/benches/$$bench.$(CORNER).log \
+	    || tail -5 build/benches/$$bench.$(CORNER).log; \
 	done
-	@echo
-	@$(PY) -m clevra.results build/benches $(CORNER) --config signoff/clevra.toml
 
 # Device tables
 tables: venv

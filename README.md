@@ -187,7 +187,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment, draws the core, runs every bench once at the typical corner on the extracted core (nominal, no mismatch, one bench a core) and prints the results table |
+| `make` | creates the Python environment, draws the core, runs every bench once at the typical corner on the extracted core (nominal, no mismatch, one bench a core) and prints the summary and row lines that `signoff sim` gives for each |
 | `make check` | runs the tests, draws the core, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
 | `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
 | `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
