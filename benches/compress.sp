@@ -39,25 +39,33 @@ Rload  rfout  0      50
 
 * The output array's current is read on its collector bus outside the core,
 * shared by its 36 units, because the extracted core renumbers its devices.
+* Each driver's collector is read against its own emitter port, as the
+* output's is, and each choke's current is its winding's.
 * The run keeps 0.5 ps steps: at 1 ps, gear integration read OP1dB at
 * slow_hot 0.1 dB high and the collector peak at fast_cold 19 mV high, against
 * runs at 0.5 and 0.25 ps that agree within 0.01 dB and 4 mV.
 .control
-save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e3) v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
-save i(l.xdut.lc3w)
+save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
+save v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
+save i(l.xdut.lc3w) i(l.xdut.xlc1.lw) i(l.xdut.xlc2.lw) i(l.xdut.xlc3.lw)
 tran 0.5p 29.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src    = v(gen)
 let out    = v(rfout)
 let vce    = v(xdut.c3) - v(xdut.e3)
+let vce1   = v(xdut.c1) - v(xdut.e1)
+let vce2   = v(xdut.c2) - v(xdut.e2)
 let c1     = v(xdut.c1)
 let c2     = v(xdut.c2)
 let icunit = -i(l.xdut.lc3w)/36
+let lc1    = -i(l.xdut.xlc1.lw)
+let lc2    = -i(l.xdut.xlc2.lw)
+let lc3    = -i(l.xdut.xlc3.lw)
 let vcc    = v(vccpin)
 let isup   = i(vicc) + i(viref1) + i(viref2) + i(viref3)
 set wr_singlescale
 set wr_vecnames
-wrdata compress.dat src out vce c1 c2 icunit vcc isup
+wrdata compress.dat src out vce vce1 vce2 c1 c2 icunit lc1 lc2 lc3 vcc isup
 .endc
 .end

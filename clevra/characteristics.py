@@ -34,11 +34,12 @@ PIN_COLUMNS = [
     ("pd_fall_ns",   "fall, 90 to 10 % (ns)",   "{:.2f}"),
 ]
 
-# Coils that carry DC, with the sparam figure of their current
+# Coils that carry DC: the sparam figure of their current at rest and the
+# compress figure at the 1-dB input
 DC_COLUMNS = [
-    ("ic1_ma", "Lc1 (mA)"),
-    ("ic2_ma", "Lc2 (mA)"),
-    ("ic3_ma", "Lc3 (mA)"),
+    ("Lc1", "ic1_ma", "ilc1_1db_ma"),
+    ("Lc2", "ic2_ma", "ilc2_1db_ma"),
+    ("Lc3", "ic3_ma", "ilc3_1db_ma"),
 ]
 
 
@@ -85,10 +86,11 @@ def read_fits(root):
     return fits
 
 
-def read_printed(root, bench, names):
+def read_printed(root, bench, names, log="run.log"):
+    """Figures that a deck (run.log) or its post script (post.log) printed at each corner."""
     printed = {}
     for corner in CORNERS:
-        path = corner_folder(root, bench, corner) / "run.log"
+        path = corner_folder(root, bench, corner) / log
         try:
             text = path.read_text(errors="replace")
         except FileNotFoundError:
@@ -165,9 +167,16 @@ def corner_table(fits, columns):
     return grid(["Corner", *(heading for _, heading, _ in columns)], rows)
 
 
-def dc_table(printed):
-    rows = [[corner] + [f"{printed[corner][key]:.2f}" for key, _ in DC_COLUMNS] for corner in CORNERS]
-    return grid(["Corner", *(heading for _, heading in DC_COLUMNS)], rows)
+def dc_table(rest, driven):
+    headings, rows = ["Corner"], []
+    for coil, _, _ in DC_COLUMNS:
+        headings += [f"{coil} rest (mA)", f"{coil} 1 dB (mA)"]
+    for corner in CORNERS:
+        cells = [corner]
+        for _, rest_key, driven_key in DC_COLUMNS:
+            cells += [f"{rest[corner][rest_key]:.2f}", f"{driven[corner][driven_key]:.2f}"]
+        rows.append(cells)
+    return grid(headings, rows)
 
 
 # ----------------------------------------------------------------------------
@@ -196,7 +205,9 @@ def main(arguments=None):
             "characteristics": characteristics_table(read_limits(), read_values(options.run_root)),
             "model": corner_table(fits, MODEL_COLUMNS),
             "pd pin": corner_table(fits, PIN_COLUMNS),
-            "coil currents": dc_table(read_printed(options.run_root, "sparam", [key for key, _ in DC_COLUMNS])),
+            "coil currents": dc_table(read_printed(options.run_root, "sparam", [key for _, key, _ in DC_COLUMNS]),
+                                      read_printed(options.run_root, "compress", [key for _, _, key in DC_COLUMNS],
+                                                   "post.log")),
         }
         text = options.datasheet.read_text()
         for name, body in blocks.items():

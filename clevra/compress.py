@@ -19,7 +19,8 @@ SHORTEST_STEP  = 8      # cycles
 QUIET_FRACTION = 0.01   # of the largest step, below which the source counts as off
 COMPRESSION    = 1.0    # dB
 
-VECTORS = ("src", "out", "vce", "c1", "c2", "icunit", "vcc", "isup")
+VECTORS = ("src", "out", "vce", "vce1", "vce2", "c1", "c2", "icunit", "lc1", "lc2", "lc3", "vcc", "isup")
+CHOKES  = ("lc1", "lc2", "lc3")
 
 
 def cycle_groups(amplitudes):
@@ -63,16 +64,21 @@ def measure_step(time, signals, start, cycles, frequency=FREQUENCY):
         raise MeasurementError(f"out carries no 27 GHz tone in the step at {start * 1e9:.3f} ns")
 
     supply = window_mean(time, signals["vcc"] * signals["isup"], start, stop, frequency)
-    return {
-        "time":      start,
-        "pin_dbm":   dbm(available_power(source)),
-        "pout_dbm":  dbm(load_power(output)),
-        "vce_peak":  window_peak(time, signals["vce"], start, stop, frequency),
-        "c1_amp":    abs(fundamental(time, signals["c1"], start, cycles, frequency)),
-        "c2_amp":    abs(fundamental(time, signals["c2"], start, cycles, frequency)),
-        "icunit_ma": window_peak(time, signals["icunit"], start, stop, frequency) * 1e3,
-        "pdc":       supply,
+    figures = {
+        "time":       start,
+        "pin_dbm":    dbm(available_power(source)),
+        "pout_dbm":   dbm(load_power(output)),
+        "vce_peak":   window_peak(time, signals["vce"], start, stop, frequency),
+        "vce1_peak":  window_peak(time, signals["vce1"], start, stop, frequency),
+        "vce2_peak":  window_peak(time, signals["vce2"], start, stop, frequency),
+        "c1_amp":     abs(fundamental(time, signals["c1"], start, cycles, frequency)),
+        "c2_amp":     abs(fundamental(time, signals["c2"], start, cycles, frequency)),
+        "icunit_ma":  window_peak(time, signals["icunit"], start, stop, frequency) * 1e3,
+        "pdc":        supply,
     }
+    for choke in CHOKES:
+        figures[f"i{choke}_ma"] = window_mean(time, signals[choke], start, stop, frequency) * 1e3
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -115,16 +121,23 @@ def compression_point(steps):
     if supply <= 0:
         raise MeasurementError(f"the supply delivers {supply * 1e3:.3f} mW at the 1-dB point")
 
-    return {
+    figures = {
         "op1db_dbm":      op1db,
         "vce_peak_v":     at_point("vce_peak"),
         "pae_pct":        100 * (watts(op1db) - watts(pin_1db)) / supply,
         "pin1db_dbm":     pin_1db,
         "gain_ss_db":     gain[0],
+        "vce1_peak_v":    at_point("vce1_peak"),
+        "vce2_peak_v":    at_point("vce2_peak"),
         "c1_amp_v":       at_point("c1_amp"),
         "c2_amp_v":       at_point("c2_amp"),
         "icunit_peak_ma": at_point("icunit_ma"),
     }
+
+    # Choke currents at the 1-dB input, DC over the step
+    for choke in CHOKES:
+        figures[f"i{choke}_1db_ma"] = at_point(f"i{choke}_ma")
+    return figures
 
 
 def measure(folder):

@@ -276,9 +276,11 @@ TLout        C3, OUTL          21.5 ohm, 82 degrees                             
 
 The DC drop that holds the collector peak at 1.32 V is not in Lc3 but in
 the core's rppd resistor between VCC and VO, whose value moves by about 1 %
-over temperature where a metal winding would move by a fifth. The DC
-current that each choke carries at each corner, without drive, is given
-below from the sparam bench's operating point.
+over temperature where a metal winding would move by a fifth. The table
+below gives the DC current of each choke at each corner, at rest from the
+sparam bench's operating point and at the 1-dB input from the compress
+bench (the winding's current averaged over the step, interpolated to the
+1-dB input as OP1dB is).
 
 .. coil currents begin
 .. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.

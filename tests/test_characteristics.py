@@ -45,6 +45,10 @@ def run(root, values=None, skip_fit=None):
         sparam = spec / "sparam" / corner
         sparam.mkdir(parents=True)
         (sparam / "run.log").write_text(f"ic1_ma = {3 + index}\nic2_ma = 7.5\nic3_ma = 2.7e+01\nother text\n")
+        compress = spec / "compress" / corner
+        compress.mkdir(parents=True)
+        (compress / "post.log").write_text(f"ilc1_1db_ma = {4 + index}\nilc2_1db_ma = 8.25\n"
+                                          f"ilc3_1db_ma = 4.1e+01\nop1db_dbm = 7.1\n")
     sheet = root / "datasheet.rst"
     sheet.write_text(SHEET)
     return sheet
@@ -77,7 +81,7 @@ def test_blocks_are_written(tmp_path):
     # Model, pin and coil rows of the last corner
     model, pin, coils = [line.split() for line in text.splitlines() if line.startswith("fast_cold")]
     assert model[1] == pin[1] == "5.00"
-    assert coils[1:] == ["7.00", "7.50", "27.00"]
+    assert coils[1:] == ["7.00", "8.00", "7.50", "8.25", "27.00", "41.00"]
 
 
 def test_missing_row_fails(tmp_path):
@@ -118,3 +122,10 @@ def test_missing_current_fails(tmp_path, capsys):
     (tmp_path / "spec" / "sparam" / "fast_hot" / "run.log").write_text("ic1_ma = 3\n")
     assert characteristics.main([str(tmp_path), str(sheet)]) == 1
     assert "ic2_ma" in capsys.readouterr().err
+
+
+def test_missing_driven_current_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "compress" / "slow_hot" / "post.log").write_text("ilc1_1db_ma = 4\nilc3_1db_ma = 41\n")
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "ilc2_1db_ma" in capsys.readouterr().err

@@ -39,9 +39,14 @@ def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01)):
         "src":    source,
         "out":    output,
         "vce":    1.2 - 0.5 * output,
+        "vce1":   1.1 + 0.3 * source,
+        "vce2":   1.25 - 0.6 * envelope * np.cos(phase),
         "c1":     1.2 + 0.2 * envelope * np.cos(phase) + 0.05 * envelope * np.sin(2 * phase),
         "c2":     1.2 - 0.8 * source,
         "icunit": 0.75e-3 - 4e-3 * output,
+        "lc1":    4.5e-3 + 1e-3 * relative + 2e-3 * np.sin(phase),
+        "lc2":    9e-3 + 3e-3 * relative,
+        "lc3":    27e-3 + 12e-3 * relative + 5e-3 * np.sin(2 * phase),
         "vcc":    np.full(len(time), 1.2),
         "isup":   supply[0] + supply[1] * relative + 5e-3 * np.sin(2 * phase),
     }
@@ -88,6 +93,16 @@ def test_cubic_compressor(tmp_path):
     assert figures["c1_amp_v"] == pytest.approx(0.2 * 0.3, rel=1e-4)
     assert figures["c2_amp_v"] == pytest.approx(0.8 * 0.3, rel=1e-4)
     assert figures["icunit_peak_ma"] == pytest.approx(0.75 + 4 * peak, abs=1e-3)
+
+    # Driver collectors, one swinging up and one down, each against its own emitter
+    assert figures["vce1_peak_v"] == pytest.approx(1.1 + 0.3 * 0.3, abs=1e-4)
+    assert figures["vce2_peak_v"] == pytest.approx(1.25 + 0.6 * 0.3, abs=1e-4)
+
+    # Choke DC at the step of the 1-dB input, with the ripple averaged out
+    relative = (2 * INPUT_1DB / levels(2 * INPUT_1DB).max()) ** 2
+    assert figures["ilc1_1db_ma"] == pytest.approx(4.5 + 1 * relative, abs=1e-3)
+    assert figures["ilc2_1db_ma"] == pytest.approx(9 + 3 * relative, abs=1e-3)
+    assert figures["ilc3_1db_ma"] == pytest.approx(27 + 12 * relative, abs=1e-3)
 
     # Supply power at the step of the 1-dB input
     pout = 10 ** ((pin + gain_ss - 1) / 10) / 1e3
@@ -150,6 +165,12 @@ def test_point_between_steps_and_first_crossing(tmp_path):
         return 1.2 + 0.25 * 10 ** (gains[index] / 20) * amplitudes[index]
 
     assert figures["vce_peak_v"] == pytest.approx(vce(4) + (vce(5) - vce(4)) / 3, abs=1e-5)
+
+    # Stage 2's choke, 9 mA plus 3 mA times the relative drive power
+    def choke(index):
+        return 9 + 3 * (amplitudes[index] / amplitudes.max()) ** 2
+
+    assert figures["ilc2_1db_ma"] == pytest.approx(choke(4) + (choke(5) - choke(4)) / 3, abs=1e-4)
 
 
 # ----------------------------------------------------------------------------

@@ -62,8 +62,11 @@ def write_compress(folder, gain=GAIN):
     envelope = previous + fraction * (LEVELS[step] - previous)
     source = envelope * np.sin(2 * np.pi * FREQUENCY * time)
     output = gain * SATURATE * np.tanh(source / 2 / SATURATE)
-    columns = {"time": time, "src": source, "out": output, "vce": 1.2 - 0.5 * output, "c1": 1.2 + 0.1 * source,
-               "c2": 1.2 - 0.5 * source, "icunit": 0.75e-3 - 4e-3 * output, "vcc": np.full(len(time), 1.2),
+    columns = {"time": time, "src": source, "out": output, "vce": 1.2 - 0.5 * output,
+               "vce1": 1.2 + 0.1 * source, "vce2": 1.2 - 0.5 * source, "c1": 1.2 + 0.1 * source,
+               "c2": 1.2 - 0.5 * source, "icunit": 0.75e-3 - 4e-3 * output,
+               "lc1": np.full(len(time), 4.5e-3), "lc2": np.full(len(time), 9e-3),
+               "lc3": np.full(len(time), 27e-3), "vcc": np.full(len(time), 1.2),
                "isup": np.full(len(time), 0.04)}
     write_table(folder / "compress.dat", columns)
 
