@@ -230,4 +230,4 @@ on the same machine.
 | tables/ | npn13G2 unit and switch MOSFET tables, with their generator |
 | tests/ | tests of the measurements, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the two sign-off configurations (clevra.toml, every row; clevra_core.toml, the drawn core), the locked limits and the pending list |
-| doc/ | the datasheet with its plots, the design review table, and notes on each design failure met |
+| doc/ | the datasheet with its plots, the design review table, notes on each design failure met, and in attempts/ the records of the design attempts at targets still missed |
