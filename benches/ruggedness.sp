@@ -1,11 +1,11 @@
-Clevra ruggedness at 27 GHz into a 2:1 VSWR load
+Clevra ruggedness at 27 GHz into a mismatched load
 * ============================================================================
 * ruggedness.sp  --  collector peak into a mismatched load
 * ============================================================================
 
-* clevra.ruggedness runs this deck once a phase, with the kit header and the
-* extracted core of a compress run in place of the clevra_pa include, and
-* with drive_dbm and phase set on their own lines.
+* clevra.ruggedness runs this deck once a phase and VSWR, with the kit header
+* and the extracted core of a compress run in place of the clevra_pa include,
+* and with drive_dbm, phase and vswr set on their own lines.
 .include ../spice/clevra_pa.sp
 .include fixture.sp
 
@@ -17,6 +17,7 @@ Clevra ruggedness at 27 GHz into a 2:1 VSWR load
 .param f0        = 27e9
 .param drive_dbm = -10
 .param phase     = 0
+.param vswr      = 2
 .param amplitude = {sqrt(0.4*pwr(10, drive_dbm/10))}
 Vsup   vsup   0  {vdd}
 Vpdin  pdin   0  0
@@ -27,14 +28,15 @@ Rgen   gen    rfin   50
 * ----------------------------------------------------------------------------
 * Load
 * ----------------------------------------------------------------------------
-* gamma = 1/3 at the angle phase (degrees), seen at RFOUT through a lossless
-* 50 ohm line, so that the harmonics also see a line. The line ends in 100
-* ohm rather than 25 ohm because 180 - phase/2 degrees of it then reach every
-* phase from 0 to 315 degrees with no wrap and no line of zero length.
+* gamma = (vswr - 1)/(vswr + 1) at the angle phase (degrees), seen at RFOUT
+* through a lossless 50 ohm line, so that the harmonics also see a line. The
+* line ends in vswr x 50 ohm rather than 50/vswr ohm because 180 - phase/2
+* degrees of it then reach every phase from 0 to 315 degrees with no wrap
+* and no line of zero length.
 .param delay = {(180 - phase/2)/(360*f0)}
 Vout   rfout  line   0
 Tload  line   0      end  0  z0=50 td={delay}
-Rend   end    0      100
+Rend   end    0      {50*vswr}
 
 .control
 save v(gen) v(rfout) v(end) i(vout) v(xdut.c3) v(xdut.e3)

@@ -1,5 +1,5 @@
 # ============================================================================
-# ruggedness.py  --  collector peak into a 2:1 VSWR load
+# ruggedness.py  --  collector peak into a mismatched load
 # ============================================================================
 
 import argparse
@@ -31,8 +31,8 @@ FIXTURE = ROOT / "benches" / "fixture.sp"
 
 CORNERS        = ("fast_hot", "fast_cold")
 PHASES         = tuple(range(0, 360, 45))   # degrees of gamma at RFOUT
-GAMMA          = 1 / 3                      # 2:1 VSWR
-LINE_END       = 100.0                      # ohm, as the deck
+VSWR           = 2.0                        # design target
+RATING_GRID    = (1.5, 1.3, 1.2, 1.1)       # tried below VSWR, largest first
 DESIGN_PEAK    = 1.6                        # V, collector-emitter
 RUN_END        = 20e-9                      # s, as the deck's tran
 SETTLED_CYCLES = 27                         # cycles a window, 1 ns
@@ -45,7 +45,7 @@ GAMMA_ERROR    = 0.01                       # magnitude
 ANGLE_ERROR    = 1.0                        # degrees
 
 VECTORS = ("src", "out", "iout", "far", "vce")
-FIELDS  = ("corner", "phase_deg", "drive_dbm", "pin_dbm", "load_r_ohm", "load_x_ohm", "gamma_mag",
+FIELDS  = ("corner", "vswr", "phase_deg", "drive_dbm", "pin_dbm", "load_r_ohm", "load_x_ohm", "gamma_mag",
            "gamma_deg", "pout_dbm", "vce_peak_v", "peak_drift_mv", "power_drift_db", "status")
 
 
@@ -53,8 +53,17 @@ FIELDS  = ("corner", "phase_deg", "drive_dbm", "pin_dbm", "load_r_ohm", "load_x_
 # Load
 # ----------------------------------------------------------------------------
 
-def nominal_gamma(phase):
-    return GAMMA * cmath.exp(1j * math.radians(phase))
+def magnitude(vswr):
+    return (vswr - 1) / (vswr + 1)
+
+
+def line_end(vswr):
+    """The deck's termination, whose reflection the line rotates to the phase."""
+    return RESISTANCE * vswr
+
+
+def nominal_gamma(phase, vswr=VSWR):
+    return magnitude(vswr) * cmath.exp(1j * math.radians(phase))
 
 
 def impedance(gamma):
@@ -73,7 +82,7 @@ def angle_difference(first, second):
 # One phase
 # ----------------------------------------------------------------------------
 
-def window_figures(time, signals, start, cycles):
+def window_figures(time, signals, start, cycles, end_resistance):
     stop = start + cycles / FREQUENCY
     voltage = fundamental(time, signals["out"], start, cycles)
     current = fundamental(time, signals["iout"], start, cycles)
@@ -85,12 +94,12 @@ def window_figures(time, signals, start, cycles):
     return {
         "pin_dbm":    dbm(available_power(abs(fundamental(time, signals["src"], start, cycles)))),
         "load":       voltage / current,
-        "pout_dbm":   dbm(load_power(far, LINE_END)),
+        "pout_dbm":   dbm(load_power(far, end_resistance)),
         "vce_peak_v": window_peak(time, signals["vce"], start, stop),
     }
 
 
-def measure_phase(table, phase, run_end=RUN_END):
+def measure_phase(table, phase, run_end=RUN_END, vswr=VSWR):
     """Figures of the last settled nanosecond of one run, checked against the one before."""
     time = table.require_scale("time")
     if time[-1] < run_end * (1 - 1e-6):
@@ -98,8 +107,8 @@ def measure_phase(table, phase, run_end=RUN_END):
     signals = {name: table.vector(name) for name in VECTORS}
 
     span = SETTLED_CYCLES / FREQUENCY
-    last = window_figures(time, signals, time[-1] - span, SETTLED_CYCLES)
-    before = window_figures(time, signals, time[-1] - 2 * span, SETTLED_CYCLES)
+    last = window_figures(time, signals, time[-1] - span, SETTLED_CYCLES, line_end(vswr))
+    before = window_figures(time, signals, time[-1] - 2 * span, SETTLED_CYCLES, line_end(vswr))
 
     # Settling
     peak_drift = last["vce_peak_v"] - before["vce_peak_v"]
@@ -113,7 +122,7 @@ def measure_phase(table, phase, run_end=RUN_END):
 
     # Load seen at RFOUT
     gamma = reflection(last["load"])
-    expected = nominal_gamma(phase)
+    expected = nominal_gamma(phase, vswr)
     error = angle_difference(math.degrees(cmath.phase(gamma)), phase)
     if abs(abs(gamma) - abs(expected)) > GAMMA_ERROR or abs(error) > ANGLE_ERROR:
         raise MeasurementError(f"RFOUT sees gamma {abs(gamma):.4f} at {math.degrees(cmath.phase(gamma)):.1f} "
@@ -139,6 +148,42 @@ def worst(records):
     if not measured:
         raise MeasurementError("no phase was measured")
     return max(measured, key=lambda record: record["vce_peak_v"])
+
+
+def vswr_steps(records, corners=CORNERS, phases=PHASES):
+    """Each VSWR run, largest first, with its worst phase and whether every phase held."""
+    swept, steps = {(corner, phase) for corner in corners for phase in phases}, []
+    for vswr in sorted({record["vswr"] for record in records}, reverse=True):
+        found = {}
+        for record in records:
+            if record["vswr"] != vswr:
+                continue
+            key = (record["corner"], record["phase_deg"])
+            if key not in swept:
+                raise MeasurementError(f"VSWR {vswr:g} has a record of {key[0]} at {key[1]} degrees, "
+                                       f"which is not in the sweep")
+            if key in found:
+                raise MeasurementError(f"VSWR {vswr:g} has two records of {key[0]} at {key[1]} degrees")
+            if record.get("status") == "measured":
+                peak = record.get("vce_peak_v")
+                if not isinstance(peak, float) or not math.isfinite(peak):
+                    raise MeasurementError(f"VSWR {vswr:g}, {key[0]} at {key[1]} degrees has no collector peak")
+            found[key] = record
+
+        # A phase that is missing or was not measured does not hold.
+        measured = [record for record in found.values() if record.get("status") == "measured"]
+        unmeasured = len(swept) - len(measured)
+        above = len(above_target(measured))
+        steps.append({"vswr": vswr, "worst": worst(measured) if measured else None, "above": above,
+                      "unmeasured": unmeasured, "phases": len(swept),
+                      "held": above == 0 and unmeasured == 0})
+    return steps
+
+
+def load_rating(steps):
+    """The largest VSWR run at which every phase held, or None."""
+    held = [step["vswr"] for step in steps if step["held"]]
+    return max(held) if held else None
 
 
 # ----------------------------------------------------------------------------
@@ -179,7 +224,7 @@ def set_parameter(text, name, value, deck):
     return pattern.sub(f".param {name} = {value}", text)
 
 
-def write_deck(folder, header, drive, phase, deck=DECK):
+def write_deck(folder, header, drive, phase, deck=DECK, vswr=VSWR):
     text = deck.read_text()
     pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
     if pa not in text or fixture not in text:
@@ -187,20 +232,21 @@ def write_deck(folder, header, drive, phase, deck=DECK):
     text = text.replace(pa, "\n".join(header + [macro_text()])).replace(fixture, f".include {FIXTURE}")
     text = set_parameter(text, "drive_dbm", f"{drive:.4f}", deck)
     text = set_parameter(text, "phase", f"{phase}", deck)
+    text = set_parameter(text, "vswr", f"{vswr:g}", deck)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "run.sp").write_text(text)
 
 
-def run_phase(folder, corner, header, drive, phase, deck=DECK, run_end=RUN_END):
-    record = {"corner": corner, "phase_deg": phase, "drive_dbm": drive}
+def run_phase(folder, corner, header, drive, phase, deck=DECK, run_end=RUN_END, vswr=VSWR):
+    record = {"corner": corner, "vswr": vswr, "phase_deg": phase, "drive_dbm": drive}
     try:
         # Warnings are errors here too, so that a broken record cannot pass with a NaN.
         with warnings.catch_warnings(), np.errstate(all="raise", under="ignore"):
             warnings.simplefilter("error")
-            write_deck(folder, header, drive, phase, deck)
-            table = simulate(folder, f"ruggedness run at {corner}, {phase} degrees")
-            record.update(measure_phase(table, phase, run_end))
+            write_deck(folder, header, drive, phase, deck, vswr)
+            table = simulate(folder, f"ruggedness run at {corner}, VSWR {vswr:g}, {phase} degrees")
+            record.update(measure_phase(table, phase, run_end, vswr))
         record["status"] = "measured"
     except MeasurementError as error:
         record["status"] = " ".join(str(error).split())
@@ -209,7 +255,7 @@ def run_phase(folder, corner, header, drive, phase, deck=DECK, run_end=RUN_END):
     return record
 
 
-def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END):
+def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END, vswr=VSWR):
     drives, jobs, missing = {}, [], {}
     for corner in corners:
         folder = compress_folder(root, corner)
@@ -220,15 +266,16 @@ def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END):
             missing[corner] = f"no 1-dB drive: {' '.join(str(error).split())}"
             continue
         for phase in phases:
-            jobs.append((root / corner / f"phase_{phase:03d}", corner, header, drives[corner], phase))
+            folder = root / corner / f"vswr_{vswr:g}" / f"phase_{phase:03d}"
+            jobs.append((folder, corner, header, drives[corner], phase))
 
     with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
-        futures = [pool.submit(run_phase, *job, deck, run_end) for job in jobs]
+        futures = [pool.submit(run_phase, *job, deck, run_end, vswr) for job in jobs]
         records = [future.result() for future in futures]
 
     # A corner without its drive is recorded as failed at every phase.
     for corner, reason in missing.items():
-        records += [{"corner": corner, "phase_deg": phase, "drive_dbm": math.nan, "status": reason}
+        records += [{"corner": corner, "vswr": vswr, "phase_deg": phase, "drive_dbm": math.nan, "status": reason}
                     for phase in phases]
     order = {corner: index for index, corner in enumerate(corners)}
     return drives, sorted(records, key=lambda record: (order[record["corner"]], record["phase_deg"]))
@@ -264,11 +311,14 @@ def read_records(path):
     for number, row in enumerate(rows, 2):
         record = {"corner": row["corner"], "status": row["status"]}
         try:
+            record["vswr"] = float(row["vswr"])
             record["phase_deg"] = int(row["phase_deg"])
-            names = FIELDS[2:-1] if row["status"] == "measured" else ("drive_dbm",)
+            names = FIELDS[3:-1] if row["status"] == "measured" else ("drive_dbm",)
             record.update({name: float(row[name]) for name in names})
         except (TypeError, ValueError):
             raise MeasurementError(f"{path} line {number} is not a whole record") from None
+        if not record["vswr"] > 1 or not math.isfinite(record["vswr"]):
+            raise MeasurementError(f"{path} line {number} has no VSWR above 1")
         records.append(record)
     return records
 
@@ -313,7 +363,7 @@ def rating(drives, records):
 def printed_table(drives, records):
     rows = []
     for record in records:
-        row = [record["corner"], f"{record['phase_deg']}"]
+        row = [f"{record['vswr']:g}", record["corner"], f"{record['phase_deg']}"]
         if record["status"] == "measured":
             load = complex(record["load_r_ohm"], record["load_x_ohm"])
             row += [ohms(load), f"{record['pout_dbm']:.2f}", f"{record['vce_peak_v']:.3f}"]
@@ -321,7 +371,7 @@ def printed_table(drives, records):
             row += ["", "", ""]
         rows.append(row + [record["status"]])
     drive = ", ".join(f"{corner} {value:.2f} dBm" for corner, value in drives.items())
-    table = grid(["Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)", "Vce peak (V)", "Status"], rows)
+    table = grid(["VSWR", "Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)", "Vce peak (V)", "Status"], rows)
     return f"1-dB drive into 50 ohm: {drive}\n{table}"
 
 
@@ -344,6 +394,68 @@ def datasheet_table(drives, records):
     return f"{grid(headings, rows)}\n\n{rating(drives, records)}"
 
 
+def rating_text(steps):
+    """The datasheet's sentences on the load rating and the grid it was found on."""
+    rating, tried = load_rating(steps), ", ".join(f"{step['vswr']:g}:1" for step in steps)
+    phases = steps[0]["phases"]
+    if rating is None:
+        text = (f"None of the VSWRs run ({tried}) kept the collector within {DESIGN_PEAK:g} V at every "
+                f"phase, so no load-mismatch rating is given at this drive.")
+    else:
+        larger = [step["vswr"] for step in steps if step["vswr"] > rating]
+        text = (f"The load rating is {rating:g}:1, the largest VSWR run at which the collector stayed "
+                f"within {DESIGN_PEAK:g} V at all {phases} phases.")
+        if larger:
+            text += (f" The VSWRs were run from the largest down ({tried}), stopping at the first that held, "
+                     f"so the rating is bounded by that grid, and no VSWR between {rating:g}:1 and "
+                     f"{min(larger):g}:1 was run.")
+        else:
+            text += f" No VSWR above {rating:g}:1 was run, so the rating is at least {rating:g}:1."
+    return textwrap.fill(text, 76)
+
+
+def rating_table(steps):
+    """One row a VSWR run, with its worst phase."""
+    rows = []
+    for step in steps:
+        if step["unmeasured"] or step["worst"] is None:
+            raise MeasurementError(f"{step['unmeasured']} phases at VSWR {step['vswr']:g} were not measured")
+        found = step["worst"]
+        rows.append([f"{step['vswr']:g}:1", f"{magnitude(step['vswr']):.3f}", f"{found['vce_peak_v']:.3f}",
+                     found["corner"], f"{found['phase_deg']}", f"{step['above']} of {step['phases']}"])
+    headings = ["VSWR", "Gamma", "Worst Vce peak (V)", "Corner", "Phase (deg)", f"Above {DESIGN_PEAK:g} V"]
+    return f"{grid(headings, rows)}\n\n{rating_text(steps)}"
+
+
+def step_summary(step):
+    if step["worst"] is None:
+        return f"VSWR {step['vswr']:g}: no phase measured"
+    found = step["worst"]
+    verdict = "holds" if step["held"] else (f"{step['above']} above {DESIGN_PEAK:g} V, "
+                                             f"{step['unmeasured']} not measured")
+    return (f"VSWR {step['vswr']:g}: worst collector peak {found['vce_peak_v']:.3f} V at {found['corner']}, "
+            f"{found['phase_deg']} degrees, {verdict} ({step['phases']} phases)")
+
+
+def search(root, path, grid_vswr=RATING_GRID):
+    """The design target's sweep, then each VSWR of the grid until every phase holds.
+
+    A step with a phase that was not measured ends the search, because a
+    smaller VSWR could then be rated past a failed check."""
+    write_records(path, sweep(root)[1])
+    records = read_records(path)
+    steps = vswr_steps(records)
+    print(step_summary(steps[-1]), flush=True)
+    for vswr in grid_vswr:
+        if steps[-1]["held"] or steps[-1]["unmeasured"]:
+            break
+        write_records(path, records + sweep(root, vswr=vswr)[1])
+        records = read_records(path)
+        steps = vswr_steps(records)
+        print(step_summary(steps[-1]), flush=True)
+    return records, steps
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -356,19 +468,25 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         # The tables are written from the records file, as it is kept.
-        path = options.root / "ruggedness.csv"
-        write_records(path, sweep(options.root)[1])
-        records = read_records(path)
+        records, steps = search(options.root, options.root / "ruggedness.csv")
         drives = drives_of(records)
+        target = [record for record in records if record["vswr"] == VSWR]
         print(printed_table(drives, records))
-        if any(record["status"] == "measured" for record in records):
-            print(summary(records))
+        if any(record["status"] == "measured" for record in target):
+            print(summary(target))
         failed = [record for record in records if record["status"] != "measured"]
         if failed:
             raise MeasurementError(f"{len(failed)} of {len(records)} phases were not measured")
+        rating = load_rating(steps)
+        tried = ", ".join(f"{step['vswr']:g}" for step in steps)
+        print(rating_table(steps))
+        print(f"load rating: {'none' if rating is None else f'VSWR {rating:g}'} of the VSWRs run ({tried})")
         if options.datasheet:
-            text = replace_block(options.datasheet.read_text(), "ruggedness", datasheet_table(drives, records),
-                                 options.run, writer="clevra/ruggedness.py", command="make ruggedness")
+            text = options.datasheet.read_text()
+            blocks = {"ruggedness": datasheet_table(drives, target), "ruggedness rating": rating_table(steps)}
+            for name, body in blocks.items():
+                text = replace_block(text, name, body, options.run, writer="clevra/ruggedness.py",
+                                     command="make ruggedness")
             options.datasheet.write_text(text)
     except (MeasurementError, OSError) as error:
         print(f"clevra.ruggedness: {error}", file=sys.stderr)

@@ -354,3 +354,10 @@ collector peak is 1.760 V, at fast_cold and 225 degrees. It exceeds 1.6 V at
 collector within 1.6 V.
 
 .. ruggedness end
+
+The load rating is the largest VSWR at which the collector stays within
+1.6 V at every phase of both fast corners. The table below gives the worst
+phase of each VSWR run, from 2:1 down.
+
+.. ruggedness rating begin
+.. ruggedness rating end

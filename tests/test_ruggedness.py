@@ -36,15 +36,16 @@ def collector_peak():
     return float(np.max(DC + FIRST * np.sin(angle) + SECOND * np.sin(2 * angle + 0.7)))
 
 
-def record(folder, phase=PHASE, drive=DRIVE, current_sign=1, drift=0.0, stop=STOP, drop=None):
-    """A 50 ohm source into a lossless line of reflection gamma, with its far end at 100 ohm."""
-    gamma = ruggedness.nominal_gamma(phase)
+def record(folder, phase=PHASE, drive=DRIVE, current_sign=1, drift=0.0, stop=STOP, drop=None,
+           vswr=ruggedness.VSWR):
+    """A 50 ohm source into a lossless line of reflection gamma, with its far end at vswr x 50 ohm."""
+    gamma = ruggedness.nominal_gamma(phase, vswr)
     load = ruggedness.impedance(gamma)
     source = source_amplitude(drive)
     current = source / (50 + load)
     voltage = current * load
     delivered = 0.5 * (voltage * current.conjugate()).real
-    far = math.sqrt(2 * ruggedness.LINE_END * delivered)
+    far = math.sqrt(2 * ruggedness.line_end(vswr) * delivered)
 
     time = jittered_time(stop)
     carrier = np.exp(2j * np.pi * FREQUENCY * time)
@@ -90,13 +91,32 @@ def test_figures_of_a_known_load(tmp_path, phase):
     assert ruggedness.angle_difference(figures["gamma_deg"], phase) == pytest.approx(0, abs=0.1)
 
 
+@pytest.mark.parametrize("vswr, delivered", [(1.5, 0.96), (1.1, 1 - 1 / 21 ** 2)])
+def test_figures_of_a_smaller_mismatch(tmp_path, vswr, delivered):
+    table, _ = record(tmp_path, phase=225, vswr=vswr)
+    figures = ruggedness.measure_phase(table, 225, run_end=STOP, vswr=vswr)
+    assert figures["gamma_mag"] == pytest.approx((vswr - 1) / (vswr + 1), abs=1e-3)
+    assert figures["pout_dbm"] == pytest.approx(DRIVE + 10 * math.log10(delivered), abs=0.01)
+
+    # The same record read as a 2:1 load has the wrong reflection.
+    with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
+        ruggedness.measure_phase(table, 225, run_end=STOP)
+
+
 def test_line_lengths_of_the_deck_give_each_phase():
     # A lossless line of 180 - phase/2 degrees ending in 100 ohm, as the deck draws it
     for phase in ruggedness.PHASES:
         theta = math.radians(180 - phase / 2)
-        end = (ruggedness.LINE_END - 50) / (ruggedness.LINE_END + 50)
+        end = (ruggedness.line_end(2.0) - 50) / (ruggedness.line_end(2.0) + 50)
         gamma = end * cmath.exp(-2j * theta)
         assert gamma == pytest.approx(ruggedness.nominal_gamma(phase), abs=1e-12)
+
+
+def test_line_end_of_each_vswr():
+    assert ruggedness.line_end(2.0) == pytest.approx(100)
+    assert ruggedness.line_end(1.2) == pytest.approx(60)
+    assert ruggedness.magnitude(1.2) == pytest.approx(1 / 11)
+    assert abs(ruggedness.nominal_gamma(90, 1.5)) == pytest.approx(0.2)
 
 
 def test_load_table_values():
@@ -141,6 +161,119 @@ def test_failed_phase_is_never_the_worst():
     assert ruggedness.worst(records)["phase_deg"] == 45
     with pytest.raises(MeasurementError, match="no phase"):
         ruggedness.worst(records[:1])
+
+
+# ----------------------------------------------------------------------------
+# Load rating
+# ----------------------------------------------------------------------------
+
+def sweep_at(vswr, base, corners=("fast_hot", "fast_cold"), phases=(0, 180)):
+    """Measured records of one VSWR, fast_cold 10 mV above fast_hot, 180 degrees 40 mV above 0."""
+    return measured([{"corner": corner, "vswr": vswr, "phase_deg": phase, "pout_dbm": 8.0,
+                      "vce_peak_v": base + 0.010 * (corner == "fast_cold") + 0.040 * (phase == 180)}
+                     for corner in corners for phase in phases])
+
+
+def steps_of(records):
+    return ruggedness.vswr_steps(records, corners=("fast_hot", "fast_cold"), phases=(0, 180))
+
+
+def test_rating_of_a_known_grid():
+    records = sweep_at(2.0, 1.70) + sweep_at(1.5, 1.60) + sweep_at(1.3, 1.55)
+    steps = steps_of(records)
+    assert [step["vswr"] for step in steps] == [2.0, 1.5, 1.3]
+    assert [step["held"] for step in steps] == [False, False, True]
+    assert [step["above"] for step in steps] == [4, 3, 0]
+    assert steps[1]["worst"]["vce_peak_v"] == pytest.approx(1.65)
+    assert ruggedness.load_rating(steps) == 1.3
+
+
+def test_peak_of_exactly_the_target_holds():
+    records = sweep_at(1.2, 1.55)
+    records[-1]["vce_peak_v"] = 1.6
+    assert ruggedness.load_rating(steps_of(records)) == 1.2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rating_worst_phase_in_either_order(order):
+    steps = steps_of((sweep_at(1.5, 1.60) + sweep_at(2.0, 1.70))[::order])
+    assert [step["vswr"] for step in steps] == [2.0, 1.5]
+    found = steps[0]["worst"]
+    assert (found["corner"], found["phase_deg"], found["vce_peak_v"]) == ("fast_cold", 180, pytest.approx(1.75))
+
+
+@pytest.mark.parametrize("peaks, corner", [((1.62, 1.58), "fast_hot"), ((1.58, 1.62), "fast_cold")])
+def test_rating_worst_corner_in_either_order(peaks, corner):
+    records = measured([{"corner": name, "vswr": 1.3, "phase_deg": 0, "vce_peak_v": peak}
+                        for name, peak in zip(("fast_hot", "fast_cold"), peaks)])
+    steps = ruggedness.vswr_steps(records, corners=("fast_hot", "fast_cold"), phases=(0,))
+    assert steps[0]["worst"]["corner"] == corner and steps[0]["above"] == 1
+    assert ruggedness.load_rating(steps) is None
+
+
+def test_largest_held_vswr_is_the_rating():
+    steps = steps_of(sweep_at(1.1, 1.40) + sweep_at(1.2, 1.45))
+    assert ruggedness.load_rating(steps) == 1.2
+
+
+def test_no_held_vswr_gives_no_rating():
+    steps = steps_of(sweep_at(2.0, 1.70) + sweep_at(1.1, 1.58))
+    assert ruggedness.load_rating(steps) is None
+    assert "no load-mismatch rating" in " ".join(ruggedness.rating_text(steps).split())
+
+
+def test_unmeasured_phase_fails_its_vswr():
+    records = sweep_at(1.2, 1.45)
+    records[2] = {"corner": "fast_cold", "vswr": 1.2, "phase_deg": 0, "status": "the run has not settled"}
+    steps = steps_of(records)
+    assert not steps[0]["held"] and steps[0]["unmeasured"] == 1
+    assert ruggedness.load_rating(steps) is None
+    with pytest.raises(MeasurementError, match="not measured"):
+        ruggedness.rating_table(steps)
+
+
+def test_missing_phase_fails_its_vswr():
+    records = sweep_at(1.5, 1.60) + sweep_at(1.2, 1.45)[:-1]
+    steps = steps_of(records)
+    assert steps[1]["unmeasured"] == 1 and not steps[1]["held"]
+    assert ruggedness.load_rating(steps) is None
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda records: records + records[:1], "two records"),
+    (lambda records: records[:-1] + [dict(records[-1], phase_deg=45)], "not in the sweep"),
+    (lambda records: records[:-1] + [dict(records[-1], vce_peak_v=math.nan)], "no collector peak"),
+    (lambda records: records[:-1] + [{key: value for key, value in records[-1].items() if key != "vce_peak_v"}],
+     "no collector peak"),
+])
+def test_garbled_rating_records_fail(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        steps_of(change(sweep_at(1.2, 1.45)))
+
+
+def test_rating_table_names_the_grid():
+    steps = steps_of(sweep_at(2.0, 1.70) + sweep_at(1.5, 1.60) + sweep_at(1.3, 1.55))
+    text = ruggedness.rating_table(steps)
+    row = next(line for line in text.splitlines() if line.startswith("1.5:1"))
+    assert row.split() == ["1.5:1", "0.200", "1.650", "fast_cold", "180", "3", "of", "4"]
+    text = " ".join(text.split())
+    assert "The load rating is 1.3:1" in text and "between 1.3:1 and 1.5:1 was run" in text
+
+
+def test_search_stops_at_the_first_held_vswr(tmp_path, monkeypatch):
+    peaks = {2.0: 1.70, 1.5: 1.62, 1.3: 1.55, 1.2: 1.50}
+    swept = []
+    def fake_sweep(root, vswr=ruggedness.VSWR):
+        swept.append(vswr)
+        records = [dict(record, drive_dbm=DRIVE, pin_dbm=DRIVE, load_r_ohm=50.0, load_x_ohm=0.0, gamma_mag=0.1,
+                        gamma_deg=0.0, peak_drift_mv=0.0, power_drift_db=0.0)
+                   for record in sweep_at(vswr, peaks[vswr], phases=ruggedness.PHASES)]
+        return {}, records
+    monkeypatch.setattr(ruggedness, "sweep", fake_sweep)
+    records, steps = ruggedness.search(tmp_path, tmp_path / "records.csv")
+    assert swept == [2.0, 1.5, 1.3]
+    assert ruggedness.load_rating(steps) == 1.3
+    assert len(records) == len(ruggedness.read_records(tmp_path / "records.csv")) == 3 * 16
 
 
 # ----------------------------------------------------------------------------
@@ -206,12 +339,13 @@ def test_command_records_failures_and_fails(tmp_path, capsys):
 def test_records_read_back_as_written(tmp_path):
     table, _ = record(tmp_path)
     figures = ruggedness.measure_phase(table, PHASE, run_end=STOP)
-    written = [dict(figures, corner="fast_hot", drive_dbm=DRIVE, status="measured"),
-               {"corner": "fast_hot", "phase_deg": 180, "drive_dbm": DRIVE, "status": "ngspice stopped"}]
+    written = [dict(figures, corner="fast_hot", vswr=2.0, drive_dbm=DRIVE, status="measured"),
+               {"corner": "fast_hot", "vswr": 1.2, "phase_deg": 180, "drive_dbm": DRIVE, "status": "ngspice stopped"}]
     ruggedness.write_records(tmp_path / "records.csv", written)
     found = ruggedness.read_records(tmp_path / "records.csv")
     assert found[0]["vce_peak_v"] == pytest.approx(figures["vce_peak_v"], abs=1e-5)
     assert found[0]["phase_deg"] == PHASE and found[1]["status"] == "ngspice stopped"
+    assert (found[0]["vswr"], found[1]["vswr"]) == (2.0, 1.2)
     assert ruggedness.drives_of(found) == {"fast_hot": DRIVE}
 
 
@@ -219,9 +353,11 @@ def test_records_read_back_as_written(tmp_path):
     (lambda lines: lines[:1], "holds no phase"),
     (lambda lines: [lines[0].replace("vce_peak_v", "vce_v")] + lines[1:], "header"),
     (lambda lines: [lines[0], lines[1].replace("1.", "x.", 1)], "line 2"),
+    (lambda lines: [lines[0], lines[1].replace(",2,", ",,", 1)], "line 2"),
+    (lambda lines: [lines[0], lines[1].replace(",2,", ",0.5,", 1)], "no VSWR above 1"),
 ])
 def test_garbled_records_fail(tmp_path, change, message):
-    written = [{"corner": "fast_hot", "phase_deg": 0, "drive_dbm": DRIVE, "pin_dbm": DRIVE, "load_r_ohm": 100.0,
+    written = [{"corner": "fast_hot", "vswr": 2.0, "phase_deg": 0, "drive_dbm": DRIVE, "pin_dbm": DRIVE, "load_r_ohm": 100.0,
                 "load_x_ohm": 0.0, "gamma_mag": 1 / 3, "gamma_deg": 0.0, "pout_dbm": 7.6, "vce_peak_v": 1.51,
                 "peak_drift_mv": 0.05, "power_drift_db": 0.001, "status": "measured"}]
     path = tmp_path / "records.csv"
@@ -278,7 +414,7 @@ def test_deck_gets_its_drive_and_phase(tmp_path, monkeypatch):
     ruggedness.write_deck(tmp_path / "phase", header, -5.2906, 225)
     text = (tmp_path / "phase" / "run.sp").read_text()
     assert text.splitlines()[0].startswith("Clevra ruggedness")
-    assert ".param drive_dbm = -5.2906" in text and ".param phase = 225" in text
+    assert ".param drive_dbm = -5.2906" in text and ".param phase = 225" in text and ".param vswr = 2" in text
     assert ".include ../spice/clevra_pa.sp" not in text and "clevra_core.sp" not in text
     assert f".include {ruggedness.FIXTURE}" in text
 
