@@ -29,10 +29,12 @@ ROOT    = Path(__file__).resolve().parent.parent
 DECK    = ROOT / "benches" / "ruggedness.sp"
 FIXTURE = ROOT / "benches" / "fixture.sp"
 
+# Each VSWR is 16 runs of 20 ns, about 40 minutes two at a time, so the grid
+# only brackets the 1.2 that the rise at 2:1, scaled with gamma, points to.
 CORNERS        = ("fast_hot", "fast_cold")
 PHASES         = tuple(range(0, 360, 45))   # degrees of gamma at RFOUT
 VSWR           = 2.0                        # design target
-RATING_GRID    = (1.5, 1.3, 1.2, 1.1)       # tried below VSWR, largest first
+RATING_GRID    = (1.2, 1.1)                 # tried below VSWR, largest first
 DESIGN_PEAK    = 1.6                        # V, collector-emitter
 RUN_END        = 20e-9                      # s, as the deck's tran
 SETTLED_CYCLES = 27                         # cycles a window, 1 ns

@@ -270,7 +270,7 @@ def test_search_stops_at_the_first_held_vswr(tmp_path, monkeypatch):
                    for record in sweep_at(vswr, peaks[vswr], phases=ruggedness.PHASES)]
         return {}, records
     monkeypatch.setattr(ruggedness, "sweep", fake_sweep)
-    records, steps = ruggedness.search(tmp_path, tmp_path / "records.csv")
+    records, steps = ruggedness.search(tmp_path, tmp_path / "records.csv", grid_vswr=(1.5, 1.3, 1.2, 1.1))
     assert swept == [2.0, 1.5, 1.3]
     assert ruggedness.load_rating(steps) == 1.3
     assert len(records) == len(ruggedness.read_records(tmp_path / "records.csv")) == 3 * 16
