@@ -16,9 +16,9 @@ simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9 are written from its run
 folders by `make datasheet` (clevra/characteristics.py), and the plots by
-clevra/plots.py and clevra/records.py. The table of section 11 comes from a
-run of its own, named there, and is written by `make ruggedness`
-(clevra/ruggedness.py).
+clevra/plots.py and clevra/records.py. The tables of section 11, and the
+load rating of section 3 taken from them, come from a run of their own,
+named there, and are written by `make ruggedness` (clevra/ruggedness.py).
 
 1. Block diagram
 ----------------
@@ -91,14 +91,21 @@ The output transistors break down near 1.6 V, so the collector-emitter
 voltage of stage 3 must never exceed 1.6 V peak. The output load line, the
 drop resistor at VO and the bias hold it below that at the 1-dB point at
 every corner (section 5, row vce_peak). Drive beyond the 1-dB
-point was not characterised for this voltage. Into a 2:1 VSWR load at the
-fast corners' 50 ohm 1-dB drive the collector goes above 1.6 V at some
-phases (section 11), so such a load is outside this rating at that drive.
+point was not characterised for this voltage. At the fast corners' 50 ohm
+1-dB drive a load of up to 1.1:1 VSWR at RFOUT, at any phase, keeps the
+collector within 1.6 V (make ruggedness of commit 1b8f659 on the extracted
+core, section 11). That is the largest VSWR of the grid tried at which every
+phase held, so the rating is bounded by that grid, and 1.2:1 already gives
+1.603 V at fast_cold. A 2:1 VSWR load, the design target, takes the
+collector above 1.6 V at some phases, so such a load is outside this rating
+at that drive. The drivers' collectors were not read in that run, so the
+load rating covers stage 3 only.
 
 ==============================================  ==========
 Rating                                          Limit
 ==============================================  ==========
 Stage 3 collector-emitter voltage, peak         1.6 V
+Load VSWR at RFOUT, any phase, 1-dB drive       1.1:1
 ==============================================  ==========
 
 No other rating was characterised. The supply and temperature ranges of
@@ -316,24 +323,27 @@ must stand a mismatched load in normal use. The rating is given at the fast
 corners, where the collector has the least headroom at 1.32 V. The amplifier
 is driven at 27 GHz through the 50 ohm source, at the available power of the
 corner's own 1-dB point into 50 ohm, and RFOUT is loaded by a lossless
-50 ohm line that ends in 100 ohm. The line is 180 degrees less half the
-wanted phase long, so RFOUT sees a reflection of 1/3 (2:1 VSWR, referred to
-50 ohm) at eight phases from 0 to 315 degrees, and the harmonics see the
-same line. The drive and the extracted core of each corner come from a
-compress run at that corner (benches/ruggedness.sp).
+50 ohm line that ends in the VSWR times 50 ohm (100 ohm at 2:1). The line is
+180 degrees less half the wanted phase long, so RFOUT sees a reflection of
+(VSWR - 1)/(VSWR + 1), referred to 50 ohm, at eight phases from 0 to 315
+degrees, and the harmonics see the same line. The drive and the extracted
+core of each corner come from a compress run at that corner
+(benches/ruggedness.sp).
 
 The collector peak is v(C3) minus v(E3) at the core's ports, and the output
-power is the fundamental power in the 100 ohm end. Both are read over the
+power is the fundamental power in the line's end. Both are read over the
 last 27 cycles of a 20 ns run. A phase counts as measured only when the peak
 moves by at most 1 mV and the power by at most 0.01 dB from the nanosecond
 before, and when RFOUT sees a reflection within 0.01 and 1 degree of the
-nominal one.
+nominal one. The drivers' collectors (C1 and C2) are not read by this run,
+so the figures and the rating below cover the output stage only.
 
-The table below gives the output power and collector peak at each phase of
-the fast corners, with the load that RFOUT sees at 27 GHz.
+The design target is 2:1 VSWR at every phase. The table below gives the
+output power and collector peak at each phase of the fast corners into a
+2:1 VSWR load, with the load that RFOUT sees at 27 GHz.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit f8db998 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 1b8f659 on the extracted core; make ruggedness rewrites it.
 
 ===========  ============  ===================  =====================  ====================  ======================
 Phase (deg)  Load (ohm)    fast_hot Pout (dBm)  fast_hot Vce peak (V)  fast_cold Pout (dBm)  fast_cold Vce peak (V)
@@ -356,8 +366,29 @@ collector within 1.6 V.
 .. ruggedness end
 
 The load rating is the largest VSWR at which the collector stays within
-1.6 V at every phase of both fast corners. The table below gives the worst
-phase of each VSWR run, from 2:1 down.
+1.6 V at every phase of both fast corners. After the 2:1 sweep the same run
+tries 1.2 and then 1.1 VSWR, each at all eight phases of both corners, and
+stops at the first VSWR at which every phase holds. The rating is therefore
+bounded by that grid, and the largest VSWR that holds may lie anywhere
+between the rating and the next VSWR tried above it. A phase that was not
+measured counts against its VSWR, and the run then rewrites neither table.
+The table below gives the worst phase of each VSWR run, with the magnitude
+of its reflection (Gamma).
 
 .. ruggedness rating begin
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 1b8f659 on the extracted core; make ruggedness rewrites it.
+
+=====  =====  ==================  =========  ===========  ===========
+VSWR   Gamma  Worst Vce peak (V)  Corner     Phase (deg)  Above 1.6 V
+=====  =====  ==================  =========  ===========  ===========
+2:1    0.333  1.760               fast_cold  225          7 of 16
+1.2:1  0.091  1.603               fast_cold  225          1 of 16
+1.1:1  0.048  1.578               fast_cold  225          0 of 16
+=====  =====  ==================  =========  ===========  ===========
+
+The load rating is 1.1:1, the largest VSWR run at which the collector stayed
+within 1.6 V at all 16 phases. The VSWRs were run from the largest down
+(2:1, 1.2:1, 1.1:1), stopping at the first that held, so the rating is
+bounded by that grid, and no VSWR between 1.1:1 and 1.2:1 was run.
+
 .. ruggedness rating end

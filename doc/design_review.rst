@@ -357,12 +357,14 @@ The resized design departs from the plan in one place. The plan's target of
        collector peaked above 1.6 V at some phases.
      - weakens margin (no row)
      - make ruggedness records the collector peak and output power at
-       eight phases at each fast corner, and the datasheet gives the
-       rating. The target of 1.6 V at every phase is not met
-       (doc/notes/vswr-collector-peak.md).
-     - make ruggedness of commit f8db998: worst 1.760 V at fast_cold and
-       225 degrees, above 1.6 V at 7 of 16 phases (180 to 315 degrees);
-       datasheet section 11
+       eight phases at each fast corner, then tries 1.2:1 and 1.1:1 VSWR,
+       and the datasheet rates the largest VSWR tried at which every
+       phase holds 1.6 V. The target of 1.6 V at every phase of 2:1 is not
+       met (doc/notes/vswr-collector-peak.md).
+     - make ruggedness of commit 1b8f659: worst 1.760 V at fast_cold and
+       225 degrees at 2:1, above 1.6 V at 7 of 16 phases (180 to 315
+       degrees); 1.603 V at 1.2:1 and 1.578 V at 1.1:1, so the load rating
+       is 1.1:1; datasheet sections 3 and 11
    * - AR7
      - CI took 62 to 65 minutes on 8 cores against its 30-minute aim.
      - weakens margin (CI time)

@@ -132,9 +132,14 @@ The feedback fault moves the model's fitted gain from 18.54 dB to 9.95 dB at
 typical (signoff sim of the model bench on a patched copy of commit 0b72291).
 Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the collector
 peaks at up to 1.760 V (fast_cold, 225 degrees) and stays within 1.6 V at 9
-of 16 phases (`make ruggedness` of commit f8db998, datasheet section 11).
-No row of the specification holds this, and the plan's target of 1.6 V at
-every phase is not met.
+of 16 phases. Of the VSWRs tried below 2:1, 1.2:1 still gives 1.603 V at
+fast_cold and 225 degrees, and 1.1:1 keeps every phase of both corners
+within 1.6 V (at most 1.578 V), so the datasheet rates the load at 1.1:1.
+The rating is bounded by that grid, and only the output collector is read.
+These figures come from `make ruggedness` of commit 1b8f659 on the
+extracted core (datasheet sections 3 and 11). No row of the specification
+holds them, and the plan's target of 1.6 V at every phase of a 2:1 load is
+not met.
 
 ## 4. Layout
 
@@ -195,7 +200,7 @@ Two commands do all the set-up on a fresh machine.
 | `make datasheet` | after `make check`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
-| `make ruggedness` | not in CI: drives RFOUT into a 2:1 VSWR load at eight phases at the 50 ohm 1-dB drive of fast_hot and fast_cold, on the extracted core, records each phase in build/ruggedness/, prints the collector peak and output power of each, and rewrites the datasheet's ruggedness table |
+| `make ruggedness` | not in CI: drives RFOUT into a 2:1 VSWR load at eight phases at the 50 ohm 1-dB drive of fast_hot and fast_cold, on the extracted core, then at 1.2 and 1.1 VSWR until every phase keeps the output collector within 1.6 V, records each phase in build/ruggedness/, prints the collector peak and output power of each and the load rating, and rewrites the datasheet's ruggedness tables |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
@@ -215,8 +220,11 @@ bias bypass fault's five wake-up runs, each 100 ns past the enable with the
 tone on, took most. The drawn core's configuration took under 2 minutes and
 the tests 1 minute. A 2-core machine was not tried. `make` was not timed on
 this design; on a fresh clone of commit 8767e13 it took 5.5 minutes, before
-the model bench joined its benches. `make ruggedness` took about 18 minutes
-on the same machine.
+the model bench joined its benches. `make ruggedness` of commit 1b8f659,
+with its 2:1, 1.2:1 and 1.1:1 sweeps, took 145 minutes and 271 CPU-minutes
+on the same machine, two runs at a time while other simulations shared it.
+A pair of 20 ns phase runs took 4 to 5 minutes, so each VSWR tried adds
+about 35 minutes.
 
 ## 6. Tree
 

@@ -14,6 +14,24 @@ On the resized design (make ruggedness of commit f8db998, extracted core,
 the peak is above 1.6 V at 7 of the 16 phases, from 180 to 315 degrees
 (315 degrees at fast_hot gives 1.576 V).
 
+make ruggedness of commit 1b8f659 (the same design, extracted core) gave
+the same 2:1 figures and then ran every phase of both fast corners at
+smaller reflections, at the same drive, to find the load rating. The worst
+phase of each VSWR is given below.
+
+| VSWR | Gamma | Worst peak (V) | Corner | Phase (deg) | Phases above 1.6 V |
+|---|---|---|---|---|---|
+| 2:1 | 0.333 | 1.760 | fast_cold | 225 | 7 of 16 |
+| 1.2:1 | 0.091 | 1.603 | fast_cold | 225 | 1 of 16 |
+| 1.1:1 | 0.048 | 1.578 | fast_cold | 225 | 0 of 16 |
+
+At 1.2:1 only fast_cold at 225 degrees goes over, by 3 mV, with 270 degrees
+at 1.596 V. fast_hot stays within 1.570 V at every phase. The rating is
+therefore 1.1:1, the largest VSWR tried at which every phase held. Only
+2:1, 1.2:1 and 1.1:1 were run, so the largest VSWR that holds lies between
+1.1:1 and 1.2:1 and was not found more closely. The run reads the output
+collector, v(C3) minus v(E3), and not the drivers' collectors.
+
 ## Cause
 
 The output line (21.5 ohm, 82 to 86 degrees) is close to a quarter wave, so
@@ -21,12 +39,16 @@ it inverts the load. A load below 50 ohm at RFOUT gives the collector more
 than its 11 ohm, twice as much at 25 ohm for a lossless quarter wave, and
 the same drive then swings the collector further. Into 50 ohm the fast
 corners keep only 49 to 83 mV below 1.6 V at the 1-dB point, far less than
-that rise.
+that rise. At fast_cold and 225 degrees the rise over the 50 ohm peak of
+1.551 V (the same run's compress at fast_cold) is 0.209 V at a reflection of 1/3 and
+0.052 V at 1/11, close to proportional to the reflection, so the 49 mV of
+margin runs out near 1.2:1.
 
 ## Fix
 
-None in this tree. The design target of 1.6 V at every phase is not met, and
-the datasheet (section 11) rates the macro as built. Shortening the output
+None in this tree. The design target of 1.6 V at every phase of a 2:1 load is
+not met, and the datasheet rates the macro as built, at 1.1:1 VSWR at the
+fast corners' 50 ohm 1-dB drive (sections 3 and 11). Shortening the output
 line by 6 degrees lowered the 50 ohm peak by about 76 mV for 0.19 dB of
 OP1dB at slow_hot (doc/notes/output-choke-winding.md), so holding 1.6 V at
 225 degrees would cost most of the 0.7 dB that slow_hot keeps over its
