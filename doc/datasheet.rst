@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit 0b72291 on a clean clone, in which every row
+run, the CI run of commit b20f93d on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9 are written from its run
@@ -70,7 +70,7 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
@@ -100,6 +100,13 @@ phase held, so the rating is bounded by that grid, and 1.2:1 already gives
 collector above 1.6 V at some phases, so such a load is outside this rating
 at that drive. The drivers' collectors were not read in that run, so the
 load rating covers stage 3 only.
+
+The same 1.6 V holds for the drivers' transistors, and stage 2 does not
+keep it at the fast corners. At their 1-dB input its collector peaks at
+1.625 V at fast_hot and 1.636 V at fast_cold against its emitter port, and
+at 1.622 to 1.650 V over the 8 mismatch seeds of both (compress bench,
+vce2_peak_v, CI run of commit b20f93d on the extracted core). Stage 1 peaks
+at 1.451 V at most. The drivers' collectors are an open item of the design.
 
 ==============================================  ==========
 Rating                                          Limit
@@ -143,11 +150,11 @@ command (the buffer's input edge) to the last entry into the 1 dB band
 around the gain before PD was asserted.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
 
-==================  ==================  =============================  =============================  =========  =============================  =========
+==================  ==================  =============================  =============================  =========  =============================  =============================
 Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
-==================  ==================  =============================  =============================  =========  =============================  =========
+==================  ==================  =============================  =============================  =========  =============================  =============================
 s21_27g             >= 10 dB            18.64                          15.09                          18.23      17.94                          21.31
 s21_band            >= 7 dB             17.73                          13.92                          17.09      17.32                          20.69
 s11_band            <= -7 dB            -12.09                         -10.46                         -11.08     -12.81                         -13.29
@@ -164,11 +171,11 @@ function            >= 10 dB            18.41                          14.85    
 model_gain          <= 0.5 dB           0.0465                         0.003541                       0.04498    0.01418                        0.1052
 s21_27g_mismatch    >= 10 dB                                           15 to 15.88 over 8 samples
 op1db_mismatch      >= 4 dBm                                           4.717 to 5.351 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                     1.512 to 1.525 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                     1.512 to 1.525 over 8 samples  1.548 to 1.562 over 8 samples
 quiescent_mismatch  <= 60 mW            51.24 to 58.09 over 8 samples
 pae                 >= 12 % (stretch)   8.514
 op1db_stretch       >= 7 dBm (stretch)  7.441
-==================  ==================  =============================  =============================  =========  =============================  =========
+==================  ==================  =============================  =============================  =========  =============================  =============================
 
 .. characteristics end
 
@@ -222,7 +229,7 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
@@ -290,17 +297,17 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit 0b72291 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
 
-=========  ========  ========  ========
-Corner     Lc1 (mA)  Lc2 (mA)  Lc3 (mA)
-=========  ========  ========  ========
-typical    4.44      9.05      25.82
-slow_hot   4.13      8.35      23.90
-slow_cold  3.94      8.02      22.92
-fast_hot   4.73      9.65      27.50
-fast_cold  4.71      9.63      27.26
-=========  ========  ========  ========
+=========  =============  =============  =============  =============  =============  =============
+Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
+=========  =============  =============  =============  =============  =============  =============
+typical    4.44           4.81           9.05           11.25          25.82          31.88
+slow_hot   4.13           4.53           8.35           9.89           23.90          27.06
+slow_cold  3.94           4.22           8.02           9.48           22.92          27.11
+fast_hot   4.73           5.30           9.65           13.27          27.50          36.44
+fast_cold  4.71           5.00           9.63           12.32          27.26          35.49
+=========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end
 

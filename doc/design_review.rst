@@ -339,8 +339,10 @@ The resized design departs from the plan in one place. The plan's target of
        contacts, bypassed at VO, and the output line is 82 degrees
        (doc/notes/output-choke-winding.md).
      - vce_peak: 1.551 V at fast_cold and 1.517 V at fast_hot;
-       vce_peak_mismatch at fast_hot 1.512 to 1.525 V over the 8 seeds
-       (signoff sim compress); the datasheet's coil table
+       vce_peak_mismatch at fast_hot 1.512 to 1.525 V and at fast_cold
+       1.548 to 1.562 V over the 8 seeds (CI run of commit b20f93d); the
+       datasheet's coil table, with each choke's current at rest and at
+       the 1-dB input
    * - AR5
      - The wakeup bench powered down for 25 ns, so the bypass fault at
        100 pF woke in 16 to 23 ns and went uncaught.
@@ -373,4 +375,7 @@ The resized design departs from the plan in one place. The plan's target of
        is caught on the wakeup bench.
      - CI wall time in README.md: 34.2 minutes for the CI run of commit
        0b72291, of which the bypass fault's wake-up runs took most of the
-       12.5 minutes of faults, still over the 30-minute aim
+       12.5 minutes of faults, still over the 30-minute aim. The CI run of
+       commit b20f93d, with the collector peak's seeds at fast_cold added
+       and two other runs sharing the machine for its first 53 minutes,
+       took 121.2 minutes and 549 CPU-minutes

@@ -62,10 +62,10 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit 0b72291 on a clean
-clone, at the five corners, with 8 fixed mismatch seeds at the corner where
-each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot for the
-collector peak, typical for the quiescent power). Every figure of that run
+`signoff run signoff/clevra.toml`, the CI run of commit b20f93d on a clean
+clone, at the five corners, with 8 fixed mismatch seeds at the corners where
+each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot and
+fast_cold for the collector peak, typical for the quiescent power). Every figure of that run
 comes from the extracted core between its lumped coils and lines, with the
 drawn wiring's series R and L in clevra_pa, except model_gain, which
 compares the Verilog-A model with a transistor run of the extracted core.
@@ -94,7 +94,7 @@ limit. The datasheet gives every corner.
 | model_gain | <= 0.5 dB | 0.046 dB | 0.105 dB (fast_cold) | 0.39 dB | met |
 | s21_27g_mismatch | >= 10 dB | held at slow_hot | 15.00 dB (slow_hot, sample 2) | 5.00 dB | met |
 | op1db_mismatch | >= 4 dBm | held at slow_hot | 4.72 dBm (slow_hot, sample 2) | 0.72 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_hot | 1.525 V (fast_hot, sample 2) | 75 mV | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.562 V (fast_cold, sample 7) | 38 mV | met |
 | quiescent_mismatch | <= 60 mW | 51.2 to 58.1 mW | 58.1 mW (sample 4) | 1.9 mW | met |
 | pae (stretch) | >= 12 % | 8.5 % | 8.5 % (typical) | -3.5 % | missed, gates nothing |
 | op1db_stretch (stretch) | >= 7 dBm | 7.44 dBm | 7.44 dBm (typical) | 0.44 dB | met, gates nothing |
@@ -105,8 +105,13 @@ below typical. OP1dB there is 4.88 dBm nominal and 4.72 to 5.35 dBm over the
 (doc/notes/slow-hot-op1db-mismatch.md). The collector peak is highest at
 fast_cold, where the choke winding's drop is lowest, and the drop resistor
 at VO keeps it 49 mV under its limit (doc/notes/output-choke-winding.md).
-The quiescent power over mismatch keeps 1.9 mW under its limit, and misses
-the plan's 57 mW target on two seeds. The wake-up is timed from the PD
+Over the seeds the output collector peaks at 1.512 to 1.525 V at fast_hot
+and 1.548 to 1.562 V at fast_cold, so the plan's 1.56 V target is missed by
+2 mV on one seed at fast_cold. The quiescent power over mismatch keeps
+1.9 mW under its limit, and misses the plan's 57 mW target on two seeds.
+The plan's 5 dBm at slow_hot and the 57 mW target were each tried three
+times without a change that kept the other rows (doc/attempts/), so the
+design stays as it was. The wake-up is timed from the PD
 command, the buffer's input edge, to the last entry into the 1 dB band
 around the gain before PD was asserted, after 1 us of power-down with the
 tone off, and the run goes on 100 ns after the enable. The model's gain
@@ -114,6 +119,15 @@ error is the worst difference on drive steps that the fit did not see, from
 small signal to the transistors' 1-dB input. The 27 GHz transients run in
 0.5 ps steps, where OP1dB and the collector peak agree with 0.25 ps
 (doc/notes/transient-step.md).
+
+The compress bench also prints each driver's collector peak against its own
+emitter port at the 1-dB input (vce1_peak_v and vce2_peak_v). In the same
+run stage 2's collector peaks at 1.625 V at fast_hot and 1.636 V at
+fast_cold, and at 1.622 to 1.650 V over the seeds of both fast corners.
+That is above the 1.6 V that holds for every npn13G2, so the drivers'
+collectors are not within their limit at the fast corners. No row judges
+them yet, and the item stands open in signoff/pending. Stage 1's collector
+peaks at 1.451 V at most.
 
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
 error, an LVS match, and S21 at 27 GHz of 15.09 to 21.31 dB on the extracted
@@ -212,15 +226,23 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit 0b72291 on a clean clone, with an empty HOME, took
-34.2 minutes of wall time on this machine's 8 cores, against the 30-minute
-aim and the 62 to 65 minutes of the earlier runs. The specification rows
-took 19.1 minutes and the three circuit faults 12.5 minutes, of which the
-bias bypass fault's five wake-up runs, each 100 ns past the enable with the
-tone on, took most. The drawn core's configuration took under 2 minutes and
-the tests 1 minute. A 2-core machine was not tried. `make` was not timed on
-this design; on a fresh clone of commit 8767e13 it took 5.5 minutes, before
-the model bench joined its benches. `make ruggedness` of commit 1b8f659,
+The CI run of commit b20f93d on a clean clone, with an empty HOME, passed
+in 121.2 minutes of wall time and 549 CPU-minutes of user time
+(`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores. For its first
+53 minutes it shared the machine with two runs of `make ruggedness`, so
+those figures are high, and they are not a measure of the design. The
+tests took 2 minutes and the drawing 1.5 minutes. The specification rows
+took 83 minutes, among them 29 compress runs, now with 8 seeds at fast_cold
+as well as fast_hot, of 257 minutes' run time together. The three circuit
+faults took 33 minutes, nearly all of it the bias bypass fault's five
+wake-up runs, which signoff ran two at a time. The drawn core's
+configuration took 3 minutes. That is over the 30-minute aim, and the
+CPU time is over the 150 CPU-minutes that a 2-core machine allows. The
+earlier clean-clone run of commit 57618cb, alone on the machine, took
+29.9 minutes. A 2-core machine was not tried. `make` on a fresh clone of
+commit ed1e2f9 with an empty HOME took 15.5 minutes of wall time and
+54 CPU-minutes, with two runs of `make ruggedness` on the same machine.
+`make ruggedness` of commit 1b8f659,
 with its 2:1, 1.2:1 and 1.1:1 sweeps, took 145 minutes and 271 CPU-minutes
 on the same machine, two runs at a time while other simulations shared it.
 A pair of 20 ns phase runs took 4 to 5 minutes, so each VSWR tried adds
