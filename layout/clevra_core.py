@@ -56,7 +56,7 @@ DEVICES = {
     "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd1..Xvd4
     "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh, Xcvo
     "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr, Xvdr
-    "supply_res":   ("rsil",  31.00,   26.33,   None),  # Xrvd
+    "supply_res":   ("rppd",  31.00,   1.22,    None),  # Xrvd
     "drop_res":     ("rppd",  63.00,   1.195,   None),  # Xrdrop
 }
 
@@ -711,10 +711,11 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
 # Supply decoupling and the driver supply filter
 # ----------------------------------------------------------------------------
 # Two rows of seven places below the RF band. Columns 0 and 1 hold the VD
-# filter, column 2 the undamped 27 GHz capacitor over a place for the three
-# rsil, and columns 3 to 6 the damped VCC capacitors. TopMetal2 combs join the
-# top plates at the bottom edge. The arm of column 2 carries VCC up to the
-# band, and that of column 5 up to the output choke's drop resistor.
+# filter, column 2 the undamped 27 GHz capacitor over a place for the supply
+# resistor and the two dampers, and columns 3 to 6 the damped VCC capacitors.
+# TopMetal2 combs join the top plates at the bottom edge. The arm of column 2
+# carries VCC up to the band, and that of column 5 up to the output choke's
+# drop resistor.
 
 def decoupling(draw, parts):
     def place(column, row):
@@ -731,8 +732,10 @@ def decoupling(draw, parts):
             cap = draw.place(parts[name], x + offset, y + offset)
             plates[column, row] = (cap.pads("tm1")[0], cap.pads("m5")[0])
 
-    # bottom plates: vdm in columns 0 and 1, dmp in columns 3 to 6
-    for columns in ((0, 1), (3, 4, 5, 6)):
+    # bottom plates: ground in column 0, vdm in column 1, dmp in columns 3 to 6
+    # Column 0 is undamped, so that the driver chokes see a low impedance at
+    # 27 GHz behind the VD resistor.
+    for columns in ((0,), (1,), (3, 4, 5, 6)):
         for column in columns:
             low, high = plates[column, 0][1], plates[column, 1][1]
             middle = (low[0] + low[2]) / 2
@@ -784,6 +787,9 @@ def decoupling(draw, parts):
             draw.rect("m5", plate[2] - 2.0, high[1], high[2], high[3] + 2.5)
         else:
             draw.rect("m5", high[0], high[1], plate[0] + 2.0, high[3] + 2.5)
+
+    undamped = plates[0, 0][1]
+    ground(draw, undamped[2] - 12.0, undamped[2] - 2.0, undamped[1] + 2.0)
 
     rf_plate, rf_bottom = plates[2, 1]
     ground(draw, x + 30.0, x + 33.0, rf_bottom[1] + 1.0)
@@ -1156,16 +1162,22 @@ def bar_offsets(array_):
     return [(row, k, kind, v - references) for row, k, kind, v in found]
 
 
+# The output stage's supply path carries only its own current, so
+# clevra_pa carries the two as one series resistance at VO.
+SIMULATED_LINES = ("VCC feed, pin to the drop resistor", "VO strap, drop resistor to the pin")
+
+
 def report(stages, blocks, drawn):
     print("clevra_core wiring estimates, typical sheet and via resistance, Grover inductance")
     print(f"{'path':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  note")
     for name, length, width, r, l, note in paths(stages):
         print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f} {1e12 * l:7.2f}  {note}")
     print()
-    print("bias and supply lines, direct current only, not in spice/clevra_pa.sp")
-    print(f"{'line':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s}")
+    print("bias and supply lines, direct current only")
+    print(f"{'line':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s}  in spice/clevra_pa.sp")
     for name, length, width, r in lines(stages, blocks, drawn):
-        print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f}")
+        carried = "rvo" if name in SIMULATED_LINES else "no"
+        print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f}  {carried}")
     offsets = bar_offsets(stages[3])
     print()
     print("stage 3 emitter offsets from the drawn bars at slow_hot, 0.70 mA a unit, metals +10 %")
@@ -1453,6 +1465,7 @@ def densities(stages, blocks, drawn):
         cuts("VD resistor end stacks", vd, weakest(*supply["ends"])),
         wire("VD resistor Metal1 straps", vd, "m1", resistor[2] - resistor[0]),
         contacts("VD resistor Xrvd, each end", vd, parts["supply_res"]),
+        body("VD resistor Xrvd", vd, DEVICES["supply_res"][1]),
         cuts("VD filter capacitor to its arm", vd, {"tm1": supply["vd_vias"]}),
         wire("VD comb bar and pin", vd, "tm2", COMB_BAR),
     ]

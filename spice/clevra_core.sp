@@ -63,10 +63,15 @@ Xcvo    VO      GND                     cap_cmim w=51.59u l=51.59u $ 4 pF, RF gr
 * driver supply filter
 * The driver chokes return here rather than to VCC, because the output stage's
 * current on VCC closed a loop through the drivers near 2 to 3 GHz.
-Xrvd    VCC     VD      GND             rsil w=31u l=26.33u    $ 6.23 ohm, 84 mV at 13.5 mA, wide for its contacts
-Xvd1    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
-Xvd2    VD      vdm                     cap_cmim w=57.68u l=57.68u
-Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u
+* The drop holds stage 2's collector under 1.56 V at the fast corners' 1-dB
+* input, where the drivers draw about 17 mA. rppd keeps its value from -20 to
+* 85 C, where the rsil that it replaced fell to 4.6 ohm at fast_cold. Behind
+* the larger drop the chokes lost 0.3 dB of OP1dB at slow_hot to the damped
+* capacitors' 1.6 ohm, so half of them are undamped.
+Xrvd    VCC     VD      GND             rppd w=31u l=1.22u     $ 12.5 ohm, 0.17 V at 13.5 mA, wide for its contacts
+Xvd1    VD      GND                     cap_cmim w=57.68u l=57.68u $ 5 pF undamped, for 27 GHz
+Xvd2    VD      GND                     cap_cmim w=57.68u l=57.68u
+Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
 Xvd4    VD      vdm                     cap_cmim w=57.68u l=57.68u
 Xvdr    vdm     GND     GND             rsil w=10u l=1u        $ 1.6 ohm
 

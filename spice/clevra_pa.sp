@@ -30,6 +30,7 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IRE
 .param lc2  = 5.2p    rc2  = 0.290    $ stage 2 collector bus, 90 um
 .param lm2  = 32.5p   rm2  = 0.238    $ stage 3 base feed, 110 um, centre fed
 .param lc3  = 13.5p   rc3  = 0.120    $ stage 3 collector buses and strap, 71 um
+.param rvo  = 0.516                   $ VCC feed to the drop resistor 0.346, VO strap 0.170
 
 * emitter returns
 Re1     E1      e1w     {re1}
@@ -47,6 +48,11 @@ Lm1w    m1w     M1      {lm1}
 Rm2     M2X     m2w     {rm2}
 Lm2w    m2w     M2      {lm2}
 
+* output stage supply
+* The VCC feed of the drop resistor and its strap to VO carry only the output
+* stage's current, so both sit here in series with the choke, DC only.
+Rvo     VO      vow     {rvo}
+
 * collector buses
 Rc2     C2      c2w     {rc2}
 Lc2w    c2w     C2X     {lc2}
@@ -62,7 +68,7 @@ Xtlin   RFIN    INLX    GND             clevra_line z0=56 deg=100 $ with Cin, ma
 * core's drop resistor.
 Xlc1    C1      VD                      clevra_coil l=230p rdc=0.651 $ tunes the first collector at 27 GHz
 Xlc2    C2X     VD                      clevra_coil l=110p rdc=0.392 $ tunes the second collector at 27 GHz
-Xlc3    C3X     VO                      clevra_coil l=700p rdc=1.463 $ 2 turns of 5 um, 43 mA under drive
+Xlc3    C3X     vow                     clevra_coil l=700p rdc=1.463 $ 2 turns of 5 um, 43 mA under drive
 
 * interstage series coils
 Xls1    C1      M1X                     clevra_coil l=40p rdc=0.194
