@@ -18,9 +18,14 @@ STEP_TOLERANCE = 0.005  # relative amplitude change that still counts as one ste
 SHORTEST_STEP  = 8      # cycles
 QUIET_FRACTION = 0.01   # of the largest step, below which the source counts as off
 COMPRESSION    = 1.0    # dB
+VCE_LIMIT      = 1.6    # V, peak of every npn13G2 collector against its emitter
+OVERDRIVE      = 10.0   # dB past the 1-dB input that the drive must reach
 
 VECTORS = ("src", "out", "vce", "vce1", "vce2", "c1", "c2", "icunit", "lc1", "lc2", "lc3", "vcc", "isup")
 CHOKES  = ("lc1", "lc2", "lc3")
+
+# Collector peaks of each stage, in the order of the stages
+COLLECTORS = {1: "vce1_peak", 2: "vce2_peak", 3: "vce_peak"}
 
 
 def cycle_groups(amplitudes):
@@ -140,12 +145,81 @@ def compression_point(steps):
     return figures
 
 
-def measure(folder):
+# ----------------------------------------------------------------------------
+# Drive past compression
+# ----------------------------------------------------------------------------
+
+def crossing(pin, peaks):
+    """Input at which peaks first reaches VCE_LIMIT, linear in dB between steps, and the step below it."""
+    above = np.flatnonzero(peaks >= VCE_LIMIT)
+    if not len(above):
+        return None
+    upper = int(above[0])
+    if upper == 0:
+        return upper, pin[0]
+    fraction = (VCE_LIMIT - peaks[upper - 1]) / (peaks[upper] - peaks[upper - 1])
+    return upper, pin[upper - 1] + fraction * (pin[upper] - pin[upper - 1])
+
+
+def at_input(steps, pin_dbm, keys):
+    """Step figures at an available input, linear in dB between the two steps around it."""
+    # A printed input is rounded, so the ends of the drive take it within 0.001 dB.
+    pin = np.array([step["pin_dbm"] for step in steps])
+    if not pin[0] - 1e-3 <= pin_dbm <= pin[-1] + 1e-3:
+        raise MeasurementError(f"{pin_dbm:.2f} dBm lies outside the drive, {pin[0]:.2f} to {pin[-1]:.2f} dBm")
+    pin_dbm = min(max(pin_dbm, pin[0]), pin[-1])
+    upper = min(max(int(np.searchsorted(pin, pin_dbm)), 1), len(pin) - 1)
+    fraction = (pin_dbm - pin[upper - 1]) / (pin[upper] - pin[upper - 1])
+    return {key: steps[upper - 1][key] + fraction * (steps[upper][key] - steps[upper - 1][key]) for key in keys}
+
+
+def collector_limit(steps, pin_1db):
+    """First collector at VCE_LIMIT: its input, its stage, its distance past the 1-dB input and the
+    chokes' DC current there, or the top of the drive where no collector reaches it."""
+    pin = np.array([step["pin_dbm"] for step in steps])
+    found = {}
+    for stage, key in COLLECTORS.items():
+        point = crossing(pin, np.array([step[key] for step in steps]))
+        if point is None:
+            continue
+        if point[0] == 0:
+            raise MeasurementError(f"collector {stage} peaks at {steps[0][key]:.3f} V against its emitter "
+                                   f"already at the lowest step, {pin[0]:.2f} dBm in")
+        found[stage] = point[1]
+
+    if not found:
+        if pin[-1] < pin_1db + OVERDRIVE:
+            raise MeasurementError(f"no collector reaches {VCE_LIMIT} V, but the drive ends at {pin[-1]:.2f} dBm, "
+                                   f"only {pin[-1] - pin_1db:.2f} dB past the 1-dB input")
+        return {"vce_limit_found": 0, "pin_top_dbm": pin[-1], "top_past_1db_db": pin[-1] - pin_1db}
+
+    # Lowest input first, so that the stage is that of the first collector to get there
+    stage = min(found, key=found.get)
+    currents = at_input(steps, found[stage], [f"i{choke}_ma" for choke in CHOKES])
+    figures = {
+        "vce_limit_found":   1,
+        "pin_top_dbm":       pin[-1],
+        "pin_vce_limit_dbm": found[stage],
+        "vce_limit_stage":   stage,
+        "vce_limit_past_db": found[stage] - pin_1db,
+    }
+    for choke in CHOKES:
+        figures[f"i{choke}_limit_ma"] = currents[f"i{choke}_ma"]
+    return figures
+
+
+def read_steps(folder):
     table = read_table(folder / "compress.dat")
     time = table.require_scale("time")
     signals = {name: table.vector(name) for name in VECTORS}
-    steps = [measure_step(time, signals, start, cycles) for start, cycles in find_steps(time, signals["src"])]
-    return compression_point(steps)
+    return [measure_step(time, signals, start, cycles) for start, cycles in find_steps(time, signals["src"])]
+
+
+def measure(folder):
+    steps = read_steps(folder)
+    figures = compression_point(steps)
+    figures.update(collector_limit(steps, figures["pin1db_dbm"]))
+    return figures
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ from clevra.waveform import MeasurementError, main
 from conftest import FREQUENCY, jittered_time, write_table
 
 STEP    = 0.6e-9                # s, 16 cycles a step
-OFFSETS = np.array([-8, -6, -4, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5])    # dB from the 1-dB input
+OFFSETS = np.array([-8, -6, -4, -3, -2, -1.5, -1, -0.5, 0, 0.5, 1, 1.5, 4, 7, 10])   # dB from the 1-dB input
 RAMP    = 20e-12                # s between steps
 RATIO   = 10 ** (-1 / 20)       # 1 dB down, as a voltage ratio
 
@@ -21,14 +21,21 @@ def levels(amplitude_1db, offsets=OFFSETS):
     return amplitude_1db * 10 ** (offsets / 20)
 
 
-def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01)):
-    """Stepped drive through amplifier(vin, step), with vin = src / 2 for a matched input."""
+def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01), swings=None, chokes=1.0):
+    """Stepped drive through amplifier(vin, step), with vin = src / 2 for a matched input. swings
+    replaces a collector by 1.2 V plus a tone of the given amplitude at each step, and chokes
+    scales the chokes' currents."""
     amplitudes = np.asarray(amplitudes)
     time = jittered_time(len(amplitudes) * STEP)
     step = np.minimum((time // STEP).astype(int), len(amplitudes) - 1)
-    previous = amplitudes[np.maximum(step - 1, 0)]
+    previous = np.maximum(step - 1, 0)
     fraction = np.clip((time - step * STEP) / RAMP, 0, 1)
-    envelope = previous + fraction * (amplitudes[step] - previous)
+
+    def ramped(levels):
+        levels = np.asarray(levels)
+        return levels[previous] + fraction * (levels[step] - levels[previous])
+
+    envelope = ramped(amplitudes)
     phase = 2 * np.pi * FREQUENCY * time
 
     source = envelope * np.sin(phase)
@@ -50,6 +57,10 @@ def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01)):
         "vcc":    np.full(len(time), 1.2),
         "isup":   supply[0] + supply[1] * relative + 5e-3 * np.sin(2 * phase),
     }
+    for choke in compress.CHOKES:
+        columns[choke] = chokes * columns[choke]
+    for name, swing in (swings or {}).items():
+        columns[name] = 1.2 + ramped(swing) * np.sin(phase + 0.3)
     write_table(folder / "compress.dat", columns)
     return folder
 
@@ -149,8 +160,8 @@ def stepped_gain(gains_db):
 
 
 def test_point_between_steps_and_first_crossing(tmp_path):
-    offsets = np.array([-8, -6, -4, -3, -2, -1, 0, 1, 2])
-    gains = [12.0, 12.0, 11.9, 11.8, 11.2, 10.6, 11.5, 10.0, 9.0]
+    offsets = np.array([-8, -6, -4, -3, -2, -1, 0, 1, 2, 10])
+    gains = [12.0, 12.0, 11.9, 11.8, 11.2, 10.6, 11.5, 10.0, 9.0, 6.0]
     amplitudes = levels(0.3, offsets)
     figures = compress.measure(sweep(tmp_path, amplitudes, stepped_gain(gains)))
 
@@ -171,6 +182,99 @@ def test_point_between_steps_and_first_crossing(tmp_path):
         return 9 + 3 * (amplitudes[index] / amplitudes.max()) ** 2
 
     assert figures["ilc2_1db_ma"] == pytest.approx(choke(4) + (choke(5) - choke(4)) / 3, abs=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# First collector at 1.6 V
+# ----------------------------------------------------------------------------
+
+LIMIT_OFFSETS = np.array([-8, -6, -4, -3, -2, -1, 0, 1, 2, 4, 6, 8, 10])
+LIMIT_GAINS   = [12.0, 12.0, 11.9, 11.8, 11.7, 11.5, 10.5, 10.0, 9.0, 8.0, 7.0, 6.0, 5.0]
+
+
+def limit_sweep(folder, swings, offsets=LIMIT_OFFSETS, gains=LIMIT_GAINS):
+    """A sweep whose gain falls by 0.5 dB at offset -1 and 1.5 dB at 0, so its 1-dB input lies at -0.5."""
+    amplitudes = levels(0.3, offsets)
+    sweep(folder, amplitudes, stepped_gain(gains[:len(offsets)]), swings=swings)
+    return compress.measure(folder), amplitudes
+
+
+def swing(peaks):
+    return np.asarray(peaks) - 1.2
+
+
+QUIET = swing(np.full(len(LIMIT_OFFSETS), 1.3))
+
+
+def test_output_collector_reaches_limit(tmp_path):
+    # 1.50 V at +2 dB and 1.75 V at +4 dB: 1.6 V is 40 % of the way, at +2.8 dB
+    peaks = swing([1.3, 1.31, 1.32, 1.33, 1.35, 1.38, 1.40, 1.44, 1.50, 1.75, 1.8, 1.85, 1.9])
+    figures, amplitudes = limit_sweep(tmp_path, {"vce1": QUIET, "vce2": QUIET, "vce": peaks})
+    pin_1db = dbm_available(0.3) - 0.5
+
+    assert figures["pin1db_dbm"] == pytest.approx(pin_1db, abs=1e-4)
+    assert figures["vce_limit_found"] == 1
+    assert figures["vce_limit_stage"] == 3
+    assert figures["pin_vce_limit_dbm"] == pytest.approx(pin_1db + 3.3, abs=1e-3)
+    assert figures["vce_limit_past_db"] == pytest.approx(3.3, abs=1e-3)
+    assert figures["pin_top_dbm"] == pytest.approx(pin_1db + 10.5, abs=1e-3)
+
+    # Chokes at the same fraction of the way from the +2 dB step to the +4 dB step
+    relative = (amplitudes / amplitudes.max()) ** 2
+    for choke, rest, rise in (("lc1", 4.5, 1.0), ("lc2", 9.0, 3.0), ("lc3", 27.0, 12.0)):
+        current = rest + rise * relative
+        expected = current[8] + 0.4 * (current[9] - current[8])
+        assert figures[f"i{choke}_limit_ma"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("early, late", [("vce2", "vce"), ("vce", "vce2"), ("vce1", "vce2"), ("vce2", "vce1")])
+def test_first_collector_within_one_interval(tmp_path, early, late):
+    # Both cross between +1 and +2 dB, one 30 % and one 70 % of the way
+    below = [1.3, 1.31, 1.32, 1.33, 1.35, 1.38, 1.40, 1.50]
+    swings = {"vce1": QUIET, "vce2": QUIET, "vce": QUIET}
+    swings[early] = swing(below + [1.6 + 0.7 / 0.3 * 0.1, 1.9, 1.9, 1.9, 1.9])
+    swings[late] = swing(below + [1.6 + 0.3 / 0.7 * 0.1, 1.9, 1.9, 1.9, 1.9])
+    figures, _ = limit_sweep(tmp_path, swings)
+
+    stage = {"vce1": 1, "vce2": 2, "vce": 3}[early]
+    assert figures["vce_limit_stage"] == stage
+    assert figures["vce_limit_past_db"] == pytest.approx(1.8, abs=1e-3)
+
+
+def test_no_collector_reaches_limit(tmp_path, capsys):
+    peaks = swing(np.linspace(1.3, 1.59, len(LIMIT_OFFSETS)))
+    figures, _ = limit_sweep(tmp_path, {"vce1": QUIET, "vce2": peaks, "vce": peaks})
+    assert figures["vce_limit_found"] == 0
+    assert figures["top_past_1db_db"] == pytest.approx(10.5, abs=1e-3)
+    assert figures["pin_top_dbm"] == pytest.approx(dbm_available(0.3) + 10, abs=1e-3)
+    assert "pin_vce_limit_dbm" not in figures and "ilc3_limit_ma" not in figures
+
+    # Every figure printed as name = number
+    assert main(compress.measure, "clevra.compress", [str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "vce_limit_found = 0" in lines
+    assert all(len(line.split(" = ")) == 2 for line in lines)
+
+
+def test_drive_short_of_overdrive_fails(tmp_path):
+    offsets = LIMIT_OFFSETS[:10]
+    with pytest.raises(MeasurementError, match="only 4.50 dB past"):
+        limit_sweep(tmp_path, {"vce1": QUIET[:10], "vce2": QUIET[:10], "vce": QUIET[:10]}, offsets)
+
+
+def test_collector_over_limit_at_lowest_step_fails(tmp_path):
+    peaks = swing(np.full(len(LIMIT_OFFSETS), 1.62))
+    with pytest.raises(MeasurementError, match="collector 2 peaks at 1.620 V"):
+        limit_sweep(tmp_path, {"vce1": QUIET, "vce2": peaks, "vce": QUIET})
+
+
+def test_garbled_collector_fails(tmp_path, capsys):
+    limit_sweep(tmp_path, {"vce1": QUIET, "vce2": QUIET, "vce": QUIET})
+    lines = (tmp_path / "compress.dat").read_text().splitlines()
+    lines[0] = lines[0].replace("vce1", "vceX")
+    (tmp_path / "compress.dat").write_text("\n".join(lines) + "\n")
+    assert main(compress.measure, "clevra.compress", [str(tmp_path)]) == 1
+    assert "no vector vce1" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
