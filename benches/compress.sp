@@ -11,11 +11,13 @@ Clevra compression at 27 GHz
 * ----------------------------------------------------------------------------
 * Available power steps (dBm): -24, -20, -17, -15.5, then 0.5 dB steps from
 * -14 to -2, so that the 1-dB input of every corner, fast_cold lowest and
-* fast_hot highest, falls between two steps 0.5 dB apart. Steps of 2 dB
-* from 0 to 4 dBm carry the drive at least 10 dB past every corner's 1-dB
-* input, where compress looks for the first collector at 1.6 V.
-* One step a nanosecond, 50 ps between steps; the envelope holds the
-* open-circuit amplitude, sqrt(8 x 50 ohm x P).
+* fast_hot highest, falls between two steps 0.5 dB apart. Two steps of
+* 0.5 ns, at 1 and 4 dBm, carry the drive at least 10 dB past every corner's
+* 1-dB input, where compress looks for the first collector at 1.6 V. They are
+* short because the solver takes two to three times longer a nanosecond there,
+* and every figure settles within 6 cycles of a step.
+* One step a nanosecond below that, 50 ps between steps; the envelope holds
+* the open-circuit amplitude, sqrt(8 x 50 ohm x P).
 .param f0 = 27e9
 Vsup   vsup   0  {vdd}
 Vpdin  pdin   0  0
@@ -35,8 +37,7 @@ Venv   env    0  pwl(
 + 23.500n 0.37673  24.450n 0.37673  24.500n 0.39905  25.450n 0.39905
 + 25.500n 0.42270  26.450n 0.42270  26.500n 0.44774  27.450n 0.44774
 + 27.500n 0.47427  28.450n 0.47427  28.500n 0.50238  29.450n 0.50238
-+ 29.500n 0.63246  30.450n 0.63246  30.500n 0.79621  31.450n 0.79621
-+ 31.500n 1.00237  32.500n 1.00237 )
++ 29.500n 0.70963  29.950n 0.70963  30.000n 1.00237  30.500n 1.00237 )
 Bgen   gen    0      V = v(env)*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
@@ -52,7 +53,7 @@ Rload  rfout  0      50
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 save v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
 save i(l.xdut.lc3w) i(l.xdut.xlc1.lw) i(l.xdut.xlc2.lw) i(l.xdut.xlc3.lw)
-tran 0.5p 32.50n
+tran 0.5p 30.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src    = v(gen)

@@ -9,6 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from clevra import compress
 from clevra.plots import CORNERS, corner_folder, spec_folder
 from clevra.waveform import MeasurementError
 
@@ -41,6 +42,14 @@ DC_COLUMNS = [
     ("Lc2", "ic2_ma", "ilc2_1db_ma"),
     ("Lc3", "ic3_ma", "ilc3_1db_ma"),
 ]
+
+
+# Input rating: what compress prints at every corner, and what it adds where a
+# collector reaches 1.6 V
+RATING_FIGURES = ["pin1db_dbm", "vce_limit_found", "pin_top_dbm"]
+LIMIT_FIGURES  = ["pin_vce_limit_dbm", "vce_limit_stage", "vce_limit_past_db"]
+FAST_CORNERS   = ("fast_hot", "fast_cold")
+TARGET_PAST    = 2.0     # dB, rating above each fast corner's 1-dB input
 
 
 # ----------------------------------------------------------------------------
@@ -180,6 +189,77 @@ def dc_table(rest, driven):
 
 
 # ----------------------------------------------------------------------------
+# Input rating
+# ----------------------------------------------------------------------------
+
+def corner_limits(printed):
+    """Each corner's input of its first collector at 1.6 V, or None where none reaches it."""
+    limits = {}
+    for corner in CORNERS:
+        found = printed[corner]
+        flag = found["vce_limit_found"]
+        if flag not in (0, 1):
+            raise MeasurementError(f"compress at {corner} prints vce_limit_found = {flag:g}, neither 0 nor 1")
+        missing = [name for name in LIMIT_FIGURES if name not in found]
+        if flag == 1 and missing:
+            raise MeasurementError(f"compress at {corner} finds a collector at 1.6 V but prints no {', '.join(missing)}")
+        limits[corner] = found["pin_vce_limit_dbm"] if flag == 1 else None
+    return limits
+
+
+def input_rating(printed):
+    """The largest input that holds every collector within 1.6 V at every corner, the corner that sets
+    it, and whether a collector reaches 1.6 V there (False where it is only the top of a drive)."""
+    limits = corner_limits(printed)
+    bounds = {corner: (limit, True) if limit is not None else (printed[corner]["pin_top_dbm"], False)
+              for corner, limit in limits.items()}
+    corner = min(bounds, key=lambda name: bounds[name][0])
+    return bounds[corner][0], corner, bounds[corner][1]
+
+
+def rating_currents(root, rating):
+    """Each choke's DC current (mA) at the rated input, at each corner."""
+    currents = {}
+    for corner in CORNERS:
+        steps = compress.read_steps(corner_folder(root, "compress", corner))
+        found = compress.at_input(steps, rating, [f"i{choke}_ma" for choke in compress.CHOKES])
+        currents[corner] = [found[f"i{choke}_ma"] for choke in compress.CHOKES]
+    return currents
+
+
+def rating_block(printed, currents):
+    rating, setter, reached = input_rating(printed)
+    limits = corner_limits(printed)
+    headings = ["Corner", "1-dB input (dBm)", "First at 1.6 V", "Input (dBm)", "Past 1 dB (dB)"]
+    headings += [f"{coil} at rating (mA)" for coil, _, _ in DC_COLUMNS]
+    rows = []
+    for corner in CORNERS:
+        found = printed[corner]
+        if limits[corner] is None:
+            cells = ["none", f"above {found['pin_top_dbm']:.2f}", ""]
+        else:
+            cells = [f"C{found['vce_limit_stage']:g}", f"{found['pin_vce_limit_dbm']:.2f}",
+                     f"{found['vce_limit_past_db']:.2f}"]
+        rows.append([corner, f"{found['pin1db_dbm']:.2f}", *cells, *(f"{value:.2f}" for value in currents[corner])])
+    largest = [max(currents[corner][index] for corner in CORNERS) for index in range(len(DC_COLUMNS))]
+    rows.append(["largest", "", "", "", "", *(f"{value:.2f}" for value in largest)])
+
+    if reached:
+        sentence = (f"The input rating is {rating:.2f} dBm of available power, set by collector "
+                    f"C{printed[setter]['vce_limit_stage']:g} at {setter}.")
+    else:
+        sentence = (f"No collector reaches 1.6 V at any corner, so the input rating is at least {rating:.2f} dBm "
+                    f"of available power, the top of the drive at {setter}.")
+    margins = {corner: rating - printed[corner]["pin1db_dbm"] for corner in FAST_CORNERS}
+    met = all(margin >= TARGET_PAST for margin in margins.values())
+    places = " and ".join(f"{abs(margin):.2f} dB {'above' if margin >= 0 else 'below'} the 1-dB input of {corner}"
+                          for corner, margin in margins.items())
+    verdict = (f"It lies {places}, so the design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input "
+               f"is {'met' if met else 'not met'}.")
+    return f"{grid(headings, rows)}\n\n{sentence} {verdict}"
+
+
+# ----------------------------------------------------------------------------
 # Datasheet blocks
 # ----------------------------------------------------------------------------
 
@@ -209,6 +289,9 @@ def main(arguments=None):
                                       read_printed(options.run_root, "compress", [key for _, _, key in DC_COLUMNS],
                                                    "post.log")),
         }
+        limits = read_printed(options.run_root, "compress", RATING_FIGURES, "post.log")
+        rating, _, _ = input_rating(limits)
+        blocks["input rating"] = rating_block(limits, rating_currents(options.run_root, rating))
         text = options.datasheet.read_text()
         for name, body in blocks.items():
             text = replace_block(text, name, body, options.run)

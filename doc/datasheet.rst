@@ -14,8 +14,9 @@ Unless a section says otherwise, the figures come from one whole sign-off
 run, the CI run of commit b20f93d on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
-that run. The tables of sections 2, 5, 7 and 9 are written from its run
-folders by `make datasheet` (clevra/characteristics.py), and the plots by
+that run. The tables of sections 2, 5, 7 and 9 and the input rating of
+section 3 are written from its run folders by `make datasheet`
+(clevra/characteristics.py), and the plots by
 clevra/plots.py and clevra/records.py. The tables of section 11, and the
 load rating of section 3 taken from them, come from a run of their own,
 named there, and are written by `make ruggedness` (clevra/ruggedness.py).
@@ -90,8 +91,8 @@ fast_cold  4.21              0.69                     1.50
 The output transistors break down near 1.6 V, so the collector-emitter
 voltage of stage 3 must never exceed 1.6 V peak. The output load line, the
 drop resistor at VO and the bias hold it below that at the 1-dB point at
-every corner (section 5, row vce_peak). Drive beyond the 1-dB
-point was not characterised for this voltage. At the fast corners' 50 ohm
+every corner (section 5, row vce_peak). Drive beyond the 1-dB point is
+covered by the input rating below. At the fast corners' 50 ohm
 1-dB drive a load of up to 1.1:1 VSWR at RFOUT, at any phase, keeps the
 collector within 1.6 V (make ruggedness of commit 1b8f659 on the extracted
 core, section 11). That is the largest VSWR of the grid tried at which every
@@ -108,12 +109,34 @@ at 1.622 to 1.650 V over the 8 mismatch seeds of both (compress bench,
 vce2_peak_v, CI run of commit b20f93d on the extracted core). Stage 1 peaks
 at 1.451 V at most. The drivers' collectors are an open item of the design.
 
-==============================================  ==========
+The ratings are given in the table below.
+
+==============================================  ====================
 Rating                                          Limit
-==============================================  ==========
+==============================================  ====================
 Stage 3 collector-emitter voltage, peak         1.6 V
 Load VSWR at RFOUT, any phase, 1-dB drive       1.1:1
-==============================================  ==========
+Available input power at RFIN, 50 ohm load      input rating below
+==============================================  ====================
+
+The macro is driven by the tile's own transmitter, whose level moves with
+its corner and temperature, so the input is rated over all corners and not
+at each corner's own 1-dB point. The input rating is the largest available
+input power into a 50 ohm load at which every collector (C1, C2 and C3,
+each against its own emitter port) stays within 1.6 V at every corner. The
+compress bench steps the drive from -24 to 4 dBm, in 0.5 dB steps from -14
+to -2 dBm and in 2 dB steps above, which carries every corner at least
+10 dB past its 1-dB input. The input at which a collector first reaches
+1.6 V is interpolated between two steps, linear in dB, and a corner at
+which no collector reaches 1.6 V holds up to the top of the drive. The
+design target is a rating at least 2 dB above the 1-dB input of each fast
+corner. The table below gives each corner's figures and each choke's DC
+current at the rated input, interpolated in the same way. The largest of
+these currents, or that at the fast corners' 1-dB input where it is
+higher, is the current of the layout's current-density report (section 8).
+
+.. input rating begin
+.. input rating end
 
 No other rating was characterised. The supply and temperature ranges of
 section 4 are the ranges that were simulated, not ratings.
@@ -260,7 +283,12 @@ and the decoupling, the driver supply filter and the drop resistor of VO fill
 the bottom. VCC, GND,
 IREF1 to IREF3 and PD enter on the bottom edge. layout/clevra_core.py draws
 it with gdstk (`make layout`, build/layout/clevra_core.gds), and
-signoff/clevra_core.toml holds its DRC, LVS and extraction.
+signoff/clevra_core.toml holds its DRC, LVS and extraction. The script also
+prints every drawn DC path with its current, its width or cut count and its
+ratio to the kit's current density at 11 years and 105 C, and fails above
+a ratio of 1. Each stage's current there is the larger of its choke's
+current at the rated input of section 3 and at the fast corners' 1-dB
+input, typed into the script from the compress runs named beside it.
 
 .. image:: clevra_core_layout.png
 

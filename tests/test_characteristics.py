@@ -4,10 +4,12 @@
 
 import json
 
+import numpy as np
 import pytest
 
 from clevra import characteristics
 from clevra.plots import CORNERS
+from test_compress import dbm_available, levels, stepped_gain, sweep
 
 SHEET = """Datasheet
 .. characteristics begin
@@ -20,10 +22,32 @@ text between
 .. pd pin end
 .. coil currents begin
 .. coil currents end
+.. input rating begin
+.. input rating end
 """
 
+# Compress staircase of every corner: 1-dB input at offset 0, the drive to 10 dB past it
+OFFSETS = np.array([-8, -4, -2, -1, 0, 1, 2, 4, 7, 10])
+GAINS   = [12.0, 12.0, 11.8, 11.5, 11.0, 10.0, 9.0, 8.0, 7.0, 6.0]
+PIN_1DB = dbm_available(0.3)
 
-def run(root, values=None, skip_fit=None):
+# Each corner's first collector at 1.6 V: stage, dB past the 1-dB input, or None
+LIMITS = {"typical": (3, 4.0), "slow_hot": None, "slow_cold": None, "fast_hot": (3, 2.5), "fast_cold": (2, 1.5)}
+
+
+def compress_log(corner, limit):
+    lines = [f"ilc1_1db_ma = {4 + CORNERS.index(corner)}", "ilc2_1db_ma = 8.25", "ilc3_1db_ma = 4.1e+01",
+             "op1db_dbm = 7.1", f"pin1db_dbm = {PIN_1DB:.6g}", f"pin_top_dbm = {PIN_1DB + 10:.6g}"]
+    if limit is None:
+        lines += ["vce_limit_found = 0", "top_past_1db_db = 10"]
+    else:
+        stage, past = limit
+        lines += ["vce_limit_found = 1", f"pin_vce_limit_dbm = {PIN_1DB + past:.6g}",
+                  f"vce_limit_stage = {stage}", f"vce_limit_past_db = {past}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None):
     spec = root / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
@@ -47,8 +71,9 @@ def run(root, values=None, skip_fit=None):
         (sparam / "run.log").write_text(f"ic1_ma = {3 + index}\nic2_ma = 7.5\nic3_ma = 2.7e+01\nother text\n")
         compress = spec / "compress" / corner
         compress.mkdir(parents=True)
-        (compress / "post.log").write_text(f"ilc1_1db_ma = {4 + index}\nilc2_1db_ma = 8.25\n"
-                                          f"ilc3_1db_ma = 4.1e+01\nop1db_dbm = 7.1\n")
+        (compress / "post.log").write_text(compress_log(corner, limits[corner]))
+        scale = (chokes or {}).get(corner, 1.0)
+        sweep(compress, levels(0.3, OFFSETS), stepped_gain(GAINS), chokes=scale)
     sheet = root / "datasheet.rst"
     sheet.write_text(SHEET)
     return sheet
@@ -79,7 +104,7 @@ def test_blocks_are_written(tmp_path):
     assert "10" in line and "11" not in line
 
     # Model, pin and coil rows of the last corner
-    model, pin, coils = [line.split() for line in text.splitlines() if line.startswith("fast_cold")]
+    model, pin, coils, _ = [line.split() for line in text.splitlines() if line.startswith("fast_cold")]
     assert model[1] == pin[1] == "5.00"
     assert coils[1:] == ["7.00", "8.00", "7.50", "8.25", "27.00", "41.00"]
 
@@ -129,3 +154,86 @@ def test_missing_driven_current_fails(tmp_path, capsys):
     (tmp_path / "spec" / "compress" / "slow_hot" / "post.log").write_text("ilc1_1db_ma = 4\nilc3_1db_ma = 41\n")
     assert characteristics.main([str(tmp_path), str(sheet)]) == 1
     assert "ilc2_1db_ma" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Input rating
+# ----------------------------------------------------------------------------
+
+def choke_at(offset, rest, rise):
+    """A choke's current of the test sweep at an offset between two of its steps, linear in dB."""
+    amplitudes = levels(0.3, OFFSETS)
+    current = rest + rise * (amplitudes / amplitudes.max()) ** 2
+    return float(np.interp(offset, OFFSETS, current))
+
+
+def rating_lines(text):
+    lines = text.split(".. input rating begin")[1].split(".. input rating end")[0]
+    return lines, {line.split()[0]: line.split() for line in lines.splitlines() if line.split()}
+
+
+def test_rating_is_least_of_corners(tmp_path):
+    sheet = run(tmp_path)
+    assert characteristics.main([str(tmp_path), str(sheet), "--run", "test run"]) == 0
+    block, rows = rating_lines(sheet.read_text())
+
+    assert f"The input rating is {PIN_1DB + 1.5:.2f} dBm of available power, set by collector C2 at fast_cold." in block
+    assert "1.50 dB above the 1-dB input of fast_hot and 1.50 dB above the 1-dB input of fast_cold" in block
+    assert "is not met" in block
+    assert rows["fast_cold"][2:5] == ["C2", f"{PIN_1DB + 1.5:.2f}", "1.50"]
+    assert rows["slow_hot"][2:5] == ["none", "above", f"{PIN_1DB + 10:.2f}"]
+
+    # Choke currents at the rating, half way in dB from the +1 dB step to the +2 dB step
+    expected = [choke_at(1.5, 4.5, 1.0), choke_at(1.5, 9.0, 3.0), choke_at(1.5, 27.0, 12.0)]
+    assert [float(cell) for cell in rows["typical"][-3:]] == pytest.approx(expected, abs=0.006)
+
+
+@pytest.mark.parametrize("hot, cold, setter", [((3, 2.5), (2, 2.25), "fast_cold"), ((3, 2.25), (2, 2.5), "fast_hot")])
+def test_rating_corner_in_both_orders(tmp_path, hot, cold, setter):
+    limits = dict(LIMITS, fast_hot=hot, fast_cold=cold)
+    sheet = run(tmp_path, limits=limits)
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    block, _ = rating_lines(sheet.read_text())
+    stage = limits[setter][0]
+    assert f"The input rating is {PIN_1DB + 2.25:.2f} dBm of available power, set by collector C{stage} at {setter}." in block
+    assert "is met" in block
+
+
+@pytest.mark.parametrize("scales", [{"fast_hot": 1.2, "fast_cold": 1.1}, {"fast_hot": 1.1, "fast_cold": 1.2}])
+def test_largest_current_in_both_orders(tmp_path, scales):
+    sheet = run(tmp_path, chokes=scales)
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    _, rows = rating_lines(sheet.read_text())
+    assert float(rows["largest"][-1]) == pytest.approx(1.2 * choke_at(1.5, 27.0, 12.0), abs=0.006)
+
+
+def test_no_collector_at_limit_gives_lower_bound(tmp_path):
+    sheet = run(tmp_path, limits=dict.fromkeys(CORNERS))
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    block, _ = rating_lines(sheet.read_text())
+    assert f"at least {PIN_1DB + 10:.2f} dBm" in block
+    assert "is met" in block
+
+
+def test_garbled_limit_flag_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    log = tmp_path / "spec" / "compress" / "fast_hot" / "post.log"
+    log.write_text(log.read_text().replace("vce_limit_found = 1", "vce_limit_found = 2"))
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "neither 0 nor 1" in capsys.readouterr().err
+
+
+def test_limit_without_input_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    log = tmp_path / "spec" / "compress" / "typical" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "pin_vce_limit" not in line))
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "prints no pin_vce_limit_dbm" in capsys.readouterr().err
+
+
+def test_missing_staircase_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "compress" / "slow_cold" / "compress.dat").unlink()
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "compress.dat is missing" in capsys.readouterr().err
+    assert ".. input rating begin\n.. input rating end" in sheet.read_text()
