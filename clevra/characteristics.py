@@ -6,6 +6,7 @@ import argparse
 import json
 import re
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -256,7 +257,7 @@ def rating_block(printed, currents):
                           for corner, margin in margins.items())
     verdict = (f"It lies {places}, so the design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input "
                f"is {'met' if met else 'not met'}.")
-    return f"{grid(headings, rows)}\n\n{sentence} {verdict}"
+    return f"{grid(headings, rows)}\n\n{textwrap.fill(f'{sentence} {verdict}', 76)}"
 
 
 # ----------------------------------------------------------------------------
@@ -273,25 +274,39 @@ def replace_block(text, name, body, label, writer="clevra/characteristics.py", c
     return f"{head}{begin}{note}{body}\n\n{end}{tail}"
 
 
+def input_rating_block(root):
+    limits = read_printed(root, "compress", RATING_FIGURES, "post.log")
+    rating, _, _ = input_rating(limits)
+    return rating_block(limits, rating_currents(root, rating))
+
+
+def block_writers(root):
+    """Each datasheet block and the function that writes it."""
+    return {
+        "characteristics": lambda: characteristics_table(read_limits(), read_values(root)),
+        "model":           lambda: corner_table(read_fits(root), MODEL_COLUMNS),
+        "pd pin":          lambda: corner_table(read_fits(root), PIN_COLUMNS),
+        "coil currents":   lambda: dc_table(read_printed(root, "sparam", [key for _, key, _ in DC_COLUMNS]),
+                                            read_printed(root, "compress", [key for _, _, key in DC_COLUMNS],
+                                                         "post.log")),
+        "input rating":    lambda: input_rating_block(root),
+    }
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="clevra.characteristics")
     parser.add_argument("run_root", type=Path, help="folder that holds spec/ of a signoff run")
     parser.add_argument("datasheet", type=Path, help="RST datasheet whose marked blocks are rewritten")
     parser.add_argument("--run", default="signoff run", help="name of the run")
+    parser.add_argument("--only", action="append", help="rewrite only this block (repeatable)")
     options = parser.parse_args(arguments)
+    writers = block_writers(options.run_root)
+    unknown = sorted(set(options.only or []) - set(writers))
+    if unknown:
+        print(f"clevra.characteristics: no block {', '.join(unknown)}", file=sys.stderr)
+        return 1
     try:
-        fits = read_fits(options.run_root)
-        blocks = {
-            "characteristics": characteristics_table(read_limits(), read_values(options.run_root)),
-            "model": corner_table(fits, MODEL_COLUMNS),
-            "pd pin": corner_table(fits, PIN_COLUMNS),
-            "coil currents": dc_table(read_printed(options.run_root, "sparam", [key for _, key, _ in DC_COLUMNS]),
-                                      read_printed(options.run_root, "compress", [key for _, _, key in DC_COLUMNS],
-                                                   "post.log")),
-        }
-        limits = read_printed(options.run_root, "compress", RATING_FIGURES, "post.log")
-        rating, _, _ = input_rating(limits)
-        blocks["input rating"] = rating_block(limits, rating_currents(options.run_root, rating))
+        blocks = {name: write() for name, write in writers.items() if not options.only or name in options.only}
         text = options.datasheet.read_text()
         for name, body in blocks.items():
             text = replace_block(text, name, body, options.run)

@@ -150,7 +150,8 @@ def compression_point(steps):
 # ----------------------------------------------------------------------------
 
 def crossing(pin, peaks):
-    """Input at which peaks first reaches VCE_LIMIT, linear in dB between steps, and the step below it."""
+    """First step at which peaks reaches VCE_LIMIT, and the input of the crossing, linear in dB from the
+    step below."""
     above = np.flatnonzero(peaks >= VCE_LIMIT)
     if not len(above):
         return None
@@ -191,7 +192,7 @@ def collector_limit(steps, pin_1db):
         if pin[-1] < pin_1db + OVERDRIVE:
             raise MeasurementError(f"no collector reaches {VCE_LIMIT} V, but the drive ends at {pin[-1]:.2f} dBm, "
                                    f"only {pin[-1] - pin_1db:.2f} dB past the 1-dB input")
-        return {"vce_limit_found": 0, "pin_top_dbm": pin[-1], "top_past_1db_db": pin[-1] - pin_1db}
+        return {"vce_limit_found": 0, "pin_top_dbm": pin[-1], "top_past_db": pin[-1] - pin_1db}
 
     # Lowest input first, so that the stage is that of the first collector to get there
     stage = min(found, key=found.get)

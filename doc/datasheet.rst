@@ -125,7 +125,7 @@ at each corner's own 1-dB point. The input rating is the largest available
 input power into a 50 ohm load at which every collector (C1, C2 and C3,
 each against its own emitter port) stays within 1.6 V at every corner. The
 compress bench steps the drive from -24 to 4 dBm, in 0.5 dB steps from -14
-to -2 dBm and in 2 dB steps above, which carries every corner at least
+to -2 dBm and then at 1 and 4 dBm, which carries every corner at least
 10 dB past its 1-dB input. The input at which a collector first reaches
 1.6 V is interpolated between two steps, linear in dB, and a corner at
 which no collector reaches 1.6 V holds up to the top of the drive. The
@@ -136,6 +136,24 @@ these currents, or that at the fast corners' 1-dB input where it is
 higher, is the current of the layout's current-density report (section 8).
 
 .. input rating begin
+.. Written by clevra/characteristics.py from the compress runs of commit 8a110e8 at the five corners on the extracted core (signoff sim, no seeds); make datasheet rewrites it.
+
+=========  ================  ==============  ===========  ==============  ==================  ==================  ==================
+Corner     1-dB input (dBm)  First at 1.6 V  Input (dBm)  Past 1 dB (dB)  Lc1 at rating (mA)  Lc2 at rating (mA)  Lc3 at rating (mA)
+=========  ================  ==============  ===========  ==============  ==================  ==================  ==================
+typical    -10.11            C2              -6.04        4.07            4.66                10.41               29.35
+slow_hot   -9.12             none            above 4.00                   4.32                9.12                25.44
+slow_cold  -11.25            C2              0.61         11.86           4.16                9.18                26.16
+fast_hot   -8.03             C2              -8.65        -0.62           4.95                11.08               30.66
+fast_cold  -11.39            C2              -12.27       -0.88           4.95                11.84               33.78
+largest                                                                   4.95                11.84               33.78
+=========  ================  ==============  ===========  ==============  ==================  ==================  ==================
+
+The input rating is -12.27 dBm of available power, set by collector C2 at
+fast_cold. It lies 4.24 dB below the 1-dB input of fast_hot and 0.88 dB
+below the 1-dB input of fast_cold, so the design target of 2 dB above each
+fast corner's 1-dB input is not met.
+
 .. input rating end
 
 No other rating was characterised. The supply and temperature ranges of

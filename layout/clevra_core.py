@@ -1181,11 +1181,9 @@ def report(stages, blocks, drawn):
 # ----------------------------------------------------------------------------
 # DRC and LVS do not check electromigration, so every drawn path that carries
 # direct current is listed with its worst current against the kit's limit.
-# The worst current is the one at the fast corners' 1-dB input. The mirrors
-# hold the base voltage, so each stage's DC current rises under drive. In the
-# compress bench at fast_hot on the extracted core of commit f1af2fc, the
-# output stage reached 1.37 times its nominal 27 mA at the 1-dB input and the
-# two drivers together 1.55 times their 10.5 mA, stage 2 the most.
+# The mirrors hold the base voltage, so each stage's DC current rises under
+# drive. The worst current is taken at the datasheet's input rating and at
+# the fast corners' 1-dB input, whichever is higher.
 
 def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
     found = re.search(pattern, text, re.MULTILINE)
@@ -1199,12 +1197,28 @@ with open(os.path.join(ROOT, "benches", "fixture.sp")) as fixture:
     FIXTURE = fixture.read()
 IREF  = {stage: 1e-3 * deck_value(FIXTURE, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$", f"iref{stage} in mA",
                                   "benches/fixture.sp") for stage in (1, 2, 3)}   # A into each IREF pin
-DRIVE = {1: 1.7, 2: 1.7, 3: 1.6}             # DC current at the 1-dB input over the quiescent current
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
+
+# Each stage's choke current (A), the largest of the five corners at the
+# datasheet's input rating and of the fast corners at their 1-dB input.
+# Typed in from compress at each corner on the extracted core of commit
+# 8a110e8 (signoff sim, no seeds), as the datasheet's input rating block
+# gives them: fast_cold sets every figure at the rated input and fast_hot
+# every figure at the 1-dB input. The output choke carries the output stage's
+# collector current less that of Xrf3, so the output collector paths are read
+# low by Xrf3's current, at most 0.5 mA (1.4 %).
+RATED_INPUT = -12.27                         # dBm, set by C2 at fast_cold
+DRIVEN = {
+    # stage   rated input   1-dB input
+    1:       (4.949e-3,     5.296e-3),
+    2:       (11.839e-3,    13.267e-3),
+    3:       (33.777e-3,    36.444e-3),
+}
 
 UNITS      = {stage: ROWS[stage] * (left + right) for stage, (left, _, right) in ARRAYS.items()}
 REFERENCES = {stage: ROWS[stage] * middle for stage, (_, middle, _) in ARRAYS.items()}
-STAGE      = {stage: DRIVE[stage] * IREF[stage] * UNITS[stage] / REFERENCES[stage] for stage in ARRAYS}
+QUIESCENT  = {stage: IREF[stage] * UNITS[stage] / REFERENCES[stage] for stage in ARRAYS}
+STAGE      = {stage: max(DRIVEN[stage]) for stage in ARRAYS}
 UNIT       = {stage: STAGE[stage] / UNITS[stage] for stage in ARRAYS}
 BASE       = {stage: UNIT[stage] / BETA for stage in ARRAYS}
 REFERENCE  = {stage: IREF[stage] / REFERENCES[stage] for stage in ARRAYS}
@@ -1483,9 +1497,11 @@ def densities(stages, blocks, drawn):
 
 def density_report(rows):
     """Prints the table and returns the paths above their limits."""
-    print("clevra_core current densities at the fast corners' 1-dB input, kit limits at 11 years and 105 C")
+    print(f"clevra_core current densities at the rated input of {RATED_INPUT:.2f} dBm or the fast corners' "
+          "1-dB input, kit limits at 11 years and 105 C")
     print("stage currents " + ", ".join(f"{1e3 * STAGE[stage]:.2f}" for stage in ARRAYS)
-          + " mA (" + ", ".join(f"{DRIVE[stage]:.1f}" for stage in ARRAYS) + " times quiescent), IREF "
+          + " mA (" + ", ".join(f"{STAGE[stage] / QUIESCENT[stage]:.2f}" for stage in ARRAYS)
+          + " times quiescent), IREF "
           + ", ".join(f"{1e3 * IREF[stage]:.2f}" for stage in ARRAYS) + f" mA, VCC {1e3 * SUPPLY:.2f} mA")
     print(f"{'path':42s} {'current mA':>10s}  {'layer':9s} {'width/cuts':>10s} {'limit mA':>9s} {'ratio':>6s}")
     ratios = {}

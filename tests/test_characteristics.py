@@ -39,7 +39,7 @@ def compress_log(corner, limit):
     lines = [f"ilc1_1db_ma = {4 + CORNERS.index(corner)}", "ilc2_1db_ma = 8.25", "ilc3_1db_ma = 4.1e+01",
              "op1db_dbm = 7.1", f"pin1db_dbm = {PIN_1DB:.6g}", f"pin_top_dbm = {PIN_1DB + 10:.6g}"]
     if limit is None:
-        lines += ["vce_limit_found = 0", "top_past_1db_db = 10"]
+        lines += ["vce_limit_found = 0", "top_past_db = 10"]
     else:
         stage, past = limit
         lines += ["vce_limit_found = 1", f"pin_vce_limit_dbm = {PIN_1DB + past:.6g}",
@@ -104,7 +104,7 @@ def test_blocks_are_written(tmp_path):
     assert "10" in line and "11" not in line
 
     # Model, pin and coil rows of the last corner
-    model, pin, coils, _ = [line.split() for line in text.splitlines() if line.startswith("fast_cold")]
+    model, pin, coils, _ = [line.split() for line in text.splitlines() if line.startswith("fast_cold ")]
     assert model[1] == pin[1] == "5.00"
     assert coils[1:] == ["7.00", "8.00", "7.50", "8.25", "27.00", "41.00"]
 
@@ -168,8 +168,10 @@ def choke_at(offset, rest, rise):
 
 
 def rating_lines(text):
+    """The rating block's text on one line, and its table rows by corner."""
     lines = text.split(".. input rating begin")[1].split(".. input rating end")[0]
-    return lines, {line.split()[0]: line.split() for line in lines.splitlines() if line.split()}
+    rows = {line.split()[0]: line.split() for line in lines.splitlines() if line.split()}
+    return " ".join(lines.split()), rows
 
 
 def test_rating_is_least_of_corners(tmp_path):
@@ -237,3 +239,17 @@ def test_missing_staircase_fails(tmp_path, capsys):
     assert characteristics.main([str(tmp_path), str(sheet)]) == 1
     assert "compress.dat is missing" in capsys.readouterr().err
     assert ".. input rating begin\n.. input rating end" in sheet.read_text()
+
+
+def test_only_block_is_rewritten(tmp_path):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "model" / "typical" / "fit.json").unlink()
+    assert characteristics.main([str(tmp_path), str(sheet), "--only", "input rating"]) == 0
+    text = sheet.read_text()
+    assert "stale line" in text and "The input rating is" in text
+
+
+def test_unknown_block_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    assert characteristics.main([str(tmp_path), str(sheet), "--only", "input ratings"]) == 1
+    assert "no block input ratings" in capsys.readouterr().err

@@ -245,7 +245,7 @@ def test_no_collector_reaches_limit(tmp_path, capsys):
     peaks = swing(np.linspace(1.3, 1.59, len(LIMIT_OFFSETS)))
     figures, _ = limit_sweep(tmp_path, {"vce1": QUIET, "vce2": peaks, "vce": peaks})
     assert figures["vce_limit_found"] == 0
-    assert figures["top_past_1db_db"] == pytest.approx(10.5, abs=1e-3)
+    assert figures["top_past_db"] == pytest.approx(10.5, abs=1e-3)
     assert figures["pin_top_dbm"] == pytest.approx(dbm_available(0.3) + 10, abs=1e-3)
     assert "pin_vce_limit_dbm" not in figures and "ilc3_limit_ma" not in figures
 

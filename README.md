@@ -129,6 +129,20 @@ collectors are not within their limit at the fast corners. No row judges
 them yet, and the item stands open in signoff/pending. Stage 1's collector
 peaks at 1.451 V at most.
 
+Past the 1-dB input the compress bench steps on to 4 dBm, at least 10 dB
+past every corner's 1-dB input, and compress prints the available input at
+which the first collector reaches 1.6 V against its emitter
+(pin_vce_limit_dbm), its stage (vce_limit_stage), its distance past the
+1-dB input (vce_limit_past_db) and each choke's DC current there
+(ilc1_limit_ma to ilc3_limit_ma). A corner at which no collector reaches
+1.6 V prints vce_limit_found = 0 and the top of its drive (pin_top_dbm).
+The datasheet's input rating is the least of these inputs over the corners.
+In compress on the extracted core of commit 8a110e8 at each corner, stage 2
+reaches 1.6 V first at the fast corners, at -12.27 dBm at fast_cold and
+-8.65 dBm at fast_hot, 0.88 and 0.62 dB below their 1-dB inputs, so the
+rating of -12.27 dBm misses its target of 2 dB above each fast corner's
+1-dB input (doc/notes/input-rating.md).
+
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
 error, an LVS match, and S21 at 27 GHz of 15.09 to 21.31 dB on the extracted
 core. Four faults are planted, each a patch under tests/faults that the
@@ -194,11 +208,13 @@ the drop resistor (0.35 ohm) and the strap from the resistor to VO
 (0.17 ohm). They add about 8.5 % to the drop, 12 mV at slow_hot without
 drive, which the runs of section 3 leave out.
 
-The script also prints every drawn DC path with its current at the fast
-corners' 1-dB input, its width or cut count and its ratio to the kit's
-current density (SG13G2 Process Specification, section 2.15), and `make
-layout` fails above a ratio of 1. The worst path on the drawing of f83ce14
-is the stage 1 bias line's Via2 stack into its rail, at 0.938.
+The script also prints every drawn DC path with its current at the rated
+input or the fast corners' 1-dB input, whichever is higher, its width or
+cut count and its ratio to the kit's current density (SG13G2 Process
+Specification, section 2.15), and `make layout` fails above a ratio of 1.
+The stage currents are the chokes' currents from compress, typed into the
+script with the runs named beside them. The worst path on the drawing of
+f83ce14 is the stage 1 bias line's Via2 stack into its rail, at 0.938.
 
 ## 5. Building and checking
 

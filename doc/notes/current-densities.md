@@ -115,3 +115,37 @@ each end counts as 185 contacts at 43.2 mA (0.78). Its body is at 0.57 of
 pin are at 0.69 or below. The worst ratio is still 0.94, now that of four
 stacks of 4 Via2 cuts at 1.5 mA, because the stage 1 bias line into its rail
 carries the new IREF1 of 1.5 mA.
+
+## Currents at the input rating
+
+The report took each stage's DC current as its quiescent current times a
+rise under drive (1.7 for a driver, 1.6 for the output stage), an estimate
+from the 1-dB input of an earlier drawing. It now takes each choke's current
+from compress at each corner on the extracted core of commit 8a110e8, the
+larger of the largest at the datasheet's input rating and the largest at
+the fast corners' 1-dB input, typed into layout/clevra_core.py beside the
+run. The table below gives both.
+
+| Stage | Estimate | At the rating, -12.27 dBm | At the 1-dB input | Taken |
+|---|---|---|---|---|
+| 1 | 7.65 mA | 4.95 mA (fast_cold) | 5.30 mA (fast_hot) | 5.30 mA |
+| 2 | 15.30 mA | 11.84 mA (fast_cold) | 13.27 mA (fast_hot) | 13.27 mA |
+| 3 | 43.20 mA | 33.78 mA (fast_cold) | 36.44 mA (fast_hot) | 36.44 mA |
+
+The rating lies below both fast corners' 1-dB input, because stage 2's
+collector reaches 1.6 V first (doc/notes/input-rating.md), so the 1-dB
+input sets every stage's current. The measured currents are lower than the
+estimates, and the ratios that follow the stage currents fall with them:
+the VD resistor's contacts from 0.86 to 0.70, the drop resistor's from 0.78
+to 0.66 and the stage 2 unit collector contacts from 0.85 to 0.74. The worst
+path is still the stage 1 bias line's Via2 stack into its rail at 0.938,
+which carries IREF1. Nothing was widened. The figures hold no mismatch
+seed, and the seeds' 1-dB currents were not read.
+
+With the currents of fast_cold at -6.03 dBm, the rating's target of 2 dB
+above fast_hot's 1-dB input (5.73, 17.46 and 49.26 mA), every path stays
+within its limit, the worst the stage 2 unit collector contacts at 0.970. At
+-2 dBm (7.32, 22.54 and 50.65 mA at fast_cold, the drivers 29.9 mA) the
+stage 2 unit collector contacts (1.25), their Metal1 strap (1.02) and the VD
+resistor's contacts (1.12) are over. Both were run in a copy of the script
+with those currents, which was not committed.
