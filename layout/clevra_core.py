@@ -1202,11 +1202,12 @@ BETA  = 200                                  # lowest current gain of the corner
 # Each stage's choke current (A), the largest of the five corners at the
 # datasheet's input rating and of the fast corners at their 1-dB input.
 # Typed in from compress at each corner on the extracted core of commit
-# 8a110e8 (signoff sim, no seeds), as the datasheet's input rating block
-# gives them: fast_cold sets every figure at the rated input and fast_hot
-# every figure at the 1-dB input. The output choke carries the output stage's
-# collector current less that of Xrf3, so the output collector paths are read
-# low by Xrf3's current, at most 0.5 mA (1.4 %).
+# 8a110e8 (signoff sim, no seeds), the rated-input figures as the datasheet's
+# input rating block gives them. fast_cold sets every figure at the rated
+# input and fast_hot every figure at the 1-dB input. The output choke
+# carries the output stage's collector current less that of Xrf3, so the
+# output collector paths are read low by Xrf3's current, at most 0.5 mA
+# (1.4 %).
 RATED_INPUT = -12.27                         # dBm, set by C2 at fast_cold
 DRIVEN = {
     # stage   rated input   1-dB input
