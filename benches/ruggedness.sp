@@ -38,8 +38,11 @@ Vout   rfout  line   0
 Tload  line   0      end  0  z0=50 td={delay}
 Rend   end    0      {50*vswr}
 
+* Every collector is read against its own emitter port, as compress reads it,
+* because BVCEO binds the drivers as well as the output stage.
 .control
-save v(gen) v(rfout) v(end) i(vout) v(xdut.c3) v(xdut.e3)
+save v(gen) v(rfout) v(end) i(vout)
+save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 tran 0.5p 20n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
@@ -48,8 +51,10 @@ let out  = v(rfout)
 let iout = i(vout)
 let far  = v(end)
 let vce  = v(xdut.c3) - v(xdut.e3)
+let vce1 = v(xdut.c1) - v(xdut.e1)
+let vce2 = v(xdut.c2) - v(xdut.e2)
 set wr_singlescale
 set wr_vecnames
-wrdata run.dat src out iout far vce
+wrdata run.dat src out iout far vce vce1 vce2
 .endc
 .end

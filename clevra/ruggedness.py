@@ -46,9 +46,14 @@ POWER_DRIFT    = 0.01                       # dB
 GAMMA_ERROR    = 0.01                       # magnitude
 ANGLE_ERROR    = 1.0                        # degrees
 
-VECTORS = ("src", "out", "iout", "far", "vce")
+# Collectors by stage, each against its own emitter port, with their record fields
+STAGES  = {1: "vce1", 2: "vce2", 3: "vce"}
+PEAKS   = {1: "vce1_peak_v", 2: "vce2_peak_v", 3: "vce_peak_v"}
+
+VECTORS = ("src", "out", "iout", "far", *STAGES.values())
 FIELDS  = ("corner", "vswr", "phase_deg", "drive_dbm", "pin_dbm", "load_r_ohm", "load_x_ohm", "gamma_mag",
-           "gamma_deg", "pout_dbm", "vce_peak_v", "peak_drift_mv", "power_drift_db", "status")
+           "gamma_deg", "pout_dbm", *PEAKS.values(), "worst_peak_v", "worst_stage", "peak_drift_mv",
+           "power_drift_db", "status")
 
 
 # ----------------------------------------------------------------------------
@@ -81,6 +86,38 @@ def angle_difference(first, second):
 
 
 # ----------------------------------------------------------------------------
+# Collector peaks
+# ----------------------------------------------------------------------------
+
+def worst_collector(peaks):
+    """The stage of the highest peak, the lowest stage of equals, and that peak."""
+    stage = max(sorted(peaks), key=lambda number: peaks[number])
+    return stage, peaks[stage]
+
+
+def peak_fields(peaks):
+    """Record fields of each stage's collector peak and the worst of them."""
+    stage, peak = worst_collector(peaks)
+    fields = {PEAKS[number]: peaks[number] for number in STAGES}
+    fields.update(worst_peak_v=peak, worst_stage=stage)
+    return fields
+
+
+def checked_peaks(record, where):
+    """A measured record's collector peaks, every stage present and the worst agreeing with them."""
+    peaks = {}
+    for stage, name in PEAKS.items():
+        value = record.get(name)
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise MeasurementError(f"{where} has no collector peak of stage {stage} ({name})")
+        peaks[stage] = value
+    stage, peak = record.get("worst_stage"), record.get("worst_peak_v")
+    if stage not in peaks or peak != peaks[stage] or peak != max(peaks.values()):
+        raise MeasurementError(f"{where} gives a worst collector peak that is not the highest of its stages")
+    return peaks
+
+
+# ----------------------------------------------------------------------------
 # One phase
 # ----------------------------------------------------------------------------
 
@@ -97,7 +134,7 @@ def window_figures(time, signals, start, cycles, end_resistance):
         "pin_dbm":    dbm(available_power(abs(fundamental(time, signals["src"], start, cycles)))),
         "load":       voltage / current,
         "pout_dbm":   dbm(load_power(far, end_resistance)),
-        "vce_peak_v": window_peak(time, signals["vce"], start, stop),
+        "peaks":      {stage: window_peak(time, signals[name], start, stop) for stage, name in STAGES.items()},
     }
 
 
@@ -112,11 +149,14 @@ def measure_phase(table, phase, run_end=RUN_END, vswr=VSWR):
     last = window_figures(time, signals, time[-1] - span, SETTLED_CYCLES, line_end(vswr))
     before = window_figures(time, signals, time[-1] - 2 * span, SETTLED_CYCLES, line_end(vswr))
 
-    # Settling
-    peak_drift = last["vce_peak_v"] - before["vce_peak_v"]
-    if abs(peak_drift) > PEAK_DRIFT:
-        raise MeasurementError(f"the collector peak moves by {peak_drift * 1e3:.2f} mV over the last "
-                               f"nanosecond, so the run has not settled")
+    # Settling of every collector
+    for stage in STAGES:
+        drift = last["peaks"][stage] - before["peaks"][stage]
+        if abs(drift) > PEAK_DRIFT:
+            raise MeasurementError(f"the collector peak of stage {stage} moves by {drift * 1e3:.2f} mV over "
+                                   f"the last nanosecond, so the run has not settled")
+    stage, _ = worst_collector(last["peaks"])
+    peak_drift = last["peaks"][stage] - before["peaks"][stage]
     power_drift = last["pout_dbm"] - before["pout_dbm"]
     if abs(power_drift) > POWER_DRIFT:
         raise MeasurementError(f"the output power moves by {power_drift:.3f} dB over the last nanosecond, "
@@ -138,22 +178,24 @@ def measure_phase(table, phase, run_end=RUN_END, vswr=VSWR):
         "gamma_mag":      abs(gamma),
         "gamma_deg":      math.degrees(cmath.phase(gamma)) % 360,
         "pout_dbm":       last["pout_dbm"],
-        "vce_peak_v":     last["vce_peak_v"],
+        **peak_fields(last["peaks"]),
         "peak_drift_mv":  peak_drift * 1e3,
         "power_drift_db": power_drift,
     }
 
 
 def worst(records):
-    """The measured record of the highest collector peak, the first of equals."""
+    """The measured record of the highest collector peak of any stage, the first of equals."""
     measured = [record for record in records if record.get("status") == "measured"]
     if not measured:
         raise MeasurementError("no phase was measured")
-    return max(measured, key=lambda record: record["vce_peak_v"])
+    for record in measured:
+        checked_peaks(record, f"{record.get('corner')} at {record.get('phase_deg')} degrees")
+    return max(measured, key=lambda record: record["worst_peak_v"])
 
 
 def vswr_steps(records, corners=CORNERS, phases=PHASES):
-    """Each VSWR run, largest first, with its worst phase and whether every phase held."""
+    """Each VSWR run, largest first, with its worst phase and whether every collector of every phase held."""
     swept, steps = {(corner, phase) for corner in corners for phase in phases}, []
     for vswr in sorted({record["vswr"] for record in records}, reverse=True):
         found = {}
@@ -167,9 +209,7 @@ def vswr_steps(records, corners=CORNERS, phases=PHASES):
             if key in found:
                 raise MeasurementError(f"VSWR {vswr:g} has two records of {key[0]} at {key[1]} degrees")
             if record.get("status") == "measured":
-                peak = record.get("vce_peak_v")
-                if not isinstance(peak, float) or not math.isfinite(peak):
-                    raise MeasurementError(f"VSWR {vswr:g}, {key[0]} at {key[1]} degrees has no collector peak")
+                checked_peaks(record, f"VSWR {vswr:g}, {key[0]} at {key[1]} degrees")
             found[key] = record
 
         # A phase that is missing or was not measured does not hold.
@@ -301,7 +341,14 @@ def read_records(path):
     try:
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
-            if tuple(reader.fieldnames or ()) != FIELDS:
+            header = tuple(reader.fieldnames or ())
+
+            # Records of the output collector alone must not rate the load.
+            missing = [PEAKS[stage] for stage in (1, 2) if PEAKS[stage] not in header]
+            if header and missing:
+                raise MeasurementError(f"{path} holds no driver collector peaks ({', '.join(missing)}), so its "
+                                       f"phases give the output collector only and cannot rate the load")
+            if header != FIELDS:
                 raise MeasurementError(f"{path} does not start with the header {','.join(FIELDS)}")
             rows = list(reader)
     except FileNotFoundError:
@@ -315,12 +362,17 @@ def read_records(path):
         try:
             record["vswr"] = float(row["vswr"])
             record["phase_deg"] = int(row["phase_deg"])
-            names = FIELDS[3:-1] if row["status"] == "measured" else ("drive_dbm",)
+            measured = row["status"] == "measured"
+            names = [name for name in FIELDS[3:-1] if name != "worst_stage"] if measured else ["drive_dbm"]
             record.update({name: float(row[name]) for name in names})
+            if measured:
+                record["worst_stage"] = int(row["worst_stage"])
         except (TypeError, ValueError):
             raise MeasurementError(f"{path} line {number} is not a whole record") from None
         if not record["vswr"] > 1 or not math.isfinite(record["vswr"]):
             raise MeasurementError(f"{path} line {number} has no VSWR above 1")
+        if measured:
+            checked_peaks(record, f"{path} line {number}")
         records.append(record)
     return records
 
@@ -336,15 +388,15 @@ def ohms(value):
 
 def above_target(records):
     return [record for record in records
-            if record.get("status") == "measured" and record["vce_peak_v"] > DESIGN_PEAK]
+            if record.get("status") == "measured" and record["worst_peak_v"] > DESIGN_PEAK]
 
 
 def summary(records):
     found, above = worst(records), above_target(records)
     verdict = (f"above {DESIGN_PEAK:g} V at {len(above)} of {len(records)} phases" if above
                else f"within {DESIGN_PEAK:g} V at every phase")
-    return (f"worst collector peak {found['vce_peak_v']:.3f} V at {found['corner']}, "
-            f"{found['phase_deg']} degrees, {verdict}")
+    return (f"worst collector peak {found['worst_peak_v']:.3f} V on stage {found['worst_stage']} at "
+            f"{found['corner']}, {found['phase_deg']} degrees, {verdict}")
 
 
 def rating(drives, records):
@@ -352,13 +404,13 @@ def rating(drives, records):
     found, above = worst(records), above_target(records)
     drive = " and ".join(f"{value:.2f} dBm at {corner}" for corner, value in drives.items())
     text = [f"The drive was {drive}.",
-            f"The worst collector peak is {found['vce_peak_v']:.3f} V, at {found['corner']} and "
-            f"{found['phase_deg']} degrees."]
+            f"The worst collector peak of the three stages is {found['worst_peak_v']:.3f} V, on stage "
+            f"{found['worst_stage']} at {found['corner']} and {found['phase_deg']} degrees."]
     if above:
         text.append(f"It exceeds {DESIGN_PEAK:g} V at {len(above)} of the {len(records)} phases, so a 2:1 "
-                    f"VSWR load at every phase does not keep the collector within {DESIGN_PEAK:g} V.")
+                    f"VSWR load at every phase does not keep every collector within {DESIGN_PEAK:g} V.")
     else:
-        text.append(f"A 2:1 VSWR load keeps the collector within {DESIGN_PEAK:g} V at every phase.")
+        text.append(f"A 2:1 VSWR load keeps every collector within {DESIGN_PEAK:g} V at every phase.")
     return textwrap.fill(" ".join(text), 76)
 
 
@@ -368,17 +420,20 @@ def printed_table(drives, records):
         row = [f"{record['vswr']:g}", record["corner"], f"{record['phase_deg']}"]
         if record["status"] == "measured":
             load = complex(record["load_r_ohm"], record["load_x_ohm"])
-            row += [ohms(load), f"{record['pout_dbm']:.2f}", f"{record['vce_peak_v']:.3f}"]
+            row += [ohms(load), f"{record['pout_dbm']:.2f}"]
+            row += [f"{record[name]:.3f}" for name in PEAKS.values()] + [f"{record['worst_stage']}"]
         else:
-            row += ["", "", ""]
+            row += [""] * (3 + len(PEAKS))
         rows.append(row + [record["status"]])
     drive = ", ".join(f"{corner} {value:.2f} dBm" for corner, value in drives.items())
-    table = grid(["VSWR", "Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)", "Vce peak (V)", "Status"], rows)
+    headings = ["VSWR", "Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)"]
+    headings += [f"C{stage} peak (V)" for stage in PEAKS] + ["Worst stage", "Status"]
+    table = grid(headings, rows)
     return f"1-dB drive into 50 ohm: {drive}\n{table}"
 
 
 def datasheet_table(drives, records):
-    """One row a phase, with the output power and collector peak of each corner."""
+    """One row a phase, with the output power, worst collector peak and its stage of each corner."""
     found = {(record["corner"], record["phase_deg"]): record for record in records}
     corners = list(drives)
     rows = []
@@ -388,11 +443,12 @@ def datasheet_table(drives, records):
             record = found.get((corner, phase))
             if record is None or record["status"] != "measured":
                 raise MeasurementError(f"{corner} at {phase} degrees was not measured")
-            row += [f"{record['pout_dbm']:.2f}", f"{record['vce_peak_v']:.3f}"]
+            checked_peaks(record, f"{corner} at {phase} degrees")
+            row += [f"{record['pout_dbm']:.2f}", f"{record['worst_peak_v']:.3f}", f"{record['worst_stage']}"]
         rows.append(row)
     headings = ["Phase (deg)", "Load (ohm)"]
     for corner in corners:
-        headings += [f"{corner} Pout (dBm)", f"{corner} Vce peak (V)"]
+        headings += [f"{corner} Pout (dBm)", f"{corner} Vce peak (V)", f"{corner} stage"]
     return f"{grid(headings, rows)}\n\n{rating(drives, records)}"
 
 
@@ -401,11 +457,11 @@ def rating_text(steps):
     rating, tried = load_rating(steps), ", ".join(f"{step['vswr']:g}:1" for step in steps)
     phases = steps[0]["phases"]
     if rating is None:
-        text = (f"None of the VSWRs run ({tried}) kept the collector within {DESIGN_PEAK:g} V at every "
+        text = (f"None of the VSWRs run ({tried}) kept every collector within {DESIGN_PEAK:g} V at every "
                 f"phase, so no load-mismatch rating is given at this drive.")
     else:
         larger = [step["vswr"] for step in steps if step["vswr"] > rating]
-        text = (f"The load rating is {rating:g}:1, the largest VSWR run at which the collector stayed "
+        text = (f"The load rating is {rating:g}:1, the largest VSWR run at which every collector stayed "
                 f"within {DESIGN_PEAK:g} V at all {phases} phases.")
         if larger:
             text += (f" The VSWRs were run from the largest down ({tried}), stopping at the first that held, "
@@ -423,9 +479,10 @@ def rating_table(steps):
         if step["unmeasured"] or step["worst"] is None:
             raise MeasurementError(f"{step['unmeasured']} phases at VSWR {step['vswr']:g} were not measured")
         found = step["worst"]
-        rows.append([f"{step['vswr']:g}:1", f"{magnitude(step['vswr']):.3f}", f"{found['vce_peak_v']:.3f}",
-                     found["corner"], f"{found['phase_deg']}", f"{step['above']} of {step['phases']}"])
-    headings = ["VSWR", "Gamma", "Worst Vce peak (V)", "Corner", "Phase (deg)", f"Above {DESIGN_PEAK:g} V"]
+        rows.append([f"{step['vswr']:g}:1", f"{magnitude(step['vswr']):.3f}", f"{found['worst_peak_v']:.3f}",
+                     f"{found['worst_stage']}", found["corner"], f"{found['phase_deg']}",
+                     f"{step['above']} of {step['phases']}"])
+    headings = ["VSWR", "Gamma", "Worst Vce peak (V)", "Stage", "Corner", "Phase (deg)", f"Above {DESIGN_PEAK:g} V"]
     return f"{grid(headings, rows)}\n\n{rating_text(steps)}"
 
 
@@ -435,8 +492,9 @@ def step_summary(step):
     found = step["worst"]
     verdict = "holds" if step["held"] else (f"{step['above']} above {DESIGN_PEAK:g} V, "
                                              f"{step['unmeasured']} not measured")
-    return (f"VSWR {step['vswr']:g}: worst collector peak {found['vce_peak_v']:.3f} V at {found['corner']}, "
-            f"{found['phase_deg']} degrees, {verdict} ({step['phases']} phases)")
+    return (f"VSWR {step['vswr']:g}: worst collector peak {found['worst_peak_v']:.3f} V on stage "
+            f"{found['worst_stage']} at {found['corner']}, {found['phase_deg']} degrees, {verdict} "
+            f"({step['phases']} phases)")
 
 
 def search(root, path, grid_vswr=RATING_GRID):

@@ -339,13 +339,17 @@ degrees, and the harmonics see the same line. The drive and the extracted
 core of each corner come from a compress run at that corner
 (benches/ruggedness.sp).
 
-The collector peak is v(C3) minus v(E3) at the core's ports, and the output
+The 1.6 V peak binds every npn13G2, so the run reads the collector of each
+stage against its own emitter port (v(C1) minus v(E1), v(C2) minus v(E2)
+and v(C3) minus v(E3) at the core's ports). A phase's collector peak is the
+highest of the three, and the tables name the stage that sets it. The output
 power is the fundamental power in the line's end. Both are read over the
-last 27 cycles of a 20 ns run. A phase counts as measured only when the peak
-moves by at most 1 mV and the power by at most 0.01 dB from the nanosecond
-before, and when RFOUT sees a reflection within 0.01 and 1 degree of the
-nominal one. The drivers' collectors (C1 and C2) are not read by this run,
-so the figures and the rating below cover the output stage only.
+last 27 cycles of a 20 ns run. A phase counts as measured only when each
+stage's peak moves by at most 1 mV and the power by at most 0.01 dB from the
+nanosecond before, and when RFOUT sees a reflection within 0.01 and
+1 degree of the nominal one. The tables below still come from the run of
+commit 1b8f659, which read the output collector only, so they cover stage 3
+only and have no stage column.
 
 The design target is 2:1 VSWR at every phase. The table below gives the
 output power and collector peak at each phase of the fast corners into a
@@ -374,7 +378,7 @@ collector within 1.6 V.
 
 .. ruggedness end
 
-The load rating is the largest VSWR at which the collector stays within
+The load rating is the largest VSWR at which every collector stays within
 1.6 V at every phase of both fast corners. After the 2:1 sweep the same run
 tries 1.2 and then 1.1 VSWR, each at all eight phases of both corners, and
 stops at the first VSWR at which every phase holds. The rating is therefore
