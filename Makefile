@@ -79,9 +79,10 @@ touchstone: venv
 # Ruggedness into a mismatched load, not in CI
 # Each fast corner's compress run gives its 50 ohm 1-dB drive, its kit header
 # and the extracted core, on which clevra.ruggedness runs the eight phases two
-# at a time, at 2:1 VSWR and then at 1.2 and 1.1 until every phase holds
-# 1.6 V. A phase above 1.6 V is recorded, not an error; a phase that was
-# not measured ends the search and leaves the datasheet as it was.
+# at a time, at 2:1 VSWR and then at 1.2 and 1.1 until every collector of
+# every phase holds 1.6 V. A phase above 1.6 V is recorded, not an error; a
+# phase that was not measured ends the search and leaves the datasheet as it
+# was.
 RUGGED_CORNERS := fast_hot fast_cold
 RUGGED_RUN      = make ruggedness run of commit $(shell git describe --always --dirty) on the extracted core
 

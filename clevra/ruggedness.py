@@ -448,7 +448,7 @@ def datasheet_table(drives, records):
         rows.append(row)
     headings = ["Phase (deg)", "Load (ohm)"]
     for corner in corners:
-        headings += [f"{corner} Pout (dBm)", f"{corner} Vce peak (V)", f"{corner} stage"]
+        headings += [f"{corner} Pout (dBm)", f"{corner} Vce peak (V)", f"{corner} Stage"]
     return f"{grid(headings, rows)}\n\n{rating(drives, records)}"
 
 

@@ -99,7 +99,11 @@ phase held, so the rating is bounded by that grid, and 1.2:1 already gives
 1.603 V at fast_cold. A 2:1 VSWR load, the design target, takes the
 collector above 1.6 V at some phases, so such a load is outside this rating
 at that drive. The drivers' collectors were not read in that run, so the
-load rating covers stage 3 only.
+load rating covers stage 3 only. Read with every collector, fast_cold at
+225 degrees and 1.1:1 puts stage 2 at 1.634 V against 1.578 V on stage 3
+(one phase of clevra/ruggedness.py at commit b111930 on the extracted core,
+at the -11.39 dBm 1-dB drive of a compress run of the same tree), so the
+1.1:1 rating does not hold for stage 2.
 
 The same 1.6 V holds for the drivers' transistors, and stage 2 does not
 keep it at the fast corners. At their 1-dB input its collector peaks at

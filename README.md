@@ -149,9 +149,11 @@ peaks at up to 1.760 V (fast_cold, 225 degrees) and stays within 1.6 V at 9
 of 16 phases. Of the VSWRs tried below 2:1, 1.2:1 still gives 1.603 V at
 fast_cold and 225 degrees, and 1.1:1 keeps every phase of both corners
 within 1.6 V (at most 1.578 V), so the datasheet rates the load at 1.1:1.
-The rating is bounded by that grid, and only the output collector is read.
-These figures come from `make ruggedness` of commit 1b8f659 on the
-extracted core (datasheet sections 3 and 11). No row of the specification
+The rating is bounded by that grid, and that run read only the output
+collector. These figures come from `make ruggedness` of commit 1b8f659 on
+the extracted core (datasheet sections 3 and 11). With every collector
+read, one phase at 1.1:1 (fast_cold, 225 degrees) puts stage 2 at 1.634 V,
+so the rating does not hold for stage 2. No row of the specification
 holds them, and the plan's target of 1.6 V at every phase of a 2:1 load is
 not met.
 

@@ -32,6 +32,20 @@ therefore 1.1:1, the largest VSWR tried at which every phase held. Only
 1.1:1 and 1.2:1 and was not found more closely. The run reads the output
 collector, v(C3) minus v(E3), and not the drivers' collectors.
 
+clevra/ruggedness.py at commit b111930 reads all three collectors. Three
+single phases at fast_cold on the extracted core, at the -11.39 dBm 1-dB
+drive of a compress run of the same tree (stage 2 at 1.636 V into 50 ohm),
+gave the peaks below.
+
+| VSWR | Phase (deg) | C1 peak (V) | C2 peak (V) | C3 peak (V) | Worst stage |
+|---|---|---|---|---|---|
+| 2:1 | 90 | 1.422 | 1.627 | 1.351 | 2 |
+| 2:1 | 225 | 1.423 | 1.621 | 1.760 | 3 |
+| 1.1:1 | 225 | 1.423 | 1.634 | 1.578 | 2 |
+
+Stage 2 is above 1.6 V at each of the three loads run, so the 1.1:1 rating
+holds for stage 3 only. The other phases were not run with the drivers read.
+
 ## Cause
 
 The output line (21.5 ohm, 82 to 86 degrees) is close to a quarter wave, so
