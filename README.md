@@ -163,9 +163,11 @@ peaks at up to 1.760 V (fast_cold, 225 degrees) and stays within 1.6 V at 9
 of 16 phases. Of the VSWRs tried below 2:1, 1.2:1 still gives 1.603 V at
 fast_cold and 225 degrees, and 1.1:1 keeps every phase of both corners
 within 1.6 V (at most 1.578 V), so the datasheet rates the load at 1.1:1.
-The rating is bounded by that grid, and only the output collector is read.
-These figures come from `make ruggedness` of commit 1b8f659 on the
-extracted core (datasheet sections 3 and 11). No row of the specification
+The rating is bounded by that grid, and that run read only the output
+collector. These figures come from `make ruggedness` of commit 1b8f659 on
+the extracted core (datasheet sections 3 and 11). With every collector
+read, one phase at 1.1:1 (fast_cold, 225 degrees) puts stage 2 at 1.634 V,
+so the rating does not hold for stage 2. No row of the specification
 holds them, and the plan's target of 1.6 V at every phase of a 2:1 load is
 not met.
 
@@ -230,7 +232,7 @@ Two commands do all the set-up on a fresh machine.
 | `make datasheet` | after `make check`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
-| `make ruggedness` | not in CI: drives RFOUT into a 2:1 VSWR load at eight phases at the 50 ohm 1-dB drive of fast_hot and fast_cold, on the extracted core, then at 1.2 and 1.1 VSWR until every phase keeps the output collector within 1.6 V, records each phase in build/ruggedness/, prints the collector peak and output power of each and the load rating, and rewrites the datasheet's ruggedness tables |
+| `make ruggedness` | not in CI: drives RFOUT into a 2:1 VSWR load at eight phases at the 50 ohm 1-dB drive of fast_hot and fast_cold, on the extracted core, then at 1.2 and 1.1 VSWR until every phase keeps the collector of every stage within 1.6 V, records each phase in build/ruggedness/, prints each stage's collector peak and the output power of each phase and the load rating, and rewrites the datasheet's ruggedness tables |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
