@@ -84,6 +84,7 @@ touchstone: venv
 # phase that was not measured ends the search and leaves the datasheet as it
 # was.
 RUGGED_CORNERS := fast_hot fast_cold
+RUGGED_JOBS    ?= 2
 RUGGED_RUN      = make ruggedness run of commit $(shell git describe --always --dirty) on the extracted core
 
 ruggedness: venv layout
@@ -93,7 +94,7 @@ ruggedness: venv layout
 	  signoff sim signoff/clevra.toml compress --corner $$corner --samples 0 -j 1 \
 	    --out build/ruggedness/$$corner/compress > build/ruggedness/$$corner/compress.log 2>&1 & \
 	done; wait
-	$(PY) -m clevra.ruggedness build/ruggedness --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)"
+	$(PY) -m clevra.ruggedness build/ruggedness --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)" --jobs $(RUGGED_JOBS)
 
 # Tests and sign-off
 test: venv model

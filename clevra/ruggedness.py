@@ -521,11 +521,16 @@ def search(root, path, grid_vswr=RATING_GRID):
 # ----------------------------------------------------------------------------
 
 def main(arguments=None):
+    global SIMULTANEOUS
     parser = argparse.ArgumentParser(prog="clevra.ruggedness")
     parser.add_argument("root", type=Path, help="records folder that holds CORNER/compress of each corner")
     parser.add_argument("--datasheet", type=Path, help="RST datasheet whose ruggedness block is rewritten")
     parser.add_argument("--run", default="make ruggedness", help="name of the run, for the datasheet")
+    parser.add_argument("--jobs", type=int, default=SIMULTANEOUS, help="ngspice runs at once")
     options = parser.parse_args(arguments)
+    if options.jobs < 1:
+        parser.error(f"--jobs must be at least 1, not {options.jobs}")
+    SIMULTANEOUS = options.jobs
     try:
         # The tables are written from the records file, as it is kept.
         records, steps = search(options.root, options.root / "ruggedness.csv")

@@ -593,3 +593,8 @@ def test_rating_names_the_phases_above_the_target():
     text = " ".join(ruggedness.rating({"fast_hot": -5.29}, records).split())
     assert "1.660 V, on stage 3 at fast_hot and 45 degrees" in text
     assert "exceeds 1.6 V at 2 of the 4 phases" in text and "does not keep" in text
+
+
+def test_jobs_below_one_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        ruggedness.main([str(tmp_path), "--jobs", "0"])
