@@ -25,16 +25,18 @@ let ratio1   = -i(l.xdut.xlc1.lw)/i(viref1)
 let ratio2   = -i(l.xdut.xlc2.lw)/i(viref2)
 let ratio3   = -i(l.xdut.xlc3.lw)/i(viref3)
 * Each bias node is read at its IREF pin, one on-switch away, because the
-* extracted core's inner nets are not reachable through clevra_pa.
-let viref1_v = v(iref1)
-let viref2_v = v(iref2)
-let viref3_v = v(iref3)
+* extracted core's inner nets are not reachable through clevra_pa. The post
+* script takes each pin's distance below the VCC pin from these lines.
+let iref1_v  = v(iref1)
+let iref2_v  = v(iref2)
+let iref3_v  = v(iref3)
 let vcc_v    = v(vccpin)
+let vsup_v   = v(vsup)
 let ve1_mv   = 1000*v(xdut.e1)
 let ve2_mv   = 1000*v(xdut.e2)
 let ve3_mv   = 1000*v(xdut.e3)
 print ic1_ma ic2_ma ic3_ma ratio1 ratio2 ratio3
-print viref1_v viref2_v viref3_v vcc_v
+print iref1_v iref2_v iref3_v vcc_v vsup_v
 
 * DC drop across each emitter return
 print ve1_mv ve2_mv ve3_mv

@@ -2,6 +2,8 @@
 # sparam.py  --  S-parameter figures and stability factor mu
 # ============================================================================
 
+import math
+import re
 import sys
 
 import numpy as np
@@ -22,6 +24,11 @@ TOLERANCE    = 1e6      # Hz, for a point that must exist
 # ngspice 45 prints these lines when its operating point fell back to a transient ramp.
 FALLBACK = ("Transient op started", "Transient op finished successfully")
 
+# Bias point lines of the deck
+PINS     = ("iref1_v", "iref2_v", "iref3_v")
+SUPPLY   = "vcc_v"    # the macro's VCC pin, behind the tile's grid feed
+PRINTED  = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
+
 
 # ----------------------------------------------------------------------------
 # Inputs
@@ -35,6 +42,33 @@ def check_operating_point(log):
     for number, line in enumerate(text.splitlines(), 1):
         if any(phrase in line for phrase in FALLBACK):
             raise MeasurementError(f"the operating point came from ngspice's transient fallback ({log} line {number})")
+
+
+def read_bias(log):
+    wanted = PINS + (SUPPLY,)
+    values = {}
+    try:
+        text = log.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasurementError(f"{log} is missing, so the IREF pins cannot be read") from None
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match is None or match.group(1) not in wanted:
+            continue
+        name, number = match.groups()
+        if name in values:
+            raise MeasurementError(f"{log} prints {name} twice")
+        try:
+            value = float(number)
+        except ValueError:
+            raise MeasurementError(f"{log} prints {name} as '{number}', not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{log} prints {name} as {number}")
+        values[name] = value
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise MeasurementError(f"{log} does not print {', '.join(missing)}")
+    return values
 
 
 def read_network(path):
@@ -91,10 +125,15 @@ def figures(network, path):
     }
 
 
+def pin_headroom(bias):
+    return min(bias[SUPPLY] - bias[pin] for pin in PINS)
+
+
 def measure(folder):
     check_operating_point(folder / "run.log")
     path = folder / "sparam.dat"
-    return figures(read_network(path), path)
+    headroom = pin_headroom(read_bias(folder / "run.log"))
+    return figures(read_network(path), path) | {"iref_headroom_v": headroom}
 
 
 if __name__ == "__main__":

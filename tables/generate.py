@@ -36,8 +36,13 @@ SEARCH_ITERATIONS = 40
 
 MOS_CORNERS       = ("mos_tt", "mos_ss", "mos_ff")
 SUPPLIES          = (1.08, 1.2, 1.32)
-SWITCH_LENGTHS_UM = (0.13, 0.3)
-SWITCH_WIDTH_UM   = 10.0
+# (L, finger) in um: the 10 um fingers where the model's current per um is
+# flat, and the 55 um fingers that the series switches are drawn with. L = 0.3
+# um at 55 um fingers is left out, because its operating point at 85 C fails
+# with every device in one deck.
+SWITCH_GEOMETRIES = ((0.13, 10.0), (0.3, 10.0), (0.13, 55.0))
+SWITCH_LENGTHS_UM = tuple(sorted({length for length, _ in SWITCH_GEOMETRIES}))
+SWITCH_FINGERS_UM = tuple(sorted({finger for _, finger in SWITCH_GEOMETRIES}))
 DIFFUSION_UM      = 0.34
 PIN_VOLTAGE       = 0.93
 SWITCH_DROP       = 0.02
@@ -164,13 +169,13 @@ def unit_deck(header, temperature):
     })
 
 
-def switch_deck(header, temperature, length):
+def switch_deck(header, temperature, length, finger):
     template = (TABLES / "switch_sweep.sp").read_text()
     values = {
         "HEADER":    header,
         "TEMP":      temperature,
         "LENGTH":    spice_number(length * 1e-6),
-        "WIDTH":     spice_number(SWITCH_WIDTH_UM * 1e-6),
+        "WIDTH":     spice_number(finger * 1e-6),
         "DIFFUSION": spice_number(DIFFUSION_UM * 1e-6),
         "PIN":       spice_number(PIN_VOLTAGE),
         "PIN_DRAIN": spice_number(PIN_VOLTAGE - SWITCH_DROP),
@@ -336,7 +341,7 @@ def unit_rows(name, corner, temperature, records):
     return rows
 
 
-def switch_row(name, corner, temperature, records):
+def switch_row(name, corner, temperature, records, finger):
     expected = {}
     for supply in SUPPLIES:
         expected[("pmos_series", round(supply, 6))] = +1
@@ -360,10 +365,10 @@ def switch_row(name, corner, temperature, records):
     for supply in SUPPLIES:
         for kind in ("pmos_series", "nmos_shunt"):
             current = abs(records[(kind, round(supply, 6))])
-            row[(kind, supply)] = SWITCH_DROP / current * SWITCH_WIDTH_UM
+            row[(kind, supply)] = SWITCH_DROP / current * finger
     for kind in ("pmos_off", "nmos_off"):
         current = abs(records[(kind, round(LEAK_VOLTAGE, 6))])
-        row[kind] = current / SWITCH_WIDTH_UM * 1e12
+        row[kind] = current / finger * 1e12
     return row
 
 
@@ -461,19 +466,20 @@ def switch_markdown(rows, version, solves, stepped):
 
     def on_table(kind):
         return markdown_table(
-            ["L (um)", "Corner", "T (C)"] + supplies,
-            [[f"{row['length']:g}", row["corner"], str(row["temperature"])]
+            ["L (um)", "Finger (um)", "Corner", "T (C)"] + supplies,
+            [[f"{row['length']:g}", f"{row['finger']:g}", row["corner"], str(row["temperature"])]
              + [f"{row[(kind, supply)]:.0f}" for supply in SUPPLIES]
-             for row in rows], left=2)
+             for row in rows], left=3)
 
     leak_table = markdown_table(
-        ["L (um)", "Corner", "T (C)", "sg13_lv_pmos (pA/um)", "sg13_lv_nmos (pA/um)"],
-        [[f"{row['length']:g}", row["corner"], str(row["temperature"]),
+        ["L (um)", "Finger (um)", "Corner", "T (C)", "sg13_lv_pmos (pA/um)", "sg13_lv_nmos (pA/um)"],
+        [[f"{row['length']:g}", f"{row['finger']:g}", row["corner"], str(row["temperature"]),
           significant(row["pmos_off"]), significant(row["nmos_off"])]
-         for row in rows], left=2)
+         for row in rows], left=3)
 
-    junction = SWITCH_WIDTH_UM * DIFFUSION_UM
-    perimeter = 2 * (SWITCH_WIDTH_UM + DIFFUSION_UM)
+    geometries = ", ".join(f"L = {length:g} um and W = {finger:g} um" for length, finger in SWITCH_GEOMETRIES)
+    junctions = ", ".join(f"{finger * DIFFUSION_UM:.2f} um2 and {2 * (finger + DIFFUSION_UM):.2f} um at {finger:g} um"
+                          for finger in SWITCH_FINGERS_UM)
     drain = PIN_VOLTAGE - SWITCH_DROP
 
     text = f"""{GENERATED_LINE}
@@ -482,7 +488,9 @@ def switch_markdown(rows, version, solves, stepped):
 
 ## 1. Conditions
 
-Each device is sg13_lv_pmos or sg13_lv_nmos with L = {" or ".join(f"{length:g}" for length in SWITCH_LENGTHS_UM)} um and one finger of W = {SWITCH_WIDTH_UM:g} um, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD = {junction:.2f} um2 and PS = PD = {perimeter:.2f} um, for {DIFFUSION_UM} um of diffusion on each side, because the kit's defaults are zero. VCC is the supply of the column.
+Each device is sg13_lv_pmos or sg13_lv_nmos with one finger, at {geometries}, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD and PS = PD ({junctions}), for {DIFFUSION_UM} um of diffusion on each side, because the kit's defaults are zero. VCC is the supply of the column.
+
+The model's current per um of width falls on wide fingers, so a switch is sized from the rows of the finger width that it is drawn with. The series switches of spice/ are drawn with 55 um fingers. At L = 0.3 um and 55 um fingers the operating point at 85 C did not converge with every device in one deck, so those rows are not given.
 
 The bias of each figure is given below.
 
@@ -533,11 +541,11 @@ def main():
         for temperature in TEMPERATURES:
             jobs.append(("unit", corner, temperature,
                          unit_deck(headers[corner], temperature)))
-    for length in SWITCH_LENGTHS_UM:
+    for length, finger in SWITCH_GEOMETRIES:
         for corner in MOS_CORNERS:
             for temperature in TEMPERATURES:
-                jobs.append(("switch", (corner, length), temperature,
-                             switch_deck(headers[corner], temperature, length)))
+                jobs.append(("switch", (corner, length, finger), temperature,
+                             switch_deck(headers[corner], temperature, length, finger)))
 
     def execute(job):
         kind, corner, temperature, text = job
@@ -546,11 +554,12 @@ def main():
             stdout, elapsed, solves, stepped = run_deck(ngspice, name, text, temperature)
             result = unit_rows(name, corner, temperature, parse_unit(name, stdout))
         else:
-            corner, length = corner
-            name = f"{kind}_{corner}_l{length:g}_{temperature}"
+            corner, length, finger = corner
+            name = f"{kind}_{corner}_l{length:g}_w{finger:g}_{temperature}"
             stdout, elapsed, solves, stepped = run_deck(ngspice, name, text, temperature)
-            result = switch_row(name, corner, temperature, parse_switch(name, stdout)) | {"length": length}
-        print(f"  {name:<24} {elapsed:6.2f} s  {solves:4d} solves  "
+            result = switch_row(name, corner, temperature, parse_switch(name, stdout), finger)
+            result |= {"length": length, "finger": finger}
+        print(f"  {name:<30} {elapsed:6.2f} s  {solves:4d} solves  "
               f"{stepped:3d} by gmin stepping", flush=True)
         return kind, result, solves, stepped
 

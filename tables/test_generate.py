@@ -109,7 +109,7 @@ def test_fill_unused_value_fails():
 
 def test_decks_fill_completely(tmp_path):
     header = tmp_path / "header.sp"
-    for deck in (generate.unit_deck(header, 85), generate.switch_deck(header, -20, 0.13)):
+    for deck in (generate.unit_deck(header, 85), generate.switch_deck(header, -20, 0.13, 55.0)):
         assert "@" not in deck.replace("$&", "")
     assert "0.00075" in generate.unit_deck(header, 27)
 
@@ -162,26 +162,38 @@ def test_wrong_ac_frequency_fails():
 
 
 def test_switch_figures_from_known_record():
-    row = generate.switch_row("run", "mos_tt", 27, switch_records())
-    width = generate.SWITCH_WIDTH_UM
-    assert row[("pmos_series", 1.08)] == pytest.approx(0.02 / 5e-5 * width)
-    assert row[("nmos_shunt", 1.32)] == pytest.approx(0.02 / 2.5e-4 * width)
-    assert row["pmos_off"] == pytest.approx(4e-11 / width * 1e12)
-    assert row["nmos_off"] == pytest.approx(6e-11 / width * 1e12)
+    row = generate.switch_row("run", "mos_tt", 27, switch_records(), 55.0)
+    assert row[("pmos_series", 1.08)] == pytest.approx(0.02 / 5e-5 * 55.0)
+    assert row[("nmos_shunt", 1.32)] == pytest.approx(0.02 / 2.5e-4 * 55.0)
+    assert row["pmos_off"] == pytest.approx(4e-11 / 55.0 * 1e12)
+    assert row["nmos_off"] == pytest.approx(6e-11 / 55.0 * 1e12)
+
+
+def test_switch_figures_follow_the_finger():
+    narrow = generate.switch_row("run", "mos_ss", -20, switch_records(), 10.0)
+    wide = generate.switch_row("run", "mos_ss", -20, switch_records(), 55.0)
+    assert wide[("pmos_series", 1.2)] == pytest.approx(5.5 * narrow[("pmos_series", 1.2)])
+    assert narrow["pmos_off"] == pytest.approx(5.5 * wide["pmos_off"])
+
+
+def test_switch_deck_takes_the_finger(tmp_path):
+    deck = generate.switch_deck(tmp_path / "header.sp", -20, 0.3, 55.0)
+    assert ".param width     = 5.5e-05" in deck
+    assert ".param length    = 3e-07" in deck
 
 
 def test_switch_current_in_wrong_direction_fails():
     records = switch_records(**{})
     records[("nmos_shunt", 1.2)] = 2.5e-4
     with pytest.raises(TableError, match="wrong way"):
-        generate.switch_row("run", "mos_tt", 27, records)
+        generate.switch_row("run", "mos_tt", 27, records, 10.0)
 
 
 def test_missing_switch_point_fails():
     records = switch_records()
     del records[("pmos_off", 1.32)]
     with pytest.raises(TableError, match="missing"):
-        generate.switch_row("run", "mos_tt", 27, records)
+        generate.switch_row("run", "mos_tt", 27, records, 10.0)
 
 
 def test_repeated_switch_point_fails():

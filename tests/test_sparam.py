@@ -25,11 +25,19 @@ def pad(s21=0.5, reflection=0.01):
     return s
 
 
-def write_run(folder, s, frequency=FREQUENCY, log="clean_run.log"):
+BIAS = {"iref1_v": 0.91, "iref2_v": 0.905, "iref3_v": 0.9, "vcc_v": 1.07, "vsup_v": 1.08}
+
+
+def bias_lines(values):
+    return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
+
+
+def write_run(folder, s, frequency=FREQUENCY, log="clean_run.log", bias=None):
     columns = {"frequency": frequency}
     columns |= {f"S_{row + 1}_{column + 1}": s[:, row, column] for row, column in ((0, 0), (1, 0), (0, 1), (1, 1))}
     write_table(folder / "sparam.dat", columns)
-    (folder / "run.log").write_text(case_text(log))
+    printed = bias_lines(BIAS) if bias is None else bias
+    (folder / "run.log").write_text(case_text(log) + printed)
     return folder
 
 
@@ -106,9 +114,49 @@ def test_mu_of_an_unstable_two_port_in_band(tmp_path):
     assert figures["f_mu_min_ghz"] == pytest.approx(41.3, abs=1e-9)
 
 
+@pytest.mark.parametrize("highest", ["iref1_v", "iref2_v", "iref3_v"])
+def test_headroom_is_the_highest_pins_distance(tmp_path, highest):
+    values = {"iref1_v": 0.92, "iref2_v": 0.93, "iref3_v": 0.91, "vcc_v": 1.06, "vsup_v": 1.07} | {highest: 0.96}
+    figures = sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values)))
+    assert figures["iref_headroom_v"] == pytest.approx(0.10, abs=1e-9)
+
+
+def test_headroom_follows_the_vcc_pin(tmp_path):
+    values = BIAS | {"vcc_v": 1.32, "vsup_v": 1.2}
+    figures = sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values)))
+    assert figures["iref_headroom_v"] == pytest.approx(0.41, abs=1e-9)
+
+
+def test_pin_above_the_supply_gives_negative_headroom(tmp_path):
+    values = BIAS | {"iref2_v": 1.1}
+    figures = sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values)))
+    assert figures["iref_headroom_v"] == pytest.approx(-0.03, abs=1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("name", ["iref1_v", "iref3_v", "vcc_v"])
+def test_missing_bias_line_fails(tmp_path, name):
+    values = {key: value for key, value in BIAS.items() if key != name}
+    with pytest.raises(MeasurementError, match=f"does not print {name}"):
+        sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values)))
+
+
+def test_repeated_bias_line_fails(tmp_path):
+    printed = bias_lines(BIAS) + "iref2_v = 9.1e-01\n"
+    with pytest.raises(MeasurementError, match="iref2_v twice"):
+        sparam.measure(write_run(tmp_path, pad(), bias=printed))
+
+
+@pytest.mark.parametrize("number", ["9.1e-01V", "nan", "inf"])
+def test_garbled_bias_value_fails(tmp_path, number):
+    printed = bias_lines(BIAS).replace("iref3_v = 9.0000000000e-01", f"iref3_v = {number}")
+    with pytest.raises(MeasurementError, match="iref3_v"):
+        sparam.measure(write_run(tmp_path, pad(), bias=printed))
+
 
 
 def test_transient_fallback_fails(tmp_path):
@@ -188,4 +236,5 @@ def test_command_exits_non_zero_on_fallback(tmp_path, capsys):
 def test_command_prints_every_figure(tmp_path, capsys):
     assert main(sparam.measure, "clevra.sparam", [str(write_run(tmp_path, pad()))]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["s21_27g_db", "s21_band_min_db", "s11_band_max_db", "s22_band_max_db", "mu_min", "f_mu_min_ghz"]
+    assert names == ["s21_27g_db", "s21_band_min_db", "s11_band_max_db", "s22_band_max_db", "mu_min", "f_mu_min_ghz",
+                     "iref_headroom_v"]
