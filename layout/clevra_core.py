@@ -1211,21 +1211,19 @@ IREF  = {stage: 1e-3 * deck_value(FIXTURE, rf"^\.param\s+iref{stage}\s*=\s*([0-9
                                   "benches/fixture.sp") for stage in (1, 2, 3)}   # A into each IREF pin
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
 
-# Each stage's choke current (A), the largest of the five corners at the
-# datasheet's input rating and of the fast corners at their 1-dB input.
-# Typed in from compress at each corner on the extracted core of commit
-# 8a110e8 (signoff sim, no seeds), the rated-input figures as the datasheet's
-# input rating block gives them. fast_cold sets every figure at the rated
-# input and fast_hot every figure at the 1-dB input. The output choke
-# carries the output stage's collector current less that of Xrf3, so the
-# output collector paths are read low by Xrf3's current, at most 0.5 mA
-# (1.4 %).
-RATED_INPUT = -12.27                         # dBm, set by C2 at fast_cold
+# Each stage's choke current (A), at the datasheet's input rating and at the
+# fast corners' 1-dB input. Typed in from compress on the extracted core of
+# commit 0ede712 (signoff sim, no seeds): fast_cold, which has the most gain
+# and sets the rating, at the rated input, and the higher of fast_hot and
+# fast_cold at their 1-dB inputs. The output choke carries the output
+# stage's collector current less that of Xrf3, so the output collector
+# paths are read low by Xrf3's current, at most 0.5 mA (1.4 %).
+RATED_INPUT = -9.38                          # dBm, set by C3 at fast_cold
 DRIVEN = {
     # stage   rated input   1-dB input
-    1:       (4.949e-3,     5.296e-3),
-    2:       (11.839e-3,    13.267e-3),
-    3:       (33.777e-3,    36.444e-3),
+    1:       (5.155e-3,     5.331e-3),
+    2:       (12.922e-3,    12.531e-3),
+    3:       (39.711e-3,    36.039e-3),
 }
 
 UNITS      = {stage: ROWS[stage] * (left + right) for stage, (left, _, right) in ARRAYS.items()}
