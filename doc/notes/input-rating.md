@@ -34,18 +34,23 @@ its 1-dB input is the lowest.
 
 ## Fix
 
-Not fixed. The rating is measured and written into the datasheet's absolute
-maximum ratings by clevra/characteristics.py, with the target's verdict.
-Once stage 2 holds its collector, the output stage at fast_cold sets the
-rating near -10.13 dBm, still 4.10 dB short of 2 dB above fast_hot's
-1-dB input. Reaching the target needs a driver that limits before the output
-collector reaches 1.6 V, a smaller gain spread over the corners or an output
-load line with more headroom, each weighed against slow_hot's OP1dB.
+The rating is measured and written into the datasheet's absolute maximum
+ratings by clevra/characteristics.py, with the target's verdict. The 12.5
+ohm VD resistor (doc/notes/driver-collector-peak.md) holds stage 2 under the
+output collector at fast_cold, where compress on the extracted core of
+commit 0ede712 now reaches 1.6 V first on C3, at -9.38 dBm, 1.82 dB past
+that corner's 1-dB input. At fast_hot stage 2 still reaches 1.6 V first, at
+-6.36 dBm, 1.62 dB past its own. That lifts the rating from -12.27 to about
+-9.38 dBm, but the target of 2 dB above both fast corners' 1-dB inputs is
+-5.97 dBm. Three attempts with larger drops reached -8.25 dBm at most and
+each cost OP1dB at slow_hot (doc/attempts/input-rating.md), so the target
+stays open in signoff/pending.
 
-At the target of -6.03 dBm (2 dB above fast_hot's 1-dB input) the chokes
-carry up to 5.73, 17.46 and 49.26 mA (fast_cold), and every drawn path
-stays within its limit, the worst the stage 2 unit collector contacts at
-0.970 (`make layout` with those currents in a copy that was not committed).
-At -2 dBm, where fast_cold's drivers draw 29.9 mA, the stage 2 unit
-collector contacts (1.25), their Metal1 strap (1.02) and the VD resistor's
-contacts (1.12) are over.
+The current-density report of `make layout` takes each stage's current at
+the rated input or at the fast corners' 1-dB input, whichever is higher.
+With the currents at -6.03 dBm of commit 8a110e8's design (5.73, 17.46 and
+49.26 mA, fast_cold, in a copy of the script that was not committed) every
+drawn path stayed within its limit, the worst the stage 2 unit collector
+contacts at 0.970. At -2 dBm, where fast_cold's drivers drew 29.9 mA, the
+stage 2 unit collector contacts (1.25), their Metal1 strap (1.02) and the
+VD resistor's contacts (1.12) were over.
