@@ -406,25 +406,25 @@ output power and collector peak at each phase of the fast corners into a
 2:1 VSWR load, with the load that RFOUT sees at 27 GHz.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 1b8f659 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit e6da73e on the extracted core; make ruggedness rewrites it.
 
-===========  ============  ===================  =====================  ====================  ======================
-Phase (deg)  Load (ohm)    fast_hot Pout (dBm)  fast_hot Vce peak (V)  fast_cold Pout (dBm)  fast_cold Vce peak (V)
-===========  ============  ===================  =====================  ====================  ======================
-0            100.0 + j0.0  7.35                 1.466                  7.33                  1.500
-45           69.5 + j36.8  7.50                 1.360                  7.50                  1.397
-90           40.0 + j30.0  8.12                 1.315                  8.13                  1.351
-135          28.1 + j14.9  8.97                 1.474                  8.97                  1.507
-180          25.0 + j0.0   9.43                 1.649                  9.41                  1.682
-225          28.1 - j14.9  9.13                 1.731                  9.08                  1.760
-270          40.0 - j30.0  8.36                 1.678                  8.31                  1.706
-315          69.5 - j36.8  7.67                 1.576                  7.63                  1.607
-===========  ============  ===================  =====================  ====================  ======================
+===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
+Phase (deg)  Load (ohm)    fast_hot Pout (dBm)  fast_hot Vce peak (V)  fast_hot Stage  fast_cold Pout (dBm)  fast_cold Vce peak (V)  fast_cold Stage
+===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
+0            100.0 + j0.0  7.19                 1.570                  2               7.27                  1.559                   2
+45           69.5 + j36.8  7.35                 1.555                  2               7.45                  1.545                   2
+90           40.0 + j30.0  7.97                 1.526                  2               8.07                  1.515                   2
+135          28.1 + j14.9  8.81                 1.505                  2               8.91                  1.493                   2
+180          25.0 + j0.0   9.27                 1.627                  3               9.35                  1.663                   3
+225          28.1 - j14.9  8.97                 1.706                  3               9.01                  1.741                   3
+270          40.0 - j30.0  8.20                 1.651                  3               8.24                  1.685                   3
+315          69.5 - j36.8  7.51                 1.571                  2               7.56                  1.586                   3
+===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
 
-The drive was -8.03 dBm at fast_hot and -11.39 dBm at fast_cold. The worst
-collector peak is 1.760 V, at fast_cold and 225 degrees. It exceeds 1.6 V at
-7 of the 16 phases, so a 2:1 VSWR load at every phase does not keep the
-collector within 1.6 V.
+The drive was -7.97 dBm at fast_hot and -11.20 dBm at fast_cold. The worst
+collector peak of the three stages is 1.741 V, on stage 3 at fast_cold and
+225 degrees. It exceeds 1.6 V at 6 of the 16 phases, so a 2:1 VSWR load at
+every phase does not keep every collector within 1.6 V.
 
 .. ruggedness end
 
@@ -439,19 +439,18 @@ The table below gives the worst phase of each VSWR run, with the magnitude
 of its reflection (Gamma).
 
 .. ruggedness rating begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 1b8f659 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit e6da73e on the extracted core; make ruggedness rewrites it.
 
-=====  =====  ==================  =========  ===========  ===========
-VSWR   Gamma  Worst Vce peak (V)  Corner     Phase (deg)  Above 1.6 V
-=====  =====  ==================  =========  ===========  ===========
-2:1    0.333  1.760               fast_cold  225          7 of 16
-1.2:1  0.091  1.603               fast_cold  225          1 of 16
-1.1:1  0.048  1.578               fast_cold  225          0 of 16
-=====  =====  ==================  =========  ===========  ===========
+=====  =====  ==================  =====  =========  ===========  ===========
+VSWR   Gamma  Worst Vce peak (V)  Stage  Corner     Phase (deg)  Above 1.6 V
+=====  =====  ==================  =====  =========  ===========  ===========
+2:1    0.333  1.741               3      fast_cold  225          6 of 16
+1.2:1  0.091  1.583               3      fast_cold  225          0 of 16
+=====  =====  ==================  =====  =========  ===========  ===========
 
-The load rating is 1.1:1, the largest VSWR run at which the collector stayed
-within 1.6 V at all 16 phases. The VSWRs were run from the largest down
-(2:1, 1.2:1, 1.1:1), stopping at the first that held, so the rating is
-bounded by that grid, and no VSWR between 1.1:1 and 1.2:1 was run.
+The load rating is 1.2:1, the largest VSWR run at which every collector
+stayed within 1.6 V at all 16 phases. The VSWRs were run from the largest
+down (2:1, 1.2:1), stopping at the first that held, so the rating is bounded
+by that grid, and no VSWR between 1.2:1 and 2:1 was run.
 
 .. ruggedness rating end
