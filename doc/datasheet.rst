@@ -88,38 +88,28 @@ fast_cold  4.21              0.69                     1.50
 3. Absolute maximum ratings
 ---------------------------
 
-The output transistors break down near 1.6 V, so the collector-emitter
-voltage of stage 3 must never exceed 1.6 V peak. The output load line, the
-drop resistor at VO and the bias hold it below that at the 1-dB point at
-every corner (section 5, row vce_peak). Drive beyond the 1-dB point is
-covered by the input rating below. At the fast corners' 50 ohm
-1-dB drive a load of up to 1.1:1 VSWR at RFOUT, at any phase, keeps the
-collector within 1.6 V (make ruggedness of commit 1b8f659 on the extracted
-core, section 11). That is the largest VSWR of the grid tried at which every
-phase held, so the rating is bounded by that grid, and 1.2:1 already gives
-1.603 V at fast_cold. A 2:1 VSWR load, the design target, takes the
-collector above 1.6 V at some phases, so such a load is outside this rating
-at that drive. The drivers' collectors were not read in that run, so the
-load rating covers stage 3 only. Read with every collector, fast_cold at
-225 degrees and 1.1:1 puts stage 2 at 1.634 V against 1.578 V on stage 3
-(one phase of clevra/ruggedness.py at commit b111930 on the extracted core,
-at the -11.39 dBm 1-dB drive of a compress run of the same tree), so the
-1.1:1 rating does not hold for stage 2.
-
-The same 1.6 V holds for the drivers' transistors, and stage 2 does not
-keep it at the fast corners. At their 1-dB input its collector peaks at
-1.625 V at fast_hot and 1.636 V at fast_cold against its emitter port, and
-at 1.622 to 1.650 V over the 8 mismatch seeds of both (compress bench,
-vce2_peak_v, CI run of commit b20f93d on the extracted core). Stage 1 peaks
-at 1.451 V at most. The drivers' collectors are an open item of the design.
+Every npn13G2 breaks down near 1.6 V, so the collector-emitter voltage of
+each stage must never exceed 1.6 V peak. The output load line, the drop
+resistor at VO, the VD resistor ahead of the driver chokes and the bias hold
+every collector below that at the 1-dB point at every corner (section 5,
+rows vce_peak, vce1_peak and vce2_peak). Drive beyond the 1-dB point is
+covered by the input rating below. At the fast corners' 50 ohm 1-dB drive
+a load of up to 1.2:1 VSWR at RFOUT, at any phase, keeps every collector
+within 1.6 V, at most 1.583 V on stage 3 at fast_cold and 225 degrees
+(make ruggedness of commit e6da73e on the extracted core, section 11). That
+is the largest VSWR of the grid tried at which every phase held, so the
+rating is bounded by that grid. A 2:1 VSWR load, the design target, takes
+the output collector to 1.741 V at some phases, so such a load is outside
+this rating at that drive. The drivers' collectors stay within 1.571 V at
+every phase of the 2:1 load.
 
 The ratings are given in the table below.
 
 ==============================================  ====================
 Rating                                          Limit
 ==============================================  ====================
-Stage 3 collector-emitter voltage, peak         1.6 V
-Load VSWR at RFOUT, any phase, 1-dB drive       1.1:1
+Collector-emitter voltage of every stage, peak  1.6 V
+Load VSWR at RFOUT, any phase, 1-dB drive       1.2:1
 Available input power at RFIN, 50 ohm load      input rating below
 ==============================================  ====================
 
@@ -397,9 +387,7 @@ power is the fundamental power in the line's end. Both are read over the
 last 27 cycles of a 20 ns run. A phase counts as measured only when each
 stage's peak moves by at most 1 mV and the power by at most 0.01 dB from the
 nanosecond before, and when RFOUT sees a reflection within 0.01 and
-1 degree of the nominal one. The tables below still come from the run of
-commit 1b8f659, which read the output collector only, so they cover stage 3
-only and have no stage column.
+1 degree of the nominal one.
 
 The design target is 2:1 VSWR at every phase. The table below gives the
 output power and collector peak at each phase of the fast corners into a

@@ -32,19 +32,19 @@ therefore 1.1:1, the largest VSWR tried at which every phase held. Only
 1.1:1 and 1.2:1 and was not found more closely. The run reads the output
 collector, v(C3) minus v(E3), and not the drivers' collectors.
 
-clevra/ruggedness.py at commit b111930 reads all three collectors. Three
-single phases at fast_cold on the extracted core, at the -11.39 dBm 1-dB
-drive of a compress run of the same tree (stage 2 at 1.636 V into 50 ohm),
-gave the peaks below.
+With the 12.5 ohm VD resistor (doc/notes/driver-collector-peak.md) and
+every collector read, make ruggedness of commit e6da73e (extracted core,
+31 minutes with six runs at a time) gave the figures below, at -7.97 dBm at
+fast_hot and -11.20 dBm at fast_cold.
 
-| VSWR | Phase (deg) | C1 peak (V) | C2 peak (V) | C3 peak (V) | Worst stage |
-|---|---|---|---|---|---|
-| 2:1 | 90 | 1.422 | 1.627 | 1.351 | 2 |
-| 2:1 | 225 | 1.423 | 1.621 | 1.760 | 3 |
-| 1.1:1 | 225 | 1.423 | 1.634 | 1.578 | 2 |
+| VSWR | Gamma | Worst peak (V) | Stage | Corner | Phase (deg) | Phases above 1.6 V |
+|---|---|---|---|---|---|---|
+| 2:1 | 0.333 | 1.741 | 3 | fast_cold | 225 | 6 of 16 |
+| 1.2:1 | 0.091 | 1.583 | 3 | fast_cold | 225 | 0 of 16 |
 
-Stage 2 is above 1.6 V at each of the three loads run, so the 1.1:1 rating
-holds for stage 3 only. The other phases were not run with the drivers read.
+The drivers stay within 1.571 V (stage 2 at fast_hot and 315 degrees) at
+every phase of the 2:1 load, and stage 1 within 1.339 V. The load rating is
+therefore 1.2:1, set by the output collector.
 
 ## Cause
 
@@ -61,7 +61,7 @@ margin runs out near 1.2:1.
 ## Fix
 
 None in this tree. The design target of 1.6 V at every phase of a 2:1 load is
-not met, and the datasheet rates the macro as built, at 1.1:1 VSWR at the
+not met, and the datasheet rates the macro as built, at 1.2:1 VSWR at the
 fast corners' 50 ohm 1-dB drive (sections 3 and 11). Shortening the output
 line by 6 degrees lowered the 50 ohm peak by about 76 mV for 0.19 dB of
 OP1dB at slow_hot (doc/notes/output-choke-winding.md), so holding 1.6 V at
