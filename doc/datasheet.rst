@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit b20f93d on a clean clone, in which every row
+run, the CI run of commit f9e827b on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9 and the input rating of
@@ -44,9 +44,9 @@ Stage 1 has 6 units at 4.5 mA, stage 2 has 12 units at 9 mA, and stage 3
 has 36 units at 27 mA, each unit an npn13G2 of one emitter at 0.75 mA with
 its own base ballast. Each mirror copies its IREF pin's current by the ratio
 of units to reference units (3, 6 and 9), with 2, 2 and 4 reference units.
-VD is the drivers' supply, filtered from VCC inside the core. VO is the
-output choke's supply, 6 ohm of rppd below VCC inside the core and bypassed
-there by 4 pF.
+VD is the drivers' supply, 12.5 ohm of rppd below VCC inside the core and
+bypassed there by 10 pF undamped and 10 pF damped. VO is the output choke's
+supply, 6 ohm of rppd below VCC inside the core and bypassed there by 4 pF.
 
 2. Pins
 -------
@@ -71,7 +71,7 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
@@ -80,7 +80,7 @@ typical    4.19              0.96                     2.20
 slow_hot   4.18              1.50                     3.59
 slow_cold  4.34              1.43                     3.52
 fast_hot   3.99              0.81                     1.73
-fast_cold  4.21              0.69                     1.50
+fast_cold  4.21              0.69                     1.49
 =========  ================  =======================  =====================
 
 .. pd pin end
@@ -130,22 +130,22 @@ these currents, or that at the fast corners' 1-dB input where it is
 higher, is the current of the layout's current-density report (section 8).
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the compress runs of commit 8a110e8 at the five corners on the extracted core (signoff sim, no seeds); make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
 
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
 Corner     1-dB input (dBm)  First at 1.6 V  Input (dBm)  Past 1 dB (dB)  Lc1 at rating (mA)  Lc2 at rating (mA)  Lc3 at rating (mA)
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
-typical    -10.11            C2              -6.04        4.07            4.66                10.41               29.35
-slow_hot   -9.12             none            above 4.00                   4.32                9.12                25.44
-slow_cold  -11.25            C2              0.61         11.86           4.16                9.18                26.16
-fast_hot   -8.03             C2              -8.65        -0.62           4.95                11.08               30.66
-fast_cold  -11.39            C2              -12.27       -0.88           4.95                11.84               33.78
-largest                                                                   4.95                11.84               33.78
+typical    -9.84             none            above 4.00                   4.87                10.95               32.58
+slow_hot   -8.89             none            above 4.00                   4.51                9.37                26.76
+slow_cold  -10.95            none            above 4.00                   4.37                9.62                29.10
+fast_hot   -7.97             C2              -6.36        1.62            5.15                11.72               33.65
+fast_cold  -11.20            C3              -9.38        1.82            5.15                12.92               39.71
+largest                                                                   5.15                12.92               39.71
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
 
-The input rating is -12.27 dBm of available power, set by collector C2 at
-fast_cold. It lies 4.24 dB below the 1-dB input of fast_hot and 0.88 dB
-below the 1-dB input of fast_cold, so the design target of 2 dB above each
+The input rating is -9.38 dBm of available power, set by collector C3 at
+fast_cold. It lies 1.40 dB below the 1-dB input of fast_hot and 1.82 dB
+above the 1-dB input of fast_cold, so the design target of 2 dB above each
 fast corner's 1-dB input is not met.
 
 .. input rating end
@@ -178,38 +178,50 @@ and fast_hot and fast_cold (ff, 1.32 V, 85 and -20 C, at bcs).
 
 The table gives every row of the specification at each corner. Mismatch
 rows give the range over 8 fixed seeds at the corner where the figure is
-worst: slow_hot for S21 and OP1dB, fast_hot for the collector peak, and
-typical for the quiescent power, where the specification holds it. A row held at fewer
+worst: slow_hot for S21 and OP1dB, fast_hot and fast_cold for the
+collector peaks, and typical for the quiescent power, where the
+specification holds it. The rows vce1_peak and vce2_peak and their seeded
+rows are the project's own, for the drivers' collectors. A row held at fewer
 corners has empty cells at the others. The wake-up time runs from the PD
 command (the buffer's input edge) to the last entry into the 1 dB band
 around the gain before PD was asserted.
 
+The power-down current is the supply and IREF current with PD high, held at
+85 C at slow_hot and fast_hot, where the specification holds it. It is
+0.054 uA at slow_hot and 0.029 uA at fast_hot (supply bench, CI run of
+commit f9e827b on the extracted core). The PMOS series switches that block
+the IREF pins are drawn as 10, 10 and 20 fingers of 55 um at L = 0.3 um.
+At fast_hot the macro's 0.029 uA over their 2200 um is far below the
+399 pA/um that tables/switch_mos.md gives at 10 um fingers (mos_ff, 85 C),
+because the kit's model gives less current per um on wide fingers, so the
+figure rests on the model at the drawn finger.
+
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
 
 ==================  ==================  =============================  =============================  =========  =============================  =============================
 Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
 ==================  ==================  =============================  =============================  =========  =============================  =============================
-s21_27g             >= 10 dB            18.64                          15.09                          18.23      17.94                          21.31
-s21_band            >= 7 dB             17.73                          13.92                          17.09      17.32                          20.69
-s11_band            <= -7 dB            -12.09                         -10.46                         -11.08     -12.81                         -13.29
-s22_band            <= -5 dB            -8.856                         -8.854                         -9.49      -8.207                         -8.863
+s21_27g             >= 10 dB            18.36                          14.85                          17.94      17.74                          21.07
+s21_band            >= 7 dB             17.48                          13.77                          16.87      17.09                          20.42
+s11_band            <= -7 dB            -11.6                          -10.03                         -10.65     -12.46                         -13.1
+s22_band            <= -5 dB            -8.958                         -8.871                         -9.524     -8.342                         -8.987
 mu                  >= 1                1.053                          1.048                          1.049      1.058                          1.058
-op1db               >= 4 dBm            7.441                          4.882                          5.859      8.848                          8.832
-vce_peak            <= 1.6 V            1.344                          1.127                          1.183      1.517                          1.551
-startup             <= 1 mV             0.000898                       0.0001744                      6.986e-05  0.002157                       0.002061
-wakeup              <= 50 ns            7.37                           9.444                          10.3       5.519                          6.111
-pd_current          <= 2 uA                                            0.05292                                   0.02916
-quiescent           <= 60 mW            53.68
-function_typical    >= 10 dB            18.41
-function            >= 10 dB            18.41                          14.85                          17.94      17.79                          21.08
-model_gain          <= 0.5 dB           0.0465                         0.003541                       0.04498    0.01418                        0.1052
-s21_27g_mismatch    >= 10 dB                                           15 to 15.88 over 8 samples
-op1db_mismatch      >= 4 dBm                                           4.717 to 5.351 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                     1.512 to 1.525 over 8 samples  1.548 to 1.562 over 8 samples
-quiescent_mismatch  <= 60 mW            51.24 to 58.09 over 8 samples
-pae                 >= 12 % (stretch)   8.514
-op1db_stretch       >= 7 dBm (stretch)  7.441
+op1db               >= 4 dBm            7.43                           4.869                          5.888      8.7                            8.781
+vce_peak            <= 1.6 V            1.328                          1.114                          1.17       1.494                          1.531
+startup             <= 1 mV             0.000834                       9.054e-05                      3.122e-05  0.002176                       0.002063
+wakeup              <= 50 ns            7.333                          9.37                           10.22      5.481                          6.074
+pd_current          <= 2 uA                                            0.05364                                   0.02918
+quiescent           <= 60 mW            53.45
+function_typical    >= 10 dB            18.14
+function            >= 10 dB            18.14                          14.62                          17.68      17.58                          20.85
+model_gain          <= 0.5 dB           0.05307                        0.006781                       0.05866    0.01597                        0.1139
+s21_27g_mismatch    >= 10 dB                                           14.76 to 15.62 over 8 samples
+op1db_mismatch      >= 4 dBm                                           4.73 to 5.304 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                     1.488 to 1.501 over 8 samples  1.528 to 1.541 over 8 samples
+quiescent_mismatch  <= 60 mW            51.04 to 57.82 over 8 samples
+pae                 >= 12 % (stretch)   8.564
+op1db_stretch       >= 7 dBm (stretch)  7.43
 ==================  ==================  =============================  =============================  =========  =============================  =============================
 
 .. characteristics end
@@ -264,16 +276,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.54   11.13       1.243  2.891     4.19      39.4     0.046            7.37                    7.63
-slow_hot   15.03   9.53        1.080  3.579     4.18      36.5     0.004            9.44                    9.85
-slow_cold  18.12   9.52        1.248  3.995     4.34      35.0     0.045            10.30                   10.70
-fast_hot   17.90   13.86       1.036  2.123     3.99      42.0     0.014            5.52                    5.59
-fast_cold  21.18   12.25       1.352  2.442     4.21      41.8     0.105            6.11                    6.26
+typical    18.25   10.59       1.340  2.874     4.19      39.2     0.053            7.33                    7.59
+slow_hot   14.78   9.15        1.128  3.546     4.18      36.4     0.007            9.37                    9.78
+slow_cold  17.82   9.01        1.358  3.979     4.34      34.8     0.059            10.26                   10.67
+fast_hot   17.68   13.12       1.105  2.106     3.99      41.8     0.016            5.48                    5.56
+fast_cold  20.92   11.67       1.475  2.426     4.21      41.4     0.114            6.07                    6.22
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -337,16 +349,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit b20f93d on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.44           4.81           9.05           11.25          25.82          31.88
-slow_hot   4.13           4.53           8.35           9.89           23.90          27.06
-slow_cold  3.94           4.22           8.02           9.48           22.92          27.11
-fast_hot   4.73           5.30           9.65           13.27          27.50          36.44
-fast_cold  4.71           5.00           9.63           12.32          27.26          35.49
+typical    4.39           4.82           8.83           10.74          25.90          31.89
+slow_hot   4.11           4.56           8.22           9.50           23.96          27.08
+slow_cold  3.90           4.23           7.82           9.09           23.01          27.21
+fast_hot   4.68           5.33           9.44           12.53          27.55          36.04
+fast_cold  4.62           4.97           9.30           11.73          27.34          35.42
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end

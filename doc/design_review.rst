@@ -379,3 +379,86 @@ The resized design departs from the plan in one place. The plan's target of
        commit b20f93d, with the collector peak's seeds at fast_cold added
        and two other runs sharing the machine for its first 53 minutes,
        took 121.2 minutes and 549 CPU-minutes
+
+5. Collector limits and drive
+-----------------------------
+
+The amplifier of commit 57618cb was read again by one reviewer, who re-ran
+the compress bench at the fast corners and slow_hot on the extracted core
+and ran short decks. The table gives each finding with the run
+or printout that covers it. The figures come from the CI run of commit
+f9e827b unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR8
+     - Stage 2's collector peaked at 1.636 V at fast_cold's 1-dB input and
+       1.626 V at fast_hot's, 1.633 to 1.649 V over the seeds, because VD
+       sat only 85 mV below VCC.
+     - blocks a requirement
+     - The VD resistor is a 12.5 ohm rppd, which holds its value over
+       temperature, and half of the VD capacitors are undamped so that the
+       driver chokes keep their 27 GHz ground (doc/notes/driver-collector-peak.md,
+       doc/attempts/driver-collector-drop.md).
+     - rows vce1_peak and vce2_peak at every corner and vce1_peak_mismatch
+       and vce2_peak_mismatch at both fast corners: stage 2 at 1.537 V at fast_hot and 1.525 V at fast_cold, stage 1
+       at 1.338 V at most, and over the seeds 1.525 to 1.545 V for stage 2 and
+       1.291 to 1.348 V for stage 1, with the output collector at 1.488 to
+       1.541 V
+   * - AR9
+     - No drive margin past the 1-dB point, and no input rating.
+     - weakens margin (no row)
+     - compress steps on to 4 dBm and prints the input at which the first
+       collector reaches 1.6 V. The datasheet rates the least of these over
+       the corners, and the current-density report of make layout is made
+       at that input or at the fast corners' 1-dB input. The target of 2 dB
+       above each fast corner's 1-dB input is missed after three recorded
+       attempts (doc/attempts/input-rating.md).
+     - compress's printout and the datasheet's input rating: -9.38 dBm, set by the output collector at fast_cold, 1.82 dB
+       past its 1-dB input and 1.40 dB below fast_hot's; stage 2 reaches
+       1.6 V at fast_hot at -6.36 dBm; no collector reaches 1.6 V up to 4 dBm
+       at typical, slow_hot and slow_cold; make layout's worst path 0.938
+       at that input
+   * - AR10
+     - The series switches' 55 um fingers drop 50 mV, not 20 mV, and the
+       IREF pins sit about 0.11 V below the VCC pin at slow_cold.
+     - weakens margin
+     - Not fixed. The switch table is now also made at 55 um fingers, and
+       sparam prints each IREF pin and the least distance below the VCC pin.
+       A resize to 20 mV was drawn and passed the core's sign-off, but made
+       every extracted run about 47 % longer and still left 0.143 V, so it
+       is not in this design (doc/notes/switch-finger-table.md). Both items
+       stand in signoff/pending.
+     - sparam's iref_headroom_v: 0.113 V at slow_cold against 0.15 V, 0.161 V at slow_hot;
+       pd_current 0.054 uA at slow_hot and 0.029 uA at fast_hot
+   * - AR11
+     - vce_peak_mismatch ran its seeds at fast_hot only.
+     - likely to pass a slip
+     - The locked row runs its seeds at fast_hot and fast_cold.
+     - vce_peak_mismatch: 1.488 to 1.501 V at fast_hot and 1.528 to 1.541 V at fast_cold
+       over the 8 seeds
+   * - AR12
+     - Into a 2:1 VSWR load the output collector peaked at up to 1.760 V,
+       and no load rating held.
+     - weakens margin (no row)
+     - make ruggedness reads every collector and rates the largest VSWR at
+       which each stays within 1.6 V at every phase of both fast corners.
+     - make ruggedness of commit e6da73e: 1.741 V on stage 3 at 2:1 (6 of
+       16 phases above 1.6 V), 1.583 V at 1.2:1, so the load rating is
+       1.2:1; the drivers stay within 1.571 V at 2:1
+   * - AR13
+     - The VCC feed to the drop resistor (0.35 ohm) and the strap to VO
+       (0.17 ohm) were drawn but not simulated.
+     - weakens margin
+     - clevra_pa carries both as rvo, 0.516 ohm in series with the output
+       choke, and make layout marks them as carried.
+     - compress at slow_hot: OP1dB 4.60 dBm without them and 4.56 dBm with
+       them on the design before the undamped VD capacitors (runs D2 and D1
+       of doc/attempts/driver-collector-drop.md)

@@ -62,10 +62,11 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit b20f93d on a clean
+`signoff run signoff/clevra.toml`, the CI run of commit f9e827b on a clean
 clone, at the five corners, with 8 fixed mismatch seeds at the corners where
 each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot and
-fast_cold for the collector peak, typical for the quiescent power). Every figure of that run
+fast_cold for the collector peaks, typical for the quiescent power). The
+last four rows are the project's own, on the drivers' collectors. Every figure of that run
 comes from the extracted core between its lumped coils and lines, with the
 drawn wiring's series R and L in clevra_pa, except model_gain, which
 compares the Verilog-A model with a transistor run of the extracted core.
@@ -78,40 +79,44 @@ limit. The datasheet gives every corner.
 
 | Row | Limit | Typical | Worst (where) | Margin | Status |
 |---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 18.64 dB | 15.09 dB (slow_hot) | 5.09 dB | met |
-| s21_band | >= 7 dB | 17.73 dB | 13.92 dB (slow_hot) | 6.92 dB | met |
-| s11_band | <= -7 dB | -12.09 dB | -10.46 dB (slow_hot) | 3.46 dB | met |
-| s22_band | <= -5 dB | -8.86 dB | -8.21 dB (fast_hot) | 3.21 dB | met |
+| s21_27g | >= 10 dB | 18.36 dB | 14.85 dB (slow_hot) | 4.85 dB | met |
+| s21_band | >= 7 dB | 17.48 dB | 13.77 dB (slow_hot) | 6.77 dB | met |
+| s11_band | <= -7 dB | -11.60 dB | -10.03 dB (slow_hot) | 3.03 dB | met |
+| s22_band | <= -5 dB | -8.96 dB | -8.34 dB (fast_hot) | 3.34 dB | met |
 | mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
-| op1db | >= 4 dBm | 7.44 dBm | 4.88 dBm (slow_hot) | 0.88 dB | met |
-| vce_peak | <= 1.6 V | 1.344 V | 1.551 V (fast_cold) | 49 mV | met |
-| startup | <= 1 mV | 0.0009 mV | 0.0022 mV (fast_hot) | 1.0 mV | met |
-| wakeup | <= 50 ns | 7.37 ns | 10.30 ns (slow_cold) | 39.7 ns | met |
-| pd_current | <= 2 uA | held at 85 C only | 0.053 uA (slow_hot) | 1.95 uA | met |
-| quiescent | <= 60 mW | 53.7 mW | 53.7 mW (typical) | 6.3 mW | met |
-| function_typical | >= 10 dB | 18.41 dB | 18.41 dB (typical) | 8.41 dB | met |
-| function | >= 10 dB | 18.41 dB | 14.85 dB (slow_hot) | 4.85 dB | met |
-| model_gain | <= 0.5 dB | 0.046 dB | 0.105 dB (fast_cold) | 0.39 dB | met |
-| s21_27g_mismatch | >= 10 dB | held at slow_hot | 15.00 dB (slow_hot, sample 2) | 5.00 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.72 dBm (slow_hot, sample 2) | 0.72 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.562 V (fast_cold, sample 7) | 38 mV | met |
-| quiescent_mismatch | <= 60 mW | 51.2 to 58.1 mW | 58.1 mW (sample 4) | 1.9 mW | met |
-| pae (stretch) | >= 12 % | 8.5 % | 8.5 % (typical) | -3.5 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.44 dBm | 7.44 dBm (typical) | 0.44 dB | met, gates nothing |
+| op1db | >= 4 dBm | 7.43 dBm | 4.87 dBm (slow_hot) | 0.87 dB | met |
+| vce_peak | <= 1.6 V | 1.328 V | 1.531 V (fast_cold) | 69 mV | met |
+| startup | <= 1 mV | 0.0008 mV | 0.0022 mV (fast_hot) | 1.0 mV | met |
+| wakeup | <= 50 ns | 7.33 ns | 10.22 ns (slow_cold) | 39.8 ns | met |
+| pd_current | <= 2 uA | held at 85 C only | 0.054 uA (slow_hot) | 1.95 uA | met |
+| quiescent | <= 60 mW | 53.4 mW | 53.4 mW (typical) | 6.6 mW | met |
+| function_typical | >= 10 dB | 18.14 dB | 18.14 dB (typical) | 8.14 dB | met |
+| function | >= 10 dB | 18.14 dB | 14.62 dB (slow_hot) | 4.62 dB | met |
+| model_gain | <= 0.5 dB | 0.053 dB | 0.114 dB (fast_cold) | 0.39 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 14.76 dB (slow_hot, sample 6) | 4.76 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.73 dBm (slow_hot, sample 2) | 0.73 dB | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.541 V (fast_cold, sample 7) | 59 mV | met |
+| quiescent_mismatch | <= 60 mW | 51.0 to 57.8 mW | 57.8 mW (sample 4) | 2.2 mW | met |
+| pae (stretch) | >= 12 % | 8.6 % | 8.6 % (typical) | -3.4 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.43 dBm | 7.43 dBm (typical) | 0.43 dB | met, gates nothing |
+| vce1_peak (project) | <= 1.6 V | 1.183 V | 1.338 V (fast_hot) | 262 mV | met |
+| vce2_peak (project) | <= 1.6 V | 1.349 V | 1.537 V (fast_hot) | 63 mV | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.348 V (fast_hot, sample 2) | 252 mV | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.545 V (fast_hot, sample 2) | 55 mV | met |
 
 The slow_hot corner sets the margin of most rows, because its gain is 3.5 dB
-below typical. OP1dB there is 4.88 dBm nominal and 4.72 to 5.35 dBm over the
+below typical. OP1dB there is 4.87 dBm nominal and 4.73 to 5.30 dBm over the
 8 seeds, with stage 1 on 2 reference units and both drivers enlarged for it
-(doc/notes/slow-hot-op1db-mismatch.md). The collector peak is highest at
-fast_cold, where the choke winding's drop is lowest, and the drop resistor
-at VO keeps it 49 mV under its limit (doc/notes/output-choke-winding.md).
-Over the seeds the output collector peaks at 1.512 to 1.525 V at fast_hot
-and 1.548 to 1.562 V at fast_cold, so the plan's 1.56 V target is missed by
-2 mV on one seed at fast_cold. The quiescent power over mismatch keeps
-1.9 mW under its limit, and misses the plan's 57 mW target on two seeds.
-The plan's 5 dBm at slow_hot and the 57 mW target were each tried three
-times without a change that kept the other rows (doc/attempts/), so the
-design stays as it was. The wake-up is timed from the PD
+(doc/notes/slow-hot-op1db-mismatch.md). The output collector peaks highest
+at fast_cold, where the drop resistor at VO and the output stage's VCC feed
+and VO strap, now simulated in clevra_pa, keep it 69 mV under its limit
+(doc/notes/output-choke-winding.md). Over the seeds it peaks at 1.488 to
+1.501 V at fast_hot and 1.528 to 1.541 V at fast_cold, so every collector
+meets the plan's 1.56 V target on every seed. The quiescent power over
+mismatch keeps 2.2 mW under its limit, and misses the plan's 57 mW target
+on some seeds. The plan's 5 dBm at slow_hot and the 57 mW target were each
+tried three times without a change that kept the other rows (doc/attempts/),
+so the design stays as it was there. The wake-up is timed from the PD
 command, the buffer's input edge, to the last entry into the 1 dB band
 around the gain before PD was asserted, after 1 us of power-down with the
 tone off, and the run goes on 100 ns after the enable. The model's gain
@@ -120,14 +125,16 @@ small signal to the transistors' 1-dB input. The 27 GHz transients run in
 0.5 ps steps, where OP1dB and the collector peak agree with 0.25 ps
 (doc/notes/transient-step.md).
 
-The compress bench also prints each driver's collector peak against its own
-emitter port at the 1-dB input (vce1_peak_v and vce2_peak_v). In the same
-run stage 2's collector peaks at 1.625 V at fast_hot and 1.636 V at
-fast_cold, and at 1.622 to 1.650 V over the seeds of both fast corners.
-That is above the 1.6 V that holds for every npn13G2, so the drivers'
-collectors are not within their limit at the fast corners. No row judges
-them yet, and the item stands open in signoff/pending. Stage 1's collector
-peaks at 1.451 V at most.
+BVCEO binds every npn13G2, so the project's own rows vce1_peak and
+vce2_peak hold each driver's collector, read against its own emitter port
+at the 1-dB input, to the same 1.6 V at every corner, and their seeded rows
+do so over the 8 seeds of both fast corners. The drivers' choke supply VD is
+fed through a 12.5 ohm rppd, which holds its value over temperature, and
+half of its capacitors are undamped, so that the chokes keep their 27 GHz
+ground behind it (doc/notes/driver-collector-peak.md). Stage 2 peaks at
+1.537 V at fast_hot and 1.525 V at fast_cold, and over the seeds of both
+every collector stays within 1.545 V, inside the plan's 1.56 V target
+(doc/attempts/driver-collector-drop.md).
 
 Past the 1-dB input the compress bench steps on to 4 dBm, at least 10 dB
 past every corner's 1-dB input, and compress prints the available input at
@@ -136,38 +143,48 @@ which the first collector reaches 1.6 V against its emitter
 1-dB input (vce_limit_past_db) and each choke's DC current there
 (ilc1_limit_ma to ilc3_limit_ma). A corner at which no collector reaches
 1.6 V prints vce_limit_found = 0 and the top of its drive (pin_top_dbm).
-The datasheet's input rating is the least of these inputs over the corners.
-In compress on the extracted core of commit 8a110e8 at each corner, stage 2
-reaches 1.6 V first at the fast corners, at -12.27 dBm at fast_cold and
--8.65 dBm at fast_hot, 0.88 and 0.62 dB below their 1-dB inputs, so the
-rating of -12.27 dBm misses its target of 2 dB above each fast corner's
-1-dB input (doc/notes/input-rating.md).
+The datasheet's input rating is the least of these inputs over the
+corners. In the CI run the output collector at fast_cold reaches 1.6 V
+first, at -9.38 dBm, 1.82 dB past that corner's 1-dB input, and stage 2 at
+fast_hot at -6.36 dBm, 1.62 dB past its own. No collector reaches 1.6 V up
+to 4 dBm at typical, slow_hot or slow_cold, where the drivers' current
+under drive lowers VD. The rating of -9.38 dBm misses its target of 2 dB
+above both fast corners' 1-dB inputs (-5.97 dBm), and three recorded
+attempts with larger drops reached -8.25 dBm at most, each at a cost at
+slow_hot (doc/attempts/input-rating.md).
+
+sparam prints each IREF pin's voltage and the least distance of a pin below
+the VCC pin (iref_headroom_v). At slow_cold it is 0.113 V against the
+datasheet's 0.15 V of compliance, because the PMOS series switches, drawn
+with 55 um fingers, drop about 50 mV where the kit's model passes less
+current per um than at the 10 um fingers they were sized from. A resize to
+20 mV was drawn and passed the core's sign-off, but made every extracted
+run about 47 % longer and still left 0.143 V, so it is not in this design
+(doc/notes/switch-finger-table.md). Both items stand in signoff/pending.
 
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
-error, an LVS match, and S21 at 27 GHz of 15.09 to 21.31 dB on the extracted
+error, an LVS match, and S21 at 27 GHz of 14.85 to 21.07 dB on the extracted
 core. Four faults are planted, each a patch under tests/faults that the
 sign-off applies to a copy and, for the circuit faults, remakes the GDS
 from. Every one is caught.
 
 | Fault | Row that catches it | Figure with the fault |
 |---|---|---|
-| stage 3 series switch drawn as an NMOS | function_typical | burst gain -4.05 dB at typical |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 7.02 to 12.31 dB, below 10 dB at 3 corners |
-| stage 2 bias bypass drawn at ten times its value | wakeup | wake-up 51.9 to 76.3 ns at every corner |
+| stage 3 series switch drawn as an NMOS | function_typical | burst gain -4.38 dB at typical |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 7.03 to 12.23 dB, below 10 dB at 3 corners |
+| stage 2 bias bypass drawn at ten times its value | wakeup | wake-up 51.4 to 75.9 ns at every corner |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | port E3 lacks one emitter |
 
 The feedback fault moves the model's fitted gain from 18.54 dB to 9.95 dB at
 typical (signoff sim of the model bench on a patched copy of commit 0b72291).
-Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the collector
-peaks at up to 1.760 V (fast_cold, 225 degrees) and stays within 1.6 V at 9
-of 16 phases. Of the VSWRs tried below 2:1, 1.2:1 still gives 1.603 V at
-fast_cold and 225 degrees, and 1.1:1 keeps every phase of both corners
-within 1.6 V (at most 1.578 V), so the datasheet rates the load at 1.1:1.
-The rating is bounded by that grid, and that run read only the output
-collector. These figures come from `make ruggedness` of commit 1b8f659 on
-the extracted core (datasheet sections 3 and 11). With every collector
-read, one phase at 1.1:1 (fast_cold, 225 degrees) puts stage 2 at 1.634 V,
-so the rating does not hold for stage 2. No row of the specification
+Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the output
+collector peaks at up to 1.741 V (fast_cold, 225 degrees) and goes above
+1.6 V at 6 of 16 phases, while the drivers stay within 1.571 V. At 1.2:1
+every collector of every phase stays within 1.6 V, at most 1.583 V on the
+output at fast_cold and 225 degrees, so the datasheet rates the load at
+1.2:1. The rating is bounded by the grid of VSWRs tried. These figures come
+from `make ruggedness` of commit e6da73e on the extracted core, which reads
+every collector (datasheet sections 3 and 11). No row of the specification
 holds them, and the plan's target of 1.6 V at every phase of a 2:1 load is
 not met.
 
@@ -205,10 +222,12 @@ drawn length.
 The extraction has no resistance, so the script also prints each output
 unit's emitter offset from the drawn bars' resistance at slow_hot. On the
 same drawing the worst is -0.375 mV (the first unit of the upper row), about
-0.6 % of its current. Two DC paths are not simulated at all: the VCC feed to
-the drop resistor (0.35 ohm) and the strap from the resistor to VO
-(0.17 ohm). They add about 8.5 % to the drop, 12 mV at slow_hot without
-drive, which the runs of section 3 leave out.
+0.6 % of its current. The VCC feed to the drop resistor (0.346 ohm) and the
+strap from the resistor to VO (0.170 ohm) carry only the output stage's
+current, so clevra_pa carries them as one series resistance, rvo, between
+VO and the output choke, and `make layout` marks both as carried. The other
+bias and supply lines that it prints carry bias or gate current only and
+are not simulated.
 
 The script also prints every drawn DC path with its current at the rated
 input or the fast corners' 1-dB input, whichever is higher, its width or
@@ -232,7 +251,7 @@ Two commands do all the set-up on a fresh machine.
 | `make datasheet` | after `make check`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
-| `make ruggedness` | not in CI: drives RFOUT into a 2:1 VSWR load at eight phases at the 50 ohm 1-dB drive of fast_hot and fast_cold, on the extracted core, then at 1.2 and 1.1 VSWR until every phase keeps the collector of every stage within 1.6 V, records each phase in build/ruggedness/, prints each stage's collector peak and the output power of each phase and the load rating, and rewrites the datasheet's ruggedness tables |
+| `make ruggedness` | not in CI: drives RFOUT into a 2:1 VSWR load at eight phases at the 50 ohm 1-dB drive of fast_hot and fast_cold, on the extracted core, then at 1.2 and 1.1 VSWR until every phase keeps the collector of every stage within 1.6 V, records each phase in build/ruggedness/, prints each stage's collector peak and the output power of each phase and the load rating, and rewrites the datasheet's ruggedness tables; RUGGED_JOBS (default 2) sets how many phase runs go at once |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
@@ -244,27 +263,32 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit b20f93d on a clean clone, with an empty HOME, passed
-in 121.2 minutes of wall time and 549 CPU-minutes of user time
-(`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores. For its first
-53 minutes it shared the machine with two runs of `make ruggedness`, so
-those figures are high, and they are not a measure of the design. The
-tests took 2 minutes and the drawing 1.5 minutes. The specification rows
-took 83 minutes, among them 29 compress runs, now with 8 seeds at fast_cold
-as well as fast_hot, of 257 minutes' run time together. The three circuit
-faults took 33 minutes, nearly all of it the bias bypass fault's five
-wake-up runs, which signoff ran two at a time. The drawn core's
-configuration took 3 minutes. That is over the 30-minute aim, and the
-CPU time is over the 150 CPU-minutes that a 2-core machine allows. The
-earlier clean-clone run of commit 57618cb, alone on the machine, took
-29.9 minutes. A 2-core machine was not tried. `make` on a fresh clone of
-commit ed1e2f9 with an empty HOME took 15.5 minutes of wall time and
-54 CPU-minutes, with two runs of `make ruggedness` on the same machine.
-`make ruggedness` of commit 1b8f659,
-with its 2:1, 1.2:1 and 1.1:1 sweeps, took 145 minutes and 271 CPU-minutes
-on the same machine, two runs at a time while other simulations shared it.
-A pair of 20 ns phase runs took 4 to 5 minutes, so each VSWR tried adds
-about 35 minutes.
+The CI run of commit f9e827b on a clean clone, with an empty HOME, passed
+in 94.2 minutes of wall time and 494 CPU-minutes of user and system time
+(`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, alone on the
+machine for its first 65 minutes. The groups took the times below. The CPU
+minutes of each group are those of its ngspice, pytest and Magic
+processes, read from /proc every 3 s during the run, so they leave out the
+Python measurements and the set-up.
+
+| Group | Wall (min) | CPU (min) | Runs |
+|---|---|---|---|
+| Set-up, tests, drawing and model | 3.7 | 2.2 in pytest | 310 tests |
+| signoff/clevra.toml, rows | 57.9 | 419 | 29 compress (203 CPU-min), 11 supply (63), 5 wakeup (61), 20 model (35), 5 burst (34), 5 startup (22), 12 sparam (3) |
+| signoff/clevra.toml, faults | 30.8 | 59 | three faults, nearly all of it the bias bypass fault's five wake-up runs, two at a time |
+| signoff/clevra_core.toml | 1.8 | 2.7 | DRC, LVS, extraction, S21 at five corners and the strap fault |
+
+The 16 compress seeds of both fast corners serve the output's and both
+drivers' seeded rows at once, and the staircase past the 1-dB input added
+about 8 % to each compress run. The run is over the 150 CPU-minutes that a
+2-core machine allows, and a 2-core machine was not tried. During the
+faults the run shared the machine first with `make datasheet` (5 minutes,
+one process) and then, for its last 21 minutes, with `make` on another
+fresh clone of commit f9e827b (empty HOME), which took 13.0 minutes of wall
+time and 46.5 CPU-minutes, with the seven benches at typical side by side. `make
+ruggedness` of commit e6da73e, with its 2:1 and 1.2:1 sweeps, took
+31 minutes with six phase runs at a time (`make ruggedness RUGGED_JOBS=6`),
+alone on the machine but for two compress runs of the design attempts.
 
 ## 6. Tree
 

@@ -120,27 +120,30 @@ carries the new IREF1 of 1.5 mA.
 
 The report took each stage's DC current as its quiescent current times a
 rise under drive (1.7 for a driver, 1.6 for the output stage), an estimate
-from the 1-dB input of an earlier drawing. It now takes each choke's current
-from compress at each corner on the extracted core of commit 8a110e8, the
-larger of the largest at the datasheet's input rating and the largest at
-the fast corners' 1-dB input, typed into layout/clevra_core.py beside the
-run. The table below gives both.
+from the 1-dB input of an earlier drawing. It now takes each choke's
+current from compress on the extracted core, the larger of that at the
+datasheet's input rating and that at the fast corners' 1-dB input, typed
+into layout/clevra_core.py beside the run. With the 12.5 ohm VD resistor
+(commit 0ede712, compress at both fast corners) the output collector at
+fast_cold sets the rating, at -9.38 dBm, and the table below gives both.
 
-| Stage | Estimate | At the rating, -12.27 dBm | At the 1-dB input | Taken |
+| Stage | Estimate | At the rating, -9.38 dBm | At the 1-dB input | Taken |
 |---|---|---|---|---|
-| 1 | 7.65 mA | 4.95 mA (fast_cold) | 5.30 mA (fast_hot) | 5.30 mA |
-| 2 | 15.30 mA | 11.84 mA (fast_cold) | 13.27 mA (fast_hot) | 13.27 mA |
-| 3 | 43.20 mA | 33.78 mA (fast_cold) | 36.44 mA (fast_hot) | 36.44 mA |
+| 1 | 7.65 mA | 5.15 mA (fast_cold) | 5.33 mA (fast_hot) | 5.33 mA |
+| 2 | 15.30 mA | 12.92 mA (fast_cold) | 12.53 mA (fast_hot) | 12.92 mA |
+| 3 | 43.20 mA | 39.71 mA (fast_cold) | 36.04 mA (fast_hot) | 39.71 mA |
 
-The rating lies below both fast corners' 1-dB input, because stage 2's
-collector reaches 1.6 V first (doc/notes/input-rating.md), so the 1-dB
-input sets every stage's current. The measured currents are lower than the
-estimates, and the ratios that follow the stage currents fall with them:
-the VD resistor's contacts from 0.86 to 0.70, the drop resistor's from 0.78
-to 0.66 and the stage 2 unit collector contacts from 0.85 to 0.74. The worst
+The measured currents are lower than the estimates, and the ratios that
+follow the stage currents fall with them. The VD resistor's contacts, 91 a
+side on the 31 um rppd, carry 18.8 mA at 0.69 of their limit. The worst
 path is still the stage 1 bias line's Via2 stack into its rail at 0.938,
 which carries IREF1. Nothing was widened. The figures hold no mismatch
-seed, and the seeds' 1-dB currents were not read.
+seed, and the seeds' currents at the rating were not read. The input
+rating block of the datasheet, from the CI run of commit f9e827b, gives the
+same largest currents at the rating (5.15, 12.92 and 39.71 mA).
+
+The figures below were made on the design before the 12.5 ohm VD resistor
+(commit 8a110e8), where stage 2 set a rating of -12.27 dBm.
 
 With the currents of fast_cold at -6.03 dBm, the rating's target of 2 dB
 above fast_hot's 1-dB input (5.73, 17.46 and 49.26 mA), every path stays
