@@ -50,6 +50,17 @@ The others of the L = 0.13 um column come from the drawing's own commit
 L = 0.3 um column from commit 808f1e2 (sparam) and from the CI run of
 commit b20f93d (i_pd, quiescent power).
 
+The drawing of the resize needed three changes besides the finger counts.
+Stage 3's switch moved left, from x = 300 to 262 um, because its 26.4 um
+height would have met the drop resistor, and its bypass was fed from the
+shunt's drain on a low Metal3 line under that resistor. Stage 3's switch
+also got a second NWell tie on top, because LU.a allows 20 um from P+
+active to a tie. The poly bar and Metal1 that join the gates ran past the
+outer gate contacts, which are wider than a 0.13 um gate, and a bypass tap
+over a switch sat on a drain strap so that no source strap came closer than
+the Metal3 space. Two planted faults (stage3_series_switch_nmos and
+stage2_bypass_tenfold) had to be remade against that drawing.
+
 The resize makes every extracted run about 47 % longer, because each finger
 is one PSP device in the extracted netlist, and the sign-off's CI time does
 not take that yet. Even so it leaves the pins 0.143 V below the VCC pin at
