@@ -228,15 +228,14 @@ def rating_currents(root, rating):
     return currents
 
 
-def rating_block(printed, currents):
-    rating, setter, reached = input_rating(printed)
-    limits = corner_limits(printed)
+def rating_block(printed, found_rating, currents):
+    rating, setter, reached = found_rating
     headings = ["Corner", "1-dB input (dBm)", "First at 1.6 V", "Input (dBm)", "Past 1 dB (dB)"]
     headings += [f"{coil} at rating (mA)" for coil, _, _ in DC_COLUMNS]
     rows = []
     for corner in CORNERS:
         found = printed[corner]
-        if limits[corner] is None:
+        if found["vce_limit_found"] == 0:
             cells = ["none", f"above {found['pin_top_dbm']:.2f}", ""]
         else:
             cells = [f"C{found['vce_limit_stage']:g}", f"{found['pin_vce_limit_dbm']:.2f}",
@@ -275,9 +274,9 @@ def replace_block(text, name, body, label, writer="clevra/characteristics.py", c
 
 
 def input_rating_block(root):
-    limits = read_printed(root, "compress", RATING_FIGURES, "post.log")
-    rating, _, _ = input_rating(limits)
-    return rating_block(limits, rating_currents(root, rating))
+    printed = read_printed(root, "compress", RATING_FIGURES, "post.log")
+    found_rating = input_rating(printed)
+    return rating_block(printed, found_rating, rating_currents(root, found_rating[0]))
 
 
 def block_writers(root):
