@@ -297,7 +297,7 @@ def run_phase(folder, corner, header, drive, phase, deck=DECK, run_end=RUN_END, 
     return record
 
 
-def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END, vswr=VSWR):
+def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END, vswr=VSWR, simultaneous=SIMULTANEOUS):
     drives, jobs, missing = {}, [], {}
     for corner in corners:
         folder = compress_folder(root, corner)
@@ -311,7 +311,7 @@ def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END, vswr
             folder = root / corner / f"vswr_{vswr:g}" / f"phase_{phase:03d}"
             jobs.append((folder, corner, header, drives[corner], phase))
 
-    with ThreadPoolExecutor(max_workers=SIMULTANEOUS) as pool:
+    with ThreadPoolExecutor(max_workers=simultaneous) as pool:
         futures = [pool.submit(run_phase, *job, deck, run_end, vswr) for job in jobs]
         records = [future.result() for future in futures]
 
@@ -497,19 +497,19 @@ def step_summary(step):
             f"({step['phases']} phases)")
 
 
-def search(root, path, grid_vswr=RATING_GRID):
+def search(root, path, grid_vswr=RATING_GRID, simultaneous=SIMULTANEOUS):
     """The design target's sweep, then each VSWR of the grid until every phase holds.
 
     A step with a phase that was not measured ends the search, because a
     smaller VSWR could then be rated past a failed check."""
-    write_records(path, sweep(root)[1])
+    write_records(path, sweep(root, simultaneous=simultaneous)[1])
     records = read_records(path)
     steps = vswr_steps(records)
     print(step_summary(steps[-1]), flush=True)
     for vswr in grid_vswr:
         if steps[-1]["held"] or steps[-1]["unmeasured"]:
             break
-        write_records(path, records + sweep(root, vswr=vswr)[1])
+        write_records(path, records + sweep(root, vswr=vswr, simultaneous=simultaneous)[1])
         records = read_records(path)
         steps = vswr_steps(records)
         print(step_summary(steps[-1]), flush=True)
@@ -521,7 +521,6 @@ def search(root, path, grid_vswr=RATING_GRID):
 # ----------------------------------------------------------------------------
 
 def main(arguments=None):
-    global SIMULTANEOUS
     parser = argparse.ArgumentParser(prog="clevra.ruggedness")
     parser.add_argument("root", type=Path, help="records folder that holds CORNER/compress of each corner")
     parser.add_argument("--datasheet", type=Path, help="RST datasheet whose ruggedness block is rewritten")
@@ -530,10 +529,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {options.jobs}")
-    SIMULTANEOUS = options.jobs
     try:
         # The tables are written from the records file, as it is kept.
-        records, steps = search(options.root, options.root / "ruggedness.csv")
+        records, steps = search(options.root, options.root / "ruggedness.csv", simultaneous=options.jobs)
         drives = drives_of(records)
         target = [record for record in records if record["vswr"] == VSWR]
         print(printed_table(drives, records))

@@ -342,7 +342,7 @@ def test_rating_table_names_the_grid():
 def test_search_stops_at_the_first_held_vswr(tmp_path, monkeypatch):
     peaks = {2.0: 1.70, 1.5: 1.62, 1.3: 1.55, 1.2: 1.50}
     swept = []
-    def fake_sweep(root, vswr=ruggedness.VSWR):
+    def fake_sweep(root, vswr=ruggedness.VSWR, simultaneous=ruggedness.SIMULTANEOUS):
         swept.append(vswr)
         records = [dict(record, drive_dbm=DRIVE, pin_dbm=DRIVE, load_r_ohm=50.0, load_x_ohm=0.0, gamma_mag=0.1,
                         gamma_deg=0.0, peak_drift_mv=0.0, power_drift_db=0.0)
