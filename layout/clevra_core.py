@@ -1217,7 +1217,7 @@ BETA  = 200                                  # lowest current gain of the corner
 # and sets the rating, at the rated input, and the higher of fast_hot and
 # fast_cold at their 1-dB inputs. The output choke carries the output
 # stage's collector current less that of Xrf3, so the output collector
-# paths are read low by Xrf3's current, at most 0.5 mA (1.4 %).
+# paths are read low by Xrf3's current, at most 0.6 mA (1.5 %).
 RATED_INPUT = -9.38                          # dBm, set by C3 at fast_cold
 DRIVEN = {
     # stage   rated input   1-dB input
@@ -1264,12 +1264,12 @@ RESISTOR = {
     "rppd":  (234.0,   0.012,  35.0),
 }
 
-# Supply of each collector port: its choke and the parameter of its wiring
-# estimate in spice/clevra_pa.sp, and the core's own drop resistor. The
+# Supply of each collector port: its choke and the parameters of its wiring
+# estimates in spice/clevra_pa.sp, and the core's own drop resistor. The
 # feedback resistors join two collectors' DC levels (M1 and M2 sit at those
 # of C1 and C2).
 PA_DECK  = os.path.join(ROOT, "spice", "clevra_pa.sp")
-CHOKES   = {1: ("Xlc1", None, None), 2: ("Xlc2", "rc2", None), 3: ("Xlc3", "rc3", "drop_res")}
+CHOKES   = {1: ("Xlc1", (), None), 2: ("Xlc2", ("rc2",), None), 3: ("Xlc3", ("rc3", "rvo"), "drop_res")}
 FEEDBACK = {"fb2_res": (2, 1), "fb3_res": (3, 2)}
 
 
@@ -1288,8 +1288,8 @@ def feedback_currents():
     drops = {}
     for stage, (choke, wiring, drop) in CHOKES.items():
         ohm = deck_value(text, rf"^{choke}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", f"winding of {choke}")
-        if wiring:
-            ohm += deck_value(text, rf"^\.param\b.*\b{wiring}\s*=\s*([0-9.]+)", f"parameter {wiring}")
+        for name in wiring:
+            ohm += deck_value(text, rf"^\.param\b.*\b{name}\s*=\s*([0-9.]+)", f"parameter {name}")
         if drop:
             ohm += resistance(*DEVICES[drop][:3])
         drops[stage] = ohm * STAGE[stage]

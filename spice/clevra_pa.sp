@@ -50,7 +50,7 @@ Lm2w    m2w     M2      {lm2}
 
 * output stage supply
 * The VCC feed of the drop resistor and its strap to VO carry only the output
-* stage's current, so both sit here in series with the choke, DC only.
+* stage's current, so both sit here in series with the choke.
 Rvo     VO      vow     {rvo}
 
 * collector buses
