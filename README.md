@@ -131,7 +131,8 @@ at the 1-dB input, to the same 1.6 V at every corner, and their seeded rows
 do so over the 8 seeds of both fast corners. The drivers' choke supply VD is
 fed through a 12.5 ohm rppd, which holds its value over temperature, and
 half of its capacitors are undamped, so that the chokes keep their 27 GHz
-ground behind it (doc/notes/driver-collector-peak.md). Stage 2 peaks at
+ground behind it (doc/notes/driver-collector-peak.md). In the CI run, on the
+extracted core, stage 2 peaks at
 1.537 V at fast_hot and 1.525 V at fast_cold, and over the seeds of both
 every collector stays within 1.545 V, inside the plan's 1.56 V target
 (doc/attempts/driver-collector-drop.md).
@@ -154,7 +155,7 @@ attempts with larger drops reached -8.25 dBm at most, each at a cost at
 slow_hot (doc/attempts/input-rating.md).
 
 sparam prints each IREF pin's voltage and the least distance of a pin below
-the VCC pin (iref_headroom_v). At slow_cold it is 0.113 V against the
+the VCC pin (iref_headroom_v). In the CI run it is 0.113 V at slow_cold, against the
 datasheet's 0.15 V of compliance, because the PMOS series switches, drawn
 with 55 um fingers, drop about 50 mV where the kit's model passes less
 current per um than at the 10 um fingers they were sized from. A resize to
