@@ -19,8 +19,8 @@ Xcc     IN      base                    cap_cmim w=2.96u l=2.96u $ 14 fF, 1/6 of
 * Reference unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage1_ref VB VEE GND
-Xq      VB      base    VEE     GND     npn13G2 Nx=1           $ diode at the array's density
+.subckt clevra_stage1_ref C VB VEE GND
+Xq      C       base    VEE     GND     npn13G2 Nx=1           $ diode through the series switch
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as the array
 .ends clevra_stage1_ref
 
@@ -36,8 +36,8 @@ Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as
 Xu01  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xu02  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xu03  IN  OUT  VB  VEE  GND  clevra_stage1_unit
-Xr1   VB  VEE  GND  clevra_stage1_ref
-Xr2   VB  VEE  GND  clevra_stage1_ref
+Xr1   IREF  VB  VEE  GND  clevra_stage1_ref
+Xr2   IREF  VB  VEE  GND  clevra_stage1_ref
 Xu04  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xu05  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xu06  IN  OUT  VB  VEE  GND  clevra_stage1_unit
@@ -46,10 +46,11 @@ Xu06  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, charged in 0.3 ns from IREF
 
 * power-down switches
-* The series switch has 55 um fingers, because the extraction makes one device
-* of every finger and each one costs simulation time.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=10
-+ as=1.254e-10 ad=1.045e-10 ps=664.6u pd=553.8u                $ 13 ohm at ss -20 C, 20 mV
+* The series switch closes the references' diode connection, so it carries
+* only the stage's base current and drops under 2 mV. Its width is set by the
+* mirror loop that it closes, which peaks at the IREF pin when it is narrower.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=60u l=0.13u ng=6
++ as=1.44e-11 ad=1.14e-11 ps=82.88u pd=62.28u                  $ 64 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1

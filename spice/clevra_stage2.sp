@@ -20,8 +20,8 @@ Xcc     IN      mid                     cap_cmim w=2.54u l=2.54u $ 10 fF, 1/12 o
 * Reference unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage2_ref VB VEE GND
-Xq      VB      base    VEE     GND     npn13G2 Nx=1           $ diode at the array's density
+.subckt clevra_stage2_ref C VB VEE GND
+Xq      C       base    VEE     GND     npn13G2 Nx=1           $ diode through the series switch
 Xbal    base    VB      GND             rppd w=0.5u l=0.70u    $ same ballast as the array
 .ends clevra_stage2_ref
 
@@ -39,8 +39,8 @@ Xu03  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu04  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu05  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu06  IN  OUT  VB  VEE  GND  clevra_stage2_unit
-Xr1   VB  VEE  GND  clevra_stage2_ref
-Xr2   VB  VEE  GND  clevra_stage2_ref
+Xr1   IREF  VB  VEE  GND  clevra_stage2_ref
+Xr2   IREF  VB  VEE  GND  clevra_stage2_ref
 Xu07  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu08  IN  OUT  VB  VEE  GND  clevra_stage2_unit
 Xu09  IN  OUT  VB  VEE  GND  clevra_stage2_unit
@@ -54,10 +54,11 @@ Xcvb1   VB      GND                     cap_cmim w=57.70u l=57.70u $ 5 pF, 10 pF
 Xcvb2   VB      GND                     cap_cmim w=57.70u l=57.70u
 
 * power-down switches
-* The series switch has 55 um fingers, because the extraction makes one device
-* of every finger and each one costs simulation time.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=550u l=0.3u ng=10
-+ as=1.254e-10 ad=1.045e-10 ps=664.6u pd=553.8u                $ 13 ohm at ss -20 C, 20 mV
+* The series switch closes the references' diode connection, so it carries
+* only the stage's base current and drops under 2 mV. Its width is set by the
+* mirror loop that it closes, which peaks at the IREF pin when it is narrower.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=80u l=0.13u ng=8
++ as=1.82e-11 ad=1.52e-11 ps=103.6u pd=83.04u                  $ 48 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage2

@@ -19,8 +19,8 @@ Xcc     IN      base                    cap_cmim w=1.77u l=1.77u $ 5 fF, 1/36 of
 * Reference unit
 * ----------------------------------------------------------------------------
 
-.subckt clevra_stage3_ref VB VEE GND
-Xq      VB      base    VEE     GND     npn13G2 Nx=1           $ diode at the array's density
+.subckt clevra_stage3_ref C VB VEE GND
+Xq      C       base    VEE     GND     npn13G2 Nx=1           $ diode through the series switch
 Xbal    base    VB      GND             rppd w=0.5u l=3.62u    $ same ballast as the array
 .ends clevra_stage3_ref
 
@@ -50,10 +50,10 @@ Xu15  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xu16  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xu17  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xu18  IN  OUT  VB  VEE  GND  clevra_stage3_unit
-Xr1   VB  VEE  GND  clevra_stage3_ref
-Xr2   VB  VEE  GND  clevra_stage3_ref
-Xr3   VB  VEE  GND  clevra_stage3_ref
-Xr4   VB  VEE  GND  clevra_stage3_ref
+Xr1   IREF  VB  VEE  GND  clevra_stage3_ref
+Xr2   IREF  VB  VEE  GND  clevra_stage3_ref
+Xr3   IREF  VB  VEE  GND  clevra_stage3_ref
+Xr4   IREF  VB  VEE  GND  clevra_stage3_ref
 Xu19  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xu20  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xu21  IN  OUT  VB  VEE  GND  clevra_stage3_unit
@@ -77,10 +77,11 @@ Xu36  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xcvb    VB      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF, charged in 0.6 ns from IREF
 
 * power-down switches
-* The series switch has 55 um fingers, because the extraction makes one device
-* of every finger and each one costs simulation time.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=1100u l=0.3u ng=20
-+ as=2.299e-10 ad=2.09e-10 ps=1218.4u pd=1107.6u               $ 7 ohm at ss -20 C, 20 mV
+* The series switch closes the references' diode connection, so it carries
+* only the stage's base current and drops under 2 mV. Its width is set by the
+* mirror loop that it closes, which peaks at the IREF pin when it is narrower.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=160u l=0.13u ng=16
++ as=3.34e-11 ad=3.04e-11 ps=186.7u pd=166.1u                  $ 24 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage3
