@@ -29,18 +29,18 @@ DEVICES = {
     "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
     "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
     "s1_bypass":    ("cmim",  18.20,   18.20,   None),  # X1.Xcvb
-    "s1_series":    ("pmos",  550.0,   0.30,    10),    # X1.Xsw
+    "s1_series":    ("pmos",  60.0,    0.13,    6),     # X1.Xsw
     "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
     "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
     "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
     "s2_couple":    ("cmim",  2.54,    2.54,    None),  # X2.Xu*.Xcc
     "s2_bypass":    ("cmim",  57.70,   57.70,   None),  # X2.Xcvb1, X2.Xcvb2
-    "s2_series":    ("pmos",  550.0,   0.30,    10),    # X2.Xsw
+    "s2_series":    ("pmos",  80.0,    0.13,    8),     # X2.Xsw
     "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
     "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
     "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
     "s3_bypass":    ("cmim",  36.46,   36.46,   None),  # X3.Xcvb
-    "s3_series":    ("pmos",  1100.0,  0.30,    20),    # X3.Xsw
+    "s3_series":    ("pmos",  160.0,   0.13,    16),    # X3.Xsw
     "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
     "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
     "in_trim":      ("cmim",  2.60,    2.60,    None),  # Xcin
@@ -135,6 +135,17 @@ BUS3      = 8.0     # height of each collector bus
 STRAP3    = 5.5     # half width of the collector strap over the references
 E3_STRAP  = 14.0    # width of the emitter straps at the array ends
 TEE       = 3.0     # height of the Metal3 tee that feeds the lower references' lanes
+
+# Bias line (VB) and IREF line from each array down to its bias block, Metal4,
+# x from the array centre. Stage 1's IREF line runs left of its bias line,
+# because it turns left to a switch under the bypass.
+LINES = {
+    # stage   bias line       IREF line
+    1:      ((2.00, 3.20),  (-3.00, -0.30)),
+    2:      ((0.85, 1.95),  (3.35, 6.35)),
+    3:      ((0.85, 1.95),  (3.35, 6.35)),
+}
+IREF_BAR  = (1.4, 2.6)    # Metal3 IREF bar of stages 1 and 2, below the rail
 
 DECAP_X      = 62.0
 DECAP_PITCH  = 62.0
@@ -277,7 +288,7 @@ BAR_TOP       = -4.40                                    # top of the emitter ba
 COLLECTOR     = 4.60                                     # bottom of the collector bus
 JUMP          = (-2.45, -1.55)                           # base jumper lane, Metal3 over the bar
 TAP           = (-0.95, 1.20)                            # emitter tap lane, Metal2 to Metal4
-RETURN        = (1.55, 2.45)                             # reference collector lane, Metal3 to the rail
+RETURN        = (1.55, 2.45)                             # reference collector lane, Metal3 past the rail
 LINK          = (COLLECTOR, 5.5)                         # reference collector's Metal1 link to its lane
 BASE_PAD      = (-1.66, -1.02)                           # base jumper's stack over the kit cell's base
 EMITTER_STRAP = (-0.9, 1.3)                              # Metal2 strap from the emitter pad down to the bar
@@ -310,6 +321,10 @@ def frame(stage, parts):
         rail_top = min(lowest, cap_y - 0.6) - 1.0
         found["rail"] = (rail_top - 1.0, rail_top)
     found["cap_y"] = cap_y
+
+    # The reference lanes cross the rail unconnected, to the IREF bar below it
+    # or, in stage 3, to the lanes of the mirrored row.
+    found["lane"] = cap_y - MID_GAP / 2 - 0.1 if stage == 3 else found["rail"][0] - IREF_BAR[1]
     found["mim_top"] = cap_y + side
     found["feed"] = (found["mim_top"] - 0.065 - FEED[stage], found["mim_top"] - 0.065)
     return found
@@ -329,8 +344,7 @@ def unit_cell(library, stage, reference, parts, heights):
         draw.rect("m1", strip[0], strip[1], strip[2], LINK[1])
         draw.rect("m1", strip[0], LINK[0], RETURN[1], LINK[1])
         draw.stack("m1", "m3", RETURN[0], LINK[0], RETURN[1], LINK[1])
-        draw.rect("m3", RETURN[0], rail[0], RETURN[1], LINK[1])
-        draw.stack("m2", "m3", RETURN[0], rail[0], RETURN[1], rail[1])
+        draw.rect("m3", RETURN[0], heights["lane"], RETURN[1], LINK[1])
     else:
         draw.rect("m1", strip[0], strip[1], strip[2], COLLECTOR + 0.2)
         draw.stack("m1", "tm1", *STACK)
@@ -451,11 +465,17 @@ def array(draw, stage, cells, heights, ports):
     draw.cuts("tm1", lead[0], ROW + feed[0], lead[1], landing)
     draw.label("tm2", ports[stage], centre, HEIGHT - 3.0)
 
-    # bias line from the rail centre
-    draw.stack("m2", "m3", centre - 0.6, ROW + rail[0], centre + 0.6, ROW + rail[1])
+    # bias line from the rail, IREF bar under the references
+    vb, iref = LINES[stage]
+    draw.stack("m2", "m4", centre + vb[0], ROW + rail[0], centre + vb[1], ROW + rail[1])
+    lanes = [x for kind, x in zip(kinds, centres) if kind == "reference"]
+    low, high = ROW + rail[0] - IREF_BAR[1], ROW + rail[0] - IREF_BAR[0]
+    draw.rect("m3", min(lanes[0] + RETURN[0], centre + iref[0]), low, max(lanes[-1] + RETURN[1], centre + iref[1]), high)
+    draw.stack("m3", "m4", centre + iref[0], low, centre + iref[1], high)
     return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "stub": stub,
             "pad": pad, "arms": arms, "feed": feed, "rail": rail, "bottom": bottom, "bus": units[0] - 1.2,
-            "bus_end": units[-1] + 1.2, "line_x": centre, "line_y": ROW + rail[0]}
+            "bus_end": units[-1] + 1.2, "vb_x": (centre + vb[0], centre + vb[1]), "vb_y": ROW + rail[1],
+            "iref_x": (centre + iref[0], centre + iref[1]), "iref_y": high, "iref_bar": (low, high)}
 
 
 def array3(draw, cells, heights, parts):
@@ -496,20 +516,24 @@ def array3(draw, cells, heights, parts):
         rail_y = flipped(row, *rail)
         draw.stack("m1", "m2", x0 - 0.5, rail_y[0], x1 + 0.5, rail_y[1])
 
-    # rails joined under the strap, bias line down from a lower reference
+    # rails joined under the strap, bias line down from the lower rail
+    # The bias line passes through the lower row between the references'
+    # Metal4, where the bars have none.
     top_rail, bottom_rail = flipped(upper, *rail), flipped(lower, *rail)
     draw.stack("m2", "m3", centre - 0.6, top_rail[0], centre + 0.6, top_rail[1])
     draw.stack("m2", "m3", centre - 0.6, bottom_rail[0], centre + 0.6, bottom_rail[1])
     draw.rect("m3", centre - 0.6, bottom_rail[0], centre + 0.6, top_rail[1])
-    line_x = centre + PITCH / 2 + (RETURN[0] + RETURN[1]) / 2
+    vb, iref = LINES[3]
+    draw.stack("m2", "m4", centre + vb[0], bottom_rail[0], centre + vb[1], bottom_rail[1])
 
-    # bias line entry, a tee under the lower references
+    # IREF entry, a tee under the lower references
     # IREF3 splits between their lanes, because one lane could not carry the
-    # current of the other three references and the upper row.
+    # current of the other three references.
     lanes = [x for kind, x in zip(kinds, centres) if kind == "reference"]
     tee_y = flipped(lower, COLLECTOR, COLLECTOR + TEE)
     tee = (lanes[0] + RETURN[0], tee_y[0], lanes[-1] + RETURN[1], tee_y[1])
     draw.rect("m3", *tee)
+    draw.stack("m3", "m4", centre + iref[0], tee_y[0], centre + iref[1], tee_y[1])
 
     # emitter straps at the array ends, up to the pins E3 on the top edge
     for a, b in ends:
@@ -545,7 +569,8 @@ def array3(draw, cells, heights, parts):
     return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "strap": strap,
             "ends": ends, "feed": feed, "rail": rail, "bottom": bottom, "bus": bus[0], "bus_end": bus[1],
             "upper": upper, "lower": lower, "low_bus": low_bus, "gaps": gaps, "tee": tee, "entries": len(lanes),
-            "feedback_ends": (bus_end, lead_end), "line_x": line_x, "line_y": lower - COLLECTOR - 0.5}
+            "feedback_ends": (bus_end, lead_end), "vb_x": (centre + vb[0], centre + vb[1]), "vb_y": bottom_rail[1],
+            "iref_x": (centre + iref[0], centre + iref[1]), "iref_y": lower - COLLECTOR - 0.5, "iref_bar": tee_y}
 
 
 # ----------------------------------------------------------------------------
@@ -562,12 +587,13 @@ SWITCH_Y  = 14.0          # shunt switch
 COLUMN    = (2.0, 4.5)    # width and pitch of the Metal2 and Metal3 straps across the fingers
 BIAS_UP   = 1.6           # Metal3 bias line centre over the series switch
 BYPASS_Y  = 24.0          # bias bypass tap, under the capacitors
+TURN_UP   = 2.4           # stage 1's IREF line turns this far above its bias line
 
 BIAS = {
     # stage   switch x   bypass origins                    pin x
-    1:      (8.0,      [(20.6, 40.0)],                  34.0),
-    2:      (100.0,    [(94.6, 28.1), (156.6, 28.1)],    136.0),
-    3:      (300.0,    [(OUTPUT_X + 10.0, 28.0)],       352.0),
+    1:      (28.0,     [(20.6, 40.0)],                  34.0),
+    2:      (183.0,    [(94.6, 28.1), (156.6, 28.1)],    191.0),
+    3:      (329.0,    [(OUTPUT_X + 10.0, 28.0)],       337.0),
 }
 
 # Bias pins on the bottom edge of the core: pad x and, for a pin that crosses
@@ -612,7 +638,7 @@ def ground(draw, x0, x1, top):
     draw.stack("m2", "m5", x0, GND_RAIL[0], x1, GND_RAIL[1])
 
 
-def bias(draw, stage, parts, ties, line_x, rail_y):
+def bias(draw, stage, parts, ties, array_):
     switch_x, bypasses, pin_x = BIAS[stage]
     _, width, _, fingers = DEVICES[f"s{stage}_series"]
     series = draw.place(parts[f"s{stage}_series"], switch_x + width / fingers, SERIES_Y, turned=True)
@@ -641,12 +667,15 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
     draw.stack("m2", "m3", left, SOURCE[0], right, SOURCE[1])
 
     # gates joined by a poly bar at the right end
-    draw.rect("poly", right + 0.10, gates[0][1], right + 0.60, gates[-1][3])
-    for gate in gates:
-        middle = (gate[1] + gate[3]) / 2
+    # A 0.13 um gate is narrower than a contact, so the bar and its Metal1
+    # run past the outer contacts.
+    middles = [(gate[1] + gate[3]) / 2 for gate in gates]
+    reach = (min(gates[0][1], middles[0] - 0.15), max(gates[-1][3], middles[-1] + 0.15))
+    draw.rect("poly", right + 0.10, reach[0], right + 0.60, reach[1])
+    for middle in middles:
         draw.rect("cont", right + 0.27, middle - 0.08, right + 0.43, middle + 0.08)
     stub = (right + 1.4, right + 2.0)
-    draw.rect("m1", right + 0.22, gates[0][1], right + 0.48, gates[-1][3])
+    draw.rect("m1", right + 0.22, reach[0], right + 0.48, reach[1])
     draw.rect("m1", right + 0.22, SWITCH_Y + 2.6, stub[1] + 0.4, SWITCH_Y + 3.3)
     draw.stack("m1", "m3", stub[0], SWITCH_Y + 2.6, stub[1] + 0.4, SWITCH_Y + 3.3)
     draw.rect("m3", stub[0], PD_LINE[0], stub[1], SWITCH_Y + 3.3)
@@ -676,9 +705,11 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
     draw.stack("m1", "m2", *contact)
     draw.rect("m2", contact[0], GND_RAIL[0], contact[2], contact[3])
 
-    # bias line: rail centre, series drain straps, shunt drain, bypass
-    taps = [line_x, left + 1.0, right - 1.0, x + 1.5]
-    draw.stack("m3", "m4", line_x - 2.0, bias_y - 1.0, line_x + 1.0, rail_y)
+    # bias line: rail, series drain straps, shunt drain, bypass
+    vb_x, iref_x = array_["vb_x"], array_["iref_x"]
+    taps = [(vb_x[0] + vb_x[1]) / 2, left + 1.0, right - 1.0, x + 1.5]
+    draw.rect("m4", vb_x[0], bias_y - 1.0, vb_x[1], array_["vb_y"])
+    draw.stack("m3", "m4", vb_x[0], bias_y - 1.0, vb_x[1], bias_y + 1.0)
     for origin in bypasses:
         cap = draw.place(parts[f"s{stage}_bypass"], *origin)
         plate, metal5 = cap.pads("tm1")[0], cap.pads("m5")[0]
@@ -696,6 +727,18 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
         ground(draw, metal5[0] + 0.5, metal5[0] + 3.5, metal5[1] + 1.0)
     draw.rect("m3", min(taps) - 1.0, bias_y - 1.0, max(taps) + 1.0, bias_y + 1.0)
 
+    # IREF line from the references' collectors down to the source bus
+    drop = iref_x
+    if iref_x[0] < left or iref_x[1] > right:
+        turn = bias_y + TURN_UP
+        drop = (pin_x - 2.0, pin_x + 1.0)
+        draw.rect("m4", iref_x[0], turn, iref_x[1], array_["iref_y"])
+        draw.rect("m4", drop[0], turn, iref_x[1], turn + 2.0)
+        draw.rect("m4", drop[0], SOURCE[0], drop[1], turn + 2.0)
+    else:
+        draw.rect("m4", iref_x[0], SOURCE[0], iref_x[1], array_["iref_y"])
+    draw.stack("m3", "m4", drop[0], SOURCE[0], drop[1], SOURCE[1])
+
     # reference current pin, through the channel to the bottom edge
     draw.rect("m3", pin_x - 1.0, 0.0, pin_x + 1.0, SOURCE[1])
     # finger strips, for the current densities
@@ -704,7 +747,7 @@ def bias(draw, stage, parts, ties, line_x, rail_y):
     fingers = {"columns": count, "crossing": min(crossings), "contacts": min(contacts),
                "strip": min(max(b[3] - b[1], 0.3) for b in strips)}
     return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4, "tie": strip[0] + 3.0,
-            "line": bias_y, "fingers": fingers}
+            "line": bias_y, "fingers": fingers, "drop": drop}
 
 
 # ----------------------------------------------------------------------------
@@ -1083,10 +1126,16 @@ def lines(stages, blocks, drawn):
     well supply and the output choke's supply path."""
     found = []
     for stage, array_ in stages.items():
-        down = array_["line_y"] - (blocks[stage]["line"] - 1.0)
-        across = abs(array_["line_x"] - sum(blocks[stage]["series"]) / 2)
-        r = down / 3.0 * SHEET["m3"] / 2 + across / 2.0 * SHEET["m3"]
-        found.append((f"VB{stage} line, rail to switches", down + across, 3.0, r))
+        block = blocks[stage]
+        vb_x, iref_x, drop = array_["vb_x"], array_["iref_x"], block["drop"]
+        down = array_["vb_y"] - (block["line"] - 1.0)
+        across = abs(sum(vb_x) / 2 - sum(block["series"]) / 2)
+        r = sheet("m4", down, vb_x[1] - vb_x[0]) + sheet("m3", across, 2.0)
+        found.append((f"VB{stage} line, rail to switches", down + across, vb_x[1] - vb_x[0], r))
+        down = array_["iref_y"] - SOURCE[0]
+        across = abs(sum(iref_x) / 2 - sum(drop) / 2)
+        r = sheet("m4", down, min(iref_x[1] - iref_x[0], drop[1] - drop[0])) + sheet("m4", across, 2.0)
+        found.append((f"IREF{stage} line, pin to references", down + across, iref_x[1] - iref_x[0], r))
     reach = max(block["stub"] for block in blocks.values()) - PINS["PD"][0] + BAND_Y
     found.append(("PD line, Metal4 and Metal3", reach, 1.0, sheet("m4", reach, 1.0)))
     reach = max(block["tie"] for block in blocks.values()) - BIAS[1][0]
@@ -1234,6 +1283,7 @@ UNIT       = {stage: STAGE[stage] / UNITS[stage] for stage in ARRAYS}
 BASE       = {stage: UNIT[stage] / BETA for stage in ARRAYS}
 REFERENCE  = {stage: IREF[stage] / REFERENCES[stage] for stage in ARRAYS}
 RETURNS    = {stage: STAGE[stage] + IREF[stage] for stage in ARRAYS}   # E pins: collectors, references and bases
+BASES      = {stage: (STAGE[stage] + IREF[stage]) / BETA for stage in ARRAYS}   # bias line, switch and rail
 DRIVERS    = STAGE[1] + STAGE[2]
 SUPPLY     = DRIVERS + STAGE[3]                                        # VCC pin
 
@@ -1376,27 +1426,41 @@ def densities(stages, blocks, drawn):
             wire(f"{label} reference collector link", REFERENCE[stage], "m1", LINK[1] - LINK[0]),
             cuts(f"{label} reference link stack", REFERENCE[stage], via_count("m1", "m3", RETURN[0], LINK[0], RETURN[1], LINK[1])),
             wire(f"{label} reference lane", lane, "m3", RETURN[1] - RETURN[0]),
-            cuts(f"{label} reference lane to rail", lane, via_count("m2", "m3", RETURN[0], rail[0], RETURN[1], rail[1])),
-            wire(f"{label} bias rail", IREF[stage] / ROWS[stage], ("m1", "m2"), rail[1] - rail[0]),
+            wire(f"{label} bias rail", BASES[stage] / ROWS[stage], ("m1", "m2"), rail[1] - rail[0]),
         ]
+        vb_x, iref_x, (low, high) = array_["vb_x"], array_["iref_x"], array_["iref_bar"]
+        vb_stack = via_count("m2", "m4", vb_x[0], rail[0], vb_x[1], rail[1])
+        iref_stack = via_count("m3", "m4", iref_x[0], low, iref_x[1], high)
         if stage == 3:
             tee = array_["tee"]
             rows += [
-                wire("S3 bias tee under the references", IREF[3], "m3", tee[3] - tee[1]),
-                wire("S3 rail joint between the rows", IREF[3] / 2, "m3", 1.2),
-                cuts("S3 rail joint stacks", IREF[3] / 2, via_count("m2", "m3", -0.6, rail[0], 0.6, rail[1])),
+                wire("S3 IREF tee under the references", IREF[3], "m3", tee[3] - tee[1]),
+                wire("S3 lanes between the rows", REFERENCE[3], "m3", RETURN[1] - RETURN[0]),
+                wire("S3 rail joint between the rows", BASES[3] / 2, "m3", 1.2),
+                cuts("S3 rail joint stacks", BASES[3] / 2, via_count("m2", "m3", -0.6, rail[0], 0.6, rail[1])),
+                cuts("S3 IREF line to the tee", IREF[3], iref_stack),
             ]
         else:
-            rows.append(cuts(f"{label} bias line to rail", IREF[stage], via_count("m2", "m3", -0.6, rail[0], 0.6, rail[1])))
+            rows += [
+                wire(f"{label} IREF bar under the references", IREF[stage], "m3", high - low),
+                cuts(f"{label} IREF line to the bar", IREF[stage], iref_stack),
+            ]
 
-        # bias line and power-down switch
+        # bias and IREF lines, power-down switch
+        # The series switch closes the references' diode connection, so its
+        # strips, straps and bias line carry base current only.
         fingers, count = block["fingers"], DEVICES[f"s{stage}_series"][3]
-        strip = 2 * IREF[stage] / count
+        strip = 2 * BASES[stage] / count
+        drop = block["drop"]
         rows += [
-            wire(f"{label} bias line", IREF[stage], ("m3", "m4"), 3.0),
-            wire(f"{label} bias line over the switches", IREF[stage], "m3", 2.0),
+            cuts(f"{label} bias line to rail", BASES[stage], vb_stack),
+            wire(f"{label} bias line", BASES[stage], "m4", vb_x[1] - vb_x[0]),
+            wire(f"{label} bias line over the switches", BASES[stage], "m3", 2.0),
+            wire(f"{label} IREF line", IREF[stage], "m4", min(iref_x[1] - iref_x[0], drop[1] - drop[0], 2.0)),
+            cuts(f"{label} IREF line to the source bus", IREF[stage],
+                 via_count("m3", "m4", drop[0], SOURCE[0], drop[1], SOURCE[1])),
             wire(f"{label} series switch source bus", IREF[stage], ("m2", "m3"), SOURCE[1] - SOURCE[0]),
-            wire(f"{label} series switch straps", IREF[stage] / (fingers["columns"] // 2), ("m2", "m3"), COLUMN[0]),
+            wire(f"{label} series switch straps", BASES[stage] / max(1, fingers["columns"] // 2), ("m2", "m3"), COLUMN[0]),
             cuts(f"{label} series switch strap to strip", strip, {"m1": fingers["crossing"]}),
             wire(f"{label} series switch strip", strip, "m1", fingers["strip"]),
             cuts(f"{label} series switch contacts, each strip", strip, {"cont": fingers["contacts"]}),
@@ -1572,7 +1636,7 @@ def build():
             stages[stage] = array(band, stage, cells, heights, PORT_LEADS)
 
     # bias blocks
-    blocks = {stage: bias(band, stage, parts, ties, found["line_x"], found["line_y"]) for stage, found in stages.items()}
+    blocks = {stage: bias(band, stage, parts, ties, found) for stage, found in stages.items()}
 
     # networks beside the arrays
     input_network(band, parts, stages[1])
