@@ -7,7 +7,7 @@ VENV        := .venv
 PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES     := sparam compress startup wakeup supply burst model
+BENCHES     := sparam mirror compress startup wakeup supply burst model
 CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
