@@ -35,12 +35,12 @@ DEVICES = {
     "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
     "s2_couple":    ("cmim",  2.54,    2.54,    None),  # X2.Xu*.Xcc
     "s2_bypass":    ("cmim",  57.70,   57.70,   None),  # X2.Xcvb1, X2.Xcvb2
-    "s2_series":    ("pmos",  80.0,    0.13,    8),     # X2.Xsw
+    "s2_series":    ("pmos",  100.0,   0.13,    10),    # X2.Xsw
     "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
     "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
     "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
     "s3_bypass":    ("cmim",  36.46,   36.46,   None),  # X3.Xcvb
-    "s3_series":    ("pmos",  160.0,   0.13,    16),    # X3.Xsw
+    "s3_series":    ("pmos",  200.0,   0.13,    20),    # X3.Xsw
     "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
     "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
     "in_trim":      ("cmim",  2.60,    2.60,    None),  # Xcin

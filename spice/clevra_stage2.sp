@@ -57,8 +57,8 @@ Xcvb2   VB      GND                     cap_cmim w=57.70u l=57.70u
 * The series switch closes the references' diode connection, so it carries
 * only the stage's base current and drops under 2 mV. Its width is set by the
 * mirror loop that it closes, which peaks at the IREF pin when it is narrower.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=80u l=0.13u ng=8
-+ as=1.82e-11 ad=1.52e-11 ps=103.6u pd=83.04u                  $ 48 ohm at ss -20 C, 10 um rows
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=100u l=0.13u ng=10
++ as=2.2e-11 ad=1.9e-11 ps=124.4u pd=103.8u                    $ 39 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage2

@@ -80,8 +80,8 @@ Xcvb    VB      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF, charg
 * The series switch closes the references' diode connection, so it carries
 * only the stage's base current and drops under 2 mV. Its width is set by the
 * mirror loop that it closes, which peaks at the IREF pin when it is narrower.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=160u l=0.13u ng=16
-+ as=3.34e-11 ad=3.04e-11 ps=186.7u pd=166.1u                  $ 24 ohm at ss -20 C, 10 um rows
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=200u l=0.13u ng=20
++ as=4.1e-11 ad=3.8e-11 ps=228.2u pd=207.6u                    $ 19 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage3
