@@ -29,7 +29,7 @@ DEVICES = {
     "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
     "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
     "s1_bypass":    ("cmim",  18.20,   18.20,   None),  # X1.Xcvb
-    "s1_series":    ("pmos",  60.0,    0.13,    6),     # X1.Xsw
+    "s1_series":    ("pmos",  80.0,    0.13,    8),     # X1.Xsw
     "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
     "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
     "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs

@@ -49,8 +49,8 @@ Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, cha
 * The series switch closes the references' diode connection, so it carries
 * only the stage's base current and drops under 2 mV. Its width is set by the
 * mirror loop that it closes, which peaks at the IREF pin when it is narrower.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=60u l=0.13u ng=6
-+ as=1.44e-11 ad=1.14e-11 ps=82.88u pd=62.28u                  $ 64 ohm at ss -20 C, 10 um rows
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=80u l=0.13u ng=8
++ as=1.82e-11 ad=1.52e-11 ps=103.6u pd=83.04u                  $ 48 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1
