@@ -126,14 +126,15 @@ def figures(network, path):
 
 
 def pin_headroom(bias):
-    return min(bias[SUPPLY] - bias[pin] for pin in PINS)
+    """Each IREF pin's distance below the VCC pin, and the least of them."""
+    below = {pin.replace("_v", "_below_vcc_v"): bias[SUPPLY] - bias[pin] for pin in PINS}
+    return below | {"iref_headroom_v": min(below.values())}
 
 
 def measure(folder):
     check_operating_point(folder / "run.log")
     path = folder / "sparam.dat"
-    headroom = pin_headroom(read_bias(folder / "run.log"))
-    return figures(read_network(path), path) | {"iref_headroom_v": headroom}
+    return figures(read_network(path), path) | pin_headroom(read_bias(folder / "run.log"))
 
 
 if __name__ == "__main__":

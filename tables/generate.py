@@ -36,11 +36,9 @@ SEARCH_ITERATIONS = 40
 
 MOS_CORNERS       = ("mos_tt", "mos_ss", "mos_ff")
 SUPPLIES          = (1.08, 1.2, 1.32)
-# (L, finger) in um: the 10 um fingers where the model's current per um is
-# flat, and the 55 um fingers that the series switches are drawn with. L = 0.3
-# um at 55 um fingers is left out, because its operating point at 85 C fails
-# with every device in one deck.
-SWITCH_GEOMETRIES = ((0.13, 10.0), (0.3, 10.0), (0.13, 55.0))
+# (L, finger) in um: 10 um fingers, where the model's current per um is flat
+# and the switches are drawn
+SWITCH_GEOMETRIES = ((0.13, 10.0), (0.3, 10.0))
 SWITCH_LENGTHS_UM = tuple(sorted({length for length, _ in SWITCH_GEOMETRIES}))
 SWITCH_FINGERS_UM = tuple(sorted({finger for _, finger in SWITCH_GEOMETRIES}))
 DIFFUSION_UM      = 0.34
@@ -490,7 +488,7 @@ def switch_markdown(rows, version, solves, stepped):
 
 Each device is sg13_lv_pmos or sg13_lv_nmos with one finger, at {geometries}, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD and PS = PD ({junctions}), for {DIFFUSION_UM} um of diffusion on each side, because the kit's defaults are zero. VCC is the supply of the column.
 
-The model's current per um of width falls on wide fingers, so a switch is sized from the rows of the finger width that it is drawn with. The series switches of spice/ are drawn with 55 um fingers. At L = 0.3 um and 55 um fingers the operating point at 85 C did not converge with every device in one deck, so those rows are not given.
+The model's current per um of width falls on wide fingers, so a switch is sized from the rows of the finger width that it is drawn with. The series and shunt switches of spice/ are drawn with fingers of 10 um or less.
 
 The bias of each figure is given below.
 

@@ -121,6 +121,15 @@ def test_headroom_is_the_highest_pins_distance(tmp_path, highest):
     assert figures["iref_headroom_v"] == pytest.approx(0.10, abs=1e-9)
 
 
+def test_each_pins_distance_below_the_vcc_pin(tmp_path):
+    values = {"iref1_v": 0.92, "iref2_v": 0.95, "iref3_v": 0.90, "vcc_v": 1.06, "vsup_v": 1.07}
+    figures = sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values)))
+    assert figures["iref1_below_vcc_v"] == pytest.approx(0.14, abs=1e-9)
+    assert figures["iref2_below_vcc_v"] == pytest.approx(0.11, abs=1e-9)
+    assert figures["iref3_below_vcc_v"] == pytest.approx(0.16, abs=1e-9)
+    assert figures["iref_headroom_v"] == pytest.approx(0.11, abs=1e-9)
+
+
 def test_headroom_follows_the_vcc_pin(tmp_path):
     values = BIAS | {"vcc_v": 1.32, "vsup_v": 1.2}
     figures = sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values)))
@@ -237,4 +246,4 @@ def test_command_prints_every_figure(tmp_path, capsys):
     assert main(sparam.measure, "clevra.sparam", [str(write_run(tmp_path, pad()))]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["s21_27g_db", "s21_band_min_db", "s11_band_max_db", "s22_band_max_db", "mu_min", "f_mu_min_ghz",
-                     "iref_headroom_v"]
+                     "iref1_below_vcc_v", "iref2_below_vcc_v", "iref3_below_vcc_v", "iref_headroom_v"]

@@ -21,13 +21,13 @@ Every combination of the values below is simulated. One ngspice run covers one c
 | Corners | hbt_typ, hbt_wcs, hbt_bcs | mos_tt, mos_ss, mos_ff |
 | Temperature | -20, 27, 85 C | -20, 27, 85 C |
 | Bias | Ic of 0.1, 0.2, 0.3, 0.5, 0.75, 1.0, 1.5, 2.0 and 3.0 mA at Vce = 1.2 V | VCC of 1.08, 1.2 and 1.32 V, leakage at 1.32 V |
-| Device | npn13G2, Nx = 1, bn at ground, self-heating on | one finger of 10 um at L = 0.13 or 0.3 um, or of 55 um at L = 0.13 um, AS, AD, PS and PD for 0.34 um of diffusion |
+| Device | npn13G2, Nx = 1, bn at ground, self-heating on | one finger of 10 um at L = 0.13 or 0.3 um, AS, AD, PS and PD for 0.34 um of diffusion |
 
 ## 3. Method
 
 The unit's base is driven by a current source, and a secant search on log Ib against log Ic sets it until Ic is within 0.001 % of the target. Single-frequency AC runs at that bias, with the collector AC-shorted, give gm from |y21| at 1 GHz, fT from |h21| times 10 GHz and Cin from Im(y11) at 10 GHz. The 1 GHz point lies above the thermal pole of the unit. In a separate run at hbt_typ, 27 C and 0.75 mA, |y21| was flat to within 0.1 % from 0.3 to 10 GHz and 13 % lower at 1 MHz, where self-heating follows the signal.
 
-The PMOS series switch has its source at the 0.93 V IREF pin, its drain 20 mV lower, its gate at 0 and its body at VCC. The model's current per um of width falls on wide fingers, so the table is made at the 55 um finger that the series switches are drawn with as well as at 10 um. L = 0.3 um at 55 um fingers is not tabled, because its operating point at 85 C did not converge with the other devices of the deck. The NMOS shunt has its gate at VCC and 20 mV on its drain. Off-leakage is the drain current at Vgs = 0 and |Vds| = 1.32 V. The decks set reltol = 1e-6, and the switch deck sets abstol = 1e-18 A because the cold leakage is only a few pA.
+The PMOS series switch has its source at the 0.93 V IREF pin, its drain 20 mV lower, its gate at 0 and its body at VCC. The model's current per um of width falls on wide fingers, so the table is made at the 10 um finger that the series switches are drawn with. The NMOS shunt has its gate at VCC and 20 mV on its drain. Off-leakage is the drain current at Vgs = 0 and |Vds| = 1.32 V. The decks set reltol = 1e-6, and the switch deck sets abstol = 1e-18 A because the cold leakage is only a few pA.
 
 A run fails, and no table is written, on any of the following:
 
