@@ -37,8 +37,8 @@ The switches are 8, 10 and 20 fingers of 10 um at L = 0.13 um (48, 39 and
 19 ohm at ss and -20 C in tables/switch_mos.md). The row mirror_peaking
 holds the worst pin within 1.2 at every corner on the extracted core. The
 extracted figures are 1.085 at most (IREF3 at fast_cold), and IREF1 1.012
-at most (`signoff sim signoff/clevra.toml mirror`, every corner, commit
-of this drawing). The switches still drop under 2 mV.
+at most (`signoff sim signoff/clevra.toml mirror`, every corner, on the
+drawing of commit 652c6d1). The switches still drop under 2 mV.
 
 The off-leakage rises with the width. At 3.25 nA/um (mos_ff, 85 C) the
 380 um leak about 1.2 uA in power-down, within the 2 uA of the

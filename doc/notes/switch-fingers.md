@@ -26,3 +26,7 @@ extraction has 35 switch devices. Both configurations set KLU, which gave
 the same sparam figures as the default solver to five digits on the first
 drawing at slow_hot (S21 at 27 GHz 10.696 dB both ways) and cut the
 factoring of the 0.5 ns cut from 1.6 s to 0.23 s.
+
+The series switches now close the mirrors' diode connections and carry only
+base current, so they are drawn with 10 um fingers again, 38 fingers in all
+(doc/notes/switch-finger-table.md).
