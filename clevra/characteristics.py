@@ -15,6 +15,7 @@ from clevra.plots import CORNERS, corner_folder, spec_folder
 from clevra.waveform import MeasurementError
 
 LIMITS  = Path(__file__).resolve().parent.parent / "signoff" / "clevra.limits.toml"
+PROJECT = Path(__file__).resolve().parent.parent / "signoff" / "clevra.toml"   # the project's own rows
 PRINTED = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # Model figures: key in fit.json, heading, format
@@ -283,6 +284,7 @@ def block_writers(root):
     """Each datasheet block and the function that writes it."""
     return {
         "characteristics": lambda: characteristics_table(read_limits(), read_values(root)),
+        "project rows":    lambda: characteristics_table(read_limits(PROJECT), read_values(root)),
         "model":           lambda: corner_table(read_fits(root), MODEL_COLUMNS),
         "pd pin":          lambda: corner_table(read_fits(root), PIN_COLUMNS),
         "coil currents":   lambda: dc_table(read_printed(root, "sparam", [key for _, key, _ in DC_COLUMNS]),

@@ -24,6 +24,8 @@ text between
 .. coil currents end
 .. input rating begin
 .. input rating end
+.. project rows begin
+.. project rows end
 """
 
 # Compress staircase of every corner: 1-dB input at offset 0, the drive to 10 dB past it
@@ -51,7 +53,7 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None):
     spec = root / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
-    for row in characteristics.read_limits():
+    for row in characteristics.read_limits() + characteristics.read_limits(characteristics.PROJECT):
         if row.get("samples"):
             lines += [f"{row['name']},{row['corners'][0]} sample {seed},{value},x,schematic"
                       for seed, value in zip((1, 2, 3), (3.0, 1.0, 2.0))]
@@ -98,6 +100,12 @@ def test_blocks_are_written(tmp_path):
     assert line.index("1 to 3") == header.index("slow_hot")
     line = next(line for line in lines if line.startswith("vce_peak_mismatch"))
     assert line.index("1 to 3") == header.index("fast_hot")
+
+    # The project's own rows in their own table
+    project = text.split(".. project rows begin")[1]
+    for row in characteristics.read_limits(characteristics.PROJECT):
+        assert any(line.startswith(row["name"] + " ") for line in project.splitlines())
+    assert not any(line.startswith("s21_27g ") for line in project.splitlines())
 
     # A row at fewer corners leaves the others empty
     line = next(line for line in text.splitlines() if line.startswith("quiescent "))
