@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit f9e827b on a clean clone, in which every row
+run, the CI run of commit 127ac14 on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9 and the input rating of
@@ -44,6 +44,10 @@ Stage 1 has 6 units at 4.5 mA, stage 2 has 12 units at 9 mA, and stage 3
 has 36 units at 27 mA, each unit an npn13G2 of one emitter at 0.75 mA with
 its own base ballast. Each mirror copies its IREF pin's current by the ratio
 of units to reference units (3, 6 and 9), with 2, 2 and 4 reference units.
+The reference units' collectors are on the IREF pin, and a PMOS series
+switch closes each mirror's diode connection from the pin to the bias node
+that feeds every ballast, so the switch carries only base current. An NMOS
+shunt empties the bias node in power-down.
 VD is the drivers' supply, 12.5 ohm of rppd below VCC inside the core and
 bypassed there by 10 pF undamped and 10 pF damped. VO is the output choke's
 supply, 6 ohm of rppd below VCC inside the core and bypassed there by 4 pF.
@@ -71,16 +75,16 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
 =========  ================  =======================  =====================
-typical    4.19              0.96                     2.20
-slow_hot   4.18              1.50                     3.59
-slow_cold  4.34              1.43                     3.52
-fast_hot   3.99              0.81                     1.73
-fast_cold  4.21              0.69                     1.49
+typical    0.45              0.18                     0.26
+slow_hot   0.45              0.27                     0.40
+slow_cold  0.48              0.27                     0.37
+fast_hot   0.42              0.14                     0.21
+fast_cold  0.45              0.13                     0.18
 =========  ================  =======================  =====================
 
 .. pd pin end
@@ -95,12 +99,12 @@ every collector below that at the 1-dB point at every corner (section 5,
 rows vce_peak, vce1_peak and vce2_peak). Drive beyond the 1-dB point is
 covered by the input rating below. At the fast corners' 50 ohm 1-dB drive
 a load of up to 1.2:1 VSWR at RFOUT, at any phase, keeps every collector
-within 1.6 V, at most 1.583 V on stage 3 at fast_cold and 225 degrees
-(make ruggedness of commit e6da73e on the extracted core, section 11). That
+within 1.6 V, at most 1.582 V on stage 3 at fast_cold and 225 degrees
+(make ruggedness of commit 127ac14 on the extracted core, section 11). That
 is the largest VSWR of the grid tried at which every phase held, so the
 rating is bounded by that grid. A 2:1 VSWR load, the design target, takes
-the output collector to 1.741 V at some phases, so such a load is outside
-this rating at that drive. The drivers' collectors stay within 1.571 V at
+the output collector to 1.739 V at some phases, so such a load is outside
+this rating at that drive. The drivers' collectors stay within 1.568 V at
 every phase of the 2:1 load.
 
 The ratings are given in the table below.
@@ -130,21 +134,21 @@ these currents, or that at the fast corners' 1-dB input where it is
 higher, is the current of the layout's current-density report (section 8).
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
 
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
 Corner     1-dB input (dBm)  First at 1.6 V  Input (dBm)  Past 1 dB (dB)  Lc1 at rating (mA)  Lc2 at rating (mA)  Lc3 at rating (mA)
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
-typical    -9.84             none            above 4.00                   4.87                10.95               32.58
-slow_hot   -8.89             none            above 4.00                   4.51                9.37                26.76
-slow_cold  -10.95            none            above 4.00                   4.37                9.62                29.10
-fast_hot   -7.97             C2              -6.36        1.62            5.15                11.72               33.65
-fast_cold  -11.20            C3              -9.38        1.82            5.15                12.92               39.71
-largest                                                                   5.15                12.92               39.71
+typical    -9.86             none            above 4.00                   4.92                11.03               32.77
+slow_hot   -8.94             none            above 4.00                   4.65                9.65                27.57
+slow_cold  -10.86            none            above 4.00                   4.56                9.99                30.14
+fast_hot   -8.03             C2              -6.36        1.67            5.18                11.77               33.74
+fast_cold  -11.25            C3              -9.40        1.86            5.18                12.96               39.69
+largest                                                                   5.18                12.96               39.69
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
 
-The input rating is -9.38 dBm of available power, set by collector C3 at
-fast_cold. It lies 1.40 dB below the 1-dB input of fast_hot and 1.82 dB
+The input rating is -9.40 dBm of available power, set by collector C3 at
+fast_cold. It lies 1.36 dB below the 1-dB input of fast_hot and 1.86 dB
 above the 1-dB input of fast_cold, so the design target of 2 dB above each
 fast corner's 1-dB input is not met.
 
@@ -180,51 +184,77 @@ The table gives every row of the specification at each corner. Mismatch
 rows give the range over 8 fixed seeds at the corner where the figure is
 worst: slow_hot for S21 and OP1dB, fast_hot and fast_cold for the
 collector peaks, and typical for the quiescent power, where the
-specification holds it. The rows vce1_peak and vce2_peak and their seeded
-rows are the project's own, for the drivers' collectors. A row held at fewer
-corners has empty cells at the others. The wake-up time runs from the PD
+specification holds it. A row held at fewer corners has empty cells at the
+others. The wake-up time runs from the PD
 command (the buffer's input edge) to the last entry into the 1 dB band
 around the gain before PD was asserted.
 
 The power-down current is the supply and IREF current with PD high, held at
 85 C at slow_hot and fast_hot, where the specification holds it. It is
-0.054 uA at slow_hot and 0.029 uA at fast_hot (supply bench, CI run of
-commit f9e827b on the extracted core). The PMOS series switches that block
-the IREF pins are drawn as 10, 10 and 20 fingers of 55 um at L = 0.3 um.
-At fast_hot the macro's 0.029 uA over their 2200 um is far below the
-399 pA/um that tables/switch_mos.md gives at 10 um fingers (mos_ff, 85 C),
-because the kit's model gives less current per um on wide fingers, so the
-figure rests on the model at the drawn finger.
+0.038 uA at slow_hot and 1.23 uA at fast_hot (supply bench, CI run of
+commit 127ac14 on the extracted core). It is the off-leakage of the PMOS
+series switches, which carry the IREF pin's voltage in power-down. They are
+drawn as 8, 10 and 20 fingers of 10 um at L = 0.13 um, 380 um in all, the
+finger width at which tables/switch_mos.md is made. That table's 3.25 nA/um
+at mos_ff and 85 C gives 1.24 uA for them.
+
+Each IREF pin sits at least 0.159 V below the VCC pin at every corner (row
+iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
+0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
 
 ==================  ==================  =============================  =============================  =========  =============================  =============================
 Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
 ==================  ==================  =============================  =============================  =========  =============================  =============================
-s21_27g             >= 10 dB            18.36                          14.85                          17.94      17.74                          21.07
-s21_band            >= 7 dB             17.48                          13.77                          16.87      17.09                          20.42
-s11_band            <= -7 dB            -11.6                          -10.03                         -10.65     -12.46                         -13.1
-s22_band            <= -5 dB            -8.958                         -8.871                         -9.524     -8.342                         -8.987
+s21_27g             >= 10 dB            18.41                          15.07                          18.2       17.77                          21.1
+s21_band            >= 7 dB             17.54                          14                             17.13      17.13                          20.45
+s11_band            <= -7 dB            -11.62                         -10.06                         -10.7      -12.47                         -13.11
+s22_band            <= -5 dB            -8.978                         -8.959                         -9.623     -8.355                         -9.006
 mu                  >= 1                1.053                          1.048                          1.049      1.058                          1.058
-op1db               >= 4 dBm            7.43                           4.869                          5.888      8.7                            8.781
-vce_peak            <= 1.6 V            1.328                          1.114                          1.17       1.494                          1.531
-startup             <= 1 mV             0.000834                       9.054e-05                      3.122e-05  0.002176                       0.002063
-wakeup              <= 50 ns            7.333                          9.37                           10.22      5.481                          6.074
-pd_current          <= 2 uA                                            0.05364                                   0.02918
-quiescent           <= 60 mW            53.45
-function_typical    >= 10 dB            18.14
-function            >= 10 dB            18.14                          14.62                          17.68      17.58                          20.85
-model_gain          <= 0.5 dB           0.05307                        0.006781                       0.05866    0.01597                        0.1139
-s21_27g_mismatch    >= 10 dB                                           14.76 to 15.62 over 8 samples
-op1db_mismatch      >= 4 dBm                                           4.73 to 5.304 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                     1.488 to 1.501 over 8 samples  1.528 to 1.541 over 8 samples
-quiescent_mismatch  <= 60 mW            51.04 to 57.82 over 8 samples
-pae                 >= 12 % (stretch)   8.564
-op1db_stretch       >= 7 dBm (stretch)  7.43
+op1db               >= 4 dBm            7.467                          5.043                          6.233      8.677                          8.76
+vce_peak            <= 1.6 V            1.328                          1.112                          1.173      1.492                          1.53
+startup             <= 1 mV             0.0008                         6.521e-05                      0.0003106  0.002113                       0.002013
+wakeup              <= 50 ns            5.296                          6.037                          6.889      3.926                          4.593
+pd_current          <= 2 uA                                            0.03822                                   1.23
+quiescent           <= 60 mW            54.05
+function_typical    >= 10 dB            18.2
+function            >= 10 dB            18.2                           14.85                          17.93      17.62                          20.88
+model_gain          <= 0.5 dB           0.05562                        0.009999                       0.07806    0.01635                        0.1129
+s21_27g_mismatch    >= 10 dB                                           14.75 to 15.33 over 8 samples
+op1db_mismatch      >= 4 dBm                                           4.749 to 5.125 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                     1.486 to 1.496 over 8 samples  1.518 to 1.535 over 8 samples
+quiescent_mismatch  <= 60 mW            51.97 to 56.43 over 8 samples
+pae                 >= 12 % (stretch)   8.579
+op1db_stretch       >= 7 dBm (stretch)  7.467
 ==================  ==================  =============================  =============================  =========  =============================  =============================
 
 .. characteristics end
+
+The project's own rows, from signoff/clevra.toml, follow in the same form.
+vce1_peak and vce2_peak hold each driver's collector, read against its own
+emitter, within 1.6 V at the 1-dB input. mirror_peaking is the largest
+impedance at an IREF pin from 10 MHz to 200 GHz over its value at 10 MHz,
+which stays near 1 while the mirror loop that each series switch closes is
+well damped. iref_headroom is the least distance of an IREF pin below the
+VCC pin.
+
+.. project rows begin
+.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
+
+==================  =========  =======  ========  =========  =============================  =============================
+Row                 Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
+==================  =========  =======  ========  =========  =============================  =============================
+vce1_peak           <= 1.6 V   1.181    1.047     1.043      1.336                          1.301
+vce2_peak           <= 1.6 V   1.349    1.155     1.181      1.534                          1.523
+vce1_peak_mismatch  <= 1.6 V                                 1.322 to 1.355 over 8 samples  1.291 to 1.314 over 8 samples
+vce2_peak_mismatch  <= 1.6 V                                 1.532 to 1.541 over 8 samples  1.516 to 1.527 over 8 samples
+mirror_peaking      <= 1.2     1.012    1.007     1          1.012                          1.084
+iref_headroom       >= 0.15 V  0.3253   0.2354    0.1592     0.5042                         0.4204
+==================  =========  =======  ========  =========  =============================  =============================
+
+.. project rows end
 
 6. Typical curves
 -----------------
@@ -276,16 +306,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.25   10.59       1.340  2.874     4.19      39.2     0.053            7.33                    7.59
-slow_hot   14.78   9.15        1.128  3.546     4.18      36.4     0.007            9.37                    9.78
-slow_cold  17.82   9.01        1.358  3.979     4.34      34.8     0.059            10.26                   10.67
-fast_hot   17.68   13.12       1.105  2.106     3.99      41.8     0.016            5.48                    5.56
-fast_cold  20.92   11.67       1.475  2.426     4.21      41.4     0.114            6.07                    6.22
+typical    18.30   10.51       1.364  2.305     0.45      39.7     0.056            5.30                    5.33
+slow_hot   15.00   9.06        1.167  2.599     0.45      37.7     0.010            6.04                    6.07
+slow_cold  18.05   8.75        1.515  2.985     0.48      36.6     0.078            6.89                    6.93
+fast_hot   17.72   13.04       1.114  1.706     0.42      42.1     0.016            3.93                    3.93
+fast_cold  20.96   11.65       1.477  2.011     0.45      41.7     0.113            4.59                    4.59
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -349,16 +379,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit f9e827b on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.39           4.82           8.83           10.74          25.90          31.89
-slow_hot   4.11           4.56           8.22           9.50           23.96          27.08
-slow_cold  3.90           4.23           7.82           9.09           23.01          27.21
-fast_hot   4.68           5.33           9.44           12.53          27.55          36.04
-fast_cold  4.62           4.97           9.30           11.73          27.34          35.42
+typical    4.44           4.87           8.93           10.82          26.19          32.08
+slow_hot   4.26           4.69           8.51           9.77           24.83          27.86
+slow_cold  4.10           4.42           8.21           9.49           24.18          28.37
+fast_hot   4.71           5.35           9.50           12.55          27.73          36.02
+fast_cold  4.66           5.00           9.37           11.76          27.53          35.39
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end
@@ -406,23 +436,23 @@ output power and collector peak at each phase of the fast corners into a
 2:1 VSWR load, with the load that RFOUT sees at 27 GHz.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit e6da73e on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from make ruggedness of commit 127ac14 on the extracted core; make ruggedness rewrites it.
 
 ===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
 Phase (deg)  Load (ohm)    fast_hot Pout (dBm)  fast_hot Vce peak (V)  fast_hot Stage  fast_cold Pout (dBm)  fast_cold Vce peak (V)  fast_cold Stage
 ===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
-0            100.0 + j0.0  7.19                 1.570                  2               7.27                  1.559                   2
-45           69.5 + j36.8  7.35                 1.555                  2               7.45                  1.545                   2
-90           40.0 + j30.0  7.97                 1.526                  2               8.07                  1.515                   2
-135          28.1 + j14.9  8.81                 1.505                  2               8.91                  1.493                   2
-180          25.0 + j0.0   9.27                 1.627                  3               9.35                  1.663                   3
-225          28.1 - j14.9  8.97                 1.706                  3               9.01                  1.741                   3
-270          40.0 - j30.0  8.20                 1.651                  3               8.24                  1.685                   3
-315          69.5 - j36.8  7.51                 1.571                  2               7.56                  1.586                   3
+0            100.0 + j0.0  7.17                 1.567                  2               7.25                  1.557                   2
+45           69.5 + j36.8  7.32                 1.553                  2               7.42                  1.543                   2
+90           40.0 + j30.0  7.94                 1.524                  2               8.04                  1.513                   2
+135          28.1 + j14.9  8.78                 1.503                  2               8.89                  1.491                   2
+180          25.0 + j0.0   9.25                 1.625                  3               9.33                  1.662                   3
+225          28.1 - j14.9  8.95                 1.705                  3               9.00                  1.739                   3
+270          40.0 - j30.0  8.18                 1.650                  3               8.23                  1.683                   3
+315          69.5 - j36.8  7.49                 1.568                  2               7.55                  1.585                   3
 ===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
 
-The drive was -7.97 dBm at fast_hot and -11.20 dBm at fast_cold. The worst
-collector peak of the three stages is 1.741 V, on stage 3 at fast_cold and
+The drive was -8.03 dBm at fast_hot and -11.25 dBm at fast_cold. The worst
+collector peak of the three stages is 1.739 V, on stage 3 at fast_cold and
 225 degrees. It exceeds 1.6 V at 6 of the 16 phases, so a 2:1 VSWR load at
 every phase does not keep every collector within 1.6 V.
 
@@ -439,13 +469,13 @@ The table below gives the worst phase of each VSWR run, with the magnitude
 of its reflection (Gamma).
 
 .. ruggedness rating begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit e6da73e on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from make ruggedness of commit 127ac14 on the extracted core; make ruggedness rewrites it.
 
 =====  =====  ==================  =====  =========  ===========  ===========
 VSWR   Gamma  Worst Vce peak (V)  Stage  Corner     Phase (deg)  Above 1.6 V
 =====  =====  ==================  =====  =========  ===========  ===========
-2:1    0.333  1.741               3      fast_cold  225          6 of 16
-1.2:1  0.091  1.583               3      fast_cold  225          0 of 16
+2:1    0.333  1.739               3      fast_cold  225          6 of 16
+1.2:1  0.091  1.582               3      fast_cold  225          0 of 16
 =====  =====  ==================  =====  =========  ===========  ===========
 
 The load rating is 1.2:1, the largest VSWR run at which every collector

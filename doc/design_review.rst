@@ -149,8 +149,9 @@ through a 21.5 ohm line of 86 degrees, and its choke was 700 pH with a
 7.5 ohm winding, whose drop of the DC current that rises under drive held
 the collector peak at the fast corners. That winding could not be built,
 and section 4 (AR4) moved the drop into a drawn rppd resistor and the line
-to 82 degrees. The power-down switches have 55 um
-fingers, because the extraction makes a device of every finger. VCC and GND
+to 82 degrees. The power-down switches had 55 um fingers, because the
+extraction makes a device of every finger, until section 6 moved the series
+switches into the mirrors' diode connections at 10 um fingers. VCC and GND
 enter along the bottom edge only. The bias nodes are read at the IREF pins,
 because the extracted core's inner nets cannot be probed through clevra_pa.
 
@@ -430,14 +431,13 @@ f9e827b unless a row names another run.
      - The series switches' 55 um fingers drop 50 mV, not 20 mV, and the
        IREF pins sit about 0.11 V below the VCC pin at slow_cold.
      - weakens margin
-     - Not fixed. The switch table is now also made at 55 um fingers, and
-       sparam prints each IREF pin and the least distance below the VCC pin.
-       A resize to 20 mV was drawn and passed the core's sign-off, but made
-       every extracted run about 47 % longer and still left 0.143 V, so it
-       is not in this design (doc/notes/switch-finger-table.md). Both items
-       stand in signoff/pending.
-     - sparam's iref_headroom_v: 0.113 V at slow_cold against 0.15 V, 0.161 V at slow_hot;
-       pd_current 0.054 uA at slow_hot and 0.029 uA at fast_hot
+     - Each mirror's diode connection is closed through its series switch,
+       so the switch carries only base current (section 6). The switches
+       are drawn at the 10 um finger of the table, and sparam prints each
+       IREF pin's distance below the VCC pin, held at 0.15 V by the
+       project's row iref_headroom (doc/notes/switch-finger-table.md).
+     - CI run of commit 127ac14: row iref_headroom 0.159 V at slow_cold (IREF3) and 0.235 V at
+       slow_hot; pd_current 0.038 uA at slow_hot and 1.230 uA at fast_hot
    * - AR11
      - vce_peak_mismatch ran its seeds at fast_hot only.
      - likely to pass a slip
@@ -450,9 +450,9 @@ f9e827b unless a row names another run.
      - weakens margin (no row)
      - make ruggedness reads every collector and rates the largest VSWR at
        which each stays within 1.6 V at every phase of both fast corners.
-     - make ruggedness of commit e6da73e: 1.741 V on stage 3 at 2:1 (6 of
-       16 phases above 1.6 V), 1.583 V at 1.2:1, so the load rating is
-       1.2:1; the drivers stay within 1.571 V at 2:1
+     - make ruggedness of commit 127ac14: 1.739 V on stage 3 at 2:1 (6 of
+       16 phases above 1.6 V), 1.582 V at 1.2:1, so the load rating is
+       1.2:1; the drivers stay within 1.568 V at 2:1
    * - AR13
      - The VCC feed to the drop resistor (0.35 ohm) and the strap to VO
        (0.17 ohm) were drawn but not simulated.
@@ -462,3 +462,72 @@ f9e827b unless a row names another run.
      - compress at slow_hot: OP1dB 4.60 dBm without them and 4.56 dBm with
        them on the design before the undamped VD capacitors (runs D2 and D1
        of doc/attempts/driver-collector-drop.md)
+
+6. Mirror topology
+------------------
+
+The fix of AR10 changes the bias of section 4 of the plan. Each stage's
+reference units have their collectors on the IREF pin, and the PMOS series
+switch runs from the pin to the bias node that feeds every ballast, so it
+closes the mirror's diode connection instead of carrying IREF. The cases
+below were worked through on the schematic before the drawing and run on
+the extracted core after it. The figures come from the CI run of commit
+127ac14 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - MT1
+     - The switch now sits inside the mirror's loop, between the IREF node
+       with the tile's mirror on it and the bias bypass. At 2, 2 and 4
+       fingers the IREF2 pin's impedance peaks at 3.05 times its
+       low-frequency value (schematic, slow_cold), a lightly damped loop.
+     - blocks a requirement
+     - The switches are 8, 10 and 20 fingers, sized for the loop's damping
+       at every corner (doc/notes/mirror-loop-peaking.md).
+     - row mirror_peaking (at most 1.2): 1.084 at most (IREF3 at fast_cold), IREF1 and IREF2 at most 1.012
+   * - MT2
+     - IREF headroom at slow_cold, where the VCC pin is lowest and Vbe
+       highest.
+     - weakens margin
+     - The switch carries only base current, under 2 mV of drop.
+     - row iref_headroom: 0.159 V at slow_cold (IREF3) and 0.235 V at slow_hot
+   * - MT3
+     - In power-down the IREF pin rises to the tile's compliance with the
+       references off. Their collectors then sit at up to VCC, 1.32 V, under
+       the 1.6 V of BVCEO, and the off switch leaks from the pin into the
+       shunt. Its 380 um at 3.25 nA/um (mos_ff, 85 C) leak about 1.2 uA,
+       against the 2 uA of the specification and the plan's 0.5 uA.
+     - weakens margin
+     - Not fixed. L = 0.3 um would leak a quarter as much but needs about
+       twice the fingers for the same damping, and every finger is a device
+       of every extracted run. The plan's target stands in signoff/pending.
+     - row pd_current: 0.038 uA at slow_hot and 1.230 uA at fast_hot
+   * - MT4
+     - Start-up: with the bias node at ground the references are off, so
+       IREF charges the IREF node until the switch feeds the bias node. No
+       state holds the mirror off while PD is low.
+     - none found
+     - None needed.
+     - row startup and sparam's operating points at every corner
+   * - MT5
+     - Wake-up: IREF charges the bias bypass through the switch as before,
+       and the PD pin's capacitance falls with the switches' gate area, so
+       the PD edge is faster.
+     - none found
+     - None needed.
+     - row wakeup: 6.89 ns at most (slow_cold), against 10.22 ns in the CI run of commit f9e827b; the PD pin table of the datasheet
+   * - MT6
+     - The planted NMOS series switch of stage 3 must still stop the output
+       stage's bias.
+     - likely to pass a slip
+     - The NMOS stays off while PD is low, so the references' diode
+       connection stays open.
+     - fault stage3_series_switch_nmos, caught by function_typical: burst gain -4.51 dB at typical
+

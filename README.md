@@ -62,11 +62,12 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit f9e827b on a clean
+`signoff run signoff/clevra.toml`, the CI run of commit 127ac14 on a clean
 clone, at the five corners, with 8 fixed mismatch seeds at the corners where
 each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot and
 fast_cold for the collector peaks, typical for the quiescent power). The
-last four rows are the project's own, on the drivers' collectors. Every figure of that run
+last six rows are the project's own, on the drivers' collectors and the
+bias mirrors. Every figure of that run
 comes from the extracted core between its lumped coils and lines, with the
 drawn wiring's series R and L in clevra_pa, except model_gain, which
 compares the Verilog-A model with a transistor run of the extracted core.
@@ -79,44 +80,51 @@ limit. The datasheet gives every corner.
 
 | Row | Limit | Typical | Worst (where) | Margin | Status |
 |---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 18.36 dB | 14.85 dB (slow_hot) | 4.85 dB | met |
-| s21_band | >= 7 dB | 17.48 dB | 13.77 dB (slow_hot) | 6.77 dB | met |
-| s11_band | <= -7 dB | -11.60 dB | -10.03 dB (slow_hot) | 3.03 dB | met |
-| s22_band | <= -5 dB | -8.96 dB | -8.34 dB (fast_hot) | 3.34 dB | met |
+| s21_27g | >= 10 dB | 18.41 dB | 15.07 dB (slow_hot) | 5.07 dB | met |
+| s21_band | >= 7 dB | 17.54 dB | 14.00 dB (slow_hot) | 7.00 dB | met |
+| s11_band | <= -7 dB | -11.62 dB | -10.06 dB (slow_hot) | 3.06 dB | met |
+| s22_band | <= -5 dB | -8.98 dB | -8.35 dB (fast_hot) | 3.35 dB | met |
 | mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
-| op1db | >= 4 dBm | 7.43 dBm | 4.87 dBm (slow_hot) | 0.87 dB | met |
-| vce_peak | <= 1.6 V | 1.328 V | 1.531 V (fast_cold) | 69 mV | met |
-| startup | <= 1 mV | 0.0008 mV | 0.0022 mV (fast_hot) | 1.0 mV | met |
-| wakeup | <= 50 ns | 7.33 ns | 10.22 ns (slow_cold) | 39.8 ns | met |
-| pd_current | <= 2 uA | held at 85 C only | 0.054 uA (slow_hot) | 1.95 uA | met |
-| quiescent | <= 60 mW | 53.4 mW | 53.4 mW (typical) | 6.6 mW | met |
-| function_typical | >= 10 dB | 18.14 dB | 18.14 dB (typical) | 8.14 dB | met |
-| function | >= 10 dB | 18.14 dB | 14.62 dB (slow_hot) | 4.62 dB | met |
-| model_gain | <= 0.5 dB | 0.053 dB | 0.114 dB (fast_cold) | 0.39 dB | met |
-| s21_27g_mismatch | >= 10 dB | held at slow_hot | 14.76 dB (slow_hot, sample 6) | 4.76 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.73 dBm (slow_hot, sample 2) | 0.73 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.541 V (fast_cold, sample 7) | 59 mV | met |
-| quiescent_mismatch | <= 60 mW | 51.0 to 57.8 mW | 57.8 mW (sample 4) | 2.2 mW | met |
+| op1db | >= 4 dBm | 7.47 dBm | 5.04 dBm (slow_hot) | 1.04 dB | met |
+| vce_peak | <= 1.6 V | 1.328 V | 1.530 V (fast_cold) | 70 mV | met |
+| startup | <= 1 mV | 0.0008 mV | 0.0021 mV (fast_hot) | 1.0 mV | met |
+| wakeup | <= 50 ns | 5.30 ns | 6.89 ns (slow_cold) | 43.1 ns | met |
+| pd_current | <= 2 uA | held at 85 C only | 1.230 uA (fast_hot) | 0.77 uA | met |
+| quiescent | <= 60 mW | 54.0 mW | 54.0 mW (typical) | 6.0 mW | met |
+| function_typical | >= 10 dB | 18.20 dB | 18.20 dB (typical) | 8.20 dB | met |
+| function | >= 10 dB | 18.20 dB | 14.85 dB (slow_hot) | 4.85 dB | met |
+| model_gain | <= 0.5 dB | 0.056 dB | 0.113 dB (fast_cold) | 0.39 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 14.75 dB (slow_hot, sample 6) | 4.75 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.75 dBm (slow_hot, sample 6) | 0.75 dB | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.535 V (fast_cold, sample 3) | 65 mV | met |
+| quiescent_mismatch | <= 60 mW | 52.0 to 56.4 mW | 56.4 mW (sample 5) | 3.6 mW | met |
 | pae (stretch) | >= 12 % | 8.6 % | 8.6 % (typical) | -3.4 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.43 dBm | 7.43 dBm (typical) | 0.43 dB | met, gates nothing |
-| vce1_peak (project) | <= 1.6 V | 1.183 V | 1.338 V (fast_hot) | 262 mV | met |
-| vce2_peak (project) | <= 1.6 V | 1.349 V | 1.537 V (fast_hot) | 63 mV | met |
-| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.348 V (fast_hot, sample 2) | 252 mV | met |
-| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.545 V (fast_hot, sample 2) | 55 mV | met |
+| op1db_stretch (stretch) | >= 7 dBm | 7.47 dBm | 7.47 dBm (typical) | 0.47 dB | met, gates nothing |
+| vce1_peak (project) | <= 1.6 V | 1.181 V | 1.336 V (fast_hot) | 264 mV | met |
+| vce2_peak (project) | <= 1.6 V | 1.349 V | 1.534 V (fast_hot) | 66 mV | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.355 V (fast_hot, sample 5) | 245 mV | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.541 V (fast_hot, sample 8) | 59 mV | met |
+| mirror_peaking (project) | <= 1.2 | 1.012 | 1.084 (fast_cold) | 0.116 | met |
+| iref_headroom (project) | >= 0.15 V | 0.325 V | 0.159 V (slow_cold) | 9 mV | met |
 
-The slow_hot corner sets the margin of most rows, because its gain is 3.5 dB
-below typical. OP1dB there is 4.87 dBm nominal and 4.73 to 5.30 dBm over the
+The slow_hot corner sets the margin of most rows, because its gain is 3.3 dB
+below typical. OP1dB there is 5.04 dBm nominal and 4.75 to 5.13 dBm over the
 8 seeds, with stage 1 on 2 reference units and both drivers enlarged for it
-(doc/notes/slow-hot-op1db-mismatch.md). The output collector peaks highest
-at fast_cold, where the drop resistor at VO and the output stage's VCC feed
-and VO strap, now simulated in clevra_pa, keep it 69 mV under its limit
-(doc/notes/output-choke-winding.md). Over the seeds it peaks at 1.488 to
-1.501 V at fast_hot and 1.528 to 1.541 V at fast_cold, so every collector
-meets the plan's 1.56 V target on every seed. The quiescent power over
-mismatch keeps 2.2 mW under its limit, and misses the plan's 57 mW target
-on some seeds. The plan's 5 dBm at slow_hot and the 57 mW target were each
-tried three times without a change that kept the other rows (doc/attempts/),
-so the design stays as it was there. The wake-up is timed from the PD
+(doc/notes/slow-hot-op1db-mismatch.md), so the plan's targets of 5 dBm
+nominal and 4.5 dBm on every seed are met. They were missed, at 4.87 dBm
+nominal, before the series switches moved into the mirrors' diode
+connections (doc/notes/switch-finger-table.md), which left the 50 mV drop
+of the old switches out of the IREF path. The
+output collector peaks highest at fast_cold, where the drop resistor at VO
+and the output stage's VCC feed and VO strap, simulated in clevra_pa, keep
+it 70 mV under its limit (doc/notes/output-choke-winding.md). Over the seeds
+it peaks at 1.486 to 1.496 V at fast_hot and 1.518 to 1.535 V at fast_cold,
+so every collector meets the plan's 1.56 V target on every seed. The
+quiescent power over mismatch is 52.0 to 56.4 mW, inside the plan's 57 mW
+target on each of the 8 fixed seeds, against 51.0 to 57.8 mW in the CI run
+of commit f9e827b. The seeds are the same, but the extracted netlist that
+their draws fall on changed with the switches, so part of that move is a new
+draw rather than the design. The wake-up is timed from the PD
 command, the buffer's input edge, to the last entry into the 1 dB band
 around the gain before PD was asserted, after 1 us of power-down with the
 tone off, and the run goes on 100 ns after the enable. The model's gain
@@ -132,9 +140,9 @@ do so over the 8 seeds of both fast corners. The drivers' choke supply VD is
 fed through a 12.5 ohm rppd, which holds its value over temperature, and
 half of its capacitors are undamped, so that the chokes keep their 27 GHz
 ground behind it (doc/notes/driver-collector-peak.md). In the CI run, on the
-extracted core, stage 2 peaks at
-1.537 V at fast_hot and 1.525 V at fast_cold, and over the seeds of both
-every collector stays within 1.545 V, inside the plan's 1.56 V target
+extracted core, stage 2 peaks at 1.534 V at fast_hot and 1.523 V at
+fast_cold, and over the seeds of both every collector stays within 1.541 V,
+inside the plan's 1.56 V target
 (doc/attempts/driver-collector-drop.md).
 
 Past the 1-dB input the compress bench steps on to 4 dBm, at least 10 dB
@@ -146,45 +154,52 @@ which the first collector reaches 1.6 V against its emitter
 1.6 V prints vce_limit_found = 0 and the top of its drive (pin_top_dbm).
 The datasheet's input rating is the least of these inputs over the
 corners. In the CI run the output collector at fast_cold reaches 1.6 V
-first, at -9.38 dBm, 1.82 dB past that corner's 1-dB input, and stage 2 at
-fast_hot at -6.36 dBm, 1.62 dB past its own. No collector reaches 1.6 V up
+first, at -9.40 dBm, 1.86 dB past that corner's 1-dB input, and stage 2 at
+fast_hot at -6.36 dBm, 1.67 dB past its own. No collector reaches 1.6 V up
 to 4 dBm at typical, slow_hot or slow_cold, where the drivers' current
-under drive lowers VD. The rating of -9.38 dBm misses its target of 2 dB
-above both fast corners' 1-dB inputs (-5.97 dBm), and three recorded
+under drive lowers VD. The rating of -9.40 dBm misses its target of 2 dB
+above both fast corners' 1-dB inputs (-6.03 dBm), and three recorded
 attempts with larger drops reached -8.25 dBm at most, each at a cost at
 slow_hot (doc/attempts/input-rating.md).
 
-sparam prints each IREF pin's voltage and the least distance of a pin below
-the VCC pin (iref_headroom_v). In the CI run it is 0.113 V at slow_cold, against the
-datasheet's 0.15 V of compliance, because the PMOS series switches, drawn
-with 55 um fingers, drop about 50 mV where the kit's model passes less
-current per um than at the 10 um fingers they were sized from. A resize to
-20 mV was drawn and passed the core's sign-off, but made every extracted
-run about 47 % longer and still left 0.143 V, so it is not in this design
-(doc/notes/switch-finger-table.md). Both items stand in signoff/pending.
+Each mirror closes its diode connection through its PMOS series switch: the
+reference units' collectors sit on the IREF pin, and the switch runs from
+the pin to the bias node that feeds every ballast, so it carries only base
+current and drops under 2 mV. sparam prints each IREF pin's voltage and its
+distance below the VCC pin (iref1_below_vcc_v to iref3_below_vcc_v), and
+the project's row iref_headroom holds the least of them at the datasheet's
+0.15 V of compliance. In the CI run it is 0.159 V at slow_cold. The switches are drawn
+at the 10 um finger of tables/switch_mos.md, 8, 10 and 20 fingers at
+L = 0.13 um (doc/notes/switch-finger-table.md). Their width is set by the
+mirror loop that they close. The mirror bench sweeps each IREF pin's
+impedance from 10 MHz to 200 GHz, and the project's row mirror_peaking holds
+its largest value within 1.2 times its value at 10 MHz, 1.084 at most (IREF3 at fast_cold) in the CI
+run (doc/notes/mirror-loop-peaking.md). Their off-leakage sets the
+power-down current, 1.23 uA at fast_hot, which meets the specification's
+2 uA and misses the plan's 0.5 uA (signoff/pending).
 
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
-error, an LVS match, and S21 at 27 GHz of 14.85 to 21.07 dB on the extracted
+error, an LVS match, and S21 at 27 GHz of 15.07 to 21.10 dB on the extracted
 core. Four faults are planted, each a patch under tests/faults that the
 sign-off applies to a copy and, for the circuit faults, remakes the GDS
 from. Every one is caught.
 
 | Fault | Row that catches it | Figure with the fault |
 |---|---|---|
-| stage 3 series switch drawn as an NMOS | function_typical | burst gain -4.38 dB at typical |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 7.03 to 12.23 dB, below 10 dB at 3 corners |
-| stage 2 bias bypass drawn at ten times its value | wakeup | wake-up 51.4 to 75.9 ns at every corner |
+| stage 3 series switch drawn as an NMOS | function_typical | burst gain -4.51 dB at typical |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 7.28 to 12.26 dB, below 10 dB at 3 corners |
+| stage 2 bias bypass drawn at ten times its value | wakeup | wake-up 49.5 to 71.1 ns, above 50 ns at 4 corners |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | port E3 lacks one emitter |
 
 The feedback fault moves the model's fitted gain from 18.54 dB to 9.95 dB at
 typical (signoff sim of the model bench on a patched copy of commit 0b72291).
 Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the output
-collector peaks at up to 1.741 V (fast_cold, 225 degrees) and goes above
-1.6 V at 6 of 16 phases, while the drivers stay within 1.571 V. At 1.2:1
-every collector of every phase stays within 1.6 V, at most 1.583 V on the
+collector peaks at up to 1.739 V (fast_cold, 225 degrees) and goes above
+1.6 V at 6 of 16 phases, while the drivers stay within 1.568 V. At 1.2:1
+every collector of every phase stays within 1.6 V, at most 1.582 V on the
 output at fast_cold and 225 degrees, so the datasheet rates the load at
 1.2:1. The rating is bounded by the grid of VSWRs tried. These figures come
-from `make ruggedness` of commit e6da73e on the extracted core, which reads
+from `make ruggedness` of commit 127ac14 on the extracted core, which reads
 every collector (datasheet sections 3 and 11). No row of the specification
 holds them, and the plan's target of 1.6 V at every phase of a 2:1 load is
 not met.
@@ -236,7 +251,8 @@ cut count and its ratio to the kit's current density (SG13G2 Process
 Specification, section 2.15), and `make layout` fails above a ratio of 1.
 The stage currents are the chokes' currents from compress, typed into the
 script with the runs named beside them. The worst path on the drawing of
-f83ce14 is the stage 1 bias line's Via2 stack into its rail, at 0.938.
+127ac14 is a lower reference lane of stage 3, which carries its own
+reference's current and that of the reference above it, at 0.833.
 
 ## 5. Building and checking
 
@@ -264,32 +280,31 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit f9e827b on a clean clone, with an empty HOME, passed
-in 94.2 minutes of wall time and 494 CPU-minutes of user and system time
+The CI run of commit 127ac14 on a clean clone, with an empty HOME, passed
+in 96.7 minutes of wall time and 492 CPU-minutes of user and system time
 (`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, alone on the
-machine for its first 65 minutes. The groups took the times below. The CPU
+machine for its first 66 minutes. The groups took the times below. The CPU
 minutes of each group are those of its ngspice, pytest and Magic
 processes, read from /proc every 3 s during the run, so they leave out the
 Python measurements and the set-up.
 
 | Group | Wall (min) | CPU (min) | Runs |
 |---|---|---|---|
-| Set-up, tests, drawing and model | 3.7 | 2.2 in pytest | 310 tests |
-| signoff/clevra.toml, rows | 57.9 | 419 | 29 compress (203 CPU-min), 11 supply (63), 5 wakeup (61), 20 model (35), 5 burst (34), 5 startup (22), 12 sparam (3) |
-| signoff/clevra.toml, faults | 30.8 | 59 | three faults, nearly all of it the bias bypass fault's five wake-up runs, two at a time |
-| signoff/clevra_core.toml | 1.8 | 2.7 | DRC, LVS, extraction, S21 at five corners and the strap fault |
+| Set-up, tests, drawing and model | 3.9 | 2.5 in pytest | 348 tests |
+| signoff/clevra.toml, rows | 58.6 | 417 | 29 compress (198 CPU-min), 11 supply (60), 5 wakeup (60), 20 model (39), 5 burst (35), 5 startup (20), 12 sparam (3), 5 mirror (2) |
+| signoff/clevra.toml, faults | 31.9 | 59 | three faults, nearly all of it the bias bypass fault's five wake-up runs, two at a time |
+| signoff/clevra_core.toml | 2.3 | 3.0 | DRC, LVS, extraction, S21 at five corners and the strap fault |
 
 The 16 compress seeds of both fast corners serve the output's and both
 drivers' seeded rows at once, and the staircase past the 1-dB input added
 about 8 % to each compress run. The run is over the 150 CPU-minutes that a
 2-core machine allows, and a 2-core machine was not tried. During the
-faults the run shared the machine first with `make datasheet` (5 minutes,
-one process) and then, for its last 21 minutes, with `make` on another
-fresh clone of commit f9e827b (empty HOME), which took 13.0 minutes of wall
-time and 46.5 CPU-minutes, with the seven benches at typical side by side. `make
-ruggedness` of commit e6da73e, with its 2:1 and 1.2:1 sweeps, took
-31 minutes with six phase runs at a time (`make ruggedness RUGGED_JOBS=6`),
-alone on the machine but for two compress runs of the design attempts.
+faults the run shared the machine with `make ruggedness` of the same
+commit, four phase runs at a time. That `make ruggedness`, with its 2:1 and
+1.2:1 sweeps, took 41 minutes (`make ruggedness RUGGED_JOBS=4`).
+`make` on a fresh clone of commit f9e827b (empty HOME) took 13.0 minutes of
+wall time and 46.5 CPU-minutes, with the seven benches at typical side by
+side, and was not repeated on this commit.
 
 ## 6. Tree
 

@@ -263,3 +263,12 @@ pins 0.16 V below the VCC pin at slow_hot and 0.26 V at typical. A lower pin
 voltage (series switches of lower resistance) would give current back at
 slow_hot, but also at typical, where the quiescent power has only 0.3 mW to
 give.
+
+## Outcome
+
+The target was met by a later change of the bias rather than by these
+attempts. With the series switches in the mirrors' diode connections
+(doc/notes/switch-finger-table.md) the IREF pins sit about 50 mV lower,
+and the CI run of commit 127ac14 gave 5.04 dBm nominal at slow_hot and 4.75
+to 5.13 dBm over the 8 seeds there, with 54.0 mW of quiescent power at
+typical against 53.4 mW before, as the last paragraph above expected.

@@ -208,3 +208,12 @@ would lower the IREF pins and give the slow corners back current that could
 pay for a lower typical current. The switch drawing does not yet take
 another finger count. With 28, 28 and 56 fingers the extraction joined
 source and drain of some fingers, and the bias point failed.
+
+## Outcome
+
+After the series switches moved into the mirrors' diode connections
+(doc/notes/switch-finger-table.md), the CI run of commit 127ac14 gave 52.0
+to 56.4 mW over the 8 seeds at typical, within the 57 mW target, with
+54.0 mW nominal against 53.4 mW before. The seeds are the same, but their
+draws fall on the changed extracted netlist, so part of the move is a new
+draw rather than the design.

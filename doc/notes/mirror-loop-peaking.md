@@ -3,10 +3,12 @@
 ## Seen
 
 With each series switch moved into its mirror's diode connection, the first
-sizes were chosen for their drop alone. The mirror bench (the driving-point
-impedance of each IREF pin, 10 MHz to 200 GHz, as a peak over the value at
-10 MHz) then gave the figures below, on the schematic. A dash is a pin
-whose figure was not kept from that run.
+sizes were chosen for their drop alone. The driving-point impedance of
+each IREF pin, 10 MHz to 200 GHz, as a peak over its value at 10 MHz (the
+figure that the mirror bench prints), then gave the figures below, on the
+schematic. The two slow_cold rows come from a first version of the deck,
+with the same 1 A of AC current into one pin at a time, and the others
+from the mirror bench. A dash is a pin whose figure was not kept.
 
 | Fingers of 10 um, stages 1, 2, 3 | IREF1 | IREF2 | IREF3 | Corner |
 |---|---:|---:|---:|---|

@@ -46,6 +46,13 @@ The drivers stay within 1.571 V (stage 2 at fast_hot and 315 degrees) at
 every phase of the 2:1 load, and stage 1 within 1.339 V. The load rating is
 therefore 1.2:1, set by the output collector.
 
+After the series switches moved into the mirrors' diode connections, make
+ruggedness of commit 127ac14 (extracted core, 41 minutes with four runs at
+a time, beside the last half hour of a CI run) gave 1.739 V at 2:1 (6 of 16
+phases above 1.6 V) and 1.582 V at 1.2:1, both on stage 3 at fast_cold and
+225 degrees, with the drivers within 1.568 V at 2:1. The rating stays
+1.2:1.
+
 ## Cause
 
 The output line (21.5 ohm, 82 to 86 degrees) is close to a quarter wave, so
