@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from clevra.sparam import FALLBACK
+from clevra.sparam import check_operating_point
 from clevra.waveform import MeasurementError, main, read_table
 
 # ----------------------------------------------------------------------------
@@ -36,15 +36,12 @@ def check_run(log):
         text = log.read_text(errors="replace")
     except FileNotFoundError:
         raise MeasurementError(f"{log} is missing, so the operating point cannot be checked") from None
-    lines = list(enumerate(text.splitlines(), 1))
 
     # The deck's own message first, because a failed operating point also tries the fallback.
-    for number, line in lines:
+    for number, line in enumerate(text.splitlines(), 1):
         if line.startswith(DECK_FAILURE):
             raise MeasurementError(f"{line[len(DECK_FAILURE):].strip()} ({log} line {number})")
-    for number, line in lines:
-        if any(phrase in line for phrase in FALLBACK):
-            raise MeasurementError(f"the operating point came from ngspice's transient fallback ({log} line {number})")
+    check_operating_point(log)
 
 
 def read_impedances(path):
