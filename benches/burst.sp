@@ -9,20 +9,25 @@ Clevra RF burst after wake-up
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* Powered down from 1 ns to 26 ns, enabled at 26 ns, a -20 dBm burst from
-* 76 ns to 79.5 ns, powered down again at 79.5 ns.
+* The run starts from the powered-down operating point and is enabled at
+* 1 ns. A -20 dBm burst runs from 51 ns to 54.5 ns, and PD is asserted again
+* at 54.5 ns.
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-5)}
 Vsup   vsup   0  {vdd}
-Vpdin  pdin   0  pwl(0 0 1n 0 1.1n {vdd} 26n {vdd} 26.1n 0 79.5n 0 79.6n {vdd})
-Venv   env    0  pwl(0 0 75.9n 0 76n {agen} 79.5n {agen} 79.6n 0)
-Bgen   gen    0  V = v(env)*sin(6.283185307*f0*(time-76n))
+Vpdin  pdin   0  pwl(0 {vdd} 0.95n {vdd} 1.05n 0 54.5n 0 54.6n {vdd})
+Venv   env    0  pwl(0 0 50.9n 0 51n {agen} 54.5n {agen} 54.6n 0)
+Bgen   gen    0  V = v(env)*sin(6.283185307*f0*(time-51n))
 Rgen   gen    rfin   50
 Rload  rfout  0      50
 
+* The wake-up before the burst runs in steps of up to 100 ps. A truncation
+* error tolerance of 1 in place of 7 keeps the steps under 1 ps wherever the
+* tone is on, where at 7 they grew to 1.5 ps and read the gain 0.05 dB low.
 .control
 save v(gen) v(rfout) v(pd)
-tran 1p 80n
+option trtol=1
+tran 1p 55n 0 100p
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src = v(gen)

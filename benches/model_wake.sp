@@ -12,31 +12,29 @@ Clevra model fit: wake-up after a long power-down
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* The run starts enabled with no tone, because HBT self-heating stalls at
-* zero current. PD is held from 1 ns to the enable at 1007 ns, as in the
-* wakeup bench, so that the bias and bypass nodes start from their
-* powered-down state, and the idle runs in TMAX steps. The -30 dBm tone comes
-* on 5 ns before the enable. The last nanosecond of the run, from 23 ns after
-* the enable, is the settled reference, so that the model's first-order
+* The run starts from the powered-down operating point, which stands for a
+* power-down long enough for every bias and bypass node to settle, as in the
+* wakeup bench. The -30 dBm tone is on from the start, and the enable (the
+* fall of pdin) comes at 5 ns. The last nanosecond of the run, from 23 ns
+* after the enable, is the settled reference, so that the model's first-order
 * wake-up settles before it.
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-6)}
 Vsup   vsup   0  {vdd}
-Vpdin  pdin   0  pwl(0 0 1n 0 1.1n {vdd} 1007n {vdd} 1007.1n 0)
-Venv   env    0  pwl(0 0 1002n 0 1002.05n {agen})
-Bgen   gen    0      V = v(env)*sin(6.283185307*f0*time)
+Vpdin  pdin   0  pwl(0 {vdd} 4.95n {vdd} 5.05n 0)
+Bgen   gen    0      V = {agen}*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
 
-* The Verilog-A model holds no charge, so the model run's truncation-error
-* control would not see the tone and would step at TMAX, past whole cycles.
-* This capacitor on the ideal generator node loads nothing and keeps the steps
-* near 1.3 ps wherever the tone is on. The transistors already step finer.
-Cstep  gen    0      1n
-
+* The Verilog-A model holds no charge, so both runs step at a fixed 4 ps, in
+* place of steps that its truncation-error control would take past whole
+* cycles, and a truncation error tolerance of 50 keeps that control from
+* cutting the transistors' steps. The wake-up is read against the same run's
+* settled gain, which the step does not move.
 .control
 save v(gen) v(rfout) v(pd) v(pdin) i(vipd)
-tran 1p 1031n 0 250p
+option trtol=50
+tran 4p 29n 0 4p
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src  = v(gen)

@@ -10,7 +10,10 @@ Clevra power-up with no input
 * Stimulus
 * ----------------------------------------------------------------------------
 * Everything starts at zero (uic), so this is the one bench that begins
-* unpowered; the supply ramps in 5 ns with PD held low.
+* unpowered; the supply ramps in 5 ns with PD held low. The steps may grow
+* to 10 ps where nothing moves. Trapezoidal integration keeps a growing mode
+* growing at any step, where gear could damp it, so an oscillation still
+* shows.
 Vsup   vsup   0  pwl(0 0 5n {vdd})
 Vpdin  pdin   0  0
 Rgen   rfin   0  50
@@ -18,7 +21,7 @@ Rload  rfout  0  50
 
 .control
 save v(rfout) v(vccpin) v(xdut.c3)
-tran 1p 50n uic
+tran 1p 50n 0 10p uic
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 meas tran vcc_end_v  avg v(vccpin) from=45n to=50n

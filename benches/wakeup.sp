@@ -9,37 +9,44 @@ Clevra wake-up from power-down
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* The run starts from the enabled operating point, because HBT self-heating
-* stalls at zero current. The -30 dBm tone is on from the start, and the gain
-* from 2 ns to the PD command at 4 ns is the settled reference.
-* PD is then held for 1006 ns, as a link idles between bursts, so that every
-* bias and bypass node reaches its powered-down state. The tone is off from
-* 4.5 ns and back on at 1005 ns, 5 ns before the enable (the fall of pdin at
-* 1010 ns). The run ends 100 ns after the enable, so that a wake-up slower
-* than the 50 ns limit is still measured, and fails its row by its figure
-* rather than by a band never entered, which signoff counts as no value.
+* Two runs with the -30 dBm tone on from the start. The first is enabled
+* throughout, and its gain from 2 ns on is the settled reference. The second
+* starts from the powered-down operating point, which stands for a power-down
+* long enough for every bias and bypass node to settle, and is enabled at
+* 5 ns (the fall of pdin). It ends 80 ns after the enable, so that a wake-up
+* slower than the 50 ns limit is still timed and fails its row by its figure.
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-6)}
 Vsup   vsup   0  {vdd}
-Vpdin  pdin   0  pwl(0 0 3.95n 0 4.05n {vdd} 1009.95n {vdd} 1010.05n 0)
-Venv   env    0  pwl(0 {agen} 4.5n {agen} 4.55n 0 1005n 0 1005.05n {agen})
-Bgen   gen    0  V = v(env)*sin(6.283185307*f0*time)
+Varm   arm    0  0
+Vpdsel pdsel  0  pwl(0 1 4.95n 1 5.05n 0)
+Bpdin  pdin   0  V = v(vsup)*v(arm)*v(pdsel)
+Bgen   gen    0  V = {agen}*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
 
-* A TMAX of 250 ps lets the idle run in about 4000 steps. Wherever the tone
-* is on, the truncation-error control still keeps the steps near 1 ps.
+* Both runs step at the same fixed 4 ps, so the gain error of the step is
+* common to the reference and the wake-up. A truncation error tolerance of 50
+* keeps the error control from cutting the steps.
 .control
 save v(gen) v(rfout) v(pdin) v(pd)
-tran 1p 1110n 0 250p
+option trtol=50
+tran 4p 4n 0 4p
+let reference_end_ns = 1e9*time[length(time)-1]
+print reference_end_ns
+let src = v(gen)
+let out = v(rfout)
+set wr_singlescale
+set wr_vecnames
+wrdata reference.dat src out
+alter varm dc = 1
+tran 4p 85n 0 4p
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src  = v(gen)
 let out  = v(rfout)
 let pdin = v(pdin)
 let pd   = v(pd)
-set wr_singlescale
-set wr_vecnames
 wrdata wakeup.dat pdin pd src out
 .endc
 .end

@@ -13,8 +13,9 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.optimize import least_squares
 
-from clevra.compress import QUIET_FRACTION, cycle_groups, one_db_input
-from clevra.wakeup import DOWN_MINIMUM, EDGE_SLACK, command_edges
+from clevra import compress
+from clevra.compress import one_db_input
+from clevra.wakeup import enable_edge
 from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db20, dbm,
                              fundamental, load_power, logic_levels, main, read_table, whole_cycles)
 
@@ -32,10 +33,10 @@ KIT_OSDI  = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 STEP_VECTORS   = ("src", "out", "icc")
 WAKE_VECTORS   = ("cmd", "pd", "src", "out", "ipd")
-STEPS_END      = 20.25e-9  # s, as model.sp's tran
-WAKE_END       = 1031e-9   # s, as model_wake.sp's tran
-SHORTEST_STEP  = 30        # cycles
-SETTLED_CYCLES = 27        # cycles at the end of each step that are measured, 1 ns
+STEPS_END      = 12.25e-9  # s, as model.sp's tran
+WAKE_END       = 29e-9     # s, as model_wake.sp's tran
+FEWEST_STEPS   = 4         # to fit a curve and check it
+SETTLED_CYCLES = 27        # cycles at the end of the wake-up run, its settled reference, 1 ns
 EDGE_WINDOW    = 10e-9     # s after the enable, for the charge of the PD pin
 GAIN_BAND      = 1.0       # dB, for the wake-up time
 SETTLED_BAND   = 0.1       # dB, drift that still counts as settled before the wake-up reference
@@ -68,22 +69,12 @@ def describing(amplitude, gain, vsat, smooth):
 # ----------------------------------------------------------------------------
 
 def find_steps(time, source, frequency=FREQUENCY):
-    """The last whole cycles of every constant-amplitude step, as (start, cycles)."""
-    period = 1 / frequency
-    start = time[0]
-    amplitudes = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency)
-    largest = amplitudes.max()
-    if largest <= 0:
+    """The settled cycles of every constant-amplitude step, as compress finds them."""
+    if np.abs(source).max() <= 0:
         raise MeasurementError("src carries no 27 GHz tone")
-
-    # The last cycle is left out, because one that runs into the next ramp still passes as the step.
-    steps = []
-    for first, stop in cycle_groups(amplitudes):
-        if stop - first >= SHORTEST_STEP and amplitudes[first:stop].mean() > QUIET_FRACTION * largest:
-            steps.append((start + (stop - 1 - SETTLED_CYCLES) * period, SETTLED_CYCLES))
-    if len(steps) < 4:
-        raise MeasurementError(f"src holds {len(steps)} drive steps of {SHORTEST_STEP} cycles or more, "
-                               f"too few to fit and check a curve")
+    steps = compress.find_steps(time, source, frequency)
+    if len(steps) < FEWEST_STEPS:
+        raise MeasurementError(f"src holds {len(steps)} drive steps, too few to fit and check a curve")
     return steps
 
 
@@ -213,12 +204,9 @@ def analyse_wake(table):
     require_end(time, WAKE_END, "wake-up run")
     signals = {name: table.vector(name) for name in WAKE_VECTORS}
 
-    # Edges
-    asserted, enable = command_edges(time, signals["cmd"], "the PD command")
-    if enable - asserted < DOWN_MINIMUM - EDGE_SLACK:
-        raise MeasurementError(f"the PD command is asserted for {(enable - asserted) * 1e9:.3f} ns before the "
-                               f"enable, short of {DOWN_MINIMUM * 1e9:g} ns")
-    _, pin_edge = command_edges(time, signals["pd"], "the PD pin")
+    # Edges, from a run that starts powered down
+    enable = enable_edge(time, signals["cmd"], "the PD command")
+    pin_edge = enable_edge(time, signals["pd"], "the PD pin")
     low, high = logic_levels(time, signals["pd"], "the PD pin")
     pin_fall = fall_time(time, signals["pd"], low, high, enable)
     reference_start = time[-1] - SETTLED_CYCLES / FREQUENCY

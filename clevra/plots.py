@@ -75,11 +75,12 @@ def read_wakeup(folder):
     # The bench's own measurement runs first, so that only a record it accepts is drawn.
     figures = wakeup.measure(folder)
 
+    reference = read_table(folder / "reference.dat")
+    settled = wakeup.settled_gain(reference.require_scale("time"), reference.vector("src"), reference.vector("out"))
     table = read_table(folder / "wakeup.dat")
     time = table.require_scale("time")
     pdin, source, output = (table.vector(name) for name in ("pdin", "src", "out"))
-    asserted, enable = wakeup.command_edges(time, pdin)
-    settled = wakeup.settled_gain(time, source, output, asserted)
+    enable = wakeup.enable_edge(time, pdin)
 
     # Per-cycle gain from the enable, as wakeup.wake_time forms it
     cycles = whole_cycles(enable, time[-1])

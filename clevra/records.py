@@ -11,7 +11,7 @@ import numpy as np
 
 from clevra import model
 from clevra.plots import CORNERS
-from clevra.wakeup import command_edges
+from clevra.wakeup import enable_edge
 from clevra.waveform import MeasurementError, available_power, dbm, fundamental, load_power
 
 BELOW      = 20.0      # dB under the 1-dB input
@@ -56,7 +56,7 @@ WAKE = """Clevra model record: wake-up envelope
 {model}
 .include {fixture}
 Vsup   vsup   0  {{vdd}}
-Vpdin  pdin   0  pwl(0 0 1n 0 1.1n {{vdd}} 26n {{vdd}} 26.1n 0)
+Vpdin  pdin   0  pwl(0 {{vdd}} 0.95n {{vdd}} 1.05n 0)
 Bgen   gen    0  V = {tone}*sin(6.283185307*27e9*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
@@ -118,10 +118,10 @@ def sweep(folder, header, parameters, pin1db):
 
 def wake(folder, header, parameters):
     text = WAKE.format(header=header, cells=model.kit_root() / model.STDCELLS, model=model.model_text(parameters),
-                       fixture=model.FIXTURE, tone=TONE, stop=f"{26e-9 + AFTER:.6e}")
+                       fixture=model.FIXTURE, tone=TONE, stop=f"{1e-9 + AFTER:.6e}")
     table = run_deck(folder, text)
     time, source, output = table.require_scale("time"), table.vector("src"), table.vector("out")
-    _, enable = command_edges(time, table.vector("cmd"), "the PD command")
+    enable = enable_edge(time, table.vector("cmd"), "the PD command")
     settled = time[-1] - 27 / 27e9
     reference = abs(fundamental(time, output, settled, 27)) / abs(fundamental(time, source, settled, 27))
     moments, ratio = model.envelope(time, source, output, enable, time[-1], reference)

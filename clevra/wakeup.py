@@ -9,11 +9,10 @@ import numpy as np
 from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db10, edges,
                              fundamental, load_power, logic_levels, main, read_table, whole_cycles)
 
-START_SETTLING    = 2e-9    # s from the start of the record to the reference window
-REFERENCE_GUARD   = 0.1e-9  # s between the reference window and PD being asserted
+START_SETTLING    = 2e-9    # s from the start of the reference run to its window
 REFERENCE_MINIMUM = 1e-9    # s of whole cycles in the reference window
 REFERENCE_SPREAD  = 0.1     # dB between the halves of the reference window
-DOWN_MINIMUM      = 1e-6    # s that PD is asserted before the enable
+ASSERTED_FRACTION = 0.9     # of the swing, for pdin at the start of the wake-up run
 TONE_LEAD         = 2e-9    # s before the enable from which the tone must be steady
 TONE_TOLERANCE    = 0.01    # of the reference amplitude, for a steady tone
 TAIL_MINIMUM      = 60e-9   # s of record after the enable
@@ -21,7 +20,8 @@ EDGE_SLACK        = 1e-12   # s, for the rounding of a 50 % point
 GAIN_BAND         = 1.0     # dB either side of the settled gain
 
 
-def command_edges(time, pdin, name="pdin"):
+def enable_edge(time, pdin, name="pdin"):
+    """The one falling edge of a command that is asserted from the start of the record."""
     low, high = logic_levels(time, pdin, name)
     found = edges(time, pdin, low, high)
     rises = [moment for direction, moment in found if direction > 0]
@@ -30,18 +30,15 @@ def command_edges(time, pdin, name="pdin"):
     def listed(moments):
         return ", ".join(f"{moment * 1e9:.3f}" for moment in moments)
 
-    if not falls:
-        raise MeasurementError(f"{name} has no falling edge, so the amplifier is never enabled")
+    # A record that starts asserted and swings has at least one fall.
+    if pdin[0] < low + ASSERTED_FRACTION * (high - low):
+        raise MeasurementError(f"{name} is not asserted at the start of the record, so the run does not begin "
+                               f"powered down")
     if len(falls) > 1:
         raise MeasurementError(f"{name} falls {len(falls)} times, at {listed(falls)} ns")
-    if not rises:
-        raise MeasurementError(f"{name} has no rising edge, so PD is never asserted before the enable")
-    if len(rises) > 1:
-        raise MeasurementError(f"{name} rises {len(rises)} times, at {listed(rises)} ns")
-    asserted, enable = rises[0], falls[0]
-    if asserted > enable:
-        raise MeasurementError(f"{name} rises at {asserted * 1e9:.3f} ns, after the enable at {enable * 1e9:.3f} ns")
-    return asserted, enable
+    if rises:
+        raise MeasurementError(f"{name} rises at {listed(rises)} ns, so PD is asserted again during the run")
+    return falls[0]
 
 
 def gain(time, source, output, start, cycles, frequency=FREQUENCY):
@@ -52,18 +49,18 @@ def gain(time, source, output, start, cycles, frequency=FREQUENCY):
     return output_power / source_power
 
 
-def reference_window(time, asserted, frequency=FREQUENCY):
+def reference_window(time, frequency=FREQUENCY):
     start = time[0] + START_SETTLING
-    cycles = whole_cycles(start, asserted - REFERENCE_GUARD, frequency)
+    cycles = whole_cycles(start, time[-1], frequency)
     if cycles / frequency < REFERENCE_MINIMUM - EDGE_SLACK:
-        raise MeasurementError(f"the reference window before PD is asserted holds {cycles} whole cycles, "
-                               f"short of {REFERENCE_MINIMUM * 1e9:g} ns")
+        raise MeasurementError(f"the reference run holds {cycles} whole cycles after its first "
+                               f"{START_SETTLING * 1e9:g} ns, short of {REFERENCE_MINIMUM * 1e9:g} ns")
     return start, cycles
 
 
-def settled_gain(time, source, output, asserted, frequency=FREQUENCY):
+def settled_gain(time, source, output, frequency=FREQUENCY):
     period = 1 / frequency
-    start, cycles = reference_window(time, asserted, frequency)
+    start, cycles = reference_window(time, frequency)
 
     # Both halves of the window, so that a start still settling fails
     half = cycles // 2
@@ -75,10 +72,9 @@ def settled_gain(time, source, output, asserted, frequency=FREQUENCY):
     return gain(time, source, output, start, cycles, frequency)
 
 
-def check_tone(time, source, asserted, enable, frequency=FREQUENCY):
-    """The tone back at its reference amplitude from TONE_LEAD before the enable to the end."""
+def check_tone(time, source, enable, level, frequency=FREQUENCY):
+    """The tone at its reference amplitude from TONE_LEAD before the enable to the end."""
     period = 1 / frequency
-    level = abs(fundamental(time, source, *reference_window(time, asserted, frequency), frequency))
     start = enable - whole_cycles(enable - TONE_LEAD, enable, frequency) * period
     ratio = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency) / level
     off = np.flatnonzero(np.abs(ratio - 1) > TONE_TOLERANCE)
@@ -121,15 +117,17 @@ def wake_time(time, source, output, enable, settled, frequency=FREQUENCY):
 
 
 def measure(folder):
+    reference = read_table(folder / "reference.dat")
+    reference_time = reference.require_scale("time")
+    reference_source, reference_output = (reference.vector(name) for name in ("src", "out"))
+    settled = settled_gain(reference_time, reference_source, reference_output)
+    level = abs(fundamental(reference_time, reference_source, *reference_window(reference_time)))
+
     table = read_table(folder / "wakeup.dat")
     time = table.require_scale("time")
     pdin, source, output = (table.vector(name) for name in ("pdin", "src", "out"))
-    asserted, enable = command_edges(time, pdin)
-    if enable - asserted < DOWN_MINIMUM - EDGE_SLACK:
-        raise MeasurementError(f"PD is asserted for {(enable - asserted) * 1e9:.3f} ns before the enable, "
-                               f"short of {DOWN_MINIMUM * 1e9:g} ns")
-    settled = settled_gain(time, source, output, asserted)
-    check_tone(time, source, asserted, enable)
+    enable = enable_edge(time, pdin)
+    check_tone(time, source, enable, level)
     wake = wake_time(time, source, output, enable, settled)
     return {"t_wake_ns": wake * 1e9, "gain_settled_db": db10(settled)}
 

@@ -187,7 +187,8 @@ collector peaks, and typical for the quiescent power, where the
 specification holds it. A row held at fewer corners has empty cells at the
 others. The wake-up time runs from the PD
 command (the buffer's input edge) to the last entry into the 1 dB band
-around the gain before PD was asserted.
+around the gain of a run that is enabled throughout, both read at the same
+time step.
 
 The power-down current is the supply and IREF current with PD high, held at
 85 C at slow_hot and fast_hot, where the specification holds it. It is
@@ -294,10 +295,10 @@ than the envelope, and no bias network: the IREF pins are 1 Mohm to GND.
 
 The model bench fits the parameters at each corner to two transistor runs
 on the extracted core. The first is a drive staircase at 27 GHz that starts
-enabled, 16 steps of 1.25 ns from -30 to -3.5 dBm of available power in
-0.5 ps time steps (benches/model.sp). The second is the wakeup bench's
-stimulus, 1 us of power-down with the tone off and an enable under a
--30 dBm tone (benches/model_wake.sp). G, Vsat and p are fitted to the
+enabled, a -30 dBm step of 1 ns and 15 steps of 0.75 ns from -24 to
+-3.5 dBm of available power in 1 ps time steps (benches/model.sp). The
+second is the wakeup bench's stimulus, an enable from the powered-down
+operating point under a -30 dBm tone (benches/model_wake.sp). G, Vsat and p are fitted to the
 fundamental of the even steps, tau is the time constant whose first-order
 response enters the 1 dB band when the transistors do, timed from the PD
 pin's edge, and Cpd and Iq are the pin's charge and the VCC pin's current. The model then runs the same deck, and
@@ -401,10 +402,13 @@ a 50 ohm source and RFOUT a 50 ohm load. VCC comes through 0.5 nH and
 0.2 ohm. Each IREF pin is fed by a 1:1 kit PMOS mirror on VCC whose master
 current follows VCC up to its nominal value, and PD is driven by the kit's
 sg13g2_buf_8 on VCC from a command with 100 ps edges. The supply current is
-the current into VCC and the three IREF pins. Benches start from the enabled
-operating point and assert PD inside the run. The wakeup bench and the
-model's wake-up run hold PD for 1 us with the tone off before the enable,
-as a link idles between bursts, and the burst bench for 25 ns.
+the current into VCC and the three IREF pins. The supply bench reads the
+quiescent power and the power-down current as operating points. The wakeup
+and burst benches and the model's wake-up run start from the powered-down
+operating point, which stands for a power-down long enough for every bias
+and bypass node to settle, as when a link idles between bursts. The other
+benches start from the enabled operating point, except startup, which
+ramps the supply from zero.
 
 11. Ruggedness
 --------------

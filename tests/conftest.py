@@ -45,15 +45,6 @@ def jittered_time(stop, step=1.2e-12, seed=1):
     return np.append(time[time < stop - 0.1 * step], stop)
 
 
-def idle_time(stop, idle, coarse=25e-12, seed=1):
-    """jittered_time, with steps of coarse from idle[0] to idle[1], like a run under TMAX with its tone off."""
-    start, end = min(idle[0], stop), min(idle[1], stop)
-    parts = [jittered_time(start, seed=seed), np.arange(start, end, coarse)[1:]]
-    if stop > end:
-        parts.append(end + jittered_time(stop - end, seed=seed + 1))
-    return np.concatenate(parts)
-
-
 def tone(time, amplitude, phase=0.0):
     return amplitude * np.sin(2 * np.pi * FREQUENCY * time + phase)
 
@@ -68,3 +59,8 @@ def pulse(time, rise, fall, edge=100e-12, low=0.0, high=1.2):
         return np.where(time > moment + edge / 2, np.exp(-after / 50e-12), 0.0)
 
     return low + (high - low) * (up - down + 0.05 * (ring(rise) - ring(fall)))
+
+
+def asserted_until(time, fall, edge=100e-12, low=0.0, high=1.2):
+    """A command high from the start of the record that falls once, its 50 % point at fall."""
+    return pulse(time, time[0] - 10 * edge, fall, edge, low, high)

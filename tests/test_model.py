@@ -7,7 +7,7 @@ import pytest
 
 from clevra import model
 from clevra.waveform import MeasurementError, read_table
-from conftest import PERIOD, idle_time, jittered_time, pulse, write_table
+from conftest import PERIOD, asserted_until, jittered_time, pulse, write_table
 
 GAIN    = 6.0       # voltage gain into 50 ohm, 15.56 dB
 VSAT    = 0.8       # V
@@ -15,36 +15,27 @@ SMOOTH  = 1.5
 TAU     = 2e-9      # s
 CPD     = 4e-12     # F
 IQ      = 35e-3     # A
-DOWN    = 1e-9      # s, command rises
-ENABLE  = 1007e-9   # s, command falls
-TONE_ON = 1002e-9   # s
+ENABLE  = 5e-9      # s, command falls
 LAG     = 1.5e-9    # s from the command to the pin
 VDD     = 1.2
 TONE    = 0.02      # V open-circuit, -30 dBm available
-
-# The wake-up record is sampled coarsely in its idle, as under the deck's TMAX.
-IDLE = (4e-9, 1001e-9)
 
 # Available power of each step (dBm), as benches/model.sp
 LEVELS = [-30, -24, -20, -17, -15, -13.5, -12.5, -11.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -4.5, -3.5]
 
 
-def staircase(time, levels=LEVELS, first=1.5e-9, length=1.25e-9, ramp=50e-12):
+def staircase(time, levels=LEVELS, first=1e-9, length=0.75e-9, ramp=50e-12):
     amplitudes = np.sqrt(8 * 50 * 10 ** (np.asarray(levels) / 10) * 1e-3)
     edges = first + length * np.arange(len(levels) - 1)
     envelope = np.full(len(time), amplitudes[0])
     for edge, before, after in zip(edges, amplitudes[:-1], amplitudes[1:]):
-        envelope += (after - before) * np.clip((time - edge + ramp) / ramp, 0, 1)
+        envelope += (after - before) * np.clip((time - edge) / ramp, 0, 1)
     return envelope
 
 
-def awake(time, tau=TAU, down=DOWN):
-    """1 until the pin rises, first-order fall while PD is high, first-order rise after it falls."""
-    rise, fall = down + LAG, ENABLE + LAG
-    falling = np.exp(-np.clip(time - rise, 0, None) / tau)
-    low = falling[np.searchsorted(time, fall)]
-    rising = 1 - (1 - low) * np.exp(-np.clip(time - fall, 0, None) / tau)
-    return np.where(time < fall, falling, rising)
+def awake(time, tau=TAU):
+    """0 until the pin falls, then a first-order rise."""
+    return 1 - np.exp(-np.clip(time - ENABLE - LAG, 0, None) / tau)
 
 
 def steps_record(folder, levels=LEVELS, stop=model.STEPS_END):
@@ -55,12 +46,12 @@ def steps_record(folder, levels=LEVELS, stop=model.STEPS_END):
     return folder / "run.dat"
 
 
-def wake_record(folder, tau=TAU, stop=model.WAKE_END, down=DOWN):
-    time = idle_time(stop, IDLE)
-    command = pulse(time, down, ENABLE, high=VDD)
-    pin = pulse(time, down + LAG, ENABLE + LAG, edge=1e-9, high=VDD)
-    source = np.where(time < TONE_ON, 0.0, TONE) * np.sin(2 * np.pi * time / PERIOD)
-    output = awake(time, tau, down) * model.rapp(source / 2, GAIN, VSAT, SMOOTH)
+def wake_record(folder, tau=TAU, stop=model.WAKE_END, command=None, pin=None):
+    time = jittered_time(stop)
+    command = asserted_until(time, ENABLE, high=VDD) if command is None else command(time)
+    pin = asserted_until(time, ENABLE + LAG, edge=1e-9, high=VDD) if pin is None else pin(time)
+    source = TONE * np.sin(2 * np.pi * time / PERIOD)
+    output = awake(time, tau) * model.rapp(source / 2, GAIN, VSAT, SMOOTH)
     columns = {"time": time, "cmd": command, "pd": pin, "src": source, "out": output,
                "ipd": CPD * np.gradient(pin, time)}
     write_table(folder / "run.dat", columns)
@@ -191,20 +182,38 @@ def test_time_constant_too_long_for_the_window_fails():
         model.fit_tau(moments, ratio, 1e-9, 23e-9)
 
 
+def test_too_few_steps_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="src holds 3 drive steps, too few to fit and check a curve"):
+        model.analyse_steps(read_table(steps_record(tmp_path, LEVELS[:3])))
+
+
 def test_short_staircase_fails(tmp_path):
-    with pytest.raises(MeasurementError, match=r"staircase run ends at 19\.000 ns, short of 20\.25 ns"):
-        model.analyse_steps(read_table(steps_record(tmp_path, stop=19e-9)))
+    with pytest.raises(MeasurementError, match=r"staircase run ends at 11\.000 ns, short of 12\.25 ns"):
+        model.analyse_steps(read_table(steps_record(tmp_path, stop=11e-9)))
 
 
 def test_short_wake_up_run_fails(tmp_path):
-    with pytest.raises(MeasurementError, match=r"wake-up run ends at 1020\.000 ns, short of 1031 ns"):
-        model.analyse_wake(read_table(wake_record(tmp_path, stop=1020e-9)))
+    with pytest.raises(MeasurementError, match=r"wake-up run ends at 20\.000 ns, short of 29 ns"):
+        model.analyse_wake(read_table(wake_record(tmp_path, stop=20e-9)))
 
 
-def test_short_power_down_fails(tmp_path):
-    with pytest.raises(MeasurementError, match=r"PD command is asserted for 999\.500 ns before the enable, "
-                                               r"short of 1000 ns"):
-        model.analyse_wake(read_table(wake_record(tmp_path, down=7.5e-9)))
+# Signals of a run that starts enabled, with PD asserted at 1 ns
+@pytest.mark.parametrize("signal, name", [("command", "PD command"), ("pin", "PD pin")])
+def test_run_that_does_not_start_powered_down_fails(tmp_path, signal, name):
+    def enabled(time):
+        return pulse(time, 1e-9, ENABLE + (LAG if signal == "pin" else 0.0), high=VDD)
+
+    with pytest.raises(MeasurementError, match=f"the {name} is not asserted at the start of the record, "
+                                               f"so the run does not begin powered down"):
+        model.analyse_wake(read_table(wake_record(tmp_path, **{signal: enabled})))
+
+
+def test_pin_asserted_again_fails(tmp_path):
+    def again(time):
+        return asserted_until(time, ENABLE + LAG, edge=1e-9, high=VDD) + pulse(time, 20e-9, 40e-9, high=VDD)
+
+    with pytest.raises(MeasurementError, match=r"the PD pin rises at 20\.000 ns, so PD is asserted again"):
+        model.analyse_wake(read_table(wake_record(tmp_path, pin=again)))
 
 
 def test_missing_table_fails(tmp_path):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from clevra import plots, sparam
-from conftest import FREQUENCY, PERIOD, case_text, idle_time, jittered_time, pulse, tone, write_table
+from conftest import FREQUENCY, PERIOD, asserted_until, case_text, jittered_time, tone, write_table
 
 SWEEP    = np.round(np.arange(1, 601) * 0.1e9)
 PLOTS    = ("clevra_sparam.png", "clevra_mu.png", "clevra_compression.png", "clevra_wakeup.png")
@@ -17,10 +17,9 @@ SATURATE = 0.2                  # V at the amplifier input, tanh knee
 STEP     = 0.6e-9               # s, 16 cycles a step
 RAMP     = 20e-12               # s between steps
 LEVELS   = 0.02 * 10 ** (np.arange(12) * 2.6 / 20)   # V of src, 2.6 dB apart up to 0.54 V
-DOWN     = 4e-9                 # s, pdin rises
-IDLE     = (4.5e-9, 1005e-9)    # s, tone off
-ENABLE   = 1010e-9              # s, pdin falls
-STOP     = 1071e-9              # s
+ENABLED  = 4e-9                 # s, end of the enabled run
+ENABLE   = 5e-9                 # s, pdin falls
+STOP     = 85e-9                # s
 DELAY    = 0.5e-9               # s before the envelope moves
 TAU      = 1e-9                 # s
 ASLEEP   = 0.01                 # voltage ratio while powered down, -40 dB
@@ -72,15 +71,19 @@ def write_compress(folder, gain=GAIN):
 
 
 def first_order(time):
-    """Full gain until pdin rises, ASLEEP while it is high, then a first-order rise after DELAY."""
+    """ASLEEP until DELAY after the enable, then a first-order rise to full gain."""
     rising = 1 - (1 - ASLEEP) * np.exp(-np.clip(time - ENABLE - DELAY, 0, None) / TAU)
-    return np.where(time < DOWN, 1.0, np.where(time < ENABLE, ASLEEP, rising))
+    return np.where(time < ENABLE + DELAY, ASLEEP, rising)
 
 
 def write_wakeup(folder):
-    time = idle_time(STOP, IDLE)
-    source = tone(time, 0.02) * ((time < IDLE[0]) | (time >= IDLE[1]))
-    columns = {"time": time, "pdin": pulse(time, DOWN, ENABLE), "pd": pulse(time, DOWN + 3e-9, ENABLE + 3e-9),
+    time = jittered_time(ENABLED, seed=2)
+    source = tone(time, 0.02)
+    write_table(folder / "reference.dat", {"time": time, "src": source, "out": GAIN * source / 2})
+
+    time = jittered_time(STOP)
+    source = tone(time, 0.02)
+    columns = {"time": time, "pdin": asserted_until(time, ENABLE), "pd": asserted_until(time, ENABLE + 3e-9),
                "src": source, "out": GAIN * first_order(time) * source / 2}
     write_table(folder / "wakeup.dat", columns)
 
@@ -175,11 +178,12 @@ def test_missing_corner_fails(run_root, tmp_path, capsys):
     assert_fails(root, tmp_path / "doc", capsys, "compress at fast_cold", "compress/fast_cold is missing")
 
 
-def test_missing_file_fails(run_root, tmp_path, capsys):
+@pytest.mark.parametrize("name", ["reference.dat", "wakeup.dat"])
+def test_missing_file_fails(run_root, tmp_path, capsys, name):
     root = copy_run(run_root, tmp_path / "run")
-    (root / "spec" / "wakeup" / "typical" / "wakeup.dat").unlink()
+    (root / "spec" / "wakeup" / "typical" / name).unlink()
     (root / "spec" / "sparam" / "slow_hot" / "run.log").unlink()
-    assert_fails(root, tmp_path / "doc", capsys, "wakeup.dat is missing", "sparam at slow_hot", "run.log is missing")
+    assert_fails(root, tmp_path / "doc", capsys, f"{name} is missing", "sparam at slow_hot", "run.log is missing")
 
 
 def test_garbled_line_fails(run_root, tmp_path, capsys):

@@ -8,9 +8,13 @@ import numpy as np
 import pytest
 
 from clevra import model, records
+from clevra.waveform import MeasurementError, read_table
+from conftest import PERIOD, asserted_until, jittered_time, pulse, tone, write_table
 
 GAIN, VSAT, SMOOTH = 6.0, 0.8, 1.5
-PARAMETERS = {"gain": GAIN, "vsat": VSAT, "smooth": SMOOTH, "tau": 2e-9, "cpd": 4e-12, "iq": 35e-3}
+TAU    = 2e-9  # s
+ENABLE = 1e-9  # s, pdin falls in the wake deck
+PARAMETERS = {"gain": GAIN, "vsat": VSAT, "smooth": SMOOTH, "tau": TAU, "cpd": 4e-12, "iq": 35e-3}
 
 
 def header(folder):
@@ -41,6 +45,35 @@ def test_sweep_gives_the_model_curve(tmp_path):
     assert rows[0, 2] == pytest.approx(model.db20(GAIN), abs=0.02)
     assert np.interp(pin1db, rows[:, 0], rows[0, 2] - rows[:, 2]) == pytest.approx(1.0, abs=0.05)
     assert np.abs(rows[:, 3] - rows[0, 3]).max() < 0.1
+
+
+def wake_run(monkeypatch, tmp_path, command):
+    """records.wake on a first-order envelope from the enable, in place of the model run."""
+    def run_deck(folder, text):
+        folder.mkdir(parents=True, exist_ok=True)
+        time = jittered_time(ENABLE + records.AFTER)
+        source = tone(time, records.TONE)
+        rising = 1 - np.exp(-np.clip(time - ENABLE, 0, None) / TAU)
+        write_table(folder / "run.dat", {"time": time, "cmd": command(time), "src": source,
+                                         "out": GAIN * rising * source / 2})
+        return read_table(folder / "run.dat")
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(records, "run_deck", run_deck)
+    return records.wake(tmp_path / "wake", tmp_path / "header.spice", PARAMETERS)
+
+
+def test_wake_record_follows_the_envelope(monkeypatch, tmp_path):
+    envelope = wake_run(monkeypatch, tmp_path, lambda time: asserted_until(time, ENABLE))
+    moments, gain = envelope[:, 0] * 1e-9, envelope[:, 1]
+    assert moments[0] == pytest.approx(PERIOD / 2, abs=2e-12)
+    assert np.interp(TAU, moments, gain) == pytest.approx(20 * np.log10(1 - 1 / np.e), abs=0.05)
+    assert gain[-1] == pytest.approx(0, abs=1e-3)
+
+
+def test_wake_record_that_does_not_start_powered_down_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasurementError, match="the PD command is not asserted at the start of the record"):
+        wake_run(monkeypatch, tmp_path, lambda time: pulse(time, 0.5e-9, ENABLE))
 
 
 def test_missing_fit_fails(tmp_path, capsys):

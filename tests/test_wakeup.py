@@ -7,54 +7,60 @@ import pytest
 
 from clevra import wakeup
 from clevra.waveform import MeasurementError
-from conftest import PERIOD, idle_time, pulse, tone, write_table
+from conftest import PERIOD, asserted_until, jittered_time, pulse, tone, write_table
 
-GAIN     = 4.0              # voltage gain from the amplifier input, 12.04 dB of power gain
-SOURCE   = 0.02             # V, about -30 dBm available
-DOWN     = 4e-9             # s, pdin rises
-TONE_OFF = 4.5e-9           # s
-TONE_ON  = 1005e-9          # s
-ENABLE   = 1010e-9          # s, pdin falls
-STOP     = 1071e-9          # s, end of the record
-LAG      = 3e-9             # s from pdin to the PD pin, and the pin's edge
-DELAY    = 0.5e-9           # s before the envelope moves
-TAU      = 1e-9             # s
-SLOW     = 30e-9            # s, slow tail
-BAND     = 10 ** (-1 / 20)  # 1 dB, as a voltage ratio
-
-# The record is sampled finely wherever an edge or the tone can fall.
-IDLE = (6e-9, 1003e-9)
+GAIN          = 4.0              # voltage gain from the amplifier input, 12.04 dB of power gain
+SOURCE        = 0.02             # V, about -30 dBm available
+REFERENCE_END = 4e-9             # s, end of the enabled run
+ENABLE        = 5e-9             # s, pdin falls
+STOP          = 85e-9            # s, end of the wake-up run
+LAG           = 3e-9             # s from pdin to the PD pin, and the pin's edge
+DELAY         = 0.5e-9           # s before the envelope moves
+TAU           = 1e-9             # s
+SLOW          = 30e-9            # s, slow tail
+BAND          = 10 ** (-1 / 20)  # 1 dB, as a voltage ratio
 
 
-def lagging(time, rise=DOWN, fall=ENABLE):
-    return pulse(time, rise + LAG, fall + LAG, edge=LAG)
+def lagging(time):
+    return asserted_until(time, ENABLE + LAG, edge=LAG)
 
 
-def gated(time, off=TONE_OFF, on=TONE_ON, level=1.0):
+def gated(time, off=0.0, on=0.0, level=1.0):
     """The tone's envelope, off between off and on, and at level after on."""
     return np.where(time < off, 1.0, np.where(time < on, 0.0, level))
 
 
-def record(folder, envelope, stop=STOP, pdin=None, pd=lagging, source=gated):
-    time = idle_time(stop, IDLE)
+def settled(time):
+    return np.ones(len(time))
+
+
+def record(folder, envelope, stop=STOP, pdin=None, pd=lagging, source=gated, reference=settled,
+           reference_end=REFERENCE_END):
+    # Enabled run
+    time = jittered_time(reference_end, seed=2)
+    drive = tone(time, SOURCE)
+    write_table(folder / "reference.dat", {"time": time, "src": drive, "out": GAIN * reference(time) * drive / 2})
+
+    # Run from the powered-down operating point
+    time = jittered_time(stop)
     drive = tone(time, SOURCE) * source(time)
     output = GAIN * envelope(time) * drive / 2
-    pdin = pulse(time, DOWN, ENABLE) if pdin is None else pdin(time)
+    pdin = asserted_until(time, ENABLE) if pdin is None else pdin(time)
     columns = {"time": time, "pdin": pdin, "pd": pd(time), "src": drive, "out": output}
     write_table(folder / "wakeup.dat", columns)
     return folder
 
 
 def first_order(time):
-    """On until pdin rises, off while it is high, then a first-order rise after DELAY."""
+    """Off until DELAY after the enable, then a first-order rise."""
     rising = 1 - np.exp(-np.clip(time - ENABLE - DELAY, 0, None) / TAU)
-    return np.where(time < DOWN, 1.0, np.where(time < ENABLE + DELAY, 0.0, rising))
+    return np.where(time < ENABLE + DELAY, 0.0, rising)
 
 
 def slow_tail(time):
-    """Off while pdin is high, then short of the reference by 6 dB x exp(-t/SLOW)."""
+    """Off until the enable, then short of the reference by 6 dB x exp(-t/SLOW)."""
     short_db = 6 * np.exp(-np.clip(time - ENABLE, 0, None) / SLOW)
-    return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, 10 ** (-short_db / 20)))
+    return np.where(time < ENABLE, 0.0, 10 ** (-short_db / 20))
 
 
 FIRST_ORDER = DELAY + TAU * np.log(1 / (1 - BAND))
@@ -70,16 +76,25 @@ def test_first_order_settling(tmp_path):
     assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
 
 
-def test_slow_tail_is_timed_against_the_gain_before_power_down(tmp_path):
+def test_slow_tail_is_timed_against_the_enabled_run(tmp_path):
     figures = wakeup.measure(record(tmp_path, slow_tail))
     assert figures["gain_settled_db"] == pytest.approx(20 * np.log10(GAIN), abs=1e-4)
     assert figures["t_wake_ns"] * 1e-9 == pytest.approx(SLOW * np.log(6), abs=2 * PERIOD)
 
 
+def test_settled_gain_comes_from_the_enabled_run(tmp_path):
+    def halved(time):
+        return 0.5 * first_order(time)
+
+    figures = wakeup.measure(record(tmp_path, halved, reference=lambda time: np.full(len(time), 0.5)))
+    assert figures["gain_settled_db"] == pytest.approx(20 * np.log10(GAIN / 2), abs=1e-4)
+    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
+
+
 def test_overshoot_counts_as_outside(tmp_path):
     def overshoot(time):
         settling = 1 + 0.5 * np.exp(-np.clip(time - ENABLE, 0, None) / TAU)
-        return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, settling))
+        return np.where(time < ENABLE, 0.0, settling)
 
     figures = wakeup.measure(record(tmp_path, overshoot))
     expected = TAU * np.log(0.5 / (1 / BAND - 1))
@@ -87,21 +102,21 @@ def test_overshoot_counts_as_outside(tmp_path):
 
 
 def test_wake_up_is_timed_from_the_50_percent_point(tmp_path):
-    figures = wakeup.measure(record(tmp_path, first_order, pdin=lambda time: pulse(time, DOWN, ENABLE, edge=1e-9)))
+    figures = wakeup.measure(record(tmp_path, first_order, pdin=lambda time: asserted_until(time, ENABLE, edge=1e-9)))
     assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
 
 
 @pytest.mark.parametrize("lag", [0.0, 2e-9, 5e-9])
 def test_wake_up_is_timed_from_pdin_not_pd(tmp_path, lag):
     def pd(time):
-        return pulse(time, DOWN + lag, ENABLE + lag, edge=max(lag, 100e-12))
+        return asserted_until(time, ENABLE + lag, edge=max(lag, 100e-12))
 
     figures = wakeup.measure(record(tmp_path, first_order, pd=pd))
     assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
 
 
-@pytest.mark.parametrize("off, on", [(80e-9, 1007.5e-9), (1e-6, 1007.9e-9)])
-def test_tone_back_in_time_is_accepted(tmp_path, off, on):
+@pytest.mark.parametrize("off, on", [(0.0, 2.5e-9), (1e-9, 2.9e-9)])
+def test_tone_on_in_time_is_accepted(tmp_path, off, on):
     figures = wakeup.measure(record(tmp_path, first_order, source=lambda time: gated(time, off, on)))
     assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
 
@@ -112,21 +127,18 @@ def test_tone_back_in_time_is_accepted(tmp_path, off, on):
 
 @pytest.mark.parametrize("pdin, message", [
     (lambda time: np.zeros(len(time)), "pdin never switches"),
-    (lambda time: pulse(time, DOWN, 1080e-9), "pdin has no falling edge, so the amplifier is never enabled"),
-    (lambda time: pulse(time, -1e-9, ENABLE), "pdin has no rising edge, so PD is never asserted"),
-    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 1013e-9, 1014e-9),
-     "pdin falls 2 times, at 1010.000, 1014.000"),
-    (lambda time: pulse(time, DOWN, ENABLE) + pulse(time, 1065e-9, 1080e-9), "pdin rises 2 times, at 4.000, 1065.000"),
-    (lambda time: 1.2 - pulse(time, DOWN, ENABLE), "pdin rises at 1010.000 ns, after the enable at 4.000 ns"),
+    (lambda time: asserted_until(time, 100e-9), "pdin never switches"),
+    (lambda time: pulse(time, 1e-9, ENABLE),
+     "pdin is not asserted at the start of the record, so the run does not begin powered down"),
+    (lambda time: asserted_until(time, ENABLE) + pulse(time, 60e-9, 100e-9),
+     r"pdin rises at 60\.000 ns, so PD is asserted again during the run"),
+    (lambda time: asserted_until(time, ENABLE) + pulse(time, 8e-9, 9e-9) + pulse(time, 60e-9, 100e-9),
+     r"pdin falls 2 times, at 5\.000, 9\.000 ns"),
+    (lambda time: asserted_until(time, ENABLE) + pulse(time, 8e-9, 9e-9), r"pdin falls 2 times, at 5\.000, 9\.000"),
 ])
 def test_pd_without_one_enable_fails(tmp_path, pdin, message):
     with pytest.raises(MeasurementError, match=message):
         wakeup.measure(record(tmp_path, first_order, pdin=pdin))
-
-
-def test_short_power_down_fails(tmp_path):
-    with pytest.raises(MeasurementError, match=r"PD is asserted for 999\.500 ns before the enable, short of 1000 ns"):
-        wakeup.measure(record(tmp_path, first_order, pdin=lambda time: pulse(time, DOWN, 1003.5e-9)))
 
 
 def test_short_record_after_the_enable_fails(tmp_path):
@@ -135,13 +147,13 @@ def test_short_record_after_the_enable_fails(tmp_path):
 
 
 @pytest.mark.parametrize("source, message", [
-    (lambda time: gated(time, on=1008.5e-9), r"not on at the enable, src is at 0\.0% .* from 1008\.000 ns"),
-    (lambda time: gated(time, on=1011e-9), r"not on at the enable, src is at 0\.0% .* from 1008\.000 ns"),
-    (lambda time: gated(time, on=np.inf), r"not on at the enable, src is at 0\.0% .* from 1008\.000 ns"),
+    (lambda time: gated(time, on=3.5e-9), r"not on at the enable, src is at 0\.0% .* from 3\.000 ns"),
+    (lambda time: gated(time, on=6e-9), r"not on at the enable, src is at 0\.0% .* from 3\.000 ns"),
+    (lambda time: gated(time, on=np.inf), r"not on at the enable, src is at 0\.0% .* from 3\.000 ns"),
     (lambda time: gated(time, level=0.9), r"not on at the enable, src is at 90\.0% of its reference amplitude"),
     (lambda time: gated(time, level=1.1), r"not on at the enable, src is at 110\.0% of its reference amplitude"),
-    (lambda time: gated(time) * np.where(np.abs(time - 1030.5e-9) < 0.5e-9, 0.5, 1.0),
-     r"does not hold after the enable, src is at 50\.0% .* from 1030\.000 ns"),
+    (lambda time: np.where(np.abs(time - 30.5e-9) < 0.5e-9, 0.5, 1.0),
+     r"does not hold after the enable, src is at 50\.0% .* from 30\.000 ns"),
 ])
 def test_tone_not_on_at_the_enable_fails(tmp_path, source, message):
     with pytest.raises(MeasurementError, match=message):
@@ -151,21 +163,17 @@ def test_tone_not_on_at_the_enable_fails(tmp_path, source, message):
 def test_unsettled_reference_fails(tmp_path):
     def drifting(time):
         """0.4 dB of rise across the reference window."""
-        drift = 10 ** (0.4 * (np.clip(time, 2e-9, DOWN) - DOWN) / 2e-9 / 20)
-        return np.where(time < DOWN, drift, first_order(time))
+        return 10 ** (0.4 * (np.clip(time, 2e-9, REFERENCE_END) - REFERENCE_END) / 2e-9 / 20)
 
     with pytest.raises(MeasurementError, match=r"reference window is not settled, "
-                                               r"its halves differ by 0\.19\d dB, more than 0\.1 dB"):
-        wakeup.measure(record(tmp_path, drifting))
+                                               r"its halves differ by 0\.200 dB, more than 0\.1 dB"):
+        wakeup.measure(record(tmp_path, first_order, reference=drifting))
 
 
 def test_short_reference_fails(tmp_path):
-    def late_sleep(time):
-        return pulse(time, 2.5e-9, ENABLE)
-
-    with pytest.raises(MeasurementError, match="reference window before PD is asserted holds 10 whole cycles, "
+    with pytest.raises(MeasurementError, match="the reference run holds 10 whole cycles after its first 2 ns, "
                                                "short of 1 ns"):
-        wakeup.measure(record(tmp_path, first_order, pdin=late_sleep))
+        wakeup.measure(record(tmp_path, first_order, reference_end=2.4e-9))
 
 
 @pytest.mark.parametrize("after, message", [
@@ -174,7 +182,7 @@ def test_short_reference_fails(tmp_path):
 ])
 def test_band_never_entered_fails(tmp_path, after, message):
     def off_band(time):
-        return np.where(time < DOWN, 1.0, np.where(time < ENABLE, 0.0, after(time)))
+        return np.where(time < ENABLE, 0.0, after(time))
 
     with pytest.raises(MeasurementError, match=rf"never comes within 1 dB of settled \(12\.04 dB\) after the "
                                                rf"enable, and is {message} it when the record ends"):
@@ -183,9 +191,9 @@ def test_band_never_entered_fails(tmp_path, after, message):
 
 def test_band_left_at_the_end_fails(tmp_path):
     def sagging(time):
-        return np.where(time < 1065e-9, first_order(time), 0.5)
+        return np.where(time < 65e-9, first_order(time), 0.5)
 
-    with pytest.raises(MeasurementError, match=r"leaves the 1 dB band again at 1065\.0\d+ ns "
+    with pytest.raises(MeasurementError, match=r"leaves the 1 dB band again at 65\.0\d+ ns "
                                                r"and is outside it when the record ends"):
         wakeup.measure(record(tmp_path, sagging))
 
@@ -193,36 +201,47 @@ def test_band_left_at_the_end_fails(tmp_path):
 def test_amplifier_that_never_sleeps_fails(tmp_path):
     with pytest.raises(MeasurementError, match="within 1 dB of settled from the first cycle after the enable, "
                                                "so PD did not power the amplifier down"):
-        wakeup.measure(record(tmp_path, lambda time: np.ones(len(time))))
+        wakeup.measure(record(tmp_path, settled))
 
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="wakeup.dat is missing"):
+@pytest.mark.parametrize("name", ["reference.dat", "wakeup.dat"])
+def test_missing_file_fails(tmp_path, name):
+    (record(tmp_path, first_order, stop=11e-9) / name).unlink()
+    with pytest.raises(MeasurementError, match=f"{name} is missing"):
         wakeup.measure(tmp_path)
 
 
-def test_missing_pdin_fails(tmp_path):
-    time = idle_time(10e-9, IDLE)
-    write_table(tmp_path / "wakeup.dat", {"time": time, "pd": lagging(time), "src": tone(time, SOURCE),
-                                          "out": tone(time, SOURCE)})
-    with pytest.raises(MeasurementError, match="has no vector pdin"):
-        wakeup.measure(tmp_path)
-
-
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("name, vector", [("reference.dat", "out"), ("wakeup.dat", "pdin")])
+def test_missing_vector_fails(tmp_path, name, vector):
     record(tmp_path, first_order, stop=11e-9)
-    path = tmp_path / "wakeup.dat"
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    position = lines[0].split().index(vector)
+    kept = ["  ".join(word for index, word in enumerate(line.split()) if index != position) for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasurementError, match=f"has no vector {vector}"):
+        wakeup.measure(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["reference.dat", "wakeup.dat"])
+def test_garbled_line_fails(tmp_path, name):
+    record(tmp_path, first_order, stop=11e-9)
+    path = tmp_path / name
     lines = path.read_text().splitlines()
     lines[1000] = lines[1000][:20] + "?" + lines[1000][21:]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasurementError, match="line 1001 holds a word that is not a number"):
+    with pytest.raises(MeasurementError, match=f"{name} line 1001 holds a word that is not a number"):
         wakeup.measure(tmp_path)
 
 
-def test_truncated_record_fails(tmp_path):
+@pytest.mark.parametrize("name, message", [
+    ("reference.dat", "the reference run holds 0 whole cycles after its first 2 ns"),
+    ("wakeup.dat", r"the record ends \d+\.\d{3} ns after the enable, short of 60 ns"),
+])
+def test_truncated_record_fails(tmp_path, name, message):
     record(tmp_path, first_order)
-    path = tmp_path / "wakeup.dat"
+    path = tmp_path / name
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:len(lines) // 4]) + "\n")
-    with pytest.raises(MeasurementError, match="pdin has no falling edge"):
+    with pytest.raises(MeasurementError, match=message):
         wakeup.measure(tmp_path)

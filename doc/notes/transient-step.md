@@ -29,3 +29,27 @@ uses the same step. The burst bench keeps 1 ps, because its gain has several
 dB of margin and its run is 80 ns long, so its gain reads up to 0.2 dB low.
 The wakeup bench compares the gain with its own settled gain in the same
 run, which the step does not move.
+
+## Trapezoidal integration
+
+The 0.5 ps steps made compress and the model's staircase the longest runs
+of the sign-off. Trapezoidal integration does not damp a steady cycle, so
+it reads the 27 GHz gain closer to the converged value at twice the step.
+Copies of the compress deck of commit 572420e cut to 3 ns, run with ngspice
+on the fast_hot kit header and the extracted core, gave the gains below at
+-24 and -20 dBm of available power.
+
+| Method and step | Gain at -24 dBm | Gain at -20 dBm | Transient time |
+|---|---|---|---|
+| gear, 0.25 ps | 17.741 dB | 17.698 dB | 36.5 s |
+| gear, 0.5 ps | 17.711 dB | 17.669 dB | 20.3 s |
+| gear, 1 ps | 17.584 dB | 17.546 dB | 14.3 s |
+| trap, 1 ps | 17.726 dB | 17.684 dB | 12.4 s |
+| trap, 2 ps | 17.687 dB | 17.645 dB | 9.3 s |
+
+The sign-off therefore integrates by trap (signoff/clevra.toml), and the
+27 GHz transients step at 1 ps where a figure reads an absolute gain or
+peak. The wakeup bench and the model's wake-up run compare the gain with a
+settled gain read at the same step, so they step at a fixed 4 ps. The
+figures of each bench before and after the change are in
+doc/notes/signoff-cost.md.
