@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit 127ac14 on a clean clone, in which every row
+run, the CI run of commit 84db7dd on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9 and the input rating of
@@ -75,7 +75,7 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
@@ -122,8 +122,8 @@ its corner and temperature, so the input is rated over all corners and not
 at each corner's own 1-dB point. The input rating is the largest available
 input power into a 50 ohm load at which every collector (C1, C2 and C3,
 each against its own emitter port) stays within 1.6 V at every corner. The
-compress bench steps the drive from -24 to 4 dBm, in 0.5 dB steps from -14
-to -2 dBm and then at 1 and 4 dBm, which carries every corner at least
+compress bench steps the drive from -24 to 4 dBm, in 0.5 dB steps from
+-13.5 to -5 dBm and then at 1 and 4 dBm, which carries every corner at least
 10 dB past its 1-dB input. The input at which a collector first reaches
 1.6 V is interpolated between two steps, linear in dB, and a corner at
 which no collector reaches 1.6 V holds up to the top of the drive. The
@@ -134,21 +134,21 @@ these currents, or that at the fast corners' 1-dB input where it is
 higher, is the current of the layout's current-density report (section 8).
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
 
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
 Corner     1-dB input (dBm)  First at 1.6 V  Input (dBm)  Past 1 dB (dB)  Lc1 at rating (mA)  Lc2 at rating (mA)  Lc3 at rating (mA)
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
-typical    -9.86             none            above 4.00                   4.92                11.03               32.77
-slow_hot   -8.94             none            above 4.00                   4.65                9.65                27.57
-slow_cold  -10.86            none            above 4.00                   4.56                9.99                30.14
-fast_hot   -8.03             C2              -6.36        1.67            5.18                11.77               33.74
-fast_cold  -11.25            C3              -9.40        1.86            5.18                12.96               39.69
-largest                                                                   5.18                12.96               39.69
+typical    -9.85             none            above 4.00                   4.91                11.03               32.78
+slow_hot   -8.94             none            above 4.00                   4.65                9.65                27.58
+slow_cold  -10.85            none            above 4.00                   4.55                9.98                30.15
+fast_hot   -8.05             C2              -6.39        1.65            5.18                11.77               33.76
+fast_cold  -11.24            C2              -9.39        1.85            5.17                12.95               39.72
+largest                                                                   5.18                12.95               39.72
 =========  ================  ==============  ===========  ==============  ==================  ==================  ==================
 
-The input rating is -9.40 dBm of available power, set by collector C3 at
-fast_cold. It lies 1.36 dB below the 1-dB input of fast_hot and 1.86 dB
+The input rating is -9.39 dBm of available power, set by collector C2 at
+fast_cold. It lies 1.34 dB below the 1-dB input of fast_hot and 1.86 dB
 above the 1-dB input of fast_cold, so the design target of 2 dB above each
 fast corner's 1-dB input is not met.
 
@@ -190,10 +190,10 @@ command (the buffer's input edge) to the last entry into the 1 dB band
 around the gain of a run that is enabled throughout, both read at the same
 time step.
 
-The power-down current is the supply and IREF current with PD high, held at
-85 C at slow_hot and fast_hot, where the specification holds it. It is
-0.038 uA at slow_hot and 1.23 uA at fast_hot (supply bench, CI run of
-commit 127ac14 on the extracted core). It is the off-leakage of the PMOS
+The power-down current is the supply and IREF current at the powered-down
+operating point, held at 85 C at slow_hot and fast_hot, where the
+specification holds it. It is 0.019 uA at slow_hot and 1.23 uA at fast_hot
+(supply bench, CI run of commit 84db7dd on the extracted core). It is the off-leakage of the PMOS
 series switches, which carry the IREF pin's voltage in power-down. They are
 drawn as 8, 10 and 20 fingers of 10 um at L = 0.13 um, 380 um in all, the
 finger width at which tables/switch_mos.md is made. That table's 3.25 nA/um
@@ -204,7 +204,7 @@ iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
 
 ==================  ==================  =============================  =============================  =========  =============================  =============================
 Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
@@ -214,21 +214,21 @@ s21_band            >= 7 dB             17.54                          14       
 s11_band            <= -7 dB            -11.62                         -10.06                         -10.7      -12.47                         -13.11
 s22_band            <= -5 dB            -8.978                         -8.959                         -9.623     -8.355                         -9.006
 mu                  >= 1                1.053                          1.048                          1.049      1.058                          1.058
-op1db               >= 4 dBm            7.467                          5.043                          6.233      8.677                          8.76
-vce_peak            <= 1.6 V            1.328                          1.112                          1.173      1.492                          1.53
-startup             <= 1 mV             0.0008                         6.521e-05                      0.0003106  0.002113                       0.002013
-wakeup              <= 50 ns            5.296                          6.037                          6.889      3.926                          4.593
-pd_current          <= 2 uA                                            0.03822                                   1.23
+op1db               >= 4 dBm            7.481                          5.053                          6.251      8.672                          8.773
+vce_peak            <= 1.6 V            1.328                          1.112                          1.173      1.491                          1.529
+startup             <= 1 mV             0.0007995                      6.518e-05                      0.0003102  0.002111                       0.002012
+wakeup              <= 50 ns            5.296                          6                              6.889      3.926                          4.556
+pd_current          <= 2 uA                                            0.01925                                   1.231
 quiescent           <= 60 mW            54.05
-function_typical    >= 10 dB            18.2
-function            >= 10 dB            18.2                           14.85                          17.93      17.62                          20.88
-model_gain          <= 0.5 dB           0.05562                        0.009999                       0.07806    0.01635                        0.1129
+function_typical    >= 10 dB            18.37
+function            >= 10 dB            18.37                          15.05                          18.13      17.77                          21.02
+model_gain          <= 0.5 dB           0.05637                        0.009511                       0.07856    0.01667                        0.1136
 s21_27g_mismatch    >= 10 dB                                           14.75 to 15.33 over 8 samples
-op1db_mismatch      >= 4 dBm                                           4.749 to 5.125 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                     1.486 to 1.496 over 8 samples  1.518 to 1.535 over 8 samples
+op1db_mismatch      >= 4 dBm                                           4.758 to 5.134 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                     1.484 to 1.494 over 8 samples  1.517 to 1.534 over 8 samples
 quiescent_mismatch  <= 60 mW            51.97 to 56.43 over 8 samples
-pae                 >= 12 % (stretch)   8.579
-op1db_stretch       >= 7 dBm (stretch)  7.467
+pae                 >= 12 % (stretch)   8.62
+op1db_stretch       >= 7 dBm (stretch)  7.481
 ==================  ==================  =============================  =============================  =========  =============================  =============================
 
 .. characteristics end
@@ -242,15 +242,15 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
 
 ==================  =========  =======  ========  =========  =============================  =============================
 Row                 Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
 ==================  =========  =======  ========  =========  =============================  =============================
-vce1_peak           <= 1.6 V   1.181    1.047     1.043      1.336                          1.301
-vce2_peak           <= 1.6 V   1.349    1.155     1.181      1.534                          1.523
-vce1_peak_mismatch  <= 1.6 V                                 1.322 to 1.355 over 8 samples  1.291 to 1.314 over 8 samples
-vce2_peak_mismatch  <= 1.6 V                                 1.532 to 1.541 over 8 samples  1.516 to 1.527 over 8 samples
+vce1_peak           <= 1.6 V   1.181    1.048     1.043      1.336                          1.302
+vce2_peak           <= 1.6 V   1.35     1.155     1.182      1.535                          1.524
+vce1_peak_mismatch  <= 1.6 V                                 1.322 to 1.356 over 8 samples  1.291 to 1.315 over 8 samples
+vce2_peak_mismatch  <= 1.6 V                                 1.532 to 1.541 over 8 samples  1.517 to 1.528 over 8 samples
 mirror_peaking      <= 1.2     1.012    1.007     1          1.012                          1.084
 iref_headroom       >= 0.15 V  0.3253   0.2354    0.1592     0.5042                         0.4204
 ==================  =========  =======  ========  =========  =============================  =============================
@@ -307,16 +307,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.30   10.51       1.364  2.305     0.45      39.7     0.056            5.30                    5.33
-slow_hot   15.00   9.06        1.167  2.599     0.45      37.7     0.010            6.04                    6.07
-slow_cold  18.05   8.75        1.515  2.985     0.48      36.6     0.078            6.89                    6.93
-fast_hot   17.72   13.04       1.114  1.706     0.42      42.1     0.016            3.93                    3.93
-fast_cold  20.96   11.65       1.477  2.011     0.45      41.7     0.113            4.59                    4.59
+typical    18.31   10.49       1.373  2.305     0.45      39.7     0.056            5.30                    5.33
+slow_hot   15.01   9.08        1.164  2.599     0.45      37.7     0.010            6.04                    6.07
+slow_cold  18.07   8.74        1.518  2.985     0.48      36.6     0.079            6.89                    6.93
+fast_hot   17.73   12.99       1.123  1.706     0.42      42.1     0.017            3.93                    3.93
+fast_cold  20.97   11.61       1.496  1.994     0.45      41.7     0.114            4.56                    4.56
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -380,16 +380,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit 127ac14 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.44           4.87           8.93           10.82          26.19          32.08
-slow_hot   4.26           4.69           8.51           9.77           24.83          27.86
-slow_cold  4.10           4.42           8.21           9.49           24.18          28.37
-fast_hot   4.71           5.35           9.50           12.55          27.73          36.02
-fast_cold  4.66           5.00           9.37           11.76          27.53          35.39
+typical    4.44           4.86           8.93           10.82          26.19          32.09
+slow_hot   4.26           4.69           8.51           9.77           24.83          27.87
+slow_cold  4.10           4.42           8.21           9.49           24.18          28.38
+fast_hot   4.71           5.34           9.50           12.53          27.73          36.00
+fast_cold  4.66           4.99           9.37           11.75          27.53          35.41
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end

@@ -348,11 +348,12 @@ The resized design departs from the plan in one place. The plan's target of
      - The wakeup bench powered down for 25 ns, so the bypass fault at
        100 pF woke in 16 to 23 ns and went uncaught.
      - likely to pass a slip
-     - PD is held 1 us with the tone off before the enable, and the model
-       bench's wake-up run does the same.
-     - wakeup: 7.37 to 10.30 ns over the corners; the bypass fault wakes
-       in 51.9 to 76.3 ns and fails the row at every corner (CI run of
-       commit 0b72291). The run goes on 100 ns past the enable, because
+     - The wake-up runs of the wakeup bench and the model bench start from
+       the powered-down operating point, which every bias and bypass node
+       has reached.
+     - wakeup: 3.93 to 6.89 ns over the corners; the bypass fault wakes
+       in 49.4 to 71.0 ns and fails the row at four corners (CI run of
+       commit 84db7dd). The run goes on 80 ns past the enable, because
        signoff counts a band never entered as no value, which catches no
        fault
    * - AR6
@@ -371,15 +372,12 @@ The resized design departs from the plan in one place. The plan's target of
    * - AR7
      - CI took 62 to 65 minutes on 8 cores against its 30-minute aim.
      - weakens margin (CI time)
-     - Idles run with the tone off under a 250 ps TMAX, the model bench's
-       staircase starts enabled with 1.25 ns steps, and the bypass fault
-       is caught on the wakeup bench.
-     - CI wall time in README.md: 34.2 minutes for the CI run of commit
-       0b72291, of which the bypass fault's wake-up runs took most of the
-       12.5 minutes of faults, still over the 30-minute aim. The CI run of
-       commit b20f93d, with the collector peak's seeds at fast_cold added
-       and two other runs sharing the machine for its first 53 minutes,
-       took 121.2 minutes and 549 CPU-minutes
+     - Trapezoidal integration at 1 ps, staircases no longer than the
+       figures need, operating points in place of idles, and each fault
+       on the shortest bench that catches it
+       (doc/notes/signoff-cost.md).
+     - CI run of commit 84db7dd in README.md: 15.3 minutes and 72.4
+       CPU-minutes on 8 cores, and 45.1 minutes on 2 cores
 
 5. Collector limits and drive
 -----------------------------

@@ -62,7 +62,7 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit 127ac14 on a clean
+`signoff run signoff/clevra.toml`, the CI run of commit 84db7dd on a clean
 clone, at the five corners, with 8 fixed mismatch seeds at the corners where
 each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot and
 fast_cold for the collector peaks, typical for the quiescent power). The
@@ -85,30 +85,30 @@ limit. The datasheet gives every corner.
 | s11_band | <= -7 dB | -11.62 dB | -10.06 dB (slow_hot) | 3.06 dB | met |
 | s22_band | <= -5 dB | -8.98 dB | -8.35 dB (fast_hot) | 3.35 dB | met |
 | mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
-| op1db | >= 4 dBm | 7.47 dBm | 5.04 dBm (slow_hot) | 1.04 dB | met |
-| vce_peak | <= 1.6 V | 1.328 V | 1.530 V (fast_cold) | 70 mV | met |
+| op1db | >= 4 dBm | 7.48 dBm | 5.05 dBm (slow_hot) | 1.05 dB | met |
+| vce_peak | <= 1.6 V | 1.328 V | 1.529 V (fast_cold) | 71 mV | met |
 | startup | <= 1 mV | 0.0008 mV | 0.0021 mV (fast_hot) | 1.0 mV | met |
 | wakeup | <= 50 ns | 5.30 ns | 6.89 ns (slow_cold) | 43.1 ns | met |
-| pd_current | <= 2 uA | held at 85 C only | 1.230 uA (fast_hot) | 0.77 uA | met |
+| pd_current | <= 2 uA | held at 85 C only | 1.231 uA (fast_hot) | 0.77 uA | met |
 | quiescent | <= 60 mW | 54.0 mW | 54.0 mW (typical) | 6.0 mW | met |
-| function_typical | >= 10 dB | 18.20 dB | 18.20 dB (typical) | 8.20 dB | met |
-| function | >= 10 dB | 18.20 dB | 14.85 dB (slow_hot) | 4.85 dB | met |
-| model_gain | <= 0.5 dB | 0.056 dB | 0.113 dB (fast_cold) | 0.39 dB | met |
+| function_typical | >= 10 dB | 18.37 dB | 18.37 dB (typical) | 8.37 dB | met |
+| function | >= 10 dB | 18.37 dB | 15.05 dB (slow_hot) | 5.05 dB | met |
+| model_gain | <= 0.5 dB | 0.056 dB | 0.114 dB (fast_cold) | 0.39 dB | met |
 | s21_27g_mismatch | >= 10 dB | held at slow_hot | 14.75 dB (slow_hot, sample 6) | 4.75 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.75 dBm (slow_hot, sample 6) | 0.75 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.535 V (fast_cold, sample 3) | 65 mV | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.76 dBm (slow_hot, sample 6) | 0.76 dB | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.534 V (fast_cold, sample 3) | 66 mV | met |
 | quiescent_mismatch | <= 60 mW | 52.0 to 56.4 mW | 56.4 mW (sample 5) | 3.6 mW | met |
 | pae (stretch) | >= 12 % | 8.6 % | 8.6 % (typical) | -3.4 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.47 dBm | 7.47 dBm (typical) | 0.47 dB | met, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.48 dBm | 7.48 dBm (typical) | 0.48 dB | met, gates nothing |
 | vce1_peak (project) | <= 1.6 V | 1.181 V | 1.336 V (fast_hot) | 264 mV | met |
-| vce2_peak (project) | <= 1.6 V | 1.349 V | 1.534 V (fast_hot) | 66 mV | met |
-| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.355 V (fast_hot, sample 5) | 245 mV | met |
-| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.541 V (fast_hot, sample 8) | 59 mV | met |
+| vce2_peak (project) | <= 1.6 V | 1.350 V | 1.535 V (fast_hot) | 65 mV | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.356 V (fast_hot, sample 5) | 244 mV | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.541 V (fast_hot, sample 7) | 59 mV | met |
 | mirror_peaking (project) | <= 1.2 | 1.012 | 1.084 (fast_cold) | 0.116 | met |
 | iref_headroom (project) | >= 0.15 V | 0.325 V | 0.159 V (slow_cold) | 9 mV | met |
 
 The slow_hot corner sets the margin of most rows, because its gain is 3.3 dB
-below typical. OP1dB there is 5.04 dBm nominal and 4.75 to 5.13 dBm over the
+below typical. OP1dB there is 5.05 dBm nominal and 4.76 to 5.13 dBm over the
 8 seeds, with stage 1 on 2 reference units and both drivers enlarged for it
 (doc/notes/slow-hot-op1db-mismatch.md), so the plan's targets of 5 dBm
 nominal and 4.5 dBm on every seed are met. They were missed, at 4.87 dBm
@@ -117,21 +117,22 @@ connections (doc/notes/switch-finger-table.md), which left the 50 mV drop
 of the old switches out of the IREF path. The
 output collector peaks highest at fast_cold, where the drop resistor at VO
 and the output stage's VCC feed and VO strap, simulated in clevra_pa, keep
-it 70 mV under its limit (doc/notes/output-choke-winding.md). Over the seeds
-it peaks at 1.486 to 1.496 V at fast_hot and 1.518 to 1.535 V at fast_cold,
+it 71 mV under its limit (doc/notes/output-choke-winding.md). Over the seeds
+it peaks at 1.484 to 1.494 V at fast_hot and 1.517 to 1.534 V at fast_cold,
 so every collector meets the plan's 1.56 V target on every seed. The
 quiescent power over mismatch is 52.0 to 56.4 mW, inside the plan's 57 mW
 target on each of the 8 fixed seeds, against 51.0 to 57.8 mW in the CI run
 of commit f9e827b. The seeds are the same, but the extracted netlist that
 their draws fall on changed with the switches, so part of that move is a new
-draw rather than the design. The wake-up is timed from the PD
-command, the buffer's input edge, to the last entry into the 1 dB band
-around the gain before PD was asserted, after 1 us of power-down with the
-tone off, and the run goes on 100 ns after the enable. The model's gain
-error is the worst difference on drive steps that the fit did not see, from
-small signal to the transistors' 1-dB input. The 27 GHz transients run in
-0.5 ps steps, where OP1dB and the collector peak agree with 0.25 ps
-(doc/notes/transient-step.md).
+draw rather than the design. The wake-up is timed from the PD command, the buffer's input edge, to the
+last entry into the 1 dB band around the gain of a run enabled throughout.
+The wake-up run starts from the powered-down operating point, which stands
+for a power-down long enough for every bias and bypass node to settle, and
+goes on 80 ns after the enable. The model's gain error is the worst
+difference on drive steps that the fit did not see, from small signal to
+the transistors' 1-dB input. The sign-off integrates by trap, and the
+27 GHz transients that read a gain or a peak step at 1 ps, where trap
+agrees with gear at 0.25 ps within 0.02 dB (doc/notes/transient-step.md).
 
 BVCEO binds every npn13G2, so the project's own rows vce1_peak and
 vce2_peak hold each driver's collector, read against its own emitter port
@@ -140,7 +141,7 @@ do so over the 8 seeds of both fast corners. The drivers' choke supply VD is
 fed through a 12.5 ohm rppd, which holds its value over temperature, and
 half of its capacitors are undamped, so that the chokes keep their 27 GHz
 ground behind it (doc/notes/driver-collector-peak.md). In the CI run, on the
-extracted core, stage 2 peaks at 1.534 V at fast_hot and 1.523 V at
+extracted core, stage 2 peaks at 1.535 V at fast_hot and 1.524 V at
 fast_cold, and over the seeds of both every collector stays within 1.541 V,
 inside the plan's 1.56 V target
 (doc/attempts/driver-collector-drop.md).
@@ -153,12 +154,13 @@ which the first collector reaches 1.6 V against its emitter
 (ilc1_limit_ma to ilc3_limit_ma). A corner at which no collector reaches
 1.6 V prints vce_limit_found = 0 and the top of its drive (pin_top_dbm).
 The datasheet's input rating is the least of these inputs over the
-corners. In the CI run the output collector at fast_cold reaches 1.6 V
-first, at -9.40 dBm, 1.86 dB past that corner's 1-dB input, and stage 2 at
-fast_hot at -6.36 dBm, 1.67 dB past its own. No collector reaches 1.6 V up
-to 4 dBm at typical, slow_hot or slow_cold, where the drivers' current
-under drive lowers VD. The rating of -9.40 dBm misses its target of 2 dB
-above both fast corners' 1-dB inputs (-6.03 dBm), and three recorded
+corners. In the CI run stage 2 at fast_cold reaches 1.6 V first, at
+-9.39 dBm, 1.85 dB past that corner's 1-dB input, with the output collector
+0.02 dB later, and stage 2 at fast_hot at -6.39 dBm, 1.65 dB past its own.
+No collector reaches 1.6 V up to 4 dBm at typical, slow_hot or slow_cold,
+where the drivers' current under drive lowers VD. The rating of -9.39 dBm
+misses its target of 2 dB above both fast corners' 1-dB inputs (-6.05 dBm),
+and three recorded
 attempts with larger drops reached -8.25 dBm at most, each at a cost at
 slow_hot (doc/attempts/input-rating.md).
 
@@ -184,12 +186,23 @@ core. Four faults are planted, each a patch under tests/faults that the
 sign-off applies to a copy and, for the circuit faults, remakes the GDS
 from. Every one is caught.
 
-| Fault | Row that catches it | Figure with the fault |
-|---|---|---|
-| stage 3 series switch drawn as an NMOS | function_typical | burst gain -4.51 dB at typical |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | S21 7.28 to 12.26 dB, below 10 dB at 3 corners |
-| stage 2 bias bypass drawn at ten times its value | wakeup | wake-up 49.5 to 71.1 ns, above 50 ns at 4 corners |
-| one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | port E3 lacks one emitter |
+| Fault | Row that catches it | Runs | Figure with the fault |
+|---|---|---|---|
+| stage 3 series switch drawn as an NMOS | function_typical | 1 burst | burst gain -4.47 dB at typical |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 7.28 to 12.26 dB, below 10 dB at 3 corners |
+| stage 2 bias bypass drawn at ten times its value | wakeup | 5 wakeup | wake-up 49.4 to 71.0 ns, above 50 ns at 4 corners |
+| one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | none | port E3 lacks one emitter |
+
+Each circuit fault is caught by the row of least CPU time that catches it.
+The NMOS switch leaves stage 3 unbiased, which the single burst run of
+function_typical shows. The feedback resistor moves only the small-signal
+gain: the burst run at typical reads 10.005 dB with it and passes, so the
+five AC runs of s21_27g catch it. The bypass moves only the wake-up, and the
+mirror bench, the one shorter bench that drives IREF2, finds no peak at
+IREF2 with it at typical. Those two checks are signoff sim runs on patched
+copies of commit 572420e with the benches of commit 84db7dd, on the
+extracted core, and the table's figures are those of the CI run of commit
+84db7dd.
 
 The feedback fault moves the model's fitted gain from 18.54 dB to 9.95 dB at
 typical (signoff sim of the model bench on a patched copy of commit 0b72291).
@@ -280,31 +293,54 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit 127ac14 on a clean clone, with an empty HOME, passed
-in 96.7 minutes of wall time and 492 CPU-minutes of user and system time
-(`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, alone on the
-machine for its first 66 minutes. The groups took the times below. The CPU
-minutes of each group are those of its ngspice, pytest and Magic
-processes, read from /proc every 3 s during the run, so they leave out the
-Python measurements and the set-up.
+The CI run of commit 84db7dd on a clean clone, with an empty HOME, passed
+in 15.3 minutes of wall time and 72.4 CPU-minutes of user and system time
+(`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, which one other
+simulation shared for its first six minutes. The same run on 2 of the cores
+(`taskset -c 0,1 bash .ci/run` on another clean clone, empty HOME) passed in
+45.1 minutes of wall time and 79.3 CPU-minutes. On a fresh
+clone with an empty HOME, `make` took 2.2 minutes of wall time and 6.6
+CPU-minutes, and `make check` is the CI run above.
 
-| Group | Wall (min) | CPU (min) | Runs |
-|---|---|---|---|
-| Set-up, tests, drawing and model | 3.9 | 2.5 in pytest | 348 tests |
-| signoff/clevra.toml, rows | 58.6 | 417 | 29 compress (198 CPU-min), 11 supply (60), 5 wakeup (60), 20 model (39), 5 burst (35), 5 startup (20), 12 sparam (3), 5 mirror (2) |
-| signoff/clevra.toml, faults | 31.9 | 59 | three faults, nearly all of it the bias bypass fault's five wake-up runs, two at a time |
-| signoff/clevra_core.toml | 2.3 | 3.0 | DRC, LVS, extraction, S21 at five corners and the strap fault |
+The tables below give where the time went, beside the CI runs of commit
+127ac14 (8 cores, its last 30 minutes shared with `make ruggedness`) and of
+commit 57618cb (8 cores, alone). The wall times of the groups come from the
+run's log. The CPU minutes of each group and bench are those of its
+processes, read from /proc every 2 s during the run, which miss the
+shortest of them, so they add up to 66.6 of the whole run's 72.4, which is
+that of /usr/bin/time. A bench's are those of its ngspice processes alone.
+The figures of 57618cb are its single-thread run times summed over each
+bench's runs.
 
-The 16 compress seeds of both fast corners serve the output's and both
-drivers' seeded rows at once, and the staircase past the 1-dB input added
-about 8 % to each compress run. The run is over the 150 CPU-minutes that a
-2-core machine allows, and a 2-core machine was not tried. During the
-faults the run shared the machine with `make ruggedness` of the same
-commit, four phase runs at a time. That `make ruggedness`, with its 2:1 and
-1.2:1 sweeps, took 41 minutes (`make ruggedness RUGGED_JOBS=4`).
-`make` on a fresh clone of commit f9e827b (empty HOME) took 13.0 minutes of
-wall time and 46.5 CPU-minutes, with the seven benches at typical side by
-side, and was not repeated on this commit.
+| Group | 57618cb wall (min) | 127ac14 wall (min) | 84db7dd wall (min) | 84db7dd CPU (min) | 84db7dd on 2 cores, wall (min) |
+|---|---|---|---|---|---|
+| Set-up, tests, drawing and model | | 3.9 | 2.1 | 2.1 | 2.3 |
+| signoff/clevra.toml, rows | | 58.6 | 7.8 | 55.6 | 32.5 |
+| signoff/clevra.toml, faults | 26.8 | 31.9 | 4.1 | 7.0 | 8.6 |
+| signoff/clevra_core.toml | | 2.3 | 1.2 | 1.9 | 1.7 |
+| Whole run | 69.7 | 96.7 | 15.3 | 72.4 | 45.1 |
+
+| Bench | Runs | 57618cb (CPU-min) | 127ac14 (CPU-min) | 84db7dd (CPU-min) |
+|---|---|---|---|---|
+| compress | 29 (21 at 57618cb) | 108 | 198 | 36.2 |
+| supply | 11 | 50 | 60 | 1.1 |
+| wakeup | 5 | 49 | 60 | 6.5 |
+| model | 5 | 38 | 39 | 5.7 |
+| burst | 5 | 29 | 35 | 2.0 |
+| startup | 5 | 17 | 20 | 1.2 |
+| sparam | 12 (18 at 57618cb) | 5 | 3 | 1.5 |
+| mirror | 5 (none at 57618cb) | | 2 | 1.3 |
+| bias bypass fault, wakeup | 5 | 43 | 51 | 5.5 |
+| feedback fault, sparam | 5 | | 1.1 | 0.6 |
+| NMOS switch fault, burst | 1 | | 6.8 | 0.4 |
+| signoff/clevra_core.toml, sparam | 5 | | | 0.7 |
+
+The benches keep every row, seed and corner. The sign-off integrates by
+trap, which lets the 27 GHz transients step at 1 ps in place of 0.5 ps, the
+compress staircase covers only the drive that its figures read, the supply
+bench reads two operating points, and the wake-up benches start from the
+powered-down operating point in place of a 1 us idle. Each bench's figures
+before and after, at every corner, are in doc/notes/signoff-cost.md.
 
 ## 6. Tree
 

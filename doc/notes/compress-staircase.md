@@ -49,3 +49,9 @@ a machine shared with other runs.
 | 1 ns steps to 4 dBm, 32.5 ns | c6a97ee | fast_hot | 456 s | 7:39 |
 | 0.5 ns steps to 4 dBm, 30.5 ns | 8a110e8 | fast_cold | 457 s | 7:39 |
 | 0.5 ns steps to 4 dBm, 30.5 ns | 8a110e8 | fast_hot | 378 s | 6:21 |
+
+The staircase has since been cut to what its figures read: -24 dBm, a 1 ns
+ramp to -14 dBm, 0.5 dB steps of 0.75 ns from -13.5 to -5 dBm, and the
+steps at 1 and 4 dBm, 16.5 ns at 1 ps under trapezoidal integration. Every
+corner's and seed's 1-dB input and the fast corners' first collector at
+1.6 V still fall between two steps 0.5 dB apart (doc/notes/signoff-cost.md).

@@ -66,3 +66,9 @@ slow wake-up is timed. On the resized design the bypass fault woke in 51.9
 to 76.3 ns over the five corners and failed the wakeup row at each, and the
 drawn core woke in 5.52 to 10.30 ns (CI run of commit 0b72291, extracted
 core).
+
+The 1 us idle has since given way to a run that starts from the
+powered-down operating point, which every node has reached by definition,
+and the tail after the enable is 80 ns. The bypass fault wakes there in
+49.4 to 71.0 ns and the drawn core's wake-up times are within one cycle of
+those after the 1 us idle (doc/notes/signoff-cost.md).
