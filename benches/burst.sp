@@ -22,8 +22,9 @@ Rgen   gen    rfin   50
 Rload  rfout  0      50
 
 * The wake-up before the burst runs in steps of up to 100 ps. A truncation
-* error tolerance of 1 in place of 7 keeps the steps under 1 ps wherever the
-* tone is on, where at 7 they grew to 1.5 ps and read the gain 0.05 dB low.
+* error tolerance of 1 in place of 7 keeps the steps near 0.7 ps, 1.3 ps at
+* most, wherever the tone is on, where at 7 they averaged 1.5 ps and read the
+* gain 0.05 dB low.
 .control
 save v(gen) v(rfout) v(pd)
 option trtol=1

@@ -11,8 +11,7 @@ Clevra quiescent and power-down supply
 * ----------------------------------------------------------------------------
 * Both figures are operating points, enabled and then powered down, so that
 * the power-down current is the settled leakage rather than a transient's
-* average. The second point starts from the first, because HBT self-heating
-* stalls the operating point at zero current when it starts from nothing.
+* average.
 Vsup   vsup   0  {vdd}
 Vpdsel pdsel  0  0
 Bpdin  pdin   0  V = v(vsup)*v(pdsel)
