@@ -300,7 +300,10 @@ simulation shared for its first six minutes. The same run on 2 of the cores
 (`taskset -c 0,1 bash .ci/run` on another clean clone, empty HOME) passed in
 45.1 minutes of wall time and 79.3 CPU-minutes. On a fresh
 clone with an empty HOME, `make` took 2.2 minutes of wall time and 6.6
-CPU-minutes, and `make check` is the CI run above.
+CPU-minutes, and `make check` is the CI run above. The CI run of commit
+c6bf5a2, which changes only two comments in benches/, passed on a clean
+clone in 15.9 minutes and 77.6 CPU-minutes on 8 cores, alone on the machine,
+and its sign-off values equal those of 84db7dd in every row.
 
 The tables below give where the time went, beside the CI runs of commit
 127ac14 (8 cores, its last 30 minutes shared with `make ruggedness`) and of
