@@ -4,7 +4,8 @@ Clevra IREF pin impedance, 10 MHz to 200 GHz
 * ============================================================================
 
 .include ../spice/clevra_pa.sp
-.include fixture.sp
+.include tile.sp
+.include references.sp
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -14,45 +15,79 @@ Vpdin  pdin   0  0
 Rgen   rfin   0  50
 Rload  rfout  0  50
 
+* ----------------------------------------------------------------------------
+* Two sources for each pin
+* ----------------------------------------------------------------------------
+* The fixture's mirrors, and the least capacitive 1:1 kit mirror that keeps
+* 0.15 V of compliance at slow_cold (tables/source_mos.md). The control block
+* connects one set at a time through its resistors, 10 mohm closed and 1 Gohm
+* open, and turns the other set's masters off.
+Vfixon    fixon    0  1
+Vsmallon  smallon  0  0
+Xfix1     fix1     fixon    vcc  tile_mirror i={iref1} w=2000u l=1u ng=200
+Xfix2     fix2     fixon    vcc  tile_mirror i={iref2} w=2000u l=1u ng=200
+Xfix3     fix3     fixon    vcc  tile_mirror i={iref3} w=4000u l=1u ng=400
+Xsmall1   small1   smallon  vcc  tile_mirror i={iref1} w=900u  l=0.6u ng=90
+Xsmall2   small2   smallon  vcc  tile_mirror i={iref2} w=900u  l=0.6u ng=90
+Xsmall3   small3   smallon  vcc  tile_mirror i={iref3} w=1700u l=0.6u ng=170
+Rfix1     fix1     mir1  10m
+Rfix2     fix2     mir2  10m
+Rfix3     fix3     mir3  10m
+Rsmall1   small1   mir1  1G
+Rsmall2   small2   mir2  1G
+Rsmall3   small3   mir3  1G
+
 * test currents into the pins, one at a time
 Iac1   0  iref1  dc 0 ac 0
 Iac2   0  iref2  dc 0 ac 0
 Iac3   0  iref3  dc 0 ac 0
 
 .control
-op
-
-* A failed operating point leaves its plot empty. The run exits here, so
-* that the sweeps, which solve the same point again, write no data.
-set op_failed
-if length(v(iref1)) = 1
-  unset op_failed
-end
-if $?op_failed
-  echo "mirror: the operating point failed"
-  quit 1
-end
-
-* one sweep a pin
 * Each sweep must make a plot of its own, because a failed one would leave
-* the previous pin's plot current and its vector would be read twice.
-foreach pin 1 2 3
-  alter iac$pin acmag=1
-  ac dec 40 10meg 200g
-  strcmp missed $curplot ac$pin
-  if $missed <> 0
-    echo "mirror: the sweep of IREF$pin failed"
-    quit 1
-  end
-  let z$pin = mag(v(iref$pin))
-  alter iac$pin acmag=0
-end
-
-* the three pins side by side, on the last sweep's frequencies
-let z1 = ac1.z1
-let z2 = ac2.z2
+* the previous pin's plot current and its vector would be read twice. A
+* failed operating point leaves its plot empty, and the run exits there.
 set wr_singlescale
 set wr_vecnames
-wrdata mirror.dat z1 z2 z3
+let run = 0
+foreach source fixture small
+  op
+  set op_failed
+  if length(v(iref1)) = 1
+    unset op_failed
+  end
+  if $?op_failed
+    echo "mirror: the operating point with the $source sources failed"
+    quit 1
+  end
+  foreach pin 1 2 3
+    let run = run + 1
+    alter iac$pin acmag=1
+    ac dec 40 10meg 200g
+    set expected = "ac$&run"
+    strcmp missed $curplot $expected
+    if $missed <> 0
+      echo "mirror: the sweep of IREF$pin with the $source sources failed"
+      quit 1
+    end
+    let {$source}_z$pin = mag(v(iref$pin))
+    alter iac$pin acmag=0
+  end
+
+  * the other set of sources
+  foreach pin 1 2 3
+    alter rfix$pin resistance = 1e9
+    alter rsmall$pin resistance = 1e-2
+  end
+  alter vfixon dc = 0
+  alter vsmallon dc = 1
+end
+
+* every pin and source side by side, on the last sweep's frequencies
+let fixture_z1 = ac1.fixture_z1
+let fixture_z2 = ac2.fixture_z2
+let fixture_z3 = ac3.fixture_z3
+let small_z1   = ac4.small_z1
+let small_z2   = ac5.small_z2
+wrdata mirror.dat fixture_z1 fixture_z2 fixture_z3 small_z1 small_z2 small_z3
 .endc
 .end

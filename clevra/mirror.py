@@ -14,7 +14,8 @@ from clevra.waveform import MeasurementError, main, read_table
 # ----------------------------------------------------------------------------
 
 PINS          = (1, 2, 3)
-HIGHEST_START = 20e6                 # Hz, so that the first point reads the mirror's low-frequency value
+SOURCES       = ("fixture", "small")  # the fixture's mirrors and the least capacitive ones
+BAND          = (10e6, 1e9)          # Hz, where the mid-band minimum is taken
 STOP          = 200e9                # Hz
 SLACK         = 1e-6                 # relative, for rounding in the data file
 
@@ -51,8 +52,8 @@ def read_impedances(path):
     # Coverage
     if frequency[0] <= 0:
         raise MeasurementError(f"{path} starts at {frequency[0]:g} Hz, not on a logarithmic sweep")
-    if frequency[0] > HIGHEST_START * (1 + SLACK):
-        raise MeasurementError(f"{path} starts at {frequency[0] / 1e6:g} MHz, above {HIGHEST_START / 1e6:g} MHz")
+    if frequency[0] > BAND[0] * (1 + SLACK):
+        raise MeasurementError(f"{path} starts at {frequency[0] / 1e6:g} MHz, above {BAND[0] / 1e6:g} MHz")
     if frequency[-1] < STOP * (1 - SLACK):
         raise MeasurementError(f"{path} stops at {frequency[-1] / 1e9:g} GHz, short of {STOP / 1e9:g} GHz")
     step = float((frequency[1:] / frequency[:-1]).max())
@@ -60,13 +61,14 @@ def read_impedances(path):
         raise MeasurementError(f"{path} has a step of {step:.4g} times in frequency, coarser than 40 points a decade")
 
     magnitudes = {}
-    for pin in PINS:
-        magnitude = table.vector(f"z{pin}")
-        if (magnitude <= 0).any():
-            line = int(np.argmax(magnitude <= 0))
-            raise MeasurementError(f"{path} holds |Z| of IREF{pin} as {magnitude[line]:g} ohm "
-                                   f"at {frequency[line] / 1e9:g} GHz, not above zero")
-        magnitudes[pin] = magnitude
+    for source in SOURCES:
+        for pin in PINS:
+            magnitude = table.vector(f"{source}_z{pin}")
+            if (magnitude <= 0).any():
+                line = int(np.argmax(magnitude <= 0))
+                raise MeasurementError(f"{path} holds |Z| of IREF{pin} with the {source} sources as "
+                                       f"{magnitude[line]:g} ohm at {frequency[line] / 1e9:g} GHz, not above zero")
+            magnitudes[source, pin] = magnitude
     return frequency, magnitudes
 
 
@@ -75,20 +77,32 @@ def read_impedances(path):
 # ----------------------------------------------------------------------------
 
 def peaking(frequency, magnitude):
+    """The mid-band minimum, and the highest |Z| of the sweep over it with its frequency.
+
+    The 10 MHz point carries the references' self-heating, which sits above
+    the mid-band value, so the minimum over the band is the reference."""
+    band = (frequency >= BAND[0] * (1 - SLACK)) & (frequency <= BAND[1] * (1 + SLACK))
+    floor = float(magnitude[band].min())
     peak = int(np.argmax(magnitude))
-    return magnitude[0], magnitude[peak] / magnitude[0], frequency[peak]
+    return floor, magnitude[peak] / floor, frequency[peak]
 
 
 def measure(folder):
     check_run(folder / "run.log")
     frequency, magnitudes = read_impedances(folder / "mirror.dat")
 
-    figures, ratios = {}, []
-    for pin in PINS:
-        low, ratio, peak = peaking(frequency, magnitudes[pin])
-        figures |= {f"z{pin}_low_ohm": low, f"z{pin}_peak_ratio": ratio, f"z{pin}_peak_ghz": peak / 1e9}
-        ratios.append(ratio)
-    return figures | {"peak_ratio": max(ratios)}
+    figures = {}
+    for source in SOURCES:
+        ratios = []
+        for pin in PINS:
+            magnitude = magnitudes[source, pin]
+            floor, ratio, peak = peaking(frequency, magnitude)
+            name = f"{source}_z{pin}"
+            figures |= {f"{name}_low_ohm": magnitude[0], f"{name}_floor_ohm": floor,
+                        f"{name}_peak_ratio": ratio, f"{name}_peak_ghz": peak / 1e9}
+            ratios.append(ratio)
+        figures[f"{source}_peak_ratio"] = max(ratios)
+    return figures | {"peak_ratio": max(figures[f"{source}_peak_ratio"] for source in SOURCES)}
 
 
 if __name__ == "__main__":

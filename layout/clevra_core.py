@@ -28,19 +28,19 @@ DEVICES = {
     # cell            PCell   w        l        ng     schematic instance
     "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
     "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
-    "s1_bypass":    ("cmim",  18.20,   18.20,   None),  # X1.Xcvb
-    "s1_series":    ("pmos",  80.0,    0.13,    8),     # X1.Xsw
+    "s1_bypass":    ("cmim",  57.68,   57.68,   None),  # X1.Xcvb
+    "s1_series":    ("pmos",  90.0,    0.13,    9),     # X1.Xsw
     "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
     "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
     "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
     "s2_couple":    ("cmim",  2.54,    2.54,    None),  # X2.Xu*.Xcc
     "s2_bypass":    ("cmim",  57.70,   57.70,   None),  # X2.Xcvb1, X2.Xcvb2
-    "s2_series":    ("pmos",  100.0,   0.13,    10),    # X2.Xsw
+    "s2_series":    ("pmos",  90.0,    0.13,    9),     # X2.Xsw
     "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
     "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
     "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
-    "s3_bypass":    ("cmim",  36.46,   36.46,   None),  # X3.Xcvb
-    "s3_series":    ("pmos",  200.0,   0.13,    20),    # X3.Xsw
+    "s3_bypass":    ("cmim",  57.68,   57.68,   None),  # X3.Xcvb1..Xcvb6
+    "s3_series":    ("pmos",  170.0,   0.13,    17),    # X3.Xsw
     "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
     "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
     "in_trim":      ("cmim",  2.60,    2.60,    None),  # Xcin
@@ -154,7 +154,8 @@ COMB_BAR     = 8.0            # TopMetal2 bar of the VD and VCC combs along the 
 COMB_ARM     = 25.0           # width of each comb's TopMetal2 arms
 SUPPLY_STRAP = 2.8            # TopMetal1 straps at the supply resistor's ends
 RISER        = 4.0            # TopMetal1 from the supply resistor up to the 27 GHz capacitor
-BAND_Y       = 146.0          # RF band origin above the decoupling block
+BYPASS_ROW   = 130.0          # row of the stage 1 and 3 bias bypasses, above the decoupling block
+BAND_Y       = 208.0          # RF band origin above that row
 
 # output choke supply (band)
 # The drop resistor lies under the right half of the output stage, over the
@@ -591,9 +592,20 @@ TURN_UP   = 2.4           # stage 1's IREF line turns this far above its bias li
 
 BIAS = {
     # stage   switch x   bypass origins                    pin x
-    1:      (28.0,     [(20.6, 40.0)],                  34.0),
+    1:      (28.0,     [],                              34.0),
     2:      (183.0,    [(94.6, 28.1), (156.6, 28.1)],    191.0),
-    3:      (329.0,    [(OUTPUT_X + 10.0, 28.0)],       337.0),
+    3:      (329.0,    [],                              337.0),
+}
+
+# Bypasses of stages 1 and 3 in the row below the band: the decoupling
+# columns that each takes, the x of its tap from the bias line, and the x of
+# its bottom plates' strap up to the band's ground rail. The bypass of a loop
+# whose switch matches the pin's impedance sets no pole of the loop, so it can
+# sit this far from its switch.
+ROW_BYPASS = {
+    # stage   columns              tap x    ground strap x
+    1:      ((0,),                24.6,    112.0),
+    3:      ((1, 2, 3, 4, 5, 6),  478.5,   134.0),
 }
 
 # Bias pins on the bottom edge of the core: pad x and, for a pin that crosses
@@ -602,8 +614,8 @@ PINS = {
     # pin      pad x   track y   track width
     "PD":     (10.0,  None,     None),
     "IREF1":  (34.0,  None,     None),
-    "IREF2":  (46.0,  141.0,    1.5),
-    "IREF3":  (22.0,  136.5,    2.5),
+    "IREF2":  (46.0,  BAND_Y - 5.0,   1.5),
+    "IREF3":  (22.0,  BAND_Y - 9.5,   2.5),
 }
 
 
@@ -725,6 +737,12 @@ def bias(draw, stage, parts, ties, array_):
         draw.rect("m3", sx, min(bias_y, BYPASS_Y) - 0.5, sx + 2.6, max(bias_y, BYPASS_Y) + 0.5)
         taps.append(sx + 1.3)
         ground(draw, metal5[0] + 0.5, metal5[0] + 3.5, metal5[1] + 1.0)
+    if stage in ROW_BYPASS:
+        sx = ROW_BYPASS[stage][1]
+        draw.stack("m3", "tm1", sx, BYPASS_Y - 0.5, sx + 2.6, BYPASS_Y + 2.2)
+        draw.rect("tm1", sx, row_top(parts, stage) - BAND_Y, sx + 2.6, BYPASS_Y + 2.2)
+        draw.rect("m3", sx, min(bias_y, BYPASS_Y) - 0.5, sx + 2.6, max(bias_y, BYPASS_Y) + 0.5)
+        taps.append(sx + 1.3)
     draw.rect("m3", min(taps) - 1.0, bias_y - 1.0, max(taps) + 1.0, bias_y + 1.0)
 
     # IREF line from the references' collectors down to the source bus
@@ -748,6 +766,43 @@ def bias(draw, stage, parts, ties, array_):
                "strip": min(max(b[3] - b[1], 0.3) for b in strips)}
     return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4, "tie": strip[0] + 3.0,
             "line": bias_y, "fingers": fingers, "drop": drop}
+
+
+# ----------------------------------------------------------------------------
+# Bias bypass row
+# ----------------------------------------------------------------------------
+# The row sits on the decoupling block's columns. TopMetal1 joins each
+# stage's top plates along their upper edge, where its tap from the band
+# lands, and Metal5 joins the bottom plates and rises to the band's ground
+# rail.
+
+ROW_BAR = 6.0                 # height of the TopMetal1 bar over the top plates
+
+
+def row_place(column):
+    return DECAP_X + column * DECAP_PITCH + 0.6, BYPASS_ROW + 0.6
+
+
+def row_top(parts, stage):
+    """Top of the TopMetal1 bar over a stage's bypasses, in core coordinates."""
+    plate = parts[f"s{stage}_bypass"].moved(*row_place(0)).pads("tm1")[0]
+    return plate[3] + ROW_BAR
+
+
+def bypass_row(core, band, parts):
+    for stage, (columns, tap, strap) in ROW_BYPASS.items():
+        caps = [core.place(parts[f"s{stage}_bypass"], *row_place(column)) for column in columns]
+        plates = [cap.pads("tm1")[0] for cap in caps]
+        bottoms = [cap.pads("m5")[0] for cap in caps]
+        top = row_top(parts, stage)
+        left, right = min(plates[0][0], tap), max(plates[-1][2], tap + 2.6)
+        core.rect("tm1", left, top - ROW_BAR - 1.0, right, top)
+        for low, high in zip(bottoms, bottoms[1:]):
+            middle = (low[1] + low[3]) / 2
+            core.rect("m5", low[2] - 1.0, middle - 10.0, high[0] + 1.0, middle + 10.0)
+        bottom = next(box for box in bottoms if box[0] <= strap and strap + 3.0 <= box[2])
+        band.rect("m5", strap, bottom[3] - 1.0 - BAND_Y, strap + 3.0, GND_RAIL[1])
+        band.stack("m2", "m5", strap, GND_RAIL[0], strap + 3.0, GND_RAIL[1])
 
 
 # ----------------------------------------------------------------------------
@@ -1253,11 +1308,12 @@ def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
     return float(found.group(1))
 
 
-# The IREF pins carry what the tile's mirrors of benches/fixture.sp deliver.
-with open(os.path.join(ROOT, "benches", "fixture.sp")) as fixture:
-    FIXTURE = fixture.read()
-IREF  = {stage: 1e-3 * deck_value(FIXTURE, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$", f"iref{stage} in mA",
-                                  "benches/fixture.sp") for stage in (1, 2, 3)}   # A into each IREF pin
+# The IREF pins carry what the tile's mirrors of benches/references.sp deliver.
+with open(os.path.join(ROOT, "benches", "references.sp")) as references:
+    REFERENCES_DECK = references.read()
+IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$",
+                                  f"iref{stage} in mA", "benches/references.sp")
+         for stage in (1, 2, 3)}   # A into each IREF pin
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
 
 # Each stage's choke current (A), at the datasheet's input rating and at the
@@ -1644,6 +1700,7 @@ def build():
     damping(band, parts, stages[2])
     output_network(band, parts)
     supply = decoupling(core, parts)
+    bypass_row(core, band, parts)
     choke = choke_supply(band, core, parts, supply)
 
     # ground rails with their substrate ties, joined in the channel

@@ -43,14 +43,16 @@ Xu05  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xu06  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 
 * bias node bypass
-Xcvb    VB      GND                     cap_cmim w=18.20u l=18.20u $ 0.5 pF, charged in 0.3 ns from IREF
+Xcvb    VB      GND                     cap_cmim w=57.68u l=57.68u $ 5 pF, charged in 3.0 ns from IREF
 
 * power-down switches
 * The series switch closes the references' diode connection, so it carries
-* only the stage's base current and drops under 2 mV. Its width is set by the
-* mirror loop that it closes, which peaks at the IREF pin when it is narrower.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=80u l=0.13u ng=8
-+ as=1.82e-11 ad=1.52e-11 ps=103.6u pd=83.04u                  $ 48 ohm at ss -20 C, 10 um rows
+* only the stage's base current and drops under 2 mV. It sits in the mirror's
+* loop, and its resistance is held near the IREF pin's own low-frequency
+* impedance, where its zero with the bypass cancels the bypass's pole and the
+* pin stays flat for any source capacitance (doc/notes/mirror-source-range.md).
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=90u l=0.13u ng=9
++ as=1.86e-11 ad=1.86e-11 ps=103.72u pd=103.72u                $ 43 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1

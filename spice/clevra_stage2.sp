@@ -55,10 +55,12 @@ Xcvb2   VB      GND                     cap_cmim w=57.70u l=57.70u
 
 * power-down switches
 * The series switch closes the references' diode connection, so it carries
-* only the stage's base current and drops under 2 mV. Its width is set by the
-* mirror loop that it closes, which peaks at the IREF pin when it is narrower.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=100u l=0.13u ng=10
-+ as=2.2e-11 ad=1.9e-11 ps=124.4u pd=103.8u                    $ 39 ohm at ss -20 C, 10 um rows
+* only the stage's base current and drops under 2 mV. It sits in the mirror's
+* loop, and its resistance is held near the IREF pin's own low-frequency
+* impedance, where its zero with the bypass cancels the bypass's pole and the
+* pin stays flat for any source capacitance (doc/notes/mirror-source-range.md).
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=90u l=0.13u ng=9
++ as=1.86e-11 ad=1.86e-11 ps=103.72u pd=103.72u                $ 43 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage2

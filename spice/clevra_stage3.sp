@@ -74,14 +74,22 @@ Xu35  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xu36  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 
 * bias node bypass
-Xcvb    VB      GND                     cap_cmim w=36.46u l=36.46u $ 2 pF, charged in 0.6 ns from IREF
+* The 30 pF is six of 5 pF, because cap_cmim stops at 8 pF.
+Xcvb1   VB      GND                     cap_cmim w=57.68u l=57.68u $ 5 pF, 30 pF charged in 9 ns from IREF
+Xcvb2   VB      GND                     cap_cmim w=57.68u l=57.68u
+Xcvb3   VB      GND                     cap_cmim w=57.68u l=57.68u
+Xcvb4   VB      GND                     cap_cmim w=57.68u l=57.68u
+Xcvb5   VB      GND                     cap_cmim w=57.68u l=57.68u
+Xcvb6   VB      GND                     cap_cmim w=57.68u l=57.68u
 
 * power-down switches
 * The series switch closes the references' diode connection, so it carries
-* only the stage's base current and drops under 2 mV. Its width is set by the
-* mirror loop that it closes, which peaks at the IREF pin when it is narrower.
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=200u l=0.13u ng=20
-+ as=4.1e-11 ad=3.8e-11 ps=228.2u pd=207.6u                    $ 19 ohm at ss -20 C, 10 um rows
+* only the stage's base current and drops under 2 mV. It sits in the mirror's
+* loop, and its resistance is held near the IREF pin's own low-frequency
+* impedance, where its zero with the bypass cancels the bypass's pole and the
+* pin stays flat for any source capacitance (doc/notes/mirror-source-range.md).
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=170u l=0.13u ng=17
++ as=3.38e-11 ad=3.38e-11 ps=186.76u pd=186.76u                $ 23 ohm at ss -20 C, 10 um rows
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage3
