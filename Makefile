@@ -7,7 +7,7 @@ VENV        := .venv
 PY          := $(VENV)/bin/python
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES     := sparam mirror compress startup wakeup supply burst model
+BENCHES     := sparam mirror compress startup wakeup wakeup_gated supply overvoltage burst enable model
 CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
@@ -76,13 +76,13 @@ model-records: venv model
 touchstone: venv
 	$(PY) -m clevra.touchstone build/signoff/clevra build/touchstone
 
-# Ruggedness into a mismatched load, not in CI
-# Each fast corner's compress run gives its 50 ohm 1-dB drive, its kit header
-# and the extracted core, on which clevra.ruggedness runs the eight phases two
-# at a time, at 2:1 VSWR and then at 1.2 and 1.1 until every collector of
-# every phase holds 1.6 V. A phase above 1.6 V is recorded, not an error; a
-# phase that was not measured ends the search and leaves the datasheet as it
-# was.
+# Input rating into a mismatched load, not in CI
+# Each fast corner's compress run gives its kit header, the extracted core,
+# its 1-dB input and its 50 ohm input rating. On these clevra.ruggedness runs
+# short drive staircases, RUGGED_JOBS at a time, into 50 ohm and into 1.2, 1.5
+# and 2:1 VSWR at eight phases, until each brackets the first collector at
+# 1.6 V. A load that is not bracketed, or a 50 ohm row more than 0.1 dB from
+# the compress runs' rating, fails the run and leaves the datasheet as it was.
 RUGGED_CORNERS := fast_hot fast_cold
 RUGGED_JOBS    ?= 2
 RUGGED_RUN      = make ruggedness run of commit $(shell git describe --always --dirty) on the extracted core

@@ -11,8 +11,11 @@
 * Reference currents
 * ----------------------------------------------------------------------------
 * Long for output resistance and wide for 0.15 V of compliance at slow_cold.
-* They run in power-down, as a tile's shared reference does.
-Vrefon  refon  0  1
+* They run in power-down, as a tile's shared reference does. A deck that sets
+* .param refgate = 1 after this file gates them with the PD pin instead, off
+* above three quarters of the supply and fully on below a quarter.
+.param refgate = 0
+Brefon  refon  0  V = 1 - {refgate}*min(1, max(0, 2*v(pd)/{vdd} - 0.5))
 Xref1   mir1   refon  vcc  tile_mirror i={iref1} w=2000u l=1u ng=200
 Xref2   mir2   refon  vcc  tile_mirror i={iref2} w=2000u l=1u ng=200
 Xref3   mir3   refon  vcc  tile_mirror i={iref3} w=4000u l=1u ng=400

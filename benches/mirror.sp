@@ -27,9 +27,9 @@ Vsmallon  smallon  0  0
 Xfix1     fix1     fixon    vcc  tile_mirror i={iref1} w=2000u l=1u ng=200
 Xfix2     fix2     fixon    vcc  tile_mirror i={iref2} w=2000u l=1u ng=200
 Xfix3     fix3     fixon    vcc  tile_mirror i={iref3} w=4000u l=1u ng=400
-Xsmall1   small1   smallon  vcc  tile_mirror i={iref1} w=900u  l=0.6u ng=90
-Xsmall2   small2   smallon  vcc  tile_mirror i={iref2} w=900u  l=0.6u ng=90
-Xsmall3   small3   smallon  vcc  tile_mirror i={iref3} w=1700u l=0.6u ng=170
+Xsmall1   small1   smallon  vcc  tile_mirror i={iref1} w=830u  l=0.6u ng=83
+Xsmall2   small2   smallon  vcc  tile_mirror i={iref2} w=830u  l=0.6u ng=83
+Xsmall3   small3   smallon  vcc  tile_mirror i={iref3} w=1660u l=0.6u ng=166
 Rfix1     fix1     mir1  10m
 Rfix2     fix2     mir2  10m
 Rfix3     fix3     mir3  10m

@@ -4,6 +4,7 @@
 
 import argparse
 import json
+import math
 import re
 import sys
 import textwrap
@@ -53,6 +54,13 @@ LIMIT_FIGURES  = ["pin_vce_limit_dbm", "vce_limit_stage", "vce_limit_past_db"]
 FAST_CORNERS   = ("fast_hot", "fast_cold")
 TARGET_PAST    = 2.0     # dB, rating above each fast corner's 1-dB input
 
+# The stated rating lies RATING_MARGIN below the least crossing, rounded down
+# to RATING_STEP, and the enable bench must have been driven there.
+RATING_MARGIN  = 0.1     # dB
+RATING_STEP    = 0.1     # dB
+DRIVE_SLACK    = 0.01    # dB between the enable bench's drive and the stated rating
+ENABLE_FIGURES = ["pin_dbm", "enable_peak_v", "enable_peak_stage"]
+
 
 # ----------------------------------------------------------------------------
 # Readers
@@ -97,10 +105,10 @@ def read_fits(root):
     return fits
 
 
-def read_printed(root, bench, names, log="run.log"):
+def read_printed(root, bench, names, log="run.log", corners=CORNERS):
     """Figures that a deck (run.log) or its post script (post.log) printed at each corner."""
     printed = {}
-    for corner in CORNERS:
+    for corner in corners:
         path = corner_folder(root, bench, corner) / log
         try:
             text = path.read_text(errors="replace")
@@ -219,6 +227,21 @@ def input_rating(printed):
     return bounds[corner][0], corner, bounds[corner][1]
 
 
+def stated_rating(crossing):
+    """The crossing less RATING_MARGIN, rounded down to RATING_STEP."""
+    return math.floor(round((crossing - RATING_MARGIN) / RATING_STEP, 6)) * RATING_STEP
+
+
+def enable_check(enable, stated):
+    """The worst collector across the enable, its stage and corner, from runs driven at the stated rating."""
+    for corner, found in enable.items():
+        if abs(found["pin_dbm"] - stated) > DRIVE_SLACK:
+            raise MeasurementError(f"the enable bench at {corner} was driven at {found['pin_dbm']:.2f} dBm, not at "
+                                   f"the stated input rating of {stated:.1f} dBm (drive_dbm in benches/enable.sp)")
+    corner = max(enable, key=lambda name: enable[name]["enable_peak_v"])
+    return enable[corner]["enable_peak_v"], enable[corner]["enable_peak_stage"], corner
+
+
 def rating_currents(root, rating):
     """Each choke's DC current (mA) at the rated input, at each corner."""
     currents = {}
@@ -229,8 +252,10 @@ def rating_currents(root, rating):
     return currents
 
 
-def rating_block(printed, found_rating, currents):
+def rating_block(printed, found_rating, currents, enable):
     rating, setter, reached = found_rating
+    stated = stated_rating(rating)
+    peak, stage, hottest = enable_check(enable, stated)
     headings = ["Corner", "1-dB input (dBm)", "First at 1.6 V", "Input (dBm)", "Past 1 dB (dB)"]
     headings += [f"{coil} at rating (mA)" for coil, _, _ in DC_COLUMNS]
     rows = []
@@ -257,7 +282,12 @@ def rating_block(printed, found_rating, currents):
                           for corner, margin in margins.items())
     verdict = (f"It lies {places}, so the design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input "
                f"is {'met' if met else 'not met'}.")
-    return f"{grid(headings, rows)}\n\n{textwrap.fill(f'{sentence} {verdict}', 76)}"
+    statement = (f"The datasheet states the rating as {stated:.1f} dBm, {RATING_MARGIN:g} dB below it and rounded down "
+                 f"to {RATING_STEP:g} dB, because a drive held at the rating heats the arrays for longer than a "
+                 f"step of the staircase does. Driven at {stated:.1f} dBm from a long power-down, every collector "
+                 f"stays within {peak:.4f} V across the enable, at most on C{stage:g} at {hottest} (enable bench at "
+                 f"{' and '.join(enable)}).")
+    return f"{grid(headings, rows)}\n\n{textwrap.fill(f'{sentence} {verdict}', 76)}\n\n{textwrap.fill(statement, 76)}"
 
 
 # ----------------------------------------------------------------------------
@@ -277,7 +307,8 @@ def replace_block(text, name, body, label, writer="clevra/characteristics.py", c
 def input_rating_block(root):
     printed = read_printed(root, "compress", RATING_FIGURES, "post.log")
     found_rating = input_rating(printed)
-    return rating_block(printed, found_rating, rating_currents(root, found_rating[0]))
+    enable = read_printed(root, "enable", ENABLE_FIGURES, "post.log", FAST_CORNERS)
+    return rating_block(printed, found_rating, rating_currents(root, found_rating[0]), enable)
 
 
 def block_writers(root):

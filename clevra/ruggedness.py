@@ -1,5 +1,5 @@
 # ============================================================================
-# ruggedness.py  --  collector peak into a mismatched load
+# ruggedness.py  --  input rating into a mismatched load
 # ============================================================================
 
 import argparse
@@ -16,44 +16,49 @@ from pathlib import Path
 import numpy as np
 
 from clevra import compress
-from clevra.characteristics import grid, replace_block
+from clevra.characteristics import FAST_CORNERS, TARGET_PAST, grid, replace_block, stated_rating
 from clevra.model import macro_text, simulate, spiceinit
 from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, dbm, fundamental,
-                             load_power, window_peak)
+                             window_peak)
 
 # ----------------------------------------------------------------------------
-# Sweep and limits
+# Loads, staircase and limits
 # ----------------------------------------------------------------------------
 
 ROOT    = Path(__file__).resolve().parent.parent
 DECK    = ROOT / "benches" / "ruggedness.sp"
 FIXTURE = ROOT / "benches" / "fixture.sp"
 
-# Each VSWR is 16 runs of 20 ns, about 40 minutes two at a time, so the grid
-# only brackets the 1.2 that the rise at 2:1, scaled with gamma, points to.
-CORNERS        = ("fast_hot", "fast_cold")
-PHASES         = tuple(range(0, 360, 45))   # degrees of gamma at RFOUT
-VSWR           = 2.0                        # design target
-RATING_GRID    = (1.2, 1.1)                 # tried below VSWR, largest first
-DESIGN_PEAK    = 1.6                        # V, collector-emitter
-RUN_END        = 20e-9                      # s, as the deck's tran
-SETTLED_CYCLES = 27                         # cycles a window, 1 ns
-SIMULTANEOUS   = 2                          # ngspice runs at once
+CORNERS      = FAST_CORNERS
+PHASES       = tuple(range(0, 360, 45))   # degrees of gamma at RFOUT
+MATCHED      = 1.0                        # VSWR of the 50 ohm load, one run a corner
+VSWRS        = (1.2, 1.5, 2.0)            # run in this order, each estimated from those below
+TARGET_VSWR  = 2.0                        # held at every phase at the 1-dB drive
+DESIGN_PEAK  = compress.VCE_LIMIT         # V, collector-emitter
+SIMULTANEOUS = 2                          # ngspice runs at once
 
-# Settling and load checks between the last two windows
-PEAK_DRIFT     = 1e-3                       # V
-POWER_DRIFT    = 0.01                       # dB
-GAMMA_ERROR    = 0.01                       # magnitude
-ANGLE_ERROR    = 1.0                        # degrees
+# The deck's staircase, on compress's grid of -13.5 + 0.5 k dBm
+GRID_START   = -13.5                      # dBm
+GRID_STEP    = 0.5                        # dB
+STEPS        = 6                          # a run
+BELOW        = 3                          # steps of a first run at or below its estimate
+RUN_END      = 5.8e-9                     # s, as the deck's tran
+FURTHER_RUNS = 3                          # most runs after the first that a staircase may take
+
+# Checks of each step and of the 50 ohm row
+STEP_ERROR   = 0.02                       # dB, input of a step from its grid value
+GAMMA_ERROR  = 0.01                       # magnitude
+ANGLE_ERROR  = 1.0                        # degrees
+MATCH_ERROR  = 0.1                        # dB, 50 ohm row against compress's input rating
 
 # Collectors by stage, each against its own emitter port, with their record fields
 STAGES  = {1: "vce1", 2: "vce2", 3: "vce"}
 PEAKS   = {1: "vce1_peak_v", 2: "vce2_peak_v", 3: "vce_peak_v"}
 
-VECTORS = ("src", "out", "iout", "far", *STAGES.values())
-FIELDS  = ("corner", "vswr", "phase_deg", "drive_dbm", "pin_dbm", "load_r_ohm", "load_x_ohm", "gamma_mag",
-           "gamma_deg", "pout_dbm", *PEAKS.values(), "worst_peak_v", "worst_stage", "peak_drift_mv",
-           "power_drift_db", "status")
+VECTORS = ("src", "out", "iout", *STAGES.values())
+FIELDS  = ("corner", "vswr", "phase_deg", "run", "grid_step", "pin_dbm", "gamma_mag", "gamma_deg",
+           *PEAKS.values(), "status")
+NUMBERS = ("pin_dbm", "gamma_mag", "gamma_deg", *PEAKS.values())
 
 
 # ----------------------------------------------------------------------------
@@ -69,7 +74,7 @@ def line_end(vswr):
     return RESISTANCE * vswr
 
 
-def nominal_gamma(phase, vswr=VSWR):
+def nominal_gamma(phase, vswr=TARGET_VSWR):
     return magnitude(vswr) * cmath.exp(1j * math.radians(phase))
 
 
@@ -85,147 +90,105 @@ def angle_difference(first, second):
     return (first - second + 180) % 360 - 180
 
 
-# ----------------------------------------------------------------------------
-# Collector peaks
-# ----------------------------------------------------------------------------
-
-def worst_collector(peaks):
-    """The stage of the highest peak, the lowest stage of equals, and that peak."""
-    stage = max(sorted(peaks), key=lambda number: peaks[number])
-    return stage, peaks[stage]
-
-
-def peak_fields(peaks):
-    """Record fields of each stage's collector peak and the worst of them."""
-    stage, peak = worst_collector(peaks)
-    fields = {PEAKS[number]: peaks[number] for number in STAGES}
-    fields.update(worst_peak_v=peak, worst_stage=stage)
-    return fields
-
-
-def checked_peaks(record, where):
-    """A measured record's collector peaks, every stage present and the worst agreeing with them."""
-    peaks = {}
-    for stage, name in PEAKS.items():
-        value = record.get(name)
-        if not isinstance(value, float) or not math.isfinite(value):
-            raise MeasurementError(f"{where} has no collector peak of stage {stage} ({name})")
-        peaks[stage] = value
-    stage, peak = record.get("worst_stage"), record.get("worst_peak_v")
-    if stage not in peaks or peak != peaks[stage] or peak != max(peaks.values()):
-        raise MeasurementError(f"{where} gives a worst collector peak that is not the highest of its stages")
-    return peaks
+def check_load(gamma, phase, vswr, where):
+    expected = nominal_gamma(phase, vswr)
+    angle = math.degrees(cmath.phase(gamma))
+    wrong = abs(abs(gamma) - abs(expected)) > GAMMA_ERROR
+    # A matched load has no angle to check.
+    if vswr > MATCHED:
+        wrong = wrong or abs(angle_difference(angle, phase)) > ANGLE_ERROR
+    if wrong:
+        raise MeasurementError(f"RFOUT sees gamma {abs(gamma):.4f} at {angle:.1f} degrees {where}, "
+                               f"not {abs(expected):.4f} at {phase} degrees")
 
 
 # ----------------------------------------------------------------------------
-# One phase
+# Staircase
 # ----------------------------------------------------------------------------
 
-def window_figures(time, signals, start, cycles, end_resistance):
-    stop = start + cycles / FREQUENCY
-    voltage = fundamental(time, signals["out"], start, cycles)
-    current = fundamental(time, signals["iout"], start, cycles)
-    if abs(current) <= 0:
-        raise MeasurementError(f"iout carries no 27 GHz tone from {start * 1e9:.3f} ns")
-    far = abs(fundamental(time, signals["far"], start, cycles))
-    if far <= 0:
-        raise MeasurementError(f"far carries no 27 GHz tone from {start * 1e9:.3f} ns")
-    return {
-        "pin_dbm":    dbm(available_power(abs(fundamental(time, signals["src"], start, cycles)))),
-        "load":       voltage / current,
-        "pout_dbm":   dbm(load_power(far, end_resistance)),
-        "peaks":      {stage: window_peak(time, signals[name], start, stop) for stage, name in STAGES.items()},
-    }
+def grid_input(index):
+    return GRID_START + GRID_STEP * index
 
 
-def measure_phase(table, phase, run_end=RUN_END, vswr=VSWR):
-    """Figures of the last settled nanosecond of one run, checked against the one before."""
+def first_step(estimate):
+    """Grid index of a first run's lowest step, BELOW steps at or under the estimate."""
+    return math.floor((estimate - GRID_START) / GRID_STEP + 1e-9) - (BELOW - 1)
+
+
+def measure_staircase(table, first, phase, vswr, run_end=RUN_END):
+    """Input, load and collector peaks of each step of one run, whose lowest step is grid index first."""
     time = table.require_scale("time")
     if time[-1] < run_end * (1 - 1e-6):
         raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, short of {run_end * 1e9:g} ns")
     signals = {name: table.vector(name) for name in VECTORS}
 
-    span = SETTLED_CYCLES / FREQUENCY
-    last = window_figures(time, signals, time[-1] - span, SETTLED_CYCLES, line_end(vswr))
-    before = window_figures(time, signals, time[-1] - 2 * span, SETTLED_CYCLES, line_end(vswr))
+    found = compress.find_steps(time, signals["src"])
+    if len(found) != STEPS:
+        raise MeasurementError(f"src holds {len(found)} constant-amplitude steps, not the deck's {STEPS}")
 
-    # Settling of every collector
-    for stage in STAGES:
-        drift = last["peaks"][stage] - before["peaks"][stage]
-        if abs(drift) > PEAK_DRIFT:
-            raise MeasurementError(f"the collector peak of stage {stage} moves by {drift * 1e3:.2f} mV over "
-                                   f"the last nanosecond, so the run has not settled")
-    stage, _ = worst_collector(last["peaks"])
-    peak_drift = last["peaks"][stage] - before["peaks"][stage]
-    power_drift = last["pout_dbm"] - before["pout_dbm"]
-    if abs(power_drift) > POWER_DRIFT:
-        raise MeasurementError(f"the output power moves by {power_drift:.3f} dB over the last nanosecond, "
-                               f"so the run has not settled")
-
-    # Load seen at RFOUT
-    gamma = reflection(last["load"])
-    expected = nominal_gamma(phase, vswr)
-    error = angle_difference(math.degrees(cmath.phase(gamma)), phase)
-    if abs(abs(gamma) - abs(expected)) > GAMMA_ERROR or abs(error) > ANGLE_ERROR:
-        raise MeasurementError(f"RFOUT sees gamma {abs(gamma):.4f} at {math.degrees(cmath.phase(gamma)):.1f} "
-                               f"degrees, not {abs(expected):.4f} at {phase} degrees")
-
-    return {
-        "phase_deg":      phase,
-        "pin_dbm":        last["pin_dbm"],
-        "load_r_ohm":     last["load"].real,
-        "load_x_ohm":     last["load"].imag,
-        "gamma_mag":      abs(gamma),
-        "gamma_deg":      math.degrees(cmath.phase(gamma)) % 360,
-        "pout_dbm":       last["pout_dbm"],
-        **peak_fields(last["peaks"]),
-        "peak_drift_mv":  peak_drift * 1e3,
-        "power_drift_db": power_drift,
-    }
-
-
-def worst(records):
-    """The measured record of the highest collector peak of any stage, the first of equals."""
-    measured = [record for record in records if record.get("status") == "measured"]
-    if not measured:
-        raise MeasurementError("no phase was measured")
-    for record in measured:
-        checked_peaks(record, f"{record.get('corner')} at {record.get('phase_deg')} degrees")
-    return max(measured, key=lambda record: record["worst_peak_v"])
-
-
-def vswr_steps(records, corners=CORNERS, phases=PHASES):
-    """Each VSWR run, largest first, with its worst phase and whether every collector of every phase held."""
-    swept, steps = {(corner, phase) for corner in corners for phase in phases}, []
-    for vswr in sorted({record["vswr"] for record in records}, reverse=True):
-        found = {}
-        for record in records:
-            if record["vswr"] != vswr:
-                continue
-            key = (record["corner"], record["phase_deg"])
-            if key not in swept:
-                raise MeasurementError(f"VSWR {vswr:g} has a record of {key[0]} at {key[1]} degrees, "
-                                       f"which is not in the sweep")
-            if key in found:
-                raise MeasurementError(f"VSWR {vswr:g} has two records of {key[0]} at {key[1]} degrees")
-            if record.get("status") == "measured":
-                checked_peaks(record, f"VSWR {vswr:g}, {key[0]} at {key[1]} degrees")
-            found[key] = record
-
-        # A phase that is missing or was not measured does not hold.
-        measured = [record for record in found.values() if record.get("status") == "measured"]
-        unmeasured = len(swept) - len(measured)
-        above = len(above_target(measured))
-        steps.append({"vswr": vswr, "worst": worst(measured) if measured else None, "above": above,
-                      "unmeasured": unmeasured, "phases": len(swept),
-                      "held": above == 0 and unmeasured == 0})
+    steps = []
+    for offset, (start, cycles) in enumerate(found):
+        stop = start + cycles / FREQUENCY
+        where = f"in the step at {start * 1e9:.3f} ns"
+        pin = dbm(available_power(abs(fundamental(time, signals["src"], start, cycles))))
+        if abs(pin - grid_input(first + offset)) > STEP_ERROR:
+            raise MeasurementError(f"the step at {start * 1e9:.3f} ns is driven at {pin:.3f} dBm, "
+                                   f"not at {grid_input(first + offset):.2f} dBm of the grid")
+        current = fundamental(time, signals["iout"], start, cycles)
+        if abs(current) <= 0:
+            raise MeasurementError(f"iout carries no 27 GHz tone {where}")
+        gamma = reflection(fundamental(time, signals["out"], start, cycles) / current)
+        check_load(gamma, phase, vswr, where)
+        step = {"grid_step": first + offset, "pin_dbm": pin, "gamma_mag": abs(gamma),
+                "gamma_deg": math.degrees(cmath.phase(gamma)) % 360}
+        for stage, name in STAGES.items():
+            step[PEAKS[stage]] = window_peak(time, signals[name], start, stop)
+        steps.append(step)
     return steps
 
 
-def load_rating(steps):
-    """The largest VSWR run at which every phase held, or None."""
-    held = [step["vswr"] for step in steps if step["held"]]
-    return max(held) if held else None
+def first_crossing(steps):
+    """The first collector at DESIGN_PEAK on a staircase, as its input and stage, or the side, -1 below
+    or +1 above the staircase, on which the crossing lies."""
+    ordered = sorted(steps, key=lambda step: step["grid_step"])
+    pin = np.array([step["pin_dbm"] for step in ordered])
+    if np.any(np.diff(pin) <= 0):
+        raise MeasurementError("the staircase's inputs do not rise with its grid steps")
+    found = {}
+    for stage, name in PEAKS.items():
+        point = compress.crossing(pin, np.array([step[name] for step in ordered]))
+        if point is None:
+            continue
+        if point[0] == 0:
+            return {"side": -1}
+        found[stage] = point[1]
+    if not found:
+        return {"side": 1}
+
+    # The lowest stage of equal inputs
+    stage = min(sorted(found), key=found.get)
+    return {"side": 0, "pin_dbm": found[stage], "stage": stage}
+
+
+def describe(corner, vswr, phase):
+    if vswr == MATCHED:
+        return f"{corner} into 50 ohm"
+    return f"{corner} at VSWR {vswr:g}, {phase} degrees"
+
+
+def crossing_of(steps, corner, vswr, phase):
+    """Input and stage of the first collector at DESIGN_PEAK, which the staircase must bracket."""
+    if not steps:
+        raise MeasurementError(f"{describe(corner, vswr, phase)} has no step")
+    found = first_crossing(steps)
+    low, high = min(step["pin_dbm"] for step in steps), max(step["pin_dbm"] for step in steps)
+    if found["side"] < 0:
+        raise MeasurementError(f"{describe(corner, vswr, phase)} has a collector above {DESIGN_PEAK:g} V "
+                               f"already at its lowest step, {low:.2f} dBm, so its crossing is not bracketed")
+    if found["side"] > 0:
+        raise MeasurementError(f"{describe(corner, vswr, phase)} has no collector at {DESIGN_PEAK:g} V up to "
+                               f"{high:.2f} dBm, so its crossing is not bracketed")
+    return found["pin_dbm"], found["stage"]
 
 
 # ----------------------------------------------------------------------------
@@ -236,10 +199,22 @@ def compress_folder(root, corner):
     return root / corner / "compress" / "spec" / "compress" / corner
 
 
-def one_db_drive(folder):
-    """Available input power of the 1-dB point of a compress run."""
-    figures = compress.measure(folder)
-    return figures["pin1db_dbm"], figures
+def compress_figures(root, corners=CORNERS):
+    """Each corner's 1-dB input and first collector at DESIGN_PEAK into 50 ohm, from its compress run."""
+    figures = {}
+    for corner in corners:
+        found = compress.measure(compress_folder(root, corner))
+        if found["vce_limit_found"] != 1:
+            raise MeasurementError(f"compress at {corner} has no collector at {DESIGN_PEAK:g} V up to "
+                                   f"{found['pin_top_dbm']:.2f} dBm, so no staircase can be placed")
+        figures[corner] = found
+    return figures
+
+
+def compress_rating(figures):
+    """The compress runs' input rating, the least first collector input over the corners, and its corner."""
+    corner = min(figures, key=lambda name: figures[name]["pin_vce_limit_dbm"])
+    return figures[corner]["pin_vce_limit_dbm"], corner
 
 
 def kit_header(folder):
@@ -266,13 +241,13 @@ def set_parameter(text, name, value, deck):
     return pattern.sub(f".param {name} = {value}", text)
 
 
-def write_deck(folder, header, drive, phase, deck=DECK, vswr=VSWR):
+def write_deck(folder, header, first, phase, vswr, deck=DECK):
     text = deck.read_text()
     pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
     if pa not in text or fixture not in text:
         raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
     text = text.replace(pa, "\n".join(header + [macro_text()])).replace(fixture, f".include {FIXTURE}")
-    text = set_parameter(text, "drive_dbm", f"{drive:.4f}", deck)
+    text = set_parameter(text, "first_dbm", f"{grid_input(first):g}", deck)
     text = set_parameter(text, "phase", f"{phase}", deck)
     text = set_parameter(text, "vswr", f"{vswr:g}", deck)
     folder.mkdir(parents=True, exist_ok=True)
@@ -280,51 +255,107 @@ def write_deck(folder, header, drive, phase, deck=DECK, vswr=VSWR):
     (folder / "run.sp").write_text(text)
 
 
-def run_phase(folder, corner, header, drive, phase, deck=DECK, run_end=RUN_END, vswr=VSWR):
-    record = {"corner": corner, "vswr": vswr, "phase_deg": phase, "drive_dbm": drive}
+def run_folder(root, corner, vswr, phase, run):
+    folder = root / corner / f"vswr_{vswr:g}"
+    if vswr != MATCHED:
+        folder = folder / f"phase_{phase:03d}"
+    return folder / f"run_{run}"
+
+
+def run_staircase(folder, corner, header, first, phase, vswr, deck=DECK):
+    what = f"ruggedness run of {describe(corner, vswr, phase)} from {grid_input(first):g} dBm"
+    write_deck(folder, header, first, phase, vswr, deck)
+    table = simulate(folder, what)
     try:
         # Warnings are errors here too, so that a broken record cannot pass with a NaN.
         with warnings.catch_warnings(), np.errstate(all="raise", under="ignore"):
             warnings.simplefilter("error")
-            write_deck(folder, header, drive, phase, deck, vswr)
-            table = simulate(folder, f"ruggedness run at {corner}, VSWR {vswr:g}, {phase} degrees")
-            record.update(measure_phase(table, phase, run_end, vswr))
-        record["status"] = "measured"
+            return measure_staircase(table, first, phase, vswr)
     except MeasurementError as error:
-        record["status"] = " ".join(str(error).split())
-    except Exception as error:
-        record["status"] = f"crashed with {type(error).__name__}: {error}"
-    return record
+        raise MeasurementError(f"{folder / 'run.dat'}: {error}") from None
+    except (ArithmeticError, ValueError, RuntimeWarning) as error:
+        raise MeasurementError(f"{folder / 'run.dat'}: the {what} crashed with {type(error).__name__}: "
+                               f"{error}") from None
 
 
-def sweep(root, corners=CORNERS, phases=PHASES, deck=DECK, run_end=RUN_END, vswr=VSWR, simultaneous=SIMULTANEOUS):
-    drives, jobs, missing = {}, [], {}
-    for corner in corners:
-        folder = compress_folder(root, corner)
+def bracket(root, corner, header, estimate, phase, vswr, runner=None):
+    """Staircase runs from the estimate on until they bracket the first collector at DESIGN_PEAK, with
+    their step records, the crossing and the number of runs."""
+    runner = runner or run_staircase
+    steps, first = [], first_step(estimate)
+    for run in range(1, FURTHER_RUNS + 2):
+        folder = run_folder(root, corner, vswr, phase, run)
+        found = runner(folder, corner, header, first, phase, vswr)
+        steps += [dict(step, corner=corner, vswr=vswr, phase_deg=phase, run=run, status="measured")
+                  for step in found]
+        side = first_crossing(steps)["side"]
+        if side == 0:
+            return steps, crossing_of(steps, corner, vswr, phase), run
+
+        # Next steps on the grid, below the lowest or above the highest so far
+        indices = [step["grid_step"] for step in steps]
+        first = min(indices) - STEPS if side < 0 else max(indices) + 1
+    span = f"{min(step['pin_dbm'] for step in steps):.2f} to {max(step['pin_dbm'] for step in steps):.2f} dBm"
+    raise MeasurementError(f"{describe(corner, vswr, phase)} ({run_folder(root, corner, vswr, phase, 1).parent}) "
+                           f"does not bracket a collector at {DESIGN_PEAK:g} V from {span} in {run} runs")
+
+
+def estimate(known, vswr):
+    """A crossing extrapolated, linear in gamma, from the two nearest known (gamma, input) pairs."""
+    if len(known) == 1:
+        return known[0][1]
+    (lower_gamma, lower), (upper_gamma, upper) = known[-2:]
+    return upper + (upper - lower) * (magnitude(vswr) - upper_gamma) / (upper_gamma - lower_gamma)
+
+
+def failed(corner, vswr, phase, reason):
+    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "status": " ".join(str(reason).split())}
+
+
+def report(corner, vswr, phase, crossing, runs):
+    print(f"{describe(corner, vswr, phase)}: {DESIGN_PEAK:g} V on C{crossing[1]} at {crossing[0]:.2f} dBm "
+          f"({runs} {'run' if runs == 1 else 'runs'})", flush=True)
+
+
+def matched_task(root, corner, header, start, runner=None):
+    try:
+        steps, crossing, runs = bracket(root, corner, header, start, 0, MATCHED, runner)
+    except MeasurementError as error:
+        return [failed(corner, MATCHED, 0, error)]
+    report(corner, MATCHED, 0, crossing, runs)
+    return steps
+
+
+def phase_task(root, corner, header, start, phase, vswrs=VSWRS, runner=None):
+    """Every VSWR of one corner and phase, smallest first, each placed from the crossings below it."""
+    records, known = [], [(0.0, start)]
+    for vswr in vswrs:
         try:
-            drives[corner] = one_db_drive(folder)[0]
-            header = kit_header(folder)
+            steps, crossing, runs = bracket(root, corner, header, estimate(known, vswr), phase, vswr, runner)
         except MeasurementError as error:
-            missing[corner] = f"no 1-dB drive: {' '.join(str(error).split())}"
-            continue
-        for phase in phases:
-            folder = root / corner / f"vswr_{vswr:g}" / f"phase_{phase:03d}"
-            jobs.append((folder, corner, header, drives[corner], phase))
+            records.append(failed(corner, vswr, phase, error))
+            records += [failed(corner, later, phase, f"not run, as VSWR {vswr:g} failed")
+                        for later in vswrs if later > vswr]
+            break
+        report(corner, vswr, phase, crossing, runs)
+        records += steps
+        known.append((magnitude(vswr), crossing[0]))
+    return records
 
+
+def sweep(root, figures, headers, corners=CORNERS, phases=PHASES, vswrs=VSWRS, simultaneous=SIMULTANEOUS,
+          runner=None):
+    """Step records of the 50 ohm load and every VSWR and phase, at each corner."""
     with ThreadPoolExecutor(max_workers=simultaneous) as pool:
-        futures = [pool.submit(run_phase, *job, deck, run_end, vswr) for job in jobs]
-        records = [future.result() for future in futures]
-
-    # A corner without its drive is recorded as failed at every phase.
-    for corner, reason in missing.items():
-        records += [{"corner": corner, "vswr": vswr, "phase_deg": phase, "drive_dbm": math.nan, "status": reason}
-                    for phase in phases]
-    order = {corner: index for index, corner in enumerate(corners)}
-    return drives, sorted(records, key=lambda record: (order[record["corner"]], record["phase_deg"]))
+        futures = [pool.submit(matched_task, root, corner, headers[corner],
+                               figures[corner]["pin_vce_limit_dbm"], runner) for corner in corners]
+        futures += [pool.submit(phase_task, root, corner, headers[corner], figures[corner]["pin_vce_limit_dbm"],
+                                phase, vswrs, runner) for corner in corners for phase in phases]
+        return [record for future in futures for record in future.result()]
 
 
 # ----------------------------------------------------------------------------
-# Records and tables
+# Records
 # ----------------------------------------------------------------------------
 
 def write_records(path, records):
@@ -337,183 +368,168 @@ def write_records(path, records):
 
 
 def read_records(path):
-    """Records as write_records leaves them, with their numbers back as floats."""
+    """Records as write_records leaves them, with their numbers back as numbers."""
     try:
         with open(path, newline="") as stream:
             reader = csv.DictReader(stream)
-            header = tuple(reader.fieldnames or ())
-
-            # Records of the output collector alone must not rate the load.
-            missing = [PEAKS[stage] for stage in (1, 2) if PEAKS[stage] not in header]
-            if header and missing:
-                raise MeasurementError(f"{path} holds no driver collector peaks ({', '.join(missing)}), so its "
-                                       f"phases give the output collector only and cannot rate the load")
-            if header != FIELDS:
+            if tuple(reader.fieldnames or ()) != FIELDS:
                 raise MeasurementError(f"{path} does not start with the header {','.join(FIELDS)}")
             rows = list(reader)
     except FileNotFoundError:
         raise MeasurementError(f"{path} is missing") from None
     if not rows:
-        raise MeasurementError(f"{path} holds no phase")
+        raise MeasurementError(f"{path} holds no step")
 
     records = []
     for number, row in enumerate(rows, 2):
+        if None in row or None in row.values():
+            raise MeasurementError(f"{path} line {number} does not have one field a column")
         record = {"corner": row["corner"], "status": row["status"]}
         try:
             record["vswr"] = float(row["vswr"])
             record["phase_deg"] = int(row["phase_deg"])
-            measured = row["status"] == "measured"
-            names = [name for name in FIELDS[3:-1] if name != "worst_stage"] if measured else ["drive_dbm"]
-            record.update({name: float(row[name]) for name in names})
-            if measured:
-                record["worst_stage"] = int(row["worst_stage"])
-        except (TypeError, ValueError):
+            if row["status"] == "measured":
+                record.update(run=int(row["run"]), grid_step=int(row["grid_step"]))
+                record.update({name: float(row[name]) for name in NUMBERS})
+        except ValueError:
             raise MeasurementError(f"{path} line {number} is not a whole record") from None
-        if not record["vswr"] > 1 or not math.isfinite(record["vswr"]):
-            raise MeasurementError(f"{path} line {number} has no VSWR above 1")
-        if measured:
-            checked_peaks(record, f"{path} line {number}")
+        if not record["vswr"] >= MATCHED:
+            raise MeasurementError(f"{path} line {number} has no VSWR of 1 or above")
+        if any(not math.isfinite(value) for value in record.values() if isinstance(value, float)):
+            raise MeasurementError(f"{path} line {number} holds NaN or infinity")
         records.append(record)
     return records
 
 
-def drives_of(records):
-    return {record["corner"]: record["drive_dbm"] for record in records if math.isfinite(record["drive_dbm"])}
+def loads(corners=CORNERS, phases=PHASES, vswrs=VSWRS):
+    """Every (corner, VSWR, phase) of the sweep, the 50 ohm load at phase 0."""
+    keys = [(corner, MATCHED, 0) for corner in corners]
+    return keys + [(corner, vswr, phase) for vswr in vswrs for corner in corners for phase in phases]
 
+
+def crossings(records, corners=CORNERS, phases=PHASES, vswrs=VSWRS):
+    """The first collector at DESIGN_PEAK of every load, as (input, stage), from the step records."""
+    swept, staircases = loads(corners, phases, vswrs), {}
+    for record in records:
+        key = (record["corner"], record["vswr"], record["phase_deg"])
+        if key not in swept:
+            raise MeasurementError(f"the records hold {describe(*key)}, which is not in the sweep")
+        if record["status"] != "measured":
+            raise MeasurementError(f"{describe(*key)} was not measured: {record['status']}")
+        steps = staircases.setdefault(key, [])
+        if any(step["grid_step"] == record["grid_step"] for step in steps):
+            raise MeasurementError(f"{describe(*key)} has two steps at {grid_input(record['grid_step']):g} dBm")
+        steps.append(record)
+    missing = [key for key in swept if key not in staircases]
+    if missing:
+        raise MeasurementError(f"the records hold no step of {describe(*missing[0])}"
+                               + (f" or of {len(missing) - 1} more loads" if len(missing) > 1 else ""))
+    return {key: crossing_of(staircases[key], *key) for key in swept}
+
+
+def failures(records):
+    return [record for record in records if record["status"] != "measured"]
+
+
+# ----------------------------------------------------------------------------
+# Rating
+# ----------------------------------------------------------------------------
+
+def least(found, vswr):
+    """The least crossing of one VSWR over its corners and phases, the first of equals."""
+    keys = [key for key in found if key[1] == vswr]
+    if not keys:
+        raise MeasurementError(f"no load of VSWR {vswr:g} was measured")
+    key = min(keys, key=lambda name: found[name][0])
+    return {"vswr": vswr, "pin_dbm": found[key][0], "stage": found[key][1], "corner": key[0], "phase_deg": key[2]}
+
+
+def ratings(found, vswrs=(MATCHED, *VSWRS)):
+    return [least(found, vswr) for vswr in vswrs]
+
+
+def check_matched(row, rating):
+    """The 50 ohm row against the compress runs' input rating."""
+    difference = row["pin_dbm"] - rating
+    if abs(difference) > MATCH_ERROR:
+        raise MeasurementError(f"the 50 ohm row, {row['pin_dbm']:.2f} dBm, differs from the compress runs' "
+                               f"input rating, {rating:.2f} dBm, by {difference:+.2f} dB, more than "
+                               f"{MATCH_ERROR:g} dB")
+    return difference
+
+
+def targets(rows, one_db):
+    """Whether the target VSWR holds at every phase at each 1-dB input, and the 50 ohm rating lies
+    TARGET_PAST above each."""
+    by_vswr = {row["vswr"]: row for row in rows}
+    return {
+        "load":  all(by_vswr[TARGET_VSWR]["pin_dbm"] >= value for value in one_db.values()),
+        "input": all(by_vswr[MATCHED]["pin_dbm"] >= value + TARGET_PAST for value in one_db.values()),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
 
 def ohms(value):
     reactance = round(value.imag, 1) + 0.0
     return f"{value.real:.1f} {'-' if reactance < 0 else '+'} j{abs(reactance):.1f}"
 
 
-def above_target(records):
-    return [record for record in records
-            if record.get("status") == "measured" and record["worst_peak_v"] > DESIGN_PEAK]
+def distances(value, one_db):
+    return " and ".join(f"{abs(value - pin):.2f} dB {'above' if value >= pin else 'below'} the 1-dB input of "
+                        f"{corner}" for corner, pin in one_db.items())
 
 
-def summary(records):
-    found, above = worst(records), above_target(records)
-    verdict = (f"above {DESIGN_PEAK:g} V at {len(above)} of {len(records)} phases" if above
-               else f"within {DESIGN_PEAK:g} V at every phase")
-    return (f"worst collector peak {found['worst_peak_v']:.3f} V on stage {found['worst_stage']} at "
-            f"{found['corner']}, {found['phase_deg']} degrees, {verdict}")
+def rating_table(rows, one_db, compress_input):
+    """One row a VSWR, with the load that sets its rating, and the design targets."""
+    lines = []
+    for row in rows:
+        phase = "" if row["vswr"] == MATCHED else f"{row['phase_deg']}"
+        lines.append([f"{row['vswr']:g}:1", f"{magnitude(row['vswr']):.3f}", f"{stated_rating(row['pin_dbm']):.1f}",
+                      f"{row['pin_dbm']:.2f}", row["corner"], phase, f"{row['stage']}",
+                      *(f"{row['pin_dbm'] - pin:+.2f}" for pin in one_db.values())])
+    headings = ["VSWR", "Gamma", "Rating (dBm)", "Crossing (dBm)", "Corner", "Phase (deg)", "Stage"]
+    headings += [f"Past {corner} 1 dB (dB)" for corner in one_db]
+
+    by_vswr = {row["vswr"]: row for row in rows}
+    met = targets(rows, one_db)
+    drive = " and ".join(f"{pin:.2f} dBm at {corner}" for corner, pin in one_db.items())
+    matched, target = by_vswr[MATCHED]["pin_dbm"], by_vswr[TARGET_VSWR]["pin_dbm"]
+    text = (f"The 1-dB inputs into 50 ohm are {drive}. The 50 ohm row, {matched:.2f} dBm, lies "
+            f"{abs(matched - compress_input):.2f} dB from the compress runs' input rating of "
+            f"{compress_input:.2f} dBm. The {TARGET_VSWR:g}:1 input lies {distances(target, one_db)}, so the "
+            f"design target of {TARGET_VSWR:g}:1 VSWR at every phase at the fast corners' 1-dB drive is "
+            f"{'met' if met['load'] else 'missed'}. The 50 ohm input lies {distances(matched, one_db)}, so the "
+            f"design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input is "
+            f"{'met' if met['input'] else 'missed'}.")
+    return f"{grid(headings, lines)}\n\n{textwrap.fill(text, 76)}"
 
 
-def rating(drives, records):
-    """The datasheet's sentences on the drive and the worst phase."""
-    found, above = worst(records), above_target(records)
-    drive = " and ".join(f"{value:.2f} dBm at {corner}" for corner, value in drives.items())
-    text = [f"The drive was {drive}.",
-            f"The worst collector peak of the three stages is {found['worst_peak_v']:.3f} V, on stage "
-            f"{found['worst_stage']} at {found['corner']} and {found['phase_deg']} degrees."]
-    if above:
-        text.append(f"It exceeds {DESIGN_PEAK:g} V at {len(above)} of the {len(records)} phases, so a 2:1 "
-                    f"VSWR load at every phase does not keep every collector within {DESIGN_PEAK:g} V.")
-    else:
-        text.append(f"A 2:1 VSWR load keeps every collector within {DESIGN_PEAK:g} V at every phase.")
-    return textwrap.fill(" ".join(text), 76)
-
-
-def printed_table(drives, records):
-    rows = []
-    for record in records:
-        row = [f"{record['vswr']:g}", record["corner"], f"{record['phase_deg']}"]
-        if record["status"] == "measured":
-            load = complex(record["load_r_ohm"], record["load_x_ohm"])
-            row += [ohms(load), f"{record['pout_dbm']:.2f}"]
-            row += [f"{record[name]:.3f}" for name in PEAKS.values()] + [f"{record['worst_stage']}"]
-        else:
-            row += [""] * (3 + len(PEAKS))
-        rows.append(row + [record["status"]])
-    drive = ", ".join(f"{corner} {value:.2f} dBm" for corner, value in drives.items())
-    headings = ["VSWR", "Corner", "Phase (deg)", "Load (ohm)", "Pout (dBm)"]
-    headings += [f"C{stage} peak (V)" for stage in PEAKS] + ["Worst stage", "Status"]
-    table = grid(headings, rows)
-    return f"1-dB drive into 50 ohm: {drive}\n{table}"
-
-
-def datasheet_table(drives, records):
-    """One row a phase, with the output power, worst collector peak and its stage of each corner."""
-    found = {(record["corner"], record["phase_deg"]): record for record in records}
-    corners = list(drives)
-    rows = []
-    for phase in sorted({record["phase_deg"] for record in records}):
-        row = [f"{phase}", ohms(impedance(nominal_gamma(phase)))]
+def phase_table(found, vswr=TARGET_VSWR, corners=CORNERS, phases=PHASES):
+    """One row a phase of one VSWR, with each corner's crossing and its stage."""
+    lines = []
+    for phase in phases:
+        line = [f"{phase}", ohms(impedance(nominal_gamma(phase, vswr)))]
         for corner in corners:
-            record = found.get((corner, phase))
-            if record is None or record["status"] != "measured":
-                raise MeasurementError(f"{corner} at {phase} degrees was not measured")
-            checked_peaks(record, f"{corner} at {phase} degrees")
-            row += [f"{record['pout_dbm']:.2f}", f"{record['worst_peak_v']:.3f}", f"{record['worst_stage']}"]
-        rows.append(row)
+            pin, stage = found[(corner, vswr, phase)]
+            line += [f"{pin:.2f}", f"{stage}"]
+        lines.append(line)
     headings = ["Phase (deg)", "Load (ohm)"]
     for corner in corners:
-        headings += [f"{corner} Pout (dBm)", f"{corner} Vce peak (V)", f"{corner} Stage"]
-    return f"{grid(headings, rows)}\n\n{rating(drives, records)}"
+        headings += [f"{corner} input (dBm)", f"{corner} stage"]
+    row = least({key: value for key, value in found.items() if key[0] in corners and key[2] in phases}, vswr)
+    text = (f"The least input at {vswr:g}:1 is {row['pin_dbm']:.2f} dBm, where collector C{row['stage']} "
+            f"reaches {DESIGN_PEAK:g} V at {row['corner']} and {row['phase_deg']} degrees.")
+    return f"{grid(headings, lines)}\n\n{textwrap.fill(text, 76)}"
 
 
-def rating_text(steps):
-    """The datasheet's sentences on the load rating and the grid it was found on."""
-    rating, tried = load_rating(steps), ", ".join(f"{step['vswr']:g}:1" for step in steps)
-    phases = steps[0]["phases"]
-    if rating is None:
-        text = (f"None of the VSWRs run ({tried}) kept every collector within {DESIGN_PEAK:g} V at every "
-                f"phase, so no load-mismatch rating is given at this drive.")
-    else:
-        larger = [step["vswr"] for step in steps if step["vswr"] > rating]
-        text = (f"The load rating is {rating:g}:1, the largest VSWR run at which every collector stayed "
-                f"within {DESIGN_PEAK:g} V at all {phases} phases.")
-        if larger:
-            text += (f" The VSWRs were run from the largest down ({tried}), stopping at the first that held, "
-                     f"so the rating is bounded by that grid, and no VSWR between {rating:g}:1 and "
-                     f"{min(larger):g}:1 was run.")
-        else:
-            text += f" No VSWR above {rating:g}:1 was run, so the rating is at least {rating:g}:1."
-    return textwrap.fill(text, 76)
-
-
-def rating_table(steps):
-    """One row a VSWR run, with its worst phase."""
-    rows = []
-    for step in steps:
-        if step["unmeasured"] or step["worst"] is None:
-            raise MeasurementError(f"{step['unmeasured']} phases at VSWR {step['vswr']:g} were not measured")
-        found = step["worst"]
-        rows.append([f"{step['vswr']:g}:1", f"{magnitude(step['vswr']):.3f}", f"{found['worst_peak_v']:.3f}",
-                     f"{found['worst_stage']}", found["corner"], f"{found['phase_deg']}",
-                     f"{step['above']} of {step['phases']}"])
-    headings = ["VSWR", "Gamma", "Worst Vce peak (V)", "Stage", "Corner", "Phase (deg)", f"Above {DESIGN_PEAK:g} V"]
-    return f"{grid(headings, rows)}\n\n{rating_text(steps)}"
-
-
-def step_summary(step):
-    if step["worst"] is None:
-        return f"VSWR {step['vswr']:g}: no phase measured"
-    found = step["worst"]
-    verdict = "holds" if step["held"] else (f"{step['above']} above {DESIGN_PEAK:g} V, "
-                                             f"{step['unmeasured']} not measured")
-    return (f"VSWR {step['vswr']:g}: worst collector peak {found['worst_peak_v']:.3f} V on stage "
-            f"{found['worst_stage']} at {found['corner']}, {found['phase_deg']} degrees, {verdict} "
-            f"({step['phases']} phases)")
-
-
-def search(root, path, grid_vswr=RATING_GRID, simultaneous=SIMULTANEOUS):
-    """The design target's sweep, then each VSWR of the grid until every phase holds.
-
-    A step with a phase that was not measured ends the search, because a
-    smaller VSWR could then be rated past a failed check."""
-    write_records(path, sweep(root, simultaneous=simultaneous)[1])
-    records = read_records(path)
-    steps = vswr_steps(records)
-    print(step_summary(steps[-1]), flush=True)
-    for vswr in grid_vswr:
-        if steps[-1]["held"] or steps[-1]["unmeasured"]:
-            break
-        write_records(path, records + sweep(root, vswr=vswr, simultaneous=simultaneous)[1])
-        records = read_records(path)
-        steps = vswr_steps(records)
-        print(step_summary(steps[-1]), flush=True)
-    return records, steps
+def printed_table(found):
+    lines = [[f"{vswr:g}", corner, "" if vswr == MATCHED else f"{phase}",
+              ohms(impedance(nominal_gamma(phase, vswr))), f"{pin:.2f}", f"{stage}"]
+             for (corner, vswr, phase), (pin, stage) in found.items()]
+    return grid(["VSWR", "Corner", "Phase (deg)", "Load (ohm)", "Input (dBm)", "Stage"], lines)
 
 
 # ----------------------------------------------------------------------------
@@ -523,30 +539,47 @@ def search(root, path, grid_vswr=RATING_GRID, simultaneous=SIMULTANEOUS):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="clevra.ruggedness")
     parser.add_argument("root", type=Path, help="records folder that holds CORNER/compress of each corner")
-    parser.add_argument("--datasheet", type=Path, help="RST datasheet whose ruggedness block is rewritten")
+    parser.add_argument("--datasheet", type=Path, help="RST datasheet whose ruggedness blocks are rewritten")
     parser.add_argument("--run", default="make ruggedness", help="name of the run, for the datasheet")
     parser.add_argument("--jobs", type=int, default=SIMULTANEOUS, help="ngspice runs at once")
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {options.jobs}")
     try:
-        # The tables are written from the records file, as it is kept.
-        records, steps = search(options.root, options.root / "ruggedness.csv", simultaneous=options.jobs)
-        drives = drives_of(records)
-        target = [record for record in records if record["vswr"] == VSWR]
-        print(printed_table(drives, records))
-        if any(record["status"] == "measured" for record in target):
-            print(summary(target))
-        failed = [record for record in records if record["status"] != "measured"]
-        if failed:
-            raise MeasurementError(f"{len(failed)} of {len(records)} phases were not measured")
-        rating = load_rating(steps)
-        tried = ", ".join(f"{step['vswr']:g}" for step in steps)
-        print(rating_table(steps))
-        print(f"load rating: {'none' if rating is None else f'VSWR {rating:g}'} of the VSWRs run ({tried})")
+        # Compress runs
+        figures = compress_figures(options.root)
+        headers = {corner: kit_header(compress_folder(options.root, corner)) for corner in CORNERS}
+        one_db = {corner: figures[corner]["pin1db_dbm"] for corner in CORNERS}
+        compress_input, setter = compress_rating(figures)
+        for corner, found in figures.items():
+            print(f"compress at {corner}: 1-dB input {found['pin1db_dbm']:.2f} dBm, {DESIGN_PEAK:g} V on "
+                  f"C{found['vce_limit_stage']:g} at {found['pin_vce_limit_dbm']:.2f} dBm", flush=True)
+        print(f"compress input rating: {compress_input:.2f} dBm ({setter})", flush=True)
+
+        # Staircases, and the tables from the records file as it is kept
+        path = options.root / "ruggedness.csv"
+        write_records(path, sweep(options.root, figures, headers, simultaneous=options.jobs))
+        records = read_records(path)
+        broken = failures(records)
+        for record in broken:
+            print(f"{describe(record['corner'], record['vswr'], record['phase_deg'])}: {record['status']}")
+        if broken:
+            raise MeasurementError(f"{len(broken)} of {len(loads())} loads were not measured")
+        found = crossings(records)
+        rows = ratings(found)
+        print(printed_table(found))
+        print(rating_table(rows, one_db, compress_input))
+
+        # 50 ohm row against compress, then the design targets
+        print(f"50 ohm row {rows[0]['pin_dbm']:.2f} dBm, compress input rating {compress_input:.2f} dBm")
+        check_matched(rows[0], compress_input)
+        met = targets(rows, one_db)
+        print(f"target {TARGET_VSWR:g}:1 at every phase at each 1-dB input: {'met' if met['load'] else 'missed'}")
+        print(f"target 50 ohm rating {TARGET_PAST:g} dB above each 1-dB input: {'met' if met['input'] else 'missed'}")
+
         if options.datasheet:
             text = options.datasheet.read_text()
-            blocks = {"ruggedness": datasheet_table(drives, target), "ruggedness rating": rating_table(steps)}
+            blocks = {"ruggedness": phase_table(found), "ruggedness rating": rating_table(rows, one_db, compress_input)}
             for name, body in blocks.items():
                 text = replace_block(text, name, body, options.run, writer="clevra/ruggedness.py",
                                      command="make ruggedness")

@@ -414,77 +414,90 @@ ramps the supply from zero.
 --------------
 
 A contactless coupler's impedance moves with the tile spacing, so the output
-must stand a mismatched load in normal use. The rating is given at the fast
-corners, where the collector has the least headroom at 1.32 V. The amplifier
-is driven at 27 GHz through the 50 ohm source, at the available power of the
-corner's own 1-dB point into 50 ohm, and RFOUT is loaded by a lossless
-50 ohm line that ends in the VSWR times 50 ohm (100 ohm at 2:1). The line is
-180 degrees less half the wanted phase long, so RFOUT sees a reflection of
-(VSWR - 1)/(VSWR + 1), referred to 50 ohm, at eight phases from 0 to 315
-degrees, and the harmonics see the same line. The drive and the extracted
-core of each corner come from a compress run at that corner
-(benches/ruggedness.sp).
+must stand a mismatched load in normal use. The collectors have the least
+headroom at the fast corners, at 1.32 V, so the input is rated there into
+each VSWR, as the largest available input at which every collector (C1, C2
+and C3, each against its own emitter port) stays within 1.6 V at every
+phase at both fast corners.
 
-The 1.6 V peak binds every npn13G2, so the run reads the collector of each
-stage against its own emitter port (v(C1) minus v(E1), v(C2) minus v(E2)
-and v(C3) minus v(E3) at the core's ports). A phase's collector peak is the
-highest of the three, and the tables name the stage that sets it. The output
-power is the fundamental power in the line's end. Both are read over the
-last 27 cycles of a 20 ns run. A phase counts as measured only when each
-stage's peak moves by at most 1 mV and the power by at most 0.01 dB from the
-nanosecond before, and when RFOUT sees a reflection within 0.01 and
-1 degree of the nominal one.
+RFOUT is loaded by a lossless 50 ohm line that ends in the VSWR times
+50 ohm (100 ohm at 2:1). The line is 180 degrees less half the wanted phase
+long, so RFOUT sees a reflection of (VSWR - 1)/(VSWR + 1), referred to
+50 ohm, at eight phases from 0 to 315 degrees, and the harmonics see the same
+line. At 1:1 the line is matched, and RFOUT sees the 50 ohm load of the
+compress bench. The kit header and the extracted core of each corner come
+from a compress run at that corner (benches/ruggedness.sp).
 
-The design target is 2:1 VSWR at every phase. The table below gives the
-output power and collector peak at each phase of the fast corners into a
-2:1 VSWR load, with the load that RFOUT sees at 27 GHz.
+The amplifier is driven at 27 GHz through the 50 ohm source by a staircase on
+the grid of the compress bench, in 0.5 dB steps at -13.5 + 0.5 k dBm, each
+0.75 ns long with a 50 ps edge, after a 1 ns ramp from zero. Each figure is
+read over the second half of its step. A run has six steps, three at or
+below an estimate of the crossing and three above it. At 1.2:1 the estimate
+is the corner's 50 ohm crossing from compress, and each larger VSWR is
+estimated from the two crossings below it, linear in the reflection. When a
+collector is above 1.6 V already at the lowest step, or no collector reaches
+1.6 V at the highest, a further run takes the next six steps below or above,
+up to three further runs, and a crossing that is still not bracketed fails
+the run. The input at which the first collector reaches 1.6 V is
+interpolated between the two steps around it, linear in dB, as compress
+interpolates it. Every step must be driven within 0.02 dB of its grid input,
+and RFOUT must see a reflection within 0.01 and 1 degree of the nominal one.
+
+The table below gives, at each phase of a 2:1 VSWR load, the load that RFOUT
+sees at 27 GHz and the input at which the first collector reaches 1.6 V at
+each fast corner, with the stage of that collector.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from make ruggedness of commit 127ac14 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 658ad62-dirty on the extracted core; make ruggedness rewrites it.
 
-===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
-Phase (deg)  Load (ohm)    fast_hot Pout (dBm)  fast_hot Vce peak (V)  fast_hot Stage  fast_cold Pout (dBm)  fast_cold Vce peak (V)  fast_cold Stage
-===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
-0            100.0 + j0.0  7.17                 1.567                  2               7.25                  1.557                   2
-45           69.5 + j36.8  7.32                 1.553                  2               7.42                  1.543                   2
-90           40.0 + j30.0  7.94                 1.524                  2               8.04                  1.513                   2
-135          28.1 + j14.9  8.78                 1.503                  2               8.89                  1.491                   2
-180          25.0 + j0.0   9.25                 1.625                  3               9.33                  1.662                   3
-225          28.1 - j14.9  8.95                 1.705                  3               9.00                  1.739                   3
-270          40.0 - j30.0  8.18                 1.650                  3               8.23                  1.683                   3
-315          69.5 - j36.8  7.49                 1.568                  2               7.55                  1.585                   3
-===========  ============  ===================  =====================  ==============  ====================  ======================  ===============
+===========  ============  ====================  ==============  =====================  ===============
+Phase (deg)  Load (ohm)    fast_hot input (dBm)  fast_hot stage  fast_cold input (dBm)  fast_cold stage
+===========  ============  ====================  ==============  =====================  ===============
+0            100.0 + j0.0  -7.32                 2               -10.34                 2
+45           69.5 + j36.8  -6.95                 2               -9.98                  2
+90           40.0 + j30.0  -6.08                 2               -9.09                  2
+135          28.1 + j14.9  -5.35                 2               -8.42                  2
+180          25.0 + j0.0   -8.66                 3               -12.76                 3
+225          28.1 - j14.9  -10.04                3               -13.85                 3
+270          40.0 - j30.0  -9.03                 3               -12.90                 3
+315          69.5 - j36.8  -7.32                 2               -10.91                 3
+===========  ============  ====================  ==============  =====================  ===============
 
-The drive was -8.03 dBm at fast_hot and -11.25 dBm at fast_cold. The worst
-collector peak of the three stages is 1.739 V, on stage 3 at fast_cold and
-225 degrees. It exceeds 1.6 V at 6 of the 16 phases, so a 2:1 VSWR load at
-every phase does not keep every collector within 1.6 V.
+The least input at 2:1 is -13.85 dBm, where collector C3 reaches 1.6 V at
+fast_cold and 225 degrees.
 
 .. ruggedness end
 
-The load rating is the largest VSWR at which every collector stays within
-1.6 V at every phase of both fast corners. After the 2:1 sweep the same run
-tries 1.2 and then 1.1 VSWR, each at all eight phases of both corners, and
-stops at the first VSWR at which every phase holds. The rating is therefore
-bounded by that grid, and the largest VSWR that holds may lie anywhere
-between the rating and the next VSWR tried above it. A phase that was not
-measured counts against its VSWR, and the run then rewrites neither table.
-The table below gives the worst phase of each VSWR run, with the magnitude
-of its reflection (Gamma).
+The rating at each VSWR is the least of these inputs over both fast corners
+and all eight phases. The 50 ohm row comes from one run a corner and must
+lie within 0.1 dB of the input rating of the compress runs of the same
+corners, or the run fails and rewrites neither table. The design targets are
+2:1 VSWR at every phase at the fast corners' 1-dB drive, which is met when
+the 2:1 input is at least each fast corner's 1-dB input, and a 50 ohm input
+rating at least 2 dB above each fast corner's 1-dB input. The table below
+gives each VSWR with the magnitude of its reflection (Gamma), its input
+rating, the corner, phase and stage that set it, and its distance past each
+fast corner's 1-dB input.
 
 .. ruggedness rating begin
-.. Written by clevra/ruggedness.py from make ruggedness of commit 127ac14 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 658ad62-dirty on the extracted core; make ruggedness rewrites it.
 
-=====  =====  ==================  =====  =========  ===========  ===========
-VSWR   Gamma  Worst Vce peak (V)  Stage  Corner     Phase (deg)  Above 1.6 V
-=====  =====  ==================  =====  =========  ===========  ===========
-2:1    0.333  1.739               3      fast_cold  225          6 of 16
-1.2:1  0.091  1.582               3      fast_cold  225          0 of 16
-=====  =====  ==================  =====  =========  ===========  ===========
+=====  =====  ===========  =========  ===========  =====  =======================  ========================
+VSWR   Gamma  Input (dBm)  Corner     Phase (deg)  Stage  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
+=====  =====  ===========  =========  ===========  =====  =======================  ========================
+1:1    0.000  -9.39        fast_cold               2      -1.34                    +1.86
+1.2:1  0.091  -10.82       fast_cold  225          3      -2.77                    +0.42
+1.5:1  0.200  -12.30       fast_cold  225          3      -4.26                    -1.06
+2:1    0.333  -13.85       fast_cold  225          3      -5.80                    -2.60
+=====  =====  ===========  =========  ===========  =====  =======================  ========================
 
-The load rating is 1.2:1, the largest VSWR run at which every collector
-stayed within 1.6 V at all 16 phases. The VSWRs were run from the largest
-down (2:1, 1.2:1), stopping at the first that held, so the rating is bounded
-by that grid, and no VSWR between 1.2:1 and 2:1 was run.
+The 1-dB inputs into 50 ohm are -8.05 dBm at fast_hot and -11.24 dBm at
+fast_cold. The 50 ohm row, -9.39 dBm, lies 0.00 dB from the compress runs'
+input rating of -9.39 dBm. The 2:1 input lies 5.80 dB below the 1-dB input
+of fast_hot and 2.60 dB below the 1-dB input of fast_cold, so the design
+target of 2:1 VSWR at every phase at the fast corners' 1-dB drive is missed.
+The 50 ohm input lies 1.34 dB below the 1-dB input of fast_hot and 1.86 dB
+above the 1-dB input of fast_cold, so the design target of 2 dB above each
+fast corner's 1-dB input is missed.
 
 .. ruggedness rating end

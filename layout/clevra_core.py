@@ -28,7 +28,7 @@ DEVICES = {
     # cell            PCell   w        l        ng     schematic instance
     "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
     "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
-    "s1_bypass":    ("cmim",  57.68,   57.68,   None),  # X1.Xcvb
+    "s1_bypass":    ("cmim",  57.68,   86.00,   None),  # X1.Xcvb1..Xcvb3
     "s1_series":    ("pmos",  90.0,    0.13,    9),     # X1.Xsw
     "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
     "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
@@ -39,7 +39,7 @@ DEVICES = {
     "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
     "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
     "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
-    "s3_bypass":    ("cmim",  57.68,   57.68,   None),  # X3.Xcvb1..Xcvb6
+    "s3_bypass":    ("cmim",  57.68,   86.00,   None),  # X3.Xcvb1..Xcvb4
     "s3_series":    ("pmos",  170.0,   0.13,    17),    # X3.Xsw
     "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
     "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
@@ -155,7 +155,7 @@ COMB_ARM     = 25.0           # width of each comb's TopMetal2 arms
 SUPPLY_STRAP = 2.8            # TopMetal1 straps at the supply resistor's ends
 RISER        = 4.0            # TopMetal1 from the supply resistor up to the 27 GHz capacitor
 BYPASS_ROW   = 130.0          # row of the stage 1 and 3 bias bypasses, above the decoupling block
-BAND_Y       = 208.0          # RF band origin above that row
+BAND_Y       = 236.5          # RF band origin above that row
 
 # output choke supply (band)
 # The drop resistor lies under the right half of the output stage, over the
@@ -604,8 +604,8 @@ BIAS = {
 # sit this far from its switch.
 ROW_BYPASS = {
     # stage   columns              tap x    ground strap x
-    1:      ((0,),                24.6,    112.0),
-    3:      ((1, 2, 3, 4, 5, 6),  478.5,   134.0),
+    1:      ((0, 1, 2),           24.6,    112.0),
+    3:      ((3, 4, 5, 6),        478.5,   262.0),
 }
 
 # Bias pins on the bottom edge of the core: pad x and, for a pin that crosses

@@ -30,7 +30,7 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IRE
 .param lc2  = 5.2p    rc2  = 0.290    $ stage 2 collector bus, 90 um
 .param lm2  = 32.5p   rm2  = 0.238    $ stage 3 base feed, 110 um, centre fed
 .param lc3  = 13.5p   rc3  = 0.120    $ stage 3 collector buses and strap, 71 um
-.param rvo  = 0.543                   $ VCC feed to the drop resistor 0.373, VO strap 0.170
+.param rvo  = 0.556                   $ VCC feed to the drop resistor 0.386, VO strap 0.170
 
 * emitter returns
 Re1     E1      e1w     {re1}

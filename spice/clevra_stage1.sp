@@ -43,7 +43,12 @@ Xu05  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 Xu06  IN  OUT  VB  VEE  GND  clevra_stage1_unit
 
 * bias node bypass
-Xcvb    VB      GND                     cap_cmim w=57.68u l=57.68u $ 5 pF, charged in 3.0 ns from IREF
+* The 22 pF is three parts, because cap_cmim stops at 8 pF. It charges more
+* slowly than the later stages' bypasses, so that this stage wakes last and
+* each driver is loaded by an awake stage when its drive grows.
+Xcvb1   VB      GND                     cap_cmim w=57.68u l=86.00u $ 7.4 pF, 22 pF charged in 13 ns from IREF
+Xcvb2   VB      GND                     cap_cmim w=57.68u l=86.00u
+Xcvb3   VB      GND                     cap_cmim w=57.68u l=86.00u
 
 * power-down switches
 * The series switch closes the references' diode connection, so it carries

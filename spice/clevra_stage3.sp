@@ -74,13 +74,11 @@ Xu35  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 Xu36  IN  OUT  VB  VEE  GND  clevra_stage3_unit
 
 * bias node bypass
-* The 30 pF is six of 5 pF, because cap_cmim stops at 8 pF.
-Xcvb1   VB      GND                     cap_cmim w=57.68u l=57.68u $ 5 pF, 30 pF charged in 9 ns from IREF
-Xcvb2   VB      GND                     cap_cmim w=57.68u l=57.68u
-Xcvb3   VB      GND                     cap_cmim w=57.68u l=57.68u
-Xcvb4   VB      GND                     cap_cmim w=57.68u l=57.68u
-Xcvb5   VB      GND                     cap_cmim w=57.68u l=57.68u
-Xcvb6   VB      GND                     cap_cmim w=57.68u l=57.68u
+* The 30 pF is four parts, because cap_cmim stops at 8 pF.
+Xcvb1   VB      GND                     cap_cmim w=57.68u l=86.00u $ 7.4 pF, 30 pF charged in 9 ns from IREF
+Xcvb2   VB      GND                     cap_cmim w=57.68u l=86.00u
+Xcvb3   VB      GND                     cap_cmim w=57.68u l=86.00u
+Xcvb4   VB      GND                     cap_cmim w=57.68u l=86.00u
 
 * power-down switches
 * The series switch closes the references' diode connection, so it carries

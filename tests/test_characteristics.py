@@ -49,7 +49,18 @@ def compress_log(corner, limit):
     return "\n".join(lines) + "\n"
 
 
-def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None):
+def stated(limits):
+    """The fake run's least crossing less 0.1 dB, rounded down to 0.1 dB."""
+    crossing = min(PIN_1DB + (limit[1] if limit else 10) for limit in limits.values())
+    return np.floor(round((crossing - 0.1) * 10, 6)) / 10
+
+
+def enable_runs(limits, peaks=(1.55, 1.59)):
+    """Enable bench figures at the fast corners, driven at the stated rating."""
+    return {corner: (stated(limits), peak, 2) for corner, peak in zip(("fast_hot", "fast_cold"), peaks)}
+
+
+def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=None):
     spec = root / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
@@ -76,6 +87,10 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None):
         (compress / "post.log").write_text(compress_log(corner, limits[corner]))
         scale = (chokes or {}).get(corner, 1.0)
         sweep(compress, levels(0.3, OFFSETS), stepped_gain(GAINS), chokes=scale)
+    for corner, (drive, peak, stage) in (enable or enable_runs(limits)).items():
+        folder = spec / "enable" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"pin_dbm = {drive:.6g}\nenable_peak_v = {peak}\nenable_peak_stage = {stage}\n")
     sheet = root / "datasheet.rst"
     sheet.write_text(SHEET)
     return sheet
@@ -261,3 +276,44 @@ def test_unknown_block_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     assert characteristics.main([str(tmp_path), str(sheet), "--only", "input ratings"]) == 1
     assert "no block input ratings" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Stated rating and the enable bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("crossing, expected", [(-9.31, -9.5), (-9.39, -9.5), (-9.41, -9.6), (-9.3, -9.4),
+                                                (-6.0, -6.1), (2.05, 1.9)])
+def test_stated_rating_rounds_down(crossing, expected):
+    assert characteristics.stated_rating(crossing) == pytest.approx(expected, abs=1e-9)
+
+
+def test_stated_rating_and_enable_peak_are_written(tmp_path):
+    sheet = run(tmp_path)
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    block, _ = rating_lines(sheet.read_text())
+    assert f"states the rating as {stated(LIMITS):.1f} dBm" in block
+    assert "within 1.5900 V across the enable, at most on C2 at fast_cold" in block
+
+
+@pytest.mark.parametrize("peaks, corner", [((1.59, 1.55), "fast_hot"), ((1.55, 1.59), "fast_cold")])
+def test_enable_peak_in_both_orders(tmp_path, peaks, corner):
+    sheet = run(tmp_path, enable=enable_runs(LIMITS, peaks))
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    block, _ = rating_lines(sheet.read_text())
+    assert f"within 1.5900 V across the enable, at most on C2 at {corner}" in block
+
+
+def test_enable_bench_off_the_rating_fails(tmp_path, capsys):
+    runs = enable_runs(LIMITS)
+    runs["fast_cold"] = (stated(LIMITS) + 0.1, 1.59, 2)
+    sheet = run(tmp_path, enable=runs)
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "enable bench at fast_cold was driven at" in capsys.readouterr().err
+
+
+def test_missing_enable_run_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "enable" / "fast_hot" / "post.log").unlink()
+    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert "enable" in capsys.readouterr().err

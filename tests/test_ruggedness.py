@@ -1,86 +1,91 @@
 # ============================================================================
-# test_ruggedness.py  --  collector peak and power into known loads
+# test_ruggedness.py  --  staircase crossings into known loads
 # ============================================================================
 
 import cmath
 import csv
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from clevra import ruggedness
+from clevra.characteristics import stated_rating
 from clevra.waveform import MeasurementError, read_table
 from conftest import FREQUENCY, case_text, jittered_time, write_table
 
-DRIVE   = -5.0      # dBm available
-STOP    = 4e-9      # s, end of the synthetic records
-PHASE   = 135       # degrees
-DC      = 1.25      # V, output collector idle
-FIRST   = 0.30      # V, output collector fundamental
-SECOND  = 0.06      # V, output collector second harmonic
+FIRST    = 9        # grid index of the lowest step, -9.0 dBm
+PHASE    = 135      # degrees
+CROSSING = -7.3     # dBm, output collector at 1.6 V
+SLOPE    = 0.04     # V/dB of every collector peak
 
-# Driver collectors as idle and fundamental (V), peaks 1.35 and 1.42 V
-DRIVERS = {1: (1.10, 0.25), 2: (1.22, 0.20)}
+# Collector idle (V) and the input (dBm) at which its peak reaches 1.6 V, by stage
+COLLECTORS = {1: (1.05, -1.0), 2: (1.20, -6.1), 3: (1.25, CROSSING)}
 
 
-def source_amplitude(drive=DRIVE):
-    return math.sqrt(8 * 50 * 10 ** (drive / 10) * 1e-3)
+def amplitude(dbm_value):
+    return math.sqrt(0.4 * 10 ** (dbm_value / 10))
 
 
-def collector(time, drift=0.0):
-    angle = 2 * np.pi * FREQUENCY * time
-    return DC + drift * time / 1e-9 + FIRST * np.sin(angle) + SECOND * np.sin(2 * angle + 0.7)
+def linear_peak(stage, pin, collectors=COLLECTORS):
+    return 1.6 + SLOPE * (pin - collectors[stage][1])
 
 
-def collector_peak():
-    angle = np.linspace(0, 2 * np.pi, 200001)
-    return float(np.max(DC + FIRST * np.sin(angle) + SECOND * np.sin(2 * angle + 0.7)))
+def envelope(first, steps, offset):
+    """Corner times and levels (dBm) of the deck's staircase: the lead, then each step."""
+    levels = [ruggedness.grid_input(first + index) + offset for index in range(steps)]
+    times, values = [0.0, 0.3e-9, 1.3e-9], [None, None, levels[0] - 0.5]
+    for index, level in enumerate(levels):
+        times += [1.35e-9 + 0.75e-9 * index, 2.05e-9 + 0.75e-9 * index]
+        values += [level, level]
+    return np.array(times), values
 
 
-def driver(time, idle, swing, drift=0.0):
-    return idle + drift * time / 1e-9 + swing * np.sin(2 * np.pi * FREQUENCY * time - 0.9)
-
-
-def collectors(output, first=1.30, second=1.35):
-    """Record fields of the three collector peaks, the drivers below the output unless given."""
-    return ruggedness.peak_fields({1: first, 2: second, 3: output})
-
-
-def record(folder, phase=PHASE, drive=DRIVE, current_sign=1, drift=0.0, stop=STOP, drop=None,
-           vswr=ruggedness.VSWR, drivers=DRIVERS, driver_drift=(0.0, 0.0)):
-    """A 50 ohm source into a lossless line of reflection gamma, with its far end at vswr x 50 ohm."""
-    gamma = ruggedness.nominal_gamma(phase, vswr)
-    load = ruggedness.impedance(gamma)
-    source = source_amplitude(drive)
-    current = source / (50 + load)
-    voltage = current * load
-    delivered = 0.5 * (voltage * current.conjugate()).real
-    far = math.sqrt(2 * ruggedness.line_end(vswr) * delivered)
-
+def staircase(folder, first=FIRST, phase=PHASE, vswr=2.0, collectors=COLLECTORS, current_sign=1,
+              stop=ruggedness.RUN_END, steps=ruggedness.STEPS, offset=0.0, drop=None):
+    """A 50 ohm source stepped as the deck steps it into a lossless line of reflection gamma, with
+    collector peaks linear in the input."""
+    times, levels = envelope(first, steps, offset)
     time = jittered_time(stop)
-    carrier = np.exp(2j * np.pi * FREQUENCY * time)
-    harmonic = 0.1 * np.cos(4 * np.pi * FREQUENCY * time)
+    source = np.interp(time, times, [0.0 if level is None else amplitude(level) for level in levels])
+    load = ruggedness.impedance(ruggedness.nominal_gamma(phase, vswr))
+    carrier = -1j * np.exp(2j * np.pi * FREQUENCY * time)
+    harmonic = np.cos(4 * np.pi * FREQUENCY * time)
     columns = {
         "time": time,
-        "src":  source * carrier.real,
-        "out":  (voltage * carrier).real + 0.1 * harmonic,
-        "iout": current_sign * ((current * carrier).real + 0.002 * harmonic),
-        "far":  far * np.cos(2 * np.pi * FREQUENCY * time - 1.1) + 0.05 * harmonic,
-        "vce":  collector(time, drift),
-        "vce1": driver(time, *drivers[1], driver_drift[0]),
-        "vce2": driver(time, *drivers[2], driver_drift[1]),
+        "src":  (source * carrier).real,
+        "out":  (source * carrier * load / (50 + load)).real + 0.01 * harmonic,
+        "iout": current_sign * ((source * carrier / (50 + load)).real + 0.0002 * harmonic),
     }
+    for stage, name in ruggedness.STAGES.items():
+        idle = collectors[stage][0]
+        swing = [0.0 if level is None else linear_peak(stage, level, collectors) - idle for level in levels]
+        columns[name] = idle + np.interp(time, times, swing) * np.sin(2 * np.pi * FREQUENCY * time - 0.4 * stage)
     if drop:
         del columns[drop]
     path = folder / "run.dat"
     write_table(path, columns)
-    return read_table(path), delivered
+    return read_table(path)
 
 
-def measured(records):
-    return [dict(record, status="measured") for record in records]
+def step(index, peaks, corner="fast_hot", vswr=2.0, phase=0, run=1):
+    """A measured step record at grid index, with its collector peaks by stage."""
+    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "run": run, "grid_step": index,
+            "pin_dbm": ruggedness.grid_input(index), "gamma_mag": ruggedness.magnitude(vswr), "gamma_deg": phase,
+            **{ruggedness.PEAKS[stage]: peak for stage, peak in peaks.items()}, "status": "measured"}
+
+
+def steps_of(crossings, first=FIRST, count=ruggedness.STEPS, **where):
+    """Steps whose collectors reach 1.6 V, linear in dB, at the given inputs by stage."""
+    peaks = {1: 1.0, 2: 1.0, 3: 1.0}
+    records = []
+    for index in range(first, first + count):
+        pin = ruggedness.grid_input(index)
+        records.append(step(index, {stage: (1.6 + SLOPE * (pin - crossings[stage]) if stage in crossings
+                                            else peaks[stage]) for stage in ruggedness.STAGES}, **where))
+    return records
 
 
 # ----------------------------------------------------------------------------
@@ -88,36 +93,60 @@ def measured(records):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("phase", [0, 135, 270])
-def test_figures_of_a_known_load(tmp_path, phase):
-    table, delivered = record(tmp_path, phase=phase)
-    figures = ruggedness.measure_phase(table, phase, run_end=STOP)
-
-    # 2:1 VSWR from a matched source delivers 8/9 of the available power.
-    assert figures["pout_dbm"] == pytest.approx(DRIVE + 10 * math.log10(8 / 9), abs=0.01)
-    assert figures["pout_dbm"] == pytest.approx(10 * math.log10(delivered * 1e3), abs=0.01)
-    assert figures["pin_dbm"] == pytest.approx(DRIVE, abs=0.01)
-    assert figures["vce_peak_v"] == pytest.approx(collector_peak(), abs=1e-3)
-    assert figures["vce1_peak_v"] == pytest.approx(1.35, abs=1e-3)
-    assert figures["vce2_peak_v"] == pytest.approx(1.42, abs=1e-3)
-    assert figures["worst_stage"] == 3 and figures["worst_peak_v"] == figures["vce_peak_v"]
-
-    load = ruggedness.impedance(ruggedness.nominal_gamma(phase))
-    assert figures["load_r_ohm"] == pytest.approx(load.real, abs=0.05)
-    assert figures["load_x_ohm"] == pytest.approx(load.imag, abs=0.05)
-    assert figures["gamma_mag"] == pytest.approx(1 / 3, abs=1e-3)
-    assert ruggedness.angle_difference(figures["gamma_deg"], phase) == pytest.approx(0, abs=0.1)
+def test_staircase_into_a_known_load(tmp_path, phase):
+    steps = ruggedness.measure_staircase(staircase(tmp_path, phase=phase), FIRST, phase, 2.0)
+    assert [found["grid_step"] for found in steps] == list(range(FIRST, FIRST + ruggedness.STEPS))
+    for found in steps:
+        pin = ruggedness.grid_input(found["grid_step"])
+        assert found["pin_dbm"] == pytest.approx(pin, abs=0.005)
+        assert found["gamma_mag"] == pytest.approx(1 / 3, abs=1e-3)
+        assert ruggedness.angle_difference(found["gamma_deg"], phase) == pytest.approx(0, abs=0.1)
+        for stage, name in ruggedness.PEAKS.items():
+            assert found[name] == pytest.approx(linear_peak(stage, pin), abs=1e-3)
 
 
-@pytest.mark.parametrize("vswr, delivered", [(1.5, 0.96), (1.1, 1 - 1 / 21 ** 2)])
-def test_figures_of_a_smaller_mismatch(tmp_path, vswr, delivered):
-    table, _ = record(tmp_path, phase=225, vswr=vswr)
-    figures = ruggedness.measure_phase(table, 225, run_end=STOP, vswr=vswr)
-    assert figures["gamma_mag"] == pytest.approx((vswr - 1) / (vswr + 1), abs=1e-3)
-    assert figures["pout_dbm"] == pytest.approx(DRIVE + 10 * math.log10(delivered), abs=0.01)
+def test_known_crossing_of_a_staircase(tmp_path):
+    steps = ruggedness.measure_staircase(staircase(tmp_path), FIRST, PHASE, 2.0)
+    pin, stage = ruggedness.crossing_of(steps, "fast_hot", 2.0, PHASE)
+    assert pin == pytest.approx(CROSSING, abs=0.01) and stage == 3
+
+
+def test_driver_that_crosses_first_sets_the_input(tmp_path):
+    collectors = {1: (1.05, -1.0), 2: (1.20, -8.2), 3: (1.25, CROSSING)}
+    steps = ruggedness.measure_staircase(staircase(tmp_path, collectors=collectors), FIRST, PHASE, 2.0)
+    pin, stage = ruggedness.crossing_of(steps, "fast_hot", 2.0, PHASE)
+    assert pin == pytest.approx(-8.2, abs=0.01) and stage == 2
+
+
+@pytest.mark.parametrize("crossings, stage, pin", [
+    ({1: -6.8, 2: -7.6, 3: -7.1}, 2, -7.6),
+    ({1: -7.6, 2: -7.1, 3: -6.8}, 1, -7.6),
+    ({3: -7.6, 2: -7.1, 1: -6.8}, 3, -7.6),
+    ({1: -6.2, 2: -7.3, 3: -7.3}, 2, -7.3),
+])
+def test_first_collector_in_any_order(crossings, stage, pin):
+    found = ruggedness.first_crossing(steps_of(crossings))
+    assert (found["side"], found["stage"]) == (0, stage)
+    assert found["pin_dbm"] == pytest.approx(pin, abs=1e-9)
+
+
+@pytest.mark.parametrize("vswr, gamma", [(1.5, 0.2), (1.2, 1 / 11)])
+def test_staircase_into_a_smaller_mismatch(tmp_path, vswr, gamma):
+    table = staircase(tmp_path, phase=225, vswr=vswr)
+    steps = ruggedness.measure_staircase(table, FIRST, 225, vswr)
+    assert [found["gamma_mag"] for found in steps] == pytest.approx([gamma] * ruggedness.STEPS, abs=1e-3)
 
     # The same record read as a 2:1 load has the wrong reflection.
     with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
-        ruggedness.measure_phase(table, 225, run_end=STOP)
+        ruggedness.measure_staircase(table, FIRST, 225, 2.0)
+
+
+def test_staircase_into_50_ohm(tmp_path):
+    table = staircase(tmp_path, phase=0, vswr=ruggedness.MATCHED)
+    steps = ruggedness.measure_staircase(table, FIRST, 0, ruggedness.MATCHED)
+    assert max(found["gamma_mag"] for found in steps) < 1e-3
+    with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
+        ruggedness.measure_staircase(table, FIRST, 0, 1.2)
 
 
 def test_line_lengths_of_the_deck_give_each_phase():
@@ -132,6 +161,7 @@ def test_line_lengths_of_the_deck_give_each_phase():
 def test_line_end_of_each_vswr():
     assert ruggedness.line_end(2.0) == pytest.approx(100)
     assert ruggedness.line_end(1.2) == pytest.approx(60)
+    assert ruggedness.line_end(ruggedness.MATCHED) == pytest.approx(50)
     assert ruggedness.magnitude(1.2) == pytest.approx(1 / 11)
     assert abs(ruggedness.nominal_gamma(90, 1.5)) == pytest.approx(0.2)
 
@@ -143,216 +173,166 @@ def test_load_table_values():
     assert ruggedness.impedance(ruggedness.nominal_gamma(270)) == pytest.approx(40 - 30j)
 
 
+def test_grid_of_compress():
+    assert ruggedness.grid_input(0) == -13.5 and ruggedness.grid_input(9) == -9.0
+    # Three steps at or below the estimate and three above it
+    for estimate, lowest in ((-9.39, -10.5), (-9.5, -10.5), (-9.51, -11.0), (-14.2, -15.5), (-6.39, -7.5)):
+        first = ruggedness.first_step(estimate)
+        assert ruggedness.grid_input(first) == pytest.approx(lowest)
+        inputs = [ruggedness.grid_input(first + index) for index in range(ruggedness.STEPS)]
+        assert sum(pin <= estimate for pin in inputs) == ruggedness.BELOW
+
+
+def test_estimate_is_linear_in_gamma():
+    assert ruggedness.estimate([(0.0, -9.4)], 1.2) == -9.4
+    found = ruggedness.estimate([(0.0, -9.0), (1 / 11, -10.0)], 1.5)
+    assert found == pytest.approx(-9.0 - 0.2 * 11)
+    found = ruggedness.estimate([(0.0, -9.0), (1 / 11, -10.0), (0.2, -11.0)], 2.0)
+    assert found == pytest.approx(-11.0 - (1 / 3 - 0.2) / (0.2 - 1 / 11))
+
+
 # ----------------------------------------------------------------------------
-# Worst phase
+# Bracketing
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("drivers, stage, peak", [
-    ({1: (1.10, 0.25), 2: (1.22, 0.42)}, 2, 1.64),
-    ({1: (1.22, 0.42), 2: (1.10, 0.25)}, 1, 1.64),
-    ({1: (1.10, 0.25), 2: (1.22, 0.30)}, 3, None),
+def test_crossing_below_the_staircase_fails():
+    steps = steps_of({3: ruggedness.grid_input(FIRST) - 0.2})
+    assert ruggedness.first_crossing(steps) == {"side": -1}
+    with pytest.raises(MeasurementError, match="fast_hot at VSWR 2, 0 degrees .* lowest step, -9.00 dBm"):
+        ruggedness.crossing_of(steps, "fast_hot", 2.0, 0)
+
+
+def test_crossing_above_the_staircase_fails():
+    steps = steps_of({3: ruggedness.grid_input(FIRST + ruggedness.STEPS - 1) + 0.1})
+    assert ruggedness.first_crossing(steps) == {"side": 1}
+    with pytest.raises(MeasurementError, match="fast_cold into 50 ohm has no collector at 1.6 V up to -6.50"):
+        ruggedness.crossing_of(steps, "fast_cold", ruggedness.MATCHED, 0)
+
+
+def test_driver_below_the_staircase_fails_though_the_output_crosses():
+    steps = steps_of({2: ruggedness.grid_input(FIRST) - 0.3, 3: -7.3})
+    assert ruggedness.first_crossing(steps) == {"side": -1}
+
+
+def fake_runner(crossings, calls):
+    """A runner of staircases whose output collector reaches 1.6 V, linear in dB, at the given input."""
+    def run(folder, corner, header, first, phase, vswr):
+        calls.append((folder, first, vswr))
+        return [{key: value for key, value in record.items() if key in ruggedness.NUMBERS + ("grid_step",)}
+                for record in steps_of({3: crossings(corner, vswr, phase)}, first=first)]
+    return run
+
+
+@pytest.mark.parametrize("crossing, firsts", [
+    (-9.3, [ruggedness.first_step(-9.3)]),
+    (-12.2, [ruggedness.first_step(-9.3), ruggedness.first_step(-9.3) - 6]),
+    (-6.9, [ruggedness.first_step(-9.3), ruggedness.first_step(-9.3) + 6]),
+    (-15.8, [8 - 2, 0, -6]),
 ])
-def test_stage_that_sets_the_peak(tmp_path, drivers, stage, peak):
-    table, _ = record(tmp_path, drivers=drivers)
-    figures = ruggedness.measure_phase(table, PHASE, run_end=STOP)
-    assert figures["worst_stage"] == stage
-    assert figures["worst_peak_v"] == pytest.approx(peak or collector_peak(), abs=1e-3)
-    assert figures["vce_peak_v"] == pytest.approx(collector_peak(), abs=1e-3)
+def test_further_runs_take_the_next_steps(tmp_path, crossing, firsts):
+    calls = []
+    steps, found, runs = ruggedness.bracket(tmp_path, "fast_cold", [], -9.3, 225, 1.2,
+                                            fake_runner(lambda *_: crossing, calls))
+    assert [call[1] for call in calls] == firsts and runs == len(firsts)
+    assert found[0] == pytest.approx(crossing) and found[1] == 3
+    assert [call[0] for call in calls] == [tmp_path / "fast_cold" / "vswr_1.2" / "phase_225" / f"run_{run}"
+                                           for run in range(1, runs + 1)]
+    assert sorted(record["grid_step"] for record in steps) == sorted(
+        first + index for first in firsts for index in range(ruggedness.STEPS))
+    assert {record["run"] for record in steps} == set(range(1, runs + 1))
 
 
-@pytest.mark.parametrize("peaks, stage", [
-    ({1: 1.40, 2: 1.62, 3: 1.55}, 2),
-    ({1: 1.40, 2: 1.55, 3: 1.62}, 3),
-    ({1: 1.62, 2: 1.40, 3: 1.55}, 1),
-    ({3: 1.55, 2: 1.62, 1: 1.40}, 2),
+def test_crossing_that_is_never_bracketed_fails(tmp_path):
+    calls = []
+    with pytest.raises(MeasurementError, match=r"fast_hot at VSWR 2, 45 degrees \(.*vswr_2/phase_045\) does "
+                                               r"not bracket .* in 4 runs"):
+        ruggedness.bracket(tmp_path, "fast_hot", [], -6.4, 45, 2.0, fake_runner(lambda *_: 20.0, calls))
+    assert len(calls) == 1 + ruggedness.FURTHER_RUNS
+
+
+def test_matched_runs_have_no_phase_folder(tmp_path):
+    calls = []
+    ruggedness.matched_task(tmp_path, "fast_hot", [], -6.4, fake_runner(lambda *_: -6.4, calls))
+    assert calls[0][0] == tmp_path / "fast_hot" / "vswr_1" / "run_1"
+
+
+def test_each_vswr_starts_from_the_crossings_below_it(tmp_path):
+    crossings = {1.2: -9.9, 1.5: -11.2, 2.0: -12.6}
+    calls = []
+    records = ruggedness.phase_task(tmp_path, "fast_cold", [], -9.0, 225,
+                                    runner=fake_runner(lambda corner, vswr, phase: crossings[vswr], calls))
+    first = {vswr: call[1] for call, vswr in zip(calls, (1.2, 1.5, 2.0))}
+    assert [call[2] for call in calls] == [1.2, 1.5, 2.0]
+    assert first[1.2] == ruggedness.first_step(-9.0)
+    assert first[1.5] == ruggedness.first_step(-9.0 - 0.9 * 0.2 * 11)
+    assert first[2.0] == ruggedness.first_step(ruggedness.estimate([(1 / 11, -9.9), (0.2, -11.2)], 2.0))
+    assert {record["vswr"] for record in records} == {1.2, 1.5, 2.0}
+
+
+def test_failed_vswr_stops_its_phase(tmp_path):
+    def runner(folder, corner, header, first, phase, vswr):
+        if vswr == 1.5:
+            raise MeasurementError("ngspice stopped with code 1")
+        return fake_runner(lambda *_: -10.2, [])(folder, corner, header, first, phase, vswr)
+    records = ruggedness.phase_task(tmp_path, "fast_hot", [], -9.0, 90, runner=runner)
+    broken = ruggedness.failures(records)
+    assert [(record["vswr"], record["status"]) for record in broken] == [
+        (1.5, "ngspice stopped with code 1"), (2.0, "not run, as VSWR 1.5 failed")]
+
+
+# ----------------------------------------------------------------------------
+# Rating
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("inputs, corner, phase", [
+    ((-11.4, -12.1, -11.9, -11.7), "fast_hot", 180),
+    ((-11.9, -11.7, -11.4, -12.1), "fast_cold", 180),
+    ((-12.1, -11.9, -11.7, -11.4), "fast_hot", 0),
+    ((-11.4, -11.7, -12.1, -11.9), "fast_cold", 0),
 ])
-def test_worst_collector_in_any_order(peaks, stage):
-    assert ruggedness.worst_collector(peaks) == (stage, 1.62)
-    fields = ruggedness.peak_fields(peaks)
-    assert (fields["worst_stage"], fields["worst_peak_v"]) == (stage, 1.62)
-    assert (fields["vce1_peak_v"], fields["vce2_peak_v"], fields["vce_peak_v"]) == (peaks[1], peaks[2], peaks[3])
+def test_least_crossing_over_corners_and_phases(order, inputs, corner, phase):
+    keys = [("fast_hot", 2.0, 0), ("fast_hot", 2.0, 180), ("fast_cold", 2.0, 0), ("fast_cold", 2.0, 180)]
+    found = dict(list(zip(keys, [(pin, 2 + (index % 2)) for index, pin in enumerate(inputs)]))[::order])
+    found[("fast_hot", 1.5, 0)] = (-20.0, 1)
+    row = ruggedness.least(found, 2.0)
+    assert (row["corner"], row["phase_deg"], row["pin_dbm"]) == (corner, phase, -12.1)
+    assert row["stage"] == 2 + inputs.index(-12.1) % 2
 
 
-@pytest.mark.parametrize("peaks, worst_phase", [((1.55, 1.62), 45), ((1.62, 1.55), 0)])
-def test_worst_peak_in_either_order(peaks, worst_phase):
-    records = measured([{"corner": "fast_hot", "phase_deg": phase, **collectors(peak)}
-                        for phase, peak in zip((0, 45), peaks)])
-    assert ruggedness.worst(records)["phase_deg"] == worst_phase
-    assert ruggedness.worst(records)["worst_peak_v"] == 1.62
+def test_rating_rows_of_each_vswr():
+    found = {("fast_hot", 1.0, 0): (-6.4, 2), ("fast_cold", 1.0, 0): (-9.4, 2),
+             ("fast_hot", 1.2, 225): (-7.9, 3), ("fast_cold", 1.2, 225): (-10.9, 3)}
+    rows = ruggedness.ratings(found, (1.0, 1.2))
+    assert [(row["vswr"], row["corner"], row["pin_dbm"], row["stage"]) for row in rows] == [
+        (1.0, "fast_cold", -9.4, 2), (1.2, "fast_cold", -10.9, 3)]
+    with pytest.raises(MeasurementError, match="VSWR 1.5"):
+        ruggedness.ratings(found, (1.0, 1.5))
+
+
+@pytest.mark.parametrize("rugged, rating, passes", [
+    (-9.38, -9.39, True), (-9.48, -9.39, True), (-9.28, -9.39, False), (-9.51, -9.39, False)])
+def test_matched_row_against_compress(rugged, rating, passes):
+    row = {"vswr": 1.0, "pin_dbm": rugged}
+    if passes:
+        assert ruggedness.check_matched(row, rating) == pytest.approx(rugged - rating)
+    else:
+        with pytest.raises(MeasurementError, match="differs from the compress runs' input rating"):
+            ruggedness.check_matched(row, rating)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_driver_peak_is_the_worst_in_either_order(order):
-    # The output is higher at 0 degrees, but stage 2 at 90 degrees is higher still.
-    records = measured([{"corner": "fast_hot", "phase_deg": 0, **collectors(1.58)},
-                        {"corner": "fast_hot", "phase_deg": 90, **collectors(1.52, second=1.61)}])[::order]
-    found = ruggedness.worst(records)
-    assert (found["phase_deg"], found["worst_stage"], found["worst_peak_v"]) == (90, 2, 1.61)
+def test_compress_rating_is_the_least_corner(order):
+    figures = dict(list({"fast_hot": {"pin_vce_limit_dbm": -6.39},
+                         "fast_cold": {"pin_vce_limit_dbm": -9.39}}.items())[::order])
+    assert ruggedness.compress_rating(figures) == (-9.39, "fast_cold")
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_peak_over_corners(order):
-    records = measured([{"corner": "fast_hot", "phase_deg": 90, **collectors(1.58)},
-                        {"corner": "fast_cold", "phase_deg": 180, **collectors(1.61)}])[::order]
-    found = ruggedness.worst(records)
-    assert (found["corner"], found["phase_deg"]) == ("fast_cold", 180)
-
-
-def test_summary_counts_the_phases_above_the_target():
-    records = measured([{"corner": "fast_hot", "phase_deg": phase, **collectors(peak)}
-                        for phase, peak in zip((0, 45, 90), (1.59, 1.63, 1.61))])
-    text = ruggedness.summary(records)
-    assert "1.630 V on stage 3 at fast_hot, 45 degrees" in text and "above 1.6 V at 2 of 3 phases" in text
-    text = ruggedness.summary(measured([{"corner": "fast_cold", "phase_deg": 0, **collectors(1.59)}]))
-    assert "within 1.6 V at every phase" in text
-
-
-def test_summary_counts_a_driver_above_the_target():
-    records = measured([{"corner": "fast_cold", "phase_deg": 0, **collectors(1.55, second=1.636)},
-                        {"corner": "fast_cold", "phase_deg": 45, **collectors(1.59)}])
-    text = ruggedness.summary(records)
-    assert "1.636 V on stage 2 at fast_cold, 0 degrees" in text and "above 1.6 V at 1 of 2 phases" in text
-
-
-def test_failed_phase_is_never_the_worst():
-    records = [{"corner": "fast_hot", "phase_deg": 0, "status": "ngspice stopped"},
-               {"corner": "fast_hot", "phase_deg": 45, **collectors(1.5), "status": "measured"}]
-    assert ruggedness.worst(records)["phase_deg"] == 45
-    with pytest.raises(MeasurementError, match="no phase"):
-        ruggedness.worst(records[:1])
-
-
-# ----------------------------------------------------------------------------
-# Load rating
-# ----------------------------------------------------------------------------
-
-def sweep_at(vswr, base, corners=("fast_hot", "fast_cold"), phases=(0, 180)):
-    """Measured records of one VSWR, fast_cold 10 mV above fast_hot, 180 degrees 40 mV above 0."""
-    return measured([{"corner": corner, "vswr": vswr, "phase_deg": phase, "pout_dbm": 8.0,
-                      **collectors(base + 0.010 * (corner == "fast_cold") + 0.040 * (phase == 180))}
-                     for corner in corners for phase in phases])
-
-
-def steps_of(records):
-    return ruggedness.vswr_steps(records, corners=("fast_hot", "fast_cold"), phases=(0, 180))
-
-
-def test_rating_of_a_known_grid():
-    records = sweep_at(2.0, 1.70) + sweep_at(1.5, 1.60) + sweep_at(1.3, 1.55)
-    steps = steps_of(records)
-    assert [step["vswr"] for step in steps] == [2.0, 1.5, 1.3]
-    assert [step["held"] for step in steps] == [False, False, True]
-    assert [step["above"] for step in steps] == [4, 3, 0]
-    assert steps[1]["worst"]["worst_peak_v"] == pytest.approx(1.65)
-    assert ruggedness.load_rating(steps) == 1.3
-
-
-def test_peak_of_exactly_the_target_holds():
-    records = sweep_at(1.2, 1.55)
-    records[-1].update(collectors(1.6))
-    records[0].update(collectors(1.5, second=1.6))
-    assert ruggedness.load_rating(steps_of(records)) == 1.2
-
-
-@pytest.mark.parametrize("stage", [1, 2])
-def test_driver_above_the_target_fails_its_vswr(stage):
-    # The output stays at 1.55 V at every phase, one driver goes 5 mV over.
-    records = sweep_at(1.2, 1.45)
-    records[1].update(collectors(1.55, **{("first", "second")[stage - 1]: 1.605}))
-    steps = steps_of(records)
-    assert steps[0]["above"] == 1 and not steps[0]["held"]
-    assert steps[0]["worst"]["worst_stage"] == stage
-    assert ruggedness.load_rating(steps) is None
-    assert "on stage" in ruggedness.step_summary(steps[0])
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_rating_worst_phase_in_either_order(order):
-    steps = steps_of((sweep_at(1.5, 1.60) + sweep_at(2.0, 1.70))[::order])
-    assert [step["vswr"] for step in steps] == [2.0, 1.5]
-    found = steps[0]["worst"]
-    assert (found["corner"], found["phase_deg"], found["worst_peak_v"]) == ("fast_cold", 180, pytest.approx(1.75))
-
-
-@pytest.mark.parametrize("peaks, corner", [((1.62, 1.58), "fast_hot"), ((1.58, 1.62), "fast_cold")])
-def test_rating_worst_corner_in_either_order(peaks, corner):
-    records = measured([{"corner": name, "vswr": 1.3, "phase_deg": 0, **collectors(peak)}
-                        for name, peak in zip(("fast_hot", "fast_cold"), peaks)])
-    steps = ruggedness.vswr_steps(records, corners=("fast_hot", "fast_cold"), phases=(0,))
-    assert steps[0]["worst"]["corner"] == corner and steps[0]["above"] == 1
-    assert ruggedness.load_rating(steps) is None
-
-
-def test_largest_held_vswr_is_the_rating():
-    steps = steps_of(sweep_at(1.1, 1.40) + sweep_at(1.2, 1.45))
-    assert ruggedness.load_rating(steps) == 1.2
-
-
-def test_no_held_vswr_gives_no_rating():
-    steps = steps_of(sweep_at(2.0, 1.70) + sweep_at(1.1, 1.58))
-    assert ruggedness.load_rating(steps) is None
-    assert "no load-mismatch rating" in " ".join(ruggedness.rating_text(steps).split())
-
-
-def test_unmeasured_phase_fails_its_vswr():
-    records = sweep_at(1.2, 1.45)
-    records[2] = {"corner": "fast_cold", "vswr": 1.2, "phase_deg": 0, "status": "the run has not settled"}
-    steps = steps_of(records)
-    assert not steps[0]["held"] and steps[0]["unmeasured"] == 1
-    assert ruggedness.load_rating(steps) is None
-    with pytest.raises(MeasurementError, match="not measured"):
-        ruggedness.rating_table(steps)
-
-
-def test_missing_phase_fails_its_vswr():
-    records = sweep_at(1.5, 1.60) + sweep_at(1.2, 1.45)[:-1]
-    steps = steps_of(records)
-    assert steps[1]["unmeasured"] == 1 and not steps[1]["held"]
-    assert ruggedness.load_rating(steps) is None
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda records: records + records[:1], "two records"),
-    (lambda records: records[:-1] + [dict(records[-1], phase_deg=45)], "not in the sweep"),
-    (lambda records: records[:-1] + [dict(records[-1], vce_peak_v=math.nan)], "no collector peak of stage 3"),
-    (lambda records: records[:-1] + [{key: value for key, value in records[-1].items() if key != "vce_peak_v"}],
-     "no collector peak of stage 3"),
-    (lambda records: records[:-1] + [{key: value for key, value in records[-1].items() if key != "vce1_peak_v"}],
-     "no collector peak of stage 1"),
-    (lambda records: records[:-1] + [{key: value for key, value in records[-1].items() if key != "vce2_peak_v"}],
-     "no collector peak of stage 2"),
-    (lambda records: records[:-1] + [dict(records[-1], worst_stage=2)], "not the highest"),
-    (lambda records: records[:-1] + [dict(records[-1], worst_peak_v=1.30)], "not the highest"),
-])
-def test_garbled_rating_records_fail(change, message):
-    with pytest.raises(MeasurementError, match=message):
-        steps_of(change(sweep_at(1.2, 1.45)))
-
-
-def test_rating_table_names_the_grid():
-    steps = steps_of(sweep_at(2.0, 1.70) + sweep_at(1.5, 1.60) + sweep_at(1.3, 1.55))
-    text = ruggedness.rating_table(steps)
-    row = next(line for line in text.splitlines() if line.startswith("1.5:1"))
-    assert row.split() == ["1.5:1", "0.200", "1.650", "3", "fast_cold", "180", "3", "of", "4"]
-    text = " ".join(text.split())
-    assert "The load rating is 1.3:1" in text and "between 1.3:1 and 1.5:1 was run" in text
-    assert "every collector stayed within 1.6 V" in text
-
-
-def test_search_stops_at_the_first_held_vswr(tmp_path, monkeypatch):
-    peaks = {2.0: 1.70, 1.5: 1.62, 1.3: 1.55, 1.2: 1.50}
-    swept = []
-    def fake_sweep(root, vswr=ruggedness.VSWR, simultaneous=ruggedness.SIMULTANEOUS):
-        swept.append(vswr)
-        records = [dict(record, drive_dbm=DRIVE, pin_dbm=DRIVE, load_r_ohm=50.0, load_x_ohm=0.0, gamma_mag=0.1,
-                        gamma_deg=0.0, peak_drift_mv=0.0, power_drift_db=0.0)
-                   for record in sweep_at(vswr, peaks[vswr], phases=ruggedness.PHASES)]
-        return {}, records
-    monkeypatch.setattr(ruggedness, "sweep", fake_sweep)
-    records, steps = ruggedness.search(tmp_path, tmp_path / "records.csv", grid_vswr=(1.5, 1.3, 1.2, 1.1))
-    assert swept == [2.0, 1.5, 1.3]
-    assert ruggedness.load_rating(steps) == 1.3
-    assert len(records) == len(ruggedness.read_records(tmp_path / "records.csv")) == 3 * 16
+@pytest.mark.parametrize("target, matched, load, past", [
+    (-8.0, -6.0, True, True), (-8.1, -6.0, False, True), (-8.0, -6.1, True, False), (-11.3, -9.4, False, False)])
+def test_design_targets(target, matched, load, past):
+    rows = [{"vswr": 1.0, "pin_dbm": matched}, {"vswr": 2.0, "pin_dbm": target}]
+    assert ruggedness.targets(rows, {"fast_hot": -8.05, "fast_cold": -11.24}) == {"load": load, "input": past}
 
 
 # ----------------------------------------------------------------------------
@@ -360,53 +340,46 @@ def test_search_stops_at_the_first_held_vswr(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_swapped_current_sign_fails(tmp_path):
-    table, _ = record(tmp_path, current_sign=-1)
+    table = staircase(tmp_path, current_sign=-1)
     with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
-        ruggedness.measure_phase(table, PHASE, run_end=STOP)
+        ruggedness.measure_staircase(table, FIRST, PHASE, 2.0)
 
 
 def test_load_at_another_phase_fails(tmp_path):
-    table, _ = record(tmp_path, phase=PHASE)
+    table = staircase(tmp_path)
     with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
-        ruggedness.measure_phase(table, PHASE + 45, run_end=STOP)
+        ruggedness.measure_staircase(table, FIRST, PHASE + 45, 2.0)
 
 
-def test_drifting_collector_fails(tmp_path):
-    table, _ = record(tmp_path, drift=3e-3)
-    with pytest.raises(MeasurementError, match="stage 3 moves by .* not settled"):
-        ruggedness.measure_phase(table, PHASE, run_end=STOP)
+def test_drive_off_the_grid_fails(tmp_path):
+    table = staircase(tmp_path, offset=0.1)
+    with pytest.raises(MeasurementError, match="driven at -8.900 dBm, not at -9.00 dBm"):
+        ruggedness.measure_staircase(table, FIRST, PHASE, 2.0)
+    with pytest.raises(MeasurementError, match="not at -9.50 dBm"):
+        ruggedness.measure_staircase(staircase(tmp_path), FIRST - 1, PHASE, 2.0)
 
 
-@pytest.mark.parametrize("driver_drift, stage", [((3e-3, 0.0), 1), ((0.0, -3e-3), 2)])
-def test_drifting_driver_collector_fails(tmp_path, driver_drift, stage):
-    table, _ = record(tmp_path, driver_drift=driver_drift)
-    with pytest.raises(MeasurementError, match=f"stage {stage} moves by .* not settled"):
-        ruggedness.measure_phase(table, PHASE, run_end=STOP)
+def test_staircase_of_too_few_steps_fails(tmp_path):
+    table = staircase(tmp_path, steps=ruggedness.STEPS - 1)
+    with pytest.raises(MeasurementError, match="5 constant-amplitude steps, not the deck's 6"):
+        ruggedness.measure_staircase(table, FIRST, PHASE, 2.0)
 
 
-def test_drift_of_the_stage_that_sets_the_peak(tmp_path):
-    # Stage 2 sets the peak and drifts by 0.5 mV over a nanosecond, within the limit.
-    table, _ = record(tmp_path, drivers={1: DRIVERS[1], 2: (1.22, 0.42)}, driver_drift=(0.0, 0.5e-3))
-    figures = ruggedness.measure_phase(table, PHASE, run_end=STOP)
-    assert figures["worst_stage"] == 2
-    assert figures["peak_drift_mv"] == pytest.approx(0.5, abs=0.05)
+def test_truncated_record_fails(tmp_path):
+    table = staircase(tmp_path, stop=ruggedness.RUN_END - 0.3e-9)
+    with pytest.raises(MeasurementError, match="short of 5.8 ns"):
+        ruggedness.measure_staircase(table, FIRST, PHASE, 2.0)
 
 
-def test_short_run_fails(tmp_path):
-    table, _ = record(tmp_path)
-    with pytest.raises(MeasurementError, match="short of"):
-        ruggedness.measure_phase(table, PHASE, run_end=2 * STOP)
-
-
-@pytest.mark.parametrize("vector", ["far", "vce1", "vce2", "vce"])
+@pytest.mark.parametrize("vector", ["iout", "vce1", "vce2", "vce"])
 def test_missing_vector_fails(tmp_path, vector):
-    table, _ = record(tmp_path, drop=vector)
+    table = staircase(tmp_path, drop=vector)
     with pytest.raises(MeasurementError, match=f"no vector {vector}$"):
-        ruggedness.measure_phase(table, PHASE, run_end=STOP)
+        ruggedness.measure_staircase(table, FIRST, PHASE, 2.0)
 
 
 def test_garbled_record_fails(tmp_path):
-    record(tmp_path)
+    staircase(tmp_path)
     path = tmp_path / "run.dat"
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e", "x", 1)
@@ -415,78 +388,95 @@ def test_garbled_record_fails(tmp_path):
         read_table(path)
 
 
-def test_missing_compress_run_fails_every_phase(tmp_path):
-    drives, records = ruggedness.sweep(tmp_path, corners=("fast_hot",), phases=(0, 45))
-    assert drives == {}
-    assert [record["phase_deg"] for record in records] == [0, 45]
-    assert all(record["status"].startswith("no 1-dB drive") for record in records)
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        read_table(tmp_path / "run.dat")
 
 
-def test_command_records_failures_and_fails(tmp_path, capsys):
-    assert ruggedness.main([str(tmp_path)]) == 1
-    with open(tmp_path / "ruggedness.csv") as stream:
-        rows = list(csv.DictReader(stream))
-    assert len(rows) == len(ruggedness.CORNERS) * len(ruggedness.PHASES)
-    assert all(row["status"].startswith("no 1-dB drive") for row in rows)
-    assert "phases were not measured" in capsys.readouterr().err
+def test_missing_compress_run_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        ruggedness.compress_figures(tmp_path)
+
+
+def test_compress_run_without_a_crossing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ruggedness.compress, "measure", lambda folder: {"vce_limit_found": 0, "pin_top_dbm": 4.0})
+    with pytest.raises(MeasurementError, match="fast_hot has no collector at 1.6 V up to 4.00 dBm"):
+        ruggedness.compress_figures(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def sweep_records(corners=("fast_hot",), phases=(0, 180), vswrs=(2.0,)):
+    records = steps_of({3: -7.3}, corner=corners[0], vswr=1.0, phase=0)
+    for corner in corners:
+        for vswr in vswrs:
+            for phase in phases:
+                records += steps_of({3: -7.8 - phase / 360}, corner=corner, vswr=vswr, phase=phase)
+    return records
+
+
+def crossings_of(records):
+    return ruggedness.crossings(records, corners=("fast_hot",), phases=(0, 180), vswrs=(2.0,))
 
 
 def test_records_read_back_as_written(tmp_path):
-    table, _ = record(tmp_path)
-    figures = ruggedness.measure_phase(table, PHASE, run_end=STOP)
-    written = [dict(figures, corner="fast_hot", vswr=2.0, drive_dbm=DRIVE, status="measured"),
-               {"corner": "fast_hot", "vswr": 1.2, "phase_deg": 180, "drive_dbm": DRIVE, "status": "ngspice stopped"}]
+    written = sweep_records() + [ruggedness.failed("fast_hot", 1.5, 90, "ngspice stopped\nwith code 1")]
     ruggedness.write_records(tmp_path / "records.csv", written)
     found = ruggedness.read_records(tmp_path / "records.csv")
-    for name in ("vce1_peak_v", "vce2_peak_v", "vce_peak_v", "worst_peak_v"):
-        assert found[0][name] == pytest.approx(figures[name], abs=1e-5)
-    assert found[0]["worst_stage"] == 3
-    assert found[0]["phase_deg"] == PHASE and found[1]["status"] == "ngspice stopped"
-    assert (found[0]["vswr"], found[1]["vswr"]) == (2.0, 1.2)
-    assert ruggedness.drives_of(found) == {"fast_hot": DRIVE}
+    assert len(found) == len(written)
+    for name in ("pin_dbm", *ruggedness.PEAKS.values()):
+        assert found[3][name] == pytest.approx(written[3][name], abs=1e-5)
+    assert (found[3]["grid_step"], found[3]["run"], found[3]["vswr"]) == (written[3]["grid_step"], 1, 1.0)
+    assert found[-1]["status"] == "ngspice stopped with code 1" and found[-1]["vswr"] == 1.5
+    assert ruggedness.failures(found) == [found[-1]]
 
 
-def written_record(**changes):
-    return dict({"corner": "fast_hot", "vswr": 2.0, "phase_deg": 0, "drive_dbm": DRIVE, "pin_dbm": DRIVE,
-                 "load_r_ohm": 100.0, "load_x_ohm": 0.0, "gamma_mag": 1 / 3, "gamma_deg": 0.0, "pout_dbm": 7.6,
-                 **collectors(1.51, first=1.32, second=1.58), "peak_drift_mv": 0.05, "power_drift_db": 0.001,
-                 "status": "measured"}, **changes)
-
-
-def test_driver_peak_reads_back_as_the_worst(tmp_path):
+def test_crossings_from_records(tmp_path):
     path = tmp_path / "records.csv"
-    ruggedness.write_records(path, [written_record()])
-    found = ruggedness.read_records(path)[0]
-    assert (found["worst_stage"], found["worst_peak_v"], found["vce2_peak_v"]) == (2, 1.58, 1.58)
+    ruggedness.write_records(path, sweep_records())
+    found = crossings_of(ruggedness.read_records(path))
+    assert found[("fast_hot", 1.0, 0)] == (pytest.approx(-7.3, abs=1e-4), 3)
+    assert found[("fast_hot", 2.0, 180)] == (pytest.approx(-8.3, abs=1e-4), 3)
 
 
-def test_records_without_driver_peaks_fail(tmp_path):
-    # The records file as it was written while only the output collector was read
-    old = [name for name in ruggedness.FIELDS if name not in ("vce1_peak_v", "vce2_peak_v", "worst_peak_v",
-                                                               "worst_stage")]
-    path = tmp_path / "records.csv"
-    with open(path, "w", newline="") as stream:
-        writer = csv.DictWriter(stream, old, extrasaction="ignore")
-        writer.writeheader()
-        writer.writerow(written_record())
-    with pytest.raises(MeasurementError, match=r"no driver collector peaks \(vce1_peak_v, vce2_peak_v\)"):
-        ruggedness.read_records(path)
+def test_crossing_between_two_runs():
+    # The second run takes the steps above the first, which ends below 1.6 V.
+    records = [dict(record, run=1 + (record["grid_step"] >= 12))
+               for record in steps_of({3: -7.75}, first=6, count=12, vswr=1.0)]
+    found = ruggedness.crossings(records, corners=("fast_hot",), phases=(), vswrs=())
+    assert found[("fast_hot", 1.0, 0)] == (pytest.approx(-7.75), 3)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda lines: lines[:1], "holds no phase"),
+    (lambda records: records + records[:1], "two steps at -9 dBm"),
+    (lambda records: records + [dict(records[-1], phase_deg=45)], "VSWR 2, 45 degrees, which is not in"),
+    (lambda records: [record for record in records if record["phase_deg"] != 180], "no step of fast_hot at VSWR 2, 180"),
+    (lambda records: records[:-1] + [ruggedness.failed("fast_hot", 2.0, 180, "ngspice stopped")], "not measured"),
+    (lambda records: [record for record in records if record["pin_dbm"] > -7.2 or record["vswr"] != 1.0],
+     "fast_hot into 50 ohm has a collector above 1.6 V already at its lowest step, -7.00 dBm"),
+    (lambda records: [record for record in records if record["pin_dbm"] < -7.2 or record["vswr"] != 1.0],
+     "fast_hot into 50 ohm has no collector at 1.6 V up to -7.50 dBm"),
+])
+def test_broken_sweep_records_fail(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        crossings_of(change(sweep_records()))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1], "holds no step"),
     (lambda lines: [lines[0].replace("vce_peak_v", "vce_v")] + lines[1:], "header"),
-    (lambda lines: [lines[0], lines[1].replace("1.", "x.", 1)], "line 2"),
-    (lambda lines: [lines[0], lines[1].replace(",2,", ",,", 1)], "line 2"),
-    (lambda lines: [lines[0], lines[1].replace(",2,", ",0.5,", 1)], "no VSWR above 1"),
-    (lambda lines: [lines[0], lines[1].replace(",1.58,2,", ",1.58,3,", 1)], "not the highest"),
-    (lambda lines: [lines[0], lines[1].replace(",1.32,", ",,", 1)], "line 2"),
-    (lambda lines: [lines[0], lines[1].replace(",1.58,2,", ",1.58,,", 1)], "line 2"),
-    (lambda lines: [lines[0].replace("vce2_peak_v", "vce2_v")] + lines[1:], "no driver collector peaks"),
+    (lambda lines: [lines[0].replace(",vce1_peak_v", "")] + lines[1:], "header"),
+    (lambda lines: [lines[0], lines[1].replace("1.", "x.", 1)], "line 2 is not a whole record"),
+    (lambda lines: [lines[0], lines[1].rsplit(",", 3)[0]], "line 2 does not have one field a column"),
+    (lambda lines: [lines[0], lines[1] + ",1.5"], "line 2 does not have one field a column"),
+    (lambda lines: [lines[0], lines[1].replace(",2,", ",0.5,", 1)], "no VSWR of 1 or above"),
+    (lambda lines: [lines[0], re.sub(r",[-0-9.e]+,measured", ",nan,measured", lines[1])], "NaN"),
 ])
 def test_garbled_records_fail(tmp_path, change, message):
     path = tmp_path / "records.csv"
-    ruggedness.write_records(path, [written_record()])
+    ruggedness.write_records(path, steps_of({3: -7.3}, vswr=2.0, phase=0))
     path.write_text("\n".join(change(path.read_text().splitlines())) + "\n")
     with pytest.raises(MeasurementError, match=message):
         ruggedness.read_records(path)
@@ -509,7 +499,7 @@ def compress_run(folder, text):
 
 
 def test_kit_header_of_a_compress_run(tmp_path, monkeypatch):
-    # Named from the project's root, as make names it, while ngspice runs in each phase's folder
+    # Named from the project's root, as make names it, while ngspice runs in each run's folder
     folder = compress_run(tmp_path / "run", case_text("compress_run.sp"))
     monkeypatch.chdir(tmp_path)
     header = ruggedness.kit_header(Path("run"))
@@ -533,15 +523,26 @@ def test_kit_header_of_a_missing_run_fails(tmp_path):
         ruggedness.kit_header(tmp_path)
 
 
-def test_deck_gets_its_drive_and_phase(tmp_path, monkeypatch):
+def test_deck_gets_its_staircase_and_load(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     header = [".temp 85", ".param vdd=1.32"]
-    ruggedness.write_deck(tmp_path / "phase", header, -5.2906, 225)
-    text = (tmp_path / "phase" / "run.sp").read_text()
+    ruggedness.write_deck(tmp_path / "run", header, 5, 225, 1.5)
+    text = (tmp_path / "run" / "run.sp").read_text()
     assert text.splitlines()[0].startswith("Clevra ruggedness")
-    assert ".param drive_dbm = -5.2906" in text and ".param phase = 225" in text and ".param vswr = 2" in text
+    assert ".param first_dbm = -11" in text and ".param phase = 225" in text and ".param vswr = 1.5" in text
     assert ".include ../spice/clevra_pa.sp" not in text and "clevra_core.sp" not in text
     assert f".include {ruggedness.FIXTURE}" in text
+
+
+def test_deck_staircase_agrees_with_the_measurement():
+    text = ruggedness.DECK.read_text()
+    assert f"tran 1p {ruggedness.RUN_END * 1e9:.2f}n" in text
+    levels = re.findall(r"^\.param level(\d)\s*=\s*\{sqrt\(0\.4\*pwr\(10, \(first_dbm \+ ([0-9.]+)\)/10\)\)\}",
+                        text, re.MULTILINE)
+    assert [(int(index), float(offset)) for index, offset in levels] == [
+        (index, ruggedness.GRID_STEP * index) for index in range(ruggedness.STEPS)]
+    times, _ = envelope(FIRST, ruggedness.STEPS, 0.0)
+    assert f"{times[-1] * 1e9:.3f}n {{level{ruggedness.STEPS - 1}}} )" in text
 
 
 def test_deck_that_sets_a_parameter_twice_fails(tmp_path, monkeypatch):
@@ -549,50 +550,121 @@ def test_deck_that_sets_a_parameter_twice_fails(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text(ruggedness.DECK.read_text().replace(".param phase", ".param phase = 1\n.param phase"))
     with pytest.raises(MeasurementError, match="phase"):
-        ruggedness.write_deck(tmp_path / "phase", [], -5.0, 0, deck)
+        ruggedness.write_deck(tmp_path / "run", [], 5, 0, 2.0, deck)
 
 
 # ----------------------------------------------------------------------------
-# Datasheet block
+# Datasheet blocks and command
 # ----------------------------------------------------------------------------
 
-def test_datasheet_table_has_both_corners_a_row():
-    records = []
-    for corner, base in (("fast_hot", 1.50), ("fast_cold", 1.40)):
-        records += measured([{"corner": corner, "phase_deg": phase, "pout_dbm": 8.0,
-                              **collectors(base + phase / 4500)} for phase in ruggedness.PHASES])
-    text = ruggedness.datasheet_table({"fast_hot": -5.29, "fast_cold": -9.31}, records)
-    row = next(line for line in text.splitlines() if line.startswith("180 "))
+ONE_DB = {"fast_hot": -8.05, "fast_cold": -11.24}
+
+
+def test_rating_table_rows_and_targets():
+    rows = [{"vswr": 1.0, "pin_dbm": -9.39, "corner": "fast_cold", "phase_deg": 0, "stage": 2},
+            {"vswr": 2.0, "pin_dbm": -13.02, "corner": "fast_cold", "phase_deg": 225, "stage": 3}]
+    text = ruggedness.rating_table(rows, ONE_DB, -9.40)
+    lines = text.splitlines()
+    assert lines[3].split() == ["1:1", "0.000", "-9.5", "-9.39", "fast_cold", "2", "-1.34", "+1.85"]
+    assert lines[4].split() == ["2:1", "0.333", "-13.2", "-13.02", "fast_cold", "225", "3", "-4.97", "-1.78"]
     text = " ".join(text.split())
-    assert row.split()[-6:] == ["8.00", "1.540", "3", "8.00", "1.440", "3"]
-    assert "25.0 + j0.0" in row
-    assert "The worst collector peak of the three stages is 1.570 V, on stage 3 at fast_hot and 315 degrees." in text
-    assert "every collector within 1.6 V at every phase" in text and "-5.29 dBm at fast_hot" in text
+    assert "lies 0.01 dB from the compress runs' input rating of -9.40 dBm" in text
+    assert "2:1 VSWR at every phase at the fast corners' 1-dB drive is missed" in text
+    assert "2 dB above each fast corner's 1-dB input is missed" in text
 
 
-def test_datasheet_table_names_a_driver_that_sets_the_peak():
-    records = measured([{"corner": "fast_cold", "phase_deg": phase, "pout_dbm": 8.0,
-                         **collectors(1.55, second=1.60 + phase / 45000)} for phase in ruggedness.PHASES])
-    text = ruggedness.datasheet_table({"fast_cold": -11.39}, records)
+def test_rating_table_with_the_targets_met():
+    rows = [{"vswr": 1.0, "pin_dbm": -5.0, "corner": "fast_hot", "phase_deg": 0, "stage": 2},
+            {"vswr": 2.0, "pin_dbm": -7.9, "corner": "fast_hot", "phase_deg": 180, "stage": 3}]
+    text = " ".join(ruggedness.rating_table(rows, ONE_DB, -5.0).split())
+    assert "0.15 dB above the 1-dB input of fast_hot and 3.34 dB above the 1-dB input of fast_cold" in text
+    assert "drive is met" in text and "1-dB input is met" in text
+
+
+def test_phase_table_has_both_corners_a_row():
+    found = {(corner, 2.0, phase): (base - phase / 100, 3 if phase >= 180 else 2)
+             for corner, base in (("fast_hot", -8.0), ("fast_cold", -11.0)) for phase in ruggedness.PHASES}
+    text = ruggedness.phase_table(found)
     row = next(line for line in text.splitlines() if line.startswith("180 "))
-    assert row.split()[-3:] == ["8.00", "1.604", "2"]
-    text = " ".join(text.split())
-    assert "1.607 V, on stage 2 at fast_cold and 315 degrees" in text and "exceeds 1.6 V at 7 of the 8" in text
+    assert row.split()[-4:] == ["-9.80", "3", "-12.80", "3"] and "25.0 + j0.0" in row
+    assert "-14.15 dBm, where collector C3 reaches 1.6 V at fast_cold and 315 degrees" in " ".join(text.split())
 
 
-def test_datasheet_table_with_a_failed_phase_fails():
-    records = measured([{"corner": "fast_hot", "phase_deg": 0, "pout_dbm": 8.0, **collectors(1.5)}])
-    records.append({"corner": "fast_hot", "phase_deg": 45, "status": "ngspice stopped"})
-    with pytest.raises(MeasurementError, match="45 degrees"):
-        ruggedness.datasheet_table({"fast_hot": -5.29}, records)
+DATASHEET = """Datasheet
+
+.. ruggedness begin
+.. ruggedness end
+
+Between.
+
+.. ruggedness rating begin
+.. ruggedness rating end
+"""
 
 
-def test_rating_names_the_phases_above_the_target():
-    records = measured([{"corner": "fast_hot", "phase_deg": phase, "pout_dbm": 8.0, **collectors(peak)}
-                        for phase, peak in zip((0, 45, 90, 135), (1.58, 1.66, 1.61, 1.59))])
-    text = " ".join(ruggedness.rating({"fast_hot": -5.29}, records).split())
-    assert "1.660 V, on stage 3 at fast_hot and 45 degrees" in text
-    assert "exceeds 1.6 V at 2 of the 4 phases" in text and "does not keep" in text
+def run_command(tmp_path, monkeypatch, offset=0.0, broken=None):
+    """The command on fake compress runs and staircases, with the 50 ohm crossings offset (dB)."""
+    figures = {"fast_hot": {"pin1db_dbm": -8.05, "pin_vce_limit_dbm": -6.39, "vce_limit_stage": 2,
+                            "vce_limit_found": 1},
+               "fast_cold": {"pin1db_dbm": -11.24, "pin_vce_limit_dbm": -9.39, "vce_limit_stage": 2,
+                             "vce_limit_found": 1}}
+
+    def crossing(corner, vswr, phase):
+        if (corner, vswr, phase) == broken:
+            raise MeasurementError("ngspice stopped with code 1")
+        matched = figures[corner]["pin_vce_limit_dbm"] + offset
+        return matched - 6 * ruggedness.magnitude(vswr) * (1 + math.cos(math.radians(phase - 225)))
+
+    monkeypatch.setattr(ruggedness, "compress_figures", lambda root: figures)
+    monkeypatch.setattr(ruggedness, "kit_header", lambda folder: [])
+    runner = fake_runner(lambda *where: crossing(*where), [])
+
+    def run(folder, corner, header, first, phase, vswr):
+        crossing(corner, vswr, phase)
+        return runner(folder, corner, header, first, phase, vswr)
+    monkeypatch.setattr(ruggedness, "run_staircase", run)
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text(DATASHEET)
+    status = ruggedness.main([str(tmp_path), "--datasheet", str(datasheet), "--run", "test run", "--jobs", "3"])
+    return status, datasheet.read_text()
+
+
+def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
+    status, text = run_command(tmp_path, monkeypatch)
+    assert status == 0
+    assert text.count(".. Written by clevra/ruggedness.py from the test run; make ruggedness rewrites it.") == 2
+    rating = text.split(".. ruggedness rating begin")[1]
+    least = -9.39 - 12 / 3
+    assert re.search(rf"^2:1 +0\.333 +{stated_rating(least):.1f} +{least:.2f} +fast_cold +225 +3 ", rating,
+                     re.MULTILINE)
+    assert re.search(r"^1:1 +0\.000 +-9\.5 +-9\.39 +fast_cold +3 ", rating, re.MULTILINE)
+    printed = capsys.readouterr().out
+    assert "50 ohm row -9.39 dBm, compress input rating -9.39 dBm" in printed
+    assert "target 2:1 at every phase at each 1-dB input: missed" in printed
+    records = ruggedness.read_records(tmp_path / "ruggedness.csv")
+    assert len(ruggedness.crossings(records)) == len(ruggedness.loads()) == 2 + 2 * 3 * 8
+
+
+def test_command_fails_when_the_50_ohm_row_differs(tmp_path, monkeypatch, capsys):
+    status, text = run_command(tmp_path, monkeypatch, offset=0.15)
+    assert status == 1 and text == DATASHEET
+    captured = capsys.readouterr()
+    assert "50 ohm row -9.24 dBm, compress input rating -9.39 dBm" in captured.out
+    assert "by +0.15 dB, more than 0.1 dB" in captured.err
+
+
+def test_command_records_failures_and_fails(tmp_path, monkeypatch, capsys):
+    status, text = run_command(tmp_path, monkeypatch, broken=("fast_hot", 1.5, 90))
+    assert status == 1 and text == DATASHEET
+    with open(tmp_path / "ruggedness.csv") as stream:
+        rows = [row for row in csv.DictReader(stream) if row["status"] != "measured"]
+    assert [(row["vswr"], row["phase_deg"]) for row in rows] == [("1.5", "90"), ("2", "90")]
+    assert "2 of 50 loads were not measured" in capsys.readouterr().err
+
+
+def test_command_without_compress_runs_fails(tmp_path, capsys):
+    assert ruggedness.main([str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
 
 
 def test_jobs_below_one_fails(tmp_path):
