@@ -15,7 +15,7 @@ Clevra model fit: wake-up after a long power-down
 * The run starts from the powered-down operating point, which stands for a
 * power-down long enough for every bias and bypass node to settle, as in the
 * wakeup bench. The -30 dBm tone is on from the start, and the enable (the
-* fall of pdin) comes at 5 ns. The last nanosecond of the run, from 23 ns
+* fall of pdin) comes at 5 ns. The last nanosecond of the run, from 44 ns
 * after the enable, is the settled reference, so that the model's first-order
 * wake-up settles before it.
 .param f0 = 27e9
@@ -30,11 +30,13 @@ Rload  rfout  0      50
 * place of steps that its truncation-error control would take past whole
 * cycles, and a truncation error tolerance of 50 keeps that control from
 * cutting the transistors' steps. The wake-up is read against the same run's
-* settled gain, which the step does not move.
+* settled gain, which the step does not move. The stop lies 2 ps off the
+* 4 ps grid, because a stop on it left the model run a last step of 5e-24 s,
+* at which ngspice stopped.
 .control
 save v(gen) v(rfout) v(pd) v(pdin) i(vipd)
 option trtol=50
-tran 4p 29n 0 4p
+tran 4p 50.002n 0 4p
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src  = v(gen)

@@ -33,9 +33,9 @@ def staircase(time, levels=LEVELS, first=1e-9, length=0.75e-9, ramp=50e-12):
     return envelope
 
 
-def awake(time, tau=TAU):
-    """0 until the pin falls, then a first-order rise."""
-    return 1 - np.exp(-np.clip(time - ENABLE - LAG, 0, None) / tau)
+def awake(time, tau=TAU, delay=0.0):
+    """0 until delay after the pin falls, then a first-order rise."""
+    return 1 - np.exp(-np.clip(time - ENABLE - LAG - delay, 0, None) / tau)
 
 
 def steps_record(folder, levels=LEVELS, stop=model.STEPS_END):
@@ -46,12 +46,12 @@ def steps_record(folder, levels=LEVELS, stop=model.STEPS_END):
     return folder / "run.dat"
 
 
-def wake_record(folder, tau=TAU, stop=model.WAKE_END, command=None, pin=None):
+def wake_record(folder, tau=TAU, stop=model.WAKE_END, command=None, pin=None, delay=0.0):
     time = jittered_time(stop)
     command = asserted_until(time, ENABLE, high=VDD) if command is None else command(time)
     pin = asserted_until(time, ENABLE + LAG, edge=1e-9, high=VDD) if pin is None else pin(time)
     source = TONE * np.sin(2 * np.pi * time / PERIOD)
-    output = awake(time, tau) * model.rapp(source / 2, GAIN, VSAT, SMOOTH)
+    output = awake(time, tau, delay) * model.rapp(source / 2, GAIN, VSAT, SMOOTH)
     columns = {"time": time, "cmd": command, "pd": pin, "src": source, "out": output,
                "ipd": CPD * np.gradient(pin, time)}
     write_table(folder / "run.dat", columns)
@@ -171,8 +171,10 @@ def test_steps_that_do_not_rise_fail(tmp_path):
 
 
 def test_wake_up_too_slow_to_settle_fails(tmp_path):
+    # still rising by 2 ns time constants in the run's last nanoseconds
+    late = model.WAKE_END - ENABLE - LAG - 4e-9
     with pytest.raises(MeasurementError, match="has not settled"):
-        model.analyse_wake(read_table(wake_record(tmp_path, tau=20e-9)))
+        model.analyse_wake(read_table(wake_record(tmp_path, delay=late)))
 
 
 def test_time_constant_too_long_for_the_window_fails():
@@ -193,7 +195,7 @@ def test_short_staircase_fails(tmp_path):
 
 
 def test_short_wake_up_run_fails(tmp_path):
-    with pytest.raises(MeasurementError, match=r"wake-up run ends at 20\.000 ns, short of 29 ns"):
+    with pytest.raises(MeasurementError, match=r"wake-up run ends at 20\.000 ns, short of 50.002 ns"):
         model.analyse_wake(read_table(wake_record(tmp_path, stop=20e-9)))
 
 
@@ -210,7 +212,7 @@ def test_run_that_does_not_start_powered_down_fails(tmp_path, signal, name):
 
 def test_pin_asserted_again_fails(tmp_path):
     def again(time):
-        return asserted_until(time, ENABLE + LAG, edge=1e-9, high=VDD) + pulse(time, 20e-9, 40e-9, high=VDD)
+        return asserted_until(time, ENABLE + LAG, edge=1e-9, high=VDD) + pulse(time, 20e-9, 60e-9, high=VDD)
 
     with pytest.raises(MeasurementError, match=r"the PD pin rises at 20\.000 ns, so PD is asserted again"):
         model.analyse_wake(read_table(wake_record(tmp_path, pin=again)))
