@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone ruggedness test check pending clean
+.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone ruggedness ruggedness-tables test check pending clean
 
 all: venv benches
 
@@ -95,6 +95,10 @@ ruggedness: venv layout
 	    --out build/ruggedness/$$corner/compress > build/ruggedness/$$corner/compress.log 2>&1 & \
 	done; wait
 	$(PY) -m clevra.ruggedness build/ruggedness --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)" --jobs $(RUGGED_JOBS)
+
+# The same tables from the records of a finished make ruggedness, with no run
+ruggedness-tables: venv
+	$(PY) -m clevra.ruggedness build/ruggedness --from-records --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)"
 
 # Tests and sign-off
 test: venv model

@@ -61,6 +61,13 @@ RATING_STEP    = 0.1     # dB
 DRIVE_SLACK    = 0.01    # dB between the enable bench's drive and the stated rating
 ENABLE_FIGURES = ["pin_dbm", "enable_peak_v", "enable_peak_stage"]
 
+# Reference pins: the overvoltage bench's corner, and the pin capacitance at
+# 1 GHz of the mirror bench's two sources (tables/source_mos.md), in pF
+OVERVOLTAGE_CORNER = "fast_hot"
+PINS               = (1, 2, 3)
+SOURCE_PF          = {"small": {1: 0.673, 2: 0.673, 3: 1.341}, "fixture": {1: 1.348, 2: 1.348, 3: 2.694}}
+WAKE_CORNER        = "slow_cold"
+
 
 # ----------------------------------------------------------------------------
 # Readers
@@ -291,6 +298,57 @@ def rating_block(printed, found_rating, currents, enable):
 
 
 # ----------------------------------------------------------------------------
+# Reference pins
+# ----------------------------------------------------------------------------
+
+def overvoltage_block(printed, limit):
+    """Each pin's current at VCC and voltage above VCC at 1 uA in power-down."""
+    found = printed[OVERVOLTAGE_CORNER]
+    rows = [[f"IREF{pin}", f"{found[f'iref{pin}_at_vcc_na']:.0f}", f"{found[f'iref{pin}_over_vcc_v']:.3f}"]
+            for pin in PINS]
+    worst = min(PINS, key=lambda pin: found[f"iref{pin}_over_vcc_v"])
+    least = found[f"iref{worst}_over_vcc_v"]
+    if least < limit:
+        raise MeasurementError(f"IREF{worst} takes 1 uA at {least:.3f} V above VCC, below the rating of "
+                               f"{limit:g} V")
+    text = (f"The least is {least:.3f} V, on IREF{worst}, so the rating is VCC + {limit:g} V, which the row "
+            f"iref_overvoltage holds (overvoltage bench at {OVERVOLTAGE_CORNER}).")
+    return f"{grid(['Pin', 'At VCC (nA)', 'Above VCC at 1 uA (V)'], rows)}\n\n{textwrap.fill(text, 76)}"
+
+
+def interface_block(values, mirror, wake):
+    """The reference pins' requirements, each with the run that shows it."""
+    headroom = values["iref_headroom"]
+    corner = min(headroom, key=headroom.get)
+    worst = {source: max(found[f"{source}_peak_ratio"] for found in mirror.values()) for source in SOURCE_PF}
+    ranges = ", ".join(f"{SOURCE_PF['small'][pin]:.2f} to {SOURCE_PF['fixture'][pin]:.2f} pF on IREF{pin}"
+                       for pin in PINS)
+    rows = [
+        ["Current into the pin", "1.5, 1.5 and 3.0 mA while enabled", "every bench (benches/references.sp)"],
+        ["Compliance below VCC", f"0.15 V; the pin sits {headroom[corner]:.3f} V below VCC at least, at {corner}",
+         "sparam, row iref_headroom"],
+        ["Source capacitance at 1 GHz", ranges,
+         f"mirror, row mirror_peaking: at most {worst['fixture']:.3f} (fixture) and {worst['small']:.3f} (small)"],
+        ["References in power-down", f"may run or be gated by PD; wake-up {wake['wakeup']:.1f} ns running and "
+         f"{wake['wakeup_gated']:.1f} ns gated, at {WAKE_CORNER}", "wakeup and wakeup_gated"],
+        ["Pin above VCC", "section 3.2", "overvoltage, row iref_overvoltage"],
+        ["Power-up", "VCC first, or the references from VCC", "section 3.2"],
+    ]
+    return grid(["Requirement", "Value", "Run"], rows)
+
+
+def reference_blocks(root):
+    values = read_values(root)
+    mirror = read_printed(root, "mirror", [f"{source}_peak_ratio" for source in SOURCE_PF], "post.log")
+    wake = {bench: read_printed(root, bench, ["t_wake_ns"], "post.log", (WAKE_CORNER,))[WAKE_CORNER]["t_wake_ns"]
+            for bench in ("wakeup", "wakeup_gated")}
+    limit = next(row["min"] for row in read_limits(PROJECT) if row["name"] == "iref_overvoltage")
+    over = read_printed(root, "overvoltage", [f"iref{pin}_{name}" for pin in PINS for name in ("at_vcc_na", "over_vcc_v")],
+                        "post.log", (OVERVOLTAGE_CORNER,))
+    return overvoltage_block(over, limit), interface_block(values, mirror, wake)
+
+
+# ----------------------------------------------------------------------------
 # Datasheet blocks
 # ----------------------------------------------------------------------------
 
@@ -322,6 +380,8 @@ def block_writers(root):
                                             read_printed(root, "compress", [key for _, _, key in DC_COLUMNS],
                                                          "post.log")),
         "input rating":    lambda: input_rating_block(root),
+        "overvoltage":     lambda: reference_blocks(root)[0],
+        "reference interface": lambda: reference_blocks(root)[1],
     }
 
 

@@ -449,11 +449,11 @@ def ratings(found, vswrs=(MATCHED, *VSWRS)):
 
 
 def check_matched(row, rating):
-    """The 50 ohm row against the compress runs' input rating."""
+    """The 50 ohm row against the compress runs' crossing."""
     difference = row["pin_dbm"] - rating
     if abs(difference) > MATCH_ERROR:
         raise MeasurementError(f"the 50 ohm row, {row['pin_dbm']:.2f} dBm, differs from the compress runs' "
-                               f"input rating, {rating:.2f} dBm, by {difference:+.2f} dB, more than "
+                               f"crossing, {rating:.2f} dBm, by {difference:+.2f} dB, more than "
                                f"{MATCH_ERROR:g} dB")
     return difference
 
@@ -487,7 +487,9 @@ def rating_table(rows, one_db, compress_input):
     lines = []
     for row in rows:
         phase = "" if row["vswr"] == MATCHED else f"{row['phase_deg']}"
-        lines.append([f"{row['vswr']:g}:1", f"{magnitude(row['vswr']):.3f}", f"{stated_rating(row['pin_dbm']):.1f}",
+        # The 50 ohm rating is that of the lower of this run's crossing and compress's.
+        crossing = min(row["pin_dbm"], compress_input) if row["vswr"] == MATCHED else row["pin_dbm"]
+        lines.append([f"{row['vswr']:g}:1", f"{magnitude(row['vswr']):.3f}", f"{stated_rating(crossing):.1f}",
                       f"{row['pin_dbm']:.2f}", row["corner"], phase, f"{row['stage']}",
                       *(f"{row['pin_dbm'] - pin:+.2f}" for pin in one_db.values())])
     headings = ["VSWR", "Gamma", "Rating (dBm)", "Crossing (dBm)", "Corner", "Phase (deg)", "Stage"]
@@ -498,7 +500,7 @@ def rating_table(rows, one_db, compress_input):
     drive = " and ".join(f"{pin:.2f} dBm at {corner}" for corner, pin in one_db.items())
     matched, target = by_vswr[MATCHED]["pin_dbm"], by_vswr[TARGET_VSWR]["pin_dbm"]
     text = (f"The 1-dB inputs into 50 ohm are {drive}. The 50 ohm row, {matched:.2f} dBm, lies "
-            f"{abs(matched - compress_input):.2f} dB from the compress runs' input rating of "
+            f"{abs(matched - compress_input):.2f} dB from the compress runs' crossing of "
             f"{compress_input:.2f} dBm. The {TARGET_VSWR:g}:1 input lies {distances(target, one_db)}, so the "
             f"design target of {TARGET_VSWR:g}:1 VSWR at every phase at the fast corners' 1-dB drive is "
             f"{'met' if met['load'] else 'missed'}. The 50 ohm input lies {distances(matched, one_db)}, so the "
@@ -542,6 +544,8 @@ def main(arguments=None):
     parser.add_argument("--datasheet", type=Path, help="RST datasheet whose ruggedness blocks are rewritten")
     parser.add_argument("--run", default="make ruggedness", help="name of the run, for the datasheet")
     parser.add_argument("--jobs", type=int, default=SIMULTANEOUS, help="ngspice runs at once")
+    parser.add_argument("--from-records", action="store_true",
+                        help="write the tables from the records file of a finished run, with no staircase")
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {options.jobs}")
@@ -554,11 +558,12 @@ def main(arguments=None):
         for corner, found in figures.items():
             print(f"compress at {corner}: 1-dB input {found['pin1db_dbm']:.2f} dBm, {DESIGN_PEAK:g} V on "
                   f"C{found['vce_limit_stage']:g} at {found['pin_vce_limit_dbm']:.2f} dBm", flush=True)
-        print(f"compress input rating: {compress_input:.2f} dBm ({setter})", flush=True)
+        print(f"compress crossing: {compress_input:.2f} dBm ({setter})", flush=True)
 
         # Staircases, and the tables from the records file as it is kept
         path = options.root / "ruggedness.csv"
-        write_records(path, sweep(options.root, figures, headers, simultaneous=options.jobs))
+        if not options.from_records:
+            write_records(path, sweep(options.root, figures, headers, simultaneous=options.jobs))
         records = read_records(path)
         broken = failures(records)
         for record in broken:
@@ -571,7 +576,7 @@ def main(arguments=None):
         print(rating_table(rows, one_db, compress_input))
 
         # 50 ohm row against compress, then the design targets
-        print(f"50 ohm row {rows[0]['pin_dbm']:.2f} dBm, compress input rating {compress_input:.2f} dBm")
+        print(f"50 ohm row {rows[0]['pin_dbm']:.2f} dBm, compress crossing {compress_input:.2f} dBm")
         check_matched(rows[0], compress_input)
         met = targets(rows, one_db)
         print(f"target {TARGET_VSWR:g}:1 at every phase at each 1-dB input: {'met' if met['load'] else 'missed'}")

@@ -24,6 +24,10 @@ text between
 .. coil currents end
 .. input rating begin
 .. input rating end
+.. overvoltage begin
+.. overvoltage end
+.. reference interface begin
+.. reference interface end
 .. project rows begin
 .. project rows end
 """
@@ -60,7 +64,12 @@ def enable_runs(limits, peaks=(1.55, 1.59)):
     return {corner: (stated(limits), peak, 2) for corner, peak in zip(("fast_hot", "fast_cold"), peaks)}
 
 
-def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=None):
+# Each corner's worst pin ratio with the fixture's and the small sources
+MIRROR = {"typical": (1.12, 1.12), "slow_hot": (1.15, 1.17), "slow_cold": (1.15, 1.11),
+          "fast_hot": (1.12, 1.14), "fast_cold": (1.18, 1.11)}
+
+
+def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=None, mirror=None, overvoltage=None):
     spec = root / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
@@ -87,6 +96,19 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
         (compress / "post.log").write_text(compress_log(corner, limits[corner]))
         scale = (chokes or {}).get(corner, 1.0)
         sweep(compress, levels(0.3, OFFSETS), stepped_gain(GAINS), chokes=scale)
+    for corner in CORNERS:
+        folder = spec / "mirror" / corner
+        folder.mkdir(parents=True)
+        ratios = (mirror or MIRROR)[corner]
+        (folder / "post.log").write_text(f"fixture_peak_ratio = {ratios[0]}\nsmall_peak_ratio = {ratios[1]}\n")
+    for bench, wake in (("wakeup", 15.7), ("wakeup_gated", 22.0)):
+        folder = spec / bench / "slow_cold"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "post.log").write_text(f"t_wake_ns = {wake}\n")
+    folder = spec / "overvoltage" / "fast_hot"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("".join(f"iref{pin}_at_vcc_na = {300 + pin}\niref{pin}_over_vcc_v = {over}\n"
+                                             for pin, over in zip((1, 2, 3), overvoltage or (0.046, 0.047, 0.022))))
     for corner, (drive, peak, stage) in (enable or enable_runs(limits)).items():
         folder = spec / "enable" / corner
         folder.mkdir(parents=True)
@@ -317,3 +339,53 @@ def test_missing_enable_run_fails(tmp_path, capsys):
     (tmp_path / "spec" / "enable" / "fast_hot" / "post.log").unlink()
     assert characteristics.main([str(tmp_path), str(sheet)]) == 1
     assert "enable" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Reference pins
+# ----------------------------------------------------------------------------
+
+def block_lines(text, name):
+    return text.split(f".. {name} begin")[1].split(f".. {name} end")[0]
+
+
+@pytest.mark.parametrize("over, pin", [((0.046, 0.047, 0.022), 3), ((0.021, 0.047, 0.03), 1)])
+def test_overvoltage_names_the_least_pin(tmp_path, over, pin):
+    sheet = run(tmp_path, overvoltage=over)
+    assert characteristics.main([str(tmp_path), str(sheet), "--only", "overvoltage"]) == 0
+    text = " ".join(block_lines(sheet.read_text(), "overvoltage").split())
+    assert f"The least is {min(over):.3f} V, on IREF{pin}, so the rating is VCC + 0.02 V" in text
+    assert "IREF2 302 0.047" in text
+
+
+def test_overvoltage_below_the_rating_fails(tmp_path, capsys):
+    sheet = run(tmp_path, overvoltage=(0.046, 0.015, 0.022))
+    assert characteristics.main([str(tmp_path), str(sheet), "--only", "overvoltage"]) == 1
+    assert "IREF2 takes 1 uA at 0.015 V above VCC" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("hot, cold", [((1.17, 1.19), (1.13, 1.10)), ((1.13, 1.10), (1.17, 1.19))])
+def test_interface_gives_each_source_its_worst(tmp_path, hot, cold):
+    sheet = run(tmp_path, mirror=dict(MIRROR, fast_hot=hot, fast_cold=cold))
+    assert characteristics.main([str(tmp_path), str(sheet), "--only", "reference interface"]) == 0
+    text = " ".join(block_lines(sheet.read_text(), "reference interface").split())
+    assert "at most 1.170 (fixture) and 1.190 (small)" in text
+    assert "wake-up 15.7 ns running and 22.0 ns gated, at slow_cold" in text
+    assert "0.67 to 1.35 pF on IREF1" in text and "1.34 to 2.69 pF on IREF3" in text
+
+
+def test_interface_gives_the_least_headroom(tmp_path):
+    sheet = run(tmp_path)
+    lines = (tmp_path / "spec" / "values.csv").read_text().splitlines()
+    lines = [line.replace("iref_headroom,slow_cold,12", "iref_headroom,slow_cold,0.159") for line in lines]
+    (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    assert characteristics.main([str(tmp_path), str(sheet), "--only", "reference interface"]) == 0
+    text = " ".join(block_lines(sheet.read_text(), "reference interface").split())
+    assert "the pin sits 0.159 V below VCC at least, at slow_cold" in text
+
+
+def test_missing_gated_wake_up_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "wakeup_gated" / "slow_cold" / "post.log").unlink()
+    assert characteristics.main([str(tmp_path), str(sheet), "--only", "reference interface"]) == 1
+    assert "wakeup_gated" in capsys.readouterr().err

@@ -317,7 +317,7 @@ def test_matched_row_against_compress(rugged, rating, passes):
     if passes:
         assert ruggedness.check_matched(row, rating) == pytest.approx(rugged - rating)
     else:
-        with pytest.raises(MeasurementError, match="differs from the compress runs' input rating"):
+        with pytest.raises(MeasurementError, match="differs from the compress runs' crossing"):
             ruggedness.check_matched(row, rating)
 
 
@@ -568,9 +568,17 @@ def test_rating_table_rows_and_targets():
     assert lines[3].split() == ["1:1", "0.000", "-9.5", "-9.39", "fast_cold", "2", "-1.34", "+1.85"]
     assert lines[4].split() == ["2:1", "0.333", "-13.2", "-13.02", "fast_cold", "225", "3", "-4.97", "-1.78"]
     text = " ".join(text.split())
-    assert "lies 0.01 dB from the compress runs' input rating of -9.40 dBm" in text
+    assert "lies 0.01 dB from the compress runs' crossing of -9.40 dBm" in text
     assert "2:1 VSWR at every phase at the fast corners' 1-dB drive is missed" in text
     assert "2 dB above each fast corner's 1-dB input is missed" in text
+
+
+@pytest.mark.parametrize("matched, compress_input", [(-9.30, -9.31), (-9.31, -9.30)])
+def test_50_ohm_rating_takes_the_lower_crossing(matched, compress_input):
+    rows = [{"vswr": 1.0, "pin_dbm": matched, "corner": "fast_cold", "phase_deg": 0, "stage": 3},
+            {"vswr": 2.0, "pin_dbm": -13.85, "corner": "fast_cold", "phase_deg": 225, "stage": 3}]
+    lines = ruggedness.rating_table(rows, ONE_DB, compress_input).splitlines()
+    assert lines[3].split()[:4] == ["1:1", "0.000", "-9.5", f"{matched:.2f}"]
 
 
 def test_rating_table_with_the_targets_met():
@@ -639,17 +647,37 @@ def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
                      re.MULTILINE)
     assert re.search(r"^1:1 +0\.000 +-9\.5 +-9\.39 +fast_cold +3 ", rating, re.MULTILINE)
     printed = capsys.readouterr().out
-    assert "50 ohm row -9.39 dBm, compress input rating -9.39 dBm" in printed
+    assert "50 ohm row -9.39 dBm, compress crossing -9.39 dBm" in printed
     assert "target 2:1 at every phase at each 1-dB input: missed" in printed
     records = ruggedness.read_records(tmp_path / "ruggedness.csv")
     assert len(ruggedness.crossings(records)) == len(ruggedness.loads()) == 2 + 2 * 3 * 8
+
+
+def test_command_rewrites_the_tables_from_the_records(tmp_path, monkeypatch):
+    status, text = run_command(tmp_path, monkeypatch)
+    assert status == 0
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text(DATASHEET)
+
+    def no_staircase(*arguments, **keywords):
+        raise AssertionError("a staircase ran")
+    monkeypatch.setattr(ruggedness, "run_staircase", no_staircase)
+    assert ruggedness.main([str(tmp_path), "--datasheet", str(datasheet), "--run", "test run", "--from-records"]) == 0
+    assert datasheet.read_text() == text
+
+
+def test_command_from_missing_records_fails(tmp_path, monkeypatch, capsys):
+    status, _ = run_command(tmp_path, monkeypatch)
+    (tmp_path / "ruggedness.csv").unlink()
+    assert ruggedness.main([str(tmp_path), "--from-records"]) == 1
+    assert "ruggedness.csv" in capsys.readouterr().err
 
 
 def test_command_fails_when_the_50_ohm_row_differs(tmp_path, monkeypatch, capsys):
     status, text = run_command(tmp_path, monkeypatch, offset=0.15)
     assert status == 1 and text == DATASHEET
     captured = capsys.readouterr()
-    assert "50 ohm row -9.24 dBm, compress input rating -9.39 dBm" in captured.out
+    assert "50 ohm row -9.24 dBm, compress crossing -9.39 dBm" in captured.out
     assert "by +0.15 dB, more than 0.1 dB" in captured.err
 
 
