@@ -263,8 +263,8 @@ def rating_block(printed, found_rating, currents, enable):
     rating, setter, reached = found_rating
     stated = stated_rating(rating)
     peak, stage, hottest = enable_check(enable, stated)
-    headings = ["Corner", "1-dB input (dBm)", "First at 1.6 V", "Input (dBm)", "Past 1 dB (dB)"]
-    headings += [f"{coil} at rating (mA)" for coil, _, _ in DC_COLUMNS]
+    headings = ["Corner", "1-dB input (dBm)", "First at 1.6 V", "Crossing (dBm)", "Past 1 dB (dB)"]
+    headings += [f"{coil} at crossing (mA)" for coil, _, _ in DC_COLUMNS]
     rows = []
     for corner in CORNERS:
         found = printed[corner]
@@ -278,10 +278,10 @@ def rating_block(printed, found_rating, currents, enable):
     rows.append(["largest", "", "", "", "", *(f"{value:.2f}" for value in largest)])
 
     if reached:
-        sentence = (f"The input rating is {rating:.2f} dBm of available power, set by collector "
+        sentence = (f"The crossing is {rating:.2f} dBm of available power, set by collector "
                     f"C{printed[setter]['vce_limit_stage']:g} at {setter}.")
     else:
-        sentence = (f"No collector reaches 1.6 V at any corner, so the input rating is at least {rating:.2f} dBm "
+        sentence = (f"No collector reaches 1.6 V at any corner, so the crossing lies above {rating:.2f} dBm "
                     f"of available power, the top of the drive at {setter}.")
     margins = {corner: rating - printed[corner]["pin1db_dbm"] for corner in FAST_CORNERS}
     met = all(margin >= TARGET_PAST for margin in margins.values())
@@ -289,7 +289,8 @@ def rating_block(printed, found_rating, currents, enable):
                           for corner, margin in margins.items())
     verdict = (f"It lies {places}, so the design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input "
                f"is {'met' if met else 'not met'}.")
-    statement = (f"The datasheet states the rating as {stated:.1f} dBm, {RATING_MARGIN:g} dB below it and rounded down "
+    statement = (f"The datasheet states the rating as {stated:.1f} dBm, {RATING_MARGIN:g} dB below the crossing and "
+                 f"rounded down "
                  f"to {RATING_STEP:g} dB, because a drive held at the rating heats the arrays for longer than a "
                  f"step of the staircase does. Driven at {stated:.1f} dBm from a long power-down, every collector "
                  f"stays within {peak:.4f} V across the enable, at most on C{stage:g} at {hottest} (enable bench at "

@@ -11,15 +11,15 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit 84db7dd on a clean clone, in which every row
+run, `signoff run signoff/clevra.toml` of commit 57d7f53, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
-that run. The tables of sections 2, 5, 7 and 9 and the input rating of
-section 3 are written from its run folders by `make datasheet`
-(clevra/characteristics.py), and the plots by
-clevra/plots.py and clevra/records.py. The tables of section 11, and the
-load rating of section 3 taken from them, come from a run of their own,
-named there, and are written by `make ruggedness` (clevra/ruggedness.py).
+that run. The tables of sections 2, 5, 7 and 9, the 50 ohm input table of
+section 3.1, and the tables of sections 3.2 and 4.1 are written from its run
+folders by `make datasheet` (clevra/characteristics.py), and the plots by
+clevra/plots.py and clevra/records.py. The rating table of section 3.1 and
+the table of section 11 come from a run of their own, named there, and are
+written by `make ruggedness` (clevra/ruggedness.py).
 
 1. Block diagram
 ----------------
@@ -46,8 +46,11 @@ its own base ballast. Each mirror copies its IREF pin's current by the ratio
 of units to reference units (3, 6 and 9), with 2, 2 and 4 reference units.
 The reference units' collectors are on the IREF pin, and a PMOS series
 switch closes each mirror's diode connection from the pin to the bias node
-that feeds every ballast, so the switch carries only base current. An NMOS
-shunt empties the bias node in power-down.
+that feeds every ballast, so the switch carries only base current. Each
+switch's resistance lies near its pin's own low-frequency impedance, so the
+pin stays flat for the sources of section 4.1. An NMOS shunt empties the
+bias node in power-down. The bias nodes are bypassed by 22, 10 and 30 pF,
+so that stage 1 wakes last, after the stages that it drives.
 VD is the drivers' supply, 12.5 ohm of rppd below VCC inside the core and
 bypassed there by 10 pF undamped and 10 pF damped. VO is the output choke's
 supply, 6 ohm of rppd below VCC inside the core and bypassed there by 4 pF.
@@ -75,16 +78,16 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
 =========  ================  =======================  =====================
-typical    0.45              0.18                     0.26
-slow_hot   0.45              0.27                     0.40
-slow_cold  0.48              0.27                     0.37
-fast_hot   0.42              0.14                     0.21
-fast_cold  0.45              0.13                     0.18
+typical    0.42              0.18                     0.20
+slow_hot   0.42              0.26                     0.32
+slow_cold  0.44              0.26                     0.31
+fast_hot   0.40              0.14                     0.16
+fast_cold  0.42              0.13                     0.14
 =========  ================  =======================  =====================
 
 .. pd pin end
@@ -96,66 +99,139 @@ Every npn13G2 breaks down near 1.6 V, so the collector-emitter voltage of
 each stage must never exceed 1.6 V peak. The output load line, the drop
 resistor at VO, the VD resistor ahead of the driver chokes and the bias hold
 every collector below that at the 1-dB point at every corner (section 5,
-rows vce_peak, vce1_peak and vce2_peak). Drive beyond the 1-dB point is
-covered by the input rating below. At the fast corners' 50 ohm 1-dB drive
-a load of up to 1.2:1 VSWR at RFOUT, at any phase, keeps every collector
-within 1.6 V, at most 1.582 V on stage 3 at fast_cold and 225 degrees
-(make ruggedness of commit 127ac14 on the extracted core, section 11). That
-is the largest VSWR of the grid tried at which every phase held, so the
-rating is bounded by that grid. A 2:1 VSWR load, the design target, takes
-the output collector to 1.739 V at some phases, so such a load is outside
-this rating at that drive. The drivers' collectors stay within 1.568 V at
-every phase of the 2:1 load.
+rows vce_peak, vce1_peak and vce2_peak). Drive beyond the 1-dB point, and a
+mismatched load, are covered by the input ratings of section 3.1, and the
+IREF pins by section 3.2. The ratings are given in the table below.
 
-The ratings are given in the table below.
-
-==============================================  ====================
-Rating                                          Limit
-==============================================  ====================
-Collector-emitter voltage of every stage, peak  1.6 V
-Load VSWR at RFOUT, any phase, 1-dB drive       1.2:1
-Available input power at RFIN, 50 ohm load      input rating below
-==============================================  ====================
-
-The macro is driven by the tile's own transmitter, whose level moves with
-its corner and temperature, so the input is rated over all corners and not
-at each corner's own 1-dB point. The input rating is the largest available
-input power into a 50 ohm load at which every collector (C1, C2 and C3,
-each against its own emitter port) stays within 1.6 V at every corner. The
-compress bench steps the drive from -24 to 4 dBm, in 0.5 dB steps from
--13.5 to -5 dBm and then at 1 and 4 dBm, which carries every corner at least
-10 dB past its 1-dB input. The input at which a collector first reaches
-1.6 V is interpolated between two steps, linear in dB, and a corner at
-which no collector reaches 1.6 V holds up to the top of the drive. The
-design target is a rating at least 2 dB above the 1-dB input of each fast
-corner. The table below gives each corner's figures and each choke's DC
-current at the rated input, interpolated in the same way. The largest of
-these currents, or that at the fast corners' 1-dB input where it is
-higher, is the current of the layout's current-density report (section 8).
-
-.. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
-
-=========  ================  ==============  ===========  ==============  ==================  ==================  ==================
-Corner     1-dB input (dBm)  First at 1.6 V  Input (dBm)  Past 1 dB (dB)  Lc1 at rating (mA)  Lc2 at rating (mA)  Lc3 at rating (mA)
-=========  ================  ==============  ===========  ==============  ==================  ==================  ==================
-typical    -9.85             none            above 4.00                   4.91                11.03               32.78
-slow_hot   -8.94             none            above 4.00                   4.65                9.65                27.58
-slow_cold  -10.85            none            above 4.00                   4.55                9.98                30.15
-fast_hot   -8.05             C2              -6.39        1.65            5.18                11.77               33.76
-fast_cold  -11.24            C2              -9.39        1.85            5.17                12.95               39.72
-largest                                                                   5.18                12.95               39.72
-=========  ================  ==============  ===========  ==============  ==================  ==================  ==================
-
-The input rating is -9.39 dBm of available power, set by collector C2 at
-fast_cold. It lies 1.34 dB below the 1-dB input of fast_hot and 1.86 dB
-above the 1-dB input of fast_cold, so the design target of 2 dB above each
-fast corner's 1-dB input is not met.
-
-.. input rating end
+======================================================  =================================
+Rating                                                  Limit
+======================================================  =================================
+Collector-emitter voltage of every stage, peak          1.6 V
+Available input power at RFIN, by load VSWR at RFOUT    the Rating column of section 3.1
+IREF1 to IREF3 in power-down                            VCC + 0.02 V
+IREF1 to IREF3 while VCC is below its range             not above VCC
+======================================================  =================================
 
 No other rating was characterised. The supply and temperature ranges of
 section 4 are the ranges that were simulated, not ratings.
+
+3.1 Input power and load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro is driven by the tile's own transmitter, whose level moves with
+its corner and temperature, and its coupler's impedance moves with the tile
+spacing, so the input is rated over all corners and into a mismatched load
+together. For each VSWR at RFOUT, the rating is the largest available input
+at which every collector (C1, C2 and C3, each against its own emitter port)
+stays within 1.6 V at every phase of the load, at both fast corners, where
+the collectors have the least headroom at 1.32 V. The crossing is the input
+at which the first collector reaches 1.6 V, found by `make ruggedness`
+(section 11). The rating is the crossing less 0.1 dB, rounded down to
+0.1 dB, because a drive held at the rating heats the arrays for longer than
+a step of the staircase does. The design targets are a 50 ohm rating at
+least 2 dB above each fast corner's 1-dB input, and 2:1 VSWR at every phase
+at the fast corners' 1-dB drive. The table below gives each VSWR with the
+magnitude of its reflection (Gamma), its rating and crossing, the corner,
+phase and stage that set it, and the crossing's distance past each fast
+corner's 1-dB input.
+
+.. ruggedness rating begin
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 57d7f53 on the extracted core; make ruggedness rewrites it.
+
+=====  =====  ============  ==============  =========  ===========  =====  =======================  ========================
+VSWR   Gamma  Rating (dBm)  Crossing (dBm)  Corner     Phase (deg)  Stage  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
+=====  =====  ============  ==============  =========  ===========  =====  =======================  ========================
+1:1    0.000  -9.5          -9.30           fast_cold               3      -1.29                    +1.89
+1.2:1  0.091  -10.9         -10.79          fast_cold  225          3      -2.79                    +0.39
+1.5:1  0.200  -12.4         -12.29          fast_cold  225          3      -4.29                    -1.10
+2:1    0.333  -14.0         -13.85          fast_cold  225          3      -5.84                    -2.66
+=====  =====  ============  ==============  =========  ===========  =====  =======================  ========================
+
+The 1-dB inputs into 50 ohm are -8.00 dBm at fast_hot and -11.19 dBm at
+fast_cold. The 50 ohm row, -9.30 dBm, lies 0.02 dB from the compress runs'
+crossing of -9.31 dBm. The 2:1 input lies 5.84 dB below the 1-dB input of
+fast_hot and 2.66 dB below the 1-dB input of fast_cold, so the design target
+of 2:1 VSWR at every phase at the fast corners' 1-dB drive is missed. The 50
+ohm input lies 1.29 dB below the 1-dB input of fast_hot and 1.89 dB above
+the 1-dB input of fast_cold, so the design target of 2 dB above each fast
+corner's 1-dB input is missed.
+
+.. ruggedness rating end
+
+The 50 ohm row is also found at every corner by the compress bench of the
+sign-off run, which steps the drive from -24 to 4 dBm, in 0.5 dB steps from
+-13.5 to -5 dBm and then at 1 and 4 dBm, at least 10 dB past every
+corner's 1-dB input. The crossing is interpolated between two steps, linear
+in dB, and a corner at which no collector reaches 1.6 V holds up to the top
+of the drive. The table below gives each corner's figures and each choke's
+DC current at the crossing, interpolated in the same way. The largest of
+these currents, or that at the fast corners' 1-dB input where it is higher,
+is the current of the layout's current-density report (section 8). The
+enable bench drives the stated 50 ohm rating from a long power-down at both
+fast corners, with the fixture's references running, and reads every
+collector from the enable until it has settled.
+
+.. input rating begin
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+
+=========  ================  ==============  ==============  ==============  ====================  ====================  ====================
+Corner     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
+=========  ================  ==============  ==============  ==============  ====================  ====================  ====================
+typical    -9.85             none            above 4.00                      4.91                  11.08                 33.08
+slow_hot   -8.94             none            above 4.00                      4.65                  9.68                  27.69
+slow_cold  -10.85            none            above 4.00                      4.56                  10.02                 30.37
+fast_hot   -8.00             C2              -6.30           1.71            5.18                  11.82                 34.12
+fast_cold  -11.19            C3              -9.31           1.88            5.17                  13.03                 40.38
+largest                                                                      5.18                  13.03                 40.38
+=========  ================  ==============  ==============  ==============  ====================  ====================  ====================
+
+The crossing is -9.31 dBm of available power, set by collector C3 at
+fast_cold. It lies 1.31 dB below the 1-dB input of fast_hot and 1.88 dB
+above the 1-dB input of fast_cold, so the design target of 2 dB above each
+fast corner's 1-dB input is not met.
+
+The datasheet states the rating as -9.5 dBm, 0.1 dB below the crossing and
+rounded down to 0.1 dB, because a drive held at the rating heats the arrays
+for longer than a step of the staircase does. Driven at -9.5 dBm from a long
+power-down, every collector stays within 1.5955 V across the enable, at most
+on C3 at fast_cold (enable bench at fast_hot and fast_cold).
+
+.. input rating end
+
+3.2 Reference current pins in power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In power-down each IREF pin's only paths are its PMOS series switch, off
+with its gate at VCC, into the bias node that the NMOS shunt holds at
+ground, and the switch's source junction to its NWell at VCC. A pin held at
+VCC takes the switch's off-leakage. A pin held above VCC turns the switch on
+in weak inversion, so its current rises about tenfold every 90 mV. The
+overvoltage bench holds every pin above the VCC pin in power-down at
+fast_hot, 85 C at the fast corner, where the switches leak most (row
+iref_overvoltage). The rating is the voltage above VCC at which the first
+pin takes 1 uA.
+
+.. overvoltage begin
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+
+=====  ===========  =====================
+Pin    At VCC (nA)  Above VCC at 1 uA (V)
+=====  ===========  =====================
+IREF1  291          0.046
+IREF2  291          0.046
+IREF3  550          0.022
+=====  ===========  =====================
+
+The least is 0.022 V, on IREF3, so the rating is VCC + 0.02 V, which the row
+iref_overvoltage holds (overvoltage bench at fast_hot).
+
+.. overvoltage end
+
+A reference source must therefore never drive an IREF pin above VCC, in
+power-down or while VCC is absent or ramping. A source on VCC, as the test
+fixture's mirrors are, cannot. A reference rail that comes up before VCC
+would drive its current into the bias nodes and, through the switches'
+NWells, into VCC. VCC must be up first, or the references must follow it.
 
 4. Operating conditions
 -----------------------
@@ -168,14 +244,40 @@ Condition                  Range                       Note
 =========================  ==========================  ==========================================
 Supply VCC                 1.08 to 1.32 V              through the tile's grid, 0.5 nH and 0.2 ohm
 Temperature                -20 to 85 C
-IREF1, IREF2, IREF3        1.5, 1.5, 3.0 mA            from a PMOS mirror on VCC, 0.15 V of compliance
+IREF1, IREF2, IREF3        1.5, 1.5, 3.0 mA            section 4.1
 PD                         0 or VCC                    CMOS levels
-Source and load            50 ohm
+Source and load            50 ohm                      mismatch as section 3.1 rates it
 =========================  ==========================  ==========================================
 
 The corners are typical (tt, 1.2 V, 27 C), slow_hot and slow_cold (ss,
 1.08 V, 85 and -20 C, with the resistor, capacitor and HBT corners at wcs),
 and fast_hot and fast_cold (ff, 1.32 V, 85 and -20 C, at bcs).
+
+4.1 Reference current inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each stage's mirror copies the current into its IREF pin. The tile's
+source must deliver that current with the pin down to the compliance below
+VCC given here, and the rows of section 5 hold for a source whose
+capacitance on the pin lies in the range given, the two sources of the
+mirror bench. The table below gives each requirement with the run that
+shows it.
+
+.. reference interface begin
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+
+===========================  ==================================================================================  =====================================================================
+Requirement                  Value                                                                               Run
+===========================  ==================================================================================  =====================================================================
+Current into the pin         1.5, 1.5 and 3.0 mA while enabled                                                   every bench (benches/references.sp)
+Compliance below VCC         0.15 V; the pin sits 0.159 V below VCC at least, at slow_cold                       sparam, row iref_headroom
+Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3        mirror, row mirror_peaking: at most 1.179 (fixture) and 1.165 (small)
+References in power-down     may run or be gated by PD; wake-up 15.7 ns running and 22.0 ns gated, at slow_cold  wakeup and wakeup_gated
+Pin above VCC                section 3.2                                                                         overvoltage, row iref_overvoltage
+Power-up                     VCC first, or the references from VCC                                               section 3.2
+===========================  ==================================================================================  =====================================================================
+
+.. reference interface end
 
 5. Electrical characteristics
 -----------------------------
@@ -192,44 +294,43 @@ time step.
 
 The power-down current is the supply and IREF current at the powered-down
 operating point, held at 85 C at slow_hot and fast_hot, where the
-specification holds it. It is 0.019 uA at slow_hot and 1.23 uA at fast_hot
-(supply bench, CI run of commit 84db7dd on the extracted core). It is the off-leakage of the PMOS
-series switches, which carry the IREF pin's voltage in power-down. They are
-drawn as 8, 10 and 20 fingers of 10 um at L = 0.13 um, 380 um in all, the
-finger width at which tables/switch_mos.md is made. That table's 3.25 nA/um
-at mos_ff and 85 C gives 1.24 uA for them.
+specification holds it. It is 0.018 uA at slow_hot and 1.13 uA at fast_hot.
+It is the off-leakage of the PMOS series switches, which carry the IREF
+pin's voltage in power-down. They are drawn as 9, 9 and 17 fingers of 10 um
+at L = 0.13 um, 350 um in all, the finger width at which tables/switch_mos.md
+is made. That table's 3.25 nA/um at mos_ff and 85 C gives 1.14 uA for them.
 
 Each IREF pin sits at least 0.159 V below the VCC pin at every corner (row
 iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
 
-==================  ==================  =============================  =============================  =========  =============================  =============================
-Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
-==================  ==================  =============================  =============================  =========  =============================  =============================
-s21_27g             >= 10 dB            18.41                          15.07                          18.2       17.77                          21.1
-s21_band            >= 7 dB             17.54                          14                             17.13      17.13                          20.45
-s11_band            <= -7 dB            -11.62                         -10.06                         -10.7      -12.47                         -13.11
-s22_band            <= -5 dB            -8.978                         -8.959                         -9.623     -8.355                         -9.006
-mu                  >= 1                1.053                          1.048                          1.049      1.058                          1.058
-op1db               >= 4 dBm            7.481                          5.053                          6.251      8.672                          8.773
-vce_peak            <= 1.6 V            1.328                          1.112                          1.173      1.491                          1.529
-startup             <= 1 mV             0.0007995                      6.518e-05                      0.0003102  0.002111                       0.002012
-wakeup              <= 50 ns            5.296                          6                              6.889      3.926                          4.556
-pd_current          <= 2 uA                                            0.01925                                   1.231
-quiescent           <= 60 mW            54.05
-function_typical    >= 10 dB            18.37
-function            >= 10 dB            18.37                          15.05                          18.13      17.77                          21.02
-model_gain          <= 0.5 dB           0.05637                        0.009511                       0.07856    0.01667                        0.1136
-s21_27g_mismatch    >= 10 dB                                           14.75 to 15.33 over 8 samples
-op1db_mismatch      >= 4 dBm                                           4.758 to 5.134 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                     1.484 to 1.494 over 8 samples  1.517 to 1.534 over 8 samples
-quiescent_mismatch  <= 60 mW            51.97 to 56.43 over 8 samples
-pae                 >= 12 % (stretch)   8.62
-op1db_stretch       >= 7 dBm (stretch)  7.481
-==================  ==================  =============================  =============================  =========  =============================  =============================
+==================  ==================  =============================  ============================  =========  =============================  ============================
+Row                 Limit               typical                        slow_hot                      slow_cold  fast_hot                       fast_cold
+==================  ==================  =============================  ============================  =========  =============================  ============================
+s21_27g             >= 10 dB            18.44                          15.08                         18.21      17.81                          21.14
+s21_band            >= 7 dB             17.56                          14.01                         17.14      17.16                          20.49
+s11_band            <= -7 dB            -11.65                         -10.08                        -10.72     -12.49                         -13.13
+s22_band            <= -5 dB            -8.995                         -8.966                        -9.633     -8.38                          -9.048
+mu                  >= 1                1.053                          1.048                         1.049      1.058                          1.058
+op1db               >= 4 dBm            7.513                          5.065                         6.264      8.752                          8.869
+vce_peak            <= 1.6 V            1.327                          1.111                         1.172      1.491                          1.529
+startup             <= 1 mV             0.0009391                      0.0009095                     0.001589   0.003219                       0.003099
+wakeup              <= 50 ns            12.78                          14.26                         15.74      10.19                          11.26
+pd_current          <= 2 uA                                            0.01776                                  1.134
+quiescent           <= 60 mW            54.04
+function_typical    >= 10 dB            18.4
+function            >= 10 dB            18.4                           15.07                         18.15      17.8                           21.06
+model_gain          <= 0.5 dB           0.05904                        0.009466                      0.08114    0.01916                        0.1201
+s21_27g_mismatch    >= 10 dB                                           15.04 to 15.4 over 8 samples
+op1db_mismatch      >= 4 dBm                                           5.005 to 5.2 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                    1.481 to 1.501 over 8 samples  1.519 to 1.54 over 8 samples
+quiescent_mismatch  <= 60 mW            52.34 to 56.18 over 8 samples
+pae                 >= 12 % (stretch)   8.646
+op1db_stretch       >= 7 dBm (stretch)  7.513
+==================  ==================  =============================  ============================  =========  =============================  ============================
 
 .. characteristics end
 
@@ -242,17 +343,20 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
 
 ==================  =========  =======  ========  =========  =============================  =============================
 Row                 Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
 ==================  =========  =======  ========  =========  =============================  =============================
-vce1_peak           <= 1.6 V   1.181    1.048     1.043      1.336                          1.302
-vce2_peak           <= 1.6 V   1.35     1.155     1.182      1.535                          1.524
-vce1_peak_mismatch  <= 1.6 V                                 1.322 to 1.356 over 8 samples  1.291 to 1.315 over 8 samples
-vce2_peak_mismatch  <= 1.6 V                                 1.532 to 1.541 over 8 samples  1.517 to 1.528 over 8 samples
-mirror_peaking      <= 1.2     1.012    1.007     1          1.012                          1.084
-iref_headroom       >= 0.15 V  0.3253   0.2354    0.1592     0.5042                         0.4204
+wakeup_gated        <= 50 ns                      21.96
+vce1_peak           <= 1.6 V   1.182    1.048     1.043      1.337                          1.302
+vce2_peak           <= 1.6 V   1.348    1.154     1.181      1.534                          1.523
+vce1_peak_mismatch  <= 1.6 V                                 1.322 to 1.343 over 8 samples  1.291 to 1.307 over 8 samples
+vce2_peak_mismatch  <= 1.6 V                                 1.527 to 1.543 over 8 samples  1.516 to 1.532 over 8 samples
+enable_peak         <= 1.6 V                                 1.483                          1.595
+mirror_peaking      <= 1.2     1.121    1.165     1.153      1.138                          1.179
+iref_headroom       >= 0.15 V  0.3251   0.2349    0.159      0.5041                         0.4203
+iref_overvoltage    >= 0.02 V                                0.02247
 ==================  =========  =======  ========  =========  =============================  =============================
 
 .. project rows end
@@ -307,16 +411,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.31   10.49       1.373  2.305     0.45      39.7     0.056            5.30                    5.33
-slow_hot   15.01   9.08        1.164  2.599     0.45      37.7     0.010            6.04                    6.07
-slow_cold  18.07   8.74        1.518  2.985     0.48      36.6     0.079            6.89                    6.93
-fast_hot   17.73   12.99       1.123  1.706     0.42      42.1     0.017            3.93                    3.93
-fast_cold  20.97   11.61       1.496  1.994     0.45      41.7     0.114            4.56                    4.56
+typical    18.34   10.47       1.388  5.679     0.42      39.7     0.059            12.78                   12.78
+slow_hot   15.02   9.09        1.168  6.308     0.42      37.7     0.009            14.26                   14.26
+slow_cold  18.08   8.72        1.535  6.994     0.44      36.6     0.081            15.78                   15.70
+fast_hot   17.76   12.98       1.135  4.529     0.40      42.1     0.019            10.19                   10.19
+fast_cold  21.00   11.58       1.531  5.017     0.42      41.7     0.120            11.26                   11.26
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -332,18 +436,20 @@ AM-PM is zero by construction.
 8. Layout
 ---------
 
-The core clevra_core is 516.5 by 274 um (0.142 mm2). The RF path runs left
-to right along the top edge, where the coils and lines attach on TopMetal2,
-and the decoupling, the driver supply filter and the drop resistor of VO fill
-the bottom. VCC, GND,
+The core clevra_core is 516.5 by 364.5 um (0.188 mm2). The RF path runs
+left to right along the top edge, where the coils and lines attach on
+TopMetal2, and the decoupling, the driver supply filter and the drop
+resistor of VO fill the bottom. The bias bypasses of stages 1 and 3, seven
+cap_cmim of 7.4 pF, lie in a row of their own between the two. VCC, GND,
 IREF1 to IREF3 and PD enter on the bottom edge. layout/clevra_core.py draws
 it with gdstk (`make layout`, build/layout/clevra_core.gds), and
 signoff/clevra_core.toml holds its DRC, LVS and extraction. The script also
 prints every drawn DC path with its current, its width or cut count and its
 ratio to the kit's current density at 11 years and 105 C, and fails above
 a ratio of 1. Each stage's current there is the larger of its choke's
-current at the rated input of section 3 and at the fast corners' 1-dB
-input, typed into the script from the compress runs named beside it.
+current at the crossing of section 3.1 and at the fast corners' 1-dB
+input, typed into the script from this datasheet's run. The worst path
+carries 0.833 of its limit.
 
 .. image:: clevra_core_layout.png
 
@@ -380,16 +486,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit 84db7dd on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.44           4.86           8.93           10.82          26.19          32.09
-slow_hot   4.26           4.69           8.51           9.77           24.83          27.87
-slow_cold  4.10           4.42           8.21           9.49           24.18          28.38
-fast_hot   4.71           5.34           9.50           12.53          27.73          36.00
-fast_cold  4.66           4.99           9.37           11.75          27.53          35.41
+typical    4.44           4.86           8.93           10.84          26.18          32.26
+slow_hot   4.26           4.69           8.52           9.77           24.82          27.93
+slow_cold  4.10           4.41           8.21           9.49           24.17          28.47
+fast_hot   4.71           5.34           9.50           12.57          27.72          36.37
+fast_cold  4.66           4.99           9.37           11.80          27.52          35.87
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end
@@ -399,16 +505,29 @@ fast_cold  4.66           4.99           9.37           11.75          27.53    
 
 Every bench drives the macro as a tile would (benches/fixture.sp). RFIN sees
 a 50 ohm source and RFOUT a 50 ohm load. VCC comes through 0.5 nH and
-0.2 ohm. Each IREF pin is fed by a 1:1 kit PMOS mirror on VCC whose master
-current follows VCC up to its nominal value, and PD is driven by the kit's
-sg13g2_buf_8 on VCC from a command with 100 ps edges. The supply current is
-the current into VCC and the three IREF pins. The supply bench reads the
-quiescent power and the power-down current as operating points. The wakeup
-and burst benches and the model's wake-up run start from the powered-down
+0.2 ohm (benches/tile.sp). Each IREF pin is fed by a 1:1 kit PMOS mirror on
+VCC, 2000 um by 1 um (4000 um for IREF3), whose master current follows VCC
+up to its nominal value and runs in power-down, as a tile's shared reference
+does (benches/references.sp). PD is driven by the kit's sg13g2_buf_8 on VCC
+from a command with 100 ps edges. The supply current is the current into VCC
+and the three IREF pins. The supply bench reads the quiescent power and the
+power-down current as operating points. The wakeup, wakeup_gated, burst and
+enable benches and the model's wake-up run start from the powered-down
 operating point, which stands for a power-down long enough for every bias
 and bypass node to settle, as when a link idles between bursts. The other
 benches start from the enabled operating point, except startup, which
 ramps the supply from zero.
+
+Four benches change the fixture. The mirror bench drives each pin in turn
+from the fixture's mirrors and from the least capacitive 1:1 kit mirror that
+keeps 0.15 V of compliance at slow_cold (L = 0.6 um, 830 um, 1660 um for
+IREF3, tables/source_mos.md), each connected through 10 mohm while the other
+is disconnected and off. wakeup_gated turns the fixture's master currents
+off while the PD pin is above three quarters of the supply and fully on
+below a quarter, so that they follow the PD pin's edge. The overvoltage
+bench holds the IREF pins above the VCC pin from voltage sources in place of
+the mirrors. The enable bench drives the stated 50 ohm input rating from
+before the enable until every collector has settled, 25 ns after it.
 
 11. Ruggedness
 --------------
@@ -448,19 +567,19 @@ sees at 27 GHz and the input at which the first collector reaches 1.6 V at
 each fast corner, with the stage of that collector.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 658ad62-dirty on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 57d7f53 on the extracted core; make ruggedness rewrites it.
 
 ===========  ============  ====================  ==============  =====================  ===============
 Phase (deg)  Load (ohm)    fast_hot input (dBm)  fast_hot stage  fast_cold input (dBm)  fast_cold stage
 ===========  ============  ====================  ==============  =====================  ===============
-0            100.0 + j0.0  -7.32                 2               -10.34                 2
-45           69.5 + j36.8  -6.95                 2               -9.98                  2
-90           40.0 + j30.0  -6.08                 2               -9.09                  2
-135          28.1 + j14.9  -5.35                 2               -8.42                  2
-180          25.0 + j0.0   -8.66                 3               -12.76                 3
-225          28.1 - j14.9  -10.04                3               -13.85                 3
+0            100.0 + j0.0  -7.23                 2               -10.24                 2
+45           69.5 + j36.8  -6.84                 2               -9.86                  2
+90           40.0 + j30.0  -5.95                 2               -8.95                  2
+135          28.1 + j14.9  -5.21                 2               -8.27                  2
+180          25.0 + j0.0   -8.64                 3               -12.75                 3
+225          28.1 - j14.9  -10.03                3               -13.85                 3
 270          40.0 - j30.0  -9.03                 3               -12.90                 3
-315          69.5 - j36.8  -7.32                 2               -10.91                 3
+315          69.5 - j36.8  -7.24                 2               -10.88                 3
 ===========  ============  ====================  ==============  =====================  ===============
 
 The least input at 2:1 is -13.85 dBm, where collector C3 reaches 1.6 V at
@@ -468,36 +587,7 @@ fast_cold and 225 degrees.
 
 .. ruggedness end
 
-The rating at each VSWR is the least of these inputs over both fast corners
-and all eight phases. The 50 ohm row comes from one run a corner and must
-lie within 0.1 dB of the input rating of the compress runs of the same
-corners, or the run fails and rewrites neither table. The design targets are
-2:1 VSWR at every phase at the fast corners' 1-dB drive, which is met when
-the 2:1 input is at least each fast corner's 1-dB input, and a 50 ohm input
-rating at least 2 dB above each fast corner's 1-dB input. The table below
-gives each VSWR with the magnitude of its reflection (Gamma), its input
-rating, the corner, phase and stage that set it, and its distance past each
-fast corner's 1-dB input.
-
-.. ruggedness rating begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 658ad62-dirty on the extracted core; make ruggedness rewrites it.
-
-=====  =====  ===========  =========  ===========  =====  =======================  ========================
-VSWR   Gamma  Input (dBm)  Corner     Phase (deg)  Stage  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
-=====  =====  ===========  =========  ===========  =====  =======================  ========================
-1:1    0.000  -9.39        fast_cold               2      -1.34                    +1.86
-1.2:1  0.091  -10.82       fast_cold  225          3      -2.77                    +0.42
-1.5:1  0.200  -12.30       fast_cold  225          3      -4.26                    -1.06
-2:1    0.333  -13.85       fast_cold  225          3      -5.80                    -2.60
-=====  =====  ===========  =========  ===========  =====  =======================  ========================
-
-The 1-dB inputs into 50 ohm are -8.05 dBm at fast_hot and -11.24 dBm at
-fast_cold. The 50 ohm row, -9.39 dBm, lies 0.00 dB from the compress runs'
-input rating of -9.39 dBm. The 2:1 input lies 5.80 dB below the 1-dB input
-of fast_hot and 2.60 dB below the 1-dB input of fast_cold, so the design
-target of 2:1 VSWR at every phase at the fast corners' 1-dB drive is missed.
-The 50 ohm input lies 1.34 dB below the 1-dB input of fast_hot and 1.86 dB
-above the 1-dB input of fast_cold, so the design target of 2 dB above each
-fast corner's 1-dB input is missed.
-
-.. ruggedness rating end
+The rating of each VSWR in section 3.1 is the least of its inputs over both
+fast corners and all eight phases. The 50 ohm row comes from one run a
+corner and must lie within 0.1 dB of the crossing of the compress runs of
+the same corners, or the run fails and rewrites neither table.

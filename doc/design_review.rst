@@ -488,7 +488,7 @@ the extracted core after it. The figures come from the CI run of commit
        low-frequency value (schematic, slow_cold), a lightly damped loop.
      - blocks a requirement
      - The switches are 8, 10 and 20 fingers, sized for the loop's damping
-       at every corner (doc/notes/mirror-loop-peaking.md).
+       at every corner (doc/notes/mirror-loop-peaking.md). AR14 resizes them.
      - row mirror_peaking (at most 1.2): 1.084 at most (IREF3 at fast_cold), IREF1 and IREF2 at most 1.012
    * - MT2
      - IREF headroom at slow_cold, where the VCC pin is lowest and Vbe
@@ -529,3 +529,68 @@ the extracted core after it. The figures come from the CI run of commit
        connection stays open.
      - fault stage3_series_switch_nmos, caught by function_typical: burst gain -4.51 dB at typical
 
+
+7. Reference interface and joint ratings
+----------------------------------------
+
+The amplifier of commit 572420e was read by one reviewer, who reran the
+mirror bench at four corners and ran seven short decks of its own on the
+extracted core, each with the sign-off run's header, cells and fixture and
+only the stimulus changed. The findings below were worked on the extracted
+core. Unless a row names another run, the figures of the last column come
+from `signoff run signoff/clevra.toml` of commit 57d7f53 on the extracted core. AR14 resizes the switches and bypasses of MT1, and changes the
+power-down current of MT3 and the wake-up of MT5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR14
+     - mirror_peaking held each pin within 1.2 of its 10 MHz value, with
+       only the fixture's mirrors, whose drains put 1.35 and 2.7 pF on the
+       pins. A 50 fF source peaked IREF1 at 1.60, and the 10 MHz value sits
+       above the mid-band plateau, so the ratio read low.
+     - misleads a reader; weakens margin
+     - The mirror bench drives every pin from the fixture's mirrors and from
+       the least capacitive kit mirror with 0.15 V of compliance
+       (tables/source_mos.md), against the minimum over 10 MHz to 1 GHz. Each
+       switch's resistance is held near its pin's 1/gm (9, 9 and 17 fingers)
+       and the bypasses of stages 1 and 3 are 22 and 30 pF
+       (doc/notes/mirror-source-range.md). The datasheet states the range of
+       source capacitance.
+     - row mirror_peaking, the worse of both sources: at most 1.179 with the fixture's mirrors (IREF3, fast_cold) and 1.165 with the small source (slow_hot), against 1.43 to 1.65 and 1.24 to 1.51 on the drawing of commit c6bf5a2 (doc/notes/mirror-source-range.md)
+   * - AR15
+     - The load rating was taken at each fast corner's own 1-dB drive and the
+       input rating at 50 ohm, so a tile inside both could exceed 1.6 V
+       (C3 1.662 V into 1.2:1 at fast_cold and the rated input).
+     - misleads a reader
+     - One table of VSWR and input: for each of 1:1, 1.2:1, 1.5:1 and 2:1,
+       the largest input at which every collector holds 1.6 V at every phase
+       at both fast corners, from staircases that bracket the crossing.
+     - make ruggedness of commit 57d7f53 (datasheet section 3.1): crossings of -9.30, -10.79, -12.29 and -13.85 dBm at 1:1, 1.2:1, 1.5:1 and 2:1, each set by C3 at fast_cold, rated at -9.5, -10.9, -12.4 and -14.0 dBm; the 2:1 target at the 1-dB drive is missed (signoff/pending)
+   * - AR16
+     - At the enable the fixture's mirrors, which run in power-down with the
+       pins at VCC, share their charge into the bias nodes while the drive
+       is on. No bench read the collectors across the enable.
+     - weakens margin
+     - The enable bench drives the stated input rating from the
+       powered-down operating point at both fast corners and reads every
+       collector until it settles. Stage 1 wakes last, so that no driver
+       swings into an unbiased load (doc/notes/enable-wake-order.md). The
+       rating is stated 0.1 dB below the crossing, rounded down to 0.1 dB.
+     - row enable_peak: 1.5955 V at fast_cold (C3, 0.78 mV above its settled value) and 1.4825 V at fast_hot at the stated -9.5 dBm; 1.678 V on C2 before stage 1 was made to wake last (doc/notes/enable-wake-order.md)
+   * - AR17
+     - Nothing limited IREF against VCC in power-down, and the datasheet did
+       not say whether the references may run there.
+     - misleads a reader
+     - The datasheet rates the pins in power-down at VCC + 0.02 V and asks
+       for VCC first or references that follow it, and states that the
+       references may run in power-down or be gated by PD. Most of a raised
+       pin's current is the off switch's channel in weak inversion, not its
+       junction.
+     - rows iref_overvoltage (1 uA at 0.022 V above VCC on IREF3 and 0.046 V on IREF1 and IREF2, from 550 and 291 nA at VCC, at fast_hot) and wakeup_gated (22.0 ns at slow_cold, against 15.7 ns with the references running)

@@ -224,7 +224,7 @@ def test_rating_is_least_of_corners(tmp_path):
     assert characteristics.main([str(tmp_path), str(sheet), "--run", "test run"]) == 0
     block, rows = rating_lines(sheet.read_text())
 
-    assert f"The input rating is {PIN_1DB + 1.5:.2f} dBm of available power, set by collector C2 at fast_cold." in block
+    assert f"The crossing is {PIN_1DB + 1.5:.2f} dBm of available power, set by collector C2 at fast_cold." in block
     assert "1.50 dB above the 1-dB input of fast_hot and 1.50 dB above the 1-dB input of fast_cold" in block
     assert "is not met" in block
     assert rows["fast_cold"][2:5] == ["C2", f"{PIN_1DB + 1.5:.2f}", "1.50"]
@@ -242,7 +242,7 @@ def test_rating_corner_in_both_orders(tmp_path, hot, cold, setter):
     assert characteristics.main([str(tmp_path), str(sheet)]) == 0
     block, _ = rating_lines(sheet.read_text())
     stage = limits[setter][0]
-    assert f"The input rating is {PIN_1DB + 2.25:.2f} dBm of available power, set by collector C{stage} at {setter}." in block
+    assert f"The crossing is {PIN_1DB + 2.25:.2f} dBm of available power, set by collector C{stage} at {setter}." in block
     assert "is met" in block
 
 
@@ -258,7 +258,7 @@ def test_no_collector_at_limit_gives_lower_bound(tmp_path):
     sheet = run(tmp_path, limits=dict.fromkeys(CORNERS))
     assert characteristics.main([str(tmp_path), str(sheet)]) == 0
     block, _ = rating_lines(sheet.read_text())
-    assert f"at least {PIN_1DB + 10:.2f} dBm" in block
+    assert f"the crossing lies above {PIN_1DB + 10:.2f} dBm" in block
     assert "is met" in block
 
 
@@ -291,7 +291,7 @@ def test_only_block_is_rewritten(tmp_path):
     (tmp_path / "spec" / "model" / "typical" / "fit.json").unlink()
     assert characteristics.main([str(tmp_path), str(sheet), "--only", "input rating"]) == 0
     text = sheet.read_text()
-    assert "stale line" in text and "The input rating is" in text
+    assert "stale line" in text and "The crossing is" in text
 
 
 def test_unknown_block_fails(tmp_path, capsys):

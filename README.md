@@ -62,12 +62,12 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit 84db7dd on a clean
-clone, at the five corners, with 8 fixed mismatch seeds at the corners where
-each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot and
-fast_cold for the collector peaks, typical for the quiescent power). The
-last six rows are the project's own, on the drivers' collectors and the
-bias mirrors. Every figure of that run
+`signoff run signoff/clevra.toml`, that of commit 57d7f53, at the five
+corners, with 8 fixed mismatch seeds at the corners where each mismatch row
+is worst (slow_hot for S21 and OP1dB, fast_hot and fast_cold for the
+collector peaks, typical for the quiescent power). The last nine rows are
+the project's own, on the drivers' collectors, the collectors across the
+enable, the bias mirrors and the reference pins. Every figure of that run
 comes from the extracted core between its lumped coils and lines, with the
 drawn wiring's series R and L in clevra_pa, except model_gain, which
 compares the Verilog-A model with a transistor run of the extracted core.
@@ -80,58 +80,59 @@ limit. The datasheet gives every corner.
 
 | Row | Limit | Typical | Worst (where) | Margin | Status |
 |---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 18.41 dB | 15.07 dB (slow_hot) | 5.07 dB | met |
-| s21_band | >= 7 dB | 17.54 dB | 14.00 dB (slow_hot) | 7.00 dB | met |
-| s11_band | <= -7 dB | -11.62 dB | -10.06 dB (slow_hot) | 3.06 dB | met |
-| s22_band | <= -5 dB | -8.98 dB | -8.35 dB (fast_hot) | 3.35 dB | met |
+| s21_27g | >= 10 dB | 18.44 dB | 15.08 dB (slow_hot) | 5.08 dB | met |
+| s21_band | >= 7 dB | 17.56 dB | 14.01 dB (slow_hot) | 7.01 dB | met |
+| s11_band | <= -7 dB | -11.65 dB | -10.08 dB (slow_hot) | 3.08 dB | met |
+| s22_band | <= -5 dB | -9.00 dB | -8.38 dB (fast_hot) | 3.38 dB | met |
 | mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
-| op1db | >= 4 dBm | 7.48 dBm | 5.05 dBm (slow_hot) | 1.05 dB | met |
-| vce_peak | <= 1.6 V | 1.328 V | 1.529 V (fast_cold) | 71 mV | met |
-| startup | <= 1 mV | 0.0008 mV | 0.0021 mV (fast_hot) | 1.0 mV | met |
-| wakeup | <= 50 ns | 5.30 ns | 6.89 ns (slow_cold) | 43.1 ns | met |
-| pd_current | <= 2 uA | held at 85 C only | 1.231 uA (fast_hot) | 0.77 uA | met |
+| op1db | >= 4 dBm | 7.51 dBm | 5.07 dBm (slow_hot) | 1.07 dB | met |
+| vce_peak | <= 1.6 V | 1.327 V | 1.529 V (fast_cold) | 71 mV | met |
+| startup | <= 1 mV | 0.0009 mV | 0.0032 mV (fast_hot) | 1.0 mV | met |
+| wakeup | <= 50 ns | 12.78 ns | 15.74 ns (slow_cold) | 34.26 ns | met |
+| pd_current | <= 2 uA | held at 85 C only | 1.134 uA (fast_hot) | 0.866 uA | met |
 | quiescent | <= 60 mW | 54.0 mW | 54.0 mW (typical) | 6.0 mW | met |
-| function_typical | >= 10 dB | 18.37 dB | 18.37 dB (typical) | 8.37 dB | met |
-| function | >= 10 dB | 18.37 dB | 15.05 dB (slow_hot) | 5.05 dB | met |
-| model_gain | <= 0.5 dB | 0.056 dB | 0.114 dB (fast_cold) | 0.39 dB | met |
-| s21_27g_mismatch | >= 10 dB | held at slow_hot | 14.75 dB (slow_hot, sample 6) | 4.75 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.76 dBm (slow_hot, sample 6) | 0.76 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.534 V (fast_cold, sample 3) | 66 mV | met |
-| quiescent_mismatch | <= 60 mW | 52.0 to 56.4 mW | 56.4 mW (sample 5) | 3.6 mW | met |
+| function_typical | >= 10 dB | 18.40 dB | 18.40 dB (typical) | 8.40 dB | met |
+| function | >= 10 dB | 18.40 dB | 15.07 dB (slow_hot) | 5.07 dB | met |
+| model_gain | <= 0.5 dB | 0.059 dB | 0.120 dB (fast_cold) | 0.38 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 15.04 dB (slow_hot, sample 4) | 5.04 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 5.00 dBm (slow_hot, sample 4) | 1.00 dB | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.540 V (fast_cold, sample 2) | 60 mV | met |
+| quiescent_mismatch | <= 60 mW | 52.3 to 56.2 mW | 56.2 mW (sample 8) | 3.8 mW | met |
 | pae (stretch) | >= 12 % | 8.6 % | 8.6 % (typical) | -3.4 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.48 dBm | 7.48 dBm (typical) | 0.48 dB | met, gates nothing |
-| vce1_peak (project) | <= 1.6 V | 1.181 V | 1.336 V (fast_hot) | 264 mV | met |
-| vce2_peak (project) | <= 1.6 V | 1.350 V | 1.535 V (fast_hot) | 65 mV | met |
-| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.356 V (fast_hot, sample 5) | 244 mV | met |
-| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.541 V (fast_hot, sample 7) | 59 mV | met |
-| mirror_peaking (project) | <= 1.2 | 1.012 | 1.084 (fast_cold) | 0.116 | met |
+| op1db_stretch (stretch) | >= 7 dBm | 7.51 dBm | 7.51 dBm (typical) | 0.51 dB | met, gates nothing |
+| wakeup_gated (project) | <= 50 ns | held at slow_cold | 21.96 ns (slow_cold) | 28.04 ns | met |
+| vce1_peak (project) | <= 1.6 V | 1.182 V | 1.337 V (fast_hot) | 263 mV | met |
+| vce2_peak (project) | <= 1.6 V | 1.348 V | 1.534 V (fast_hot) | 66 mV | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.343 V (fast_hot, sample 8) | 257 mV | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.543 V (fast_hot, sample 1) | 57 mV | met |
+| enable_peak (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.5955 V (fast_cold) | 4.5 mV | met |
+| mirror_peaking (project) | <= 1.2 | 1.121 | 1.179 (fast_cold) | 0.021 | met |
 | iref_headroom (project) | >= 0.15 V | 0.325 V | 0.159 V (slow_cold) | 9 mV | met |
+| iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.022 V (fast_hot) | 2 mV | met |
 
-The slow_hot corner sets the margin of most rows, because its gain is 3.3 dB
-below typical. OP1dB there is 5.05 dBm nominal and 4.76 to 5.13 dBm over the
+The slow_hot corner sets the margin of most rows, because its gain is 3.4 dB
+below typical. OP1dB there is 5.07 dBm nominal and 5.00 to 5.20 dBm over the
 8 seeds, with stage 1 on 2 reference units and both drivers enlarged for it
 (doc/notes/slow-hot-op1db-mismatch.md), so the plan's targets of 5 dBm
-nominal and 4.5 dBm on every seed are met. They were missed, at 4.87 dBm
-nominal, before the series switches moved into the mirrors' diode
-connections (doc/notes/switch-finger-table.md), which left the 50 mV drop
-of the old switches out of the IREF path. The
-output collector peaks highest at fast_cold, where the drop resistor at VO
-and the output stage's VCC feed and VO strap, simulated in clevra_pa, keep
-it 71 mV under its limit (doc/notes/output-choke-winding.md). Over the seeds
-it peaks at 1.484 to 1.494 V at fast_hot and 1.517 to 1.534 V at fast_cold,
-so every collector meets the plan's 1.56 V target on every seed. The
-quiescent power over mismatch is 52.0 to 56.4 mW, inside the plan's 57 mW
-target on each of the 8 fixed seeds, against 51.0 to 57.8 mW in the CI run
-of commit f9e827b. The seeds are the same, but the extracted netlist that
-their draws fall on changed with the switches, so part of that move is a new
-draw rather than the design. The wake-up is timed from the PD command, the buffer's input edge, to the
-last entry into the 1 dB band around the gain of a run enabled throughout.
-The wake-up run starts from the powered-down operating point, which stands
-for a power-down long enough for every bias and bypass node to settle, and
-goes on 80 ns after the enable. The model's gain error is the worst
-difference on drive steps that the fit did not see, from small signal to
-the transistors' 1-dB input. The sign-off integrates by trap, and the
-27 GHz transients that read a gain or a peak step at 1 ps, where trap
+nominal and 4.5 dBm on every seed are met. The seeds are the same as
+before, but they fall on a new extracted netlist, so part of their move
+from 4.76 to 5.13 dBm is a new draw rather than the design. The output
+collector peaks highest at fast_cold, where the drop resistor at VO and the
+output stage's VCC feed and VO strap, simulated in clevra_pa, keep it 71 mV
+under its limit (doc/notes/output-choke-winding.md). Over the seeds it peaks
+at 1.481 to 1.493 V at fast_hot and 1.519 to 1.540 V at fast_cold, so every
+collector meets the plan's 1.56 V target on every seed. The quiescent power
+over mismatch is 52.3 to 56.2 mW, inside the plan's 57 mW target on each of
+the 8 fixed seeds. The wake-up is timed from the PD command, the buffer's
+input edge, to the last entry into the 1 dB band around the gain of a run
+enabled throughout. The wake-up run starts from the powered-down operating
+point, which stands for a power-down long enough for every bias and bypass
+node to settle, and goes on 80 ns after the enable. It takes 10.2 to
+15.7 ns, longer than the 3.9 to 6.9 ns of commit 84db7dd, because stage 1
+now wakes last (doc/notes/enable-wake-order.md). The model's gain error is
+the worst difference on drive steps that the fit did not see, from small
+signal to the transistors' 1-dB input. The sign-off integrates by trap, and
+the 27 GHz transients that read a gain or a peak step at 1 ps, where trap
 agrees with gear at 0.25 ps within 0.02 dB (doc/notes/transient-step.md).
 
 BVCEO binds every npn13G2, so the project's own rows vce1_peak and
@@ -140,10 +141,9 @@ at the 1-dB input, to the same 1.6 V at every corner, and their seeded rows
 do so over the 8 seeds of both fast corners. The drivers' choke supply VD is
 fed through a 12.5 ohm rppd, which holds its value over temperature, and
 half of its capacitors are undamped, so that the chokes keep their 27 GHz
-ground behind it (doc/notes/driver-collector-peak.md). In the CI run, on the
-extracted core, stage 2 peaks at 1.535 V at fast_hot and 1.524 V at
-fast_cold, and over the seeds of both every collector stays within 1.541 V,
-inside the plan's 1.56 V target
+ground behind it (doc/notes/driver-collector-peak.md). Stage 2 peaks at
+1.534 V at fast_hot and 1.523 V at fast_cold, and over the seeds of both
+every collector stays within 1.543 V, inside the plan's 1.56 V target
 (doc/attempts/driver-collector-drop.md).
 
 Past the 1-dB input the compress bench steps on to 4 dBm, at least 10 dB
@@ -153,16 +153,33 @@ which the first collector reaches 1.6 V against its emitter
 1-dB input (vce_limit_past_db) and each choke's DC current there
 (ilc1_limit_ma to ilc3_limit_ma). A corner at which no collector reaches
 1.6 V prints vce_limit_found = 0 and the top of its drive (pin_top_dbm).
-The datasheet's input rating is the least of these inputs over the
-corners. In the CI run stage 2 at fast_cold reaches 1.6 V first, at
--9.39 dBm, 1.85 dB past that corner's 1-dB input, with the output collector
-0.02 dB later, and stage 2 at fast_hot at -6.39 dBm, 1.65 dB past its own.
-No collector reaches 1.6 V up to 4 dBm at typical, slow_hot or slow_cold,
-where the drivers' current under drive lowers VD. The rating of -9.39 dBm
-misses its target of 2 dB above both fast corners' 1-dB inputs (-6.05 dBm),
-and three recorded
-attempts with larger drops reached -8.25 dBm at most, each at a cost at
-slow_hot (doc/attempts/input-rating.md).
+The least of these crossings over the corners is the output collector at
+fast_cold, at -9.31 dBm, 1.88 dB past that corner's 1-dB input, and stage 2
+at fast_hot reaches 1.6 V at -6.30 dBm, 1.71 dB past its own. No collector
+reaches 1.6 V up to 4 dBm at typical, slow_hot or slow_cold. The datasheet
+states the input rating 0.1 dB below the crossing, rounded down to 0.1 dB,
+at -9.5 dBm, because a drive held there heats the arrays for longer than a
+staircase step does. The enable bench drives that level from a long
+power-down at both fast corners, with the fixture's references running in
+power-down and sharing their charge into the bias nodes at the enable, and
+the project's row enable_peak holds every collector within 1.6 V from the
+enable until it settles: 1.5955 V at fast_cold, on the output collector,
+0.8 mV above its settled value. The rating misses its target of 2 dB above
+both fast corners' 1-dB inputs (-6.00 dBm), and three recorded attempts with
+larger drops reached -8.25 dBm at most, each at a cost at slow_hot
+(doc/attempts/input-rating.md).
+
+`make ruggedness` rates the input into a mismatched load in the same way:
+for 1.2, 1.5 and 2:1 VSWR at eight phases, and for 50 ohm, at both fast
+corners, it finds the input at which the first collector reaches 1.6 V
+from drive staircases that bracket the crossing. The crossings of its run
+of commit 57d7f53 on the extracted core are -9.30, -10.79, -12.29 and
+-13.85 dBm at 1:1, 1.2:1, 1.5:1 and 2:1, every one set by the output
+collector at fast_cold, at 225 degrees for the mismatched loads, so the
+datasheet rates the input at -9.5, -10.9, -12.4 and -14.0 dBm. Its 50 ohm
+row lies 0.02 dB from compress's. The plan's target of every collector
+within 1.6 V into 2:1 at the fast corners' 1-dB drive is missed: into 2:1
+the crossing lies 2.66 dB below fast_cold's 1-dB input (signoff/pending).
 
 Each mirror closes its diode connection through its PMOS series switch: the
 reference units' collectors sit on the IREF pin, and the switch runs from
@@ -170,61 +187,55 @@ the pin to the bias node that feeds every ballast, so it carries only base
 current and drops under 2 mV. sparam prints each IREF pin's voltage and its
 distance below the VCC pin (iref1_below_vcc_v to iref3_below_vcc_v), and
 the project's row iref_headroom holds the least of them at the datasheet's
-0.15 V of compliance. In the CI run it is 0.159 V at slow_cold. The switches are drawn
-at the 10 um finger of tables/switch_mos.md, 8, 10 and 20 fingers at
-L = 0.13 um (doc/notes/switch-finger-table.md). Their width is set by the
-mirror loop that they close. The mirror bench sweeps each IREF pin's
-impedance from 10 MHz to 200 GHz, and the project's row mirror_peaking holds
-its largest value within 1.2 times its value at 10 MHz, 1.084 at most (IREF3 at fast_cold) in the CI
-run (doc/notes/mirror-loop-peaking.md). Their off-leakage sets the
-power-down current, 1.23 uA at fast_hot, which meets the specification's
-2 uA and misses the plan's 0.5 uA (signoff/pending).
+0.15 V of compliance, 0.159 V at slow_cold. The switch sits in the mirror's
+loop, so the mirror bench sweeps each IREF pin's impedance from 10 MHz to
+200 GHz, driven from the fixture's mirrors and from the least capacitive
+kit mirror that keeps 0.15 V of compliance (tables/source_mos.md). The
+project's row mirror_peaking holds the worst pin's peak over its minimum
+from 10 MHz to 1 GHz within 1.2 with both sources: 1.179 at most (IREF3 with
+the fixture's mirrors at fast_cold), and 1.165 with the small source. Each
+switch's resistance lies near its pin's 1/gm, 9, 9 and 17 fingers of 10 um
+at L = 0.13 um, and the bias bypasses are 22, 10 and 30 pF
+(doc/notes/mirror-source-range.md). Their off-leakage sets the power-down
+current, 1.13 uA at fast_hot, which meets the specification's 2 uA and
+misses the plan's 0.5 uA (signoff/pending). With the references gated by PD
+the wake-up at slow_cold takes 22.0 ns (row wakeup_gated), so the tile may
+gate them. In power-down an IREF pin takes 1 uA at 22 mV above VCC at
+fast_hot (row iref_overvoltage), so the datasheet rates the pins at
+VCC + 0.02 V and asks for VCC before the references.
 
-In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
-error, an LVS match, and S21 at 27 GHz of 15.07 to 21.10 dB on the extracted
-core. Four faults are planted, each a patch under tests/faults that the
+@CORE@ Four faults are planted, each a patch under tests/faults that the
 sign-off applies to a copy and, for the circuit faults, remakes the GDS
 from. Every one is caught.
 
 | Fault | Row that catches it | Runs | Figure with the fault |
 |---|---|---|---|
-| stage 3 series switch drawn as an NMOS | function_typical | 1 burst | burst gain -4.47 dB at typical |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 7.28 to 12.26 dB, below 10 dB at 3 corners |
-| stage 2 bias bypass drawn at ten times its value | wakeup | 5 wakeup | wake-up 49.4 to 71.0 ns, above 50 ns at 4 corners |
+| stage 3 series switch drawn as an NMOS | function_typical | 1 burst | burst gain -4.85 dB at typical |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 7.31 to 12.32 dB, below 10 dB at 2 corners |
+| stage 2 bias bypass drawn at ten times its value | wakeup | 5 wakeup | wake-up 49.4 to 71.1 ns, above 50 ns at 4 corners |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | none | port E3 lacks one emitter |
 
 Each circuit fault is caught by the row of least CPU time that catches it.
 The NMOS switch leaves stage 3 unbiased, which the single burst run of
 function_typical shows. The feedback resistor moves only the small-signal
-gain: the burst run at typical reads 10.005 dB with it and passes, so the
-five AC runs of s21_27g catch it. The bypass moves only the wake-up, and the
-mirror bench, the one shorter bench that drives IREF2, finds no peak at
-IREF2 with it at typical. Those two checks are signoff sim runs on patched
-copies of commit 572420e with the benches of commit 84db7dd, on the
-extracted core, and the table's figures are those of the CI run of commit
-84db7dd.
-
-The feedback fault moves the model's fitted gain from 18.54 dB to 9.95 dB at
-typical (signoff sim of the model bench on a patched copy of commit 0b72291).
-Into a 2:1 VSWR load at the fast corners' 50 ohm 1-dB drive the output
-collector peaks at up to 1.739 V (fast_cold, 225 degrees) and goes above
-1.6 V at 6 of 16 phases, while the drivers stay within 1.568 V. At 1.2:1
-every collector of every phase stays within 1.6 V, at most 1.582 V on the
-output at fast_cold and 225 degrees, so the datasheet rates the load at
-1.2:1. The rating is bounded by the grid of VSWRs tried. These figures come
-from `make ruggedness` of commit 127ac14 on the extracted core, which reads
-every collector (datasheet sections 3 and 11). No row of the specification
-holds them, and the plan's target of 1.6 V at every phase of a 2:1 load is
-not met.
+gain, and the five AC runs of s21_27g catch it. The bypass moves only the
+wake-up. A signoff sim run on a patched copy of commit 572420e found that
+the burst run at typical passes with the feedback fault (10.005 dB), and
+that the mirror bench, the one shorter bench that drives IREF2, finds no
+peak at IREF2 with the bypass fault at typical. Neither check was repeated
+on the resized bias. The feedback fault moves the model's fitted gain from
+18.54 dB to 9.95 dB at typical (signoff sim of the model bench on a patched
+copy of commit 0b72291).
 
 ## 4. Layout
 
-The core clevra_core is 516.5 by 274 um (0.142 mm2). layout/clevra_core.py
+The core clevra_core is 516.5 by 364.5 um (0.188 mm2). layout/clevra_core.py
 draws it with gdstk from the kit's npn13G2 cell and the kit's PCells, and
 `make layout` writes build/layout/clevra_core.gds. The RF path runs left to
 right along the top edge, where the coils and lines attach, and the
 decoupling block, the driver supply filter and the output choke's drop
-resistor fill the bottom. The output stage is two mirrored rows of 18 units
+resistor fill the bottom. The bias bypasses of stages 1 and 3 (three and
+four cap_cmim of 7.4 pF) lie in a row between the two. The output stage is two mirrored rows of 18 units
 with 2 references each at their centre, sharing one centre-fed base feed,
 each row with its own emitter bar and collector bus. The picture below comes
 from `make layout-picture` (layout/picture.py, KLayout).
@@ -251,8 +262,9 @@ drawn length.
 The extraction has no resistance, so the script also prints each output
 unit's emitter offset from the drawn bars' resistance at slow_hot. On the
 same drawing the worst is -0.375 mV (the first unit of the upper row), about
-0.6 % of its current. The VCC feed to the drop resistor (0.346 ohm) and the
-strap from the resistor to VO (0.170 ohm) carry only the output stage's
+0.6 % of its current. The VCC feed to the drop resistor (0.386 ohm on the
+drawing of commit 57d7f53, whose bypass row lengthens it) and the strap from
+the resistor to VO (0.170 ohm) carry only the output stage's
 current, so clevra_pa carries them as one series resistance, rvo, between
 VO and the output choke, and `make layout` marks both as carried. The other
 bias and supply lines that it prints carry bias or gate current only and
@@ -262,10 +274,11 @@ The script also prints every drawn DC path with its current at the rated
 input or the fast corners' 1-dB input, whichever is higher, its width or
 cut count and its ratio to the kit's current density (SG13G2 Process
 Specification, section 2.15), and `make layout` fails above a ratio of 1.
-The stage currents are the chokes' currents from compress, typed into the
-script with the runs named beside them. The worst path on the drawing of
-127ac14 is a lower reference lane of stage 3, which carries its own
-reference's current and that of the reference above it, at 0.833.
+The stage currents are the chokes' currents from compress at the input
+rating's crossing and the 1-dB inputs, typed into the script from the
+signoff run of commit 57d7f53. The worst path on that drawing is a lower
+reference lane of stage 3, which carries its own reference's current and
+that of the reference above it, at 0.833.
 
 ## 5. Building and checking
 
@@ -281,7 +294,8 @@ Two commands do all the set-up on a fresh machine.
 | `make datasheet` | after `make check`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
-| `make ruggedness` | not in CI: drives RFOUT into a 2:1 VSWR load at eight phases at the 50 ohm 1-dB drive of fast_hot and fast_cold, on the extracted core, then at 1.2 and 1.1 VSWR until every phase keeps the collector of every stage within 1.6 V, records each phase in build/ruggedness/, prints each stage's collector peak and the output power of each phase and the load rating, and rewrites the datasheet's ruggedness tables; RUGGED_JOBS (default 2) sets how many phase runs go at once |
+| `make ruggedness` | not in CI: on the extracted core at fast_hot and fast_cold, finds the largest available input at which every collector stays within 1.6 V into 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, from short drive staircases that bracket each crossing, records each run in build/ruggedness/, prints the ratings and the design targets, and rewrites the datasheet's rating and ruggedness tables; RUGGED_JOBS (default 2) sets how many staircases go at once |
+| `make ruggedness-tables` | rewrites the same tables from the records of a finished `make ruggedness`, with no run |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
@@ -352,9 +366,9 @@ before and after, at every corner, are in doc/notes/signoff-cost.md.
 | spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa |
 | layout/ | the gdstk script of the core, its PCell maker and the picture script |
 | model/ | the Verilog-A model of clevra_pa |
-| benches/ | the ngspice decks that signoff runs, with the shared tile fixture |
+| benches/ | the ngspice decks that signoff runs, with the shared tile fixture (fixture.sp, which includes the tile's grid, PD driver and macro from tile.sp and its reference mirrors from references.sp) |
 | clevra/ | the Python measurements that the benches call, the model fit, and the datasheet's plots, tables and Touchstone writer |
-| tables/ | npn13G2 unit and switch MOSFET tables, with their generator |
+| tables/ | npn13G2 unit, switch MOSFET and reference source tables, with their generator |
 | tests/ | tests of the measurements, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the two sign-off configurations (clevra.toml, every row; clevra_core.toml, the drawn core), the locked limits and the pending list |
 | doc/ | the datasheet with its plots, the design review table, notes on each design failure met, and in attempts/ the records of the design attempts at targets still missed |

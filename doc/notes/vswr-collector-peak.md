@@ -74,3 +74,13 @@ line by 6 degrees lowered the 50 ohm peak by about 76 mV for 0.19 dB of
 OP1dB at slow_hot (doc/notes/output-choke-winding.md), so holding 1.6 V at
 225 degrees would cost most of the 0.7 dB that slow_hot keeps over its
 limit on its worst seed, and was not tried.
+
+## Since
+
+The load is no longer rated apart from the input. `make ruggedness` of
+commit 57d7f53 finds, for each VSWR, the largest input at which every
+collector holds 1.6 V at every phase of both fast corners, and the
+datasheet's section 3.1 gives one table of VSWR and input. Into 2:1 the
+output collector reaches 1.6 V at -13.85 dBm at fast_cold and 225 degrees,
+2.66 dB below that corner's 1-dB input, so the plan's 2:1 target stays in
+signoff/pending.
