@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, `signoff run signoff/clevra.toml` of commit 57d7f53, in which every row
+run, the CI run of commit 135708e on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9, the 50 ohm input table of
@@ -78,7 +78,7 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
@@ -172,7 +172,7 @@ fast corners, with the fixture's references running, and reads every
 collector from the enable until it has settled.
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 =========  ================  ==============  ==============  ==============  ====================  ====================  ====================
 Corner     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
@@ -212,7 +212,7 @@ iref_overvoltage). The rating is the voltage above VCC at which the first
 pin takes 1 uA.
 
 .. overvoltage begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 =====  ===========  =====================
 Pin    At VCC (nA)  Above VCC at 1 uA (V)
@@ -264,7 +264,7 @@ mirror bench. The table below gives each requirement with the run that
 shows it.
 
 .. reference interface begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 ===========================  ==================================================================================  =====================================================================
 Requirement                  Value                                                                               Run
@@ -305,7 +305,7 @@ iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 ==================  ==================  =============================  ============================  =========  =============================  ============================
 Row                 Limit               typical                        slow_hot                      slow_cold  fast_hot                       fast_cold
@@ -343,7 +343,7 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 ==================  =========  =======  ========  =========  =============================  =============================
 Row                 Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
@@ -411,7 +411,7 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
@@ -486,7 +486,7 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the signoff run of commit 57d7f53 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)

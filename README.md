@@ -62,7 +62,7 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, that of commit 57d7f53, at the five
+`signoff run signoff/clevra.toml`, the CI run of commit 135708e on a clean clone, at the five
 corners, with 8 fixed mismatch seeds at the corners where each mismatch row
 is worst (slow_hot for S21 and OP1dB, fast_hot and fast_cold for the
 collector peaks, typical for the quiescent power). The last nine rows are
@@ -204,7 +204,9 @@ gate them. In power-down an IREF pin takes 1 uA at 22 mV above VCC at
 fast_hot (row iref_overvoltage), so the datasheet rates the pins at
 VCC + 0.02 V and asks for VCC before the references.
 
-@CORE@ Four faults are planted, each a patch under tests/faults that the
+In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
+error, an LVS match, and S21 at 27 GHz of 15.08 to 21.14 dB on the extracted
+core, equal to the s21_27g row at every corner. Four faults are planted, each a patch under tests/faults that the
 sign-off applies to a copy and, for the circuit faults, remakes the GDS
 from. Every one is caught.
 
@@ -307,57 +309,68 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit 84db7dd on a clean clone, with an empty HOME, passed
-in 15.3 minutes of wall time and 72.4 CPU-minutes of user and system time
-(`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, which one other
-simulation shared for its first six minutes. The same run on 2 of the cores
-(`taskset -c 0,1 bash .ci/run` on another clean clone, empty HOME) passed in
-45.1 minutes of wall time and 79.3 CPU-minutes. On a fresh
-clone with an empty HOME, `make` took 2.2 minutes of wall time and 6.6
-CPU-minutes, and `make check` is the CI run above. The CI run of commit
-c6bf5a2, which changes only two comments in benches/, passed on a clean
-clone in 15.9 minutes and 77.6 CPU-minutes on 8 cores, alone on the machine,
-and its sign-off values equal those of 84db7dd in every row.
+The CI run of commit 135708e on a clean clone, with an empty HOME, passed in
+22.4 minutes of wall time and 107.4 CPU-minutes of user and system time
+(`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, alone on the
+machine, against 15.3 minutes and 72.4 CPU-minutes for commit 84db7dd. Its
+sign-off values equal those of `signoff run signoff/clevra.toml` of commit
+57d7f53 in every row. It was not run on 2 cores; at its CPU time it would
+take about an hour there, within CI's 120 minutes. On a fresh clone of
+commit e2e2284 with an empty HOME, `make` took 3.7 minutes of wall time and
+15.1 CPU-minutes, and `make check` is the CI run above. `make ruggedness
+RUGGED_JOBS=4` of commit 57d7f53 took 13.5 minutes of wall time and
+33.6 CPU-minutes, its 53 staircases sharing the machine with a whole
+sign-off run.
 
 The tables below give where the time went, beside the CI runs of commit
-127ac14 (8 cores, its last 30 minutes shared with `make ruggedness`) and of
-commit 57618cb (8 cores, alone). The wall times of the groups come from the
-run's log. The CPU minutes of each group and bench are those of its
-processes, read from /proc every 2 s during the run, which miss the
-shortest of them, so they add up to 66.6 of the whole run's 72.4, which is
-that of /usr/bin/time. A bench's are those of its ngspice processes alone.
+57618cb (8 cores, alone) and of commit 84db7dd. The wall times of the groups
+come from the run's log. The CPU minutes of each group and bench are those
+of its processes, read from /proc every 2 s during the run, which miss the
+shortest of them, so they add up to 102.3 of the whole run's 107.4, which is
+that of /usr/bin/time. The wall times of commit 135708e's groups are those
+that signoff and the log print. A bench's are those of its ngspice processes alone.
 The figures of 57618cb are its single-thread run times summed over each
 bench's runs.
 
-| Group | 57618cb wall (min) | 127ac14 wall (min) | 84db7dd wall (min) | 84db7dd CPU (min) | 84db7dd on 2 cores, wall (min) |
+| Group | 57618cb wall (min) | 84db7dd wall (min) | 84db7dd CPU (min) | 135708e wall (min) | 135708e CPU (min) |
 |---|---|---|---|---|---|
-| Set-up, tests, drawing and model | | 3.9 | 2.1 | 2.1 | 2.3 |
-| signoff/clevra.toml, rows | | 58.6 | 7.8 | 55.6 | 32.5 |
-| signoff/clevra.toml, faults | 26.8 | 31.9 | 4.1 | 7.0 | 8.6 |
-| signoff/clevra_core.toml | | 2.3 | 1.2 | 1.9 | 1.7 |
-| Whole run | 69.7 | 96.7 | 15.3 | 72.4 | 45.1 |
+| Set-up, tests, drawing and model | | 2.1 | 2.1 | 2.7 | 3.9 |
+| signoff/clevra.toml, rows | | 7.8 | 55.6 | 13.9 | 87.9 |
+| signoff/clevra.toml, faults | 26.8 | 4.1 | 7.0 | 4.7 | 8.7 |
+| signoff/clevra_core.toml | | 1.2 | 1.9 | 1.2 | 1.8 |
+| Whole run | 69.7 | 15.3 | 72.4 | 22.4 | 107.4 |
 
-| Bench | Runs | 57618cb (CPU-min) | 127ac14 (CPU-min) | 84db7dd (CPU-min) |
+| Bench | Runs | 57618cb (CPU-min) | 84db7dd (CPU-min) | 135708e (CPU-min) |
 |---|---|---|---|---|
-| compress | 29 (21 at 57618cb) | 108 | 198 | 36.2 |
-| supply | 11 | 50 | 60 | 1.1 |
-| wakeup | 5 | 49 | 60 | 6.5 |
-| model | 5 | 38 | 39 | 5.7 |
-| burst | 5 | 29 | 35 | 2.0 |
-| startup | 5 | 17 | 20 | 1.2 |
-| sparam | 12 (18 at 57618cb) | 5 | 3 | 1.5 |
-| mirror | 5 (none at 57618cb) | | 2 | 1.3 |
-| bias bypass fault, wakeup | 5 | 43 | 51 | 5.5 |
-| feedback fault, sparam | 5 | | 1.1 | 0.6 |
-| NMOS switch fault, burst | 1 | | 6.8 | 0.4 |
-| signoff/clevra_core.toml, sparam | 5 | | | 0.7 |
+| compress | 29 (21 at 57618cb) | 108 | 36.2 | 43.8 |
+| supply | 11 | 50 | 1.1 | 7.4 |
+| wakeup | 5 | 49 | 6.5 | 6.1 |
+| model | 5 | 38 | 5.7 | 9.1 |
+| burst | 5 | 29 | 2.0 | 2.1 |
+| startup | 5 | 17 | 1.2 | 0.8 |
+| sparam | 12 (18 at 57618cb) | 5 | 1.5 | 3.3 |
+| mirror | 5 (none at 57618cb) | | 1.3 | 10.0 |
+| enable | 2 (new) | | | 3.0 |
+| wakeup_gated | 1 (new) | | | 1.6 |
+| overvoltage | 1 (new) | | | 0.4 |
+| bias bypass fault, wakeup | 5 | 43 | 5.5 | 7.2 |
+| feedback fault, sparam | 5 | | 0.6 | 0.4 |
+| NMOS switch fault, burst | 1 | | 0.4 | 0.5 |
 
 The benches keep every row, seed and corner. The sign-off integrates by
 trap, which lets the 27 GHz transients step at 1 ps in place of 0.5 ps, the
 compress staircase covers only the drive that its figures read, the supply
 bench reads two operating points, and the wake-up benches start from the
 powered-down operating point in place of a 1 us idle. Each bench's figures
-before and after, at every corner, are in doc/notes/signoff-cost.md.
+before and after, at every corner, are in doc/notes/signoff-cost.md. The
+operating points have grown slower since the fixture's references became a
+subcircuit, which moves ngspice's gmin stepping onto another path: the
+supply deck at typical solved in 51 s of CPU time with the fixture of
+commit 135708e and in 9 s with the old fixture's lines, with the same
+figures to six digits, and two other variants of the new fixture took 29
+and 103 s. That is most of the growth of supply, mirror (which also solves
+twice as many operating points, one for each source) and sparam. The model
+bench's wake-up run is 45 ns past the enable, where it was 24 ns.
 
 ## 6. Tree
 
