@@ -609,7 +609,7 @@ def switch_markdown(rows, version, solves, stepped):
 
 ## 1. Conditions
 
-Each device is sg13_lv_pmos or sg13_lv_nmos with one finger, at {geometries}, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD and PS = PD ({junctions}), for {DIFFUSION_UM} um of diffusion on each side, because the kit's defaults are zero. VCC is the supply of the column.
+Each device is sg13_lv_pmos or sg13_lv_nmos with one finger, at {geometries}, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD and PS = PD ({junctions}), for {DIFFUSION_UM} um of diffusion on each side, the values that the kit's model computes for one finger when none is given. VCC is the supply of the column.
 
 The model's current per um of width falls on wide fingers, so a switch is sized from the rows of the finger width that it is drawn with. The series and shunt switches of spice/ are drawn with fingers of 10 um or less.
 
