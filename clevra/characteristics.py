@@ -338,15 +338,17 @@ def interface_block(values, mirror, wake):
     return grid(["Requirement", "Value", "Run"], rows)
 
 
-def reference_blocks(root):
-    values = read_values(root)
+def overvoltage_figures(root):
+    limit = next(row["min"] for row in read_limits(PROJECT) if row["name"] == "iref_overvoltage")
+    names = [f"iref{pin}_{name}" for pin in PINS for name in ("at_vcc_na", "over_vcc_v")]
+    return overvoltage_block(read_printed(root, "overvoltage", names, "post.log", (OVERVOLTAGE_CORNER,)), limit)
+
+
+def interface_figures(root):
     mirror = read_printed(root, "mirror", [f"{source}_peak_ratio" for source in SOURCE_PF], "post.log")
     wake = {bench: read_printed(root, bench, ["t_wake_ns"], "post.log", (WAKE_CORNER,))[WAKE_CORNER]["t_wake_ns"]
             for bench in ("wakeup", "wakeup_gated")}
-    limit = next(row["min"] for row in read_limits(PROJECT) if row["name"] == "iref_overvoltage")
-    over = read_printed(root, "overvoltage", [f"iref{pin}_{name}" for pin in PINS for name in ("at_vcc_na", "over_vcc_v")],
-                        "post.log", (OVERVOLTAGE_CORNER,))
-    return overvoltage_block(over, limit), interface_block(values, mirror, wake)
+    return interface_block(read_values(root), mirror, wake)
 
 
 # ----------------------------------------------------------------------------
@@ -381,8 +383,8 @@ def block_writers(root):
                                             read_printed(root, "compress", [key for _, _, key in DC_COLUMNS],
                                                          "post.log")),
         "input rating":    lambda: input_rating_block(root),
-        "overvoltage":     lambda: reference_blocks(root)[0],
-        "reference interface": lambda: reference_blocks(root)[1],
+        "overvoltage":     lambda: overvoltage_figures(root),
+        "reference interface": lambda: interface_figures(root),
     }
 
 

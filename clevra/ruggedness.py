@@ -17,7 +17,7 @@ import numpy as np
 
 from clevra import compress
 from clevra.characteristics import FAST_CORNERS, TARGET_PAST, grid, replace_block, stated_rating
-from clevra.model import macro_text, simulate, spiceinit
+from clevra.model import macro_text, require_end, simulate, spiceinit
 from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, dbm, fundamental,
                              window_peak)
 
@@ -118,8 +118,7 @@ def first_step(estimate):
 def measure_staircase(table, first, phase, vswr, run_end=RUN_END):
     """Input, load and collector peaks of each step of one run, whose lowest step is grid index first."""
     time = table.require_scale("time")
-    if time[-1] < run_end * (1 - 1e-6):
-        raise MeasurementError(f"the run ends at {time[-1] * 1e9:.3f} ns, short of {run_end * 1e9:g} ns")
+    require_end(time, run_end, "run")
     signals = {name: table.vector(name) for name in VECTORS}
 
     found = compress.find_steps(time, signals["src"])
