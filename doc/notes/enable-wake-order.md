@@ -37,3 +37,12 @@ while compress on the final drawing, which differs from the trial only in
 its bypass layout, puts C3 at 1.6 V at -9.31 dBm. The datasheet therefore
 states the input rating 0.1 dB below the crossing, rounded down to 0.1 dB,
 and the enable bench is driven there.
+
+## The model bench
+
+The later wake-up also failed the model bench. In the signoff run of commit
+534d620, model_gain had no value at four corners, because the wake-up time
+constant fitted to the transistors (5.7 ns at typical) did not settle within
+the 22.8 ns between the PD pin's edge and the run's settled reference. The
+wake-up run of benches/model_wake.sp now ends 45 ns after the enable
+(commit 57d7f53), where every corner settles, up to 7.0 ns at slow_cold.
