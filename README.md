@@ -314,7 +314,10 @@ The CI run of commit 135708e on a clean clone, with an empty HOME, passed in
 (`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, alone on the
 machine, against 15.3 minutes and 72.4 CPU-minutes for commit 84db7dd. Its
 sign-off values equal those of `signoff run signoff/clevra.toml` of commit
-57d7f53 in every row. It was not run on 2 cores; at its CPU time it would
+57d7f53 in every row. The CI run of commit 1e19aaf, after two small
+refactors of clevra/ruggedness.py and clevra/characteristics.py and changes
+to README.md and doc/ only, passed on a clean clone in 22.1 minutes and
+105.8 CPU-minutes, with the same values in every row. It was not run on 2 cores; at its CPU time it would
 take about an hour there, within CI's 120 minutes. On a fresh clone of
 commit e2e2284 with an empty HOME, `make` took 3.7 minutes of wall time and
 15.1 CPU-minutes, and `make check` is the CI run above. `make ruggedness
