@@ -441,15 +441,17 @@ left to right along the top edge, where the coils and lines attach on
 TopMetal2, and the decoupling, the driver supply filter and the drop
 resistor of VO fill the bottom. The bias bypasses of stages 1 and 3, seven
 cap_cmim of 7.4 pF, lie in a row of their own between the two. VCC, GND,
-IREF1 to IREF3 and PD enter on the bottom edge. layout/clevra_core.py draws
-it with gdstk (`make layout`, build/layout/clevra_core.gds), and
-signoff/clevra_core.toml holds its DRC, LVS and extraction. The script also
-prints every drawn DC path with its current, its width or cut count and its
-ratio to the kit's current density at 11 years and 105 C, and fails above
-a ratio of 1. Each stage's current there is the larger of its choke's
-current at the crossing of section 3.1 and at the fast corners' 1-dB
-input, typed into the script from this datasheet's run. The worst path
-carries 0.833 of its limit.
+IREF1 to IREF3 and PD enter on the bottom edge. Every port is a TopMetal2
+pad on the core's edge with a pin shape (134/2) and its label (134/25), and
+a prBoundary rectangle (189/4) marks the outline. The scripts in layout/,
+one block a file, draw it with gdstk (`make layout`,
+build/layout/clevra_core.gds), and signoff/clevra_core.toml holds its DRC,
+LVS and extraction. `make layout` also prints every drawn DC path with its
+current, its width or cut count and its ratio to the kit's current density
+at 11 years and 105 C, and fails above a ratio of 1. Each stage's current
+there is the larger of its choke's current at the crossing of section 3.1
+and at the fast corners' 1-dB input, typed into layout/estimates.py from
+this datasheet's run. The worst path carries 0.833 of its limit.
 
 .. image:: clevra_core_layout.png
 

@@ -1,0 +1,120 @@
+# ============================================================================
+# clevra_stage3.py  --  output stage, 36 units with mirror bias
+# ============================================================================
+# Its bias bypass lies in the row below the band (supply.py).
+
+from arrays import bar
+from bias import bias
+from floorplan import (ARRAY_X, ARRAYS, BUS3, CLEAR, DEVICES, E3_STRAP, HEIGHT, LEAD, LINES, MID_GAP, PIN_DEPTH, PITCH,
+                       ROW3, STRAP3, TEE)
+from unit_cells import BAR_TOP, COLLECTOR, EMITTER_STRAP, RETURN, frame, unit_cell
+
+# ----------------------------------------------------------------------------
+# Array
+# ----------------------------------------------------------------------------
+
+def array3(draw, cells, heights, parts):
+    """Stage 3: two mirrored rows that share one base feed between them. Each
+    row has its own emitter bar and collector bus, the upper bus along the top
+    edge. A TopMetal2 strap over the references joins the lower bus to the
+    upper one at the port C3, and the lead M2 comes up beside it."""
+    left, middle, right = ARRAYS[3]
+    kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
+    x0 = ARRAY_X[3]
+    centres = [x0 + PITCH / 2 + k * PITCH for k in range(len(kinds))]
+    x1 = x0 + len(kinds) * PITCH
+    centre = (x0 + x1) / 2
+    bottom, rail, cap_y = heights["bottom"], heights["rail"], heights["cap_y"]
+    side = DEVICES["s3_couple"][1]
+    upper = ROW3
+    lower = ROW3 + 2 * cap_y - MID_GAP
+    feed = (upper + cap_y - MID_GAP - side + 0.065, upper + cap_y + side - 0.065)
+
+    def flipped(row, y0, y1):
+        return (row - y1, row - y0) if row == lower else (row + y0, row + y1)
+
+    for row in (upper, lower):
+        for kind, x in zip(kinds, centres):
+            draw.refer(cells[kind], x, row, mirrored=row == lower)
+    strap = (centre - STRAP3, centre + STRAP3)
+    lead = (strap[0] - 5.0 - LEAD[3], strap[0] - 5.0)
+    gaps = {upper: [(lead[0] - CLEAR, strap[1] + CLEAR)], lower: [(strap[0] - CLEAR, strap[1] + CLEAR)]}
+    ends = ((x0 - 1.0 - E3_STRAP, x0 - 1.0), (x1 + 1.0, x1 + 1.0 + E3_STRAP))
+
+    # emitter bars, straps and rails
+    for row in (upper, lower):
+        y0, y1 = flipped(row, bottom, BAR_TOP)
+        bar(draw, 3, centres, ends[0][1], ends[1][0], y0, y1, gaps[row], (y0, y1))
+        for x in centres:
+            strap_y = flipped(row, BAR_TOP - 0.2, -0.6)
+            draw.rect("m2", x + EMITTER_STRAP[0], strap_y[0], x + EMITTER_STRAP[1], strap_y[1])
+        rail_y = flipped(row, *rail)
+        draw.stack("m1", "m2", x0 - 0.5, rail_y[0], x1 + 0.5, rail_y[1])
+
+    # rails joined under the strap, bias line down from the lower rail
+    # The bias line passes through the lower row between the references'
+    # Metal4, where the bars have none.
+    top_rail, bottom_rail = flipped(upper, *rail), flipped(lower, *rail)
+    draw.stack("m2", "m3", centre - 0.6, top_rail[0], centre + 0.6, top_rail[1])
+    draw.stack("m2", "m3", centre - 0.6, bottom_rail[0], centre + 0.6, bottom_rail[1])
+    draw.rect("m3", centre - 0.6, bottom_rail[0], centre + 0.6, top_rail[1])
+    vb, iref = LINES[3]
+    draw.stack("m2", "m4", centre + vb[0], bottom_rail[0], centre + vb[1], bottom_rail[1])
+
+    # IREF entry, a tee under the lower references
+    # IREF3 splits between their lanes, because one lane could not carry the
+    # current of the other three references.
+    lanes = [x for kind, x in zip(kinds, centres) if kind == "reference"]
+    tee_y = flipped(lower, COLLECTOR, COLLECTOR + TEE)
+    tee = (lanes[0] + RETURN[0], tee_y[0], lanes[-1] + RETURN[1], tee_y[1])
+    draw.rect("m3", *tee)
+    draw.stack("m3", "m4", centre + iref[0], tee_y[0], centre + iref[1], tee_y[1])
+
+    # emitter straps at the array ends, up to the pins E3 on the top edge
+    for a, b in ends:
+        draw.stack("m1", "tm2", a, flipped(lower, bottom, BAR_TOP)[0], b, HEIGHT)
+    for a, b in ends:
+        draw.port("E3", a, HEIGHT - PIN_DEPTH, b, HEIGHT)
+
+    # collector buses, the strap between them and the port
+    units = [x for kind, x in zip(kinds, centres) if kind == "unit"]
+    bus = (units[0] - 1.2, units[-1] + 1.2)
+    resistor_x = lead[0] + 1.1
+    island = (resistor_x - 1.0, upper + 15.0, resistor_x + 1.0, upper + 17.0)
+    top_bus = (upper + COLLECTOR, upper + COLLECTOR + BUS3)
+    low_bus = (lower - COLLECTOR - BUS3, lower - COLLECTOR)
+    for y0, y1 in (top_bus, low_bus):
+        draw.rect("tm1", bus[0], y0, bus[1], y1)
+        draw.cuts("tm1", strap[0], y0, strap[1], y1)
+    draw.rect("tm2", strap[0], low_bus[0], strap[1], HEIGHT)
+    draw.port("C3", strap[0], HEIGHT - PIN_DEPTH, strap[1], HEIGHT)
+
+    # shared base feed and its lead
+    draw.rect("tm1", x0 + 1.0, feed[0], x1 - 1.0, feed[1])
+    draw.rect("tm2", lead[0], feed[0], lead[1], HEIGHT)
+    draw.cuts("tm1", lead[0], feed[0], lead[1], feed[1])
+    draw.port("M2", lead[0], HEIGHT - PIN_DEPTH, lead[1], HEIGHT)
+
+    # output feedback resistor under the lead, its upper end above the bus
+    resistor = draw.place(parts["fb3_res"], resistor_x - DEVICES["fb3_res"][1] / 2, upper + 10.6)
+    low, high = resistor.pads("m1")
+    draw.rect("m1", low[0], upper + 8.6, low[2], low[3])
+    bus_end = draw.stack("m1", "tm1", resistor_x - 0.75, upper + 8.6, resistor_x + 0.75, upper + 9.9)
+    draw.rect("m1", high[0], high[1], high[2], island[1] + 0.5)
+    lead_end = draw.stack("m1", "tm1", *island) | {"tm1": draw.cuts("tm1", *island)}
+    return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "strap": strap,
+            "ends": ends, "feed": feed, "rail": rail, "bottom": bottom, "bus": bus[0], "bus_end": bus[1],
+            "upper": upper, "lower": lower, "low_bus": low_bus, "gaps": gaps, "tee": tee, "entries": len(lanes),
+            "feedback_ends": (bus_end, lead_end), "vb_x": (centre + vb[0], centre + vb[1]), "vb_y": bottom_rail[1],
+            "iref_x": (centre + iref[0], centre + iref[1]), "iref_y": lower - COLLECTOR - 0.5, "iref_bar": tee_y}
+
+
+# ----------------------------------------------------------------------------
+# Stage
+# ----------------------------------------------------------------------------
+
+def draw_stage(library, band, parts, ties):
+    heights = frame(3, parts)
+    cells = {kind: unit_cell(library, 3, kind == "reference", parts, heights) for kind in ("unit", "reference")}
+    array_ = array3(band, cells, heights, parts)
+    return array_, bias(band, 3, parts, ties, array_)

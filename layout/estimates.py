@@ -1,0 +1,644 @@
+# ============================================================================
+# estimates.py  --  wiring estimates and current densities of the core
+# ============================================================================
+
+import math
+import os
+import re
+import sys
+
+import numpy
+import scipy.sparse
+import scipy.sparse.linalg
+
+from arrays import pieces
+from bias import BIAS, COLUMN, PINS, SOURCE
+from drawing import METALS, ROOT, VIA, contact_count
+from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DEVICES, E3_STRAP, FEED, GND_RAIL, HEIGHT,
+                       KNEE, LANDING, LEAD, PAD, PD_LINE, PITCH, PORT_LEADS, RISER, ROW, ROWS, SUPPLY_STRAP, VCC_LINE,
+                       VO_STRAP, VO_X)
+from unit_cells import BAR_TOP, BASE_PAD, COLLECTOR, EMITTER_STRAP, JUMP, LINK, RETURN, SEGMENT, STACK, TAP
+
+# ----------------------------------------------------------------------------
+# Metals and vias
+# ----------------------------------------------------------------------------
+# Typical sheet resistance (ohm/sq), via resistance (ohm/cut) and thickness
+# (um) from the kit's sg13g2_typ.itf. The slow corner adds 10 %.
+SHEET  = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1": 0.018, "tm2": 0.011}
+CUT    = {"m1": 9.0,   "m2": 9.0,   "m3": 9.0,   "m4": 9.0,   "m5": 2.2,   "tm1": 1.1}
+THICK  = {"m1": 0.42,  "m2": 0.49,  "m3": 0.49,  "m4": 0.49,  "m5": 0.49,  "tm1": 2.00,  "tm2": 3.00}
+SLOW   = 1.10
+I_UNIT = 0.70e-3  # A per unit at slow_hot
+
+# ----------------------------------------------------------------------------
+# Wiring estimates
+# ----------------------------------------------------------------------------
+# Extraction gives capacitance only, so the series R and L of the longer paths
+# are estimated here from the drawn lengths and widths and carried in
+# spice/clevra_pa.sp. Each segment counts f squared times its R and L, where f
+# is the share of the stage's current that it carries, since the units behave
+# as equal current sources. A segment that feeds its devices evenly along its
+# length counts a third of that. A centre-fed bus is so two halves, each a
+# sixth of a half's R and L.
+
+MU0 = 4e-7 * math.pi
+
+
+def grover(length, width, thickness):
+    """Partial self-inductance (H) of a straight rectangular bar, lengths in um.
+    Grover's bar formula holds for a bar longer than wide. A sheet wider than
+    long is taken as a flat strip instead: the mutual inductance of two
+    filaments, averaged over every pair across the width."""
+    l, wt = length * 1e-6, (width + thickness) * 1e-6
+    if l >= wt:
+        return MU0 / (2 * math.pi) * l * (math.log(2 * l / wt) + 0.5 + wt / (3 * l))
+    gaps = (numpy.arange(4000) + 0.5) / 4000 * wt
+    mutual = MU0 / (2 * math.pi) * (l * numpy.arcsinh(l / gaps) - numpy.sqrt(l * l + gaps * gaps) + gaps)
+    return float(2 / wt ** 2 * numpy.sum((wt - gaps) * mutual) * wt / 4000)
+
+
+def sheet(metal, length, width, slow=False):
+    return SHEET[metal] * (SLOW if slow else 1.0) * length / width
+
+
+def parallel(metals, length, width, slow=False):
+    """Sheet resistance of stacked metals in parallel."""
+    return 1.0 / sum(1.0 / sheet(metal, length, width, slow) for metal in metals)
+
+
+def stack_ohm(cuts, slow=False):
+    return sum(CUT[metal] / count for metal, count in cuts.items()) * (SLOW if slow else 1.0)
+
+
+def via_count(low, high, x0, y0, x1, y1):
+    metals = METALS[METALS.index(low):METALS.index(high)]
+    counted = {}
+    for metal in metals:
+        via, size, space, lower, upper = VIA[metal]
+        margin, pitch = max(lower, upper), size + space
+        counts = [int((high_ - low_ - 2 * margin + space) // pitch + 1e-9) for low_, high_ in ((x0, x1), (y0, y1))]
+        counted[metal] = counts[0] * counts[1]
+    return counted
+
+
+def centre_fed(metal, width, feed_x, x0, x1, shares=1.0):
+    """R and L of a bus from x0 to x1 fed at feed_x, its devices spread evenly."""
+    r = l = 0.0
+    for half in (feed_x - x0, x1 - feed_x):
+        share = shares * half / (x1 - x0)
+        r += share ** 2 * sheet(metal, half, width) / 3
+        l += share ** 2 * grover(half, width, THICK[metal]) / 3
+    return r, l
+
+
+def paths(stages):
+    """(name, length, width, R ohm, L H, note) of each estimated path, at typical."""
+    found = []
+    for stage in (1, 2):
+        array_ = stages[stage]
+        units = array_["kinds"].count("unit")
+        count = len(array_["kinds"])
+        width = array_["x1"] - array_["x0"] + 1.0 - (LEAD[stage] + 2 * CLEAR)
+        bottom = array_["bottom"]
+        taps = via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
+        along = {metal: cuts * count for metal, cuts in via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP).items()}
+        along |= via_count("tm1", "tm2", array_["x0"] - 0.5, bottom, array_["x1"] + 0.5, BAR_TOP)
+        strap = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
+        knee = KNEE - (bottom + BAR_TOP) / 2
+        upper = HEIGHT - (ROW + KNEE)
+        arms = [b - a for a, b in array_["arms"]]
+        r = strap + stack_ohm(taps) / count + stack_ohm(along) + sheet("tm2", knee, width) \
+            + 1.0 / sum(1.0 / sheet("tm2", upper, arm) for arm in arms)
+        l = grover(knee, width, THICK["tm2"]) + 1.0 / sum(1.0 / grover(upper, arm, THICK["tm2"]) for arm in arms)
+        found.append((f"E{stage} return, bar to pin", knee + upper, width, r, l,
+                      f"{count} taps, TopMetal2 sheet, {len(arms)} arm{'s' if len(arms) > 1 else ''} over the bus"))
+
+        pad = array_["pad"]
+        stack = via_count("m1", "tm1", *STACK)
+        cuts = via_count("tm1", "tm2", pad[0], 0.0, pad[1], HEIGHT - ROW - COLLECTOR - 2.0)
+        r, l = centre_fed("tm1", HEIGHT - ROW - COLLECTOR, (pad[0] + pad[1]) / 2, array_["bus"], array_["bus_end"])
+        found.append((f"C{stage} collector bus, fed beside the lead", array_["bus_end"] - array_["bus"], 10.0,
+                      r + stack_ohm(stack) / units + stack_ohm(cuts), l, "TopMetal1, port beside the centre"))
+
+        feed = array_["feed"]
+        feed_width = feed[1] - feed[0]
+        lead = HEIGHT - (ROW + (feed[0] + feed[1]) / 2)
+        cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], min(feed[1] + LANDING, bottom - 1.7) - feed[0])
+        r, l = centre_fed("tm1", feed_width, array_["centre"], array_["x0"], array_["x1"])
+        r += sheet("tm2", lead, LEAD[stage]) + stack_ohm(cuts)
+        l += grover(lead, LEAD[stage], THICK["tm2"])
+        found.append((f"{PORT_LEADS[stage]} base feed, centre fed", lead + (array_["x1"] - array_["x0"]) / 2, feed_width,
+                      r, l, "TopMetal2 lead over the references, TopMetal1 feed"))
+    found += paths3(stages[3])
+    return found
+
+
+def paths3(array_):
+    """Stage 3: emitter straps and bars, the two collector buses and the strap
+    between them, and the base lead and shared feed."""
+    found = []
+    units = array_["kinds"].count("unit")
+    count = 2 * len(array_["kinds"])
+    x0, x1, upper, lower = array_["x0"], array_["x1"], array_["upper"], array_["lower"]
+    bottom = array_["bottom"]
+    top_bar = upper + (bottom + BAR_TOP) / 2
+    low_bar = lower - (bottom + BAR_TOP) / 2
+    strap_width = E3_STRAP
+    stack = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], 1.0, 1.0)
+    half = (x1 - x0) / 2 + 1.0 + E3_STRAP / 2
+    bar_sheet = parallel(["m1", "m2", "tm1", "tm2"], 1.0, 1.0)
+    taps = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)) / count
+    emitter = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
+    rise, link = HEIGHT - top_bar, top_bar - low_bar
+    r = emitter + taps + 2 * 0.5 ** 2 * stack * rise / strap_width + 2 * 0.25 ** 2 * stack * link / strap_width \
+        + 4 * 0.25 ** 2 * bar_sheet * half / BAR[3] / 3
+    l = 2 * 0.5 ** 2 * grover(rise, strap_width, THICK["tm2"]) + 2 * 0.25 ** 2 * grover(link, strap_width, THICK["tm2"]) \
+        + 4 * 0.25 ** 2 * grover(half, BAR[3], THICK["tm1"] + THICK["tm2"]) / 3
+    found.append(("E3 return, bars and end straps", rise + half, strap_width, r, l,
+                  f"{count} taps, two bars, straps at both ends to the pins"))
+
+    strap = array_["strap"]
+    length = upper + COLLECTOR - array_["low_bus"][1] + BUS3 + (HEIGHT - upper - COLLECTOR - BUS3)
+    cells = via_count("m1", "tm1", *STACK)
+    joint = via_count("tm1", "tm2", strap[0], 0.0, strap[1], BUS3)
+    r_bus, l_bus = centre_fed("tm1", BUS3, array_["centre"], array_["bus"], array_["bus_end"], 0.5)
+    r = 2 * r_bus + 0.25 * (sheet("tm2", length, strap[1] - strap[0]) + stack_ohm(joint)) + stack_ohm(cells) / (2 * units)
+    l = 2 * l_bus + 0.25 * grover(length, strap[1] - strap[0], THICK["tm2"])
+    found.append(("C3 collector buses, centre fed", length, strap[1] - strap[0], r, l,
+                  "TopMetal1 buses, TopMetal2 strap over the references"))
+
+    feed = array_["feed"]
+    lead_x = (array_["lead"][0] + array_["lead"][1]) / 2
+    lead = HEIGHT - (feed[0] + feed[1]) / 2
+    width = array_["lead"][1] - array_["lead"][0]
+    cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], feed[1] - feed[0])
+    r, l = centre_fed("tm1", feed[1] - feed[0], lead_x, x0 + 1.0, x1 - 1.0)
+    r += sheet("tm2", lead, width) + stack_ohm(cuts)
+    l += grover(lead, width, THICK["tm2"])
+    found.append(("M2 base feed, centre fed", lead + (x1 - x0) / 2, feed[1] - feed[0], r, l,
+                  "TopMetal2 lead beside the strap, shared TopMetal1 feed"))
+    return found
+
+
+def lines(stages, blocks, drawn):
+    """(name, length, width, R ohm) of the bias lines, the power-down line, the
+    well supply and the output choke's supply path."""
+    found = []
+    for stage, array_ in stages.items():
+        block = blocks[stage]
+        vb_x, iref_x, drop = array_["vb_x"], array_["iref_x"], block["drop"]
+        down = array_["vb_y"] - (block["line"] - 1.0)
+        across = abs(sum(vb_x) / 2 - sum(block["series"]) / 2)
+        r = sheet("m4", down, vb_x[1] - vb_x[0]) + sheet("m3", across, 2.0)
+        found.append((f"VB{stage} line, rail to switches", down + across, vb_x[1] - vb_x[0], r))
+        down = array_["iref_y"] - SOURCE[0]
+        across = abs(sum(iref_x) / 2 - sum(drop) / 2)
+        r = sheet("m4", down, min(iref_x[1] - iref_x[0], drop[1] - drop[0])) + sheet("m4", across, 2.0)
+        found.append((f"IREF{stage} line, pin to references", down + across, iref_x[1] - iref_x[0], r))
+    reach = max(block["stub"] for block in blocks.values()) - PINS["PD"][0] + BAND_Y
+    found.append(("PD line, Metal4 and Metal3", reach, 1.0, sheet("m4", reach, 1.0)))
+    reach = max(block["tie"] for block in blocks.values()) - BIAS[1][0]
+    found.append(("VCC line to the NWell ties, Metal4", reach, 1.0, sheet("m4", reach, 1.0)))
+
+    # from the VCC label on column 2's arm along the comb bar and up the arm,
+    # and from the resistor's VO end to the pin
+    choke = drawn["choke"]
+    arm, lane = choke["arm"], choke["lane"]
+    along = (arm[0] + arm[1]) / 2 - (drawn["supply"]["arms"][2][0] + 3.0)
+    rise = BAND_Y + choke["vcc_y"][0] - COMB_BAR / 2
+    found.append(("VCC feed, pin to the drop resistor", along + rise, COMB_BAR,
+                  sheet("tm2", along, COMB_BAR) + sheet("tm2", rise, COMB_ARM)))
+    drop = choke["resistor"].pads("m1")[-1]
+    across = VO_X + VO_STRAP / 2 - (drop[0] + drop[2]) / 2
+    up = HEIGHT - (lane[0] + lane[1]) / 2
+    found.append(("VO strap, drop resistor to the pin", across + up, VO_STRAP,
+                  sheet("tm2", across, lane[1] - lane[0]) + sheet("tm2", up, VO_STRAP)))
+    return found
+
+
+def bar_offsets(array_):
+    """Emitter voltage of each stage 3 unit above the mean of the references
+    (V), at slow_hot: a ladder of the Metal1 and Metal2 bar and the TopMetal1
+    and TopMetal2 over it (TopMetal1 alone where a lead crosses), joined at
+    each tap, for both rows. The ends of the
+    bars meet the end straps; the lower bar reaches them through the straps'
+    link past the upper row."""
+    kinds, centres = array_["kinds"], array_["centres"]
+    count = len(kinds)
+    bottom = array_["bottom"]
+    lower_rail = 1.0 / (1.0 / SHEET["m1"] + 1.0 / SHEET["m2"]) * SLOW * PITCH / BAR[3]
+    upper_rail = 1.0 / (1.0 / SHEET["tm1"] + 1.0 / SHEET["tm2"]) * SLOW * PITCH / BAR[3]
+    crossed_rail = SHEET["tm1"] * SLOW * PITCH / BAR[3]
+    tap = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP), slow=True) \
+        + stack_ohm(via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP), slow=True)
+    end = (PITCH / 2 + 1.0 + E3_STRAP / 2) / PITCH
+    link = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], array_["upper"] - array_["lower"], E3_STRAP, slow=True)
+
+    # nodes per row: lower rail k, upper rail k; then the two link nodes of the lower row
+    size = 4 * count + 2
+    matrix = scipy.sparse.lil_matrix((size, size))
+
+    def join(a, b, ohm):
+        g = 1.0 / ohm
+        matrix[a, a] += g
+        if b is not None:
+            matrix[b, b] += g
+            matrix[a, b] -= g
+            matrix[b, a] -= g
+
+    links = (4 * count, 4 * count + 1)
+    for row, row_ in enumerate((array_["upper"], array_["lower"])):
+        base = 2 * count * row
+        open_ = [any(x + SEGMENT[0] < b + 1.7 and x + SEGMENT[1] > a - 1.7 for a, b in array_["gaps"][row_]) for x in centres]
+        for k in range(count):
+            join(base + k, base + count + k, tap)
+            if k + 1 < count:
+                join(base + k, base + k + 1, lower_rail)
+                join(base + count + k, base + count + k + 1, crossed_rail if open_[k] or open_[k + 1] else upper_rail)
+        for k, side in ((0, 0), (count - 1, 1)):
+            target = links[side] if row == 1 else None
+            join(base + k, target, lower_rail * end)
+            join(base + count + k, target, upper_rail * end)
+    for node in links:
+        join(node, None, link)
+    current = numpy.zeros(size)
+    for row in range(2):
+        current[2 * count * row:2 * count * row + count] = I_UNIT
+    volts = scipy.sparse.linalg.spsolve(matrix.tocsr(), current)
+    found = [(row, k, kind, volts[2 * count * row + k]) for row in range(2) for k, kind in enumerate(kinds)]
+    references = numpy.mean([v for _, _, kind, v in found if kind == "reference"])
+    return [(row, k, kind, v - references) for row, k, kind, v in found]
+
+
+# The output stage's supply path carries only its own current, so
+# clevra_pa carries the two as one series resistance at VO.
+SIMULATED_LINES = ("VCC feed, pin to the drop resistor", "VO strap, drop resistor to the pin")
+
+
+def report(stages, blocks, drawn):
+    print("clevra_core wiring estimates, typical sheet and via resistance, Grover inductance")
+    print(f"{'path':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  note")
+    for name, length, width, r, l, note in paths(stages):
+        print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f} {1e12 * l:7.2f}  {note}")
+    print()
+    print("bias and supply lines, direct current only")
+    print(f"{'line':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s}  in spice/clevra_pa.sp")
+    for name, length, width, r in lines(stages, blocks, drawn):
+        carried = "rvo" if name in SIMULATED_LINES else "no"
+        print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f}  {carried}")
+    offsets = bar_offsets(stages[3])
+    print()
+    print("stage 3 emitter offsets from the drawn bars at slow_hot, 0.70 mA a unit, metals +10 %")
+    for row, name in ((0, "upper"), (1, "lower")):
+        print(f"  {name} " + " ".join(f"{1e3 * v:+.3f}" for r, _, kind, v in offsets if r == row and kind == "unit"))
+    worst = max(offsets, key=lambda item: abs(item[3]) if item[2] == "unit" else 0)
+    row = "upper" if worst[0] == 0 else "lower"
+    print(f"worst unit offset {1e3 * worst[3]:+.3f} mV ({row} row, unit {worst[1] + 1} of {len(stages[3]['kinds'])}), limit 0.5 mV")
+
+
+# ----------------------------------------------------------------------------
+# Current densities
+# ----------------------------------------------------------------------------
+# DRC and LVS do not check electromigration, so every drawn path that carries
+# direct current is listed with its worst current against the kit's limit.
+# The mirrors hold the base voltage, so each stage's DC current rises under
+# drive. The worst current is taken at the datasheet's input rating and at
+# the fast corners' 1-dB input, whichever is higher.
+
+def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
+    found = re.search(pattern, text, re.MULTILINE)
+    if found is None:
+        sys.exit(f"clevra_core: {deck} has no {what}")
+    return float(found.group(1))
+
+
+# The IREF pins carry what the tile's mirrors of benches/references.sp deliver.
+with open(os.path.join(ROOT, "benches", "references.sp")) as references:
+    REFERENCES_DECK = references.read()
+IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$",
+                                  f"iref{stage} in mA", "benches/references.sp")
+         for stage in (1, 2, 3)}   # A into each IREF pin
+BETA  = 200                                  # lowest current gain of the corners, at slow_hot
+
+# Each stage's choke current (A), at the input rating's crossing and at the
+# fast corners' 1-dB input. Typed in from compress on the extracted core in
+# the signoff run of commit 57d7f53: fast_cold, which has the most gain and
+# sets the crossing, there, and the higher of fast_hot and fast_cold at their
+# 1-dB inputs. The crossing lies above the stated rating, so these currents
+# are the larger. The output choke carries the output stage's collector
+# current less that of Xrf3, so the output collector paths are read low by
+# Xrf3's current, at most 0.6 mA (1.5 %).
+RATED_INPUT = -9.31                          # dBm, set by C3 at fast_cold
+DRIVEN = {
+    # stage   crossing      1-dB input
+    1:       (5.169e-3,     5.341e-3),
+    2:       (13.031e-3,    12.575e-3),
+    3:       (40.381e-3,    36.370e-3),
+}
+
+UNITS      = {stage: ROWS[stage] * (left + right) for stage, (left, _, right) in ARRAYS.items()}
+REFERENCES = {stage: ROWS[stage] * middle for stage, (_, middle, _) in ARRAYS.items()}
+QUIESCENT  = {stage: IREF[stage] * UNITS[stage] / REFERENCES[stage] for stage in ARRAYS}
+STAGE      = {stage: max(DRIVEN[stage]) for stage in ARRAYS}
+UNIT       = {stage: STAGE[stage] / UNITS[stage] for stage in ARRAYS}
+BASE       = {stage: UNIT[stage] / BETA for stage in ARRAYS}
+REFERENCE  = {stage: IREF[stage] / REFERENCES[stage] for stage in ARRAYS}
+RETURNS    = {stage: STAGE[stage] + IREF[stage] for stage in ARRAYS}   # E pins: collectors, references and bases
+BASES      = {stage: (STAGE[stage] + IREF[stage]) / BETA for stage in ARRAYS}   # bias line, switch and rail
+DRIVERS    = STAGE[1] + STAGE[2]
+SUPPLY     = DRIVERS + STAGE[3]                                        # VCC pin
+
+# Kit limits at 11 years and 105 C (A). A line up to its metal's narrow width
+# has one limit, a wider line a limit per um of width. Cuts are keyed like
+# VIA, by the metal below.
+WIRE_LIMIT = {
+    # metal   narrow width   narrow limit   per um
+    "m1":    (0.36,         0.36e-3,       1.0e-3),
+    "m2":    (0.30,         0.60e-3,       2.0e-3),
+    "m3":    (0.30,         0.60e-3,       2.0e-3),
+    "m4":    (0.30,         0.60e-3,       2.0e-3),
+    "m5":    (0.30,         0.60e-3,       2.0e-3),
+    "tm1":   (0.0,          0.0,           15.0e-3),
+    "tm2":   (0.0,          0.0,           16.0e-3),
+}
+CUT_LIMIT  = {"cont": 0.3e-3, "m1": 0.4e-3, "m2": 0.4e-3, "m3": 0.4e-3, "m4": 0.4e-3, "m5": 1.4e-3, "tm1": 10.0e-3}
+RPPD_LIMIT = 1.2e-3          # A per um of rppd width
+
+METAL_NAME = {"m1": "M1", "m2": "M2", "m3": "M3", "m4": "M4", "m5": "M5", "tm1": "TM1", "tm2": "TM2"}
+CUT_NAME   = {"cont": "Cont", "m1": "V1", "m2": "V2", "m3": "V3", "m4": "V4", "m5": "TV1", "tm1": "TV2"}
+
+# Kit resistors at the fast corners, from the kit's models: sheet resistance
+# (ohm/sq), width added (um) and resistance of each end (ohm um)
+RESISTOR = {
+    # kind    sheet    added   end
+    "rppd":  (234.0,   0.012,  35.0),
+}
+
+# Supply of each collector port: its choke and the parameters of its wiring
+# estimates in spice/clevra_pa.sp, and the core's own drop resistor. The
+# feedback resistors join two collectors' DC levels (M1 and M2 sit at those
+# of C1 and C2).
+PA_DECK  = os.path.join(ROOT, "spice", "clevra_pa.sp")
+CHOKES   = {1: ("Xlc1", (), None), 2: ("Xlc2", ("rc2",), None), 3: ("Xlc3", ("rc3", "rvo"), "drop_res")}
+FEEDBACK = {"fb2_res": (2, 1), "fb3_res": (3, 2)}
+
+
+def resistance(kind, width, length):
+    sheet_ohm, added, end = RESISTOR[kind]
+    return sheet_ohm * length / (width + added) + 2 * end / width
+
+
+def feedback_currents():
+    """DC current (A) of each feedback resistor: the difference of its two
+    collectors' drops below their supplies, over its resistance at the fast
+    corners. The drop of VD below VCC is left out, which overstates the
+    current of the output stage's resistor."""
+    with open(PA_DECK) as deck:
+        text = deck.read()
+    drops = {}
+    for stage, (choke, wiring, drop) in CHOKES.items():
+        ohm = deck_value(text, rf"^{choke}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", f"winding of {choke}")
+        for name in wiring:
+            ohm += deck_value(text, rf"^\.param\b.*\b{name}\s*=\s*([0-9.]+)", f"parameter {name}")
+        if drop:
+            ohm += resistance(*DEVICES[drop][:3])
+        drops[stage] = ohm * STAGE[stage]
+    return {name: abs(drops[a] - drops[b]) / resistance(*DEVICES[name][:3]) for name, (a, b) in FEEDBACK.items()}
+
+
+
+def line_limit(metal, width):
+    narrow, fixed, density = WIRE_LIMIT[metal]
+    return fixed if width <= narrow else density * width
+
+
+def wire(path, current, metals, width):
+    """A line of one metal, or of stacked metals that share its current by
+    their sheet conductance."""
+    metals = (metals,) if isinstance(metals, str) else tuple(metals)
+    conductance = {metal: 1.0 / SHEET[metal] for metal in metals}
+    total = sum(conductance.values())
+    limit = min(line_limit(metal, width) * total / conductance[metal] for metal in metals)
+    names = [METAL_NAME[metal] for metal in metals]
+    layer = f"{names[0]}..{names[-1]}" if len(names) > 3 else "+".join(names)
+    return path, current, layer, f"{width:.2f} um", limit
+
+
+def cuts(path, current, counts):
+    """A via stack, {metal below: cuts}, judged at its weakest level."""
+    level = min(counts, key=lambda metal: CUT_LIMIT[metal] * counts[metal])
+    size = f"{counts[level]} cut" + ("s" if counts[level] != 1 else "")
+    return path, current, CUT_NAME[level], size, CUT_LIMIT[level] * counts[level]
+
+
+def contacts(path, current, device):
+    """The contacts of a kit resistor's end, or of a kit cell's collector,
+    whichever of its contact rows has fewer."""
+    boxes = device.pads("cont")
+    middle = (boxes[0][1] + boxes[-1][3]) / 2
+    rows = [[box for box in boxes if (box[1] + box[3] < 2 * middle) == low] for low in (True, False)]
+    return cuts(path, current, {"cont": min(sum(contact_count(box) for box in row) for row in rows if row)})
+
+
+def body(path, current, width):
+    return path, current, "rppd", f"{width:.2f} um", RPPD_LIMIT * width
+
+
+def weakest(*stacks):
+    return {metal: min(stack[metal] for stack in stacks) for metal in stacks[0]}
+
+
+def densities(stages, blocks, drawn):
+    """(path, current A, layer, width or cuts, limit A) of every drawn DC path."""
+    parts = drawn["parts"]
+    npn = parts["npn"]
+    base_strip, collector_strip = npn.pads("m1")[0], npn.pads("m1")[-1]
+    feedback = feedback_currents()
+    vd = DRIVERS + feedback["fb3_res"]
+    rows = []
+
+    # units, references and bias rails
+    for stage in ARRAYS:
+        array_, block = stages[stage], blocks[stage]
+        bottom, rail = array_["bottom"], array_["rail"]
+        unit, emitter, base = UNIT[stage], UNIT[stage] + BASE[stage], BASE[stage]
+        # a lane that the bias line enters carries its share of IREF
+        lane = max(REFERENCE[stage], IREF[stage] / array_.get("entries", math.inf))
+        label = f"S{stage}"
+        rows += [
+            cuts(f"{label} unit collector contacts, kit cell", unit, {"cont": contact_count(npn.pads("cont")[-1])}),
+            wire(f"{label} unit collector strap", unit, "m1", collector_strip[2] - collector_strip[0]),
+            cuts(f"{label} unit collector stack", unit, via_count("m1", "tm1", *STACK)),
+            cuts(f"{label} unit emitter, kit cell", emitter, {"m1": len(npn.pads("v1"))}),
+            wire(f"{label} unit emitter strap", emitter, "m2", EMITTER_STRAP[1] - EMITTER_STRAP[0]),
+            cuts(f"{label} unit emitter tap", emitter, via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
+                 | via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP)),
+            contacts(f"{label} unit ballast, each end", base, parts[f"s{stage}_ballast"]),
+            wire(f"{label} unit base jumper", base, "m3", JUMP[1] - JUMP[0] - 0.4),
+            cuts(f"{label} unit base jumper stack", base, via_count("m1", "m3", JUMP[0], BASE_PAD[0], JUMP[1], BASE_PAD[1])),
+            wire(f"{label} unit base link, kit cell strip", base, "m1", base_strip[3] - base_strip[1]),
+            wire(f"{label} reference collector strap", REFERENCE[stage], "m1", collector_strip[2] - collector_strip[0]),
+            wire(f"{label} reference collector link", REFERENCE[stage], "m1", LINK[1] - LINK[0]),
+            cuts(f"{label} reference link stack", REFERENCE[stage], via_count("m1", "m3", RETURN[0], LINK[0], RETURN[1], LINK[1])),
+            wire(f"{label} reference lane", lane, "m3", RETURN[1] - RETURN[0]),
+            wire(f"{label} bias rail", BASES[stage] / ROWS[stage], ("m1", "m2"), rail[1] - rail[0]),
+        ]
+        vb_x, iref_x, (low, high) = array_["vb_x"], array_["iref_x"], array_["iref_bar"]
+        vb_stack = via_count("m2", "m4", vb_x[0], rail[0], vb_x[1], rail[1])
+        iref_stack = via_count("m3", "m4", iref_x[0], low, iref_x[1], high)
+        if stage == 3:
+            tee = array_["tee"]
+            rows += [
+                wire("S3 IREF tee under the references", IREF[3], "m3", tee[3] - tee[1]),
+                wire("S3 lanes between the rows", REFERENCE[3], "m3", RETURN[1] - RETURN[0]),
+                wire("S3 rail joint between the rows", BASES[3] / 2, "m3", 1.2),
+                cuts("S3 rail joint stacks", BASES[3] / 2, via_count("m2", "m3", -0.6, rail[0], 0.6, rail[1])),
+                cuts("S3 IREF line to the tee", IREF[3], iref_stack),
+            ]
+        else:
+            rows += [
+                wire(f"{label} IREF bar under the references", IREF[stage], "m3", high - low),
+                cuts(f"{label} IREF line to the bar", IREF[stage], iref_stack),
+            ]
+
+        # bias and IREF lines, power-down switch
+        # The series switch closes the references' diode connection, so its
+        # strips, straps and bias line carry base current only.
+        fingers, count = block["fingers"], DEVICES[f"s{stage}_series"][3]
+        strip = 2 * BASES[stage] / count
+        drop = block["drop"]
+        rows += [
+            cuts(f"{label} bias line to rail", BASES[stage], vb_stack),
+            wire(f"{label} bias line", BASES[stage], "m4", vb_x[1] - vb_x[0]),
+            wire(f"{label} bias line over the switches", BASES[stage], "m3", 2.0),
+            wire(f"{label} IREF line", IREF[stage], "m4", min(iref_x[1] - iref_x[0], drop[1] - drop[0], 2.0)),
+            cuts(f"{label} IREF line to the source bus", IREF[stage],
+                 via_count("m3", "m4", drop[0], SOURCE[0], drop[1], SOURCE[1])),
+            wire(f"{label} series switch source bus", IREF[stage], ("m2", "m3"), SOURCE[1] - SOURCE[0]),
+            wire(f"{label} series switch straps", BASES[stage] / max(1, fingers["columns"] // 2), ("m2", "m3"), COLUMN[0]),
+            cuts(f"{label} series switch strap to strip", strip, {"m1": fingers["crossing"]}),
+            wire(f"{label} series switch strip", strip, "m1", fingers["strip"]),
+            cuts(f"{label} series switch contacts, each strip", strip, {"cont": fingers["contacts"]}),
+        ]
+
+        # IREF pin and its path through the channel
+        pin_cuts, track_ends = drawn["pins"][f"IREF{stage}"]
+        _, track, width = PINS[f"IREF{stage}"]
+        rows += [
+            cuts(f"IREF{stage} pin stack", IREF[stage], pin_cuts),
+            wire(f"IREF{stage} pin lane", IREF[stage], "m3", 2.0),
+            wire(f"IREF{stage} entry to the switch", IREF[stage], "m3", 2.0),
+        ]
+        if track is not None:
+            rows += [
+                wire(f"IREF{stage} track", IREF[stage], "m4", width),
+                cuts(f"IREF{stage} track ends", IREF[stage], track_ends),
+            ]
+
+    # collector buses and ports
+    for stage in (1, 2):
+        array_ = stages[stage]
+        pad = array_["pad"]
+        current = STAGE[stage] + (feedback["fb2_res"] if stage == 2 else 0.0)
+        rows += [
+            wire(f"C{stage} collector bus", current, "tm1", HEIGHT - ROW - COLLECTOR),
+            cuts(f"C{stage} bus to port", current, via_count("tm1", "tm2", pad[0], ROW + COLLECTOR + 2.0, pad[1], HEIGHT)),
+            wire(f"C{stage} port", current, "tm2", PAD[stage]),
+        ]
+    strap = stages[3]["strap"]
+    rows += [
+        wire("C3 collector bus, each row", STAGE[3] / 2, "tm1", BUS3),
+        cuts("C3 bus to strap, each row", STAGE[3] / 2, via_count("tm1", "tm2", strap[0], 0.0, strap[1], BUS3)),
+        wire("C3 strap and port", STAGE[3], "tm2", strap[1] - strap[0]),
+    ]
+
+    # emitter bars, sheets and straps up to the E pins
+    for stage in (1, 2):
+        array_ = stages[stage]
+        bottom, lead = array_["bottom"], array_["lead"]
+        gap = (lead[0] - CLEAR, lead[1] + CLEAR)
+        sheet = sum(via_count("tm1", "tm2", a, bottom, b, BAR_TOP)["tm1"]
+                    for a, b in pieces(array_["x0"] - 0.5, array_["x1"] + 0.5, [gap]))
+        rows += [
+            wire(f"E{stage} bar under the lead", RETURNS[stage], ("m1", "m2", "tm1"), BAR[stage]),
+            cuts(f"E{stage} bar to sheet", RETURNS[stage], {"tm1": sheet}),
+            wire(f"E{stage} sheet arm to the pin", RETURNS[stage], "tm2", min(b - a for a, b in array_["arms"])),
+        ]
+    rows += [
+        wire("E3 bar under a lead, each row", RETURNS[3] / 2, ("m1", "m2", "tm1"), BAR[3]),
+        wire("E3 end strap and pin", RETURNS[3], METALS, E3_STRAP),
+    ]
+
+    # base feeds and feedback resistors
+    bus_end, lead_end = stages[3]["feedback_ends"]
+    fb2, fb3 = feedback["fb2_res"], feedback["fb3_res"]
+    rows += [
+        wire("INL base feed, no DC", 0.0, "tm1", FEED[1]),
+        wire("M1 base feed and stub", fb2, "tm1", FEED[2]),
+        contacts("Xrf2 feedback resistor, each end", fb2, parts["fb2_res"]),
+        body("Xrf2 feedback resistor", fb2, DEVICES["fb2_res"][1]),
+        wire("M2 base lead", fb3, "tm2", LEAD[3]),
+        cuts("Xrf3 stack to the M2 lead", fb3, lead_end),
+        contacts("Xrf3 feedback resistor, each end", fb3, parts["fb3_res"]),
+        body("Xrf3 feedback resistor", fb3, DEVICES["fb3_res"][1]),
+        wire("Xrf3 straps", fb3, "m1", parts["fb3_res"].pads("m1")[0][2] - parts["fb3_res"].pads("m1")[0][0]),
+        cuts("Xrf3 stack to the C3 bus", fb3, bus_end),
+    ]
+
+    # supply: VCC pin, VD resistor and the VD pin
+    supply = drawn["supply"]
+    resistor = supply["resistor"].pads("m1")[0]
+    rows += [
+        wire("VCC pin, comb bar", SUPPLY, "tm2", COMB_BAR),
+        wire("VCC comb arm", vd, "tm2", COMB_ARM),
+        cuts("VCC arm to the 27 GHz capacitor", vd, {"tm1": supply["vcc_vias"]}),
+        wire("VCC riser to the VD resistor", vd, "tm1", RISER),
+        wire("VD resistor TopMetal1 straps", vd, "tm1", SUPPLY_STRAP),
+        cuts("VD resistor end stacks", vd, weakest(*supply["ends"])),
+        wire("VD resistor Metal1 straps", vd, "m1", resistor[2] - resistor[0]),
+        contacts("VD resistor Xrvd, each end", vd, parts["supply_res"]),
+        body("VD resistor Xrvd", vd, DEVICES["supply_res"][1]),
+        cuts("VD filter capacitor to its arm", vd, {"tm1": supply["vd_vias"]}),
+        wire("VD comb bar and pin", vd, "tm2", COMB_BAR),
+    ]
+
+    # output choke supply: VCC comb arm, drop resistor Xrdrop, VO strap and pin
+    choke = drawn["choke"]
+    drop = choke["resistor"].pads("m1")[0]
+    vcc_y, lane = choke["vcc_y"], choke["lane"]
+    rows += [
+        wire("VCC comb arm to the drop resistor", STAGE[3], "tm2", choke["arm"][1] - choke["arm"][0]),
+        wire("Xrdrop VCC strap", STAGE[3], "tm1", vcc_y[1] - vcc_y[0]),
+        cuts("Xrdrop end stacks", STAGE[3], weakest(*choke["ends"])),
+        wire("Xrdrop Metal1 straps", STAGE[3], "m1", drop[2] - drop[0]),
+        contacts("Xrdrop drop resistor, each end", STAGE[3], parts["drop_res"]),
+        body("Xrdrop drop resistor", STAGE[3], DEVICES["drop_res"][1]),
+        wire("VO strap from the drop resistor", STAGE[3], "tm2", lane[1] - lane[0]),
+        wire("VO strap and pin", STAGE[3], "tm2", VO_STRAP),
+    ]
+
+    # lines that carry no DC in operation
+    rows += [
+        wire("PD line, gate current only", 0.0, "m4", PD_LINE[1] - PD_LINE[0]),
+        wire("VCC line to the well ties, no DC", 0.0, "m4", VCC_LINE[1] - VCC_LINE[0]),
+        wire("GND rail, no DC", 0.0, ("m1", "m2"), GND_RAIL[1] - GND_RAIL[0]),
+    ]
+    return rows
+
+
+def density_report(rows):
+    """Prints the table and returns the paths above their limits."""
+    print(f"clevra_core current densities at the input rating's crossing of {RATED_INPUT:.2f} dBm or the fast corners' "
+          "1-dB input, kit limits at 11 years and 105 C")
+    print("stage currents " + ", ".join(f"{1e3 * STAGE[stage]:.2f}" for stage in ARRAYS)
+          + " mA (" + ", ".join(f"{STAGE[stage] / QUIESCENT[stage]:.2f}" for stage in ARRAYS)
+          + " times quiescent), IREF "
+          + ", ".join(f"{1e3 * IREF[stage]:.2f}" for stage in ARRAYS) + f" mA, VCC {1e3 * SUPPLY:.2f} mA")
+    print(f"{'path':42s} {'current mA':>10s}  {'layer':9s} {'width/cuts':>10s} {'limit mA':>9s} {'ratio':>6s}")
+    ratios = {}
+    for path, current, layer, size, limit in rows:
+        ratios[path] = current / limit if limit > 0 else math.inf
+        print(f"{path:42s} {1e3 * current:10.3f}  {layer:9s} {size:>10s} {1e3 * limit:9.3f} {ratios[path]:6.3f}")
+    worst = max(ratios, key=ratios.get)
+    print(f"worst ratio {ratios[worst]:.3f} ({worst}), limit 1")
+    return [path for path, ratio in ratios.items() if ratio > 1.0]

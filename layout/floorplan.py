@@ -1,0 +1,131 @@
+# ============================================================================
+# floorplan.py  --  device sizes and floorplan of the core
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Devices, as sized in spice/ (um)
+# ----------------------------------------------------------------------------
+# The stage 2 bias bypass is drawn as two equal halves in parallel, because
+# the cmim PCell stops at 8 pF and MIM.g at 5625 um2 per device.
+
+DEVICES = {
+    # cell            PCell   w        l        ng     schematic instance
+    "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
+    "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
+    "s1_bypass":    ("cmim",  57.68,   86.00,   None),  # X1.Xcvb1..Xcvb3
+    "s1_series":    ("pmos",  90.0,    0.13,    9),     # X1.Xsw
+    "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
+    "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
+    "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
+    "s2_couple":    ("cmim",  2.54,    2.54,    None),  # X2.Xu*.Xcc
+    "s2_bypass":    ("cmim",  57.70,   57.70,   None),  # X2.Xcvb1, X2.Xcvb2
+    "s2_series":    ("pmos",  90.0,    0.13,    9),     # X2.Xsw
+    "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
+    "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
+    "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
+    "s3_bypass":    ("cmim",  57.68,   86.00,   None),  # X3.Xcvb1..Xcvb4
+    "s3_series":    ("pmos",  170.0,   0.13,    17),    # X3.Xsw
+    "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
+    "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
+    "in_trim":      ("cmim",  2.60,    2.60,    None),  # Xcin
+    "fb1_res":      ("rppd",  1.00,    0.75,    None),  # Xrf1
+    "fb1_cap":      ("cmim",  25.77,   25.77,   None),  # Xcf1
+    "fb2_res":      ("rppd",  0.50,    1.86,    None),  # Xrf2
+    "fb3_res":      ("rppd",  1.00,    1.895,   None),  # Xrf3
+    "damp2_res":    ("rppd",  2.00,    0.60,    None),  # Xrd2
+    "damp2_cap":    ("cmim",  36.46,   36.46,   None),  # Xcd2
+    "out_trim":     ("cmim",  3.08,    3.08,    None),  # Xcout
+    "out_block":    ("cmim",  33.95,   33.95,   None),  # Xcb3
+    "out_term":     ("rppd",  0.50,    3.62,    None),  # Xrout
+    "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd1..Xvd4
+    "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh, Xcvo
+    "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr, Xvdr
+    "supply_res":   ("rppd",  31.00,   1.22,    None),  # Xrvd
+    "drop_res":     ("rppd",  63.00,   1.195,   None),  # Xrdrop
+}
+
+# Array order: units left, references, units right
+# Stage 3 is two mirrored rows of this order, so its four references sit at
+# the centre of the pair.
+ARRAYS = {
+    1: (3,  2, 3),
+    2: (6,  2, 6),
+    3: (9,  2, 9),
+}
+ROWS = {1: 1, 2: 1, 3: 2}
+
+# ----------------------------------------------------------------------------
+# Floorplan (um, core origin at its lower left corner)
+# ----------------------------------------------------------------------------
+# The RF band runs along the top of the core, with the arrays against its top
+# edge. The decoupling block fills the bottom, and the bias pins leave through
+# the channel at its left.
+
+PITCH     = 6.70    # unit pitch, the kit cell's width
+HEIGHT    = 128.0   # RF band height
+ROW       = HEIGHT - 14.6   # row centre of stages 1 and 2; the collector bus ends at the top edge
+ROW3      = HEIGHT - 19.0   # upper row centre of stage 3
+BAR       = {1: 8.0, 2: 8.0, 3: 8.0}   # emitter bar width
+FEED      = {1: 3.0, 2: 4.0, 3: 6.0}   # TopMetal1 base feed width
+ARRAY_X   = {1: 62.0, 2: 136.0, 3: 260.0}   # left edge of each array
+LEAD      = {1: 5.0, 2: 8.0, 3: 6.0}   # width of the TopMetal2 leads INL, M1, M2
+STUB      = 8.0     # TopMetal2 stub of the stage 2 feedback resistor
+LANDING   = 5.0     # TopMetal1 under each lead above its feed, for TopVia2
+PAD       = {1: 8.0, 2: 12.0}   # width of the collector ports of stages 1 and 2
+CAP_GAP   = 4.3     # emitter bar to the coupling capacitors and base feed
+ARM       = (10.0, 26.8)   # width and pitch of the emitter sheet over a collector bus
+KNEE      = -2.0    # top of the emitter sheet's full width, from the row centre
+CLEAR     = 2.0     # TopMetal1 and TopMetal2 kept from a crossing lead
+PIN_DEPTH = 6.0     # pin shape on a lead that ends at the top edge
+
+# stage 3 (um)
+MID_GAP   = 2.5     # between the coupling capacitors of the two rows
+BUS3      = 8.0     # height of each collector bus
+STRAP3    = 5.5     # half width of the collector strap over the references
+E3_STRAP  = 14.0    # width of the emitter straps at the array ends
+TEE       = 3.0     # height of the Metal3 tee that feeds the lower references' lanes
+
+# Bias line (VB) and IREF line from each array down to its bias block, Metal4,
+# x from the array centre. Stage 1's IREF line runs left of its bias line,
+# because it turns left to a switch under the bypass.
+LINES = {
+    # stage   bias line       IREF line
+    1:      ((2.00, 3.20),  (-3.00, -0.30)),
+    2:      ((0.85, 1.95),  (3.35, 6.35)),
+    3:      ((0.85, 1.95),  (3.35, 6.35)),
+}
+IREF_BAR  = (1.4, 2.6)    # Metal3 IREF bar of stages 1 and 2, below the rail
+
+DECAP_X      = 62.0
+DECAP_PITCH  = 62.0
+DECAP_TOP    = 130.0
+COMB_BAR     = 8.0            # TopMetal2 bar of the VD and VCC combs along the bottom edge
+COMB_ARM     = 25.0           # width of each comb's TopMetal2 arms
+SUPPLY_STRAP = 2.8            # TopMetal1 straps at the supply resistor's ends
+RISER        = 4.0            # TopMetal1 from the supply resistor up to the 27 GHz capacitor
+BYPASS_ROW   = 130.0          # row of the stage 1 and 3 bias bypasses, above the decoupling block
+BAND_Y       = 236.5          # RF band origin above that row
+
+# output choke supply (band)
+# The drop resistor lies under the right half of the output stage, over the
+# VCC comb arm that feeds it. VO leaves it on TopMetal2 below the lower C3 bus
+# and rises beside the stage's end strap to its capacitor and pin at the top
+# edge.
+DROP         = (338.0, 38.5)  # drop resistor origin
+DROP_GAP     = 0.3            # from each end's Metal1 to its via stack
+DROP_STACK   = 5.0            # height of the via stack at each end
+DROP_ARM     = 5              # decoupling column whose comb arm feeds it
+VO_X         = ARRAY_X[3] + sum(ARRAYS[3]) * PITCH + 1.0 + E3_STRAP + 5.0
+VO_STRAP     = 12.0           # width of the TopMetal2 strap up to the VO pin
+VO_LANE      = 6.0            # height of the TopMetal2 from the resistor to that strap
+OUTPUT_X     = VO_X + 50.5
+WIDTH        = OUTPUT_X + 52.0
+CORE_HEIGHT  = BAND_Y + HEIGHT
+
+# ground rail, power-down and VCC lines
+GND_RAIL  = (0.5, 4.5)    # Metal1 and Metal2 ground rail over a substrate tie, in the band and below
+PD_LINE   = (6.0, 7.0)    # Metal4
+VCC_LINE  = (8.5, 9.5)    # Metal4
+
+# base leads of stages 1 to 3
+PORT_LEADS = {1: "INL", 2: "M1", 3: "M2"}

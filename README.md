@@ -231,9 +231,9 @@ copy of commit 0b72291).
 
 ## 4. Layout
 
-The core clevra_core is 516.5 by 364.5 um (0.188 mm2). layout/clevra_core.py
-draws it with gdstk from the kit's npn13G2 cell and the kit's PCells, and
-`make layout` writes build/layout/clevra_core.gds. The RF path runs left to
+The core clevra_core is 516.5 by 364.5 um (0.188 mm2). The scripts in
+layout/ draw it with gdstk from the kit's npn13G2 cell and the kit's PCells,
+and `make layout` writes build/layout/clevra_core.gds. The RF path runs left to
 right along the top edge, where the coils and lines attach, and the
 decoupling block, the driver supply filter and the output choke's drop
 resistor fill the bottom. The bias bypasses of stages 1 and 3 (three and
@@ -243,6 +243,36 @@ each row with its own emitter bar and collector bus. The picture below comes
 from `make layout-picture` (layout/picture.py, KLayout).
 
 ![clevra_core layout](doc/clevra_core_layout.png)
+
+Every port of clevra_core is a TopMetal2 pad on the core's edge, with a pin
+shape (134/2) over the pad and the port's label (134/25) inside it, and a
+prBoundary rectangle (189/4) is the core's outline, so that the tile's
+place-and-route can take the GDS. E1 to E3 have a pin on every emitter arm
+and end strap that reaches the top edge, because the wiring estimates below
+take the return up all of them in parallel. The pins of VD and VCC cover the
+comb bar under each comb's first arm, where the estimate of the VCC feed
+begins.
+
+The scripts are split as spice/ is, one block a file, as listed below.
+`make layout` runs layout/clevra_core.py.
+
+| File | Contents |
+|---|---|
+| clevra_core.py | the top, which makes the kit cells, places the blocks, writes the GDS and prints the reports |
+| clevra_stage1.py, clevra_stage2.py, clevra_stage3.py | each stage's array and bias block, and the in-band bias bypass of stage 2 |
+| arrays.py | the emitter bar and the array that stages 1 and 2 share |
+| unit_cells.py | the unit and reference cells of every stage |
+| bias.py | the power-down switches, bias and IREF lines and bias pins of every stage |
+| supply.py | the decoupling, the VD resistor, the drop resistor at VO, the bias bypass row and the ground rails |
+| rf_ports.py | the input network, feedback, collector damping and output network |
+| floorplan.py | device sizes and the floorplan |
+| drawing.py | layers, rules and the drawing helpers (Sheet, Device, make_pcell) |
+| estimates.py | the wiring estimates and current densities |
+| pcells.py | one kit PCell, made in its own klayout process |
+
+A change to the scripts that must leave the drawing as it is can be checked
+with a KLayout XOR of the GDS before and after it, `strmxor before.gds
+build/layout/clevra_core.gds`, which prints "No differences found".
 
 The wiring estimates that clevra_pa carries at the core's ports are printed
 by `make layout` and listed below, as the drawing of commit f83ce14 gave them
@@ -277,8 +307,8 @@ input or the fast corners' 1-dB input, whichever is higher, its width or
 cut count and its ratio to the kit's current density (SG13G2 Process
 Specification, section 2.15), and `make layout` fails above a ratio of 1.
 The stage currents are the chokes' currents from compress at the input
-rating's crossing and the 1-dB inputs, typed into the script from the
-signoff run of commit 57d7f53. The worst path on that drawing is a lower
+rating's crossing and the 1-dB inputs, typed into layout/estimates.py from
+the signoff run of commit 57d7f53. The worst path on that drawing is a lower
 reference lane of stage 3, which carries its own reference's current and
 that of the reference above it, at 0.833.
 
@@ -380,7 +410,7 @@ bench's wake-up run is 45 ns past the enable, where it was 24 ns.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa |
-| layout/ | the gdstk script of the core, its PCell maker and the picture script |
+| layout/ | the gdstk scripts of the core, one block a file (section 4), its PCell maker and the picture script |
 | model/ | the Verilog-A model of clevra_pa |
 | benches/ | the ngspice decks that signoff runs, with the shared tile fixture (fixture.sp, which includes the tile's grid, PD driver and macro from tile.sp and its reference mirrors from references.sp) |
 | clevra/ | the Python measurements that the benches call, the model fit, and the datasheet's plots, tables and Touchstone writer |
