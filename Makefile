@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone ruggedness ruggedness-tables test check pending clean
+.PHONY: all venv benches tables layout layout-picture lef extract model model-records datasheet touchstone ruggedness ruggedness-tables test check pending clean
 
 all: venv benches
 
@@ -54,6 +54,22 @@ layout: venv
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/clevra_core.gds doc/clevra_core_layout.png
 
+# LEF abstract, written by Magic from the GDS with the kit's technology
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+lef: layout
+	@mkdir -p build/lef
+	@rm -f build/lef/clevra_core.lef
+	@CLEVRA_GDS=build/layout/clevra_core.gds CLEVRA_LEF=build/lef/clevra_core.lef \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/lef/magic.log 2>&1 \
+	  || { tail -5 build/lef/magic.log; exit 1; }
+	@test -s build/lef/clevra_core.lef || { echo "lef: Magic wrote no build/lef/clevra_core.lef"; exit 1; }
+	@echo "lef: build/lef/clevra_core.lef"
+
+# Extracted netlist of the core, the one that the sign-off simulates
+extract: layout
+	signoff extract signoff/clevra_core.toml clevra_core
+
 # Behavioural model
 model: build/model/clevra_pa.osdi
 
@@ -64,11 +80,14 @@ build/model/clevra_pa.osdi: model/clevra_pa.va
 # Datasheet, model records and Touchstone files
 # All read a finished signoff run of signoff/clevra.toml. Only the model
 # records simulate, and only the Verilog-A model.
+# The core pins come from the GDS that make layout draws of this commit.
 RUN ?= signoff run in build/signoff/clevra
+PINS_RUN = GDS that make layout draws of commit $(shell git describe --always --dirty)
 
-datasheet: venv model-records
+datasheet: venv model-records layout
 	$(PY) -m clevra.plots build/signoff/clevra doc --run "$(RUN)"
 	$(PY) -m clevra.characteristics build/signoff/clevra doc/datasheet.rst --run "$(RUN)"
+	$(PY) -m clevra.pins build/layout/clevra_core.gds doc/datasheet.rst --run "$(PINS_RUN)"
 
 model-records: venv model
 	$(PY) -m clevra.records build/signoff/clevra build/records --plot doc/clevra_model.png --run "$(RUN)"
@@ -105,7 +124,7 @@ test: venv model
 	$(PY) -m pytest -q tests tables
 
 # The pending list is printed first, so that the last line is the verdict.
-check: test layout model
+check: test layout lef model
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

@@ -92,6 +92,57 @@ fast_cold  0.42              0.13                     0.14
 
 .. pd pin end
 
+2.1 Core pins
+~~~~~~~~~~~~~
+
+The core clevra_core has the twenty ports of the table below, in the order of
+its netlist. Each is a TopMetal2 pin shape (134/2) with its label (134/25)
+inside, on the pad where the port's metal reaches the core's edge, and the
+cell carries its prBoundary (189/4). E1 to E3 have a pin on every emitter
+arm or end strap that reaches the top edge, and the tile must join all of
+them, because the wiring estimates of clevra_pa take the return up all arms
+in parallel. Coordinates are in um from the core's lower left corner. The
+LEF abstract (`make lef`, build/lef/clevra_core.lef) is written from the
+same GDS by Magic with the kit's technology. It has CLASS BLOCK, the
+boundary's size, every pin with its direction and use, and one obstruction
+a metal over the rest of the core.
+
+.. core pins begin
+.. Written by clevra/pins.py from the GDS that make layout draws of commit 2b8072e-dirty; make datasheet rewrites it.
+
+The prBoundary is 516.50 by 364.50 um, with its lower left corner at (0.00, 0.00).
+
+=====  =========  =============  =============  ==========  ===========
+Pin    Layer      Centre x (um)  Centre y (um)  Width (um)  Height (um)
+=====  =========  =============  =============  ==========  ===========
+RFIN   TopMetal2  4.50           302.50         9.00        12.00
+INL    TopMetal2  88.80          361.50         5.00        6.00
+C1     TopMetal2  98.30          361.50         8.00        6.00
+M1     TopMetal2  182.90         361.50         8.00        6.00
+C2     TopMetal2  195.90         361.50         12.00       6.00
+M2     TopMetal2  313.50         361.50         6.00        6.00
+C3     TopMetal2  327.00         361.50         11.00       6.00
+OUTL   TopMetal2  485.00         357.50         25.00       14.00
+RFOUT  TopMetal2  512.50         333.50         8.00        10.00
+VCC    TopMetal2  215.40         4.00           25.00       8.00
+VD     TopMetal2  91.40          4.00           25.00       8.00
+VO     TopMetal2  420.00         361.50         12.00       6.00
+GND    TopMetal2  57.00          2.50           8.00        5.00
+E1     TopMetal2  66.50          361.50         10.00       6.00
+E1     TopMetal2  110.30         361.50         10.00       6.00
+E2     TopMetal2  140.50         361.50         10.00       6.00
+E2     TopMetal2  170.90         361.50         10.00       6.00
+E2     TopMetal2  209.90         361.50         10.00       6.00
+E3     TopMetal2  252.00         361.50         14.00       6.00
+E3     TopMetal2  402.00         361.50         14.00       6.00
+IREF1  TopMetal2  34.00          2.50           10.00       5.00
+IREF2  TopMetal2  46.00          2.50           10.00       5.00
+IREF3  TopMetal2  22.00          2.50           10.00       5.00
+PD     TopMetal2  10.00          2.50           10.00       5.00
+=====  =========  =============  =============  ==========  ===========
+
+.. core pins end
+
 3. Absolute maximum ratings
 ---------------------------
 

@@ -319,9 +319,11 @@ Two commands do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python environment, draws the core, runs every bench once at the typical corner on the extracted core (nominal, no mismatch, one bench a core) and prints the summary and row lines that `signoff sim` gives for each |
-| `make check` | runs the tests, draws the core, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
+| `make check` | runs the tests, draws the core and its LEF, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
 | `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
 | `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
+| `make lef` | writes the LEF abstract build/lef/clevra_core.lef from the GDS with Magic (layout/lef.tcl, which gives each pin its direction and use) |
+| `make extract` | writes the extracted netlist build/extracted/clevra_core.spice with `signoff extract` |
 | `make model` | compiles model/clevra_pa.va with OpenVAF into build/model/clevra_pa.osdi |
 | `make datasheet` | after `make check`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
@@ -405,7 +407,22 @@ and 103 s. That is most of the growth of supply, mirror (which also solves
 twice as many operating points, one for each source) and sparam. The model
 bench's wake-up run is 45 ns past the enable, where it was 24 ns.
 
-## 6. Tree
+## 6. Views and tree
+
+The views of the macro that an integrator takes are listed below, each with
+the command that makes it. The GDS, LEF, extracted netlist and Touchstone
+files are built, not committed.
+
+| View | File | Made by |
+|---|---|---|
+| GDS | build/layout/clevra_core.gds | `make layout` |
+| LEF abstract | build/lef/clevra_core.lef | `make lef` (Magic, from the GDS) |
+| SPICE, schematic | spice/clevra_core.sp with its stages, and spice/clevra_pa.sp, the macro with its coils, lines and wiring estimates | committed |
+| SPICE, extracted core | build/extracted/clevra_core.spice | `make extract` (`signoff extract`) |
+| Verilog-A | model/clevra_pa.va, compiled to build/model/clevra_pa.osdi | `make model` |
+| Touchstone | build/touchstone/clevra_CORNER.s2p, one a corner | `make touchstone`, after `make check` |
+
+The project's folders are listed below.
 
 | Folder | Contents |
 |---|---|
