@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone ruggedness ruggedness-tables test check pending clean
+.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables test check pending clean
 
 all: venv benches
 
@@ -62,19 +62,36 @@ build/model/clevra_pa.osdi: model/clevra_pa.va
 	openvaf $< -o $@
 
 # Datasheet, model records and Touchstone files
-# All read a finished signoff run of signoff/clevra.toml. Only the model
-# records simulate, and only the Verilog-A model.
+# All read a finished signoff run of signoff/clevra.toml, and the datasheet
+# also reads the folder of make supply-sweep. Only the model records
+# simulate, and only the Verilog-A model.
 RUN ?= signoff run in build/signoff/clevra
 
 datasheet: venv model-records
 	$(PY) -m clevra.plots build/signoff/clevra doc --run "$(RUN)"
-	$(PY) -m clevra.characteristics build/signoff/clevra doc/datasheet.rst --run "$(RUN)"
+	$(PY) -m clevra.characteristics build/signoff/clevra doc/datasheet.rst --run "$(RUN)" \
+	  --supply-sweep $(SUPPLY_SWEEP)
 
 model-records: venv model
 	$(PY) -m clevra.records build/signoff/clevra build/records --plot doc/clevra_model.png --run "$(RUN)"
 
 touchstone: venv
 	$(PY) -m clevra.touchstone build/signoff/clevra build/touchstone
+
+# Gain against supply, not in CI
+# One sparam run at typical process and temperature for each supply, on the
+# extracted core, whose name is kept beside it for make datasheet. A row
+# missed at a supply off the corner's makes signoff sim exit non-zero, which
+# is let pass, because the datasheet reads and checks every run itself.
+SUPPLY_LEVELS := 1.08,1.14,1.2,1.26,1.32
+SUPPLY_SWEEP  := build/supply_sweep
+SUPPLY_RUN     = make supply-sweep run of commit $(shell git describe --always --dirty) on the extracted core
+
+supply-sweep: venv layout
+	@rm -rf $(SUPPLY_SWEEP)
+	-signoff sim signoff/clevra.toml sparam --corner typical --samples 0 --at vdd=$(SUPPLY_LEVELS) -j 1 \
+	  --out $(SUPPLY_SWEEP)
+	@echo "$(SUPPLY_RUN)" > $(SUPPLY_SWEEP)/run.txt
 
 # Input rating into a mismatched load, not in CI
 # Each fast corner's compress run gives its kit header, the extracted core,

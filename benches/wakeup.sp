@@ -1,10 +1,32 @@
-Clevra wake-up from power-down
+Clevra wake-up from power-down and turn-off
 * ============================================================================
-* wakeup.sp  --  gain settling after a long power-down
+* wakeup.sp  --  gain settling after a long power-down, and turn-off
 * ============================================================================
 
 .include ../spice/clevra_pa.sp
 .include fixture.sp
 
 .include wakeup_runs.sp
+
+* ----------------------------------------------------------------------------
+* Turn-off run
+* ----------------------------------------------------------------------------
+* A third run, after the two of wakeup_runs.sp, starts from the enabled
+* operating point with the same tone, so that its first 3 ns repeat the
+* reference run, and pdin rises at 3 ns. It ends 7 ns after the command, by
+* when the output at slow_hot, the slowest corner, is about 45 dB down.
+.control
+alter varm dc = 1
+alter @vpdsel[pwl] = [ 0 0 2.95n 0 3.05n 1 ]
+tran 4p 10n 0 4p
+let turnoff_end_ns = 1e9*time[length(time)-1]
+print turnoff_end_ns
+let src  = v(gen)
+let out  = v(rfout)
+let pdin = v(pdin)
+let pd   = v(pd)
+set wr_singlescale
+set wr_vecnames
+wrdata turnoff.dat pdin pd src out
+.endc
 .end

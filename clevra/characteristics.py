@@ -11,9 +11,11 @@ import textwrap
 import tomllib
 from pathlib import Path
 
-from clevra import compress
-from clevra.plots import CORNERS, corner_folder, spec_folder
-from clevra.waveform import MeasurementError
+import numpy as np
+
+from clevra import compress, sparam
+from clevra.plots import CORNERS, corner_folder, read_corners, read_sparam, spec_folder
+from clevra.waveform import MeasurementError, db20
 
 LIMITS  = Path(__file__).resolve().parent.parent / "signoff" / "clevra.limits.toml"
 PROJECT = Path(__file__).resolve().parent.parent / "signoff" / "clevra.toml"   # the project's own rows
@@ -68,6 +70,18 @@ PINS               = (1, 2, 3)
 SOURCE_PF          = {"small": {1: 0.673, 2: 0.673, 3: 1.341}, "fixture": {1: 1.348, 2: 1.348, 3: 2.694}}
 WAKE_CORNER        = "slow_cold"
 
+# Reverse isolation and group delay. A centred difference is trusted while
+# S21 turns by less than DELAY_TURN between neighbouring points.
+DELAY_TURN = 0.5         # rad
+
+# Gain against supply, from make supply-sweep
+SUPPLY_TARGET = "make supply-sweep"
+SUPPLY_CORNER = "typical"
+SUPPLY_LEVELS = (1.08, 1.14, 1.2, 1.26, 1.32)   # V
+SUPPLY_SLACK  = 1e-3     # V between the printed supply and its folder's
+SUPPLY_BIAS   = ("vsup_v", "vcc_v", "ic1_ma", "ic2_ma", "ic3_ma")
+SUPPLY_LABEL  = "run.txt"   # the run's name, written beside it by the Makefile
+
 
 # ----------------------------------------------------------------------------
 # Readers
@@ -112,21 +126,27 @@ def read_fits(root):
     return fits
 
 
+def printed_figures(path, names):
+    """The name = value lines of a log, which must hold every one of names."""
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing") from None
+    found = {}
+    for match in filter(None, map(PRINTED.match, text.splitlines())):
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise MeasurementError(f"{path} prints {match[1]} as '{match[2]}', not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
 def read_printed(root, bench, names, log="run.log", corners=CORNERS):
     """Figures that a deck (run.log) or its post script (post.log) printed at each corner."""
-    printed = {}
-    for corner in corners:
-        path = corner_folder(root, bench, corner) / log
-        try:
-            text = path.read_text(errors="replace")
-        except FileNotFoundError:
-            raise MeasurementError(f"{path} is missing") from None
-        found = {match[1]: float(match[2]) for match in map(PRINTED.match, text.splitlines()) if match}
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise MeasurementError(f"{path} prints no {', '.join(missing)}")
-        printed[corner] = found
-    return printed
+    return {corner: printed_figures(corner_folder(root, bench, corner) / log, names) for corner in corners}
 
 
 # ----------------------------------------------------------------------------
@@ -352,6 +372,135 @@ def interface_figures(root):
 
 
 # ----------------------------------------------------------------------------
+# Reverse isolation and group delay
+# ----------------------------------------------------------------------------
+
+def isolation_and_delay(network, path):
+    """S12 at 27 GHz and its greatest in the band, and the group delay of S21 across the band."""
+    frequency = network.f
+    centre = sparam.point(network, sparam.CENTRE, path)
+    low, high = sparam.point(network, sparam.BAND[0], path), sparam.point(network, sparam.BAND[1], path)
+    if low == 0 or high == len(frequency) - 1:
+        raise MeasurementError(f"{path} has no point outside the band, so the delay at its edges has no centred "
+                               f"difference")
+    band = np.arange(low, high + 1)
+    s12 = np.abs(network.s[:, 0, 1])
+    s21 = network.s[:, 1, 0]
+    if not (s12[band].all() and np.abs(s21[low - 1:high + 2]).all()):
+        raise MeasurementError(f"{path} holds S12 or S21 at exactly zero in the band")
+
+    # Centred difference over neighbouring points
+    phase = np.unwrap(np.angle(s21[low - 1:high + 2]))
+    turn = np.abs(np.diff(phase))
+    if turn.max() > DELAY_TURN:
+        where = frequency[low - 1 + int(np.argmax(turn))] / 1e9
+        raise MeasurementError(f"{path} turns S21 by {turn.max():.2f} rad between neighbouring points from "
+                               f"{where:g} GHz, too coarse a step for its group delay")
+    omega = 2 * np.pi * frequency[low - 1:high + 2]
+    delay = -(phase[2:] - phase[:-2]) / (omega[2:] - omega[:-2])
+
+    worst = band[int(np.argmax(s12[band]))]
+    return {"s12_27g_db":        db20(s12[centre]),
+            "s12_band_max_db":   db20(s12[worst]),
+            "f_s12_max_ghz":     frequency[worst] / 1e9,
+            "delay_27g_ps":      delay[centre - low] * 1e12,
+            "delay_band_min_ps": delay.min() * 1e12,
+            "delay_band_max_ps": delay.max() * 1e12,
+            "step_ghz":          np.diff(frequency[low - 1:high + 2]).max() / 1e9}
+
+
+def small_signal_block(figures):
+    rows = [[corner, f"{found['s12_27g_db']:.2f}", f"{found['s12_band_max_db']:.2f}", f"{found['f_s12_max_ghz']:.1f}",
+             f"{found['delay_27g_ps']:.1f}", f"{found['delay_band_min_ps']:.1f}", f"{found['delay_band_max_ps']:.1f}"]
+            for corner, found in figures.items()]
+    headings = ["Corner", "S12 at 27 GHz (dB)", "S12 in band, worst (dB)", "at (GHz)", "Delay at 27 GHz (ps)",
+                "Delay in band, least (ps)", "Delay in band, greatest (ps)"]
+
+    isolation = max(figures, key=lambda corner: figures[corner]["s12_band_max_db"])
+    shortest = min(figures, key=lambda corner: figures[corner]["delay_band_min_ps"])
+    longest = max(figures, key=lambda corner: figures[corner]["delay_band_max_ps"])
+    step = max(found["step_ghz"] for found in figures.values())
+    text = (f"S12 is highest at {isolation}, {figures[isolation]['s12_band_max_db']:.2f} dB at "
+            f"{figures[isolation]['f_s12_max_ghz']:.1f} GHz. Across the band and the corners the group delay lies "
+            f"between {figures[shortest]['delay_band_min_ps']:.1f} ps ({shortest}) and "
+            f"{figures[longest]['delay_band_max_ps']:.1f} ps ({longest}). It is a centred difference of the phase "
+            f"of S21 over the sweep's {step:g} GHz step.")
+    return f"{grid(headings, rows)}\n\n{textwrap.fill(text, 76)}"
+
+
+def small_signal_figures(root):
+    networks = read_corners(root, "sparam", read_sparam)
+    path = spec_folder(root) / "sparam"
+    return small_signal_block({corner: isolation_and_delay(network, path / corner / "sparam.dat")
+                               for corner, network in networks.items()})
+
+
+# ----------------------------------------------------------------------------
+# Wake-up and turn-off
+# ----------------------------------------------------------------------------
+
+def wakeup_block(printed, label):
+    rows = [[corner, f"{found['t_wake_ns']:.2f}", f"{found['t_off_ns']:.2f}"] for corner, found in printed.items()]
+    wake = max(printed, key=lambda corner: printed[corner]["t_wake_ns"])
+    off = max(printed, key=lambda corner: printed[corner]["t_off_ns"])
+    text = (f"The wake-up is longest at {wake}, {printed[wake]['t_wake_ns']:.2f} ns, and the turn-off at {off}, "
+            f"{printed[off]['t_off_ns']:.2f} ns, in the wakeup bench of the {label}.")
+    return f"{grid(['Corner', 'Wake-up (ns)', 'Turn-off (ns)'], rows)}\n\n{textwrap.fill(text, 76)}"
+
+
+# ----------------------------------------------------------------------------
+# Gain against supply
+# ----------------------------------------------------------------------------
+
+def supply_label(folder):
+    """The name of the supply sweep's run, which the Makefile writes beside it."""
+    if folder is None:
+        raise MeasurementError(f"no supply sweep was given (--supply-sweep), the folder that {SUPPLY_TARGET} "
+                               f"writes")
+    if not Path(folder).is_dir():
+        raise MeasurementError(f"{folder} is missing, so the supply table has no run; {SUPPLY_TARGET} makes it")
+    path = Path(folder) / SUPPLY_LABEL
+    try:
+        label = " ".join(path.read_text().split())
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing, so the supply sweep is unfinished or not named; "
+                               f"{SUPPLY_TARGET} writes it") from None
+    if not label:
+        raise MeasurementError(f"{path} is empty, so the supply sweep is not named; {SUPPLY_TARGET} writes it")
+    return label
+
+
+def supply_point(folder, level):
+    """The sparam figures and bias lines of one supply's run, which must have been driven at that supply."""
+    run = Path(folder) / "spec" / "sparam" / f"{SUPPLY_CORNER}_vdd_{level:g}"
+    if not run.is_dir():
+        raise MeasurementError(f"{run} is missing; {SUPPLY_TARGET} runs every supply")
+    found = sparam.measure(run)
+    bias = printed_figures(run / "run.log", SUPPLY_BIAS)
+    if abs(bias["vsup_v"] - level) > SUPPLY_SLACK:
+        raise MeasurementError(f"{run / 'run.log'} gives the supply as {bias['vsup_v']:g} V, not {level:g} V")
+    return found | bias
+
+
+def supply_block(points, label):
+    rows = [[f"{level:.2f}", f"{found['vcc_v']:.3f}", f"{found['s21_27g_db']:.2f}", f"{found['s11_band_max_db']:.2f}",
+             f"{found['s22_band_max_db']:.2f}", f"{found['ic1_ma'] + found['ic2_ma'] + found['ic3_ma']:.1f}"]
+            for level, found in points.items()]
+    headings = ["Supply (V)", "VCC pin (V)", "S21 at 27 GHz (dB)", "S11 in band, worst (dB)",
+                "S22 in band, worst (dB)", "Lc1 + Lc2 + Lc3 (mA)"]
+    low, high = min(points), max(points)
+    change = points[high]["s21_27g_db"] - points[low]["s21_27g_db"]
+    text = (f"S21 at 27 GHz moves by {change:+.2f} dB from {low:g} to {high:g} V. The figures come from the "
+            f"{label}.")
+    return f"{grid(headings, rows)}\n\n{textwrap.fill(text, 76)}"
+
+
+def supply_figures(folder):
+    label = supply_label(folder)
+    return supply_block({level: supply_point(folder, level) for level in SUPPLY_LEVELS}, label), label
+
+
+# ----------------------------------------------------------------------------
 # Datasheet blocks
 # ----------------------------------------------------------------------------
 
@@ -372,9 +521,9 @@ def input_rating_block(root):
     return rating_block(printed, found_rating, rating_currents(root, found_rating[0]), enable)
 
 
-def block_writers(root):
-    """Each datasheet block and the function that writes it."""
-    return {
+def block_writers(root, label, supply=None):
+    """Each datasheet block and the function that writes it, with the run it comes from."""
+    writers = {
         "characteristics": lambda: characteristics_table(read_limits(), read_values(root)),
         "project rows":    lambda: characteristics_table(read_limits(PROJECT), read_values(root)),
         "model":           lambda: corner_table(read_fits(root), MODEL_COLUMNS),
@@ -385,7 +534,12 @@ def block_writers(root):
         "input rating":    lambda: input_rating_block(root),
         "overvoltage":     lambda: overvoltage_figures(root),
         "reference interface": lambda: interface_figures(root),
+        "small signal":    lambda: small_signal_figures(root),
+        "wakeup":          lambda: wakeup_block(read_printed(root, "wakeup", ["t_wake_ns", "t_off_ns"], "post.log"),
+                                                label),
     }
+    named = {name: lambda write=write: (write(), label) for name, write in writers.items()}
+    return named | {"supply": lambda: supply_figures(supply)}
 
 
 def main(arguments=None):
@@ -394,8 +548,9 @@ def main(arguments=None):
     parser.add_argument("datasheet", type=Path, help="RST datasheet whose marked blocks are rewritten")
     parser.add_argument("--run", default="signoff run", help="name of the run")
     parser.add_argument("--only", action="append", help="rewrite only this block (repeatable)")
+    parser.add_argument("--supply-sweep", type=Path, help="folder of make supply-sweep, for the supply table")
     options = parser.parse_args(arguments)
-    writers = block_writers(options.run_root)
+    writers = block_writers(options.run_root, options.run, options.supply_sweep)
     unknown = sorted(set(options.only or []) - set(writers))
     if unknown:
         print(f"clevra.characteristics: no block {', '.join(unknown)}", file=sys.stderr)
@@ -403,8 +558,8 @@ def main(arguments=None):
     try:
         blocks = {name: write() for name, write in writers.items() if not options.only or name in options.only}
         text = options.datasheet.read_text()
-        for name, body in blocks.items():
-            text = replace_block(text, name, body, options.run)
+        for name, (body, label) in blocks.items():
+            text = replace_block(text, name, body, label)
     except (MeasurementError, OSError) as error:
         print(f"clevra.characteristics: {error}", file=sys.stderr)
         return 1

@@ -15,8 +15,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from clevra import compress, sparam, wakeup
-from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db10, db20, fail,
-                             load_power, read_table, whole_cycles)
+from clevra.waveform import FREQUENCY, MeasurementError, db10, db20, fail, read_table
 
 # ----------------------------------------------------------------------------
 # Run folders
@@ -83,11 +82,8 @@ def read_wakeup(folder):
     enable = wakeup.enable_edge(time, pdin)
 
     # Per-cycle gain from the enable, as wakeup.wake_time forms it
-    cycles = whole_cycles(enable, time[-1])
-    source_envelope = cycle_amplitudes(time, source, enable, cycles)
-    output_envelope = cycle_amplitudes(time, output, enable, cycles)
-    ratio = load_power(output_envelope) / available_power(source_envelope) / settled
-    return {"time":    (np.arange(cycles) + 0.5) / FREQUENCY,
+    ratio = wakeup.cycle_gain(time, source, output, enable, settled)
+    return {"time":    (np.arange(len(ratio)) + 0.5) / FREQUENCY,
             "gain":    db10(np.maximum(ratio, FLOOR)),
             "wake":    figures["t_wake_ns"] * 1e-9,
             "settled": figures["gain_settled_db"]}

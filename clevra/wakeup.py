@@ -1,7 +1,8 @@
 # ============================================================================
-# wakeup.py  --  wake-up time from the PD enable edge
+# wakeup.py  --  wake-up and turn-off times from the PD command
 # ============================================================================
 
+import re
 import sys
 
 import numpy as np
@@ -19,9 +20,21 @@ TAIL_MINIMUM      = 60e-9   # s of record after the enable
 EDGE_SLACK        = 1e-12   # s, for the rounding of a 50 % point
 GAIN_BAND         = 1.0     # dB either side of the settled gain
 
+# Turn-off run, which only benches/wakeup.sp makes
+TURN_OFF_RECORD   = "turnoff.dat"
+TURN_OFF_DECK     = re.compile(r"(?im)^\s*wrdata\s+turnoff\.dat\b")
+OFF_LEVEL         = 20.0    # dB below the settled gain, an amplitude ratio of 0.1
+ENABLED_MINIMUM   = 0.5e-9  # s of whole cycles between START_SETTLING and the command
+OFF_TAIL_MINIMUM  = 6e-9    # s of record after the command
+OFF_HOLD          = 2e-9    # s of record after the turn-off
 
-def enable_edge(time, pdin, name="pdin"):
-    """The one falling edge of a command that is asserted from the start of the record."""
+
+# ----------------------------------------------------------------------------
+# Command edges
+# ----------------------------------------------------------------------------
+
+def command_edge(time, pdin, asserted, name="pdin"):
+    """The one edge of a command that starts asserted and falls once, or starts released and rises once."""
     low, high = logic_levels(time, pdin, name)
     found = edges(time, pdin, low, high)
     rises = [moment for direction, moment in found if direction > 0]
@@ -30,16 +43,36 @@ def enable_edge(time, pdin, name="pdin"):
     def listed(moments):
         return ", ".join(f"{moment * 1e9:.3f}" for moment in moments)
 
-    # A record that starts asserted and swings has at least one fall.
-    if pdin[0] < low + ASSERTED_FRACTION * (high - low):
+    # A record that starts at one level and swings has at least one edge away from it.
+    threshold = low + (ASSERTED_FRACTION if asserted else 1 - ASSERTED_FRACTION) * (high - low)
+    if asserted and pdin[0] < threshold:
         raise MeasurementError(f"{name} is not asserted at the start of the record, so the run does not begin "
                                f"powered down")
-    if len(falls) > 1:
-        raise MeasurementError(f"{name} falls {len(falls)} times, at {listed(falls)} ns")
-    if rises:
-        raise MeasurementError(f"{name} rises at {listed(rises)} ns, so PD is asserted again during the run")
-    return falls[0]
+    if not asserted and pdin[0] > threshold:
+        raise MeasurementError(f"{name} is asserted at the start of the record, so the run does not begin "
+                               f"enabled")
+    wanted, other = (falls, rises) if asserted else (rises, falls)
+    if len(wanted) > 1:
+        raise MeasurementError(f"{name} {'falls' if asserted else 'rises'} {len(wanted)} times, at "
+                               f"{listed(wanted)} ns")
+    if other and asserted:
+        raise MeasurementError(f"{name} rises at {listed(other)} ns, so PD is asserted again during the run")
+    if other:
+        raise MeasurementError(f"{name} falls at {listed(other)} ns, so PD is released again during the run")
+    return wanted[0]
 
+
+def enable_edge(time, pdin, name="pdin"):
+    return command_edge(time, pdin, True, name)
+
+
+def assert_edge(time, pdin, name="pdin"):
+    return command_edge(time, pdin, False, name)
+
+
+# ----------------------------------------------------------------------------
+# Gain
+# ----------------------------------------------------------------------------
 
 def gain(time, source, output, start, cycles, frequency=FREQUENCY):
     source_power = available_power(abs(fundamental(time, source, start, cycles, frequency)))
@@ -47,6 +80,14 @@ def gain(time, source, output, start, cycles, frequency=FREQUENCY):
     if source_power <= 0 or output_power <= 0:
         raise MeasurementError("src or out carries no 27 GHz tone in the reference window")
     return output_power / source_power
+
+
+def cycle_gain(time, source, output, start, settled, frequency=FREQUENCY):
+    """Power gain over settled, cycle by cycle from start to the end of the record."""
+    cycles = whole_cycles(start, time[-1], frequency)
+    source_envelope = cycle_amplitudes(time, source, start, cycles, frequency)
+    output_envelope = cycle_amplitudes(time, output, start, cycles, frequency)
+    return load_power(output_envelope) / available_power(source_envelope) / settled
 
 
 def reference_window(time, frequency=FREQUENCY):
@@ -72,32 +113,31 @@ def settled_gain(time, source, output, frequency=FREQUENCY):
     return gain(time, source, output, start, cycles, frequency)
 
 
-def check_tone(time, source, enable, level, frequency=FREQUENCY):
-    """The tone at its reference amplitude from TONE_LEAD before the enable to the end."""
+def check_tone(time, source, command, level, frequency=FREQUENCY, moment="the enable"):
+    """The tone at its reference amplitude from TONE_LEAD before the command to the end."""
     period = 1 / frequency
-    start = enable - whole_cycles(enable - TONE_LEAD, enable, frequency) * period
+    start = command - whole_cycles(command - TONE_LEAD, command, frequency) * period
     ratio = cycle_amplitudes(time, source, start, whole_cycles(start, time[-1], frequency), frequency) / level
     off = np.flatnonzero(np.abs(ratio - 1) > TONE_TOLERANCE)
     if not len(off):
         return
-    moment = start + int(off[0]) * period
-    found = f"src is at {ratio[off[0]]:.1%} of its reference amplitude in the cycle from {moment * 1e9:.3f} ns"
-    if moment < enable:
-        raise MeasurementError(f"the tone is not on at the enable, {found}")
-    raise MeasurementError(f"the tone does not hold after the enable, {found}")
+    when = start + int(off[0]) * period
+    found = f"src is at {ratio[off[0]]:.1%} of its reference amplitude in the cycle from {when * 1e9:.3f} ns"
+    if when < command:
+        raise MeasurementError(f"the tone is not on at {moment}, {found}")
+    raise MeasurementError(f"the tone does not hold after {moment}, {found}")
 
+
+# ----------------------------------------------------------------------------
+# Wake-up
+# ----------------------------------------------------------------------------
 
 def wake_time(time, source, output, enable, settled, frequency=FREQUENCY):
     period = 1 / frequency
     if time[-1] - enable < TAIL_MINIMUM - EDGE_SLACK:
         raise MeasurementError(f"the record ends {(time[-1] - enable) * 1e9:.3f} ns after the enable, "
                                f"short of {TAIL_MINIMUM * 1e9:g} ns")
-
-    # Per-cycle gain from the enable
-    cycles = whole_cycles(enable, time[-1], frequency)
-    source_envelope = cycle_amplitudes(time, source, enable, cycles, frequency)
-    output_envelope = cycle_amplitudes(time, output, enable, cycles, frequency)
-    ratio = load_power(output_envelope) / available_power(source_envelope) / settled
+    ratio = cycle_gain(time, source, output, enable, settled, frequency)
 
     # Linear bounds, so that a cycle with no output at all needs no logarithm
     outside = (ratio < 10 ** (-GAIN_BAND / 10)) | (ratio > 10 ** (GAIN_BAND / 10))
@@ -116,6 +156,61 @@ def wake_time(time, source, output, enable, settled, frequency=FREQUENCY):
     return (int(np.flatnonzero(outside)[-1]) + 1) * period
 
 
+# ----------------------------------------------------------------------------
+# Turn-off
+# ----------------------------------------------------------------------------
+
+def check_enabled(time, source, output, command, settled, frequency=FREQUENCY):
+    """The gain of the turn-off run before the command within REFERENCE_SPREAD of settled."""
+    start = time[0] + START_SETTLING
+    cycles = whole_cycles(start, command, frequency)
+    if cycles / frequency < ENABLED_MINIMUM - EDGE_SLACK:
+        raise MeasurementError(f"the turn-off run holds {cycles} whole cycles between its first "
+                               f"{START_SETTLING * 1e9:g} ns and the command, short of {ENABLED_MINIMUM * 1e9:g} ns")
+    before = float(db10(gain(time, source, output, start, cycles, frequency) / settled))
+    if abs(before) > REFERENCE_SPREAD:
+        raise MeasurementError(f"the gain before PD is asserted is {abs(before):.2f} dB "
+                               f"{'below' if before < 0 else 'above'} settled, so the turn-off run does not start "
+                               f"enabled and settled")
+
+
+def turn_off_time(time, source, output, command, settled, frequency=FREQUENCY):
+    """From the command to the start of the cycle after the last one above OFF_LEVEL below settled."""
+    period = 1 / frequency
+    if time[-1] - command < OFF_TAIL_MINIMUM - EDGE_SLACK:
+        raise MeasurementError(f"the turn-off record ends {(time[-1] - command) * 1e9:.3f} ns after PD is "
+                               f"asserted, short of {OFF_TAIL_MINIMUM * 1e9:g} ns")
+    ratio = cycle_gain(time, source, output, command, settled, frequency)
+    above = ratio >= 10 ** (-OFF_LEVEL / 10)
+    if above.all():
+        end = float(db10(ratio[-1]))
+        raise MeasurementError(f"the output never falls {OFF_LEVEL:g} dB below settled after PD is asserted, "
+                               f"and is {abs(end):.2f} dB {'below' if end < 0 else 'above'} settled when the record "
+                               f"ends")
+    if above[-1]:
+        rise = command + int(np.flatnonzero(~above)[-1] + 1) * period
+        raise MeasurementError(f"the output rises above {OFF_LEVEL:g} dB below settled again at "
+                               f"{rise * 1e9:.3f} ns and is above it when the record ends")
+    off = (int(np.flatnonzero(above)[-1]) + 1) * period if above.any() else 0.0
+    if time[-1] - command - off < OFF_HOLD - EDGE_SLACK:
+        raise MeasurementError(f"the turn-off record ends {(time[-1] - command - off) * 1e9:.3f} ns after the "
+                               f"output falls {OFF_LEVEL:g} dB below settled, short of {OFF_HOLD * 1e9:g} ns")
+    return off
+
+
+# ----------------------------------------------------------------------------
+# Post command
+# ----------------------------------------------------------------------------
+
+def has_turn_off(folder):
+    """Whether the deck that ran here writes the turn-off record."""
+    path = folder / "run.sp"
+    try:
+        return bool(TURN_OFF_DECK.search(path.read_text(errors="replace")))
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing, so it is unknown whether the deck made a turn-off run") from None
+
+
 def measure(folder):
     reference = read_table(folder / "reference.dat")
     reference_time = reference.require_scale("time")
@@ -128,8 +223,17 @@ def measure(folder):
     pdin, source, output = (table.vector(name) for name in ("pdin", "src", "out"))
     enable = enable_edge(time, pdin)
     check_tone(time, source, enable, level)
-    wake = wake_time(time, source, output, enable, settled)
-    return {"t_wake_ns": wake * 1e9, "gain_settled_db": db10(settled)}
+    figures = {"t_wake_ns": wake_time(time, source, output, enable, settled) * 1e9}
+
+    if has_turn_off(folder):
+        table = read_table(folder / TURN_OFF_RECORD)
+        time = table.require_scale("time")
+        pdin, source, output = (table.vector(name) for name in ("pdin", "src", "out"))
+        command = assert_edge(time, pdin)
+        check_tone(time, source, command, level, moment="the command")
+        check_enabled(time, source, output, command, settled)
+        figures["t_off_ns"] = turn_off_time(time, source, output, command, settled) * 1e9
+    return figures | {"gain_settled_db": db10(settled)}
 
 
 if __name__ == "__main__":

@@ -361,6 +361,58 @@ iref_overvoltage    >= 0.02 V                                0.02247
 
 .. project rows end
 
+The reverse isolation and the group delay come from the sparam runs of the
+same sign-off run. The table below gives S12 at 27 GHz and its highest value
+across the band, and the group delay of S21, -d(phase)/d(omega), at 27 GHz
+and its least and greatest values across the band, at each corner.
+
+.. small signal begin
+.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+
+=========  ==================  =======================  ========  ====================  =========================  ============================
+Corner     S12 at 27 GHz (dB)  S12 in band, worst (dB)  at (GHz)  Delay at 27 GHz (ps)  Delay in band, least (ps)  Delay in band, greatest (ps)
+=========  ==================  =======================  ========  ====================  =========================  ============================
+typical    -59.24              -59.19                   28.4      65.6                  60.8                       70.9
+slow_hot   -57.01              -56.98                   26.2      66.7                  61.4                       72.9
+slow_cold  -57.65              -57.65                   26.8      65.3                  60.2                       71.4
+fast_hot   -60.66              -60.49                   28.5      65.8                  61.4                       70.2
+fast_cold  -62.05              -61.76                   28.5      63.5                  59.4                       67.6
+=========  ==================  =======================  ========  ====================  =========================  ============================
+
+S12 is highest at slow_hot, -56.98 dB at 26.2 GHz. Across the band and the
+corners the group delay lies between 59.4 ps (fast_cold) and 72.9 ps
+(slow_hot). It is a centred difference of the phase of S21 over the sweep's
+0.1 GHz step.
+
+.. small signal end
+
+Besides its enabled and wake-up runs, the wakeup bench times the turn-off in
+a run of its own, which starts enabled and settled under the same -30 dBm
+tone. The tile's command pdin asserts PD at 3 ns. The turn-off time runs from
+the command's 50 % point until the output's fundamental, read cycle by cycle
+as for the wake-up, falls for the last time below 20 dB under its settled
+level (an amplitude ratio of 0.1). The specification sets no limit on it.
+The table below gives both times at each corner.
+
+.. wakeup begin
+.. Written by clevra/characteristics.py from the signoff sim run of commit c65f5cf-dirty at every corner on the extracted core; make datasheet rewrites it.
+
+=========  ============  =============
+Corner     Wake-up (ns)  Turn-off (ns)
+=========  ============  =============
+typical    12.78         1.81
+slow_hot   14.26         3.67
+slow_cold  15.74         3.07
+fast_hot   10.19         1.26
+fast_cold  11.26         0.85
+=========  ============  =============
+
+The wake-up is longest at slow_cold, 15.74 ns, and the turn-off at slow_hot,
+3.67 ns, in the wakeup bench of the signoff sim run of commit c65f5cf-dirty
+at every corner on the extracted core.
+
+.. wakeup end
+
 6. Typical curves
 -----------------
 
@@ -374,6 +426,32 @@ The curves below come from the run folders of the same sign-off run
 .. image:: clevra_compression.png
 
 .. image:: clevra_wakeup.png
+
+The gain against supply comes from a run of its own, `make supply-sweep`,
+which is not part of CI. It runs the sparam bench on the extracted core at
+typical process and temperature with the supply behind the tile's grid at
+1.08, 1.14, 1.20, 1.26 and 1.32 V. The tile's reference mirrors and PD
+buffer are fed from the same supply. The table below gives the VCC pin's
+voltage, S21 at 27 GHz, the worst S11 and S22 across the band, and the sum
+of the three chokes' DC currents.
+
+.. supply begin
+.. Written by clevra/characteristics.py from the make supply-sweep run of commit c65f5cf-dirty on the extracted core; make datasheet rewrites it.
+
+==========  ===========  ==================  =======================  =======================  ====================
+Supply (V)  VCC pin (V)  S21 at 27 GHz (dB)  S11 in band, worst (dB)  S22 in band, worst (dB)  Lc1 + Lc2 + Lc3 (mA)
+==========  ===========  ==================  =======================  =======================  ====================
+1.08        1.070        18.05               -11.56                   -9.04                    37.9
+1.14        1.130        18.26               -11.61                   -9.02                    38.8
+1.20        1.190        18.44               -11.65                   -9.00                    39.6
+1.26        1.250        18.60               -11.69                   -8.97                    40.2
+1.32        1.309        18.74               -11.72                   -8.95                    40.8
+==========  ===========  ==================  =======================  =======================  ====================
+
+S21 at 27 GHz moves by +0.69 dB from 1.08 to 1.32 V. The figures come from
+the make supply-sweep run of commit c65f5cf-dirty on the extracted core.
+
+.. supply end
 
 Touchstone files of the S-parameters at each corner, from 0.1 to 60 GHz,
 are written by `make touchstone` into build/touchstone/clevra_CORNER.s2p

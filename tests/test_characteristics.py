@@ -9,6 +9,7 @@ import pytest
 
 from clevra import characteristics
 from clevra.plots import CORNERS
+from conftest import case_text, write_table
 from test_compress import dbm_available, levels, stepped_gain, sweep
 
 SHEET = """Datasheet
@@ -30,6 +31,12 @@ text between
 .. reference interface end
 .. project rows begin
 .. project rows end
+.. small signal begin
+.. small signal end
+.. wakeup begin
+.. wakeup end
+.. supply begin
+.. supply end
 """
 
 # Compress staircase of every corner: 1-dB input at offset 0, the drive to 10 dB past it
@@ -69,7 +76,67 @@ MIRROR = {"typical": (1.12, 1.12), "slow_hot": (1.15, 1.17), "slow_cold": (1.15,
           "fast_hot": (1.12, 1.14), "fast_cold": (1.18, 1.11)}
 
 
-def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=None, mirror=None, overvoltage=None):
+# Sparam runs: each corner's S12 at its peak (dB) and group delay at 27 GHz (ps). S12 peaks at 26 GHz, and
+# the delay rises by DELAY_EDGE across each half of the band.
+SWEEP      = np.round(np.arange(1, 601) * 0.1e9)
+NETWORKS   = {corner: (-60.0 + index, 70.0 + index) for index, corner in enumerate(CORNERS)}
+S12_PEAK   = 26e9
+S12_WIDTH  = 2e9
+S12_AT_27  = -10 * np.log10(1 + ((27e9 - S12_PEAK) / S12_WIDTH) ** 2)   # dB from the peak, -0.969
+DELAY_EDGE = 5.0     # ps from 27 GHz to either band edge
+
+
+def network(s12_peak_db, delay_ps, edge_ps=DELAY_EDGE):
+    """A two-port whose S21 phase is quadratic in omega, so that its group delay is linear in frequency."""
+    omega, centre = 2 * np.pi * SWEEP, 2 * np.pi * 27e9
+    curvature = edge_ps * 1e-12 / (2 * 2 * np.pi * 1.5e9)
+    phase = omega * delay_ps * 1e-12 + curvature * (omega - centre) ** 2
+    s = np.zeros((len(SWEEP), 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = 0.2
+    s[:, 1, 0] = 8.0 * np.exp(-1j * phase)
+    s[:, 0, 1] = 10 ** (s12_peak_db / 20) / np.sqrt(1 + ((SWEEP - S12_PEAK) / S12_WIDTH) ** 2) * 1j
+    return s
+
+
+def write_network(folder, s):
+    columns = {"frequency": SWEEP}
+    columns |= {f"S_{row + 1}_{column + 1}": s[:, row, column] for row, column in ((0, 0), (1, 0), (0, 1), (1, 1))}
+    write_table(folder / "sparam.dat", columns)
+
+
+# Supply sweep: S21 at each supply, the VCC pin 10 mV below it
+SUPPLY_GAIN = {1.08: 17.5, 1.14: 17.8, 1.2: 18.0, 1.26: 18.3, 1.32: 18.5}
+SUPPLY_RUN  = "make supply-sweep run of commit 0000000 on the extracted core"
+
+
+def supply_sweep(folder, gains=SUPPLY_GAIN, driven=None):
+    for level, gain in gains.items():
+        run = folder / "spec" / "sparam" / f"typical_vdd_{level:g}"
+        run.mkdir(parents=True)
+        s = np.zeros((len(SWEEP), 2, 2), dtype=complex)
+        s[:, 0, 0], s[:, 0, 1], s[:, 1, 1] = 10 ** (-12 / 20), 1e-3, 10 ** (-9 / 20)
+        s[:, 1, 0] = 10 ** (gain / 20)
+        write_network(run, s)
+        supply = level if driven is None else driven
+        bias = {"ic1_ma": 4.4, "ic2_ma": 8.9, "ic3_ma": 26.0 + 10 * (level - 1.2), "iref1_v": 0.86,
+                "iref2_v": 0.86, "iref3_v": 0.86, "vcc_v": supply - 0.01, "vsup_v": supply}
+        lines = "".join(f"{name} = {value:.10e}\n" for name, value in bias.items())
+        (run / "run.log").write_text(case_text("clean_run.log") + lines)
+    (folder / "run.txt").write_text(SUPPLY_RUN + "\n")
+    return folder
+
+
+def write_sheet(root, sheet, *options):
+    return characteristics.main([str(root), str(sheet), "--supply-sweep", str(root / "supply_sweep"), *options])
+
+
+# Each corner's wake-up and turn-off time (ns)
+WAKEUP = {"typical": (12.8, 1.8), "slow_hot": (14.3, 3.6), "slow_cold": (15.7, 3.0), "fast_hot": (10.2, 1.2),
+          "fast_cold": (11.3, 1.4)}
+
+
+def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=None, mirror=None, overvoltage=None,
+        networks=NETWORKS, wake=WAKEUP):
     spec = root / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
@@ -91,6 +158,7 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
         sparam = spec / "sparam" / corner
         sparam.mkdir(parents=True)
         (sparam / "run.log").write_text(f"ic1_ma = {3 + index}\nic2_ma = 7.5\nic3_ma = 2.7e+01\nother text\n")
+        write_network(sparam, network(*networks[corner]))
         compress = spec / "compress" / corner
         compress.mkdir(parents=True)
         (compress / "post.log").write_text(compress_log(corner, limits[corner]))
@@ -101,10 +169,14 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
         folder.mkdir(parents=True)
         ratios = (mirror or MIRROR)[corner]
         (folder / "post.log").write_text(f"fixture_peak_ratio = {ratios[0]}\nsmall_peak_ratio = {ratios[1]}\n")
-    for bench, wake in (("wakeup", 15.7), ("wakeup_gated", 22.0)):
-        folder = spec / bench / "slow_cold"
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "post.log").write_text(f"t_wake_ns = {wake}\n")
+    for corner, (time, off) in wake.items():
+        folder = spec / "wakeup" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"t_wake_ns = {time}\nt_off_ns = {off}\ngain_settled_db = 17.9\n")
+    folder = spec / "wakeup_gated" / "slow_cold"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("t_wake_ns = 22.0\ngain_settled_db = 17.9\n")
+    supply_sweep(root / "supply_sweep")
     folder = spec / "overvoltage" / "fast_hot"
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("".join(f"iref{pin}_at_vcc_na = {300 + pin}\niref{pin}_over_vcc_v = {over}\n"
@@ -120,7 +192,7 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
 
 def test_blocks_are_written(tmp_path):
     sheet = run(tmp_path)
-    assert characteristics.main([str(tmp_path), str(sheet), "--run", "test run"]) == 0
+    assert write_sheet(tmp_path, sheet, "--run", "test run") == 0
     text = sheet.read_text()
     assert "stale line" not in text and "text between" in text
     assert "from the test run" in text
@@ -149,33 +221,33 @@ def test_blocks_are_written(tmp_path):
     assert "10" in line and "11" not in line
 
     # Model, pin and coil rows of the last corner
-    model, pin, coils, _ = [line.split() for line in text.splitlines() if line.startswith("fast_cold ")]
+    model, pin, coils, _ = [line.split() for line in text.splitlines() if line.startswith("fast_cold ")][:4]
     assert model[1] == pin[1] == "5.00"
     assert coils[1:] == ["7.00", "8.00", "7.50", "8.25", "27.00", "41.00"]
 
 
 def test_missing_row_fails(tmp_path):
     sheet = run(tmp_path, values=["row,where,value,unit,netlist", "s21_27g,typical,16,dB,schematic"])
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "stale line" in sheet.read_text()
 
 
 def test_garbled_values_fail(tmp_path, capsys):
     sheet = run(tmp_path, values=["row,where,value,unit,netlist", "s21_27g,typical,sixteen,dB,schematic"])
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "line 2" in capsys.readouterr().err
 
 
 def test_missing_fit_fails(tmp_path, capsys):
     sheet = run(tmp_path, skip_fit="slow_cold")
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "slow_cold" in capsys.readouterr().err
 
 
 def test_missing_marker_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     sheet.write_text(SHEET.replace(".. model end\n", ""))
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "model end" in capsys.readouterr().err
 
 
@@ -183,21 +255,21 @@ def test_sample_at_no_corner_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     values = tmp_path / "spec" / "values.csv"
     values.write_text(values.read_text().replace("op1db_mismatch,slow_hot sample 2", "op1db_mismatch,lukewarm sample 2"))
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "lukewarm" in capsys.readouterr().err
 
 
 def test_missing_current_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     (tmp_path / "spec" / "sparam" / "fast_hot" / "run.log").write_text("ic1_ma = 3\n")
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "ic2_ma" in capsys.readouterr().err
 
 
 def test_missing_driven_current_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     (tmp_path / "spec" / "compress" / "slow_hot" / "post.log").write_text("ilc1_1db_ma = 4\nilc3_1db_ma = 41\n")
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "ilc2_1db_ma" in capsys.readouterr().err
 
 
@@ -221,7 +293,7 @@ def rating_lines(text):
 
 def test_rating_is_least_of_corners(tmp_path):
     sheet = run(tmp_path)
-    assert characteristics.main([str(tmp_path), str(sheet), "--run", "test run"]) == 0
+    assert write_sheet(tmp_path, sheet, "--run", "test run") == 0
     block, rows = rating_lines(sheet.read_text())
 
     assert f"The crossing is {PIN_1DB + 1.5:.2f} dBm of available power, set by collector C2 at fast_cold." in block
@@ -239,7 +311,7 @@ def test_rating_is_least_of_corners(tmp_path):
 def test_rating_corner_in_both_orders(tmp_path, hot, cold, setter):
     limits = dict(LIMITS, fast_hot=hot, fast_cold=cold)
     sheet = run(tmp_path, limits=limits)
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
     stage = limits[setter][0]
     assert f"The crossing is {PIN_1DB + 2.25:.2f} dBm of available power, set by collector C{stage} at {setter}." in block
@@ -249,14 +321,14 @@ def test_rating_corner_in_both_orders(tmp_path, hot, cold, setter):
 @pytest.mark.parametrize("scales", [{"fast_hot": 1.2, "fast_cold": 1.1}, {"fast_hot": 1.1, "fast_cold": 1.2}])
 def test_largest_current_in_both_orders(tmp_path, scales):
     sheet = run(tmp_path, chokes=scales)
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    assert write_sheet(tmp_path, sheet) == 0
     _, rows = rating_lines(sheet.read_text())
     assert float(rows["largest"][-1]) == pytest.approx(1.2 * choke_at(1.5, 27.0, 12.0), abs=0.006)
 
 
 def test_no_collector_at_limit_gives_lower_bound(tmp_path):
     sheet = run(tmp_path, limits=dict.fromkeys(CORNERS))
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
     assert f"the crossing lies above {PIN_1DB + 10:.2f} dBm" in block
     assert "is met" in block
@@ -266,7 +338,7 @@ def test_garbled_limit_flag_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     log = tmp_path / "spec" / "compress" / "fast_hot" / "post.log"
     log.write_text(log.read_text().replace("vce_limit_found = 1", "vce_limit_found = 2"))
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "neither 0 nor 1" in capsys.readouterr().err
 
 
@@ -274,14 +346,14 @@ def test_limit_without_input_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     log = tmp_path / "spec" / "compress" / "typical" / "post.log"
     log.write_text("\n".join(line for line in log.read_text().splitlines() if "pin_vce_limit" not in line))
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "prints no pin_vce_limit_dbm" in capsys.readouterr().err
 
 
 def test_missing_staircase_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     (tmp_path / "spec" / "compress" / "slow_cold" / "compress.dat").unlink()
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "compress.dat is missing" in capsys.readouterr().err
     assert ".. input rating begin\n.. input rating end" in sheet.read_text()
 
@@ -289,14 +361,14 @@ def test_missing_staircase_fails(tmp_path, capsys):
 def test_only_block_is_rewritten(tmp_path):
     sheet = run(tmp_path)
     (tmp_path / "spec" / "model" / "typical" / "fit.json").unlink()
-    assert characteristics.main([str(tmp_path), str(sheet), "--only", "input rating"]) == 0
+    assert write_sheet(tmp_path, sheet, "--only", "input rating") == 0
     text = sheet.read_text()
     assert "stale line" in text and "The crossing is" in text
 
 
 def test_unknown_block_fails(tmp_path, capsys):
     sheet = run(tmp_path)
-    assert characteristics.main([str(tmp_path), str(sheet), "--only", "input ratings"]) == 1
+    assert write_sheet(tmp_path, sheet, "--only", "input ratings") == 1
     assert "no block input ratings" in capsys.readouterr().err
 
 
@@ -312,7 +384,7 @@ def test_stated_rating_rounds_down(crossing, expected):
 
 def test_stated_rating_and_enable_peak_are_written(tmp_path):
     sheet = run(tmp_path)
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
     assert f"states the rating as {stated(LIMITS):.1f} dBm" in block
     assert "within 1.5900 V across the enable, at most on C2 at fast_cold" in block
@@ -321,7 +393,7 @@ def test_stated_rating_and_enable_peak_are_written(tmp_path):
 @pytest.mark.parametrize("peaks, corner", [((1.59, 1.55), "fast_hot"), ((1.55, 1.59), "fast_cold")])
 def test_enable_peak_in_both_orders(tmp_path, peaks, corner):
     sheet = run(tmp_path, enable=enable_runs(LIMITS, peaks))
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 0
+    assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
     assert f"within 1.5900 V across the enable, at most on C2 at {corner}" in block
 
@@ -330,14 +402,14 @@ def test_enable_bench_off_the_rating_fails(tmp_path, capsys):
     runs = enable_runs(LIMITS)
     runs["fast_cold"] = (stated(LIMITS) + 0.1, 1.59, 2)
     sheet = run(tmp_path, enable=runs)
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "enable bench at fast_cold was driven at" in capsys.readouterr().err
 
 
 def test_missing_enable_run_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     (tmp_path / "spec" / "enable" / "fast_hot" / "post.log").unlink()
-    assert characteristics.main([str(tmp_path), str(sheet)]) == 1
+    assert write_sheet(tmp_path, sheet) == 1
     assert "enable" in capsys.readouterr().err
 
 
@@ -352,7 +424,7 @@ def block_lines(text, name):
 @pytest.mark.parametrize("over, pin", [((0.046, 0.047, 0.022), 3), ((0.021, 0.047, 0.03), 1)])
 def test_overvoltage_names_the_least_pin(tmp_path, over, pin):
     sheet = run(tmp_path, overvoltage=over)
-    assert characteristics.main([str(tmp_path), str(sheet), "--only", "overvoltage"]) == 0
+    assert write_sheet(tmp_path, sheet, "--only", "overvoltage") == 0
     text = " ".join(block_lines(sheet.read_text(), "overvoltage").split())
     assert f"The least is {min(over):.3f} V, on IREF{pin}, so the rating is VCC + 0.02 V" in text
     assert "IREF2 302 0.047" in text
@@ -360,14 +432,14 @@ def test_overvoltage_names_the_least_pin(tmp_path, over, pin):
 
 def test_overvoltage_below_the_rating_fails(tmp_path, capsys):
     sheet = run(tmp_path, overvoltage=(0.046, 0.015, 0.022))
-    assert characteristics.main([str(tmp_path), str(sheet), "--only", "overvoltage"]) == 1
+    assert write_sheet(tmp_path, sheet, "--only", "overvoltage") == 1
     assert "IREF2 takes 1 uA at 0.015 V above VCC" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("hot, cold", [((1.17, 1.19), (1.13, 1.10)), ((1.13, 1.10), (1.17, 1.19))])
 def test_interface_gives_each_source_its_worst(tmp_path, hot, cold):
     sheet = run(tmp_path, mirror=dict(MIRROR, fast_hot=hot, fast_cold=cold))
-    assert characteristics.main([str(tmp_path), str(sheet), "--only", "reference interface"]) == 0
+    assert write_sheet(tmp_path, sheet, "--only", "reference interface") == 0
     text = " ".join(block_lines(sheet.read_text(), "reference interface").split())
     assert "at most 1.170 (fixture) and 1.190 (small)" in text
     assert "wake-up 15.7 ns running and 22.0 ns gated, at slow_cold" in text
@@ -379,7 +451,7 @@ def test_interface_gives_the_least_headroom(tmp_path):
     lines = (tmp_path / "spec" / "values.csv").read_text().splitlines()
     lines = [line.replace("iref_headroom,slow_cold,12", "iref_headroom,slow_cold,0.159") for line in lines]
     (tmp_path / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
-    assert characteristics.main([str(tmp_path), str(sheet), "--only", "reference interface"]) == 0
+    assert write_sheet(tmp_path, sheet, "--only", "reference interface") == 0
     text = " ".join(block_lines(sheet.read_text(), "reference interface").split())
     assert "the pin sits 0.159 V below VCC at least, at slow_cold" in text
 
@@ -387,5 +459,177 @@ def test_interface_gives_the_least_headroom(tmp_path):
 def test_missing_gated_wake_up_fails(tmp_path, capsys):
     sheet = run(tmp_path)
     (tmp_path / "spec" / "wakeup_gated" / "slow_cold" / "post.log").unlink()
-    assert characteristics.main([str(tmp_path), str(sheet), "--only", "reference interface"]) == 1
+    assert write_sheet(tmp_path, sheet, "--only", "reference interface") == 1
     assert "wakeup_gated" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Reverse isolation and group delay
+# ----------------------------------------------------------------------------
+
+def block_rows(text, name):
+    """A block's table rows by their first cell, and its text on one line."""
+    block = block_lines(text, name)
+    rows = {line.split()[0]: line.split() for line in block.splitlines() if line.split()}
+    return rows, " ".join(block.split())
+
+
+def test_isolation_and_delay_known_answers(tmp_path):
+    sheet = run(tmp_path)
+    assert write_sheet(tmp_path, sheet, "--only", "small signal", "--run", "test run") == 0
+    text = sheet.read_text()
+    assert ".. Written by clevra/characteristics.py from the test run;" in text
+    rows, _ = block_rows(text, "small signal")
+    peak, delay = NETWORKS["slow_cold"]
+    assert [float(cell) for cell in rows["slow_cold"][1:]] == pytest.approx(
+        [peak + S12_AT_27, peak, 26.0, delay, delay - DELAY_EDGE, delay + DELAY_EDGE], abs=0.006)
+
+
+def test_falling_delay_gives_its_least_at_the_upper_edge(tmp_path):
+    sheet = run(tmp_path, networks=dict(NETWORKS, typical=(-60.0, 70.0, -DELAY_EDGE)))
+    assert write_sheet(tmp_path, sheet, "--only", "small signal") == 0
+    rows, _ = block_rows(sheet.read_text(), "small signal")
+    assert [float(cell) for cell in rows["typical"][4:]] == pytest.approx([70.0, 65.0, 75.0], abs=0.006)
+
+
+@pytest.mark.parametrize("first, last", [((-50.0, 60.0, 2.0), (-55.0, 90.0, 8.0)),
+                                         ((-55.0, 90.0, 8.0), (-50.0, 60.0, 2.0))])
+def test_isolation_and_delay_worst_in_both_orders(tmp_path, first, last):
+    sheet = run(tmp_path, networks=dict(NETWORKS, typical=first, fast_cold=last))
+    assert write_sheet(tmp_path, sheet, "--only", "small signal") == 0
+    _, text = block_rows(sheet.read_text(), "small signal")
+    isolation = "typical" if first[0] > last[0] else "fast_cold"
+    shortest = "typical" if first[1] < last[1] else "fast_cold"
+    longest = "fast_cold" if shortest == "typical" else "typical"
+    assert f"S12 is highest at {isolation}, -50.00 dB at 26.0 GHz." in text
+    assert f"between 58.0 ps ({shortest}) and 98.0 ps ({longest})" in text
+    assert "over the sweep's 0.1 GHz step" in text
+
+
+def test_delay_on_too_coarse_a_step_fails(tmp_path, capsys):
+    sheet = run(tmp_path, networks=dict(NETWORKS, fast_hot=(-60.0, 1000.0)))
+    assert write_sheet(tmp_path, sheet, "--only", "small signal") == 1
+    assert "fast_hot/sparam.dat turns S21 by 0.63 rad" in capsys.readouterr().err
+    assert ".. small signal begin\n.. small signal end" in sheet.read_text()
+
+
+def test_missing_sparam_data_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "sparam" / "slow_hot" / "sparam.dat").unlink()
+    assert write_sheet(tmp_path, sheet, "--only", "small signal") == 1
+    assert "sparam at slow_hot" in capsys.readouterr().err
+    assert ".. small signal begin\n.. small signal end" in sheet.read_text()
+
+
+def test_garbled_sparam_data_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    path = tmp_path / "spec" / "sparam" / "typical" / "sparam.dat"
+    lines = path.read_text().splitlines()
+    lines[270] = lines[270].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert write_sheet(tmp_path, sheet, "--only", "small signal") == 1
+    assert "line 271" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Wake-up and turn-off
+# ----------------------------------------------------------------------------
+
+def test_wakeup_block_gives_both_times(tmp_path):
+    sheet = run(tmp_path)
+    assert write_sheet(tmp_path, sheet, "--only", "wakeup", "--run", "test run") == 0
+    rows, text = block_rows(sheet.read_text(), "wakeup")
+    assert rows["slow_hot"][1:] == ["14.30", "3.60"]
+    assert rows["fast_hot"][1:] == ["10.20", "1.20"]
+    assert ("The wake-up is longest at slow_cold, 15.70 ns, and the turn-off at slow_hot, 3.60 ns, in the wakeup "
+            "bench of the test run.") in text
+
+
+@pytest.mark.parametrize("typical, fast_cold, wake, off", [((20.0, 1.0), (11.0, 5.0), "typical", "fast_cold"),
+                                                         ((11.0, 5.0), (20.0, 1.0), "fast_cold", "typical")])
+def test_wakeup_block_worst_in_both_orders(tmp_path, typical, fast_cold, wake, off):
+    sheet = run(tmp_path, wake=dict(WAKEUP, typical=typical, fast_cold=fast_cold))
+    assert write_sheet(tmp_path, sheet, "--only", "wakeup") == 0
+    _, text = block_rows(sheet.read_text(), "wakeup")
+    assert f"longest at {wake}, 20.00 ns, and the turn-off at {off}, 5.00 ns" in text
+
+
+def test_missing_turn_off_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "wakeup" / "fast_hot" / "post.log").write_text("t_wake_ns = 10.2\ngain_settled_db = 17.9\n")
+    assert write_sheet(tmp_path, sheet, "--only", "wakeup") == 1
+    assert "wakeup/fast_hot/post.log prints no t_off_ns" in capsys.readouterr().err
+    assert ".. wakeup begin\n.. wakeup end" in sheet.read_text()
+
+
+def test_garbled_turn_off_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "wakeup" / "slow_cold" / "post.log").write_text("t_wake_ns = 15.7\nt_off_ns = 3.0.1\n")
+    assert write_sheet(tmp_path, sheet, "--only", "wakeup") == 1
+    assert "prints t_off_ns as '3.0.1', not a number" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Gain against supply
+# ----------------------------------------------------------------------------
+
+def test_supply_block_is_written_and_names_its_run(tmp_path):
+    sheet = run(tmp_path)
+    assert write_sheet(tmp_path, sheet, "--only", "supply", "--run", "test run") == 0
+    text = sheet.read_text()
+    assert f".. Written by clevra/characteristics.py from the {SUPPLY_RUN}; make datasheet rewrites it." in text
+    rows, block = block_rows(text, "supply")
+    assert rows["1.08"][1:] == ["1.070", "17.50", "-12.00", "-9.00", "38.1"]
+    assert rows["1.32"][1:] == ["1.310", "18.50", "-12.00", "-9.00", "40.5"]
+    assert f"S21 at 27 GHz moves by +1.00 dB from 1.08 to 1.32 V. The figures come from the {SUPPLY_RUN}." in block
+
+
+def test_supply_table_in_every_writer(tmp_path):
+    sheet = run(tmp_path)
+    assert write_sheet(tmp_path, sheet) == 0
+    assert "17.50" in block_lines(sheet.read_text(), "supply")
+
+
+@pytest.mark.parametrize("options", [[], ["--supply-sweep", "nowhere"]])
+def test_missing_supply_sweep_fails_and_names_the_target(tmp_path, capsys, options):
+    sheet = run(tmp_path)
+    assert characteristics.main([str(tmp_path), str(sheet), *options]) == 1
+    assert "make supply-sweep" in capsys.readouterr().err
+    assert ".. supply begin\n.. supply end" in sheet.read_text()
+    assert ".. characteristics begin\nstale line" in sheet.read_text()
+
+
+def test_unnamed_supply_sweep_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "supply_sweep" / "run.txt").unlink()
+    assert write_sheet(tmp_path, sheet, "--only", "supply") == 1
+    assert "run.txt is missing, so the supply sweep is unfinished or not named" in capsys.readouterr().err
+
+
+def test_missing_supply_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    for path in (tmp_path / "supply_sweep" / "spec" / "sparam" / "typical_vdd_1.26").iterdir():
+        path.unlink()
+    (tmp_path / "supply_sweep" / "spec" / "sparam" / "typical_vdd_1.26").rmdir()
+    assert write_sheet(tmp_path, sheet, "--only", "supply") == 1
+    assert "typical_vdd_1.26 is missing; make supply-sweep runs every supply" in capsys.readouterr().err
+
+
+def test_supply_that_did_not_move_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    folder = tmp_path / "supply_sweep"
+    for path in (folder / "spec").iterdir():
+        for child in sorted(path.rglob("*"), reverse=True):
+            child.unlink() if child.is_file() else child.rmdir()
+    supply_sweep(folder, driven=1.2)
+    assert write_sheet(tmp_path, sheet, "--only", "supply") == 1
+    assert "gives the supply as 1.2 V, not 1.08 V" in capsys.readouterr().err
+
+
+def test_garbled_supply_run_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    path = tmp_path / "supply_sweep" / "spec" / "sparam" / "typical_vdd_1.14" / "sparam.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100]) + "\n")
+    assert write_sheet(tmp_path, sheet, "--only", "supply") == 1
+    assert "typical_vdd_1.14/sparam.dat spans" in capsys.readouterr().err

@@ -77,6 +77,7 @@ def first_order(time):
 
 
 def write_wakeup(folder):
+    (folder / "run.sp").write_text("wrdata reference.dat src out\nwrdata wakeup.dat pdin pd src out\n")
     time = jittered_time(ENABLED, seed=2)
     source = tone(time, 0.02)
     write_table(folder / "reference.dat", {"time": time, "src": source, "out": GAIN * source / 2})

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_wakeup.py  --  wake-up time on known settling envelopes
+# test_wakeup.py  --  wake-up and turn-off times on known envelopes
 # ============================================================================
 
 import numpy as np
@@ -34,8 +34,15 @@ def settled(time):
     return np.ones(len(time))
 
 
+# The lines of run.sp that tell the two wake-up benches apart
+GATED_DECK    = "wrdata reference.dat src out\nwrdata wakeup.dat pdin pd src out\n"
+TURN_OFF_DECK = GATED_DECK + "wrdata turnoff.dat pdin pd src out\n"
+
+
 def record(folder, envelope, stop=STOP, pdin=None, pd=lagging, source=gated, reference=settled,
-           reference_end=REFERENCE_END):
+           reference_end=REFERENCE_END, deck=GATED_DECK):
+    (folder / "run.sp").write_text(deck)
+
     # Enabled run
     time = jittered_time(reference_end, seed=2)
     drive = tone(time, SOURCE)
@@ -64,6 +71,38 @@ def slow_tail(time):
 
 
 FIRST_ORDER = DELAY + TAU * np.log(1 / (1 - BAND))
+
+
+# ----------------------------------------------------------------------------
+# Turn-off run
+# ----------------------------------------------------------------------------
+
+COMMAND  = 3e-9              # s, pdin rises
+OFF_STOP = 10e-9             # s, end of the turn-off run
+OFF_LAG  = 0.3e-9            # s before the envelope falls
+OFF_TAU  = 0.6e-9            # s, amplitude time constant
+OFF      = OFF_LAG + OFF_TAU * np.log(10)   # s to an amplitude ratio of 0.1, 20 dB
+
+
+def released_until(time, rise, edge=100e-12):
+    """A command low from the start of the record that rises once, its 50 % point at rise."""
+    return pulse(time, rise, time[-1] + 10 * edge, edge)
+
+
+def decaying(time):
+    """Settled until OFF_LAG after the command, then an exponential fall of the amplitude."""
+    return np.exp(-np.clip(time - COMMAND - OFF_LAG, 0, None) / OFF_TAU)
+
+
+def turn_off_record(folder, envelope=decaying, stop=OFF_STOP, pdin=None, pd=None, source=None, deck=TURN_OFF_DECK):
+    record(folder, first_order, deck=deck)
+    time = jittered_time(stop, seed=3)
+    drive = tone(time, SOURCE) * (1.0 if source is None else source(time))
+    pdin = released_until(time, COMMAND) if pdin is None else pdin(time)
+    pd = released_until(time, COMMAND + 0.3e-9) if pd is None else pd(time)
+    columns = {"time": time, "pdin": pdin, "pd": pd, "src": drive, "out": GAIN * envelope(time) * drive / 2}
+    write_table(folder / "turnoff.dat", columns)
+    return folder
 
 
 # ----------------------------------------------------------------------------
@@ -119,6 +158,149 @@ def test_wake_up_is_timed_from_pdin_not_pd(tmp_path, lag):
 def test_tone_on_in_time_is_accepted(tmp_path, off, on):
     figures = wakeup.measure(record(tmp_path, first_order, source=lambda time: gated(time, off, on)))
     assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
+
+
+# ----------------------------------------------------------------------------
+# Turn-off, known answers
+# ----------------------------------------------------------------------------
+
+def test_exponential_turn_off(tmp_path):
+    figures = wakeup.measure(turn_off_record(tmp_path))
+    assert list(figures) == ["t_wake_ns", "t_off_ns", "gain_settled_db"]
+    assert figures["t_off_ns"] * 1e-9 == pytest.approx(OFF, abs=PERIOD)
+    assert figures["t_wake_ns"] * 1e-9 == pytest.approx(FIRST_ORDER, abs=PERIOD)
+
+
+def test_turn_off_is_20_db_of_amplitude(tmp_path):
+    def slower(time):
+        return decaying(time) ** 0.5
+
+    figures = wakeup.measure(turn_off_record(tmp_path, slower))
+    assert figures["t_off_ns"] * 1e-9 == pytest.approx(OFF_LAG + 2 * OFF_TAU * np.log(10), abs=PERIOD)
+
+
+@pytest.mark.parametrize("lag", [0.0, 1e-9, 3e-9])
+def test_turn_off_is_timed_from_pdin_not_pd(tmp_path, lag):
+    def pd(time):
+        return released_until(time, COMMAND + lag, edge=max(lag, 100e-12))
+
+    figures = wakeup.measure(turn_off_record(tmp_path, pd=pd))
+    assert figures["t_off_ns"] * 1e-9 == pytest.approx(OFF, abs=PERIOD)
+
+
+def test_turn_off_is_timed_from_the_50_percent_point(tmp_path):
+    figures = wakeup.measure(turn_off_record(tmp_path, pdin=lambda time: released_until(time, COMMAND, edge=1e-9)))
+    assert figures["t_off_ns"] * 1e-9 == pytest.approx(OFF, abs=PERIOD)
+
+
+def test_turn_off_is_the_last_fall(tmp_path):
+    def bouncing(time):
+        """Down past 20 dB, back to -14 dB for 1 ns from COMMAND + 2.5 ns, then down for good."""
+        bump = np.abs(time - COMMAND - 3e-9) < 0.5e-9
+        return np.where(bump, 0.2, decaying(time))
+
+    figures = wakeup.measure(turn_off_record(tmp_path, bouncing))
+    assert figures["t_off_ns"] * 1e-9 == pytest.approx(3.5e-9, abs=PERIOD)
+
+
+def test_gated_bench_has_no_turn_off(tmp_path):
+    figures = wakeup.measure(turn_off_record(tmp_path, deck=GATED_DECK))
+    assert list(figures) == ["t_wake_ns", "gain_settled_db"]
+
+
+# ----------------------------------------------------------------------------
+# Turn-off, inputs that must fail
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pdin, message", [
+    (lambda time: np.zeros(len(time)), "pdin never switches"),
+    (lambda time: asserted_until(time, COMMAND),
+     "pdin is asserted at the start of the record, so the run does not begin enabled"),
+    (lambda time: released_until(time, COMMAND) - released_until(time, 6e-9),
+     r"pdin falls at 6\.000 ns, so PD is released again during the run"),
+    (lambda time: pulse(time, 1e-9, 2e-9) + released_until(time, COMMAND), r"pdin rises 2 times, at 1\.000, 3\.000 ns"),
+])
+def test_pd_without_one_assertion_fails(tmp_path, pdin, message):
+    with pytest.raises(MeasurementError, match=message):
+        wakeup.measure(turn_off_record(tmp_path, pdin=pdin))
+
+
+def test_output_that_never_falls_20_db_fails(tmp_path):
+    def shallow(time):
+        return 0.2 + 0.8 * decaying(time)
+
+    with pytest.raises(MeasurementError, match=r"never falls 20 dB below settled after PD is asserted, and is "
+                                               r"13\.98 dB below settled when the record ends"):
+        wakeup.measure(turn_off_record(tmp_path, shallow))
+
+
+def test_output_that_rises_again_fails(tmp_path):
+    def recovering(time):
+        return np.where(time < 8e-9, decaying(time), 0.5)
+
+    with pytest.raises(MeasurementError, match=r"rises above 20 dB below settled again at 8\.0\d+ ns and is "
+                                               r"above it when the record ends"):
+        wakeup.measure(turn_off_record(tmp_path, recovering))
+
+
+def test_turn_off_run_that_starts_off_fails(tmp_path):
+    def halved(time):
+        return 0.5 * decaying(time)
+
+    with pytest.raises(MeasurementError, match=r"gain before PD is asserted is 6\.02 dB below settled, so the "
+                                               r"turn-off run does not start enabled and settled"):
+        wakeup.measure(turn_off_record(tmp_path, halved))
+
+
+def test_command_too_early_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="the turn-off run holds 10 whole cycles between its first 2 ns "
+                                               "and the command, short of 0.5 ns"):
+        wakeup.measure(turn_off_record(tmp_path, pdin=lambda time: released_until(time, 2.4e-9)))
+
+
+def test_short_turn_off_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match=r"the turn-off record ends 5\.500 ns after PD is asserted, "
+                                               r"short of 6 ns"):
+        wakeup.measure(turn_off_record(tmp_path, stop=COMMAND + 5.5e-9))
+
+
+def test_turn_off_too_near_the_end_fails(tmp_path):
+    def late(time):
+        return np.exp(-np.clip(time - COMMAND - 5.5e-9, 0, None) / 0.1e-9)
+
+    with pytest.raises(MeasurementError, match=r"the turn-off record ends 1\.\d{3} ns after the output falls "
+                                               r"20 dB below settled, short of 2 ns"):
+        wakeup.measure(turn_off_record(tmp_path, late))
+
+
+def test_tone_not_on_at_the_command_fails(tmp_path):
+    def gap(time):
+        return np.where(np.abs(time - 2.5e-9) < 0.2e-9, 0.0, 1.0)
+
+    with pytest.raises(MeasurementError, match="the tone is not on at the command"):
+        wakeup.measure(turn_off_record(tmp_path, source=gap))
+
+
+def test_missing_turn_off_record_fails(tmp_path):
+    (turn_off_record(tmp_path) / "turnoff.dat").unlink()
+    with pytest.raises(MeasurementError, match="turnoff.dat is missing"):
+        wakeup.measure(tmp_path)
+
+
+def test_missing_deck_fails(tmp_path):
+    (turn_off_record(tmp_path) / "run.sp").unlink()
+    with pytest.raises(MeasurementError, match="run.sp is missing, so it is unknown whether the deck made a "
+                                               "turn-off run"):
+        wakeup.measure(tmp_path)
+
+
+def test_garbled_turn_off_record_fails(tmp_path):
+    path = turn_off_record(tmp_path) / "turnoff.dat"
+    lines = path.read_text().splitlines()
+    lines[700] = lines[700][:20] + "?" + lines[700][21:]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="turnoff.dat line 701 holds a word that is not a number"):
+        wakeup.measure(tmp_path)
 
 
 # ----------------------------------------------------------------------------
