@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone ruggedness ruggedness-tables test check pending clean
+.PHONY: all venv benches tables layout layout-picture model model-records datasheet touchstone ruggedness ruggedness-tables large-signal test check pending clean
 
 all: venv benches
 
@@ -99,6 +99,21 @@ ruggedness: venv layout
 # The same tables from the records of a finished make ruggedness, with no run
 ruggedness-tables: venv
 	$(PY) -m clevra.ruggedness build/ruggedness --from-records --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)"
+
+# Large-signal characterisation, not in CI
+# Each corner's compress run of the finished sign-off run gives its kit
+# header, the extracted core and its 1-dB input. On these clevra.large_signal
+# runs one drive staircase a corner, LARGE_JOBS at a time, from 20 dB below the
+# 1-dB input to 6 dB past it, records each corner's steps in build/large_signal/,
+# and rewrites the datasheet's large-signal block and its two plots, with the
+# model's AM-AM records of make model-records beside the gain.
+LARGE_JOBS ?= 5
+LARGE_RUN   = make large-signal run of commit $(shell git describe --always --dirty) on the extracted core
+
+large-signal: venv
+	@rm -rf build/large_signal
+	$(PY) -m clevra.large_signal build/signoff/clevra build/large_signal --records build/records \
+	  --datasheet doc/datasheet.rst --plots doc --run "$(LARGE_RUN)" --jobs $(LARGE_JOBS)
 
 # Tests and sign-off
 test: venv model

@@ -379,6 +379,113 @@ Touchstone files of the S-parameters at each corner, from 0.1 to 60 GHz,
 are written by `make touchstone` into build/touchstone/clevra_CORNER.s2p
 from the same run (scikit-rf, 50 ohm, real and imaginary parts).
 
+6.1 Large signal
+~~~~~~~~~~~~~~~~
+
+Past the compression curve the macro is characterised by a run of its own,
+`make large-signal` (clevra/large_signal.py), named in the tables below. At
+each corner it drives one staircase at 27 GHz from the 50 ohm source into
+the 50 ohm load, on the kit header and the extracted core of that corner's
+compress run in the sign-off run (benches/large_signal.sp). The staircase
+runs from 20 dB below the corner's 1-dB input of section 5 to 6 dB past it,
+in 2 dB steps up to 8 dB below that input and in 0.5 dB steps above, so
+that one step lies exactly on it. Each step is 0.75 ns long, as those of
+the compress bench are, and every figure is read over the whole cycles of
+the second half of its step.
+
+The output power is the fundamental into the 50 ohm load, and the gain is
+the transducer gain from the available input power. The DC power is the VCC
+pin's voltage times the current into VCC and the three IREF pins, and the
+power-added efficiency (PAE) is the output power less the input power, over
+that DC power. The collector efficiency is the output power over the output
+choke's DC current times the VCC pin's voltage, so it includes the drop
+resistor at VO. AM-PM is the phase of the fundamental at RFOUT against that
+of the source, referred to the lowest step. The harmonics are those at
+RFOUT into 50 ohm, given against the fundamental. The output stops rising at
+the first step that gives at most 0.01 dB more output than the step below,
+and the largest output of the staircase is then its saturated power, Psat.
+Where the output still rises at the top of the staircase, the table gives
+the largest output reached, at the last step, which is not Psat.
+
+Drive above the input rating of section 3.1 puts a collector above its
+1.6 V limit at the corner that sets the rating, so the steps above the
+rating are shown only to characterise the macro and are not a condition of
+use.
+
+.. large signal begin
+.. Written by clevra/large_signal.py from the make large-signal run of commit c65f5cf-dirty on the extracted core; make large-signal rewrites it.
+
+The table below gives the large-signal figures of each corner: small-signal
+gain at the lowest step, output and efficiency at the 1-dB input, and the
+largest output and PAE of the staircase.
+
+=========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
+Corner     Gain (dB)  1-dB input (dBm)  OP1dB (dBm)  Largest output (dBm)  At input (dBm)  Kind             Largest PAE (%)  At output (dBm)  PAE at 1 dB (%)  Collector efficiency at 1 dB (%)
+=========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
+typical    18.39      -9.85             7.51         10.61                 -3.85           largest reached  13.9             10.61            8.6              14.7
+slow_hot   15.03      -8.94             5.07         8.45                  -2.94           largest reached  10.7             8.45             6.0              10.8
+slow_cold  18.16      -10.85            6.26         9.34                  -4.85           largest reached  13.2             9.34             8.1              13.9
+fast_hot   17.77      -8.00             8.75         11.71                 -2.00           largest reached  14.2             11.71            9.3              15.8
+fast_cold  21.11      -11.19            8.87         12.13                 -5.19           largest reached  15.9             12.13            9.9              16.5
+=========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
+
+At the 1-dB input of section 5 the gain of the staircase lies 1.02 to 1.05
+dB below its lowest step, and its output lies within 0.004 dB of OP1dB in
+section 5 (at fast_cold). At every corner the output still rises by more
+than 0.01 dB a step at the top of the staircase, 6 dB past the 1-dB input,
+so the figure given is the largest output reached, not Psat. At every corner
+the PAE is largest at the top step, so its peak lies past the staircase.
+
+The next table gives the phase of the output at the 1-dB input and at the
+input rating of -9.5 dBm against the lowest step, the harmonics at RFOUT at
+the 1-dB input, and the input at which the first collector reaches 1.6 V
+against its emitter. At the input rating the phase moves most at fast_cold,
+by +5.54 degrees. The first collector to reach 1.6 V is C3 at fast_cold, at
+-9.32 dBm, 0.18 dB above the input rating.
+
+=========  ===================  =======================  ================  ================  ==============  ==============
+Corner     AM-PM at 1 dB (deg)  AM-PM at -9.5 dBm (deg)  H2 at 1 dB (dBc)  H3 at 1 dB (dBc)  First at 1.6 V  Crossing (dBm)
+=========  ===================  =======================  ================  ================  ==============  ==============
+typical    +2.32                +2.48                    -29.7             -37.4             none            above -3.85
+slow_hot   +0.35                +0.34                    -33.6             -40.7             none            above -2.94
+slow_cold  +1.63                +2.16                    -31.9             -38.2             none            above -4.85
+fast_hot   +2.85                +2.16                    -27.2             -36.0             C2              -6.30
+fast_cold  +4.07                +5.54                    -26.9             -35.5             C3              -9.32
+=========  ===================  =======================  ================  ================  ==============  ==============
+
+The steps at typical are given below every 2 dB, with each collector's peak
+against its emitter.
+
+====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
+Past 1-dB input (dB)  Input (dBm)  Output (dBm)  Gain (dB)  AM-PM (deg)  Pdc (mW)  PAE (%)  Collector efficiency (%)  C1 (V)  C2 (V)  C3 (V)  H2 (dBc)  H3 (dBc)
+====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
+-20                   -29.85       -11.45        18.39      +0.00        54.1      0.1      0.2                       1.039   1.054   1.020   -52.3     -80.0
+-18                   -27.85       -9.46         18.39      +0.01        54.2      0.2      0.4                       1.044   1.064   1.032   -50.3     -76.1
+-16                   -25.85       -7.47         18.38      +0.03        54.3      0.3      0.6                       1.050   1.076   1.046   -48.2     -72.0
+-14                   -23.85       -5.49         18.36      +0.07        54.4      0.5      0.9                       1.058   1.091   1.064   -46.2     -67.9
+-12                   -21.85       -3.51         18.34      +0.12        54.6      0.8      1.4                       1.067   1.110   1.085   -44.1     -63.8
+-10                   -19.85       -1.55         18.30      +0.21        55.0      1.3      2.2                       1.079   1.133   1.112   -42.0     -59.6
+-8                    -17.85       0.39          18.23      +0.34        55.6      1.9      3.4                       1.093   1.162   1.144   -39.8     -55.3
+-6                    -15.85       2.29          18.14      +0.56        56.4      3.0      5.2                       1.110   1.197   1.182   -37.5     -50.9
+-4                    -13.85       4.13          17.98      +0.91        57.8      4.4      7.7                       1.131   1.239   1.226   -35.0     -46.3
+-2                    -11.85       5.88          17.73      +1.45        60.2      6.3      10.9                      1.154   1.289   1.274   -32.4     -41.7
++0                    -9.85        7.51          17.36      +2.32        64.0      8.6      14.7                      1.182   1.348   1.327   -29.7     -37.4
++2                    -7.85        8.99          16.84      +3.31        69.6      11.2     18.7                      1.212   1.414   1.384   -27.4     -33.9
++4                    -5.85        10.10         15.95      +3.82        75.8      13.2     22.0                      1.246   1.483   1.433   -26.4     -29.4
++6                    -3.85        10.61         14.45      +3.24        79.9      13.9     23.8                      1.285   1.531   1.471   -23.8     -28.7
+====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
+
+.. large signal end
+
+The plots below give the gain and the PAE against the output power at every
+corner, with the model's AM-AM records of section 7 as dashed lines up to
+the 1-dB input, and the AM-PM against the available input power. Their
+captions name the run.
+
+.. image:: clevra_large_signal.png
+
+.. image:: clevra_am_pm.png
+
 7. Behavioural model
 --------------------
 

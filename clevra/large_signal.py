@@ -1,0 +1,610 @@
+# ============================================================================
+# large_signal.py  --  saturation, efficiency, AM-PM and harmonics
+# ============================================================================
+
+import argparse
+import math
+import resource
+import sys
+import textwrap
+import time as clock
+import warnings
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from clevra import compress
+from clevra.characteristics import grid, input_rating, replace_block, stated_rating
+from clevra.model import macro_text, require_end, simulate, spiceinit
+from clevra.plots import COLOURS, CORNERS, SOURCE, corner_legend, new_figure, save
+from clevra.ruggedness import FIXTURE, PEAKS, kit_header, set_parameter
+from clevra.waveform import FREQUENCY, MeasurementError, dbm, fundamental, load_power, watts, window_mean
+
+# ----------------------------------------------------------------------------
+# Staircase and limits
+# ----------------------------------------------------------------------------
+
+ROOT    = Path(__file__).resolve().parent.parent
+DECK    = ROOT / "benches" / "large_signal.sp"
+PROGRAM = "clevra.large_signal"
+
+# Drive steps in dB from the corner's 1-dB input, as the deck's levels
+OFFSETS      = tuple(float(offset) for offset in (*np.arange(-20, -7, 2), *np.arange(-7.5, 6.25, 0.5)))
+ONE_DB_STEP  = OFFSETS.index(0.0)
+RUN_END      = 27.55e-9     # s, as the deck's tran
+STEP_ERROR   = 0.02         # dB, input of a step from its planned value
+HARMONICS    = (2, 3)
+RISE_FLOOR   = 0.01         # dB, the least rise of output over the step below that counts as rising
+DESIGN_PEAK  = compress.VCE_LIMIT
+SIMULTANEOUS = 5            # ngspice runs at once
+TABLE_CORNER = "typical"
+TABLE_STEP   = 2.0          # dB between the rows of the per-step table
+
+FIELDS = ("step", "offset_db", "pin_dbm", "pout_dbm", "gain_db", "am_pm_deg", "pdc_mw", "pae_pct", "pcollector_mw",
+          "collector_eff_pct", *PEAKS.values(), "h2_dbm", "h3_dbm", "h2_dbc", "h3_dbc", "ilc1_ma", "ilc2_ma",
+          "ilc3_ma")
+WHOLE_NUMBERS = ("step",)
+
+MODEL_FIELDS = ("pin_dbm", "pout_dbm", "gain_db", "phase_deg")
+
+
+# ----------------------------------------------------------------------------
+# Step figures
+# ----------------------------------------------------------------------------
+
+def added_efficiency(pin_dbm, pout_dbm, supply):
+    """Power-added efficiency (%) from the available input, the output (dBm) and the DC supply (W)."""
+    if supply <= 0:
+        raise MeasurementError(f"the supply delivers {supply * 1e3:.3f} mW")
+    return 100 * (watts(pout_dbm) - watts(pin_dbm)) / supply
+
+
+def collector_efficiency(pout_dbm, collector):
+    """Output power over the output stage's DC feed (W), in %."""
+    if collector <= 0:
+        raise MeasurementError(f"the output choke carries {collector * 1e3:.3f} mW from VCC")
+    return 100 * watts(pout_dbm) / collector
+
+
+def measure_step(time, signals, start, cycles):
+    """One step's powers, phase, harmonics, supply and collector peaks, over its whole settled cycles."""
+    found = compress.measure_step(time, signals, start, cycles)
+    stop = start + cycles / FREQUENCY
+    phase = np.angle(fundamental(time, signals["out"], start, cycles)
+                     / fundamental(time, signals["src"], start, cycles))
+
+    step = {
+        "pin_dbm":       found["pin_dbm"],
+        "pout_dbm":      found["pout_dbm"],
+        "phase_rad":     float(phase),
+        "pdc_mw":        found["pdc"] * 1e3,
+        "pcollector_mw": window_mean(time, signals["vcc"] * signals["lc3"], start, stop) * 1e3,
+        PEAKS[1]:        found["vce1_peak"],
+        PEAKS[2]:        found["vce2_peak"],
+        PEAKS[3]:        found["vce_peak"],
+    }
+
+    # Each harmonic over the same window, in whole cycles of its own
+    for order in HARMONICS:
+        amplitude = abs(fundamental(time, signals["out"], start, order * cycles, order * FREQUENCY))
+        step[f"h{order}_dbm"] = dbm(load_power(amplitude))
+    for choke in compress.CHOKES:
+        step[f"i{choke}_ma"] = found[f"i{choke}_ma"]
+    return step
+
+
+def derive(steps, offsets=OFFSETS):
+    """Gain, AM-PM against the lowest step, efficiencies and harmonics against the fundamental."""
+    phase = np.degrees(np.unwrap([step["phase_rad"] for step in steps]))
+    records = []
+    for index, (step, offset) in enumerate(zip(steps, offsets)):
+        record = {"step": index, "offset_db": offset, **step}
+        record["gain_db"] = step["pout_dbm"] - step["pin_dbm"]
+        record["am_pm_deg"] = float(phase[index] - phase[0])
+        record["pae_pct"] = added_efficiency(step["pin_dbm"], step["pout_dbm"], step["pdc_mw"] * 1e-3)
+        record["collector_eff_pct"] = collector_efficiency(step["pout_dbm"], step["pcollector_mw"] * 1e-3)
+        for order in HARMONICS:
+            record[f"h{order}_dbc"] = step[f"h{order}_dbm"] - step["pout_dbm"]
+        records.append({name: record[name] for name in FIELDS})
+    return records
+
+
+def measure_staircase(table, pin_1db, offsets=OFFSETS, run_end=RUN_END):
+    """Step records of one run, each step checked against its planned input."""
+    time = table.require_scale("time")
+    require_end(time, run_end, "large-signal run")
+    signals = {name: table.vector(name) for name in compress.VECTORS}
+
+    found = compress.find_steps(time, signals["src"])
+    if len(found) != len(offsets):
+        raise MeasurementError(f"src holds {len(found)} constant-amplitude steps, not the deck's {len(offsets)}")
+    steps = []
+    for (start, cycles), offset in zip(found, offsets):
+        step = measure_step(time, signals, start, cycles)
+        planned = pin_1db + offset
+        if abs(step["pin_dbm"] - planned) > STEP_ERROR:
+            raise MeasurementError(f"the step at {start * 1e9:.3f} ns is driven at {step['pin_dbm']:.3f} dBm, "
+                                   f"not at {planned:.2f} dBm, {offset:+g} dB from the 1-dB input")
+        steps.append(step)
+    return derive(steps, offsets)
+
+
+# ----------------------------------------------------------------------------
+# Corner figures
+# ----------------------------------------------------------------------------
+
+def rising_end(pout):
+    """Index of the first step that gives no more output than the one below, or None."""
+    flat = np.flatnonzero(np.diff(pout) <= RISE_FLOOR)
+    return int(flat[0]) + 1 if len(flat) else None
+
+
+def saturation(steps):
+    """The largest output and its input, named Psat only where the output stops rising in the run."""
+    pout = np.array([step["pout_dbm"] for step in steps])
+    largest = int(np.argmax(pout))
+    end = rising_end(pout)
+    return {"largest_dbm": float(pout[largest]), "largest_pin_dbm": steps[largest]["pin_dbm"],
+            "saturated": end is not None, "stop_pin_dbm": steps[end]["pin_dbm"] if end is not None else None}
+
+
+def first_collector(steps):
+    """The first collector at DESIGN_PEAK, as its stage and input, or None where none gets there."""
+    pin = np.array([step["pin_dbm"] for step in steps])
+    found = {}
+    for stage, name in PEAKS.items():
+        point = compress.crossing(pin, np.array([step[name] for step in steps]))
+        if point is None:
+            continue
+        if point[0] == 0:
+            raise MeasurementError(f"collector C{stage} peaks at {steps[0][name]:.3f} V already at the lowest "
+                                   f"step, {pin[0]:.2f} dBm in")
+        found[stage] = point[1]
+    if not found:
+        return None
+
+    # The lowest stage of equal inputs
+    stage = min(sorted(found), key=found.get)
+    return stage, found[stage]
+
+
+def summary(steps, rating):
+    """One corner's figures at small signal, at the 1-dB input, at the input rating and at the top."""
+    point = steps[ONE_DB_STEP]
+    if point["offset_db"] != 0:
+        raise MeasurementError(f"step {ONE_DB_STEP} lies {point['offset_db']:+g} dB from the 1-dB input, not on it")
+    peak = max(range(len(steps)), key=lambda index: steps[index]["pae_pct"])
+    figures = {
+        "gain_ss_db":        steps[0]["gain_db"],
+        "pin1db_dbm":        point["pin_dbm"],
+        "op1db_dbm":         point["pout_dbm"],
+        "compression_db":    steps[0]["gain_db"] - point["gain_db"],
+        "peak_pae_pct":      steps[peak]["pae_pct"],
+        "peak_pae_pout_dbm": steps[peak]["pout_dbm"],
+        "pae_still_rising":  peak == len(steps) - 1,
+        "pae_1db_pct":       point["pae_pct"],
+        "eff_1db_pct":       point["collector_eff_pct"],
+        "am_pm_1db_deg":     point["am_pm_deg"],
+        "am_pm_rating_deg":  compress.at_input(steps, rating, ["am_pm_deg"])["am_pm_deg"],
+        "h2_1db_dbc":        point["h2_dbc"],
+        "h3_1db_dbc":        point["h3_dbc"],
+        "top_pin_dbm":       steps[-1]["pin_dbm"],
+        "collector":         first_collector(steps),
+    }
+    return figures | saturation(steps)
+
+
+def largest(summaries, key, magnitude=False):
+    """The corner whose figure is largest, the first of equals in corner order."""
+    def size(corner):
+        value = summaries[corner][key]
+        return abs(value) if magnitude else value
+    return max(summaries, key=size)
+
+
+def earliest_collector(summaries):
+    """The corner, stage and input of the lowest input at which a collector reaches DESIGN_PEAK."""
+    reached = {corner: found["collector"] for corner, found in summaries.items() if found["collector"]}
+    if not reached:
+        return None
+    corner = min(reached, key=lambda name: reached[name][1])
+    return corner, *reached[corner]
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def number_text(value):
+    return f"{value:.6g}" if isinstance(value, float) else f"{value}"
+
+
+def write_records(path, steps, note):
+    lines = [f"# {note}", ",".join(FIELDS)]
+    lines += [",".join(number_text(step[name]) for name in FIELDS) for step in steps]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_records(path, offsets=OFFSETS):
+    """Step records as write_records leaves them, checked to be one whole staircase."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path} cannot be read ({error})") from None
+    if len(lines) < 2 or not lines[0].startswith("# "):
+        raise MeasurementError(f"{path} does not start with a line that names its run")
+    if tuple(lines[1].split(",")) != FIELDS:
+        raise MeasurementError(f"{path} does not have the header {','.join(FIELDS)}")
+
+    steps = []
+    for number, line in enumerate(lines[2:], 3):
+        fields = line.split(",")
+        if len(fields) != len(FIELDS):
+            raise MeasurementError(f"{path} line {number} has {len(fields)} fields, not {len(FIELDS)}")
+        try:
+            step = {name: int(field) if name in WHOLE_NUMBERS else float(field)
+                    for name, field in zip(FIELDS, fields)}
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} is not a whole record") from None
+        if not all(math.isfinite(value) for value in step.values()):
+            raise MeasurementError(f"{path} line {number} holds NaN or infinity")
+        steps.append(step)
+
+    if len(steps) != len(offsets):
+        raise MeasurementError(f"{path} holds {len(steps)} steps, not the staircase's {len(offsets)}")
+    for index, (step, offset) in enumerate(zip(steps, offsets)):
+        if step["step"] != index or abs(step["offset_db"] - offset) > 1e-9:
+            raise MeasurementError(f"{path} line {index + 3} is step {step['step']} at {step['offset_db']:+g} dB, "
+                                   f"not step {index} at {offset:+g} dB")
+    if any(later["pin_dbm"] <= earlier["pin_dbm"] for earlier, later in zip(steps, steps[1:])):
+        raise MeasurementError(f"{path} holds a drive that does not rise step by step")
+    return steps
+
+
+def read_model(path):
+    """A model AM-AM record of make model-records, as pin, pout and gain columns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing; make model-records writes it") from None
+    if len(lines) < 4 or not lines[0].startswith("# ") or tuple(lines[1].split(",")) != MODEL_FIELDS:
+        raise MeasurementError(f"{path} is not a model AM-AM record with the header {','.join(MODEL_FIELDS)}")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        try:
+            row = [float(field) for field in line.split(",")]
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} holds a field that is not a number") from None
+        if len(row) != len(MODEL_FIELDS) or not all(map(math.isfinite, row)):
+            raise MeasurementError(f"{path} line {number} is not four finite numbers")
+        rows.append(row)
+    rows = np.array(rows)
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise MeasurementError(f"{path} holds a drive that does not rise row by row")
+    return {"pin": rows[:, 0], "pout": rows[:, 1], "gain": rows[:, 2]}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def compress_folder(root, corner):
+    return Path(root) / "spec" / "compress" / corner
+
+
+def compress_runs(root, corners=CORNERS):
+    """Every corner's compress figures from the finished sign-off run."""
+    if not (Path(root) / "spec" / "compress").is_dir():
+        raise MeasurementError(f"{root} holds no finished sign-off run with compress runs; run make check first")
+    return {corner: compress.measure(compress_folder(root, corner)) for corner in corners}
+
+
+def staircase_span(pin_1db, offsets=OFFSETS):
+    return pin_1db + offsets[0], pin_1db + offsets[-1]
+
+
+def check_rating(figures, rating, corners):
+    for corner in corners:
+        low, high = staircase_span(figures[corner]["pin1db_dbm"])
+        if not low <= rating <= high:
+            raise MeasurementError(f"the input rating of {rating:.1f} dBm lies outside the staircase at {corner}, "
+                                   f"{low:.2f} to {high:.2f} dBm")
+
+
+def write_deck(folder, header, pin_1db, deck=DECK):
+    text = deck.read_text()
+    pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
+    if pa not in text or fixture not in text:
+        raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
+    text = text.replace(pa, "\n".join(header + [macro_text()])).replace(fixture, f".include {FIXTURE}")
+    text = set_parameter(text, "pin1db", f"{pin_1db:.6f}", deck)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "run.sp").write_text(text)
+
+
+def run_corner(folder, corner, header, pin_1db, deck=DECK):
+    """The staircase of one corner, simulated and measured, with ngspice's wall time (s)."""
+    what = f"large-signal run at {corner}"
+    write_deck(folder, header, pin_1db, deck)
+    started = clock.monotonic()
+    table = simulate(folder, what)
+    elapsed = clock.monotonic() - started
+    try:
+        # Warnings are errors, so that a broken record cannot pass with a NaN.
+        with warnings.catch_warnings(), np.errstate(all="raise", under="ignore"):
+            warnings.simplefilter("error")
+            return measure_staircase(table, pin_1db), elapsed
+    except MeasurementError as error:
+        raise MeasurementError(f"{folder / 'run.dat'}: {error}") from None
+    except (ArithmeticError, ValueError, RuntimeWarning) as error:
+        raise MeasurementError(f"{folder / 'run.dat'}: the {what} crashed with {type(error).__name__}: "
+                               f"{error}") from None
+
+
+def records_path(out, corner):
+    return Path(out) / f"{corner}.csv"
+
+
+def record_note(label, root, corner):
+    return f"{label} at {corner} from the kit header and cells of {compress_folder(root, corner).resolve()}"
+
+
+def run_corners(root, out, figures, label, corners, simultaneous=SIMULTANEOUS):
+    """Every corner's staircase, so many at once, each written to its records; the failures."""
+    headers = {corner: kit_header(compress_folder(root, corner)) for corner in corners}
+
+    def task(corner):
+        steps, elapsed = run_corner(Path(out) / corner, corner, headers[corner], figures[corner]["pin1db_dbm"])
+        write_records(records_path(out, corner), steps, record_note(label, root, corner))
+        print(f"{corner}: {len(steps)} steps, ngspice {elapsed:.0f} s", flush=True)
+
+    Path(out).mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=simultaneous) as pool:
+        futures = {corner: pool.submit(task, corner) for corner in corners}
+    problems = []
+    for corner, future in futures.items():
+        error = future.exception()
+        if isinstance(error, (MeasurementError, OSError)):
+            problems.append(f"{corner}: {error}")
+        elif error is not None:
+            problems.append(f"{corner}: crashed with {type(error).__name__}: {error}")
+    return problems
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def saturation_cells(found):
+    kind = "Psat" if found["saturated"] else "largest reached"
+    return [f"{found['largest_dbm']:.2f}", f"{found['largest_pin_dbm']:.2f}", kind]
+
+
+def collector_cells(found):
+    if found["collector"] is None:
+        return ["none", f"above {found['top_pin_dbm']:.2f}"]
+    stage, pin = found["collector"]
+    return [f"C{stage}", f"{pin:.2f}"]
+
+
+def power_table(summaries):
+    headings = ["Corner", "Gain (dB)", "1-dB input (dBm)", "OP1dB (dBm)", "Largest output (dBm)", "At input (dBm)",
+                "Kind", "Largest PAE (%)", "At output (dBm)", "PAE at 1 dB (%)", "Collector efficiency at 1 dB (%)"]
+    rows = [[corner, f"{found['gain_ss_db']:.2f}", f"{found['pin1db_dbm']:.2f}", f"{found['op1db_dbm']:.2f}",
+             *saturation_cells(found), f"{found['peak_pae_pct']:.1f}", f"{found['peak_pae_pout_dbm']:.2f}",
+             f"{found['pae_1db_pct']:.1f}", f"{found['eff_1db_pct']:.1f}"]
+            for corner, found in summaries.items()]
+    return grid(headings, rows)
+
+
+def phase_table(summaries, rating):
+    headings = ["Corner", "AM-PM at 1 dB (deg)", f"AM-PM at {rating:.1f} dBm (deg)", "H2 at 1 dB (dBc)",
+                "H3 at 1 dB (dBc)", "First at 1.6 V", "Crossing (dBm)"]
+    rows = [[corner, f"{found['am_pm_1db_deg']:+.2f}", f"{found['am_pm_rating_deg']:+.2f}",
+             f"{found['h2_1db_dbc']:.1f}", f"{found['h3_1db_dbc']:.1f}", *collector_cells(found)]
+            for corner, found in summaries.items()]
+    return grid(headings, rows)
+
+
+def step_table(steps, every=TABLE_STEP):
+    """Every step whose offset from the 1-dB input is a multiple of every."""
+    headings = ["Past 1-dB input (dB)", "Input (dBm)", "Output (dBm)", "Gain (dB)", "AM-PM (deg)", "Pdc (mW)",
+                "PAE (%)", "Collector efficiency (%)", "C1 (V)", "C2 (V)", "C3 (V)", "H2 (dBc)", "H3 (dBc)"]
+    rows = [[f"{step['offset_db']:+g}", f"{step['pin_dbm']:.2f}", f"{step['pout_dbm']:.2f}", f"{step['gain_db']:.2f}",
+             f"{step['am_pm_deg']:+.2f}", f"{step['pdc_mw']:.1f}", f"{step['pae_pct']:.1f}",
+             f"{step['collector_eff_pct']:.1f}", *(f"{step[PEAKS[stage]]:.3f}" for stage in PEAKS),
+             f"{step['h2_dbc']:.1f}", f"{step['h3_dbc']:.1f}"]
+            for step in steps if abs(step["offset_db"] / every - round(step["offset_db"] / every)) < 1e-9]
+    return grid(headings, rows)
+
+
+def corner_list(names, every):
+    names = list(names)
+    if len(names) == len(every):
+        return "every corner"
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def block(summaries, steps, figures, rating):
+    """The datasheet's large-signal block: both summary tables, the per-step table and their findings."""
+    differences = {corner: found["op1db_dbm"] - figures[corner]["op1db_dbm"] for corner, found in summaries.items()}
+    compression = [found["compression_db"] for found in summaries.values()]
+    worst = max(differences, key=lambda corner: abs(differences[corner]))
+    saturated = [corner for corner, found in summaries.items() if found["saturated"]]
+    rising = [corner for corner, found in summaries.items() if not found["saturated"]]
+    peaked = [corner for corner, found in summaries.items() if not found["pae_still_rising"]]
+    climbing = [corner for corner, found in summaries.items() if found["pae_still_rising"]]
+
+    text = (f"At the 1-dB input of section 5 the gain of the staircase lies {min(compression):.2f} to "
+            f"{max(compression):.2f} dB below its lowest step, and its output lies within "
+            f"{abs(differences[worst]):.3f} dB of OP1dB in section 5 (at {worst}).")
+    if rising:
+        text += (f" At {corner_list(rising, summaries)} the output still rises by more than {RISE_FLOOR:g} dB a step "
+                 f"at the top of the staircase, {OFFSETS[-1]:g} dB past the 1-dB input, so the figure given is the "
+                 f"largest output reached, not Psat.")
+    if saturated:
+        text += (f" At {corner_list(saturated, summaries)} a step gives no more than {RISE_FLOOR:g} dB of output over "
+                 f"the step below, so the largest output of the staircase is Psat.")
+    if climbing:
+        text += (f" At {corner_list(climbing, summaries)} the PAE is largest at the top step, so its peak lies past "
+                 f"the staircase.")
+    if peaked:
+        text += f" At {corner_list(peaked, summaries)} the PAE peaks within the staircase."
+    first = (f"The table below gives the large-signal figures of each corner: small-signal gain at the lowest step, "
+             f"output and efficiency at the 1-dB input, and the largest output and PAE of the staircase.")
+
+    phase = largest(summaries, "am_pm_rating_deg", magnitude=True)
+    earliest = earliest_collector(summaries)
+    second = (f"The next table gives the phase of the output at the 1-dB input and at the input rating of "
+              f"{rating:.1f} dBm against the lowest step, the harmonics at RFOUT at the 1-dB input, and the input "
+              f"at which the first collector reaches {DESIGN_PEAK:g} V against its emitter. At the input rating the "
+              f"phase moves most at {phase}, by {summaries[phase]['am_pm_rating_deg']:+.2f} degrees.")
+    if earliest:
+        corner, stage, pin = earliest
+        second += (f" The first collector to reach {DESIGN_PEAK:g} V is C{stage} at {corner}, at {pin:.2f} dBm, "
+                   f"{pin - rating:.2f} dB above the input rating.")
+    else:
+        second += f" No collector reaches {DESIGN_PEAK:g} V on any staircase."
+    third = (f"The steps at {TABLE_CORNER} are given below every {TABLE_STEP:g} dB, with each collector's peak "
+             f"against its emitter.")
+    return "\n\n".join([textwrap.fill(first, 76), power_table(summaries), textwrap.fill(text, 76),
+                        textwrap.fill(second, 76), phase_table(summaries, rating), textwrap.fill(third, 76),
+                        step_table(steps[TABLE_CORNER])])
+
+
+def printed(corner, found):
+    kind = "Psat" if found["saturated"] else "largest output reached"
+    collector = ("no collector at 1.6 V" if found["collector"] is None
+                 else f"C{found['collector'][0]} at 1.6 V at {found['collector'][1]:.2f} dBm")
+    return (f"{corner}: gain {found['gain_ss_db']:.2f} dB, {found['op1db_dbm']:.2f} dBm at the 1-dB input "
+            f"({found['compression_db']:.3f} dB down), {kind} {found['largest_dbm']:.2f} dBm at "
+            f"{found['largest_pin_dbm']:.2f} dBm in, largest PAE {found['peak_pae_pct']:.1f} %, AM-PM "
+            f"{found['am_pm_1db_deg']:+.2f} deg at 1 dB, {collector}")
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def plot_efficiency(steps, models, summaries, label, path):
+    figure, (gain, pae) = new_figure("Clevra gain and PAE against output power at 27 GHz", label, rows=2,
+                                     height=6.0, sharex=True)
+    for corner, records in steps.items():
+        colour = COLOURS[corner]
+        pout = [step["pout_dbm"] for step in records]
+        gain.plot(pout, [step["gain_db"] for step in records], color=colour, linewidth=1.0, marker=".",
+                  markersize=3, label=corner)
+        pae.plot(pout, [step["pae_pct"] for step in records], color=colour, linewidth=1.0, marker=".",
+                 markersize=3, label=corner)
+        point = records[ONE_DB_STEP]
+        gain.plot(point["pout_dbm"], point["gain_db"], color=colour, marker="o", fillstyle="none")
+        pae.plot(point["pout_dbm"], point["pae_pct"], color=colour, marker="o", fillstyle="none")
+
+        # Model up to the transistors' 1-dB input
+        model = models[corner]
+        shown = model["pin"] <= summaries[corner]["pin1db_dbm"] + 1e-9
+        gain.plot(model["pout"][shown], model["gain"][shown], color=colour, linewidth=1.0, linestyle="--")
+    gain.set_ylabel("Gain (dB)", fontsize=9)
+    pae.set_ylabel("PAE (%)", fontsize=9)
+    pae.set_xlabel("Output power into 50 ohm (dBm)", fontsize=9)
+    corner_legend(pae, loc="upper left")
+    gain.text(0.02, 0.05, "dashed: Verilog-A model (make model-records) up to the 1-dB input\n"
+              "circles: 1-dB input", transform=gain.transAxes, fontsize=7, color="dimgray")
+    return save(figure, path)
+
+
+def plot_am_pm(steps, rating, label, path):
+    figure, (axis,) = new_figure("Clevra AM-PM at 27 GHz, against the lowest step", label)
+    axis.axvline(rating, color="gray", linestyle="--", linewidth=0.8)
+    axis.text(rating, 0.97, f"input rating {rating:.1f} dBm ", transform=axis.get_xaxis_transform(), fontsize=7,
+              va="top", ha="right")
+    for corner, records in steps.items():
+        colour = COLOURS[corner]
+        axis.plot([step["pin_dbm"] for step in records], [step["am_pm_deg"] for step in records], color=colour,
+                  linewidth=1.0, marker=".", markersize=3, label=corner)
+        point = records[ONE_DB_STEP]
+        axis.plot(point["pin_dbm"], point["am_pm_deg"], color=colour, marker="o", fillstyle="none")
+    axis.set_xlabel("Available input power (dBm)", fontsize=9)
+    axis.set_ylabel("AM-PM (deg)", fontsize=9)
+    corner_legend(axis, loc="lower left")
+    axis.text(0.98, 0.04, "circles: 1-dB input", transform=axis.transAxes, fontsize=7, color="dimgray", ha="right")
+    return save(figure, path)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=PROGRAM)
+    parser.add_argument("root", type=Path, help="folder of a finished signoff run that holds spec/compress")
+    parser.add_argument("out", type=Path, help="folder for each corner's run and records")
+    parser.add_argument("--records", type=Path, help="folder of the model's AM-AM records, for the plot")
+    parser.add_argument("--datasheet", type=Path, help="RST datasheet whose large-signal block is rewritten")
+    parser.add_argument("--plots", type=Path, help="folder for the two PNG plots")
+    parser.add_argument("--run", default="make large-signal run", help="name of the run")
+    parser.add_argument("--jobs", type=int, default=SIMULTANEOUS, help="ngspice runs at once")
+    parser.add_argument("--corner", action="append", choices=CORNERS,
+                        help="run only this corner (repeatable), with no datasheet or plots")
+    parser.add_argument("--from-records", action="store_true", help="read the records of a finished run, with no run")
+    options = parser.parse_args(arguments)
+    if options.jobs < 1:
+        parser.error(f"--jobs must be at least 1, not {options.jobs}")
+    corners = tuple(options.corner or CORNERS)
+    try:
+        # Compress runs and the input rating
+        figures = compress_runs(options.root)
+        rating = stated_rating(input_rating(figures)[0])
+        check_rating(figures, rating, corners)
+        print(f"input rating {rating:.1f} dBm; 1-dB inputs "
+              + ", ".join(f"{corner} {figures[corner]['pin1db_dbm']:.2f} dBm" for corner in corners), flush=True)
+
+        # Staircases, then every figure from the records as they are kept
+        if not options.from_records:
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            problems = run_corners(options.root, options.out, figures, options.run, corners, options.jobs)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            print(f"ngspice CPU time {cpu:.0f} s for {len(corners)} corners", flush=True)
+            if problems:
+                raise MeasurementError("\n".join(problems))
+        steps = {corner: read_records(records_path(options.out, corner)) for corner in corners}
+        summaries = {corner: summary(steps[corner], rating) for corner in corners}
+        for corner, found in summaries.items():
+            print(printed(corner, found))
+
+        if options.corner:
+            if options.datasheet or options.plots:
+                print("datasheet and plots need every corner, so they are left as they were")
+            return 0
+
+        # Everything read before anything is written
+        text = options.datasheet.read_text() if options.datasheet else None
+        if text is not None:
+            text = replace_block(text, "large signal", block(summaries, steps, figures, rating), options.run,
+                                 writer="clevra/large_signal.py", command="make large-signal")
+        models = None
+        if options.plots:
+            if not options.records:
+                raise MeasurementError("--plots needs --records, the folder of the model's AM-AM records")
+            models = {corner: read_model(options.records / f"{corner}_amam.csv") for corner in CORNERS}
+        if models:
+            label = options.run.removesuffix(f" on the {SOURCE}")
+            options.plots.mkdir(parents=True, exist_ok=True)
+            print(plot_efficiency(steps, models, summaries, label, options.plots / "clevra_large_signal.png"))
+            print(plot_am_pm(steps, rating, label, options.plots / "clevra_am_pm.png"))
+        if text is not None:
+            options.datasheet.write_text(text)
+    except (MeasurementError, OSError) as error:
+        for line in str(error).splitlines():
+            print(f"{PROGRAM}: {line}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
