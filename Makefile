@@ -142,12 +142,14 @@ ruggedness-tables: venv
 # runs one drive staircase a corner, LARGE_JOBS at a time, from 20 dB below the
 # 1-dB input to 6 dB past it, records each corner's steps in build/large_signal/,
 # and rewrites the datasheet's large-signal block and its two plots, with the
-# model's AM-AM records of make model-records beside the gain.
+# model's AM-AM records beside the gain. The records are those of make
+# model-records, remade here without its plot.
 LARGE_JOBS ?= 5
 LARGE_RUN   = make large-signal run of commit $(shell git describe --always --dirty) on the extracted core
 
-large-signal: venv
+large-signal: venv model
 	@rm -rf build/large_signal
+	$(PY) -m clevra.records build/signoff/clevra build/records
 	$(PY) -m clevra.large_signal build/signoff/clevra build/large_signal --records build/records \
 	  --datasheet doc/datasheet.rst --plots doc --run "$(LARGE_RUN)" --jobs $(LARGE_JOBS)
 

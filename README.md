@@ -325,11 +325,13 @@ Two commands do all the set-up on a fresh machine.
 | `make lef` | writes the LEF abstract build/lef/clevra_core.lef from the GDS with Magic (layout/lef.tcl, which gives each pin its direction and use) |
 | `make extract` | writes the extracted netlist build/extracted/clevra_core.spice with `signoff extract` |
 | `make model` | compiles model/clevra_pa.va with OpenVAF into build/model/clevra_pa.osdi |
-| `make datasheet` | after `make check`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records |
+| `make datasheet` | after `make check` and `make supply-sweep`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records, and the core pin table from the GDS |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
 | `make ruggedness` | not in CI: on the extracted core at fast_hot and fast_cold, finds the largest available input at which every collector stays within 1.6 V into 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, from short drive staircases that bracket each crossing, records each run in build/ruggedness/, prints the ratings and the design targets, and rewrites the datasheet's rating and ruggedness tables; RUGGED_JOBS (default 2) sets how many staircases go at once |
 | `make ruggedness-tables` | rewrites the same tables from the records of a finished `make ruggedness`, with no run |
+| `make large-signal` | not in CI: after `make check`, on each corner's extracted core from the sign-off run, drives one staircase at 27 GHz from 20 dB below the 1-dB input to 6 dB past it, records the steps in build/large_signal/, and rewrites the datasheet's section 6.1 with its two plots; LARGE_JOBS (default 5) sets how many corners go at once |
+| `make supply-sweep` | not in CI: runs the sparam bench at typical on the extracted core at five supplies from 1.08 to 1.32 V into build/supply_sweep/, which `make datasheet` reads for its table of gain against supply |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
