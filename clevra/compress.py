@@ -174,35 +174,44 @@ def at_input(steps, pin_dbm, keys):
     return {key: steps[upper - 1][key] + fraction * (steps[upper][key] - steps[upper - 1][key]) for key in keys}
 
 
-def collector_limit(steps, pin_1db):
-    """First collector at VCE_LIMIT: its input, its stage, its distance past the 1-dB input and the
-    chokes' DC current there, or the top of the drive where no collector reaches it."""
+def first_collector(steps, keys=COLLECTORS):
+    """The stage and input of the first collector at VCE_LIMIT, the lowest stage of equal inputs, or
+    None where none gets there. A collector already there at the lowest step fails, naming it."""
     pin = np.array([step["pin_dbm"] for step in steps])
     found = {}
-    for stage, key in COLLECTORS.items():
+    for stage, key in keys.items():
         point = crossing(pin, np.array([step[key] for step in steps]))
         if point is None:
             continue
         if point[0] == 0:
-            raise MeasurementError(f"collector {stage} peaks at {steps[0][key]:.3f} V against its emitter "
+            raise MeasurementError(f"collector C{stage} peaks at {steps[0][key]:.3f} V against its emitter "
                                    f"already at the lowest step, {pin[0]:.2f} dBm in")
         found[stage] = point[1]
-
     if not found:
+        return None
+    stage = min(sorted(found), key=found.get)
+    return stage, found[stage]
+
+
+def collector_limit(steps, pin_1db):
+    """First collector at VCE_LIMIT: its input, its stage, its distance past the 1-dB input and the
+    chokes' DC current there, or the top of the drive where no collector reaches it."""
+    pin = np.array([step["pin_dbm"] for step in steps])
+    first = first_collector(steps)
+    if first is None:
         if pin[-1] < pin_1db + OVERDRIVE:
             raise MeasurementError(f"no collector reaches {VCE_LIMIT} V, but the drive ends at {pin[-1]:.2f} dBm, "
                                    f"only {pin[-1] - pin_1db:.2f} dB past the 1-dB input")
         return {"vce_limit_found": 0, "pin_top_dbm": pin[-1], "top_past_db": pin[-1] - pin_1db}
 
-    # Lowest input first, so that the stage is that of the first collector to get there
-    stage = min(found, key=found.get)
-    currents = at_input(steps, found[stage], [f"i{choke}_ma" for choke in CHOKES])
+    stage, pin_limit = first
+    currents = at_input(steps, pin_limit, [f"i{choke}_ma" for choke in CHOKES])
     figures = {
         "vce_limit_found":   1,
         "pin_top_dbm":       pin[-1],
-        "pin_vce_limit_dbm": found[stage],
+        "pin_vce_limit_dbm": pin_limit,
         "vce_limit_stage":   stage,
-        "vce_limit_past_db": found[stage] - pin_1db,
+        "vce_limit_past_db": pin_limit - pin_1db,
     }
     for choke in CHOKES:
         figures[f"i{choke}_limit_ma"] = currents[f"i{choke}_ma"]

@@ -16,9 +16,9 @@ import numpy as np
 
 from clevra import compress
 from clevra.characteristics import grid, input_rating, replace_block, stated_rating
-from clevra.model import macro_text, require_end, simulate, spiceinit
+from clevra.model import require_end, simulate
 from clevra.plots import COLOURS, CORNERS, SOURCE, corner_legend, new_figure, save
-from clevra.ruggedness import FIXTURE, PEAKS, kit_header, set_parameter
+from clevra.ruggedness import PEAKS, kit_header, write_run
 from clevra.waveform import FREQUENCY, MeasurementError, dbm, fundamental, load_power, watts, window_mean
 
 # ----------------------------------------------------------------------------
@@ -149,26 +149,6 @@ def saturation(steps):
             "saturated": end is not None, "stop_pin_dbm": steps[end]["pin_dbm"] if end is not None else None}
 
 
-def first_collector(steps):
-    """The first collector at DESIGN_PEAK, as its stage and input, or None where none gets there."""
-    pin = np.array([step["pin_dbm"] for step in steps])
-    found = {}
-    for stage, name in PEAKS.items():
-        point = compress.crossing(pin, np.array([step[name] for step in steps]))
-        if point is None:
-            continue
-        if point[0] == 0:
-            raise MeasurementError(f"collector C{stage} peaks at {steps[0][name]:.3f} V already at the lowest "
-                                   f"step, {pin[0]:.2f} dBm in")
-        found[stage] = point[1]
-    if not found:
-        return None
-
-    # The lowest stage of equal inputs
-    stage = min(sorted(found), key=found.get)
-    return stage, found[stage]
-
-
 def summary(steps, rating):
     """One corner's figures at small signal, at the 1-dB input, at the input rating and at the top."""
     point = steps[ONE_DB_STEP]
@@ -190,7 +170,7 @@ def summary(steps, rating):
         "h2_1db_dbc":        point["h2_dbc"],
         "h3_1db_dbc":        point["h3_dbc"],
         "top_pin_dbm":       steps[-1]["pin_dbm"],
-        "collector":         first_collector(steps),
+        "collector":         compress.first_collector(steps, PEAKS),
     }
     return figures | saturation(steps)
 
@@ -315,15 +295,7 @@ def check_rating(figures, rating, corners):
 
 
 def write_deck(folder, header, pin_1db, deck=DECK):
-    text = deck.read_text()
-    pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
-    if pa not in text or fixture not in text:
-        raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
-    text = text.replace(pa, "\n".join(header + [macro_text()])).replace(fixture, f".include {FIXTURE}")
-    text = set_parameter(text, "pin1db", f"{pin_1db:.6f}", deck)
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    (folder / "run.sp").write_text(text)
+    write_run(folder, header, deck, {"pin1db": f"{pin_1db:.6f}"})
 
 
 def run_corner(folder, corner, header, pin_1db, deck=DECK):

@@ -153,20 +153,13 @@ def first_crossing(steps):
     pin = np.array([step["pin_dbm"] for step in ordered])
     if np.any(np.diff(pin) <= 0):
         raise MeasurementError("the staircase's inputs do not rise with its grid steps")
-    found = {}
-    for stage, name in PEAKS.items():
-        point = compress.crossing(pin, np.array([step[name] for step in ordered]))
-        if point is None:
-            continue
-        if point[0] == 0:
-            return {"side": -1}
-        found[stage] = point[1]
-    if not found:
+    if any(ordered[0][name] >= DESIGN_PEAK for name in PEAKS.values()):
+        return {"side": -1}
+    first = compress.first_collector(ordered, PEAKS)
+    if first is None:
         return {"side": 1}
-
-    # The lowest stage of equal inputs
-    stage = min(sorted(found), key=found.get)
-    return {"side": 0, "pin_dbm": found[stage], "stage": stage}
+    stage, pin_dbm = first
+    return {"side": 0, "pin_dbm": pin_dbm, "stage": stage}
 
 
 def describe(corner, vswr, phase):
@@ -240,18 +233,23 @@ def set_parameter(text, name, value, deck):
     return pattern.sub(f".param {name} = {value}", text)
 
 
-def write_deck(folder, header, first, phase, vswr, deck=DECK):
+def write_run(folder, header, deck, parameters):
+    """A bench deck on a compress run's kit header and extracted core, with its parameters set, as
+    folder/run.sp."""
     text = deck.read_text()
     pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
     if pa not in text or fixture not in text:
         raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
     text = text.replace(pa, "\n".join(header + [macro_text()])).replace(fixture, f".include {FIXTURE}")
-    text = set_parameter(text, "first_dbm", f"{grid_input(first):g}", deck)
-    text = set_parameter(text, "phase", f"{phase}", deck)
-    text = set_parameter(text, "vswr", f"{vswr:g}", deck)
+    for name, value in parameters.items():
+        text = set_parameter(text, name, value, deck)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "run.sp").write_text(text)
+
+
+def write_deck(folder, header, first, phase, vswr, deck=DECK):
+    write_run(folder, header, deck, {"first_dbm": f"{grid_input(first):g}", "phase": f"{phase}", "vswr": f"{vswr:g}"})
 
 
 def run_folder(root, corner, vswr, phase, run):

@@ -264,7 +264,7 @@ def test_drive_short_of_overdrive_fails(tmp_path):
 
 def test_collector_over_limit_at_lowest_step_fails(tmp_path):
     peaks = swing(np.full(len(LIMIT_OFFSETS), 1.62))
-    with pytest.raises(MeasurementError, match="collector 2 peaks at 1.620 V"):
+    with pytest.raises(MeasurementError, match="collector C2 peaks at 1.620 V"):
         limit_sweep(tmp_path, {"vce1": QUIET, "vce2": peaks, "vce": QUIET})
 
 

@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from clevra import compress, large_signal
+from clevra import compress, large_signal, ruggedness
 from clevra.characteristics import stated_rating
 from clevra.plots import CORNERS
 from clevra.ruggedness import PEAKS
@@ -226,7 +226,7 @@ def test_deck_gets_its_1db_input(tmp_path, monkeypatch):
     assert text.splitlines()[0].startswith("Clevra large-signal")
     assert ".param pin1db = -11.186951" in text and ".temp 85" in text
     assert ".include ../spice/clevra_pa.sp" not in text and "clevra_core.sp" not in text
-    assert f".include {large_signal.FIXTURE}" in text
+    assert f".include {ruggedness.FIXTURE}" in text
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
 
 
@@ -308,21 +308,21 @@ def linear_peaks(crossings):
     ({1: 0.0, 2: -7.2, 3: -7.2}, 2, -7.2),
 ])
 def test_first_collector_in_any_order(crossings, stage, pin):
-    found = large_signal.first_collector(records(rising(), peaks=linear_peaks(crossings)))
+    found = compress.first_collector(records(rising(), peaks=linear_peaks(crossings)), large_signal.PEAKS)
     assert found[0] == stage and found[1] == pytest.approx(pin, abs=1e-9)
 
 
 def test_no_collector_at_the_limit():
     steps = records(rising(), peaks=linear_peaks({1: 2.0, 2: 3.0, 3: 10.0}))
-    assert large_signal.first_collector(steps) is None
+    assert compress.first_collector(steps, large_signal.PEAKS) is None
     summary = large_signal.summary(steps, -9.5)
     assert large_signal.collector_cells(summary) == ["none", f"above {PIN_1DB + 6:.2f}"]
 
 
 def test_collector_above_the_limit_at_the_lowest_step_fails():
     steps = records(rising(), peaks=linear_peaks({1: 5.0, 2: -40.0, 3: 5.0}))
-    with pytest.raises(MeasurementError, match="C2 peaks at 1.804 V already at the lowest step"):
-        large_signal.first_collector(steps)
+    with pytest.raises(MeasurementError, match="C2 peaks at 1.804 V against its emitter already at the lowest step"):
+        compress.first_collector(steps, large_signal.PEAKS)
 
 
 def test_summary_at_the_1db_input_and_the_rating():
