@@ -81,9 +81,10 @@ build/model/clevra_pa.osdi: model/clevra_pa.va
 # All read a finished signoff run of signoff/clevra.toml, and the datasheet
 # also reads the folder of make supply-sweep. Only the model records
 # simulate, and only the Verilog-A model. The core pins come from the GDS
-# that make layout draws of this commit.
+# that make layout draws of this commit, whose name marks only a change under
+# layout/, because the plots written just before it change doc/.
 RUN ?= signoff run in build/signoff/clevra
-PINS_RUN = GDS that make layout draws of commit $(shell git describe --always --dirty)
+PINS_RUN = GDS that make layout draws of commit $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- layout || echo ", with layout/ changed")
 
 datasheet: venv model-records layout
 	$(PY) -m clevra.plots build/signoff/clevra doc --run "$(RUN)"

@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit 135708e on a clean clone, in which every row
+run, the CI run of commit 559dd68 on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9, the 50 ohm input table of
@@ -78,7 +78,7 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
@@ -108,7 +108,7 @@ boundary's size, every pin with its direction and use, and one obstruction
 a metal over the rest of the core.
 
 .. core pins begin
-.. Written by clevra/pins.py from the GDS that make layout draws of commit 2b8072e-dirty; make datasheet rewrites it.
+.. Written by clevra/pins.py from the GDS that make layout draws of commit 559dd68; make datasheet rewrites it.
 
 The prBoundary is 516.50 by 364.50 um, with its lower left corner at (0.00, 0.00).
 
@@ -223,7 +223,7 @@ fast corners, with the fixture's references running, and reads every
 collector from the enable until it has settled.
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 =========  ================  ==============  ==============  ==============  ====================  ====================  ====================
 Corner     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
@@ -263,7 +263,7 @@ iref_overvoltage). The rating is the voltage above VCC at which the first
 pin takes 1 uA.
 
 .. overvoltage begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 =====  ===========  =====================
 Pin    At VCC (nA)  Above VCC at 1 uA (V)
@@ -315,7 +315,7 @@ mirror bench. The table below gives each requirement with the run that
 shows it.
 
 .. reference interface begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 ===========================  ==================================================================================  =====================================================================
 Requirement                  Value                                                                               Run
@@ -356,7 +356,7 @@ iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 ==================  ==================  =============================  ============================  =========  =============================  ============================
 Row                 Limit               typical                        slow_hot                      slow_cold  fast_hot                       fast_cold
@@ -394,7 +394,7 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 ==================  =========  =======  ========  =========  =============================  =============================
 Row                 Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
@@ -418,7 +418,7 @@ across the band, and the group delay of S21, -d(phase)/d(omega), at 27 GHz
 and its least and greatest values across the band, at each corner.
 
 .. small signal begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 =========  ==================  =======================  ========  ====================  =========================  ============================
 Corner     S12 at 27 GHz (dB)  S12 in band, worst (dB)  at (GHz)  Delay at 27 GHz (ps)  Delay in band, least (ps)  Delay in band, greatest (ps)
@@ -446,7 +446,7 @@ level (an amplitude ratio of 0.1). The specification sets no limit on it.
 The table below gives both times at each corner.
 
 .. wakeup begin
-.. Written by clevra/characteristics.py from the signoff sim run of commit c65f5cf-dirty at every corner on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 =========  ============  =============
 Corner     Wake-up (ns)  Turn-off (ns)
@@ -455,12 +455,12 @@ typical    12.78         1.81
 slow_hot   14.26         3.67
 slow_cold  15.74         3.07
 fast_hot   10.19         1.26
-fast_cold  11.26         0.85
+fast_cold  11.26         1.00
 =========  ============  =============
 
 The wake-up is longest at slow_cold, 15.74 ns, and the turn-off at slow_hot,
-3.67 ns, in the wakeup bench of the signoff sim run of commit c65f5cf-dirty
-at every corner on the extracted core.
+3.67 ns, in the wakeup bench of the CI run of commit 559dd68 on a clean
+clone.
 
 .. wakeup end
 
@@ -487,7 +487,7 @@ voltage, S21 at 27 GHz, the worst S11 and S22 across the band, and the sum
 of the three chokes' DC currents.
 
 .. supply begin
-.. Written by clevra/characteristics.py from the make supply-sweep run of commit c65f5cf-dirty on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the make supply-sweep run of commit 559dd68 on the extracted core; make datasheet rewrites it.
 
 ==========  ===========  ==================  =======================  =======================  ====================
 Supply (V)  VCC pin (V)  S21 at 27 GHz (dB)  S11 in band, worst (dB)  S22 in band, worst (dB)  Lc1 + Lc2 + Lc3 (mA)
@@ -500,7 +500,7 @@ Supply (V)  VCC pin (V)  S21 at 27 GHz (dB)  S11 in band, worst (dB)  S22 in ban
 ==========  ===========  ==================  =======================  =======================  ====================
 
 S21 at 27 GHz moves by +0.69 dB from 1.08 to 1.32 V. The figures come from
-the make supply-sweep run of commit c65f5cf-dirty on the extracted core.
+the make supply-sweep run of commit 559dd68 on the extracted core.
 
 .. supply end
 
@@ -542,7 +542,7 @@ rating are shown only to characterise the macro and are not a condition of
 use.
 
 .. large signal begin
-.. Written by clevra/large_signal.py from the make large-signal run of commit c65f5cf-dirty on the extracted core; make large-signal rewrites it.
+.. Written by clevra/large_signal.py from the make large-signal run of commit 559dd68 on the extracted core; make large-signal rewrites it.
 
 The table below gives the large-signal figures of each corner: small-signal
 gain at the lowest step, output and efficiency at the 1-dB input, and the
@@ -647,7 +647,7 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
@@ -724,7 +724,7 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit 135708e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)

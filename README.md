@@ -62,7 +62,7 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit 135708e on a clean clone, at the five
+`signoff run signoff/clevra.toml`, the CI run of commit 559dd68 on a clean clone, at the five
 corners, with 8 fixed mismatch seeds at the corners where each mismatch row
 is worst (slow_hot for S21 and OP1dB, fast_hot and fast_cold for the
 collector peaks, typical for the quiescent power). The last nine rows are
@@ -181,6 +181,21 @@ row lies 0.02 dB from compress's. The plan's target of every collector
 within 1.6 V into 2:1 at the fast corners' 1-dB drive is missed: into 2:1
 the crossing lies 2.66 dB below fast_cold's 1-dB input (signoff/pending).
 
+The datasheet also gives what a PA's user needs past the rows. `make
+large-signal` drives each corner's extracted core from 20 dB below its
+1-dB input to 6 dB past it (run of commit 559dd68). No corner saturates
+there: the largest output reached is 8.45 dBm at slow_hot to 12.13 dBm at
+fast_cold, with PAE still rising to 10.7 to 15.9 %. At the 1-dB input the
+output stage's collector efficiency is 10.8 to 16.5 %, AM-PM is 0.35 to
+4.07 degrees, and the second and third harmonics at RFOUT are -26.9 to
+-33.6 dBc and -35.5 to -40.7 dBc. The model's AM-AM records lie on the
+transistor curves up to the 1-dB point (datasheet section 6.1). From the CI
+sparam runs, S12 is at most -56.98 dB across the band (slow_hot) and the
+group delay of S21 lies between 59.4 and 72.9 ps. At typical, S21 at 27 GHz
+rises by 0.69 dB from 1.08 to 1.32 V (`make supply-sweep`). The turn-off,
+from the PD command to the output 20 dB below its settled level, takes 1.00
+to 3.67 ns (wakeup bench, every corner).
+
 Each mirror closes its diode connection through its PMOS series switch: the
 reference units' collectors sit on the IREF pin, and the switch runs from
 the pin to the bias node that feeds every ballast, so it carries only base
@@ -270,9 +285,22 @@ The scripts are split as spice/ is, one block a file, as listed below.
 | estimates.py | the wiring estimates and current densities |
 | pcells.py | one kit PCell, made in its own klayout process |
 
+`make lef` writes the LEF abstract build/lef/clevra_core.lef from the GDS
+with Magic and the kit's technology (layout/lef.tcl). It has CLASS BLOCK,
+the prBoundary's size, each pin on its pin shape with its direction and use,
+and one obstruction a metal over the rest, and signoff/clevra_core.toml
+lists it, so that signoff's lef check judges it. The datasheet's section 2.1
+gives every pin shape's layer, centre and size, written from the GDS by
+`make datasheet`.
+
 A change to the scripts that must leave the drawing as it is can be checked
 with a KLayout XOR of the GDS before and after it, `strmxor before.gds
-build/layout/clevra_core.gds`, which prints "No differences found".
+build/layout/clevra_core.gds`, which prints "No differences found". The
+split of the one script of commit c65f5cf into these files was checked so,
+before the pin shapes were added: the XOR of the GDS of c65f5cf and that of
+the split printed "No differences found", and the two printed reports were
+identical. With the pins added, `strmxor -l` lists differences on 134/2 (24
+shapes) and 189/4 (one) only.
 
 The wiring estimates that clevra_pa carries at the core's ports are printed
 by `make layout` and listed below, as the drawing of commit f83ce14 gave them
@@ -343,23 +371,33 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit 135708e on a clean clone, with an empty HOME, passed in
-22.4 minutes of wall time and 107.4 CPU-minutes of user and system time
+The CI run of commit 559dd68 on a clean clone, with an empty HOME, passed in
+24.1 minutes of wall time and 109.3 CPU-minutes of user and system time
 (`/usr/bin/time -v bash .ci/run`) on this machine's 8 cores, alone on the
-machine, against 15.3 minutes and 72.4 CPU-minutes for commit 84db7dd. Its
-sign-off values equal those of `signoff run signoff/clevra.toml` of commit
-57d7f53 in every row. The CI run of commit 1e19aaf, after two small
-refactors of clevra/ruggedness.py and clevra/characteristics.py and changes
-to README.md and doc/ only, passed on a clean clone in 22.1 minutes and
-105.8 CPU-minutes, with the same values in every row. It was not run on 2 cores; at its CPU time it would
-take about an hour there, within CI's 120 minutes. On a fresh clone of
-commit e2e2284 with an empty HOME, `make` took 3.7 minutes of wall time and
-15.1 CPU-minutes, and `make check` is the CI run above. `make ruggedness
-RUGGED_JOBS=4` of commit 57d7f53 took 13.5 minutes of wall time and
-33.6 CPU-minutes, its 53 staircases sharing the machine with a whole
-sign-off run.
+machine, against 22.4 minutes and 107.4 CPU-minutes for commit 135708e.
+The design is that of 135708e, and every sign-off value is the same. The
+difference is the LEF abstract and its check, and the wakeup bench's
+turn-off run at five corners and in the bias bypass fault's five runs. It
+was not run on 2 cores; at its CPU time it would take about an hour there,
+within CI's 120 minutes.
 
-The tables below give where the time went, beside the CI runs of commit
+The commands that a new user runs took the times below, each on a fresh
+clone of commit 559dd68 with an empty HOME on this machine's 8 cores,
+alone. `make lef`, `make large-signal` and `make supply-sweep` ran one after
+the other in the clone of the CI run above, after its `make check`. Each
+includes the drawing of the core where it needs it (about 0.5 minutes).
+
+| Command | Wall time (min) | CPU time (min) |
+|---|---|---|
+| `make` | 3.5 | 13.7 |
+| `make check` (the CI run) | 24.1 | 109.3 |
+| `make lef` | 0.6 | 0.6 |
+| `make large-signal` (LARGE_JOBS=5) | 4.4 | 11.2 |
+| `make supply-sweep` | 1.3 | 1.3 |
+| `make ruggedness RUGGED_JOBS=4` (commit 57d7f53, beside a whole sign-off run) | 13.5 | 33.6 |
+
+The tables below give where the time went in the CI run of commit
+135708e, which was not measured again bench by bench, beside the CI runs of commit
 57618cb (8 cores, alone) and of commit 84db7dd. The wall times of the groups
 come from the run's log. The CPU minutes of each group and bench are those
 of its processes, read from /proc every 2 s during the run, which miss the
@@ -429,10 +467,10 @@ The project's folders are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa |
-| layout/ | the gdstk scripts of the core, one block a file (section 4), its PCell maker and the picture script |
+| layout/ | the gdstk scripts of the core, one block a file (section 4), its PCell maker, the picture script and the Magic script of the LEF abstract |
 | model/ | the Verilog-A model of clevra_pa |
 | benches/ | the ngspice decks that signoff runs, with the shared tile fixture (fixture.sp, which includes the tile's grid, PD driver and macro from tile.sp and its reference mirrors from references.sp) |
-| clevra/ | the Python measurements that the benches call, the model fit, and the datasheet's plots, tables and Touchstone writer |
+| clevra/ | the Python measurements that the benches call, the model fit, the ruggedness and large-signal runs, and the datasheet's plots, tables, pin table and Touchstone writer |
 | tables/ | npn13G2 unit, switch MOSFET and reference source tables, with their generator |
 | tests/ | tests of the measurements, test inputs in cases/, planted faults in faults/ |
 | signoff/ | the two sign-off configurations (clevra.toml, every row; clevra_core.toml, the drawn core), the locked limits and the pending list |
