@@ -189,12 +189,14 @@ fast_cold, with PAE still rising to 10.7 to 15.9 %. At the 1-dB input the
 output stage's collector efficiency is 10.8 to 16.5 %, AM-PM is 0.35 to
 4.07 degrees, and the second and third harmonics at RFOUT are -26.9 to
 -33.6 dBc and -35.5 to -40.7 dBc. The model's AM-AM records lie on the
-transistor curves up to the 1-dB point (datasheet section 6.1). From the CI
-sparam runs, S12 is at most -56.98 dB across the band (slow_hot) and the
-group delay of S21 lies between 59.4 and 72.9 ps. At typical, S21 at 27 GHz
-rises by 0.69 dB from 1.08 to 1.32 V (`make supply-sweep`). The turn-off,
-from the PD command to the output 20 dB below its settled level, takes 1.00
-to 3.67 ns (wakeup bench, every corner).
+transistor curves up to the 1-dB point (datasheet section 6.1). From the
+sparam runs of the CI run of commit 559dd68 on the extracted core, S12 is at
+most -56.98 dB across the band (slow_hot) and the group delay of S21 lies
+between 59.4 and 72.9 ps. At typical, S21 at 27 GHz rises by 0.69 dB from
+1.08 to 1.32 V (`make supply-sweep` of commit 559dd68, extracted core). The
+turn-off, from the PD command to the output 20 dB below its settled level,
+takes 1.00 to 3.67 ns (wakeup bench of the same CI run at every corner,
+extracted core).
 
 Each mirror closes its diode connection through its PMOS series switch: the
 reference units' collectors sit on the IREF pin, and the switch runs from
@@ -379,7 +381,10 @@ The design is that of 135708e, and every sign-off value is the same. The
 difference is the LEF abstract and its check, and the wakeup bench's
 turn-off run at five corners and in the bias bypass fault's five runs. It
 was not run on 2 cores; at its CPU time it would take about an hour there,
-within CI's 120 minutes.
+within CI's 120 minutes. The last CI run, of commit c59c8d9 on a clean
+clone, which differs from 559dd68 only in the README, the datasheet, its
+plots and the name that the Makefile gives the pin table's GDS, passed in
+21.5 minutes and 99.2 CPU-minutes with the same values in every row.
 
 The commands that a new user runs took the times below, each on a fresh
 clone of commit 559dd68 with an empty HOME on this machine's 8 cores,
