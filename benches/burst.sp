@@ -15,7 +15,9 @@ Clevra RF burst after wake-up
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-5)}
 Vsup   vsup   0  {vdd}
-Vpdin  pdin   0  pwl(0 {vdd} 0.95n {vdd} 1.05n 0 54.5n 0 54.6n {vdd})
+Varm   arm    0  1
+Vpdsel pdsel  0  pwl(0 1 0.95n 1 1.05n 0 54.5n 0 54.6n 1)
+Bpdin  pdin   0  V = v(vsup)*v(arm)*v(pdsel)
 Venv   env    0  pwl(0 0 50.9n 0 51n {agen} 54.5n {agen} 54.6n 0)
 Bgen   gen    0  V = v(env)*sin(6.283185307*f0*(time-51n))
 Rgen   gen    rfin   50
@@ -26,6 +28,11 @@ Rload  rfout  0      50
 * most, wherever the tone is on, where at 7 they averaged 1.5 ps and read the
 * gain 0.05 dB low.
 .control
+alter varm dc = 0
+op
+.include fixture_figures.sp
+.include fixture_hold.sp
+alter varm dc = 1
 save v(gen) v(rfout) v(pd)
 option trtol=1
 tran 1p 55n 0 100p

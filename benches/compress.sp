@@ -43,6 +43,8 @@ Rload  rfout  0      50
 * Each driver's collector is read against its own emitter port, as the
 * output's is, and each choke's current is its winding's.
 .control
+op
+.include fixture_figures.sp
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 save v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
 save i(l.xdut.lc3w) i(l.xdut.xlc1.lw) i(l.xdut.xlc2.lw) i(l.xdut.xlc3.lw)

@@ -21,7 +21,8 @@ Clevra collector peaks across the enable under drive
 .param agen      = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
 Vsup   vsup   0  {vdd}
 Vpdsel pdsel  0  pwl(0 1 2.35n 1 2.45n 0)
-Bpdin  pdin   0  V = v(vsup)*v(pdsel)
+Varm   arm    0  1
+Bpdin  pdin   0  V = v(vsup)*v(arm)*v(pdsel)
 Vramp  ramp   0  pwl(0 0 0.1n 0 0.3n 1)
 Bgen   gen    0  V = {agen}*v(ramp)*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
@@ -30,6 +31,11 @@ Rload  rfout  0      50
 * The tone is on for all but the first 0.1 ns, so the whole run steps at
 * 1 ps, as compress does for the collector peaks.
 .control
+alter varm dc = 0
+op
+.include fixture_figures.sp
+.include fixture_hold.sp
+alter varm dc = 1
 save v(gen) v(rfout) v(pdin) v(pd) v(iref1) v(iref2) v(iref3)
 save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 tran 1p 27.4n

@@ -85,6 +85,8 @@ Rload  rfout  0      50
 * against its own emitter port, each choke's current in its winding, and the
 * supply current into VCC and the three IREF pins.
 .control
+op
+.include fixture_figures.sp
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 save v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
 save i(l.xdut.lc3w) i(l.xdut.xlc1.lw) i(l.xdut.xlc2.lw) i(l.xdut.xlc3.lw)

@@ -24,12 +24,14 @@ Rload  rfout  0  50
 * open, and turns the other set's masters off.
 Vfixon    fixon    0  1
 Vsmallon  smallon  0  0
-Xfix1     fix1     fixon    vcc  tile_mirror i={iref1} w=2000u l=1u ng=200
-Xfix2     fix2     fixon    vcc  tile_mirror i={iref2} w=2000u l=1u ng=200
-Xfix3     fix3     fixon    vcc  tile_mirror i={iref3} w=4000u l=1u ng=400
-Xsmall1   small1   smallon  vcc  tile_mirror i={iref1} w=830u  l=0.6u ng=83
-Xsmall2   small2   smallon  vcc  tile_mirror i={iref2} w=830u  l=0.6u ng=83
-Xsmall3   small3   smallon  vcc  tile_mirror i={iref3} w=1660u l=0.6u ng=166
+Vservo    servo    0  1
+Vheld     held     0  0
+Xfix1     fix1     fixon    vcc  servo  held  tile_mirror i={iref1} w=2000u l=1u ng=200
+Xfix2     fix2     fixon    vcc  servo  held  tile_mirror i={iref2} w=2000u l=1u ng=200
+Xfix3     fix3     fixon    vcc  servo  held  tile_mirror i={iref3} w=4000u l=1u ng=400
+Xsmall1   small1   smallon  vcc  servo  held  tile_mirror i={iref1} w=830u  l=0.6u ng=83
+Xsmall2   small2   smallon  vcc  servo  held  tile_mirror i={iref2} w=830u  l=0.6u ng=83
+Xsmall3   small3   smallon  vcc  servo  held  tile_mirror i={iref3} w=1660u l=0.6u ng=166
 Rfix1     fix1     mir1  10m
 Rfix2     fix2     mir2  10m
 Rfix3     fix3     mir3  10m
@@ -59,6 +61,7 @@ foreach source fixture small
     echo "mirror: the operating point with the $source sources failed"
     quit 1
   end
+.include fixture_figures.sp
   foreach pin 1 2 3
     let run = run + 1
     alter iac$pin acmag=1

@@ -37,6 +37,8 @@ Rload  rfout  0      50
 * Fixed 1 ps steps, as compress takes, because steps left to the
 * truncation-error control put the 1-dB input 0.3 dB high.
 .control
+op
+.include fixture_figures.sp
 save v(gen) v(rfout) i(vicc)
 tran 1p 12.25n 0 1p
 let tran_end_ns = 1e9*time[length(time)-1]

@@ -21,7 +21,9 @@ Clevra model fit: wake-up after a long power-down
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-6)}
 Vsup   vsup   0  {vdd}
-Vpdin  pdin   0  pwl(0 {vdd} 4.95n {vdd} 5.05n 0)
+Varm   arm    0  1
+Vpdsel pdsel  0  pwl(0 1 4.95n 1 5.05n 0)
+Bpdin  pdin   0  V = v(vsup)*v(arm)*v(pdsel)
 Bgen   gen    0      V = {agen}*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
@@ -34,6 +36,11 @@ Rload  rfout  0      50
 * 4 ps grid, because a stop on it left the model run a last step of 5e-24 s,
 * at which ngspice stopped.
 .control
+alter varm dc = 0
+op
+.include fixture_figures.sp
+.include fixture_hold.sp
+alter varm dc = 1
 save v(gen) v(rfout) v(pd) v(pdin) i(vipd)
 option trtol=50
 tran 4p 50.002n 0 4p

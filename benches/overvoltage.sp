@@ -23,6 +23,8 @@ Bmir3  mir3   0  V = v(vccpin) + v(dv)
 
 .control
 dc vdv 0 0.2 2m
+let fixture_vcc_v = v(vccpin)[0]
+print fixture_vcc_v
 let over = v(dv)
 let ipin1 = i(viref1)
 let ipin2 = i(viref2)

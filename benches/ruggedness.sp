@@ -57,6 +57,8 @@ Rend   end    0      {50*vswr}
 * Every collector is read against its own emitter port, as compress reads it,
 * because BVCEO binds the drivers as well as the output stage.
 .control
+op
+.include fixture_figures.sp
 save v(gen) v(rfout) i(vout)
 save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
 tran 1p 5.80n

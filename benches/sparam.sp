@@ -37,6 +37,7 @@ let ve2_mv   = 1000*v(xdut.e2)
 let ve3_mv   = 1000*v(xdut.e3)
 print ic1_ma ic2_ma ic3_ma ratio1 ratio2 ratio3
 print iref1_v iref2_v iref3_v vcc_v vsup_v
+.include fixture_figures.sp
 
 * DC drop across each emitter return
 print ve1_mv ve2_mv ve3_mv

@@ -14,12 +14,25 @@ Clevra power-up with no input
 * to 10 ps where nothing moves. Trapezoidal integration keeps a growing mode
 * growing at any step, where gear could damp it, so an oscillation still
 * shows.
-Vsup   vsup   0  pwl(0 0 5n {vdd})
+* The enabled operating point before the run is solved with Vop at 1.
+Vramp  ramp   0  pwl(0 0 5n 1)
+Vop    opsup  0  1
+Bsup   vsup   0  V = {vdd}*max(v(ramp), v(opsup))
 Vpdin  pdin   0  0
 Rgen   rfin   0  50
 Rload  rfout  0  50
 
+* The references keep the trims of the enabled operating point, and the
+* regulator ramps its set-point with its DC path closed, because a setting
+* held from the enabled point would drive its full current into the grid
+* from the first instant.
 .control
+op
+.include fixture_figures.sp
+.include fixture_hold.sp
+alter iheld dc = 0
+alter rhold resistance = 1m
+alter vop dc = 0
 save v(rfout) v(vccpin) v(xdut.c3)
 tran 1p 50n 0 10p uic
 let tran_end_ns = 1e9*time[length(time)-1]

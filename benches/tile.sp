@@ -1,15 +1,24 @@
 * ============================================================================
-* tile.sp  --  tile around the macro: supply grid, PD driver, macro
+* tile.sp  --  tile around the macro: regulator, grid, PD driver, macro
 * ============================================================================
-* The deck that includes this file drives vsup (supply behind the grid),
-* pdin (logic level of PD) and each IREF pin's source node mir1 to mir3, and
-* terminates rfin and rfout itself.
+* The deck that includes this file drives vsup (the regulator's set-point,
+* the supply at the VCC pin), pdin (logic level of PD) and each IREF pin's
+* source node mir1 to mir3, and terminates rfin and rfout itself.
 
 * ----------------------------------------------------------------------------
-* Supply grid and bumps
+* Regulator, supply grid and bumps
 * ----------------------------------------------------------------------------
+* The tile's regulator senses the VCC pin and is far slower than any run.
+* Lhold is its DC path: it holds the pin at vsup at every operating point and
+* carries a fixed current through a transient, so that every change within a
+* run flows through the grid's 0.5 nH and 0.2 ohm. A run that starts from
+* power-down opens Rhold and sets Iheld to the enabled point's current
+* (benches/fixture_hold.sp), so that the regulator keeps its enabled setting.
 Lgrid   vsup   vgrid  0.5n
 Rgrid   vgrid  vcc    0.2
+Lhold   vsup   vhold  1
+Rhold   vhold  vcc    1m
+Iheld   vsup   vcc    0
 
 * macro pin current monitor, so that the tile's own mirrors and driver are not counted
 Vicc    vcc    vccpin 0

@@ -25,8 +25,11 @@ Rload  rfout  0      50
 * common to the reference and the wake-up. A truncation error tolerance of 50
 * keeps the error control from cutting the steps.
 .control
-save v(gen) v(rfout) v(pdin) v(pd)
 option trtol=50
+op
+.include fixture_figures.sp
+.include fixture_hold.sp
+save v(gen) v(rfout) v(pdin) v(pd)
 tran 4p 4n 0 4p
 let reference_end_ns = 1e9*time[length(time)-1]
 print reference_end_ns

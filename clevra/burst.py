@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from clevra import fixture
 from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db10, edges,
                              fundamental, load_power, logic_levels, main, read_table, whole_cycles)
 
@@ -66,4 +67,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure, "clevra.burst"))
+    sys.exit(main(fixture.checked(measure), "clevra.burst"))

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from clevra import fixture
 from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, dbm,
                              fundamental, load_power, main, read_table, watts, whole_cycles, window_mean,
                              window_peak)
@@ -233,4 +234,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure, "clevra.compress"))
+    sys.exit(main(fixture.checked(measure), "clevra.compress"))

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from clevra import fixture
 from clevra.wakeup import TONE_LEAD, check_tone, enable_edge
 from clevra.waveform import (FREQUENCY, POINTS_PER_CYCLE, MeasurementError, available_power, dbm, fundamental,
                              main, read_table, resample, whole_cycles, window_peak)
@@ -146,4 +147,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure, "clevra.enable"))
+    sys.exit(main(fixture.checked(measure), "clevra.enable"))

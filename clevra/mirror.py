@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from clevra import fixture
 from clevra.sparam import check_operating_point
 from clevra.waveform import MeasurementError, main, read_table
 
@@ -106,4 +107,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure, "clevra.mirror"))
+    sys.exit(main(fixture.checked(measure), "clevra.mirror"))

@@ -13,7 +13,7 @@ import numpy as np
 from scipy.integrate import trapezoid
 from scipy.optimize import least_squares
 
-from clevra import compress
+from clevra import compress, fixture
 from clevra.compress import one_db_input
 from clevra.wakeup import enable_edge
 from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle_amplitudes, db20, dbm,
@@ -25,7 +25,6 @@ from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle
 
 ROOT      = Path(__file__).resolve().parent.parent
 DECKS     = {"steps": ROOT / "benches" / "model.sp", "wake": ROOT / "benches" / "model_wake.sp"}
-FIXTURE   = ROOT / "benches" / "fixture.sp"
 MACRO     = ROOT / "spice" / "clevra_pa.sp"
 OSDI      = ROOT / "build" / "model" / "clevra_pa.osdi"
 STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -312,14 +311,18 @@ def model_text(parameters):
     ])
 
 
-def write_deck(folder, deck, macro, header):
+def write_deck(folder, deck, macro, header, trimmed=True):
+    """The deck on the given macro. The fixture trims its references only against transistors, because
+    the model's IREF pins take no reference current."""
     text = deck.read_text()
-    pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
-    if pa not in text or fixture not in text:
+    pa, tile = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
+    if pa not in text or tile not in text:
         raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
     cells = kit_root() / STDCELLS
     block = "\n".join([f".include {header}", f".include {cells}", macro])
-    text = text.replace(pa, block).replace(fixture, f".include {FIXTURE}")
+    if not trimmed:
+        text = text.replace(tile, f"{tile}\n.param refservo = 0")
+    text = fixture.bench_includes(text.replace(pa, block))
     (folder / "run.sp").write_text(text)
 
 
@@ -335,15 +338,18 @@ def simulate(folder, what):
     return read_table(folder / "run.dat")
 
 
-def run_decks(folder, what, macro, header, extra=()):
-    """Both decks on one netlist, their figures merged into one run."""
+def run_decks(folder, what, macro, header, extra=(), transistors=True):
+    """Both decks on one netlist, their figures merged into one run. A transistor run also holds the
+    fixture to the corner's supply and the rated reference currents."""
     run = {}
     for name, analyse in (("steps", analyse_steps), ("wake", analyse_wake)):
         deck_folder = folder / name
         deck_folder.mkdir(parents=True, exist_ok=True)
         spiceinit(deck_folder, extra)
-        write_deck(deck_folder, DECKS[name], macro, header)
+        write_deck(deck_folder, DECKS[name], macro, header, transistors)
         run |= analyse(simulate(deck_folder, f"{what} of {DECKS[name].name}"))
+        if transistors:
+            fixture.check(deck_folder / "run.log", fixture.corner_supply())
     return run
 
 
@@ -396,7 +402,7 @@ def measure(folder):
     fitted = fit(transistor)
 
     # Model, same stimulus
-    model = run_decks(folder / "model", "model run", model_text(fitted), header, [OSDI])
+    model = run_decks(folder / "model", "model run", model_text(fitted), header, [OSDI], transistors=False)
 
     results = figures(transistor, model, fitted)
     record(folder, transistor, model, fitted, results)

@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+from clevra import fixture
 from clevra.waveform import MeasurementError, main, read_table
 
 PINS    = (1, 2, 3)
@@ -47,4 +48,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure, "clevra.overvoltage"))
+    sys.exit(main(fixture.checked(measure, currents=False), "clevra.overvoltage"))

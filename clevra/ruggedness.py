@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clevra import compress
+from clevra import compress, fixture
 from clevra.characteristics import FAST_CORNERS, TARGET_PAST, grid, replace_block, stated_rating
 from clevra.model import macro_text, require_end, simulate, spiceinit
 from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, dbm, fundamental,
@@ -27,7 +27,6 @@ from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_
 
 ROOT    = Path(__file__).resolve().parent.parent
 DECK    = ROOT / "benches" / "ruggedness.sp"
-FIXTURE = ROOT / "benches" / "fixture.sp"
 
 CORNERS      = FAST_CORNERS
 PHASES       = tuple(range(0, 360, 45))   # degrees of gamma at RFOUT
@@ -237,10 +236,10 @@ def write_run(folder, header, deck, parameters):
     """A bench deck on a compress run's kit header and extracted core, with its parameters set, as
     folder/run.sp."""
     text = deck.read_text()
-    pa, fixture = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
-    if pa not in text or fixture not in text:
+    pa, tile = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
+    if pa not in text or tile not in text:
         raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
-    text = text.replace(pa, "\n".join(header + [macro_text()])).replace(fixture, f".include {FIXTURE}")
+    text = fixture.bench_includes(text.replace(pa, "\n".join(header + [macro_text()])))
     for name, value in parameters.items():
         text = set_parameter(text, name, value, deck)
     folder.mkdir(parents=True, exist_ok=True)

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 import skrf
 
+from clevra import fixture
 from clevra.waveform import MeasurementError, db20, main, read_table
 
 # ----------------------------------------------------------------------------
@@ -138,4 +139,4 @@ def measure(folder):
 
 
 if __name__ == "__main__":
-    sys.exit(main(measure, "clevra.sparam"))
+    sys.exit(main(fixture.checked(measure), "clevra.sparam"))

@@ -1,0 +1,11 @@
+* ============================================================================
+* fixture_figures.sp  --  the VCC pin and IREF pin currents, as printed
+* ============================================================================
+* Control lines, included in a deck's control block after an enabled
+* operating point. The post scripts hold these figures to the corner's supply
+* and the rated currents (clevra/fixture.py).
+let fixture_vcc_v    = v(vccpin)
+let fixture_iref1_ma = 1000*i(viref1)
+let fixture_iref2_ma = 1000*i(viref2)
+let fixture_iref3_ma = 1000*i(viref3)
+print fixture_vcc_v fixture_iref1_ma fixture_iref2_ma fixture_iref3_ma

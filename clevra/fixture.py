@@ -1,0 +1,102 @@
+# ============================================================================
+# fixture.py  --  the tile as rated: VCC pin level and IREF pin currents
+# ============================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from clevra.waveform import MeasurementError, main
+
+RATED_MA          = {1: 1.5, 2: 1.5, 3: 3.0}
+CURRENT_TOLERANCE = 0.01     # of the rated current
+SUPPLY_TOLERANCE  = 1e-3     # V between the VCC pin and the corner's supply
+SUPPLY            = "fixture_vcc_v"
+CURRENTS          = {pin: f"fixture_iref{pin}_ma" for pin in RATED_MA}
+PRINTED           = re.compile(r"^\s*(fixture_[a-z0-9_]+)\s*=\s*(\S+)\s*$")
+BENCHES           = Path(__file__).resolve().parent.parent / "benches"
+INCLUDE           = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.MULTILINE)
+
+
+def bench_includes(text):
+    """A deck's includes of the benches' own files, with their absolute paths, for a run in another folder."""
+    def absolute(match):
+        path = BENCHES / match.group(2)
+        return f"{match.group(1)}{path}" if "/" not in match.group(2) and path.is_file() else match.group(0)
+    return INCLUDE.sub(absolute, text)
+
+
+def corner_supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise MeasurementError("SIGNOFF_VDD is not set, so the VCC pin cannot be checked")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is '{value}', not a number") from None
+
+
+def read_points(log, names):
+    """Every printed value of each name, in the order printed."""
+    try:
+        text = log.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasurementError(f"{log} is missing, so the fixture cannot be checked") from None
+    values = {name: [] for name in names}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match is None or match.group(1) not in values:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasurementError(f"{log} prints {match.group(1)} as '{match.group(2)}', not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{log} prints {match.group(1)} as {match.group(2)}")
+        values[match.group(1)].append(value)
+    missing = [name for name, found in values.items() if not found]
+    if missing:
+        raise MeasurementError(f"{log} does not print {', '.join(missing)}")
+    return values
+
+
+def check(log, vdd, currents=True):
+    """The worst VCC pin offset (mV) and reference current error (%) of a run's enabled points."""
+    names = [SUPPLY] + (list(CURRENTS.values()) if currents else [])
+    values = read_points(log, names)
+
+    supply = max(values[SUPPLY], key=lambda level: abs(level - vdd))
+    if abs(supply - vdd) > SUPPLY_TOLERANCE:
+        raise MeasurementError(f"the VCC pin sits at {supply:.4f} V, {abs(supply - vdd) * 1e3:.1f} mV from the "
+                               f"corner's {vdd:g} V ({log})")
+    figures = {"fixture_vcc_offset_mv": (supply - vdd) * 1e3}
+    if not currents:
+        return figures
+
+    errors = {}
+    for pin, name in CURRENTS.items():
+        current = max(values[name], key=lambda level: abs(level - RATED_MA[pin]))
+        error = current / RATED_MA[pin] - 1
+        if abs(error) > CURRENT_TOLERANCE:
+            raise MeasurementError(f"IREF{pin} takes {current:.4f} mA, {abs(error) * 100:.1f} % "
+                                   f"{'above' if error > 0 else 'below'} its rated {RATED_MA[pin]:g} mA ({log})")
+        errors[pin] = error
+    worst = max(errors, key=lambda pin: abs(errors[pin]))
+    return figures | {"fixture_iref_error_pct": errors[worst] * 100, "fixture_iref_error_pin": worst}
+
+
+def measure(folder):
+    return check(folder / "run.log", corner_supply())
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure, "clevra.fixture"))
+
+
+def checked(measure, currents=True):
+    """A bench's measure, with the tile's supply and reference currents of its run held as rated."""
+    def measure_checked(folder):
+        return check(folder / "run.log", corner_supply(), currents) | measure(folder)
+    return measure_checked

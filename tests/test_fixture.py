@@ -1,0 +1,113 @@
+# ============================================================================
+# test_fixture.py  --  tile supply and reference current checks
+# ============================================================================
+
+import pytest
+
+from clevra import fixture
+from clevra.waveform import MeasurementError
+
+
+def write_log(path, vcc=1.2, currents=(1.5, 1.5, 3.0), repeat=1):
+    lines = ["Doing analysis at TEMP = 85.000000"]
+    for _ in range(repeat):
+        lines.append(f"fixture_vcc_v = {vcc:.10e}")
+        lines += [f"fixture_iref{pin}_ma = {value:.10e}" for pin, value in enumerate(currents, 1)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_rated_tile_passes(tmp_path):
+    figures = fixture.check(write_log(tmp_path / "run.log", vcc=1.32), 1.32)
+    assert figures["fixture_vcc_offset_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["fixture_iref_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_pin_behind_the_grid_fails(tmp_path):
+    # 1.309 V is what the untrimmed grid left at the fast corners
+    with pytest.raises(MeasurementError, match="11.0 mV"):
+        fixture.check(write_log(tmp_path / "run.log", vcc=1.309), 1.32)
+
+
+def test_pin_within_its_tolerance_is_reported(tmp_path):
+    figures = fixture.check(write_log(tmp_path / "run.log", vcc=1.3195), 1.32)
+    assert figures["fixture_vcc_offset_mv"] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("pin", [1, 2, 3])
+def test_short_reference_fails_on_its_pin(tmp_path, pin):
+    currents = [1.5, 1.5, 3.0]
+    currents[pin - 1] *= 0.973
+    with pytest.raises(MeasurementError, match=f"IREF{pin} .* 2.7 % below"):
+        fixture.check(write_log(tmp_path / "run.log", currents=currents), 1.2)
+
+
+def test_high_reference_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="IREF3 .* above"):
+        fixture.check(write_log(tmp_path / "run.log", currents=(1.5, 1.5, 3.06)), 1.2)
+
+
+def test_halved_reference_three_fails(tmp_path):
+    # IREF3 is rated at twice the others, so 1.5 mA on it is half its current
+    with pytest.raises(MeasurementError, match="IREF3"):
+        fixture.check(write_log(tmp_path / "run.log", currents=(1.5, 1.5, 1.5)), 1.2)
+
+
+@pytest.mark.parametrize("order", [(0.996, 1.006), (1.006, 0.996)])
+def test_worst_pin_is_picked_in_either_order(tmp_path, order):
+    currents = (1.5 * order[0], 1.5, 3.0 * order[1])
+    figures = fixture.check(write_log(tmp_path / "run.log", currents=currents), 1.2)
+    worst = 3 if order[1] == 1.006 else 1
+    assert figures["fixture_iref_error_pin"] == worst
+    assert abs(figures["fixture_iref_error_pct"]) == pytest.approx(0.6)
+
+
+def test_every_printed_point_is_held(tmp_path):
+    log = tmp_path / "run.log"
+    good = [f"fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.5", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
+    bad = [f"fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.38", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
+    log.write_text("\n".join(good + bad) + "\n")
+    with pytest.raises(MeasurementError, match="IREF1"):
+        fixture.check(log, 1.2)
+
+
+def test_supply_only_needs_no_currents(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("fixture_vcc_v = 1.08\n")
+    figures = fixture.check(log, 1.08, currents=False)
+    assert set(figures) == {"fixture_vcc_offset_mv"}
+
+
+def test_missing_current_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("fixture_vcc_v = 1.2\nfixture_iref1_ma = 1.5\nfixture_iref3_ma = 3.0\n")
+    with pytest.raises(MeasurementError, match="fixture_iref2_ma"):
+        fixture.check(log, 1.2)
+
+
+def test_garbled_value_fails(tmp_path):
+    log = write_log(tmp_path / "run.log", vcc=1.32)
+    log.write_text(log.read_text().replace("fixture_iref2_ma = 1.5000000000e+00", "fixture_iref2_ma = nan"))
+    with pytest.raises(MeasurementError, match="fixture_iref2_ma"):
+        fixture.check(log, 1.32)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        fixture.check(tmp_path / "run.log", 1.2)
+
+
+def test_corner_supply_must_be_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_VDD"):
+        fixture.corner_supply()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert fixture.corner_supply() == 1.08
+
+
+def test_bench_includes_become_absolute(tmp_path):
+    text = ".include fixture.sp\n.control\n.include fixture_hold.sp\n.endc\n.include /elsewhere/cells.sp\n"
+    rewritten = fixture.bench_includes(text)
+    assert f".include {fixture.BENCHES / 'fixture.sp'}" in rewritten
+    assert f".include {fixture.BENCHES / 'fixture_hold.sp'}" in rewritten
+    assert ".include /elsewhere/cells.sp" in rewritten
