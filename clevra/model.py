@@ -25,6 +25,7 @@ from clevra.waveform import (FREQUENCY, MeasurementError, available_power, cycle
 
 ROOT      = Path(__file__).resolve().parent.parent
 DECKS     = {"steps": ROOT / "benches" / "model.sp", "wake": ROOT / "benches" / "model_wake.sp"}
+FIXTURE   = ROOT / "benches" / "fixture.sp"
 MACRO     = ROOT / "spice" / "clevra_pa.sp"
 OSDI      = ROOT / "build" / "model" / "clevra_pa.osdi"
 STDCELLS  = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

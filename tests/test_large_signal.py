@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from clevra import compress, large_signal, ruggedness
+from clevra import compress, fixture, large_signal, ruggedness
 from clevra.characteristics import stated_rating
 from clevra.plots import CORNERS
 from clevra.ruggedness import PEAKS
@@ -226,7 +226,7 @@ def test_deck_gets_its_1db_input(tmp_path, monkeypatch):
     assert text.splitlines()[0].startswith("Clevra large-signal")
     assert ".param pin1db = -11.186951" in text and ".temp 85" in text
     assert ".include ../spice/clevra_pa.sp" not in text and "clevra_core.sp" not in text
-    assert f".include {ruggedness.FIXTURE}" in text
+    assert f".include {fixture.BENCHES / 'fixture.sp'}" in text
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
 
 

@@ -266,7 +266,7 @@ def test_compiled_model_matches_its_equations(tmp_path):
         f".param vdd={VDD}",
     ]) + "\n")
     given = {"gain": GAIN, "vsat": VSAT, "smooth": SMOOTH, "tau": TAU, "cpd": CPD, "iq": IQ}
-    run = model.run_decks(tmp_path, "model run", model.model_text(given), header, [model.OSDI])
+    run = model.run_decks(tmp_path, "model run", model.model_text(given), header, [model.OSDI], transistors=False)
     assert_given(model.fit(run), tau=5e-2, cpd=2e-2)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clevra import ruggedness
+from clevra import fixture, ruggedness
 from clevra.characteristics import stated_rating
 from clevra.waveform import MeasurementError, read_table
 from conftest import FREQUENCY, case_text, jittered_time, write_table
@@ -531,7 +531,7 @@ def test_deck_gets_its_staircase_and_load(tmp_path, monkeypatch):
     assert text.splitlines()[0].startswith("Clevra ruggedness")
     assert ".param first_dbm = -11" in text and ".param phase = 225" in text and ".param vswr = 1.5" in text
     assert ".include ../spice/clevra_pa.sp" not in text and "clevra_core.sp" not in text
-    assert f".include {ruggedness.FIXTURE}" in text
+    assert f".include {fixture.BENCHES / 'fixture.sp'}" in text
 
 
 def test_deck_staircase_agrees_with_the_measurement():
