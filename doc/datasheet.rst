@@ -293,7 +293,7 @@ section 5 are the process corners at the ends of these ranges.
 =========================  ==========================  ==========================================
 Condition                  Range                       Note
 =========================  ==========================  ==========================================
-Supply VCC                 1.08 to 1.32 V              through the tile's grid, 0.5 nH and 0.2 ohm
+Supply VCC                 1.08 to 1.32 V              at the pin, regulated as section 4.2 states
 Temperature                -20 to 85 C
 IREF1, IREF2, IREF3        1.5, 1.5, 3.0 mA            section 4.1
 PD                         0 or VCC                    CMOS levels
@@ -329,6 +329,20 @@ Power-up                     VCC first, or the references from VCC              
 ===========================  ==================================================================================  =====================================================================
 
 .. reference interface end
+
+4.2 Supply regulation
+~~~~~~~~~~~~~~~~~~~~~
+
+Every figure assumes that the tile's regulator senses the VCC pin and holds
+its DC level at the supply of section 4, within 1 mV, while the macro is
+enabled and quiescent, and that its loop is far slower than a burst. Every
+change of current within a burst, an enable or a power-down then flows
+through the tile's grid and bumps, 0.5 nH and 0.2 ohm in series, so the pin
+falls by 0.2 ohm times the rise of the supply current under drive and rings
+at the enable. The regulator keeps its setting through a power-down, so in
+power-down the pin sits about 10 mV above the supply. The input ratings of
+section 3.1 also cover a regulator that restores the pin under a long held
+drive.
 
 5. Electrical characteristics
 -----------------------------
@@ -743,16 +757,25 @@ fast_cold  4.66           4.99           9.37           11.80          27.52    
 
 Every bench drives the macro as a tile would (benches/fixture.sp). RFIN sees
 a 50 ohm source and RFOUT a 50 ohm load. VCC comes through 0.5 nH and
-0.2 ohm (benches/tile.sp). Each IREF pin is fed by a 1:1 kit PMOS mirror on
-VCC, 2000 um by 1 um (4000 um for IREF3), whose master current follows VCC
-up to its nominal value and runs in power-down, as a tile's shared reference
-does (benches/references.sp). PD is driven by the kit's sg13g2_buf_8 on VCC
+0.2 ohm from a regulator whose DC path, a 1 H inductor, holds the pin at the
+corner's supply at every operating point and carries a fixed current
+through a run (benches/tile.sp). Each IREF pin is fed by a 1:1 kit PMOS
+mirror on VCC, 2000 um by 1 um (4000 um for IREF3), whose master is trimmed
+at the operating point so that the pin takes exactly its rated current at
+its own voltage, and held through the run, and whose master current follows
+VCC up to its nominal value and runs in power-down, as a tile's shared
+reference does (benches/references.sp). Every bench prints the VCC pin and
+the three pin currents at its enabled operating point, and a run fails when
+the pin lies more than 1 mV from the corner's supply or a current more than
+1 % from its rating (clevra/fixture.py). PD is driven by the kit's sg13g2_buf_8 on VCC
 from a command with 100 ps edges. The supply current is the current into VCC
 and the three IREF pins. The supply bench reads the quiescent power and the
 power-down current as operating points. The wakeup, wakeup_gated, burst and
 enable benches and the model's wake-up run start from the powered-down
 operating point, which stands for a power-down long enough for every bias
-and bypass node to settle, as when a link idles between bursts. The other
+and bypass node to settle, as when a link idles between bursts. Each first
+solves the enabled operating point and keeps its regulator and trim
+settings through the power-down (benches/fixture_hold.sp). The other
 benches start from the enabled operating point, except startup, which
 ramps the supply from zero.
 
