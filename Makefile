@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables large-signal test check pending clean
+.PHONY: all venv benches tables layout layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables allowance large-signal test check pending clean
 
 all: venv benches
 
@@ -136,6 +136,26 @@ ruggedness: venv layout
 # The same tables from the records of a finished make ruggedness, with no run
 ruggedness-tables: venv
 	$(PY) -m clevra.ruggedness build/ruggedness --from-records --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)"
+
+# Allowances of the input rating, not in CI
+# Each fast corner's compress run gives its kit header, the extracted core and
+# the input at which its first collector reaches 1.6 V. On these
+# clevra.allowance runs the same staircase at a 0.25 ps step and a drive held
+# 21 ns at that input, and prints each collector's step error and the
+# staircase's lag behind the held drive, their largest over the corners in mV
+# and the slope that turns them into dB, into build/allowance/allowance.csv.
+# Every ngspice run, the compress runs too, goes one at a time on one thread.
+ALLOWANCE_CORNERS := fast_hot fast_cold
+
+allowance: venv layout
+	@rm -rf build/allowance
+	@for corner in $(ALLOWANCE_CORNERS); do \
+	  mkdir -p build/allowance/$$corner; \
+	  signoff sim signoff/clevra.toml compress --corner $$corner --samples 0 -j 1 \
+	    --out build/allowance/$$corner/compress > build/allowance/$$corner/compress.log 2>&1 \
+	    || echo "allowance: compress at $$corner exited non-zero (build/allowance/$$corner/compress.log)"; \
+	done
+	$(PY) -m clevra.allowance build/allowance
 
 # Large-signal characterisation, not in CI
 # Each corner's compress run of the finished sign-off run gives its kit

@@ -53,3 +53,51 @@ peak. The wakeup bench and the model's wake-up run compare the gain with a
 settled gain read at the same step, so they step at a fixed 4 ps. The
 figures of each bench before and after the change are in
 doc/notes/signoff-cost.md.
+
+## Collector peaks and the input rating
+
+The note above checked the gain only. The input rating is set where the
+first collector's peak reaches 1.6 V on the 1 ps staircase, so the peaks
+were checked too, against the same staircase at 0.25 ps and against a drive
+held 21 ns at the staircase's crossing after compress's own lead, which
+heats the arrays far longer than a 0.75 ns step (their time constant is
+about 4.9 ns). `make allowance` of commit 3d815d5 on the extracted core, with
+the fixture that holds the VCC pin at the corner's supply (1.32 V) and trims
+each reference to its rated current, gave the peaks below at the two steps
+around the crossing, the held drive's peak over its last ns and the 1 ps
+staircase's at the same input. fast_hot's C2 crosses at -6.58 dBm, between
+-7.0 and -6.5 dBm, and fast_cold's C3 at -9.65 dBm, between -10.0 and -9.5
+dBm.
+
+| Corner | Collector | Low step, 1 ps | 0.25 ps | High step, 1 ps | 0.25 ps | Staircase at crossing | Held | Lag |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot | C1 | 1.3643 V | 1.3647 V | 1.3733 V | 1.3736 V | 1.3718 V | 1.3718 V | -0.03 mV |
+| fast_hot | C2 | 1.5832 V | 1.5850 V | 1.6033 V | 1.6052 V | 1.6000 V | 1.6014 V | 1.40 mV |
+| fast_hot | C3 | 1.5362 V | 1.5341 V | 1.5541 V | 1.5518 V | 1.5512 V | 1.5527 V | 1.54 mV |
+| fast_cold | C1 | 1.3281 V | 1.3285 V | 1.3355 V | 1.3358 V | 1.3334 V | 1.3337 V | 0.36 mV |
+| fast_cold | C2 | 1.5820 V | 1.5834 V | 1.6028 V | 1.6045 V | 1.5967 V | 1.5983 V | 1.55 mV |
+| fast_cold | C3 | 1.5862 V | 1.5842 V | 1.6057 V | 1.6032 V | 1.6000 V | 1.6014 V | 1.36 mV |
+
+At both corners the 1 ps staircase reads C2 low, by up to 1.90 mV (fast_hot,
+high step), and C3 high, by up to 2.41 mV, as kit-notes 2.24 found with the
+old fixture. The gain reads 0.021 dB low at -24 dBm and 0.007 to 0.008 dB
+low at the two steps. At 0.25 ps fast_hot's C2 crosses 0.047 dB lower, at
+-6.63 dBm, and at fast_cold C2 crosses first, at -9.61 dBm, 0.04 dB above
+C3's 1 ps crossing. C2 and C3 peak 1.36 to 1.55 mV higher on the held drive
+than on the staircase at both corners. Of that, 0.5 to 0.9 mV comes in the
+slow rise from the third ns of the hold to its last, and the rest is there
+by its third ns, which the staircase's short steps also miss. The first ns
+after the ramp overshoots the settled peak by up to 9 mV (C1 at fast_hot),
+so the held drive is read at its end, where no collector moves by more than
+0.03 mV a ns. The slope of the setting collector's peak at the crossing is
+40.2 mV/dB (fast_hot, C2) and 39.0 mV/dB (fast_cold, C3).
+
+The stated rating must therefore lie below the 1 ps staircase's crossing by
+the step error, 1.90 mV at most, and the lag, 1.55 mV at most: 3.45 mV,
+which at the least slope, 39.0 mV/dB, is 0.09 dB. Taken corner by corner,
+at each corner's own slope, the two come to 0.086 dB at fast_hot and 0.085
+dB at fast_cold. The allowance covers only these two readings of the
+nominal staircase; mismatch and the rounding of the stated rating are not in
+it. Added at fast_cold's crossing, the two leave C3 about 1 mV under 1.6 V
+and bring C2 to 1.600 V, so there stage 2 would set the crossing at much
+the same input.
