@@ -1,6 +1,6 @@
-Clevra collector peaks across the enable under drive
+Clevra collector peaks across the enable, burst onset and PD command
 * ============================================================================
-* enable.sp  --  collector peaks through the enable at the rated input
+* enable.sp  --  collector peaks through each mode change at the rated input
 * ============================================================================
 
 .include ../spice/clevra_pa.sp
@@ -9,13 +9,26 @@ Clevra collector peaks across the enable under drive
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* The run starts from the powered-down operating point, which stands for a
-* power-down long enough for every bias node to empty while the fixture's
-* mirrors hold the IREF pins at VCC. The 27 GHz tone ramps on from 0.1 to
-* 0.3 ns at the datasheet's input rating (drive_dbm), and pdin falls from
-* 2.35 to 2.45 ns, through the fixture's PD buffer. The run goes on 25 ns past
-* the enable, and enable checks that every collector has settled by its last
-* nanosecond.
+* The enable run starts from the powered-down operating point, which stands
+* for a power-down long enough for every bias node to empty while the
+* fixture's mirrors hold the IREF pins at VCC. The 27 GHz tone ramps on from
+* 0.1 to 0.3 ns at the datasheet's input rating (drive_dbm), and pdin falls
+* from 2.35 to 2.45 ns, through the fixture's PD buffer. The run goes on 25 ns
+* past the enable, and enable checks that every collector has settled by its
+* last nanosecond.
+*
+* A second run, the modes run, starts from the enabled, quiescent operating
+* point with the tone off. The tone steps on at the same drive_dbm with the
+* 0.1 ns envelope edge of benches/burst.sp, from 0.9 to 1 ns, where its phase
+* is zero as at the burst's edge (the burst onset), and pdin rises from 5.95
+* to 6.05 ns under the tone (the PD command). The run ends 8 ns after the
+* command. In a trial run at -9.5 dBm that went on 30 ns after the onset and
+* 25 ns after the command, each collector's peak moved at most 0.6 mV between
+* the two 1 ns windows before 4 ns after the onset, at fast_cold and fast_hot,
+* and 0.8 mV before 7 ns after the command (fast_hot, the slower turn-off;
+* 0.2 mV at 8 ns), against the 2 mV of enable's checks. The arrays' slower
+* heating leaves the PD peak 0.7 mV (fast_cold) and 0.4 mV (fast_hot) below
+* that trial's, whose command came 30 ns after the onset.
 .param f0        = 27e9
 .param drive_dbm = -9.5
 .param agen      = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
@@ -28,8 +41,17 @@ Bgen   gen    0  V = {agen}*v(ramp)*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
 
-* The tone is on for all but the first 0.1 ns, so the whole run steps at
-* 1 ps, as compress does for the collector peaks.
+* The tone is on for all but the first 0.1 ns of the enable run and the first
+* 0.9 ns of the modes run, so both step at 1 ps, as compress does for the
+* collector peaks. The hold stays in force for the modes run, whose enabled
+* operating point it leaves as the first one solved it (within 1 uV at every
+* collector at fast_cold). Both transients put 1 Tohm from every node to
+* ground (rshunt), 1.3 pA at the supply: without it the enable run of
+* mismatch seed 7 at fast_cold stopped at its second step from the
+* powered-down operating point (timestep too small on a stage 2 unit). Its
+* first 3 ns, and those of both fast corners and the other seven seeds, ran
+* with the shunt and with gmin at 1e-11 S; currents converged to 10 pA
+* (abstol) in place of 1 pA failed five seeds and fast_cold within 0.11 ns.
 .control
 alter varm dc = 0
 op
@@ -38,6 +60,7 @@ op
 alter varm dc = 1
 save v(gen) v(rfout) v(pdin) v(pd) v(iref1) v(iref2) v(iref3)
 save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
+option rshunt=1e12
 tran 1p 27.4n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
@@ -54,5 +77,20 @@ let iref3 = v(iref3)
 set wr_singlescale
 set wr_vecnames
 wrdata enable.dat pdin pd src out vce1 vce2 vce iref1 iref2 iref3
+alter @vpdsel[pwl] = [ 0 0 5.95n 0 6.05n 1 ]
+alter @vramp[pwl] = [ 0 0 0.9n 0 1n 1 ]
+save v(ramp)
+tran 1p 14n
+let modes_end_ns = 1e9*time[length(time)-1]
+print modes_end_ns
+let pdin  = v(pdin)
+let pd    = v(pd)
+let env   = v(ramp)
+let src   = v(gen)
+let out   = v(rfout)
+let vce   = v(xdut.c3) - v(xdut.e3)
+let vce1  = v(xdut.c1) - v(xdut.e1)
+let vce2  = v(xdut.c2) - v(xdut.e2)
+wrdata modes.dat pdin pd env src out vce1 vce2 vce
 .endc
 .end

@@ -1,6 +1,13 @@
 # ============================================================================
-# enable.py  --  collector peaks across the enable under drive
+# enable.py  --  collector peaks across the mode changes under drive
 # ============================================================================
+# Three runs at the rated input, each read on every collector against its own
+# emitter port. The enable run (enable.dat) is enabled from the powered-down
+# operating point under the tone. The modes run (modes.dat) starts enabled and
+# quiescent, steps the tone on (the onset run, read from the onset to the PD
+# command) and then raises PD under it (the PD run, read from the command to
+# the end). enable_peak_v is the highest collector of the three runs, and
+# enable_peak_run names the run: 1 the enable, 2 the onset, 3 the PD command.
 
 import re
 import sys
@@ -8,23 +15,39 @@ import sys
 import numpy as np
 
 from clevra import fixture
-from clevra.wakeup import TONE_LEAD, check_tone, enable_edge
-from clevra.waveform import (FREQUENCY, POINTS_PER_CYCLE, MeasurementError, available_power, dbm, fundamental,
-                             main, read_table, resample, whole_cycles, window_peak)
+from clevra.wakeup import TONE_LEAD, TONE_TOLERANCE, assert_edge, check_tone, enable_edge
+from clevra.waveform import (FREQUENCY, POINTS_PER_CYCLE, MeasurementError, available_power, cycle_amplitudes, dbm,
+                             edges, fundamental, logic_levels, main, read_table, resample, whole_cycles, window_peak)
 
-SETTLE_WINDOW    = 1e-9     # s, each of the two windows at the end of the record
+SETTLE_WINDOW    = 1e-9     # s, each of the two windows that judge a settled collector
 SETTLE_TOLERANCE = 2e-3     # V between the collector peaks of those windows
 END_SLACK        = 1e-3     # ns between the deck's stop and the printed end of its run
 TONE_MINIMUM     = 1e-3     # V of source amplitude, below which the tone counts as off
+QUIET_LEAD       = 0.5e-9   # s of the modes run before the onset edge, with the tone off
+QUIET_SPAN       = 2e-3     # V, of each collector before the onset edge, for a quiescent start
+EDGE_FRACTION    = 0.01     # of the envelope's swing, for the ends of the onset edge
+OFF_FRACTION     = 0.5      # of each collector's swing before the command, left after the turn-off
+
+# The drive still reaches C1 through the off first stage: at -9.5 dBm it keeps 19 to 22 % of its swing at
+# fast_cold and fast_hot once PD has turned the amplifier off, and C2 and C3 under 2 %.
+
+ENABLE_RECORD = "enable.dat"
+MODES_RECORD  = "modes.dat"
+
+# The printed end of each transient, in the deck's order
+RUN_ENDS = ("tran_end_ns", "modes_end_ns")
 
 # Collector against its own emitter port, by stage
 COLLECTORS = {1: "vce1", 2: "vce2", 3: "vce"}
+
+# Runs, by their number in enable_peak_run, and the prefix of each one's figures
+RUNS = {1: "enable_run", 2: "onset", 3: "pd"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 # ----------------------------------------------------------------------------
-# Run length
+# Run lengths
 # ----------------------------------------------------------------------------
 
 def spice_number(word):
@@ -43,28 +66,38 @@ def read_text(path):
         raise MeasurementError(f"{path} cannot be read ({error})") from None
 
 
-def deck_stop(path):
+def deck_stops(path, count=len(RUN_ENDS)):
+    """The stop of each transient analysis of the deck, in order."""
     stops = re.findall(r"(?im)^[ \t]*\.?tran[ \t]+\S+[ \t]+(\S+)", read_text(path))
-    if len(stops) != 1:
-        raise MeasurementError(f"{path} holds {len(stops)} transient analyses, not one")
-    return spice_number(stops[0])
+    if len(stops) != count:
+        raise MeasurementError(f"{path} holds {len(stops)} transient analyses, not {count}")
+    return [spice_number(stop) for stop in stops]
 
 
-def printed_end(path):
-    ends = re.findall(r"(?m)^tran_end_ns\s*=\s*(\S+)", read_text(path))
+def deck_stop(path):
+    """The stop of a deck's one transient analysis."""
+    return deck_stops(path, 1)[0]
+
+
+def printed_end(path, name="tran_end_ns"):
+    ends = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", read_text(path))
     if len(ends) != 1:
-        raise MeasurementError(f"{path} prints tran_end_ns {len(ends)} times, not once")
+        raise MeasurementError(f"{path} prints {name} {len(ends)} times, not once")
     try:
         return float(ends[0])
     except ValueError:
-        raise MeasurementError(f"{path} prints tran_end_ns as {ends[0]}") from None
+        raise MeasurementError(f"{path} prints {name} as {ends[0]}") from None
 
 
 def check_run_end(folder):
-    stop_ns = deck_stop(folder / "run.sp") * 1e9
-    end_ns = printed_end(folder / "run.log")
-    if end_ns < stop_ns - END_SLACK:
-        raise MeasurementError(f"the run ended at {end_ns:.3f} ns, short of the deck's stop at {stop_ns:.3f} ns")
+    """Every transient of the deck ran to its stop."""
+    stops = deck_stops(folder / "run.sp")
+    for name, stop in zip(RUN_ENDS, stops):
+        stop_ns = stop * 1e9
+        end_ns = printed_end(folder / "run.log", name)
+        if end_ns < stop_ns - END_SLACK:
+            raise MeasurementError(f"the run of {name} ended at {end_ns:.3f} ns, short of the deck's stop at "
+                                   f"{stop_ns:.3f} ns")
 
 
 # ----------------------------------------------------------------------------
@@ -84,6 +117,57 @@ def tone_level(time, source, enable, frequency=FREQUENCY):
     return level
 
 
+def onset_edge(time, envelope, name="env"):
+    """The onset's 50 % point and the ends of its edge, from an envelope that starts off and rises once."""
+    low, high = logic_levels(time, envelope, name)
+    found = edges(time, envelope, low, high)
+    rises = [moment for direction, moment in found if direction > 0]
+    falls = [moment for direction, moment in found if direction < 0]
+    if envelope[0] > low + 0.25 * (high - low):
+        raise MeasurementError(f"{name} is on at the start of the record, so the modes run does not start with "
+                               f"the tone off")
+    if falls:
+        raise MeasurementError(f"{name} falls at {', '.join(f'{fall * 1e9:.3f}' for fall in falls)} ns, so the tone "
+                               f"steps off again during the modes run")
+    if len(rises) != 1:
+        raise MeasurementError(f"{name} rises {len(rises)} times, at "
+                               f"{', '.join(f'{rise * 1e9:.3f}' for rise in rises)} ns")
+    onset = rises[0]
+    feet = np.flatnonzero((time < onset) & (envelope <= low + EDGE_FRACTION * (high - low)))
+    tops = np.flatnonzero((time > onset) & (envelope >= high - EDGE_FRACTION * (high - low)))
+    if not len(feet) or not len(tops):
+        raise MeasurementError(f"{name} does not settle {'off before' if not len(feet) else 'on after'} its rise at "
+                               f"{onset * 1e9:.3f} ns")
+    return onset, float(time[feet[-1]]), float(time[tops[0]])
+
+
+def check_tone_off(time, source, stop, frequency=FREQUENCY):
+    """No tone on src from the start of the record to stop, the foot of the onset edge."""
+    if stop - time[0] < QUIET_LEAD:
+        raise MeasurementError(f"the onset edge starts {(stop - time[0]) * 1e9:.3f} ns into the modes run, short "
+                               f"of the {QUIET_LEAD * 1e9:g} ns with the tone off before it")
+    cycles = whole_cycles(time[0], stop, frequency)
+    level = abs(fundamental(time, source, stop - cycles / frequency, cycles, frequency))
+    if level >= TONE_MINIMUM:
+        raise MeasurementError(f"src carries a 27 GHz tone of {level * 1e3:.3f} mV before the onset edge, so the "
+                               f"modes run does not start with the tone off")
+
+
+def check_tone_on(time, source, start, command, level, frequency=FREQUENCY):
+    """The tone at the enable run's amplitude from start, the top of the onset edge, to the end."""
+    cycles = whole_cycles(start, time[-1], frequency)
+    ratio = cycle_amplitudes(time, source, start, cycles, frequency) / level
+    off = np.flatnonzero(np.abs(ratio - 1) > TONE_TOLERANCE)
+    if not len(off):
+        return
+    when = start + int(off[0]) / frequency
+    found = (f"src is at {ratio[off[0]]:.1%} of the enable run's amplitude in the cycle from "
+             f"{when * 1e9:.3f} ns")
+    if when < command:
+        raise MeasurementError(f"the tone is not on at the rated drive after the onset, {found}")
+    raise MeasurementError(f"the tone does not hold after the PD command, {found}")
+
+
 # ----------------------------------------------------------------------------
 # Collector peaks
 # ----------------------------------------------------------------------------
@@ -94,56 +178,161 @@ def peak(time, values, start, stop, frequency=FREQUENCY):
     return window_peak(time, values, start, stop, frequency), float(grid[int(np.argmax(samples))])
 
 
-def settled_peak(time, values, stage):
-    """Peak over the last SETTLE_WINDOW, checked against the window before it."""
-    stop = time[-1]
+def settled_peak(time, values, stage, stop=None, moment="when the record ends"):
+    """Peak over the SETTLE_WINDOW before stop, checked against the window before it."""
+    stop = time[-1] if stop is None else stop
     last = window_peak(time, values, stop - SETTLE_WINDOW, stop)
-    before = window_peak(time, values, stop - 2 * SETTLE_WINDOW, stop - SETTLE_WINDOW)
-    change = last - before
+    earlier = window_peak(time, values, stop - 2 * SETTLE_WINDOW, stop - SETTLE_WINDOW)
+    change = last - earlier
     if abs(change) > SETTLE_TOLERANCE:
-        raise MeasurementError(f"collector {stage} has not settled when the record ends: it peaks at {last:.4f} V "
+        raise MeasurementError(f"collector {stage} has not settled {moment}: it peaks at {last:.4f} V "
                                f"in the last {SETTLE_WINDOW * 1e9:g} ns, {abs(change) * 1e3:.2f} mV "
                                f"{'above' if change > 0 else 'below'} the {SETTLE_WINDOW * 1e9:g} ns before, "
                                f"more than {SETTLE_TOLERANCE * 1e3:g} mV")
     return last, change
 
 
-def measure(folder):
-    check_run_end(folder)
+def swing(time, values, stop, frequency=FREQUENCY):
+    """27 GHz amplitude over the whole cycles of the SETTLE_WINDOW before stop."""
+    cycles = whole_cycles(stop - SETTLE_WINDOW, stop, frequency)
+    return abs(fundamental(time, values, stop - cycles / frequency, cycles, frequency))
 
-    table = read_table(folder / "enable.dat")
+
+def worst(peaks):
+    stage = max(peaks, key=lambda stage: peaks[stage][0])
+    return stage, peaks[stage]
+
+
+def check_length(what, start, stop, after, needed=2 * SETTLE_WINDOW):
+    """stop at least needed, the two settling windows, after start."""
+    if stop - start < needed:
+        raise MeasurementError(f"{what} {(stop - start) * 1e9:.3f} ns after {after}, short of the "
+                               f"{needed * 1e9:g} ns of its settling windows")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def enable_run(folder):
+    """The enable from power-down under the tone: peaks from the enable, settled peaks at the end."""
+    table = read_table(folder / ENABLE_RECORD)
     time = table.require_scale("time")
     pdin, source = table.vector("pdin"), table.vector("src")
     collectors = {stage: table.vector(name) for stage, name in COLLECTORS.items()}
 
-    # Enable and drive
     enable = enable_edge(time, pdin)
     level = tone_level(time, source, enable)
     check_tone(time, source, enable, level)
-    if time[-1] - enable < 2 * SETTLE_WINDOW:
-        raise MeasurementError(f"the record ends {(time[-1] - enable) * 1e9:.3f} ns after the enable, short of the "
-                               f"{2 * SETTLE_WINDOW * 1e9:g} ns of its settling windows")
+    check_length("the record ends", enable, time[-1], "the enable")
 
-    # Peaks from the enable, settled peaks at the end
     peaks, settled, changes = {}, {}, {}
     for stage, values in collectors.items():
         peaks[stage] = peak(time, values, enable, time[-1])
         settled[stage], changes[stage] = settled_peak(time, values, stage)
+    return {"level": level, "edge": enable, "peaks": peaks, "settled": settled, "changes": changes}
 
-    worst = max(peaks, key=lambda stage: peaks[stage][0])
-    figures = {"pin_dbm": dbm(available_power(level))}
-    for stage in COLLECTORS:
-        figures[f"vce{stage}_enable_peak_v"] = peaks[stage][0]
-    figures |= {
-        "enable_peak_v":        peaks[worst][0],
-        "enable_peak_stage":    worst,
-        "enable_peak_after_ns": (peaks[worst][1] - enable) * 1e9,
-        "enable_overshoot_mv":  (peaks[worst][0] - settled[worst]) * 1e3,
+
+def modes_run(folder, level):
+    """The onset of the tone on the enabled, quiescent amplifier, and then the PD command under it."""
+    table = read_table(folder / MODES_RECORD)
+    time = table.require_scale("time")
+    pdin, envelope, source = (table.vector(name) for name in ("pdin", "env", "src"))
+    collectors = {stage: table.vector(name) for stage, name in COLLECTORS.items()}
+
+    # Onset, command and drive
+    onset, foot, top = onset_edge(time, envelope)
+    command = assert_edge(time, pdin)
+    if command <= top:
+        raise MeasurementError(f"the PD command at {command * 1e9:.3f} ns comes before the top of the onset edge at "
+                               f"{top * 1e9:.3f} ns")
+    check_length("the PD command comes", top, command, "the top of the onset edge")
+    check_length("the modes record ends", command, time[-1], "the PD command")
+    check_tone_off(time, source, foot)
+    check_tone_on(time, source, top, command, level)
+
+    onset_peaks, settled, changes, pd_peaks, off, off_changes, left = {}, {}, {}, {}, {}, {}, {}
+    for stage, values in collectors.items():
+        # A quiescent start, so that the onset is read from the settled, undriven amplifier
+        inside = values[time <= foot]
+        if inside.max() - inside.min() > QUIET_SPAN:
+            raise MeasurementError(f"collector {stage} spans {(inside.max() - inside.min()) * 1e3:.2f} mV before "
+                                   f"the onset edge, more than {QUIET_SPAN * 1e3:g} mV, so the modes run does not "
+                                   f"start quiescent")
+
+        # Onset, settled before the command
+        onset_peaks[stage] = peak(time, values, onset, command)
+        settled[stage], changes[stage] = settled_peak(time, values, stage, command,
+                                                      "before the PD command")
+
+        # PD command, settled and fallen at the end
+        pd_peaks[stage] = peak(time, values, command, time[-1])
+        off[stage], off_changes[stage] = settled_peak(time, values, stage, moment="after the PD command when the "
+                                                      "record ends")
+        driven, remaining = swing(time, values, command), swing(time, values, time[-1])
+        left[stage] = remaining / driven
+        if left[stage] > OFF_FRACTION:
+            raise MeasurementError(f"collector {stage} still swings {remaining * 1e3:.1f} mV when the record ends, "
+                                   f"{left[stage]:.0%} of its {driven * 1e3:.1f} mV before the PD command, more than "
+                                   f"{OFF_FRACTION:.0%}, so PD did not turn the amplifier off")
+    return {"onset": onset, "command": command, "onset_peaks": onset_peaks, "settled": settled, "changes": changes,
+            "pd_peaks": pd_peaks, "off": off, "off_changes": off_changes, "left": left}
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def run_figures(prefix, stage_name, peaks, edge, settled):
+    """A run's peak per stage, its worst stage, when that peaks after the run's edge, and by how much it
+    overshoots that stage's settled peak."""
+    stage, (value, moment) = worst(peaks)
+    figures = {f"vce{each}_{stage_name}_peak_v": peaks[each][0] for each in COLLECTORS}
+    return figures | {
+        f"{prefix}_peak_v":        value,
+        f"{prefix}_peak_stage":    stage,
+        f"{prefix}_peak_after_ns": (moment - edge) * 1e9,
+        f"{prefix}_overshoot_mv":  (value - settled[stage]) * 1e3,
     }
+
+
+def measure(folder):
+    check_run_end(folder)
+    enable = enable_run(folder)
+    modes = modes_run(folder, enable["level"])
+
+    figures = {"pin_dbm": dbm(available_power(enable["level"]))}
+
+    # Enable run: the per-stage, settled and settle_change figures keep their names of the single-run bench,
+    # and its worst stage is enable_run_*, since enable_peak_* are the worst of the three runs.
+    figures |= run_figures("enable_run", "enable", enable["peaks"], enable["edge"], enable["settled"])
     for stage in COLLECTORS:
-        figures[f"vce{stage}_settled_v"] = settled[stage]
-    figures["settle_change_mv"] = max(abs(change) for change in changes.values()) * 1e3
-    return figures
+        figures[f"vce{stage}_settled_v"] = enable["settled"][stage]
+    figures["settle_change_mv"] = max(abs(change) for change in enable["changes"].values()) * 1e3
+
+    # Onset run, settled before the command
+    figures |= run_figures("onset", "onset", modes["onset_peaks"], modes["onset"], modes["settled"])
+    for stage in COLLECTORS:
+        figures[f"vce{stage}_onset_settled_v"] = modes["settled"][stage]
+    figures["onset_settle_change_mv"] = max(abs(change) for change in modes["changes"].values()) * 1e3
+
+    # PD run, against the collectors settled before the command, and what is left when the record ends
+    figures |= run_figures("pd", "pd", modes["pd_peaks"], modes["command"], modes["settled"])
+    for stage in COLLECTORS:
+        figures[f"vce{stage}_off_v"] = modes["off"][stage]
+    figures["pd_settle_change_mv"] = max(abs(change) for change in modes["off_changes"].values()) * 1e3
+    figures["pd_swing_left_pct"] = max(modes["left"].values()) * 100
+
+    # The worst of the three runs
+    run = max(RUNS, key=lambda run: figures[f"{RUNS[run]}_peak_v"])
+    prefix = RUNS[run]
+    return figures | {
+        "enable_peak_v":        figures[f"{prefix}_peak_v"],
+        "enable_peak_stage":    figures[f"{prefix}_peak_stage"],
+        "enable_peak_run":      run,
+        "enable_peak_after_ns": figures[f"{prefix}_peak_after_ns"],
+        "enable_overshoot_mv":  figures[f"{prefix}_overshoot_mv"],
+    }
 
 
 if __name__ == "__main__":
