@@ -30,7 +30,7 @@ Clevra collector peaks across the enable, burst onset and PD command
 * heating leaves the PD peak 0.7 mV (fast_cold) and 0.4 mV (fast_hot) below
 * that trial's, whose command came 30 ns after the onset.
 .param f0        = 27e9
-.param drive_dbm = -9.5
+.param drive_dbm = -10.7
 .param agen      = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
 Vsup   vsup   0  {vdd}
 Vpdsel pdsel  0  pwl(0 1 2.35n 1 2.45n 0)
@@ -45,13 +45,12 @@ Rload  rfout  0      50
 * 0.9 ns of the modes run, so both step at 1 ps, as compress does for the
 * collector peaks. The hold stays in force for the modes run, whose enabled
 * operating point it leaves as the first one solved it (within 1 uV at every
-* collector at fast_cold). Both transients put 1 Tohm from every node to
-* ground (rshunt), 1.3 pA at the supply: without it the enable run of
+* collector at fast_cold). Both transients put 1 Gohm from every node to
+* ground (rshunt), about 1 nA at the supply. Without it the enable run of
 * mismatch seed 7 at fast_cold stopped at its second step from the
-* powered-down operating point (timestep too small on a stage 2 unit). Its
-* first 3 ns, and those of both fast corners and the other seven seeds, ran
-* with the shunt and with gmin at 1e-11 S; currents converged to 10 pA
-* (abstol) in place of 1 pA failed five seeds and fast_cold within 0.11 ns.
+* powered-down operating point (timestep too small on a stage 2 unit), and
+* with gmin at 1e-10 S seed 5 did so in its place. With the shunt every seed
+* ran at fast_cold, and its collector peaks moved by less than 0.02 mV.
 .control
 alter varm dc = 0
 op
@@ -60,7 +59,7 @@ op
 alter varm dc = 1
 save v(gen) v(rfout) v(pdin) v(pd) v(iref1) v(iref2) v(iref3)
 save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
-option rshunt=1e12
+option rshunt=1e9
 tran 1p 27.4n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
