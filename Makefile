@@ -114,23 +114,27 @@ supply-sweep: venv layout
 	@echo "$(SUPPLY_RUN)" > $(SUPPLY_SWEEP)/run.txt
 
 # Input rating into a mismatched load, not in CI
-# Each fast corner's compress run gives its kit header, the extracted core,
-# its 1-dB input and its 50 ohm input rating. On these clevra.ruggedness runs
-# short drive staircases, RUGGED_JOBS at a time, into 50 ohm and into 1.2, 1.5
-# and 2:1 VSWR at eight phases, until each brackets the first collector at
-# 1.6 V. A load that is not bracketed, or a 50 ohm row more than 0.1 dB from
-# the compress runs' rating, fails the run and leaves the datasheet as it was.
-RUGGED_CORNERS := fast_hot fast_cold
+# One signoff sim of compress at both fast corners, nominal and on the
+# sign-off's 8 fixed mismatch seeds, gives each run's kit header, the
+# extracted core, its 1-dB input and its crossing into 50 ohm. On these
+# clevra.ruggedness runs short drive staircases, RUGGED_JOBS at a time, into
+# 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, until each brackets
+# the first collector at 1.6 V. It then runs the seeds on their own kit
+# headers at each VSWR's worst corner, at its worst phase and the phases
+# either side. signoff sim exits non-zero on a missed row, which is let pass,
+# because clevra.ruggedness reads and checks every run itself. A load that is
+# not bracketed, or nominal 50 ohm staircases more than 0.1 dB from the
+# compress runs' crossing, fails the run and leaves the datasheet as it was.
+RUGGED_CORNERS := fast_hot,fast_cold
+RUGGED_SAMPLES := 8
 RUGGED_JOBS    ?= 2
 RUGGED_RUN      = make ruggedness run of commit $(shell git describe --always --dirty) on the extracted core
 
 ruggedness: venv layout
 	@rm -rf build/ruggedness
-	@for corner in $(RUGGED_CORNERS); do \
-	  mkdir -p build/ruggedness/$$corner; \
-	  signoff sim signoff/clevra.toml compress --corner $$corner --samples 0 -j 1 \
-	    --out build/ruggedness/$$corner/compress > build/ruggedness/$$corner/compress.log 2>&1 & \
-	done; wait
+	@mkdir -p build/ruggedness
+	-signoff sim signoff/clevra.toml compress --corner $(RUGGED_CORNERS) --samples $(RUGGED_SAMPLES) \
+	  -j $(RUGGED_JOBS) --out build/ruggedness/compress > build/ruggedness/compress.log 2>&1
 	$(PY) -m clevra.ruggedness build/ruggedness --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)" --jobs $(RUGGED_JOBS)
 
 # The same tables from the records of a finished make ruggedness, with no run

@@ -49,16 +49,23 @@ DC_COLUMNS = [
 ]
 
 
-# Input rating: what compress prints at every corner, and what it adds where a
-# collector reaches 1.6 V
-RATING_FIGURES = ["pin1db_dbm", "vce_limit_found", "pin_top_dbm"]
-LIMIT_FIGURES  = ["pin_vce_limit_dbm", "vce_limit_stage", "vce_limit_past_db"]
-FAST_CORNERS   = ("fast_hot", "fast_cold")
-TARGET_PAST    = 2.0     # dB, rating above each fast corner's 1-dB input
+# Input rating: what compress prints at every corner and seed, what it adds
+# where a collector reaches 1.6 V, and what the allowance takes from that run
+RATING_FIGURES    = ["pin1db_dbm", "vce_limit_found", "pin_top_dbm", "isup_ss_ma"]
+LIMIT_FIGURES     = ["pin_vce_limit_dbm", "vce_limit_stage", "vce_limit_past_db"]
+ALLOWANCE_FIGURES = ["vce_limit_slope_mv_db", "isup_limit_ma"]
+FAST_CORNERS      = ("fast_hot", "fast_cold")
+SEEDS             = tuple(range(1, 9))   # the sign-off's fixed seeds of vce_peak_mismatch
+TARGET_PAST       = 2.0     # dB, rating above each fast corner's 1-dB input
 
-# The stated rating lies RATING_MARGIN below the least crossing, rounded down
-# to RATING_STEP, and the enable bench must have been driven there.
-RATING_MARGIN  = 0.1     # dB
+# The stated rating lies an allowance below the least crossing, rounded down
+# to RATING_STEP, and the enable bench must have been driven there. The
+# allowance is the sum of three voltages over the slope of the crossing
+# collector's peak against input.
+STEP_ERROR_MV  = 3.0     # trap at 1 ps against 0.25 ps on the peaks (Kit and tool notes, ngspice item 24)
+THERMAL_LAG_MV = 3.2     # staircase step against a held drive (Design review of the Clevra plan, section 7)
+GRID_OHMS      = 0.2     # tile's grid from the regulator to the VCC pin
+RATING_MARGIN  = 0.1     # dB, the allowance of a rating that has no slope of its own (make large-signal)
 RATING_STEP    = 0.1     # dB
 DRIVE_SLACK    = 0.01    # dB between the enable bench's drive and the stated rating
 ENABLE_FIGURES = ["pin_dbm", "enable_peak_v", "enable_peak_stage"]
@@ -229,34 +236,87 @@ def dc_table(rest, driven):
 # Input rating
 # ----------------------------------------------------------------------------
 
-def corner_limits(printed):
-    """Each corner's input of its first collector at 1.6 V, or None where none reaches it."""
+def run_label(corner, seed=None):
+    return corner if seed is None else f"{corner} seed {seed}"
+
+
+def run_folder(root, corner, seed=None):
+    """A compress run's folder, named by signoff as the corner or CORNER_sample_SEED."""
+    return corner_folder(root, "compress", corner if seed is None else f"{corner}_sample_{seed}")
+
+
+def compress_runs(root, corners=CORNERS, fast=FAST_CORNERS, seeds=SEEDS):
+    """compress's printed figures of each corner's nominal run and each seed of the fast corners, by
+    run label, with the folder of each."""
+    keys = [(corner, None) for corner in corners] + [(corner, seed) for corner in fast for seed in seeds]
+    printed, folders = {}, {}
+    for corner, seed in keys:
+        label = run_label(corner, seed)
+        folders[label] = run_folder(root, corner, seed)
+        printed[label] = printed_figures(folders[label] / "post.log", RATING_FIGURES)
+    corner_limits(printed, LIMIT_FIGURES + ALLOWANCE_FIGURES)
+    return printed, folders
+
+
+def corner_limits(printed, required=LIMIT_FIGURES):
+    """Each run's input of its first collector at 1.6 V, or None where none reaches it."""
     limits = {}
-    for corner in CORNERS:
-        found = printed[corner]
+    for where, found in printed.items():
         flag = found["vce_limit_found"]
         if flag not in (0, 1):
-            raise MeasurementError(f"compress at {corner} prints vce_limit_found = {flag:g}, neither 0 nor 1")
-        missing = [name for name in LIMIT_FIGURES if name not in found]
+            raise MeasurementError(f"compress at {where} prints vce_limit_found = {flag:g}, neither 0 nor 1")
+        missing = [name for name in required if name not in found]
         if flag == 1 and missing:
-            raise MeasurementError(f"compress at {corner} finds a collector at 1.6 V but prints no {', '.join(missing)}")
-        limits[corner] = found["pin_vce_limit_dbm"] if flag == 1 else None
+            raise MeasurementError(f"compress at {where} finds a collector at 1.6 V but prints no {', '.join(missing)}")
+        limits[where] = found["pin_vce_limit_dbm"] if flag == 1 else None
     return limits
 
 
 def input_rating(printed):
-    """The largest input that holds every collector within 1.6 V at every corner, the corner that sets
-    it, and whether a collector reaches 1.6 V there (False where it is only the top of a drive)."""
+    """The largest input that holds every collector within 1.6 V in every run, the run that sets it,
+    and whether a collector reaches 1.6 V there (False where it is only the top of a drive)."""
     limits = corner_limits(printed)
-    bounds = {corner: (limit, True) if limit is not None else (printed[corner]["pin_top_dbm"], False)
-              for corner, limit in limits.items()}
-    corner = min(bounds, key=lambda name: bounds[name][0])
-    return bounds[corner][0], corner, bounds[corner][1]
+    bounds = {where: (limit, True) if limit is not None else (printed[where]["pin_top_dbm"], False)
+              for where, limit in limits.items()}
+    where = min(bounds, key=lambda name: bounds[name][0])
+    return bounds[where][0], where, bounds[where][1]
 
 
-def stated_rating(crossing):
-    """The crossing less RATING_MARGIN, rounded down to RATING_STEP."""
-    return math.floor(round((crossing - RATING_MARGIN) / RATING_STEP, 6)) * RATING_STEP
+def least_seed(printed, corner, seeds=SEEDS):
+    """The label of the seed of one corner whose bound is least, the first of equals."""
+    return input_rating({run_label(corner, seed): printed[run_label(corner, seed)] for seed in seeds})[1]
+
+
+def allowance(found):
+    """The rating's allowance in dB, with its parts in mV, from the figures of the run that sets the
+    crossing: the slope of its first collector's peak there and the supply current's rise to it."""
+    slope = found["vce_limit_slope_mv_db"]
+    if not slope > 0:
+        raise MeasurementError(f"the first collector's peak rises by {slope:g} mV/dB at the crossing, so the "
+                               f"allowance cannot be turned into dB")
+    rise = found["isup_limit_ma"] - found["isup_ss_ma"]
+
+    # A supply current that falls under drive lifts the pin, which is not credited.
+    regulator = GRID_OHMS * max(rise, 0.0)
+    total = STEP_ERROR_MV + THERMAL_LAG_MV + regulator
+    return {"step_mv": STEP_ERROR_MV, "lag_mv": THERMAL_LAG_MV, "regulator_mv": regulator, "rise_ma": rise,
+            "total_mv": total, "slope_mv_db": slope, "db": total / slope}
+
+
+def stated_rating(crossing, allowance_db=RATING_MARGIN):
+    """The crossing less an allowance, rounded down to RATING_STEP."""
+    return math.floor(round((crossing - allowance_db) / RATING_STEP, 6)) * RATING_STEP
+
+
+def allowance_text(part, stage, where):
+    """The sentences that give an allowance and its three parts."""
+    return (f"The allowance is {part['total_mv']:.1f} mV over the slope of collector C{stage:g}'s peak at the "
+            f"crossing, {part['slope_mv_db']:.1f} mV/dB ({where}). Its parts are the error of trap at 1 ps against "
+            f"0.25 ps on the collector peaks ({part['step_mv']:.1f} mV), the thermal lag of a staircase step "
+            f"against a held drive ({part['lag_mv']:.1f} mV) and the tile's regulator "
+            f"({part['regulator_mv']:.1f} mV). The regulator restores the VCC pin under a long held drive, so it "
+            f"raises every collector by the grid's {GRID_OHMS:g} ohm times the supply current's rise from small "
+            f"signal to the crossing, {part['rise_ma']:.2f} mA.")
 
 
 def enable_check(enable, stated):
@@ -269,53 +329,65 @@ def enable_check(enable, stated):
     return enable[corner]["enable_peak_v"], enable[corner]["enable_peak_stage"], corner
 
 
-def rating_currents(root, rating):
-    """Each choke's DC current (mA) at the rated input, at each corner."""
+def rating_currents(folders, rating):
+    """Each choke's DC current (mA) at the crossing, in each run."""
     currents = {}
-    for corner in CORNERS:
-        steps = compress.read_steps(corner_folder(root, "compress", corner))
+    for where, folder in folders.items():
+        steps = compress.read_steps(folder)
         found = compress.at_input(steps, rating, [f"i{choke}_ma" for choke in compress.CHOKES])
-        currents[corner] = [found[f"i{choke}_ma"] for choke in compress.CHOKES]
+        currents[where] = [found[f"i{choke}_ma"] for choke in compress.CHOKES]
     return currents
 
 
-def rating_block(printed, found_rating, currents, enable):
+def rating_rows(printed):
+    """The runs of the table: every corner's nominal run, then each fast corner's least seed."""
+    rows = {corner: (corner, "nominal") for corner in CORNERS}
+    for corner in FAST_CORNERS:
+        label = least_seed(printed, corner)
+        rows[label] = (corner, label.split(" seed ")[1])
+    return rows
+
+
+def rating_block(printed, found_rating, currents, enable, rows):
     rating, setter, reached = found_rating
-    stated = stated_rating(rating)
+    if not reached:
+        raise MeasurementError(f"no collector reaches 1.6 V in any run, so the allowance has no slope to turn it "
+                               f"into dB (top of the drive {rating:.2f} dBm at {setter})")
+    part = allowance(printed[setter])
+    stated = stated_rating(rating, part["db"])
     peak, stage, hottest = enable_check(enable, stated)
-    headings = ["Corner", "1-dB input (dBm)", "First at 1.6 V", "Crossing (dBm)", "Past 1 dB (dB)"]
+    headings = ["Corner", "Seed", "1-dB input (dBm)", "First at 1.6 V", "Crossing (dBm)", "Past 1 dB (dB)"]
     headings += [f"{coil} at crossing (mA)" for coil, _, _ in DC_COLUMNS]
-    rows = []
-    for corner in CORNERS:
-        found = printed[corner]
+    lines = []
+    for where, (corner, seed) in rows.items():
+        found = printed[where]
         if found["vce_limit_found"] == 0:
             cells = ["none", f"above {found['pin_top_dbm']:.2f}", ""]
         else:
             cells = [f"C{found['vce_limit_stage']:g}", f"{found['pin_vce_limit_dbm']:.2f}",
                      f"{found['vce_limit_past_db']:.2f}"]
-        rows.append([corner, f"{found['pin1db_dbm']:.2f}", *cells, *(f"{value:.2f}" for value in currents[corner])])
-    largest = [max(currents[corner][index] for corner in CORNERS) for index in range(len(DC_COLUMNS))]
-    rows.append(["largest", "", "", "", "", *(f"{value:.2f}" for value in largest)])
+        lines.append([corner, seed, f"{found['pin1db_dbm']:.2f}", *cells,
+                      *(f"{value:.2f}" for value in currents[where])])
+    largest = [max(currents[where][index] for where in rows) for index in range(len(DC_COLUMNS))]
+    lines.append(["largest", "", "", "", "", "", *(f"{value:.2f}" for value in largest)])
 
-    if reached:
-        sentence = (f"The crossing is {rating:.2f} dBm of available power, set by collector "
-                    f"C{printed[setter]['vce_limit_stage']:g} at {setter}.")
-    else:
-        sentence = (f"No collector reaches 1.6 V at any corner, so the crossing lies above {rating:.2f} dBm "
-                    f"of available power, the top of the drive at {setter}.")
+    seeds = (f"Each seeded row is the fast corner's least crossing over its {len(SEEDS)} mismatch seeds, with the "
+             f"seed that sets it.")
+    sentence = (f"The crossing is the least over every row, {rating:.2f} dBm of available power, set by collector "
+                f"C{printed[setter]['vce_limit_stage']:g} at {setter}.")
     margins = {corner: rating - printed[corner]["pin1db_dbm"] for corner in FAST_CORNERS}
     met = all(margin >= TARGET_PAST for margin in margins.values())
     places = " and ".join(f"{abs(margin):.2f} dB {'above' if margin >= 0 else 'below'} the 1-dB input of {corner}"
                           for corner, margin in margins.items())
     verdict = (f"It lies {places}, so the design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input "
                f"is {'met' if met else 'not met'}.")
-    statement = (f"The datasheet states the rating as {stated:.1f} dBm, {RATING_MARGIN:g} dB below the crossing and "
-                 f"rounded down "
-                 f"to {RATING_STEP:g} dB, because a drive held at the rating heats the arrays for longer than a "
-                 f"step of the staircase does. Driven at {stated:.1f} dBm from a long power-down, every collector "
-                 f"stays within {peak:.4f} V across the enable, at most on C{stage:g} at {hottest} (enable bench at "
-                 f"{' and '.join(enable)}).")
-    return f"{grid(headings, rows)}\n\n{textwrap.fill(f'{sentence} {verdict}', 76)}\n\n{textwrap.fill(statement, 76)}"
+    statement = (f"The datasheet states the rating as {stated:.1f} dBm, the crossing less an allowance of "
+                 f"{part['db']:.3f} dB, rounded down to {RATING_STEP:g} dB. "
+                 f"{allowance_text(part, printed[setter]['vce_limit_stage'], setter)}")
+    enabled = (f"Driven at {stated:.1f} dBm from a long power-down, every collector stays within {peak:.4f} V "
+               f"across the enable, at most on C{stage:g} at {hottest} (enable bench at {' and '.join(enable)}).")
+    paragraphs = [f"{seeds} {sentence} {verdict}", statement, enabled]
+    return "\n\n".join([grid(headings, lines), *(textwrap.fill(text, 76) for text in paragraphs)])
 
 
 # ----------------------------------------------------------------------------
@@ -515,10 +587,12 @@ def replace_block(text, name, body, label, writer="clevra/characteristics.py", c
 
 
 def input_rating_block(root):
-    printed = read_printed(root, "compress", RATING_FIGURES, "post.log")
+    printed, folders = compress_runs(root)
     found_rating = input_rating(printed)
+    rows = rating_rows(printed)
+    currents = rating_currents({where: folders[where] for where in rows}, found_rating[0])
     enable = read_printed(root, "enable", ENABLE_FIGURES, "post.log", FAST_CORNERS)
-    return rating_block(printed, found_rating, rating_currents(root, found_rating[0]), enable)
+    return rating_block(printed, found_rating, currents, enable, rows)
 
 
 def block_writers(root, label, supply=None):

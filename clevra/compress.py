@@ -81,6 +81,7 @@ def measure_step(time, signals, start, cycles, frequency=FREQUENCY):
         "c2_amp":     abs(fundamental(time, signals["c2"], start, cycles, frequency)),
         "icunit_ma":  window_peak(time, signals["icunit"], start, stop, frequency) * 1e3,
         "pdc":        supply,
+        "isup_ma":    window_mean(time, signals["isup"], start, stop, frequency) * 1e3,
     }
     for choke in CHOKES:
         figures[f"i{choke}_ma"] = window_mean(time, signals[choke], start, stop, frequency) * 1e3
@@ -138,6 +139,7 @@ def compression_point(steps):
         "c1_amp_v":       at_point("c1_amp"),
         "c2_amp_v":       at_point("c2_amp"),
         "icunit_peak_ma": at_point("icunit_ma"),
+        "isup_ss_ma":     steps[0]["isup_ma"],
     }
 
     # Choke currents at the 1-dB input, DC over the step
@@ -161,6 +163,18 @@ def crossing(pin, peaks):
         return upper, pin[0]
     fraction = (VCE_LIMIT - peaks[upper - 1]) / (peaks[upper] - peaks[upper - 1])
     return upper, pin[upper - 1] + fraction * (pin[upper] - pin[upper - 1])
+
+
+def limit_slope(steps, key):
+    """Slope (mV/dB) of a collector's peak against input between the two steps around its crossing of
+    VCE_LIMIT."""
+    pin = np.array([step["pin_dbm"] for step in steps])
+    peaks = np.array([step[key] for step in steps])
+    point = crossing(pin, peaks)
+    if point is None or point[0] == 0:
+        raise MeasurementError(f"{key} has no step below and above {VCE_LIMIT} V, so its slope there is unknown")
+    upper = point[0]
+    return 1e3 * (peaks[upper] - peaks[upper - 1]) / (pin[upper] - pin[upper - 1])
 
 
 def at_input(steps, pin_dbm, keys):
@@ -195,8 +209,9 @@ def first_collector(steps, keys=COLLECTORS):
 
 
 def collector_limit(steps, pin_1db):
-    """First collector at VCE_LIMIT: its input, its stage, its distance past the 1-dB input and the
-    chokes' DC current there, or the top of the drive where no collector reaches it."""
+    """First collector at VCE_LIMIT: its input, its stage, its distance past the 1-dB input, the slope
+    of its peak there, and the chokes' and the supply's DC current there, or the top of the drive where
+    no collector reaches it."""
     pin = np.array([step["pin_dbm"] for step in steps])
     first = first_collector(steps)
     if first is None:
@@ -206,13 +221,15 @@ def collector_limit(steps, pin_1db):
         return {"vce_limit_found": 0, "pin_top_dbm": pin[-1], "top_past_db": pin[-1] - pin_1db}
 
     stage, pin_limit = first
-    currents = at_input(steps, pin_limit, [f"i{choke}_ma" for choke in CHOKES])
+    currents = at_input(steps, pin_limit, [f"i{choke}_ma" for choke in CHOKES] + ["isup_ma"])
     figures = {
-        "vce_limit_found":   1,
-        "pin_top_dbm":       pin[-1],
-        "pin_vce_limit_dbm": pin_limit,
-        "vce_limit_stage":   stage,
-        "vce_limit_past_db": pin_limit - pin_1db,
+        "vce_limit_found":       1,
+        "pin_top_dbm":           pin[-1],
+        "pin_vce_limit_dbm":     pin_limit,
+        "vce_limit_stage":       stage,
+        "vce_limit_past_db":     pin_limit - pin_1db,
+        "vce_limit_slope_mv_db": limit_slope(steps, COLLECTORS[stage]),
+        "isup_limit_ma":         currents["isup_ma"],
     }
     for choke in CHOKES:
         figures[f"i{choke}_limit_ma"] = currents[f"i{choke}_ma"]

@@ -16,10 +16,11 @@ from pathlib import Path
 import numpy as np
 
 from clevra import compress, fixture
-from clevra.characteristics import FAST_CORNERS, TARGET_PAST, grid, replace_block, stated_rating
+from clevra.characteristics import (FAST_CORNERS, GRID_OHMS, SEEDS, STEP_ERROR_MV, TARGET_PAST, THERMAL_LAG_MV,
+                                    allowance, grid, replace_block, stated_rating)
 from clevra.model import macro_text, require_end, simulate, spiceinit
 from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, dbm, fundamental,
-                             window_peak)
+                             window_mean, window_peak)
 
 # ----------------------------------------------------------------------------
 # Loads, staircase and limits
@@ -35,6 +36,7 @@ VSWRS        = (1.2, 1.5, 2.0)            # run in this order, each estimated fr
 TARGET_VSWR  = 2.0                        # held at every phase at the 1-dB drive
 DESIGN_PEAK  = compress.VCE_LIMIT         # V, collector-emitter
 SIMULTANEOUS = 2                          # ngspice runs at once
+NEIGHBOURS   = 1                          # phases either side of a VSWR's nominal worst, run over the seeds
 
 # The deck's staircase, on compress's grid of -13.5 + 0.5 k dBm
 GRID_START   = -13.5                      # dBm
@@ -54,10 +56,16 @@ MATCH_ERROR  = 0.1                        # dB, 50 ohm row against compress's in
 STAGES  = {1: "vce1", 2: "vce2", 3: "vce"}
 PEAKS   = {1: "vce1_peak_v", 2: "vce2_peak_v", 3: "vce_peak_v"}
 
-VECTORS = ("src", "out", "iout", *STAGES.values())
-FIELDS  = ("corner", "vswr", "phase_deg", "run", "grid_step", "pin_dbm", "gamma_mag", "gamma_deg",
-           *PEAKS.values(), "status")
-NUMBERS = ("pin_dbm", "gamma_mag", "gamma_deg", *PEAKS.values())
+VECTORS = ("src", "out", "iout", *STAGES.values(), "isup")
+FIELDS  = ("corner", "vswr", "phase_deg", "seed", "run", "grid_step", "pin_dbm", "gamma_mag", "gamma_deg",
+           *PEAKS.values(), "isup_ma", "status")
+NUMBERS = ("pin_dbm", "gamma_mag", "gamma_deg", *PEAKS.values(), "isup_ma")
+
+# The deck writes no supply current, so the macro's and its reference pins' are added to what it saves
+# and writes, as compress saves them.
+SUPPLY_SAVE = "save i(vicc) i(viref1) i(viref2) i(viref3)"
+SUPPLY_LET  = "let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)"
+WRITTEN     = "wrdata run.dat src out iout vce vce1 vce2"
 
 
 # ----------------------------------------------------------------------------
@@ -141,6 +149,7 @@ def measure_staircase(table, first, phase, vswr, run_end=RUN_END):
                 "gamma_deg": math.degrees(cmath.phase(gamma)) % 360}
         for stage, name in STAGES.items():
             step[PEAKS[stage]] = window_peak(time, signals[name], start, stop)
+        step["isup_ma"] = window_mean(time, signals["isup"], start, stop) * 1e3
         steps.append(step)
     return steps
 
@@ -161,45 +170,63 @@ def first_crossing(steps):
     return {"side": 0, "pin_dbm": pin_dbm, "stage": stage}
 
 
-def describe(corner, vswr, phase):
-    if vswr == MATCHED:
-        return f"{corner} into 50 ohm"
-    return f"{corner} at VSWR {vswr:g}, {phase} degrees"
+def describe(corner, vswr, phase, seed=None):
+    where = f"{corner} into 50 ohm" if vswr == MATCHED else f"{corner} at VSWR {vswr:g}, {phase} degrees"
+    return where if seed is None else f"{where}, seed {seed}"
 
 
-def crossing_of(steps, corner, vswr, phase):
+def crossing_of(steps, corner, vswr, phase, seed=None):
     """Input and stage of the first collector at DESIGN_PEAK, which the staircase must bracket."""
+    where = describe(corner, vswr, phase, seed)
     if not steps:
-        raise MeasurementError(f"{describe(corner, vswr, phase)} has no step")
+        raise MeasurementError(f"{where} has no step")
     found = first_crossing(steps)
     low, high = min(step["pin_dbm"] for step in steps), max(step["pin_dbm"] for step in steps)
     if found["side"] < 0:
-        raise MeasurementError(f"{describe(corner, vswr, phase)} has a collector above {DESIGN_PEAK:g} V "
-                               f"already at its lowest step, {low:.2f} dBm, so its crossing is not bracketed")
+        raise MeasurementError(f"{where} has a collector above {DESIGN_PEAK:g} V already at its lowest step, "
+                               f"{low:.2f} dBm, so its crossing is not bracketed")
     if found["side"] > 0:
-        raise MeasurementError(f"{describe(corner, vswr, phase)} has no collector at {DESIGN_PEAK:g} V up to "
-                               f"{high:.2f} dBm, so its crossing is not bracketed")
+        raise MeasurementError(f"{where} has no collector at {DESIGN_PEAK:g} V up to {high:.2f} dBm, so its "
+                               f"crossing is not bracketed")
     return found["pin_dbm"], found["stage"]
+
+
+def staircase_limit(steps, crossing, quiescent):
+    """The allowance's figures of a staircase's crossing: the slope of the crossing collector's peak
+    there, and the supply current there and at small signal (quiescent, from the compress run)."""
+    ordered = sorted(steps, key=lambda step: step["grid_step"])
+    pin, stage = crossing
+    return {"vce_limit_slope_mv_db": compress.limit_slope(ordered, PEAKS[stage]),
+            "isup_limit_ma": compress.at_input(ordered, pin, ["isup_ma"])["isup_ma"], "isup_ss_ma": quiescent}
 
 
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
 
-def compress_folder(root, corner):
-    return root / corner / "compress" / "spec" / "compress" / corner
+def compress_folder(root, corner, seed=None):
+    """A run of the Makefile's signoff sim of compress, named by signoff as the corner or
+    CORNER_sample_SEED."""
+    return root / "compress" / "spec" / "compress" / (corner if seed is None else f"{corner}_sample_{seed}")
 
 
-def compress_figures(root, corners=CORNERS):
-    """Each corner's 1-dB input and first collector at DESIGN_PEAK into 50 ohm, from its compress run."""
+def compress_figures(root, corners=CORNERS, seeds=SEEDS):
+    """Each corner's and seed's 1-dB input and first collector at DESIGN_PEAK into 50 ohm, from its
+    compress run, by (corner, seed), seed None for the nominal run."""
     figures = {}
     for corner in corners:
-        found = compress.measure(compress_folder(root, corner))
-        if found["vce_limit_found"] != 1:
-            raise MeasurementError(f"compress at {corner} has no collector at {DESIGN_PEAK:g} V up to "
-                                   f"{found['pin_top_dbm']:.2f} dBm, so no staircase can be placed")
-        figures[corner] = found
+        for seed in (None, *seeds):
+            folder = compress_folder(root, corner, seed)
+            found = fixture.check(folder / "run.log", header_supply(kit_header(folder, seed))) | compress.measure(folder)
+            if found["vce_limit_found"] != 1:
+                raise MeasurementError(f"compress at {run_name(corner, seed)} has no collector at {DESIGN_PEAK:g} V "
+                                       f"up to {found['pin_top_dbm']:.2f} dBm, so no staircase can be placed")
+            figures[(corner, seed)] = found
     return figures
+
+
+def run_name(corner, seed=None):
+    return corner if seed is None else f"{corner} seed {seed}"
 
 
 def compress_rating(figures):
@@ -208,8 +235,9 @@ def compress_rating(figures):
     return figures[corner]["pin_vce_limit_dbm"], corner
 
 
-def kit_header(folder):
-    """The corner's model, option and parameter lines from a compress run's deck."""
+def kit_header(folder, seed=None):
+    """The corner's model, option and parameter lines from a compress run's deck, which must draw
+    mismatch with the given seed, or none for a nominal run."""
     path = folder / "run.sp"
     try:
         lines = path.read_text().splitlines()
@@ -222,7 +250,24 @@ def kit_header(folder):
     for start in (".lib ", ".temp ", ".param vdd="):
         if not any(line.startswith(start) for line in header):
             raise MeasurementError(f"{path} has no '{start.strip()}' line before its cells")
+
+    # signoff draws a seed's mismatch through the kit's mismatch sections and the seed option.
+    mismatch = any(line.startswith(".lib ") and line.endswith("_mismatch") for line in header)
+    seeded = [int(match[1]) for match in map(re.compile(r"^\.option\b.*\bseed=(\d+)\b").match, header) if match]
+    if seed is None and mismatch:
+        raise MeasurementError(f"{path} loads the kit's mismatch sections, so it is no nominal run")
+    if seed is not None and (not mismatch or seeded != [seed]):
+        raise MeasurementError(f"{path} is no mismatch run of seed {seed}")
     return header + [f".include {cells}"]
+
+
+def header_supply(header):
+    """The corner's supply (V) of a kit header."""
+    values = [line.split("=", 1)[1] for line in header if line.startswith(".param vdd=")]
+    try:
+        return float(values[0])
+    except (IndexError, ValueError):
+        raise MeasurementError(f"the kit header gives no supply as '.param vdd=' and a number") from None
 
 
 def set_parameter(text, name, value, deck):
@@ -232,10 +277,10 @@ def set_parameter(text, name, value, deck):
     return pattern.sub(f".param {name} = {value}", text)
 
 
-def write_run(folder, header, deck, parameters):
-    """A bench deck on a compress run's kit header and extracted core, with its parameters set, as
-    folder/run.sp."""
-    text = deck.read_text()
+def write_run(folder, header, deck, parameters, text=None):
+    """A bench deck (or its text as given) on a compress run's kit header and extracted core, with its
+    parameters set, as folder/run.sp."""
+    text = deck.read_text() if text is None else text
     pa, tile = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
     if pa not in text or tile not in text:
         raise MeasurementError(f"{deck} no longer includes the macro and the fixture as expected")
@@ -247,12 +292,25 @@ def write_run(folder, header, deck, parameters):
     (folder / "run.sp").write_text(text)
 
 
+def with_supply(path):
+    """The deck's text with the supply current saved and written."""
+    text = path.read_text()
+    if text.count("\ntran ") != 1 or text.count(WRITTEN) != 1:
+        raise MeasurementError(f"{path} no longer holds one tran line and '{WRITTEN}'")
+    text = text.replace("\ntran ", f"\n{SUPPLY_SAVE}\ntran ")
+    return text.replace(WRITTEN, f"{SUPPLY_LET}\n{WRITTEN} isup")
+
+
 def write_deck(folder, header, first, phase, vswr, deck=DECK):
-    write_run(folder, header, deck, {"first_dbm": f"{grid_input(first):g}", "phase": f"{phase}", "vswr": f"{vswr:g}"})
+    write_run(folder, header, deck, {"first_dbm": f"{grid_input(first):g}", "phase": f"{phase}", "vswr": f"{vswr:g}"},
+              with_supply(deck))
 
 
-def run_folder(root, corner, vswr, phase, run):
-    folder = root / corner / f"vswr_{vswr:g}"
+def run_folder(root, corner, vswr, phase, run, seed=None):
+    folder = root / corner
+    if seed is not None:
+        folder = folder / f"seed_{seed}"
+    folder = folder / f"vswr_{vswr:g}"
     if vswr != MATCHED:
         folder = folder / f"phase_{phase:03d}"
     return folder / f"run_{run}"
@@ -262,6 +320,7 @@ def run_staircase(folder, corner, header, first, phase, vswr, deck=DECK):
     what = f"ruggedness run of {describe(corner, vswr, phase)} from {grid_input(first):g} dBm"
     write_deck(folder, header, first, phase, vswr, deck)
     table = simulate(folder, what)
+    fixture.check(folder / "run.log", header_supply(header))
     try:
         # Warnings are errors here too, so that a broken record cannot pass with a NaN.
         with warnings.catch_warnings(), np.errstate(all="raise", under="ignore"):
@@ -274,26 +333,27 @@ def run_staircase(folder, corner, header, first, phase, vswr, deck=DECK):
                                f"{error}") from None
 
 
-def bracket(root, corner, header, estimate, phase, vswr, runner=None):
+def bracket(root, corner, header, estimate, phase, vswr, runner=None, seed=None):
     """Staircase runs from the estimate on until they bracket the first collector at DESIGN_PEAK, with
     their step records, the crossing and the number of runs."""
     runner = runner or run_staircase
     steps, first = [], first_step(estimate)
     for run in range(1, FURTHER_RUNS + 2):
-        folder = run_folder(root, corner, vswr, phase, run)
+        folder = run_folder(root, corner, vswr, phase, run, seed)
         found = runner(folder, corner, header, first, phase, vswr)
-        steps += [dict(step, corner=corner, vswr=vswr, phase_deg=phase, run=run, status="measured")
+        steps += [dict(step, corner=corner, vswr=vswr, phase_deg=phase, seed=seed, run=run, status="measured")
                   for step in found]
         side = first_crossing(steps)["side"]
         if side == 0:
-            return steps, crossing_of(steps, corner, vswr, phase), run
+            return steps, crossing_of(steps, corner, vswr, phase, seed), run
 
         # Next steps on the grid, below the lowest or above the highest so far
         indices = [step["grid_step"] for step in steps]
         first = min(indices) - STEPS if side < 0 else max(indices) + 1
     span = f"{min(step['pin_dbm'] for step in steps):.2f} to {max(step['pin_dbm'] for step in steps):.2f} dBm"
-    raise MeasurementError(f"{describe(corner, vswr, phase)} ({run_folder(root, corner, vswr, phase, 1).parent}) "
-                           f"does not bracket a collector at {DESIGN_PEAK:g} V from {span} in {run} runs")
+    raise MeasurementError(f"{describe(corner, vswr, phase, seed)} "
+                           f"({run_folder(root, corner, vswr, phase, 1, seed).parent}) does not bracket a collector "
+                           f"at {DESIGN_PEAK:g} V from {span} in {run} runs")
 
 
 def estimate(known, vswr):
@@ -304,12 +364,12 @@ def estimate(known, vswr):
     return upper + (upper - lower) * (magnitude(vswr) - upper_gamma) / (upper_gamma - lower_gamma)
 
 
-def failed(corner, vswr, phase, reason):
-    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "status": " ".join(str(reason).split())}
+def failed(corner, vswr, phase, reason, seed=None):
+    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "seed": seed, "status": " ".join(str(reason).split())}
 
 
-def report(corner, vswr, phase, crossing, runs):
-    print(f"{describe(corner, vswr, phase)}: {DESIGN_PEAK:g} V on C{crossing[1]} at {crossing[0]:.2f} dBm "
+def report(corner, vswr, phase, crossing, runs, seed=None):
+    print(f"{describe(corner, vswr, phase, seed)}: {DESIGN_PEAK:g} V on C{crossing[1]} at {crossing[0]:.2f} dBm "
           f"({runs} {'run' if runs == 1 else 'runs'})", flush=True)
 
 
@@ -351,6 +411,52 @@ def sweep(root, figures, headers, corners=CORNERS, phases=PHASES, vswrs=VSWRS, s
 
 
 # ----------------------------------------------------------------------------
+# Seeds
+# ----------------------------------------------------------------------------
+
+def neighbours(phase, phases=PHASES, count=NEIGHBOURS):
+    """The phase and count phases either side of it, round the circle."""
+    index = phases.index(phase)
+    return [phases[(index + offset) % len(phases)] for offset in range(-count, count + 1)]
+
+
+def seeded_loads(found, vswrs=VSWRS, phases=PHASES, seeds=SEEDS):
+    """Every (corner, VSWR, phase, seed) run over the seeds: at each VSWR's nominal worst corner, its
+    worst phase and those either side."""
+    keys = []
+    for vswr in vswrs:
+        row = least(found, vswr)
+        keys += [(row["corner"], vswr, phase, seed) for phase in neighbours(row["phase_deg"], phases)
+                 for seed in seeds]
+    return keys
+
+
+def seeded_start(found, figures, key):
+    """A seeded load's estimate: its nominal crossing, moved by the seed's own move into 50 ohm."""
+    corner, vswr, phase, seed = key
+    shift = figures[(corner, seed)]["pin_vce_limit_dbm"] - figures[(corner, None)]["pin_vce_limit_dbm"]
+    return found[(corner, vswr, phase)][0] + shift
+
+
+def seeded_task(root, key, header, start, runner=None):
+    corner, vswr, phase, seed = key
+    try:
+        steps, crossing, runs = bracket(root, corner, header, start, phase, vswr, runner, seed)
+    except MeasurementError as error:
+        return [failed(corner, vswr, phase, error, seed)]
+    report(corner, vswr, phase, crossing, runs, seed)
+    return steps
+
+
+def seeded_sweep(root, found, figures, headers, keys, simultaneous=SIMULTANEOUS, runner=None):
+    """Step records of every seeded load, each on its seed's kit header."""
+    with ThreadPoolExecutor(max_workers=simultaneous) as pool:
+        futures = [pool.submit(seeded_task, root, key, headers[(key[0], key[3])], seeded_start(found, figures, key),
+                               runner) for key in keys]
+        return [record for future in futures for record in future.result()]
+
+
+# ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
 
@@ -384,6 +490,7 @@ def read_records(path):
         try:
             record["vswr"] = float(row["vswr"])
             record["phase_deg"] = int(row["phase_deg"])
+            record["seed"] = int(row["seed"]) if row["seed"] else None
             if row["status"] == "measured":
                 record.update(run=int(row["run"]), grid_step=int(row["grid_step"]))
                 record.update({name: float(row[name]) for name in NUMBERS})
@@ -403,28 +510,61 @@ def loads(corners=CORNERS, phases=PHASES, vswrs=VSWRS):
     return keys + [(corner, vswr, phase) for vswr in vswrs for corner in corners for phase in phases]
 
 
-def crossings(records, corners=CORNERS, phases=PHASES, vswrs=VSWRS):
-    """The first collector at DESIGN_PEAK of every load, as (input, stage), from the step records."""
-    swept, staircases = loads(corners, phases, vswrs), {}
+def staircases(records):
+    """Step records by load and seed, (corner, VSWR, phase, seed), seed None for a nominal load."""
+    groups = {}
     for record in records:
-        key = (record["corner"], record["vswr"], record["phase_deg"])
-        if key not in swept:
-            raise MeasurementError(f"the records hold {describe(*key)}, which is not in the sweep")
+        key = (record["corner"], record["vswr"], record["phase_deg"], record.get("seed"))
         if record["status"] != "measured":
             raise MeasurementError(f"{describe(*key)} was not measured: {record['status']}")
-        steps = staircases.setdefault(key, [])
+        steps = groups.setdefault(key, [])
         if any(step["grid_step"] == record["grid_step"] for step in steps):
             raise MeasurementError(f"{describe(*key)} has two steps at {grid_input(record['grid_step']):g} dBm")
         steps.append(record)
-    missing = [key for key in swept if key not in staircases]
+    return groups
+
+
+def missing_loads(keys):
+    return (f"the records hold no step of {describe(*keys[0])}"
+            + (f" or of {len(keys) - 1} more loads" if len(keys) > 1 else ""))
+
+
+def crossings(records, corners=CORNERS, phases=PHASES, vswrs=VSWRS):
+    """The first collector at DESIGN_PEAK of every nominal load, as (input, stage), from the step records."""
+    swept, groups = loads(corners, phases, vswrs), staircases(records)
+    for key in groups:
+        if key[3] is None and key[:3] not in swept:
+            raise MeasurementError(f"the records hold {describe(*key)}, which is not in the sweep")
+    missing = [key for key in swept if key + (None,) not in groups]
     if missing:
-        raise MeasurementError(f"the records hold no step of {describe(*missing[0])}"
-                               + (f" or of {len(missing) - 1} more loads" if len(missing) > 1 else ""))
-    return {key: crossing_of(staircases[key], *key) for key in swept}
+        raise MeasurementError(missing_loads(missing))
+    return {key: crossing_of(groups[key + (None,)], *key) for key in swept}
+
+
+def seeded_crossings(records, keys):
+    """The first collector at DESIGN_PEAK of every seeded load of keys, as (input, stage)."""
+    groups = staircases(records)
+    for key in groups:
+        if key[3] is not None and key not in keys:
+            raise MeasurementError(f"the records hold {describe(*key)}, which is not among the seeded loads")
+    missing = [key for key in keys if key not in groups]
+    if missing:
+        raise MeasurementError(missing_loads(missing))
+    return {key: crossing_of(groups[key], *key) for key in keys}
 
 
 def failures(records):
     return [record for record in records if record["status"] != "measured"]
+
+
+def require_measured(records, count):
+    """Every failed load printed, and a failure if there is one, out of count loads."""
+    broken = failures(records)
+    for record in broken:
+        print(f"{describe(record['corner'], record['vswr'], record['phase_deg'], record.get('seed'))}: "
+              f"{record['status']}")
+    if broken:
+        raise MeasurementError(f"{len(broken)} of {count} loads were not measured")
 
 
 # ----------------------------------------------------------------------------
@@ -432,16 +572,37 @@ def failures(records):
 # ----------------------------------------------------------------------------
 
 def least(found, vswr):
-    """The least crossing of one VSWR over its corners and phases, the first of equals."""
+    """The least crossing of one VSWR over its corners, phases and seeds, the first of equals. A key
+    is (corner, VSWR, phase), with the seed and the source of the crossing (staircase or compress) after
+    them where known."""
     keys = [key for key in found if key[1] == vswr]
     if not keys:
         raise MeasurementError(f"no load of VSWR {vswr:g} was measured")
     key = min(keys, key=lambda name: found[name][0])
-    return {"vswr": vswr, "pin_dbm": found[key][0], "stage": found[key][1], "corner": key[0], "phase_deg": key[2]}
+    corner, _, phase, *more = key
+    return {"vswr": vswr, "pin_dbm": found[key][0], "stage": found[key][1], "corner": corner, "phase_deg": phase,
+            "seed": more[0] if more else None, "source": more[1] if len(more) > 1 else "staircase"}
 
 
-def ratings(found, vswrs=(MATCHED, *VSWRS)):
-    return [least(found, vswr) for vswr in vswrs]
+def ratings(found, vswrs=(MATCHED, *VSWRS), seeded=None, figures=None):
+    """Each VSWR's least crossing over its nominal and seeded loads, and for 50 ohm over compress's
+    runs as well."""
+    pool = dict(found) | dict(seeded or {})
+    pool |= {(corner, MATCHED, 0, seed, "compress"): (run["pin_vce_limit_dbm"], int(run["vce_limit_stage"]))
+             for (corner, seed), run in (figures or {}).items()}
+    return [least(pool, vswr) for vswr in vswrs]
+
+
+def row_allowance(row, groups, figures):
+    """A rating row with its allowance and its rating, from the run that sets its crossing."""
+    run = figures[(row["corner"], row["seed"])]
+    if row["source"] == "compress":
+        found = run
+    else:
+        steps = groups[(row["corner"], row["vswr"], row["phase_deg"], row["seed"])]
+        found = staircase_limit(steps, (row["pin_dbm"], row["stage"]), run["isup_ss_ma"])
+    part = allowance(found)
+    return dict(row, allowance=part, rating=stated_rating(row["pin_dbm"], part["db"]))
 
 
 def check_matched(row, rating):
@@ -478,31 +639,44 @@ def distances(value, one_db):
                         f"{corner}" for corner, pin in one_db.items())
 
 
-def rating_table(rows, one_db, compress_input):
-    """One row a VSWR, with the load that sets its rating, and the design targets."""
+def seed_text(seed):
+    return "nominal" if seed is None else f"{seed}"
+
+
+def rating_table(rows, one_db, compress_input, staircase_input):
+    """One row a VSWR, with the load and seed that set its crossing, its allowance and rating, and the
+    design targets."""
     lines = []
     for row in rows:
         phase = "" if row["vswr"] == MATCHED else f"{row['phase_deg']}"
-        # The 50 ohm rating is that of the lower of this run's crossing and compress's.
-        crossing = min(row["pin_dbm"], compress_input) if row["vswr"] == MATCHED else row["pin_dbm"]
-        lines.append([f"{row['vswr']:g}:1", f"{magnitude(row['vswr']):.3f}", f"{stated_rating(crossing):.1f}",
-                      f"{row['pin_dbm']:.2f}", row["corner"], phase, f"{row['stage']}",
+        part = row["allowance"]
+        lines.append([f"{row['vswr']:g}:1", f"{magnitude(row['vswr']):.3f}", f"{row['rating']:.1f}",
+                      f"{row['pin_dbm']:.2f}", row["corner"], phase, f"{row['stage']}", seed_text(row["seed"]),
+                      f"{part['slope_mv_db']:.1f}", f"{part['regulator_mv']:.1f}", f"{part['db']:.3f}",
                       *(f"{row['pin_dbm'] - pin:+.2f}" for pin in one_db.values())])
-    headings = ["VSWR", "Gamma", "Rating (dBm)", "Crossing (dBm)", "Corner", "Phase (deg)", "Stage"]
+    headings = ["VSWR", "Gamma", "Rating (dBm)", "Crossing (dBm)", "Corner", "Phase (deg)", "Stage", "Seed",
+                "Slope (mV/dB)", "Regulator (mV)", "Allowance (dB)"]
     headings += [f"Past {corner} 1 dB (dB)" for corner in one_db]
 
     by_vswr = {row["vswr"]: row for row in rows}
     met = targets(rows, one_db)
     drive = " and ".join(f"{pin:.2f} dBm at {corner}" for corner, pin in one_db.items())
     matched, target = by_vswr[MATCHED]["pin_dbm"], by_vswr[TARGET_VSWR]["pin_dbm"]
-    text = (f"The 1-dB inputs into 50 ohm are {drive}. The 50 ohm row, {matched:.2f} dBm, lies "
-            f"{abs(matched - compress_input):.2f} dB from the compress runs' crossing of "
-            f"{compress_input:.2f} dBm. The {TARGET_VSWR:g}:1 input lies {distances(target, one_db)}, so the "
-            f"design target of {TARGET_VSWR:g}:1 VSWR at every phase at the fast corners' 1-dB drive is "
-            f"{'met' if met['load'] else 'missed'}. The 50 ohm input lies {distances(matched, one_db)}, so the "
-            f"design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input is "
-            f"{'met' if met['input'] else 'missed'}.")
-    return f"{grid(headings, lines)}\n\n{textwrap.fill(text, 76)}"
+    method = (f"Each crossing is the least over the nominal loads of both fast corners and over the "
+              f"{len(SEEDS)} mismatch seeds at the worst corner, at the phase of its nominal crossing and the "
+              f"phases either side. The 50 ohm row also takes the compress runs of both fast corners and their "
+              f"seeds. Each rating is the crossing less an allowance, rounded down to 0.1 dB. The allowance is "
+              f"{STEP_ERROR_MV:.1f} mV of trap step error, {THERMAL_LAG_MV:.1f} mV of thermal lag and the "
+              f"regulator's {GRID_OHMS:g} ohm times the supply current's rise from small signal to the crossing, "
+              f"over the slope of the setting collector's peak at the crossing.")
+    text = (f"The 1-dB inputs into 50 ohm are {drive}. The nominal 50 ohm staircases cross at "
+            f"{staircase_input:.2f} dBm, {abs(staircase_input - compress_input):.2f} dB from the compress runs' "
+            f"nominal crossing of {compress_input:.2f} dBm. The {TARGET_VSWR:g}:1 input lies "
+            f"{distances(target, one_db)}, so the design target of {TARGET_VSWR:g}:1 VSWR at every phase at the "
+            f"fast corners' 1-dB drive is {'met' if met['load'] else 'missed'}. The 50 ohm input lies "
+            f"{distances(matched, one_db)}, so the design target of {TARGET_PAST:g} dB above each fast corner's "
+            f"1-dB input is {'met' if met['input'] else 'missed'}.")
+    return f"{grid(headings, lines)}\n\n{textwrap.fill(method, 76)}\n\n{textwrap.fill(text, 76)}"
 
 
 def phase_table(found, vswr=TARGET_VSWR, corners=CORNERS, phases=PHASES):
@@ -524,10 +698,10 @@ def phase_table(found, vswr=TARGET_VSWR, corners=CORNERS, phases=PHASES):
 
 
 def printed_table(found):
-    lines = [[f"{vswr:g}", corner, "" if vswr == MATCHED else f"{phase}",
+    lines = [[f"{vswr:g}", corner, "" if vswr == MATCHED else f"{phase}", seed_text(seed[0] if seed else None),
               ohms(impedance(nominal_gamma(phase, vswr))), f"{pin:.2f}", f"{stage}"]
-             for (corner, vswr, phase), (pin, stage) in found.items()]
-    return grid(["VSWR", "Corner", "Phase (deg)", "Load (ohm)", "Input (dBm)", "Stage"], lines)
+             for (corner, vswr, phase, *seed), (pin, stage) in found.items()]
+    return grid(["VSWR", "Corner", "Phase (deg)", "Seed", "Load (ohm)", "Input (dBm)", "Stage"], lines)
 
 
 # ----------------------------------------------------------------------------
@@ -536,7 +710,7 @@ def printed_table(found):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="clevra.ruggedness")
-    parser.add_argument("root", type=Path, help="records folder that holds CORNER/compress of each corner")
+    parser.add_argument("root", type=Path, help="records folder that holds compress/, the signoff sim of compress")
     parser.add_argument("--datasheet", type=Path, help="RST datasheet whose ruggedness blocks are rewritten")
     parser.add_argument("--run", default="make ruggedness", help="name of the run, for the datasheet")
     parser.add_argument("--jobs", type=int, default=SIMULTANEOUS, help="ngspice runs at once")
@@ -546,41 +720,56 @@ def main(arguments=None):
     if options.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {options.jobs}")
     try:
-        # Compress runs
+        # Compress runs, nominal and seeded
         figures = compress_figures(options.root)
-        headers = {corner: kit_header(compress_folder(options.root, corner)) for corner in CORNERS}
-        one_db = {corner: figures[corner]["pin1db_dbm"] for corner in CORNERS}
-        compress_input, setter = compress_rating(figures)
-        for corner, found in figures.items():
-            print(f"compress at {corner}: 1-dB input {found['pin1db_dbm']:.2f} dBm, {DESIGN_PEAK:g} V on "
-                  f"C{found['vce_limit_stage']:g} at {found['pin_vce_limit_dbm']:.2f} dBm", flush=True)
+        headers = {key: kit_header(compress_folder(options.root, *key), key[1]) for key in figures}
+        nominal = {corner: figures[(corner, None)] for corner in CORNERS}
+        one_db = {corner: nominal[corner]["pin1db_dbm"] for corner in CORNERS}
+        compress_input, setter = compress_rating(nominal)
+        for (corner, seed), found in figures.items():
+            print(f"compress at {run_name(corner, seed)}: 1-dB input {found['pin1db_dbm']:.2f} dBm, "
+                  f"{DESIGN_PEAK:g} V on C{found['vce_limit_stage']:g} at {found['pin_vce_limit_dbm']:.2f} dBm",
+                  flush=True)
         print(f"compress crossing: {compress_input:.2f} dBm ({setter})", flush=True)
 
-        # Staircases, and the tables from the records file as it is kept
+        # Nominal staircases, then the seeded ones that their crossings place
         path = options.root / "ruggedness.csv"
         if not options.from_records:
-            write_records(path, sweep(options.root, figures, headers, simultaneous=options.jobs))
-        records = read_records(path)
-        broken = failures(records)
-        for record in broken:
-            print(f"{describe(record['corner'], record['vswr'], record['phase_deg'])}: {record['status']}")
-        if broken:
-            raise MeasurementError(f"{len(broken)} of {len(loads())} loads were not measured")
-        found = crossings(records)
-        rows = ratings(found)
-        print(printed_table(found))
-        print(rating_table(rows, one_db, compress_input))
+            records = sweep(options.root, nominal, {corner: headers[(corner, None)] for corner in CORNERS},
+                            simultaneous=options.jobs)
+            write_records(path, records)
+            require_measured(records, len(loads()))
+            found = crossings(records)
+            records += seeded_sweep(options.root, found, figures, headers, seeded_loads(found), options.jobs)
+            write_records(path, records)
 
-        # 50 ohm row against compress, then the design targets
-        print(f"50 ohm row {rows[0]['pin_dbm']:.2f} dBm, compress crossing {compress_input:.2f} dBm")
-        check_matched(rows[0], compress_input)
+        # Tables from the records file as it is kept
+        records = read_records(path)
+        require_measured(records, len(loads()) + len(VSWRS) * (2 * NEIGHBOURS + 1) * len(SEEDS))
+        found = crossings(records)
+        seeded = seeded_crossings(records, seeded_loads(found))
+        groups = staircases(records)
+        rows = [row_allowance(row, groups, figures) for row in ratings(found, seeded=seeded, figures=figures)]
+        staircase_input = least(found, MATCHED)["pin_dbm"]
+        print(printed_table(found | seeded))
+        print(rating_table(rows, one_db, compress_input, staircase_input))
+
+        # Nominal 50 ohm staircases against compress, then the design targets
+        print(f"50 ohm row {staircase_input:.2f} dBm, compress crossing {compress_input:.2f} dBm")
+        check_matched({"pin_dbm": staircase_input}, compress_input)
+        for row in rows:
+            print(f"VSWR {row['vswr']:g}: rating {row['rating']:.1f} dBm, crossing {row['pin_dbm']:.2f} dBm on "
+                  f"C{row['stage']} at {run_name(row['corner'], row['seed'])}"
+                  + ("" if row["vswr"] == MATCHED else f", {row['phase_deg']} degrees")
+                  + f" ({row['source']}), allowance {row['allowance']['db']:.3f} dB")
         met = targets(rows, one_db)
         print(f"target {TARGET_VSWR:g}:1 at every phase at each 1-dB input: {'met' if met['load'] else 'missed'}")
         print(f"target 50 ohm rating {TARGET_PAST:g} dB above each 1-dB input: {'met' if met['input'] else 'missed'}")
 
         if options.datasheet:
             text = options.datasheet.read_text()
-            blocks = {"ruggedness": phase_table(found), "ruggedness rating": rating_table(rows, one_db, compress_input)}
+            blocks = {"ruggedness": phase_table(found),
+                      "ruggedness rating": rating_table(rows, one_db, compress_input, staircase_input)}
             for name, body in blocks.items():
                 text = replace_block(text, name, body, options.run, writer="clevra/ruggedness.py",
                                      command="make ruggedness")

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import shutil
 
 import numpy as np
 import pytest
@@ -47,28 +48,45 @@ PIN_1DB = dbm_available(0.3)
 # Each corner's first collector at 1.6 V: stage, dB past the 1-dB input, or None
 LIMITS = {"typical": (3, 4.0), "slow_hot": None, "slow_cold": None, "fast_hot": (3, 2.5), "fast_cold": (2, 1.5)}
 
+# Each seed of the fast corners, every one above the nominal crossings
+SEED_LIMITS = {characteristics.run_label(corner, seed): (3, 3.0 + 0.1 * seed)
+               for corner in characteristics.FAST_CORNERS for seed in characteristics.SEEDS}
 
-def compress_log(corner, limit):
+# Every run's slope of its first collector's peak at the crossing (mV/dB) and rise of its supply current
+# from small signal to the crossing (mA), so that the allowance is (3.0 + 3.2 + 2.0) mV / 50 mV/dB
+SLOPE = (50.0, 10.0)
+
+
+def compress_log(corner, limit, slope=SLOPE):
     lines = [f"ilc1_1db_ma = {4 + CORNERS.index(corner)}", "ilc2_1db_ma = 8.25", "ilc3_1db_ma = 4.1e+01",
-             "op1db_dbm = 7.1", f"pin1db_dbm = {PIN_1DB:.6g}", f"pin_top_dbm = {PIN_1DB + 10:.6g}"]
+             "op1db_dbm = 7.1", f"pin1db_dbm = {PIN_1DB:.6g}", f"pin_top_dbm = {PIN_1DB + 10:.6g}",
+             "isup_ss_ma = 41.5"]
     if limit is None:
         lines += ["vce_limit_found = 0", "top_past_db = 10"]
     else:
         stage, past = limit
         lines += ["vce_limit_found = 1", f"pin_vce_limit_dbm = {PIN_1DB + past:.6g}",
-                  f"vce_limit_stage = {stage}", f"vce_limit_past_db = {past}"]
+                  f"vce_limit_stage = {stage}", f"vce_limit_past_db = {past}",
+                  f"vce_limit_slope_mv_db = {slope[0]}", f"isup_limit_ma = {41.5 + slope[1]}"]
     return "\n".join(lines) + "\n"
 
 
-def stated(limits):
-    """The fake run's least crossing less 0.1 dB, rounded down to 0.1 dB."""
-    crossing = min(PIN_1DB + (limit[1] if limit else 10) for limit in limits.values())
-    return np.floor(round((crossing - 0.1) * 10, 6)) / 10
+def all_limits(limits, seeds=None):
+    return limits | SEED_LIMITS | (seeds or {})
 
 
-def enable_runs(limits, peaks=(1.55, 1.59)):
+def stated(limits, seeds=None, slopes=None):
+    """The fake run's least crossing less its setter's allowance, rounded down to 0.1 dB."""
+    bounds = {where: PIN_1DB + (limit[1] if limit else 10) for where, limit in all_limits(limits, seeds).items()}
+    setter = min(bounds, key=bounds.get)
+    slope, rise = (slopes or {}).get(setter, SLOPE)
+    allowance = (3.0 + 3.2 + 0.2 * max(rise, 0)) / slope
+    return np.floor(round((bounds[setter] - allowance) * 10, 6)) / 10
+
+
+def enable_runs(limits, peaks=(1.55, 1.59), seeds=None, slopes=None):
     """Enable bench figures at the fast corners, driven at the stated rating."""
-    return {corner: (stated(limits), peak, 2) for corner, peak in zip(("fast_hot", "fast_cold"), peaks)}
+    return {corner: (stated(limits, seeds, slopes), peak, 2) for corner, peak in zip(("fast_hot", "fast_cold"), peaks)}
 
 
 # Each corner's worst pin ratio with the fixture's and the small sources
@@ -136,7 +154,7 @@ WAKEUP = {"typical": (12.8, 1.8), "slow_hot": (14.3, 3.6), "slow_cold": (15.7, 3
 
 
 def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=None, mirror=None, overvoltage=None,
-        networks=NETWORKS, wake=WAKEUP):
+        networks=NETWORKS, wake=WAKEUP, seeds=None, slopes=None):
     spec = root / "spec"
     spec.mkdir(parents=True)
     lines = ["row,where,value,unit,netlist"]
@@ -159,11 +177,17 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
         sparam.mkdir(parents=True)
         (sparam / "run.log").write_text(f"ic1_ma = {3 + index}\nic2_ma = 7.5\nic3_ma = 2.7e+01\nother text\n")
         write_network(sparam, network(*networks[corner]))
-        compress = spec / "compress" / corner
+    written = {}
+    for where, limit in all_limits(limits, seeds).items():
+        corner, _, seed = where.partition(" seed ")
+        compress = spec / "compress" / (f"{corner}_sample_{seed}" if seed else corner)
         compress.mkdir(parents=True)
-        (compress / "post.log").write_text(compress_log(corner, limits[corner]))
-        scale = (chokes or {}).get(corner, 1.0)
-        sweep(compress, levels(0.3, OFFSETS), stepped_gain(GAINS), chokes=scale)
+        (compress / "post.log").write_text(compress_log(corner, limit, (slopes or {}).get(where, SLOPE)))
+        scale = (chokes or {}).get(where, 1.0)
+        if scale not in written:
+            written[scale] = sweep(compress, levels(0.3, OFFSETS), stepped_gain(GAINS), chokes=scale) / "compress.dat"
+        else:
+            shutil.copy(written[scale], compress / "compress.dat")
     for corner in CORNERS:
         folder = spec / "mirror" / corner
         folder.mkdir(parents=True)
@@ -181,7 +205,7 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("".join(f"iref{pin}_at_vcc_na = {300 + pin}\niref{pin}_over_vcc_v = {over}\n"
                                              for pin, over in zip((1, 2, 3), overvoltage or (0.046, 0.047, 0.022))))
-    for corner, (drive, peak, stage) in (enable or enable_runs(limits)).items():
+    for corner, (drive, peak, stage) in (enable or enable_runs(limits, seeds=seeds, slopes=slopes)).items():
         folder = spec / "enable" / corner
         folder.mkdir(parents=True)
         (folder / "post.log").write_text(f"pin_dbm = {drive:.6g}\nenable_peak_v = {peak}\nenable_peak_stage = {stage}\n")
@@ -285,9 +309,10 @@ def choke_at(offset, rest, rise):
 
 
 def rating_lines(text):
-    """The rating block's text on one line, and its table rows by corner."""
+    """The rating block's text on one line, and its table rows by corner and seed."""
     lines = text.split(".. input rating begin")[1].split(".. input rating end")[0]
-    rows = {line.split()[0]: line.split() for line in lines.splitlines() if line.split()}
+    rows = {" ".join(line.split()[:1 if line.startswith("largest") else 2]): line.split()
+            for line in lines.splitlines() if line.split()}
     return " ".join(lines.split()), rows
 
 
@@ -296,15 +321,21 @@ def test_rating_is_least_of_corners(tmp_path):
     assert write_sheet(tmp_path, sheet, "--run", "test run") == 0
     block, rows = rating_lines(sheet.read_text())
 
-    assert f"The crossing is {PIN_1DB + 1.5:.2f} dBm of available power, set by collector C2 at fast_cold." in block
+    assert (f"The crossing is the least over every row, {PIN_1DB + 1.5:.2f} dBm of available power, set by "
+            f"collector C2 at fast_cold.") in block
     assert "1.50 dB above the 1-dB input of fast_hot and 1.50 dB above the 1-dB input of fast_cold" in block
     assert "is not met" in block
-    assert rows["fast_cold"][2:5] == ["C2", f"{PIN_1DB + 1.5:.2f}", "1.50"]
-    assert rows["slow_hot"][2:5] == ["none", "above", f"{PIN_1DB + 10:.2f}"]
+    assert rows["fast_cold nominal"][3:6] == ["C2", f"{PIN_1DB + 1.5:.2f}", "1.50"]
+    assert rows["slow_hot nominal"][3:6] == ["none", "above", f"{PIN_1DB + 10:.2f}"]
+
+    # Each fast corner's least seed, the first of 8 rising crossings
+    assert rows["fast_hot 1"][3:6] == ["C3", f"{PIN_1DB + 3.1:.2f}", "3.10"]
+    assert rows["fast_cold 1"][3:6] == ["C3", f"{PIN_1DB + 3.1:.2f}", "3.10"]
 
     # Choke currents at the rating, half way in dB from the +1 dB step to the +2 dB step
     expected = [choke_at(1.5, 4.5, 1.0), choke_at(1.5, 9.0, 3.0), choke_at(1.5, 27.0, 12.0)]
-    assert [float(cell) for cell in rows["typical"][-3:]] == pytest.approx(expected, abs=0.006)
+    assert [float(cell) for cell in rows["typical nominal"][-3:]] == pytest.approx(expected, abs=0.006)
+    assert [float(cell) for cell in rows["fast_cold 1"][-3:]] == pytest.approx(expected, abs=0.006)
 
 
 @pytest.mark.parametrize("hot, cold, setter", [((3, 2.5), (2, 2.25), "fast_cold"), ((3, 2.25), (2, 2.5), "fast_hot")])
@@ -314,8 +345,34 @@ def test_rating_corner_in_both_orders(tmp_path, hot, cold, setter):
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
     stage = limits[setter][0]
-    assert f"The crossing is {PIN_1DB + 2.25:.2f} dBm of available power, set by collector C{stage} at {setter}." in block
+    assert f"{PIN_1DB + 2.25:.2f} dBm of available power, set by collector C{stage} at {setter}." in block
     assert "is met" in block
+
+
+@pytest.mark.parametrize("seeds, setter, stage", [
+    ({"fast_cold seed 5": (2, 1.2), "fast_hot seed 7": (1, 1.3)}, "fast_cold seed 5", 2),
+    ({"fast_cold seed 5": (2, 1.3), "fast_hot seed 7": (1, 1.2)}, "fast_hot seed 7", 1),
+])
+def test_seed_below_the_nominal_runs_sets_the_crossing(tmp_path, seeds, setter, stage):
+    sheet = run(tmp_path, seeds=seeds)
+    assert write_sheet(tmp_path, sheet) == 0
+    block, rows = rating_lines(sheet.read_text())
+    assert f"{PIN_1DB + 1.2:.2f} dBm of available power, set by collector C{stage} at {setter}." in block
+    assert f"states the rating as {stated(LIMITS, seeds):.1f} dBm" in block
+
+    # Each fast corner's row gives its own least seed
+    assert rows["fast_cold 5"][3:5] == [f"C{seeds['fast_cold seed 5'][0]}", f"{PIN_1DB + seeds['fast_cold seed 5'][1]:.2f}"]
+    assert rows["fast_hot 7"][3:5] == [f"C{seeds['fast_hot seed 7'][0]}", f"{PIN_1DB + seeds['fast_hot seed 7'][1]:.2f}"]
+
+
+@pytest.mark.parametrize("first, second", [(2, 6), (6, 2)])
+def test_least_seed_in_both_orders(tmp_path, first, second):
+    seeds = {f"fast_hot seed {first}": (2, 2.7), f"fast_hot seed {second}": (1, 2.8)}
+    sheet = run(tmp_path, seeds=seeds)
+    assert write_sheet(tmp_path, sheet) == 0
+    _, rows = rating_lines(sheet.read_text())
+    assert rows[f"fast_hot {first}"][3:5] == ["C2", f"{PIN_1DB + 2.7:.2f}"]
+    assert f"fast_hot {second}" not in rows
 
 
 @pytest.mark.parametrize("scales", [{"fast_hot": 1.2, "fast_cold": 1.1}, {"fast_hot": 1.1, "fast_cold": 1.2}])
@@ -326,12 +383,17 @@ def test_largest_current_in_both_orders(tmp_path, scales):
     assert float(rows["largest"][-1]) == pytest.approx(1.2 * choke_at(1.5, 27.0, 12.0), abs=0.006)
 
 
-def test_no_collector_at_limit_gives_lower_bound(tmp_path):
-    sheet = run(tmp_path, limits=dict.fromkeys(CORNERS))
+def test_largest_current_of_a_seed(tmp_path):
+    sheet = run(tmp_path, chokes={"fast_cold seed 1": 1.3})
     assert write_sheet(tmp_path, sheet) == 0
-    block, _ = rating_lines(sheet.read_text())
-    assert f"the crossing lies above {PIN_1DB + 10:.2f} dBm" in block
-    assert "is met" in block
+    _, rows = rating_lines(sheet.read_text())
+    assert float(rows["largest"][-1]) == pytest.approx(1.3 * choke_at(1.5, 27.0, 12.0), abs=0.006)
+
+
+def test_no_collector_at_limit_fails(tmp_path, capsys):
+    sheet = run(tmp_path, limits=dict.fromkeys(CORNERS), seeds=dict.fromkeys(SEED_LIMITS))
+    assert write_sheet(tmp_path, sheet) == 1
+    assert "allowance has no slope" in capsys.readouterr().err
 
 
 def test_garbled_limit_flag_fails(tmp_path, capsys):
@@ -358,6 +420,37 @@ def test_missing_staircase_fails(tmp_path, capsys):
     assert ".. input rating begin\n.. input rating end" in sheet.read_text()
 
 
+def test_missing_seed_run_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    folder = tmp_path / "spec" / "compress" / "fast_cold_sample_8"
+    for path in folder.iterdir():
+        path.unlink()
+    folder.rmdir()
+    assert write_sheet(tmp_path, sheet) == 1
+    assert "fast_cold_sample_8 is missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["vce_limit_slope_mv_db", "isup_limit_ma", "isup_ss_ma", "pin_vce_limit_dbm"])
+def test_seed_without_its_figures_fails(tmp_path, capsys, name):
+    sheet = run(tmp_path)
+    log = tmp_path / "spec" / "compress" / "fast_hot_sample_3" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith(name)))
+    assert write_sheet(tmp_path, sheet) == 1
+    assert name in capsys.readouterr().err
+
+
+def test_seed_run_of_signoff_is_read(tmp_path):
+    # A seed's post.log as signoff leaves it, with the fixture's figures ahead of compress's own
+    sheet = run(tmp_path, seeds={"fast_cold seed 2": (3, 0.0)})
+    text = case_text("compress_post.log")
+    (tmp_path / "spec" / "compress" / "fast_cold_sample_2" / "post.log").write_text(text)
+    printed, folders = characteristics.compress_runs(tmp_path)
+    found = printed["fast_cold seed 2"]
+    assert folders["fast_cold seed 2"].name == "fast_cold_sample_2"
+    assert found["vce_limit_stage"] == 3 and found["vce_limit_found"] == 1
+    assert found["vce_limit_slope_mv_db"] > 0 and found["isup_limit_ma"] > found["isup_ss_ma"]
+
+
 def test_only_block_is_rewritten(tmp_path):
     sheet = run(tmp_path)
     (tmp_path / "spec" / "model" / "typical" / "fit.json").unlink()
@@ -373,21 +466,55 @@ def test_unknown_block_fails(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
-# Stated rating and the enable bench
+# Allowance, stated rating and the enable bench
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("crossing, expected", [(-9.31, -9.5), (-9.39, -9.5), (-9.41, -9.6), (-9.3, -9.4),
-                                                (-6.0, -6.1), (2.05, 1.9)])
-def test_stated_rating_rounds_down(crossing, expected):
-    assert characteristics.stated_rating(crossing) == pytest.approx(expected, abs=1e-9)
+@pytest.mark.parametrize("crossing, allowance, expected", [(-9.31, 0.1, -9.5), (-9.39, 0.1, -9.5), (-9.41, 0.1, -9.6),
+                                                           (-9.3, 0.1, -9.4), (-6.0, 0.1, -6.1), (2.05, 0.1, 1.9),
+                                                           (-9.64, 0.164, -9.9), (-9.64, 0.04, -9.7)])
+def test_stated_rating_rounds_down(crossing, allowance, expected):
+    assert characteristics.stated_rating(crossing, allowance) == pytest.approx(expected, abs=1e-9)
+
+
+def test_allowance_of_known_figures():
+    part = characteristics.allowance({"vce_limit_slope_mv_db": 40.0, "isup_limit_ma": 52.5, "isup_ss_ma": 42.5})
+    assert part["regulator_mv"] == pytest.approx(2.0)
+    assert part["total_mv"] == pytest.approx(3.0 + 3.2 + 2.0)
+    assert part["db"] == pytest.approx(8.2 / 40.0)
+
+
+def test_falling_supply_current_is_not_credited():
+    part = characteristics.allowance({"vce_limit_slope_mv_db": 40.0, "isup_limit_ma": 40.0, "isup_ss_ma": 42.5})
+    assert part["rise_ma"] == pytest.approx(-2.5)
+    assert part["regulator_mv"] == 0.0 and part["db"] == pytest.approx(6.2 / 40.0)
+
+
+def test_flat_peak_at_the_crossing_fails():
+    with pytest.raises(characteristics.MeasurementError, match="cannot be turned into dB"):
+        characteristics.allowance({"vce_limit_slope_mv_db": 0.0, "isup_limit_ma": 50.0, "isup_ss_ma": 40.0})
 
 
 def test_stated_rating_and_enable_peak_are_written(tmp_path):
     sheet = run(tmp_path)
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
-    assert f"states the rating as {stated(LIMITS):.1f} dBm" in block
+
+    # (3.0 + 3.2 + 0.2 x 10 mA) over 50 mV/dB is 0.164 dB
+    assert stated(LIMITS) == pytest.approx(np.floor((PIN_1DB + 1.5 - 0.164) * 10) / 10)
+    assert f"states the rating as {stated(LIMITS):.1f} dBm, the crossing less an allowance of 0.164 dB" in block
+    assert "The allowance is 8.2 mV over the slope of collector C2's peak at the crossing, 50.0 mV/dB (fast_cold)" in block
+    assert "(3.0 mV)" in block and "(3.2 mV)" in block and "(2.0 mV)" in block and "10.00 mA" in block
     assert "within 1.5900 V across the enable, at most on C2 at fast_cold" in block
+
+
+@pytest.mark.parametrize("slopes, rating", [({"fast_cold": (25.0, 10.0)}, "0.328 dB"),
+                                            ({"fast_cold": (50.0, 30.0)}, "0.244 dB"),
+                                            ({"fast_hot": (5.0, 10.0)}, "0.164 dB")])
+def test_allowance_is_that_of_the_setting_run(tmp_path, slopes, rating):
+    sheet = run(tmp_path, slopes=slopes)
+    assert write_sheet(tmp_path, sheet) == 0
+    block, _ = rating_lines(sheet.read_text())
+    assert f"states the rating as {stated(LIMITS, slopes=slopes):.1f} dBm, the crossing less an allowance of {rating}" in block
 
 
 @pytest.mark.parametrize("peaks, corner", [((1.59, 1.55), "fast_hot"), ((1.55, 1.59), "fast_cold")])
@@ -404,6 +531,17 @@ def test_enable_bench_off_the_rating_fails(tmp_path, capsys):
     sheet = run(tmp_path, enable=runs)
     assert write_sheet(tmp_path, sheet) == 1
     assert "enable bench at fast_cold was driven at" in capsys.readouterr().err
+
+
+def test_enable_bench_at_the_fixed_margin_fails(tmp_path, capsys):
+    # Driven where the crossing less 0.1 dB would put it, one step above the rating
+    runs = enable_runs(LIMITS)
+    fixed = np.floor(round((PIN_1DB + 1.5 - 0.1) * 10, 6)) / 10
+    assert fixed > stated(LIMITS)
+    runs = {corner: (fixed, peak, stage) for corner, (_, peak, stage) in runs.items()}
+    sheet = run(tmp_path, enable=runs)
+    assert write_sheet(tmp_path, sheet) == 1
+    assert "not at the stated input rating" in capsys.readouterr().err
 
 
 def test_missing_enable_run_fails(tmp_path, capsys):

@@ -226,6 +226,24 @@ def test_output_collector_reaches_limit(tmp_path):
         expected = current[8] + 0.4 * (current[9] - current[8])
         assert figures[f"i{choke}_limit_ma"] == pytest.approx(expected, abs=1e-3)
 
+    # C3 rises by 250 mV over the 2 dB between the steps around its crossing
+    assert figures["vce_limit_slope_mv_db"] == pytest.approx(125.0, abs=1e-2)
+
+
+def test_supply_current_at_the_crossing_and_at_small_signal(tmp_path):
+    # 1.6 V half way from the +2 dB step to the +4 dB step, with the supply at 30 mA plus 20 mA times
+    # the relative drive power
+    peaks = swing([1.3, 1.31, 1.32, 1.33, 1.35, 1.38, 1.40, 1.44, 1.50, 1.70, 1.8, 1.85, 1.9])
+    amplitudes = levels(0.3, LIMIT_OFFSETS)
+    sweep(tmp_path, amplitudes, stepped_gain(LIMIT_GAINS), supply=(0.03, 0.02),
+          swings={"vce1": QUIET, "vce2": QUIET, "vce": peaks})
+    figures = compress.measure(tmp_path)
+
+    current = 30 + 20 * (amplitudes / amplitudes.max()) ** 2
+    assert figures["isup_ss_ma"] == pytest.approx(current[0], abs=1e-3)
+    assert figures["isup_limit_ma"] == pytest.approx(current[8] + 0.5 * (current[9] - current[8]), abs=1e-3)
+    assert figures["vce_limit_slope_mv_db"] == pytest.approx(100.0, abs=1e-2)
+
 
 @pytest.mark.parametrize("early, late", [("vce2", "vce"), ("vce", "vce2"), ("vce1", "vce2"), ("vce2", "vce1")])
 def test_first_collector_within_one_interval(tmp_path, early, late):
@@ -240,6 +258,9 @@ def test_first_collector_within_one_interval(tmp_path, early, late):
     assert figures["vce_limit_stage"] == stage
     assert figures["vce_limit_past_db"] == pytest.approx(1.8, abs=1e-3)
 
+    # The slope is that of the first collector, from 1.50 V at +1 dB
+    assert figures["vce_limit_slope_mv_db"] == pytest.approx(1e3 * (0.1 + 0.7 / 0.3 * 0.1), abs=1e-2)
+
 
 def test_no_collector_reaches_limit(tmp_path, capsys):
     peaks = swing(np.linspace(1.3, 1.59, len(LIMIT_OFFSETS)))
@@ -248,6 +269,7 @@ def test_no_collector_reaches_limit(tmp_path, capsys):
     assert figures["top_past_db"] == pytest.approx(10.5, abs=1e-3)
     assert figures["pin_top_dbm"] == pytest.approx(dbm_available(0.3) + 10, abs=1e-3)
     assert "pin_vce_limit_dbm" not in figures and "ilc3_limit_ma" not in figures
+    assert "vce_limit_slope_mv_db" not in figures and "isup_limit_ma" not in figures
 
     # Every figure printed as name = number
     assert main(compress.measure, "clevra.compress", [str(tmp_path)]) == 0
@@ -275,6 +297,14 @@ def test_garbled_collector_fails(tmp_path, capsys):
     (tmp_path / "compress.dat").write_text("\n".join(lines) + "\n")
     assert main(compress.measure, "clevra.compress", [str(tmp_path)]) == 1
     assert "no vector vce1" in capsys.readouterr().err
+
+
+def test_slope_without_a_step_on_each_side_fails():
+    steps = [{"pin_dbm": -10.0, "vce_peak": 1.61}, {"pin_dbm": -9.5, "vce_peak": 1.65}]
+    with pytest.raises(MeasurementError, match="no step below and above"):
+        compress.limit_slope(steps, "vce_peak")
+    with pytest.raises(MeasurementError, match="no step below and above"):
+        compress.limit_slope([dict(step, vce_peak=1.5) for step in steps], "vce_peak")
 
 
 # ----------------------------------------------------------------------------

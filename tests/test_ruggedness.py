@@ -25,6 +25,11 @@ SLOPE    = 0.04     # V/dB of every collector peak
 COLLECTORS = {1: (1.05, -1.0), 2: (1.20, -6.1), 3: (1.25, CROSSING)}
 
 
+def supply_ma(pin):
+    """The staircase's supply current (mA), 50 mA plus 2 mA for every dB above -10 dBm."""
+    return 50.0 + 2.0 * (pin + 10.0)
+
+
 def amplitude(dbm_value):
     return math.sqrt(0.4 * 10 ** (dbm_value / 10))
 
@@ -63,6 +68,8 @@ def staircase(folder, first=FIRST, phase=PHASE, vswr=2.0, collectors=COLLECTORS,
         idle = collectors[stage][0]
         swing = [0.0 if level is None else linear_peak(stage, level, collectors) - idle for level in levels]
         columns[name] = idle + np.interp(time, times, swing) * np.sin(2 * np.pi * FREQUENCY * time - 0.4 * stage)
+    supply = [supply_ma(-30.0 if level is None else level) for level in levels]
+    columns["isup"] = 1e-3 * (np.interp(time, times, supply) + 4.0 * np.sin(4 * np.pi * FREQUENCY * time))
     if drop:
         del columns[drop]
     path = folder / "run.dat"
@@ -70,11 +77,13 @@ def staircase(folder, first=FIRST, phase=PHASE, vswr=2.0, collectors=COLLECTORS,
     return read_table(path)
 
 
-def step(index, peaks, corner="fast_hot", vswr=2.0, phase=0, run=1):
+def step(index, peaks, corner="fast_hot", vswr=2.0, phase=0, run=1, seed=None):
     """A measured step record at grid index, with its collector peaks by stage."""
-    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "run": run, "grid_step": index,
-            "pin_dbm": ruggedness.grid_input(index), "gamma_mag": ruggedness.magnitude(vswr), "gamma_deg": phase,
-            **{ruggedness.PEAKS[stage]: peak for stage, peak in peaks.items()}, "status": "measured"}
+    pin = ruggedness.grid_input(index)
+    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "seed": seed, "run": run, "grid_step": index,
+            "pin_dbm": pin, "gamma_mag": ruggedness.magnitude(vswr), "gamma_deg": phase,
+            **{ruggedness.PEAKS[stage]: peak for stage, peak in peaks.items()}, "isup_ma": supply_ma(pin),
+            "status": "measured"}
 
 
 def steps_of(crossings, first=FIRST, count=ruggedness.STEPS, **where):
@@ -103,6 +112,15 @@ def test_staircase_into_a_known_load(tmp_path, phase):
         assert ruggedness.angle_difference(found["gamma_deg"], phase) == pytest.approx(0, abs=0.1)
         for stage, name in ruggedness.PEAKS.items():
             assert found[name] == pytest.approx(linear_peak(stage, pin), abs=1e-3)
+        assert found["isup_ma"] == pytest.approx(supply_ma(pin), abs=1e-3)
+
+
+def test_allowance_figures_of_a_staircase(tmp_path):
+    steps = ruggedness.measure_staircase(staircase(tmp_path), FIRST, PHASE, 2.0)
+    found = ruggedness.staircase_limit(steps[::-1], ruggedness.crossing_of(steps, "fast_hot", 2.0, PHASE), 41.0)
+    assert found["vce_limit_slope_mv_db"] == pytest.approx(1e3 * SLOPE, abs=0.5)
+    assert found["isup_limit_ma"] == pytest.approx(supply_ma(CROSSING), abs=0.01)
+    assert found["isup_ss_ma"] == 41.0
 
 
 def test_known_crossing_of_a_staircase(tmp_path):
@@ -371,7 +389,7 @@ def test_truncated_record_fails(tmp_path):
         ruggedness.measure_staircase(table, FIRST, PHASE, 2.0)
 
 
-@pytest.mark.parametrize("vector", ["iout", "vce1", "vce2", "vce"])
+@pytest.mark.parametrize("vector", ["iout", "vce1", "vce2", "vce", "isup"])
 def test_missing_vector_fails(tmp_path, vector):
     table = staircase(tmp_path, drop=vector)
     with pytest.raises(MeasurementError, match=f"no vector {vector}$"):
@@ -398,9 +416,47 @@ def test_missing_compress_run_fails(tmp_path):
         ruggedness.compress_figures(tmp_path)
 
 
+def fake_compress(monkeypatch, measure):
+    monkeypatch.setattr(ruggedness, "kit_header", lambda folder, seed=None: [".param vdd=1.32"])
+    monkeypatch.setattr(ruggedness.fixture, "check", lambda log, vdd: {})
+    monkeypatch.setattr(ruggedness.compress, "measure", measure)
+
+
 def test_compress_run_without_a_crossing_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(ruggedness.compress, "measure", lambda folder: {"vce_limit_found": 0, "pin_top_dbm": 4.0})
+    fake_compress(monkeypatch, lambda folder: {"vce_limit_found": 0, "pin_top_dbm": 4.0})
     with pytest.raises(MeasurementError, match="fast_hot has no collector at 1.6 V up to 4.00 dBm"):
+        ruggedness.compress_figures(tmp_path)
+
+
+def test_compress_seed_without_a_crossing_fails(tmp_path, monkeypatch):
+    def measure(folder):
+        found = folder.name != "fast_cold_sample_6"
+        return {"vce_limit_found": int(found), "pin_top_dbm": 4.0, "pin_vce_limit_dbm": -9.5}
+    fake_compress(monkeypatch, measure)
+    with pytest.raises(MeasurementError, match="compress at fast_cold seed 6 has no collector"):
+        ruggedness.compress_figures(tmp_path)
+
+
+def test_compress_runs_of_every_seed(tmp_path, monkeypatch):
+    fake_compress(monkeypatch, lambda folder: {"vce_limit_found": 1, "folder": folder})
+    figures = ruggedness.compress_figures(tmp_path)
+    assert len(figures) == 2 * 9
+    assert figures[("fast_cold", None)]["folder"] == tmp_path / "compress" / "spec" / "compress" / "fast_cold"
+    assert figures[("fast_hot", 8)]["folder"].name == "fast_hot_sample_8"
+
+
+def seeded_deck(seed):
+    return case_text("compress_seed_run.sp").replace(".option seed=2 ", f".option seed={seed} ")
+
+
+def test_missing_seed_of_compress_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ruggedness.fixture, "check", lambda log, vdd: {})
+    monkeypatch.setattr(ruggedness.compress, "measure", lambda folder: {"vce_limit_found": 1})
+    for corner in ruggedness.CORNERS:
+        compress_run(ruggedness.compress_folder(tmp_path, corner), case_text("compress_run.sp"))
+        for seed in range(1, 8):
+            compress_run(ruggedness.compress_folder(tmp_path, corner, seed), seeded_deck(seed))
+    with pytest.raises(MeasurementError, match="fast_hot_sample_8/run.sp is missing"):
         ruggedness.compress_figures(tmp_path)
 
 
@@ -518,6 +574,31 @@ def test_kit_header_without_its_lines_fails(tmp_path, change):
         ruggedness.kit_header(folder)
 
 
+def test_kit_header_of_a_seed(tmp_path):
+    folder = compress_run(tmp_path / "run", case_text("compress_seed_run.sp"))
+    header = ruggedness.kit_header(folder, 2)
+    assert ".option seed=2 method=trap reltol=1e-4 klu itl1=3000 itl2=3000 noopiter" in header
+    assert sum(line.endswith("_mismatch") for line in header) == 5
+    assert ruggedness.header_supply(header) == 1.32
+
+
+@pytest.mark.parametrize("text, seed, message", [
+    ("compress_seed_run.sp", None, "no nominal run"),
+    ("compress_seed_run.sp", 3, "no mismatch run of seed 3"),
+    ("compress_seed_run.sp", 22, "no mismatch run of seed 22"),
+    ("compress_run.sp", 1, "no mismatch run of seed 1"),
+])
+def test_kit_header_of_another_draw_fails(tmp_path, text, seed, message):
+    folder = compress_run(tmp_path / "run", case_text(text))
+    with pytest.raises(MeasurementError, match=message):
+        ruggedness.kit_header(folder, seed)
+
+
+def test_header_without_a_supply_fails():
+    with pytest.raises(MeasurementError, match="no supply"):
+        ruggedness.header_supply([".temp 85", ".param vdd=high"])
+
+
 def test_kit_header_of_a_missing_run_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         ruggedness.kit_header(tmp_path)
@@ -532,6 +613,19 @@ def test_deck_gets_its_staircase_and_load(tmp_path, monkeypatch):
     assert ".param first_dbm = -11" in text and ".param phase = 225" in text and ".param vswr = 1.5" in text
     assert ".include ../spice/clevra_pa.sp" not in text and "clevra_core.sp" not in text
     assert f".include {fixture.BENCHES / 'fixture.sp'}" in text
+
+    # Supply current saved ahead of the transient and written with the other vectors
+    lines = text.splitlines()
+    assert lines.index(ruggedness.SUPPLY_SAVE) == lines.index(next(line for line in lines if line.startswith("tran "))) - 1
+    assert f"{ruggedness.SUPPLY_LET}\n{ruggedness.WRITTEN} isup\n" in text
+
+
+def test_deck_without_its_written_vectors_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "deck.sp"
+    deck.write_text(ruggedness.DECK.read_text().replace(ruggedness.WRITTEN, "wrdata run.dat src out iout"))
+    with pytest.raises(MeasurementError, match="no longer holds"):
+        ruggedness.write_deck(tmp_path / "run", [], 5, 0, 2.0, deck)
 
 
 def test_deck_staircase_agrees_with_the_measurement():
@@ -560,33 +654,150 @@ def test_deck_that_sets_a_parameter_twice_fails(tmp_path, monkeypatch):
 ONE_DB = {"fast_hot": -8.05, "fast_cold": -11.24}
 
 
+def rated(row, slope=40.0, regulator=2.0):
+    """A rating row with an allowance of (3.0 + 3.2 + regulator) mV over slope."""
+    part = {"slope_mv_db": slope, "regulator_mv": regulator, "db": (6.2 + regulator) / slope}
+    return {"seed": None, "source": "staircase", **row, "allowance": part,
+            "rating": stated_rating(row["pin_dbm"], part["db"])}
+
+
 def test_rating_table_rows_and_targets():
-    rows = [{"vswr": 1.0, "pin_dbm": -9.39, "corner": "fast_cold", "phase_deg": 0, "stage": 2},
-            {"vswr": 2.0, "pin_dbm": -13.02, "corner": "fast_cold", "phase_deg": 225, "stage": 3}]
-    text = ruggedness.rating_table(rows, ONE_DB, -9.40)
+    rows = [rated({"vswr": 1.0, "pin_dbm": -9.39, "corner": "fast_cold", "phase_deg": 0, "stage": 2, "seed": 4}),
+            rated({"vswr": 2.0, "pin_dbm": -13.02, "corner": "fast_cold", "phase_deg": 225, "stage": 3}, 20.0)]
+    text = ruggedness.rating_table(rows, ONE_DB, -9.40, -9.38)
     lines = text.splitlines()
-    assert lines[3].split() == ["1:1", "0.000", "-9.5", "-9.39", "fast_cold", "2", "-1.34", "+1.85"]
-    assert lines[4].split() == ["2:1", "0.333", "-13.2", "-13.02", "fast_cold", "225", "3", "-4.97", "-1.78"]
+    assert lines[3].split() == ["1:1", "0.000", "-9.6", "-9.39", "fast_cold", "2", "4", "40.0", "2.0", "0.205",
+                                "-1.34", "+1.85"]
+    assert lines[4].split() == ["2:1", "0.333", "-13.5", "-13.02", "fast_cold", "225", "3", "nominal", "20.0", "2.0",
+                                "0.410", "-4.97", "-1.78"]
     text = " ".join(text.split())
-    assert "lies 0.01 dB from the compress runs' crossing of -9.40 dBm" in text
+    assert "cross at -9.38 dBm, 0.02 dB from the compress runs' nominal crossing of -9.40 dBm" in text
+    assert "3.0 mV of trap step error, 3.2 mV of thermal lag and the regulator's 0.2 ohm" in text
     assert "2:1 VSWR at every phase at the fast corners' 1-dB drive is missed" in text
     assert "2 dB above each fast corner's 1-dB input is missed" in text
 
 
-@pytest.mark.parametrize("matched, compress_input", [(-9.30, -9.31), (-9.31, -9.30)])
-def test_50_ohm_rating_takes_the_lower_crossing(matched, compress_input):
-    rows = [{"vswr": 1.0, "pin_dbm": matched, "corner": "fast_cold", "phase_deg": 0, "stage": 3},
-            {"vswr": 2.0, "pin_dbm": -13.85, "corner": "fast_cold", "phase_deg": 225, "stage": 3}]
-    lines = ruggedness.rating_table(rows, ONE_DB, compress_input).splitlines()
-    assert lines[3].split()[:4] == ["1:1", "0.000", "-9.5", f"{matched:.2f}"]
-
-
 def test_rating_table_with_the_targets_met():
-    rows = [{"vswr": 1.0, "pin_dbm": -5.0, "corner": "fast_hot", "phase_deg": 0, "stage": 2},
-            {"vswr": 2.0, "pin_dbm": -7.9, "corner": "fast_hot", "phase_deg": 180, "stage": 3}]
-    text = " ".join(ruggedness.rating_table(rows, ONE_DB, -5.0).split())
+    rows = [rated({"vswr": 1.0, "pin_dbm": -5.0, "corner": "fast_hot", "phase_deg": 0, "stage": 2}),
+            rated({"vswr": 2.0, "pin_dbm": -7.9, "corner": "fast_hot", "phase_deg": 180, "stage": 3})]
+    text = " ".join(ruggedness.rating_table(rows, ONE_DB, -5.0, -5.0).split())
     assert "0.15 dB above the 1-dB input of fast_hot and 3.34 dB above the 1-dB input of fast_cold" in text
     assert "drive is met" in text and "1-dB input is met" in text
+
+
+# ----------------------------------------------------------------------------
+# Seeds
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase, expected", [(0, [315, 0, 45]), (315, [270, 315, 0]), (135, [90, 135, 180])])
+def test_neighbouring_phases_wrap_round(phase, expected):
+    assert ruggedness.neighbours(phase) == expected
+
+
+@pytest.mark.parametrize("worst", [0, 315])
+def test_seeded_loads_at_the_worst_corner_and_phase(worst):
+    found = {(corner, vswr, phase): (-10.0 - vswr - (0.5 if (corner, phase) == ("fast_hot", worst) else 0.0), 3)
+             for corner in ruggedness.CORNERS for vswr in ruggedness.VSWRS for phase in ruggedness.PHASES}
+    keys = ruggedness.seeded_loads(found)
+    assert len(keys) == 3 * 3 * 8 and len(set(keys)) == len(keys)
+    assert {key[0] for key in keys} == {"fast_hot"} and {key[3] for key in keys} == set(range(1, 9))
+    assert {key[2] for key in keys} == set(ruggedness.neighbours(worst))
+
+
+def test_seeded_loads_follow_each_vswr():
+    found = {(corner, vswr, phase): (-10.0, 3) for corner in ruggedness.CORNERS for vswr in ruggedness.VSWRS
+             for phase in ruggedness.PHASES}
+    found[("fast_cold", 1.5, 90)] = (-10.5, 2)
+    found[("fast_hot", 2.0, 225)] = (-10.5, 2)
+    keys = ruggedness.seeded_loads(found)
+    assert {(key[0], key[2]) for key in keys if key[1] == 1.5} == {("fast_cold", 45), ("fast_cold", 90),
+                                                                   ("fast_cold", 135)}
+    assert {(key[0], key[2]) for key in keys if key[1] == 2.0} == {("fast_hot", 180), ("fast_hot", 225),
+                                                                   ("fast_hot", 270)}
+    assert {(key[0], key[2]) for key in keys if key[1] == 1.2} == {("fast_hot", 315), ("fast_hot", 0),
+                                                                   ("fast_hot", 45)}
+
+
+def test_seeded_start_moves_by_the_seed_into_50_ohm():
+    found = {("fast_cold", 2.0, 225): (-14.3, 3)}
+    figures = {("fast_cold", None): {"pin_vce_limit_dbm": -9.65}, ("fast_cold", 2): {"pin_vce_limit_dbm": -10.13}}
+    assert ruggedness.seeded_start(found, figures, ("fast_cold", 2.0, 225, 2)) == pytest.approx(-14.78)
+
+
+@pytest.mark.parametrize("nominal, seeded, seed", [(-13.9, -14.1, 5), (-14.1, -13.9, None)])
+def test_seed_or_nominal_load_sets_the_row_in_both_orders(nominal, seeded, seed):
+    found = {("fast_cold", 2.0, 225): (nominal, 3), ("fast_hot", 2.0, 225): (-12.0, 3)}
+    row = ruggedness.ratings(found, (2.0,), seeded={("fast_cold", 2.0, 270, 5): (seeded, 2)})[0]
+    assert row["seed"] == seed and row["pin_dbm"] == min(nominal, seeded)
+    assert (row["phase_deg"], row["stage"]) == ((270, 2) if seed else (225, 3))
+
+
+@pytest.mark.parametrize("staircase, compress_seed, source, seed", [(-9.7, -9.8, "compress", 3),
+                                                                    (-9.8, -9.7, "staircase", None)])
+def test_50_ohm_row_takes_the_compress_seeds(staircase, compress_seed, source, seed):
+    found = {("fast_cold", 1.0, 0): (staircase, 3), ("fast_hot", 1.0, 0): (-6.5, 2)}
+    figures = {("fast_cold", None): {"pin_vce_limit_dbm": -9.65, "vce_limit_stage": 3.0},
+               ("fast_cold", 3): {"pin_vce_limit_dbm": compress_seed, "vce_limit_stage": 2.0}}
+    row = ruggedness.ratings(found, (1.0,), figures=figures)[0]
+    assert (row["source"], row["seed"], row["pin_dbm"]) == (source, seed, min(staircase, compress_seed))
+
+
+def test_allowance_of_a_compress_row():
+    figures = {("fast_cold", 3): {"vce_limit_slope_mv_db": 41.0, "isup_limit_ma": 65.0, "isup_ss_ma": 50.0}}
+    row = {"vswr": 1.0, "pin_dbm": -9.8, "stage": 2, "corner": "fast_cold", "phase_deg": 0, "seed": 3,
+           "source": "compress"}
+    found = ruggedness.row_allowance(row, {}, figures)
+    assert found["allowance"]["db"] == pytest.approx((3.0 + 3.2 + 3.0) / 41.0)
+    assert found["rating"] == pytest.approx(-10.1)
+
+
+def test_allowance_of_a_staircase_row():
+    steps = steps_of({3: -7.3}, corner="fast_cold", vswr=2.0, phase=270, seed=5)
+    row = {"vswr": 2.0, "pin_dbm": -7.3, "stage": 3, "corner": "fast_cold", "phase_deg": 270, "seed": 5,
+           "source": "staircase"}
+    found = ruggedness.row_allowance(row, {("fast_cold", 2.0, 270, 5): steps},
+                                     {("fast_cold", 5): {"isup_ss_ma": supply_ma(-7.3) - 10.0}})
+    assert found["allowance"]["slope_mv_db"] == pytest.approx(1e3 * SLOPE)
+    assert found["allowance"]["regulator_mv"] == pytest.approx(2.0)
+    assert found["rating"] == pytest.approx(stated_rating(-7.3, 8.2 / 40.0))
+
+
+def test_seeded_runs_have_their_own_folder(tmp_path):
+    calls = []
+    records = ruggedness.seeded_task(tmp_path, ("fast_cold", 1.5, 315, 4), [], -11.0,
+                                     fake_runner(lambda *_: -11.2, calls))
+    assert calls[0][0] == tmp_path / "fast_cold" / "seed_4" / "vswr_1.5" / "phase_315" / "run_1"
+    assert {record["seed"] for record in records} == {4}
+
+
+def seeded_records(keys, crossing=-7.5):
+    records = []
+    for corner, vswr, phase, seed in keys:
+        records += steps_of({3: crossing - 0.01 * seed}, corner=corner, vswr=vswr, phase=phase, seed=seed)
+    return records
+
+
+KEYS = [("fast_cold", 2.0, phase, seed) for phase in (180, 225, 270) for seed in (1, 2)]
+
+
+def test_seeded_crossings_from_records(tmp_path):
+    path = tmp_path / "records.csv"
+    ruggedness.write_records(path, sweep_records() + seeded_records(KEYS))
+    records = ruggedness.read_records(path)
+    found = ruggedness.seeded_crossings(records, KEYS)
+    assert found[("fast_cold", 2.0, 225, 2)] == (pytest.approx(-7.52, abs=1e-4), 3)
+    assert len(crossings_of(records)) == 3
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda records: [record for record in records if (record.get("seed"), record["phase_deg"]) != (2, 270)],
+     "no step of fast_cold at VSWR 2, 270 degrees, seed 2"),
+    (lambda records: records + seeded_records([("fast_cold", 2.0, 315, 1)]), "315 degrees, seed 1, which is not among"),
+    (lambda records: records + [ruggedness.failed("fast_cold", 2.0, 225, "ngspice stopped", 1)], "not measured"),
+])
+def test_broken_seeded_records_fail(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        ruggedness.seeded_crossings(change(seeded_records(KEYS)), KEYS)
 
 
 def test_phase_table_has_both_corners_a_row():
@@ -611,25 +822,28 @@ Between.
 
 
 def run_command(tmp_path, monkeypatch, offset=0.0, broken=None):
-    """The command on fake compress runs and staircases, with the 50 ohm crossings offset (dB)."""
-    figures = {"fast_hot": {"pin1db_dbm": -8.05, "pin_vce_limit_dbm": -6.39, "vce_limit_stage": 2,
-                            "vce_limit_found": 1},
-               "fast_cold": {"pin1db_dbm": -11.24, "pin_vce_limit_dbm": -9.39, "vce_limit_stage": 2,
-                             "vce_limit_found": 1}}
+    """The command on fake compress runs and staircases, with the nominal 50 ohm staircases offset (dB)
+    and each seed's crossings 0.05 dB a seed below its corner's."""
+    figures = {}
+    for corner, one_db, limit in (("fast_hot", -8.05, -6.39), ("fast_cold", -11.24, -9.39)):
+        for seed in (None, *range(1, 9)):
+            figures[(corner, seed)] = {"pin1db_dbm": one_db, "pin_vce_limit_dbm": limit - 0.05 * (seed or 0),
+                                       "vce_limit_stage": 2.0, "vce_limit_found": 1, "vce_limit_slope_mv_db": 41.0,
+                                       "isup_limit_ma": 40.0, "isup_ss_ma": 30.0}
 
-    def crossing(corner, vswr, phase):
-        if (corner, vswr, phase) == broken:
+    def crossing(corner, vswr, phase, seed):
+        if broken in ((corner, vswr, phase), (corner, vswr, phase, seed)):
             raise MeasurementError("ngspice stopped with code 1")
-        matched = figures[corner]["pin_vce_limit_dbm"] + offset
+        matched = figures[(corner, seed)]["pin_vce_limit_dbm"] + (offset if vswr == 1.0 else 0.0)
         return matched - 6 * ruggedness.magnitude(vswr) * (1 + math.cos(math.radians(phase - 225)))
 
     monkeypatch.setattr(ruggedness, "compress_figures", lambda root: figures)
-    monkeypatch.setattr(ruggedness, "kit_header", lambda folder: [])
-    runner = fake_runner(lambda *where: crossing(*where), [])
+    monkeypatch.setattr(ruggedness, "kit_header", lambda folder, seed=None: [] if seed is None else [f"* seed {seed}"])
 
     def run(folder, corner, header, first, phase, vswr):
-        crossing(corner, vswr, phase)
-        return runner(folder, corner, header, first, phase, vswr)
+        seed = int(header[0].split()[-1]) if header else None
+        found = crossing(corner, vswr, phase, seed)
+        return fake_runner(lambda *_: found, [])(folder, corner, header, first, phase, vswr)
     monkeypatch.setattr(ruggedness, "run_staircase", run)
     datasheet = tmp_path / "datasheet.rst"
     datasheet.write_text(DATASHEET)
@@ -642,15 +856,23 @@ def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
     assert status == 0
     assert text.count(".. Written by clevra/ruggedness.py from the test run; make ruggedness rewrites it.") == 2
     rating = text.split(".. ruggedness rating begin")[1]
-    least = -9.39 - 12 / 3
-    assert re.search(rf"^2:1 +0\.333 +{stated_rating(least):.1f} +{least:.2f} +fast_cold +225 +3 ", rating,
-                     re.MULTILINE)
-    assert re.search(r"^1:1 +0\.000 +-9\.5 +-9\.39 +fast_cold +3 ", rating, re.MULTILINE)
+
+    # 2:1 is set by seed 8 at fast_cold and 225 degrees, the staircase's output collector at 40 mV/dB
+    least = -9.39 - 0.4 - 12 / 3
+    supply = supply_ma(least) - 30.0
+    allowance = (3.0 + 3.2 + 0.2 * supply) / 40.0
+    assert re.search(rf"^2:1 +0\.333 +{stated_rating(least, allowance):.1f} +{least:.2f} +fast_cold +225 +3 +8 +40\.0 "
+                     rf"+{0.2 * supply:.1f} +{allowance:.3f} ", rating, re.MULTILINE)
+
+    # 50 ohm is set by compress's seed 8 at fast_cold, C2 at 41 mV/dB and 10 mA
+    assert re.search(rf"^1:1 +0\.000 +{stated_rating(-9.79, 8.2 / 41):.1f} +-9\.79 +fast_cold +2 +8 +41\.0 +2\.0 +0\.200 ",
+                     rating, re.MULTILINE)
     printed = capsys.readouterr().out
     assert "50 ohm row -9.39 dBm, compress crossing -9.39 dBm" in printed
     assert "target 2:1 at every phase at each 1-dB input: missed" in printed
     records = ruggedness.read_records(tmp_path / "ruggedness.csv")
     assert len(ruggedness.crossings(records)) == len(ruggedness.loads()) == 2 + 2 * 3 * 8
+    assert len(ruggedness.seeded_crossings(records, ruggedness.seeded_loads(ruggedness.crossings(records)))) == 72
 
 
 def test_command_rewrites_the_tables_from_the_records(tmp_path, monkeypatch):
@@ -673,6 +895,15 @@ def test_command_from_missing_records_fails(tmp_path, monkeypatch, capsys):
     assert "ruggedness.csv" in capsys.readouterr().err
 
 
+def test_command_from_records_without_a_seed_fails(tmp_path, monkeypatch, capsys):
+    status, _ = run_command(tmp_path, monkeypatch)
+    path = tmp_path / "ruggedness.csv"
+    records = [record for record in ruggedness.read_records(path) if record["seed"] != 3 or record["vswr"] != 1.5]
+    ruggedness.write_records(path, records)
+    assert ruggedness.main([str(tmp_path), "--from-records"]) == 1
+    assert "at VSWR 1.5" in capsys.readouterr().err
+
+
 def test_command_fails_when_the_50_ohm_row_differs(tmp_path, monkeypatch, capsys):
     status, text = run_command(tmp_path, monkeypatch, offset=0.15)
     assert status == 1 and text == DATASHEET
@@ -688,6 +919,12 @@ def test_command_records_failures_and_fails(tmp_path, monkeypatch, capsys):
         rows = [row for row in csv.DictReader(stream) if row["status"] != "measured"]
     assert [(row["vswr"], row["phase_deg"]) for row in rows] == [("1.5", "90"), ("2", "90")]
     assert "2 of 50 loads were not measured" in capsys.readouterr().err
+
+
+def test_command_records_a_failed_seed_and_fails(tmp_path, monkeypatch, capsys):
+    status, text = run_command(tmp_path, monkeypatch, broken=("fast_cold", 2.0, 270, 3))
+    assert status == 1 and text == DATASHEET
+    assert "of 122 loads were not measured" in capsys.readouterr().err
 
 
 def test_command_without_compress_runs_fails(tmp_path, capsys):
