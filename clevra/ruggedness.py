@@ -267,7 +267,7 @@ def header_supply(header):
     try:
         return float(values[0])
     except (IndexError, ValueError):
-        raise MeasurementError(f"the kit header gives no supply as '.param vdd=' and a number") from None
+        raise MeasurementError("the kit header gives no supply as '.param vdd=' and a number") from None
 
 
 def set_parameter(text, name, value, deck):
