@@ -29,6 +29,7 @@ Rload  rfout  0      50
 * gain 0.05 dB low.
 .control
 alter varm dc = 0
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 .include fixture_hold.sp

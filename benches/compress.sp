@@ -43,6 +43,7 @@ Rload  rfout  0      50
 * Each driver's collector is read against its own emitter port, as the
 * output's is, and each choke's current is its winding's.
 .control
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)

@@ -53,6 +53,7 @@ Rload  rfout  0      50
 * ran at fast_cold, and its collector peaks moved by less than 0.02 mV.
 .control
 alter varm dc = 0
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 .include fixture_hold.sp

@@ -14,15 +14,12 @@
 * They run in power-down, as a tile's shared reference does. A deck that sets
 * .param refgate = 1 after this file gates them with the PD pin instead, off
 * above three quarters of the supply and fully on below a quarter. Each is
-* trimmed to its rated current (benches/references.sp), and a deck whose
-* macro has no mirrors to trim against sets .param refservo = 0.
+* trimmed to its rated current (benches/references.sp).
 .param refgate  = 0
-.param refservo = 1
 Brefon     refon     0  V = 1 - {refgate}*min(1, max(0, 2*v(pd)/{vdd} - 0.5))
-Vrefservo  refservo  0  {refservo}
 Vheld1     held1     0  0
 Vheld2     held2     0  0
 Vheld3     held3     0  0
-Xref1   mir1   refon  vcc  refservo  held1  tile_mirror i={iref1} w=2000u l=1u ng=200
-Xref2   mir2   refon  vcc  refservo  held2  tile_mirror i={iref2} w=2000u l=1u ng=200
-Xref3   mir3   refon  vcc  refservo  held3  tile_mirror i={iref3} w=4000u l=1u ng=400
+Xref1   mir1   refon  vcc  held1  tile_mirror i={iref1} w=2000u l=1u ng=200
+Xref2   mir2   refon  vcc  held2  tile_mirror i={iref2} w=2000u l=1u ng=200
+Xref3   mir3   refon  vcc  held3  tile_mirror i={iref3} w=4000u l=1u ng=400

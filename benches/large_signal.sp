@@ -85,6 +85,7 @@ Rload  rfout  0      50
 * against its own emitter port, each choke's current in its winding, and the
 * supply current into VCC and the three IREF pins.
 .control
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)

@@ -22,16 +22,20 @@ Rload  rfout  0  50
 * 0.15 V of compliance at slow_cold (tables/source_mos.md). The control block
 * connects one set at a time through its resistors, 10 mohm closed and 1 Gohm
 * open, and turns the other set's masters off.
-Vfixon    fixon    0  1
-Vsmallon  smallon  0  0
-Vservo    servo    0  1
-Vheld     held     0  0
-Xfix1     fix1     fixon    vcc  servo  held  tile_mirror i={iref1} w=2000u l=1u ng=200
-Xfix2     fix2     fixon    vcc  servo  held  tile_mirror i={iref2} w=2000u l=1u ng=200
-Xfix3     fix3     fixon    vcc  servo  held  tile_mirror i={iref3} w=4000u l=1u ng=400
-Xsmall1   small1   smallon  vcc  servo  held  tile_mirror i={iref1} w=830u  l=0.6u ng=83
-Xsmall2   small2   smallon  vcc  servo  held  tile_mirror i={iref2} w=830u  l=0.6u ng=83
-Xsmall3   small3   smallon  vcc  servo  held  tile_mirror i={iref3} w=1660u l=0.6u ng=166
+Vfixon         fixon         0  1
+Vsmallon       smallon       0  0
+Vheldfixture1  heldfixture1  0  0
+Vheldfixture2  heldfixture2  0  0
+Vheldfixture3  heldfixture3  0  0
+Vheldsmall1    heldsmall1    0  0
+Vheldsmall2    heldsmall2    0  0
+Vheldsmall3    heldsmall3    0  0
+Xfixture1 fix1     fixon    vcc  heldfixture1  tile_mirror i={iref1} w=2000u l=1u ng=200
+Xfixture2 fix2     fixon    vcc  heldfixture2  tile_mirror i={iref2} w=2000u l=1u ng=200
+Xfixture3 fix3     fixon    vcc  heldfixture3  tile_mirror i={iref3} w=4000u l=1u ng=400
+Xsmall1   small1   smallon  vcc  heldsmall1    tile_mirror i={iref1} w=830u  l=0.6u ng=83
+Xsmall2   small2   smallon  vcc  heldsmall2    tile_mirror i={iref2} w=830u  l=0.6u ng=83
+Xsmall3   small3   smallon  vcc  heldsmall3    tile_mirror i={iref3} w=1660u l=0.6u ng=166
 Rfix1     fix1     mir1  10m
 Rfix2     fix2     mir2  10m
 Rfix3     fix3     mir3  10m
@@ -50,8 +54,18 @@ Iac3   0  iref3  dc 0 ac 0
 * failed operating point leaves its plot empty, and the run exits there.
 set wr_singlescale
 set wr_vecnames
-let run = 0
 foreach source fixture small
+
+  * each source trimmed as benches/fixture_trim.sp trims the fixture's
+  op
+  foreach pin 1 2 3
+    let held   = v(held$source$pin)
+    let diode  = i(v.x{$source}{$pin}.vdiode)
+    let output = i(v.x{$source}{$pin}.vout)
+    let held   = held + (diode - held - output)*diode/output
+    alter vheld$source$pin dc = $&held
+  end
+
   op
   set op_failed
   if length(v(iref1)) = 1
@@ -63,16 +77,16 @@ foreach source fixture small
   end
 .include fixture_figures.sp
   foreach pin 1 2 3
-    let run = run + 1
     alter iac$pin acmag=1
+    set before = $curplot
     ac dec 40 10meg 200g
-    set expected = "ac$&run"
-    strcmp missed $curplot $expected
-    if $missed <> 0
+    strcmp same $curplot $before
+    if $same = 0
       echo "mirror: the sweep of IREF$pin with the $source sources failed"
       quit 1
     end
     let {$source}_z$pin = mag(v(iref$pin))
+    set sweep{$source}$pin = $curplot
     alter iac$pin acmag=0
   end
 
@@ -86,11 +100,11 @@ foreach source fixture small
 end
 
 * every pin and source side by side, on the last sweep's frequencies
-let fixture_z1 = ac1.fixture_z1
-let fixture_z2 = ac2.fixture_z2
-let fixture_z3 = ac3.fixture_z3
-let small_z1   = ac4.small_z1
-let small_z2   = ac5.small_z2
+let fixture_z1 = {$sweepfixture1}.fixture_z1
+let fixture_z2 = {$sweepfixture2}.fixture_z2
+let fixture_z3 = {$sweepfixture3}.fixture_z3
+let small_z1   = {$sweepsmall1}.small_z1
+let small_z2   = {$sweepsmall2}.small_z2
 wrdata mirror.dat fixture_z1 fixture_z2 fixture_z3 small_z1 small_z2 small_z3
 .endc
 .end

@@ -37,6 +37,7 @@ Rload  rfout  0      50
 * Fixed 1 ps steps, as compress takes, because steps left to the
 * truncation-error control put the 1-dB input 0.3 dB high.
 .control
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 save v(gen) v(rfout) i(vicc)

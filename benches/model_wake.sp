@@ -37,6 +37,7 @@ Rload  rfout  0      50
 * at which ngspice stopped.
 .control
 alter varm dc = 0
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 .include fixture_hold.sp

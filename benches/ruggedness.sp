@@ -57,6 +57,7 @@ Rend   end    0      {50*vswr}
 * Every collector is read against its own emitter port, as compress reads it,
 * because BVCEO binds the drivers as well as the output stage.
 .control
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 save v(gen) v(rfout) i(vout)

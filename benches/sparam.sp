@@ -15,6 +15,7 @@ Vport1 rfin   0  dc 0 ac 1 portnum 1 z0 50
 Vport2 rfout  0  dc 0 ac 1 portnum 2 z0 50
 
 .control
+.include fixture_trim.sp
 op
 
 * bias point

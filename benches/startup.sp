@@ -27,6 +27,7 @@ Rload  rfout  0  50
 * held from the enabled point would drive its full current into the grid
 * from the first instant.
 .control
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 .include fixture_hold.sp

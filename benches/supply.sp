@@ -19,6 +19,7 @@ Rgen   rfin   0  50
 Rload  rfout  0  50
 
 .control
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)

@@ -26,6 +26,7 @@ Rload  rfout  0      50
 * keeps the error control from cutting the steps.
 .control
 option trtol=50
+.include fixture_trim.sp
 op
 .include fixture_figures.sp
 .include fixture_hold.sp

@@ -62,13 +62,18 @@ TARGET_PAST       = 2.0     # dB, rating above each fast corner's 1-dB input
 # to RATING_STEP, and the enable bench must have been driven there. The
 # allowance is the sum of three voltages over the slope of the crossing
 # collector's peak against input.
-STEP_ERROR_MV  = 3.0     # trap at 1 ps against 0.25 ps on the peaks (Kit and tool notes, ngspice item 24)
-THERMAL_LAG_MV = 3.2     # staircase step against a held drive (Design review of the Clevra plan, section 7)
+# Both measured by make allowance of commit 3d815d5 on the extracted core, the
+# largest over the fast corners and collectors (doc/notes/transient-step.md).
+STEP_ERROR_MV  = 1.90    # trap at 1 ps against 0.25 ps on the peaks, C2 at fast_hot
+THERMAL_LAG_MV = 1.55    # staircase step against a drive held 21 ns, C2 at fast_cold
 GRID_OHMS      = 0.2     # tile's grid from the regulator to the VCC pin
 RATING_MARGIN  = 0.1     # dB, the allowance of a rating that has no slope of its own (make large-signal)
 RATING_STEP    = 0.1     # dB
 DRIVE_SLACK    = 0.01    # dB between the enable bench's drive and the stated rating
-ENABLE_FIGURES = ["pin_dbm", "enable_peak_v", "enable_peak_stage"]
+ENABLE_FIGURES = ["pin_dbm", "enable_peak_v", "enable_peak_stage", "enable_peak_run"]
+ENABLE_SEEDED  = "fast_cold"   # the corner of the row enable_peak_mismatch
+ENABLE_RUNS    = {1: "enable", 2: "burst onset", 3: "PD command"}
+VCE_LIMIT      = 1.6     # V
 
 # Reference pins: the overvoltage bench's corner, and the pin capacitance at
 # 1 GHz of the mirror bench's two sources (tables/source_mos.md), in pF
@@ -319,14 +324,40 @@ def allowance_text(part, stage, where):
             f"signal to the crossing, {part['rise_ma']:.2f} mA.")
 
 
-def enable_check(enable, stated):
-    """The worst collector across the enable, its stage and corner, from runs driven at the stated rating."""
-    for corner, found in enable.items():
-        if abs(found["pin_dbm"] - stated) > DRIVE_SLACK:
-            raise MeasurementError(f"the enable bench at {corner} was driven at {found['pin_dbm']:.2f} dBm, not at "
-                                   f"the stated input rating of {stated:.1f} dBm (drive_dbm in benches/enable.sp)")
-    corner = max(enable, key=lambda name: enable[name]["enable_peak_v"])
-    return enable[corner]["enable_peak_v"], enable[corner]["enable_peak_stage"], corner
+def enable_check(enable, allowance_mv, ceiling):
+    """The stated rating, the enable bench's one drive, with its worst collector over the runs: peak, stage,
+    run and where. The drive must lie on the rating's grid at or below the compress runs' rating (ceiling),
+    and every collector of every run must stay within VCE_LIMIT less the allowance there."""
+    drives = {where: found["pin_dbm"] for where, found in enable.items()}
+    stated = RATING_STEP * round(min(drives.values()) / RATING_STEP)
+    for where, drive in drives.items():
+        if abs(drive - stated) > DRIVE_SLACK:
+            raise MeasurementError(f"the enable bench at {where} was driven at {drive:.2f} dBm, not on a "
+                                   f"{RATING_STEP:g} dB step shared by every run (drive_dbm in benches/enable.sp)")
+    if stated > ceiling + DRIVE_SLACK:
+        raise MeasurementError(f"the enable bench drives {stated:.1f} dBm, above the {ceiling:.1f} dBm that the "
+                               f"compress runs' crossing less its allowance gives (drive_dbm in benches/enable.sp)")
+    worst = max(enable, key=lambda where: enable[where]["enable_peak_v"])
+    found = enable[worst]
+    run = ENABLE_RUNS.get(int(found["enable_peak_run"]))
+    if run is None:
+        raise MeasurementError(f"the enable bench at {worst} names run {found['enable_peak_run']:g}, not one of "
+                               f"{sorted(ENABLE_RUNS)}")
+    if found["enable_peak_v"] + allowance_mv / 1e3 > VCE_LIMIT:
+        raise MeasurementError(f"at {stated:.1f} dBm collector C{found['enable_peak_stage']:g} peaks at "
+                               f"{found['enable_peak_v']:.4f} V after the {run} at {worst}, above {VCE_LIMIT:g} V less "
+                               f"the allowance of {allowance_mv:.2f} mV, so the rating must be lower "
+                               f"(drive_dbm in benches/enable.sp)")
+    return stated, found["enable_peak_v"], found["enable_peak_stage"], run, worst
+
+
+def enable_runs(root):
+    """The enable bench's figures at both fast corners and over the seeds of ENABLE_SEEDED."""
+    enable = read_printed(root, "enable", ENABLE_FIGURES, "post.log", FAST_CORNERS)
+    for seed in SEEDS:
+        folder = corner_folder(root, "enable", f"{ENABLE_SEEDED}_sample_{seed}")
+        enable[run_label(ENABLE_SEEDED, seed)] = printed_figures(folder / "post.log", ENABLE_FIGURES)
+    return enable
 
 
 def rating_currents(folders, rating):
@@ -354,8 +385,8 @@ def rating_block(printed, found_rating, currents, enable, rows):
         raise MeasurementError(f"no collector reaches 1.6 V in any run, so the allowance has no slope to turn it "
                                f"into dB (top of the drive {rating:.2f} dBm at {setter})")
     part = allowance(printed[setter])
-    stated = stated_rating(rating, part["db"])
-    peak, stage, hottest = enable_check(enable, stated)
+    ceiling = stated_rating(rating, part["db"])
+    stated, peak, stage, run, hottest = enable_check(enable, part["total_mv"], ceiling)
     headings = ["Corner", "Seed", "1-dB input (dBm)", "First at 1.6 V", "Crossing (dBm)", "Past 1 dB (dB)"]
     headings += [f"{coil} at crossing (mA)" for coil, _, _ in DC_COLUMNS]
     lines = []
@@ -381,11 +412,15 @@ def rating_block(printed, found_rating, currents, enable, rows):
                           for corner, margin in margins.items())
     verdict = (f"It lies {places}, so the design target of {TARGET_PAST:g} dB above each fast corner's 1-dB input "
                f"is {'met' if met else 'not met'}.")
-    statement = (f"The datasheet states the rating as {stated:.1f} dBm, the crossing less an allowance of "
-                 f"{part['db']:.3f} dB, rounded down to {RATING_STEP:g} dB. "
-                 f"{allowance_text(part, printed[setter]['vce_limit_stage'], setter)}")
-    enabled = (f"Driven at {stated:.1f} dBm from a long power-down, every collector stays within {peak:.4f} V "
-               f"across the enable, at most on C{stage:g} at {hottest} (enable bench at {' and '.join(enable)}).")
+    statement = (f"The crossing less an allowance of {part['db']:.3f} dB, rounded down to {RATING_STEP:g} dB, is "
+                 f"{ceiling:.1f} dBm. {allowance_text(part, printed[setter]['vce_limit_stage'], setter)}")
+    seeded = sum(1 for where in enable if " seed " in where)
+    margin = (VCE_LIMIT - peak) * 1e3 - part["total_mv"]
+    enabled = (f"The datasheet states the rating as {stated:.1f} dBm, the drive of the enable bench, which reads "
+               f"every collector across the enable from a long power-down, the burst onset with a 0.1 ns edge and "
+               f"the PD command under the drive, at both fast corners and on {seeded} seeds of {ENABLE_SEEDED}. "
+               f"The worst is C{stage:g} after the {run} at {hottest}, {peak:.4f} V, which with the allowance lies "
+               f"{margin:.2f} mV under {VCE_LIMIT:g} V.")
     paragraphs = [f"{seeds} {sentence} {verdict}", statement, enabled]
     return "\n\n".join([grid(headings, lines), *(textwrap.fill(text, 76) for text in paragraphs)])
 
@@ -591,8 +626,7 @@ def input_rating_block(root):
     found_rating = input_rating(printed)
     rows = rating_rows(printed)
     currents = rating_currents({where: folders[where] for where in rows}, found_rating[0])
-    enable = read_printed(root, "enable", ENABLE_FIGURES, "post.log", FAST_CORNERS)
-    return rating_block(printed, found_rating, currents, enable, rows)
+    return rating_block(printed, found_rating, currents, enable_runs(root), rows)
 
 
 def block_writers(root, label, supply=None):

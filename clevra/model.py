@@ -314,7 +314,7 @@ def model_text(parameters):
 
 def write_deck(folder, deck, macro, header, trimmed=True):
     """The deck on the given macro. The fixture trims its references only against transistors, because
-    the model's IREF pins take no reference current."""
+    the model's IREF pins take no reference current to trim against."""
     text = deck.read_text()
     pa, tile = ".include ../spice/clevra_pa.sp", ".include fixture.sp"
     if pa not in text or tile not in text:
@@ -322,7 +322,7 @@ def write_deck(folder, deck, macro, header, trimmed=True):
     cells = kit_root() / STDCELLS
     block = "\n".join([f".include {header}", f".include {cells}", macro])
     if not trimmed:
-        text = text.replace(tile, f"{tile}\n.param refservo = 0")
+        text = text.replace(".include fixture_trim.sp\n", "")
     text = fixture.bench_includes(text.replace(pa, block))
     (folder / "run.sp").write_text(text)
 

@@ -30,7 +30,6 @@ SWEEP = """Clevra model record: AM-AM and AM-PM at 27 GHz
 .include {cells}
 {model}
 .include {fixture}
-.param refservo = 0
 Vsup   vsup   0  {{vdd}}
 Vpdin  pdin   0  0
 Venv   env    0  pwl({envelope})
@@ -56,7 +55,6 @@ WAKE = """Clevra model record: wake-up envelope
 .include {cells}
 {model}
 .include {fixture}
-.param refservo = 0
 Vsup   vsup   0  {{vdd}}
 Vpdin  pdin   0  pwl(0 {{vdd}} 0.95n {{vdd}} 1.05n 0)
 Bgen   gen    0  V = {tone}*sin(6.283185307*27e9*time)

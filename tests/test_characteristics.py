@@ -53,8 +53,9 @@ SEED_LIMITS = {characteristics.run_label(corner, seed): (3, 3.0 + 0.1 * seed)
                for corner in characteristics.FAST_CORNERS for seed in characteristics.SEEDS}
 
 # Every run's slope of its first collector's peak at the crossing (mV/dB) and rise of its supply current
-# from small signal to the crossing (mA), so that the allowance is (3.0 + 3.2 + 2.0) mV / 50 mV/dB
-SLOPE = (50.0, 10.0)
+# from small signal to the crossing (mA), so that the allowance is (1.90 + 1.55 + 2.0) mV / 50 mV/dB
+SLOPE    = (50.0, 10.0)
+MEASURED = characteristics.STEP_ERROR_MV + characteristics.THERMAL_LAG_MV
 
 
 def compress_log(corner, limit, slope=SLOPE):
@@ -80,13 +81,16 @@ def stated(limits, seeds=None, slopes=None):
     bounds = {where: PIN_1DB + (limit[1] if limit else 10) for where, limit in all_limits(limits, seeds).items()}
     setter = min(bounds, key=bounds.get)
     slope, rise = (slopes or {}).get(setter, SLOPE)
-    allowance = (3.0 + 3.2 + 0.2 * max(rise, 0)) / slope
+    allowance = (MEASURED + 0.2 * max(rise, 0)) / slope
     return np.floor(round((bounds[setter] - allowance) * 10, 6)) / 10
 
 
-def enable_runs(limits, peaks=(1.55, 1.59), seeds=None, slopes=None):
-    """Enable bench figures at the fast corners, driven at the stated rating."""
-    return {corner: (stated(limits, seeds, slopes), peak, 2) for corner, peak in zip(("fast_hot", "fast_cold"), peaks)}
+def enable_runs(limits, peaks=(1.55, 1.59), seeds=None, slopes=None, seeded=1.57):
+    """Enable bench figures at the fast corners and the seeds of fast_cold, driven at the stated rating: drive,
+    peak, stage and the run that sets it."""
+    drive = stated(limits, seeds, slopes)
+    runs = {corner: (drive, peak, 2, 2) for corner, peak in zip(("fast_hot", "fast_cold"), peaks)}
+    return runs | {characteristics.run_label("fast_cold", seed): (drive, seeded, 3, 1) for seed in characteristics.SEEDS}
 
 
 # Each corner's worst pin ratio with the fixture's and the small sources
@@ -205,10 +209,11 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
     folder.mkdir(parents=True)
     (folder / "post.log").write_text("".join(f"iref{pin}_at_vcc_na = {300 + pin}\niref{pin}_over_vcc_v = {over}\n"
                                              for pin, over in zip((1, 2, 3), overvoltage or (0.046, 0.047, 0.022))))
-    for corner, (drive, peak, stage) in (enable or enable_runs(limits, seeds=seeds, slopes=slopes)).items():
-        folder = spec / "enable" / corner
+    for where, (drive, peak, stage, mode) in (enable or enable_runs(limits, seeds=seeds, slopes=slopes)).items():
+        folder = spec / "enable" / where.replace(" seed ", "_sample_")
         folder.mkdir(parents=True)
-        (folder / "post.log").write_text(f"pin_dbm = {drive:.6g}\nenable_peak_v = {peak}\nenable_peak_stage = {stage}\n")
+        (folder / "post.log").write_text(f"pin_dbm = {drive:.6g}\nenable_peak_v = {peak}\nenable_peak_stage = {stage}\n"
+                                         f"enable_peak_run = {mode}\n")
     sheet = root / "datasheet.rst"
     sheet.write_text(SHEET)
     return sheet
@@ -479,14 +484,14 @@ def test_stated_rating_rounds_down(crossing, allowance, expected):
 def test_allowance_of_known_figures():
     part = characteristics.allowance({"vce_limit_slope_mv_db": 40.0, "isup_limit_ma": 52.5, "isup_ss_ma": 42.5})
     assert part["regulator_mv"] == pytest.approx(2.0)
-    assert part["total_mv"] == pytest.approx(3.0 + 3.2 + 2.0)
-    assert part["db"] == pytest.approx(8.2 / 40.0)
+    assert part["total_mv"] == pytest.approx(1.90 + 1.55 + 2.0)
+    assert part["db"] == pytest.approx(5.45 / 40.0)
 
 
 def test_falling_supply_current_is_not_credited():
     part = characteristics.allowance({"vce_limit_slope_mv_db": 40.0, "isup_limit_ma": 40.0, "isup_ss_ma": 42.5})
     assert part["rise_ma"] == pytest.approx(-2.5)
-    assert part["regulator_mv"] == 0.0 and part["db"] == pytest.approx(6.2 / 40.0)
+    assert part["regulator_mv"] == 0.0 and part["db"] == pytest.approx(3.45 / 40.0)
 
 
 def test_flat_peak_at_the_crossing_fails():
@@ -499,22 +504,24 @@ def test_stated_rating_and_enable_peak_are_written(tmp_path):
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
 
-    # (3.0 + 3.2 + 0.2 x 10 mA) over 50 mV/dB is 0.164 dB
-    assert stated(LIMITS) == pytest.approx(np.floor((PIN_1DB + 1.5 - 0.164) * 10) / 10)
-    assert f"states the rating as {stated(LIMITS):.1f} dBm, the crossing less an allowance of 0.164 dB" in block
-    assert "The allowance is 8.2 mV over the slope of collector C2's peak at the crossing, 50.0 mV/dB (fast_cold)" in block
-    assert "(3.0 mV)" in block and "(3.2 mV)" in block and "(2.0 mV)" in block and "10.00 mA" in block
-    assert "within 1.5900 V across the enable, at most on C2 at fast_cold" in block
+    # (1.90 + 1.55 + 0.2 x 10 mA) over 50 mV/dB is 0.109 dB
+    assert stated(LIMITS) == pytest.approx(np.floor((PIN_1DB + 1.5 - 0.109) * 10) / 10)
+    assert f"less an allowance of 0.109 dB, rounded down to 0.1 dB, is {stated(LIMITS):.1f} dBm" in block
+    assert "The allowance is 5.5 mV over the slope of collector C2's peak at the crossing, 50.0 mV/dB (fast_cold)" in block
+    assert "(1.9 mV)" in block and "(1.6 mV)" in block and "(2.0 mV)" in block and "10.00 mA" in block
+    assert f"states the rating as {stated(LIMITS):.1f} dBm, the drive of the enable bench" in block
+    assert "The worst is C2 after the burst onset at fast_cold, 1.5900 V" in block
+    assert "lies 4.55 mV under 1.6 V" in block
 
 
-@pytest.mark.parametrize("slopes, rating", [({"fast_cold": (25.0, 10.0)}, "0.328 dB"),
-                                            ({"fast_cold": (50.0, 30.0)}, "0.244 dB"),
-                                            ({"fast_hot": (5.0, 10.0)}, "0.164 dB")])
+@pytest.mark.parametrize("slopes, rating", [({"fast_cold": (25.0, 10.0)}, "0.218 dB"),
+                                            ({"fast_cold": (50.0, 30.0)}, "0.189 dB"),
+                                            ({"fast_hot": (5.0, 10.0)}, "0.109 dB")])
 def test_allowance_is_that_of_the_setting_run(tmp_path, slopes, rating):
     sheet = run(tmp_path, slopes=slopes)
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
-    assert f"states the rating as {stated(LIMITS, slopes=slopes):.1f} dBm, the crossing less an allowance of {rating}" in block
+    assert f"less an allowance of {rating}, rounded down to 0.1 dB, is {stated(LIMITS, slopes=slopes):.1f} dBm" in block
 
 
 @pytest.mark.parametrize("peaks, corner", [((1.59, 1.55), "fast_hot"), ((1.55, 1.59), "fast_cold")])
@@ -522,26 +529,60 @@ def test_enable_peak_in_both_orders(tmp_path, peaks, corner):
     sheet = run(tmp_path, enable=enable_runs(LIMITS, peaks))
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
-    assert f"within 1.5900 V across the enable, at most on C2 at {corner}" in block
+    assert f"The worst is C2 after the burst onset at {corner}, 1.5900 V" in block
 
 
-def test_enable_bench_off_the_rating_fails(tmp_path, capsys):
+def test_enable_peak_of_a_seed(tmp_path):
+    runs = enable_runs(LIMITS, seeded=1.56)
+    drive = runs["fast_cold"][0]
+    runs["fast_cold seed 6"] = (drive, 1.5925, 3, 3)
+    sheet = run(tmp_path, enable=runs)
+    assert write_sheet(tmp_path, sheet) == 0
+    block, _ = rating_lines(sheet.read_text())
+    assert "The worst is C3 after the PD command at fast_cold seed 6, 1.5925 V" in block
+    assert "on 8 seeds of fast_cold" in block
+
+
+def test_enable_peak_over_the_allowance_fails(tmp_path, capsys):
+    # 1.595 V with 5.45 mV of allowance lies above 1.6 V
     runs = enable_runs(LIMITS)
-    runs["fast_cold"] = (stated(LIMITS) + 0.1, 1.59, 2)
+    runs["fast_cold seed 2"] = (runs["fast_cold"][0], 1.595, 2, 2)
     sheet = run(tmp_path, enable=runs)
     assert write_sheet(tmp_path, sheet) == 1
-    assert "enable bench at fast_cold was driven at" in capsys.readouterr().err
+    assert "after the burst onset at fast_cold seed 2, above 1.6 V less the allowance" in capsys.readouterr().err
 
 
-def test_enable_bench_at_the_fixed_margin_fails(tmp_path, capsys):
-    # Driven where the crossing less 0.1 dB would put it, one step above the rating
+def test_enable_bench_off_its_shared_drive_fails(tmp_path, capsys):
     runs = enable_runs(LIMITS)
-    fixed = np.floor(round((PIN_1DB + 1.5 - 0.1) * 10, 6)) / 10
-    assert fixed > stated(LIMITS)
-    runs = {corner: (fixed, peak, stage) for corner, (_, peak, stage) in runs.items()}
+    runs["fast_cold"] = (stated(LIMITS) + 0.05, 1.59, 2, 2)
     sheet = run(tmp_path, enable=runs)
     assert write_sheet(tmp_path, sheet) == 1
-    assert "not at the stated input rating" in capsys.readouterr().err
+    assert "was driven at" in capsys.readouterr().err
+
+
+def test_enable_bench_above_the_crossing_fails(tmp_path, capsys):
+    # One step above the compress runs' crossing less its allowance
+    above = stated(LIMITS) + 0.1
+    runs = {where: (above, peak, stage, mode) for where, (_, peak, stage, mode) in enable_runs(LIMITS).items()}
+    sheet = run(tmp_path, enable=runs)
+    assert write_sheet(tmp_path, sheet) == 1
+    assert "above the" in capsys.readouterr().err
+
+
+def test_enable_bench_below_the_crossing_is_stated(tmp_path):
+    lower = stated(LIMITS) - 0.3
+    runs = {where: (lower, peak, stage, mode) for where, (_, peak, stage, mode) in enable_runs(LIMITS).items()}
+    sheet = run(tmp_path, enable=runs)
+    assert write_sheet(tmp_path, sheet) == 0
+    block, _ = rating_lines(sheet.read_text())
+    assert f"states the rating as {lower:.1f} dBm, the drive of the enable bench" in block
+
+
+def test_missing_enable_seed_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    (tmp_path / "spec" / "enable" / "fast_cold_sample_4" / "post.log").unlink()
+    assert write_sheet(tmp_path, sheet) == 1
+    assert "fast_cold_sample_4" in capsys.readouterr().err
 
 
 def test_missing_enable_run_fails(tmp_path, capsys):

@@ -12,9 +12,11 @@ import numpy as np
 import pytest
 
 from clevra import fixture, ruggedness
-from clevra.characteristics import stated_rating
+from clevra.characteristics import STEP_ERROR_MV, THERMAL_LAG_MV, stated_rating
 from clevra.waveform import MeasurementError, read_table
 from conftest import FREQUENCY, case_text, jittered_time, write_table
+
+MEASURED = STEP_ERROR_MV + THERMAL_LAG_MV   # mV, the measured parts of every allowance
 
 FIRST    = 9        # grid index of the lowest step, -9.0 dBm
 PHASE    = 135      # degrees
@@ -674,8 +676,8 @@ ONE_DB = {"fast_hot": -8.05, "fast_cold": -11.24}
 
 
 def rated(row, slope=40.0, regulator=2.0):
-    """A rating row with an allowance of (3.0 + 3.2 + regulator) mV over slope."""
-    part = {"slope_mv_db": slope, "regulator_mv": regulator, "db": (6.2 + regulator) / slope}
+    """A rating row with an allowance of (step error + thermal lag + regulator) mV over slope."""
+    part = {"slope_mv_db": slope, "regulator_mv": regulator, "db": (MEASURED + regulator) / slope}
     return {"seed": None, "source": "staircase", **row, "allowance": part,
             "rating": stated_rating(row["pin_dbm"], part["db"])}
 
@@ -685,13 +687,13 @@ def test_rating_table_rows_and_targets():
             rated({"vswr": 2.0, "pin_dbm": -13.02, "corner": "fast_cold", "phase_deg": 225, "stage": 3}, 20.0)]
     text = ruggedness.rating_table(rows, ONE_DB, -9.40, -9.38)
     lines = text.splitlines()
-    assert lines[3].split() == ["1:1", "0.000", "-9.6", "-9.39", "fast_cold", "2", "4", "40.0", "2.0", "0.205",
-                                "-1.34", "+1.85"]
-    assert lines[4].split() == ["2:1", "0.333", "-13.5", "-13.02", "fast_cold", "225", "3", "nominal", "20.0", "2.0",
-                                "0.410", "-4.97", "-1.78"]
+    assert lines[3].split() == ["1:1", "0.000", "-9.6", "-9.39", "fast_cold", "2", "4", "40.0", "2.0",
+                                f"{(MEASURED + 2.0) / 40:.3f}", "-1.34", "+1.85"]
+    assert lines[4].split() == ["2:1", "0.333", "-13.3", "-13.02", "fast_cold", "225", "3", "nominal", "20.0", "2.0",
+                                f"{(MEASURED + 2.0) / 20:.3f}", "-4.97", "-1.78"]
     text = " ".join(text.split())
     assert "cross at -9.38 dBm, 0.02 dB from the compress runs' nominal crossing of -9.40 dBm" in text
-    assert "3.0 mV of trap step error, 3.2 mV of thermal lag and the regulator's 0.2 ohm" in text
+    assert "1.9 mV of trap step error, 1.6 mV of thermal lag and the regulator's 0.2 ohm" in text
     assert "2:1 VSWR at every phase at the fast corners' 1-dB drive is missed" in text
     assert "2 dB above each fast corner's 1-dB input is missed" in text
 
@@ -766,8 +768,8 @@ def test_allowance_of_a_compress_row():
     row = {"vswr": 1.0, "pin_dbm": -9.8, "stage": 2, "corner": "fast_cold", "phase_deg": 0, "seed": 3,
            "source": "compress"}
     found = ruggedness.row_allowance(row, {}, figures)
-    assert found["allowance"]["db"] == pytest.approx((3.0 + 3.2 + 3.0) / 41.0)
-    assert found["rating"] == pytest.approx(-10.1)
+    assert found["allowance"]["db"] == pytest.approx((MEASURED + 3.0) / 41.0)
+    assert found["rating"] == pytest.approx(-10.0)
 
 
 def test_allowance_of_a_staircase_row():
@@ -778,7 +780,7 @@ def test_allowance_of_a_staircase_row():
                                      {("fast_cold", 5): {"isup_ss_ma": supply_ma(-7.3) - 10.0}})
     assert found["allowance"]["slope_mv_db"] == pytest.approx(1e3 * SLOPE)
     assert found["allowance"]["regulator_mv"] == pytest.approx(2.0)
-    assert found["rating"] == pytest.approx(stated_rating(-7.3, 8.2 / 40.0))
+    assert found["rating"] == pytest.approx(stated_rating(-7.3, (MEASURED + 2.0) / 40.0))
 
 
 def test_seeded_runs_have_their_own_folder(tmp_path):
@@ -879,12 +881,12 @@ def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
     # 2:1 is set by seed 8 at fast_cold and 225 degrees, the staircase's output collector at 40 mV/dB
     least = -9.39 - 0.4 - 12 / 3
     supply = supply_ma(least) - 30.0
-    allowance = (3.0 + 3.2 + 0.2 * supply) / 40.0
+    allowance = (MEASURED + 0.2 * supply) / 40.0
     assert re.search(rf"^2:1 +0\.333 +{stated_rating(least, allowance):.1f} +{least:.2f} +fast_cold +225 +3 +8 +40\.0 "
                      rf"+{0.2 * supply:.1f} +{allowance:.3f} ", rating, re.MULTILINE)
 
     # 50 ohm is set by compress's seed 8 at fast_cold, C2 at 41 mV/dB and 10 mA
-    assert re.search(rf"^1:1 +0\.000 +{stated_rating(-9.79, 8.2 / 41):.1f} +-9\.79 +fast_cold +2 +8 +41\.0 +2\.0 +0\.200 ",
+    assert re.search(rf"^1:1 +0\.000 +{stated_rating(-9.79, (MEASURED + 2.0) / 41):.1f} +-9\.79 +fast_cold +2 +8 +41\.0 +2\.0 +{(MEASURED + 2.0) / 41:.3f} ",
                      rating, re.MULTILINE)
     printed = capsys.readouterr().out
     assert "50 ohm row -9.39 dBm, compress crossing -9.39 dBm" in printed

@@ -1,0 +1,19 @@
+* ============================================================================
+* fixture_trim.sp  --  trim the tile's references at the enabled point
+* ============================================================================
+* Control lines, included at the start of a deck's control block while the
+* macro is enabled. The operating point is solved once, and each master is
+* raised by its output's shortfall over the mirror's ratio, read from the
+* diode's current less the trim already held. A trim kept inside the circuit
+* as a loop made the operating point fail to converge on mismatch seeds at
+* fast_hot, so it is set here between operating points that have none. One
+* pass leaves each pin within 0.35 % of its rated current (0.33 % at
+* slow_cold, where the trim is largest).
+op
+foreach fixture_pin 1 2 3
+  let fixture_held   = v(held$fixture_pin)
+  let fixture_diode  = i(v.xref{$fixture_pin}.vdiode)
+  let fixture_output = i(v.xref{$fixture_pin}.vout)
+  let fixture_held   = fixture_held + (fixture_diode - fixture_held - fixture_output)*fixture_diode/fixture_output
+  alter vheld$fixture_pin dc = $&fixture_held
+end

@@ -27,14 +27,19 @@ from the set-point to the pin is its DC path, so every operating point puts
 the pin at the corner's supply, and through a transient it carries a fixed
 current, so that every change within a run still flows through the grid.
 Each reference mirror is trimmed to its rated current at the pin's own
-voltage (benches/references.sp): at an operating point the master is raised
-by the diode's current less the output's, and a 1 s time constant holds the
-trim through every run, so the pin sees the plain output device with its
-own output resistance and capacitance. A run that starts from power-down
-first solves the enabled operating point and holds both settings
-(benches/fixture_hold.sp), as a tile trims and regulates while enabled and
-keeps its settings through a power-down, so in power-down the pin sits one
-grid drop of the quiescent current (about 10 mV) above the corner's supply.
+voltage (benches/fixture_trim.sp): every deck first solves the enabled
+operating point and raises each master by its output's shortfall over the
+mirror's ratio, a fixed current through the rest of the deck, so the pin
+sees the plain output device with its own output resistance and
+capacitance. One pass leaves every pin within 0.35 %. A trim kept in the
+circuit as a loop, settled at each operating point and held by a 1 s time
+constant, gave the same currents at typical but left the operating points
+of mismatch seeds 3 and 4 at fast_hot unconverged, through gmin and source
+stepping, so it was dropped. A run that starts from power-down also holds
+the regulator's setting of the enabled point (benches/fixture_hold.sp), as
+a tile regulates while enabled and keeps its setting through a power-down,
+so in power-down the pin sits one grid drop of the quiescent current (about
+10 mV) above the corner's supply.
 The supply bench's power-down point and the start-up run from zero keep the
 regulator's DC path closed.
 

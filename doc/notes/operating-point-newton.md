@@ -23,13 +23,14 @@ and gmin stepping itself took about 100.
 
 The option noopiter in signoff/clevra.toml goes straight to gmin stepping.
 The same deck then took 106 iterations and 0.57 s with the old fixture, and
-191 iterations and 0.68 s with the trimmed fixture of benches/references.sp
-and the regulator's DC path of benches/tile.sp, with the same operating
-point to six digits. The trim is a branch-current difference with a 1 s time
-constant, not an integrator, because an integrator's node made gmin
-stepping crawl. The regulator is a 1 H inductor, not a source that follows
-the grid's drop, because the feedback of such a source through the gmin
-conductances took gmin stepping to 3957 iterations.
+191 iterations and 0.68 s with a trimmed fixture and the regulator's DC
+path of benches/tile.sp, with the same operating point to six digits. The
+regulator is a 1 H inductor, not a source that follows the grid's drop,
+because the feedback of such a source through the gmin conductances took
+gmin stepping to 3957 iterations. The references' trims are set between
+operating points (benches/fixture_trim.sp), not by a loop in the circuit:
+an integrator's node made gmin stepping crawl, and a trim held by a 1 s time
+constant left two mismatch seeds at fast_hot unconverged.
 
 The regulator's inductor carries a 1 mohm resistor. With 1 uohm the model
 bench's Verilog-A runs, whose VCC pin has no decoupling, stopped with
