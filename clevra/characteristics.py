@@ -80,6 +80,12 @@ VCE_LIMIT      = 1.6     # V
 OVERVOLTAGE_CORNER = "fast_hot"
 PINS               = (1, 2, 3)
 SOURCE_PF          = {"small": {1: 0.673, 2: 0.673, 3: 1.341}, "fixture": {1: 1.348, 2: 1.348, 3: 2.694}}
+
+# The same sources' mean output resistance from 0.15 to 0.35 V below VCC at
+# slow_cold, in kohm: 0.2 V over the pin current times I(0.35)/I(0.15) less 1
+# in tables/source_mos.md (1.0997 for the small sources, 1.0638 for the
+# fixture's).
+SOURCE_KOHM        = {"small": {1: 1.34, 2: 1.34, 3: 0.67}, "fixture": {1: 2.09, 2: 2.09, 3: 1.05}}
 WAKE_CORNER        = "slow_cold"
 
 # Reverse isolation and group delay. A centred difference is trusted while
@@ -451,12 +457,16 @@ def interface_block(values, mirror, wake):
     worst = {source: max(found[f"{source}_peak_ratio"] for found in mirror.values()) for source in SOURCE_PF}
     ranges = ", ".join(f"{SOURCE_PF['small'][pin]:.2f} to {SOURCE_PF['fixture'][pin]:.2f} pF on IREF{pin}"
                        for pin in PINS)
+    resistances = ", ".join(f"{SOURCE_KOHM['small'][pin]:.2f} to {SOURCE_KOHM['fixture'][pin]:.2f} kohm on "
+                            f"IREF{pin}" for pin in PINS)
     rows = [
-        ["Current into the pin", "1.5, 1.5 and 3.0 mA while enabled", "every bench (benches/references.sp)"],
+        ["Current into the pin", "1.5, 1.5 and 3.0 mA within 1 % at the pin's own voltage, while enabled",
+         "every bench prints it and fails beyond 1 % (benches/fixture_trim.sp)"],
         ["Compliance below VCC", f"0.15 V; the pin sits {headroom[corner]:.3f} V below VCC at least, at {corner}",
          "sparam, row iref_headroom"],
         ["Source capacitance at 1 GHz", ranges,
          f"mirror, row mirror_peaking: at most {worst['fixture']:.3f} (fixture) and {worst['small']:.3f} (small)"],
+        ["Source output resistance", resistances, "the same two sources of the mirror bench"],
         ["References in power-down", f"may run or be gated by PD; wake-up {wake['wakeup']:.1f} ns running and "
          f"{wake['wakeup_gated']:.1f} ns gated, at {WAKE_CORNER}", "wakeup and wakeup_gated"],
         ["Pin above VCC", "section 3.2", "overvoltage, row iref_overvoltage"],

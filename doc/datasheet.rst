@@ -175,16 +175,23 @@ spacing, so the input is rated over all corners and into a mismatched load
 together. For each VSWR at RFOUT, the rating is the largest available input
 at which every collector (C1, C2 and C3, each against its own emitter port)
 stays within 1.6 V at every phase of the load, at both fast corners, where
-the collectors have the least headroom at 1.32 V. The crossing is the input
-at which the first collector reaches 1.6 V, found by `make ruggedness`
-(section 11). The rating is the crossing less 0.1 dB, rounded down to
-0.1 dB, because a drive held at the rating heats the arrays for longer than
-a step of the staircase does. The design targets are a 50 ohm rating at
-least 2 dB above each fast corner's 1-dB input, and 2:1 VSWR at every phase
-at the fast corners' 1-dB drive. The table below gives each VSWR with the
-magnitude of its reflection (Gamma), its rating and crossing, the corner,
-phase and stage that set it, and the crossing's distance past each fast
-corner's 1-dB input.
+the collectors have the least headroom at 1.32 V, on the nominal part and on
+8 fixed mismatch seeds. The crossing is the least input at which the first
+collector reaches 1.6 V, over the nominal runs and over the seeds of the
+corner and phases that set it (`make ruggedness`, section 11). The rating
+is the crossing less an allowance, rounded down to 0.1 dB. The allowance
+covers what a 1 ps staircase does not read: the step error of trap at 1 ps
+against 0.25 ps on the collector peaks (1.90 mV) and the staircase's lag
+behind a drive held at the crossing (1.55 mV), both from `make allowance`
+(doc/notes/transient-step.md), and a tile regulator that restores the VCC
+pin under a long held drive (0.2 ohm times the rise of the supply current),
+each turned into dB by the slope of the crossing collector's peak. The
+design targets are a 50 ohm rating at least 2 dB above each fast corner's
+1-dB input, and 2:1 VSWR at every phase at the fast corners' 1-dB drive.
+The table below gives each VSWR with the magnitude of its reflection
+(Gamma), its rating and crossing, the corner, phase, stage and seed that
+set it, the allowance, and the crossing's distance past each fast corner's
+1-dB input.
 
 .. ruggedness rating begin
 .. Written by clevra/ruggedness.py from the make ruggedness run of commit 57d7f53 on the extracted core; make ruggedness rewrites it.
@@ -212,15 +219,24 @@ corner's 1-dB input is missed.
 The 50 ohm row is also found at every corner by the compress bench of the
 sign-off run, which steps the drive from -24 to 4 dBm, in 0.5 dB steps from
 -13.5 to -5 dBm and then at 1 and 4 dBm, at least 10 dB past every
-corner's 1-dB input. The crossing is interpolated between two steps, linear
-in dB, and a corner at which no collector reaches 1.6 V holds up to the top
-of the drive. The table below gives each corner's figures and each choke's
+corner's 1-dB input, and over the 8 seeds of both fast corners. The
+crossing is interpolated between two steps, linear in dB, and a corner at
+which no collector reaches 1.6 V holds up to the top of the drive. The
+50 ohm rating must also hold across every mode change. The enable bench
+drives it through the enable from a long power-down, a burst that starts
+with a 0.1 ns envelope edge into the settled amplifier, and the PD command
+under the drive, at both fast corners and on the 8 seeds of fast_cold, and
+every collector must stay within 1.6 V less the allowance. The burst onset
+sets the rating, because the VD and VO drops follow the DC current, which
+lags the envelope, so C2 overshoots its settled peak by about 20 mV. At
+-10.6 dBm seed 2 at fast_cold peaks at 1.5968 V on C2 after the onset,
+above 1.6 V less the allowance (signoff sim of the enable bench at
+fast_cold over its seeds, on the extracted core of commit 2836e84), so
+-10.7 dBm is the largest step of 0.1 dB that holds. The table below gives
+each corner's figures, the least seed of each fast corner, and each choke's
 DC current at the crossing, interpolated in the same way. The largest of
 these currents, or that at the fast corners' 1-dB input where it is higher,
-is the current of the layout's current-density report (section 8). The
-enable bench drives the stated 50 ohm rating from a long power-down at both
-fast corners, with the fixture's references running, and reads every
-collector from the enable until it has settled.
+is the current of the layout's current-density report (section 8).
 
 .. input rating begin
 .. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
@@ -308,10 +324,10 @@ and fast_hot and fast_cold (ff, 1.32 V, 85 and -20 C, at bcs).
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each stage's mirror copies the current into its IREF pin. The tile's
-source must deliver that current with the pin down to the compliance below
-VCC given here, and the rows of section 5 hold for a source whose
-capacitance on the pin lies in the range given, the two sources of the
-mirror bench. The table below gives each requirement with the run that
+source must deliver that current within 1 % with the pin down to the
+compliance below VCC given here, and the rows of section 5 hold for a
+source whose capacitance and output resistance on the pin lie in the ranges
+given, the two sources of the mirror bench. The table below gives each requirement with the run that
 shows it.
 
 .. reference interface begin
@@ -849,6 +865,10 @@ fast_cold and 225 degrees.
 .. ruggedness end
 
 The rating of each VSWR in section 3.1 is the least of its inputs over both
-fast corners and all eight phases. The 50 ohm row comes from one run a
-corner and must lie within 0.1 dB of the crossing of the compress runs of
-the same corners, or the run fails and rewrites neither table.
+fast corners and all eight phases on the nominal part, and over 8 fixed
+mismatch seeds at the corner and phase that set it and at the phases either
+side of it. Each seeded staircase runs on its seed's own kit header, as the
+sign-off's seeds do. The 50 ohm row comes from one run a corner, which must
+lie within 0.1 dB of the crossing of the compress runs of the same corners,
+or the run fails and rewrites neither table, and its seeds are those of
+compress at both fast corners.

@@ -594,3 +594,88 @@ power-down current of MT3 and the wake-up of MT5.
        pin's current is the off switch's channel in weak inversion, not its
        junction.
      - rows iref_overvoltage (1 uA at 0.022 V above VCC on IREF3 and 0.046 V on IREF1 and IREF2, from 550 and 291 nA at VCC, at fast_hot) and wakeup_gated (22.0 ns at slow_cold, against 15.7 ns with the references running)
+
+8. Ratings and the test fixture
+-------------------------------
+
+The amplifier of commit 22c6995 was read by one reviewer, who had the
+complete output of its clean-clone CI run and ran short decks of its own on
+the CI's extracted netlists, with only the stimulus or control block
+changed. Every locked row passed as defined, and each finding concerns what
+the datasheet states. Unless a row names another run, the figures of the
+last column come from the CI run of commit @CI@ on a clean clone, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR18
+     - The input ratings were taken from the nominal part only. In the CI's
+       own compress runs at fast_cold the first collector reached 1.6 V at
+       -9.75, -9.78, -9.52 and -9.66 dBm on seeds 1, 2, 5 and 7 against the
+       rated -9.5 dBm, and the enable deck on seed 2 gave C2 1.6156 V.
+     - misstates a rating
+     - Every rating is the least crossing over the nominal run and the 8
+       seeds of both fast corners, less its allowance. `make ruggedness`
+       runs each VSWR row over the 8 seeds at its worst corner and phase and
+       the phases either side. The enable bench runs over the 8 seeds at
+       fast_cold (row enable_peak_mismatch).
+     - @AR18@
+   * - AR19
+     - A burst that started into the enabled and settled amplifier with the
+       burst bench's 0.1 ns edge took C2 to 1.6161 V at fast_cold and
+       -9.5 dBm, 25 mV above its settled value, because the VD and VO drops
+       follow the DC current, which lags the envelope. PD raised under the
+       same drive lifted C2 to 1.5984 V.
+     - misstates a rating
+     - The enable bench gains the burst onset with a 0.1 ns edge into the
+       settled amplifier and the PD command under the rated drive, at both
+       fast corners, and enable_peak holds the worst of its three runs. The
+       rating is the largest input at which every collector stays within
+       1.6 V less its allowance in compress and in all three runs, on every
+       seed.
+     - @AR19@
+   * - AR20
+     - The corners put the supply behind the grid's 0.2 ohm, so the VCC pin
+       sat at 1.309 V at the fast corners and 1.070 V at the slow ones. With
+       the pin at 1.32 V, fast_cold at -9.5 dBm settled at C3 1.6121 V.
+     - misstates a rating
+     - The fixture's regulator holds the pin's DC level at the corner's
+       supply, with the grid's 0.5 nH and 0.2 ohm kept for every transient
+       (benches/tile.sp), and every bench prints the pin and fails when it
+       lies more than 1 mV off (doc/notes/fixture-as-rated.md). The
+       datasheet states the regulation (section 4.2).
+     - @AR20@
+   * - AR21
+     - The fixture's PMOS mirrors delivered 8.2 % less than the rated
+       current at slow_cold, 4.4 % at slow_hot and 2.7 % at typical. At the
+       rated current iref_headroom fell to 0.154 V and the quiescent power
+       rose to 55.42 mW at typical, 57.61 mW on seed 8.
+     - misstates the datasheet
+     - Each mirror is trimmed to its rated current at the pin's own voltage
+       and keeps its own output device (benches/references.sp), and every
+       bench prints the three pin currents and fails beyond 1 %.
+     - @AR21@
+   * - AR22
+     - Trap at 1 ps read the collector peaks within about 3 mV of 0.25 ps,
+       unchecked, and the rating's allowance was a fixed 0.1 dB.
+     - minor
+     - The transient-step note gives every collector peak at 1 ps against
+       0.25 ps, and the rating's allowance is the measured step error, the
+       staircase's thermal lag against a held drive and the regulator's
+       restoring of the pin under a held drive, turned into dB by the
+       crossing collector's slope (`make allowance`).
+     - @AR22@
+
+The reviewer found sound the staircase's thermal lag at fast_cold, a 1 ns PD
+pulse under drive, the power-down current from the powered-down operating
+point, the wake-up's 80 ns tail, the current-density report and the CPU
+time. With the trimmed fixture the operating points fell from about 3000
+Newton iterations to about 200, because the direct solve that never
+converged is skipped (doc/notes/operating-point-newton.md).
