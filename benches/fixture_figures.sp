@@ -8,4 +8,8 @@ let fixture_vcc_v    = v(vccpin)
 let fixture_iref1_ma = 1000*i(viref1)
 let fixture_iref2_ma = 1000*i(viref2)
 let fixture_iref3_ma = 1000*i(viref3)
+let fixture_iref1_v  = v(iref1)
+let fixture_iref2_v  = v(iref2)
+let fixture_iref3_v  = v(iref3)
 print fixture_vcc_v fixture_iref1_ma fixture_iref2_ma fixture_iref3_ma
+print fixture_iref1_v fixture_iref2_v fixture_iref3_v

@@ -8,12 +8,17 @@
 * as a loop made the operating point fail to converge on mismatch seeds at
 * fast_hot, so it is set here between operating points that have none. One
 * pass leaves each pin within 0.35 % of its rated current (0.33 % at
-* slow_cold, where the trim is largest).
+* slow_cold, where the trim is largest). A pin held above its compliance,
+* 0.15 V below VCC, takes less than a source can deliver, so it is left
+* untrimmed for clevra/fixture.py to report.
 op
 foreach fixture_pin 1 2 3
-  let fixture_held   = v(held$fixture_pin)
-  let fixture_diode  = i(v.xref{$fixture_pin}.vdiode)
-  let fixture_output = i(v.xref{$fixture_pin}.vout)
-  let fixture_held   = fixture_held + (fixture_diode - fixture_held - fixture_output)*fixture_diode/fixture_output
-  alter vheld$fixture_pin dc = $&fixture_held
+  let fixture_room = v(vccpin) - v(iref$fixture_pin)
+  if fixture_room >= 0.15
+    let fixture_held   = v(held$fixture_pin)
+    let fixture_diode  = i(v.xref{$fixture_pin}.vdiode)
+    let fixture_output = i(v.xref{$fixture_pin}.vout)
+    let fixture_held   = fixture_held + (fixture_diode - fixture_held - fixture_output)*fixture_diode/fixture_output
+    alter vheld$fixture_pin dc = $&fixture_held
+  end
 end

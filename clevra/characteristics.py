@@ -334,12 +334,7 @@ def enable_check(enable, allowance_mv, ceiling):
     """The stated rating, the enable bench's one drive, with its worst collector over the runs: peak, stage,
     run and where. The drive must lie on the rating's grid at or below the compress runs' rating (ceiling),
     and every collector of every run must stay within VCE_LIMIT less the allowance there."""
-    drives = {where: found["pin_dbm"] for where, found in enable.items()}
-    stated = RATING_STEP * round(min(drives.values()) / RATING_STEP)
-    for where, drive in drives.items():
-        if abs(drive - stated) > DRIVE_SLACK:
-            raise MeasurementError(f"the enable bench at {where} was driven at {drive:.2f} dBm, not on a "
-                                   f"{RATING_STEP:g} dB step shared by every run (drive_dbm in benches/enable.sp)")
+    stated = shared_drive(enable)
     if stated > ceiling + DRIVE_SLACK:
         raise MeasurementError(f"the enable bench drives {stated:.1f} dBm, above the {ceiling:.1f} dBm that the "
                                f"compress runs' crossing less its allowance gives (drive_dbm in benches/enable.sp)")
@@ -355,6 +350,22 @@ def enable_check(enable, allowance_mv, ceiling):
                                f"the allowance of {allowance_mv:.2f} mV, so the rating must be lower "
                                f"(drive_dbm in benches/enable.sp)")
     return stated, found["enable_peak_v"], found["enable_peak_stage"], run, worst
+
+
+def shared_drive(enable):
+    """The one drive of every enable run, on the rating's grid: the stated rating."""
+    drives = {where: found["pin_dbm"] for where, found in enable.items()}
+    stated = RATING_STEP * round(min(drives.values()) / RATING_STEP)
+    for where, drive in drives.items():
+        if abs(drive - stated) > DRIVE_SLACK:
+            raise MeasurementError(f"the enable bench at {where} was driven at {drive:.2f} dBm, not on a "
+                                   f"{RATING_STEP:g} dB step shared by every run (drive_dbm in benches/enable.sp)")
+    return stated
+
+
+def stated_input_rating(root):
+    """The stated rating of a finished sign-off run, the drive of its enable bench."""
+    return shared_drive(read_printed(root, "enable", ["pin_dbm"], "post.log", FAST_CORNERS))
 
 
 def enable_runs(root):

@@ -13,8 +13,10 @@ from clevra.waveform import MeasurementError, main
 RATED_MA          = {1: 1.5, 2: 1.5, 3: 3.0}
 CURRENT_TOLERANCE = 0.01     # of the rated current
 SUPPLY_TOLERANCE  = 1e-3     # V between the VCC pin and the corner's supply
+COMPLIANCE        = 0.15     # V below the VCC pin, down to which a source must deliver its current
 SUPPLY            = "fixture_vcc_v"
 CURRENTS          = {pin: f"fixture_iref{pin}_ma" for pin in RATED_MA}
+PINS              = {pin: f"fixture_iref{pin}_v" for pin in RATED_MA}
 PRINTED           = re.compile(r"^\s*(fixture_[a-z0-9_]+)\s*=\s*(\S+)\s*$")
 BENCHES           = Path(__file__).resolve().parent.parent / "benches"
 INCLUDE           = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.MULTILINE)
@@ -63,8 +65,9 @@ def read_points(log, names):
 
 
 def check(log, vdd, currents=True):
-    """The worst VCC pin offset (mV) and reference current error (%) of a run's enabled points."""
-    names = [SUPPLY] + (list(CURRENTS.values()) if currents else [])
+    """The worst VCC pin offset (mV) and reference current error (%) of a run's enabled points. A pin
+    above its compliance is the macro's fault, not the source's, so its current is counted, not held."""
+    names = [SUPPLY] + (list(CURRENTS.values()) + list(PINS.values()) if currents else [])
     values = read_points(log, names)
 
     supply = max(values[SUPPLY], key=lambda level: abs(level - vdd))
@@ -75,14 +78,24 @@ def check(log, vdd, currents=True):
     if not currents:
         return figures
 
-    errors = {}
+    if len({len(values[name]) for name in names}) != 1:
+        raise MeasurementError(f"{log} prints the fixture's figures an unequal number of times")
+    errors, beyond = {}, 0
     for pin, name in CURRENTS.items():
-        current = max(values[name], key=lambda level: abs(level - RATED_MA[pin]))
-        error = current / RATED_MA[pin] - 1
-        if abs(error) > CURRENT_TOLERANCE:
-            raise MeasurementError(f"IREF{pin} takes {current:.4f} mA, {abs(error) * 100:.1f} % "
-                                   f"{'above' if error > 0 else 'below'} its rated {RATED_MA[pin]:g} mA ({log})")
-        errors[pin] = error
+        for point, current in enumerate(values[name]):
+            room = values[SUPPLY][point] - values[PINS[pin]][point]
+            if room < COMPLIANCE:
+                beyond += 1
+                continue
+            error = current / RATED_MA[pin] - 1
+            if abs(error) > CURRENT_TOLERANCE:
+                raise MeasurementError(f"IREF{pin} takes {current:.4f} mA, {abs(error) * 100:.1f} % "
+                                       f"{'above' if error > 0 else 'below'} its rated {RATED_MA[pin]:g} mA ({log})")
+            if pin not in errors or abs(error) > abs(errors[pin]):
+                errors[pin] = error
+    figures["fixture_pins_beyond_compliance"] = beyond
+    if not errors:
+        return figures
     worst = max(errors, key=lambda pin: abs(errors[pin]))
     return figures | {"fixture_iref_error_pct": errors[worst] * 100, "fixture_iref_error_pin": worst}
 

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from clevra import compress
-from clevra.characteristics import grid, input_rating, replace_block, stated_rating
+from clevra.characteristics import grid, replace_block, stated_input_rating
 from clevra.model import require_end, simulate
 from clevra.plots import COLOURS, CORNERS, SOURCE, corner_legend, new_figure, save
 from clevra.ruggedness import PEAKS, kit_header, write_run
@@ -530,7 +530,7 @@ def main(arguments=None):
     try:
         # Compress runs and the input rating
         figures = compress_runs(options.root)
-        rating = stated_rating(input_rating(figures)[0])
+        rating = stated_input_rating(options.root)
         check_rating(figures, rating, corners)
         print(f"input rating {rating:.1f} dBm; 1-dB inputs "
               + ", ".join(f"{corner} {figures[corner]['pin1db_dbm']:.2f} dBm" for corner in corners), flush=True)

@@ -321,19 +321,20 @@ IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK, rf"^\.param\s+iref{stage}\s*=
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
 
 # Each stage's choke current (A), at the input rating's crossing and at the
-# fast corners' 1-dB input. Typed in from compress on the extracted core in
-# the signoff run of commit 57d7f53: fast_cold, which has the most gain and
-# sets the crossing, there, and the higher of fast_hot and fast_cold at their
-# 1-dB inputs. The crossing lies above the stated rating, so these currents
-# are the larger. The output choke carries the output stage's collector
-# current less that of Xrf3, so the output collector paths are read low by
-# Xrf3's current, at most 0.6 mA (1.5 %).
-RATED_INPUT = -9.31                          # dBm, set by C3 at fast_cold
+# fast corners' 1-dB input, the largest over the nominal runs and the 8 seeds
+# of both fast corners. Typed in from compress on the extracted core in the CI
+# run of commit 2836e84: the crossings of fast_cold, which has the most gain
+# and sets them, and the 1-dB inputs of fast_hot and fast_cold. The crossings
+# lie above the stated rating of -10.7 dBm, so these currents are the larger.
+# The output choke carries the output stage's collector current less that of
+# Xrf3, so the output collector paths are read low by Xrf3's current, at most
+# 0.6 mA (1.5 %).
+RATED_INPUT = -10.7                          # dBm, set by the burst onset at fast_cold
 DRIVEN = {
     # stage   crossing      1-dB input
-    1:       (5.169e-3,     5.341e-3),
-    2:       (13.031e-3,    12.575e-3),
-    3:       (40.381e-3,    36.370e-3),
+    1:       (5.821e-3,     5.975e-3),
+    2:       (13.684e-3,    13.499e-3),
+    3:       (41.525e-3,    37.885e-3),
 }
 
 UNITS      = {stage: ROWS[stage] * (left + right) for stage, (left, _, right) in ARRAYS.items()}
@@ -628,8 +629,8 @@ def densities(stages, blocks, drawn):
 
 def density_report(rows):
     """Prints the table and returns the paths above their limits."""
-    print(f"clevra_core current densities at the input rating's crossing of {RATED_INPUT:.2f} dBm or the fast corners' "
-          "1-dB input, kit limits at 11 years and 105 C")
+    print(f"clevra_core current densities at the crossings above the input rating of {RATED_INPUT:.1f} dBm or the "
+          "fast corners' 1-dB input, kit limits at 11 years and 105 C")
     print("stage currents " + ", ".join(f"{1e3 * STAGE[stage]:.2f}" for stage in ARRAYS)
           + " mA (" + ", ".join(f"{STAGE[stage] / QUIESCENT[stage]:.2f}" for stage in ARRAYS)
           + " times quiescent), IREF "

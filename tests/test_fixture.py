@@ -8,11 +8,12 @@ from clevra import fixture
 from clevra.waveform import MeasurementError
 
 
-def write_log(path, vcc=1.2, currents=(1.5, 1.5, 3.0), repeat=1):
+def write_log(path, vcc=1.2, currents=(1.5, 1.5, 3.0), pins=(0.9, 0.9, 0.9), repeat=1):
     lines = ["Doing analysis at TEMP = 85.000000"]
     for _ in range(repeat):
         lines.append(f"fixture_vcc_v = {vcc:.10e}")
         lines += [f"fixture_iref{pin}_ma = {value:.10e}" for pin, value in enumerate(currents, 1)]
+        lines += [f"fixture_iref{pin}_v = {value:.10e}" for pin, value in enumerate(pins, 1)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -64,10 +65,32 @@ def test_worst_pin_is_picked_in_either_order(tmp_path, order):
 
 def test_every_printed_point_is_held(tmp_path):
     log = tmp_path / "run.log"
-    good = [f"fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.5", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
-    bad = [f"fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.38", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
-    log.write_text("\n".join(good + bad) + "\n")
+    pins = ["fixture_iref1_v = 0.9", "fixture_iref2_v = 0.9", "fixture_iref3_v = 0.9"]
+    good = ["fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.5", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
+    bad = ["fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.38", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
+    log.write_text("\n".join(good + pins + bad + pins) + "\n")
     with pytest.raises(MeasurementError, match="IREF1"):
+        fixture.check(log, 1.2)
+
+
+def test_pin_beyond_its_compliance_is_counted_not_held(tmp_path):
+    # A macro that holds IREF3 at VCC takes nothing from it, which is its own fault
+    log = write_log(tmp_path / "run.log", currents=(1.5, 1.5, 0.0), pins=(0.9, 0.9, 1.2))
+    figures = fixture.check(log, 1.2)
+    assert figures["fixture_pins_beyond_compliance"] == 1
+    assert figures["fixture_iref_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_pin_just_within_its_compliance_is_held(tmp_path):
+    log = write_log(tmp_path / "run.log", currents=(1.5, 1.5, 2.7), pins=(0.9, 0.9, 1.049))
+    with pytest.raises(MeasurementError, match="IREF3 .* 10.0 % below"):
+        fixture.check(log, 1.2)
+
+
+def test_unequal_points_fail(tmp_path):
+    log = write_log(tmp_path / "run.log")
+    log.write_text(log.read_text() + "fixture_vcc_v = 1.2\n")
+    with pytest.raises(MeasurementError, match="unequal"):
         fixture.check(log, 1.2)
 
 

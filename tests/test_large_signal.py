@@ -563,6 +563,7 @@ def write_models(folder):
 
 def run_command(tmp_path, monkeypatch, broken=None, extra=()):
     monkeypatch.setattr(large_signal, "compress_runs", lambda root: compress_figures())
+    monkeypatch.setattr(large_signal, "stated_input_rating", lambda root: stated_rating(-9.31))
     monkeypatch.setattr(large_signal, "kit_header", lambda folder: [])
     monkeypatch.setattr(large_signal, "run_corner", fake_run(broken))
     write_models(tmp_path / "records")
@@ -636,6 +637,7 @@ def test_command_with_a_failed_corner_writes_nothing(tmp_path, monkeypatch, caps
 
 def test_command_without_model_records_writes_nothing(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(large_signal, "compress_runs", lambda root: compress_figures())
+    monkeypatch.setattr(large_signal, "stated_input_rating", lambda root: stated_rating(-9.31))
     monkeypatch.setattr(large_signal, "kit_header", lambda folder: [])
     monkeypatch.setattr(large_signal, "run_corner", fake_run())
     datasheet = tmp_path / "datasheet.rst"
@@ -655,6 +657,7 @@ def test_one_corner_leaves_the_datasheet(tmp_path, monkeypatch, capsys):
 
 def test_datasheet_without_markers_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(large_signal, "compress_runs", lambda root: compress_figures())
+    monkeypatch.setattr(large_signal, "stated_input_rating", lambda root: stated_rating(-9.31))
     monkeypatch.setattr(large_signal, "kit_header", lambda folder: [])
     monkeypatch.setattr(large_signal, "run_corner", fake_run())
     datasheet = tmp_path / "datasheet.rst"
