@@ -11,7 +11,7 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit 559dd68 on a clean clone, in which every row
+run, the CI run of commit c611a3e on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with the
 drawn wiring's series R and L at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9, the 50 ohm input table of
@@ -78,15 +78,15 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
 =========  ================  =======================  =====================
-typical    0.42              0.18                     0.20
-slow_hot   0.42              0.26                     0.32
-slow_cold  0.44              0.26                     0.31
-fast_hot   0.40              0.14                     0.16
+typical    0.42              0.17                     0.20
+slow_hot   0.42              0.26                     0.31
+slow_cold  0.44              0.25                     0.30
+fast_hot   0.40              0.13                     0.16
 fast_cold  0.42              0.13                     0.14
 =========  ================  =======================  =====================
 
@@ -108,7 +108,7 @@ boundary's size, every pin with its direction and use, and one obstruction
 a metal over the rest of the core.
 
 .. core pins begin
-.. Written by clevra/pins.py from the GDS that make layout draws of commit 559dd68; make datasheet rewrites it.
+.. Written by clevra/pins.py from the GDS that make layout draws of commit c611a3e; make datasheet rewrites it.
 
 The prBoundary is 516.50 by 364.50 um, with its lower left corner at (0.00, 0.00).
 
@@ -194,27 +194,43 @@ set it, the allowance, and the crossing's distance past each fast corner's
 1-dB input.
 
 .. ruggedness rating begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 57d7f53 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit c611a3e on the extracted core, whose tree differed only in its docs; make ruggedness rewrites it.
 
-=====  =====  ============  ==============  =========  ===========  =====  =======================  ========================
-VSWR   Gamma  Rating (dBm)  Crossing (dBm)  Corner     Phase (deg)  Stage  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
-=====  =====  ============  ==============  =========  ===========  =====  =======================  ========================
-1:1    0.000  -9.5          -9.30           fast_cold               3      -1.29                    +1.89
-1.2:1  0.091  -10.9         -10.79          fast_cold  225          3      -2.79                    +0.39
-1.5:1  0.200  -12.4         -12.29          fast_cold  225          3      -4.29                    -1.10
-2:1    0.333  -14.0         -13.85          fast_cold  225          3      -5.84                    -2.66
-=====  =====  ============  ==============  =========  ===========  =====  =======================  ========================
+=====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
+VSWR   Gamma  Rating (dBm)  Crossing (dBm)  Corner     Phase (deg)  Stage  Seed  Slope (mV/dB)  Regulator (mV)  Allowance (dB)  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
+=====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
+1:1    0.000  -10.3         -10.13          fast_cold               3      2     39.2           3.1             0.167           -2.16                    +1.05
+1.2:1  0.091  -11.7         -11.55          fast_cold  225          3      2     41.0           2.0             0.133           -3.58                    -0.38
+1.5:1  0.200  -13.2         -13.07          fast_cold  225          3      2     43.6           1.2             0.106           -5.10                    -1.89
+2:1    0.333  -14.7         -14.60          fast_cold  225          3      2     47.4           0.6             0.086           -6.63                    -3.42
+=====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
 
-The 1-dB inputs into 50 ohm are -8.00 dBm at fast_hot and -11.19 dBm at
-fast_cold. The 50 ohm row, -9.30 dBm, lies 0.02 dB from the compress runs'
-crossing of -9.31 dBm. The 2:1 input lies 5.84 dB below the 1-dB input of
-fast_hot and 2.66 dB below the 1-dB input of fast_cold, so the design target
-of 2:1 VSWR at every phase at the fast corners' 1-dB drive is missed. The 50
-ohm input lies 1.29 dB below the 1-dB input of fast_hot and 1.89 dB above
-the 1-dB input of fast_cold, so the design target of 2 dB above each fast
-corner's 1-dB input is missed.
+Each crossing is the least over the nominal loads of both fast corners and
+over the 8 mismatch seeds at the worst corner, at the phase of its nominal
+crossing and the phases either side. The 50 ohm row also takes the compress
+runs of both fast corners and their seeds. Each rating is the crossing less
+an allowance, rounded down to 0.1 dB. The allowance is 1.9 mV of trap step
+error, 1.6 mV of thermal lag and the regulator's 0.2 ohm times the supply
+current's rise from small signal to the crossing, over the slope of the
+setting collector's peak at the crossing.
+
+The 1-dB inputs into 50 ohm are -7.97 dBm at fast_hot and -11.17 dBm at
+fast_cold. The nominal 50 ohm staircases cross at -9.63 dBm, 0.02 dB from
+the compress runs' nominal crossing of -9.64 dBm. The 2:1 input lies 6.63 dB
+below the 1-dB input of fast_hot and 3.42 dB below the 1-dB input of
+fast_cold, so the design target of 2:1 VSWR at every phase at the fast
+corners' 1-dB drive is missed. The 50 ohm input lies 2.16 dB below the 1-dB
+input of fast_hot and 1.05 dB above the 1-dB input of fast_cold, so the
+design target of 2 dB above each fast corner's 1-dB input is missed.
 
 .. ruggedness rating end
+
+The 1:1 row is the rating that the staircases give into 50 ohm. The stated
+50 ohm rating, -10.7 dBm, lies lower, because it must also hold across the
+mode changes below. The mismatched rows come from staircases alone: the
+burst onset and the PD command were run into 50 ohm only, where they took
+the rating 0.4 dB below the staircases', so those rows do not yet hold
+across the mode changes (signoff/pending).
 
 The 50 ohm row is also found at every corner by the compress bench of the
 sign-off run, which steps the drive from -24 to 4 dBm, in 0.5 dB steps from
@@ -239,29 +255,43 @@ these currents, or that at the fast corners' 1-dB input where it is higher,
 is the current of the layout's current-density report (section 8).
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
-=========  ================  ==============  ==============  ==============  ====================  ====================  ====================
-Corner     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
-=========  ================  ==============  ==============  ==============  ====================  ====================  ====================
-typical    -9.85             none            above 4.00                      4.91                  11.08                 33.08
-slow_hot   -8.94             none            above 4.00                      4.65                  9.68                  27.69
-slow_cold  -10.85            none            above 4.00                      4.56                  10.02                 30.37
-fast_hot   -8.00             C2              -6.30           1.71            5.18                  11.82                 34.12
-fast_cold  -11.19            C3              -9.31           1.88            5.17                  13.03                 40.38
-largest                                                                      5.18                  13.03                 40.38
-=========  ================  ==============  ==============  ==============  ====================  ====================  ====================
+=========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
+Corner     Seed     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
+=========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
+typical    nominal  -9.83             C2              0.96            10.79           4.95                  10.96                 32.59
+slow_hot   nominal  -8.97             none            above 4.00                      4.76                  9.85                  28.29
+slow_cold  nominal  -10.70            none            above 4.00                      4.79                  10.36                 31.20
+fast_hot   nominal  -7.97             C2              -6.58           1.39            5.10                  11.44                 32.99
+fast_cold  nominal  -11.17            C3              -9.64           1.53            5.13                  12.56                 38.65
+fast_hot   1        -8.25             C2              -7.14           1.11            5.79                  11.36                 32.37
+fast_cold  2        -11.33            C3              -10.13          1.21            5.07                  13.35                 39.37
+largest                                                                               5.79                  13.35                 39.37
+=========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 
-The crossing is -9.31 dBm of available power, set by collector C3 at
-fast_cold. It lies 1.31 dB below the 1-dB input of fast_hot and 1.88 dB
-above the 1-dB input of fast_cold, so the design target of 2 dB above each
-fast corner's 1-dB input is not met.
+Each seeded row is the fast corner's least crossing over its 8 mismatch
+seeds, with the seed that sets it. The crossing is the least over every row,
+-10.13 dBm of available power, set by collector C3 at fast_cold seed 2. It
+lies 2.16 dB below the 1-dB input of fast_hot and 1.05 dB above the 1-dB
+input of fast_cold, so the design target of 2 dB above each fast corner's
+1-dB input is not met.
 
-The datasheet states the rating as -9.5 dBm, 0.1 dB below the crossing and
-rounded down to 0.1 dB, because a drive held at the rating heats the arrays
-for longer than a step of the staircase does. Driven at -9.5 dBm from a long
-power-down, every collector stays within 1.5955 V across the enable, at most
-on C3 at fast_cold (enable bench at fast_hot and fast_cold).
+The crossing less an allowance of 0.167 dB, rounded down to 0.1 dB, is -10.3
+dBm. The allowance is 6.5 mV over the slope of collector C3's peak at the
+crossing, 39.2 mV/dB (fast_cold seed 2). Its parts are the error of trap at
+1 ps against 0.25 ps on the collector peaks (1.9 mV), the thermal lag of a
+staircase step against a held drive (1.6 mV) and the tile's regulator (3.1
+mV). The regulator restores the VCC pin under a long held drive, so it
+raises every collector by the grid's 0.2 ohm times the supply current's rise
+from small signal to the crossing, 15.44 mA.
+
+The datasheet states the rating as -10.7 dBm, the drive of the enable bench,
+which reads every collector across the enable from a long power-down, the
+burst onset with a 0.1 ns edge and the PD command under the drive, at both
+fast corners and on 8 seeds of fast_cold. The worst is C2 after the burst
+onset at fast_cold seed 2, 1.5921 V, which with the allowance lies 1.34 mV
+under 1.6 V.
 
 .. input rating end
 
@@ -279,7 +309,7 @@ iref_overvoltage). The rating is the voltage above VCC at which the first
 pin takes 1 uA.
 
 .. overvoltage begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
 =====  ===========  =====================
 Pin    At VCC (nA)  Above VCC at 1 uA (V)
@@ -331,15 +361,16 @@ given, the two sources of the mirror bench. The table below gives each requireme
 shows it.
 
 .. reference interface begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
 ===========================  ==================================================================================  =====================================================================
 Requirement                  Value                                                                               Run
 ===========================  ==================================================================================  =====================================================================
-Current into the pin         1.5, 1.5 and 3.0 mA while enabled                                                   every bench (benches/references.sp)
-Compliance below VCC         0.15 V; the pin sits 0.159 V below VCC at least, at slow_cold                       sparam, row iref_headroom
-Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3        mirror, row mirror_peaking: at most 1.179 (fixture) and 1.165 (small)
-References in power-down     may run or be gated by PD; wake-up 15.7 ns running and 22.0 ns gated, at slow_cold  wakeup and wakeup_gated
+Current into the pin         1.5, 1.5 and 3.0 mA within 1 % at the pin's own voltage, while enabled              every bench prints it and fails beyond 1 % (benches/fixture_trim.sp)
+Compliance below VCC         0.15 V; the pin sits 0.164 V below VCC at least, at slow_cold                       sparam, row iref_headroom
+Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3        mirror, row mirror_peaking: at most 1.170 (fixture) and 1.188 (small)
+Source output resistance     1.34 to 2.09 kohm on IREF1, 1.34 to 2.09 kohm on IREF2, 0.67 to 1.05 kohm on IREF3  the same two sources of the mirror bench
+References in power-down     may run or be gated by PD; wake-up 14.6 ns running and 20.5 ns gated, at slow_cold  wakeup and wakeup_gated
 Pin above VCC                section 3.2                                                                         overvoltage, row iref_overvoltage
 Power-up                     VCC first, or the references from VCC                                               section 3.2
 ===========================  ==================================================================================  =====================================================================
@@ -375,43 +406,43 @@ time step.
 
 The power-down current is the supply and IREF current at the powered-down
 operating point, held at 85 C at slow_hot and fast_hot, where the
-specification holds it. It is 0.018 uA at slow_hot and 1.13 uA at fast_hot.
+specification holds it. It is 0.018 uA at slow_hot and 1.135 uA at fast_hot.
 It is the off-leakage of the PMOS series switches, which carry the IREF
 pin's voltage in power-down. They are drawn as 9, 9 and 17 fingers of 10 um
 at L = 0.13 um, 350 um in all, the finger width at which tables/switch_mos.md
 is made. That table's 3.25 nA/um at mos_ff and 85 C gives 1.14 uA for them.
 
-Each IREF pin sits at least 0.159 V below the VCC pin at every corner (row
+Each IREF pin sits at least 0.164 V below the VCC pin at every corner (row
 iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
-==================  ==================  =============================  ============================  =========  =============================  ============================
-Row                 Limit               typical                        slow_hot                      slow_cold  fast_hot                       fast_cold
-==================  ==================  =============================  ============================  =========  =============================  ============================
-s21_27g             >= 10 dB            18.44                          15.08                         18.21      17.81                          21.14
-s21_band            >= 7 dB             17.56                          14.01                         17.14      17.16                          20.49
-s11_band            <= -7 dB            -11.65                         -10.08                        -10.72     -12.49                         -13.13
-s22_band            <= -5 dB            -8.995                         -8.966                        -9.633     -8.38                          -9.048
-mu                  >= 1                1.053                          1.048                         1.049      1.058                          1.058
-op1db               >= 4 dBm            7.513                          5.065                         6.264      8.752                          8.869
-vce_peak            <= 1.6 V            1.327                          1.111                         1.172      1.491                          1.529
-startup             <= 1 mV             0.0009391                      0.0009095                     0.001589   0.003219                       0.003099
-wakeup              <= 50 ns            12.78                          14.26                         15.74      10.19                          11.26
-pd_current          <= 2 uA                                            0.01776                                  1.134
-quiescent           <= 60 mW            54.04
-function_typical    >= 10 dB            18.4
-function            >= 10 dB            18.4                           15.07                         18.15      17.8                           21.06
-model_gain          <= 0.5 dB           0.05904                        0.009466                      0.08114    0.01916                        0.1201
-s21_27g_mismatch    >= 10 dB                                           15.04 to 15.4 over 8 samples
-op1db_mismatch      >= 4 dBm                                           5.005 to 5.2 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                    1.481 to 1.501 over 8 samples  1.519 to 1.54 over 8 samples
-quiescent_mismatch  <= 60 mW            52.34 to 56.18 over 8 samples
-pae                 >= 12 % (stretch)   8.646
-op1db_stretch       >= 7 dBm (stretch)  7.513
-==================  ==================  =============================  ============================  =========  =============================  ============================
+==================  ==================  =============================  =============================  =========  =============================  =============================
+Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
+==================  ==================  =============================  =============================  =========  =============================  =============================
+s21_27g             >= 10 dB            18.61                          15.38                          18.63      17.81                          21.22
+s21_band            >= 7 dB             17.74                          14.31                          17.57      17.17                          20.57
+s11_band            <= -7 dB            -11.68                         -10.13                         -10.8      -12.5                          -13.15
+s22_band            <= -5 dB            -9.04                          -9.062                         -9.787     -8.371                         -9.059
+mu                  >= 1                1.053                          1.048                          1.049      1.058                          1.058
+op1db               >= 4 dBm            7.704                          5.335                          6.84       8.791                          8.959
+vce_peak            <= 1.6 V            1.34                           1.121                          1.188      1.503                          1.542
+startup             <= 1 mV             0.0008856                      0.001022                       0.001794   0.003227                       0.003097
+wakeup              <= 50 ns            12.48                          13.74                          14.63      10.26                          11.19
+pd_current          <= 2 uA                                            0.01778                                   1.135
+quiescent           <= 60 mW            56
+function_typical    >= 10 dB            18.57
+function            >= 10 dB            18.57                          15.36                          18.58      17.81                          21.14
+model_gain          <= 0.5 dB           0.06381                        0.01513                        0.102      0.01678                        0.1193
+s21_27g_mismatch    >= 10 dB                                           15.32 to 15.69 over 8 samples
+op1db_mismatch      >= 4 dBm                                           5.26 to 5.457 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                     1.495 to 1.513 over 8 samples  1.533 to 1.554 over 8 samples
+quiescent_mismatch  <= 60 mW            54.29 to 58.07 over 8 samples
+pae                 >= 12 % (stretch)   8.757
+op1db_stretch       >= 7 dBm (stretch)  7.704
+==================  ==================  =============================  =============================  =========  =============================  =============================
 
 .. characteristics end
 
@@ -424,21 +455,22 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
-==================  =========  =======  ========  =========  =============================  =============================
-Row                 Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
-==================  =========  =======  ========  =========  =============================  =============================
-wakeup_gated        <= 50 ns                      21.96
-vce1_peak           <= 1.6 V   1.182    1.048     1.043      1.337                          1.302
-vce2_peak           <= 1.6 V   1.348    1.154     1.181      1.534                          1.523
-vce1_peak_mismatch  <= 1.6 V                                 1.322 to 1.343 over 8 samples  1.291 to 1.307 over 8 samples
-vce2_peak_mismatch  <= 1.6 V                                 1.527 to 1.543 over 8 samples  1.516 to 1.532 over 8 samples
-enable_peak         <= 1.6 V                                 1.483                          1.595
-mirror_peaking      <= 1.2     1.121    1.165     1.153      1.138                          1.179
-iref_headroom       >= 0.15 V  0.3251   0.2349    0.159      0.5041                         0.4203
-iref_overvoltage    >= 0.02 V                                0.02247
-==================  =========  =======  ========  =========  =============================  =============================
+====================  =========  =======  ========  =========  =============================  =============================
+Row                   Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
+====================  =========  =======  ========  =========  =============================  =============================
+wakeup_gated          <= 50 ns                      20.52
+vce1_peak             <= 1.6 V   1.189    1.052     1.045      1.348                          1.312
+vce2_peak             <= 1.6 V   1.36     1.163     1.193      1.546                          1.535
+vce1_peak_mismatch    <= 1.6 V                                 1.333 to 1.355 over 8 samples  1.301 to 1.317 over 8 samples
+vce2_peak_mismatch    <= 1.6 V                                 1.54 to 1.555 over 8 samples   1.528 to 1.544 over 8 samples
+enable_peak           <= 1.6 V                                 1.468                          1.573
+enable_peak_mismatch  <= 1.6 V                                                                1.559 to 1.592 over 8 samples
+mirror_peaking        <= 1.2     1.139    1.188     1.133      1.144                          1.17
+iref_headroom         >= 0.15 V  0.334    0.2418    0.1641     0.5149                         0.4305
+iref_overvoltage      >= 0.02 V                                0.02247
+====================  =========  =======  ========  =========  =============================  =============================
 
 .. project rows end
 
@@ -448,20 +480,20 @@ across the band, and the group delay of S21, -d(phase)/d(omega), at 27 GHz
 and its least and greatest values across the band, at each corner.
 
 .. small signal begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
 =========  ==================  =======================  ========  ====================  =========================  ============================
 Corner     S12 at 27 GHz (dB)  S12 in band, worst (dB)  at (GHz)  Delay at 27 GHz (ps)  Delay in band, least (ps)  Delay in band, greatest (ps)
 =========  ==================  =======================  ========  ====================  =========================  ============================
-typical    -59.24              -59.19                   28.4      65.6                  60.8                       70.9
-slow_hot   -57.01              -56.98                   26.2      66.7                  61.4                       72.9
-slow_cold  -57.65              -57.65                   26.8      65.3                  60.2                       71.4
-fast_hot   -60.66              -60.49                   28.5      65.8                  61.4                       70.2
-fast_cold  -62.05              -61.76                   28.5      63.5                  59.4                       67.6
+typical    -59.35              -59.29                   28.5      65.5                  60.7                       70.7
+slow_hot   -57.17              -57.15                   26.2      66.4                  61.2                       72.6
+slow_cold  -57.89              -57.89                   27.0      64.9                  59.9                       70.9
+fast_hot   -60.66              -60.50                   28.5      65.8                  61.4                       70.2
+fast_cold  -62.10              -61.81                   28.5      63.4                  59.4                       67.5
 =========  ==================  =======================  ========  ====================  =========================  ============================
 
-S12 is highest at slow_hot, -56.98 dB at 26.2 GHz. Across the band and the
-corners the group delay lies between 59.4 ps (fast_cold) and 72.9 ps
+S12 is highest at slow_hot, -57.15 dB at 26.2 GHz. Across the band and the
+corners the group delay lies between 59.4 ps (fast_cold) and 72.6 ps
 (slow_hot). It is a centred difference of the phase of S21 over the sweep's
 0.1 GHz step.
 
@@ -476,20 +508,20 @@ level (an amplitude ratio of 0.1). The specification sets no limit on it.
 The table below gives both times at each corner.
 
 .. wakeup begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
 =========  ============  =============
 Corner     Wake-up (ns)  Turn-off (ns)
 =========  ============  =============
-typical    12.78         1.81
-slow_hot   14.26         3.67
-slow_cold  15.74         3.07
-fast_hot   10.19         1.26
-fast_cold  11.26         1.00
+typical    12.48         1.78
+slow_hot   13.74         3.63
+slow_cold  14.63         3.07
+fast_hot   10.26         1.26
+fast_cold  11.19         0.96
 =========  ============  =============
 
-The wake-up is longest at slow_cold, 15.74 ns, and the turn-off at slow_hot,
-3.67 ns, in the wakeup bench of the CI run of commit 559dd68 on a clean
+The wake-up is longest at slow_cold, 14.63 ns, and the turn-off at slow_hot,
+3.63 ns, in the wakeup bench of the CI run of commit c611a3e on a clean
 clone.
 
 .. wakeup end
@@ -517,20 +549,21 @@ voltage, S21 at 27 GHz, the worst S11 and S22 across the band, and the sum
 of the three chokes' DC currents.
 
 .. supply begin
-.. Written by clevra/characteristics.py from the make supply-sweep run of commit 559dd68 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the make supply-sweep run of commit c611a3e on the extracted core, the tree differing only in its docs; make datasheet rewrites it.
 
 ==========  ===========  ==================  =======================  =======================  ====================
 Supply (V)  VCC pin (V)  S21 at 27 GHz (dB)  S11 in band, worst (dB)  S22 in band, worst (dB)  Lc1 + Lc2 + Lc3 (mA)
 ==========  ===========  ==================  =======================  =======================  ====================
-1.08        1.070        18.05               -11.56                   -9.04                    37.9
-1.14        1.130        18.26               -11.61                   -9.02                    38.8
-1.20        1.190        18.44               -11.65                   -9.00                    39.6
-1.26        1.250        18.60               -11.69                   -8.97                    40.2
-1.32        1.309        18.74               -11.72                   -8.95                    40.8
+1.08        1.080        18.37               -11.62                   -9.14                    40.0
+1.14        1.140        18.50               -11.65                   -9.09                    40.3
+1.20        1.200        18.61               -11.68                   -9.04                    40.6
+1.26        1.260        18.72               -11.71                   -9.00                    41.0
+1.32        1.320        18.82               -11.74                   -8.96                    41.3
 ==========  ===========  ==================  =======================  =======================  ====================
 
-S21 at 27 GHz moves by +0.69 dB from 1.08 to 1.32 V. The figures come from
-the make supply-sweep run of commit 559dd68 on the extracted core.
+S21 at 27 GHz moves by +0.45 dB from 1.08 to 1.32 V. The figures come from
+the make supply-sweep run of commit c611a3e on the extracted core, the tree
+differing only in its docs.
 
 .. supply end
 
@@ -572,7 +605,7 @@ rating are shown only to characterise the macro and are not a condition of
 use.
 
 .. large signal begin
-.. Written by clevra/large_signal.py from the make large-signal run of commit 559dd68 on the extracted core; make large-signal rewrites it.
+.. Written by clevra/large_signal.py from the make large-signal run of commit c611a3e on the sign-off run of commit 2836e84, extracted core, the tree differing only in its docs; make large-signal rewrites it.
 
 The table below gives the large-signal figures of each corner: small-signal
 gain at the lowest step, output and efficiency at the 1-dB input, and the
@@ -581,11 +614,11 @@ largest output and PAE of the staircase.
 =========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
 Corner     Gain (dB)  1-dB input (dBm)  OP1dB (dBm)  Largest output (dBm)  At input (dBm)  Kind             Largest PAE (%)  At output (dBm)  PAE at 1 dB (%)  Collector efficiency at 1 dB (%)
 =========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
-typical    18.39      -9.85             7.51         10.61                 -3.85           largest reached  13.9             10.61            8.6              14.7
-slow_hot   15.03      -8.94             5.07         8.45                  -2.94           largest reached  10.7             8.45             6.0              10.8
-slow_cold  18.16      -10.85            6.26         9.34                  -4.85           largest reached  13.2             9.34             8.1              13.9
-fast_hot   17.77      -8.00             8.75         11.71                 -2.00           largest reached  14.2             11.71            9.3              15.8
-fast_cold  21.11      -11.19            8.87         12.13                 -5.19           largest reached  15.9             12.13            9.9              16.5
+typical    18.57      -9.83             7.70         10.71                 -3.83           largest reached  13.9             10.71            8.8              14.9
+slow_hot   15.32      -8.97             5.33         8.62                  -2.97           largest reached  10.8             8.62             6.1              10.9
+slow_cold  18.58      -10.70            6.84         9.53                  -4.70           largest reached  13.1             9.53             8.5              14.7
+fast_hot   17.78      -7.97             8.79         11.78                 -1.97           largest reached  14.2             11.78            9.3              15.8
+fast_cold  21.18      -11.17            8.96         12.21                 -5.17           largest reached  16.0             12.21            9.9              16.5
 =========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
 
 At the 1-dB input of section 5 the gain of the staircase lies 1.02 to 1.05
@@ -596,21 +629,21 @@ so the figure given is the largest output reached, not Psat. At every corner
 the PAE is largest at the top step, so its peak lies past the staircase.
 
 The next table gives the phase of the output at the 1-dB input and at the
-input rating of -9.5 dBm against the lowest step, the harmonics at RFOUT at
+input rating of -10.7 dBm against the lowest step, the harmonics at RFOUT at
 the 1-dB input, and the input at which the first collector reaches 1.6 V
 against its emitter. At the input rating the phase moves most at fast_cold,
-by +5.54 degrees. The first collector to reach 1.6 V is C3 at fast_cold, at
--9.32 dBm, 0.18 dB above the input rating.
+by +4.50 degrees. The first collector to reach 1.6 V is C3 at fast_cold, at
+-9.65 dBm, 1.05 dB above the input rating.
 
-=========  ===================  =======================  ================  ================  ==============  ==============
-Corner     AM-PM at 1 dB (deg)  AM-PM at -9.5 dBm (deg)  H2 at 1 dB (dBc)  H3 at 1 dB (dBc)  First at 1.6 V  Crossing (dBm)
-=========  ===================  =======================  ================  ================  ==============  ==============
-typical    +2.32                +2.48                    -29.7             -37.4             none            above -3.85
-slow_hot   +0.35                +0.34                    -33.6             -40.7             none            above -2.94
-slow_cold  +1.63                +2.16                    -31.9             -38.2             none            above -4.85
-fast_hot   +2.85                +2.16                    -27.2             -36.0             C2              -6.30
-fast_cold  +4.07                +5.54                    -26.9             -35.5             C3              -9.32
-=========  ===================  =======================  ================  ================  ==============  ==============
+=========  ===================  ========================  ================  ================  ==============  ==============
+Corner     AM-PM at 1 dB (deg)  AM-PM at -10.7 dBm (deg)  H2 at 1 dB (dBc)  H3 at 1 dB (dBc)  First at 1.6 V  Crossing (dBm)
+=========  ===================  ========================  ================  ================  ==============  ==============
+typical    +2.30                +1.90                     -29.9             -37.4             none            above -3.83
+slow_hot   +0.27                +0.26                     -34.0             -40.8             none            above -2.97
+slow_cold  +1.49                +1.49                     -32.6             -38.3             none            above -4.70
+fast_hot   +2.90                +1.64                     -27.1             -36.0             C2              -6.58
+fast_cold  +4.08                +4.50                     -26.9             -35.5             C3              -9.65
+=========  ===================  ========================  ================  ================  ==============  ==============
 
 The steps at typical are given below every 2 dB, with each collector's peak
 against its emitter.
@@ -618,20 +651,20 @@ against its emitter.
 ====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
 Past 1-dB input (dB)  Input (dBm)  Output (dBm)  Gain (dB)  AM-PM (deg)  Pdc (mW)  PAE (%)  Collector efficiency (%)  C1 (V)  C2 (V)  C3 (V)  H2 (dBc)  H3 (dBc)
 ====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
--20                   -29.85       -11.45        18.39      +0.00        54.1      0.1      0.2                       1.039   1.054   1.020   -52.3     -80.0
--18                   -27.85       -9.46         18.39      +0.01        54.2      0.2      0.4                       1.044   1.064   1.032   -50.3     -76.1
--16                   -25.85       -7.47         18.38      +0.03        54.3      0.3      0.6                       1.050   1.076   1.046   -48.2     -72.0
--14                   -23.85       -5.49         18.36      +0.07        54.4      0.5      0.9                       1.058   1.091   1.064   -46.2     -67.9
--12                   -21.85       -3.51         18.34      +0.12        54.6      0.8      1.4                       1.067   1.110   1.085   -44.1     -63.8
--10                   -19.85       -1.55         18.30      +0.21        55.0      1.3      2.2                       1.079   1.133   1.112   -42.0     -59.6
--8                    -17.85       0.39          18.23      +0.34        55.6      1.9      3.4                       1.093   1.162   1.144   -39.8     -55.3
--6                    -15.85       2.29          18.14      +0.56        56.4      3.0      5.2                       1.110   1.197   1.182   -37.5     -50.9
--4                    -13.85       4.13          17.98      +0.91        57.8      4.4      7.7                       1.131   1.239   1.226   -35.0     -46.3
--2                    -11.85       5.88          17.73      +1.45        60.2      6.3      10.9                      1.154   1.289   1.274   -32.4     -41.7
-+0                    -9.85        7.51          17.36      +2.32        64.0      8.6      14.7                      1.182   1.348   1.327   -29.7     -37.4
-+2                    -7.85        8.99          16.84      +3.31        69.6      11.2     18.7                      1.212   1.414   1.384   -27.4     -33.9
-+4                    -5.85        10.10         15.95      +3.82        75.8      13.2     22.0                      1.246   1.483   1.433   -26.4     -29.4
-+6                    -3.85        10.61         14.45      +3.24        79.9      13.9     23.8                      1.285   1.531   1.471   -23.8     -28.7
+-20                   -29.83       -11.26        18.57      +0.00        56.1      0.1      0.2                       1.045   1.060   1.025   -52.5     -80.2
+-18                   -27.83       -9.27         18.56      +0.01        56.2      0.2      0.4                       1.050   1.070   1.037   -50.5     -76.3
+-16                   -25.83       -7.28         18.55      +0.03        56.2      0.3      0.6                       1.056   1.082   1.052   -48.5     -72.2
+-14                   -23.83       -5.30         18.54      +0.07        56.4      0.5      0.9                       1.064   1.098   1.070   -46.4     -68.1
+-12                   -21.83       -3.32         18.51      +0.12        56.6      0.8      1.4                       1.073   1.117   1.092   -44.3     -63.9
+-10                   -19.83       -1.36         18.47      +0.20        57.0      1.3      2.2                       1.085   1.141   1.120   -42.2     -59.8
+-8                    -17.83       0.58          18.41      +0.33        57.5      2.0      3.4                       1.100   1.170   1.153   -40.0     -55.5
+-6                    -15.83       2.48          18.31      +0.55        58.4      3.0      5.2                       1.117   1.206   1.192   -37.7     -51.0
+-4                    -13.83       4.32          18.15      +0.90        59.8      4.5      7.7                       1.137   1.249   1.236   -35.2     -46.5
+-2                    -11.83       6.08          17.91      +1.43        62.2      6.4      11.0                      1.161   1.300   1.286   -32.6     -41.8
++0                    -9.83        7.70          17.53      +2.30        66.1      8.8      14.9                      1.189   1.360   1.340   -29.9     -37.4
++2                    -7.83        9.17          17.00      +3.27        71.7      11.3     19.0                      1.220   1.427   1.398   -27.6     -33.8
++4                    -5.83        10.23         16.07      +3.75        77.9      13.2     22.1                      1.254   1.496   1.447   -26.6     -29.1
++6                    -3.83        10.71         14.55      +3.17        81.9      13.9     23.9                      1.295   1.543   1.484   -23.8     -28.6
 ====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
 
 .. large signal end
@@ -677,16 +710,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.34   10.47       1.388  5.679     0.42      39.7     0.059            12.78                   12.78
-slow_hot   15.02   9.09        1.168  6.308     0.42      37.7     0.009            14.26                   14.26
-slow_cold  18.08   8.72        1.535  6.994     0.44      36.6     0.081            15.78                   15.70
-fast_hot   17.76   12.98       1.135  4.529     0.40      42.1     0.019            10.19                   10.19
-fast_cold  21.00   11.58       1.531  5.017     0.42      41.7     0.120            11.26                   11.26
+typical    18.50   10.44       1.440  5.547     0.42      40.8     0.064            12.48                   12.48
+slow_hot   15.31   9.06        1.214  6.076     0.42      39.3     0.015            13.74                   13.74
+slow_cold  18.48   8.54        1.780  6.479     0.44      39.6     0.102            14.63                   14.63
+fast_hot   17.77   13.19       1.113  4.547     0.40      42.1     0.017            10.22                   10.22
+fast_cold  21.08   11.65       1.536  4.985     0.42      42.2     0.119            11.19                   11.19
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -754,16 +787,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit 559dd68 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.44           4.86           8.93           10.84          26.18          32.26
-slow_hot   4.26           4.69           8.52           9.77           24.82          27.93
-slow_cold  4.10           4.41           8.21           9.49           24.17          28.47
-fast_hot   4.71           5.34           9.50           12.57          27.72          36.37
-fast_cold  4.66           4.99           9.37           11.80          27.52          35.87
+typical    4.57           4.97           9.17           11.08          26.90          33.01
+slow_hot   4.45           4.86           8.88           10.13          25.92          28.99
+slow_cold  4.44           4.74           8.90           10.18          26.20          30.53
+fast_hot   4.71           5.35           9.50           12.60          27.72          36.47
+fast_cold  4.71           5.04           9.48           11.92          27.86          36.25
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end
@@ -844,22 +877,22 @@ sees at 27 GHz and the input at which the first collector reaches 1.6 V at
 each fast corner, with the stage of that collector.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 57d7f53 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit c611a3e on the extracted core, whose tree differed only in its docs; make ruggedness rewrites it.
 
 ===========  ============  ====================  ==============  =====================  ===============
 Phase (deg)  Load (ohm)    fast_hot input (dBm)  fast_hot stage  fast_cold input (dBm)  fast_cold stage
 ===========  ============  ====================  ==============  =====================  ===============
-0            100.0 + j0.0  -7.23                 2               -10.24                 2
-45           69.5 + j36.8  -6.84                 2               -9.86                  2
-90           40.0 + j30.0  -5.95                 2               -8.95                  2
-135          28.1 + j14.9  -5.21                 2               -8.27                  2
-180          25.0 + j0.0   -8.64                 3               -12.75                 3
-225          28.1 - j14.9  -10.03                3               -13.85                 3
-270          40.0 - j30.0  -9.03                 3               -12.90                 3
-315          69.5 - j36.8  -7.24                 2               -10.88                 3
+0            100.0 + j0.0  -7.48                 2               -10.50                 2
+45           69.5 + j36.8  -7.11                 2               -10.13                 2
+90           40.0 + j30.0  -6.25                 2               -9.25                  2
+135          28.1 + j14.9  -5.53                 2               -8.57                  2
+180          25.0 + j0.0   -8.93                 3               -13.08                 3
+225          28.1 - j14.9  -10.27                3               -14.11                 3
+270          40.0 - j30.0  -9.27                 3               -13.17                 3
+315          69.5 - j36.8  -7.50                 2               -11.16                 3
 ===========  ============  ====================  ==============  =====================  ===============
 
-The least input at 2:1 is -13.85 dBm, where collector C3 reaches 1.6 V at
+The least input at 2:1 is -14.11 dBm, where collector C3 reaches 1.6 V at
 fast_cold and 225 degrees.
 
 .. ruggedness end

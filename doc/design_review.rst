@@ -603,7 +603,7 @@ complete output of its clean-clone CI run and ran short decks of its own on
 the CI's extracted netlists, with only the stimulus or control block
 changed. Every locked row passed as defined, and each finding concerns what
 the datasheet states. Unless a row names another run, the figures of the
-last column come from the CI run of commit @CI@ on a clean clone, on the
+last column come from the CI run of commit c611a3e on a clean clone, on the
 extracted core.
 
 .. list-table::
@@ -626,7 +626,7 @@ extracted core.
        runs each VSWR row over the 8 seeds at its worst corner and phase and
        the phases either side. The enable bench runs over the 8 seeds at
        fast_cold (row enable_peak_mismatch).
-     - @AR18@
+     - compress over the 8 seeds of both fast corners and enable_peak_mismatch: the least crossing is C3 at fast_cold on seed 2, -10.13 dBm against -9.65 dBm nominal, and the rating is -10.7 dBm (datasheet section 3.1); make ruggedness runs every VSWR row over the seeds (datasheet section 11)
    * - AR19
      - A burst that started into the enabled and settled amplifier with the
        burst bench's 0.1 ns edge took C2 to 1.6161 V at fast_cold and
@@ -640,7 +640,7 @@ extracted core.
        rating is the largest input at which every collector stays within
        1.6 V less its allowance in compress and in all three runs, on every
        seed.
-     - @AR19@
+     - rows enable_peak and enable_peak_mismatch: at -10.7 dBm the burst onset sets the worst collector of every run, C2 1.5731 V at fast_cold nominal and 1.5921 V on seed 2, 20 mV above its settled peak; at -10.6 dBm seed 2 reaches 1.5968 V, above 1.6 V less the allowance
    * - AR20
      - The corners put the supply behind the grid's 0.2 ohm, so the VCC pin
        sat at 1.309 V at the fast corners and 1.070 V at the slow ones. With
@@ -651,7 +651,7 @@ extracted core.
        (benches/tile.sp), and every bench prints the pin and fails when it
        lies more than 1 mV off (doc/notes/fixture-as-rated.md). The
        datasheet states the regulation (section 4.2).
-     - @AR20@
+     - every bench's fixture_vcc_v: within 0.06 mV of the corner's supply at every corner and seed; every row rerun (doc/notes/fixture-before-after.md), the output collector at fast_cold 1.529 to 1.542 V
    * - AR21
      - The fixture's PMOS mirrors delivered 8.2 % less than the rated
        current at slow_cold, 4.4 % at slow_hot and 2.7 % at typical. At the
@@ -661,7 +661,7 @@ extracted core.
      - Each mirror is trimmed to its rated current at the pin's own voltage
        and keeps its own output device (benches/references.sp), and every
        bench prints the three pin currents and fails beyond 1 %.
-     - @AR21@
+     - every bench's fixture_iref1_ma to fixture_iref3_ma: within 0.35 % of the rated current; iref_headroom 0.164 V at slow_cold, quiescent power 56.02 mW at typical and 58.07 mW on seed 8 (the plan's 57 mW target is missed, signoff/pending)
    * - AR22
      - Trap at 1 ps read the collector peaks within about 3 mV of 0.25 ps,
        unchecked, and the rating's allowance was a fixed 0.1 dB.
@@ -671,7 +671,7 @@ extracted core.
        staircase's thermal lag against a held drive and the regulator's
        restoring of the pin under a held drive, turned into dB by the
        crossing collector's slope (`make allowance`).
-     - @AR22@
+     - make allowance of commit 3d815d5 (doc/notes/transient-step.md): step error at most 1.90 mV (C2 at fast_hot), thermal lag at most 1.55 mV (C2 at fast_cold), slope 39.0 to 40.2 mV/dB at the crossings
 
 The reviewer found sound the staircase's thermal lag at fast_cold, a 1 ns PD
 pulse under drive, the power-down current from the powered-down operating

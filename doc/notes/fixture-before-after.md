@@ -47,7 +47,8 @@ gives its range over the 8 seeds.
 
 The slow corners gain the most, because their pin rose from 1.070 to
 1.08 V and their references by 4.4 and 8.2 %: OP1dB at slow_hot rose by
-0.27 dB nominal and on every seed, and at slow_cold by 0.58 dB. The fast
+0.27 dB nominal and by 0.25 to 0.26 dB at the ends of the seeds' range,
+and at slow_cold by 0.58 dB. The fast
 corners' pin rose from 1.309 to 1.32 V, so every collector peak there rose
 by 10 to 15 mV. The quiescent power rose by 2.0 mW at typical and to
 58.07 mW on seed 8, inside the 60 mW row but above the plan's 57 mW target
