@@ -397,14 +397,16 @@ a run. CI was not run on 2 cores. At 144 CPU-minutes it would take about
 clevra_pa, which leaves 56 of the 200 CPU-minutes for the power-combined
 variant.
 
-The commands that a user runs after `make check` took the times below, one
-after the other in this tree on this machine's 8 cores, beside the final CI
-run, so their wall times are longer than alone. `make large-signal` read
+The commands that a user runs took the times below on this machine's 8
+cores. supply-sweep, large-signal and ruggedness ran one after the other in
+this tree beside the final CI run, so their wall times are longer than
+alone. `make large-signal` read
 the sign-off run of commit 2836e84, whose design and figures are those of
 the final commit.
 
 | Command | Wall time (min) | CPU time (min) |
 |---|---|---|
+| `make` (a fresh clone of commit 3fba753 with an empty HOME, beside the test suite) | 3.7 | 14.9 |
 | `make check` (the CI run of commit 2836e84, alone) | 30.5 | 143.7 |
 | `make check` (the final CI run, beside the runs below) | 42.2 | 150.6 |
 | `make supply-sweep` | 1.8 | 1.9 |

@@ -7,8 +7,8 @@ fixture that holds the pin at the supply and trims each reference to its
 rated current. The table below gives each row's figure at each corner,
 before and after, as "before / after". The figures before are those of the
 datasheet of commit 22c6995, from the CI run of commit 559dd68 on a clean
-clone, and the figures after come from the CI run of commit 2836e84 on a
-clean clone. Both are on the extracted core, except model_gain, which
+clone, and the figures after come from the CI run of commit c611a3e on a
+clean clone, whose every figure equals that of commit 2836e84. Both are on the extracted core, except model_gain, which
 compares the Verilog-A model with a transistor run of it. A mismatch row
 gives its range over the 8 seeds.
 
