@@ -93,7 +93,7 @@ row before and after the fixture was corrected.
 | s11_band | <= -7 dB | -11.68 dB | -10.13 dB (slow_hot) | 3.13 dB | met |
 | s22_band | <= -5 dB | -9.04 dB | -8.37 dB (fast_hot) | 3.37 dB | met |
 | mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
-| op1db | >= 4 dBm | 7.70 dBm | 5.34 dBm (slow_hot) | 1.34 dBm | met |
+| op1db | >= 4 dBm | 7.70 dBm | 5.34 dBm (slow_hot) | 1.34 dB | met |
 | vce_peak | <= 1.6 V | 1.340 V | 1.542 V (fast_cold) | 0.058 V | met |
 | startup | <= 1 mV | 0.0009 mV | 0.0032 mV (fast_hot) | 0.9968 mV | met |
 | wakeup | <= 50 ns | 12.48 ns | 14.63 ns (slow_cold) | 35.37 ns | met |
@@ -103,11 +103,11 @@ row before and after the fixture was corrected.
 | function | >= 10 dB | 18.57 dB | 15.36 dB (slow_hot) | 5.36 dB | met |
 | model_gain | <= 0.5 dB | 0.06 dB | 0.12 dB (fast_cold) | 0.38 dB | met |
 | s21_27g_mismatch | >= 10 dB | held at slow_hot | 15.32 dB (slow_hot, sample 4) | 5.32 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 5.26 dBm (slow_hot, sample 4) | 1.26 dBm | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 5.26 dBm (slow_hot, sample 4) | 1.26 dB | met |
 | vce_peak_mismatch | <= 1.6 V | held at fast_cold and fast_hot | 1.554 V (fast_cold, sample 2) | 0.046 V | met |
 | quiescent_mismatch | <= 60 mW | held at typical | 58.1 mW (typical, sample 8) | 1.9 mW | met |
 | pae (stretch) | >= 12 % | 8.8 % | 8.8 % (typical) | -3.2 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.70 dBm | 7.70 dBm (typical) | 0.70 dBm | met, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.70 dBm | 7.70 dBm (typical) | 0.70 dB | met, gates nothing |
 | wakeup_gated (project) | <= 50 ns | held at slow_cold | 20.52 ns (slow_cold) | 29.48 ns | met |
 | vce1_peak (project) | <= 1.6 V | 1.189 V | 1.348 V (fast_hot) | 0.252 V | met |
 | vce2_peak (project) | <= 1.6 V | 1.360 V | 1.546 V (fast_hot) | 0.054 V | met |
