@@ -23,16 +23,13 @@ Rgen   rfin   0  50
 Rload  rfout  0  50
 
 * The references keep the trims of the enabled operating point, and the
-* regulator ramps its set-point with its DC path closed, because a setting
+* regulator's setting is not held (benches/fixture_hold.sp), because a setting
 * held from the enabled point would drive its full current into the grid
 * from the first instant.
 .control
 .include fixture_trim.sp
 op
 .include fixture_figures.sp
-.include fixture_hold.sp
-alter iheld dc = 0
-alter rhold resistance = 1m
 alter vop dc = 0
 save v(rfout) v(vccpin) v(xdut.c3)
 tran 1p 50n 0 10p uic

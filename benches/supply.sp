@@ -25,11 +25,6 @@ op
 let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)
 let p_q_mw = 1000*v(vccpin)*isup
 print p_q_mw
-
-* The power-down figure is a DC one, so the regulator holds the pin again.
-.include fixture_hold.sp
-alter iheld dc = 0
-alter rhold resistance = 1m
 alter vpdsel dc = 1
 op
 let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)
