@@ -381,7 +381,9 @@ against 24.1 minutes and 109.3 CPU-minutes for commit 559dd68. It ran every
 row, which passed, and stopped at the NMOS switch fault, which the later
 compliance check mends without changing any figure. The final CI run, of
 commit c611a3e on a clean clone, ran beside make ruggedness and make large-signal and took 42.2 minutes of wall time and 150.6 CPU-minutes, more than alone because the runs shared the cores. Its figures equal those of commit
-2836e84 in every row.
+2836e84 in every row. The last clean-clone CI run, of commit bd92943, which
+only drops two dead lines from the supply and start-up decks, passed alone in
+27.3 minutes and 126.7 CPU-minutes with the same figures in every row.
 
 The CPU time grew by about 34 minutes, most of it in the enable bench,
 whose burst-onset and PD-command run at both fast corners and whose 8 seeds
@@ -408,7 +410,8 @@ the final commit.
 |---|---|---|
 | `make` (a fresh clone of commit 3fba753 with an empty HOME, beside the test suite) | 3.7 | 14.9 |
 | `make check` (the CI run of commit 2836e84, alone) | 30.5 | 143.7 |
-| `make check` (the final CI run, beside the runs below) | 42.2 | 150.6 |
+| `make check` (the CI run of commit c611a3e, beside the runs below) | 42.2 | 150.6 |
+| `make check` (the CI run of commit bd92943, alone) | 27.3 | 126.7 |
 | `make supply-sweep` | 1.8 | 1.9 |
 | `make large-signal` (LARGE_JOBS=5) | 5.4 | 12.1 |
 | `make ruggedness RUGGED_JOBS=6` | 32.2 | 120.3 |
