@@ -12,7 +12,11 @@
 * 0.15 V below VCC, takes less than a source can deliver, so it is left
 * untrimmed for clevra/fixture.py to report.
 op
-foreach fixture_pin 1 2 3
+set fixture_pins = ( 1 2 3 )
+if combined = 1
+  set fixture_pins = ( 1 2 3 4 )
+end
+foreach fixture_pin $fixture_pins
   let fixture_room = v(vccpin) - v(iref$fixture_pin)
   if fixture_room >= 0.15
     let fixture_held   = v(held$fixture_pin)

@@ -2,9 +2,13 @@
 * references.sp  --  the tile's reference currents for the IREF pins
 * ============================================================================
 
-.param iref1 = 1.5m
-.param iref2 = 1.5m
+* clevra_pa's pins, and clevra_pc's, whose drivers take twice the current
+* and whose IREF3A and IREF3B (the tile's iref3 and iref4) feed one output
+* array each.
+.param iref1 = {combined ? 3.0m : 1.5m}
+.param iref2 = {combined ? 3.0m : 1.5m}
 .param iref3 = 3.0m
+.param iref4 = 3.0m
 
 * ----------------------------------------------------------------------------
 * Trimmed 1:1 PMOS mirror on VCC

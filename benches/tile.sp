@@ -3,7 +3,19 @@
 * ============================================================================
 * The deck that includes this file drives vsup (the regulator's set-point,
 * the supply at the VCC pin), pdin (logic level of PD) and each IREF pin's
-* source node mir1 to mir3, and terminates rfin and rfout itself.
+* source node mir1 to mir3 (and mir4 for clevra_pc), and terminates rfin and
+* rfout itself.
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+* The configuration chooses the macro with the corner parameter combined:
+* clevra_pa (0, the default, whose netlist the deck includes) or the
+* power-combined clevra_pc (1). The control blocks read it as a vector of
+* the same name, for the nodes that they save.
+.param combined = 0
+.csparam combined = {combined}
+.include ../spice/clevra_pc.sp
 
 * ----------------------------------------------------------------------------
 * Regulator, supply grid and bumps
@@ -29,6 +41,9 @@ Vicc    vcc    vccpin 0
 Viref1  mir1  iref1  0
 Viref2  mir2  iref2  0
 Viref3  mir3  iref3  0
+.if (combined == 1)
+Viref4  mir4  iref4  0                      $ the pin IREF3B of clevra_pc
+.endif
 
 * ----------------------------------------------------------------------------
 * PD driver
@@ -39,4 +54,9 @@ Vipd    pddrv  pd    0                      $ PD pin current, for its capacitanc
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
+* clevra_pc's IREF3A is the tile's iref3 and its IREF3B the tile's iref4.
+.if (combined == 1)
+Xdut  rfin  rfout  vccpin  0  iref1  iref2  iref3  iref4  pd  clevra_pc
+.else
 Xdut  rfin  rfout  vccpin  0  iref1  iref2  iref3  pd  clevra_pa
+.endif

@@ -10,13 +10,18 @@ from pathlib import Path
 
 from clevra.waveform import MeasurementError, main
 
-RATED_MA          = {1: 1.5, 2: 1.5, 3: 3.0}
+# Rated current of each of the tile's reference pins, for clevra_pa (0) and
+# clevra_pc (1), whose IREF3A and IREF3B are the tile's pins 3 and 4.
+RATED             = {0: {1: 1.5, 2: 1.5, 3: 3.0}, 1: {1: 3.0, 2: 3.0, 3: 3.0, 4: 3.0}}
+RATED_MA          = RATED[0]
+PIN_NAMES         = {0: {1: "IREF1", 2: "IREF2", 3: "IREF3"}, 1: {1: "IREF1", 2: "IREF2", 3: "IREF3A", 4: "IREF3B"}}
+MACRO             = "fixture_combined"
 CURRENT_TOLERANCE = 0.01     # of the rated current
 SUPPLY_TOLERANCE  = 1e-3     # V between the VCC pin and the corner's supply
 COMPLIANCE        = 0.15     # V below the VCC pin, down to which a source must deliver its current
 SUPPLY            = "fixture_vcc_v"
-CURRENTS          = {pin: f"fixture_iref{pin}_ma" for pin in RATED_MA}
-PINS              = {pin: f"fixture_iref{pin}_v" for pin in RATED_MA}
+CURRENTS          = {pin: f"fixture_iref{pin}_ma" for pin in RATED[1]}
+PINS              = {pin: f"fixture_iref{pin}_v" for pin in RATED[1]}
 PRINTED           = re.compile(r"^\s*(fixture_[a-z0-9_]+)\s*=\s*(\S+)\s*$")
 BENCHES           = Path(__file__).resolve().parent.parent / "benches"
 INCLUDE           = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.MULTILINE)
@@ -64,10 +69,26 @@ def read_points(log, names):
     return values
 
 
+def macro(log):
+    """The macro of a run, 0 for clevra_pa and 1 for clevra_pc, as its deck prints it."""
+    values = read_points(log, [MACRO])[MACRO]
+    if len(set(values)) != 1 or values[0] not in RATED:
+        raise MeasurementError(f"{log} prints {MACRO} as {', '.join(f'{value:g}' for value in values)}, "
+                               f"not one of {', '.join(str(key) for key in RATED)}")
+    return int(values[0])
+
+
+def rated(log):
+    """The rated current (mA) of each reference pin of the run's macro, and the pins' names."""
+    which = macro(log)
+    return RATED[which], PIN_NAMES[which]
+
+
 def check(log, vdd, currents=True):
     """The worst VCC pin offset (mV) and reference current error (%) of a run's enabled points. A pin
     above its compliance is the macro's fault, not the source's, so its current is counted, not held."""
-    names = [SUPPLY] + (list(CURRENTS.values()) + list(PINS.values()) if currents else [])
+    pins, names_of = rated(log) if currents else ({}, {})
+    names = [SUPPLY] + [CURRENTS[pin] for pin in pins] + [PINS[pin] for pin in pins]
     values = read_points(log, names)
 
     supply = max(values[SUPPLY], key=lambda level: abs(level - vdd))
@@ -81,16 +102,16 @@ def check(log, vdd, currents=True):
     if len({len(values[name]) for name in names}) != 1:
         raise MeasurementError(f"{log} prints the fixture's figures an unequal number of times")
     errors, beyond = {}, 0
-    for pin, name in CURRENTS.items():
-        for point, current in enumerate(values[name]):
+    for pin in pins:
+        for point, current in enumerate(values[CURRENTS[pin]]):
             room = values[SUPPLY][point] - values[PINS[pin]][point]
             if room < COMPLIANCE:
                 beyond += 1
                 continue
-            error = current / RATED_MA[pin] - 1
+            error = current / pins[pin] - 1
             if abs(error) > CURRENT_TOLERANCE:
-                raise MeasurementError(f"IREF{pin} takes {current:.4f} mA, {abs(error) * 100:.1f} % "
-                                       f"{'above' if error > 0 else 'below'} its rated {RATED_MA[pin]:g} mA ({log})")
+                raise MeasurementError(f"{names_of[pin]} takes {current:.4f} mA, {abs(error) * 100:.1f} % "
+                                       f"{'above' if error > 0 else 'below'} its rated {pins[pin]:g} mA ({log})")
             if pin not in errors or abs(error) > abs(errors[pin]):
                 errors[pin] = error
     figures["fixture_pins_beyond_compliance"] = beyond

@@ -27,6 +27,7 @@ FALLBACK = ("Transient op started", "Transient op finished successfully")
 
 # Bias point lines of the deck
 PINS     = ("iref1_v", "iref2_v", "iref3_v")
+PINS_PC  = PINS + ("iref4_v",)    # clevra_pc's IREF3B is the tile's fourth pin
 SUPPLY   = "vcc_v"    # the macro's VCC pin, behind the tile's grid feed
 PRINTED  = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 
@@ -45,8 +46,8 @@ def check_operating_point(log):
             raise MeasurementError(f"the operating point came from ngspice's transient fallback ({log} line {number})")
 
 
-def read_bias(log):
-    wanted = PINS + (SUPPLY,)
+def read_bias(log, pins=PINS):
+    wanted = pins + (SUPPLY,)
     values = {}
     try:
         text = log.read_text(errors="replace")
@@ -128,14 +129,15 @@ def figures(network, path):
 
 def pin_headroom(bias):
     """Each IREF pin's distance below the VCC pin, and the least of them."""
-    below = {pin.replace("_v", "_below_vcc_v"): bias[SUPPLY] - bias[pin] for pin in PINS}
+    below = {pin.replace("_v", "_below_vcc_v"): bias[SUPPLY] - bias[pin] for pin in bias if pin != SUPPLY}
     return below | {"iref_headroom_v": min(below.values())}
 
 
 def measure(folder):
     check_operating_point(folder / "run.log")
     path = folder / "sparam.dat"
-    return figures(read_network(path), path) | pin_headroom(read_bias(folder / "run.log"))
+    pins = PINS_PC if fixture.macro(folder / "run.log") else PINS
+    return figures(read_network(path), path) | pin_headroom(read_bias(folder / "run.log", pins))
 
 
 if __name__ == "__main__":

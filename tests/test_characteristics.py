@@ -143,7 +143,7 @@ def supply_sweep(folder, gains=SUPPLY_GAIN, driven=None):
         bias = {"ic1_ma": 4.4, "ic2_ma": 8.9, "ic3_ma": 26.0 + 10 * (level - 1.2), "iref1_v": 0.86,
                 "iref2_v": 0.86, "iref3_v": 0.86, "vcc_v": supply - 0.01, "vsup_v": supply}
         lines = "".join(f"{name} = {value:.10e}\n" for name, value in bias.items())
-        (run / "run.log").write_text(case_text("clean_run.log") + lines)
+        (run / "run.log").write_text(case_text("clean_run.log") + "fixture_combined = 0\n" + lines)
     (folder / "run.txt").write_text(SUPPLY_RUN + "\n")
     return folder
 

@@ -8,10 +8,11 @@ from clevra import fixture
 from clevra.waveform import MeasurementError
 
 
-def write_log(path, vcc=1.2, currents=(1.5, 1.5, 3.0), pins=(0.9, 0.9, 0.9), repeat=1):
+def write_log(path, vcc=1.2, currents=(1.5, 1.5, 3.0), pins=(0.9, 0.9, 0.9), repeat=1, combined=0):
     lines = ["Doing analysis at TEMP = 85.000000"]
     for _ in range(repeat):
         lines.append(f"fixture_vcc_v = {vcc:.10e}")
+        lines.append(f"fixture_combined = {combined}")
         lines += [f"fixture_iref{pin}_ma = {value:.10e}" for pin, value in enumerate(currents, 1)]
         lines += [f"fixture_iref{pin}_v = {value:.10e}" for pin, value in enumerate(pins, 1)]
     path.write_text("\n".join(lines) + "\n")
@@ -68,7 +69,7 @@ def test_every_printed_point_is_held(tmp_path):
     pins = ["fixture_iref1_v = 0.9", "fixture_iref2_v = 0.9", "fixture_iref3_v = 0.9"]
     good = ["fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.5", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
     bad = ["fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.38", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
-    log.write_text("\n".join(good + pins + bad + pins) + "\n")
+    log.write_text("\n".join(good + pins + bad + pins + ["fixture_combined = 0"]) + "\n")
     with pytest.raises(MeasurementError, match="IREF1"):
         fixture.check(log, 1.2)
 
@@ -103,7 +104,7 @@ def test_supply_only_needs_no_currents(tmp_path):
 
 def test_missing_current_fails(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("fixture_vcc_v = 1.2\nfixture_iref1_ma = 1.5\nfixture_iref3_ma = 3.0\n")
+    log.write_text("fixture_vcc_v = 1.2\nfixture_combined = 0\nfixture_iref1_ma = 1.5\nfixture_iref3_ma = 3.0\n")
     with pytest.raises(MeasurementError, match="fixture_iref2_ma"):
         fixture.check(log, 1.2)
 

@@ -259,8 +259,12 @@ def test_compiled_model_matches_its_equations(tmp_path):
         pytest.fail(f"{model.OSDI} is missing; make model compiles it")
     kit = model.kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     header = tmp_path / "header.spice"
+    # The tile also holds clevra_pc's netlist, whose devices ngspice resolves though it is not chosen.
     header.write_text("\n".join([
         f".lib {kit / 'cornerMOSlv.lib'} mos_tt",
+        f".lib {kit / 'cornerRES.lib'} res_typ",
+        f".lib {kit / 'cornerCAP.lib'} cap_typ",
+        f".lib {kit / 'cornerHBT.lib'} hbt_typ",
         ".option method=gear reltol=1e-4",
         ".temp 27",
         f".param vdd={VDD}",

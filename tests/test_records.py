@@ -20,7 +20,11 @@ PARAMETERS = {"gain": GAIN, "vsat": VSAT, "smooth": SMOOTH, "tau": TAU, "cpd": 4
 def header(folder):
     kit = model.kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     path = folder / "header.spice"
-    path.write_text(f".lib {kit / 'cornerMOSlv.lib'} mos_tt\n.option method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n")
+    # The tile also holds clevra_pc's netlist, whose devices ngspice resolves though it is not chosen.
+    libraries = "".join(f".lib {kit / name} {section}\n" for name, section in
+                        (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                         ("cornerHBT.lib", "hbt_typ")))
+    path.write_text(libraries + ".option method=gear reltol=1e-4\n.temp 27\n.param vdd=1.2\n")
     return path
 
 

@@ -32,12 +32,12 @@ def bias_lines(values):
     return "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
 
 
-def write_run(folder, s, frequency=FREQUENCY, log="clean_run.log", bias=None):
+def write_run(folder, s, frequency=FREQUENCY, log="clean_run.log", bias=None, combined=0):
     columns = {"frequency": frequency}
     columns |= {f"S_{row + 1}_{column + 1}": s[:, row, column] for row, column in ((0, 0), (1, 0), (0, 1), (1, 1))}
     write_table(folder / "sparam.dat", columns)
     printed = bias_lines(BIAS) if bias is None else bias
-    (folder / "run.log").write_text(case_text(log) + printed)
+    (folder / "run.log").write_text(case_text(log) + f"fixture_combined = {combined}\n" + printed)
     return folder
 
 
@@ -119,6 +119,20 @@ def test_headroom_is_the_highest_pins_distance(tmp_path, highest):
     values = {"iref1_v": 0.92, "iref2_v": 0.93, "iref3_v": 0.91, "vcc_v": 1.06, "vsup_v": 1.07} | {highest: 0.96}
     figures = sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values)))
     assert figures["iref_headroom_v"] == pytest.approx(0.10, abs=1e-9)
+
+
+@pytest.mark.parametrize("highest", ["iref3_v", "iref4_v"])
+def test_combined_macro_holds_its_fourth_pin(tmp_path, highest):
+    values = {"iref1_v": 0.92, "iref2_v": 0.93, "iref3_v": 0.91, "iref4_v": 0.90, "vcc_v": 1.06,
+              "vsup_v": 1.07} | {highest: 0.97}
+    figures = sparam.measure(write_run(tmp_path, pad(), bias=bias_lines(values), combined=1))
+    assert figures["iref_headroom_v"] == pytest.approx(0.09, abs=1e-9)
+    assert figures["iref4_below_vcc_v"] == pytest.approx(1.06 - values["iref4_v"], abs=1e-9)
+
+
+def test_combined_macro_without_its_fourth_pin_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="iref4_v"):
+        sparam.measure(write_run(tmp_path, pad(), combined=1))
 
 
 def test_each_pins_distance_below_the_vcc_pin(tmp_path):

@@ -1,0 +1,59 @@
+* ============================================================================
+* clevra_pc_stage1.sp  --  first driver of clevra_pc, 12 units with mirror bias
+* ============================================================================
+
+* The units and references are those of clevra_stage1, so that both macros
+* draw one cell. The switches follow tables/switch_mos.md at 10 um fingers.
+
+.include clevra_stage1.sp
+
+* ----------------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------------
+
+.subckt clevra_pc_stage1 IN OUT IREF PD VCC VEE GND
+
+* array, references at its centre
+* 12 units against 4 references, a mirror ratio of 3, so 3.0 mA gives 9 mA:
+* twice clevra_stage1, so that its share of slow_hot's compression stays
+* that of clevra_pa's first stage while it drives twice the load.
+Xu01  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu02  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu03  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu04  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu05  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu06  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xr1   IREF  VB  VEE  GND  clevra_stage1_ref
+Xr2   IREF  VB  VEE  GND  clevra_stage1_ref
+Xr3   IREF  VB  VEE  GND  clevra_stage1_ref
+Xr4   IREF  VB  VEE  GND  clevra_stage1_ref
+Xu07  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu08  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu09  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu10  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu11  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+Xu12  IN  OUT  VB  VEE  GND  clevra_stage1_unit
+
+* bias node bypass
+* Stage 1 wakes last, so its bypass charges more slowly than each output
+* array's 30 pF from 3 mA (9 ns): 44 pF in six parts, because cap_cmim stops
+* at 8 pF.
+Xcvb1   VB      GND                     cap_cmim w=57.68u l=86.00u $ 7.4 pF, 44 pF charged in 13 ns from IREF
+Xcvb2   VB      GND                     cap_cmim w=57.68u l=86.00u
+Xcvb3   VB      GND                     cap_cmim w=57.68u l=86.00u
+Xcvb4   VB      GND                     cap_cmim w=57.68u l=86.00u
+Xcvb5   VB      GND                     cap_cmim w=57.68u l=86.00u
+Xcvb6   VB      GND                     cap_cmim w=57.68u l=86.00u
+
+* power-down switches
+* The series switch closes the references' diode connection and carries only
+* base current. Its resistance is held near the IREF pin's own low-frequency
+* impedance (doc/notes/mirror-source-range.md), half of clevra_stage1's at
+* twice the current. At L = 0.3 um it leaks 0.40 nA/um at mos_ff and 85 C
+* against 3.25 at 0.13 um, which keeps the variant's power-down current
+* within 2 uA.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=350u l=0.3u ng=35
++ as=6.80e-11 ad=6.80e-11 ps=373.60u pd=373.60u                $ 20.9 ohm at ss -20 C, 10 um rows
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
+.ends clevra_pc_stage1

@@ -1,0 +1,67 @@
+* ============================================================================
+* clevra_pc_stage2.sp  --  second driver of clevra_pc, 24 units with mirror bias
+* ============================================================================
+
+* The units and references are those of clevra_stage2, so that both macros
+* draw one cell. The switches follow tables/switch_mos.md at 10 um fingers.
+
+.include clevra_stage2.sp
+
+* ----------------------------------------------------------------------------
+* Stage
+* ----------------------------------------------------------------------------
+
+.subckt clevra_pc_stage2 IN OUT IREF PD VCC VEE GND
+
+* array, references at its centre
+* 24 units against 4 references, a mirror ratio of 6, so 3.0 mA gives 18 mA.
+* One block drives both output arrays, so that they see one driver.
+Xu01  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu02  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu03  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu04  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu05  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu06  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu07  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu08  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu09  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu10  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu11  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu12  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xr1   IREF  VB  VEE  GND  clevra_stage2_ref
+Xr2   IREF  VB  VEE  GND  clevra_stage2_ref
+Xr3   IREF  VB  VEE  GND  clevra_stage2_ref
+Xr4   IREF  VB  VEE  GND  clevra_stage2_ref
+Xu13  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu14  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu15  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu16  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu17  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu18  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu19  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu20  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu21  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu22  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu23  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+Xu24  IN  OUT  VB  VEE  GND  clevra_stage2_unit
+
+* bias node bypass
+* Twice clevra_stage2's 10 pF at twice its current, so that it charges in the
+* same 6 ns; four halves, because cap_cmim stops at 8 pF.
+Xcvb1   VB      GND                     cap_cmim w=57.70u l=57.70u $ 5 pF, 20 pF charged in 6.0 ns from IREF
+Xcvb2   VB      GND                     cap_cmim w=57.70u l=57.70u
+Xcvb3   VB      GND                     cap_cmim w=57.70u l=57.70u
+Xcvb4   VB      GND                     cap_cmim w=57.70u l=57.70u
+
+* power-down switches
+* The series switch closes the references' diode connection and carries only
+* base current. Its resistance is held near the IREF pin's own low-frequency
+* impedance (doc/notes/mirror-source-range.md), half of clevra_stage2's at
+* twice the current. At L = 0.3 um it leaks 0.40 nA/um at mos_ff and 85 C
+* against 3.25 at 0.13 um, which keeps the variant's power-down current
+* within 2 uA.
+Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=350u l=0.3u ng=35
++ as=6.80e-11 ad=6.80e-11 ps=373.60u pd=373.60u                $ 20.9 ohm at ss -20 C, 10 um rows
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
++ as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
+.ends clevra_pc_stage2
