@@ -17,8 +17,10 @@ Clevra compression at 27 GHz
 * at 1 and 4 dBm, carry the drive at least 10 dB past every corner's 1-dB
 * input, where compress looks for that collector. Each figure is read over the
 * second half of its step, and 50 ps separate the steps. The envelope holds
-* the open-circuit amplitude, sqrt(8 x 50 ohm x P).
+* the open-circuit amplitude, sqrt(8 x 50 ohm x P). clevra_pc's two arrays
+* take 3 dB more drive, so its staircase runs 3 dB higher.
 .param f0 = 27e9
+.param drive_offset_db = {combined ? 3 : 0}
 Vsup   vsup   0  {vdd}
 Vpdin  pdin   0  0
 Venv   env    0  pwl(
@@ -34,39 +36,59 @@ Venv   env    0  pwl(
 + 14.000n 0.31698  14.050n 0.33576  14.750n 0.33576  14.800n 0.35566
 + 15.500n 0.35566  15.550n 0.70963  16.000n 0.70963  16.050n 1.00237
 + 16.500n 1.00237 )
-Bgen   gen    0      V = v(env)*sin(6.283185307*f0*time)
+Bgen   gen    0      V = v(env)*{pow(10, drive_offset_db/20)}*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
 Rload  rfout  0      50
 
 * The output array's current is read on its collector bus outside the core,
 * shared by its 36 units, because the extracted core renumbers its devices.
 * Each driver's collector is read against its own emitter port, as the
-* output's is, and each choke's current is its winding's.
+* output's is, and each choke's current is its winding's. clevra_pc's array A
+* takes the names of clevra_pa's output stage, and array B adds its own.
 .control
 .include fixture_trim.sp
 op
 .include fixture_figures.sp
-save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
+save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2)
 save v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
-save i(l.xdut.lc3w) i(l.xdut.xlc1.lw) i(l.xdut.xlc2.lw) i(l.xdut.xlc3.lw)
+save i(l.xdut.xlc1.lw) i(l.xdut.xlc2.lw)
+if combined = 1
+  save v(xdut.c3a) v(xdut.c3b) v(xdut.e3a) v(xdut.e3b) i(viref4)
+  save i(l.xdut.lc3aw) i(l.xdut.xlc3a.lw) i(l.xdut.xlc3b.lw)
+else
+  save v(xdut.c3) v(xdut.e3) i(l.xdut.lc3w) i(l.xdut.xlc3.lw)
+end
 tran 1p 16.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src    = v(gen)
 let out    = v(rfout)
-let vce    = v(xdut.c3) - v(xdut.e3)
 let vce1   = v(xdut.c1) - v(xdut.e1)
 let vce2   = v(xdut.c2) - v(xdut.e2)
 let c1     = v(xdut.c1)
 let c2     = v(xdut.c2)
-let icunit = -i(l.xdut.lc3w)/36
 let lc1    = -i(l.xdut.xlc1.lw)
 let lc2    = -i(l.xdut.xlc2.lw)
-let lc3    = -i(l.xdut.xlc3.lw)
 let vcc    = v(vccpin)
-let isup   = i(vicc) + i(viref1) + i(viref2) + i(viref3)
+if combined = 1
+  let vce    = v(xdut.c3a) - v(xdut.e3a)
+  let vceb   = v(xdut.c3b) - v(xdut.e3b)
+  let c3     = v(xdut.c3a)
+  let c3b    = v(xdut.c3b)
+  let icunit = -i(l.xdut.lc3aw)/36
+  let lc3    = -i(l.xdut.xlc3a.lw)
+  let lc3b   = -i(l.xdut.xlc3b.lw)
+  let isup   = i(vicc) + i(viref1) + i(viref2) + i(viref3) + i(viref4)
+  set array_b = ( vceb c3 c3b lc3b )
+else
+  let vce    = v(xdut.c3) - v(xdut.e3)
+  let icunit = -i(l.xdut.lc3w)/36
+  let lc3    = -i(l.xdut.xlc3.lw)
+  let isup   = i(vicc) + i(viref1) + i(viref2) + i(viref3)
+  set array_b = ( )
+end
 set wr_singlescale
 set wr_vecnames
-wrdata compress.dat src out vce vce1 vce2 c1 c2 icunit lc1 lc2 lc3 vcc isup
+wrdata compress.dat src out vce vce1 vce2 c1 c2 icunit lc1 lc2 lc3 vcc isup $array_b
 .endc
 .end

@@ -25,8 +25,13 @@ OVERDRIVE      = 10.0   # dB past the 1-dB input that the drive must reach
 VECTORS = ("src", "out", "vce", "vce1", "vce2", "c1", "c2", "icunit", "lc1", "lc2", "lc3", "vcc", "isup")
 CHOKES  = ("lc1", "lc2", "lc3")
 
-# Collector peaks of each stage, in the order of the stages
-COLLECTORS = {1: "vce1_peak", 2: "vce2_peak", 3: "vce_peak"}
+# clevra_pc's second output array, as its run writes it beside array A's vce, c3 and lc3
+ARRAY_B    = ("vceb", "c3", "c3b", "lc3b")
+CHOKES_PC  = CHOKES + ("lc3b",)
+
+# Collector peaks of each stage, in the order of the stages; clevra_pc's array B is stage 4
+COLLECTORS    = {1: "vce1_peak", 2: "vce2_peak", 3: "vce_peak"}
+COLLECTORS_PC = COLLECTORS | {4: "vceb_peak"}
 
 
 def cycle_groups(amplitudes):
@@ -83,8 +88,15 @@ def measure_step(time, signals, start, cycles, frequency=FREQUENCY):
         "pdc":        supply,
         "isup_ma":    window_mean(time, signals["isup"], start, stop, frequency) * 1e3,
     }
-    for choke in CHOKES:
+    gains = (figures["c1_amp"] / source, figures["c2_amp"] / figures["c1_amp"], output / figures["c2_amp"])
+    for stage, gain in enumerate(gains, 1):
+        figures[f"stage{stage}_gain_db"] = 20 * np.log10(gain)
+    for choke in CHOKES_PC if "lc3b" in signals else CHOKES:
         figures[f"i{choke}_ma"] = window_mean(time, signals[choke], start, stop, frequency) * 1e3
+    if "vceb" in signals:
+        figures["vceb_peak"] = window_peak(time, signals["vceb"], start, stop, frequency)
+        figures["c3_amp"]    = abs(fundamental(time, signals["c3"], start, cycles, frequency))
+        figures["c3b_amp"]   = abs(fundamental(time, signals["c3b"], start, cycles, frequency))
     return figures
 
 
@@ -143,9 +155,33 @@ def compression_point(steps):
     }
 
     # Choke currents at the 1-dB input, DC over the step
-    for choke in CHOKES:
+    combined = "vceb_peak" in steps[0]
+    for choke in CHOKES_PC if combined else CHOKES:
         figures[f"i{choke}_1db_ma"] = at_point(f"i{choke}_ma")
+    figures |= stage_shares(steps, at_point)
+    if combined:
+        figures |= arrays(steps, at_point)
     return figures
+
+
+def stage_shares(steps, at_point):
+    """Each stage's part of the 1 dB: the fall of its own voltage gain at 27 GHz from the first step (C1
+    over the source, C2 over C1, the output over C2). The three add up to the whole's compression."""
+    return {f"share{stage}_db": steps[0][f"stage{stage}_gain_db"] - at_point(f"stage{stage}_gain_db")
+            for stage in (1, 2, 3)}
+
+
+def arrays(steps, at_point):
+    """clevra_pc's two output arrays at the 1-dB input: each one's collector peak, the worst of them as the
+    output's peak, and their balance, A over B, in peak (mV) and in collector swing (dB)."""
+    peak_a, peak_b = at_point("vce_peak"), at_point("vceb_peak")
+    return {
+        "vce3a_peak_v":        peak_a,
+        "vce3b_peak_v":        peak_b,
+        "vce_peak_v":          max(peak_a, peak_b),
+        "array_balance_mv":    1e3 * (peak_a - peak_b),
+        "array_balance_db":    20 * np.log10(at_point("c3_amp") / at_point("c3b_amp")),
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -213,7 +249,10 @@ def collector_limit(steps, pin_1db):
     of its peak there, and the chokes' and the supply's DC current there, or the top of the drive where
     no collector reaches it."""
     pin = np.array([step["pin_dbm"] for step in steps])
-    first = first_collector(steps)
+    combined = "vceb_peak" in steps[0]
+    collectors = COLLECTORS_PC if combined else COLLECTORS
+    chokes = CHOKES_PC if combined else CHOKES
+    first = first_collector(steps, collectors)
     if first is None:
         if pin[-1] < pin_1db + OVERDRIVE:
             raise MeasurementError(f"no collector reaches {VCE_LIMIT} V, but the drive ends at {pin[-1]:.2f} dBm, "
@@ -221,17 +260,17 @@ def collector_limit(steps, pin_1db):
         return {"vce_limit_found": 0, "pin_top_dbm": pin[-1], "top_past_db": pin[-1] - pin_1db}
 
     stage, pin_limit = first
-    currents = at_input(steps, pin_limit, [f"i{choke}_ma" for choke in CHOKES] + ["isup_ma"])
+    currents = at_input(steps, pin_limit, [f"i{choke}_ma" for choke in chokes] + ["isup_ma"])
     figures = {
         "vce_limit_found":       1,
         "pin_top_dbm":           pin[-1],
         "pin_vce_limit_dbm":     pin_limit,
         "vce_limit_stage":       stage,
         "vce_limit_past_db":     pin_limit - pin_1db,
-        "vce_limit_slope_mv_db": limit_slope(steps, COLLECTORS[stage]),
+        "vce_limit_slope_mv_db": limit_slope(steps, collectors[stage]),
         "isup_limit_ma":         currents["isup_ma"],
     }
-    for choke in CHOKES:
+    for choke in chokes:
         figures[f"i{choke}_limit_ma"] = currents[f"i{choke}_ma"]
     return figures
 
@@ -239,7 +278,8 @@ def collector_limit(steps, pin_1db):
 def read_steps(folder):
     table = read_table(folder / "compress.dat")
     time = table.require_scale("time")
-    signals = {name: table.vector(name) for name in VECTORS}
+    names = VECTORS + (ARRAY_B if fixture.macro(folder / "run.log") else ())
+    signals = {name: table.vector(name) for name in names}
     return [measure_step(time, signals, start, cycles) for start, cycles in find_steps(time, signals["src"])]
 
 

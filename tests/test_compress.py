@@ -21,10 +21,10 @@ def levels(amplitude_1db, offsets=OFFSETS):
     return amplitude_1db * 10 ** (offsets / 20)
 
 
-def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01), swings=None, chokes=1.0):
+def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01), swings=None, chokes=1.0, combined=0):
     """Stepped drive through amplifier(vin, step), with vin = src / 2 for a matched input. swings
     replaces a collector by 1.2 V plus a tone of the given amplitude at each step, and chokes
-    scales the chokes' currents."""
+    scales the chokes' currents. combined = 1 adds clevra_pc's array B, a copy of array A."""
     amplitudes = np.asarray(amplitudes)
     time = jittered_time(len(amplitudes) * STEP)
     step = np.minimum((time // STEP).astype(int), len(amplitudes) - 1)
@@ -57,11 +57,14 @@ def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01), swings=None, choke
         "vcc":    np.full(len(time), 1.2),
         "isup":   supply[0] + supply[1] * relative + 5e-3 * np.sin(2 * phase),
     }
-    for choke in compress.CHOKES:
+    if combined:
+        columns |= {"vceb": columns["vce"], "c3": columns["vce"], "c3b": columns["vce"], "lc3b": columns["lc3"]}
+    for choke in compress.CHOKES_PC if combined else compress.CHOKES:
         columns[choke] = chokes * columns[choke]
     for name, swing in (swings or {}).items():
         columns[name] = 1.2 + ramped(swing) * np.sin(phase + 0.3)
     write_table(folder / "compress.dat", columns)
+    (folder / "run.log").write_text(f"fixture_combined = {combined}\n")
     return folder
 
 
@@ -355,3 +358,77 @@ def test_missing_vector_fails(tmp_path, capsys):
     (tmp_path / "compress.dat").write_text("\n".join(lines) + "\n")
     assert main(compress.measure, "clevra.compress", [str(tmp_path)]) == 1
     assert "no vector isup" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Stage shares and clevra_pc's two arrays
+# ----------------------------------------------------------------------------
+
+def test_output_stage_takes_the_whole_decibel(tmp_path):
+    # Both drivers' collectors follow the source, so the output stage alone compresses
+    figures = compress.measure(sweep(tmp_path, levels(2 * INPUT_1DB), cubic))
+    assert figures["share1_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["share2_db"] == pytest.approx(0, abs=1e-3)
+    assert figures["share3_db"] == pytest.approx(1, abs=1e-3)
+
+
+def test_second_driver_takes_the_whole_decibel(tmp_path):
+    # C2 swings with the compressed output, so stage 2 compresses and the output stage does not
+    amplitudes = levels(2 * INPUT_1DB)
+    sweep(tmp_path, amplitudes, cubic)
+    table = (tmp_path / "compress.dat").read_text().splitlines()
+    names = table[0].split()
+    rows = np.array([[float(value) for value in line.split()] for line in table[1:]])
+    columns = dict(zip(names, rows.T))
+    columns["c2"] = 1.2 + 0.5 * columns["out"]
+    write_table(tmp_path / "compress.dat", columns)
+    figures = compress.measure(tmp_path)
+    assert figures["share2_db"] == pytest.approx(1, abs=1e-3)
+    assert figures["share3_db"] == pytest.approx(0, abs=1e-3)
+
+
+def combined_sweep(folder, offset_b=0.0, scale_b=1.0, swings=None):
+    """A clevra_pc run whose array B peaks offset_b above array A and swings scale_b times as far."""
+    amplitudes = levels(0.3, LIMIT_OFFSETS)
+    sweep(folder, amplitudes, stepped_gain(LIMIT_GAINS), swings=swings, combined=1)
+    table = (folder / "compress.dat").read_text().splitlines()
+    rows = np.array([[float(value) for value in line.split()] for line in table[1:]])
+    columns = dict(zip(table[0].split(), rows.T))
+    columns["vceb"] = columns["vce"] + offset_b
+    columns["c3b"] = 1.2 + scale_b * (columns["c3"] - 1.2)
+    write_table(folder / "compress.dat", columns)
+    return compress.measure(folder)
+
+
+@pytest.mark.parametrize("offset_b", [0.02, -0.02])
+def test_each_array_peak_and_the_worst(tmp_path, offset_b):
+    figures = combined_sweep(tmp_path, offset_b=offset_b)
+    assert figures["vce3b_peak_v"] - figures["vce3a_peak_v"] == pytest.approx(offset_b, abs=1e-6)
+    assert figures["vce_peak_v"] == pytest.approx(max(figures["vce3a_peak_v"], figures["vce3b_peak_v"]), abs=1e-9)
+    assert figures["array_balance_mv"] == pytest.approx(-1e3 * offset_b, abs=1e-3)
+
+
+@pytest.mark.parametrize("scale_b, balance", [(0.5, 6.0206), (2.0, -6.0206)])
+def test_array_balance_in_swing(tmp_path, scale_b, balance):
+    assert combined_sweep(tmp_path, scale_b=scale_b)["array_balance_db"] == pytest.approx(balance, abs=1e-3)
+
+
+def test_second_array_reaching_the_limit_first_is_stage_four(tmp_path):
+    peaks = swing([1.3, 1.31, 1.32, 1.33, 1.35, 1.38, 1.40, 1.44, 1.50, 1.75, 1.8, 1.85, 1.9])
+    figures = combined_sweep(tmp_path, offset_b=0.05, swings={"vce1": QUIET, "vce2": QUIET, "vce": peaks})
+    assert figures["vce_limit_stage"] == 4
+    assert figures["ilc3b_limit_ma"] > 27
+
+
+def test_combined_run_without_its_second_array_fails(tmp_path):
+    sweep(tmp_path, levels(2 * INPUT_1DB), cubic)
+    (tmp_path / "run.log").write_text("fixture_combined = 1\n")
+    with pytest.raises(MeasurementError, match="vceb"):
+        compress.measure(tmp_path)
+
+
+def test_run_without_its_macro_fails(tmp_path):
+    sweep(tmp_path, levels(2 * INPUT_1DB), cubic)
+    (tmp_path / "run.log").write_text("tran_end_ns = 16.5\n")
+    with pytest.raises(MeasurementError, match="fixture_combined"):
+        compress.measure(tmp_path)
