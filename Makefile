@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables allowance large-signal test check pending clean
+.PHONY: all venv benches tables layout pc-floorplan layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables allowance large-signal test check pending clean
 
 all: venv benches
 
@@ -47,9 +47,16 @@ tables: venv
 	$(PY) tables/coils.py
 
 # Core layout
-# Each kit PCell is made in its own klayout process, under PYTHON_EXE.
+# Each kit PCell is made in its own klayout process, under PYTHON_EXE. The
+# floorplan of clevra_pc follows clevra_core's own report, and a path above
+# the kit's current density in either fails the build.
 layout: venv
 	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/clevra_core.py
+	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/pc_floorplan.py
+
+# Floorplan estimates of clevra_pc alone
+pc-floorplan: venv
+	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/pc_floorplan.py
 
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/clevra_core.gds doc/clevra_core_layout.png

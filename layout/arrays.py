@@ -31,13 +31,14 @@ def bar(draw, stage, centres, x0, x1, y0, y1, gaps, segment_y):
         draw.stack("tm1", "tm2", a, y0, b, y1)
 
 
-def array(draw, stage, cells, heights, ports):
+def array(draw, stage, cells, heights, ports, order=None, x0=None):
     """Places one stage's row and draws its bar, straps, rail, buses and leads.
     The base feed is fed at its centre by a TopMetal2 lead over the
-    references, and the collector port sits beside that lead."""
-    left, middle, right = ARRAYS[stage]
+    references, and the collector port sits beside that lead. The row's order
+    and left edge are the core's own unless given."""
+    left, middle, right = ARRAYS[stage] if order is None else order
     kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
-    x0 = ARRAY_X[stage]
+    x0 = ARRAY_X[stage] if x0 is None else x0
     centres = [x0 + PITCH / 2 + k * PITCH for k in range(len(kinds))]
     x1 = x0 + len(kinds) * PITCH
     centre = (x0 + x1) / 2

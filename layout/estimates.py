@@ -95,41 +95,47 @@ def paths(stages):
     """(name, length, width, R ohm, L H, note) of each estimated path, at typical."""
     found = []
     for stage in (1, 2):
-        array_ = stages[stage]
-        units = array_["kinds"].count("unit")
-        count = len(array_["kinds"])
-        width = array_["x1"] - array_["x0"] + 1.0 - (LEAD[stage] + 2 * CLEAR)
-        bottom = array_["bottom"]
-        taps = via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
-        along = {metal: cuts * count for metal, cuts in via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP).items()}
-        along |= via_count("tm1", "tm2", array_["x0"] - 0.5, bottom, array_["x1"] + 0.5, BAR_TOP)
-        strap = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
-        knee = KNEE - (bottom + BAR_TOP) / 2
-        upper = HEIGHT - (ROW + KNEE)
-        arms = [b - a for a, b in array_["arms"]]
-        r = strap + stack_ohm(taps) / count + stack_ohm(along) + sheet("tm2", knee, width) \
-            + 1.0 / sum(1.0 / sheet("tm2", upper, arm) for arm in arms)
-        l = grover(knee, width, THICK["tm2"]) + 1.0 / sum(1.0 / grover(upper, arm, THICK["tm2"]) for arm in arms)
-        found.append((f"E{stage} return, bar to pin", knee + upper, width, r, l,
-                      f"{count} taps, TopMetal2 sheet, {len(arms)} arm{'s' if len(arms) > 1 else ''} over the bus"))
-
-        pad = array_["pad"]
-        stack = via_count("m1", "tm1", *STACK)
-        cuts = via_count("tm1", "tm2", pad[0], 0.0, pad[1], HEIGHT - ROW - COLLECTOR - 2.0)
-        r, l = centre_fed("tm1", HEIGHT - ROW - COLLECTOR, (pad[0] + pad[1]) / 2, array_["bus"], array_["bus_end"])
-        found.append((f"C{stage} collector bus, fed beside the lead", array_["bus_end"] - array_["bus"], 10.0,
-                      r + stack_ohm(stack) / units + stack_ohm(cuts), l, "TopMetal1, port beside the centre"))
-
-        feed = array_["feed"]
-        feed_width = feed[1] - feed[0]
-        lead = HEIGHT - (ROW + (feed[0] + feed[1]) / 2)
-        cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], min(feed[1] + LANDING, bottom - 1.7) - feed[0])
-        r, l = centre_fed("tm1", feed_width, array_["centre"], array_["x0"], array_["x1"])
-        r += sheet("tm2", lead, LEAD[stage]) + stack_ohm(cuts)
-        l += grover(lead, LEAD[stage], THICK["tm2"])
-        found.append((f"{PORT_LEADS[stage]} base feed, centre fed", lead + (array_["x1"] - array_["x0"]) / 2, feed_width,
-                      r, l, "TopMetal2 lead over the references, TopMetal1 feed"))
+        found += driver_paths(stage, stages[stage])
     found += paths3(stages[3])
+    return found
+
+
+def driver_paths(stage, array_):
+    """Stage 1 or 2: the emitter return, collector bus and base feed of one row."""
+    found = []
+    units = array_["kinds"].count("unit")
+    count = len(array_["kinds"])
+    width = array_["x1"] - array_["x0"] + 1.0 - (LEAD[stage] + 2 * CLEAR)
+    bottom = array_["bottom"]
+    taps = via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
+    along = {metal: cuts * count for metal, cuts in via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP).items()}
+    along |= via_count("tm1", "tm2", array_["x0"] - 0.5, bottom, array_["x1"] + 0.5, BAR_TOP)
+    strap = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
+    knee = KNEE - (bottom + BAR_TOP) / 2
+    upper = HEIGHT - (ROW + KNEE)
+    arms = [b - a for a, b in array_["arms"]]
+    r = strap + stack_ohm(taps) / count + stack_ohm(along) + sheet("tm2", knee, width) \
+        + 1.0 / sum(1.0 / sheet("tm2", upper, arm) for arm in arms)
+    l = grover(knee, width, THICK["tm2"]) + 1.0 / sum(1.0 / grover(upper, arm, THICK["tm2"]) for arm in arms)
+    found.append((f"E{stage} return, bar to pin", knee + upper, width, r, l,
+                  f"{count} taps, TopMetal2 sheet, {len(arms)} arm{'s' if len(arms) > 1 else ''} over the bus"))
+
+    pad = array_["pad"]
+    stack = via_count("m1", "tm1", *STACK)
+    cuts = via_count("tm1", "tm2", pad[0], 0.0, pad[1], HEIGHT - ROW - COLLECTOR - 2.0)
+    r, l = centre_fed("tm1", HEIGHT - ROW - COLLECTOR, (pad[0] + pad[1]) / 2, array_["bus"], array_["bus_end"])
+    found.append((f"C{stage} collector bus, fed beside the lead", array_["bus_end"] - array_["bus"], 10.0,
+                  r + stack_ohm(stack) / units + stack_ohm(cuts), l, "TopMetal1, port beside the centre"))
+
+    feed = array_["feed"]
+    feed_width = feed[1] - feed[0]
+    lead = HEIGHT - (ROW + (feed[0] + feed[1]) / 2)
+    cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], min(feed[1] + LANDING, bottom - 1.7) - feed[0])
+    r, l = centre_fed("tm1", feed_width, array_["centre"], array_["x0"], array_["x1"])
+    r += sheet("tm2", lead, LEAD[stage]) + stack_ohm(cuts)
+    l += grover(lead, LEAD[stage], THICK["tm2"])
+    found.append((f"{PORT_LEADS[stage]} base feed, centre fed", lead + (array_["x1"] - array_["x0"]) / 2, feed_width,
+                  r, l, "TopMetal2 lead over the references, TopMetal1 feed"))
     return found
 
 
@@ -305,19 +311,35 @@ def report(stages, blocks, drawn):
 # drive. The worst current is taken at the datasheet's input rating and at
 # the fast corners' 1-dB input, whichever is higher.
 
-def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
+def deck_text(text, pattern, what, deck="spice/clevra_pa.sp"):
     found = re.search(pattern, text, re.MULTILINE)
     if found is None:
         sys.exit(f"clevra_core: {deck} has no {what}")
-    return float(found.group(1))
+    return found.group(1)
+
+
+def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
+    return float(deck_text(text, pattern, what, deck))
 
 
 # The IREF pins carry what the tile's mirrors of benches/references.sp deliver.
+# A pin whose current differs between the macros is written
+# {combined ? clevra_pc's : clevra_pa's}.
 with open(os.path.join(ROOT, "benches", "references.sp")) as references:
     REFERENCES_DECK = references.read()
-IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$",
-                                  f"iref{stage} in mA", "benches/references.sp")
-         for stage in (1, 2, 3)}   # A into each IREF pin
+
+
+def reference_current(pin, combined=False):
+    """Current (A) that the tile's mirror delivers into the pin irefN."""
+    text = deck_text(REFERENCES_DECK, rf"^\.param\s+{pin}\s*=\s*(\S.*?)\s*$", pin, "benches/references.sp")
+    choice = re.fullmatch(r"\{combined\s*\?\s*([0-9.]+)m\s*:\s*([0-9.]+)m\}", text)
+    plain = re.fullmatch(r"([0-9.]+)m", text)
+    if choice is None and plain is None:
+        sys.exit(f"clevra_core: benches/references.sp gives {pin} as {text}, not in mA")
+    return 1e-3 * float(choice.group(1 if combined else 2) if choice else plain.group(1))
+
+
+IREF  = {stage: reference_current(f"iref{stage}") for stage in (1, 2, 3)}   # A into each IREF pin
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
 
 # Each stage's choke current (A), at the input rating's crossing and at the
@@ -635,6 +657,11 @@ def density_report(rows):
           + " mA (" + ", ".join(f"{STAGE[stage] / QUIESCENT[stage]:.2f}" for stage in ARRAYS)
           + " times quiescent), IREF "
           + ", ".join(f"{1e3 * IREF[stage]:.2f}" for stage in ARRAYS) + f" mA, VCC {1e3 * SUPPLY:.2f} mA")
+    return density_table(rows)
+
+
+def density_table(rows):
+    """Prints each path's ratio and the worst, and returns the paths above their limits."""
     print(f"{'path':42s} {'current mA':>10s}  {'layer':9s} {'width/cuts':>10s} {'limit mA':>9s} {'ratio':>6s}")
     ratios = {}
     for path, current, layer, size, limit in rows:

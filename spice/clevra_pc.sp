@@ -21,19 +21,19 @@ Xcore  RFIN INL C1 M1 C2 M2A M2B C3A C3B OUTA OUTB RFOUT VCC VD VOA VOB GND
 * layout/pc_floorplan.py, which places clevra_pa's drawn blocks; the two
 * output arrays keep clevra_pa's drawn figures. Each return carries its link
 * into the tile's TopMetal2 ground, 3 pH and 10 mohm.
-.param le1   = 6.4p    re1   = 0.059    $ stage 1 return
-.param le2   = 5.2p    re2   = 0.039    $ stage 2 return
-.param le3a  = 13.4p   re3a  = 0.024    $ array A bars and end straps, as drawn in clevra_pa
+.param le1   = 4.7p    re1   = 0.034    $ stage 1 bar to pin 1.7 pH, with the link
+.param le2   = 4.1p    re2   = 0.024    $ stage 2 bar to pin 1.1 pH, with the link
+.param le3a  = 13.4p   re3a  = 0.024    $ array A bars and end straps, clevra_pa's le3
 .param le3b  = 13.4p   re3b  = 0.024    $ array B
-.param linl  = 20.3p   rinl  = 0.374    $ stage 1 base feed
-.param lm1   = 21.2p   rm1   = 0.173    $ stage 2 base feed
-.param lc2   = 5.2p    rc2   = 0.290    $ stage 2 collector bus
-.param lm2   = 10.0p   rm2   = 0.100    $ trunk from the stage 2 coil to the arrays' feeds
-.param lm2a  = 32.5p   rm2a  = 0.238    $ array A base feed, as drawn in clevra_pa
-.param lm2b  = 32.5p   rm2b  = 0.238    $ array B base feed
-.param lc3a  = 13.5p   rc3a  = 0.120    $ array A collector buses and strap, as drawn in clevra_pa
+.param linl  = 24.1p   rinl  = 0.401    $ stage 1 base feed, 87 um, centre fed
+.param lm1   = 28.5p   rm1   = 0.208    $ stage 2 base feed, 127 um, centre fed
+.param lc2   = 10.7p   rc2   = 0.189    $ stage 2 collector bus, 183 um
+.param lm2   = 1.1p    rm2   = 0.009    $ landing of Ls2 at the tee, 5 um
+.param lm2a  = 44.2p   rm2a  = 0.284    $ array A, 25 um from the tee and clevra_pa's lm2
+.param lm2b  = 44.2p   rm2b  = 0.284    $ array B
+.param lc3a  = 13.5p   rc3a  = 0.120    $ array A collector buses and strap, clevra_pa's lc3
 .param lc3b  = 13.5p   rc3b  = 0.120    $ array B
-.param rvoa  = 0.556                    $ VCC feed of drop resistor A and its VO strap
+.param rvoa  = 0.556                    $ VCC feed of drop resistor A and its VO strap, clevra_pa's rvo
 .param rvob  = 0.556                    $ VCC feed of drop resistor B and its VO strap
 
 * emitter returns
@@ -76,14 +76,14 @@ Xtlin   RFIN    INLX    GND             clevra_line z0=40 deg=100 $ with Cin, ma
 * chokes
 * Each winding resistance is that of a TopMetal2 spiral that carries its
 * current, from tables/coils.md. Each output choke returns to its own VO.
-Xlc1    C1      VD                      clevra_coil l=115p rdc=0.40 $ tunes the doubled first collector at 27 GHz
-Xlc2    C2X     VD                      clevra_coil l=55p rdc=0.25 $ tunes the doubled second collector at 27 GHz
+Xlc1    C1      VD                      clevra_coil l=115p rdc=0.404 $ tunes the doubled first collector at 27 GHz
+Xlc2    C2X     VD                      clevra_coil l=55p rdc=0.246 $ tunes the doubled second collector at 27 GHz
 Xlc3a   C3AX    voaw                    clevra_coil l=700p rdc=1.463 $ as clevra_pa's, 43 mA under drive
 Xlc3b   C3BX    vobw                    clevra_coil l=700p rdc=1.463
 
 * interstage series coils
-Xls1    C1      M1X                     clevra_coil l=20p rdc=0.10
-Xls2    C2X     M2X                     clevra_coil l=5p rdc=0.05
+Xls1    C1      M1X                     clevra_coil l=20p rdc=0.120
+Xls2    C2X     M2X                     clevra_coil l=5p rdc=0.089
 
 * branch lines
 * clevra_pa's output line scaled for twice the far-end impedance, 21.5 ohm

@@ -112,16 +112,16 @@ Xvdr    vdm     GND     GND             rsil w=20u l=1u        $ 0.8 ohm
 * Plain capacitors stand for the wiring until the core is drawn, because the
 * sign-off netlist reader does not take the kit's cparasitic. Each value is
 * the floorplan's figure from layout/pc_floorplan.py.
-Cwrfin   RFIN  GND  15f
-Cwinl    INL   GND  57f
-Cwc1     C1    GND  58f
-Cwm1     M1    GND  67f
-Cwc2     C2    GND  102f
-Cwm2a    M2A   GND  46f
-Cwm2b    M2B   GND  46f
-Cwc3a    C3A   GND  120f
-Cwc3b    C3B   GND  120f
-Cwouta   OUTA  GND  13f
-Cwoutb   OUTB  GND  13f
-Cwrfout  RFOUT GND  30f
+Cwrfin   RFIN  GND  14.6f   $ clevra_pa's extracted RFIN, the same input network
+Cwinl    INL   GND  52.2f   $ stage 1 feed at twice clevra_pa's row, its lead and Xcf1's plate
+Cwc1     C1    GND  56.8f   $ stage 1 bus at twice clevra_pa's row and its pad
+Cwm1     M1    GND  61.6f   $ stage 2 feed at twice clevra_pa's row, its lead and stub
+Cwc2     C2    GND  100.8f  $ stage 2 bus at twice clevra_pa's row and its pad
+Cwm2a    M2A   GND  48.7f   $ clevra_pa's extracted M2 and the arm to the tee
+Cwm2b    M2B   GND  48.7f   $ the same for array B
+Cwc3a    C3A   GND  125.0f  $ clevra_pa's extracted C3 and the stack to Riso
+Cwc3b    C3B   GND  134.6f  $ clevra_pa's extracted C3 and the Metal5 plate of Ciso
+Cwouta   OUTA  GND  12.9f   $ clevra_pa's extracted OUTL, one pad and DC block a branch
+Cwoutb   OUTB  GND  12.9f   $ the same for branch B
+Cwrfout  RFOUT GND  29.4f   $ clevra_pa's extracted RFOUT, with the plates of both DC blocks
 .ends clevra_pc_core

@@ -2,6 +2,7 @@
 # test_coils.py  --  coil winding sizes against hand-worked values
 # ============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -46,3 +47,28 @@ def test_narrow_winding_fails(monkeypatch):
 def test_winding_that_does_not_fit_fails():
     with pytest.raises(ValueError):
         coils.inductance(20.0, 2, 5.0)
+
+
+def test_hole_narrower_than_spacing_fails():
+    # one turn of 5 pH at 5 um leaves a 0.76 um hole
+    with pytest.raises(ValueError, match="hole"):
+        coils.winding(5e-12, 1, 5.0, 2.0)
+    assert coils.winding(5e-12, 1, 2.0, 2.0)["outer_um"] > 2 * 2.0 + 2.0
+
+
+def test_pc_inductance_from_the_deck():
+    deck = "Xlc3a   C3AX    voaw    clevra_coil l=700p rdc=1.463 $ note\nXls2    C2X     M2X     clevra_coil l=5p rdc=0.089\n"
+    assert coils.pc_inductance("Xlc3a", deck) == pytest.approx(700e-12, rel=1e-12)
+    assert coils.pc_inductance("Xls2", deck) == pytest.approx(5e-12, rel=1e-12)
+    with pytest.raises(SystemExit, match="Xlc1"):
+        coils.pc_inductance("Xlc1", deck)
+    with pytest.raises(SystemExit, match="Xls2"):
+        coils.pc_inductance("Xls2", deck.replace("l=5p", "l=5n"))
+
+
+def test_pc_deck_carries_each_winding():
+    text = coils.PC_DECK.read_text()
+    for name, instance, target, turns, width, current, _ in coils.pc_coils():
+        rdc = re.search(rf"^{instance}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", text, re.MULTILINE)
+        assert rdc is not None, instance
+        assert float(rdc.group(1)) == round(coils.winding(target, turns, width, current)["rdc_ohm"], 3), name

@@ -270,7 +270,7 @@ comb bar under each comb's first arm, where the estimate of the VCC feed
 begins.
 
 The scripts are split as spice/ is, one block a file, as listed below.
-`make layout` runs layout/clevra_core.py.
+`make layout` runs layout/clevra_core.py and then layout/pc_floorplan.py.
 
 | File | Contents |
 |---|---|
@@ -284,6 +284,7 @@ The scripts are split as spice/ is, one block a file, as listed below.
 | floorplan.py | device sizes and the floorplan |
 | drawing.py | layers, rules and the drawing helpers (Sheet, Device, make_pcell) |
 | estimates.py | the wiring estimates and current densities |
+| pc_floorplan.py | the floorplan of clevra_pc from the drawn blocks: its wiring estimates, wire loads and current densities |
 | pcells.py | one kit PCell, made in its own klayout process |
 
 `make lef` writes the LEF abstract build/lef/clevra_core.lef from the GDS
@@ -350,7 +351,8 @@ Two commands do all the set-up on a fresh machine.
 |---|---|
 | `make` | creates the Python environment, draws the core, runs every bench once at the typical corner on the extracted core (nominal, no mismatch, one bench a core) and prints the summary and row lines that `signoff sim` gives for each |
 | `make check` | runs the tests, draws the core and its LEF, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
-| `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
+| `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates, then those of clevra_pc's floorplan |
+| `make pc-floorplan` | prints clevra_pc's floorplan estimates alone (layout/pc_floorplan.py), which spice/clevra_pc.sp and spice/clevra_pc_core.sp carry |
 | `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
 | `make lef` | writes the LEF abstract build/lef/clevra_core.lef from the GDS with Magic (layout/lef.tcl, which gives each pin its direction and use) |
 | `make extract` | writes the extracted netlist build/extracted/clevra_core.spice with `signoff extract` |

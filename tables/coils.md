@@ -11,3 +11,16 @@ Every coil of clevra_pa is a square TopMetal2 spiral with 2 um between turns. It
 | Lc3 | Xlc3 | 700 | 2 | 5 | 95.1 | 665 | 1.463 | 1.202 | 1.786 | 43.2 | 0.54 | output collector |
 | Ls1 | Xls1 | 40 | 1 | 5 | 27.1 | 88 | 0.194 | 0.160 | 0.237 | 0.1 | 0.00 | Xrf2 feedback |
 | Ls2 | Xls2 | 10 | 1 | 5 | 13.7 | 35 | 0.077 | 0.063 | 0.094 | 1.0 | 0.01 | Xrf3 feedback |
+
+## clevra_pc
+
+The coils of clevra_pc are wound the same way, with the inductances of spice/clevra_pc.sp.
+
+| Coil | Instance | L (pH) | Turns | Width (um) | Outer (um) | Length (um) | Rdc 27 C (ohm) | Rdc -20 C | Rdc 85 C | Current (mA) | Ratio | Carries |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Lc1 | Xlc1 | 115 | 1.5 | 5 | 39.1 | 184 | 0.404 | 0.332 | 0.494 | 15.3 | 0.19 | stage 1 collector |
+| Lc2 | Xlc2 | 55 | 1 | 5 | 32.9 | 112 | 0.246 | 0.202 | 0.300 | 30.6 | 0.38 | stage 2 collector |
+| Lc3a | Xlc3a | 700 | 2 | 5 | 95.1 | 665 | 1.463 | 1.202 | 1.786 | 43.2 | 0.54 | array A collector |
+| Lc3b | Xlc3b | 700 | 2 | 5 | 95.1 | 665 | 1.463 | 1.202 | 1.786 | 43.2 | 0.54 | array B collector |
+| Ls1 | Xls1 | 20 | 1 | 5 | 18.7 | 55 | 0.120 | 0.099 | 0.147 | 0.1 | 0.00 | Xrf2 feedback |
+| Ls2 | Xls2 | 5 | 1 | 2 | 6.0 | 16 | 0.089 | 0.073 | 0.108 | 2.0 | 0.06 | Xrf3a and Xrf3b feedback |
