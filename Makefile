@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout pc-floorplan layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables allowance large-signal test check pending clean
+.PHONY: all venv benches tables layout pc-floorplan layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables allowance large-signal pc-corners test check pending clean
 
 all: venv benches
 
@@ -104,6 +104,17 @@ model-records: venv model
 
 touchstone: venv
 	$(PY) -m clevra.touchstone build/signoff/clevra build/touchstone
+
+# Every row of clevra_pc at all five corners, not in CI
+# Each bench that a row reads runs nominal at every corner, PC_CORNER_JOBS at
+# a time, and the record holds each row's worst printed figure at each.
+PC_CORNERS     := build/pc_corners
+PC_CORNER_JOBS ?= 4
+PC_CORNERS_RUN  = make pc-corners run of commit $(shell git describe --always --dirty), schematic with estimated wire loads
+
+pc-corners: venv
+	$(PY) -m clevra.corners signoff/clevra_pc.toml $(PC_CORNERS) doc/clevra_pc_corners.md \
+	  --run "$(PC_CORNERS_RUN)" --jobs $(PC_CORNER_JOBS)
 
 # Gain against supply, not in CI
 # One sparam run at typical process and temperature for each supply, on the

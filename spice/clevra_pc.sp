@@ -83,7 +83,7 @@ Xlc3b   C3BX    vobw                    clevra_coil l=700p rdc=1.463
 
 * interstage series coils
 Xls1    C1      M1X                     clevra_coil l=20p rdc=0.120
-Xls2    C2X     M2X                     clevra_coil l=5p rdc=0.089
+Xls2    C2X     M2X                     clevra_coil l=10p rdc=0.077
 
 * branch lines
 * clevra_pa's output line scaled for twice the far-end impedance, 21.5 ohm

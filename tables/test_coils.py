@@ -2,6 +2,7 @@
 # test_coils.py  --  coil winding sizes against hand-worked values
 # ============================================================================
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -72,3 +73,17 @@ def test_pc_deck_carries_each_winding():
         rdc = re.search(rf"^{instance}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", text, re.MULTILINE)
         assert rdc is not None, instance
         assert float(rdc.group(1)) == round(coils.winding(target, turns, width, current)["rdc_ohm"], 3), name
+
+
+def test_every_coil_has_its_winding_within_the_models_loss():
+    # The coil model puts the loss beyond the winding's in a parallel resistor, which turns negative,
+    # and a transient unstable, once the winding alone gives a Q below 15 at 27 GHz.
+    found = []
+    for deck in sorted((coils.TABLES.parent / "spice").glob("*.sp")):
+        for instance, inductance, rdc in re.findall(r"^(X\w+)\s.*clevra_coil l=([0-9.]+)p rdc=([0-9.]+)",
+                                                     deck.read_text(), re.MULTILINE):
+            reactance = 2 * math.pi * 27e9 * float(inductance) * 1e-12
+            found.append(instance)
+            assert float(rdc) < reactance / 15, f"{deck.name} {instance}: {rdc} ohm against {reactance:.3f} ohm"
+    assert len(found) >= 10
+

@@ -23,4 +23,4 @@ The coils of clevra_pc are wound the same way, with the inductances of spice/cle
 | Lc3a | Xlc3a | 700 | 2 | 5 | 95.1 | 665 | 1.463 | 1.202 | 1.786 | 43.2 | 0.54 | array A collector |
 | Lc3b | Xlc3b | 700 | 2 | 5 | 95.1 | 665 | 1.463 | 1.202 | 1.786 | 43.2 | 0.54 | array B collector |
 | Ls1 | Xls1 | 20 | 1 | 5 | 18.7 | 55 | 0.120 | 0.099 | 0.147 | 0.1 | 0.00 | Xrf2 feedback |
-| Ls2 | Xls2 | 5 | 1 | 2 | 6.0 | 16 | 0.089 | 0.073 | 0.108 | 2.0 | 0.06 | Xrf3a and Xrf3b feedback |
+| Ls2 | Xls2 | 10 | 1 | 5 | 13.7 | 35 | 0.077 | 0.063 | 0.094 | 2.0 | 0.03 | Xrf3a and Xrf3b feedback |
