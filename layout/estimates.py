@@ -312,10 +312,12 @@ def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
     return float(found.group(1))
 
 
-# The IREF pins carry what the tile's mirrors of benches/references.sp deliver.
+# The IREF pins carry what the tile's mirrors of benches/references.sp deliver
+# to clevra_pa, the value after the colon where the deck chooses by combined.
 with open(os.path.join(ROOT, "benches", "references.sp")) as references:
     REFERENCES_DECK = references.read()
-IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$",
+IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK, rf"^\.param\s+iref{stage}\s*=\s*"
+                                  rf"(?:\{{combined\s*\?\s*[0-9.]+m\s*:\s*)?([0-9.]+)m\}}?\s*$",
                                   f"iref{stage} in mA", "benches/references.sp")
          for stage in (1, 2, 3)}   # A into each IREF pin
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
