@@ -12,7 +12,7 @@ CORNER      ?= typical
 
 PYTHON_EXE  ?= python3
 
-.PHONY: all venv benches tables layout layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables allowance large-signal test check pending clean
+.PHONY: all venv benches tables layout layout-picture lef extract model model-records datasheet touchstone supply-sweep ruggedness ruggedness-tables allowance large-signal pc-one-reference test check pending clean
 
 all: venv benches
 
@@ -177,6 +177,24 @@ large-signal: venv model
 	$(PY) -m clevra.records build/signoff/clevra build/records
 	$(PY) -m clevra.large_signal build/signoff/clevra build/large_signal --records build/records \
 	  --datasheet doc/datasheet.rst --plots doc --run "$(LARGE_RUN)" --jobs $(LARGE_JOBS)
+
+# clevra_pc with one output array's reference low or off, not in CI
+# clevra_pc's enable bench at the corner of its highest collector peaks, with
+# the tile's IREF3B source at its rated 3.0 mA (signoff sim), then on that
+# run's deck with the source at half and at zero, one ngspice run at a time.
+# signoff sim exits non-zero on a missed row, which is let pass, because
+# clevra.one_reference reads and checks the rated run itself. Its record, in
+# build/one_reference/, holds both arrays' drops and collectors, settled and
+# across the enable, the burst onset and the PD command.
+ONE_REFERENCE_CORNER := fast_cold
+ONE_REFERENCE_RUN     = make pc-one-reference run of commit $(shell git describe --always --dirty)
+
+pc-one-reference: venv
+	@rm -rf build/one_reference
+	@mkdir -p build/one_reference
+	-signoff sim signoff/clevra_pc.toml enable --corner $(ONE_REFERENCE_CORNER) --samples 0 -j 1 \
+	  --out build/one_reference/rated > build/one_reference/rated.log 2>&1
+	$(PY) -m clevra.one_reference build/one_reference --corner $(ONE_REFERENCE_CORNER) --run "$(ONE_REFERENCE_RUN)"
 
 # Tests and sign-off
 test: venv model

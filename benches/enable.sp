@@ -28,10 +28,16 @@ Clevra collector peaks across the enable, burst onset and PD command
 * and 0.8 mV before 7 ns after the command (fast_hot, the slower turn-off;
 * 0.2 mV at 8 ns), against the 2 mV of enable's checks. The arrays' slower
 * heating leaves the PD peak 0.7 mV (fast_cold) and 0.4 mV (fast_hot) below
-* that trial's, whose command came 30 ns after the onset.
-.param f0        = 27e9
-.param drive_dbm = -10.7
-.param agen      = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
+* that trial's, whose command came 30 ns after the onset. These trials ran
+* on clevra_pa, and clevra_pc's modes run goes on 20 ns past the command
+* (below).
+*
+* Each macro is driven at its own input rating. clevra_pc's (pc_drive_dbm)
+* is a placeholder until compress runs on clevra_pc set its rating.
+.param f0           = 27e9
+.param pc_drive_dbm = -7.7
+.param drive_dbm    = {combined ? pc_drive_dbm : -10.7}
+.param agen         = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
 Vsup   vsup   0  {vdd}
 Vpdsel pdsel  0  pwl(0 1 2.35n 1 2.45n 0)
 Varm   arm    0  1
@@ -59,7 +65,15 @@ op
 .include fixture_hold.sp
 alter varm dc = 1
 save v(gen) v(rfout) v(pdin) v(pd) v(iref1) v(iref2) v(iref3)
-save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
+
+* clevra_pc's array A is written as vce, as clevra_pa's output stage, and
+* array B as vceb. Each array's VO is written with the VCC pin, for its drop.
+if combined = 1
+  save v(iref4) v(vccpin) v(xdut.voa) v(xdut.vob)
+  save v(xdut.c1) v(xdut.c2) v(xdut.c3a) v(xdut.c3b) v(xdut.e1) v(xdut.e2) v(xdut.e3a) v(xdut.e3b)
+else
+  save v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.e1) v(xdut.e2) v(xdut.e3)
+end
 option rshunt=1e9
 tran 1p 27.4n
 let tran_end_ns = 1e9*time[length(time)-1]
@@ -68,7 +82,6 @@ let pdin  = v(pdin)
 let pd    = v(pd)
 let src   = v(gen)
 let out   = v(rfout)
-let vce   = v(xdut.c3) - v(xdut.e3)
 let vce1  = v(xdut.c1) - v(xdut.e1)
 let vce2  = v(xdut.c2) - v(xdut.e2)
 let iref1 = v(iref1)
@@ -76,11 +89,31 @@ let iref2 = v(iref2)
 let iref3 = v(iref3)
 set wr_singlescale
 set wr_vecnames
-wrdata enable.dat pdin pd src out vce1 vce2 vce iref1 iref2 iref3
+if combined = 1
+  let vce   = v(xdut.c3a) - v(xdut.e3a)
+  let vceb  = v(xdut.c3b) - v(xdut.e3b)
+  let iref4 = v(iref4)
+  let vcc   = v(vccpin)
+  let voa   = v(xdut.voa)
+  let vob   = v(xdut.vob)
+  wrdata enable.dat pdin pd src out vce1 vce2 vce vceb iref1 iref2 iref3 iref4 vcc voa vob
+else
+  let vce   = v(xdut.c3) - v(xdut.e3)
+  wrdata enable.dat pdin pd src out vce1 vce2 vce iref1 iref2 iref3
+end
 alter @vpdsel[pwl] = [ 0 0 5.95n 0 6.05n 1 ]
 alter @vramp[pwl] = [ 0 0 0.9n 0 1n 1 ]
 save v(ramp)
-tran 1p 14n
+
+* clevra_pc's first stage turns off more slowly. In trial runs of its modes
+* run to 34 ns after the command, C1's peak moved 17.9 mV (typical) and
+* 6.7 mV (fast_cold) between the two 1 ns windows before 8 ns after it, and
+* 0.11 mV and under 0.01 mV before 20 ns, where its record ends.
+if combined = 1
+  tran 1p 26n
+else
+  tran 1p 14n
+end
 let modes_end_ns = 1e9*time[length(time)-1]
 print modes_end_ns
 let pdin  = v(pdin)
@@ -88,9 +121,18 @@ let pd    = v(pd)
 let env   = v(ramp)
 let src   = v(gen)
 let out   = v(rfout)
-let vce   = v(xdut.c3) - v(xdut.e3)
 let vce1  = v(xdut.c1) - v(xdut.e1)
 let vce2  = v(xdut.c2) - v(xdut.e2)
-wrdata modes.dat pdin pd env src out vce1 vce2 vce
+if combined = 1
+  let vce   = v(xdut.c3a) - v(xdut.e3a)
+  let vceb  = v(xdut.c3b) - v(xdut.e3b)
+  let vcc   = v(vccpin)
+  let voa   = v(xdut.voa)
+  let vob   = v(xdut.vob)
+  wrdata modes.dat pdin pd env src out vce1 vce2 vce vceb vcc voa vob
+else
+  let vce   = v(xdut.c3) - v(xdut.e3)
+  wrdata modes.dat pdin pd env src out vce1 vce2 vce
+end
 .endc
 .end

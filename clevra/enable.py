@@ -8,6 +8,7 @@
 # command) and then raises PD under it (the PD run, read from the command to
 # the end). enable_peak_v is the highest collector of the three runs, and
 # enable_peak_run names the run: 1 the enable, 2 the onset, 3 the PD command.
+# clevra_pc's arrays A and B are its stages 3 and 4.
 
 import re
 import sys
@@ -37,13 +38,19 @@ MODES_RECORD  = "modes.dat"
 # The printed end of each transient, in the deck's order
 RUN_ENDS = ("tran_end_ns", "modes_end_ns")
 
-# Collector against its own emitter port, by stage
-COLLECTORS = {1: "vce1", 2: "vce2", 3: "vce"}
+# Collector against its own emitter port, by stage, of clevra_pa and of clevra_pc (arrays A and B)
+COLLECTORS    = {1: "vce1", 2: "vce2", 3: "vce"}
+COLLECTORS_PC = COLLECTORS | {4: "vceb"}
 
 # Runs, by their number in enable_peak_run, and the prefix of each one's figures
 RUNS = {1: "enable_run", 2: "onset", 3: "pd"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# Deck lines, each with its blanks reduced to one space and in lower case
+TRAN        = re.compile(r"\.?tran \S+ (\S+)")
+MACRO_TEST  = re.compile(r"if combined ?= ?1")
+BLOCK_START = re.compile(r"(if|foreach|while|repeat|dowhile)\b")
 
 
 # ----------------------------------------------------------------------------
@@ -66,9 +73,24 @@ def read_text(path):
         raise MeasurementError(f"{path} cannot be read ({error})") from None
 
 
-def deck_stops(path, count=len(RUN_ENDS)):
-    """The stop of each transient analysis of the deck, in order."""
-    stops = re.findall(r"(?im)^[ \t]*\.?tran[ \t]+\S+[ \t]+(\S+)", read_text(path))
+def deck_stops(path, count=len(RUN_ENDS), macro=0):
+    """The stop of each transient analysis that the deck runs on the macro (0 clevra_pa, 1 clevra_pc), in
+    order. One under 'if combined = 1' runs on clevra_pc only, and one under its else on clevra_pa only."""
+    stops, blocks = [], []    # each open control block: whether it tests the macro, and whether it runs
+    for number, line in enumerate(read_text(path).splitlines(), 1):
+        words = " ".join(line.split()).lower()
+        if MACRO_TEST.fullmatch(words):
+            blocks.append([True, macro == 1])
+        elif BLOCK_START.match(words):
+            blocks.append([False, True])
+        elif words == "else" and blocks and blocks[-1][0]:
+            blocks[-1][1] = not blocks[-1][1]
+        elif words == "end":
+            if not blocks:
+                raise MeasurementError(f"{path} line {number} ends a control block that it never opened")
+            blocks.pop()
+        elif (match := TRAN.match(words)) and all(runs for _, runs in blocks):
+            stops.append(match[1])
     if len(stops) != count:
         raise MeasurementError(f"{path} holds {len(stops)} transient analyses, not {count}")
     return [spice_number(stop) for stop in stops]
@@ -89,9 +111,9 @@ def printed_end(path, name="tran_end_ns"):
         raise MeasurementError(f"{path} prints {name} as {ends[0]}") from None
 
 
-def check_run_end(folder):
+def check_run_end(folder, macro=0):
     """Every transient of the deck ran to its stop."""
-    stops = deck_stops(folder / "run.sp")
+    stops = deck_stops(folder / "run.sp", macro=macro)
     for name, stop in zip(RUN_ENDS, stops):
         stop_ns = stop * 1e9
         end_ns = printed_end(folder / "run.log", name)
@@ -214,12 +236,12 @@ def check_length(what, start, stop, after, needed=2 * SETTLE_WINDOW):
 # Runs
 # ----------------------------------------------------------------------------
 
-def enable_run(folder):
+def enable_run(folder, names=COLLECTORS):
     """The enable from power-down under the tone: peaks from the enable, settled peaks at the end."""
     table = read_table(folder / ENABLE_RECORD)
     time = table.require_scale("time")
     pdin, source = table.vector("pdin"), table.vector("src")
-    collectors = {stage: table.vector(name) for stage, name in COLLECTORS.items()}
+    collectors = {stage: table.vector(name) for stage, name in names.items()}
 
     enable = enable_edge(time, pdin)
     level = tone_level(time, source, enable)
@@ -233,12 +255,12 @@ def enable_run(folder):
     return {"level": level, "edge": enable, "peaks": peaks, "settled": settled, "changes": changes}
 
 
-def modes_run(folder, level):
+def modes_run(folder, level, names=COLLECTORS):
     """The onset of the tone on the enabled, quiescent amplifier, and then the PD command under it."""
     table = read_table(folder / MODES_RECORD)
     time = table.require_scale("time")
     pdin, envelope, source = (table.vector(name) for name in ("pdin", "env", "src"))
-    collectors = {stage: table.vector(name) for stage, name in COLLECTORS.items()}
+    collectors = {stage: table.vector(name) for stage, name in names.items()}
 
     # Onset, command and drive
     onset, foot, top = onset_edge(time, envelope)
@@ -287,7 +309,7 @@ def run_figures(prefix, stage_name, peaks, edge, settled):
     """A run's peak per stage, its worst stage, when that peaks after the run's edge, and by how much it
     overshoots that stage's settled peak."""
     stage, (value, moment) = worst(peaks)
-    figures = {f"vce{each}_{stage_name}_peak_v": peaks[each][0] for each in COLLECTORS}
+    figures = {f"vce{each}_{stage_name}_peak_v": peaks[each][0] for each in peaks}
     return figures | {
         f"{prefix}_peak_v":        value,
         f"{prefix}_peak_stage":    stage,
@@ -297,28 +319,30 @@ def run_figures(prefix, stage_name, peaks, edge, settled):
 
 
 def measure(folder):
-    check_run_end(folder)
-    enable = enable_run(folder)
-    modes = modes_run(folder, enable["level"])
+    macro = fixture.macro(folder / "run.log")
+    check_run_end(folder, macro)
+    names = COLLECTORS_PC if macro else COLLECTORS
+    enable = enable_run(folder, names)
+    modes = modes_run(folder, enable["level"], names)
 
     figures = {"pin_dbm": dbm(available_power(enable["level"]))}
 
     # Enable run: the per-stage, settled and settle_change figures keep their names of the single-run bench,
     # and its worst stage is enable_run_*, since enable_peak_* are the worst of the three runs.
     figures |= run_figures("enable_run", "enable", enable["peaks"], enable["edge"], enable["settled"])
-    for stage in COLLECTORS:
+    for stage in names:
         figures[f"vce{stage}_settled_v"] = enable["settled"][stage]
     figures["settle_change_mv"] = max(abs(change) for change in enable["changes"].values()) * 1e3
 
     # Onset run, settled before the command
     figures |= run_figures("onset", "onset", modes["onset_peaks"], modes["onset"], modes["settled"])
-    for stage in COLLECTORS:
+    for stage in names:
         figures[f"vce{stage}_onset_settled_v"] = modes["settled"][stage]
     figures["onset_settle_change_mv"] = max(abs(change) for change in modes["changes"].values()) * 1e3
 
     # PD run, against the collectors settled before the command, and what is left when the record ends
     figures |= run_figures("pd", "pd", modes["pd_peaks"], modes["command"], modes["settled"])
-    for stage in COLLECTORS:
+    for stage in names:
         figures[f"vce{stage}_off_v"] = modes["off"][stage]
     figures["pd_settle_change_mv"] = max(abs(change) for change in modes["off_changes"].values()) * 1e3
     figures["pd_swing_left_pct"] = max(modes["left"].values()) * 100

@@ -84,10 +84,20 @@ def rated(log):
     return RATED[which], PIN_NAMES[which]
 
 
-def check(log, vdd, currents=True):
+def check(log, vdd, currents=True, ratings=None):
     """The worst VCC pin offset (mV) and reference current error (%) of a run's enabled points. A pin
-    above its compliance is the macro's fault, not the source's, so its current is counted, not held."""
+    above its compliance is the macro's fault, not the source's, so its current is counted, not held.
+    ratings (mA by pin), a run's own currents in place of the macro's, holds only the pins that it names."""
     pins, names_of = rated(log) if currents else ({}, {})
+    if currents and ratings is not None:
+        unknown = sorted(set(ratings) - set(pins))
+        if unknown:
+            raise MeasurementError(f"the macro of {log} has no reference pin {', '.join(map(str, unknown))}")
+        for pin, current in ratings.items():
+            if not current > 0:
+                raise MeasurementError(f"{names_of[pin]} cannot be held to {current:g} mA, so it must be left out "
+                                       f"of the ratings")
+        pins = ratings
     names = [SUPPLY] + [CURRENTS[pin] for pin in pins] + [PINS[pin] for pin in pins]
     values = read_points(log, names)
 

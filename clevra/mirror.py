@@ -15,6 +15,7 @@ from clevra.waveform import MeasurementError, main, read_table
 # ----------------------------------------------------------------------------
 
 PINS          = (1, 2, 3)
+PINS_PC       = (1, 2, 3, 4)         # clevra_pc, whose IREF3B is the tile's pin 4
 SOURCES       = ("fixture", "small")  # the fixture's mirrors and the least capacitive ones
 BAND          = (10e6, 1e9)          # Hz, where the mid-band minimum is taken
 STOP          = 200e9                # Hz
@@ -46,7 +47,7 @@ def check_run(log):
     check_operating_point(log)
 
 
-def read_impedances(path):
+def read_impedances(path, pins=PINS):
     table = read_table(path)
     frequency = table.require_scale("frequency")
 
@@ -63,7 +64,7 @@ def read_impedances(path):
 
     magnitudes = {}
     for source in SOURCES:
-        for pin in PINS:
+        for pin in pins:
             magnitude = table.vector(f"{source}_z{pin}")
             if (magnitude <= 0).any():
                 line = int(np.argmax(magnitude <= 0))
@@ -90,12 +91,13 @@ def peaking(frequency, magnitude):
 
 def measure(folder):
     check_run(folder / "run.log")
-    frequency, magnitudes = read_impedances(folder / "mirror.dat")
+    pins = PINS_PC if fixture.macro(folder / "run.log") else PINS
+    frequency, magnitudes = read_impedances(folder / "mirror.dat", pins)
 
     figures = {}
     for source in SOURCES:
         ratios = []
-        for pin in PINS:
+        for pin in pins:
             magnitude = magnitudes[source, pin]
             floor, ratio, peak = peaking(frequency, magnitude)
             name = f"{source}_z{pin}"

@@ -16,12 +16,13 @@ DRIVE    = -9.39                         # dBm available
 SOURCE   = np.sqrt(8 * 50 * 10 ** (DRIVE / 10) / 1e3)   # V, open-circuit amplitude
 VCC      = 1.3                           # V, collectors in power-down
 BIAS     = 1.25                          # V, collector DC once enabled
-SWING    = {1: 0.15, 2: 0.25, 3: 0.22}   # V, collector swing once enabled
+SWING    = {1: 0.15, 2: 0.25, 3: 0.22, 4: 0.21}   # V, collector swing once enabled
 WAKE     = 0.3e-9                        # s, wake-up of the collectors
 BUMP     = 0.06                          # V, overshoot of one stage
 WIDTH    = 1e-9                          # s, of the overshoot
 CREST    = (np.round((ENABLE + 3e-9) * FREQUENCY) + 0.25) / FREQUENCY   # s, a crest of the collector tone
 NAMES    = {1: "vce1", 2: "vce2", 3: "vce"}
+NAMES_PC = NAMES | {4: "vceb"}           # clevra_pc, arrays A and B
 
 # Modes run (modes.dat): the onset of the tone on the enabled amplifier, then the PD command
 FOOT     = 0.9e-9                        # s, the onset edge starts
@@ -31,7 +32,7 @@ COMMAND  = 6.0e-9                        # s, pdin rises
 MODES    = 14e-9                         # s, end of the run
 DELAY    = 0.5e-9                        # s from the command to the start of the turn-off
 OFF_TIME = 0.3e-9                        # s, time constant of the turn-off
-LEFT     = {1: 0.2, 2: 0.02, 3: 0.0}     # of each collector's swing, left after the turn-off
+LEFT     = {1: 0.2, 2: 0.02, 3: 0.0, 4: 0.0}   # of each collector's swing, left after the turn-off
 NARROW   = 0.1e-9                        # s, width of an overshoot in the modes run
 ONSET_CREST = (np.round((ONSET + 0.2e-9) * FREQUENCY) + 0.25) / FREQUENCY
 PD_CREST    = (np.round((COMMAND + 0.2e-9) * FREQUENCY) + 0.25) / FREQUENCY
@@ -65,9 +66,9 @@ def narrow(height, crest):
     return lambda time: overshoot(time, height, crest, NARROW) * (time > edge)
 
 
-def enable_record(folder, bumps=None, drift=None, pdin=None, source=ramped, stop=STOP, extra=None):
-    """Three collectors at VCC in power-down that swing about BIAS after the enable. bumps adds an
-    overshoot to a stage, drift a slow term to every stage, extra any term to a stage."""
+def enable_record(folder, bumps=None, drift=None, pdin=None, source=ramped, stop=STOP, extra=None, names=NAMES):
+    """Collectors at VCC in power-down that swing about BIAS after the enable. bumps adds an overshoot
+    to a stage, drift a slow term to every stage, extra any term to a stage."""
     time = jittered_time(stop)
     woken = np.where(time < ENABLE, 0.0, 1 - np.exp(-np.clip(time - ENABLE, 0, None) / WAKE))
     phase = 2 * np.pi * FREQUENCY * time
@@ -77,7 +78,7 @@ def enable_record(folder, bumps=None, drift=None, pdin=None, source=ramped, stop
         "src":  tone(time, SOURCE) * source(time),
         "out":  tone(time, 2 * SOURCE) * source(time) * woken,
     }
-    for stage, name in NAMES.items():
+    for stage, name in names.items():
         values = VCC + (BIAS - VCC) * woken + SWING[stage] * woken * np.sin(phase)
         values += (bumps or {}).get(stage, lambda time: 0.0)(time)
         values += (drift or (lambda time: 0.0))(time)
@@ -86,8 +87,9 @@ def enable_record(folder, bumps=None, drift=None, pdin=None, source=ramped, stop
     write_table(folder / "enable.dat", columns)
 
 
-def modes_record(folder, extra=None, pdin=asserted_from, envelope=stepped, source=None, left=None, stop=MODES):
-    """Three collectors at BIAS, enabled and quiescent, that swing from the onset and turn off DELAY after the
+def modes_record(folder, extra=None, pdin=asserted_from, envelope=stepped, source=None, left=None, stop=MODES,
+                 names=NAMES):
+    """Collectors at BIAS, enabled and quiescent, that swing from the onset and turn off DELAY after the
     command, rising to VCC and keeping left of their swing. extra adds any term to a stage, source sets the
     tone's envelope on src in place of the envelope's."""
     time = jittered_time(stop, seed=2)
@@ -101,7 +103,7 @@ def modes_record(folder, extra=None, pdin=asserted_from, envelope=stepped, sourc
         "src":  tone(time, SOURCE) * (driven if source is None else source(time)),
         "out":  tone(time, 2 * SOURCE) * driven * (1 - gone),
     }
-    for stage, name in NAMES.items():
+    for stage, name in names.items():
         remaining = (left or LEFT)[stage]
         values = BIAS + (VCC - BIAS) * gone
         values += SWING[stage] * driven * (1 - (1 - remaining) * gone) * np.sin(2 * np.pi * FREQUENCY * time)
@@ -110,17 +112,21 @@ def modes_record(folder, extra=None, pdin=asserted_from, envelope=stepped, sourc
     write_table(folder / "modes.dat", columns)
 
 
-def record(folder, stop=STOP, printed_stop=None, modes_stop=MODES, printed_modes_stop=None, modes=None, **enabled):
-    """Both records, the deck of their two transients and its log, as signoff leaves them. modes holds the
-    keywords of modes_record, and the others go to enable_record."""
-    enable_record(folder, stop=stop, **enabled)
-    modes_record(folder, stop=modes_stop, **(modes or {}))
+def record(folder, stop=STOP, printed_stop=None, modes_stop=MODES, printed_modes_stop=None, modes=None, combined=0,
+           names=None, **enabled):
+    """Both records, the deck of their two transients and its log, as signoff leaves them, of clevra_pa
+    (combined 0) or clevra_pc (1), with the collectors of names or of that macro. modes holds the keywords
+    of modes_record, and the others go to enable_record."""
+    names = names or (NAMES_PC if combined else NAMES)
+    enable_record(folder, stop=stop, names=names, **enabled)
+    modes_record(folder, stop=modes_stop, names=names, **(modes or {}))
     (folder / "run.sp").write_text(f"Clevra collector peaks\n.control\ntran 1p {stop * 1e9:g}n\n"
                                    f"tran 1p {modes_stop * 1e9:g}n\n.endc\n.end\n")
     end = stop if printed_stop is None else printed_stop
     modes_end = modes_stop if printed_modes_stop is None else printed_modes_stop
-    (folder / "run.log").write_text(f"No. of Data Rows : 10000\ntran_end_ns = {end * 1e9:.10e}\n"
-                                    f"No. of Data Rows : 10000\nmodes_end_ns = {modes_end * 1e9:.10e}\n")
+    (folder / "run.log").write_text(f"fixture_combined = {combined}\nNo. of Data Rows : 10000\n"
+                                    f"tran_end_ns = {end * 1e9:.10e}\nNo. of Data Rows : 10000\n"
+                                    f"modes_end_ns = {modes_end * 1e9:.10e}\n")
     return folder
 
 
@@ -295,6 +301,103 @@ def test_main_prints_every_figure(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# clevra_pc, whose array B is the fourth collector
+# ----------------------------------------------------------------------------
+
+RUN_NAMES = {1: "enable", 2: "onset", 3: "pd"}
+FOURTH    = {f"vce4_{name}" for name in ("enable_peak_v", "settled_v", "onset_peak_v", "onset_settled_v", "pd_peak_v",
+                                         "off_v")}
+
+
+def test_clevra_pc_reads_both_arrays(tmp_path):
+    figures = enable.measure(record(tmp_path, combined=1))
+    for stage in (3, 4):
+        for run in RUN_NAMES.values():
+            assert figures[f"vce{stage}_{run}_peak_v"] == pytest.approx(settled(stage), abs=1e-3)
+        assert figures[f"vce{stage}_settled_v"] == pytest.approx(settled(stage), abs=1e-3)
+        assert figures[f"vce{stage}_onset_settled_v"] == pytest.approx(settled(stage), abs=1e-3)
+        assert figures[f"vce{stage}_off_v"] == pytest.approx(VCC + LEFT[stage] * SWING[stage], abs=1e-3)
+    assert figures["enable_peak_stage"] == 2
+
+
+@pytest.mark.parametrize("run", [1, 2, 3])
+@pytest.mark.parametrize("higher, lower", [(4, 3), (3, 4)])
+def test_higher_array_is_taken_in_either_order(tmp_path, run, higher, lower):
+    # Both arrays rise above stage 2's settled peak, the higher one by 20 mV more.
+    heights = {lower: BUMP + SWING[2] - SWING[lower], higher: BUMP + 0.02 + SWING[2] - SWING[higher]}
+    if run == 1:
+        bumps = {stage: (lambda height: lambda time: overshoot(time, height))(height)
+                 for stage, height in heights.items()}
+        folder = record(tmp_path, combined=1, bumps=bumps)
+    else:
+        extra = {stage: narrow(height, CRESTS[run]) for stage, height in heights.items()}
+        folder = record(tmp_path, combined=1, modes={"extra": extra})
+    figures = enable.measure(folder)
+    assert figures["enable_peak_run"] == run
+    assert figures["enable_peak_stage"] == higher
+    assert figures["enable_peak_v"] == pytest.approx(settled(2) + BUMP + 0.02, abs=1e-3)
+    assert figures["enable_overshoot_mv"] == pytest.approx(heights[higher] * 1e3, abs=1.0)
+    assert figures["enable_peak_after_ns"] * 1e-9 == pytest.approx(CRESTS[run] - EDGES[run], abs=1e-12)
+    assert figures[f"vce{higher}_{RUN_NAMES[run]}_peak_v"] == pytest.approx(settled(2) + BUMP + 0.02, abs=1e-3)
+    assert figures[f"vce{lower}_{RUN_NAMES[run]}_peak_v"] == pytest.approx(settled(2) + BUMP, abs=1e-3)
+
+
+def test_clevra_pc_adds_only_the_fourth_collectors_figures(tmp_path):
+    (tmp_path / "pa").mkdir()
+    (tmp_path / "pc").mkdir()
+    pa = enable.measure(record(tmp_path / "pa"))
+    pc = enable.measure(record(tmp_path / "pc", combined=1))
+    assert set(pc) - set(pa) == FOURTH
+    assert set(pa) <= set(pc)
+
+
+def test_clevra_pa_run_leaves_a_fourth_column_out(tmp_path):
+    # A clevra_pa record that also holds a vceb far above every collector
+    figures = enable.measure(record(tmp_path, names=NAMES_PC, bumps={4: lambda time: overshoot(time, 0.3)}))
+    assert figures["enable_peak_stage"] == 2
+    assert figures["enable_peak_v"] == pytest.approx(settled(2), abs=1e-3)
+    assert not FOURTH & set(figures)
+
+
+def test_array_b_not_settled_fails(tmp_path):
+    drift = {4: lambda time: 4e-3 * (time - STOP) / 1e-9}
+    with pytest.raises(MeasurementError, match=r"collector 4 has not settled when the record ends: .* 4\.00 mV above"):
+        enable.measure(record(tmp_path, combined=1, extra=drift))
+
+
+@pytest.mark.parametrize("table", ["enable.dat", "modes.dat"])
+def test_clevra_pc_run_without_array_b_fails(tmp_path, capsys, table):
+    record(tmp_path, combined=1)
+
+    def rename(lines):
+        words = lines[0].split()
+        words[words.index("vceb")] = "gone"
+        lines[0] = " ".join(words)
+
+    rewrite(tmp_path / table, rename)
+    assert main(enable.measure, "clevra.enable", [str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert table in error and "no vector vceb" in error
+
+
+def test_clevra_pc_run_written_as_clevra_pa_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no vector vceb"):
+        enable.measure(record(tmp_path, combined=1, names=NAMES))
+
+
+@pytest.mark.parametrize("line, message", [
+    (None, "does not print fixture_combined"),
+    ("fixture_combined = 2", "prints fixture_combined as 2, not one of 0, 1"),
+    ("fixture_combined = one", "prints fixture_combined as 'one', not a number"),
+])
+def test_log_without_its_macro_fails(tmp_path, line, message):
+    record(tmp_path)
+    rewrite(tmp_path / "run.log", lambda lines: lines.__setitem__(0, line or "No. of Data Rows : 10000"))
+    with pytest.raises(MeasurementError, match=message):
+        enable.measure(tmp_path)
+
+
+# ----------------------------------------------------------------------------
 # Records that have not settled or ended early
 # ----------------------------------------------------------------------------
 
@@ -391,6 +494,56 @@ def test_deck_stop_reads_spice_numbers(tmp_path, stop, seconds):
 def test_deck_stops_in_order(tmp_path):
     (tmp_path / "run.sp").write_text("title\n.control\ntran 1p 27.4n\nalter varm dc = 1\ntran 1p 14n\n.endc\n")
     assert enable.deck_stops(tmp_path / "run.sp") == pytest.approx([27.4e-9, 14e-9], rel=1e-12)
+
+
+# The modes run of each macro, as the deck chooses it, among blocks that do not test the macro
+MACRO_DECK = """title
+.control
+foreach pin 1 2 3
+  if pin = 2
+    echo two
+  else
+    echo other
+  end
+end
+tran 1p 27.4n
+If combined = 1
+  tran 1p 30n
+else
+  foreach pin 1 2
+    echo $pin
+  end
+  tran 1p 14n
+end
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("macro, stops", [(0, [27.4e-9, 14e-9]), (1, [27.4e-9, 30e-9])])
+def test_deck_stops_of_each_macro(tmp_path, macro, stops):
+    (tmp_path / "run.sp").write_text(MACRO_DECK)
+    assert enable.deck_stops(tmp_path / "run.sp", macro=macro) == pytest.approx(stops, rel=1e-12)
+
+
+def test_clevra_pc_run_short_of_its_own_stop_fails(tmp_path):
+    record(tmp_path, combined=1)
+    (tmp_path / "run.sp").write_text(MACRO_DECK.replace("27.4n", "12n"))
+    with pytest.raises(MeasurementError, match=r"the run of modes_end_ns ended at 14\.000 ns, short of the deck's "
+                                               r"stop at 30\.000 ns"):
+        enable.measure(tmp_path)
+
+
+def test_clevra_pa_run_reads_its_own_stop(tmp_path):
+    record(tmp_path)
+    (tmp_path / "run.sp").write_text(MACRO_DECK.replace("27.4n", "12n"))
+    assert enable.measure(tmp_path)["enable_peak_stage"] == 2
+
+
+def test_deck_with_an_unopened_end_fails(tmp_path):
+    (tmp_path / "run.sp").write_text("title\n.control\ntran 1p 12n\nend\ntran 1p 14n\n.endc\n")
+    with pytest.raises(MeasurementError, match="line 4 ends a control block that it never opened"):
+        enable.deck_stops(tmp_path / "run.sp")
 
 
 @pytest.mark.parametrize("deck, count", [("tran 1p 12n\n", 1), ("tran 1p 12n\ntran 1p 14n\ntran 1p 24n\n", 3)])

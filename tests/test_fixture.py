@@ -88,6 +88,32 @@ def test_pin_just_within_its_compliance_is_held(tmp_path):
         fixture.check(log, 1.2)
 
 
+def test_run_ratings_hold_only_their_pins(tmp_path):
+    # clevra_pc with IREF3B's source off
+    log = write_log(tmp_path / "run.log", currents=(3.0, 3.0, 2.991, 0.0), pins=(0.9, 0.9, 0.9, 0.6), combined=1)
+    figures = fixture.check(log, 1.2, ratings={1: 3.0, 2: 3.0, 3: 3.0})
+    assert figures["fixture_iref_error_pct"] == pytest.approx(-0.3, abs=1e-9)
+    assert figures["fixture_iref_error_pin"] == 3
+    with pytest.raises(MeasurementError, match=r"IREF3B takes 0\.0000 mA, 100\.0 % below its rated 3 mA"):
+        fixture.check(log, 1.2)
+
+
+def test_run_rating_is_held(tmp_path):
+    log = write_log(tmp_path / "run.log", currents=(3.0, 3.0, 3.0, 3.0), pins=(0.9,) * 4, combined=1)
+    assert fixture.check(log, 1.2, ratings={1: 3.0, 2: 3.0, 3: 3.0, 4: 3.0})["fixture_iref_error_pct"] == 0
+    with pytest.raises(MeasurementError, match=r"IREF3B takes 3\.0000 mA, 100\.0 % above its rated 1\.5 mA"):
+        fixture.check(log, 1.2, ratings={1: 3.0, 2: 3.0, 3: 3.0, 4: 1.5})
+
+
+@pytest.mark.parametrize("ratings, message", [
+    ({1: 1.5, 4: 1.5}, "has no reference pin 4"),
+    ({1: 1.5, 3: 0.0}, "IREF3 cannot be held to 0 mA"),
+])
+def test_wrong_run_ratings_fail(tmp_path, ratings, message):
+    with pytest.raises(MeasurementError, match=message):
+        fixture.check(write_log(tmp_path / "run.log"), 1.2, ratings=ratings)
+
+
 def test_unequal_points_fail(tmp_path):
     log = write_log(tmp_path / "run.log")
     log.write_text(log.read_text() + "fixture_vcc_v = 1.2\n")

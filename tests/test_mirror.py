@@ -14,6 +14,7 @@ from conftest import case_text, write_table
 # the deck's sweep as ngspice spreads it, 172 equal ratios from 10 MHz to 200 GHz
 FREQUENCY = np.geomspace(10e6, 200e9, 173)
 LOW       = {1: 43.0, 2: 41.5, 3: 21.5}
+LOW_PC    = {1: 21.0, 2: 20.5, 3: 21.5, 4: 21.2}   # clevra_pc, every pin at 3.0 mA
 SOURCES   = ("fixture", "small")
 
 
@@ -29,10 +30,11 @@ def shelf(step, corner, low, frequency=FREQUENCY):
     return np.abs(low * (1 + step * 1j * frequency / corner) / (1 + 1j * frequency / corner))
 
 
-def write_run(folder, impedances=None, frequency=FREQUENCY, log="mirror_run.log"):
-    columns = {f"{source}_z{pin}": np.full(len(frequency), LOW[pin]) for source in SOURCES for pin in LOW}
+def write_run(folder, impedances=None, frequency=FREQUENCY, log="mirror_run.log", combined=0, low=None):
+    low = low or (LOW_PC if combined else LOW)
+    columns = {f"{source}_z{pin}": np.full(len(frequency), low[pin]) for source in SOURCES for pin in low}
     write_table(folder / "mirror.dat", {"frequency": frequency} | columns | (impedances or {}))
-    (folder / "run.log").write_text(case_text(log))
+    (folder / "run.log").write_text(case_text(log) + f"fixture_combined = {combined}\n")
     return folder
 
 
@@ -139,6 +141,72 @@ def test_worse_source_sets_the_figure(tmp_path, ratios):
 
 
 # ----------------------------------------------------------------------------
+# clevra_pc, whose IREF3B is the fourth pin
+# ----------------------------------------------------------------------------
+
+
+def test_clevra_pc_reads_its_fourth_pin(tmp_path):
+    figures = mirror.measure(write_run(tmp_path, combined=1))
+    for source in SOURCES:
+        for pin, low in LOW_PC.items():
+            assert figures[f"{source}_z{pin}_floor_ohm"] == pytest.approx(low, abs=1e-9)
+            assert figures[f"{source}_z{pin}_peak_ratio"] == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("ratios", list(itertools.permutations((1.1, 1.2, 1.3, 1.4))))
+def test_worst_of_four_pins_is_the_largest_ratio(tmp_path, ratios):
+    peaks = (2e9, 4e9, 9e9, 6e9)
+    curves = {f"small_z{pin}": resonance(ratio, peak, LOW_PC[pin]) for pin, ratio, peak in zip(LOW_PC, ratios, peaks)}
+    figures = mirror.measure(write_run(tmp_path, curves, combined=1))
+    for pin, ratio, peak in zip(LOW_PC, ratios, peaks):
+        assert figures[f"small_z{pin}_peak_ratio"] == pytest.approx(ratio, abs=0.005)
+        assert figures[f"small_z{pin}_peak_ghz"] == pytest.approx(peak / 1e9, rel=0.03)
+    assert figures["small_peak_ratio"] == pytest.approx(1.4, abs=0.005)
+    assert figures["peak_ratio"] == pytest.approx(1.4, abs=0.005)
+    assert figures["fixture_peak_ratio"] == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("source", SOURCES)
+@pytest.mark.parametrize("ratios", [(1.15, 1.25), (1.25, 1.15)])
+def test_fourth_pin_against_the_third_in_either_order(tmp_path, source, ratios):
+    curves = {f"{source}_z{pin}": resonance(ratio, 5e9, LOW_PC[pin]) for pin, ratio in zip((3, 4), ratios)}
+    figures = mirror.measure(write_run(tmp_path, curves, combined=1))
+    assert figures[f"{source}_z3_peak_ratio"] == pytest.approx(ratios[0], abs=0.005)
+    assert figures[f"{source}_z4_peak_ratio"] == pytest.approx(ratios[1], abs=0.005)
+    assert figures["peak_ratio"] == pytest.approx(1.25, abs=0.005)
+
+
+def test_clevra_pa_run_leaves_a_fourth_pin_out(tmp_path):
+    # A clevra_pa record that also holds a sharply peaking fourth pin
+    curves = {"fixture_z4": resonance(2.0, 5e9, 21.0), "small_z4": resonance(2.0, 5e9, 21.0)}
+    figures = mirror.measure(write_run(tmp_path, curves))
+    assert figures["peak_ratio"] == pytest.approx(1.0, abs=1e-12)
+    assert not any(name.startswith(("fixture_z4", "small_z4")) for name in figures)
+
+
+@pytest.mark.parametrize("missing", ["fixture_z4", "small_z4"])
+def test_clevra_pc_run_without_its_fourth_pin_fails(tmp_path, missing):
+    write_run(tmp_path, combined=1)
+    columns = {f"{source}_z{pin}": np.full(len(FREQUENCY), LOW_PC[pin]) for source in SOURCES for pin in LOW_PC}
+    del columns[missing]
+    write_table(tmp_path / "mirror.dat", {"frequency": FREQUENCY} | columns)
+    with pytest.raises(MeasurementError, match=f"no vector {missing}"):
+        mirror.measure(tmp_path)
+
+
+def test_clevra_pc_run_written_as_clevra_pa_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no vector fixture_z4"):
+        mirror.measure(write_run(tmp_path, combined=1, low=LOW))
+
+
+def test_log_without_its_macro_fails(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "run.log").write_text(case_text("mirror_run.log"))
+    with pytest.raises(MeasurementError, match="does not print fixture_combined"):
+        mirror.measure(tmp_path)
+
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
@@ -218,7 +286,7 @@ def test_missing_vector_fails(tmp_path, missing):
     columns = {f"{source}_z{pin}": FREQUENCY * 0 + 1 for source in SOURCES for pin in LOW}
     del columns[missing]
     write_table(tmp_path / "mirror.dat", {"frequency": FREQUENCY} | columns)
-    (tmp_path / "run.log").write_text(case_text("mirror_run.log"))
+    (tmp_path / "run.log").write_text(case_text("mirror_run.log") + "fixture_combined = 0\n")
     with pytest.raises(MeasurementError, match=f"no vector {missing}"):
         mirror.measure(tmp_path)
 
