@@ -23,11 +23,17 @@ Rload  rfout  0  50
 op
 .include fixture_figures.sp
 let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)
+if combined = 1
+  let isup = isup + i(viref4)
+end
 let p_q_mw = 1000*v(vccpin)*isup
 print p_q_mw
 alter vpdsel dc = 1
 op
 let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)
+if combined = 1
+  let isup = isup + i(viref4)
+end
 let i_pd_ua = 1e6*isup
 let pd_high_v = v(pd)
 print i_pd_ua pd_high_v

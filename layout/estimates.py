@@ -313,9 +313,11 @@ def deck_value(text, pattern, what, deck="spice/clevra_pa.sp"):
 
 
 # The IREF pins carry what the tile's mirrors of benches/references.sp deliver.
+# A value chosen by combined is read from its clevra_pa side, after the colon.
 with open(os.path.join(ROOT, "benches", "references.sp")) as references:
     REFERENCES_DECK = references.read()
-IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK, rf"^\.param\s+iref{stage}\s*=\s*([0-9.]+)m\s*$",
+IREF  = {stage: 1e-3 * deck_value(REFERENCES_DECK,
+                                  rf"^\.param\s+iref{stage}\s*=\s*(?:\{{combined\s*\?\s*[0-9.]+m\s*:\s*)?([0-9.]+)m\}}?\s*$",
                                   f"iref{stage} in mA", "benches/references.sp")
          for stage in (1, 2, 3)}   # A into each IREF pin
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
