@@ -32,10 +32,14 @@ Clevra collector peaks across the enable, burst onset and PD command
 * on clevra_pa, and clevra_pc's modes run goes on 20 ns past the command
 * (below).
 *
-* Each macro is driven at its own input rating. clevra_pc's (pc_drive_dbm)
-* is a placeholder until compress runs on clevra_pc set its rating.
+* Each macro is driven at its own input rating. At -9.5 dBm clevra_pc's
+* enable and modes runs at both fast corners keep every collector within
+* 1.6 V less the allowance of clevra_pa's ratings (C3A 1.5887 V after the PD
+* command at fast_cold), and its rating lies 0.2 dB below that for its seeds,
+* whose compress crossing at fast_cold fell up to 0.17 dB below the nominal
+* part's.
 .param f0           = 27e9
-.param pc_drive_dbm = -7.7
+.param pc_drive_dbm = -9.7
 .param drive_dbm    = {combined ? pc_drive_dbm : -10.7}
 .param agen         = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
 Vsup   vsup   0  {vdd}

@@ -54,6 +54,6 @@ Xcvb6   VB      GND                     cap_cmim w=57.68u l=86.00u
 * within 2 uA.
 Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=350u l=0.3u ng=35
 + as=6.80e-11 ad=6.80e-11 ps=373.60u pd=373.60u                $ 20.9 ohm at ss -20 C, 10 um rows
-Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
+Xsh   VB  PD  GND   GND  sg13_lv_nmos w=4u l=0.13u ng=1
++ as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u                    $ empties the 44 pF as fast as clevra_pa's
 .ends clevra_pc_stage1
