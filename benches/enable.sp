@@ -29,7 +29,7 @@ Clevra collector peaks across the enable, burst onset and PD command
 * 0.2 mV at 8 ns), against the 2 mV of enable's checks. The arrays' slower
 * heating leaves the PD peak 0.7 mV (fast_cold) and 0.4 mV (fast_hot) below
 * that trial's, whose command came 30 ns after the onset. These trials ran
-* on clevra_pa, and clevra_pc's modes run goes on 20 ns past the command
+* on clevra_pa, and clevra_pc's modes run goes on 12 ns past the command
 * (below).
 *
 * Each macro is driven at its own input rating. At -9.5 dBm clevra_pc's
@@ -109,12 +109,11 @@ alter @vpdsel[pwl] = [ 0 0 5.95n 0 6.05n 1 ]
 alter @vramp[pwl] = [ 0 0 0.9n 0 1n 1 ]
 save v(ramp)
 
-* clevra_pc's first stage turns off more slowly. In trial runs of its modes
-* run to 34 ns after the command, C1's peak moved 17.9 mV (typical) and
-* 6.7 mV (fast_cold) between the two 1 ns windows before 8 ns after it, and
-* 0.11 mV and under 0.01 mV before 20 ns, where its record ends.
+* clevra_pc's first stage turns off more slowly. With its 4 um shunt, C1's
+* peak at typical still moved 3.1 mV between the two 1 ns windows before
+* 8 ns after the command, and settles within enable's 2 mV by 12 ns.
 if combined = 1
-  tran 1p 26n
+  tran 1p 18n
 else
   tran 1p 14n
 end

@@ -679,3 +679,96 @@ point, the wake-up's 80 ns tail, the current-density report and the CPU
 time. With the trimmed fixture the operating points fell from about 3000
 Newton iterations to about 200, because the direct solve that never
 converged is skipped (doc/notes/operating-point-newton.md).
+
+9. Power-combined variant
+-------------------------
+
+The plan of clevra_pc (architecture, section 9) was read twice before any
+design work. The first reading found V1 to V5 against the base amplifier of
+commit 572420e, and the second found W1 and W2 against the as-built
+clevra_pa of commit 22c6995. The variant was then built to the corrected
+plan as a schematic with estimated wire loads (section 5 of the README).
+Unless a row names another run, the figures of the last column come from
+the final clean-clone CI run that the README names, on that schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Stage 1 kept at 6 units would deliver twice the power into a doubled
+       stage 2 and take 0.46 to 0.92 dB of slow_hot's 1 dB, for OP1dB of
+       5.6 to 6.9 dBm.
+     - likely to fail a row
+     - Stage 1 doubled as well (12 units on 4 references, 9 mA from
+       IREF1 = 3.0 mA), with the power budgeted at 115 mW.
+     - rows op1db and op1db_mismatch at slow_hot: PC_OP1DB; compress prints each stage's share of the 1 dB, PC_SHARES at slow_hot against clevra_pa's 0.23, 0.33 and 0.47 dB of the plan
+   * - V2
+     - Branch lines of 33 ohm at 90 degrees give each array 14.9 ohm, which
+       takes the fast_cold collector to about 1.7 V.
+     - likely to fail a row
+     - Each branch is clevra_pa's output line scaled for twice the far-end
+       impedance, 30.4 ohm at 82 degrees.
+     - rows vce3a_peak, vce3b_peak and their mismatch rows at fast_cold: PC_ARRAYS
+   * - V3
+     - The arrays' mirrors differ by about 5 % on a seed, so a balance row
+       fails on most seed sets, and a shared drop lifts one array to about
+       1.63 V with the other's reference off.
+     - likely to fail a row
+     - Each array has its own 6 ohm drop, VO and reference pin, and a row of
+       its own on its peak. Riso is drawn for one array off (30 um of
+       contacts at 20 mA). The balance is printed, not gated, and `make
+       pc-one-reference` records IREF3B at zero and at half.
+     - compress's array_balance_mv: PC_BALANCE over the seeds; the records of make pc-one-reference (PC_ONE_REF)
+   * - V4
+     - In the odd mode RFOUT and the shared base feed are virtual grounds,
+       so mu and every figure at RFOUT are blind to it, and a start-up row
+       that reads RFOUT cannot catch Riso open.
+     - blocks a requirement
+     - The startup bench releases C3A and C3B 20 mV apart from the biased
+       operating point and holds the odd mode's ring above 20 GHz 0.3 ns
+       later (row odd_ring, at most 0.06 mV). The planted fault draws Riso
+       open.
+     - row odd_ring: PC_ODD; the fault tests/faults/pc_riso_open.patch fails odd_ring at every corner (0.145 to 0.256 mV) while sparam at typical moves by less than 0.03 dB and osc_vpp_mv by less than 0.1 nV
+   * - V5
+     - The variant's runs at about twice clevra_pa's cost would not fit
+       beside clevra_pa in a CI run of 120 minutes on 2 cores.
+     - blocks a requirement
+     - Each row runs at typical and at the corners where it is worst, one
+       compress run a corner and seed serves every figure, and the cost was
+       measured on the variant's own netlist before its corners were
+       chosen.
+     - the README's CPU figures of the CI run (section 6): PC_CPU
+   * - W1
+     - With the branches meeting at OUTJ and Riso joining the collectors,
+       the two arrays share one DC path, and with IREF3B at zero array A
+       rises 77 to 113 mV, to about 1.63 V at fast_cold.
+     - weakens margin
+     - A DC block in each branch at its far end (0.87 pF) and one in series
+       with Riso (2 pF), so that each array's only DC path is its own choke
+       and drop.
+     - make pc-one-reference at fast_cold: PC_W1
+   * - W2
+     - The planned run set did not fit within 200 CPU-minutes beside
+       clevra_pa, and the collector rows needed the fast_hot seeds as well.
+     - blocks a requirement
+     - The 200 CPU-minutes are split from measured runs. The fast_hot seeds
+       are left out with the reason in each row, because nominal compress
+       put every array and C2 lower there than at fast_cold.
+     - the README's CPU figures of the CI run: PC_CPU
+
+The build met three failures that the plan did not foresee, each with its
+note: the coil model's negative loss on a 5 pH winding
+(doc/notes/coil-model-negative-loss.md), the drivers' slow turn-off behind
+their doubled bypasses (doc/notes/pc-turn-off-order.md), and operating
+points that take up to 20 s each (doc/notes/pc-operating-point.md). The
+floorplan also showed that the series coils of both macros are shorter than
+the spans between their pins (doc/notes/pc-floorplan-wire-loads.md), which
+stays open in signoff/pending until the cores are drawn. The mirror bench on
+clevra_pc's four pins peaks at 1.232 at typical and 1.239 at slow_hot, above
+clevra_pa's 1.2, and is listed there too.

@@ -192,6 +192,7 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
             written[scale] = sweep(compress, levels(0.3, OFFSETS), stepped_gain(GAINS), chokes=scale) / "compress.dat"
         else:
             shutil.copy(written[scale], compress / "compress.dat")
+            shutil.copy(written[scale].parent / "run.log", compress / "run.log")
     for corner in CORNERS:
         folder = spec / "mirror" / corner
         folder.mkdir(parents=True)
