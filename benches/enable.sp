@@ -29,7 +29,7 @@ Clevra collector peaks across the enable, burst onset and PD command
 * 0.2 mV at 8 ns), against the 2 mV of enable's checks. The arrays' slower
 * heating leaves the PD peak 0.7 mV (fast_cold) and 0.4 mV (fast_hot) below
 * that trial's, whose command came 30 ns after the onset. These trials ran
-* on clevra_pa, and clevra_pc's modes run goes on 12 ns past the command
+* on clevra_pa, and clevra_pc's modes run goes on 16 ns past the command
 * (below).
 *
 * Each macro is driven at its own input rating. At -9.5 dBm clevra_pc's
@@ -110,10 +110,11 @@ alter @vramp[pwl] = [ 0 0 0.9n 0 1n 1 ]
 save v(ramp)
 
 * clevra_pc's first stage turns off more slowly. With its 4 um shunt, C1's
-* peak at typical still moved 3.1 mV between the two 1 ns windows before
-* 8 ns after the command, and settles within enable's 2 mV by 12 ns.
+* peak still moved 3.1 mV (typical) and 3.4 mV (slow_hot) between the two
+* 1 ns windows before 12 ns after the command, and settles within enable's
+* 2 mV by 16 ns at every corner.
 if combined = 1
-  tran 1p 18n
+  tran 1p 22n
 else
   tran 1p 14n
 end

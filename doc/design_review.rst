@@ -707,14 +707,14 @@ the final clean-clone CI run that the README names, on that schematic.
      - likely to fail a row
      - Stage 1 doubled as well (12 units on 4 references, 9 mA from
        IREF1 = 3.0 mA), with the power budgeted at 115 mW.
-     - rows op1db and op1db_mismatch at slow_hot: PC_OP1DB; compress prints each stage's share of the 1 dB, PC_SHARES at slow_hot against clevra_pa's 0.23, 0.33 and 0.47 dB of the plan
+     - rows op1db and op1db_mismatch at slow_hot: 8.32 dBm nominal and 8.19 to 8.37 dBm over the 8 seeds; compress prints each stage's share of the 1 dB, 0.21, 0.32 and 0.48 dB at slow_hot against clevra_pa's 0.23, 0.33 and 0.47 dB of the plan
    * - V2
      - Branch lines of 33 ohm at 90 degrees give each array 14.9 ohm, which
        takes the fast_cold collector to about 1.7 V.
      - likely to fail a row
      - Each branch is clevra_pa's output line scaled for twice the far-end
        impedance, 30.4 ohm at 82 degrees.
-     - rows vce3a_peak, vce3b_peak and their mismatch rows at fast_cold: PC_ARRAYS
+     - rows vce3a_peak, vce3b_peak and their mismatch rows at fast_cold: arrays A and B 1.547 and 1.543 V at fast_cold nominal and 1.533 to 1.547 V over its seeds, against clevra_pa's 1.542 V
    * - V3
      - The arrays' mirrors differ by about 5 % on a seed, so a balance row
        fails on most seed sets, and a shared drop lifts one array to about
@@ -724,7 +724,7 @@ the final clean-clone CI run that the README names, on that schematic.
        its own on its peak. Riso is drawn for one array off (30 um of
        contacts at 20 mA). The balance is printed, not gated, and `make
        pc-one-reference` records IREF3B at zero and at half.
-     - compress's array_balance_mv: PC_BALANCE over the seeds; the records of make pc-one-reference (PC_ONE_REF)
+     - compress's array_balance_mv: -5.3 to 11.2 mV over the seeds of slow_hot and 1.2 to 6.2 mV over those of fast_cold over the seeds; the records of make pc-one-reference (doc/clevra_pc_one_reference.md: with IREF3B at half, array A's drop rises from 0.209 to 0.213 V and its collector 10 mV, and at zero its collector falls 59 mV)
    * - V4
      - In the odd mode RFOUT and the shared base feed are virtual grounds,
        so mu and every figure at RFOUT are blind to it, and a start-up row
@@ -734,7 +734,7 @@ the final clean-clone CI run that the README names, on that schematic.
        operating point and holds the odd mode's ring above 20 GHz 0.3 ns
        later (row odd_ring, at most 0.06 mV). The planted fault draws Riso
        open.
-     - row odd_ring: PC_ODD; the fault tests/faults/pc_riso_open.patch fails odd_ring at every corner (0.145 to 0.256 mV) while sparam at typical moves by less than 0.03 dB and osc_vpp_mv by less than 0.1 nV
+     - row odd_ring: 0.026 mV at typical and 0.027 mV at fast_hot, 0.025 to 0.027 mV at the five corners (doc/clevra_pc_corners.md); the fault tests/faults/pc_riso_open.patch fails odd_ring at every corner (0.145 to 0.256 mV) while sparam at typical moves by less than 0.03 dB and osc_vpp_mv by less than 0.1 nV
    * - V5
      - The variant's runs at about twice clevra_pa's cost would not fit
        beside clevra_pa in a CI run of 120 minutes on 2 cores.
@@ -752,7 +752,7 @@ the final clean-clone CI run that the README names, on that schematic.
      - A DC block in each branch at its far end (0.87 pF) and one in series
        with Riso (2 pF), so that each array's only DC path is its own choke
        and drop.
-     - make pc-one-reference at fast_cold: PC_W1
+     - make pc-one-reference at fast_cold: array A's drop moves from 0.209 V to 0.213 V with IREF3B at half and to 0.220 V with it at zero, and its settled collector by +10 and -59 mV, against the 50 and 77 to 113 mV of the tied collectors (doc/clevra_pc_one_reference.md)
    * - W2
      - The planned run set did not fit within 200 CPU-minutes beside
        clevra_pa, and the collector rows needed the fast_hot seeds as well.

@@ -20,6 +20,11 @@ in section 3 on the extracted core, is below.
 
 ![S21, S11 and S22 per corner](doc/clevra_sparam.png)
 
+A power-combined variant, clevra_pc, doubles the drivers and combines two of
+clevra_pa's output arrays at RFOUT for 3 dB more output power at the same
+collector limit. It is a schematic with estimated wire loads, signed off on
+its own rows (section 5).
+
 ## 1. Block diagram
 
 The signal path is shown below. Coils (L) and lines (TL) are lumped models
@@ -343,7 +348,104 @@ layout/estimates.py from the CI run of commit 2836e84. The worst path on that dr
 reference lane of stage 3, which carries its own reference's current and
 that of the reference above it, at 0.833.
 
-## 5. Building and checking
+## 5. Power-combined variant clevra_pc
+
+clevra_pc is a second macro beside clevra_pa, for about 3 dB more output
+power at the same collector limit. It doubles both drivers and drives two
+copies of clevra_pa's output stage, whose outputs are combined in phase at
+RFOUT. Each array keeps clevra_pa's load line, its own mirror, switches,
+reference pin, 6 ohm drop and VO, and its branch line ends in its own DC
+block, so that each array's only DC path is its own choke and drop. Riso,
+22 ohm in series with a 2 pF cap_cmim between the two collector ports,
+damps the arrays' odd mode, which neither RFOUT nor mu can see. The
+variant is a schematic with estimated wire loads. Its core is not drawn
+yet, and its rows are the project's own (signoff/clevra_pc.toml), not the
+specification's.
+
+### 5.1 Block diagram
+
+```
+                                   VD                       VD                     VOA                             VOB
+                                    |                        |                      |                               |
+                                   Lc1                      Lc2                   Lc3A                            Lc3B
+                                    |                        |                      |                               |
+RFIN -- TLin --INL--+--Q1 x12--C1--Ls1--M1--+--Q2 x24--C2--Ls2--+--M2A--Q3A x36--C3A-- TLA (30.4 ohm, 82 deg) --OUTA--CbA--+
+                    |                       |                   |                    |                                      |
+                  BIAS1                   BIAS2                 |                Riso + Ciso                                +-- RFOUT
+                IREF1 PD                IREF2 PD                |                    |                                      |
+                                                                +--M2B--Q3B x36--C3B-- TLB (30.4 ohm, 82 deg) --OUTB--CbB--+
+                                                                     BIAS3A, BIAS3B (IREF3A, IREF3B, PD)                Cout
+```
+
+### 5.2 Pins
+
+The macro clevra_pc has the pins below, in this order.
+
+| Pin | Kind | Description |
+|---|---|---|
+| RFIN | RF input | 50 ohm, DC-blocked inside, 2 kohm to GND |
+| RFOUT | RF output | 50 ohm, DC-blocked inside, 2 kohm to GND |
+| VCC | supply | 1.08 to 1.32 V |
+| GND | ground | emitters, substrate, RF ground |
+| IREF1, IREF2 | current input | 3.0 mA each into the pin when enabled |
+| IREF3A, IREF3B | current input | 3.0 mA each, one for each output array |
+| PD | CMOS input | high (VCC) powers down, low enables |
+
+### 5.3 Results
+
+The table below gives every row of signoff/clevra_pc.toml from the CI run
+named in section 6, on the schematic of clevra_pc with the wiring's series R
+and L at its core's ports and the shunt wire loads of its floorplan
+(layout/pc_floorplan.py). Each row runs at typical and at the corners where
+it is worst, with its reason in the configuration, and the rows over
+mismatch use the 8 fixed seeds of slow_hot for OP1dB and of fast_cold for
+the collectors. These are the project's own rows and limits, not the
+specification's. The worst figure is the one nearest its limit, with the
+corner or sample where it fell.
+
+PC_TABLE
+
+OP1dB is PC_OP1DB_SH dBm at slow_hot nominal and PC_OP1DB_SEEDS dBm over its
+seeds, 3.0 dB above clevra_pa's, and PC_OP1DB_TYP dBm at typical. Stage 1
+takes PC_SHARE1 dB of slow_hot's 1 dB, stage 2 PC_SHARE2 dB and the arrays
+PC_SHARE3 dB. Each array's collector peaks at PC_PEAK_FC V at fast_cold, as
+clevra_pa's does, and over the seeds the two arrays' peaks differ by up to
+PC_BALANCE mV, which compress prints (array_balance_mv) and no row judges.
+The quiescent power is PC_PQ mW at typical. The specification's row of
+60 mW applies to clevra_pa only, because the two output arrays alone take
+about 65 mW. The input is rated at -9.7 dBm into 50 ohm, 1.0 dB above
+clevra_pa's. At -9.5 dBm every collector of the enable bench's three runs
+at both fast corners stays within 1.6 V less the allowance of clevra_pa's
+ratings (C3A 1.5887 V after the PD command at fast_cold), and the rating
+keeps 0.2 dB more for the seeds, whose compress crossing at fast_cold fell
+up to 0.17 dB below the nominal part's (-8.33 against -8.16 dBm). At the
+rating the enable bench's highest collector is PC_ENABLE V at fast_cold.
+
+The odd mode of the two arrays is held on the startup bench. C3A and C3B
+are released 20 mV apart from the biased operating point, and the ring of
+their difference above 20 GHz 0.3 ns later must stay within 0.06 mV. It is
+PC_ODD mV at typical and slow_hot, and with Riso drawn open (the planted
+fault tests/faults/pc_riso_open.patch) it is 0.145 to 0.256 mV at every
+corner, while sparam at typical moves by less than 0.03 dB and the quiet
+output at power-up by less than 0.1 nV. Without that row every nominal row
+would pass with Riso open.
+
+`make pc-corners` runs every nominal row at all five corners, and its record
+is doc/clevra_pc_corners.md. `make pc-one-reference` runs the enable bench
+at fast_cold with IREF3B at its rated 3.0 mA, at half and at zero, and its
+record is doc/clevra_pc_one_reference.md. PC_ONEREF_TEXT
+
+The variant is not drawn, and what is open is listed in signoff/pending.
+Its core and the configuration of kind analog for it (clevra_pc_core) come
+with the drawing. The series coils of both macros are shorter than the
+spans between their pins in the floorplans (series_coil_spans), the mirror
+bench on clevra_pc's four pins peaks at 1.232 at typical and 1.239 at
+slow_hot, above clevra_pa's 1.2 (pc_mirror_peaking), and the enable bench
+runs nominal only (pc_enable_mismatch). The ratings into mismatched loads,
+the measured allowances and the Verilog-A model exist for clevra_pa only
+(pc_ratings).
+
+## 6. Building and checking
 
 Two commands do all the set-up on a fresh machine.
 
@@ -365,7 +467,8 @@ Two commands do all the set-up on a fresh machine.
 | `make allowance` | not in CI: on the extracted core at fast_hot and fast_cold, runs compress, then its staircase again at a 0.25 ps step and a drive held 21 ns at its crossing, one run at a time, and prints each collector's peaks at 1 ps and 0.25 ps at the two steps around the crossing, the held drive's settled peaks against the staircase's, the slope of the setting collector's peak, and the largest step error and thermal lag over the corners (mV, positive where the staircase reads low), into build/allowance/allowance.csv |
 | `make large-signal` | not in CI: after `make check`, on each corner's extracted core from the sign-off run, drives one staircase at 27 GHz from 20 dB below the 1-dB input to 6 dB past it, records the steps in build/large_signal/, and rewrites the datasheet's section 6.1 with its two plots; LARGE_JOBS (default 5) sets how many corners go at once |
 | `make supply-sweep` | not in CI: runs the sparam bench at typical on the extracted core at five supplies from 1.08 to 1.32 V into build/supply_sweep/, which `make datasheet` reads for its table of gain against supply |
-| `make pc-one-reference` | not in CI: runs clevra_pc's enable bench at fast_cold with the tile's IREF3B source at its rated 3.0 mA, then at half and at zero, one run at a time, and writes both arrays' drops, settled collectors and peaks across the enable, the burst onset and the PD command into build/one_reference/ |
+| `make pc-one-reference` | not in CI: runs clevra_pc's enable bench at fast_cold with the tile's IREF3B source at its rated 3.0 mA, then at half and at zero, one run at a time, and writes both arrays' drops, settled collectors and peaks across the enable, the burst onset and the PD command into build/one_reference/ and doc/clevra_pc_one_reference.md |
+| `make pc-corners` | not in CI: runs every bench that a row of signoff/clevra_pc.toml reads at all five corners, nominal, PC_CORNER_JOBS (default 4) at a time, and writes each row's worst figure at each corner into doc/clevra_pc_corners.md |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the
@@ -421,7 +524,7 @@ the final commit.
 | `make allowance` (commit 3d815d5, beside other runs) | 11.5 | 11.4 |
 
 
-## 6. Views and tree
+## 7. Views and tree
 
 The views of the macro that an integrator takes are listed below, each with
 the command that makes it. The GDS, LEF, extracted netlist and Touchstone
@@ -432,6 +535,7 @@ files are built, not committed.
 | GDS | build/layout/clevra_core.gds | `make layout` |
 | LEF abstract | build/lef/clevra_core.lef | `make lef` (Magic, from the GDS) |
 | SPICE, schematic | spice/clevra_core.sp with its stages, and spice/clevra_pa.sp, the macro with its coils, lines and wiring estimates | committed |
+| SPICE, clevra_pc | spice/clevra_pc_core.sp with clevra_pc_stage1, clevra_pc_stage2 and two clevra_stage3, and spice/clevra_pc.sp, the macro with its coils, branch lines and floorplan estimates | committed |
 | SPICE, extracted core | build/extracted/clevra_core.spice | `make extract` (`signoff extract`) |
 | Verilog-A | model/clevra_pa.va, compiled to build/model/clevra_pa.osdi | `make model` |
 | Touchstone | build/touchstone/clevra_CORNER.s2p, one a corner | `make touchstone`, after `make check` |
@@ -440,12 +544,12 @@ The project's folders are listed below.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa |
+| spice/ | one block a file: clevra_stage1 to clevra_stage3, clevra_core, clevra_coil, clevra_line, clevra_pa, and clevra_pc_stage1, clevra_pc_stage2, clevra_pc_core and clevra_pc |
 | layout/ | the gdstk scripts of the core, one block a file (section 4), its PCell maker, the picture script and the Magic script of the LEF abstract |
 | model/ | the Verilog-A model of clevra_pa |
-| benches/ | the ngspice decks that signoff runs, with the shared tile fixture (fixture.sp, which includes the tile's grid, PD driver and macro from tile.sp and its reference mirrors from references.sp) |
+| benches/ | the ngspice decks that signoff runs, with the shared tile fixture (fixture.sp, which includes the tile's grid, PD driver and macro from tile.sp and its reference mirrors from references.sp); the corner parameter combined chooses clevra_pa (0) or clevra_pc (1), so both macros run the same decks |
 | clevra/ | the Python measurements that the benches call, the model fit, the ruggedness and large-signal runs, and the datasheet's plots, tables, pin table and Touchstone writer |
 | tables/ | npn13G2 unit, switch MOSFET and reference source tables, with their generator |
 | tests/ | tests of the measurements, test inputs in cases/, planted faults in faults/ |
-| signoff/ | the two sign-off configurations (clevra.toml, every row; clevra_core.toml, the drawn core), the locked limits and the pending list |
-| doc/ | the datasheet with its plots, the design review table, notes on each design failure met, and in attempts/ the records of the design attempts at targets still missed |
+| signoff/ | the sign-off configurations (clevra.toml, every row; clevra_core.toml, the drawn core; clevra_pc.toml, the variant's own rows), the locked limits and the pending list |
+| doc/ | the datasheet with its plots, the design review table, notes on each design failure met, in attempts/ the records of the design attempts at targets still missed, and the records of make pc-corners and make pc-one-reference |

@@ -48,3 +48,15 @@ two arrays alike.
 The figures of this note come from signoff sim runs of sparam at typical on
 the decks of commit 0a839ef, and from copies of them with only the two
 series coils changed.
+
+## Decision
+
+Both macros keep their lumped series coils for now, so that clevra_pc is
+judged by the same convention as clevra_pa's signed-off core, and the spans
+stay open in signoff/pending (series_coil_spans) until the cores are drawn
+again with the routes as their series coils. A trial that carried the
+routes in clevra_pc and restored each interstage's series reactance at
+27 GHz with series cap_cmim (0.31 pF before stage 2, 0.13 pF before each
+array) peaked at 22 to 24.5 GHz with 14.4 to 15.6 dB at 27 GHz over four
+choke and capacitor sets at typical, so the networks need more than one
+element changed.
