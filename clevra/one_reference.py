@@ -6,7 +6,6 @@ import argparse
 import csv
 import re
 import resource
-import subprocess
 import sys
 import warnings
 from pathlib import Path
@@ -15,7 +14,7 @@ import numpy as np
 
 from clevra import enable, fixture
 from clevra.model import spiceinit
-from clevra.ruggedness import header_supply, kit_header
+from clevra.ruggedness import header_supply, kit_header, run_ngspice
 from clevra.wakeup import assert_edge
 from clevra.waveform import MeasurementError, read_table, window_mean
 
@@ -83,16 +82,6 @@ def write_deck(folder, rated, current):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-
-
-def simulate(folder, what):
-    # Line-buffered, as signoff runs ngspice
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice stopped with code {result.returncode} on the {what} "
-                               f"(see {folder / 'run.log'})")
 
 
 # ----------------------------------------------------------------------------
@@ -236,7 +225,7 @@ def main(arguments=None):
         for current in CURRENTS[1:]:
             folder = options.root / run_name(current)
             write_deck(folder, rated, current)
-            simulate(folder, f"enable run with IREF3B at {current:g} mA")
+            run_ngspice(folder, f"enable run with IREF3B at {current:g} mA")
             rows.append(checked(folder, current, supply))
             print(f"IREF3B at {current:g} mA: done", flush=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -317,8 +317,8 @@ def run_folder(root, corner, vswr, phase, run, seed=None):
     return folder / f"run_{run}"
 
 
-def simulate(folder, what):
-    """folder/run.sp run by ngspice, and its record."""
+def run_ngspice(folder, what):
+    """folder/run.sp run by ngspice, which must reach its transient's end."""
     # Line-buffered, as signoff runs ngspice, because a block-buffered print can be split by a note
     # on stderr and its figure then cannot be read.
     with open(folder / "run.log", "w") as log:
@@ -329,6 +329,11 @@ def simulate(folder, what):
                                f"(see {folder / 'run.log'})")
     if "tran_end_ns" not in (folder / "run.log").read_text(errors="replace"):
         raise MeasurementError(f"the {what} printed no tran_end_ns (see {folder / 'run.log'})")
+
+
+def simulate(folder, what):
+    """folder/run.sp run by ngspice, and its record."""
+    run_ngspice(folder, what)
     return read_table(folder / "run.dat")
 
 

@@ -471,6 +471,18 @@ def weakest(*stacks):
     return {metal: min(stack[metal] for stack in stacks) for metal in stacks[0]}
 
 
+def unit_rows(label, unit, emitter, npn):
+    """The paths of one unit of the kit cell that carry its collector and emitter currents."""
+    collector_strip = npn.pads("m1")[-1]
+    return [
+        cuts(f"{label} unit collector contacts, kit cell", unit, {"cont": contact_count(npn.pads("cont")[-1])}),
+        wire(f"{label} unit collector strap", unit, "m1", collector_strip[2] - collector_strip[0]),
+        cuts(f"{label} unit collector stack", unit, via_count("m1", "tm1", *STACK)),
+        cuts(f"{label} unit emitter, kit cell", emitter, {"m1": len(npn.pads("v1"))}),
+        wire(f"{label} unit emitter strap", emitter, "m2", EMITTER_STRAP[1] - EMITTER_STRAP[0]),
+    ]
+
+
 def densities(stages, blocks, drawn):
     """(path, current A, layer, width or cuts, limit A) of every drawn DC path."""
     parts = drawn["parts"]
@@ -488,12 +500,7 @@ def densities(stages, blocks, drawn):
         # a lane that the bias line enters carries its share of IREF
         lane = max(REFERENCE[stage], IREF[stage] / array_.get("entries", math.inf))
         label = f"S{stage}"
-        rows += [
-            cuts(f"{label} unit collector contacts, kit cell", unit, {"cont": contact_count(npn.pads("cont")[-1])}),
-            wire(f"{label} unit collector strap", unit, "m1", collector_strip[2] - collector_strip[0]),
-            cuts(f"{label} unit collector stack", unit, via_count("m1", "tm1", *STACK)),
-            cuts(f"{label} unit emitter, kit cell", emitter, {"m1": len(npn.pads("v1"))}),
-            wire(f"{label} unit emitter strap", emitter, "m2", EMITTER_STRAP[1] - EMITTER_STRAP[0]),
+        rows += unit_rows(label, unit, emitter, npn) + [
             cuts(f"{label} unit emitter tap", emitter, via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
                  | via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP)),
             contacts(f"{label} unit ballast, each end", base, parts[f"s{stage}_ballast"]),

@@ -10,13 +10,13 @@ import gdstk
 
 from arrays import array, pieces
 from clevra_core import build
-from drawing import METALS, ROOT, Device, Sheet, contact_count, make_pcell
+from drawing import METALS, ROOT, Device, Sheet, make_pcell
 from estimates import (BETA, REFERENCES, SIMULATED_LINES, THICK, UNITS, body, contacts, cuts, density_table,
-                       driver_paths, grover, lines, paths3, reference_current, resistance, sheet, via_count, weakest,
-                       wire)
+                       driver_paths, grover, lines, paths3, reference_current, resistance, sheet, unit_rows, via_count,
+                       weakest, wire)
 from floorplan import (ARRAY_X, ARRAYS, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, E3_STRAP, HEIGHT, LEAD, PAD, PITCH,
                        PORT_LEADS, RISER, ROW, SUPPLY_STRAP, VO_STRAP)
-from unit_cells import BAR_TOP, COLLECTOR, EMITTER_STRAP, RETURN, STACK, frame, unit_cell
+from unit_cells import BAR_TOP, COLLECTOR, RETURN, frame, unit_cell
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -326,7 +326,6 @@ def densities(rows, stages, drawn):
     drawing or current is new in clevra_pc."""
     parts = drawn["parts"]
     npn = parts["npn"]
-    collector_strip = npn.pads("m1")[-1]
     flows = feedback()
     found = []
 
@@ -335,13 +334,7 @@ def densities(rows, stages, drawn):
         unit = STAGE[stage] / units
         emitter = unit * (1 + 1 / BETA)
         label = f"S{stage}"
-        found += [
-            cuts(f"{label} unit collector contacts, kit cell", unit, {"cont": contact_count(npn.pads("cont")[-1])}),
-            wire(f"{label} unit collector strap", unit, "m1", collector_strip[2] - collector_strip[0]),
-            cuts(f"{label} unit collector stack", unit, via_count("m1", "tm1", *STACK)),
-            cuts(f"{label} unit emitter, kit cell", emitter, {"m1": len(npn.pads("v1"))}),
-            wire(f"{label} unit emitter strap", emitter, "m2", EMITTER_STRAP[1] - EMITTER_STRAP[0]),
-        ]
+        found += unit_rows(label, unit, emitter, npn)
 
     # driver references, bias and IREF lines
     # The arrays' bias paths carry clevra_pa's currents.
