@@ -2,7 +2,7 @@
 
 # clevra_pc with one output array's reference low or off, at fast_cold
 
-make pc-one-reference run of commit 4401501 at fast_cold, on the schematic with estimated wire loads.
+make pc-one-reference run of commit ffacb0d at fast_cold, on the schematic with estimated wire loads.
 
 Each array's drop is the mean from the VCC pin to its VO over the enable run's last nanosecond, and each collector is read against its own emitter port. A settled collector is the peak of that nanosecond, and a modes settled collector the peak of the nanosecond before the PD command. The changes are against the run at the rated 3.0 mA.
 
