@@ -52,9 +52,11 @@ tables: venv
 # the kit's current density in either fails the build.
 layout: venv
 	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/clevra_core.py
-	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/pc_floorplan.py
 
-# Floorplan estimates of clevra_pc alone
+# Floorplan estimates of clevra_pc
+# The script draws clevra_pa's core again for its block sizes, so it stays out
+# of make layout, which every planted fault of clevra_pa rebuilds, and
+# tests/test_pc_floorplan.py runs it in make check.
 pc-floorplan: venv
 	PYTHON_EXE=$(PYTHON_EXE) $(PY) layout/pc_floorplan.py
 

@@ -45,17 +45,15 @@ Rload  rfout  0      50
 * Each driver's collector is read against its own emitter port, as the
 * output's is, and each choke's current is its winding's. clevra_pc's array A
 * takes the names of clevra_pa's output stage, and array B adds its own.
-*
-* The transient follows the trim with no operating point of its own between
-* them, and the fixture's figures are read at its first point, because each
-* operating point of clevra_pc took up to 20 s (doc/notes/pc-operating-point.md).
 .control
 .include fixture_trim.sp
+op
+.include fixture_figures.sp
 save v(gen) v(rfout) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2)
-save v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3) v(iref1) v(iref2) v(iref3)
+save v(vccpin) i(vicc) i(viref1) i(viref2) i(viref3)
 save i(l.xdut.xlc1.lw) i(l.xdut.xlc2.lw)
 if combined = 1
-  save v(xdut.c3a) v(xdut.c3b) v(xdut.e3a) v(xdut.e3b) i(viref4) v(iref4)
+  save v(xdut.c3a) v(xdut.c3b) v(xdut.e3a) v(xdut.e3b) i(viref4)
   save i(l.xdut.lc3aw) i(l.xdut.xlc3a.lw) i(l.xdut.xlc3b.lw)
 else
   save v(xdut.c3) v(xdut.e3) i(l.xdut.lc3w) i(l.xdut.xlc3.lw)
@@ -63,7 +61,6 @@ end
 tran 1p 16.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
-.include fixture_figures_start.sp
 let src    = v(gen)
 let out    = v(rfout)
 let vce1   = v(xdut.c1) - v(xdut.e1)

@@ -16,15 +16,18 @@
 * above three quarters of the supply and fully on below a quarter. Each is
 * trimmed to its rated current (benches/references.sp). Each is 2000 um wide
 * for 1.5 mA and 4000 um for 3.0 mA.
-.param refw1    = {combined ? 4000u : 2000u}
-.param refw2    = {combined ? 4000u : 2000u}
 .param refgate  = 0
 Brefon     refon     0  V = 1 - {refgate}*min(1, max(0, 2*v(pd)/{vdd} - 0.5))
 Vheld1     held1     0  0
 Vheld2     held2     0  0
 Vheld3     held3     0  0
-Xref1   mir1   refon  vcc  held1  tile_mirror i={iref1} w={refw1} l=1u ng={refw1/10u}
-Xref2   mir2   refon  vcc  held2  tile_mirror i={iref2} w={refw2} l=1u ng={refw2/10u}
+.if (combined == 1)
+Xref1   mir1   refon  vcc  held1  tile_mirror i={iref1} w=4000u l=1u ng=400
+Xref2   mir2   refon  vcc  held2  tile_mirror i={iref2} w=4000u l=1u ng=400
+.else
+Xref1   mir1   refon  vcc  held1  tile_mirror i={iref1} w=2000u l=1u ng=200
+Xref2   mir2   refon  vcc  held2  tile_mirror i={iref2} w=2000u l=1u ng=200
+.endif
 Xref3   mir3   refon  vcc  held3  tile_mirror i={iref3} w=4000u l=1u ng=400
 .if (combined == 1)
 Vheld4     held4     0  0

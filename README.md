@@ -274,8 +274,9 @@ take the return up all of them in parallel. The pins of VD and VCC cover the
 comb bar under each comb's first arm, where the estimate of the VCC feed
 begins.
 
-The scripts are split as spice/ is, one block a file, as listed below.
-`make layout` runs layout/clevra_core.py and then layout/pc_floorplan.py.
+The scripts are split as spice/ is, one block a file, as listed below. `make
+layout` runs layout/clevra_core.py, and `make pc-floorplan` runs
+layout/pc_floorplan.py, which the tests also run and hold to the decks.
 
 | File | Contents |
 |---|---|
@@ -405,13 +406,13 @@ corner or sample where it fell.
 
 PC_TABLE
 
-OP1dB is PC_OP1DB_SH dBm at slow_hot nominal and PC_OP1DB_SEEDS dBm over its
-seeds, 3.0 dB above clevra_pa's, and PC_OP1DB_TYP dBm at typical. Stage 1
-takes PC_SHARE1 dB of slow_hot's 1 dB, stage 2 PC_SHARE2 dB and the arrays
-PC_SHARE3 dB. Each array's collector peaks at PC_PEAK_FC V at fast_cold, as
+OP1dB is 8.32 dBm at slow_hot nominal and 8.19 to 8.37 dBm over its
+seeds, 3.0 dB above clevra_pa's, and 10.71 dBm at typical. Stage 1
+takes 0.21 dB of slow_hot's 1 dB, stage 2 0.32 dB and the arrays
+0.48 dB. Each array's collector peaks at 1.547 V at fast_cold, as
 clevra_pa's does, and over the seeds the two arrays' peaks differ by up to
-PC_BALANCE mV, which compress prints (array_balance_mv) and no row judges.
-The quiescent power is PC_PQ mW at typical. The specification's row of
+11.2 mV, which compress prints (array_balance_mv) and no row judges.
+The quiescent power is 112.0 mW at typical. The specification's row of
 60 mW applies to clevra_pa only, because the two output arrays alone take
 about 65 mW. The input is rated at -9.7 dBm into 50 ohm, 1.0 dB above
 clevra_pa's. At -9.5 dBm every collector of the enable bench's three runs
@@ -419,21 +420,30 @@ at both fast corners stays within 1.6 V less the allowance of clevra_pa's
 ratings (C3A 1.5887 V after the PD command at fast_cold), and the rating
 keeps 0.2 dB more for the seeds, whose compress crossing at fast_cold fell
 up to 0.17 dB below the nominal part's (-8.33 against -8.16 dBm). At the
-rating the enable bench's highest collector is PC_ENABLE V at fast_cold.
+rating the enable bench's highest collector is 1.582 V at fast_cold.
 
 The odd mode of the two arrays is held on the startup bench. C3A and C3B
 are released 20 mV apart from the biased operating point, and the ring of
 their difference above 20 GHz 0.3 ns later must stay within 0.06 mV. It is
-PC_ODD mV at typical and slow_hot, and with Riso drawn open (the planted
-fault tests/faults/pc_riso_open.patch) it is 0.145 to 0.256 mV at every
+0.026 and 0.027 mV at typical and fast_hot, and with Riso drawn open (the
+planted fault tests/faults/pc_riso_open.patch) it is 0.145 to 0.256 mV at every
 corner, while sparam at typical moves by less than 0.03 dB and the quiet
 output at power-up by less than 0.1 nV. Without that row every nominal row
 would pass with Riso open.
 
 `make pc-corners` runs every nominal row at all five corners, and its record
-is doc/clevra_pc_corners.md. `make pc-one-reference` runs the enable bench
-at fast_cold with IREF3B at its rated 3.0 mA, at half and at zero, and its
-record is doc/clevra_pc_one_reference.md. PC_ONEREF_TEXT
+is doc/clevra_pc_corners.md, which marks the quiescent power at both fast
+corners (126.6 and 126.9 mW) as past 115 mW, a limit that the row holds at
+typical only. `make pc-one-reference` runs the enable bench at fast_cold
+with IREF3B at its rated 3.0 mA, at half and at zero, and its record is
+doc/clevra_pc_one_reference.md. With IREF3B at half, array A keeps its own
+drop (0.209 V rated, 0.213 V) and its collector rises 10 mV, to 1.593 V
+after the PD command, within 1.6 V but 3 mV past the rating's allowance. Its
+drop moves only 4 mV, so most of the rise is taken to come from the load
+that array A sees while array B delivers less, which no run of its own has
+checked. With IREF3B at zero, array A's collector falls 59 mV and C2 is the
+highest collector, 1.539 V. The input rating therefore holds with both array
+references at their rated 3.0 mA.
 
 The variant is not drawn, and what is open is listed in signoff/pending.
 Its core and the configuration of kind analog for it (clevra_pc_core) come
@@ -453,8 +463,8 @@ Two commands do all the set-up on a fresh machine.
 |---|---|
 | `make` | creates the Python environment, draws the core, runs every bench once at the typical corner on the extracted core (nominal, no mismatch, one bench a core) and prints the summary and row lines that `signoff sim` gives for each |
 | `make check` | runs the tests, draws the core and its LEF, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
-| `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates, then those of clevra_pc's floorplan |
-| `make pc-floorplan` | prints clevra_pc's floorplan estimates alone (layout/pc_floorplan.py), which spice/clevra_pc.sp and spice/clevra_pc_core.sp carry |
+| `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
+| `make pc-floorplan` | prints clevra_pc's floorplan estimates and current densities (layout/pc_floorplan.py), which spice/clevra_pc.sp and spice/clevra_pc_core.sp carry, and fails on a ratio above 1 |
 | `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
 | `make lef` | writes the LEF abstract build/lef/clevra_core.lef from the GDS with Magic (layout/lef.tcl, which gives each pin its direction and use) |
 | `make extract` | writes the extracted netlist build/extracted/clevra_core.spice with `signoff extract` |

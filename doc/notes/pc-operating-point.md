@@ -41,9 +41,12 @@ The options stay as clevra_pa's, because no trial holds at every corner, and
 the variant's run set is sized from measured run times instead
 (README section 6).
 
-The compress deck now reads the fixture's figures at its transient's first
-point, which is the trimmed operating point, in place of solving it once
-more before the transient. clevra_pc's compress run at typical then took
-105 s of CPU time in a signoff sim run (commit 4401501), against 129 s in the
-whole sign-off run of commit edc7437 before the change, and every figure of
-both macros' compress runs at typical stayed as it was.
+A trial read the compress deck's fixture figures at its transient's first
+point, which is the trimmed operating point, in place of solving that point
+once more before the transient. clevra_pc's compress run at typical then
+took 105 s of CPU time against 129 s, with every figure of both macros'
+runs at typical unchanged. In the CI run of commit 663a5cf, though, the
+transient's operating point of clevra_pa's mismatch seed 7 at fast_hot
+failed (gmin and source stepping, then the transient fallback), where the
+solve before it had always converged, so the deck solves the point before
+the transient again.
