@@ -21,15 +21,17 @@ Brefon     refon     0  V = 1 - {refgate}*min(1, max(0, 2*v(pd)/{vdd} - 0.5))
 Vheld1     held1     0  0
 Vheld2     held2     0  0
 Vheld3     held3     0  0
-.if (combined == 1)
-Xref1   mir1   refon  vcc  held1  tile_mirror i={iref1} w=4000u l=1u ng=400
-Xref2   mir2   refon  vcc  held2  tile_mirror i={iref2} w=4000u l=1u ng=400
-.else
+.if (combined == 0)
 Xref1   mir1   refon  vcc  held1  tile_mirror i={iref1} w=2000u l=1u ng=200
 Xref2   mir2   refon  vcc  held2  tile_mirror i={iref2} w=2000u l=1u ng=200
 .endif
 Xref3   mir3   refon  vcc  held3  tile_mirror i={iref3} w=4000u l=1u ng=400
+
+* clevra_pc, after every device of clevra_pa's tile (benches/tile_pc.sp)
+.include tile_pc.sp
 .if (combined == 1)
 Vheld4     held4     0  0
+Xref1   mir1   refon  vcc  held1  tile_mirror i={iref1} w=4000u l=1u ng=400
+Xref2   mir2   refon  vcc  held2  tile_mirror i={iref2} w=4000u l=1u ng=400
 Xref4   mir4   refon  vcc  held4  tile_mirror i={iref4} w=4000u l=1u ng=400
 .endif

@@ -5,6 +5,7 @@ Clevra IREF pin impedance, 10 MHz to 200 GHz
 
 .include ../spice/clevra_pa.sp
 .include tile.sp
+.include tile_pc.sp
 .include references.sp
 
 * ----------------------------------------------------------------------------

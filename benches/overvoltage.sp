@@ -5,6 +5,7 @@ Clevra IREF pins above VCC in power-down
 
 .include ../spice/clevra_pa.sp
 .include tile.sp
+.include tile_pc.sp
 
 * ----------------------------------------------------------------------------
 * Stimulus

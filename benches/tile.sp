@@ -15,7 +15,6 @@
 * the same name, for the nodes that they save.
 .param combined = 0
 .csparam combined = {combined}
-.include ../spice/clevra_pc.sp
 
 * ----------------------------------------------------------------------------
 * Regulator, supply grid and bumps
@@ -41,9 +40,6 @@ Vicc    vcc    vccpin 0
 Viref1  mir1  iref1  0
 Viref2  mir2  iref2  0
 Viref3  mir3  iref3  0
-.if (combined == 1)
-Viref4  mir4  iref4  0                      $ the pin IREF3B of clevra_pc
-.endif
 
 * ----------------------------------------------------------------------------
 * PD driver
@@ -54,9 +50,7 @@ Vipd    pddrv  pd    0                      $ PD pin current, for its capacitanc
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
-* clevra_pc's IREF3A is the tile's iref3 and its IREF3B the tile's iref4.
-.if (combined == 1)
-Xdut  rfin  rfout  vccpin  0  iref1  iref2  iref3  iref4  pd  clevra_pc
-.else
+* clevra_pc is placed by benches/tile_pc.sp.
+.if (combined == 0)
 Xdut  rfin  rfout  vccpin  0  iref1  iref2  iref3  pd  clevra_pa
 .endif
