@@ -32,12 +32,12 @@ Clevra collector peaks across the enable, burst onset and PD command
 * on clevra_pa, and clevra_pc's modes run goes on 16 ns past the command
 * (below).
 *
-* Each macro is driven at its own input rating. At -9.5 dBm clevra_pc's
+* Each macro is driven near its own input rating. At -9.5 dBm clevra_pc's
 * enable and modes runs at both fast corners keep every collector within
 * 1.6 V less the allowance of clevra_pa's ratings (C3A 1.5887 V after the PD
-* command at fast_cold), and its rating lies 0.2 dB below that for its seeds,
-* whose compress crossing at fast_cold fell up to 0.17 dB below the nominal
-* part's.
+* command at fast_cold). The deck drives it 0.2 dB lower, at -9.7 dBm. Its
+* seeds' compress crossing at fast_cold later fell up to 0.51 dB below the
+* nominal part's, so its rating is -10.1 dBm and this drive lies above it.
 .param f0           = 27e9
 .param pc_drive_dbm = -9.7
 .param drive_dbm    = {combined ? pc_drive_dbm : -10.7}

@@ -689,7 +689,7 @@ commit 572420e, and the second found W1 and W2 against the as-built
 clevra_pa of commit 22c6995. The variant was then built to the corrected
 plan as a schematic with estimated wire loads (section 5 of the README).
 Unless a row names another run, the figures of the last column come from
-the final clean-clone CI run that the README names, on that schematic.
+the clean-clone CI run of commit a961e5a, on that schematic.
 
 .. list-table::
    :header-rows: 1
@@ -707,14 +707,14 @@ the final clean-clone CI run that the README names, on that schematic.
      - likely to fail a row
      - Stage 1 doubled as well (12 units on 4 references, 9 mA from
        IREF1 = 3.0 mA), with the power budgeted at 115 mW.
-     - rows op1db and op1db_mismatch at slow_hot: 8.32 dBm nominal and 8.19 to 8.37 dBm over the 8 seeds; compress prints each stage's share of the 1 dB, 0.21, 0.32 and 0.48 dB at slow_hot against clevra_pa's 0.23, 0.33 and 0.47 dB of the plan
+     - rows op1db and op1db_mismatch at slow_hot: 8.32 dBm nominal and 8.20 to 8.65 dBm over the 8 seeds; compress prints each stage's share of the 1 dB, 0.21, 0.32 and 0.48 dB at slow_hot against clevra_pa's 0.23, 0.33 and 0.47 dB of the plan
    * - V2
      - Branch lines of 33 ohm at 90 degrees give each array 14.9 ohm, which
        takes the fast_cold collector to about 1.7 V.
      - likely to fail a row
      - Each branch is clevra_pa's output line scaled for twice the far-end
        impedance, 30.4 ohm at 82 degrees.
-     - rows vce3a_peak, vce3b_peak and their mismatch rows at fast_cold: arrays A and B 1.547 and 1.543 V at fast_cold nominal and 1.533 to 1.547 V over its seeds, against clevra_pa's 1.542 V
+     - rows vce3a_peak, vce3b_peak and their mismatch rows at fast_cold: arrays A and B 1.547 and 1.543 V at fast_cold nominal and at most 1.563 V over its seeds, against clevra_pa's 1.542 V and 1.554 V
    * - V3
      - The arrays' mirrors differ by about 5 % on a seed, so a balance row
        fails on most seed sets, and a shared drop lifts one array to about
@@ -724,7 +724,7 @@ the final clean-clone CI run that the README names, on that schematic.
        its own on its peak. Riso is drawn for one array off (30 um of
        contacts at 20 mA). The balance is printed, not gated, and `make
        pc-one-reference` records IREF3B at zero and at half.
-     - compress's array_balance_mv: -5.3 to 11.2 mV over the seeds of slow_hot and 1.2 to 6.2 mV over those of fast_cold over the seeds; the records of make pc-one-reference (doc/clevra_pc_one_reference.md: with IREF3B at half, array A's drop rises from 0.209 to 0.213 V and its collector 10 mV, and at zero its collector falls 59 mV)
+     - compress's array_balance_mv: -18.5 to 19.0 mV over the seeds of slow_hot and -1.1 to 7.1 mV over those of fast_cold over the seeds; the records of make pc-one-reference (doc/clevra_pc_one_reference.md: with IREF3B at half, array A's drop rises from 0.209 to 0.213 V and its collector 10 mV, and at zero its collector falls 59 mV)
    * - V4
      - In the odd mode RFOUT and the shared base feed are virtual grounds,
        so mu and every figure at RFOUT are blind to it, and a start-up row
@@ -734,7 +734,7 @@ the final clean-clone CI run that the README names, on that schematic.
        operating point and holds the odd mode's ring above 20 GHz 0.3 ns
        later (row odd_ring, at most 0.06 mV). The planted fault draws Riso
        open.
-     - row odd_ring: 0.026 mV at typical and 0.027 mV at fast_hot, 0.025 to 0.027 mV at the five corners (doc/clevra_pc_corners.md); the fault tests/faults/pc_riso_open.patch fails odd_ring at every corner (0.145 to 0.256 mV) while sparam at typical moves by less than 0.03 dB and osc_vpp_mv by less than 0.1 nV
+     - row odd_ring: 0.026 mV at typical and 0.027 mV at fast_hot, 0.025 to 0.027 mV at the five corners (doc/clevra_pc_corners.md); the fault tests/faults/pc_riso_open.patch fails odd_ring in the CI run (0.145 to 0.256 mV at the five corners on the wire loads of the first cut), while sparam at typical moved by less than 0.03 dB and osc_vpp_mv by less than 0.1 nV
    * - V5
      - The variant's runs at about twice clevra_pa's cost would not fit
        beside clevra_pa in a CI run of 120 minutes on 2 cores.
@@ -743,7 +743,7 @@ the final clean-clone CI run that the README names, on that schematic.
        compress run a corner and seed serves every figure, and the cost was
        measured on the variant's own netlist before its corners were
        chosen.
-     - the README's CPU figures of the CI run (section 6): PC_CPU
+     - the CI run of commit a961e5a (README section 6): 191.0 CPU-minutes for both macros, about 78 of them clevra_pc's
    * - W1
      - With the branches meeting at OUTJ and Riso joining the collectors,
        the two arrays share one DC path, and with IREF3B at zero array A
@@ -760,13 +760,16 @@ the final clean-clone CI run that the README names, on that schematic.
      - The 200 CPU-minutes are split from measured runs. The fast_hot seeds
        are left out with the reason in each row, because nominal compress
        put every array and C2 lower there than at fast_cold.
-     - the README's CPU figures of the CI run: PC_CPU
+     - the CI run of commit a961e5a: 191.0 CPU-minutes within the 200, with the fast_hot seeds left out by the reason in each collector row
 
-The build met three failures that the plan did not foresee, each with its
+The build met five failures that the plan did not foresee, each with its
 note: the coil model's negative loss on a 5 pH winding
 (doc/notes/coil-model-negative-loss.md), the drivers' slow turn-off behind
-their doubled bypasses (doc/notes/pc-turn-off-order.md), and operating
-points that take up to 20 s each (doc/notes/pc-operating-point.md). The
+their doubled bypasses (doc/notes/pc-turn-off-order.md), operating points
+that take up to 20 s each (doc/notes/pc-operating-point.md), a tile mirror
+sized by an expression that stopped clevra_pa's modes run at fast_hot
+(doc/notes/fixture-mirror-expression.md), and unchosen instances that
+shifted clevra_pa's mismatch draws (doc/notes/mismatch-draws-and-if-blocks.md). The
 floorplan also showed that the series coils of both macros are shorter than
 the spans between their pins (doc/notes/pc-floorplan-wire-loads.md), which
 stays open in signoff/pending until the cores are drawn. The mirror bench on

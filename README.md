@@ -395,7 +395,7 @@ The macro clevra_pc has the pins below, in this order.
 ### 5.3 Results
 
 The table below gives every row of signoff/clevra_pc.toml from the CI run
-named in section 6, on the schematic of clevra_pc with the wiring's series R
+of commit a961e5a (section 6), on the schematic of clevra_pc with the wiring's series R
 and L at its core's ports and the shunt wire loads of its floorplan
 (layout/pc_floorplan.py). Each row runs at typical and at the corners where
 it is worst, with its reason in the configuration, and the rows over
@@ -404,30 +404,62 @@ the collectors. These are the project's own rows and limits, not the
 specification's. The worst figure is the one nearest its limit, with the
 corner or sample where it fell.
 
-PC_TABLE
+| Row | Limit | Typical | Worst (where) | Margin | Status |
+|---|---|---|---|---|---|
+| s21_27g | >= 10 dB | 20.72 dB | 17.38 dB (slow_hot) | 7.38 dB | met |
+| s21_band | >= 7 dB | 19.98 dB | 16.48 dB (slow_hot) | 9.48 dB | met |
+| s11_band | <= -7 dB | -18.18 dB | -15.63 dB (slow_hot) | 8.63 dB | met |
+| s22_band | <= -5 dB | -10.19 dB | -9.54 dB (fast_hot) | 4.54 dB | met |
+| mu | > 1 | 1.052 | 1.048 (slow_cold) | 0.048 | met |
+| iref_headroom | >= 0.15 V | 0.334 V | 0.164 V (slow_cold) | 0.014 V | met |
+| op1db | >= 7 dBm | 10.71 dBm | 8.32 dBm (slow_hot) | 1.32 dB | met |
+| vce3a_peak | <= 1.6 V | 1.342 V | 1.547 V (fast_cold) | 0.053 V | met |
+| vce3b_peak | <= 1.6 V | 1.339 V | 1.543 V (fast_cold) | 0.057 V | met |
+| vce1_peak | <= 1.6 V | 1.140 V | 1.288 V (fast_hot) | 0.312 V | met |
+| vce2_peak | <= 1.6 V | 1.271 V | 1.451 V (fast_cold) | 0.149 V | met |
+| op1db_mismatch | >= 7 dBm | held at slow_hot | 8.20 dBm (slow_hot, sample 2) | 1.20 dB | met |
+| vce3a_peak_mismatch | <= 1.6 V | held at fast_cold | 1.563 V (fast_cold, sample 6) | 0.037 V | met |
+| vce3b_peak_mismatch | <= 1.6 V | held at fast_cold | 1.558 V (fast_cold, sample 6) | 0.042 V | met |
+| vce1_peak_mismatch | <= 1.6 V | held at fast_cold | 1.271 V (fast_cold, sample 2) | 0.329 V | met |
+| vce2_peak_mismatch | <= 1.6 V | held at fast_cold | 1.458 V (fast_cold, sample 6) | 0.142 V | met |
+| wakeup | <= 50 ns | 12.96 ns | 15.26 ns (slow_cold) | 34.74 ns | met |
+| function | >= 10 dB | 20.71 dB | 17.39 dB (slow_hot) | 7.39 dB | met |
+| pd_current | <= 2 uA | 0.016 uA | 1.379 uA (fast_hot) | 0.621 uA | met |
+| quiescent | <= 115 mW | 112.0 mW | 112.0 mW (typical) | 3.0 mW | met |
+| enable_peak | <= 1.6 V | 1.343 V | 1.582 V (fast_cold) | 0.018 V | met |
+| startup | <= 1 mV | 0.0008 mV | 0.0032 mV (fast_hot) | 0.9968 mV | met |
+| odd_ring | <= 0.06 mV | 0.026 mV | 0.027 mV (fast_hot) | 0.033 mV | met |
+| odd_startup | <= 1 mV | 1e-7 mV | 6e-7 mV (fast_hot) | 1 mV | met |
 
-OP1dB is 8.32 dBm at slow_hot nominal and 8.19 to 8.37 dBm over its
-seeds, 3.0 dB above clevra_pa's, and 10.71 dBm at typical. Stage 1
-takes 0.21 dB of slow_hot's 1 dB, stage 2 0.32 dB and the arrays
-0.48 dB. Each array's collector peaks at 1.547 V at fast_cold, as
-clevra_pa's does, and over the seeds the two arrays' peaks differ by up to
-11.2 mV, which compress prints (array_balance_mv) and no row judges.
-The quiescent power is 112.0 mW at typical. The specification's row of
-60 mW applies to clevra_pa only, because the two output arrays alone take
-about 65 mW. The input is rated at -9.7 dBm into 50 ohm, 1.0 dB above
-clevra_pa's. At -9.5 dBm every collector of the enable bench's three runs
-at both fast corners stays within 1.6 V less the allowance of clevra_pa's
-ratings (C3A 1.5887 V after the PD command at fast_cold), and the rating
-keeps 0.2 dB more for the seeds, whose compress crossing at fast_cold fell
-up to 0.17 dB below the nominal part's (-8.33 against -8.16 dBm). At the
-rating the enable bench's highest collector is 1.582 V at fast_cold.
+OP1dB is 8.32 dBm at slow_hot nominal and 8.20 to 8.65 dBm over its seeds,
+3.0 dB above clevra_pa's, and 10.71 dBm at typical. Stage 1 takes 0.21 dB of
+slow_hot's 1 dB, stage 2 0.32 dB and the arrays 0.48 dB, as compress prints
+them (share1_db to share3_db). Each array's collector peaks at 1.547 V at
+fast_cold, as clevra_pa's output stage does, and at up to 1.563 V over its
+seeds. The two arrays' peaks differ by up to 19 mV over the seeds of
+slow_hot and 7 mV over those of fast_cold, which compress prints
+(array_balance_mv) and no row judges. The quiescent power is 112.0 mW at
+typical. The specification's row of 60 mW applies to clevra_pa only, because
+the two output arrays alone take about 65 mW.
+
+At -9.5 dBm every collector of the enable bench's three runs at both fast
+corners stays within 1.6 V less the allowance of clevra_pa's ratings (C3A
+1.5887 V after the PD command at fast_cold, nominal). The enable bench of
+the CI run drives clevra_pc at -9.7 dBm, where its highest collector is
+1.582 V at fast_cold, a drive that kept 0.2 dB for the seeds as they fell in
+the runs of commit ffacb0d. In the CI run the seeds' compress crossing at
+fast_cold fell up to 0.51 dB below the nominal part's (-8.68 against -8.17
+dBm on sample 5), so the input is rated at -10.1 dBm into 50 ohm, 0.6 dB
+above clevra_pa's, and the enable bench has not yet run over the seeds or at
+that drive (signoff/pending, pc_input_rating).
 
 The odd mode of the two arrays is held on the startup bench. C3A and C3B
 are released 20 mV apart from the biased operating point, and the ring of
 their difference above 20 GHz 0.3 ns later must stay within 0.06 mV. It is
 0.026 and 0.027 mV at typical and fast_hot, and with Riso drawn open (the
-planted fault tests/faults/pc_riso_open.patch) it is 0.145 to 0.256 mV at every
-corner, while sparam at typical moves by less than 0.03 dB and the quiet
+planted fault tests/faults/pc_riso_open.patch) it was 0.145 to 0.256 mV at
+every corner on the wire loads of the first cut and fails the row in the CI
+run, while sparam at typical moves by less than 0.03 dB and the quiet
 output at power-up by less than 0.1 nV. Without that row every nominal row
 would pass with Riso open.
 
@@ -490,44 +522,45 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The CI run of commit 2836e84 on a clean clone, with an empty HOME, alone on
-this machine's 8 cores, took 30.5 minutes of wall time and 143.7
-CPU-minutes of user and system time (`/usr/bin/time -v bash .ci/run`),
-against 24.1 minutes and 109.3 CPU-minutes for commit 559dd68. It ran every
-row, which passed, and stopped at the NMOS switch fault, which the later
-compliance check mends without changing any figure. The final CI run, of
-commit c611a3e on a clean clone, ran beside make ruggedness and make large-signal and took 42.2 minutes of wall time and 150.6 CPU-minutes, more than alone because the runs shared the cores. Its figures equal those of commit
-2836e84 in every row. The last clean-clone CI run, of commit bd92943, which
-only drops two dead lines from the supply and start-up decks, passed alone in
-27.3 minutes and 126.7 CPU-minutes with the same figures in every row.
+The final CI run, of commit a961e5a on a clean clone with an empty HOME,
+alone on this machine's 8 cores, ended in SIGNOFF PASS for
+signoff/clevra.toml, signoff/clevra_core.toml and signoff/clevra_pc.toml,
+and every test passed. It took 38.2 minutes of wall time and 191.0 CPU-
+minutes of user and system time (`/usr/bin/time -v bash .ci/run`), within
+the 200 CPU-minutes of all configurations. Every figure of clevra_pa equals
+that of the CI runs of commits c611a3e and bd92943. The commit after it
+changes only the README, the design review, the notes, signoff/pending and
+one comment of the enable deck.
 
-The CPU time grew by about 34 minutes, most of it in the enable bench,
-whose burst-onset and PD-command run at both fast corners and whose 8 seeds
-at fast_cold (row enable_peak_mismatch) add 9 runs of about 2.5 CPU-minutes
-each, and the rest in the trim's operating point, which every deck solves
-before its own. The operating points themselves cost far less than before,
-because noopiter skips the direct Newton solve of the extracted core that
-never converged and spent its 3000 iterations first
-(doc/notes/operating-point-newton.md): the sparam deck's operating point at
-typical fell from 3.0 to 0.6 s, and the mirror bench from about 120 to 45 s
-a run. CI was not run on 2 cores. At 144 CPU-minutes it would take about
-75 minutes there, within CI's 120 minutes and within the 150 CPU-minutes of
-clevra_pa, which leaves 56 of the 200 CPU-minutes for the power-combined
-variant.
+The split was made from measured runs. In that CI run the runs of
+clevra_pc's rows took about 76 CPU-minutes and its fault 2, and those of
+clevra_pa about 86 and its three faults 5, with the model bench,
+clevra_core.toml, the tests and the layout making up the rest, so
+clevra_pa's configurations stay well within their 150 CPU-minutes. Half of
+clevra_pc's time is its 20 compress runs (about 2.5 CPU-minutes each), and
+its operating points, which gmin stepping solves in up to 20 s each, are the
+largest part of every run (doc/notes/pc-operating-point.md). To fit, each of
+clevra_pc's rows runs at typical and at its worst corners only, its
+collector rows over mismatch leave out the seeds of fast_hot, its enable row
+runs at typical and fast_cold, and its floorplan script stays out of `make
+layout`, which each planted fault of clevra_pa rebuilds. CI was not run on 2
+cores. At 191 CPU-minutes it would take about 96 minutes there, within CI's
+120 minutes. The earlier CI runs of clevra_pa alone took 126.7 CPU-minutes
+(commit bd92943) and 143.7 (commit 2836e84).
 
 The commands that a user runs took the times below on this machine's 8
 cores. supply-sweep, large-signal and ruggedness ran one after the other in
-this tree beside the final CI run, so their wall times are longer than
-alone. `make large-signal` read
-the sign-off run of commit 2836e84, whose design and figures are those of
-the final commit.
+this tree beside the CI run of commit c611a3e, so their wall times are longer
+than alone. `make large-signal` read the sign-off run of commit 2836e84, whose
+design and figures of clevra_pa are those of the final commit.
 
 | Command | Wall time (min) | CPU time (min) |
 |---|---|---|
-| `make` (a fresh clone of commit 3fba753 with an empty HOME, beside the test suite) | 3.7 | 14.9 |
+| `make` (a fresh clone of commit 3fba753 with an empty HOME, beside the test suite; not run again for clevra_pc, whose benches `make` does not run) | 3.7 | 14.9 |
 | `make check` (the CI run of commit 2836e84, alone) | 30.5 | 143.7 |
 | `make check` (the CI run of commit c611a3e, beside the runs below) | 42.2 | 150.6 |
 | `make check` (the CI run of commit bd92943, alone) | 27.3 | 126.7 |
+| `make check` (the CI run of commit a961e5a, alone, with clevra_pc) | 38.2 | 191.0 |
 | `make supply-sweep` | 1.8 | 1.9 |
 | `make large-signal` (LARGE_JOBS=5) | 5.4 | 12.1 |
 | `make ruggedness RUGGED_JOBS=6` | 32.2 | 120.3 |
