@@ -444,14 +444,15 @@ the two output arrays alone take about 65 mW.
 
 At -9.5 dBm every collector of the enable bench's three runs at both fast
 corners stays within 1.6 V less the allowance of clevra_pa's ratings (C3A
-1.5887 V after the PD command at fast_cold, nominal). The enable bench of
-the CI run drives clevra_pc at -9.7 dBm, where its highest collector is
-1.582 V at fast_cold, a drive that kept 0.2 dB for the seeds as they fell in
-the runs of commit ffacb0d. In the CI run the seeds' compress crossing at
-fast_cold fell up to 0.51 dB below the nominal part's (-8.68 against -8.17
-dBm on sample 5), so the input is rated at -10.1 dBm into 50 ohm, 0.6 dB
-above clevra_pa's, and the enable bench has not yet run over the seeds or at
-that drive (signoff/pending, pc_input_rating).
+1.5887 V after the PD command at fast_cold, nominal, from signoff sim of the
+enable bench on the design of commit edc7437 with its drive set to -9.5
+dBm). The enable bench of the CI run drives clevra_pc at -9.7 dBm, where its
+highest collector is 1.582 V at fast_cold, a drive that kept 0.2 dB for the
+seeds as they fell in the runs of commit ffacb0d. In the CI run the seeds'
+compress crossing at fast_cold fell up to 0.51 dB below the nominal part's
+(-8.68 against -8.17 dBm on sample 5), so the input is rated at -10.1 dBm
+into 50 ohm, 0.6 dB above clevra_pa's, and the enable bench has not yet run
+over the seeds or at that drive (signoff/pending, pc_input_rating).
 
 The odd mode of the two arrays is held on the startup bench. C3A and C3B
 are released 20 mV apart from the biased operating point, and the ring of
