@@ -529,8 +529,8 @@ signoff/clevra.toml, signoff/clevra_core.toml and signoff/clevra_pc.toml,
 and every test passed. It took 38.2 minutes of wall time and 191.0 CPU-
 minutes of user and system time (`/usr/bin/time -v bash .ci/run`), within
 the 200 CPU-minutes of all configurations. Every figure of clevra_pa equals
-that of the CI runs of commits c611a3e and bd92943. The commit after it
-changes only the README, the design review, the notes, signoff/pending and
+that of the CI runs of commits c611a3e and bd92943. The commits after it
+change only the README, the design review, the notes, signoff/pending and
 one comment of the enable deck.
 
 The split was made from measured runs. In that CI run the runs of
