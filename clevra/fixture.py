@@ -22,7 +22,7 @@ COMPLIANCE        = 0.15     # V below the VCC pin, down to which a source must 
 SUPPLY            = "fixture_vcc_v"
 CURRENTS          = {pin: f"fixture_iref{pin}_ma" for pin in RATED[1]}
 PINS              = {pin: f"fixture_iref{pin}_v" for pin in RATED[1]}
-PRINTED           = re.compile(r"^\s*(fixture_[a-z0-9_]+)\s*=\s*(\S+)\s*$")
+PRINTED           = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
 BENCHES           = Path(__file__).resolve().parent.parent / "benches"
 INCLUDE           = re.compile(r"^(\s*\.include\s+)(\S+)\s*$", re.MULTILINE)
 

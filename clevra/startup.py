@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import re
 import sys
 
 import numpy as np
@@ -30,7 +29,6 @@ SEEDS           = 3         # spectral peaks tried as the fit's first frequency
 TRIAL_Q         = (1.0, 3.0, 10.0, 30.0)
 DATA            = "odd.dat"
 COLUMN          = "odd_difference"
-POWER_UP        = re.compile(r"^\s*odd_vpp_mv\s*=\s*(\S+)\s*$")
 
 
 # ----------------------------------------------------------------------------
@@ -116,15 +114,9 @@ def odd_mode(time, difference):
 
 def check_power_up(log):
     """The deck prints the difference's peak-to-peak over the power-up run's last 10 ns itself."""
-    found = [match.group(1) for match in map(POWER_UP.match, log.read_text(errors="replace").splitlines()) if match]
+    found = fixture.read_points(log, ["odd_vpp_mv"])["odd_vpp_mv"]
     if len(found) != 1:
         raise MeasurementError(f"{log} prints odd_vpp_mv {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise MeasurementError(f"{log} prints odd_vpp_mv as '{found[0]}', not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{log} prints odd_vpp_mv as {found[0]}")
 
 
 def measure(folder):
