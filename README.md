@@ -530,8 +530,11 @@ and every test passed. It took 38.2 minutes of wall time and 191.0 CPU-
 minutes of user and system time (`/usr/bin/time -v bash .ci/run`), within
 the 200 CPU-minutes of all configurations. Every figure of clevra_pa equals
 that of the CI runs of commits c611a3e and bd92943. The commits after it
-change only the README, the design review, the notes, signoff/pending and
-one comment of the enable deck.
+change the README, the design review, the notes, signoff/pending and one
+comment of the enable deck, and the last one lets the start-up post read its
+printed figure with the fixture's reader. That commit passed the tests and
+signoff sim of the startup bench at typical on both macros, and the whole CI
+was not run again after it.
 
 The split was made from measured runs. In that CI run the runs of
 clevra_pc's rows took about 76 CPU-minutes and its fault 2, and those of
