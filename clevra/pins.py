@@ -9,7 +9,6 @@ from pathlib import Path
 
 import gdstk
 
-from clevra.characteristics import grid, replace_block
 from clevra.waveform import MeasurementError
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -117,6 +116,8 @@ def pin_rows(pins, ports, outline):
 
 
 def pin_block(path, ports):
+    from clevra.characteristics import grid
+
     cell = top_cell(path)
     outline = boundary(cell)
     rows = pin_rows(read_pins(cell), ports, outline)
@@ -135,6 +136,8 @@ def main(arguments=None):
     parser.add_argument("datasheet", type=Path, help="RST datasheet whose core pins block is rewritten")
     parser.add_argument("--run", default="make layout", help="name of the build that drew the GDS")
     options = parser.parse_args(arguments)
+    from clevra.characteristics import replace_block
+
     try:
         body = pin_block(options.gds, read_ports())
         text = replace_block(options.datasheet.read_text(), "core pins", body, options.run,

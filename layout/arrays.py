@@ -4,7 +4,7 @@
 
 from bias import bias
 from floorplan import (ARM, ARRAY_X, ARRAYS, CLEAR, HEIGHT, IREF_BAR, KNEE, LANDING, LEAD, LINES, PAD, PIN_DEPTH, PITCH,
-                       PORT_LEADS, ROW, STUB)
+                       PORT_LEADS, ROW, STUB, port_row)
 from unit_cells import BAR_TOP, COLLECTOR, EMITTER_STRAP, RETURN, SEGMENT, frame, unit_cell
 
 # ----------------------------------------------------------------------------
@@ -31,11 +31,14 @@ def bar(draw, stage, centres, x0, x1, y0, y1, gaps, segment_y):
         draw.stack("tm1", "tm2", a, y0, b, y1)
 
 
-def array(draw, stage, cells, heights, ports, order=None, x0=None):
+def array(draw, stage, cells, heights, ports, order=None, x0=None, ended=False):
     """Places one stage's row and draws its bar, straps, rail, buses and leads.
     The base feed is fed at its centre by a TopMetal2 lead over the
     references, and the collector port sits beside that lead. The row's order
-    and left edge are the core's own unless given."""
+    and left edge are the core's own unless given. An ended row has its
+    collector port past its right end, after its VD pin, and stage 2's feed
+    is fed from its left end through the stub, whose lead runs along the top
+    edge to the pin M1 beside C1."""
     left, middle, right = ARRAYS[stage] if order is None else order
     kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
     x0 = ARRAY_X[stage] if x0 is None else x0
@@ -45,12 +48,14 @@ def array(draw, stage, cells, heights, ports, order=None, x0=None):
     bottom, rail, feed = heights["bottom"], heights["rail"], heights["feed"]
     for kind, x in zip(kinds, centres):
         draw.refer(cells[kind], x, ROW)
-    lead = (centre - LEAD[stage] / 2, centre + LEAD[stage] / 2)
-    pad = (lead[1] + 3.0, lead[1] + 3.0 + PAD[stage])
-    gap = (lead[0] - CLEAR, lead[1] + CLEAR)
+    stub = (x0 - 5.5 - STUB, x0 - 5.5)
+    end_fed = ended and stage == 2
+    lead = stub if end_fed else (centre - LEAD[stage] / 2, centre + LEAD[stage] / 2)
+    pad = port_row(stage)[1] if ended else (lead[1] + 3.0, lead[1] + 3.0 + PAD[stage])
+    gaps = [] if end_fed else [(lead[0] - CLEAR, lead[1] + CLEAR)]
 
     # emitter bar and one strap per emitter
-    bar(draw, stage, centres, x0 - 0.5, x1 + 0.5, ROW + bottom, ROW + BAR_TOP, [gap], (ROW + bottom, ROW + BAR_TOP))
+    bar(draw, stage, centres, x0 - 0.5, x1 + 0.5, ROW + bottom, ROW + BAR_TOP, gaps, (ROW + bottom, ROW + BAR_TOP))
     for x in centres:
         draw.rect("m2", x + EMITTER_STRAP[0], ROW + BAR_TOP - 0.2, x + EMITTER_STRAP[1], ROW - 0.6)
 
@@ -59,7 +64,8 @@ def array(draw, stage, cells, heights, ports, order=None, x0=None):
 
     # collector bus and its port
     units = [x for kind, x in zip(kinds, centres) if kind == "unit"]
-    draw.rect("tm1", units[0] - 1.2, ROW + COLLECTOR, units[-1] + 1.2, HEIGHT)
+    bus_end = pad[1] + 0.5 if ended else units[-1] + 1.2
+    draw.rect("tm1", units[0] - 1.2, ROW + COLLECTOR, bus_end, HEIGHT)
     draw.stack("tm1", "tm2", pad[0], ROW + COLLECTOR + 2.0, pad[1], HEIGHT)
     draw.port(f"C{stage}", pad[0], HEIGHT - PIN_DEPTH, pad[1], HEIGHT)
 
@@ -67,9 +73,11 @@ def array(draw, stage, cells, heights, ports, order=None, x0=None):
     # Over the bus it runs in arms, which keeps the collector's load to the
     # emitter return low.
     knee = ROW + KNEE
-    boxes = [(a, ROW + bottom, b, knee) for a, b in pieces(x0 - 0.5, x1 + 0.5, [gap])]
+    boxes = [(a, ROW + bottom, b, knee) for a, b in pieces(x0 - 0.5, x1 + 0.5, gaps)]
+    spans = [(a, b) for a, b in pieces(x0 - 0.5, x1 + 0.5, [(g0 - 1.0, g1 + 1.0) for g0, g1 in gaps])] if ended \
+        else ((x0 - 0.5, gaps[0][0] - 1.0), (pad[1] + 3.0, x1 + 0.5))
     arms = []
-    for low, high in ((x0 - 0.5, gap[0] - 1.0), (pad[1] + 3.0, x1 + 0.5)):
+    for low, high in spans:
         if high - low < 4.0:
             continue
         width = min(ARM[0], high - low)
@@ -82,18 +90,23 @@ def array(draw, stage, cells, heights, ports, order=None, x0=None):
         draw.port(f"E{stage}", a, HEIGHT - PIN_DEPTH, b, HEIGHT)
 
     # base feed on TopMetal1 and its lead from the top edge
-    # The stub at the left end carries only the feedback resistor of stage 2.
-    stub = (x0 - 5.5 - STUB, x0 - 5.5)
+    # The stub at the left end carries the feedback resistor of stage 2, and
+    # in an ended row it is the lead.
     draw.rect("tm1", stub[0] - 1.0, ROW + feed[0], x1 + 0.5, ROW + feed[1])
     if stage == 2:
-        draw.rect("tm2", stub[0], ROW + feed[0], stub[1], ROW - 1.0)
+        draw.rect("tm2", stub[0], ROW + feed[0], stub[1], HEIGHT if end_fed else ROW - 1.0)
         draw.rect("tm1", stub[0], ROW + feed[0], stub[1], ROW + feed[1] + LANDING)
         draw.cuts("tm1", stub[0], ROW + feed[0], stub[1], ROW + feed[1] + LANDING)
-    landing = min(ROW + feed[1] + LANDING, ROW + bottom - 1.7)
-    draw.rect("tm2", lead[0], ROW + feed[0], lead[1], HEIGHT)
-    draw.rect("tm1", lead[0], ROW + feed[0], lead[1], landing)
-    draw.cuts("tm1", lead[0], ROW + feed[0], lead[1], landing)
-    draw.port(ports[stage], lead[0], HEIGHT - PIN_DEPTH, lead[1], HEIGHT)
+    if end_fed:
+        pin = port_row(stage - 1)[2]
+        draw.rect("tm2", pin[0], HEIGHT - LEAD[stage], stub[1], HEIGHT)
+        draw.port(ports[stage], pin[0], HEIGHT - PIN_DEPTH, pin[1], HEIGHT)
+    else:
+        landing = min(ROW + feed[1] + LANDING, ROW + bottom - 1.7)
+        draw.rect("tm2", lead[0], ROW + feed[0], lead[1], HEIGHT)
+        draw.rect("tm1", lead[0], ROW + feed[0], lead[1], landing)
+        draw.cuts("tm1", lead[0], ROW + feed[0], lead[1], landing)
+        draw.port(ports[stage], lead[0], HEIGHT - PIN_DEPTH, lead[1], HEIGHT)
 
     # bias line from the rail, IREF bar under the references
     vb, iref = LINES[stage]
@@ -104,7 +117,9 @@ def array(draw, stage, cells, heights, ports, order=None, x0=None):
     draw.stack("m3", "m4", centre + iref[0], low, centre + iref[1], high)
     return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "stub": stub,
             "pad": pad, "arms": arms, "feed": feed, "rail": rail, "bottom": bottom, "bus": units[0] - 1.2,
-            "bus_end": units[-1] + 1.2, "vb_x": (centre + vb[0], centre + vb[1]), "vb_y": ROW + rail[1],
+            "bus_end": bus_end, "units_end": units[-1] + 1.2, "ended": ended, "end_fed": end_fed, "gaps": gaps,
+            "pin": port_row(stage - 1)[2] if end_fed else lead,
+            "vb_x": (centre + vb[0], centre + vb[1]), "vb_y": ROW + rail[1],
             "iref_x": (centre + iref[0], centre + iref[1]), "iref_y": high, "iref_bar": (low, high)}
 
 
@@ -116,5 +131,5 @@ def driver(library, band, stage, parts, ties, bypass=None):
     """Stage 1 or 2: its unit and reference cells, its row and its bias block."""
     heights = frame(stage, parts)
     cells = {kind: unit_cell(library, stage, kind == "reference", parts, heights) for kind in ("unit", "reference")}
-    array_ = array(band, stage, cells, heights, PORT_LEADS)
+    array_ = array(band, stage, cells, heights, PORT_LEADS, ended=True)
     return array_, bias(band, stage, parts, ties, array_, bypass)

@@ -3,7 +3,7 @@
 # ============================================================================
 
 from drawing import contact_count
-from floorplan import BAND_Y, DEVICES, GND_RAIL, PD_LINE, VCC_LINE
+from floorplan import ARRAY_X, BAND_Y, DEVICES, GND_RAIL, PD_LINE, VCC_LINE
 from supply import ROW_BYPASS, row_top
 
 # ----------------------------------------------------------------------------
@@ -20,10 +20,10 @@ BYPASS_Y  = 24.0          # bias bypass tap, under the capacitors
 TURN_UP   = 2.4           # stage 1's IREF line turns this far above its bias line
 
 BIAS = {
-    # stage   switch x   pin x
-    1:      (28.0,     34.0),
-    2:      (183.0,    191.0),
-    3:      (329.0,    337.0),
+    # stage   switch x             pin x
+    1:      (28.0,               34.0),
+    2:      (ARRAY_X[2] + 47.0,  ARRAY_X[2] + 55.0),
+    3:      (ARRAY_X[3] + 69.0,  ARRAY_X[3] + 77.0),
 }
 
 # Bias pins on the bottom edge of the core: pad x and, for a pin that crosses

@@ -11,11 +11,16 @@ import clevra_stage1
 import clevra_stage2
 import clevra_stage3
 from bias import bias_lines
-from drawing import BUILD, NPN_CELL, NPN_GDS, Device, Sheet, make_pcell
-from estimates import densities, density_report, report
+from drawing import BUILD, NPN_CELL, NPN_GDS, ROOT, Device, Sheet, make_pcell
+from estimates import SIMULATED_LINES, densities, density_report, report
 from floorplan import ARRAYS, BAND_Y, CORE_HEIGHT, DEVICES, WIDTH
 from rf_ports import damping, feedback, input_network, output_network
-from supply import bypass_row, choke_supply, decoupling, ground_rails
+from routes import PA_PARTS, MeasurementError, coil_widths, drawn_pins, part_inductance, route_names, route_report, routes
+from supply import bypass_row, choke_supply, decoupling, ground_rails, vd_bypasses
+
+GDS     = os.path.join(BUILD, "clevra_core.gds")
+PA_DECK = os.path.join(ROOT, "spice", "clevra_pa.sp")
+CARRIED_TITLE = "carried in spice/clevra_pa.sp"
 
 # ----------------------------------------------------------------------------
 # Core
@@ -58,9 +63,10 @@ def build():
     # networks beside the arrays
     input_network(band, parts, stages[1])
     feedback(band, parts["fb2_res"], stages[2]["stub"][0] + 3.75, stages[2]["bus"] + 0.5, "tm2")
-    damping(band, parts, stages[2])
+    damper = damping(band, parts, stages[2])
     output_network(band, parts)
     supply = decoupling(core, parts)
+    vd = vd_bypasses(band, core, parts, supply)
     bypass_row(core, band, parts)
     choke = choke_supply(band, core, parts, supply)
 
@@ -71,14 +77,84 @@ def build():
     # outline
     core.rect("boundary", 0.0, 0.0, WIDTH, CORE_HEIGHT)
 
-    library.write_gds(os.path.join(BUILD, "clevra_core.gds"))
-    return stages, blocks, {"parts": parts, "supply": supply, "choke": choke, "pins": pins}
+    library.write_gds(GDS)
+    return stages, blocks, {"parts": parts, "supply": supply, "choke": choke, "pins": pins, "vd": vd, "damper": damper}
+
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+# Series paths that spice/clevra_pa.sp carries at the core's ports: the start
+# of the printed name, its parameters and whether the E pin's link is added.
+E_LINK  = (3e-12, 0.010)   # E pin into the tile's TopMetal2 ground (H, ohm), no drawn length
+CARRIED = [
+    # path              parameters     link
+    ("E1 return",       "le1 re1",     True),
+    ("C1 collector",    "lc1 rc1",     False),
+    ("INL base",        "linl rinl",   False),
+    ("E2 return",       "le2 re2",     True),
+    ("C2 collector",    "lc2 rc2",     False),
+    ("M1 base",         "lm1 rm1",     False),
+    ("E3 return",       "le3 re3",     True),
+    ("C3 collector",    "lc3 rc3",     False),
+    ("M2 base",         "lm2 rm2",     False),
+    ("VD1 pin",         "lvd1 rvd1",   False),
+    ("VD2 pin",         "lvd2 rvd2",   False),
+]
+
+
+def carried_values(found, supply_lines, parts_routes):
+    """The .param values of spice/clevra_pa.sp's series wiring, as written there."""
+    values = {}
+    for start, names, link in CARRIED:
+        matched = [path for path in found if path[0].startswith(start)]
+        if len(matched) != 1:
+            sys.exit(f"clevra_core: {len(matched)} printed paths start with {start!r}, not one")
+        _, _, _, r, l, _ = matched[0]
+        if link:
+            l, r = l + E_LINK[0], r + E_LINK[1]
+        inductor, resistor = names.split()
+        values[inductor], values[resistor] = f"{1e12 * l:.1f}p", f"{r:.3f}"
+    values["rvo"] = f"{sum(line[3] for line in supply_lines if line[0] in SIMULATED_LINES):.3f}"
+    for part, _, _, _, length, route_l, route_r, _ in parts_routes:
+        if length is None:
+            continue
+        inductor, resistor = route_names(part)
+        values[inductor], values[resistor] = f"{1e12 * route_l:.1f}p", f"{route_r:.3f}"
+    return values
+
+
+def part_routes(gds=GDS, deck=PA_DECK, parts=PA_PARTS):
+    """Each external part's least route between its pins in the drawing."""
+    with open(deck) as source:
+        text = source.read()
+    inductances = {part: part_inductance(text, part, os.path.relpath(deck, ROOT)) for part in parts}
+    pins, outline = drawn_pins(gds)
+    return routes(pins, outline, parts, inductances, coil_widths(0))
+
+
+def main():
+    stages, blocks, drawn = build()
+    found, supply_lines = report(stages, blocks, drawn)
+    print()
+    try:
+        parts = part_routes()
+    except MeasurementError as error:
+        sys.exit(f"clevra_core: {error}")
+    short = route_report(parts, "external coils and lines against the least route between their pins outside the "
+                                "core, TopMetal2 at the part's width, Grover inductance")
+    print()
+    print(CARRIED_TITLE)
+    for name, value in carried_values(found, supply_lines, parts).items():
+        print(f"  .param {name} = {value}")
+    print()
+    over = density_report(densities(stages, blocks, drawn))
+    if short:
+        sys.exit("clevra_core: smaller than the route between its pins: " + ", ".join(short))
+    if over:
+        sys.exit("clevra_core: above the kit's current density: " + ", ".join(over))
 
 
 if __name__ == "__main__":
-    stages, blocks, drawn = build()
-    report(stages, blocks, drawn)
-    print()
-    over = density_report(densities(stages, blocks, drawn))
-    if over:
-        sys.exit("clevra_core: above the kit's current density: " + ", ".join(over))
+    main()

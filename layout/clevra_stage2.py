@@ -5,6 +5,7 @@
 from arrays import driver
 from bias import BYPASS_Y
 from drawing import ground
+from floorplan import ARRAY_X
 
 # ----------------------------------------------------------------------------
 # Bias bypass
@@ -13,7 +14,7 @@ from drawing import ground
 # the first on TopMetal1 and Metal5, and the first takes the tap from the
 # bias line.
 
-BYPASSES = [(94.6, 28.1), (156.6, 28.1)]   # origins in the band
+BYPASSES = [(ARRAY_X[2] - 41.4, 28.1), (ARRAY_X[2] + 20.6, 28.1)]   # origins in the band
 
 
 def bypass(draw, parts, bias_y):

@@ -6,7 +6,7 @@
 from arrays import bar
 from bias import bias
 from floorplan import (ARRAY_X, ARRAYS, BUS3, CLEAR, DEVICES, E3_STRAP, HEIGHT, LEAD, LINES, MID_GAP, PIN_DEPTH, PITCH,
-                       ROW3, STRAP3, TEE)
+                       ROW3, SPACE, STRAP3, TEE, port_row)
 from unit_cells import BAR_TOP, COLLECTOR, EMITTER_STRAP, RETURN, frame, unit_cell
 
 # ----------------------------------------------------------------------------
@@ -17,7 +17,11 @@ def array3(draw, cells, heights, parts):
     """Stage 3: two mirrored rows that share one base feed between them. Each
     row has its own emitter bar and collector bus, the upper bus along the top
     edge. A TopMetal2 strap over the references joins the lower bus to the
-    upper one at the port C3, and the lead M2 comes up beside it."""
+    upper one at the port C3. The feed is fed beside the strap, where a
+    TopMetal2 lead over the feed starts, which leaves the array's left end
+    through its end strap, rises past the VD capacitor of stage 2 and runs
+    along the top edge to the pin M2 beside C2. The stub above the feed point
+    carries only the feedback resistor's tap."""
     left, middle, right = ARRAYS[3]
     kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
     x0 = ARRAY_X[3]
@@ -71,8 +75,16 @@ def array3(draw, cells, heights, parts):
     draw.stack("m3", "m4", centre + iref[0], tee_y[0], centre + iref[1], tee_y[1])
 
     # emitter straps at the array ends, up to the pins E3 on the top edge
+    # The left one leaves a gap in its TopMetal2 where the lead M2 crosses.
+    crossing = (feed[0] - SPACE, feed[1] + SPACE)
+    foot = flipped(lower, bottom, BAR_TOP)[0]
     for a, b in ends:
-        draw.stack("m1", "tm2", a, flipped(lower, bottom, BAR_TOP)[0], b, HEIGHT)
+        if (a, b) == ends[0]:
+            draw.stack("m1", "tm1", a, foot, b, HEIGHT)
+            draw.stack("tm1", "tm2", a, foot, b, crossing[0])
+            draw.stack("tm1", "tm2", a, crossing[1], b, HEIGHT)
+        else:
+            draw.stack("m1", "tm2", a, foot, b, HEIGHT)
     for a, b in ends:
         draw.port("E3", a, HEIGHT - PIN_DEPTH, b, HEIGHT)
 
@@ -89,11 +101,16 @@ def array3(draw, cells, heights, parts):
     draw.rect("tm2", strap[0], low_bus[0], strap[1], HEIGHT)
     draw.port("C3", strap[0], HEIGHT - PIN_DEPTH, strap[1], HEIGHT)
 
-    # shared base feed and its lead
+    # shared base feed, the stub to the feedback resistor, and the lead to M2
+    _, _, pin, capacitor = port_row(2)
+    descent = (capacitor + SPACE, capacitor + SPACE + LEAD[3])
     draw.rect("tm1", x0 + 1.0, feed[0], x1 - 1.0, feed[1])
-    draw.rect("tm2", lead[0], feed[0], lead[1], HEIGHT)
+    draw.rect("tm2", lead[0], feed[0], lead[1], HEIGHT - 1.0)
     draw.cuts("tm1", lead[0], feed[0], lead[1], feed[1])
-    draw.port("M2", lead[0], HEIGHT - PIN_DEPTH, lead[1], HEIGHT)
+    draw.rect("tm2", descent[0], feed[0], lead[1], feed[1])
+    draw.rect("tm2", descent[0], feed[0], descent[1], HEIGHT)
+    draw.rect("tm2", pin[0], HEIGHT - LEAD[3], descent[1], HEIGHT)
+    draw.port("M2", pin[0], HEIGHT - PIN_DEPTH, pin[1], HEIGHT)
 
     # output feedback resistor under the lead, its upper end above the bus
     resistor = draw.place(parts["fb3_res"], resistor_x - DEVICES["fb3_res"][1] / 2, upper + 10.6)
@@ -103,7 +120,8 @@ def array3(draw, cells, heights, parts):
     draw.rect("m1", high[0], high[1], high[2], island[1] + 0.5)
     lead_end = draw.stack("m1", "tm1", *island) | {"tm1": draw.cuts("tm1", *island)}
     return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "strap": strap,
-            "ends": ends, "feed": feed, "rail": rail, "bottom": bottom, "bus": bus[0], "bus_end": bus[1],
+            "ends": ends, "crossing": crossing, "descent": descent, "pin": pin, "feed": feed, "rail": rail,
+            "bottom": bottom, "bus": bus[0], "bus_end": bus[1],
             "upper": upper, "lower": lower, "low_bus": low_bus, "gaps": gaps, "tee": tee, "entries": len(lanes),
             "feedback_ends": (bus_end, lead_end), "vb_x": (centre + vb[0], centre + vb[1]), "vb_y": bottom_rail[1],
             "iref_x": (centre + iref[0], centre + iref[1]), "iref_y": lower - COLLECTOR - 0.5, "iref_bar": tee_y}

@@ -13,10 +13,11 @@ import scipy.sparse.linalg
 
 from arrays import pieces
 from bias import BIAS, COLUMN, PINS, SOURCE
+from supply import VD_CUTS, VD_STRAP
 from drawing import METALS, ROOT, VIA, contact_count
-from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DEVICES, E3_STRAP, FEED, GND_RAIL, HEIGHT,
-                       KNEE, LANDING, LEAD, PAD, PD_LINE, PITCH, PORT_LEADS, RISER, ROW, ROWS, SUPPLY_STRAP, VCC_LINE,
-                       VO_STRAP, VO_X)
+from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DECAP_TOP, DEVICES, E3_STRAP, FEED,
+                       GND_RAIL, HEIGHT, KNEE, LANDING, LEAD, PAD, PD_LINE, PIN_DEPTH, PITCH, PORT_LEADS, RISER, ROW, ROWS,
+                       SUPPLY_STRAP, VCC_LINE, VD_PAD, VO_STRAP, VO_X)
 from unit_cells import BAR_TOP, BASE_PAD, COLLECTOR, EMITTER_STRAP, JUMP, LINK, RETURN, SEGMENT, STACK, TAP
 
 # ----------------------------------------------------------------------------
@@ -82,12 +83,21 @@ def via_count(low, high, x0, y0, x1, y1):
 
 
 def centre_fed(metal, width, feed_x, x0, x1, shares=1.0):
-    """R and L of a bus from x0 to x1 fed at feed_x, its devices spread evenly."""
+    """R and L of a bus from x0 to x1 fed at feed_x, its devices spread evenly.
+    A feed beyond an end reaches it on the bus's own metal and width, which
+    carries the whole current."""
     r = l = 0.0
     for half in (feed_x - x0, x1 - feed_x):
+        half = min(half, x1 - x0)
+        if half <= 0.0:
+            continue
         share = shares * half / (x1 - x0)
         r += share ** 2 * sheet(metal, half, width) / 3
         l += share ** 2 * grover(half, width, THICK[metal]) / 3
+    outside = max(x0 - feed_x, feed_x - x1)
+    if outside > 0.0:
+        r += shares ** 2 * sheet(metal, outside, width)
+        l += shares ** 2 * grover(outside, width, THICK[metal])
     return r, l
 
 
@@ -105,7 +115,7 @@ def driver_paths(stage, array_):
     found = []
     units = array_["kinds"].count("unit")
     count = len(array_["kinds"])
-    width = array_["x1"] - array_["x0"] + 1.0 - (LEAD[stage] + 2 * CLEAR)
+    width = array_["x1"] - array_["x0"] + 1.0 - sum(b - a for a, b in array_.get("gaps", [(0.0, LEAD[stage] + 2 * CLEAR)]))
     bottom = array_["bottom"]
     taps = via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)
     along = {metal: cuts * count for metal, cuts in via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP).items()}
@@ -121,17 +131,32 @@ def driver_paths(stage, array_):
                   f"{count} taps, TopMetal2 sheet, {len(arms)} arm{'s' if len(arms) > 1 else ''} over the bus"))
 
     pad = array_["pad"]
+    ended = array_.get("ended", False)
+    bus_end = array_["units_end"] if ended else array_["bus_end"]
     stack = via_count("m1", "tm1", *STACK)
     cuts = via_count("tm1", "tm2", pad[0], 0.0, pad[1], HEIGHT - ROW - COLLECTOR - 2.0)
-    r, l = centre_fed("tm1", HEIGHT - ROW - COLLECTOR, (pad[0] + pad[1]) / 2, array_["bus"], array_["bus_end"])
-    found.append((f"C{stage} collector bus, fed beside the lead", array_["bus_end"] - array_["bus"], 10.0,
-                  r + stack_ohm(stack) / units + stack_ohm(cuts), l, "TopMetal1, port beside the centre"))
+    r, l = centre_fed("tm1", HEIGHT - ROW - COLLECTOR, (pad[0] + pad[1]) / 2, array_["bus"], bus_end)
+    name, note = (f"C{stage} collector bus, fed past its end", "TopMetal1, port past the VD pin") if ended else \
+        (f"C{stage} collector bus, fed beside the lead", "TopMetal1, port beside the centre")
+    found.append((name, max(bus_end, (pad[0] + pad[1]) / 2) - array_["bus"], 10.0,
+                  r + stack_ohm(stack) / units + stack_ohm(cuts), l, note))
 
     feed = array_["feed"]
     feed_width = feed[1] - feed[0]
+    lead_x = (array_["lead"][0] + array_["lead"][1]) / 2
     lead = HEIGHT - (ROW + (feed[0] + feed[1]) / 2)
+    r, l = centre_fed("tm1", feed_width, lead_x, array_["x0"], array_["x1"])
+    if array_.get("end_fed", False):
+        stub = array_["stub"]
+        cuts = via_count("tm1", "tm2", stub[0], 0.0, stub[1], LANDING + feed_width)
+        lead -= LEAD[stage] / 2
+        run = lead_x - (array_["pin"][0] + array_["pin"][1]) / 2
+        r += sheet("tm2", lead, LEAD[stage]) + sheet("tm2", run, LEAD[stage]) + stack_ohm(cuts)
+        l += grover(lead, LEAD[stage], THICK["tm2"]) + grover(run, LEAD[stage], THICK["tm2"])
+        found.append((f"{PORT_LEADS[stage]} base feed, fed at its left end", run + lead + array_["x1"] - lead_x,
+                      feed_width, r, l, "TopMetal2 lead along the top edge and down the stub, TopMetal1 feed"))
+        return found
     cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], min(feed[1] + LANDING, bottom - 1.7) - feed[0])
-    r, l = centre_fed("tm1", feed_width, array_["centre"], array_["x0"], array_["x1"])
     r += sheet("tm2", lead, LEAD[stage]) + stack_ohm(cuts)
     l += grover(lead, LEAD[stage], THICK["tm2"])
     found.append((f"{PORT_LEADS[stage]} base feed, centre fed", lead + (array_["x1"] - array_["x0"]) / 2, feed_width,
@@ -151,12 +176,15 @@ def paths3(array_):
     low_bar = lower - (bottom + BAR_TOP) / 2
     strap_width = E3_STRAP
     stack = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], 1.0, 1.0)
+    crossed = parallel(["m1", "m2", "m3", "m4", "m5", "tm1"], 1.0, 1.0)
     half = (x1 - x0) / 2 + 1.0 + E3_STRAP / 2
     bar_sheet = parallel(["m1", "m2", "tm1", "tm2"], 1.0, 1.0)
     taps = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)) / count
     emitter = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
     rise, link = HEIGHT - top_bar, top_bar - low_bar
-    r = emitter + taps + 2 * 0.5 ** 2 * stack * rise / strap_width + 2 * 0.25 ** 2 * stack * link / strap_width \
+    gap = array_["crossing"][1] - array_["crossing"][0] if "crossing" in array_ else 0.0
+    r = emitter + taps + 2 * 0.5 ** 2 * stack * rise / strap_width \
+        + 0.25 ** 2 * (2 * stack * (link - gap) + (stack + crossed) * gap) / strap_width \
         + 4 * 0.25 ** 2 * bar_sheet * half / BAR[3] / 3
     l = 2 * 0.5 ** 2 * grover(rise, strap_width, THICK["tm2"]) + 2 * 0.25 ** 2 * grover(link, strap_width, THICK["tm2"]) \
         + 4 * 0.25 ** 2 * grover(half, BAR[3], THICK["tm1"] + THICK["tm2"]) / 3
@@ -173,17 +201,68 @@ def paths3(array_):
     found.append(("C3 collector buses, centre fed", length, strap[1] - strap[0], r, l,
                   "TopMetal1 buses, TopMetal2 strap over the references"))
 
+    if "descent" not in array_:
+        found.append(centre_lead3(array_))
+        return found
+    name, _, feed_width, r, l, _ = centre_lead3(array_, lead=0.0)
     feed = array_["feed"]
     lead_x = (array_["lead"][0] + array_["lead"][1]) / 2
-    lead = HEIGHT - (feed[0] + feed[1]) / 2
+    descent, pin = array_["descent"], array_["pin"]
+    down_x = (descent[0] + descent[1]) / 2
+    run = down_x - (pin[0] + pin[1]) / 2
+    down = HEIGHT - LEAD[3] / 2 - (feed[0] + feed[1]) / 2
+    along = lead_x - down_x
+    r += sheet("tm2", run, LEAD[3]) + sheet("tm2", down, LEAD[3]) + sheet("tm2", along, feed_width)
+    l += grover(run, LEAD[3], THICK["tm2"]) + grover(down, LEAD[3], THICK["tm2"]) + grover(along, feed_width, THICK["tm2"])
+    found.append(("M2 base feed, centre fed from the left", run + down + along + (x1 - x0) / 2, feed_width, r, l,
+                  "TopMetal2 lead along the top edge, down past the VD capacitor and over the feed"))
+    return found
+
+
+def centre_lead3(array_, lead=None):
+    """The shared feed of stage 3 fed at the lead beside the strap, with that
+    lead's TopMetal2 up to the top edge unless lead is given."""
+    x0, x1, feed = array_["x0"], array_["x1"], array_["feed"]
+    lead_x = (array_["lead"][0] + array_["lead"][1]) / 2
+    lead = HEIGHT - (feed[0] + feed[1]) / 2 if lead is None else lead
     width = array_["lead"][1] - array_["lead"][0]
     cuts = via_count("tm1", "tm2", array_["lead"][0], 0.0, array_["lead"][1], feed[1] - feed[0])
     r, l = centre_fed("tm1", feed[1] - feed[0], lead_x, x0 + 1.0, x1 - 1.0)
     r += sheet("tm2", lead, width) + stack_ohm(cuts)
-    l += grover(lead, width, THICK["tm2"])
-    found.append(("M2 base feed, centre fed", lead + (x1 - x0) / 2, feed[1] - feed[0], r, l,
-                  "TopMetal2 lead beside the strap, shared TopMetal1 feed"))
+    l += grover(lead, width, THICK["tm2"]) if lead > 0.0 else 0.0
+    return ("M2 base feed, centre fed", lead + (x1 - x0) / 2, feed[1] - feed[0], r, l,
+            "TopMetal2 lead beside the strap, shared TopMetal1 feed")
+
+
+def vd_paths(drawn):
+    """(name, length, width, R ohm, L H, note) of each VD pin's strap down to
+    its bypass, which carries only its choke's current."""
+    found = []
+    for stage, cap in enumerate(drawn["vd"]["caps"], start=1):
+        plate = cap["plate"]
+        length = HEIGHT - PIN_DEPTH / 2 - (plate[3] - VD_CUTS / 2)
+        r = sheet("tm2", length, VD_PAD) + stack_ohm({"tm1": cap["pad_cuts"]})
+        found.append((f"VD{stage} pin to its bypass", length, VD_PAD, r, grover(length, VD_PAD, THICK["tm2"]),
+                      "TopMetal2 over the collector bus to the capacitor's top"))
     return found
+
+
+def vd_straps(drawn):
+    """(name, length, width, R ohm, L H, place) of the VD straps that join the
+    supply block's VD capacitors and resistor to the band's capacitors, and
+    those to each other. The extraction makes them one net."""
+    vd = drawn["vd"]
+    arm, foot = vd["arm"], vd["foot"]
+    first, second = (cap["plate"] for cap in vd["caps"])
+    rise = BAND_Y + (foot[0] + foot[1]) / 2 - (DECAP_TOP - 2.0)
+    across = (second[0] + second[2]) / 2 - (first[0] + first[2]) / 2
+    width = arm[1] - arm[0]
+    return [
+        ("VD rise, supply block to the first bypass", rise, width, sheet("tm2", rise, width),
+         grover(rise, width, THICK["tm2"]), "between Xvd3, Xvd4 and Xrvd and Xvd1"),
+        ("VD strap, first bypass to the second", across, VD_STRAP, sheet("tm2", across, VD_STRAP),
+         grover(across, VD_STRAP, THICK["tm2"]), "between Xvd1 and Xvd2, below the rows"),
+    ]
 
 
 def lines(stages, blocks, drawn):
@@ -282,10 +361,17 @@ SIMULATED_LINES = ("VCC feed, pin to the drop resistor", "VO strap, drop resisto
 
 
 def report(stages, blocks, drawn):
+    """Prints the estimates and returns the carried paths and supply lines."""
+    found = paths(stages) + vd_paths(drawn)
     print("clevra_core wiring estimates, typical sheet and via resistance, Grover inductance")
     print(f"{'path':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  note")
-    for name, length, width, r, l, note in paths(stages):
+    for name, length, width, r, l, note in found:
         print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f} {1e12 * l:7.2f}  {note}")
+    print()
+    print("VD straps inside the core, one net in the extraction and in no deck")
+    print(f"{'strap':42s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  between")
+    for name, length, width, r, l, place in vd_straps(drawn):
+        print(f"{name:42s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f} {1e12 * l:7.2f}  {place}")
     print()
     print("bias and supply lines, direct current only")
     print(f"{'line':38s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s}  in spice/clevra_pa.sp")
@@ -300,6 +386,7 @@ def report(stages, blocks, drawn):
     worst = max(offsets, key=lambda item: abs(item[3]) if item[2] == "unit" else 0)
     row = "upper" if worst[0] == 0 else "lower"
     print(f"worst unit offset {1e3 * worst[3]:+.3f} mV ({row} row, unit {worst[1] + 1} of {len(stages[3]['kinds'])}), limit 0.5 mV")
+    return found, lines(stages, blocks, drawn)
 
 
 # ----------------------------------------------------------------------------
@@ -402,7 +489,8 @@ RESISTOR = {
 # feedback resistors join two collectors' DC levels (M1 and M2 sit at those
 # of C1 and C2).
 PA_DECK  = os.path.join(ROOT, "spice", "clevra_pa.sp")
-CHOKES   = {1: ("Xlc1", (), None), 2: ("Xlc2", ("rc2",), None), 3: ("Xlc3", ("rc3", "rvo"), "drop_res")}
+CHOKES   = {1: ("Xlc1", ("rc1", "rlc1", "rvd1"), None), 2: ("Xlc2", ("rc2", "rlc2", "rvd2"), None),
+            3: ("Xlc3", ("rc3", "rlc3", "rvo"), "drop_res")}
 FEEDBACK = {"fb2_res": (2, 1), "fb3_res": (3, 2)}
 
 
@@ -597,6 +685,7 @@ def densities(stages, blocks, drawn):
     rows += [
         wire("E3 bar under a lead, each row", RETURNS[3] / 2, ("m1", "m2", "tm1"), BAR[3]),
         wire("E3 end strap and pin", RETURNS[3], METALS, E3_STRAP),
+        wire("E3 left end strap at the M2 crossing", RETURNS[3] / 2, METALS[:-1], E3_STRAP),
     ]
 
     # base feeds and feedback resistors
@@ -607,7 +696,9 @@ def densities(stages, blocks, drawn):
         wire("M1 base feed and stub", fb2, "tm1", FEED[2]),
         contacts("Xrf2 feedback resistor, each end", fb2, parts["fb2_res"]),
         body("Xrf2 feedback resistor", fb2, DEVICES["fb2_res"][1]),
+        wire("M1 lead along the top edge and the stub", fb2, "tm2", LEAD[2]),
         wire("M2 base lead", fb3, "tm2", LEAD[3]),
+        wire("M2 lead over the feed", fb3, "tm2", stages[3]["feed"][1] - stages[3]["feed"][0]),
         cuts("Xrf3 stack to the M2 lead", fb3, lead_end),
         contacts("Xrf3 feedback resistor, each end", fb3, parts["fb3_res"]),
         body("Xrf3 feedback resistor", fb3, DEVICES["fb3_res"][1]),
@@ -629,8 +720,27 @@ def densities(stages, blocks, drawn):
         contacts("VD resistor Xrvd, each end", vd, parts["supply_res"]),
         body("VD resistor Xrvd", vd, DEVICES["supply_res"][1]),
         cuts("VD filter capacitor to its arm", vd, {"tm1": supply["vd_vias"]}),
-        wire("VD comb bar and pin", vd, "tm2", COMB_BAR),
     ]
+
+    # VD up to the band's capacitors, across to the second, and up each to its pin
+    # Each choke carries its stage's current, and the second also that of Xrf3,
+    # which reaches VD through C2.
+    band_vd = drawn["vd"]
+    arm, (first, second) = band_vd["arm"], band_vd["caps"]
+    chokes = {1: STAGE[1], 2: STAGE[2] + fb3}
+    rows += [
+        wire("VD rise on the comb arm to the band", vd, "tm2", arm[1] - arm[0]),
+        cuts("VD rise to the first capacitor's foot", vd, {"tm1": band_vd["foot_cuts"][0]}),
+        wire("VD strap to the second capacitor", chokes[2], "tm2", VD_STRAP),
+        cuts("VD strap to the second capacitor's foot", chokes[2], {"tm1": band_vd["foot_cuts"][1]}),
+    ]
+    for stage, cap in ((1, first), (2, second)):
+        plate = cap["plate"]
+        rows += [
+            wire(f"VD{stage} capacitor's plate, foot to pin", chokes[stage], "tm1", plate[2] - plate[0]),
+            cuts(f"VD{stage} plate to its pin", chokes[stage], {"tm1": cap["pad_cuts"]}),
+            wire(f"VD{stage} pin strap", chokes[stage], "tm2", VD_PAD),
+        ]
 
     # output choke supply: VCC comb arm, drop resistor Xrdrop, VO strap and pin
     choke = drawn["choke"]

@@ -37,7 +37,8 @@ DEVICES = {
     "out_trim":     ("cmim",  3.08,    3.08,    None),  # Xcout
     "out_block":    ("cmim",  33.95,   33.95,   None),  # Xcb3
     "out_term":     ("rppd",  0.50,    3.62,    None),  # Xrout
-    "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd1..Xvd4
+    "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd3, Xvd4
+    "vd_bypass":    ("cmim",  34.20,   97.30,   None),  # Xvd1, Xvd2
     "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh, Xcvo
     "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr, Xvdr
     "supply_res":   ("rppd",  31.00,   1.22,    None),  # Xrvd
@@ -59,15 +60,17 @@ ROWS = {1: 1, 2: 1, 3: 2}
 # ----------------------------------------------------------------------------
 # The RF band runs along the top of the core, with the arrays against its top
 # edge. The decoupling block fills the bottom, and the bias pins leave through
-# the channel at its left.
+# the channel at its left. Between the rows, each driver's collector port
+# lies between its VD pin, over that pin's undamped bypass, and the next
+# stage's base lead, so that each external coil joins pins side by side.
 
 PITCH     = 6.70    # unit pitch, the kit cell's width
-HEIGHT    = 128.0   # RF band height
+HEIGHT    = 200.0   # RF band height
+RISE      = HEIGHT - 128.0      # above the band of the first drawing, for the parts placed from the band's foot
 ROW       = HEIGHT - 14.6   # row centre of stages 1 and 2; the collector bus ends at the top edge
 ROW3      = HEIGHT - 19.0   # upper row centre of stage 3
 BAR       = {1: 8.0, 2: 8.0, 3: 8.0}   # emitter bar width
 FEED      = {1: 3.0, 2: 4.0, 3: 6.0}   # TopMetal1 base feed width
-ARRAY_X   = {1: 62.0, 2: 136.0, 3: 260.0}   # left edge of each array
 LEAD      = {1: 5.0, 2: 8.0, 3: 6.0}   # width of the TopMetal2 leads INL, M1, M2
 STUB      = 8.0     # TopMetal2 stub of the stage 2 feedback resistor
 LANDING   = 5.0     # TopMetal1 under each lead above its feed, for TopVia2
@@ -78,12 +81,43 @@ KNEE      = -2.0    # top of the emitter sheet's full width, from the row centre
 CLEAR     = 2.0     # TopMetal1 and TopMetal2 kept from a crossing lead
 PIN_DEPTH = 6.0     # pin shape on a lead that ends at the top edge
 
+# ports between the rows (um)
+# After each driver row, left to right: its VD pin over the tall bypass
+# capacitor, its collector port at the end of the bus, the next stage's base
+# lead, which runs along the top edge past the capacitor, and that stage.
+SPACE     = 2.0     # between TopMetal2 shapes at the ports
+VD_PAD    = 8.0     # width of each VD pin and of its strap to the capacitor
+VD_TOP    = 12.5    # capacitor's top below the top edge, under the collector bus
+MIM_EDGE  = 0.6     # Metal5 beyond a cap_cmim's plate
+VD_CAP    = DEVICES["vd_bypass"][1] + 2 * MIM_EDGE
+
+
+def row_end(stage):
+    return ARRAY_X[stage] + sum(ARRAYS[stage]) * PITCH
+
+
+def port_row(stage):
+    """x of the VD pin, the collector port and the next base lead after a
+    driver row, each (x0, x1), and the right edge of the capacitor's Metal5."""
+    x = row_end(stage) + 0.5 + SPACE
+    vd = (x, x + VD_PAD)
+    pad = (vd[1] + SPACE, vd[1] + SPACE + PAD[stage])
+    lead = (pad[1] + SPACE, pad[1] + SPACE + LEAD[stage + 1])
+    return vd, pad, lead, x - MIM_EDGE + VD_CAP
+
+
 # stage 3 (um)
 MID_GAP   = 2.5     # between the coupling capacitors of the two rows
 BUS3      = 8.0     # height of each collector bus
 STRAP3    = 5.5     # half width of the collector strap over the references
 E3_STRAP  = 14.0    # width of the emitter straps at the array ends
 TEE       = 3.0     # height of the Metal3 tee that feeds the lower references' lanes
+
+# Left edge of each array. Stage 2's base lead comes down its left end past
+# the VD capacitor, and stage 3's crosses its left end strap.
+ARRAY_X   = {1: 62.0}
+ARRAY_X[2] = port_row(1)[3] + SPACE + STUB + 5.5
+ARRAY_X[3] = port_row(2)[3] + SPACE + LEAD[3] + SPACE + E3_STRAP + 1.0
 
 # Bias line (VB) and IREF line from each array down to its bias block, Metal4,
 # x from the array centre. Stage 1's IREF line runs left of its bias line,
@@ -111,12 +145,12 @@ BAND_Y       = 236.5          # RF band origin above that row
 # VCC comb arm that feeds it. VO leaves it on TopMetal2 below the lower C3 bus
 # and rises beside the stage's end strap to its capacitor and pin at the top
 # edge.
-DROP         = (338.0, 38.5)  # drop resistor origin
+DROP         = (ARRAY_X[3] + 78.0, 38.5)  # drop resistor origin
 DROP_GAP     = 0.3            # from each end's Metal1 to its via stack
 DROP_STACK   = 5.0            # height of the via stack at each end
 DROP_ARM     = 5              # decoupling column whose comb arm feeds it
 VO_X         = ARRAY_X[3] + sum(ARRAYS[3]) * PITCH + 1.0 + E3_STRAP + 5.0
-VO_STRAP     = 12.0           # width of the TopMetal2 strap up to the VO pin
+VO_STRAP     = 27.0           # width of the TopMetal2 strap up to the VO pin, wide for its length
 VO_LANE      = 6.0            # height of the TopMetal2 from the resistor to that strap
 OUTPUT_X     = VO_X + 50.5
 WIDTH        = OUTPUT_X + 52.0

@@ -3,9 +3,9 @@
 # ============================================================================
 
 from drawing import ground
-from floorplan import (BAND_Y, BYPASS_ROW, COMB_ARM, COMB_BAR, DECAP_PITCH, DECAP_TOP, DECAP_X, DEVICES, DROP, DROP_ARM,
-                       DROP_GAP, DROP_STACK, GND_RAIL, HEIGHT, PIN_DEPTH, RISER, SUPPLY_STRAP, VCC_LINE, VO_LANE,
-                       VO_STRAP, VO_X, WIDTH)
+from floorplan import (ARRAY_X, BAND_Y, BYPASS_ROW, COMB_ARM, COMB_BAR, DECAP_PITCH, DECAP_TOP, DECAP_X, DEVICES, DROP,
+                       DROP_ARM, DROP_GAP, DROP_STACK, GND_RAIL, HEIGHT, PIN_DEPTH, RISER, SUPPLY_STRAP, VCC_LINE,
+                       VD_PAD, VD_TOP, VO_LANE, VO_STRAP, VO_X, WIDTH, port_row)
 
 # ----------------------------------------------------------------------------
 # Bias bypass row
@@ -23,7 +23,7 @@ from floorplan import (BAND_Y, BYPASS_ROW, COMB_ARM, COMB_BAR, DECAP_PITCH, DECA
 ROW_BYPASS = {
     # stage   columns              tap x    ground strap x
     1:      ((0, 1, 2),           24.6,    112.0),
-    3:      ((3, 4, 5, 6),        478.5,   262.0),
+    3:      ((3, 4, 5, 6),        ARRAY_X[3] + 218.5, 262.0),
 }
 
 ROW_BAR = 6.0                 # height of the TopMetal1 bar over the top plates
@@ -58,12 +58,13 @@ def bypass_row(core, band, parts):
 # ----------------------------------------------------------------------------
 # Supply decoupling and the driver supply filter
 # ----------------------------------------------------------------------------
-# Two rows of seven places below the RF band. Columns 0 and 1 hold the VD
-# filter, column 2 the undamped 27 GHz capacitor over a place for the supply
-# resistor and the two dampers, and columns 3 to 6 the damped VCC capacitors.
-# TopMetal2 combs join the top plates at the bottom edge. The arm of column 2
-# carries VCC up to the band, and that of column 5 up to the output choke's
-# drop resistor.
+# Two rows of seven places below the RF band. Column 1 holds the damped VD
+# capacitors, column 2 the undamped 27 GHz capacitor over a place for the
+# supply resistor and the two dampers, and columns 3 to 6 the damped VCC
+# capacitors; column 0 is empty, since the undamped VD capacitors lie in the
+# band under the VD pins. TopMetal2 combs join the top plates at the bottom
+# edge. The arm of column 1 carries VD up to the band, that of column 2 VCC,
+# and that of column 5 VCC up to the output choke's drop resistor.
 
 def decoupling(draw, parts):
     def place(column, row):
@@ -73,17 +74,15 @@ def decoupling(draw, parts):
     for column in range(7):
         for row in range(2):
             x, y = place(column, row)
-            if column == 2 and row == 0:
+            if column == 0 or (column == 2 and row == 0):
                 continue
             name = "decouple_rf" if column == 2 else "decouple"
             offset = 0.6 + (DEVICES["decouple"][1] - DEVICES[name][1]) / 2
             cap = draw.place(parts[name], x + offset, y + offset)
             plates[column, row] = (cap.pads("tm1")[0], cap.pads("m5")[0])
 
-    # bottom plates: ground in column 0, vdm in column 1, dmp in columns 3 to 6
-    # Column 0 is undamped, so that the driver chokes see a low impedance at
-    # 27 GHz behind the VD resistor.
-    for columns in ((0,), (1,), (3, 4, 5, 6)):
+    # bottom plates: vdm in column 1, dmp in columns 3 to 6
+    for columns in ((1,), (3, 4, 5, 6)):
         for column in columns:
             low, high = plates[column, 0][1], plates[column, 1][1]
             middle = (low[0] + low[2]) / 2
@@ -97,7 +96,7 @@ def decoupling(draw, parts):
     # top plate combs
     vias = {}
     comb = {}
-    for name, columns in (("VD", (0, 1)), ("VCC", (2, 3, 4, 5, 6))):
+    for name, columns in (("VD", (1,)), ("VCC", (2, 3, 4, 5, 6))):
         arms = []
         for column in columns:
             x, _ = place(column, 0)
@@ -112,8 +111,9 @@ def decoupling(draw, parts):
         draw.rect("tm2", arms[0][0], 0.0, arms[-1][1], COMB_BAR)
 
         # The pin covers the bar under the first arm only, because the VCC
-        # feed's wiring estimate starts there.
-        draw.port(name, arms[0][0], 0.0, arms[0][1], COMB_BAR, at=(arms[0][0] + 3.0, 3.0))
+        # feed's wiring estimate starts there. VD's pins are on the top edge.
+        if name == "VCC":
+            draw.port(name, arms[0][0], 0.0, arms[0][1], COMB_BAR, at=(arms[0][0] + 3.0, 3.0))
 
     # place under column 2: supply resistor, VD and VCC dampers
     # The supply resistor is as wide as its contacts need for both drivers'
@@ -139,9 +139,6 @@ def decoupling(draw, parts):
         else:
             draw.rect("m5", high[0], high[1], plate[0] + 2.0, high[3] + 2.5)
 
-    undamped = plates[0, 0][1]
-    ground(draw, undamped[2] - 12.0, undamped[2] - 2.0, undamped[1] + 2.0)
-
     rf_plate, rf_bottom = plates[2, 1]
     ground(draw, x + 30.0, x + 33.0, rf_bottom[1] + 1.0)
     draw.rect("tm1", x + 54.0 - RISER, top, x + 54.0, rf_plate[1] + 2.0)
@@ -151,6 +148,48 @@ def decoupling(draw, parts):
     draw.rect("tm2", middle - 12.5, DECAP_TOP - 10.0, middle, BAND_Y + VCC_LINE[1] + 1.1)
     draw.stack("m4", "tm2", middle - 12.5, BAND_Y + VCC_LINE[0] - 0.9, middle, BAND_Y + VCC_LINE[1] + 1.1)
     return {"resistor": supply, "ends": (vd_end, vcc_end), "vd_vias": vias[1, 0], "vcc_vias": vias[2, 1], "arms": comb}
+
+
+# ----------------------------------------------------------------------------
+# Driver supply in the band: VD pins over their undamped capacitors
+# ----------------------------------------------------------------------------
+# Each VD pin lies over the top of a tall capacitor between the rows, under
+# the collector bus that passes to its port, so that each driver choke's cold
+# end meets its RF ground at the pin. VD rises to the first capacitor's foot
+# on the arm of column 1, and a strap below the rows joins the second.
+
+VD_STRAP = 8.0          # height of the TopMetal2 strap between the two capacitors' feet
+VD_CUTS  = 8.0          # TopMetal2 over each plate's end, for its TopVia2
+VD_GROUND = {1: (0.5, 6.5), 2: (4.0, 28.0)}   # Metal5 strap from each capacitor to the ground rail, from its left edge
+
+
+def vd_bypasses(band, core, parts, supply):
+    found = []
+    for stage in (1, 2):
+        vd = port_row(stage)[0]
+        length = DEVICES["vd_bypass"][2]
+        cap = band.place(parts["vd_bypass"], vd[0], HEIGHT - VD_TOP - length)
+        plate, bottom = cap.pads("tm1")[0], cap.pads("m5")[0]
+        pad_cuts = band.cuts("tm1", max(vd[0], plate[0]), plate[3] - VD_CUTS, min(vd[1], plate[2]), plate[3])
+        band.rect("tm2", vd[0], plate[3] - VD_CUTS, vd[1], HEIGHT)
+        band.port("VD", vd[0], HEIGHT - PIN_DEPTH, vd[1], HEIGHT)
+        ground(band, bottom[0] + VD_GROUND[stage][0], bottom[0] + VD_GROUND[stage][1], bottom[1] + 1.0)
+        found.append({"plate": plate, "pad_cuts": pad_cuts, "pad": vd, "bottom": bottom})
+
+    # The first capacitor's bottom plate also meets that of the stage 2 bias
+    # bypass below it, which is on ground too, because the two straps to the
+    # rail could not both be wide there.
+    under = found[0]["bottom"]
+    band.rect("m5", ARRAY_X[2] - 40.0, 80.0, under[2] - 1.0, under[1] + 1.0)
+
+    # VD from the comb's arm to the first capacitor's foot, and the strap to the second
+    arm = supply["arms"][1]
+    first, second = found[0]["plate"], found[1]["plate"]
+    foot = (first[1], first[1] + VD_STRAP)
+    core.rect("tm2", arm[0], DECAP_TOP - 10.0, arm[1], BAND_Y + foot[1])
+    band.rect("tm2", first[0], foot[0], second[2], foot[1])
+    foot_cuts = [band.cuts("tm1", plate[0], foot[0], plate[2], foot[1]) for plate in (first, second)]
+    return {"caps": found, "arm": arm, "foot": foot, "foot_cuts": foot_cuts}
 
 
 # ----------------------------------------------------------------------------
@@ -175,7 +214,7 @@ def choke_supply(band, core, parts, supply):
     # VCC comb arm up to the resistor
     arm = supply["arms"][DROP_ARM]
     core.rect("tm2", arm[0], DECAP_TOP - 10.0, arm[1], BAND_Y + vcc_y[1])
-    vcc_end["tm1"] = band.cuts("tm1", arm[0], vcc_y[0], low[2], vcc_y[1])
+    vcc_end["tm1"] = band.cuts("tm1", max(arm[0], low[0]), vcc_y[0], min(arm[1], low[2]), vcc_y[1])
 
     # VO strap and pin
     lane = (vo_y[0], vo_y[0] + VO_LANE)

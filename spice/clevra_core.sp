@@ -67,10 +67,12 @@ Xcvo    VO      GND                     cap_cmim w=51.59u l=51.59u $ 4 pF, RF gr
 * input, where the drivers draw about 17 mA. rppd keeps its value from -20 to
 * 85 C, where the rsil that it replaced fell to 4.6 ohm at fast_cold. Behind
 * the larger drop the chokes lost 0.3 dB of OP1dB at slow_hot to the damped
-* capacitors' 1.6 ohm, so half of them are undamped.
+* capacitors' 1.6 ohm, so half of them are undamped. Each undamped one lies
+* under its VD pin, between the rows, where each driver choke returns; the
+* damped ones stay in the supply block with the resistor.
 Xrvd    VCC     VD      GND             rppd w=31u l=1.22u     $ 12.5 ohm, 0.17 V at 13.5 mA, wide for its contacts
-Xvd1    VD      GND                     cap_cmim w=57.68u l=57.68u $ 5 pF undamped, for 27 GHz
-Xvd2    VD      GND                     cap_cmim w=57.68u l=57.68u
+Xvd1    VD      GND                     cap_cmim w=34.20u l=97.30u $ 5 pF undamped, for 27 GHz, under stage 1's VD pin
+Xvd2    VD      GND                     cap_cmim w=34.20u l=97.30u $ under stage 2's VD pin
 Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
 Xvd4    VD      vdm                     cap_cmim w=57.68u l=57.68u
 Xvdr    vdm     GND     GND             rsil w=10u l=1u        $ 1.6 ohm

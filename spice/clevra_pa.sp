@@ -19,18 +19,33 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IRE
 * Extraction is capacitance only, so the wiring's series R and L sit here, at
 * the core's ports. Each value is the drawn path that make layout prints
 * (layout/clevra_core.py, typical sheet and via resistance, Grover's
-* inductance). Each return also carries its link from the E pin into the
-* tile's TopMetal2 ground, which has no drawn length and is estimated apart as
-* a TopMetal2 strap 10 um long and 14 um wide, 3 pH and 10 mohm.
+* inductance), which also prints the whole list as carried here. Each return
+* also carries its link from the E pin into the tile's TopMetal2 ground,
+* which has no drawn length and is estimated apart as a TopMetal2 strap 10 um
+* long and 14 um wide, 3 pH and 10 mohm.
 .param le1  = 6.4p    re1  = 0.059    $ stage 1 bar to pin 3.4 pH, with the link
-.param le2  = 5.2p    re2  = 0.039    $ stage 2 bar to pin 2.2 pH, with the link
+.param le2  = 4.7p    re2  = 0.037    $ stage 2 bar to pin 1.7 pH, with the link
 .param le3  = 13.4p   re3  = 0.024    $ stage 3 bars and end straps 10.4 pH, with the link
 .param linl = 20.3p   rinl = 0.374    $ stage 1 base feed, 60 um, centre fed
-.param lm1  = 21.2p   rm1  = 0.173    $ stage 2 base feed, 80 um, centre fed
-.param lc2  = 5.2p    rc2  = 0.290    $ stage 2 collector bus, 90 um
-.param lm2  = 32.5p   rm2  = 0.238    $ stage 3 base feed, 110 um, centre fed
-.param lc3  = 13.5p   rc3  = 0.120    $ stage 3 collector buses and strap, 71 um
+.param lc1  = 15.7p   rc1  = 0.587    $ stage 1 collector bus, fed past its end, 72 um
+.param lm1  = 48.0p   rm1  = 0.316    $ stage 2 base feed, fed at its left end, 143 um
+.param lc2  = 27.3p   rc2  = 0.364    $ stage 2 collector bus, fed past its end, 116 um
+.param lm2  = 83.9p   rm2  = 0.393    $ stage 3 base feed, centre fed from the left, 193 um
+.param lc3  = 13.5p   rc3  = 0.119    $ stage 3 collector buses and strap, 71 um
+.param lvd1 = 4.6p    rvd1 = 0.088    $ VD pin of stage 1 to its bypass, 14 um
+.param lvd2 = 4.6p    rvd2 = 0.088    $ VD pin of stage 2 to its bypass, 14 um
 .param rvo  = 0.556                   $ VCC feed to the drop resistor 0.386, VO strap 0.170
+
+* Least route between each external part's pins outside the core, TopMetal2
+* at the part's width (the winding's for a coil, 5 um for a line), as make
+* layout prints it beside the part
+.param llc1   = 0.3p    rlc1   = 0.004   $ Xlc1, C1 to VD, 2 um
+.param llc2   = 0.3p    rlc2   = 0.004   $ Xlc2, C2 to VD, 2 um
+.param llc3   = 57.8p   rlc3   = 0.179   $ Xlc3, C3 to VO, 82 um
+.param lls1   = 0.3p    rls1   = 0.004   $ Xls1, C1 to M1, 2 um
+.param lls2   = 0.3p    rls2   = 0.004   $ Xls2, C2 to M2, 2 um
+.param ltlin  = 97.9p   rtlin  = 0.313   $ Xtlin, RFIN to INL round the corner, 142 um
+.param ltlout = 114.1p  rtlout = 0.308   $ Xtlout, C3 to OUTL, 140 um
 
 * emitter returns
 Re1     E1      e1w     {re1}
@@ -54,26 +69,53 @@ Lm2w    m2w     M2      {lm2}
 Rvo     VO      vow     {rvo}
 
 * collector buses
+Rc1     C1      c1w     {rc1}
+Lc1w    c1w     C1X     {lc1}
 Rc2     C2      c2w     {rc2}
 Lc2w    c2w     C2X     {lc2}
 Rc3     C3      c3w     {rc3}
 Lc3w    c3w     C3X     {lc3}
 
+* driver supply pins
+* Each VD pin's strap to its bypass carries only its own choke's current.
+Rvd1    VD      vd1w    {rvd1}
+Lvd1w   vd1w    VD1X    {lvd1}
+Rvd2    VD      vd2w    {rvd2}
+Lvd2w   vd2w    VD2X    {lvd2}
+
+* routes outside the core
+* Each external part is its winding or line and, in series at its first
+* pin, the least route between its pins.
+Rtlin   RFIN    tlin1   {rtlin}
+Ltlin   tlin1   tlinx   {ltlin}
+Rlc1    C1X     lc1r    {rlc1}
+Llc1    lc1r    lc1x    {llc1}
+Rlc2    C2X     lc2r    {rlc2}
+Llc2    lc2r    lc2x    {llc2}
+Rlc3    C3X     lc3r    {rlc3}
+Llc3    lc3r    lc3x    {llc3}
+Rls1    C1X     ls1r    {rls1}
+Lls1    ls1r    ls1x    {lls1}
+Rls2    C2X     ls2r    {rls2}
+Lls2    ls2r    ls2x    {lls2}
+Rtlout  C3X     tlout1  {rtlout}
+Ltlout  tlout1  tloutx  {ltlout}
+
 * input line
-Xtlin   RFIN    INLX    GND             clevra_line z0=56 deg=100 $ with Cin, matches the first stage
+Xtlin   tlinx   INLX    GND             clevra_line z0=56 deg=100 $ with Cin, matches the first stage
 
 * chokes
 * Each winding resistance is that of a TopMetal2 spiral that carries its
 * current, from tables/coils.md. The output choke returns to VO, behind the
 * core's drop resistor.
-Xlc1    C1      VD                      clevra_coil l=230p rdc=0.651 $ tunes the first collector at 27 GHz
-Xlc2    C2X     VD                      clevra_coil l=110p rdc=0.392 $ tunes the second collector at 27 GHz
-Xlc3    C3X     vow                     clevra_coil l=700p rdc=1.463 $ 2 turns of 5 um, 43 mA under drive
+Xlc1    lc1x    VD1X                    clevra_coil l=230p rdc=0.651 $ tunes the first collector at 27 GHz
+Xlc2    lc2x    VD2X                    clevra_coil l=110p rdc=0.392 $ tunes the second collector at 27 GHz
+Xlc3    lc3x    vow                     clevra_coil l=700p rdc=1.463 $ 2 turns of 5 um, 43 mA under drive
 
 * interstage series coils
-Xls1    C1      M1X                     clevra_coil l=40p rdc=0.194
-Xls2    C2X     M2X                     clevra_coil l=10p rdc=0.077 $ the 32 pH base feed does the rest
+Xls1    ls1x    M1X                     clevra_coil l=40p rdc=0.194
+Xls2    ls2x    M2X                     clevra_coil l=10p rdc=0.077 $ the base feed does the rest
 
 * output line
-Xtlout  C3X     OUTL    GND             clevra_line z0=21.5 deg=82 $ 50 to 11 ohm at the array
+Xtlout  tloutx  OUTL    GND             clevra_line z0=21.5 deg=82 $ 50 to 11 ohm at the array
 .ends clevra_pa

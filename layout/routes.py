@@ -1,0 +1,192 @@
+# ============================================================================
+# routes.py  --  least routes between the pins of the external parts
+# ============================================================================
+
+import os
+import re
+import sys
+
+from drawing import ROOT
+from estimates import THICK, grover, sheet
+
+sys.path.insert(0, ROOT)
+
+from clevra.pins import boundary, read_pins, top_cell  # noqa: E402
+from clevra.waveform import MeasurementError  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Parts and their pins
+# ----------------------------------------------------------------------------
+# A coil or line outside the core joins two pins, so it has at least the
+# inductance of the least route between them outside the core. Each route is
+# taken as TopMetal2 of the part's own width: a coil's winding width from
+# tables/coils.md, and for a line the narrowest winding there, which gives the
+# larger route.
+
+F0         = 27e9
+COILS_MD   = os.path.join(ROOT, "tables", "coils.md")
+LINE_WIDTH = 5.0     # um
+
+PA_PARTS = {
+    # part      pins
+    "Xlc1":   ("C1",   "VD"),
+    "Xlc2":   ("C2",   "VD"),
+    "Xlc3":   ("C3",   "VO"),
+    "Xls1":   ("C1",   "M1"),
+    "Xls2":   ("C2",   "M2"),
+    "Xtlin":  ("RFIN", "INL"),
+    "Xtlout": ("C3",   "OUTL"),
+}
+
+EDGES = ("top", "right", "bottom", "left")   # clockwise
+
+
+def part_inductance(text, part, deck):
+    """Inductance (H) of a clevra_coil, or the series inductance z0 theta /
+    omega at 27 GHz of a clevra_line, as the deck gives it."""
+    line = re.search(rf"^{part}\s[^$\n]*", text, re.MULTILINE)
+    if line is None:
+        raise MeasurementError(f"{deck} has no {part}")
+    coil = re.search(r"\bclevra_coil\b.*\bl=([0-9.]+)p\b", line.group(0))
+    if coil:
+        return float(coil.group(1)) * 1e-12
+    z0 = re.search(r"\bclevra_line\b.*\bz0=([0-9.]+)", line.group(0))
+    theta = re.search(r"\bclevra_line\b.*\bdeg=([0-9.]+)", line.group(0))
+    if z0 and theta:
+        return float(z0.group(1)) * float(theta.group(1)) / 360.0 / F0
+    raise MeasurementError(f"{deck} gives {part} as neither a clevra_coil with l in pH nor a clevra_line")
+
+
+def coil_widths(section=0, path=COILS_MD):
+    """Winding width (um) of each coil instance in one table of tables/coils.md:
+    0 for clevra_pa's, 1 for clevra_pc's."""
+    with open(path) as table:
+        parts = table.read().split("## clevra_pc")
+    if len(parts) != 2:
+        raise MeasurementError(f"{path} has no clevra_pc section")
+    widths = {}
+    for row in parts[section].splitlines():
+        cells = [cell.strip() for cell in row.strip().strip("|").split("|")]
+        if len(cells) > 4 and re.fullmatch(r"X\w+", cells[1]):
+            widths[cells[1]] = float(cells[4])
+    if not widths:
+        raise MeasurementError(f"{path} lists no coil in its table {section}")
+    return widths
+
+
+# ----------------------------------------------------------------------------
+# Least route
+# ----------------------------------------------------------------------------
+
+def edge_spans(shape, outline):
+    """Each edge of the outline that a pin shape touches, with the shape's
+    span along it, measured clockwise from the edge's start."""
+    x0, y0, x1, y1 = outline
+    a, b, c, d = shape
+    found = []
+    touch = 1e-6
+    if abs(d - y1) < touch:
+        found.append(("top", a - x0, c - x0))
+    if abs(c - x1) < touch:
+        found.append(("right", y1 - d, y1 - b))
+    if abs(b - y0) < touch:
+        found.append(("bottom", x1 - c, x1 - a))
+    if abs(a - x0) < touch:
+        found.append(("left", b - y0, d - y0))
+    return found
+
+
+def edge_length(edge, outline):
+    x0, y0, x1, y1 = outline
+    return x1 - x0 if edge in ("top", "bottom") else y1 - y0
+
+
+def segments(first, second, outline):
+    """The segments (um) of each way along the edges from one span to another:
+    the gap along a shared edge, or each way round the corners."""
+    (edge_a, low_a, high_a), (edge_b, low_b, high_b) = first, second
+    if edge_a == edge_b:
+        return [[max(0.0, low_b - high_a, low_a - high_b)]]
+    i, j = EDGES.index(edge_a), EDGES.index(edge_b)
+    ways = []
+    between = [EDGES[(i + k) % 4] for k in range(1, (j - i) % 4)]
+    ways.append([edge_length(edge_a, outline) - high_a] + [edge_length(e, outline) for e in between] + [low_b])
+    between = [EDGES[(i - k) % 4] for k in range(1, (i - j) % 4)]
+    ways.append([low_a] + [edge_length(e, outline) for e in between] + [edge_length(edge_b, outline) - high_b])
+    return ways
+
+
+def route_of(parts, width):
+    """Length (um), L (H) and R (ohm) of TopMetal2 segments of one width.
+    Segments at right angles share no mutual inductance, so their L adds."""
+    parts = [max(0.0, part) for part in parts]
+    inductance = sum(grover(part, width, THICK["tm2"]) for part in parts if part > 0.0)
+    return sum(parts), inductance, sum(sheet("tm2", part, width) for part in parts)
+
+
+def least_route(shapes_a, shapes_b, outline, width):
+    """The route of least inductance between any shape of one pin and any of
+    the other, along the outline's edges."""
+    best = None
+    for shape_a in shapes_a:
+        for shape_b in shapes_b:
+            for span_a in edge_spans(shape_a, outline):
+                for span_b in edge_spans(shape_b, outline):
+                    for way in segments(span_a, span_b, outline):
+                        found = route_of(way, width)
+                        if best is None or found[1] < best[1]:
+                            best = found
+    return best
+
+
+def routes(pins, outline, parts, inductances, widths):
+    """(part, pins, L H, width um, length um, route L H, route R ohm, problem)
+    of each part. A pin that is missing or off the outline's edge is a problem."""
+    found = []
+    for part, (one, other) in parts.items():
+        width = widths.get(part, LINE_WIDTH)
+        missing = [pin for pin in (one, other) if pin not in pins]
+        if missing:
+            found.append((part, (one, other), inductances[part], width, None, None, None,
+                          "no pin " + " ".join(missing) + " in the drawing"))
+            continue
+        shapes = [[shape[1:] for shape in pins[pin]] for pin in (one, other)]
+        best = least_route(*shapes, outline, width)
+        if best is None:
+            found.append((part, (one, other), inductances[part], width, None, None, None,
+                          f"no pin shape of {one} or {other} on the outline's edge"))
+            continue
+        length, inductance, resistance = best
+        problem = "below its route" if inductances[part] < inductance else ""
+        found.append((part, (one, other), inductances[part], width, length, inductance, resistance, problem))
+    return found
+
+
+def drawn_pins(gds):
+    cell = top_cell(gds, "clevra_core")
+    return read_pins(cell), boundary(cell)
+
+
+def route_report(found, title):
+    """Prints the table and returns the parts that fail."""
+    print(title)
+    print(f"{'part':7s} {'pins':10s} {'L pH':>7s} {'width um':>9s} {'route um':>9s} {'route pH':>9s} "
+          f"{'route mohm':>10s}  check")
+    failed = []
+    for part, pins, inductance, width, length, route_l, route_r, problem in found:
+        joined = "-".join(pins)
+        if length is None:
+            print(f"{part:7s} {joined:10s} {1e12 * inductance:7.1f} {width:9.1f} {'-':>9s} {'-':>9s} {'-':>10s}  {problem}")
+        else:
+            print(f"{part:7s} {joined:10s} {1e12 * inductance:7.1f} {width:9.1f} {length:9.1f} {1e12 * route_l:9.2f} "
+                  f"{1e3 * route_r:10.1f}  {problem or 'ok'}")
+        if problem:
+            failed.append(f"{part} ({problem})")
+    return failed
+
+
+def route_names(part):
+    """The deck's parameters of a part's route, from its name: Xls1 gives lls1
+    and rls1."""
+    name = part[1:].lower()
+    return f"l{name}", f"r{name}"
