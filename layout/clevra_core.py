@@ -4,6 +4,7 @@
 
 import os
 import sys
+from decimal import ROUND_HALF_UP, Decimal
 
 import gdstk
 
@@ -104,6 +105,13 @@ CARRIED = [
 ]
 
 
+def written(value, scale, printed, kept):
+    """A value as the deck writes it: rounded half up from the figure that the
+    table prints, so that a printed 119.5 mohm is written 0.120."""
+    figure = Decimal(f"{value * scale:.{printed}f}") / Decimal(scale)
+    return str(figure.quantize(Decimal(1).scaleb(-kept), rounding=ROUND_HALF_UP))
+
+
 def carried_values(found, supply_lines, parts_routes):
     """The .param values of spice/clevra_pa.sp's series wiring, as written there."""
     values = {}
@@ -115,13 +123,13 @@ def carried_values(found, supply_lines, parts_routes):
         if link:
             l, r = l + E_LINK[0], r + E_LINK[1]
         inductor, resistor = names.split()
-        values[inductor], values[resistor] = f"{1e12 * l:.1f}p", f"{r:.3f}"
-    values["rvo"] = f"{sum(line[3] for line in supply_lines if line[0] in SIMULATED_LINES):.3f}"
+        values[inductor], values[resistor] = written(l * 1e12, 1, 2, 1) + "p", written(r, 1000, 1, 3)
+    values["rvo"] = written(sum(line[3] for line in supply_lines if line[0] in SIMULATED_LINES), 1000, 1, 3)
     for part, _, _, _, length, route_l, route_r, _ in parts_routes:
         if length is None:
             continue
         inductor, resistor = route_names(part)
-        values[inductor], values[resistor] = f"{1e12 * route_l:.1f}p", f"{route_r:.3f}"
+        values[inductor], values[resistor] = written(route_l * 1e12, 1, 2, 1) + "p", written(route_r, 1000, 1, 3)
     return values
 
 

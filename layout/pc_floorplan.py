@@ -9,13 +9,14 @@ import sys
 import gdstk
 
 from arrays import array, pieces
-from clevra_core import build
+from clevra_core import build, written
 from drawing import METALS, ROOT, Device, Sheet, make_pcell
-from estimates import (BETA, REFERENCES, SIMULATED_LINES, THICK, UNITS, body, contacts, cuts, density_table,
-                       driver_paths, grover, lines, paths3, reference_current, resistance, sheet, unit_rows, via_count,
-                       weakest, wire)
+from estimates import (BETA, REFERENCES, SIMULATED_LINES, THICK, UNITS, body, centre_lead3, contacts, cuts,
+                       density_table, driver_paths, grover, lines, paths3, reference_current, resistance, sheet,
+                       unit_rows, via_count, weakest, wire)
 from floorplan import (ARRAY_X, ARRAYS, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, E3_STRAP, HEIGHT, LEAD, PAD, PITCH,
-                       PORT_LEADS, RISER, ROW, SUPPLY_STRAP, VO_STRAP)
+                       PORT_LEADS, RISER, ROW, SUPPLY_STRAP, VO_STRAP, VO_X)
+from routes import MeasurementError, coil_widths, part_inductance, route_report, routes
 from unit_cells import BAR_TOP, COLLECTOR, RETURN, frame, unit_cell
 
 # ----------------------------------------------------------------------------
@@ -30,13 +31,15 @@ from unit_cells import BAR_TOP, COLLECTOR, RETURN, frame, unit_cell
 # to the right, to Xcba, Xcbb, Xcout, Xrout and the RFOUT pin on the right
 # edge.
 #
-# The coils and lines join their pins as lumped parts, as in clevra_pa, whose
-# series coils span the 85 um from C1 to M1 and the 118 um from C2 to M2. So
-# Ls2 lands beside the tee, and the trunk is only its landing.
+# The coils and lines join their pins as lumped parts, as in clevra_pa as
+# drawn in commit e5bf055, whose series coils spanned the 85 um from C1 to M1
+# and the 118 um from C2 to M2. So Ls2 lands beside the tee, and the trunk is
+# only its landing. The rows keep that drawing's centre-fed leads and its
+# gaps, and each array's feed is fed beside its strap, as stage 3's is, with
+# its figure rounded as clevra_pa's deck wrote it then.
 
 ORDER      = {1: (6, 4, 6), 2: (12, 4, 12)}   # units left, references, units right
-GAP        = {2: ARRAY_X[2] - ARRAY_X[1] - sum(ARRAYS[1]) * PITCH,   # clevra_pa's gaps before stages 2 and 3
-              3: ARRAY_X[3] - ARRAY_X[2] - sum(ARRAYS[2]) * PITCH}
+GAP        = {2: 20.4, 3: 30.2}                # clevra_pa's gaps before stages 2 and 3 in commit e5bf055
 ROW_X      = {1: ARRAY_X[1], 2: ARRAY_X[1] + sum(ORDER[1]) * PITCH + GAP[2]}
 ARRAY_A_X  = ROW_X[2] + sum(ORDER[2]) * PITCH + GAP[3]
 
@@ -184,8 +187,10 @@ def wiring(rows, stages):
     found.append(trunk)
 
     # The arrays carry clevra_pa's figures, and each feed adds its arm.
-    emitter, buses, feed = paths3(stages[3])
-    figure = {name: pa_value(name) for name in ("le3", "re3", "lc3", "rc3", "lm2", "rm2")}
+    emitter, buses, _ = paths3(stages[3])
+    feed = centre_lead3(stages[3])
+    figure = {name: pa_value(name) for name in ("le3", "re3", "lc3", "rc3")}
+    figure["rm2"], figure["lm2"] = float(written(feed[3], 1000, 1, 3)), float(written(feed[4] * 1e12, 1, 2, 1)) * 1e-12
     arm_r, arm_l = sheet("tm2", ARM, LEAD[3]), grover(ARM, LEAD[3], THICK["tm2"])
     for side in "ab":
         label = side.upper()
@@ -194,7 +199,7 @@ def wiring(rows, stages):
                   (f"C3{label} collector buses, as clevra_pa's", *buses[1:3], figure["rc3"], figure["lc3"],
                    "clevra_pa's lc3 and rc3", f"lc3{side} rc3{side}"),
                   (f"M2{label} arm and base feed", feed[1] + ARM, feed[2], figure["rm2"] + arm_r, figure["lm2"] + arm_l,
-                   f"{ARM:.0f} um of lead to the tee, and clevra_pa's lm2 and rm2", f"lm2{side} rm2{side}")]
+                   f"{ARM:.0f} um of lead to the tee, the feed fed beside the strap", f"lm2{side} rm2{side}")]
     return found
 
 
@@ -451,6 +456,52 @@ def densities(rows, stages, drawn):
 
 
 # ----------------------------------------------------------------------------
+# Routes of the external parts
+# ----------------------------------------------------------------------------
+# The floorplan puts every port of the rows and arrays on the one edge that
+# they face, so each route is the gap along it. Ls2 lands at the tee, over
+# array A's M2 lead, and each array's C3 and VO lie as clevra_pa draws them.
+# The floorplan places no VD pin, so the driver chokes have no route yet.
+
+PC_PARTS = {
+    # part      pins
+    "Xlc1":   ("C1",   "VD"),
+    "Xlc2":   ("C2",   "VD"),
+    "Xlc3a":  ("C3A",  "VOA"),
+    "Xlc3b":  ("C3B",  "VOB"),
+    "Xls1":   ("C1",   "M1"),
+    "Xls2":   ("C2",   "M2"),
+}
+
+
+def floorplan_pins(rows, stages):
+    """Pin shapes (layer, x0, y0, x1, y1) of the floorplan on its edge at
+    y = 0, and that edge as an outline."""
+    def on_edge(x0, x1):
+        return [("TopMetal2", x0, -1.0, x1, 0.0)]
+
+    array3 = stages[3]
+    shift = ARRAY_A_X - array3["x0"]
+    strap, lead = array3["strap"], array3["lead"]
+    vo = (VO_X + shift, VO_X + VO_STRAP + shift)
+    pins = {"C1": on_edge(*rows[1]["pad"]), "M1": on_edge(*rows[2]["lead"]), "C2": on_edge(*rows[2]["pad"]),
+            "M2": on_edge(lead[0] + shift, lead[1] + shift)}
+    for side in "AB":
+        pins[f"C3{side}"] = on_edge(strap[0] + shift, strap[1] + shift)
+        pins[f"VO{side}"] = on_edge(*vo)
+    edges = [shape for found in pins.values() for shape in found]
+    outline = (min(shape[1] for shape in edges) - 1.0, -100.0, max(shape[3] for shape in edges) + 1.0, 0.0)
+    return pins, outline
+
+
+def part_routes(rows, stages):
+    text = read(MACRO_DECK)
+    inductances = {part: part_inductance(text, part, os.path.relpath(MACRO_DECK, ROOT)) for part in PC_PARTS}
+    pins, outline = floorplan_pins(rows, stages)
+    return routes(pins, outline, PC_PARTS, inductances, coil_widths(1))
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -497,6 +548,14 @@ def main():
     print("carried in spice/clevra_pc.sp and spice/clevra_pc_core.sp")
     for line in carried_lines(carried(paths), wire_loads):
         print(f"  {line}")
+    print()
+    try:
+        found = part_routes(rows, stages)
+    except MeasurementError as error:
+        sys.exit(f"pc_floorplan: {error}")
+    route_report(found, "clevra_pc's external coils against the least route between their pins in the floorplan, "
+                        "TopMetal2 at the coil's width, Grover inductance; the core is not drawn, so none fails the "
+                        "script")
     print()
 
     print(f"clevra_pc current densities at the plan's rise under drive ({RISE[1]:.1f} for a driver, {RISE[3]:.1f} "

@@ -148,7 +148,7 @@ def routes(pins, outline, parts, inductances, widths):
         missing = [pin for pin in (one, other) if pin not in pins]
         if missing:
             found.append((part, (one, other), inductances[part], width, None, None, None,
-                          "no pin " + " ".join(missing) + " in the drawing"))
+                          "no pin " + " ".join(missing)))
             continue
         shapes = [[shape[1:] for shape in pins[pin]] for pin in (one, other)]
         best = least_route(*shapes, outline, width)

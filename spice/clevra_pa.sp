@@ -27,11 +27,11 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IRE
 .param le2  = 4.7p    re2  = 0.037    $ stage 2 bar to pin 1.7 pH, with the link
 .param le3  = 13.4p   re3  = 0.024    $ stage 3 bars and end straps 10.4 pH, with the link
 .param linl = 20.3p   rinl = 0.374    $ stage 1 base feed, 60 um, centre fed
-.param lc1  = 15.7p   rc1  = 0.587    $ stage 1 collector bus, fed past its end, 72 um
+.param lc1  = 15.7p   rc1  = 0.588    $ stage 1 collector bus, fed past its end, 72 um
 .param lm1  = 48.0p   rm1  = 0.316    $ stage 2 base feed, fed at its left end, 143 um
-.param lc2  = 27.3p   rc2  = 0.364    $ stage 2 collector bus, fed past its end, 116 um
-.param lm2  = 83.9p   rm2  = 0.393    $ stage 3 base feed, centre fed from the left, 193 um
-.param lc3  = 13.5p   rc3  = 0.119    $ stage 3 collector buses and strap, 71 um
+.param lc2  = 27.3p   rc2  = 0.365    $ stage 2 collector bus, fed past its end, 116 um
+.param lm2  = 84.0p   rm2  = 0.393    $ stage 3 base feed, centre fed from the left, 193 um
+.param lc3  = 13.5p   rc3  = 0.120    $ stage 3 collector buses and strap, 71 um
 .param lvd1 = 4.6p    rvd1 = 0.088    $ VD pin of stage 1 to its bypass, 14 um
 .param lvd2 = 4.6p    rvd2 = 0.088    $ VD pin of stage 2 to its bypass, 14 um
 .param rvo  = 0.556                   $ VCC feed to the drop resistor 0.386, VO strap 0.170
