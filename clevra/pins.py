@@ -60,11 +60,14 @@ def box(polygon, what):
     return x0, y0, x1, y1
 
 
-def boundary(cell):
+def boundary(cell, contained=True):
+    """The prBoundary, which must hold the whole cell unless told otherwise."""
     shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == BOUNDARY]
     if len(shapes) != 1:
         raise MeasurementError(f"{cell.name} holds {len(shapes)} prBoundary shapes (189/4), not one")
     outline = box(shapes[0], "the prBoundary")
+    if not contained:
+        return outline
     (x0, y0), (x1, y1) = cell.bounding_box()
     if x0 < outline[0] or y0 < outline[1] or x1 > outline[2] or y1 > outline[3]:
         raise MeasurementError(f"{cell.name} reaches ({x0:g}, {y0:g}) to ({x1:g}, {y1:g}), outside its prBoundary")
@@ -116,6 +119,8 @@ def pin_rows(pins, ports, outline):
 
 
 def pin_block(path, ports):
+    # The table writer comes with the bench readers, which the layout script,
+    # a user of this reader, does not load.
     from clevra.characteristics import grid
 
     cell = top_cell(path)

@@ -163,8 +163,10 @@ def routes(pins, outline, parts, inductances, widths):
 
 
 def drawn_pins(gds):
+    """The pins and outline of the drawn core. A planted fault may draw outside
+    the outline, which the pin table refuses but a route does not mind."""
     cell = top_cell(gds, "clevra_core")
-    return read_pins(cell), boundary(cell)
+    return read_pins(cell), boundary(cell, contained=False)
 
 
 def route_report(found, title):
