@@ -54,7 +54,7 @@ def input_network(draw, parts, stage1):
 def damping(draw, parts, stage2):
     """The damper of C2 at the left end of its bus, between the lead M1 and
     the row, and its capacitor below the row, over the bias bypass."""
-    resistor = draw.place(parts["damp2_res"], stage2["stub"][1] + 1.5, ROW + 1.0)
+    resistor = draw.place(parts["damp2_res"], stage2["stub"][1] + 2.1, ROW + 1.0)
     low, high = resistor.pads("m1")
     middle = (low[0] + low[2]) / 2
     draw.rect("m1", high[0], high[1], high[2], ROW + 6.5)
