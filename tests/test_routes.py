@@ -1,0 +1,168 @@
+# ============================================================================
+# test_routes.py  --  routes between external parts' pins, and the deck
+# ============================================================================
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import routes  # noqa: E402
+from clevra.waveform import MeasurementError  # noqa: E402
+
+OUTLINE = (0.0, 0.0, 100.0, 50.0)
+CARRIED = "carried in spice/clevra_pa.sp"
+
+
+def strip(length, width=5.0, thickness=3.0):
+    """Grover's strip by hand, H, for lengths in um longer than w + t."""
+    l, wt = length * 1e-6, (width + thickness) * 1e-6
+    return 2e-7 * l * (math.log(2 * l / wt) + 0.5 + wt / (3 * l))
+
+
+def drawn(tmp_path, shapes):
+    """A clevra_core of TopMetal2 pins (name, x0, y0, x1, y1) in a 100 by 50 um outline."""
+    library = gdstk.Library()
+    cell = library.new_cell("clevra_core")
+    for name, x0, y0, x1, y1 in shapes:
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=134, datatype=0))
+        cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=134, datatype=2))
+        cell.add(gdstk.Label(name, ((x0 + x1) / 2, (y0 + y1) / 2), layer=134, texttype=25))
+    cell.add(gdstk.rectangle(OUTLINE[:2], OUTLINE[2:], layer=189, datatype=4))
+    path = tmp_path / "clevra_core.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def one_route(tmp_path, shapes, parts, inductance=100e-12):
+    pins, outline = routes.drawn_pins(drawn(tmp_path, shapes))
+    return routes.routes(pins, outline, parts, {part: inductance for part in parts}, {})
+
+
+# ----------------------------------------------------------------------------
+# Routes from drawn pins
+# ----------------------------------------------------------------------------
+
+def test_span_along_one_edge(tmp_path):
+    # two top-edge pins with 10 um between their facing sides
+    found = one_route(tmp_path, [("C1", 20, 46, 28, 50), ("M1", 38, 44, 44, 50)], {"Xls1": ("C1", "M1")})
+    _, _, _, width, length, inductance, resistance, problem = found[0]
+    assert (width, length, problem) == (5.0, pytest.approx(10.0), "")
+    assert inductance == pytest.approx(strip(10.0), rel=1e-9)
+    assert resistance == pytest.approx(0.011 * 10.0 / 5.0, rel=1e-9)
+
+
+def test_span_twice_as_long_is_not_the_same(tmp_path):
+    found = one_route(tmp_path, [("C1", 20, 46, 28, 50), ("M1", 48, 44, 54, 50)], {"Xls1": ("C1", "M1")})
+    assert found[0][4] == pytest.approx(20.0)
+    assert found[0][5] == pytest.approx(strip(20.0), rel=1e-9)
+    assert found[0][5] > 2 * strip(10.0)
+
+
+def test_route_round_the_corner_adds_its_segments(tmp_path):
+    # RFIN on the left edge, 26 um below the top; INL on the top edge, 30 um from the corner
+    found = one_route(tmp_path, [("RFIN", 0, 20, 6, 24), ("INL", 30, 44, 35, 50)], {"Xtlin": ("RFIN", "INL")})
+    assert found[0][4] == pytest.approx(56.0)
+    assert found[0][5] == pytest.approx(strip(26.0) + strip(30.0), rel=1e-9)
+
+
+def test_route_takes_the_nearer_way_round(tmp_path):
+    # a top pin near the right corner and a bottom pin near the right corner
+    found = one_route(tmp_path, [("C3", 90, 46, 96, 50), ("VO", 88, 0, 94, 4)], {"Xlc3": ("C3", "VO")})
+    assert found[0][4] == pytest.approx(4.0 + 50.0 + 6.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_nearest_shape_of_a_pin_is_taken_in_either_order(tmp_path, order):
+    vd = [("VD", 4, 46, 10, 50), ("VD", 60, 46, 66, 50)]
+    shapes = [vd[order[0]], vd[order[1]], ("C2", 70, 46, 78, 50)]
+    found = one_route(tmp_path, shapes, {"Xlc2": ("C2", "VD")})
+    assert found[0][4] == pytest.approx(4.0)
+
+
+def test_part_below_its_route_fails(tmp_path):
+    found = one_route(tmp_path, [("C1", 20, 46, 28, 50), ("M1", 38, 44, 44, 50)], {"Xls1": ("C1", "M1")},
+                      inductance=3e-12)
+    assert found[0][7] == "below its route"
+    assert routes.route_report(found, "title") == ["Xls1 (below its route)"]
+
+
+def test_missing_pin_fails(tmp_path):
+    found = one_route(tmp_path, [("C1", 20, 46, 28, 50)], {"Xls1": ("C1", "M1")})
+    assert found[0][4] is None and "M1" in found[0][7]
+    assert routes.route_report(found, "title") == ["Xls1 (no pin M1)"]
+
+
+def test_pin_off_the_edge_fails(tmp_path):
+    found = one_route(tmp_path, [("C1", 20, 46, 28, 50), ("M1", 38, 30, 44, 36)], {"Xls1": ("C1", "M1")})
+    assert found[0][4] is None and "edge" in found[0][7]
+
+
+# ----------------------------------------------------------------------------
+# Parts and widths from their files
+# ----------------------------------------------------------------------------
+
+def test_coil_and_line_inductance_from_a_deck():
+    text = "Xls1    C1X  M1X   clevra_coil l=40p rdc=0.194\nXtl  A  B  GND  clevra_line z0=50 deg=90 $ q\n"
+    assert routes.part_inductance(text, "Xls1", "deck") == pytest.approx(40e-12)
+    assert routes.part_inductance(text, "Xtl", "deck") == pytest.approx(50 * 0.25 / 27e9)
+    with pytest.raises(MeasurementError, match="Xlc1"):
+        routes.part_inductance(text, "Xlc1", "deck")
+    with pytest.raises(MeasurementError, match="neither"):
+        routes.part_inductance("Xls1  A  B  clevra_coil l=4n\n", "Xls1", "deck")
+
+
+def test_coil_widths_from_the_table(tmp_path):
+    widths = routes.coil_widths(0)
+    assert widths["Xls1"] == 5.0 and "Xlc3" in widths
+    assert routes.coil_widths(1)["Xlc3a"] == 5.0
+    garbled = tmp_path / "coils.md"
+    garbled.write_text("# Coil windings\n\nno table\n")
+    with pytest.raises(MeasurementError):
+        routes.coil_widths(0, str(garbled))
+
+
+# ----------------------------------------------------------------------------
+# The script and the deck
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def printed():
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "clevra_core.py")], cwd=ROOT,
+                          capture_output=True, text=True, timeout=900)
+
+
+def test_script_passes_every_route(printed):
+    assert printed.returncode == 0, printed.stdout[-1500:] + printed.stderr[-1500:]
+    rows = re.findall(r"^(X\w+) +\S+ +[0-9.]+ +[0-9.]+ +[0-9.]+ +[0-9.]+ +[0-9.]+ +(\S.*)$", printed.stdout, re.MULTILINE)
+    assert sorted(part for part, _ in rows) == sorted(routes.PA_PARTS)
+    assert all(check == "ok" for _, check in rows)
+
+
+def test_series_wiring_of_the_deck_is_the_printed_figures(printed):
+    if CARRIED not in printed.stdout:
+        pytest.fail("the script printed no carried figures")
+    block = printed.stdout.split(CARRIED + "\n", 1)[1].split("\n\n", 1)[0]
+    values = {}
+    for line in block.splitlines():
+        found = re.fullmatch(r"\s*\.param (\w+) = (\S+)", line)
+        if found is None:
+            pytest.fail(f"unparsed line {line!r}")
+        values[found.group(1)] = found.group(2)
+    text = (ROOT / "spice" / "clevra_pa.sp").read_text()
+    wiring = text.split("Series wiring of the core", 1)[1].split("* emitter returns", 1)[0]
+    deck = {}
+    for line in wiring.splitlines():
+        if line.startswith(".param"):
+            deck.update(re.findall(r"\b(\w+)\s*=\s*(\S+)", line.split("$", 1)[0]))
+    assert deck, "no .param lines in the series wiring of spice/clevra_pa.sp"
+    assert deck == values
+    for part in routes.PA_PARTS:
+        assert set(routes.route_names(part)) <= set(deck)
