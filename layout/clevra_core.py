@@ -16,7 +16,7 @@ from drawing import BUILD, NPN_CELL, NPN_GDS, ROOT, Device, Sheet, make_pcell
 from estimates import SIMULATED_LINES, densities, density_report, report
 from floorplan import ARRAYS, BAND_Y, CORE_HEIGHT, DEVICES, WIDTH
 from rf_ports import damping, feedback, input_network, output_network
-from routes import PA_PARTS, MeasurementError, coil_widths, drawn_pins, part_inductance, route_names, route_report, routes
+from routes import LINES, PA_PARTS, MeasurementError, coil_widths, drawn_pins, part_inductance, route_names, route_report, routes
 from supply import bypass_row, choke_supply, decoupling, ground_rails, vd_bypasses
 
 GDS     = os.path.join(BUILD, "clevra_core.gds")
@@ -126,7 +126,7 @@ def carried_values(found, supply_lines, parts_routes):
         values[inductor], values[resistor] = written(l * 1e12, 1, 2, 1) + "p", written(r, 1000, 1, 3)
     values["rvo"] = written(sum(line[3] for line in supply_lines if line[0] in SIMULATED_LINES), 1000, 1, 3)
     for part, _, _, _, length, route_l, route_r, _ in parts_routes:
-        if length is None:
+        if length is None or part in LINES:
             continue
         inductor, resistor = route_names(part)
         values[inductor], values[resistor] = written(route_l * 1e12, 1, 2, 1) + "p", written(route_r, 1000, 1, 3)

@@ -38,6 +38,11 @@ PA_PARTS = {
     "Xtlout": ("C3",   "OUTL"),
 }
 
+# A line is its own conductor between its pins, so the route only bounds its
+# series inductance. A coil's winding lies beside its pins, and the decks add
+# its route in series.
+LINES = ("Xtlin", "Xtlout")
+
 EDGES = ("top", "right", "bottom", "left")   # clockwise
 
 

@@ -36,16 +36,14 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IRE
 .param lvd2 = 4.6p    rvd2 = 0.088    $ VD pin of stage 2 to its bypass, 14 um
 .param rvo  = 0.556                   $ VCC feed to the drop resistor 0.386, VO strap 0.170
 
-* Least route between each external part's pins outside the core, TopMetal2
-* at the part's width (the winding's for a coil, 5 um for a line), as make
-* layout prints it beside the part
+* Least route between each coil's pins outside the core, TopMetal2 at its
+* winding's width, as make layout prints it beside the coil. A line is its
+* own conductor between its pins, so it carries no route of its own.
 .param llc1   = 0.3p    rlc1   = 0.004   $ Xlc1, C1 to VD, 2 um
 .param llc2   = 0.3p    rlc2   = 0.004   $ Xlc2, C2 to VD, 2 um
 .param llc3   = 57.8p   rlc3   = 0.179   $ Xlc3, C3 to VO, 82 um
 .param lls1   = 0.3p    rls1   = 0.004   $ Xls1, C1 to M1, 2 um
 .param lls2   = 0.3p    rls2   = 0.004   $ Xls2, C2 to M2, 2 um
-.param ltlin  = 97.9p   rtlin  = 0.313   $ Xtlin, RFIN to INL round the corner, 142 um
-.param ltlout = 114.1p  rtlout = 0.308   $ Xtlout, C3 to OUTL, 140 um
 
 * emitter returns
 Re1     E1      e1w     {re1}
@@ -84,10 +82,8 @@ Rvd2    VD      vd2w    {rvd2}
 Lvd2w   vd2w    VD2X    {lvd2}
 
 * routes outside the core
-* Each external part is its winding or line and, in series at its first
-* pin, the least route between its pins.
-Rtlin   RFIN    tlin1   {rtlin}
-Ltlin   tlin1   tlinx   {ltlin}
+* Each coil is its winding and, in series at its first pin, the least route
+* between its pins.
 Rlc1    C1X     lc1r    {rlc1}
 Llc1    lc1r    lc1x    {llc1}
 Rlc2    C2X     lc2r    {rlc2}
@@ -98,18 +94,16 @@ Rls1    C1X     ls1r    {rls1}
 Lls1    ls1r    ls1x    {lls1}
 Rls2    C2X     ls2r    {rls2}
 Lls2    ls2r    ls2x    {lls2}
-Rtlout  C3X     tlout1  {rtlout}
-Ltlout  tlout1  tloutx  {ltlout}
 
 * input line
-Xtlin   tlinx   INLX    GND             clevra_line z0=56 deg=100 $ with Cin, matches the first stage
+Xtlin   RFIN    INLX    GND             clevra_line z0=56 deg=100 $ with Cin, matches the first stage
 
 * chokes
 * Each winding resistance is that of a TopMetal2 spiral that carries its
 * current, from tables/coils.md. The output choke returns to VO, behind the
 * core's drop resistor.
-Xlc1    lc1x    VD1X                    clevra_coil l=230p rdc=0.651 $ tunes the first collector at 27 GHz
-Xlc2    lc2x    VD2X                    clevra_coil l=110p rdc=0.392 $ tunes the second collector at 27 GHz
+Xlc1    lc1x    VD1X                    clevra_coil l=160p rdc=0.511 $ tunes the first collector at 27 GHz
+Xlc2    lc2x    VD2X                    clevra_coil l=65p rdc=0.275 $ tunes the second collector at 27 GHz
 Xlc3    lc3x    vow                     clevra_coil l=700p rdc=1.463 $ 2 turns of 5 um, 43 mA under drive
 
 * interstage series coils
@@ -117,5 +111,5 @@ Xls1    ls1x    M1X                     clevra_coil l=40p rdc=0.194
 Xls2    ls2x    M2X                     clevra_coil l=10p rdc=0.077 $ the base feed does the rest
 
 * output line
-Xtlout  tloutx  OUTL    GND             clevra_line z0=21.5 deg=82 $ 50 to 11 ohm at the array
+Xtlout  C3X     OUTL    GND             clevra_line z0=21.5 deg=82 $ 50 to 11 ohm at the array
 .ends clevra_pa

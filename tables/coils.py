@@ -38,8 +38,8 @@ K2 = 2.75
 
 COILS = [
     # name   instance  inductance  turns  width um  current mA  carries
-    ("Lc1",  "Xlc1",   230e-12,    2.0,   5.0,      4.5 * 1.7,  "stage 1 collector"),
-    ("Lc2",  "Xlc2",   110e-12,    1.5,   5.0,      9.0 * 1.7,  "stage 2 collector"),
+    ("Lc1",  "Xlc1",   160e-12,    2.0,   5.0,      4.5 * 1.7,  "stage 1 collector"),
+    ("Lc2",  "Xlc2",   65e-12,     1.5,   5.0,      9.0 * 1.7,  "stage 2 collector"),
     ("Lc3",  "Xlc3",   700e-12,    2.0,   5.0,      27.0 * 1.6, "output collector"),
     ("Ls1",  "Xls1",   40e-12,     1.0,   5.0,      0.1,        "Xrf2 feedback"),
     ("Ls2",  "Xls2",   10e-12,     1.0,   5.0,      1.0,        "Xrf3 feedback"),

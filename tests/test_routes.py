@@ -165,4 +165,5 @@ def test_series_wiring_of_the_deck_is_the_printed_figures(printed):
     assert deck, "no .param lines in the series wiring of spice/clevra_pa.sp"
     assert deck == values
     for part in routes.PA_PARTS:
-        assert set(routes.route_names(part)) <= set(deck)
+        carried = set(routes.route_names(part)) <= set(deck)
+        assert carried == (part not in routes.LINES), part

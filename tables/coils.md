@@ -6,8 +6,8 @@ Every coil of clevra_pa is a square TopMetal2 spiral with 2 um between turns. It
 
 | Coil | Instance | L (pH) | Turns | Width (um) | Outer (um) | Length (um) | Rdc 27 C (ohm) | Rdc -20 C | Rdc 85 C | Current (mA) | Ratio | Carries |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Lc1 | Xlc1 | 230 | 2 | 5 | 49.0 | 296 | 0.651 | 0.535 | 0.795 | 7.6 | 0.10 | stage 1 collector |
-| Lc2 | Xlc2 | 110 | 1.5 | 5 | 38.2 | 178 | 0.392 | 0.322 | 0.479 | 15.3 | 0.19 | stage 2 collector |
+| Lc1 | Xlc1 | 160 | 2 | 5 | 41.1 | 232 | 0.511 | 0.420 | 0.624 | 7.6 | 0.10 | stage 1 collector |
+| Lc2 | Xlc2 | 65 | 1.5 | 5 | 29.3 | 125 | 0.275 | 0.226 | 0.336 | 15.3 | 0.19 | stage 2 collector |
 | Lc3 | Xlc3 | 700 | 2 | 5 | 95.1 | 665 | 1.463 | 1.202 | 1.786 | 43.2 | 0.54 | output collector |
 | Ls1 | Xls1 | 40 | 1 | 5 | 27.1 | 88 | 0.194 | 0.160 | 0.237 | 0.1 | 0.00 | Xrf2 feedback |
 | Ls2 | Xls2 | 10 | 1 | 5 | 13.7 | 35 | 0.077 | 0.063 | 0.094 | 1.0 | 0.01 | Xrf3 feedback |
