@@ -1,4 +1,4 @@
-Clevra collector peaks across the enable, burst onset and PD command
+Clevra collector peaks across the enable, burst onset, burst restart and PD command
 * ============================================================================
 * enable.sp  --  collector peaks through each mode change at the rated input
 * ============================================================================
@@ -20,8 +20,14 @@ Clevra collector peaks across the enable, burst onset and PD command
 * A second run, the modes run, starts from the enabled, quiescent operating
 * point with the tone off. The tone steps on at the same drive_dbm with the
 * 0.1 ns envelope edge of benches/burst.sp, from 0.9 to 1 ns, where its phase
-* is zero as at the burst's edge (the burst onset), and pdin rises from 5.95
-* to 6.05 ns under the tone (the PD command). The run ends 8 ns after the
+* is zero as at the burst's edge (the burst onset). Once the collectors have
+* settled under the tone, the burst ends with the same edge and restarts gap
+* later (the burst restart), timed between the edges' 50 % points, as a link
+* that keys its carrier does. The restart is fixed at 7 ns and the end moves
+* with the gap, so a gap of up to 2 ns still leaves 4 ns of settled drive
+* after the onset. The carrier runs on through the gap, so the restart's
+* phase follows the gap. pdin rises from 10.95 to 11.05 ns under the tone
+* (the PD command), 3.9 ns after the restart, and the run ends 8 ns after the
 * command. In a trial run at -9.5 dBm that went on 30 ns after the onset and
 * 25 ns after the command, each collector's peak moved at most 0.6 mV between
 * the two 1 ns windows before 4 ns after the onset, at fast_cold and fast_hot,
@@ -31,6 +37,9 @@ Clevra collector peaks across the enable, burst onset and PD command
 * that trial's, whose command came 30 ns after the onset. These trials ran
 * on clevra_pa, and clevra_pc's modes run goes on 16 ns past the command
 * (below).
+*
+* The gap defaults to the one that lifted the restart's peak most in the
+* sweep of make burst-gap (doc/burst_gap.md).
 *
 * Each macro is driven near its own input rating. At -9.5 dBm clevra_pc's
 * enable and modes runs at both fast corners keep every collector within
@@ -42,6 +51,8 @@ Clevra collector peaks across the enable, burst onset and PD command
 .param pc_drive_dbm = -9.7
 .param drive_dbm    = {combined ? pc_drive_dbm : -10.7}
 .param agen         = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
+.param gap          = 0.25n
+.csparam gap        = {gap}
 Vsup   vsup   0  {vdd}
 Vpdsel pdsel  0  pwl(0 1 2.35n 1 2.45n 0)
 Varm   arm    0  1
@@ -105,8 +116,10 @@ else
   let vce   = v(xdut.c3) - v(xdut.e3)
   wrdata enable.dat pdin pd src out vce1 vce2 vce iref1 iref2 iref3
 end
-alter @vpdsel[pwl] = [ 0 0 5.95n 0 6.05n 1 ]
-alter @vramp[pwl] = [ 0 0 0.9n 0 1n 1 ]
+alter @vpdsel[pwl] = [ 0 0 10.95n 0 11.05n 1 ]
+let burst_fall = 6.95e-9 - gap
+let burst_off  = 7.05e-9 - gap
+alter @vramp[pwl] = [ 0 0 0.9n 0 1n 1 $&burst_fall 1 $&burst_off 0 6.95n 0 7.05n 1 ]
 save v(ramp)
 
 * clevra_pc's first stage turns off more slowly. With its 4 um shunt, C1's
@@ -114,9 +127,9 @@ save v(ramp)
 * 1 ns windows before 12 ns after the command, and settles within enable's
 * 2 mV by 16 ns at every corner.
 if combined = 1
-  tran 1p 22n
+  tran 1p 27n
 else
-  tran 1p 14n
+  tran 1p 19n
 end
 let modes_end_ns = 1e9*time[length(time)-1]
 print modes_end_ns

@@ -1,14 +1,16 @@
 # ============================================================================
 # enable.py  --  collector peaks across the mode changes under drive
 # ============================================================================
-# Three runs at the rated input, each read on every collector against its own
+# Four runs at the rated input, each read on every collector against its own
 # emitter port. The enable run (enable.dat) is enabled from the powered-down
 # operating point under the tone. The modes run (modes.dat) starts enabled and
-# quiescent, steps the tone on (the onset run, read from the onset to the PD
-# command) and then raises PD under it (the PD run, read from the command to
-# the end). enable_peak_v is the highest collector of the three runs, and
-# enable_peak_run names the run: 1 the enable, 2 the onset, 3 the PD command.
-# clevra_pc's arrays A and B are its stages 3 and 4.
+# quiescent, steps the tone on (the onset run, read from the onset to the
+# burst's end), ends the burst and restarts it after a gap (the restart run,
+# read from the end to the PD command) and then raises PD under the tone (the
+# PD run, read from the command to the end). enable_peak_v is the highest
+# collector of the four runs, and enable_peak_run names the run: 1 the enable,
+# 2 the onset, 3 the PD command, 4 the restart. clevra_pc's arrays A and B are
+# its stages 3 and 4.
 
 import re
 import sys
@@ -43,7 +45,7 @@ COLLECTORS    = {1: "vce1", 2: "vce2", 3: "vce"}
 COLLECTORS_PC = COLLECTORS | {4: "vceb"}
 
 # Runs, by their number in enable_peak_run, and the prefix of each one's figures
-RUNS = {1: "enable_run", 2: "onset", 3: "pd"}
+RUNS = {1: "enable_run", 2: "onset", 3: "pd", 4: "restart"}
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -139,28 +141,36 @@ def tone_level(time, source, enable, frequency=FREQUENCY):
     return level
 
 
-def onset_edge(time, envelope, name="env"):
-    """The onset's 50 % point and the ends of its edge, from an envelope that starts off and rises once."""
+def burst_edges(time, envelope, name="env"):
+    """The burst's onset, end and restart, each as its 50 % point and the ends of its edge (the first in
+    time first), from an envelope that starts off, rises, falls and rises again."""
     low, high = logic_levels(time, envelope, name)
-    found = edges(time, envelope, low, high)
-    rises = [moment for direction, moment in found if direction > 0]
-    falls = [moment for direction, moment in found if direction < 0]
     if envelope[0] > low + 0.25 * (high - low):
         raise MeasurementError(f"{name} is on at the start of the record, so the modes run does not start with "
                                f"the tone off")
-    if falls:
-        raise MeasurementError(f"{name} falls at {', '.join(f'{fall * 1e9:.3f}' for fall in falls)} ns, so the tone "
-                               f"steps off again during the modes run")
-    if len(rises) != 1:
-        raise MeasurementError(f"{name} rises {len(rises)} times, at "
-                               f"{', '.join(f'{rise * 1e9:.3f}' for rise in rises)} ns")
-    onset = rises[0]
-    feet = np.flatnonzero((time < onset) & (envelope <= low + EDGE_FRACTION * (high - low)))
-    tops = np.flatnonzero((time > onset) & (envelope >= high - EDGE_FRACTION * (high - low)))
-    if not len(feet) or not len(tops):
-        raise MeasurementError(f"{name} does not settle {'off before' if not len(feet) else 'on after'} its rise at "
-                               f"{onset * 1e9:.3f} ns")
-    return onset, float(time[feet[-1]]), float(time[tops[0]])
+    found = edges(time, envelope, low, high)
+    if [direction for direction, _ in found] != [1, -1, 1]:
+        steps = ", ".join(f"{'rises' if direction > 0 else 'falls'} at {moment * 1e9:.3f} ns"
+                          for direction, moment in found)
+        raise MeasurementError(f"{name} {steps}, not once on, off and on again (the onset, the end and the "
+                               f"restart of the burst)")
+
+    # Each edge's ends lie between its neighbours, so a gap that never reaches off finds no end.
+    near_low = envelope <= low + EDGE_FRACTION * (high - low)
+    near_high = envelope >= high - EDGE_FRACTION * (high - low)
+    bounds = [time[0]] + [moment for _, moment in found] + [time[-1]]
+    result = []
+    for index, (direction, moment) in enumerate(found):
+        before_level, after_level = (near_low, near_high) if direction > 0 else (near_high, near_low)
+        before = np.flatnonzero((time >= bounds[index]) & (time < moment) & before_level)
+        after = np.flatnonzero((time > moment) & (time <= bounds[index + 2]) & after_level)
+        if not len(before) or not len(after):
+            start, finish = ("off", "on") if direction > 0 else ("on", "off")
+            side = f"{start} before" if not len(before) else f"{finish} after"
+            raise MeasurementError(f"{name} does not settle {side} its {'rise' if direction > 0 else 'fall'} at "
+                                   f"{moment * 1e9:.3f} ns")
+        result.append((moment, float(time[before[-1]]), float(time[after[0]])))
+    return result
 
 
 def check_tone_off(time, source, stop, frequency=FREQUENCY):
@@ -175,9 +185,10 @@ def check_tone_off(time, source, stop, frequency=FREQUENCY):
                                f"modes run does not start with the tone off")
 
 
-def check_tone_on(time, source, start, command, level, frequency=FREQUENCY):
-    """The tone at the enable run's amplitude from start, the top of the onset edge, to the end."""
-    cycles = whole_cycles(start, time[-1], frequency)
+def check_tone_on(time, source, start, stop, level, moment, command=None, frequency=FREQUENCY):
+    """The tone at the enable run's amplitude over the whole cycles from start, the top of an edge, to
+    stop."""
+    cycles = whole_cycles(start, stop, frequency)
     ratio = cycle_amplitudes(time, source, start, cycles, frequency) / level
     off = np.flatnonzero(np.abs(ratio - 1) > TONE_TOLERANCE)
     if not len(off):
@@ -185,9 +196,19 @@ def check_tone_on(time, source, start, command, level, frequency=FREQUENCY):
     when = start + int(off[0]) / frequency
     found = (f"src is at {ratio[off[0]]:.1%} of the enable run's amplitude in the cycle from "
              f"{when * 1e9:.3f} ns")
-    if when < command:
-        raise MeasurementError(f"the tone is not on at the rated drive after the onset, {found}")
-    raise MeasurementError(f"the tone does not hold after the PD command, {found}")
+    if command is not None and when >= command:
+        raise MeasurementError(f"the tone does not hold after the PD command, {found}")
+    raise MeasurementError(f"the tone is not on at the rated drive after the {moment}, {found}")
+
+
+def check_gap_off(time, source, start, stop, level):
+    """src within the envelope's off level, EDGE_FRACTION of the tone, from start to stop, the ends of the
+    burst's end edge and of its restart edge."""
+    inside = np.abs(source[(time >= start) & (time <= stop)])
+    if len(inside) and inside.max() > 2 * EDGE_FRACTION * level:
+        raise MeasurementError(f"src reaches {inside.max() * 1e3:.1f} mV in the gap from {start * 1e9:.3f} to "
+                               f"{stop * 1e9:.3f} ns, so the tone does not stop between the burst's end and its "
+                               f"restart")
 
 
 # ----------------------------------------------------------------------------
@@ -256,24 +277,30 @@ def enable_run(folder, names=COLLECTORS):
 
 
 def modes_run(folder, level, names=COLLECTORS):
-    """The onset of the tone on the enabled, quiescent amplifier, and then the PD command under it."""
+    """The onset of the tone on the enabled, quiescent amplifier, the burst's end and restart, and then the
+    PD command under the tone."""
     table = read_table(folder / MODES_RECORD)
     time = table.require_scale("time")
     pdin, envelope, source = (table.vector(name) for name in ("pdin", "env", "src"))
     collectors = {stage: table.vector(name) for stage, name in names.items()}
 
-    # Onset, command and drive
-    onset, foot, top = onset_edge(time, envelope)
+    # Edges, command and drive
+    (onset, foot, top), (end, end_start, end_foot), (restart, restart_foot, restart_top) = burst_edges(time,
+                                                                                                       envelope)
     command = assert_edge(time, pdin)
-    if command <= top:
-        raise MeasurementError(f"the PD command at {command * 1e9:.3f} ns comes before the top of the onset edge at "
-                               f"{top * 1e9:.3f} ns")
-    check_length("the PD command comes", top, command, "the top of the onset edge")
+    if command <= restart_top:
+        raise MeasurementError(f"the PD command at {command * 1e9:.3f} ns comes before the top of the restart edge "
+                               f"at {restart_top * 1e9:.3f} ns")
+    check_length("the burst ends", top, end_start, "the top of the onset edge")
+    check_length("the PD command comes", restart_top, command, "the top of the restart edge")
     check_length("the modes record ends", command, time[-1], "the PD command")
     check_tone_off(time, source, foot)
-    check_tone_on(time, source, top, command, level)
+    check_tone_on(time, source, top, end_start, level, "onset")
+    check_gap_off(time, source, end_foot, restart_foot, level)
+    check_tone_on(time, source, restart_top, time[-1], level, "restart", command)
 
-    onset_peaks, settled, changes, pd_peaks, off, off_changes, left = {}, {}, {}, {}, {}, {}, {}
+    onset_peaks, settled, changes, restart_peaks, restarted, restart_changes = {}, {}, {}, {}, {}, {}
+    pd_peaks, off, off_changes, left = {}, {}, {}, {}
     for stage, values in collectors.items():
         # A quiescent start, so that the onset is read from the settled, undriven amplifier
         inside = values[time <= foot]
@@ -282,10 +309,14 @@ def modes_run(folder, level, names=COLLECTORS):
                                    f"the onset edge, more than {QUIET_SPAN * 1e3:g} mV, so the modes run does not "
                                    f"start quiescent")
 
-        # Onset, settled before the command
-        onset_peaks[stage] = peak(time, values, onset, command)
-        settled[stage], changes[stage] = settled_peak(time, values, stage, command,
-                                                      "before the PD command")
+        # Onset, settled before the burst ends
+        onset_peaks[stage] = peak(time, values, onset, end)
+        settled[stage], changes[stage] = settled_peak(time, values, stage, end_start, "before the burst ends")
+
+        # Restart, read from the end through the gap, and settled before the command
+        restart_peaks[stage] = peak(time, values, end, command)
+        restarted[stage], restart_changes[stage] = settled_peak(time, values, stage, command,
+                                                                "before the PD command")
 
         # PD command, settled and fallen at the end
         pd_peaks[stage] = peak(time, values, command, time[-1])
@@ -297,8 +328,10 @@ def modes_run(folder, level, names=COLLECTORS):
             raise MeasurementError(f"collector {stage} still swings {remaining * 1e3:.1f} mV when the record ends, "
                                    f"{left[stage]:.0%} of its {driven * 1e3:.1f} mV before the PD command, more than "
                                    f"{OFF_FRACTION:.0%}, so PD did not turn the amplifier off")
-    return {"onset": onset, "command": command, "onset_peaks": onset_peaks, "settled": settled, "changes": changes,
-            "pd_peaks": pd_peaks, "off": off, "off_changes": off_changes, "left": left}
+    return {"onset": onset, "end": end, "restart": restart, "command": command, "onset_peaks": onset_peaks,
+            "settled": settled, "changes": changes, "restart_peaks": restart_peaks, "restarted": restarted,
+            "restart_changes": restart_changes, "pd_peaks": pd_peaks, "off": off, "off_changes": off_changes,
+            "left": left}
 
 
 # ----------------------------------------------------------------------------
@@ -328,26 +361,33 @@ def measure(folder):
     figures = {"pin_dbm": dbm(available_power(enable["level"]))}
 
     # Enable run: the per-stage, settled and settle_change figures keep their names of the single-run bench,
-    # and its worst stage is enable_run_*, since enable_peak_* are the worst of the three runs.
+    # and its worst stage is enable_run_*, since enable_peak_* are the worst of the four runs.
     figures |= run_figures("enable_run", "enable", enable["peaks"], enable["edge"], enable["settled"])
     for stage in names:
         figures[f"vce{stage}_settled_v"] = enable["settled"][stage]
     figures["settle_change_mv"] = max(abs(change) for change in enable["changes"].values()) * 1e3
 
-    # Onset run, settled before the command
+    # Onset run, settled before the burst ends
     figures |= run_figures("onset", "onset", modes["onset_peaks"], modes["onset"], modes["settled"])
     for stage in names:
         figures[f"vce{stage}_onset_settled_v"] = modes["settled"][stage]
     figures["onset_settle_change_mv"] = max(abs(change) for change in modes["changes"].values()) * 1e3
 
+    # Restart run, timed from the restart and settled before the command
+    figures |= run_figures("restart", "restart", modes["restart_peaks"], modes["restart"], modes["restarted"])
+    for stage in names:
+        figures[f"vce{stage}_restart_settled_v"] = modes["restarted"][stage]
+    figures["restart_settle_change_mv"] = max(abs(change) for change in modes["restart_changes"].values()) * 1e3
+    figures["burst_gap_ns"] = (modes["restart"] - modes["end"]) * 1e9
+
     # PD run, against the collectors settled before the command, and what is left when the record ends
-    figures |= run_figures("pd", "pd", modes["pd_peaks"], modes["command"], modes["settled"])
+    figures |= run_figures("pd", "pd", modes["pd_peaks"], modes["command"], modes["restarted"])
     for stage in names:
         figures[f"vce{stage}_off_v"] = modes["off"][stage]
     figures["pd_settle_change_mv"] = max(abs(change) for change in modes["off_changes"].values()) * 1e3
     figures["pd_swing_left_pct"] = max(modes["left"].values()) * 100
 
-    # The worst of the three runs
+    # The worst of the four runs
     run = max(RUNS, key=lambda run: figures[f"{RUNS[run]}_peak_v"])
     prefix = RUNS[run]
     return figures | {

@@ -24,21 +24,28 @@ CREST    = (np.round((ENABLE + 3e-9) * FREQUENCY) + 0.25) / FREQUENCY   # s, a c
 NAMES    = {1: "vce1", 2: "vce2", 3: "vce"}
 NAMES_PC = NAMES | {4: "vceb"}           # clevra_pc, arrays A and B
 
-# Modes run (modes.dat): the onset of the tone on the enabled amplifier, then the PD command
+# Modes run (modes.dat): the onset of the tone on the enabled amplifier, the burst's end and restart, then
+# the PD command
 FOOT     = 0.9e-9                        # s, the onset edge starts
 TOP      = 1.0e-9                        # s, and ends
 ONSET    = (FOOT + TOP) / 2              # s, its 50 % point
-COMMAND  = 6.0e-9                        # s, pdin rises
-MODES    = 14e-9                         # s, end of the run
+EDGE     = 0.1e-9                        # s, of every envelope edge
+GAP      = 0.25e-9                       # s, from the end's 50 % point to the restart's
+RESTART  = 7.0e-9                        # s, the restart's 50 % point
+END      = RESTART - GAP                 # s, the end's 50 % point
+COMMAND  = 11.0e-9                       # s, pdin rises
+MODES    = 19e-9                         # s, end of the run
 DELAY    = 0.5e-9                        # s from the command to the start of the turn-off
 OFF_TIME = 0.3e-9                        # s, time constant of the turn-off
 LEFT     = {1: 0.2, 2: 0.02, 3: 0.0, 4: 0.0}   # of each collector's swing, left after the turn-off
 NARROW   = 0.1e-9                        # s, width of an overshoot in the modes run
-ONSET_CREST = (np.round((ONSET + 0.2e-9) * FREQUENCY) + 0.25) / FREQUENCY
-PD_CREST    = (np.round((COMMAND + 0.2e-9) * FREQUENCY) + 0.25) / FREQUENCY
-CRESTS   = {1: CREST, 2: ONSET_CREST, 3: PD_CREST}
-EDGES    = {1: ENABLE, 2: ONSET, 3: COMMAND}
-PREFIXES = {1: "enable_run", 2: "onset", 3: "pd"}
+ONSET_CREST   = (np.round((ONSET + 0.2e-9) * FREQUENCY) + 0.25) / FREQUENCY
+PD_CREST      = (np.round((COMMAND + 0.2e-9) * FREQUENCY) + 0.25) / FREQUENCY
+RESTART_CREST = (np.round((RESTART + 0.2e-9) * FREQUENCY) + 0.25) / FREQUENCY
+CRESTS   = {1: CREST, 2: ONSET_CREST, 3: PD_CREST, 4: RESTART_CREST}
+EDGES    = {1: ENABLE, 2: ONSET, 3: COMMAND, 4: RESTART}
+PREFIXES = {1: "enable_run", 2: "onset", 3: "pd", 4: "restart"}
+RUNS     = (1, 2, 3, 4)
 
 
 def ramped(time, on=0.3e-9, level=1.0):
@@ -47,8 +54,15 @@ def ramped(time, on=0.3e-9, level=1.0):
 
 
 def stepped(time, foot=FOOT, top=TOP):
-    """The onset's envelope, off up to foot and on from top."""
+    """An envelope off up to foot and on from top."""
     return np.clip((time - foot) / (top - foot), 0, 1)
+
+
+def keyed(time, gap=GAP, restart=RESTART):
+    """The modes run's envelope: on from the onset, off from the burst's end and on again from the restart."""
+    end = restart - gap
+    return (stepped(time) - stepped(time, end - EDGE / 2, end + EDGE / 2)
+            + stepped(time, restart - EDGE / 2, restart + EDGE / 2))
 
 
 def asserted_from(time, rise=COMMAND):
@@ -61,8 +75,8 @@ def overshoot(time, height=BUMP, crest=CREST, width=WIDTH):
 
 
 def narrow(height, crest):
-    """An overshoot of the modes run, from the onset or the command before crest."""
-    edge = COMMAND if crest > COMMAND else ONSET
+    """An overshoot of the modes run, from the last of the onset, the restart and the command before crest."""
+    edge = max(edge for edge in (ONSET, RESTART, COMMAND) if edge < crest)
     return lambda time: overshoot(time, height, crest, NARROW) * (time > edge)
 
 
@@ -87,9 +101,9 @@ def enable_record(folder, bumps=None, drift=None, pdin=None, source=ramped, stop
     write_table(folder / "enable.dat", columns)
 
 
-def modes_record(folder, extra=None, pdin=asserted_from, envelope=stepped, source=None, left=None, stop=MODES,
+def modes_record(folder, extra=None, pdin=asserted_from, envelope=keyed, source=None, left=None, stop=MODES,
                  names=NAMES):
-    """Collectors at BIAS, enabled and quiescent, that swing from the onset and turn off DELAY after the
+    """Collectors at BIAS, enabled and quiescent, that swing with the envelope and turn off DELAY after the
     command, rising to VCC and keeping left of their swing. extra adds any term to a stage, source sets the
     tone's envelope on src in place of the envelope's."""
     time = jittered_time(stop, seed=2)
@@ -159,10 +173,10 @@ def test_overshoot_of_one_stage(tmp_path, stage):
         assert figures[f"vce{other}_settled_v"] == pytest.approx(settled(other), abs=1e-3)
 
 
-@pytest.mark.parametrize("run", [1, 2, 3])
+@pytest.mark.parametrize("run", RUNS)
 @pytest.mark.parametrize("stage", [1, 2, 3])
 def test_each_run_sets_the_worst_in_turn(tmp_path, run, stage):
-    # One bump, on one stage in one run, lifts it BUMP above every other peak of the three runs.
+    # One bump, on one stage in one run, lifts it BUMP above every other peak of the four runs.
     height = BUMP + SWING[2] - SWING[stage]
     bump = {stage: narrow(height, CRESTS[run]) if run > 1 else (lambda time: overshoot(time, height))}
     folder = record(tmp_path, bumps=bump) if run == 1 else record(tmp_path, modes={"extra": bump})
@@ -176,11 +190,11 @@ def test_each_run_sets_the_worst_in_turn(tmp_path, run, stage):
     assert figures[f"{prefix}_peak_v"] == figures["enable_peak_v"]
     assert figures[f"{prefix}_peak_stage"] == stage
     assert figures[f"{prefix}_peak_after_ns"] == figures["enable_peak_after_ns"]
-    stages = {1: "enable", 2: "onset", 3: "pd"}
+    stages = {1: "enable", 2: "onset", 3: "pd", 4: "restart"}
     assert figures[f"vce{stage}_{stages[run]}_peak_v"] == pytest.approx(settled(stage) + height, abs=1e-3)
 
     # The other runs peak at stage 2's settled value.
-    for other in {1, 2, 3} - {run}:
+    for other in set(RUNS) - {run}:
         assert figures[f"{PREFIXES[other]}_peak_v"] == pytest.approx(settled(2), abs=1e-3)
         assert figures[f"{PREFIXES[other]}_peak_stage"] == 2
 
@@ -190,12 +204,16 @@ def test_steady_modes_run(tmp_path):
     for stage in (1, 2, 3):
         assert figures[f"vce{stage}_onset_peak_v"] == pytest.approx(settled(stage), abs=1e-3)
         assert figures[f"vce{stage}_onset_settled_v"] == pytest.approx(settled(stage), abs=1e-3)
+        assert figures[f"vce{stage}_restart_peak_v"] == pytest.approx(settled(stage), abs=1e-3)
+        assert figures[f"vce{stage}_restart_settled_v"] == pytest.approx(settled(stage), abs=1e-3)
         assert figures[f"vce{stage}_pd_peak_v"] == pytest.approx(settled(stage), abs=1e-3)
         assert figures[f"vce{stage}_off_v"] == pytest.approx(VCC + LEFT[stage] * SWING[stage], abs=1e-3)
-    for prefix in ("onset", "pd"):
+    for prefix in ("onset", "restart", "pd"):
         assert figures[f"{prefix}_peak_stage"] == 2
         assert figures[f"{prefix}_overshoot_mv"] == pytest.approx(0.0, abs=1.0)
     assert figures["onset_settle_change_mv"] < 0.5
+    assert figures["restart_settle_change_mv"] < 0.5
+    assert figures["burst_gap_ns"] == pytest.approx(GAP * 1e9, abs=1e-3)
     assert figures["pd_settle_change_mv"] < 0.5
     assert figures["pd_swing_left_pct"] == pytest.approx(100 * max(LEFT.values()), abs=0.5)
 
@@ -225,7 +243,8 @@ def test_higher_of_two_overshoots_is_taken(tmp_path, first, second):
     assert figures["enable_peak_after_ns"] * 1e-9 == pytest.approx(later - ENABLE, abs=1e-12)
 
 
-@pytest.mark.parametrize("runs", [(2, 3), (3, 2), (1, 2), (2, 1), (1, 3), (3, 1)])
+@pytest.mark.parametrize("runs", [(2, 3), (3, 2), (1, 2), (2, 1), (1, 3), (3, 1), (4, 2), (2, 4), (4, 3), (3, 4),
+                                  (1, 4), (4, 1)])
 def test_higher_of_two_runs_is_taken(tmp_path, runs):
     # The first run's bump on stage 3, the second's 10 mV higher on stage 1.
     lower, higher = runs
@@ -282,7 +301,7 @@ def test_drift_within_tolerance_passes(tmp_path, rate):
 
 def test_larger_drive_reads_higher_input(tmp_path):
     # The modes run at the same drive as the enable run
-    double = {"source": lambda time: 2.0 * stepped(time)}
+    double = {"source": lambda time: 2.0 * keyed(time)}
     figures = enable.measure(record(tmp_path, source=lambda time: ramped(time, level=2.0), modes=double))
     assert figures["pin_dbm"] == pytest.approx(DRIVE + 20 * np.log10(2), abs=0.01)
 
@@ -296,7 +315,9 @@ def test_main_prints_every_figure(tmp_path, capsys):
                  "onset_peak_v", "onset_peak_stage", "onset_peak_after_ns", "onset_overshoot_mv",
                  "vce2_onset_peak_v", "vce2_onset_settled_v", "onset_settle_change_mv", "pd_peak_v",
                  "pd_peak_stage", "pd_peak_after_ns", "pd_overshoot_mv", "vce2_pd_peak_v", "vce2_off_v",
-                 "pd_settle_change_mv", "pd_swing_left_pct"):
+                 "pd_settle_change_mv", "pd_swing_left_pct", "restart_peak_v", "restart_peak_stage",
+                 "restart_peak_after_ns", "restart_overshoot_mv", "vce2_restart_peak_v", "vce2_restart_settled_v",
+                 "restart_settle_change_mv", "burst_gap_ns"):
         assert f"\n{name} = " in "\n" + printed
 
 
@@ -304,9 +325,9 @@ def test_main_prints_every_figure(tmp_path, capsys):
 # clevra_pc, whose array B is the fourth collector
 # ----------------------------------------------------------------------------
 
-RUN_NAMES = {1: "enable", 2: "onset", 3: "pd"}
+RUN_NAMES = {1: "enable", 2: "onset", 3: "pd", 4: "restart"}
 FOURTH    = {f"vce4_{name}" for name in ("enable_peak_v", "settled_v", "onset_peak_v", "onset_settled_v", "pd_peak_v",
-                                         "off_v")}
+                                         "off_v", "restart_peak_v", "restart_settled_v")}
 
 
 def test_clevra_pc_reads_both_arrays(tmp_path):
@@ -316,11 +337,12 @@ def test_clevra_pc_reads_both_arrays(tmp_path):
             assert figures[f"vce{stage}_{run}_peak_v"] == pytest.approx(settled(stage), abs=1e-3)
         assert figures[f"vce{stage}_settled_v"] == pytest.approx(settled(stage), abs=1e-3)
         assert figures[f"vce{stage}_onset_settled_v"] == pytest.approx(settled(stage), abs=1e-3)
+        assert figures[f"vce{stage}_restart_settled_v"] == pytest.approx(settled(stage), abs=1e-3)
         assert figures[f"vce{stage}_off_v"] == pytest.approx(VCC + LEFT[stage] * SWING[stage], abs=1e-3)
     assert figures["enable_peak_stage"] == 2
 
 
-@pytest.mark.parametrize("run", [1, 2, 3])
+@pytest.mark.parametrize("run", RUNS)
 @pytest.mark.parametrize("higher, lower", [(4, 3), (3, 4)])
 def test_higher_array_is_taken_in_either_order(tmp_path, run, higher, lower):
     # Both arrays rise above stage 2's settled peak, the higher one by 20 mV more.
@@ -416,13 +438,22 @@ def test_overshoot_still_decaying_fails(tmp_path):
         enable.measure(record(tmp_path, extra={3: charging}))
 
 
-def test_onset_not_settled_before_the_command_fails(tmp_path):
+def test_onset_not_settled_before_the_burst_ends_fails(tmp_path):
     def charging(time):
         return 0.05 * np.exp(-np.clip(time - ONSET, 0, None) / 2e-9) * (time > ONSET)
 
-    with pytest.raises(MeasurementError, match=r"collector 3 has not settled before the PD command: .* mV below "
+    with pytest.raises(MeasurementError, match=r"collector 3 has not settled before the burst ends: .* mV below "
                                                r"the 1 ns before, more than 2 mV"):
         enable.measure(record(tmp_path, modes={"extra": {3: charging}}))
+
+
+def test_restart_not_settled_before_the_command_fails(tmp_path):
+    def charging(time):
+        return 0.05 * np.exp(-np.clip(time - RESTART, 0, None) / 2e-9) * (time > RESTART)
+
+    with pytest.raises(MeasurementError, match=r"collector 2 has not settled before the PD command: .* mV below "
+                                               r"the 1 ns before, more than 2 mV"):
+        enable.measure(record(tmp_path, modes={"extra": {2: charging}}))
 
 
 def test_pd_run_not_settled_when_the_record_ends_fails(tmp_path):
@@ -448,7 +479,7 @@ def test_run_ended_early_fails(tmp_path):
 
 def test_modes_run_ended_early_fails(tmp_path):
     with pytest.raises(MeasurementError, match=r"the run of modes_end_ns ended at 10\.200 ns, short of the deck's "
-                                               r"stop at 14\.000 ns"):
+                                               r"stop at 19\.000 ns"):
         enable.measure(record(tmp_path, printed_modes_stop=10.2e-9))
 
 
@@ -463,17 +494,26 @@ def test_modes_record_too_short_after_the_command_fails(tmp_path):
         enable.measure(record(tmp_path, modes_stop=COMMAND + 1.5e-9))
 
 
-def test_command_too_soon_after_the_onset_fails(tmp_path):
-    soon = {"pdin": lambda time: asserted_from(time, TOP + 1.2e-9)}
-    with pytest.raises(MeasurementError, match=r"the PD command comes 1\.2\d\d ns after the top of the onset edge, "
+def test_command_too_soon_after_the_restart_fails(tmp_path):
+    soon = {"pdin": lambda time: asserted_from(time, RESTART + EDGE / 2 + 1.2e-9)}
+    with pytest.raises(MeasurementError, match=r"the PD command comes 1\.2\d\d ns after the top of the restart edge, "
                                                r"short of the 2 ns"):
         enable.measure(record(tmp_path, modes=soon))
 
 
-def test_command_before_the_onset_fails(tmp_path):
-    early = {"pdin": lambda time: asserted_from(time, 0.6e-9)}
-    with pytest.raises(MeasurementError, match=r"the PD command at 0\.600 ns comes before the top of the onset edge"):
+@pytest.mark.parametrize("command", [0.6e-9, 4e-9, 6.9e-9])
+def test_command_before_the_restart_fails(tmp_path, command):
+    early = {"pdin": lambda time: asserted_from(time, command)}
+    with pytest.raises(MeasurementError, match=rf"the PD command at {command * 1e9:.3f} ns comes before the top of "
+                                               r"the restart edge at 7\.0[45]\d ns"):
         enable.measure(record(tmp_path, modes=early))
+
+
+def test_burst_ended_too_soon_after_the_onset_fails(tmp_path):
+    soon = {"envelope": lambda time: keyed(time, gap=RESTART - TOP - 1.5e-9)}
+    with pytest.raises(MeasurementError, match=r"the burst ends 1\.4\d\d ns after the top of the onset edge, short "
+                                               r"of the 2 ns"):
+        enable.measure(record(tmp_path, modes=soon))
 
 
 @pytest.mark.parametrize("name", ["tran_end_ns", "modes_end_ns"])
@@ -492,8 +532,8 @@ def test_deck_stop_reads_spice_numbers(tmp_path, stop, seconds):
 
 
 def test_deck_stops_in_order(tmp_path):
-    (tmp_path / "run.sp").write_text("title\n.control\ntran 1p 27.4n\nalter varm dc = 1\ntran 1p 14n\n.endc\n")
-    assert enable.deck_stops(tmp_path / "run.sp") == pytest.approx([27.4e-9, 14e-9], rel=1e-12)
+    (tmp_path / "run.sp").write_text("title\n.control\ntran 1p 27.4n\nalter varm dc = 1\ntran 1p 19n\n.endc\n")
+    assert enable.deck_stops(tmp_path / "run.sp") == pytest.approx([27.4e-9, 19e-9], rel=1e-12)
 
 
 # The modes run of each macro, as the deck chooses it, among blocks that do not test the macro
@@ -529,7 +569,7 @@ def test_deck_stops_of_each_macro(tmp_path, macro, stops):
 def test_clevra_pc_run_short_of_its_own_stop_fails(tmp_path):
     record(tmp_path, combined=1)
     (tmp_path / "run.sp").write_text(MACRO_DECK.replace("27.4n", "12n"))
-    with pytest.raises(MeasurementError, match=r"the run of modes_end_ns ended at 14\.000 ns, short of the deck's "
+    with pytest.raises(MeasurementError, match=r"the run of modes_end_ns ended at 19\.000 ns, short of the deck's "
                                                r"stop at 30\.000 ns"):
         enable.measure(tmp_path)
 
@@ -638,8 +678,8 @@ def test_enable_too_early_for_the_tone_fails(tmp_path):
     (lambda time: np.zeros(len(time)), "pdin never switches"),
     (lambda time: asserted_until(time, COMMAND), "pdin is asserted at the start of the record, so the run does not "
                                                  "begin enabled"),
-    (lambda time: pulse(time, COMMAND, 11e-9), r"pdin falls at 11\.000 ns, so PD is released again"),
-    (lambda time: pulse(time, COMMAND, 9e-9) + pulse(time, 11e-9, 20e-9), r"pdin rises 2 times"),
+    (lambda time: pulse(time, COMMAND, 15e-9), r"pdin falls at 15\.000 ns, so PD is released again"),
+    (lambda time: pulse(time, COMMAND, 13e-9) + pulse(time, 15e-9, 30e-9), r"pdin rises 2 times"),
 ])
 def test_modes_run_without_one_pd_command_fails(tmp_path, pdin, message):
     with pytest.raises(MeasurementError, match=message):
@@ -651,10 +691,16 @@ def test_modes_run_without_one_pd_command_fails(tmp_path, pdin, message):
     (lambda time: np.ones(len(time)), "env never switches"),
     (lambda time: 1 - stepped(time), "env is on at the start of the record, so the modes run does not start with "
                                      "the tone off"),
-    (lambda time: stepped(time) - stepped(time, 9e-9, 9.1e-9),
-     r"env falls at 9\.050 ns, so the tone steps off again during the modes run"),
+    (stepped, r"env rises at 0\.950 ns, not once on, off and on again"),
+    (lambda time: stepped(time) - stepped(time, 6.7e-9, 6.8e-9),
+     r"env rises at 0\.950 ns, falls at 6\.750 ns, not once on, off and on again"),
+    (lambda time: keyed(time) - stepped(time, 13e-9, 13.1e-9),
+     r"env rises at 0\.950 ns, falls at 6\.750 ns, rises at 7\.000 ns, falls at 13\.050 ns, not once on, off and "
+     r"on again \(the onset, the end and the restart of the burst\)"),
+    (lambda time: keyed(time) + 0.2 * (stepped(time, 6.7e-9, 6.8e-9) - stepped(time, 6.95e-9, 7.05e-9)),
+     r"env does not settle off after its fall at 6\.7\d\d ns"),
 ])
-def test_modes_run_without_one_onset_edge_fails(tmp_path, envelope, message):
+def test_modes_run_without_one_burst_and_restart_fails(tmp_path, envelope, message):
     with pytest.raises(MeasurementError, match=message):
         enable.measure(record(tmp_path, modes={"envelope": envelope}))
 
@@ -662,14 +708,18 @@ def test_modes_run_without_one_onset_edge_fails(tmp_path, envelope, message):
 @pytest.mark.parametrize("source, message", [
     (lambda time: np.zeros(len(time)), r"tone is not on at the rated drive after the onset, src is at 0\.0% of the "
                                        r"enable run's amplitude in the cycle from 1\.0\d\d ns"),
-    (lambda time: 0.5 * stepped(time), r"tone is not on at the rated drive after the onset, src is at (49\.9|50\.\d)%"),
-    (lambda time: stepped(time, 2e-9, 2.1e-9), r"tone is not on at the rated drive after the onset, src is at 0\.0%"),
-    (lambda time: np.where(np.abs(time - 4e-9) < 0.3e-9, 0.5, 1.0) * stepped(time),
+    (lambda time: 0.5 * keyed(time), r"tone is not on at the rated drive after the onset, src is at (49\.9|50\.\d)%"),
+    (lambda time: keyed(time) * stepped(time, 2e-9, 2.1e-9),
+     r"tone is not on at the rated drive after the onset, src is at 0\.0%"),
+    (lambda time: np.where(np.abs(time - 4e-9) < 0.3e-9, 0.5, 1.0) * keyed(time),
      r"tone is not on at the rated drive after the onset, src is at \d+\.\d% .* from 3\.6\d\d ns"),
-    (lambda time: np.where(time > 9e-9, 0.0, 1.0) * stepped(time),
-     r"tone does not hold after the PD command, src is at \d+\.\d% .* from (8\.9|9\.0)\d\d ns"),
+    (lambda time: np.where(np.abs(time - 9e-9) < 0.3e-9, 0.5, 1.0) * keyed(time),
+     r"tone is not on at the rated drive after the restart, src is at \d+\.\d% .* from 8\.6\d\d ns"),
+    (stepped, r"src reaches \d+\.\d mV in the gap from 6\.8\d\d to 6\.9\d\d ns, so the tone does not stop"),
+    (lambda time: np.where(time > 13e-9, 0.0, 1.0) * keyed(time),
+     r"tone does not hold after the PD command, src is at \d+\.\d% .* from (12\.9|13\.0)\d\d ns"),
     (lambda time: np.ones(len(time)), r"src carries a 27 GHz tone of \d+\.\d+ mV before the onset edge"),
-    (lambda time: np.maximum(stepped(time), 0.01), r"src carries a 27 GHz tone of 2\.\d+ mV before the onset edge"),
+    (lambda time: np.maximum(keyed(time), 0.01), r"src carries a 27 GHz tone of 2\.\d+ mV before the onset edge"),
 ])
 def test_modes_run_whose_tone_is_not_on_fails(tmp_path, source, message):
     with pytest.raises(MeasurementError, match=message):
@@ -677,7 +727,7 @@ def test_modes_run_whose_tone_is_not_on_fails(tmp_path, source, message):
 
 
 def test_onset_too_early_fails(tmp_path):
-    early = {"envelope": lambda time: stepped(time, 0.3e-9, 0.4e-9)}
+    early = {"envelope": lambda time: keyed(time) - stepped(time) + stepped(time, 0.3e-9, 0.4e-9)}
     with pytest.raises(MeasurementError, match=r"the onset edge starts 0\.3\d\d ns into the modes run, short of the "
                                                r"0\.5 ns with the tone off"):
         enable.measure(record(tmp_path, modes=early))
