@@ -1,4 +1,4 @@
-Clevra collector peaks across the enable, burst onset, burst restart and PD command
+Clevra collector peaks across the mode changes
 * ============================================================================
 * enable.sp  --  collector peaks through each mode change at the rated input
 * ============================================================================
@@ -25,18 +25,18 @@ Clevra collector peaks across the enable, burst onset, burst restart and PD comm
 * later (the burst restart), timed between the edges' 50 % points, as a link
 * that keys its carrier does. The restart is fixed at 7 ns and the end moves
 * with the gap, so a gap of up to 2 ns still leaves 4 ns of settled drive
-* after the onset. The carrier runs on through the gap, so the restart's
-* phase follows the gap. pdin rises from 10.95 to 11.05 ns under the tone
-* (the PD command), 3.9 ns after the restart, and the run ends 8 ns after the
-* command. In a trial run at -9.5 dBm that went on 30 ns after the onset and
-* 25 ns after the command, each collector's peak moved at most 0.6 mV between
-* the two 1 ns windows before 4 ns after the onset, at fast_cold and fast_hot,
-* and 0.8 mV before 7 ns after the command (fast_hot, the slower turn-off;
-* 0.2 mV at 8 ns), against the 2 mV of enable's checks. The arrays' slower
-* heating leaves the PD peak 0.7 mV (fast_cold) and 0.4 mV (fast_hot) below
-* that trial's, whose command came 30 ns after the onset. These trials ran
-* on clevra_pa, and clevra_pc's modes run goes on 16 ns past the command
-* (below).
+* after the onset. The carrier runs on through the gap, and its phase is
+* zero at the restart's 50 % point. pdin rises from 10.95 to 11.05 ns under
+* the tone (the PD command), 4 ns after the restart, and the run ends 8 ns
+* after the command. In a trial run at -9.5 dBm that went on 30 ns after the
+* onset and 25 ns after the command, each collector's peak moved at most
+* 0.6 mV between the two 1 ns windows before 4 ns after the onset, at
+* fast_cold and fast_hot, and 0.8 mV before 7 ns after the command (fast_hot,
+* the slower turn-off; 0.2 mV at 8 ns), against the 2 mV of enable's checks.
+* The arrays' slower heating leaves the PD peak 0.7 mV (fast_cold) and
+* 0.4 mV (fast_hot) below that trial's, whose command came 30 ns after the
+* onset. These trials ran on clevra_pa, and clevra_pc's modes run goes on
+* 16 ns past the command (below).
 *
 * The gap defaults to the one that lifted the restart's peak most in the
 * sweep of make burst-gap (doc/burst_gap.md).
