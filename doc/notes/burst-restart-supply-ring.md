@@ -9,9 +9,23 @@ C2 at 1.5931 V after a restart 0.25 ns after the end, 19.8 mV above its
 1.5733 V after the first onset (doc/burst_gap.md, commit 60ed0f7, extracted
 core). Gaps from 0.15 to 0.35 ns lift C2 by 16 to 20 mV, and from 0.75 ns
 on the restart stays within 1 mV of the onset. At fast_hot the restart is
-at most 4.1 mV above its onset, at 1.4717 V. On mismatch seed 2 at
-fast_cold the whole deck gives C2 1.6150 V after the restart against
-1.5921 V after the onset (enable_peak_run 4), above the 1.6 V row.
+at most 4.1 mV above its onset, at 1.4717 V. Over the 8 seeds of
+fast_cold (signoff sim enable --samples 8 of commit d61b9e0, extracted
+core, gap 0.25 ns) the restart is the highest run on every seed, and five
+seeds miss the 1.6 V of enable_peak_mismatch. The table below gives each
+seed's highest collector after the first onset and after the restart, both
+on C2.
+
+| Seed | Onset (V) | Restart (V) |
+|---|---|---|
+| 1 | 1.5908 | 1.6142 |
+| 2 | 1.5921 | 1.6150 |
+| 3 | 1.5809 | 1.6024 |
+| 4 | 1.5700 | 1.5897 |
+| 5 | 1.5807 | 1.6020 |
+| 6 | 1.5792 | 1.5998 |
+| 7 | 1.5869 | 1.6090 |
+| 8 | 1.5593 | 1.5765 |
 
 ## Cause
 
