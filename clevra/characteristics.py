@@ -72,7 +72,7 @@ RATING_STEP    = 0.1     # dB
 DRIVE_SLACK    = 0.01    # dB between the enable bench's drive and the stated rating
 ENABLE_FIGURES = ["pin_dbm", "enable_peak_v", "enable_peak_stage", "enable_peak_run"]
 ENABLE_SEEDED  = "fast_cold"   # the corner of the row enable_peak_mismatch
-ENABLE_RUNS    = {1: "enable", 2: "burst onset", 3: "PD command"}
+ENABLE_RUNS    = {1: "enable", 2: "burst onset", 3: "PD command", 4: "burst restart"}
 VCE_LIMIT      = 1.6     # V
 
 # Reference pins: the overvoltage bench's corner, and the pin capacitance at
