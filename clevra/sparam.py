@@ -116,6 +116,7 @@ def figures(network, path):
     magnitude = np.abs(network.s)
     mu = stability_mu(network)
     worst = int(np.argmin(mu))
+    peak = int(np.argmax(magnitude[:, 1, 0]))
 
     return {
         "s21_27g_db":      db20(magnitude[centre, 1, 0]),
@@ -124,6 +125,7 @@ def figures(network, path):
         "s22_band_max_db": db20(magnitude[band, 1, 1].max()),
         "mu_min":          mu[worst],
         "f_mu_min_ghz":    network.f[worst] / 1e9,
+        "s21_peak_ghz":    network.f[peak] / 1e9,
     }
 
 

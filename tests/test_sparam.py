@@ -70,6 +70,14 @@ def test_centre_point_is_read_at_27_ghz(tmp_path):
     assert figures["s21_27g_db"] == pytest.approx(20 * np.log10(0.8), abs=1e-9)
 
 
+@pytest.mark.parametrize("first, second", [(0.9, 0.95), (0.95, 0.9)])
+def test_s21_peak_is_the_higher_of_two_maxima(tmp_path, first, second):
+    s = pad()
+    s[index(13.0), 1, 0], s[index(26.0), 1, 0] = first, second
+    figures = sparam.measure(write_run(tmp_path, s))
+    assert figures["s21_peak_ghz"] == pytest.approx(13.0 if first > second else 26.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("low, high", [(0.4, 0.45), (0.45, 0.4)])
 def test_least_s21_at_either_band_edge(tmp_path, low, high):
     s = pad()
@@ -260,4 +268,5 @@ def test_command_prints_every_figure(tmp_path, capsys):
     assert main(sparam.measure, "clevra.sparam", [str(write_run(tmp_path, pad()))]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["s21_27g_db", "s21_band_min_db", "s11_band_max_db", "s22_band_max_db", "mu_min", "f_mu_min_ghz",
+                     "s21_peak_ghz",
                      "iref1_below_vcc_v", "iref2_below_vcc_v", "iref3_below_vcc_v", "iref_headroom_v"]
