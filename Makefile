@@ -222,12 +222,30 @@ pc-one-reference: venv
 test: venv model
 	$(PY) -m pytest -q tests tables
 
-# The pending list is printed first, so that the last line is the verdict.
+# The configurations run side by side, each on its share of the machine's
+# cores, weighed by CHECK_SHARES (NAME:WEIGHT, of their CPU time in CI), with
+# at least one core each. Each writes its own log in build/check/, and once
+# all have ended the logs are printed whole in the order of CONFIGS, after
+# the pending list, so that the last line is a verdict. A configuration that
+# exits non-zero fails the check.
+CHECK_SHARES ?= clevra:4 clevra_core:1 clevra_pc:3
+
 check: test layout lef model
 	@echo "== signoff/pending"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $$(nproc) || status=1; \
+	@mkdir -p build/check
+	@cores=$$(nproc); total=0; \
+	for share in $(CHECK_SHARES); do total=$$((total + $${share#*:})); done; \
+	pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); weight=1; \
+	  for share in $(CHECK_SHARES); do [ "$${share%:*}" = "$$name" ] && weight=$${share#*:}; done; \
+	  jobs=$$((cores * weight / total)); [ $$jobs -ge 1 ] || jobs=1; \
+	  echo "signoff run $$config -j $$jobs" > build/check/$$name.cmd; \
+	  signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$(cat build/check/$$name.cmd)"; cat build/check/$$name.log; \
 	done; exit $$status
 
 pending:
