@@ -39,7 +39,10 @@ extracted core and only adds to the time.
 
 The options stay as clevra_pa's, because no trial holds at every corner, and
 the variant's run set is sized from measured run times instead
-(README section 6).
+(README section 6). None of the trials bounded the iterations of each gmin
+step (itl2), which both configurations now set to 100, because the time was
+spent in gmin steps that ran out of 3000 iterations
+(doc/notes/op-gmin-step-limit.md).
 
 A trial read the compress deck's fixture figures at its transient's first
 point, which is the trimmed operating point, in place of solving that point
