@@ -222,13 +222,15 @@ pc-one-reference: venv
 test: venv model
 	$(PY) -m pytest -q tests tables
 
-# The configurations run side by side, each on its share of the machine's
-# cores, weighed by CHECK_SHARES (NAME:WEIGHT, of their CPU time in CI), with
-# at least one core each. Each writes its own log in build/check/, and once
-# all have ended the logs are printed whole in the order of CONFIGS, after
-# the pending list, so that the last line is a verdict. A configuration that
-# exits non-zero fails the check.
-CHECK_SHARES ?= clevra:4 clevra_core:1 clevra_pc:3
+# The configurations run side by side, each into its own log in build/check/,
+# and the logs are printed whole once all have ended, in the order of CONFIGS
+# and after the pending list, so that the last line is still a verdict. Any
+# configuration that exits non-zero fails the check. Those of CHECK_SHARES
+# (NAME:WEIGHT) split the cores by weight, at least one each, and any other
+# runs on one core beside them. clevra.toml takes three quarters, because its
+# three faults run last on a third of its cores each, and below six cores the
+# five wake-up runs of its bias bypass fault would go one at a time.
+CHECK_SHARES ?= clevra:3 clevra_pc:1
 
 check: test layout lef model
 	@echo "== signoff/pending"; cat signoff/pending
@@ -236,9 +238,11 @@ check: test layout lef model
 	@cores=$$(nproc); total=0; \
 	for share in $(CHECK_SHARES); do total=$$((total + $${share#*:})); done; \
 	pids=""; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); weight=1; \
-	  for share in $(CHECK_SHARES); do [ "$${share%:*}" = "$$name" ] && weight=$${share#*:}; done; \
-	  jobs=$$((cores * weight / total)); [ $$jobs -ge 1 ] || jobs=1; \
+	  name=$$(basename $$config .toml); jobs=1; \
+	  for share in $(CHECK_SHARES); do \
+	    if [ "$${share%:*}" = "$$name" ]; then jobs=$$((cores * $${share#*:} / total)); fi; \
+	  done; \
+	  [ $$jobs -ge 1 ] || jobs=1; \
 	  echo "signoff run $$config -j $$jobs" > build/check/$$name.cmd; \
 	  signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \

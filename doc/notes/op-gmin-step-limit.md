@@ -89,6 +89,8 @@ at five digits:
 | clevra_pa sparam, typical (signoff sim) | 18.8 | 15 | 3 of 36 |
 | clevra_pa mirror, slow_cold (signoff sim) | 24.4 | 273 | 0 of 47 |
 | clevra_pa enable, fast_cold, seed 5 (the CI deck, ngspice and its post) | 154.6 | 368 | 9 of 54 |
+| clevra_pc compress, typical (signoff sim) | 110.7 | 755 | 12 of 48 |
+| clevra_pc enable, typical (signoff sim) | 190.2 | 234 | 1 of 62 |
 
 The sparam figures that differ are bias currents and an emitter drop in
 their fifth digit (6.6e-6 of their value), and the mirror_peaking row reads
@@ -99,6 +101,15 @@ are the small changes that the post checks for settling: the onset's
 overshoot 19.760 against 19.754 mV, the collectors' change after the onset
 0.094 against 0.116 mV and the PD overshoot 0.0206 against 0.0194 mV, which
 follow the transient's own step sequence from a start a few uV away.
+
+clevra_pc's compress run gives OP1dB and every collector peak to five digits
+(10.7104 dBm, C3A 1.3416 V, C3B 1.33877 V). The figures that differ are read
+where the first collector (C2) reaches 1.6 V, 12.8 dB past the 1-dB point,
+between two steps of the staircase: the input there 3.9317 against 3.9296
+dBm, the slope 31.909 against 31.919 mV/dB and the choke currents at it
+within 1.5e-4 of their value, besides the supply and share figures in their
+fifth digit. clevra_pc's enable run differs only in the fixture's reference
+error (-0.036145 against -0.036146 %), and its peak reads 1.34345 V in both.
 
 ## Fix
 
