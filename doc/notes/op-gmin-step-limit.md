@@ -81,6 +81,13 @@ self-heating within 2.1 mK. On seed 7 at fast_hot (compress), dynamic gmin
 stepping failed at 100 and ngspice's true gmin stepping finished it, at the
 same point as with 3000.
 
+The 37 decks of clevra_pc's CI run, copied and run the same way after the
+CI run had ended, took 1494 s at 3000 and 110 s at 100. Every operating point
+converged at both, no node moved by more than 9 uV, branch currents agreed
+within 1.7e-4 and the self-heating within 1.7 mK. On seeds 1 and 6 at
+slow_hot, true gmin stepping finished what dynamic gmin stepping could not,
+at both limits. The decks of the planted faults were not run so.
+
 Whole runs at itl2 = 100 against the CI run, every printed figure compared
 at five digits:
 
