@@ -77,9 +77,10 @@ and 339 s at 100. Every operating point converged at both, and no node of the
 circuit moved by more than 20 uV, except the drains of the mirror bench's
 idle sources, which hang on 1 Gohm and moved by up to 0.29 mV. Branch
 currents above 1 uA agreed within 1.6e-4 of their value and the HBTs'
-self-heating within 2.1 mK. On seed 7 at fast_hot (compress), dynamic gmin
-stepping failed at 100 and ngspice's true gmin stepping finished it, at the
-same point as with 3000.
+self-heating within 2.1 mK. On seed 2 at fast_hot (compress), dynamic gmin
+stepping failed at both limits and ngspice's true gmin stepping finished it.
+On seed 7 it failed at 100 only, and true gmin stepping reached the same point
+as dynamic gmin stepping at 3000.
 
 The 37 decks of clevra_pc's CI run, copied and run the same way after the
 CI run had ended, took 1494 s at 3000 and 110 s at 100. Every operating point
