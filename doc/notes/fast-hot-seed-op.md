@@ -36,3 +36,9 @@ decks of sparam, compress, supply, startup, wakeup and burst, among them
 8 seeds of compress at slow_hot and at fast_hot and 14 seeds of supply. A larger gmin or a
 shunt at every node would also have converged, but both add leakage to the
 power-down current.
+
+Both configurations now bound each gmin step at 100 iterations (itl2), and
+keep itl1 at 3000 (doc/notes/op-gmin-step-limit.md). With noopiter the
+direct Newton solve that failed here is skipped, and the operating points of
+seeds 4 and 7 at fast_hot converge at that bound, seed 7 by true gmin
+stepping.
