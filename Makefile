@@ -246,12 +246,34 @@ burst-gap-record: venv
 test: venv model
 	$(PY) -m pytest -q tests tables
 
-# The pending list is printed first, so that the last line is the verdict.
+# The configurations run side by side, each into its own log in build/check/,
+# and the logs are printed whole once all have ended, in the order of CONFIGS
+# and after the pending list, so that the last line is still a verdict. Any
+# configuration that exits non-zero fails the check. Those of CHECK_SHARES
+# (NAME:WEIGHT) split the cores by weight, at least one each, and any other
+# runs on one core beside them. clevra.toml takes three quarters, because its
+# three faults run last on a third of its cores each, and below six cores the
+# five wake-up runs of its bias bypass fault would go one at a time.
+CHECK_SHARES ?= clevra:3 clevra_pc:1
+
 check: test layout lef model
 	@echo "== signoff/pending"; cat signoff/pending
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config -j $$(nproc) || status=1; \
+	@mkdir -p build/check
+	@cores=$$(nproc); total=0; \
+	for share in $(CHECK_SHARES); do total=$$((total + $${share#*:})); done; \
+	pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); jobs=1; \
+	  for share in $(CHECK_SHARES); do \
+	    if [ "$${share%:*}" = "$$name" ]; then jobs=$$((cores * $${share#*:} / total)); fi; \
+	  done; \
+	  [ $$jobs -ge 1 ] || jobs=1; \
+	  echo "signoff run $$config -j $$jobs" > build/check/$$name.cmd; \
+	  signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $$(cat build/check/$$name.cmd)"; cat build/check/$$name.log; \
 	done; exit $$status
 
 pending:
