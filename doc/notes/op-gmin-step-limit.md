@@ -130,3 +130,14 @@ large-signal`, `make pc-corners` and `make pc-one-reference`, which take the
 same options from their compress or enable runs. The ruggedness deck's
 operating point at fast_hot once failed with itl1 and itl2 at 1000, before
 noopiter was set.
+
+## Seen again on the redrawn core
+
+With the routes carried and the driver chokes retuned, the sparam deck's
+operating point at typical failed on the extracted core of commit 002455f
+at itl2 = 3000: dynamic gmin stepping stopped on a singular matrix at an
+rsil's internal node, true gmin stepping and source stepping failed, and the
+transient operating point stopped with "timestep too small". The same deck
+converged at fast_cold and slow_hot, and at typical with any one of several
+unrelated values changed (Lc2 at 80 in place of 65 or 70 pH, for example).
+At itl2 = 100 it converged, with S21 of 18.82 dB at 27 GHz.
