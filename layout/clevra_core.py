@@ -17,7 +17,7 @@ from estimates import SIMULATED_LINES, densities, density_report, report
 from floorplan import ARRAYS, BAND_Y, CORE_HEIGHT, DEVICES, WIDTH
 from rf_ports import damping, feedback, input_network, output_network
 from routes import LINES, PA_PARTS, MeasurementError, coil_widths, drawn_pins, part_inductance, route_names, route_report, routes
-from supply import bypass_row, choke_supply, decoupling, ground_rails, vd_bypasses
+from supply import bypass_row, choke_supply, decoupling, driver_filters, ground_rails
 
 GDS     = os.path.join(BUILD, "clevra_core.gds")
 PA_DECK = os.path.join(ROOT, "spice", "clevra_pa.sp")
@@ -67,7 +67,7 @@ def build():
     damper = damping(band, parts, stages[2])
     output_network(band, parts)
     supply = decoupling(core, parts)
-    vd = vd_bypasses(band, core, parts, supply)
+    vd = driver_filters(band, core, parts, supply)
     bypass_row(core, band, parts)
     choke = choke_supply(band, core, parts, supply)
 

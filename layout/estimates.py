@@ -13,11 +13,11 @@ import scipy.sparse.linalg
 
 from arrays import pieces
 from bias import BIAS, COLUMN, PINS, SOURCE
-from supply import VD_CUTS, VD_STRAP
+from supply import VD_CUTS
 from drawing import METALS, ROOT, VIA, contact_count
-from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DECAP_TOP, DEVICES, E3_STRAP, FEED,
-                       GND_RAIL, HEIGHT, KNEE, LANDING, LEAD, PAD, PD_LINE, PIN_DEPTH, PITCH, PORT_LEADS, RISER, ROW, ROWS,
-                       SUPPLY_STRAP, VCC_LINE, VD_PAD, VO_STRAP, VO_X)
+from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DEVICES, E3_STRAP, FEED, GND_RAIL,
+                       HEIGHT, KNEE, LANDING, LEAD, PAD, PD_LINE, PIN_DEPTH, PITCH, PORT_LEADS, ROW, ROWS, SUPPLY_STRAP,
+                       VCC_LINE, VD_PAD, VO_STRAP, VO_X)
 from unit_cells import BAR_TOP, BASE_PAD, COLLECTOR, EMITTER_STRAP, JUMP, LINK, RETURN, SEGMENT, STACK, TAP
 
 # ----------------------------------------------------------------------------
@@ -238,7 +238,7 @@ def vd_paths(drawn):
     """(name, length, width, R ohm, L H, note) of each VD pin's strap down to
     its bypass, which carries only its choke's current."""
     found = []
-    for stage, cap in enumerate(drawn["vd"]["caps"], start=1):
+    for stage, cap in drawn["vd"].items():
         plate = cap["plate"]
         length = HEIGHT - PIN_DEPTH / 2 - (plate[3] - VD_CUTS / 2)
         r = sheet("tm2", length, VD_PAD) + stack_ohm({"tm1": cap["pad_cuts"]})
@@ -247,22 +247,22 @@ def vd_paths(drawn):
     return found
 
 
-def vd_straps(drawn):
-    """(name, length, width, R ohm, L H, place) of the VD straps that join the
-    supply block's VD capacitors and resistor to the band's capacitors, and
-    those to each other. The extraction makes them one net."""
-    vd = drawn["vd"]
-    arm, foot = vd["arm"], vd["foot"]
-    first, second = (cap["plate"] for cap in vd["caps"])
-    rise = BAND_Y + (foot[0] + foot[1]) / 2 - (DECAP_TOP - 2.0)
-    across = (second[0] + second[2]) / 2 - (first[0] + first[2]) / 2
-    width = arm[1] - arm[0]
-    return [
-        ("VD rise, supply block to the first bypass", rise, width, sheet("tm2", rise, width),
-         grover(rise, width, THICK["tm2"]), "between Xvd3, Xvd4 and Xrvd and Xvd1"),
-        ("VD strap, first bypass to the second", across, VD_STRAP, sheet("tm2", across, VD_STRAP),
-         grover(across, VD_STRAP, THICK["tm2"]), "between Xvd1 and Xvd2, below the rows"),
-    ]
+def vcc_straps(drawn):
+    """(name, length, width, R ohm, L H, place) of the TopMetal2 strap from the
+    VCC pin along the comb bar and up to each driver's supply resistor. Each
+    is in series with its resistor and in no deck."""
+    found = []
+    start = drawn["supply"]["arms"][2][0] + 3.0
+    for stage, one in drawn["vd"].items():
+        arm, vcc_y = one["arm"], one["vcc_y"]
+        along = abs((arm[0] + arm[1]) / 2 - start)
+        rise = BAND_Y + (vcc_y[0] + vcc_y[1]) / 2 - COMB_BAR / 2
+        width = arm[1] - arm[0]
+        r = sheet("tm2", along, COMB_BAR) + sheet("tm2", rise, width)
+        l = grover(along, COMB_BAR, THICK["tm2"]) + grover(rise, width, THICK["tm2"])
+        found.append((f"VCC strap to Xrvd{stage}", along + rise, width, r, l,
+                      f"VCC pin along the comb bar and up to Xrvd{stage}'s VCC end"))
+    return found
 
 
 def lines(stages, blocks, drawn):
@@ -368,9 +368,9 @@ def report(stages, blocks, drawn):
     for name, length, width, r, l, note in found:
         print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f} {1e12 * l:7.2f}  {note}")
     print()
-    print("VD straps inside the core, one net in the extraction and in no deck")
-    print(f"{'strap':42s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  between")
-    for name, length, width, r, l, place in vd_straps(drawn):
+    print("VCC straps to the driver supply resistors, in series with each resistor and in no deck")
+    print(f"{'strap':42s} {'length um':>10s} {'width um':>9s} {'R mohm':>8s} {'L pH':>7s}  path")
+    for name, length, width, r, l, place in vcc_straps(drawn):
         print(f"{name:42s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f} {1e12 * l:7.2f}  {place}")
     print()
     print("bias and supply lines, direct current only")
@@ -577,7 +577,6 @@ def densities(stages, blocks, drawn):
     npn = parts["npn"]
     base_strip, collector_strip = npn.pads("m1")[0], npn.pads("m1")[-1]
     feedback = feedback_currents()
-    vd = DRIVERS + feedback["fb3_res"]
     rows = []
 
     # units, references and bias rails
@@ -706,40 +705,31 @@ def densities(stages, blocks, drawn):
         cuts("Xrf3 stack to the C3 bus", fb3, bus_end),
     ]
 
-    # supply: VCC pin, VD resistor and the VD pin
-    supply = drawn["supply"]
-    resistor = supply["resistor"].pads("m1")[0]
-    rows += [
-        wire("VCC pin, comb bar", SUPPLY, "tm2", COMB_BAR),
-        wire("VCC comb arm", vd, "tm2", COMB_ARM),
-        cuts("VCC arm to the 27 GHz capacitor", vd, {"tm1": supply["vcc_vias"]}),
-        wire("VCC riser to the VD resistor", vd, "tm1", RISER),
-        wire("VD resistor TopMetal1 straps", vd, "tm1", SUPPLY_STRAP),
-        cuts("VD resistor end stacks", vd, weakest(*supply["ends"])),
-        wire("VD resistor Metal1 straps", vd, "m1", resistor[2] - resistor[0]),
-        contacts("VD resistor Xrvd, each end", vd, parts["supply_res"]),
-        body("VD resistor Xrvd", vd, DEVICES["supply_res"][1]),
-        cuts("VD filter capacitor to its arm", vd, {"tm1": supply["vd_vias"]}),
-    ]
-
-    # VD up to the band's capacitors, across to the second, and up each to its pin
-    # Each choke carries its stage's current, and the second also that of Xrf3,
-    # which reaches VD through C2.
-    band_vd = drawn["vd"]
-    arm, (first, second) = band_vd["arm"], band_vd["caps"]
-    chokes = {1: STAGE[1], 2: STAGE[2] + fb3}
-    rows += [
-        wire("VD rise on the comb arm to the band", vd, "tm2", arm[1] - arm[0]),
-        cuts("VD rise to the first capacitor's foot", vd, {"tm1": band_vd["foot_cuts"][0]}),
-        wire("VD strap to the second capacitor", chokes[2], "tm2", VD_STRAP),
-        cuts("VD strap to the second capacitor's foot", chokes[2], {"tm1": band_vd["foot_cuts"][1]}),
-    ]
-    for stage, cap in ((1, first), (2, second)):
-        plate = cap["plate"]
+    # driver supplies: VCC strap, resistor, damped capacitor's plate, bridge and VD pin
+    # Each choke carries its stage's current, and the second also that of
+    # Xrf3, which reaches VD2 through C2. Xrf2's joins C1 and C2 and is taken
+    # on both.
+    rows.append(wire("VCC pin, comb bar", SUPPLY, "tm2", COMB_BAR))
+    chokes = {1: STAGE[1] + feedback["fb2_res"], 2: STAGE[2] + feedback["fb2_res"] + feedback["fb3_res"]}
+    for stage, one in drawn["vd"].items():
+        current, resistor = chokes[stage], one["resistor"].pads("m1")[0]
+        plate, (near, bridge) = one["plate"], one["bridge"]
+        damped = one["damped"]
+        lane = damped[2] - damped[0] if stage == 1 else min(damped[2] - damped[0], damped[3] - damped[1])
         rows += [
-            wire(f"VD{stage} capacitor's plate, foot to pin", chokes[stage], "tm1", plate[2] - plate[0]),
-            cuts(f"VD{stage} plate to its pin", chokes[stage], {"tm1": cap["pad_cuts"]}),
-            wire(f"VD{stage} pin strap", chokes[stage], "tm2", VD_PAD),
+            wire(f"VCC strap to Xrvd{stage}", current, "tm2", one["arm"][1] - one["arm"][0]),
+            cuts(f"Xrvd{stage} VCC end stack", current, one["vcc_cuts"]),
+            wire(f"Xrvd{stage} Metal1 straps", current, "m1", resistor[2] - resistor[0]),
+            contacts(f"VD{stage} resistor Xrvd{stage}, each end", current, parts[f"vd{stage}_res"]),
+            body(f"VD{stage} resistor Xrvd{stage}", current, DEVICES[f"vd{stage}_res"][1]),
+            cuts(f"Xrvd{stage} VD end stack", current, one["vd_cuts"]),
+            wire(f"Xrvd{stage} TopMetal1 strap to the plate", current, "tm1",
+                 SUPPLY_STRAP if stage == 1 else resistor[2] - resistor[0]),
+            wire(f"VD{stage} damped capacitor's plate", current, "tm1", lane),
+            wire(f"VD{stage} bridge to the bypass", current, "tm1", bridge[1] - bridge[0]),
+            wire(f"VD{stage} capacitor's plate, bridge to pin", current, "tm1", plate[2] - plate[0]),
+            cuts(f"VD{stage} plate to its pin", current, {"tm1": one["pad_cuts"]}),
+            wire(f"VD{stage} pin strap", current, "tm2", VD_PAD),
         ]
 
     # output choke supply: VCC comb arm, drop resistor Xrdrop, VO strap and pin

@@ -37,11 +37,14 @@ DEVICES = {
     "out_trim":     ("cmim",  3.08,    3.08,    None),  # Xcout
     "out_block":    ("cmim",  33.95,   33.95,   None),  # Xcb3
     "out_term":     ("rppd",  0.50,    3.62,    None),  # Xrout
-    "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd3, Xvd4
+    "decouple":     ("cmim",  57.68,   57.68,   None),  # Xdc1..Xdc8, Xvd4
     "vd_bypass":    ("cmim",  34.20,   97.30,   None),  # Xvd1, Xvd2
+    "vd1_damped":   ("cmim",  22.30,   149.10,  None),  # Xvd3
     "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh, Xcvo
-    "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr, Xvdr
-    "supply_res":   ("rppd",  31.00,   1.22,    None),  # Xrvd
+    "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr
+    "vd_damper":    ("rsil",  5.00,    1.00,    None),  # Xvdr1, Xvdr2
+    "vd1_res":      ("rppd",  10.00,   1.185,   None),  # Xrvd1
+    "vd2_res":      ("rppd",  23.00,   1.405,   None),  # Xrvd2
     "drop_res":     ("rppd",  63.00,   1.195,   None),  # Xrdrop
 }
 

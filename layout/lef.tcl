@@ -6,9 +6,10 @@
 # ----------------------------------------------------------------------------
 # Port direction and use
 # ----------------------------------------------------------------------------
-# The RF nodes where the coils and lines attach are analog inouts. VD and VO
-# are the filtered supplies that the core hands to the chokes, and E1 to E3
-# are the arrays' own emitter returns, so they are power and ground pins.
+# The RF nodes where the coils and lines attach are analog inouts. VD1, VD2
+# and VO are the filtered supplies that the core hands to the chokes, and E1
+# to E3 are the arrays' own emitter returns, so they are power and ground
+# pins.
 set ports {
     RFIN   input   analog
     INL    inout   analog
@@ -20,7 +21,8 @@ set ports {
     OUTL   inout   analog
     RFOUT  output  analog
     VCC    inout   power
-    VD     inout   power
+    VD1    inout   power
+    VD2    inout   power
     VO     inout   power
     GND    inout   ground
     E1     inout   ground

@@ -29,8 +29,8 @@ LINE_WIDTH = 5.0     # um
 
 PA_PARTS = {
     # part      pins
-    "Xlc1":   ("C1",   "VD"),
-    "Xlc2":   ("C2",   "VD"),
+    "Xlc1":   ("C1",   "VD1"),
+    "Xlc2":   ("C2",   "VD2"),
     "Xlc3":   ("C3",   "VO"),
     "Xls1":   ("C1",   "M1"),
     "Xls2":   ("C2",   "M2"),

@@ -10,9 +10,9 @@
 * Core
 * ----------------------------------------------------------------------------
 
-* VD is the filtered supply of the two driver chokes, and VO the supply end of
-* the output choke.
-.subckt clevra_core RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IREF3 PD
+* VD1 and VD2 are the filtered supplies of the two driver chokes, and VO the
+* supply end of the output choke.
+.subckt clevra_core RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD1 VD2 VO GND E1 E2 E3 IREF1 IREF2 IREF3 PD
 
 * input termination and match
 Xrin    RFIN    GND     GND             rppd w=0.5u l=3.62u    $ 2 kohm, sets RFIN and damps it below 1 GHz
@@ -60,21 +60,23 @@ Xdh     VCC     GND                     cap_cmim w=51.59u l=51.59u $ 4 pF undamp
 Xrdrop  VCC     VO      GND             rppd w=63u l=1.195u    $ 6.0 ohm, 0.16 V at 27 mA
 Xcvo    VO      GND                     cap_cmim w=51.59u l=51.59u $ 4 pF, RF ground of the choke
 
-* driver supply filter
+* driver supply filters
 * The driver chokes return here rather than to VCC, because the output stage's
 * current on VCC closed a loop through the drivers near 2 to 3 GHz.
 * The drop holds stage 2's collector under 1.56 V at the fast corners' 1-dB
-* input, where the drivers draw about 17 mA. rppd keeps its value from -20 to
-* 85 C, where the rsil that it replaced fell to 4.6 ohm at fast_cold. Behind
-* the larger drop the chokes lost 0.3 dB of OP1dB at slow_hot to the damped
-* capacitors' 1.6 ohm, so half of them are undamped. Each undamped one lies
-* under its VD pin, between the rows, where each driver choke returns; the
-* damped ones stay in the supply block with the resistor.
-Xrvd    VCC     VD      GND             rppd w=31u l=1.22u     $ 12.5 ohm, 0.17 V at 13.5 mA, wide for its contacts
-Xvd1    VD      GND                     cap_cmim w=34.20u l=97.30u $ 5 pF undamped, for 27 GHz, under stage 1's VD pin
-Xvd2    VD      GND                     cap_cmim w=34.20u l=97.30u $ under stage 2's VD pin
-Xvd3    VD      vdm                     cap_cmim w=57.68u l=57.68u $ 5 pF
-Xvd4    VD      vdm                     cap_cmim w=57.68u l=57.68u
-Xvdr    vdm     GND     GND             rsil w=10u l=1u        $ 1.6 ohm
+* input. rppd keeps its value from -20 to 85 C, where the rsil that it
+* replaced fell to 4.6 ohm at fast_cold. Behind the larger drop the chokes
+* lost 0.3 dB of OP1dB at slow_hot with every capacitor damped, so half of
+* each node's capacitance is undamped.
+* Each driver has its own filter beside its VD pin, so that no strap inside
+* the core joins the two supplies.
+Xrvd1   VCC     VD1     GND             rppd w=10u l=1.185u    $ 37.8 ohm, 0.17 V at 4.5 mA, wide for its contacts
+Xvd1    VD1     GND                     cap_cmim w=34.20u l=97.30u $ 5 pF undamped, for 27 GHz, under stage 1's VD pin
+Xvd3    VD1     vdm1                    cap_cmim w=22.30u l=149.10u $ 5 pF, narrow to fit beside Xvd1
+Xvdr1   vdm1    GND     GND             rsil w=5u l=1u         $ 3.2 ohm, damps 5 pF as 1.6 ohm damped 10 pF
+Xrvd2   VCC     VD2     GND             rppd w=23u l=1.405u    $ 18.9 ohm, 0.17 V at 9.0 mA, wide for its contacts
+Xvd2    VD2     GND                     cap_cmim w=34.20u l=97.30u $ 5 pF undamped, under stage 2's VD pin
+Xvd4    VD2     vdm2                    cap_cmim w=57.68u l=57.68u $ 5 pF
+Xvdr2   vdm2    GND     GND             rsil w=5u l=1u         $ 3.2 ohm
 
 .ends clevra_core

@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt clevra_pa RFIN RFOUT VCC GND IREF1 IREF2 IREF3 PD
-Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IREF3 PD clevra_core
+Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD1 VD2 VO GND E1 E2 E3 IREF1 IREF2 IREF3 PD clevra_core
 
 * ----------------------------------------------------------------------------
 * Series wiring of the core
@@ -39,8 +39,8 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD VO GND E1 E2 E3 IREF1 IREF2 IRE
 * Least route between each coil's pins outside the core, TopMetal2 at its
 * winding's width, as make layout prints it beside the coil. A line is its
 * own conductor between its pins, so it carries no route of its own.
-.param llc1   = 0.3p    rlc1   = 0.004   $ Xlc1, C1 to VD, 2 um
-.param llc2   = 0.3p    rlc2   = 0.004   $ Xlc2, C2 to VD, 2 um
+.param llc1   = 0.3p    rlc1   = 0.004   $ Xlc1, C1 to VD1, 2 um
+.param llc2   = 0.3p    rlc2   = 0.004   $ Xlc2, C2 to VD2, 2 um
 .param llc3   = 57.8p   rlc3   = 0.179   $ Xlc3, C3 to VO, 82 um
 .param lls1   = 0.3p    rls1   = 0.004   $ Xls1, C1 to M1, 2 um
 .param lls2   = 0.3p    rls2   = 0.004   $ Xls2, C2 to M2, 2 um
@@ -76,9 +76,9 @@ Lc3w    c3w     C3X     {lc3}
 
 * driver supply pins
 * Each VD pin's strap to its bypass carries only its own choke's current.
-Rvd1    VD      vd1w    {rvd1}
+Rvd1    VD1     vd1w    {rvd1}
 Lvd1w   vd1w    VD1X    {lvd1}
-Rvd2    VD      vd2w    {rvd2}
+Rvd2    VD2     vd2w    {rvd2}
 Lvd2w   vd2w    VD2X    {lvd2}
 
 * routes outside the core

@@ -81,9 +81,9 @@ def test_route_takes_the_nearer_way_round(tmp_path):
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_nearest_shape_of_a_pin_is_taken_in_either_order(tmp_path, order):
-    vd = [("VD", 4, 46, 10, 50), ("VD", 60, 46, 66, 50)]
+    vd = [("VD2", 4, 46, 10, 50), ("VD2", 60, 46, 66, 50)]
     shapes = [vd[order[0]], vd[order[1]], ("C2", 70, 46, 78, 50)]
-    found = one_route(tmp_path, shapes, {"Xlc2": ("C2", "VD")})
+    found = one_route(tmp_path, shapes, {"Xlc2": ("C2", "VD2")})
     assert found[0][4] == pytest.approx(4.0)
 
 
