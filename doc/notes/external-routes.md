@@ -34,6 +34,28 @@ smaller than its route or a pin is missing. spice/clevra_pa.sp carries each
 route in series with its part, and the longer collector buses and feeds
 that the new ports need.
 
-The two VD capacitors and the supply block are one net in the extraction,
-joined by a 203 um rise on the comb arm (130.6 pH, 89 mohm) and a 147 um
-strap below the rows (111.7 pH, 202 mohm), which no deck carries.
+## Driver supplies
+
+In the drawing of commit 551f244 the two VD capacitors and the supply block
+were one net in the extraction, joined by a 203 um rise on the comb arm
+(130.6 pH, 89 mohm) and a 147 um strap below the rows (111.7 pH, 202 mohm),
+which no deck carried. The strap and the two undamped capacitors in series
+form a loop near 9.5 GHz with a Q of about 33 from the strap's resistance.
+
+Each driver now has its own filter in the band beside its pin (VD1 and VD2),
+so that no strap joins the two supplies or a pin to its filter. Each node
+holds its undamped 5 pF under the pin, a damped 5 pF beside it through its
+own 3.2 ohm rsil, and its rppd (Xrvd1 37.8 ohm, Xrvd2 18.9 ohm, each 0.17 V
+at its stage's quiescent current), and its two capacitors' plates meet on a
+TopMetal1 bridge. The table below gives the TopMetal2 strap that brings VCC
+from the pin along the comb bar and up to each resistor, as `make layout`
+prints it. Each strap is in series with its resistor and is not carried.
+
+| Strap | Length (um) | Width (um) | R (mohm) | L (pH) |
+|---|---|---|---|---|
+| VCC to Xrvd1 | 391.3 | 25.0 | 294.1 | 276.90 |
+| VCC to Xrvd2 | 396.4 | 25.0 | 299.2 | 281.57 |
+
+The VD1 and VD2 pin straps to their capacitors (13.6 um, 87.5 mohm,
+4.58 pH each) stay carried in spice/clevra_pa.sp as lvd1, rvd1, lvd2 and
+rvd2. The core stays 581.0 by 436.5 um.
