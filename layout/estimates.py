@@ -492,6 +492,7 @@ PA_DECK  = os.path.join(ROOT, "spice", "clevra_pa.sp")
 CHOKES   = {1: ("Xlc1", ("rc1", "rlc1", "rvd1"), None), 2: ("Xlc2", ("rc2", "rlc2", "rvd2"), None),
             3: ("Xlc3", ("rc3", "rlc3", "rvo"), "drop_res")}
 FEEDBACK = {"fb2_res": (2, 1), "fb3_res": (3, 2)}
+VD_RESISTORS = {1: "vd1_res", 2: "vd2_res"}
 
 
 def resistance(kind, width, length):
@@ -501,12 +502,14 @@ def resistance(kind, width, length):
 
 def feedback_currents():
     """DC current (A) of each feedback resistor: the difference of its two
-    collectors' drops below their supplies, over its resistance at the fast
-    corners. The drop of VD below VCC is left out, which overstates the
-    current of the output stage's resistor."""
+    collectors' drops below VCC, over its resistance at the fast corners. The
+    drivers' VD resistors drop unequal voltages under drive, so each
+    difference is taken with and without their drops and the larger kept.
+    Without them Xrf3's current is overstated, and with them Xrf2's is the
+    larger."""
     with open(PA_DECK) as deck:
         text = deck.read()
-    drops = {}
+    drops, filtered = {}, {}
     for stage, (choke, wiring, drop) in CHOKES.items():
         ohm = deck_value(text, rf"^{choke}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", f"winding of {choke}")
         for name in wiring:
@@ -514,7 +517,11 @@ def feedback_currents():
         if drop:
             ohm += resistance(*DEVICES[drop][:3])
         drops[stage] = ohm * STAGE[stage]
-    return {name: abs(drops[a] - drops[b]) / resistance(*DEVICES[name][:3]) for name, (a, b) in FEEDBACK.items()}
+        filtered[stage] = drops[stage]
+        if stage in VD_RESISTORS:
+            filtered[stage] += resistance(*DEVICES[VD_RESISTORS[stage]][:3]) * STAGE[stage]
+    return {name: max(abs(drops[a] - drops[b]), abs(filtered[a] - filtered[b])) / resistance(*DEVICES[name][:3])
+            for name, (a, b) in FEEDBACK.items()}
 
 
 
