@@ -43,8 +43,8 @@ DEVICES = {
     "decouple_rf":  ("cmim",  51.59,   51.59,   None),  # Xdh, Xcvo
     "decouple_res": ("rsil",  10.00,   1.00,    None),  # Xdr
     "vd_damper":    ("rsil",  5.00,    1.00,    None),  # Xvdr1, Xvdr2
-    "vd1_res":      ("rppd",  10.00,   1.185,   None),  # Xrvd1
-    "vd2_res":      ("rppd",  23.00,   1.405,   None),  # Xrvd2
+    "vd1_res":      ("rppd",  10.00,   0.50,    None),  # Xrvd1
+    "vd2_res":      ("rppd",  23.00,   0.60,    None),  # Xrvd2
     "drop_res":     ("rppd",  63.00,   1.195,   None),  # Xrdrop
 }
 

@@ -63,18 +63,20 @@ Xcvo    VO      GND                     cap_cmim w=51.59u l=51.59u $ 4 pF, RF gr
 * driver supply filters
 * The driver chokes return here rather than to VCC, because the output stage's
 * current on VCC closed a loop through the drivers near 2 to 3 GHz.
-* The drop holds stage 2's collector under 1.56 V at the fast corners' 1-dB
-* input. rppd keeps its value from -20 to 85 C, where the rsil that it
+* The drops are 86 mV, half of the shared filter's, because with the base
+* feeds that the pins beside the coils need the second collector swings
+* about 0.15 V less, and the slow corners gain 0.24 dB of OP1dB from the
+* headroom. rppd keeps its value from -20 to 85 C, where the rsil that it
 * replaced fell to 4.6 ohm at fast_cold. Behind the larger drop the chokes
 * lost 0.3 dB of OP1dB at slow_hot with every capacitor damped, so half of
 * each node's capacitance is undamped.
 * Each driver has its own filter beside its VD pin, so that no strap inside
 * the core joins the two supplies.
-Xrvd1   VCC     VD1     GND             rppd w=10u l=1.185u    $ 37.8 ohm, 0.17 V at 4.5 mA, wide for its contacts
+Xrvd1   VCC     VD1     GND             rppd w=10u l=0.5u      $ 19.2 ohm, 86 mV at 4.5 mA, wide for its contacts
 Xvd1    VD1     GND                     cap_cmim w=34.20u l=97.30u $ 5 pF undamped, for 27 GHz, under stage 1's VD pin
 Xvd3    VD1     vdm1                    cap_cmim w=22.30u l=149.10u $ 5 pF, narrow to fit beside Xvd1
 Xvdr1   vdm1    GND     GND             rsil w=5u l=1u         $ 3.2 ohm, damps 5 pF as 1.6 ohm damped 10 pF
-Xrvd2   VCC     VD2     GND             rppd w=23u l=1.405u    $ 18.9 ohm, 0.17 V at 9.0 mA, wide for its contacts
+Xrvd2   VCC     VD2     GND             rppd w=23u l=0.6u      $ 9.5 ohm, 86 mV at 9.0 mA, wide for its contacts
 Xvd2    VD2     GND                     cap_cmim w=34.20u l=97.30u $ 5 pF undamped, under stage 2's VD pin
 Xvd4    VD2     vdm2                    cap_cmim w=57.68u l=57.68u $ 5 pF
 Xvdr2   vdm2    GND     GND             rsil w=5u l=1u         $ 3.2 ohm
