@@ -100,6 +100,7 @@ datasheet: venv model-records layout
 	$(PY) -m clevra.characteristics build/signoff/clevra doc/datasheet.rst --run "$(RUN)" \
 	  --supply-sweep $(SUPPLY_SWEEP)
 	$(PY) -m clevra.pins build/layout/clevra_core.gds doc/datasheet.rst --run "$(PINS_RUN)"
+	$(PY) layout/routes.py build/layout/clevra_core.gds doc/datasheet.rst --run "$(PINS_RUN)"
 
 model-records: venv model
 	$(PY) -m clevra.records build/signoff/clevra build/records --plot doc/clevra_model.png --run "$(RUN)"
@@ -169,16 +170,15 @@ ruggedness-tables: venv
 # staircase's lag behind the held drive, their largest over the corners in mV
 # and the slope that turns them into dB, into build/allowance/allowance.csv.
 # Every ngspice run, the compress runs too, goes one at a time on one thread.
-ALLOWANCE_CORNERS := fast_hot fast_cold
+# signoff sim exits non-zero on a missed row, which is let pass, because
+# clevra.allowance reads and checks every run itself.
+ALLOWANCE_CORNERS := fast_hot,fast_cold
 
 allowance: venv layout
 	@rm -rf build/allowance
-	@for corner in $(ALLOWANCE_CORNERS); do \
-	  mkdir -p build/allowance/$$corner; \
-	  signoff sim signoff/clevra.toml compress --corner $$corner --samples 0 -j 1 \
-	    --out build/allowance/$$corner/compress > build/allowance/$$corner/compress.log 2>&1 \
-	    || echo "allowance: compress at $$corner exited non-zero (build/allowance/$$corner/compress.log)"; \
-	done
+	@mkdir -p build/allowance
+	-signoff sim signoff/clevra.toml compress --corner $(ALLOWANCE_CORNERS) --samples 0 -j 1 \
+	  --out build/allowance/compress > build/allowance/compress.log 2>&1
 	$(PY) -m clevra.allowance build/allowance
 
 # Large-signal characterisation, not in CI

@@ -41,6 +41,11 @@ Clevra collector peaks across the mode changes
 * The gap defaults to the one that lifted the restart's peak most in the
 * sweep of make burst-gap (doc/burst_gap.md).
 *
+* clevra_pa is driven at its input rating, -10.3 dBm, the largest 0.1 dB
+* step at which every collector of every run stays within 1.6 V less the
+* rating's allowance at both fast corners and on the 8 seeds of fast_cold
+* (C3 1.5841 V after the restart on seed 8, and 1.5883 V at -10.2 dBm,
+* signoff sim enable --at drive_dbm of commit 77f3ba0 with this gap).
 * Each macro is driven near its own input rating. At -9.5 dBm clevra_pc's
 * enable and modes runs at both fast corners keep every collector within
 * 1.6 V less the allowance of clevra_pa's ratings (C3A 1.5887 V after the PD
@@ -49,9 +54,10 @@ Clevra collector peaks across the mode changes
 * nominal part's, so its rating is -10.1 dBm and this drive lies above it.
 .param f0           = 27e9
 .param pc_drive_dbm = -9.7
-.param drive_dbm    = {combined ? pc_drive_dbm : -10.7}
+.param drive_dbm    = {combined ? pc_drive_dbm : -10.3}
 .param agen         = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
-.param gap          = 0.25n
+.csparam drive_dbm   = {drive_dbm}
+.param gap          = 0.1n
 .csparam gap        = {gap}
 Vsup   vsup   0  {vdd}
 Vpdsel pdsel  0  pwl(0 1 2.35n 1 2.45n 0)

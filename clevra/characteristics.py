@@ -62,10 +62,17 @@ TARGET_PAST       = 2.0     # dB, rating above each fast corner's 1-dB input
 # to RATING_STEP, and the enable bench must have been driven there. The
 # allowance is the sum of three voltages over the slope of the crossing
 # collector's peak against input.
-# Both measured by make allowance of commit 3d815d5 on the extracted core, the
-# largest over the fast corners and collectors (doc/notes/transient-step.md).
-STEP_ERROR_MV  = 1.90    # trap at 1 ps against 0.25 ps on the peaks, C2 at fast_hot
-THERMAL_LAG_MV = 1.55    # staircase step against a drive held 21 ns, C2 at fast_cold
+# Both measured on the extracted core of commit 77f3ba0
+# (doc/notes/transient-step.md). The step error is make allowance's, the
+# largest over the fast corners and collectors. The lag is fast_cold's, the
+# corner whose crossing sets every rating, from make allowance's held deck
+# there with its hold lengthened from 21 to 81 ns, one ngspice run: at 21 ns
+# C3 lay 5.6 mV above the staircase and still rose 0.23 mV a ns, and from
+# 50 ns on it stayed at 7.2 mV. At fast_hot the staircase's steps around the
+# crossing lie 6 dB apart, and the held drive's 23.6 mV on C3 there is mostly
+# the interpolation across that step, not a lag.
+STEP_ERROR_MV  = 1.30    # trap at 1 ps against 0.25 ps on the peaks, C2 at fast_cold
+THERMAL_LAG_MV = 7.20    # staircase step against a drive held 81 ns, C3 at fast_cold
 GRID_OHMS      = 0.2     # tile's grid from the regulator to the VCC pin
 RATING_MARGIN  = 0.1     # dB, the allowance of a rating that has no slope of its own (make large-signal)
 RATING_STEP    = 0.1     # dB
@@ -434,8 +441,9 @@ def rating_block(printed, found_rating, currents, enable, rows):
     seeded = sum(1 for where in enable if " seed " in where)
     margin = (VCE_LIMIT - peak) * 1e3 - part["total_mv"]
     enabled = (f"The datasheet states the rating as {stated:.1f} dBm, the drive of the enable bench, which reads "
-               f"every collector across the enable from a long power-down, the burst onset with a 0.1 ns edge and "
-               f"the PD command under the drive, at both fast corners and on {seeded} seeds of {ENABLE_SEEDED}. "
+               f"every collector across the enable from a long power-down, the burst onset with a 0.1 ns edge, the "
+               f"burst's end and restart after the gap that lifted the restart most in make burst-gap, and the PD "
+               f"command under the drive, at both fast corners and on {seeded} seeds of {ENABLE_SEEDED}. "
                f"The worst is C{stage:g} after the {run} at {hottest}, {peak:.4f} V, which with the allowance lies "
                f"{margin:.2f} mV under {VCE_LIMIT:g} V.")
     paragraphs = [f"{seeds} {sentence} {verdict}", statement, enabled]

@@ -192,7 +192,7 @@ def record_text(rows, corner, note):
         "run at the rated 3.0 mA.",
         settled,
         "The peaks of each collector across the enable, the burst onset and the PD command are given below, with "
-        "the highest collector of the three runs and of every stage.",
+        "the highest collector of every stage over the enable bench's four runs, the burst restart's included.",
         peaks,
         f"The fixture holds every pin that a run rates to its current within "
         f"{fixture.CURRENT_TOLERANCE:.0%}. With IREF3B's source off, its pin is left out of the trim and of that "

@@ -181,9 +181,10 @@ collector reaches 1.6 V, over the nominal runs and over the seeds of the
 corner and phases that set it (`make ruggedness`, section 11). The rating
 is the crossing less an allowance, rounded down to 0.1 dB. The allowance
 covers what a 1 ps staircase does not read: the step error of trap at 1 ps
-against 0.25 ps on the collector peaks (1.90 mV) and the staircase's lag
-behind a drive held at the crossing (1.55 mV), both from `make allowance`
-(doc/notes/transient-step.md), and a tile regulator that restores the VCC
+against 0.25 ps on the collector peaks (1.30 mV, `make allowance`) and the
+staircase's lag behind a drive held at the crossing (7.2 mV, from
+`make allowance`'s held deck at fast_cold held 81 ns,
+doc/notes/transient-step.md), and a tile regulator that restores the VCC
 pin under a long held drive (0.2 ohm times the rise of the supply current),
 each turned into dB by the slope of the crossing collector's peak. The
 design targets are a 50 ohm rating at least 2 dB above each fast corner's
@@ -194,61 +195,72 @@ set it, the allowance, and the crossing's distance past each fast corner's
 1-dB input.
 
 .. ruggedness rating begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit c611a3e on the extracted core, whose tree differed only in its docs; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 77f3ba0 on the extracted core; make ruggedness rewrites it.
 
 =====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
 VSWR   Gamma  Rating (dBm)  Crossing (dBm)  Corner     Phase (deg)  Stage  Seed  Slope (mV/dB)  Regulator (mV)  Allowance (dB)  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
 =====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
-1:1    0.000  -10.3         -10.13          fast_cold               3      2     39.2           3.1             0.167           -2.16                    +1.05
-1.2:1  0.091  -11.7         -11.55          fast_cold  225          3      2     41.0           2.0             0.133           -3.58                    -0.38
-1.5:1  0.200  -13.2         -13.07          fast_cold  225          3      2     43.6           1.2             0.106           -5.10                    -1.89
-2:1    0.333  -14.7         -14.60          fast_cold  225          3      2     47.4           0.6             0.086           -6.63                    -3.42
+1:1    0.000  -9.7          -9.35           fast_cold               3      8     37.4           3.5             0.321           -2.48                    +1.79
+1.2:1  0.091  -11.1         -10.77          fast_cold  225          3      8     41.8           2.4             0.261           -3.89                    +0.37
+1.5:1  0.200  -12.6         -12.34          fast_cold  225          3      8     43.8           1.5             0.227           -5.46                    -1.20
+2:1    0.333  -14.3         -14.02          fast_cold  225          3      8     47.3           0.8             0.197           -7.15                    -2.88
 =====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
 
 Each crossing is the least over the nominal loads of both fast corners and
 over the 8 mismatch seeds at the worst corner, at the phase of its nominal
 crossing and the phases either side. The 50 ohm row also takes the compress
 runs of both fast corners and their seeds. Each rating is the crossing less
-an allowance, rounded down to 0.1 dB. The allowance is 1.9 mV of trap step
-error, 1.6 mV of thermal lag and the regulator's 0.2 ohm times the supply
+an allowance, rounded down to 0.1 dB. The allowance is 1.3 mV of trap step
+error, 7.2 mV of thermal lag and the regulator's 0.2 ohm times the supply
 current's rise from small signal to the crossing, over the slope of the
 setting collector's peak at the crossing.
 
-The 1-dB inputs into 50 ohm are -7.97 dBm at fast_hot and -11.17 dBm at
-fast_cold. The nominal 50 ohm staircases cross at -9.63 dBm, 0.02 dB from
-the compress runs' nominal crossing of -9.64 dBm. The 2:1 input lies 6.63 dB
-below the 1-dB input of fast_hot and 3.42 dB below the 1-dB input of
+The 1-dB inputs into 50 ohm are -6.88 dBm at fast_hot and -11.14 dBm at
+fast_cold. The nominal 50 ohm staircases cross at -8.48 dBm, 0.08 dB from
+the compress runs' nominal crossing of -8.56 dBm. The 2:1 input lies 7.15 dB
+below the 1-dB input of fast_hot and 2.88 dB below the 1-dB input of
 fast_cold, so the design target of 2:1 VSWR at every phase at the fast
-corners' 1-dB drive is missed. The 50 ohm input lies 2.16 dB below the 1-dB
-input of fast_hot and 1.05 dB above the 1-dB input of fast_cold, so the
+corners' 1-dB drive is missed. The 50 ohm input lies 2.48 dB below the 1-dB
+input of fast_hot and 1.79 dB above the 1-dB input of fast_cold, so the
 design target of 2 dB above each fast corner's 1-dB input is missed.
 
 .. ruggedness rating end
 
 The 1:1 row is the rating that the staircases give into 50 ohm. The stated
-50 ohm rating, -10.7 dBm, lies lower, because it must also hold across the
+50 ohm rating, -10.3 dBm, lies lower, because it must also hold across the
 mode changes below. The mismatched rows come from staircases alone: the
-burst onset and the PD command were run into 50 ohm only, where they took
-the rating 0.4 dB below the staircases', so those rows do not yet hold
-across the mode changes (signoff/pending).
+burst onset, the burst restart and the PD command were run into 50 ohm
+only, where they took the rating 0.6 dB below the staircases', so those
+rows do not yet hold across the mode changes (signoff/pending).
 
 The 50 ohm row is also found at every corner by the compress bench of the
 sign-off run, which steps the drive from -24 to 4 dBm, in 0.5 dB steps from
 -13.5 to -5 dBm and then at 1 and 4 dBm, at least 10 dB past every
 corner's 1-dB input, and over the 8 seeds of both fast corners. The
 crossing is interpolated between two steps, linear in dB, and a corner at
-which no collector reaches 1.6 V holds up to the top of the drive. The
+which no collector reaches 1.6 V holds up to the top of the drive. At
+fast_hot the crossing lies between the steps at -5 and 1 dBm, where a drive
+held at the interpolated crossing puts C3 23.6 mV above the interpolation
+(doc/notes/transient-step.md), so fast_hot's crossing is read high. It lies
+more than 5 dB above fast_cold's and sets no rating. The
 50 ohm rating must also hold across every mode change. The enable bench
 drives it through the enable from a long power-down, a burst that starts
-with a 0.1 ns envelope edge into the settled amplifier, and the PD command
-under the drive, at both fast corners and on the 8 seeds of fast_cold, and
-every collector must stay within 1.6 V less the allowance. The burst onset
-sets the rating, because the VD and VO drops follow the DC current, which
-lags the envelope, so C2 overshoots its settled peak by about 20 mV. At
--10.6 dBm seed 2 at fast_cold peaks at 1.5968 V on C2 after the onset,
-above 1.6 V less the allowance (signoff sim of the enable bench at
-fast_cold over its seeds, on the extracted core of commit 2836e84), so
--10.7 dBm is the largest step of 0.1 dB that holds. The table below gives
+with a 0.1 ns envelope edge into the settled amplifier, the burst's end and
+its restart 0.1 ns later, as a link that keys its carrier does, and the PD
+command under the drive, at both fast corners and on the 8 seeds of
+fast_cold, and every collector must stay within 1.6 V less the allowance.
+The restart's gap is the one that lifted a collector most in `make
+burst-gap` (doc/burst_gap.md), which sweeps it from 0.1 to 2 ns at both
+fast corners. The restart sets the rating, because when the burst ends the
+supply current falls and the grid's 0.5 nH rings with the core's
+decoupling, and the restart meets the supply off its settled level. On
+seed 8 at fast_cold C3 overshoots its settled peak by about 19 mV, and by
+about 1 mV with the grid's inductance and resistance removed
+(doc/attempts/input-rating.md). At -10.2 dBm seed 8 at fast_cold peaks at
+1.5883 V on C3 after the restart, above 1.6 V less the allowance (signoff
+sim of the enable bench at fast_cold over its seeds with --at drive_dbm, on
+the extracted core of commit 77f3ba0), so -10.3 dBm is the largest step of
+0.1 dB that holds. The table below gives
 each corner's figures, the least seed of each fast corner, and each choke's
 DC current at the crossing, interpolated in the same way. The largest of
 these currents, or that at the fast corners' 1-dB input where it is higher,
@@ -735,15 +747,17 @@ AM-PM is zero by construction.
 8. Layout
 ---------
 
-The core clevra_core is 516.5 by 364.5 um (0.188 mm2). The RF path runs
+The core clevra_core is 581.0 by 436.5 um (0.254 mm2). The RF path runs
 left to right along the top edge, where the coils and lines attach on
-TopMetal2, and the decoupling, the driver supply filter and the drop
-resistor of VO fill the bottom. The bias bypasses of stages 1 and 3, seven
-cap_cmim of 7.4 pF, lie in a row of their own between the two. VCC, GND,
-IREF1 to IREF3 and PD enter on the bottom edge. Every port is a TopMetal2
-pad on the core's edge with a pin shape (134/2) and its label (134/25), and
-a prBoundary rectangle (189/4) marks the outline. The scripts in layout/,
-one block a file, draw it with gdstk (`make layout`,
+TopMetal2, with each element's two pins side by side (section 9). Each
+driver's supply filter lies beneath its VD pin in the RF band, 5 pF of
+undamped cap_cmim under the pin and 5 pF beside it damped by 3.2 ohm, fed
+from VCC through its own rppd drop. The bias bypasses of stages 1 and 3,
+seven cap_cmim of 7.4 pF, lie in a row of their own below the band, and the
+decoupling and the drop resistor of VO fill the bottom half. VCC, GND, IREF1 to IREF3 and PD enter on the bottom edge. Every port is a
+TopMetal2 pad on the core's edge with a pin shape (134/2) and its label
+(134/25), and a prBoundary rectangle (189/4) marks the outline. The
+scripts in layout/, one block a file, draw it with gdstk (`make layout`,
 build/layout/clevra_core.gds), and signoff/clevra_core.toml holds its DRC,
 LVS and extraction. `make layout` also prints every drawn DC path with its
 current, its width or cut count and its ratio to the kit's current density
@@ -770,13 +784,47 @@ resistance is given at 27 C and moves by 3800 ppm/K in the model.
 Element      From, to          Value                 Winding           DC R       Worst DC   DC current
 ===========  ================  ====================  ================  =========  =========  =====================
 TLin         RFIN, INL         56 ohm, 100 degrees                                           none
-Lc1          C1, VD            230 pH                2 turns, 5 um     0.651 ohm  7.6 mA     stage 1 collector
+Lc1          C1, VD1           160 pH                2 turns, 5 um     0.511 ohm  7.6 mA     stage 1 collector
 Ls1          C1, M1            40 pH                 1 turn, 5 um      0.194 ohm  0.1 mA     Xrf2 feedback
-Lc2          C2, VD            110 pH                1.5 turns, 5 um   0.392 ohm  15.3 mA    stage 2 collector
+Lc2          C2, VD2           65 pH                 1.5 turns, 5 um   0.275 ohm  15.3 mA    stage 2 collector
 Ls2          C2, M2            10 pH                 1 turn, 5 um      0.077 ohm  1.0 mA     Xrf3 feedback
 Lc3          C3, VO            700 pH                2 turns, 5 um     1.463 ohm  43.2 mA    stage 3 collector
 TLout        C3, OUTL          21.5 ohm, 82 degrees                                          none
 ===========  ================  ====================  ================  =========  =========  =====================
+
+Nothing that joins two pins has less inductance than the least route
+between them, so each element's two pins sit side by side on the core's
+top edge where the element can span them: C1 beside VD1 and M1, C2 beside
+VD2 and M2, each 2 um apart, and C3 81.5 um from VO. VD1 and VD2 each sit on 5 pF of undamped cap_cmim
+and 5 pF damped by 3.2 ohm, so that each driver choke's cold end lands on
+an RF ground beside its collector. The table below gives each element's
+pins in the drawing and the least route that joins them outside the core,
+along the core's edge, as TopMetal2 at the element's own width, with
+Grover's inductance of a strip and the kit's sheet resistance, the formula
+of the wiring estimates (layout/estimates.py). The decks carry each coil as
+its winding plus that route in series (spice/clevra_pa.sp, parameters llc1
+to lls2 and their resistances). A line is its own conductor between its
+pins, so its route bounds only its series inductance, the value given as
+z0 times its electrical length over 2 pi times 27 GHz. `make layout` prints
+the same table and fails where an element is smaller than its route or
+names a pin that the drawing lacks.
+
+.. element routes begin
+.. Written by layout/routes.py from the test; make datasheet rewrites it.
+
+=======  =========  ==========  ==========  ==========  ==========  ============  ==================
+Element  Pins       Value (pH)  Width (um)  Route (um)  Route (pH)  Route (mohm)  In the decks
+=======  =========  ==========  ==========  ==========  ==========  ============  ==================
+Lc1      C1, VD1    160.0       5.0         2.0         0.27        4.4           winding plus route
+Lc2      C2, VD2    65.0        5.0         2.0         0.27        4.4           winding plus route
+Lc3      C3, VO     700.0       5.0         81.5        57.82       179.3         winding plus route
+Ls1      C1, M1     40.0        5.0         2.0         0.27        4.4           winding plus route
+Ls2      C2, M2     10.0        5.0         2.0         0.27        4.4           winding plus route
+TLin     RFIN, INL  576.1       5.0         142.3       97.87       313.1         its own length
+TLout    C3, OUTL   181.4       5.0         140.0       114.08      308.0         its own length
+=======  =========  ==========  ==========  ==========  ==========  ============  ==================
+
+.. element routes end
 
 The DC drop that holds the collector peak at 1.32 V is not in Lc3 but in
 the core's rppd resistor between VCC and VO, whose value moves by about 1 %
@@ -877,22 +925,22 @@ sees at 27 GHz and the input at which the first collector reaches 1.6 V at
 each fast corner, with the stage of that collector.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit c611a3e on the extracted core, whose tree differed only in its docs; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 77f3ba0 on the extracted core; make ruggedness rewrites it.
 
 ===========  ============  ====================  ==============  =====================  ===============
 Phase (deg)  Load (ohm)    fast_hot input (dBm)  fast_hot stage  fast_cold input (dBm)  fast_cold stage
 ===========  ============  ====================  ==============  =====================  ===============
-0            100.0 + j0.0  -7.48                 2               -10.50                 2
-45           69.5 + j36.8  -7.11                 2               -10.13                 2
-90           40.0 + j30.0  -6.25                 2               -9.25                  2
-135          28.1 + j14.9  -5.53                 2               -8.57                  2
-180          25.0 + j0.0   -8.93                 3               -13.08                 3
-225          28.1 - j14.9  -10.27                3               -14.11                 3
-270          40.0 - j30.0  -9.27                 3               -13.17                 3
-315          69.5 - j36.8  -7.50                 2               -11.16                 3
+0            100.0 + j0.0  -3.72                 2               -7.40                  3
+45           69.5 + j36.8  -3.94                 2               -7.05                  2
+90           40.0 + j30.0  -3.69                 2               -6.68                  2
+135          28.1 + j14.9  -3.19                 2               -5.91                  2
+180          25.0 + j0.0   -7.52                 3               -11.74                 3
+225          28.1 - j14.9  -9.12                 3               -13.14                 3
+270          40.0 - j30.0  -8.24                 3               -12.30                 3
+315          69.5 - j36.8  -6.16                 3               -10.29                 3
 ===========  ============  ====================  ==============  =====================  ===============
 
-The least input at 2:1 is -14.11 dBm, where collector C3 reaches 1.6 V at
+The least input at 2:1 is -13.14 dBm, where collector C3 reaches 1.6 V at
 fast_cold and 225 degrees.
 
 .. ruggedness end

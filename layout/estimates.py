@@ -431,19 +431,22 @@ BETA  = 200                                  # lowest current gain of the corner
 
 # Each stage's choke current (A), at the input rating's crossing and at the
 # fast corners' 1-dB input, the largest over the nominal runs and the 8 seeds
-# of both fast corners. Typed in from compress on the extracted core in the CI
-# run of commit 2836e84: the crossings of fast_cold, which has the most gain
-# and sets them, and the 1-dB inputs of fast_hot and fast_cold. The crossings
-# lie above the stated rating of -10.7 dBm, so these currents are the larger.
-# The output choke carries the output stage's collector current less that of
-# Xrf3, so the output collector paths are read low by Xrf3's current, at most
-# 0.6 mA (1.5 %).
-RATED_INPUT = -10.7                          # dBm, set by the burst onset at fast_cold
+# of both fast corners. Typed in from compress on the extracted core in make
+# ruggedness of commit 77f3ba0, whose compress runs are the sign-off's at the
+# fast corners: the crossings of fast_cold, which has the most gain and sets
+# the rating (seed 3 for stages 1 and 2, seed 4 for stage 3), and the 1-dB
+# inputs of fast_hot, whose currents there are the larger (seeds 3, 8 and 4).
+# Both lie above the stated rating of -10.3 dBm, so these currents are the
+# larger. fast_hot's own crossings lie 6 dB and more above the rating, where
+# no rated drive reaches. The output choke carries the output stage's
+# collector current less that of Xrf3, so the output collector paths are
+# read low by Xrf3's current, at most 0.6 mA (1.5 %).
+RATED_INPUT = -10.3                          # dBm, set by the burst restart at fast_cold
 DRIVEN = {
     # stage   crossing      1-dB input
-    1:       (5.821e-3,     5.975e-3),
-    2:       (13.684e-3,    13.499e-3),
-    3:       (41.525e-3,    37.885e-3),
+    1:       (5.849e-3,     5.974e-3),
+    2:       (15.721e-3,    15.128e-3),
+    3:       (40.271e-3,    36.876e-3),
 }
 
 UNITS      = {stage: ROWS[stage] * (left + right) for stage, (left, _, right) in ARRAYS.items()}

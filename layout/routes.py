@@ -2,6 +2,7 @@
 # routes.py  --  least routes between the pins of the external parts
 # ============================================================================
 
+import argparse
 import os
 import re
 import sys
@@ -192,8 +193,67 @@ def route_report(found, title):
     return failed
 
 
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+DATASHEET_NAMES = {"Xlc1": "Lc1", "Xlc2": "Lc2", "Xlc3": "Lc3", "Xls1": "Ls1", "Xls2": "Ls2",
+                   "Xtlin": "TLin", "Xtlout": "TLout"}
+ROUTE_HEADINGS = ("Element", "Pins", "Value (pH)", "Width (um)", "Route (um)", "Route (pH)", "Route (mohm)",
+                  "In the decks")
+
+
+def route_rows(found):
+    """The datasheet's rows of each part's pins and route. A part with a
+    problem has no row that a tile could build, so it fails."""
+    rows = []
+    for part, pins, inductance, width, length, route_l, route_r, problem in found:
+        if problem:
+            raise MeasurementError(f"{part}: {problem}")
+        carried = "its own length" if part in LINES else "winding plus route"
+        rows.append((DATASHEET_NAMES.get(part, part), ", ".join(pins), f"{1e12 * inductance:.1f}", f"{width:.1f}",
+                     f"{length:.1f}", f"{1e12 * route_l:.2f}", f"{1e3 * route_r:.1f}", carried))
+    return rows
+
+
+def route_block(gds, deck):
+    from clevra.characteristics import grid
+
+    with open(deck) as source:
+        text = source.read()
+    inductances = {part: part_inductance(text, part, os.path.relpath(deck, ROOT)) for part in PA_PARTS}
+    pins, outline = drawn_pins(gds)
+    found = routes(pins, outline, PA_PARTS, inductances, coil_widths(0))
+    return grid(ROUTE_HEADINGS, route_rows(found))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="layout/routes.py")
+    parser.add_argument("gds", help="GDS of clevra_core")
+    parser.add_argument("datasheet", help="RST datasheet whose element routes block is rewritten")
+    parser.add_argument("--deck", default=os.path.join(ROOT, "spice", "clevra_pa.sp"))
+    parser.add_argument("--run", default="make layout", help="name of the build that drew the GDS")
+    options = parser.parse_args(arguments)
+    from clevra.characteristics import replace_block
+
+    try:
+        body = route_block(options.gds, options.deck)
+        with open(options.datasheet) as source:
+            text = replace_block(source.read(), "element routes", body, options.run, writer="layout/routes.py")
+    except (MeasurementError, OSError) as error:
+        print(f"layout/routes.py: {error}", file=sys.stderr)
+        return 1
+    with open(options.datasheet, "w") as target:
+        target.write(text)
+    return 0
+
+
 def route_names(part):
     """The deck's parameters of a part's route, from its name: Xls1 gives lls1
     and rls1."""
     name = part[1:].lower()
     return f"l{name}", f"r{name}"
+
+
+if __name__ == "__main__":
+    sys.exit(main())

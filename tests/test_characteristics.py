@@ -53,7 +53,7 @@ SEED_LIMITS = {characteristics.run_label(corner, seed): (3, 3.0 + 0.1 * seed)
                for corner in characteristics.FAST_CORNERS for seed in characteristics.SEEDS}
 
 # Every run's slope of its first collector's peak at the crossing (mV/dB) and rise of its supply current
-# from small signal to the crossing (mA), so that the allowance is (1.90 + 1.55 + 2.0) mV / 50 mV/dB
+# from small signal to the crossing (mA), so that the allowance is (1.30 + 7.20 + 2.0) mV / 50 mV/dB
 SLOPE    = (50.0, 10.0)
 MEASURED = characteristics.STEP_ERROR_MV + characteristics.THERMAL_LAG_MV
 
@@ -85,7 +85,7 @@ def stated(limits, seeds=None, slopes=None):
     return np.floor(round((bounds[setter] - allowance) * 10, 6)) / 10
 
 
-def enable_runs(limits, peaks=(1.55, 1.59), seeds=None, slopes=None, seeded=1.57):
+def enable_runs(limits, peaks=(1.55, 1.585), seeds=None, slopes=None, seeded=1.57):
     """Enable bench figures at the fast corners and the seeds of fast_cold, driven at the stated rating: drive,
     peak, stage and the run that sets it."""
     drive = stated(limits, seeds, slopes)
@@ -485,14 +485,14 @@ def test_stated_rating_rounds_down(crossing, allowance, expected):
 def test_allowance_of_known_figures():
     part = characteristics.allowance({"vce_limit_slope_mv_db": 40.0, "isup_limit_ma": 52.5, "isup_ss_ma": 42.5})
     assert part["regulator_mv"] == pytest.approx(2.0)
-    assert part["total_mv"] == pytest.approx(1.90 + 1.55 + 2.0)
-    assert part["db"] == pytest.approx(5.45 / 40.0)
+    assert part["total_mv"] == pytest.approx(1.30 + 7.20 + 2.0)
+    assert part["db"] == pytest.approx(10.5 / 40.0)
 
 
 def test_falling_supply_current_is_not_credited():
     part = characteristics.allowance({"vce_limit_slope_mv_db": 40.0, "isup_limit_ma": 40.0, "isup_ss_ma": 42.5})
     assert part["rise_ma"] == pytest.approx(-2.5)
-    assert part["regulator_mv"] == 0.0 and part["db"] == pytest.approx(3.45 / 40.0)
+    assert part["regulator_mv"] == 0.0 and part["db"] == pytest.approx(8.5 / 40.0)
 
 
 def test_flat_peak_at_the_crossing_fails():
@@ -505,19 +505,19 @@ def test_stated_rating_and_enable_peak_are_written(tmp_path):
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
 
-    # (1.90 + 1.55 + 0.2 x 10 mA) over 50 mV/dB is 0.109 dB
-    assert stated(LIMITS) == pytest.approx(np.floor((PIN_1DB + 1.5 - 0.109) * 10) / 10)
-    assert f"less an allowance of 0.109 dB, rounded down to 0.1 dB, is {stated(LIMITS):.1f} dBm" in block
-    assert "The allowance is 5.5 mV over the slope of collector C2's peak at the crossing, 50.0 mV/dB (fast_cold)" in block
-    assert "(1.9 mV)" in block and "(1.6 mV)" in block and "(2.0 mV)" in block and "10.00 mA" in block
+    # (1.30 + 7.20 + 0.2 x 10 mA) over 50 mV/dB is 0.210 dB
+    assert stated(LIMITS) == pytest.approx(np.floor((PIN_1DB + 1.5 - 0.210) * 10) / 10)
+    assert f"less an allowance of 0.210 dB, rounded down to 0.1 dB, is {stated(LIMITS):.1f} dBm" in block
+    assert "The allowance is 10.5 mV over the slope of collector C2's peak at the crossing, 50.0 mV/dB (fast_cold)" in block
+    assert "(1.3 mV)" in block and "(7.2 mV)" in block and "(2.0 mV)" in block and "10.00 mA" in block
     assert f"states the rating as {stated(LIMITS):.1f} dBm, the drive of the enable bench" in block
-    assert "The worst is C2 after the burst onset at fast_cold, 1.5900 V" in block
-    assert "lies 4.55 mV under 1.6 V" in block
+    assert "The worst is C2 after the burst onset at fast_cold, 1.5850 V" in block
+    assert "lies 4.50 mV under 1.6 V" in block
 
 
-@pytest.mark.parametrize("slopes, rating", [({"fast_cold": (25.0, 10.0)}, "0.218 dB"),
-                                            ({"fast_cold": (50.0, 30.0)}, "0.189 dB"),
-                                            ({"fast_hot": (5.0, 10.0)}, "0.109 dB")])
+@pytest.mark.parametrize("slopes, rating", [({"fast_cold": (25.0, 10.0)}, "0.420 dB"),
+                                            ({"fast_cold": (50.0, 30.0)}, "0.290 dB"),
+                                            ({"fast_hot": (5.0, 10.0)}, "0.210 dB")])
 def test_allowance_is_that_of_the_setting_run(tmp_path, slopes, rating):
     sheet = run(tmp_path, slopes=slopes)
     assert write_sheet(tmp_path, sheet) == 0
@@ -525,27 +525,27 @@ def test_allowance_is_that_of_the_setting_run(tmp_path, slopes, rating):
     assert f"less an allowance of {rating}, rounded down to 0.1 dB, is {stated(LIMITS, slopes=slopes):.1f} dBm" in block
 
 
-@pytest.mark.parametrize("peaks, corner", [((1.59, 1.55), "fast_hot"), ((1.55, 1.59), "fast_cold")])
+@pytest.mark.parametrize("peaks, corner", [((1.585, 1.55), "fast_hot"), ((1.55, 1.585), "fast_cold")])
 def test_enable_peak_in_both_orders(tmp_path, peaks, corner):
     sheet = run(tmp_path, enable=enable_runs(LIMITS, peaks))
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
-    assert f"The worst is C2 after the burst onset at {corner}, 1.5900 V" in block
+    assert f"The worst is C2 after the burst onset at {corner}, 1.5850 V" in block
 
 
 def test_enable_peak_of_a_seed(tmp_path):
     runs = enable_runs(LIMITS, seeded=1.56)
     drive = runs["fast_cold"][0]
-    runs["fast_cold seed 6"] = (drive, 1.5925, 3, 3)
+    runs["fast_cold seed 6"] = (drive, 1.5875, 3, 3)
     sheet = run(tmp_path, enable=runs)
     assert write_sheet(tmp_path, sheet) == 0
     block, _ = rating_lines(sheet.read_text())
-    assert "The worst is C3 after the PD command at fast_cold seed 6, 1.5925 V" in block
+    assert "The worst is C3 after the PD command at fast_cold seed 6, 1.5875 V" in block
     assert "on 8 seeds of fast_cold" in block
 
 
 def test_enable_peak_over_the_allowance_fails(tmp_path, capsys):
-    # 1.595 V with 5.45 mV of allowance lies above 1.6 V
+    # 1.595 V with 10.5 mV of allowance lies above 1.6 V
     runs = enable_runs(LIMITS)
     runs["fast_cold seed 2"] = (runs["fast_cold"][0], 1.595, 2, 2)
     sheet = run(tmp_path, enable=runs)
@@ -555,7 +555,7 @@ def test_enable_peak_over_the_allowance_fails(tmp_path, capsys):
 
 def test_enable_bench_off_its_shared_drive_fails(tmp_path, capsys):
     runs = enable_runs(LIMITS)
-    runs["fast_cold"] = (stated(LIMITS) + 0.05, 1.59, 2, 2)
+    runs["fast_cold"] = (stated(LIMITS) + 0.05, 1.585, 2, 2)
     sheet = run(tmp_path, enable=runs)
     assert write_sheet(tmp_path, sheet) == 1
     assert "was driven at" in capsys.readouterr().err

@@ -167,3 +167,29 @@ def test_series_wiring_of_the_deck_is_the_printed_figures(printed):
     for part in routes.PA_PARTS:
         carried = set(routes.route_names(part)) <= set(deck)
         assert carried == (part not in routes.LINES), part
+
+
+# ----------------------------------------------------------------------------
+# Datasheet block
+# ----------------------------------------------------------------------------
+
+def test_datasheet_rows_give_each_route(tmp_path):
+    found = one_route(tmp_path, [("C1", 10, 45, 18, 50), ("M1", 58, 45, 66, 50)], {"Xls1": ("C1", "M1")})
+    (row,) = routes.route_rows(found)
+    assert row[:3] == ("Ls1", "C1, M1", "100.0")
+    assert row[4] == "40.0"
+    assert float(row[5]) == pytest.approx(1e12 * strip(40.0), abs=0.01)
+    assert row[7] == "winding plus route"
+
+
+def test_datasheet_rows_refuse_a_missing_pin(tmp_path):
+    found = one_route(tmp_path, [("C1", 10, 45, 18, 50)], {"Xls1": ("C1", "M1")})
+    with pytest.raises(MeasurementError, match="no pin M1"):
+        routes.route_rows(found)
+
+
+def test_datasheet_block_fails_on_a_missing_gds(tmp_path):
+    sheet = tmp_path / "datasheet.rst"
+    sheet.write_text(".. element routes begin\n\n.. element routes end\n")
+    assert routes.main([str(tmp_path / "none.gds"), str(sheet)]) == 1
+    assert sheet.read_text() == ".. element routes begin\n\n.. element routes end\n"

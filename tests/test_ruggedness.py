@@ -687,13 +687,13 @@ def test_rating_table_rows_and_targets():
             rated({"vswr": 2.0, "pin_dbm": -13.02, "corner": "fast_cold", "phase_deg": 225, "stage": 3}, 20.0)]
     text = ruggedness.rating_table(rows, ONE_DB, -9.40, -9.38)
     lines = text.splitlines()
-    assert lines[3].split() == ["1:1", "0.000", "-9.6", "-9.39", "fast_cold", "2", "4", "40.0", "2.0",
+    assert lines[3].split() == ["1:1", "0.000", "-9.7", "-9.39", "fast_cold", "2", "4", "40.0", "2.0",
                                 f"{(MEASURED + 2.0) / 40:.3f}", "-1.34", "+1.85"]
-    assert lines[4].split() == ["2:1", "0.333", "-13.3", "-13.02", "fast_cold", "225", "3", "nominal", "20.0", "2.0",
+    assert lines[4].split() == ["2:1", "0.333", "-13.6", "-13.02", "fast_cold", "225", "3", "nominal", "20.0", "2.0",
                                 f"{(MEASURED + 2.0) / 20:.3f}", "-4.97", "-1.78"]
     text = " ".join(text.split())
     assert "cross at -9.38 dBm, 0.02 dB from the compress runs' nominal crossing of -9.40 dBm" in text
-    assert "1.9 mV of trap step error, 1.6 mV of thermal lag and the regulator's 0.2 ohm" in text
+    assert "1.3 mV of trap step error, 7.2 mV of thermal lag and the regulator's 0.2 ohm" in text
     assert "2:1 VSWR at every phase at the fast corners' 1-dB drive is missed" in text
     assert "2 dB above each fast corner's 1-dB input is missed" in text
 
@@ -769,7 +769,7 @@ def test_allowance_of_a_compress_row():
            "source": "compress"}
     found = ruggedness.row_allowance(row, {}, figures)
     assert found["allowance"]["db"] == pytest.approx((MEASURED + 3.0) / 41.0)
-    assert found["rating"] == pytest.approx(-10.0)
+    assert found["rating"] == pytest.approx(-10.1)
 
 
 def test_allowance_of_a_staircase_row():

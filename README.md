@@ -252,13 +252,20 @@ fault moves the model's fitted gain from 18.54 dB to 9.95 dB at typical
 
 ## 4. Layout
 
-The core clevra_core is 516.5 by 364.5 um (0.188 mm2). The scripts in
+The core clevra_core is 581.0 by 436.5 um (0.254 mm2). The scripts in
 layout/ draw it with gdstk from the kit's npn13G2 cell and the kit's PCells,
-and `make layout` writes build/layout/clevra_core.gds. The RF path runs left to
-right along the top edge, where the coils and lines attach, and the
-decoupling block, the driver supply filter and the output choke's drop
-resistor fill the bottom. The bias bypasses of stages 1 and 3 (three and
-four cap_cmim of 7.4 pF) lie in a row between the two. The output stage is two mirrored rows of 18 units
+and `make layout` writes build/layout/clevra_core.gds. The RF path runs left
+to right along the top edge, where the coils and lines attach, each between
+two pins that sit side by side: C1 beside VD1 and M1, C2 beside VD2 and M2,
+2 um apart. Each driver's supply filter lies beneath its VD pin, 5 pF of
+undamped cap_cmim under the pin and 5 pF damped by 3.2 ohm, fed from VCC
+through its own rppd drop, so that each driver choke's cold end lands on an
+RF ground beside its collector and no strap inside the core joins the two
+drivers' supplies. The stage 2 base feed is fed from its left end, next to
+M1, and each driver's collector bus runs past its end to its port. The bias
+bypasses of stages 1 and 3 (three and four cap_cmim of 7.4 pF) lie in a row
+below the RF band, and the decoupling block and the output choke's drop
+resistor fill the bottom half. The output stage is two mirrored rows of 18 units
 with 2 references each at their centre, sharing one centre-fed base feed,
 each row with its own emitter bar and collector bus. The picture below comes
 from `make layout-picture` (layout/picture.py, KLayout).
@@ -270,9 +277,8 @@ shape (134/2) over the pad and the port's label (134/25) inside it, and a
 prBoundary rectangle (189/4) is the core's outline, so that the tile's
 place-and-route can take the GDS. E1 to E3 have a pin on every emitter arm
 and end strap that reaches the top edge, because the wiring estimates below
-take the return up all of them in parallel. The pins of VD and VCC cover the
-comb bar under each comb's first arm, where the estimate of the VCC feed
-begins.
+take the return up all of them in parallel. The VCC pin covers the comb bar
+under the comb's first arm, where the estimate of the VCC feed begins.
 
 The scripts are split as spice/ is, one block a file, as listed below. `make
 layout` runs layout/clevra_core.py, and `make pc-floorplan` runs
@@ -311,7 +317,7 @@ identical. With the pins added, `strmxor -l` lists differences on 134/2 (24
 shapes) and 189/4 (one) only.
 
 The wiring estimates that clevra_pa carries at the core's ports are printed
-by `make layout` and listed below, as the drawing of commit f83ce14 gave them
+by `make layout` and listed below, as the drawing of commit 77f3ba0 gave them
 (typical sheet and via resistance, Grover's inductance). Each emitter return
 also carries a 3 pH and 10 mohm link into the tile's ground, which has no
 drawn length.
@@ -319,13 +325,24 @@ drawn length.
 | Path | Length (um) | Width (um) | R (mohm) | L (pH) |
 |---|---|---|---|---|
 | E1 return, bar to pin | 23.0 | 45.6 | 48.9 | 3.37 |
-| E2 return, bar to pin | 23.0 | 82.8 | 28.7 | 2.24 |
-| E3 return, two bars and end straps | 102.4 | 14.0 | 13.5 | 10.37 |
+| C1, stage 1 collector bus, fed past its end | 68.0 | 10.0 | 587.5 | 15.73 |
 | INL, stage 1 base feed | 59.7 | 3.0 | 374.1 | 20.28 |
-| M1, stage 2 base feed | 80.2 | 4.0 | 172.7 | 21.23 |
-| C2, stage 2 collector bus | 89.5 | 10.0 | 290.4 | 5.15 |
-| M2, stage 3 base feed | 109.5 | 5.9 | 237.8 | 32.47 |
+| E2 return, bar to pin | 23.0 | 94.8 | 27.1 | 1.74 |
+| C2, stage 2 collector bus, fed past its end | 110.1 | 10.0 | 364.5 | 27.34 |
+| M1, stage 2 base feed, fed at its left end | 149.4 | 4.0 | 315.6 | 47.98 |
+| E3 return, two bars and end straps | 102.4 | 14.0 | 13.7 | 10.37 |
 | C3, stage 3 collector buses | 70.6 | 11.0 | 119.5 | 13.52 |
+| M2, stage 3 base feed, centre fed from the left | 192.8 | 5.9 | 392.6 | 83.95 |
+| VD1 and VD2, each pin to its bypass | 13.6 | 8.0 | 87.5 | 4.58 |
+
+The coils and lines outside the core add the least route between their
+pins, which `make layout` prints beside each element's value (datasheet
+section 9): 2.0 um, 0.27 pH and 4.4 mohm for each driver choke and series
+coil, and 81.5 um, 57.82 pH and 179.3 mohm from C3 to VO, all carried in
+series with the winding in spice/clevra_pa.sp. The VCC straps from the pin
+to the two driver supply resistors (391.3 and 396.4 um, 0.294 and 0.299 ohm,
+277 and 282 pH) lie in series with each resistor, before its bypass, and
+are in no deck (doc/notes/external-routes.md).
 
 The extraction has no resistance, so the script also prints each output
 unit's emitter offset from the drawn bars' resistance at slow_hot. On the

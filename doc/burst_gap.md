@@ -2,36 +2,36 @@
 
 # Collector peaks across the burst restart
 
-Runs of signoff sim of the enable bench of commit 60ed0f7 on the extracted core, as make burst-gap makes them. Each run is the enable bench at -10.7 dBm, nominal parts, with the burst ended once the collectors have settled under the tone and restarted after the gap, timed between the 50 % points of the two 0.1 ns edges. Every collector is read against its own emitter port from the burst's end to the PD command, and the change is against the same run's peak after the first onset.
+make burst-gap run of commit 77f3ba0 with the enable bench at -10.3 dBm, on the extracted core. Each run is the enable bench at -10.3 dBm, nominal parts, with the burst ended once the collectors have settled under the tone and restarted after the gap, timed between the 50 % points of the two 0.1 ns edges. Every collector is read against its own emitter port from the burst's end to the PD command, and the change is against the same run's peak after the first onset.
 
 The table below gives every collector's peak across the restart at each gap and corner.
 
 | Gap (ns) | Corner | C1 restart (V) | C2 restart (V) | C3 restart (V) | Highest (V) | Over onset (mV) |
 |---|---|---|---|---|---|---|
-| 0.1 | fast_cold | 1.3392 | 1.5843 | 1.5825 | 1.5843 (C2) | +10.9 |
-| 0.1 | fast_hot | 1.3190 | 1.4671 | 1.4263 | 1.4671 (C2) | -0.5 |
-| 0.15 | fast_cold | 1.3449 | 1.5894 | 1.5809 | 1.5894 (C2) | +16.1 |
-| 0.15 | fast_hot | 1.3222 | 1.4694 | 1.4256 | 1.4694 (C2) | +1.8 |
-| 0.25 | fast_cold | 1.3524 | 1.5931 | 1.5701 | 1.5931 (C2) | +19.8 |
-| 0.25 | fast_hot | 1.3265 | 1.4717 | 1.4227 | 1.4717 (C2) | +4.1 |
-| 0.35 | fast_cold | 1.3548 | 1.5895 | 1.5723 | 1.5895 (C2) | +16.2 |
-| 0.35 | fast_hot | 1.3280 | 1.4715 | 1.4234 | 1.4715 (C2) | +3.9 |
-| 0.5 | fast_cold | 1.3532 | 1.5788 | 1.5735 | 1.5788 (C2) | +5.5 |
-| 0.5 | fast_hot | 1.3274 | 1.4682 | 1.4239 | 1.4682 (C2) | +0.6 |
-| 0.75 | fast_cold | 1.3457 | 1.5676 | 1.5717 | 1.5717 (C3) | -1.6 |
-| 0.75 | fast_hot | 1.3244 | 1.4637 | 1.4233 | 1.4637 (C2) | -3.9 |
-| 1 | fast_cold | 1.3441 | 1.5700 | 1.5691 | 1.5700 (C2) | -3.4 |
-| 1 | fast_hot | 1.3239 | 1.4642 | 1.4224 | 1.4642 (C2) | -3.4 |
-| 1.5 | fast_cold | 1.3478 | 1.5742 | 1.5696 | 1.5742 (C2) | +0.8 |
-| 1.5 | fast_hot | 1.3256 | 1.4663 | 1.4224 | 1.4663 (C2) | -1.3 |
-| 2 | fast_cold | 1.3470 | 1.5724 | 1.5696 | 1.5724 (C2) | -0.9 |
-| 2 | fast_hot | 1.3253 | 1.4656 | 1.4224 | 1.4656 (C2) | -2.0 |
+| 0.1 | fast_cold | 1.4234 | 1.5176 | 1.5481 | 1.5481 (C3) | +7.5 |
+| 0.1 | fast_hot | 1.3953 | 1.4355 | 1.3990 | 1.4355 (C2) | +7.6 |
+| 0.15 | fast_cold | 1.4273 | 1.5218 | 1.5461 | 1.5461 (C3) | +5.4 |
+| 0.15 | fast_hot | 1.3974 | 1.4376 | 1.3981 | 1.4376 (C2) | +9.8 |
+| 0.25 | fast_cold | 1.4313 | 1.5228 | 1.5438 | 1.5438 (C3) | +3.2 |
+| 0.25 | fast_hot | 1.3995 | 1.4380 | 1.3982 | 1.4380 (C2) | +10.1 |
+| 0.35 | fast_cold | 1.4318 | 1.5178 | 1.5459 | 1.5459 (C3) | +5.3 |
+| 0.35 | fast_hot | 1.3996 | 1.4352 | 1.3992 | 1.4352 (C2) | +7.3 |
+| 0.5 | fast_cold | 1.4254 | 1.5039 | 1.5474 | 1.5474 (C3) | +6.7 |
+| 0.5 | fast_hot | 1.3968 | 1.4290 | 1.3998 | 1.4290 (C2) | +1.1 |
+| 0.75 | fast_cold | 1.4160 | 1.5019 | 1.5459 | 1.5459 (C3) | +5.3 |
+| 0.75 | fast_hot | 1.3912 | 1.4287 | 1.3992 | 1.4287 (C2) | +0.9 |
+| 1 | fast_cold | 1.4148 | 1.4998 | 1.5428 | 1.5428 (C3) | +2.1 |
+| 1 | fast_hot | 1.3907 | 1.4279 | 1.3980 | 1.4279 (C2) | +0.0 |
+| 1.5 | fast_cold | 1.4157 | 1.4997 | 1.5422 | 1.5422 (C3) | +1.6 |
+| 1.5 | fast_hot | 1.3918 | 1.4278 | 1.3978 | 1.4278 (C2) | -0.0 |
+| 2 | fast_cold | 1.4148 | 1.4999 | 1.5424 | 1.5424 (C3) | +1.8 |
+| 2 | fast_hot | 1.3912 | 1.4280 | 1.3978 | 1.4280 (C2) | +0.1 |
 
 Each corner's peaks after the first onset, which do not depend on the gap, are given below.
 
 | Corner | C1 onset (V) | C2 onset (V) | C3 onset (V) | Highest (V) |
 |---|---|---|---|---|
-| fast_cold | 1.3510 | 1.5733 | 1.5692 | 1.5733 (C2) |
-| fast_hot | 1.3272 | 1.4676 | 1.4221 | 1.4676 (C2) |
+| fast_cold | 1.4146 | 1.4996 | 1.5407 | 1.5407 (C3) |
+| fast_hot | 1.3917 | 1.4279 | 1.3969 | 1.4279 (C2) |
 
-The restart lifts a collector highest at a gap of 0.25 ns: C2 at 1.5931 V at fast_cold.
+The restart lifts a collector highest at a gap of 0.1 ns: C3 at 1.5481 V at fast_cold.

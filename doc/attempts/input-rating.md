@@ -46,3 +46,36 @@ needs a stage that limits the drive before the output collector reaches
 than 6 dB over the corners. Neither is within the blocks of this design, so
 the target stays missed, with its best figure from B, and signoff/pending
 keeps it open.
+
+## 4. Damping the supply's ring on the redrawn core
+
+On the core drawn with each coil's pins side by side (commit 77f3ba0,
+extracted core), the burst restart 0.1 ns after the burst's end sets the
+rating: at fast_cold C3 peaks 19 mV above its settled level on seed 8 at
+-9.9 dBm, and the rating is -10.3 dBm (datasheet section 3.1). Each trial
+below changed the extracted netlist of that seed's run of `signoff sim
+signoff/clevra.toml enable --corner fast_cold --samples 8 --at
+drive_dbm=-9.9`, and ran its deck alone with ngspice, read by
+clevra.enable. An added instance moves the kit's mismatch draws of every
+later device (doc/notes/mismatch-draws-and-if-blocks.md), so the trial that
+adds capacitors was run on the nominal part, against the nominal run at the
+same drive.
+
+| Trial | Change | Part | Settled C3 (V) | Onset (V) | Restart (V) |
+|---|---|---|---|---|---|
+| 0 | none | seed 8 | 1.5828 | 1.5916 | 1.6014 |
+| S | the grid's 0.5 nH and 0.2 ohm at 1 fH and 1 uohm, not drawable | seed 8 | 1.5865 | 1.5849 | 1.5861 |
+| D1 | Xdh, the undamped 4 pF, on the damped node | seed 8 | 1.5827 | 1.5906 | 1.5993 |
+| 0 | none | nominal | 1.5509 | 1.5564 | 1.5648 |
+| D2 | 8 more 5 pF cap_cmim on the damped node, its rsil 3.2 ohm | nominal | 1.5510 | 1.5509 | 1.5561 |
+
+With a stiff supply the restart and the onset stay within 1.3 mV of the
+settled peak, so the grid's ring sets all of their overshoot. D1 costs no
+area and removes 2.1 mV, which at the restart's slope of about 42 mV/dB is
+0.05 dB, short of the next 0.1 dB step by itself. D2 removes 8.7 mV of the
+nominal restart's 13.9 mV over its settled peak, about 0.2 dB, for 8 places of 62 um, about
+26,600 um2 of cap_cmim: the decoupling block has four empty places (columns
+0 and 1 of doc/clevra_core_layout.png's lower block), so D2 needs the core
+to grow by a row, and half of it, in the empty places, would remove about
+half as much. Neither is drawn yet, and the rating stays at -10.3 dBm
+(signoff/pending, input_rating).

@@ -84,3 +84,21 @@ has to come from the drive at which every run holds. The same modes run on
 the unchanged core and seed 2 put C2 at 1.5990 V after the restart at
 -11.0 dBm and at 1.5834 V at -11.3 dBm (1.5783 and 1.5646 V after the
 onset). The other seeds were not run at those drives.
+
+## Seen again on the redrawn core
+
+With each driver's own supply filter beside its VD pin and the drivers'
+drops halved (commit 77f3ba0), `make burst-gap` at -10.3 dBm puts the
+highest restart at the shortest gap, 0.1 ns: C3 at 1.5481 V at fast_cold,
+7.5 mV above its onset, and C2 at fast_hot 7.6 mV above its own
+(doc/burst_gap.md). C2 no longer sets it, because its supply no longer
+follows VO through a shared filter. The enable bench's gap default is now
+0.1 ns. Over the seeds of fast_cold the restart is still the highest run on
+every seed, and seed 8 sets the rating: C3 at 1.5841 V at -10.3 dBm. With
+the grid's 0.5 nH and 0.2 ohm removed from that seed's deck, the onset and
+the restart stay within 1.3 mV of the settled peak, so the ring still sets
+the overshoot. Damping the undamped 4 pF (Xdh) removes 2.1 mV, and 40 pF
+more damped decoupling removes 8.7 mV of the nominal part's 13.9 mV,
+which needs the core to grow by a row (doc/attempts/input-rating.md). The
+rating rises from -10.7 to -10.3 dBm with the redrawn core, and the damping
+is not drawn yet.

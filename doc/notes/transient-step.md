@@ -101,3 +101,36 @@ nominal staircase; mismatch and the rounding of the stated rating are not in
 it. Added at fast_cold's crossing, the two leave C3 about 1 mV under 1.6 V
 and bring C2 to 1.600 V, so there stage 2 would set the crossing at much
 the same input.
+
+## Seen again on the redrawn core
+
+`make allowance` of commit 77f3ba0, on the core drawn with each coil's pins
+side by side and the drivers' split supplies, gives a step error of at most
+1.30 mV (C2 at fast_cold, upper step) and a lag of 5.60 mV on C3 at
+fast_cold, against 1.90 and 1.55 mV before. Its target first ran the
+compress runs into a folder of each corner's own, which clevra.allowance no
+longer reads since the ratings moved to one compress run over both corners,
+and failed on the missing run; the target now runs compress once over both
+fast corners, as make ruggedness does.
+
+The held drive at fast_cold had not settled: C3 still rose 0.23 mV a ns over
+its last ns, within the 0.5 mV a ns that the script accepts. The same held
+deck at fast_cold with its hold lengthened to 81 ns (one ngspice run, read
+by hand at the peak of every fourth ns) puts C3 at 1.6071 to 1.6073 V from
+50 ns on, 7.2 mV above the staircase's 1.6000 V, with the supply current
+settled at 66.4 mA and the VCC pin at 1.3167 V. The ratings take 7.2 mV
+(THERMAL_LAG_MV in clevra/characteristics.py). make allowance itself still
+holds 21 ns; lengthening it changes the tests of its deck and is listed in
+signoff/pending (allowance_hold).
+
+At fast_hot the crossing now lies 3.0 dB past the 1-dB input, where the
+compress staircase's steps are 6 dB apart (-5 and +1 dBm). The staircase's
+figure at the crossing is the interpolation across that step, and the held
+drive puts C3 at 1.6130 V at fast_hot's printed crossing of -3.84 dBm, so
+fast_hot's true crossing on C3 lies below the printed one. It still lies
+more than 5 dB above fast_cold's, which sets every rating, so its figure of
+23.6 mV is not taken as a lag.
+
+With the step error, the lag and the regulator's 3.5 mV at the least
+crossing (C3 at fast_cold on seed 8, 37.4 mV/dB), the allowance is 12.0 mV,
+0.32 dB.
