@@ -165,7 +165,7 @@ ruggedness-tables: venv
 # Each fast corner's compress run gives its kit header, the extracted core and
 # the input at which its first collector reaches 1.6 V. On these
 # clevra.allowance runs the same staircase at a 0.25 ps step and a drive held
-# 21 ns at that input, and prints each collector's step error and the
+# 81 ns at that input, and prints each collector's step error and the
 # staircase's lag behind the held drive, their largest over the corners in mV
 # and the slope that turns them into dB, into build/allowance/allowance.csv.
 # Every ngspice run, the compress runs too, goes one at a time on one thread.

@@ -38,7 +38,7 @@ FINE       = f"{FINE_PS:g}p"
 # end of the small-signal step, then its 1 ns ramp, which goes to the crossing
 # level here, held for HOLD and read WINDOW by WINDOW.
 LEAD_POINTS = 4
-HOLD        = 21e-9                      # s
+HOLD        = 81e-9                      # s
 WINDOW      = 1e-9                       # s
 
 # Checks of the runs against the staircase

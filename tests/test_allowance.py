@@ -109,6 +109,10 @@ def settled_peak(final, lag, tau=TAU):
     return final - lag * math.exp(-allowance.HOLD / tau)
 
 
+# The held deck's end, after compress's 2 ns of lead and ramp
+HELD_END_NS = 2 + allowance.HOLD * 1e9
+
+
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
@@ -124,13 +128,15 @@ def test_fine_deck_steps_at_a_quarter_picosecond():
 def test_held_deck_leads_as_compress_and_holds():
     text = allowance.held_text(allowance.DECK.read_text(), -9.6452)
     assert ".param held_dbm = -9.6452" in text
-    assert "+ 0.000n 0.00000  0.300n 0.00000  0.500n 0.03991  1.000n 0.03991  2.000n {held}  23.000n {held} )" in text
-    assert "tran 1p 23.00n" in text and "wrdata run.dat " in text
+    assert ("+ 0.000n 0.00000  0.300n 0.00000  0.500n 0.03991  1.000n 0.03991  2.000n {held}  "
+            f"{HELD_END_NS:.3f}n {{held}} )") in text
+    assert f"tran 1p {HELD_END_NS:.2f}n" in text and "wrdata run.dat " in text
     assert "0.12619" not in text and "1.00237" not in text
     # The lead is compress's -24 dBm step, and the envelope holds the open-circuit amplitude.
     lead, start = allowance.held_timing(allowance.DECK.read_text())
     assert 10 * math.log10(lead[-1][1] ** 2 / 0.4) == pytest.approx(-24, abs=2e-3)
-    assert start == pytest.approx(2e-9) and allowance.HOLD >= 20e-9
+    # C3 at fast_cold takes about 50 ns to settle, so a shorter hold reads its lag low.
+    assert start == pytest.approx(2e-9) and allowance.HOLD >= 50e-9
     assert allowance.level(-24) == pytest.approx(0.03991, abs=1e-5)
 
 
@@ -156,7 +162,7 @@ def test_deck_on_the_kit_header(tmp_path, monkeypatch):
     text = (tmp_path / "held" / "run.sp").read_text()
     assert text.splitlines()[0].startswith("Clevra compression")
     assert ".temp -20\n.param vdd=1.32\n.include /cells.spice" in text and "clevra_core.sp" not in text
-    assert ".param held_dbm = -9.5000" in text and "tran 1p 23.00n" in text
+    assert ".param held_dbm = -9.5000" in text and f"tran 1p {HELD_END_NS:.2f}n" in text
     assert "set num_threads=1" in (tmp_path / "held" / ".spiceinit").read_text()
 
 
@@ -274,10 +280,11 @@ def test_known_held_peaks_and_lags(tmp_path, coarse):
     table = read_table(held_record(tmp_path / "run.dat", HELD, finals, WARMING))
     pin, peaks = allowance.held_peaks(table, HELD, start_of_hold())
     assert pin == pytest.approx(HELD, abs=2e-3)
-    assert all(len(series) == 21 for series in peaks.values())
+    windows = round(allowance.HOLD / 1e-9)
+    assert all(len(series) == windows for series in peaks.values())
     # Each window's peak is reached at its end, as the collector warms.
     for stage, series in peaks.items():
-        ends = start_of_hold() + 1e-9 * np.arange(1, 22)
+        ends = start_of_hold() + 1e-9 * np.arange(1, windows + 1)
         expected = finals[stage] - WARMING[stage] * np.exp(-(ends - start_of_hold()) / TAU)
         assert series == pytest.approx(expected, abs=3e-4)
 
@@ -300,15 +307,18 @@ def test_lag_sign_is_that_of_the_held_drive_above(tmp_path, coarse, sign):
 
 
 def test_held_drive_that_has_not_settled_fails(tmp_path, coarse):
-    table = read_table(held_record(tmp_path / "run.dat", HELD, held_finals(), {1: 0, 2: 0, 3: 0.1}, tau=20e-9))
-    with pytest.raises(MeasurementError, match=r"C3 moves \+1\.\d\d mV over the held drive's last ns"):
+    # C3 still rises 1.6 mV over the last ns, 0.35 V times (exp(-80/81) - exp(-1)).
+    table = read_table(held_record(tmp_path / "run.dat", HELD, held_finals(), {1: 0, 2: 0, 3: 0.35},
+                                   tau=allowance.HOLD))
+    with pytest.raises(MeasurementError, match=r"C3 moves \+1\.[56]\d mV over the held drive's last ns"):
         allowance.thermal_lags(coarse, HELD, *allowance.held_peaks(table, HELD, start_of_hold()))
 
 
 @pytest.mark.parametrize("keywords, message", [
     ({"level_offset": 0.1}, "driven at -9.520 dBm, not at the crossing, -9.620 dBm"),
     ({"step_at": 12e-9}, "src is not held at one amplitude from 2.000 ns"),
-    ({"stop": 22.5e-9}, "the held drive ends at 22.500 ns, short of 23 ns"),
+    ({"stop": (HELD_END_NS - 0.5) * 1e-9}, f"the held drive ends at {HELD_END_NS - 0.5:.3f} ns, short of "
+                                            f"{HELD_END_NS:g} ns"),
 ])
 def test_held_drive_off_its_level_or_short_fails(tmp_path, keywords, message):
     table = read_table(held_record(tmp_path / "run.dat", HELD, held_finals(), WARMING, **keywords))
@@ -466,7 +476,8 @@ def test_command_prints_and_records_the_allowances(runs, capsys):
     assert float(rows[("fast_cold", "C3", "step_error_upper_mv")]) == pytest.approx(-2.4, abs=0.25)
     assert float(rows[("fast_hot", "C2", "thermal_lag_mv")]) == pytest.approx(4.1, abs=0.25)
     assert float(rows[("fast_cold", "C1", "thermal_lag_mv")]) == pytest.approx(-0.4, abs=0.25)
-    assert float(rows[("fast_hot", "C2", "held_peak_ns21_v")]) == pytest.approx(1.6041, abs=2e-4)
+    last = f"held_peak_ns{round(allowance.HOLD / 1e-9):02d}_v"
+    assert float(rows[("fast_hot", "C2", last)]) == pytest.approx(1.6041, abs=2e-4)
     assert float(rows[("fast_hot", "", "gain_small_signal_error_db")]) == pytest.approx(0.015, abs=2e-3)
     assert float(rows[("fast_cold", "C2", "worst_step_error_mv")]) == pytest.approx(2.6, abs=0.25)
     assert float(rows[("fast_hot", "C2", "worst_thermal_lag_mv")]) == pytest.approx(4.1, abs=0.25)

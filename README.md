@@ -507,7 +507,7 @@ Two commands do all the set-up on a fresh machine.
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
 | `make ruggedness` | not in CI: on the extracted core at fast_hot and fast_cold, finds the largest available input at which every collector stays within 1.6 V into 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, from short drive staircases that bracket each crossing, then over the 8 seeds at each VSWR's worst corner and phase and the phases either side, with compress's own seeds for 50 ohm, records each run in build/ruggedness/, prints the ratings, less their allowances, and the design targets, and rewrites the datasheet's rating and ruggedness tables; RUGGED_JOBS (default 2) sets how many staircases go at once |
 | `make ruggedness-tables` | rewrites the same tables from the records of a finished `make ruggedness`, with no run |
-| `make allowance` | not in CI: on the extracted core at fast_hot and fast_cold, runs compress, then its staircase again at a 0.25 ps step and a drive held 21 ns at its crossing, one run at a time, and prints each collector's peaks at 1 ps and 0.25 ps at the two steps around the crossing, the held drive's settled peaks against the staircase's, the slope of the setting collector's peak, and the largest step error and thermal lag over the corners (mV, positive where the staircase reads low), into build/allowance/allowance.csv |
+| `make allowance` | not in CI: on the extracted core at fast_hot and fast_cold, runs compress, then its staircase again at a 0.25 ps step and a drive held 81 ns at its crossing, one run at a time, and prints each collector's peaks at 1 ps and 0.25 ps at the two steps around the crossing, the held drive's settled peaks against the staircase's, the slope of the setting collector's peak, and the largest step error and thermal lag over the corners (mV, positive where the staircase reads low), into build/allowance/allowance.csv |
 | `make large-signal` | not in CI: after `make check`, on each corner's extracted core from the sign-off run, drives one staircase at 27 GHz from 20 dB below the 1-dB input to 6 dB past it, records the steps in build/large_signal/, and rewrites the datasheet's section 6.1 with its two plots; LARGE_JOBS (default 5) sets how many corners go at once |
 | `make supply-sweep` | not in CI: runs the sparam bench at typical on the extracted core at five supplies from 1.08 to 1.32 V into build/supply_sweep/, which `make datasheet` reads for its table of gain against supply |
 | `make pc-one-reference` | not in CI: runs clevra_pc's enable bench at fast_cold with the tile's IREF3B source at its rated 3.0 mA, then at half and at zero, one run at a time, and writes both arrays' drops, settled collectors and peaks across the enable, the burst onset and the PD command into build/one_reference/ and doc/clevra_pc_one_reference.md |
