@@ -46,14 +46,14 @@ Clevra collector peaks across the mode changes
 * rating's allowance at both fast corners and on the 8 seeds of fast_cold
 * (C3 1.5841 V after the restart on seed 8, and 1.5883 V at -10.2 dBm,
 * signoff sim enable --at drive_dbm of commit 77f3ba0 with this gap).
-* Each macro is driven near its own input rating. At -9.5 dBm clevra_pc's
-* enable and modes runs at both fast corners keep every collector within
-* 1.6 V less the allowance of clevra_pa's ratings (C3A 1.5887 V after the PD
-* command at fast_cold). The deck drives it 0.2 dB lower, at -9.7 dBm. Its
-* seeds' compress crossing at fast_cold later fell up to 0.51 dB below the
-* nominal part's, so its rating is -10.1 dBm and this drive lies above it.
+* clevra_pc is driven at its stated rating, -10.1 dBm: -9.5 dBm held its
+* enable and modes runs at both fast corners with the burst restart 0.25 ns
+* after the end (C3A 1.5887 V after the PD command at fast_cold), and its
+* seeds' compress crossing at fast_cold fell up to 0.51 dB below the nominal
+* part's. At -9.7 dBm the restart 0.1 ns after the end took C3A to 1.6017 V
+* at fast_cold (CI run of commit ffa7f66).
 .param f0           = 27e9
-.param pc_drive_dbm = -9.7
+.param pc_drive_dbm = -10.1
 .param drive_dbm    = {combined ? pc_drive_dbm : -10.3}
 .param agen         = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
 .csparam drive_dbm   = {drive_dbm}

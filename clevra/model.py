@@ -328,8 +328,11 @@ def write_deck(folder, deck, macro, header, trimmed=True):
 
 
 def simulate(folder, what):
+    # Line-buffered, as signoff runs ngspice, because a gmin stepping note on
+    # stderr split a printed fixture figure of the wake-up run at fast_hot.
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice stopped with code {result.returncode} on the {what} "
                                f"(see {folder / 'run.log'})")

@@ -286,3 +286,22 @@ def test_wake_time_without_one_entry_fails(ratio, message):
 def test_pin_edge_of_the_record(synthetic):
     # The conftest pulse is a linear ramp of 1 ns between its 0 and 100 % points.
     assert synthetic["pin_fall"] == pytest.approx(0.8e-9, abs=5e-12)
+
+
+@pytest.mark.parametrize("code, printed, message", [(0, "tran_end_ns = 5.8\n", None), (1, "", "stopped with code 1"),
+                                                     (0, "fixture_vcc_v = 1.32\n", "printed no tran_end_ns")])
+def test_ngspice_runs_line_buffered(tmp_path, monkeypatch, code, printed, message):
+    calls = []
+
+    def run(command, cwd, stdout, stderr):
+        calls.append(command)
+        stdout.write(printed)
+        (cwd / "run.dat").write_text(" time v\n 0.0 1.0\n 1.0 2.0\n")
+        return type("Result", (), {"returncode": code})()
+    monkeypatch.setattr(model.subprocess, "run", run)
+    if message:
+        with pytest.raises(MeasurementError, match=message):
+            model.simulate(tmp_path, "run")
+    else:
+        assert list(model.simulate(tmp_path, "run").vector("v")) == [1.0, 2.0]
+    assert calls == [["stdbuf", "-oL", "ngspice", "-b", "run.sp"]]

@@ -497,8 +497,15 @@ references at their rated 3.0 mA.
 
 The variant is not drawn, and what is open is listed in signoff/pending.
 Its core and the configuration of kind analog for it (clevra_pc_core) come
-with the drawing. The series coils of both macros are shorter than the
-spans between their pins in the floorplans (series_coil_spans), the mirror
+with the drawing. Its floorplan still joins each series coil to pins that
+it cannot span: layout/pc_floorplan.py prints Ls1 (20 pH) between pins
+150.3 um apart, a route of 124.6 pH, and Ls2 (10 pH) between pins 155.5 um
+apart, 129.9 pH, and it has no VD pin beside either driver's collector.
+With the two series routes carried in a copy of spice/clevra_pc.sp, S21 at
+27 GHz falls from 20.72 to 12.81 dB at typical and the passband peak moves
+from 24.4 to 18.1 GHz (signoff sim sparam of commit 77f3ba0, schematic with
+estimated wire loads), so its networks wait for its drawing
+(series_coil_spans). The mirror
 bench on clevra_pc's four pins peaks at 1.232 at typical and 1.239 at
 slow_hot, above clevra_pa's 1.2 (pc_mirror_peaking), and the enable bench
 runs nominal only (pc_enable_mismatch). The ratings into mismatched loads,
@@ -512,14 +519,14 @@ Two commands do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python environment, draws the core, runs every bench once at the typical corner on the extracted core (nominal, no mismatch, one bench a core) and prints the summary and row lines that `signoff sim` gives for each |
-| `make check` | runs the tests, draws the core and its LEF, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole |
+| `make check` | runs the tests, draws the core and its LEF, prints signoff/pending, then runs `signoff run` on each configuration in signoff/, whole and side by side, with clevra.toml on three quarters of the cores, clevra_pc.toml on the rest and clevra_core.toml on one core beside them (CHECK_SHARES), and prints each log in turn once all have ended |
 | `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
 | `make pc-floorplan` | prints clevra_pc's floorplan estimates and current densities (layout/pc_floorplan.py), which spice/clevra_pc.sp and spice/clevra_pc_core.sp carry, and fails on a ratio above 1 |
 | `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
 | `make lef` | writes the LEF abstract build/lef/clevra_core.lef from the GDS with Magic (layout/lef.tcl, which gives each pin its direction and use) |
 | `make extract` | writes the extracted netlist build/extracted/clevra_core.spice with `signoff extract` |
 | `make model` | compiles model/clevra_pa.va with OpenVAF into build/model/clevra_pa.osdi |
-| `make datasheet` | after `make check` and `make supply-sweep`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records, and the core pin table from the GDS |
+| `make datasheet` | after `make check` and `make supply-sweep`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records, and the core pin table and each external element's pins and route from the GDS |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
 | `make ruggedness` | not in CI: on the extracted core at fast_hot and fast_cold, finds the largest available input at which every collector stays within 1.6 V into 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, from short drive staircases that bracket each crossing, then over the 8 seeds at each VSWR's worst corner and phase and the phases either side, with compress's own seeds for 50 ohm, records each run in build/ruggedness/, prints the ratings, less their allowances, and the design targets, and rewrites the datasheet's rating and ruggedness tables; RUGGED_JOBS (default 2) sets how many staircases go at once |
@@ -529,6 +536,8 @@ Two commands do all the set-up on a fresh machine.
 | `make supply-sweep` | not in CI: runs the sparam bench at typical on the extracted core at five supplies from 1.08 to 1.32 V into build/supply_sweep/, which `make datasheet` reads for its table of gain against supply |
 | `make pc-one-reference` | not in CI: runs clevra_pc's enable bench at fast_cold with the tile's IREF3B source at its rated 3.0 mA, then at half and at zero, one run at a time, and writes both arrays' drops, settled collectors and peaks across the enable, the burst onset and the PD command into build/one_reference/ and doc/clevra_pc_one_reference.md |
 | `make pc-corners` | not in CI: runs every bench that a row of signoff/clevra_pc.toml reads at all five corners, nominal, PC_CORNER_JOBS (default 4) at a time, and writes each row's worst figure at each corner into doc/clevra_pc_corners.md |
+| `make burst-gap` | not in CI: runs the enable bench at both fast corners, nominal, once for every gap from 0.1 to 2 ns between the burst's end and its restart, BURST_GAP_JOBS (default 2) at a time, and writes every collector's peak across the restart against the gap into doc/burst_gap.md |
+| `make burst-gap-record` | rewrites doc/burst_gap.md from the runs of a finished `make burst-gap`, with no run |
 | `make tables` | rebuilds the device tables in tables/ |
 
 The project needs `signoff`, the sign-off tool that is installed on the

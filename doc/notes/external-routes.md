@@ -59,3 +59,10 @@ prints it. Each strap is in series with its resistor and is not carried.
 The VD1 and VD2 pin straps to their capacitors (13.6 um, 87.5 mohm,
 4.58 pH each) stay carried in spice/clevra_pa.sp as lvd1, rvd1, lvd2 and
 rvd2. The core stays 581.0 by 436.5 um.
+
+With the new feeds stage 2's collector swings about 0.15 V less at the fast
+corners, so both drops were then halved to 86 mV (Xrvd1 19.2 ohm, Xrvd2
+9.5 ohm, commit 77f3ba0), which gave slow_hot's OP1dB 0.24 dB back (5.04
+against 4.80 dBm, signoff sim compress of the extracted core), while every
+collector stays within 1.528 V at both fast corners' 1-dB input, nominal and
+over the 8 seeds (the compress runs of make ruggedness of commit 77f3ba0).
