@@ -327,18 +327,23 @@ def write_deck(folder, deck, macro, header, trimmed=True):
     (folder / "run.sp").write_text(text)
 
 
-def simulate(folder, what):
-    # Line-buffered, as signoff runs ngspice, because a gmin stepping note on
-    # stderr split a printed fixture figure of the wake-up run at fast_hot.
+def run_ngspice(folder, what):
+    """folder/run.sp run by ngspice, which must reach its transient's end."""
+    # Line-buffered, as signoff runs ngspice, because a block-buffered print can be split by a note
+    # on stderr and its figure then cannot be read.
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice stopped with code {result.returncode} on the {what} "
                                f"(see {folder / 'run.log'})")
-    text = (folder / "run.log").read_text(errors="replace")
-    if "tran_end_ns" not in text:
+    if "tran_end_ns" not in (folder / "run.log").read_text(errors="replace"):
         raise MeasurementError(f"the {what} printed no tran_end_ns (see {folder / 'run.log'})")
+
+
+def simulate(folder, what):
+    """folder/run.sp run by ngspice, and its record."""
+    run_ngspice(folder, what)
     return read_table(folder / "run.dat")
 
 

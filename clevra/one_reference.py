@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from clevra import enable, fixture
-from clevra.model import spiceinit
-from clevra.ruggedness import header_supply, kit_header, run_ngspice
+from clevra.model import run_ngspice, spiceinit
+from clevra.ruggedness import header_supply, kit_header
 from clevra.wakeup import assert_edge
 from clevra.waveform import MeasurementError, read_table, window_mean
 

@@ -7,7 +7,6 @@ import cmath
 import csv
 import math
 import re
-import subprocess
 import sys
 import textwrap
 import warnings
@@ -19,9 +18,9 @@ import numpy as np
 from clevra import compress, fixture
 from clevra.characteristics import (FAST_CORNERS, GRID_OHMS, SEEDS, STEP_ERROR_MV, TARGET_PAST, THERMAL_LAG_MV,
                                     allowance, grid, replace_block, stated_rating)
-from clevra.model import macro_text, require_end, spiceinit
+from clevra.model import macro_text, require_end, simulate, spiceinit
 from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, dbm, fundamental,
-                             read_table, window_mean, window_peak)
+                             window_mean, window_peak)
 
 # ----------------------------------------------------------------------------
 # Loads, staircase and limits
@@ -315,26 +314,6 @@ def run_folder(root, corner, vswr, phase, run, seed=None):
     if vswr != MATCHED:
         folder = folder / f"phase_{phase:03d}"
     return folder / f"run_{run}"
-
-
-def run_ngspice(folder, what):
-    """folder/run.sp run by ngspice, which must reach its transient's end."""
-    # Line-buffered, as signoff runs ngspice, because a block-buffered print can be split by a note
-    # on stderr and its figure then cannot be read.
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice stopped with code {result.returncode} on the {what} "
-                               f"(see {folder / 'run.log'})")
-    if "tran_end_ns" not in (folder / "run.log").read_text(errors="replace"):
-        raise MeasurementError(f"the {what} printed no tran_end_ns (see {folder / 'run.log'})")
-
-
-def simulate(folder, what):
-    """folder/run.sp run by ngspice, and its record."""
-    run_ngspice(folder, what)
-    return read_table(folder / "run.dat")
 
 
 def run_staircase(folder, corner, header, first, phase, vswr, deck=DECK):

@@ -11,15 +11,19 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit c611a3e on a clean clone, in which every row
-simulated the extracted core between the lumped coils and lines, with the
-drawn wiring's series R and L at the core's ports. Each plot's caption names
+run, the CI run of commit 55bbe04 on a clean clone, in which every row
+simulated the extracted core between the lumped coils and lines, with each
+coil's least route between its pins and the drawn wiring's series R and L
+at the core's ports. Each plot's caption names
 that run. The tables of sections 2, 5, 7 and 9, the 50 ohm input table of
 section 3.1, and the tables of sections 3.2 and 4.1 are written from its run
 folders by `make datasheet` (clevra/characteristics.py), and the plots by
 clevra/plots.py and clevra/records.py. The rating table of section 3.1 and
 the table of section 11 come from a run of their own, named there, and are
-written by `make ruggedness` (clevra/ruggedness.py).
+written by `make ruggedness` (clevra/ruggedness.py). The table of gain
+against supply in section 6 is still that of the core drawn before, named
+there, because the supply sweep of commit 55bbe04 found no operating point
+at 1.14 V (doc/notes/supply-sweep-operating-point.md).
 
 1. Block diagram
 ----------------
@@ -30,7 +34,7 @@ inside clevra_core.
 
 .. code-block:: text
 
-                                      VD                       VD                       VO
+                                      VD1                      VD2                      VO
                                        |                        |                        |
                                       Lc1                      Lc2                      Lc3
                                        |                        |                        |
@@ -51,8 +55,9 @@ switch's resistance lies near its pin's own low-frequency impedance, so the
 pin stays flat for the sources of section 4.1. An NMOS shunt empties the
 bias node in power-down. The bias nodes are bypassed by 22, 10 and 30 pF,
 so that stage 1 wakes last, after the stages that it drives.
-VD is the drivers' supply, 12.5 ohm of rppd below VCC inside the core and
-bypassed there by 10 pF undamped and 10 pF damped. VO is the output choke's
+VD1 and VD2 are the drivers' supplies, 19.2 and 9.5 ohm of rppd below VCC
+inside the core, each bypassed beside its pin by 5 pF undamped and 5 pF
+damped. VO is the output choke's
 supply, 6 ohm of rppd below VCC inside the core and bypassed there by 4 pF.
 
 2. Pins
@@ -78,16 +83,16 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
 =========  ================  =======================  =====================
-typical    0.42              0.17                     0.20
-slow_hot   0.42              0.26                     0.31
-slow_cold  0.44              0.25                     0.30
-fast_hot   0.40              0.13                     0.16
-fast_cold  0.42              0.13                     0.14
+typical    0.43              0.18                     0.21
+slow_hot   0.43              0.26                     0.32
+slow_cold  0.45              0.26                     0.31
+fast_hot   0.41              0.14                     0.16
+fast_cold  0.43              0.13                     0.14
 =========  ================  =======================  =====================
 
 .. pd pin end
@@ -108,33 +113,35 @@ boundary's size, every pin with its direction and use, and one obstruction
 a metal over the rest of the core.
 
 .. core pins begin
-.. Written by clevra/pins.py from the GDS that make layout draws of commit c611a3e; make datasheet rewrites it.
+.. Written by clevra/pins.py from the GDS that make layout draws of commit 55bbe04; make datasheet rewrites it.
 
-The prBoundary is 516.50 by 364.50 um, with its lower left corner at (0.00, 0.00).
+The prBoundary is 581.00 by 436.50 um, with its lower left corner at (0.00, 0.00).
 
 =====  =========  =============  =============  ==========  ===========
 Pin    Layer      Centre x (um)  Centre y (um)  Width (um)  Height (um)
 =====  =========  =============  =============  ==========  ===========
-RFIN   TopMetal2  4.50           302.50         9.00        12.00
-INL    TopMetal2  88.80          361.50         5.00        6.00
-C1     TopMetal2  98.30          361.50         8.00        6.00
-M1     TopMetal2  182.90         361.50         8.00        6.00
-C2     TopMetal2  195.90         361.50         12.00       6.00
-M2     TopMetal2  313.50         361.50         6.00        6.00
-C3     TopMetal2  327.00         361.50         11.00       6.00
-OUTL   TopMetal2  485.00         357.50         25.00       14.00
-RFOUT  TopMetal2  512.50         333.50         8.00        10.00
+RFIN   TopMetal2  4.50           374.50         9.00        12.00
+INL    TopMetal2  88.80          433.50         5.00        6.00
+C1     TopMetal2  132.10         433.50         8.00        6.00
+M1     TopMetal2  142.10         433.50         8.00        6.00
+C2     TopMetal2  280.70         433.50         12.00       6.00
+M2     TopMetal2  291.70         433.50         6.00        6.00
+C3     TopMetal2  391.50         433.50         11.00       6.00
+OUTL   TopMetal2  549.50         429.50         25.00       14.00
+RFOUT  TopMetal2  577.00         405.50         8.00        10.00
 VCC    TopMetal2  215.40         4.00           25.00       8.00
-VD     TopMetal2  91.40          4.00           25.00       8.00
-VO     TopMetal2  420.00         361.50         12.00       6.00
+VD1    TopMetal2  122.10         433.50         8.00        6.00
+VD2    TopMetal2  268.70         433.50         8.00        6.00
+VO     TopMetal2  492.00         433.50         27.00       6.00
 GND    TopMetal2  57.00          2.50           8.00        5.00
-E1     TopMetal2  66.50          361.50         10.00       6.00
-E1     TopMetal2  110.30         361.50         10.00       6.00
-E2     TopMetal2  140.50         361.50         10.00       6.00
-E2     TopMetal2  170.90         361.50         10.00       6.00
-E2     TopMetal2  209.90         361.50         10.00       6.00
-E3     TopMetal2  252.00         361.50         14.00       6.00
-E3     TopMetal2  402.00         361.50         14.00       6.00
+E1     TopMetal2  66.50          433.50         10.00       6.00
+E1     TopMetal2  99.30          433.50         10.00       6.00
+E2     TopMetal2  172.90         433.50         10.00       6.00
+E2     TopMetal2  201.16         433.50         10.00       6.00
+E2     TopMetal2  229.44         433.50         10.00       6.00
+E2     TopMetal2  257.70         433.50         10.00       6.00
+E3     TopMetal2  316.50         433.50         14.00       6.00
+E3     TopMetal2  466.50         433.50         14.00       6.00
 IREF1  TopMetal2  34.00          2.50           10.00       5.00
 IREF2  TopMetal2  46.00          2.50           10.00       5.00
 IREF3  TopMetal2  22.00          2.50           10.00       5.00
@@ -148,7 +155,7 @@ PD     TopMetal2  10.00          2.50           10.00       5.00
 
 Every npn13G2 breaks down near 1.6 V, so the collector-emitter voltage of
 each stage must never exceed 1.6 V peak. The output load line, the drop
-resistor at VO, the VD resistor ahead of the driver chokes and the bias hold
+resistor at VO, the VD1 and VD2 resistors ahead of the driver chokes and the bias hold
 every collector below that at the 1-dB point at every corner (section 5,
 rows vce_peak, vce1_peak and vce2_peak). Drive beyond the 1-dB point, and a
 mismatched load, are covered by the input ratings of section 3.1, and the
@@ -240,9 +247,10 @@ corner's 1-dB input, and over the 8 seeds of both fast corners. The
 crossing is interpolated between two steps, linear in dB, and a corner at
 which no collector reaches 1.6 V holds up to the top of the drive. At
 fast_hot the crossing lies between the steps at -5 and 1 dBm, where a drive
-held at the interpolated crossing puts C3 23.6 mV above the interpolation
-(doc/notes/transient-step.md), so fast_hot's crossing is read high. It lies
-more than 5 dB above fast_cold's and sets no rating. The
+held 81 ns at the interpolated crossing puts C3 24.9 mV above the
+interpolation (doc/notes/transient-step.md), so fast_hot's crossing is read
+high, and section 6.1's finer staircase puts C3 at 1.6 V at -4.06 dBm. It
+lies more than 4 dB above fast_cold's and sets no rating. The
 50 ohm rating must also hold across every mode change. The enable bench
 drives it through the enable from a long power-down, a burst that starts
 with a 0.1 ns envelope edge into the settled amplifier, the burst's end and
@@ -267,43 +275,44 @@ these currents, or that at the fast corners' 1-dB input where it is higher,
 is the current of the layout's current-density report (section 8).
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 Corner     Seed     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
-typical    nominal  -9.83             C2              0.96            10.79           4.95                  10.96                 32.59
-slow_hot   nominal  -8.97             none            above 4.00                      4.76                  9.85                  28.29
-slow_cold  nominal  -10.70            none            above 4.00                      4.79                  10.36                 31.20
-fast_hot   nominal  -7.97             C2              -6.58           1.39            5.10                  11.44                 32.99
-fast_cold  nominal  -11.17            C3              -9.64           1.53            5.13                  12.56                 38.65
-fast_hot   1        -8.25             C2              -7.14           1.11            5.79                  11.36                 32.37
-fast_cold  2        -11.33            C3              -10.13          1.21            5.07                  13.35                 39.37
-largest                                                                               5.79                  13.35                 39.37
+typical    nominal  -9.93             C2              -0.05           9.88            5.03                  12.42                 32.51
+slow_hot   nominal  -9.09             none            above 4.00                      4.81                  10.89                 28.46
+slow_cold  nominal  -11.36            none            above 4.00                      4.84                  11.92                 31.55
+fast_hot   nominal  -6.88             C2              -3.84           3.04            5.23                  12.67                 32.36
+fast_cold  nominal  -11.14            C3              -8.56           2.58            5.29                  14.48                 37.52
+fast_hot   8        -7.65             C3              -4.86           2.79            5.45                  13.81                 32.81
+fast_cold  8        -11.50            C3              -9.35           2.15            5.50                  15.67                 38.96
+largest                                                                               5.50                  15.67                 38.96
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 
 Each seeded row is the fast corner's least crossing over its 8 mismatch
 seeds, with the seed that sets it. The crossing is the least over every row,
--10.13 dBm of available power, set by collector C3 at fast_cold seed 2. It
-lies 2.16 dB below the 1-dB input of fast_hot and 1.05 dB above the 1-dB
+-9.35 dBm of available power, set by collector C3 at fast_cold seed 8. It
+lies 2.48 dB below the 1-dB input of fast_hot and 1.79 dB above the 1-dB
 input of fast_cold, so the design target of 2 dB above each fast corner's
 1-dB input is not met.
 
-The crossing less an allowance of 0.167 dB, rounded down to 0.1 dB, is -10.3
-dBm. The allowance is 6.5 mV over the slope of collector C3's peak at the
-crossing, 39.2 mV/dB (fast_cold seed 2). Its parts are the error of trap at
-1 ps against 0.25 ps on the collector peaks (1.9 mV), the thermal lag of a
-staircase step against a held drive (1.6 mV) and the tile's regulator (3.1
+The crossing less an allowance of 0.321 dB, rounded down to 0.1 dB, is -9.7
+dBm. The allowance is 12.0 mV over the slope of collector C3's peak at the
+crossing, 37.4 mV/dB (fast_cold seed 8). Its parts are the error of trap at
+1 ps against 0.25 ps on the collector peaks (1.3 mV), the thermal lag of a
+staircase step against a held drive (7.2 mV) and the tile's regulator (3.5
 mV). The regulator restores the VCC pin under a long held drive, so it
 raises every collector by the grid's 0.2 ohm times the supply current's rise
-from small signal to the crossing, 15.44 mA.
+from small signal to the crossing, 17.50 mA.
 
-The datasheet states the rating as -10.7 dBm, the drive of the enable bench,
+The datasheet states the rating as -10.3 dBm, the drive of the enable bench,
 which reads every collector across the enable from a long power-down, the
-burst onset with a 0.1 ns edge and the PD command under the drive, at both
-fast corners and on 8 seeds of fast_cold. The worst is C2 after the burst
-onset at fast_cold seed 2, 1.5921 V, which with the allowance lies 1.34 mV
-under 1.6 V.
+burst onset with a 0.1 ns edge, the burst's end and restart after the gap
+that lifted the restart most in make burst-gap, and the PD command under the
+drive, at both fast corners and on 8 seeds of fast_cold. The worst is C3
+after the burst restart at fast_cold seed 8, 1.5841 V, which with the
+allowance lies 3.91 mV under 1.6 V.
 
 .. input rating end
 
@@ -321,7 +330,7 @@ iref_overvoltage). The rating is the voltage above VCC at which the first
 pin takes 1 uA.
 
 .. overvoltage begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 =====  ===========  =====================
 Pin    At VCC (nA)  Above VCC at 1 uA (V)
@@ -373,14 +382,14 @@ given, the two sources of the mirror bench. The table below gives each requireme
 shows it.
 
 .. reference interface begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 ===========================  ==================================================================================  =====================================================================
 Requirement                  Value                                                                               Run
 ===========================  ==================================================================================  =====================================================================
 Current into the pin         1.5, 1.5 and 3.0 mA within 1 % at the pin's own voltage, while enabled              every bench prints it and fails beyond 1 % (benches/fixture_trim.sp)
 Compliance below VCC         0.15 V; the pin sits 0.164 V below VCC at least, at slow_cold                       sparam, row iref_headroom
-Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3        mirror, row mirror_peaking: at most 1.170 (fixture) and 1.188 (small)
+Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3        mirror, row mirror_peaking: at most 1.162 (fixture) and 1.185 (small)
 Source output resistance     1.34 to 2.09 kohm on IREF1, 1.34 to 2.09 kohm on IREF2, 0.67 to 1.05 kohm on IREF3  the same two sources of the mirror bench
 References in power-down     may run or be gated by PD; wake-up 14.6 ns running and 20.5 ns gated, at slow_cold  wakeup and wakeup_gated
 Pin above VCC                section 3.2                                                                         overvoltage, row iref_overvoltage
@@ -429,32 +438,32 @@ iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
-==================  ==================  =============================  =============================  =========  =============================  =============================
+==================  ==================  =============================  =============================  =========  =============================  ============================
 Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
-==================  ==================  =============================  =============================  =========  =============================  =============================
-s21_27g             >= 10 dB            18.61                          15.38                          18.63      17.81                          21.22
-s21_band            >= 7 dB             17.74                          14.31                          17.57      17.17                          20.57
-s11_band            <= -7 dB            -11.68                         -10.13                         -10.8      -12.5                          -13.15
-s22_band            <= -5 dB            -9.04                          -9.062                         -9.787     -8.371                         -9.059
-mu                  >= 1                1.053                          1.048                          1.049      1.058                          1.058
-op1db               >= 4 dBm            7.704                          5.335                          6.84       8.791                          8.959
-vce_peak            <= 1.6 V            1.34                           1.121                          1.188      1.503                          1.542
-startup             <= 1 mV             0.0008856                      0.001022                       0.001794   0.003227                       0.003097
-wakeup              <= 50 ns            12.48                          13.74                          14.63      10.26                          11.19
+==================  ==================  =============================  =============================  =========  =============================  ============================
+s21_27g             >= 10 dB            18.09                          15.18                          18.48      16.83                          20.44
+s21_band            >= 7 dB             17.51                          14.62                          17.94      15.87                          19.65
+s11_band            <= -7 dB            -9.835                         -9.157                         -9.502     -9.913                         -10.03
+s22_band            <= -5 dB            -7.703                         -7.847                         -8.33      -7.238                         -7.797
+mu                  >= 1                1.053                          1.049                          1.049      1.058                          1.058
+op1db               >= 4 dBm            7.117                          5.041                          6.055      8.946                          8.245
+vce_peak            <= 1.6 V            1.31                           1.104                          1.155      1.5                            1.502
+startup             <= 1 mV             0.0008539                      0.001061                       0.001853   0.003227                       0.003088
+wakeup              <= 50 ns            12.48                          13.74                          14.63      10.3                           11.22
 pd_current          <= 2 uA                                            0.01778                                   1.135
-quiescent           <= 60 mW            56
-function_typical    >= 10 dB            18.57
-function            >= 10 dB            18.57                          15.36                          18.58      17.81                          21.14
-model_gain          <= 0.5 dB           0.06381                        0.01513                        0.102      0.01678                        0.1193
-s21_27g_mismatch    >= 10 dB                                           15.32 to 15.69 over 8 samples
-op1db_mismatch      >= 4 dBm                                           5.26 to 5.457 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                     1.495 to 1.513 over 8 samples  1.533 to 1.554 over 8 samples
-quiescent_mismatch  <= 60 mW            54.29 to 58.07 over 8 samples
-pae                 >= 12 % (stretch)   8.757
-op1db_stretch       >= 7 dBm (stretch)  7.704
-==================  ==================  =============================  =============================  =========  =============================  =============================
+quiescent           <= 60 mW            56.17
+function_typical    >= 10 dB            18.07
+function            >= 10 dB            18.07                          15.17                          18.42      16.85                          20.37
+model_gain          <= 0.5 dB           0.0404                         0.005751                       0.07138    0.009857                       0.08332
+s21_27g_mismatch    >= 10 dB                                           14.72 to 15.88 over 8 samples
+op1db_mismatch      >= 4 dBm                                           4.614 to 5.379 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                     1.496 to 1.527 over 8 samples  1.494 to 1.52 over 8 samples
+quiescent_mismatch  <= 60 mW            52.18 to 57.87 over 8 samples
+pae                 >= 12 % (stretch)   7.671
+op1db_stretch       >= 7 dBm (stretch)  7.117
+==================  ==================  =============================  =============================  =========  =============================  ============================
 
 .. characteristics end
 
@@ -467,22 +476,23 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
-====================  =========  =======  ========  =========  =============================  =============================
-Row                   Limit      typical  slow_hot  slow_cold  fast_hot                       fast_cold
-====================  =========  =======  ========  =========  =============================  =============================
-wakeup_gated          <= 50 ns                      20.52
-vce1_peak             <= 1.6 V   1.189    1.052     1.045      1.348                          1.312
-vce2_peak             <= 1.6 V   1.36     1.163     1.193      1.546                          1.535
-vce1_peak_mismatch    <= 1.6 V                                 1.333 to 1.355 over 8 samples  1.301 to 1.317 over 8 samples
-vce2_peak_mismatch    <= 1.6 V                                 1.54 to 1.555 over 8 samples   1.528 to 1.544 over 8 samples
-enable_peak           <= 1.6 V                                 1.468                          1.573
-enable_peak_mismatch  <= 1.6 V                                                                1.559 to 1.592 over 8 samples
-mirror_peaking        <= 1.2     1.139    1.188     1.133      1.144                          1.17
-iref_headroom         >= 0.15 V  0.334    0.2418    0.1641     0.5149                         0.4305
-iref_overvoltage      >= 0.02 V                                0.02247
-====================  =========  =======  ========  =========  =============================  =============================
+====================  ===========================  =======  ========  =========  =============================  =============================
+Row                   Limit                        typical  slow_hot  slow_cold  fast_hot                       fast_cold
+====================  ===========================  =======  ========  =========  =============================  =============================
+wakeup_gated          <= 50 ns                                        20.52
+vce1_peak             <= 1.6 V                     1.275    1.144     1.129      1.45                           1.394
+vce2_peak             <= 1.6 V                     1.298    1.124     1.138      1.494                          1.473
+vce1_peak_mismatch    <= 1.6 V                                                   1.438 to 1.472 over 8 samples  1.386 to 1.405 over 8 samples
+vce2_peak_mismatch    <= 1.6 V                                                   1.483 to 1.513 over 8 samples  1.466 to 1.481 over 8 samples
+enable_peak           <= 1.6 V                                                   1.435                          1.548
+enable_peak_mismatch  <= 1.6 V                                                                                  1.537 to 1.584 over 8 samples
+mirror_peaking        <= 1.2                       1.143    1.185     1.122      1.147                          1.162
+s21_peak              >= 25.5 GHz and <= 28.5 GHz  27.3
+iref_headroom         >= 0.15 V                    0.334    0.2418    0.1641     0.5149                         0.4305
+iref_overvoltage      >= 0.02 V                                                  0.02247
+====================  ===========================  =======  ========  =========  =============================  =============================
 
 .. project rows end
 
@@ -492,20 +502,20 @@ across the band, and the group delay of S21, -d(phase)/d(omega), at 27 GHz
 and its least and greatest values across the band, at each corner.
 
 .. small signal begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 =========  ==================  =======================  ========  ====================  =========================  ============================
 Corner     S12 at 27 GHz (dB)  S12 in band, worst (dB)  at (GHz)  Delay at 27 GHz (ps)  Delay in band, least (ps)  Delay in band, greatest (ps)
 =========  ==================  =======================  ========  ====================  =========================  ============================
-typical    -59.35              -59.29                   28.5      65.5                  60.7                       70.7
-slow_hot   -57.17              -57.15                   26.2      66.4                  61.2                       72.6
-slow_cold  -57.89              -57.89                   27.0      64.9                  59.9                       70.9
-fast_hot   -60.66              -60.50                   28.5      65.8                  61.4                       70.2
-fast_cold  -62.10              -61.81                   28.5      63.4                  59.4                       67.5
+typical    -63.27              -62.09                   28.5      80.5                  75.8                       81.9
+slow_hot   -60.48              -59.72                   28.5      83.5                  76.9                       87.3
+slow_cold  -60.97              -60.14                   28.5      81.4                  75.2                       85.0
+fast_hot   -65.55              -64.03                   28.5      78.6                  75.8                       78.9
+fast_cold  -66.54              -65.02                   28.5      75.9                  73.3                       76.3
 =========  ==================  =======================  ========  ====================  =========================  ============================
 
-S12 is highest at slow_hot, -57.15 dB at 26.2 GHz. Across the band and the
-corners the group delay lies between 59.4 ps (fast_cold) and 72.6 ps
+S12 is highest at slow_hot, -59.72 dB at 28.5 GHz. Across the band and the
+corners the group delay lies between 73.3 ps (fast_cold) and 87.3 ps
 (slow_hot). It is a centred difference of the phase of S21 over the sweep's
 0.1 GHz step.
 
@@ -520,20 +530,20 @@ level (an amplitude ratio of 0.1). The specification sets no limit on it.
 The table below gives both times at each corner.
 
 .. wakeup begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 =========  ============  =============
 Corner     Wake-up (ns)  Turn-off (ns)
 =========  ============  =============
-typical    12.48         1.78
-slow_hot   13.74         3.63
-slow_cold  14.63         3.07
-fast_hot   10.26         1.26
-fast_cold  11.19         0.96
+typical    12.48         1.74
+slow_hot   13.74         3.48
+slow_cold  14.63         2.96
+fast_hot   10.30         1.22
+fast_cold  11.22         0.96
 =========  ============  =============
 
 The wake-up is longest at slow_cold, 14.63 ns, and the turn-off at slow_hot,
-3.63 ns, in the wakeup bench of the CI run of commit c611a3e on a clean
+3.48 ns, in the wakeup bench of the CI run of commit 55bbe04 on a clean
 clone.
 
 .. wakeup end
@@ -558,7 +568,10 @@ typical process and temperature with the supply behind the tile's grid at
 1.08, 1.14, 1.20, 1.26 and 1.32 V. The tile's reference mirrors and PD
 buffer are fed from the same supply. The table below gives the VCC pin's
 voltage, S21 at 27 GHz, the worst S11 and S22 across the band, and the sum
-of the three chokes' DC currents.
+of the three chokes' DC currents. It is that of the core drawn before each
+coil's pins were brought side by side, because the sweep of commit 55bbe04
+found no operating point at 1.14 V (doc/notes/supply-sweep-operating-point.md),
+and it does not describe the present core.
 
 .. supply begin
 .. Written by clevra/characteristics.py from the make supply-sweep run of commit c611a3e on the extracted core, the tree differing only in its docs; make datasheet rewrites it.
@@ -617,7 +630,7 @@ rating are shown only to characterise the macro and are not a condition of
 use.
 
 .. large signal begin
-.. Written by clevra/large_signal.py from the make large-signal run of commit c611a3e on the sign-off run of commit 2836e84, extracted core, the tree differing only in its docs; make large-signal rewrites it.
+.. Written by clevra/large_signal.py from the make large-signal run of commit 55bbe04 on the extracted core, on the sign-off run of its clean-clone CI; make large-signal rewrites it.
 
 The table below gives the large-signal figures of each corner: small-signal
 gain at the lowest step, output and efficiency at the 1-dB input, and the
@@ -626,35 +639,35 @@ largest output and PAE of the staircase.
 =========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
 Corner     Gain (dB)  1-dB input (dBm)  OP1dB (dBm)  Largest output (dBm)  At input (dBm)  Kind             Largest PAE (%)  At output (dBm)  PAE at 1 dB (%)  Collector efficiency at 1 dB (%)
 =========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
-typical    18.57      -9.83             7.70         10.71                 -3.83           largest reached  13.9             10.71            8.8              14.9
-slow_hot   15.32      -8.97             5.33         8.62                  -2.97           largest reached  10.8             8.62             6.1              10.9
-slow_cold  18.58      -10.70            6.84         9.53                  -4.70           largest reached  13.1             9.53             8.5              14.7
-fast_hot   17.78      -7.97             8.79         11.78                 -1.97           largest reached  14.2             11.78            9.3              15.8
-fast_cold  21.18      -11.17            8.96         12.21                 -5.17           largest reached  16.0             12.21            9.9              16.5
+typical    18.09      -9.93             7.12         10.68                 -3.93           largest reached  13.3             10.68            7.7              13.6
+slow_hot   15.16      -9.09             5.04         8.66                  -3.09           largest reached  10.5             8.66             5.6              10.3
+slow_cold  18.46      -11.36            6.06         9.37                  -5.36           largest reached  12.3             9.37             7.2              12.7
+fast_hot   16.84      -6.88             8.95         12.05                 -0.88           largest reached  14.0             12.05            9.3              16.5
+fast_cold  20.45      -11.14            8.25         12.11                 -5.14           largest reached  15.2             12.11            8.6              15.0
 =========  =========  ================  ===========  ====================  ==============  ===============  ===============  ===============  ===============  ================================
 
 At the 1-dB input of section 5 the gain of the staircase lies 1.02 to 1.05
-dB below its lowest step, and its output lies within 0.004 dB of OP1dB in
+dB below its lowest step, and its output lies within 0.009 dB of OP1dB in
 section 5 (at fast_cold). At every corner the output still rises by more
 than 0.01 dB a step at the top of the staircase, 6 dB past the 1-dB input,
 so the figure given is the largest output reached, not Psat. At every corner
 the PAE is largest at the top step, so its peak lies past the staircase.
 
 The next table gives the phase of the output at the 1-dB input and at the
-input rating of -10.7 dBm against the lowest step, the harmonics at RFOUT at
+input rating of -10.3 dBm against the lowest step, the harmonics at RFOUT at
 the 1-dB input, and the input at which the first collector reaches 1.6 V
 against its emitter. At the input rating the phase moves most at fast_cold,
-by +4.50 degrees. The first collector to reach 1.6 V is C3 at fast_cold, at
--9.65 dBm, 1.05 dB above the input rating.
+by +4.06 degrees. The first collector to reach 1.6 V is C3 at fast_cold, at
+-8.57 dBm, 1.73 dB above the input rating.
 
 =========  ===================  ========================  ================  ================  ==============  ==============
-Corner     AM-PM at 1 dB (deg)  AM-PM at -10.7 dBm (deg)  H2 at 1 dB (dBc)  H3 at 1 dB (dBc)  First at 1.6 V  Crossing (dBm)
+Corner     AM-PM at 1 dB (deg)  AM-PM at -10.3 dBm (deg)  H2 at 1 dB (dBc)  H3 at 1 dB (dBc)  First at 1.6 V  Crossing (dBm)
 =========  ===================  ========================  ================  ================  ==============  ==============
-typical    +2.30                +1.90                     -29.9             -37.4             none            above -3.83
-slow_hot   +0.27                +0.26                     -34.0             -40.8             none            above -2.97
-slow_cold  +1.49                +1.49                     -32.6             -38.3             none            above -4.70
-fast_hot   +2.90                +1.64                     -27.1             -36.0             C2              -6.58
-fast_cold  +4.08                +4.50                     -26.9             -35.5             C3              -9.65
+typical    +2.23                +2.06                     -25.7             -39.6             none            above -3.93
+slow_hot   +0.74                +0.65                     -30.3             -41.2             none            above -3.09
+slow_cold  +1.80                +2.27                     -29.4             -41.5             none            above -5.36
+fast_hot   +2.20                +1.09                     -21.7             -36.6             C3              -4.06
+fast_cold  +3.41                +4.06                     -23.2             -39.1             C3              -8.57
 =========  ===================  ========================  ================  ================  ==============  ==============
 
 The steps at typical are given below every 2 dB, with each collector's peak
@@ -663,20 +676,20 @@ against its emitter.
 ====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
 Past 1-dB input (dB)  Input (dBm)  Output (dBm)  Gain (dB)  AM-PM (deg)  Pdc (mW)  PAE (%)  Collector efficiency (%)  C1 (V)  C2 (V)  C3 (V)  H2 (dBc)  H3 (dBc)
 ====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
--20                   -29.83       -11.26        18.57      +0.00        56.1      0.1      0.2                       1.045   1.060   1.025   -52.5     -80.2
--18                   -27.83       -9.27         18.56      +0.01        56.2      0.2      0.4                       1.050   1.070   1.037   -50.5     -76.3
--16                   -25.83       -7.28         18.55      +0.03        56.2      0.3      0.6                       1.056   1.082   1.052   -48.5     -72.2
--14                   -23.83       -5.30         18.54      +0.07        56.4      0.5      0.9                       1.064   1.098   1.070   -46.4     -68.1
--12                   -21.83       -3.32         18.51      +0.12        56.6      0.8      1.4                       1.073   1.117   1.092   -44.3     -63.9
--10                   -19.83       -1.36         18.47      +0.20        57.0      1.3      2.2                       1.085   1.141   1.120   -42.2     -59.8
--8                    -17.83       0.58          18.41      +0.33        57.5      2.0      3.4                       1.100   1.170   1.153   -40.0     -55.5
--6                    -15.83       2.48          18.31      +0.55        58.4      3.0      5.2                       1.117   1.206   1.192   -37.7     -51.0
--4                    -13.83       4.32          18.15      +0.90        59.8      4.5      7.7                       1.137   1.249   1.236   -35.2     -46.5
--2                    -11.83       6.08          17.91      +1.43        62.2      6.4      11.0                      1.161   1.300   1.286   -32.6     -41.8
-+0                    -9.83        7.70          17.53      +2.30        66.1      8.8      14.9                      1.189   1.360   1.340   -29.9     -37.4
-+2                    -7.83        9.17          17.00      +3.27        71.7      11.3     19.0                      1.220   1.427   1.398   -27.6     -33.8
-+4                    -5.83        10.23         16.07      +3.75        77.9      13.2     22.1                      1.254   1.496   1.447   -26.6     -29.1
-+6                    -3.83        10.71         14.55      +3.17        81.9      13.9     23.9                      1.295   1.543   1.484   -23.8     -28.6
+-20                   -29.93       -11.85        18.09      +0.00        56.3      0.1      0.2                       1.121   1.127   1.019   -46.3     -81.2
+-18                   -27.93       -9.85         18.08      +0.02        56.3      0.2      0.3                       1.126   1.134   1.030   -44.3     -77.3
+-16                   -25.93       -7.86         18.07      +0.04        56.4      0.3      0.5                       1.132   1.142   1.043   -42.3     -73.2
+-14                   -23.93       -5.88         18.05      +0.08        56.5      0.4      0.8                       1.140   1.152   1.060   -40.3     -69.2
+-12                   -21.93       -3.91         18.03      +0.14        56.8      0.7      1.3                       1.150   1.165   1.080   -38.2     -65.1
+-10                   -19.93       -1.95         17.98      +0.23        57.1      1.1      2.0                       1.162   1.180   1.105   -36.2     -61.0
+-8                    -17.93       -0.02         17.91      +0.37        57.7      1.7      3.0                       1.177   1.198   1.135   -34.1     -56.9
+-6                    -15.93       1.88          17.81      +0.63        58.5      2.6      4.6                       1.195   1.219   1.172   -31.9     -52.6
+-4                    -13.93       3.72          17.65      +0.94        59.9      3.9      6.9                       1.217   1.243   1.213   -29.8     -48.3
+-2                    -11.93       5.47          17.40      +1.44        62.2      5.6      9.9                       1.244   1.270   1.259   -27.6     -43.9
++0                    -9.93        7.12          17.05      +2.23        65.8      7.7      13.6                      1.275   1.298   1.310   -25.7     -39.6
++2                    -7.93        8.66          16.59      +3.20        71.3      10.1     17.6                      1.311   1.328   1.367   -24.2     -35.7
++4                    -5.93        9.93          15.87      +3.63        78.4      12.2     21.3                      1.351   1.359   1.420   -24.6     -30.5
++6                    -3.93        10.68         14.61      +2.70        84.8      13.3     23.6                      1.403   1.408   1.462   -26.5     -26.4
 ====================  ===========  ============  =========  ===========  ========  =======  ========================  ======  ======  ======  ========  ========
 
 .. large signal end
@@ -722,16 +735,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.50   10.44       1.440  5.547     0.42      40.8     0.064            12.48                   12.48
-slow_hot   15.31   9.06        1.214  6.076     0.42      39.3     0.015            13.74                   13.74
-slow_cold  18.48   8.54        1.780  6.479     0.44      39.6     0.102            14.63                   14.63
-fast_hot   17.77   13.19       1.113  4.547     0.40      42.1     0.017            10.22                   10.22
-fast_cold  21.08   11.65       1.536  4.985     0.42      42.2     0.119            11.19                   11.19
+typical    18.06   11.39       1.147  5.545     0.43      40.9     0.040            12.48                   12.48
+slow_hot   15.16   9.67        1.086  6.074     0.43      39.5     0.006            13.74                   13.74
+slow_cold  18.39   8.96        1.414  6.477     0.45      39.8     0.071            14.63                   14.63
+fast_hot   16.86   15.63       0.881  4.579     0.41      42.2     0.010            10.30                   10.30
+fast_cold  20.39   12.76       1.153  5.000     0.43      42.4     0.083            11.22                   11.22
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -764,7 +777,9 @@ current, its width or cut count and its ratio to the kit's current density
 at 11 years and 105 C, and fails above a ratio of 1. Each stage's current
 there is the larger of its choke's current at the crossing of section 3.1
 and at the fast corners' 1-dB input, typed into layout/estimates.py from
-this datasheet's run. The worst path carries 0.833 of its limit.
+the compress runs of the ratings (make ruggedness of commit 77f3ba0). The
+worst path, the kit cell's collector contacts of a stage 2 unit, carries
+0.873 of its limit.
 
 .. image:: clevra_core_layout.png
 
@@ -810,7 +825,7 @@ the same table and fails where an element is smaller than its route or
 names a pin that the drawing lacks.
 
 .. element routes begin
-.. Written by layout/routes.py from the test; make datasheet rewrites it.
+.. Written by layout/routes.py from the GDS that make layout draws of commit 55bbe04; make datasheet rewrites it.
 
 =======  =========  ==========  ==========  ==========  ==========  ============  ==================
 Element  Pins       Value (pH)  Width (um)  Route (um)  Route (pH)  Route (mohm)  In the decks
@@ -835,16 +850,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit c611a3e on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.57           4.97           9.17           11.08          26.90          33.01
-slow_hot   4.45           4.86           8.88           10.13          25.92          28.99
-slow_cold  4.44           4.74           8.90           10.18          26.20          30.53
-fast_hot   4.71           5.35           9.50           12.60          27.72          36.47
-fast_cold  4.71           5.04           9.48           11.92          27.86          36.25
+typical    4.62           4.97           9.42           12.07          26.74          31.76
+slow_hot   4.49           4.83           9.11           10.99          25.76          28.63
+slow_cold  4.49           4.70           9.13           10.92          26.05          29.42
+fast_hot   4.77           5.58           9.77           14.59          27.55          36.25
+fast_cold  4.78           5.11           9.77           13.03          27.69          33.95
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end

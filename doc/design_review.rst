@@ -775,3 +775,110 @@ the spans between their pins (doc/notes/pc-floorplan-wire-loads.md), which
 stays open in signoff/pending until the cores are drawn. The mirror bench on
 clevra_pc's four pins peaks at 1.232 at typical and 1.239 at slow_hot, above
 clevra_pa's 1.2, and is listed there too.
+
+10. Review of the external network and the keyed carrier
+--------------------------------------------------------
+
+The work of commit e5bf055 was read by one reviewer, who had its clean-clone
+CI run and checked the external coils and lines against the drawn core's pin
+shapes with copies of spice/clevra_pa.sp in which only the coils changed,
+in the review of the variant, the rated fixture and the external network. The core was then drawn again with each
+element's pins side by side, the routes carried and the networks retuned.
+Unless a row names another run, the figures of the last column come from
+the clean-clone CI run of commit 55bbe04 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR23
+     - Each series coil joined pins that it could not span: Ls1 (40 pH)
+       joined C1 and M1 84.6 um apart, and Ls2 (10 pH) C2 and M2 117.6 um
+       apart, routes of 43 to 61 pH and 59 to 92 pH.
+     - blocks a requirement
+     - The C1 and C2 buses run past their ends to ports beside M1 and M2,
+       2 um apart, and the stage 2 base feed is fed from its left end
+       (M1 48.0 pH, 0.316 ohm). layout/routes.py reads every element's pins
+       from the GDS, prints its least route, and `make layout` fails where
+       an element is smaller than its route or names a missing pin. Each
+       coil is carried as its winding plus its route (llc1 to lls2 in
+       spice/clevra_pa.sp).
+     - the route report of `make layout` (datasheet section 9: Ls1 and Ls2
+       2.0 um, 0.27 pH, against 40 and 10 pH) and tests/test_routes.py
+       (a known span, a route round a corner, the nearer way round, a part
+       below its route and a missing pin, which fail), tests/test_estimates.py,
+       which holds the deck's route parameters to the printout; every row of
+       signoff/clevra.toml on the extracted core with the routes carried
+   * - AR24
+     - The driver chokes Lc1 and Lc2 joined C1 and C2 on the top edge to
+       the only VD pin on the bottom edge, routes of about 570 and 670 um,
+       which put the passband peak at 13.0 to 17.8 GHz.
+     - blocks a requirement
+     - Each driver has its own VD pin on the top edge beside its collector,
+       with 5 pF of undamped cap_cmim beneath it and 5 pF damped by 3.2 ohm,
+       fed from VCC through its own rppd drop (VD1 19.2 ohm, VD2 9.5 ohm),
+       so no strap inside the core joins the two supplies
+       (doc/notes/external-routes.md). The chokes were retuned on 27 GHz
+       with the routes carried, Lc1 160 pH and Lc2 65 pH
+       (doc/notes/network-retune-with-routes.md).
+     - as AR23 (Lc1 and Lc2 2.0 um, 0.27 pH); the project's row s21_peak,
+       27.3 GHz at typical against 25.5 to 28.5 GHz; s21_27g 18.09 dB at
+       typical, 15.18 dB at slow_hot; every row of signoff/clevra.toml and
+       signoff/clevra_core.toml met at every corner and seed (README
+       section 3)
+   * - AR25
+     - A burst that ended and restarted 0.25 ns later took C2 to 1.6081 V
+       at -10.7 dBm (fast_cold, seed 2), because the supply rang up when
+       the current fell.
+     - misstates a rating
+     - The enable bench's modes run ends its burst and restarts it after
+       the deck's gap, and `make burst-gap` sweeps the gap from 0.1 to 2 ns
+       at both fast corners. On the redrawn core the worst gap is 0.1 ns,
+       the deck's default. The rating comes from every run over the seeds
+       of fast_cold: -10.3 dBm, set by the restart on seed 8. Damping the
+       ring was tried on the redrawn core before the rating was set: the
+       undamped 4 pF damped removes 2.1 mV and 40 pF more damped
+       decoupling 8.7 mV, which needs the core to grow by a row
+       (doc/attempts/input-rating.md), and neither is drawn.
+     - rows enable_peak and enable_peak_mismatch with the restart run
+       (enable_peak_run 4): 1.5841 V at fast_cold on seed 8; doc/burst_gap.md
+       (make burst-gap at -10.3 dBm, commit 77f3ba0: C3 1.5481 V at
+       fast_cold after a 0.1 ns gap, 7.5 mV above its onset); signoff sim
+       enable --at drive_dbm at -10.2 dBm, which puts C3 on seed 8 at
+       1.5883 V, above 1.6 V less the allowance
+   * - AR26
+     - clevra_pc's rating borrows clevra_pa's allowance, whose regulator
+       term is half its own.
+     - weakens margin
+     - clevra_pc's own allowance, from its supply current, step error and
+       thermal lag, belongs to its drawn core and stays open.
+     - not covered yet: signoff/pending, pc_ratings and pc_input_rating
+   * - AR27
+     - The CI of commit e5bf055 took 82.7 minutes and 410 CPU-minutes on
+       a slower machine, with the three configurations run one after
+       another, each ending on a few long runs.
+     - weakens margin (CI time)
+     - `make check` runs the configurations side by side, clevra.toml on
+       three quarters of the cores and clevra_pc.toml on the rest, with
+       clevra_core.toml on one more, and every operating point bounds each
+       gmin step at 100 iterations (itl2, doc/notes/op-gmin-step-limit.md).
+     - the CI run of commit 55bbe04, alone on 8 cores: 22.8 minutes and
+       109.6 CPU-minutes, against 61.8 minutes and 207.0 CPU-minutes of
+       commit e5bf055 on this machine in the same session (README section 6)
+
+The redraw met four failures that the plan did not foresee, each with its
+note. A strap that joined the two drivers' VD capacitors inside the core
+formed a loop near 9.5 GHz with a Q of about 33, which no deck carried, so
+each driver got its own supply filter (doc/notes/external-routes.md). The
+operating point at typical failed on the redrawn core until every gmin step
+was bounded (doc/notes/op-gmin-step-limit.md). The allowance's held drive
+had not settled after 21 ns, so its lag was read again from a drive held
+81 ns, 7.2 mV against 5.6 mV (doc/notes/transient-step.md). The model
+bench's own ngspice runs were not line-buffered, and in one CI run a gmin
+stepping note split a printed figure at fast_hot
+(doc/notes/model-run-line-buffering.md).

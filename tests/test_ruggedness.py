@@ -622,25 +622,6 @@ def test_deck_gets_its_staircase_and_load(tmp_path, monkeypatch):
     assert f"{ruggedness.SUPPLY_LET}\n{ruggedness.WRITTEN} isup\n" in text
 
 
-@pytest.mark.parametrize("code, printed, message", [(0, "tran_end_ns = 5.8\n", None), (1, "", "stopped with code 1"),
-                                                     (0, "fixture_vcc_v = 1.32\n", "printed no tran_end_ns")])
-def test_ngspice_runs_line_buffered(tmp_path, monkeypatch, code, printed, message):
-    calls = []
-
-    def run(command, cwd, stdout, stderr):
-        calls.append(command)
-        stdout.write(printed)
-        (cwd / "run.dat").write_text(" time v\n 0.0 1.0\n 1.0 2.0\n")
-        return type("Result", (), {"returncode": code})()
-    monkeypatch.setattr(ruggedness.subprocess, "run", run)
-    if message:
-        with pytest.raises(MeasurementError, match=message):
-            ruggedness.simulate(tmp_path, "run")
-    else:
-        assert list(ruggedness.simulate(tmp_path, "run").vector("v")) == [1.0, 2.0]
-    assert calls == [["stdbuf", "-oL", "ngspice", "-b", "run.sp"]]
-
-
 def test_deck_without_its_written_vectors_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     deck = tmp_path / "deck.sp"

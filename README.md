@@ -10,7 +10,10 @@ transforms 50 ohm to the output stage's load of about 11 ohm.
 
 The core is drawn by a gdstk script and extracted, and every row of the
 specification is simulated on the extracted core between its lumped coils and
-lines, with the drawn wiring's series R and L at the core's ports. A
+lines, with each coil's least route between its pins and the drawn wiring's
+series R and L at the core's ports. Every coil and line joins two pins that
+it can span, and each series coil and driver choke joins two pins side by
+side on the core's top edge, so that a tile can build it there. A
 Verilog-A model (model/clevra_pa.va) gives the gain, AM-AM compression and
 wake-up envelope, fitted at each corner to a transistor run of the extracted
 core. The datasheet, doc/datasheet.rst, gives the pins, ratings, electrical
@@ -31,7 +34,7 @@ The signal path is shown below. Coils (L) and lines (TL) are lumped models
 outside the drawn core. Everything else is inside clevra_core.
 
 ```
-                                   VD                       VD                       VO
+                                   VD1                      VD2                      VO
                                     |                        |                        |
                                    Lc1                      Lc2                      Lc3
                                     |                        |                        |
@@ -43,8 +46,8 @@ RFIN --+-- TLin --INL--Cc1--+--Q1--C1--Ls1--M1--Cc2--+--Q2--C2--Ls2--M2--Cc3--+-
 ```
 
 The coupling capacitors Cc1 to Cc3 are split into one cap_cmim per unit, so
-that each unit keeps its own base ballast. VD is the drivers' supply, filtered
-from VCC inside the core. VO is the output choke's supply, 6 ohm of rppd below
+that each unit keeps its own base ballast. VD1 and VD2 are the drivers'
+supplies, each filtered from VCC inside the core beside its pin. VO is the output choke's supply, 6 ohm of rppd below
 VCC inside the core and bypassed there, whose drop of the output stage's
 current, which rises under drive, holds the collector peak at the fast
 corners. Each array returns its emitters through its own core port (E1 to
@@ -67,140 +70,173 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit c611a3e on a clean clone, at the five
-corners, with 8 fixed mismatch seeds at the corners where each mismatch row
-is worst (slow_hot for S21 and OP1dB, fast_hot and fast_cold for the
-collector peaks, typical for the quiescent power, fast_cold for the
-collectors across the mode changes). The last ten rows are the project's
-own, on the drivers' collectors, the collectors across the enable, the
-burst onset and the PD command, the bias mirrors and the reference pins.
-Every bench runs the macro in a tile as rated: the tile's regulator holds
-the VCC pin at the corner's supply at the enabled operating point, with the
-grid's 0.5 nH and 0.2 ohm in series for every transient, and each reference
-is trimmed to deliver its rated current at the pin's own voltage, which
-every bench prints and checks within 1 mV and 1 % (datasheet sections 4.2
-and 10). Every figure of that run comes from the extracted core between its
-lumped coils and lines, with the drawn wiring's series R and L in
-clevra_pa, except model_gain, which compares the Verilog-A model with a
-transistor run of the extracted core. signoff's own table labels these
-figures "schematic" in a configuration of kind models, but its netlists are
-the extraction, and the extracted S21 of `signoff run
-signoff/clevra_core.toml` in the same CI run equals the s21_27g row at every
-corner. The worst figure is the one nearest its limit, with the corner or
-sample where it fell, and the margin is its distance from the limit. The
-datasheet gives every corner, and doc/notes/fixture-before-after.md every
-row before and after the fixture was corrected.
+`signoff run signoff/clevra.toml`, the CI run of commit 55bbe04 on a clean
+clone, at the five corners, with 8 fixed mismatch seeds at the corners where
+each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot and
+fast_cold for the collector peaks, typical for the quiescent power,
+fast_cold for the collectors across the mode changes). The last eleven rows
+are the project's own, on the drivers' collectors, the collectors across
+the enable, the burst onset, the burst restart and the PD command, the
+passband's centre, the bias mirrors and the reference pins. Every bench
+runs the macro in a tile as rated: the tile's regulator holds the VCC pin
+at the corner's supply at the enabled operating point, with the grid's
+0.5 nH and 0.2 ohm in series for every transient, and each reference is
+trimmed to deliver its rated current at the pin's own voltage, which every
+bench prints and checks within 1 mV and 1 % (datasheet sections 4.2 and
+10). Every figure of that run comes from the extracted core between its
+lumped coils and lines, with each coil's least route between its pins and
+the drawn wiring's series R and L in clevra_pa, except model_gain, which
+compares the Verilog-A model with a transistor run of the extracted core.
+signoff's own table labels these figures "schematic" in a configuration of
+kind models, but its netlists are the extraction, and the extracted S21 of
+`signoff run signoff/clevra_core.toml` in the same CI run equals the
+s21_27g row at every corner. The worst figure is the one nearest its limit,
+with the corner or sample where it fell, and the margin is its distance
+from the limit. The margin before is that of the core drawn before each
+coil's pins were brought side by side (the CI run of commit c611a3e, which
+the README of commit e5bf055 gives). The datasheet gives every corner.
 
-| Row | Limit | Typical | Worst (where) | Margin | Status |
-|---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 18.61 dB | 15.38 dB (slow_hot) | 5.38 dB | met |
-| s21_band | >= 7 dB | 17.74 dB | 14.31 dB (slow_hot) | 7.31 dB | met |
-| s11_band | <= -7 dB | -11.68 dB | -10.13 dB (slow_hot) | 3.13 dB | met |
-| s22_band | <= -5 dB | -9.04 dB | -8.37 dB (fast_hot) | 3.37 dB | met |
-| mu | > 1 | 1.053 | 1.048 (slow_hot) | 0.048 | met |
-| op1db | >= 4 dBm | 7.70 dBm | 5.34 dBm (slow_hot) | 1.34 dB | met |
-| vce_peak | <= 1.6 V | 1.340 V | 1.542 V (fast_cold) | 0.058 V | met |
-| startup | <= 1 mV | 0.0009 mV | 0.0032 mV (fast_hot) | 0.9968 mV | met |
-| wakeup | <= 50 ns | 12.48 ns | 14.63 ns (slow_cold) | 35.37 ns | met |
-| pd_current | <= 2 uA | held at fast_hot and slow_hot | 1.135 uA (fast_hot) | 0.865 uA | met |
-| quiescent | <= 60 mW | 56.0 mW | 56.0 mW (typical) | 4.0 mW | met |
-| function_typical | >= 10 dB | 18.57 dB | 18.57 dB (typical) | 8.57 dB | met |
-| function | >= 10 dB | 18.57 dB | 15.36 dB (slow_hot) | 5.36 dB | met |
-| model_gain | <= 0.5 dB | 0.06 dB | 0.12 dB (fast_cold) | 0.38 dB | met |
-| s21_27g_mismatch | >= 10 dB | held at slow_hot | 15.32 dB (slow_hot, sample 4) | 5.32 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 5.26 dBm (slow_hot, sample 4) | 1.26 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_cold and fast_hot | 1.554 V (fast_cold, sample 2) | 0.046 V | met |
-| quiescent_mismatch | <= 60 mW | held at typical | 58.1 mW (typical, sample 8) | 1.9 mW | met |
-| pae (stretch) | >= 12 % | 8.8 % | 8.8 % (typical) | -3.2 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.70 dBm | 7.70 dBm (typical) | 0.70 dB | met, gates nothing |
-| wakeup_gated (project) | <= 50 ns | held at slow_cold | 20.52 ns (slow_cold) | 29.48 ns | met |
-| vce1_peak (project) | <= 1.6 V | 1.189 V | 1.348 V (fast_hot) | 0.252 V | met |
-| vce2_peak (project) | <= 1.6 V | 1.360 V | 1.546 V (fast_hot) | 0.054 V | met |
-| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.355 V (fast_hot, sample 8) | 0.245 V | met |
-| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.555 V (fast_hot, sample 1) | 0.045 V | met |
-| enable_peak (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.573 V (fast_cold) | 0.027 V | met |
-| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.5921 V (fast_cold, sample 2) | 0.008 V | met |
-| mirror_peaking (project) | <= 1.2 | 1.139 | 1.188 (slow_hot) | 0.012 | met |
-| iref_headroom (project) | >= 0.15 V | 0.334 V | 0.164 V (slow_cold) | 0.014 V | met |
-| iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.022 V (fast_hot) | 0.002 V | met |
+| Row | Limit | Typical | Worst (where) | Margin | Margin before | Status |
+|---|---|---|---|---|---|---|
+| s21_27g | >= 10 dB | 18.09 dB | 15.18 dB (slow_hot) | 5.18 dB | 5.38 dB | met |
+| s21_band | >= 7 dB | 17.51 dB | 14.62 dB (slow_hot) | 7.62 dB | 7.31 dB | met |
+| s11_band | <= -7 dB | -9.83 dB | -9.16 dB (slow_hot) | 2.16 dB | 3.13 dB | met |
+| s22_band | <= -5 dB | -7.70 dB | -7.24 dB (fast_hot) | 2.24 dB | 3.37 dB | met |
+| mu | > 1 | 1.053 | 1.049 (slow_hot) | 0.049 | 0.048 | met |
+| op1db | >= 4 dBm | 7.12 dBm | 5.04 dBm (slow_hot) | 1.04 dB | 1.34 dB | met |
+| vce_peak | <= 1.6 V | 1.310 V | 1.502 V (fast_cold) | 0.098 V | 0.058 V | met |
+| startup | <= 1 mV | 0.0009 mV | 0.0032 mV (fast_hot) | 0.9968 mV | 0.9968 mV | met |
+| wakeup | <= 50 ns | 12.48 ns | 14.63 ns (slow_cold) | 35.37 ns | 35.37 ns | met |
+| pd_current | <= 2 uA | held at fast_hot and slow_hot | 1.135 uA (fast_hot) | 0.865 uA | 0.865 uA | met |
+| quiescent | <= 60 mW | 56.2 mW | 56.2 mW (typical) | 3.8 mW | 4.0 mW | met |
+| function_typical | >= 10 dB | 18.07 dB | 18.07 dB (typical) | 8.07 dB | 8.57 dB | met |
+| function | >= 10 dB | 18.07 dB | 15.17 dB (slow_hot) | 5.17 dB | 5.36 dB | met |
+| model_gain | <= 0.5 dB | 0.04 dB | 0.08 dB (fast_cold) | 0.42 dB | 0.38 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 14.72 dB (slow_hot, sample 1) | 4.72 dB | 5.32 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.61 dBm (slow_hot, sample 1) | 0.61 dB | 1.26 dB | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_cold and fast_hot | 1.527 V (fast_hot, sample 1) | 0.073 V | 0.046 V | met |
+| quiescent_mismatch | <= 60 mW | held at typical | 57.9 mW (typical, sample 3) | 2.1 mW | 1.9 mW | met |
+| pae (stretch) | >= 12 % | 7.7 % | 7.7 % (typical) | -4.3 % | -3.2 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.12 dBm | 7.12 dBm (typical) | 0.12 dB | 0.70 dB | met, gates nothing |
+| wakeup_gated (project) | <= 50 ns | held at slow_cold | 20.52 ns (slow_cold) | 29.48 ns | 29.48 ns | met |
+| vce1_peak (project) | <= 1.6 V | 1.275 V | 1.450 V (fast_hot) | 0.150 V | 0.252 V | met |
+| vce2_peak (project) | <= 1.6 V | 1.298 V | 1.494 V (fast_hot) | 0.106 V | 0.054 V | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.472 V (fast_hot, sample 1) | 0.128 V | 0.245 V | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.513 V (fast_hot, sample 1) | 0.087 V | 0.045 V | met |
+| enable_peak (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.548 V (fast_cold) | 0.052 V | 0.027 V | met |
+| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.5841 V (fast_cold, sample 8) | 0.0159 V | 0.008 V | met |
+| s21_peak (project) | 25.5 to 28.5 GHz | 27.3 GHz | 27.3 GHz (typical) | 1.2 GHz | none | met |
+| mirror_peaking (project) | <= 1.2 | 1.143 | 1.185 (slow_hot) | 0.015 | 0.012 | met |
+| iref_headroom (project) | >= 0.15 V | 0.334 V | 0.164 V (slow_cold) | 0.014 V | 0.014 V | met |
+| iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.022 V (fast_hot) | 0.002 V | 0.002 V | met |
 
-The slow_hot corner sets the margin of most rows, because its gain is 3.2 dB
-below typical. OP1dB there is 5.34 dBm nominal and 5.26 to 5.46 dBm over the
-8 seeds, so the plan's targets of 5 dBm nominal and 4.5 dBm on every seed
-are met, 0.27 dB higher than before the fixture held the VCC pin at 1.08 V
-and delivered the rated reference currents (doc/notes/fixture-before-after.md).
-At the fast corners the pin now sits at 1.32 V, 11 mV higher than before,
-so every collector peaks 10 to 15 mV higher. The output collector peaks at
-1.542 V at fast_cold, 1.533 to 1.554 V over its seeds and 1.495 to 1.513 V
-over those of fast_hot. Stage 2 peaks at 1.546 V at fast_hot, and over the
-seeds of both fast corners every collector stays within 1.555 V, inside the
-plan's 1.56 V target. The quiescent power is 56.0 mW at typical and 54.3 to
-58.1 mW over the seeds, inside the 60 mW row, but seed 8 misses the plan's
-57 mW target now that the references deliver their full current
-(signoff/pending). The wake-up, timed from the PD command to the last entry
-into the 1 dB band around the gain of a run enabled throughout, takes 10.3
-to 14.6 ns with the references running in power-down and 20.5 ns at
-slow_cold with them gated by PD. The model's gain error is the worst
-difference on drive steps that the fit did not see, from small signal to
-the transistors' 1-dB input. The sign-off integrates by trap at 1 ps steps
-wherever the 27 GHz tone is on, which reads the gain within 0.02 dB of a
-0.25 ps run and every collector peak within 1.90 mV (make allowance,
-doc/notes/transient-step.md).
+The core was drawn again so that every external element joins pins that it
+can span, and its networks were retuned on 27 GHz with the routes carried
+(doc/notes/external-routes.md, doc/notes/network-retune-with-routes.md).
+The passband now peaks at 27.3 GHz at typical, where it peaked at 24.3 GHz,
+and the margins of the gain, match and output power rows are smaller than
+before. The series inductance of each
+interstage network grew once the collector buses ran past the ends of their
+rows and the base feeds were fed from the new pins, 104 against 61 pH into
+stage 2 and 122 against 48 pH into stage 3, and the feeds' and buses'
+resistance grew with them. S21 at 27 GHz is therefore 0.52 dB lower at
+typical and 0.20 dB lower at slow_hot, and the burst rows follow it.
+Centring the band needed the driver chokes lowered to 160 and 65 pH, which
+costs match: in the retune's own trials S22 in the band rose from -10.23 to
+-8.19 dB at typical and S11 from -11.03 to -10.22 dB, so their margins are
+1.1 and 1.0 dB smaller. OP1dB at slow_hot is 5.04 against 5.34 dBm, after
+the drivers' drops were halved to give back 0.24 dB of it, and the plan's
+target of 5 dBm nominal is met by 0.04 dB. Over the 8 seeds it is 4.61 to
+5.38 dBm, inside the plan's 4.5 dBm on every seed. The seeds' spread is not
+comparable one by one with before, because the drivers' new supply filters
+are new instances, which move the kit's mismatch draws of every later
+device (doc/notes/mismatch-draws-and-if-blocks.md), so each seed is another
+sample. The stretch OP1dB at typical keeps 0.12 dB and PAE falls from 8.8 to
+7.7 %. Stage 1's collector rises 0.10 V at fast_hot, 84 mV of it from its halved drop,
+and keeps 0.150 V. The other collectors gain margin: the output collector
+peaks at 1.502 V at fast_cold (1.542 V before) and stage 2 at 1.494 V at
+fast_hot (1.546 V), because the longer feed into stage 3 loads the second
+collector less, and over the seeds of both fast corners every collector
+stays within 1.528 V. The enable rows gain margin although the enable bench
+now drives 0.4 dB harder, at the new rating of -10.3 dBm against -10.7 dBm,
+and with the burst restart among its runs. The quiescent power is 56.2 mW
+at typical, 0.15 mW more than before, and 52.2 to
+57.9 mW over the seeds, inside the 60 mW row, and the plan's 57 mW holds on six
+of the 8 seeds (signoff/pending). The wake-up, timed from the PD command to
+the last entry into the 1 dB band around the gain of a run enabled
+throughout, takes 10.3 to 14.6 ns with the references running in
+power-down and 20.5 ns at slow_cold with them gated by PD. The model's gain
+error is the worst difference on drive steps that the fit did not see, from
+small signal to the transistors' 1-dB input. The sign-off integrates by
+trap at 1 ps steps wherever the 27 GHz tone is on, which reads the
+drivers' collector peaks at most 1.30 mV below a 0.25 ps run and the output
+collector's up to 4.2 mV above it, where the error is on the safe side
+(make allowance, doc/notes/transient-step.md).
 
-The datasheet rates the available input at RFIN at -10.7 dBm into 50 ohm,
-the largest step of 0.1 dB at which every collector stays within 1.6 V less
-the rating's allowance, in compress and across every mode change, on the
-nominal parts of both fast corners and on every seed of fast_cold. The
-allowance covers what the staircase does not read: trap's step error
-(1.90 mV), the staircase's lag behind a drive held at the crossing
-(1.55 mV), both measured by `make allowance` of commit 3d815d5, and a tile
-regulator that restores the VCC pin under a long held drive (0.2 ohm times
-the rise of the supply current, 3.1 mV at the crossing). compress's
-least crossing is C3 at fast_cold on seed 2, at -10.13 dBm, against
--9.65 dBm nominal, and less its allowance of 0.167 dB it would rate the
-input at -10.3 dBm. The enable bench lowers that. Besides the enable from a
-long power-down, it starts a burst with the burst bench's 0.1 ns edge into
-the settled amplifier and raises PD under the drive, and the burst onset
-overshoots most, because the VD and VO drops follow the DC current, which
-lags the envelope: at -10.7 dBm C2 peaks at 1.5921 V after the onset on
-seed 2 at fast_cold, 20 mV above its settled peak, and at -10.6 dBm at
-1.5968 V, above 1.6 V less the allowance. The rating misses its target of
-2 dB above both fast corners' 1-dB inputs (-5.97 dBm), and three recorded
-attempts with larger drops reached -8.25 dBm at most on the old fixture,
-each at a cost at slow_hot (doc/attempts/input-rating.md, signoff/pending).
+The datasheet rates the available input at RFIN at -10.3 dBm into 50 ohm,
+0.4 dB above the -10.7 dBm of the core drawn before, as the largest step of
+0.1 dB at which every collector stays within 1.6 V less the rating's
+allowance, in compress and across every mode change, on the nominal parts
+of both fast corners and on every seed of fast_cold. The allowance covers
+what the staircase does not read: trap's step error (1.30 mV, `make
+allowance`), the staircase's lag behind a drive held at the crossing
+(7.2 mV, from a drive held 81 ns at fast_cold, where one held 21 ns had not
+settled), and a tile regulator that restores the VCC pin under a long held
+drive (0.2 ohm times the rise of the supply current, 3.5 mV at the
+crossing). compress's least crossing is C3 at fast_cold on seed 8, at
+-9.35 dBm, against -8.56 dBm nominal, and less its allowance of 0.32 dB it
+would rate the input at -9.7 dBm. The enable bench lowers that. Besides the
+enable from a long power-down, it starts a burst with the burst bench's
+0.1 ns edge into the settled amplifier, ends it and restarts it 0.1 ns
+later, the gap that lifted a collector most in `make burst-gap`
+(doc/burst_gap.md), and raises PD under the drive. The restart overshoots
+most, because when the burst ends the supply current falls and the grid's
+0.5 nH rings with the core's decoupling: at -10.3 dBm C3 peaks at 1.5841 V
+after the restart on seed 8 at fast_cold, 19 mV above its settled peak, and
+at -10.2 dBm at 1.5883 V, above 1.6 V less the allowance. With the grid's
+inductance removed the overshoot is about 1 mV, and 40 pF more damped
+decoupling would lift the rating by about 0.2 dB for a row more of core
+(doc/attempts/input-rating.md). The rating misses its target of 2 dB above
+both fast corners' 1-dB inputs (-4.88 dBm), and three recorded attempts
+with larger drops reached -8.25 dBm at most on the old fixture, each at a
+cost at slow_hot (signoff/pending).
 
 `make ruggedness` rates the input into a mismatched load in the same way:
 for 1.2, 1.5 and 2:1 VSWR at eight phases, and for 50 ohm, at both fast
 corners, it finds the input at which the first collector reaches 1.6 V
 from drive staircases that bracket the crossing, then runs the 8 seeds at
 each row's worst corner and phase and the phases either side. In its run of
-commit c611a3e on the extracted core every row is set by the output
-collector at fast_cold on seed 2, at 225 degrees for the mismatched loads:
-crossings of -10.13, -11.55, -13.07 and -14.60 dBm at 1:1, 1.2:1, 1.5:1
-and 2:1, rated at -10.3, -11.7, -13.2 and -14.7 dBm after their allowances.
-The staircases' ratings into a mismatched load do not yet cover the burst
-onset, which took the 50 ohm rating 0.4 dB lower (signoff/pending). The
-plan's target of every collector within 1.6 V into 2:1 at the fast corners'
-1-dB drive is missed: into 2:1 the crossing lies 3.42 dB below fast_cold's
-1-dB input (signoff/pending).
+commit 77f3ba0 on the extracted core, whose design is that of the CI run,
+every row is set by the output collector at fast_cold on seed 8, at 225
+degrees for the mismatched loads: crossings of -9.35, -10.77, -12.34 and
+-14.02 dBm at 1:1, 1.2:1, 1.5:1 and 2:1, rated at -9.7, -11.1, -12.6 and
+-14.3 dBm after their allowances (-10.3, -11.7, -13.2 and -14.7 dBm
+before). The staircases' ratings into a mismatched load do not yet cover
+the mode changes, which took the 50 ohm rating 0.6 dB lower
+(signoff/pending). The plan's target of every collector within 1.6 V into
+2:1 at the fast corners' 1-dB drive is missed: into 2:1 the crossing lies
+2.88 dB below fast_cold's 1-dB input (signoff/pending).
 
-The datasheet also gives what a PA's user needs past the rows. `make large-
-signal` drives each corner's extracted core from 20 dB below its 1-dB input
-to 6 dB past it (run of commit c611a3e on the sign-off run of commit
-2836e84). No corner saturates there: the largest output reached is 8.62 dBm
-at slow_hot to 12.21 dBm at fast_cold, with PAE still rising to 10.8 to 16.0
-%. At the 1-dB input the output stage's collector efficiency is 10.9 to 16.5
-%, AM-PM is 0.27 to 4.08 degrees, and the second and third harmonics at
-RFOUT are -26.9 to -34.0 dBc and -35.5 to -40.8 dBc. At the input rating of
--10.7 dBm AM-PM is at most 4.50 degrees (fast_cold). The model's AM-AM
-records lie on the transistor curves up to the 1-dB point (datasheet section
-6.1). From the sparam runs of the CI run of commit c611a3e on the extracted
-core, S12 is at most -57.15 dB across the band (slow_hot) and the group
-delay of S21 lies between 59.4 and 72.6 ps. At typical, S21 at 27 GHz rises
-by 0.45 dB from 1.08 to 1.32 V at the pin (`make supply-sweep` of commit
-c611a3e, extracted core). The turn-off, from the PD command to the output 20
-dB below its settled level, takes 0.96 to 3.63 ns (wakeup bench of the same
-CI run at every corner, extracted core).
+The datasheet also gives what a PA's user needs past the rows. `make
+large-signal` drives each corner's extracted core from 20 dB below its 1-dB
+input to 6 dB past it (run of commit 55bbe04 on the sign-off run of its
+clean-clone CI). No corner saturates there: the largest output reached is
+8.66 dBm at slow_hot to 12.11 dBm at fast_cold, with PAE still rising to
+10.5 to 15.2 %. At the 1-dB input the output stage's collector efficiency is
+10.3 to 16.5 %, AM-PM is 0.74 to 3.41 degrees, and the second and third
+harmonics at RFOUT are -21.7 to -30.3 dBc and -36.6 to -41.5 dBc. At the
+input rating of -10.3 dBm AM-PM is at most 4.06 degrees (fast_cold). The
+staircase puts C3 at 1.6 V at -4.06 dBm at fast_hot, where compress's
+coarser steps read the crossing on C2 at -3.84 dBm, and at -8.57 dBm at
+fast_cold. The model's AM-AM records lie on the transistor curves up to the
+1-dB point (datasheet section 6.1). From the sparam runs of the CI run of
+commit 55bbe04 on the extracted core, S12 is at most -59.72 dB across the
+band (slow_hot) and the group delay of S21 lies between 73.3 and 87.3 ps. The table of gain against supply is still
+that of the core drawn before, because the supply sweep of commit 55bbe04
+found no operating point at 1.14 V (doc/notes/supply-sweep-operating-point.md,
+signoff/pending). The turn-off, from the PD command to the output 20 dB
+below its settled level, takes 0.96 to 3.48 ns (wakeup bench of the same CI
+run at every corner, extracted core).
 
 Each mirror closes its diode connection through its PMOS series switch: the
 reference units' collectors sit on the IREF pin, and the switch runs from
@@ -214,7 +250,7 @@ loop, so the mirror bench sweeps each IREF pin's impedance from 10 MHz to
 kit mirror that keeps 0.15 V of compliance (tables/source_mos.md), each
 trimmed to its rated current. The project's row mirror_peaking holds the
 worst pin's peak over its minimum from 10 MHz to 1 GHz within 1.2 with both
-sources: 1.188 at most (slow_hot). Each switch's resistance lies near its
+sources: 1.185 at most (slow_hot). Each switch's resistance lies near its
 pin's 1/gm, 9, 9 and 17 fingers of 10 um at L = 0.13 um, and the bias
 bypasses are 22, 10 and 30 pF (doc/notes/mirror-source-range.md). Their
 off-leakage sets the power-down current, 1.135 uA at fast_hot, which meets
@@ -224,16 +260,17 @@ iref_overvoltage), so the datasheet rates the pins at VCC + 0.02 V and asks
 for VCC before the references.
 
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
-error, an LVS match, and S21 at 27 GHz of 15.38 to 21.22 dB on the extracted
-core, equal to the s21_27g row at every corner. Four faults are planted,
+error, an LVS match, a LEF that covers the core, and S21 at 27 GHz of 15.18
+to 20.44 dB on the extracted core, equal to the s21_27g row at every
+corner. Four faults are planted,
 each a patch under tests/faults that the sign-off applies to a copy and,
 for the circuit faults, remakes the GDS from. Every one is caught.
 
 | Fault | Row that catches it | Runs | Figure with the fault |
 |---|---|---|---|
-| stage 3 series switch drawn as an NMOS | function_typical | 1 burst | burst gain -4.67 dB at typical |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 7.63 to 12.41 dB, below 10 dB at 2 corners |
-| stage 2 bias bypass drawn at ten times its value | wakeup | 5 wakeup | wake-up 49.6 to 65.9 ns, above 50 ns at 4 corners |
+| stage 3 series switch drawn as an NMOS | function_typical | 1 burst | burst gain -4.77 dB at typical |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 7.56 to 12.35 dB, below 10 dB at 2 corners |
+| stage 2 bias bypass drawn at ten times its value | wakeup | 5 wakeup | wake-up 50.5 to 67.0 ns, above 50 ns at every corner |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | none | port E3 lacks one emitter |
 
 Each circuit fault is caught by the row of least CPU time that catches it.
@@ -291,7 +328,7 @@ layout/pc_floorplan.py, which the tests also run and hold to the decks.
 | arrays.py | the emitter bar and the array that stages 1 and 2 share |
 | unit_cells.py | the unit and reference cells of every stage |
 | bias.py | the power-down switches, bias and IREF lines and bias pins of every stage |
-| supply.py | the decoupling, the VD resistor, the drop resistor at VO, the bias bypass row and the ground rails |
+| supply.py | the decoupling, each driver's supply filter beside its VD pin, the drop resistor at VO, the bias bypass row and the ground rails |
 | rf_ports.py | the input network, feedback, collector damping and output network |
 | floorplan.py | device sizes and the floorplan |
 | drawing.py | layers, rules and the drawing helpers (Sheet, Device, make_pcell) |
@@ -359,12 +396,15 @@ The script also prints every drawn DC path with its current at the rated
 input or the fast corners' 1-dB input, whichever is higher, its width or
 cut count and its ratio to the kit's current density (SG13G2 Process
 Specification, section 2.15), and `make layout` fails above a ratio of 1.
-The stage currents are the chokes' currents from compress at the crossings
-above the input rating and at the fast corners' 1-dB inputs, the largest
-over the nominal runs and the 8 seeds of both fast corners, typed into
-layout/estimates.py from the CI run of commit 2836e84. The worst path on that drawing is a lower
-reference lane of stage 3, which carries its own reference's current and
-that of the reference above it, at 0.833.
+The stage currents are the chokes' currents from compress at fast_cold's
+crossings, which set the input rating, and at the fast corners' 1-dB
+inputs, the largest over the nominal runs and the 8 seeds of both fast
+corners, typed into layout/estimates.py from the compress runs of make
+ruggedness of commit 77f3ba0, which are those of the sign-off. The worst
+path is the kit cell's collector contacts of a stage 2 unit, at 0.873 of
+the limit with 15.7 mA in the stage. fast_hot's own crossings lie 6 dB and
+more above the rating, and at their 18.5 mA the same contacts would carry
+1.027 of the limit, so the input rating also keeps them within the kit's density.
 
 ## 5. Power-combined variant clevra_pc
 
@@ -412,7 +452,7 @@ The macro clevra_pc has the pins below, in this order.
 ### 5.3 Results
 
 The table below gives every row of signoff/clevra_pc.toml from the CI run
-of commit a961e5a (section 6), on the schematic of clevra_pc with the wiring's series R
+of commit 55bbe04 (section 6), on the schematic of clevra_pc with the wiring's series R
 and L at its core's ports and the shunt wire loads of its floorplan
 (layout/pc_floorplan.py). Each row runs at typical and at the corners where
 it is worst, with its reason in the configuration, and the rows over
@@ -423,61 +463,62 @@ corner or sample where it fell.
 
 | Row | Limit | Typical | Worst (where) | Margin | Status |
 |---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 20.72 dB | 17.38 dB (slow_hot) | 7.38 dB | met |
-| s21_band | >= 7 dB | 19.98 dB | 16.48 dB (slow_hot) | 9.48 dB | met |
-| s11_band | <= -7 dB | -18.18 dB | -15.63 dB (slow_hot) | 8.63 dB | met |
-| s22_band | <= -5 dB | -10.19 dB | -9.54 dB (fast_hot) | 4.54 dB | met |
-| mu | > 1 | 1.052 | 1.048 (slow_cold) | 0.048 | met |
-| iref_headroom | >= 0.15 V | 0.334 V | 0.164 V (slow_cold) | 0.014 V | met |
-| op1db | >= 7 dBm | 10.71 dBm | 8.32 dBm (slow_hot) | 1.32 dB | met |
-| vce3a_peak | <= 1.6 V | 1.342 V | 1.547 V (fast_cold) | 0.053 V | met |
-| vce3b_peak | <= 1.6 V | 1.339 V | 1.543 V (fast_cold) | 0.057 V | met |
-| vce1_peak | <= 1.6 V | 1.140 V | 1.288 V (fast_hot) | 0.312 V | met |
-| vce2_peak | <= 1.6 V | 1.271 V | 1.451 V (fast_cold) | 0.149 V | met |
-| op1db_mismatch | >= 7 dBm | held at slow_hot | 8.20 dBm (slow_hot, sample 2) | 1.20 dB | met |
-| vce3a_peak_mismatch | <= 1.6 V | held at fast_cold | 1.563 V (fast_cold, sample 6) | 0.037 V | met |
-| vce3b_peak_mismatch | <= 1.6 V | held at fast_cold | 1.558 V (fast_cold, sample 6) | 0.042 V | met |
-| vce1_peak_mismatch | <= 1.6 V | held at fast_cold | 1.271 V (fast_cold, sample 2) | 0.329 V | met |
-| vce2_peak_mismatch | <= 1.6 V | held at fast_cold | 1.458 V (fast_cold, sample 6) | 0.142 V | met |
-| wakeup | <= 50 ns | 12.96 ns | 15.26 ns (slow_cold) | 34.74 ns | met |
-| function | >= 10 dB | 20.71 dB | 17.39 dB (slow_hot) | 7.39 dB | met |
-| pd_current | <= 2 uA | 0.016 uA | 1.379 uA (fast_hot) | 0.621 uA | met |
-| quiescent | <= 115 mW | 112.0 mW | 112.0 mW (typical) | 3.0 mW | met |
-| enable_peak | <= 1.6 V | 1.343 V | 1.582 V (fast_cold) | 0.018 V | met |
-| startup | <= 1 mV | 0.0008 mV | 0.0032 mV (fast_hot) | 0.9968 mV | met |
-| odd_ring | <= 0.06 mV | 0.026 mV | 0.027 mV (fast_hot) | 0.033 mV | met |
-| odd_startup | <= 1 mV | 1e-7 mV | 6e-7 mV (fast_hot) | 1 mV | met |
+| s21_27g | >= 10 dB | 20.72 dB | 17.38 dB (slow_hot) | 7.38 dB | met | 
+| s21_band | >= 7 dB | 19.98 dB | 16.48 dB (slow_hot) | 9.48 dB | met | 
+| s11_band | <= -7 dB | -18.18 dB | -15.63 dB (slow_hot) | 8.63 dB | met | 
+| s22_band | <= -5 dB | -10.19 dB | -9.54 dB (fast_hot) | 4.54 dB | met | 
+| mu | > 1 | 1.052 | 1.048 (slow_cold) | 0.048 | met | 
+| iref_headroom | >= 0.15 V | 0.334 V | 0.164 V (slow_cold) | 0.014 V | met | 
+| op1db | >= 7 dBm | 10.71 dBm | 8.32 dBm (slow_hot) | 1.32 dB | met | 
+| vce3a_peak | <= 1.6 V | 1.342 V | 1.547 V (fast_cold) | 0.053 V | met | 
+| vce3b_peak | <= 1.6 V | 1.339 V | 1.543 V (fast_cold) | 0.057 V | met | 
+| vce1_peak | <= 1.6 V | 1.140 V | 1.288 V (fast_hot) | 0.312 V | met | 
+| vce2_peak | <= 1.6 V | 1.271 V | 1.451 V (fast_cold) | 0.149 V | met | 
+| op1db_mismatch | >= 7 dBm | held at slow_hot | 7.98 dBm (slow_hot, sample 8) | 0.98 dB | met | 
+| vce3a_peak_mismatch | <= 1.6 V | held at fast_cold | 1.560 V (fast_cold, sample 6) | 0.040 V | met | 
+| vce3b_peak_mismatch | <= 1.6 V | held at fast_cold | 1.555 V (fast_cold, sample 6) | 0.045 V | met | 
+| vce1_peak_mismatch | <= 1.6 V | held at fast_cold | 1.273 V (fast_cold, sample 8) | 0.327 V | met | 
+| vce2_peak_mismatch | <= 1.6 V | held at fast_cold | 1.459 V (fast_cold, sample 6) | 0.141 V | met | 
+| wakeup | <= 50 ns | 12.96 ns | 15.26 ns (slow_cold) | 34.74 ns | met | 
+| function | >= 10 dB | 20.71 dB | 17.39 dB (slow_hot) | 7.39 dB | met | 
+| pd_current | <= 2 uA | 0.016 uA | 1.379 uA (fast_hot) | 0.621 uA | met | 
+| quiescent | <= 115 mW | 112.0 mW | 112.0 mW (typical) | 3.0 mW | met | 
+| enable_peak | <= 1.6 V | 1.334 V | 1.586 V (fast_cold) | 0.014 V | met | 
+| startup | <= 1 mV | 0.0008 mV | 0.0032 mV (fast_hot) | 0.9968 mV | met | 
+| odd_ring | <= 0.06 mV | 0.026 mV | 0.027 mV (fast_hot) | 0.033 mV | met | 
+| odd_startup | <= 1 mV | 1e-7 mV | 6e-7 mV (fast_hot) | 1 mV | met | 
 
-OP1dB is 8.32 dBm at slow_hot nominal and 8.20 to 8.65 dBm over its seeds,
+OP1dB is 8.32 dBm at slow_hot nominal and 7.98 to 8.45 dBm over its seeds,
 3.0 dB above clevra_pa's, and 10.71 dBm at typical. Stage 1 takes 0.21 dB of
 slow_hot's 1 dB, stage 2 0.32 dB and the arrays 0.48 dB, as compress prints
 them (share1_db to share3_db). Each array's collector peaks at 1.547 V at
-fast_cold, as clevra_pa's output stage does, and at up to 1.563 V over its
-seeds. The two arrays' peaks differ by up to 19 mV over the seeds of
-slow_hot and 7 mV over those of fast_cold, which compress prints
+fast_cold and at up to 1.560 V over its seeds. The two arrays' peaks differ
+by up to 11 mV over the seeds of slow_hot and 5 mV over those of fast_cold, which compress prints
 (array_balance_mv) and no row judges. The quiescent power is 112.0 mW at
 typical. The specification's row of 60 mW applies to clevra_pa only, because
 the two output arrays alone take about 65 mW.
 
 At -9.5 dBm every collector of the enable bench's three runs at both fast
-corners stays within 1.6 V less the allowance of clevra_pa's ratings (C3A
-1.5887 V after the PD command at fast_cold, nominal, from signoff sim of the
-enable bench on the design of commit edc7437 with its drive set to -9.5
-dBm). The enable bench of the CI run drives clevra_pc at -9.7 dBm, where its
-highest collector is 1.582 V at fast_cold, a drive that kept 0.2 dB for the
-seeds as they fell in the runs of commit ffacb0d. In the CI run the seeds'
-compress crossing at fast_cold fell up to 0.51 dB below the nominal part's
-(-8.68 against -8.17 dBm on sample 5), so the input is rated at -10.1 dBm
-into 50 ohm, 0.6 dB above clevra_pa's, and the enable bench has not yet run
-over the seeds or at that drive (signoff/pending, pc_input_rating).
+corners stayed within 1.6 V less the allowance of clevra_pa's ratings of the
+time (C3A 1.5887 V after the PD command at fast_cold, nominal, from signoff
+sim of the enable bench on the design of commit edc7437, with the burst
+restart not yet in the bench). The seeds' compress crossing at fast_cold
+fell up to 0.51 dB below the nominal part's (-8.68 against -8.17 dBm on
+sample 5, CI run of commit a961e5a), so the input is rated at -10.1 dBm
+into 50 ohm. The enable bench of the CI run drives clevra_pc at that
+rating, where the burst restart 0.1 ns after the end, the worst gap of
+clevra_pa's make burst-gap, puts C3A at 1.586 V at fast_cold, within 1.6 V
+less clevra_pa's allowance of 12.0 mV. The bench has not run over
+clevra_pc's seeds, at its own worst gap or with its own allowance
+(signoff/pending, pc_input_rating and pc_ratings).
 
 The odd mode of the two arrays is held on the startup bench. C3A and C3B
 are released 20 mV apart from the biased operating point, and the ring of
 their difference above 20 GHz 0.3 ns later must stay within 0.06 mV. It is
 0.026 and 0.027 mV at typical and fast_hot, and with Riso drawn open (the
 planted fault tests/faults/pc_riso_open.patch) it was 0.145 to 0.256 mV at
-every corner on the wire loads of the first cut and fails the row in the CI
-run, while sparam at typical moves by less than 0.03 dB and the quiet
+every corner on the wire loads of the first cut and 0.093 and 0.097 mV at
+typical and fast_hot in the CI run of commit 55bbe04, which fails the row, while sparam at typical moves by less than 0.03 dB and the quiet
 output at power-up by less than 0.1 nV. Without that row every nominal row
 would pass with Riso open.
 
@@ -549,52 +590,52 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The final CI run, of commit a961e5a on a clean clone with an empty HOME,
-alone on this machine's 8 cores, ended in SIGNOFF PASS for
-signoff/clevra.toml, signoff/clevra_core.toml and signoff/clevra_pc.toml,
-and every test passed. It took 38.2 minutes of wall time and 191.0 CPU-
-minutes of user and system time (`/usr/bin/time -v bash .ci/run`), within
-the 200 CPU-minutes of all configurations. Every figure of clevra_pa equals
-that of the CI runs of commits c611a3e and bd92943. The commits after it
-change the README, the design review, the notes, signoff/pending and one
-comment of the enable deck, and the last one lets the start-up post read its
-printed figure with the fixture's reader. That commit passed the tests and
-signoff sim of the startup bench at typical on both macros, and the whole CI
-was not run again after it.
+The final CI run, of commit 55bbe04 on a clean clone with an empty HOME, alone
+on this machine's 8 cores, ended in SIGNOFF PASS for signoff/clevra.toml,
+signoff/clevra_core.toml and signoff/clevra_pc.toml, and every test passed.
+It took 22.8 minutes of wall time and 109.6 CPU-minutes of user and
+system time (`/usr/bin/time -v bash .ci/run`), within the 30 minutes and
+200 CPU-minutes of all configurations. The CI run of commit e5bf055, the
+last before the redraw, took 61.8 minutes and 207.0 CPU-minutes on this
+machine in the same session, while other runs shared its cores, and 38.2
+minutes and 191.0 CPU-minutes in the README's earlier run of commit
+a961e5a. The commits after 55bbe04 change the README, the datasheet's text and
+generated sections, the design review, signoff/pending and the notes, and
+the whole CI was not run again after them.
 
-The split was made from measured runs. In that CI run the runs of
-clevra_pc's rows took about 76 CPU-minutes and its fault 2, and those of
-clevra_pa about 86 and its three faults 5, with the model bench,
-clevra_core.toml, the tests and the layout making up the rest, so
-clevra_pa's configurations stay well within their 150 CPU-minutes. Half of
-clevra_pc's time is its 20 compress runs (about 2.5 CPU-minutes each), and
-its operating points, which gmin stepping solves in up to 20 s each, are the
-largest part of every run (doc/notes/pc-operating-point.md). To fit, each of
-clevra_pc's rows runs at typical and at its worst corners only, its
-collector rows over mismatch leave out the seeds of fast_hot, its enable row
-runs at typical and fast_cold, and its floorplan script stays out of `make
-layout`, which each planted fault of clevra_pa rebuilds. CI was not run on 2
-cores. At 191 CPU-minutes it would take about 96 minutes there, within CI's
-120 minutes. The earlier CI runs of clevra_pa alone took 126.7 CPU-minutes
-(commit bd92943) and 143.7 (commit 2836e84).
+`make check` runs the three configurations side by side once the tests,
+the layout, the LEF and the model are made: signoff/clevra.toml on three
+quarters of the cores, signoff/clevra_pc.toml on the rest and
+signoff/clevra_core.toml on one core beside them, each into its own log in
+build/check/, printed in order once all have ended. In the final run the
+sign-off of clevra_pa took 14.9 minutes on 6 cores (its rows 691 s,
+its three faults 200 s), clevra_core 8.4 minutes on one, and
+clevra_pc 17.6 minutes on 2 (its rows 1036 s), after 5
+minutes of tests and builds. Every operating point bounds each gmin step
+at 100 iterations (itl2), which solved the operating point at typical on
+the redrawn core and cut clevra_pc's gmin stepping
+(doc/notes/op-gmin-step-limit.md). CI was not run on 2 cores. At 109.6
+CPU-minutes it would take about 55 minutes there, within CI's 120
+minutes.
 
 The commands that a user runs took the times below on this machine's 8
-cores. supply-sweep, large-signal and ruggedness ran one after the other in
-this tree beside the CI run of commit c611a3e, so their wall times are longer
-than alone. `make large-signal` read the sign-off run of commit 2836e84, whose
-design and figures of clevra_pa are those of the final commit.
+cores. `make` and the CI run of commit 55bbe04 ran alone. make ruggedness,
+make allowance and make burst-gap of commit 77f3ba0 ran side by side, and
+make large-signal, make supply-sweep and make allowance of commit 55bbe04 ran
+side by side after the CI run, so their wall times are longer than alone.
+make large-signal read the sign-off run of that CI run.
 
 | Command | Wall time (min) | CPU time (min) |
 |---|---|---|
-| `make` (a fresh clone of commit 3fba753 with an empty HOME, beside the test suite; not run again for clevra_pc, whose benches `make` does not run) | 3.7 | 14.9 |
-| `make check` (the CI run of commit 2836e84, alone) | 30.5 | 143.7 |
-| `make check` (the CI run of commit c611a3e, beside the runs below) | 42.2 | 150.6 |
-| `make check` (the CI run of commit bd92943, alone) | 27.3 | 126.7 |
+| `make` (a fresh clone of commit 55bbe04 with an empty HOME) | 2.4 | 8.1 |
+| `make check` (the CI run of commit 55bbe04, alone) | 22.8 | 109.6 |
+| `make check` (the CI run of commit e5bf055, beside other runs, in the same session) | 61.8 | 207.0 |
 | `make check` (the CI run of commit a961e5a, alone, with clevra_pc) | 38.2 | 191.0 |
-| `make supply-sweep` | 1.8 | 1.9 |
-| `make large-signal` (LARGE_JOBS=5) | 5.4 | 12.1 |
-| `make ruggedness RUGGED_JOBS=6` | 32.2 | 120.3 |
-| `make allowance` (commit 3d815d5, beside other runs) | 11.5 | 11.4 |
+| `make supply-sweep` | 0.5 | 0.5 |
+| `make large-signal` (LARGE_JOBS=5) | 2.7 | 7.2 |
+| `make ruggedness RUGGED_JOBS=5` | 14.4 | 65.8 |
+| `make burst-gap` (BURST_GAP_JOBS=2) | 15.1 | 29.4 |
+| `make allowance` (81 ns hold) | 16.9 | 16.9 |
 
 
 ## 7. Views and tree

@@ -118,18 +118,21 @@ its last ns, within the 0.5 mV a ns that the script accepts. The same held
 deck at fast_cold with its hold lengthened to 81 ns (one ngspice run, read
 by hand at the peak of every fourth ns) puts C3 at 1.6071 to 1.6073 V from
 50 ns on, 7.2 mV above the staircase's 1.6000 V, with the supply current
-settled at 66.4 mA and the VCC pin at 1.3167 V. The ratings take 7.2 mV
-(THERMAL_LAG_MV in clevra/characteristics.py). make allowance itself still
-holds 21 ns; lengthening it changes the tests of its deck and is listed in
-signoff/pending (allowance_hold).
+settled at 66.4 mA and the VCC pin at 1.3167 V. make allowance now holds
+81 ns, and its run of commit 55bbe04 gives 7.10 mV on C3 at fast_cold over
+the last ns, which moved by 0.16 mV from the one before. The ratings take
+7.2 mV, the highest of the hand-read windows (THERMAL_LAG_MV in
+clevra/characteristics.py). The step error of that run is 1.30 mV, as at
+21 ns.
 
 At fast_hot the crossing now lies 3.0 dB past the 1-dB input, where the
 compress staircase's steps are 6 dB apart (-5 and +1 dBm). The staircase's
 figure at the crossing is the interpolation across that step, and the held
-drive puts C3 at 1.6130 V at fast_hot's printed crossing of -3.84 dBm, so
-fast_hot's true crossing on C3 lies below the printed one. It still lies
-more than 5 dB above fast_cold's, which sets every rating, so its figure of
-23.6 mV is not taken as a lag.
+drive puts C3 at 1.6130 V at fast_hot's printed crossing of -3.84 dBm after
+21 ns and at 1.6143 V after 81 ns, so fast_hot's true crossing on C3 lies
+below the printed one. make large-signal's finer staircase puts it at
+-4.06 dBm. It still lies more than 4 dB above fast_cold's, which sets every
+rating, so its figure of 24.9 mV is not taken as a lag.
 
 With the step error, the lag and the regulator's 3.5 mV at the least
 crossing (C3 at fast_cold on seed 8, 37.4 mV/dB), the allowance is 12.0 mV,
