@@ -47,8 +47,8 @@ Clevra collector peaks across the mode changes
 * (C3 1.5841 V after the restart on seed 8, and 1.5883 V at -10.2 dBm,
 * signoff sim enable --at drive_dbm of commit 77f3ba0 with this gap).
 * clevra_pc is driven at its stated rating, -10.1 dBm: -9.5 dBm held its
-* enable and modes runs at both fast corners with the burst restart 0.25 ns
-* after the end (C3A 1.5887 V after the PD command at fast_cold), and its
+* enable and modes runs at both fast corners before the burst restart was
+* in the bench (C3A 1.5887 V after the PD command at fast_cold), and its
 * seeds' compress crossing at fast_cold fell up to 0.51 dB below the nominal
 * part's. At -9.7 dBm the restart 0.1 ns after the end took C3A to 1.6017 V
 * at fast_cold (CI run of commit ffa7f66).

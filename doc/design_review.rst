@@ -811,8 +811,8 @@ the clean-clone CI run of commit 55bbe04 on the extracted core.
      - the route report of `make layout` (datasheet section 9: Ls1 and Ls2
        2.0 um, 0.27 pH, against 40 and 10 pH) and tests/test_routes.py
        (a known span, a route round a corner, the nearer way round, a part
-       below its route and a missing pin, which fail), tests/test_estimates.py,
-       which holds the deck's route parameters to the printout; every row of
+       below its route and a missing pin, which fail, and the deck's route
+       parameters held to the printout); every row of
        signoff/clevra.toml on the extracted core with the routes carried
    * - AR24
      - The driver chokes Lc1 and Lc2 joined C1 and C2 on the top edge to

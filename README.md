@@ -599,9 +599,14 @@ system time (`/usr/bin/time -v bash .ci/run`), within the 30 minutes and
 last before the redraw, took 61.8 minutes and 207.0 CPU-minutes on this
 machine in the same session, while other runs shared its cores, and 38.2
 minutes and 191.0 CPU-minutes in the README's earlier run of commit
-a961e5a. The commits after 55bbe04 change the README, the datasheet's text and
-generated sections, the design review, signoff/pending and the notes, and
-the whole CI was not run again after them.
+a961e5a. The commit after it, 6f1524b, moved the line-buffered ngspice
+runner of clevra.ruggedness into clevra.model, which both now share, and
+wrote the README, the datasheet and the notes from the runs. Its clean-clone
+CI run, alone on the same cores, also ended in SIGNOFF PASS for all three
+configurations with every figure of every row equal to that of 55bbe04, in
+24.5 minutes and 118.7 CPU-minutes. The commits after 6f1524b change only
+comments of the enable deck, the README, the design review and
+signoff/pending, and the whole CI was not run again after them.
 
 `make check` runs the three configurations side by side once the tests,
 the layout, the LEF and the model are made: signoff/clevra.toml on three
@@ -629,6 +634,7 @@ make large-signal read the sign-off run of that CI run.
 |---|---|---|
 | `make` (a fresh clone of commit 55bbe04 with an empty HOME) | 2.4 | 8.1 |
 | `make check` (the CI run of commit 55bbe04, alone) | 22.8 | 109.6 |
+| `make check` (the CI run of commit 6f1524b, alone) | 24.5 | 118.7 |
 | `make check` (the CI run of commit e5bf055, beside other runs, in the same session) | 61.8 | 207.0 |
 | `make check` (the CI run of commit a961e5a, alone, with clevra_pc) | 38.2 | 191.0 |
 | `make supply-sweep` | 0.5 | 0.5 |
