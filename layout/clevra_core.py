@@ -16,7 +16,7 @@ from drawing import BUILD, NPN_CELL, NPN_GDS, ROOT, Device, Sheet, make_pcell
 from estimates import SIMULATED_LINES, densities, density_report, report
 from floorplan import ARRAYS, BAND_Y, CORE_HEIGHT, DEVICES, WIDTH
 from rf_ports import damping, feedback, input_network, output_network
-from routes import LINES, PA_PARTS, MeasurementError, coil_widths, drawn_pins, part_inductance, route_names, route_report, routes
+from routes import LINES, MeasurementError, drawn_routes, route_names, route_report
 from supply import bypass_row, choke_supply, decoupling, driver_filters, ground_rails
 
 GDS     = os.path.join(BUILD, "clevra_core.gds")
@@ -133,21 +133,12 @@ def carried_values(found, supply_lines, parts_routes):
     return values
 
 
-def part_routes(gds=GDS, deck=PA_DECK, parts=PA_PARTS):
-    """Each external part's least route between its pins in the drawing."""
-    with open(deck) as source:
-        text = source.read()
-    inductances = {part: part_inductance(text, part, os.path.relpath(deck, ROOT)) for part in parts}
-    pins, outline = drawn_pins(gds)
-    return routes(pins, outline, parts, inductances, coil_widths(0))
-
-
 def main():
     stages, blocks, drawn = build()
     found, supply_lines = report(stages, blocks, drawn)
     print()
     try:
-        parts = part_routes()
+        parts = drawn_routes(GDS, PA_DECK)
     except MeasurementError as error:
         sys.exit(f"clevra_core: {error}")
     short = route_report(parts, "external coils and lines against the least route between their pins outside the "

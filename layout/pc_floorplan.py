@@ -16,7 +16,7 @@ from estimates import (BETA, REFERENCES, SIMULATED_LINES, THICK, UNITS, body, ce
                        unit_rows, via_count, weakest, wire)
 from floorplan import (ARRAY_X, ARRAYS, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, E3_STRAP, HEIGHT, LEAD, PAD, PITCH,
                        PORT_LEADS, RISER, ROW, SUPPLY_STRAP, VO_STRAP, VO_X)
-from routes import MeasurementError, coil_widths, part_inductance, route_report, routes
+from routes import MeasurementError, coil_widths, deck_inductances, route_report, routes
 from unit_cells import BAR_TOP, COLLECTOR, RETURN, frame, unit_cell
 
 # ----------------------------------------------------------------------------
@@ -495,10 +495,8 @@ def floorplan_pins(rows, stages):
 
 
 def part_routes(rows, stages):
-    text = read(MACRO_DECK)
-    inductances = {part: part_inductance(text, part, os.path.relpath(MACRO_DECK, ROOT)) for part in PC_PARTS}
     pins, outline = floorplan_pins(rows, stages)
-    return routes(pins, outline, PC_PARTS, inductances, coil_widths(1))
+    return routes(pins, outline, PC_PARTS, deck_inductances(MACRO_DECK, PC_PARTS), coil_widths(1))
 
 
 # ----------------------------------------------------------------------------

@@ -168,6 +168,19 @@ def routes(pins, outline, parts, inductances, widths):
     return found
 
 
+def deck_inductances(deck, parts):
+    """Each part's inductance (H) as the deck gives it."""
+    with open(deck) as source:
+        text = source.read()
+    return {part: part_inductance(text, part, os.path.relpath(deck, ROOT)) for part in parts}
+
+
+def drawn_routes(gds, deck):
+    """Each of clevra_pa's external parts against its least route in the drawn core."""
+    pins, outline = drawn_pins(gds)
+    return routes(pins, outline, PA_PARTS, deck_inductances(deck, PA_PARTS), coil_widths(0))
+
+
 def drawn_pins(gds):
     """The pins and outline of the drawn core. A planted fault may draw outside
     the outline, which the pin table refuses but a route does not mind."""
@@ -219,12 +232,7 @@ def route_rows(found):
 def route_block(gds, deck):
     from clevra.characteristics import grid
 
-    with open(deck) as source:
-        text = source.read()
-    inductances = {part: part_inductance(text, part, os.path.relpath(deck, ROOT)) for part in PA_PARTS}
-    pins, outline = drawn_pins(gds)
-    found = routes(pins, outline, PA_PARTS, inductances, coil_widths(0))
-    return grid(ROUTE_HEADINGS, route_rows(found))
+    return grid(ROUTE_HEADINGS, route_rows(drawn_routes(gds, deck)))
 
 
 def main(arguments=None):
