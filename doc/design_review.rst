@@ -871,7 +871,7 @@ the clean-clone CI run of commit 55bbe04 on the extracted core.
        109.6 CPU-minutes, against 61.8 minutes and 207.0 CPU-minutes of
        commit e5bf055 on this machine in the same session (README section 6)
 
-The redraw met four failures that the plan did not foresee, each with its
+The redraw met five failures that the plan did not foresee, each with its
 note. A strap that joined the two drivers' VD capacitors inside the core
 formed a loop near 9.5 GHz with a Q of about 33, which no deck carried, so
 each driver got its own supply filter (doc/notes/external-routes.md). The
@@ -881,4 +881,6 @@ had not settled after 21 ns, so its lag was read again from a drive held
 81 ns, 7.2 mV against 5.6 mV (doc/notes/transient-step.md). The model
 bench's own ngspice runs were not line-buffered, and in one CI run a gmin
 stepping note split a printed figure at fast_hot
-(doc/notes/model-run-line-buffering.md).
+(doc/notes/model-run-line-buffering.md). clevra_pc's enable row failed
+once the restart's gap fell to 0.1 ns while its bench still drove above its
+stated rating (doc/notes/pc-enable-restart-gap.md).

@@ -604,9 +604,14 @@ runner of clevra.ruggedness into clevra.model, which both now share, and
 wrote the README, the datasheet and the notes from the runs. Its clean-clone
 CI run, alone on the same cores, also ended in SIGNOFF PASS for all three
 configurations with every figure of every row equal to that of 55bbe04, in
-24.5 minutes and 118.7 CPU-minutes. The commits after 6f1524b change only
-comments of the enable deck, the README, the design review and
-signoff/pending, and the whole CI was not run again after them.
+24.5 minutes and 118.7 CPU-minutes. The commits after it change comments
+of the enable deck, the README, the design review, the notes and
+signoff/pending, and let the layout script, the datasheet's route block and
+clevra_pc's floorplan share one reader of a deck's part inductances and the
+drawn routes, which printed the same reports. The clean-clone CI run of
+commit 6f5bc69, the last of those that touched code, also ended in SIGNOFF
+PASS for all three with every figure equal, in 25.4 minutes and 121.2
+CPU-minutes.
 
 `make check` runs the three configurations side by side once the tests,
 the layout, the LEF and the model are made: signoff/clevra.toml on three
@@ -635,6 +640,7 @@ make large-signal read the sign-off run of that CI run.
 | `make` (a fresh clone of commit 55bbe04 with an empty HOME) | 2.4 | 8.1 |
 | `make check` (the CI run of commit 55bbe04, alone) | 22.8 | 109.6 |
 | `make check` (the CI run of commit 6f1524b, alone) | 24.5 | 118.7 |
+| `make check` (the CI run of commit 6f5bc69, alone) | 25.4 | 121.2 |
 | `make check` (the CI run of commit e5bf055, beside other runs, in the same session) | 61.8 | 207.0 |
 | `make check` (the CI run of commit a961e5a, alone, with clevra_pc) | 38.2 | 191.0 |
 | `make supply-sweep` | 0.5 | 0.5 |
