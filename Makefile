@@ -124,7 +124,11 @@ pc-corners: venv
 # extracted core, whose name is kept beside it for make datasheet. A row
 # missed at a supply off the corner's makes signoff sim exit non-zero, which
 # is let pass, because the datasheet reads and checks every run itself.
-SUPPLY_LEVELS := 1.08,1.14,1.2,1.26,1.32
+# The second point sits at 1.15 V, because ngspice finds no operating point
+# at 1.14 V by any stepping. A supply ramp to 1.14 V settles between its
+# neighbours with no second state, so that failure is the simulator's
+# (doc/notes/supply-sweep-operating-point.md).
+SUPPLY_LEVELS := 1.08,1.15,1.2,1.26,1.32
 SUPPLY_SWEEP  := build/supply_sweep
 SUPPLY_RUN     = make supply-sweep run of commit $(shell git describe --always --dirty) on the extracted core
 
@@ -140,15 +144,25 @@ supply-sweep: venv layout
 # extracted core, its 1-dB input and its crossing into 50 ohm. On these
 # clevra.ruggedness runs short drive staircases, RUGGED_JOBS at a time, into
 # 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, until each brackets
-# the first collector at 1.6 V. It then runs the seeds on their own kit
-# headers at each VSWR's worst corner, at its worst phase and the phases
-# either side. signoff sim exits non-zero on a missed row, which is let pass,
-# because clevra.ruggedness reads and checks every run itself. A load that is
-# not bracketed, or nominal 50 ohm staircases more than 0.1 dB from the
-# compress runs' crossing, fails the run and leaves the datasheet as it was.
+# the first collector at 1.6 V, and then the seeds on their own kit headers
+# at each VSWR's worst corner and phase. Each VSWR is then rated across the
+# enable bench's four mode changes, on its deck with the ruggedness load,
+# from the staircase rating in 0.1 dB steps until the step above fails on a
+# run: the nominal part of both fast corners and the 8 fast_cold seeds at
+# the worst phase, and the seeds within 5 mV of the worst at the phases
+# either side. An enable run costs about 1.8 CPU-minutes, so these are left
+# out: the phases either side on the other seeds, the runs more than 5 mV
+# within the limit at each later drive, and the seeded staircases at the
+# phases either side. From single runs, make ruggedness is estimated at
+# about 150 CPU-minutes (no full run has been made).
+# signoff sim exits non-zero on a missed row, which is let pass, because
+# clevra.ruggedness reads and checks every run itself. A load that is not
+# bracketed, a mode change search that is not bracketed within 6 drives, or
+# nominal 50 ohm staircases more than 0.1 dB from the compress runs'
+# crossing fails the run and leaves the datasheet as it was.
 RUGGED_CORNERS := fast_hot,fast_cold
 RUGGED_SAMPLES := 8
-RUGGED_JOBS    ?= 2
+RUGGED_JOBS    ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 RUGGED_RUN      = make ruggedness run of commit $(shell git describe --always --dirty) on the extracted core
 
 ruggedness: venv layout
@@ -158,7 +172,8 @@ ruggedness: venv layout
 	  -j $(RUGGED_JOBS) --out build/ruggedness/compress > build/ruggedness/compress.log 2>&1
 	$(PY) -m clevra.ruggedness build/ruggedness --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)" --jobs $(RUGGED_JOBS)
 
-# The same tables from the records of a finished make ruggedness, with no run
+# The same tables from the staircase and mode change records of a finished
+# make ruggedness, with no run
 ruggedness-tables: venv
 	$(PY) -m clevra.ruggedness build/ruggedness --from-records --datasheet doc/datasheet.rst --run "$(RUGGED_RUN)"
 
@@ -197,6 +212,24 @@ large-signal: venv model
 	$(PY) -m clevra.records build/signoff/clevra build/records
 	$(PY) -m clevra.large_signal build/signoff/clevra build/large_signal --records build/records \
 	  --datasheet doc/datasheet.rst --plots doc --run "$(LARGE_RUN)" --jobs $(LARGE_JOBS)
+
+# Sensitivity to each emitter return's link, not in CI
+# The sparam and compress decks of the finished sign-off run at slow_hot run
+# again, RETURN_JOBS at a time, as carried and with 5 and 10 pH more on one
+# return's link at a time, each link read from spice/clevra_pa.sp. A deck
+# that does not hold the macro's link line exactly once fails, and so does a
+# nominal rerun off the sign-off run's own figures. The datasheet's return
+# sensitivity block is rewritten, and the plan's target, OP1dB with 5 pH more
+# on E3, is printed nominal and over the compress seeds of RETURN_SEEDS.
+RETURN_SEEDS ?= 1,2,3,4,5,6,7,8
+RETURN_JOBS  ?= 2
+RETURN_RUN    = make return-sensitivity run of commit $(shell git describe --always --dirty) on the extracted core, from the decks of the $(RUN)
+
+.PHONY: return-sensitivity
+return-sensitivity: venv
+	@rm -rf build/returns
+	$(PY) -m clevra.returns build/signoff/clevra build/returns --datasheet doc/datasheet.rst --run "$(RETURN_RUN)" \
+	  --jobs $(RETURN_JOBS) $(if $(RETURN_SEEDS),--seeds $(RETURN_SEEDS))
 
 # clevra_pc with one output array's reference low or off, not in CI
 # clevra_pc's enable bench at the corner of its highest collector peaks, with

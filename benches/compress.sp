@@ -5,6 +5,7 @@ Clevra compression at 27 GHz
 
 .include ../spice/clevra_pa.sp
 .include fixture.sp
+.include rating.sp
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -61,6 +62,7 @@ end
 tran 1p 16.50n
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
+print rating_dbm
 let src    = v(gen)
 let out    = v(rfout)
 let vce1   = v(xdut.c1) - v(xdut.e1)

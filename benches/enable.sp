@@ -5,6 +5,7 @@ Clevra collector peaks across the mode changes
 
 .include ../spice/clevra_pa.sp
 .include fixture.sp
+.include rating.sp
 
 * ----------------------------------------------------------------------------
 * Stimulus
@@ -53,8 +54,7 @@ Clevra collector peaks across the mode changes
 * part's. At -9.7 dBm the restart 0.1 ns after the end took C3A to 1.6017 V
 * at fast_cold (CI run of commit ffa7f66).
 .param f0           = 27e9
-.param pc_drive_dbm = -10.1
-.param drive_dbm    = {combined ? pc_drive_dbm : -10.3}
+.param drive_dbm    = {rating_dbm}
 .param agen         = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}
 .csparam drive_dbm   = {drive_dbm}
 .param gap          = 0.1n

@@ -10,6 +10,11 @@
 .param iref3 = 3.0m
 .param iref4 = 3.0m
 
+* The simulator's own temperature, which the rated currents follow, for
+* benches/fixture_figures.sp to print
+Btemper  fixture_temp  0  V = temper
+Rtemper  fixture_temp  0  1
+
 * ----------------------------------------------------------------------------
 * Trimmed 1:1 PMOS mirror on VCC
 * ----------------------------------------------------------------------------
@@ -20,8 +25,13 @@
 * the pin sees the plain output device. The master follows the tile's own
 * supply while that ramps, scaled by VCC over its nominal value up to the
 * nominal, and ON (0 to 1 V) gates it.
+*
+* The rated current I is that at 27 C. The master rises in proportion to
+* absolute temperature, as a tile's bandgap reference delivers it, so that
+* each stage's gm holds over temperature (about 0.84 I at -20 C and 1.19 I
+* at 85 C).
 .subckt tile_mirror OUT ON VCC HELD i=1.5m w=2000u l=1u ng=200
-Bmaster  gate   0      I = ({i} + v(HELD))*v(ON)*min(1, max(0, v(VCC)/{vdd}))
+Bmaster  gate   0      I = ({i}*(temper + 273.15)/300.15 + v(HELD))*v(ON)*min(1, max(0, v(VCC)/{vdd}))
 Xd       diode  gate   VCC  VCC  sg13_lv_pmos w={w} l={l} ng={ng}
 Vdiode   diode  gate   0
 Xo       drain  gate   VCC  VCC  sg13_lv_pmos w={w} l={l} ng={ng}

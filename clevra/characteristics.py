@@ -99,10 +99,12 @@ WAKE_CORNER        = "slow_cold"
 # S21 turns by less than DELAY_TURN between neighbouring points.
 DELAY_TURN = 0.5         # rad
 
-# Gain against supply, from make supply-sweep
+# Gain against supply, from make supply-sweep. The second point is 1.15 V, as
+# in the Makefile, because ngspice finds no operating point at 1.14 V, where a
+# supply ramp shows one state only (doc/notes/supply-sweep-operating-point.md).
 SUPPLY_TARGET = "make supply-sweep"
 SUPPLY_CORNER = "typical"
-SUPPLY_LEVELS = (1.08, 1.14, 1.2, 1.26, 1.32)   # V
+SUPPLY_LEVELS = (1.08, 1.15, 1.2, 1.26, 1.32)   # V
 SUPPLY_SLACK  = 1e-3     # V between the printed supply and its folder's
 SUPPLY_BIAS   = ("vsup_v", "vcc_v", "ic1_ma", "ic2_ma", "ic3_ma")
 SUPPLY_LABEL  = "run.txt"   # the run's name, written beside it by the Makefile
@@ -479,7 +481,8 @@ def interface_block(values, mirror, wake):
     resistances = ", ".join(f"{SOURCE_KOHM['small'][pin]:.2f} to {SOURCE_KOHM['fixture'][pin]:.2f} kohm on "
                             f"IREF{pin}" for pin in PINS)
     rows = [
-        ["Current into the pin", "1.5, 1.5 and 3.0 mA within 1 % at the pin's own voltage, while enabled",
+        ["Current into the pin", "1.5, 1.5 and 3.0 mA at 27 C within 1 %, in proportion to absolute temperature, "
+                                 "at the pin's own voltage, while enabled",
          "every bench prints it and fails beyond 1 % (benches/fixture_trim.sp)"],
         ["Compliance below VCC", f"0.15 V; the pin sits {headroom[corner]:.3f} V below VCC at least, at {corner}",
          "sparam, row iref_headroom"],

@@ -21,6 +21,8 @@ QUIET_FRACTION = 0.01   # of the largest step, below which the source counts as 
 COMPRESSION    = 1.0    # dB
 VCE_LIMIT      = 1.6    # V, peak of every npn13G2 collector against its emitter
 OVERDRIVE      = 10.0   # dB past the 1-dB input that the drive must reach
+OUTPUT_DBM     = 4.0    # output that every part must deliver below the input rating
+RATING         = "rating_dbm"
 
 VECTORS = ("src", "out", "vce", "vce1", "vce2", "c1", "c2", "icunit", "lc1", "lc2", "lc3", "vcc", "isup")
 CHOKES  = ("lc1", "lc2", "lc3")
@@ -275,6 +277,43 @@ def collector_limit(steps, pin_1db):
     return figures
 
 
+# ----------------------------------------------------------------------------
+# Drive window
+# ----------------------------------------------------------------------------
+
+def first_input(steps, output_dbm=OUTPUT_DBM):
+    """The least available input at which the output first reaches output_dbm, linear in dB between
+    the two steps around it."""
+    pin = np.array([step["pin_dbm"] for step in steps])
+    pout = np.array([step["pout_dbm"] for step in steps])
+    above = np.flatnonzero(pout >= output_dbm)
+    if not len(above):
+        raise MeasurementError(f"the output reaches {pout.max():.2f} dBm at most, never {output_dbm:g} dBm, up to "
+                               f"{pin[-1]:.2f} dBm in")
+    upper = int(above[0])
+    if upper == 0:
+        raise MeasurementError(f"the output is already {pout[0]:.2f} dBm at the lowest step, {pin[0]:.2f} dBm in, "
+                               f"so the input that first gives {output_dbm:g} dBm lies below the drive")
+    fraction = (output_dbm - pout[upper - 1]) / (pout[upper] - pout[upper - 1])
+    return pin[upper - 1] + fraction * (pin[upper] - pin[upper - 1])
+
+
+def drive_window(steps, rating_dbm, output_dbm=OUTPUT_DBM):
+    """The output at the input rating, and the window: the rating less the least input at which the
+    output reaches output_dbm."""
+    at_rating = at_input(steps, rating_dbm, ["pout_dbm"])["pout_dbm"]
+    return {"pout_rating_dbm": at_rating, "pin_4dbm_dbm": first_input(steps, output_dbm),
+            "window_db": rating_dbm - first_input(steps, output_dbm)}
+
+
+def stated_rating(log):
+    """The input rating that the deck prints, once."""
+    values = fixture.read_points(log, [RATING])[RATING]
+    if len(set(values)) != 1:
+        raise MeasurementError(f"{log} prints {RATING} as {', '.join(f'{value:g}' for value in values)}, not once")
+    return values[0]
+
+
 def read_steps(folder):
     table = read_table(folder / "compress.dat")
     time = table.require_scale("time")
@@ -287,6 +326,7 @@ def measure(folder):
     steps = read_steps(folder)
     figures = compression_point(steps)
     figures.update(collector_limit(steps, figures["pin1db_dbm"]))
+    figures.update(drive_window(steps, stated_rating(folder / "run.log")))
     return figures
 
 

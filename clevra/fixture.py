@@ -10,8 +10,9 @@ from pathlib import Path
 
 from clevra.waveform import MeasurementError, main
 
-# Rated current of each of the tile's reference pins, for clevra_pa (0) and
-# clevra_pc (1), whose IREF3A and IREF3B are the tile's pins 3 and 4.
+# Rated current of each of the tile's reference pins at 27 C, for clevra_pa (0)
+# and clevra_pc (1), whose IREF3A and IREF3B are the tile's pins 3 and 4. Each
+# rises in proportion to absolute temperature (benches/references.sp).
 RATED             = {0: {1: 1.5, 2: 1.5, 3: 3.0}, 1: {1: 3.0, 2: 3.0, 3: 3.0, 4: 3.0}}
 RATED_MA          = RATED[0]
 PIN_NAMES         = {0: {1: "IREF1", 2: "IREF2", 3: "IREF3"}, 1: {1: "IREF1", 2: "IREF2", 3: "IREF3A", 4: "IREF3B"}}
@@ -20,6 +21,8 @@ CURRENT_TOLERANCE = 0.01     # of the rated current
 SUPPLY_TOLERANCE  = 1e-3     # V between the VCC pin and the corner's supply
 COMPLIANCE        = 0.15     # V below the VCC pin, down to which a source must deliver its current
 SUPPLY            = "fixture_vcc_v"
+TEMPERATURE       = "fixture_temp_c"
+RATED_KELVIN      = 300.15   # K, where each pin takes its rated current
 CURRENTS          = {pin: f"fixture_iref{pin}_ma" for pin in RATED[1]}
 PINS              = {pin: f"fixture_iref{pin}_v" for pin in RATED[1]}
 PRINTED           = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$")
@@ -84,10 +87,19 @@ def rated(log):
     return RATED[which], PIN_NAMES[which]
 
 
+def reference_law(temp):
+    """A reference pin's current at temp (C) over its rated current at 27 C."""
+    kelvin = temp + 273.15
+    if not kelvin > 0:
+        raise MeasurementError(f"the run's temperature of {temp:g} C lies below absolute zero")
+    return kelvin / RATED_KELVIN
+
+
 def check(log, vdd, currents=True, ratings=None):
     """The worst VCC pin offset (mV) and reference current error (%) of a run's enabled points. A pin
     above its compliance is the macro's fault, not the source's, so its current is counted, not held.
-    ratings (mA by pin), a run's own currents in place of the macro's, holds only the pins that it names."""
+    ratings (mA by pin at 27 C), a run's own currents in place of the macro's, holds only the pins that it
+    names. Every current is held at the run's own temperature, as its deck prints it."""
     pins, names_of = rated(log) if currents else ({}, {})
     if currents and ratings is not None:
         unknown = sorted(set(ratings) - set(pins))
@@ -98,7 +110,7 @@ def check(log, vdd, currents=True, ratings=None):
                 raise MeasurementError(f"{names_of[pin]} cannot be held to {current:g} mA, so it must be left out "
                                        f"of the ratings")
         pins = ratings
-    names = [SUPPLY] + [CURRENTS[pin] for pin in pins] + [PINS[pin] for pin in pins]
+    names = [SUPPLY] + ([TEMPERATURE] if pins else []) + [CURRENTS[pin] for pin in pins] + [PINS[pin] for pin in pins]
     values = read_points(log, names)
 
     supply = max(values[SUPPLY], key=lambda level: abs(level - vdd))
@@ -118,10 +130,13 @@ def check(log, vdd, currents=True, ratings=None):
             if room < COMPLIANCE:
                 beyond += 1
                 continue
-            error = current / pins[pin] - 1
+            temp = values[TEMPERATURE][point]
+            rated_ma = pins[pin] * reference_law(temp)
+            error = current / rated_ma - 1
             if abs(error) > CURRENT_TOLERANCE:
                 raise MeasurementError(f"{names_of[pin]} takes {current:.4f} mA, {abs(error) * 100:.1f} % "
-                                       f"{'above' if error > 0 else 'below'} its rated {pins[pin]:g} mA ({log})")
+                                       f"{'above' if error > 0 else 'below'} its rated {rated_ma:.4g} mA at "
+                                       f"{temp:g} C ({log})")
             if pin not in errors or abs(error) > abs(errors[pin]):
                 errors[pin] = error
     figures["fixture_pins_beyond_compliance"] = beyond

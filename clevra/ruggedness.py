@@ -15,19 +15,22 @@ from pathlib import Path
 
 import numpy as np
 
-from clevra import compress, fixture
-from clevra.characteristics import (FAST_CORNERS, GRID_OHMS, SEEDS, STEP_ERROR_MV, TARGET_PAST, THERMAL_LAG_MV,
-                                    allowance, grid, replace_block, stated_rating)
-from clevra.model import macro_text, require_end, simulate, spiceinit
+from clevra import compress, enable, fixture
+from clevra.characteristics import (ENABLE_RUNS, ENABLE_SEEDED, FAST_CORNERS, GRID_OHMS, RATING_STEP, SEEDS,
+                                    STEP_ERROR_MV, TARGET_PAST, THERMAL_LAG_MV, allowance, grid, replace_block,
+                                    stated_rating)
+from clevra.model import macro_text, require_end, run_ngspice, simulate, spiceinit
+from clevra.wakeup import assert_edge
 from clevra.waveform import (FREQUENCY, RESISTANCE, MeasurementError, available_power, dbm, fundamental,
-                             window_mean, window_peak)
+                             read_table, whole_cycles, window_mean, window_peak)
 
 # ----------------------------------------------------------------------------
 # Loads, staircase and limits
 # ----------------------------------------------------------------------------
 
-ROOT    = Path(__file__).resolve().parent.parent
-DECK    = ROOT / "benches" / "ruggedness.sp"
+ROOT        = Path(__file__).resolve().parent.parent
+DECK        = ROOT / "benches" / "ruggedness.sp"
+ENABLE_DECK = ROOT / "benches" / "enable.sp"
 
 CORNERS      = FAST_CORNERS
 PHASES       = tuple(range(0, 360, 45))   # degrees of gamma at RFOUT
@@ -36,7 +39,7 @@ VSWRS        = (1.2, 1.5, 2.0)            # run in this order, each estimated fr
 TARGET_VSWR  = 2.0                        # held at every phase at the 1-dB drive
 DESIGN_PEAK  = compress.VCE_LIMIT         # V, collector-emitter
 SIMULTANEOUS = 2                          # ngspice runs at once
-NEIGHBOURS   = 1                          # phases either side of a VSWR's nominal worst, run over the seeds
+NEIGHBOURS   = 1                          # phases either side of a VSWR's worst, run in the mode changes
 
 # The deck's staircase, on compress's grid of -13.5 + 0.5 k dBm
 GRID_START   = -13.5                      # dBm
@@ -66,6 +69,35 @@ NUMBERS = ("pin_dbm", "gamma_mag", "gamma_deg", *PEAKS.values(), "isup_ma")
 SUPPLY_SAVE = "save i(vicc) i(viref1) i(viref2) i(viref3)"
 SUPPLY_LET  = "let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)"
 WRITTEN     = "wrdata run.dat src out iout vce vce1 vce2"
+
+# Mode changes into each VSWR, on the enable deck with the ruggedness deck's termination. An enable run
+# costs about 1.8 CPU-minutes against 22 s for a staircase, so the phases either side of the worst are run
+# only on the seeds within SIDE_MV of the worst seed there, and a later drive only on the runs whose peak,
+# moved there by its own slope, comes within CARRY_MV of the limit. Every seed is run at the worst phase,
+# because the mode changes' lift over the staircase differs by seed: at 1.2:1, 225 degrees and -10 dBm at
+# fast_cold, C3 rose 38 mV above its staircase peak on seed 2, and 17 and 20 mV on seed 1 and nominal.
+MODE_CORNER = ENABLE_SEEDED       # fast_cold
+MODE_DRIVES = 6                   # most drives of one row's search, the staircase rating included
+SIDE_MV     = 5.0                 # mV
+CARRY_MV    = 5.0                 # mV
+
+# A run that stops on a timestep too small is run once more with gmin at RETRY_GMIN. Seed 2 at 1.2:1,
+# 225 degrees and -10.8 dBm stopped 2.9 ns after the PD command with the kit's 1e-12 S and ran with 1e-11 S.
+STALL       = "Timestep too small"
+RETRY_GMIN  = 1e-11               # S
+
+MODE_PEAKS  = {run: f"{prefix}_peak_v" for run, prefix in enable.RUNS.items()}
+MODE_FIELDS = ("corner", "vswr", "phase_deg", "seed", "drive_dbm", "pin_dbm", "gamma_mag", "gamma_deg",
+               *MODE_PEAKS.values(), "enable_peak_v", "enable_peak_stage", "enable_peak_run", "gmin_s", "status")
+MODE_NUMBERS = ("drive_dbm", "pin_dbm", "gamma_mag", "gamma_deg", *MODE_PEAKS.values(), "enable_peak_v")
+
+# The enable deck's load, the ruggedness deck's lines that replace it, and the load current that is
+# saved and written with the modes run so that the load can be checked
+ENABLE_LOAD   = re.compile(r"^Rload\s+rfout\s+0\s+50[ \t]*$", re.MULTILINE)
+TERMINATION   = (".param phase ", ".param vswr ", ".param delay ", "Vout ", "Tload ", "Rend ")
+LOAD_SAVE     = ("option rshunt=1e9\n", "save i(vout)\noption rshunt=1e9\n")
+MODES_WRITTEN = ("wrdata modes.dat pdin pd env src out vce1 vce2 vce\n",
+                 "let iout = i(vout)\n  wrdata modes.dat pdin pd env src out vce1 vce2 vce iout\n")
 
 
 # ----------------------------------------------------------------------------
@@ -420,14 +452,13 @@ def neighbours(phase, phases=PHASES, count=NEIGHBOURS):
     return [phases[(index + offset) % len(phases)] for offset in range(-count, count + 1)]
 
 
-def seeded_loads(found, vswrs=VSWRS, phases=PHASES, seeds=SEEDS):
-    """Every (corner, VSWR, phase, seed) run over the seeds: at each VSWR's nominal worst corner, its
-    worst phase and those either side."""
+def seeded_loads(found, vswrs=VSWRS, seeds=SEEDS):
+    """Every (corner, VSWR, phase, seed) run over the seeds: at each VSWR's nominal worst corner and phase.
+    The phases either side are left to the mode changes, which run them on the seeds nearest the limit."""
     keys = []
     for vswr in vswrs:
         row = least(found, vswr)
-        keys += [(row["corner"], vswr, phase, seed) for phase in neighbours(row["phase_deg"], phases)
-                 for seed in seeds]
+        keys += [(row["corner"], vswr, row["phase_deg"], seed) for seed in seeds]
     return keys
 
 
@@ -454,6 +485,303 @@ def seeded_sweep(root, found, figures, headers, keys, simultaneous=SIMULTANEOUS,
         futures = [pool.submit(seeded_task, root, key, headers[(key[0], key[3])], seeded_start(found, figures, key),
                                runner) for key in keys]
         return [record for future in futures for record in future.result()]
+
+
+# ----------------------------------------------------------------------------
+# Mode changes
+# ----------------------------------------------------------------------------
+
+def termination(text, deck=DECK):
+    """The ruggedness deck's load lines: its phase and VSWR, the line's delay, and the line and its end."""
+    lines = []
+    for start in TERMINATION:
+        found = [line for line in text.splitlines() if line.startswith(start)]
+        if len(found) != 1:
+            raise MeasurementError(f"{deck} must hold one line that starts '{start.strip()}', not {len(found)}")
+        lines += found
+    return lines
+
+
+def mode_text(enable_text, rugged_text, deck=ENABLE_DECK):
+    """The enable deck with its 50 ohm load replaced by the ruggedness deck's termination, and the current
+    into that load saved and written with the modes run."""
+    if len(ENABLE_LOAD.findall(enable_text)) != 1:
+        raise MeasurementError(f"{deck} no longer holds one 50 ohm load 'Rload rfout 0 50'")
+    text = ENABLE_LOAD.sub(lambda match: "\n".join(termination(rugged_text)), enable_text)
+    for old, new in (LOAD_SAVE, MODES_WRITTEN):
+        if text.count(old) != 1:
+            raise MeasurementError(f"{deck} no longer holds '{old.strip()}' once")
+        text = text.replace(old, new)
+    return text
+
+
+def drive_step(drive):
+    """A drive (dBm) as its whole number of rating steps."""
+    return round(drive / RATING_STEP)
+
+
+def step_drive(step):
+    return round(step * RATING_STEP, 1)
+
+
+def mode_folder(root, key, step):
+    corner, vswr, phase, seed = key
+    folder = root / "modes" / corner
+    if seed is not None:
+        folder = folder / f"seed_{seed}"
+    return folder / f"vswr_{vswr:g}" / f"phase_{phase:03d}" / f"drive_{step_drive(step):.1f}"
+
+
+def modes_load(folder):
+    """RFOUT's reflection over the settling window before the PD command, with the amplifier on."""
+    table = read_table(folder / enable.MODES_RECORD)
+    time = table.require_scale("time")
+    out, current = table.vector("out"), table.vector("iout")
+    stop = assert_edge(time, table.vector("pdin"))
+    cycles = whole_cycles(stop - enable.SETTLE_WINDOW, stop)
+    start = stop - cycles / FREQUENCY
+    flowing = fundamental(time, current, start, cycles)
+    if abs(flowing) <= 0:
+        raise MeasurementError("iout carries no 27 GHz tone before the PD command")
+    return reflection(fundamental(time, out, start, cycles) / flowing)
+
+
+def mode_record(key, drive, found, gamma):
+    """One run's record from the enable bench's figures, checked for its drive and its load."""
+    corner, vswr, phase, seed = key
+    if abs(found["pin_dbm"] - drive) > STEP_ERROR:
+        raise MeasurementError(f"the enable run is driven at {found['pin_dbm']:.3f} dBm, not at {drive:.1f} dBm")
+    check_load(gamma, phase, vswr, "before the PD command")
+    record = {"corner": corner, "vswr": vswr, "phase_deg": phase, "seed": seed, "drive_dbm": drive,
+              "pin_dbm": found["pin_dbm"], "gamma_mag": abs(gamma), "gamma_deg": math.degrees(cmath.phase(gamma)) % 360}
+    record |= {name: found[name] for name in MODE_PEAKS.values()}
+    record |= {"enable_peak_v": found["enable_peak_v"], "enable_peak_stage": int(found["enable_peak_stage"]),
+               "enable_peak_run": int(found["enable_peak_run"]), "status": "measured"}
+    return record
+
+
+def run_modes(folder, key, header, step):
+    """The enable deck's four mode changes into one load at one drive, on a compress run's kit header."""
+    corner, vswr, phase, seed = key
+    drive = step_drive(step)
+    what = f"mode changes of {describe(corner, vswr, phase, seed)} at {drive:.1f} dBm"
+    parameters = {"drive_dbm": f"{drive:.1f}", "phase": f"{phase}", "vswr": f"{vswr:g}"}
+    text = mode_text(ENABLE_DECK.read_text(), DECK.read_text())
+    write_run(folder, header, ENABLE_DECK, parameters, text)
+    gmin = None
+    try:
+        run_ngspice(folder, what)
+    except MeasurementError:
+        if STALL not in (folder / "run.log").read_text(errors="replace"):
+            raise
+        gmin = RETRY_GMIN
+        old, new = LOAD_SAVE[1], LOAD_SAVE[1].replace("rshunt=1e9", f"rshunt=1e9 gmin={gmin:g}")
+        write_run(folder, header, ENABLE_DECK, parameters, text.replace(old, new))
+        run_ngspice(folder, f"{what}, with gmin at {gmin:g} S")
+    try:
+        with warnings.catch_warnings(), np.errstate(all="raise", under="ignore"):
+            warnings.simplefilter("error")
+            fixture.check(folder / "run.log", header_supply(header))
+            return mode_record(key, drive, enable.measure(folder), modes_load(folder)) | {"gmin_s": gmin}
+    except MeasurementError as error:
+        raise MeasurementError(f"{folder}: {error}") from None
+    except (ArithmeticError, ValueError, RuntimeWarning) as error:
+        raise MeasurementError(f"{folder}: the {what} crashed with {type(error).__name__}: {error}") from None
+
+
+def mode_failed(key, step, reason):
+    corner, vswr, phase, seed = key
+    return failed(corner, vswr, phase, reason, seed) | {"drive_dbm": step_drive(step)}
+
+
+def mode_key(record):
+    return record["corner"], record["vswr"], record["phase_deg"], record.get("seed")
+
+
+def limit_of(row):
+    """The collector limit (V) of a row: VCE_LIMIT less the row's own allowance."""
+    return DESIGN_PEAK - row["allowance"]["total_mv"] / 1e3
+
+
+def margin_mv(peak, limit):
+    return (limit - peak) * 1e3
+
+
+def first_loads(row, seeds=SEEDS, corners=CORNERS):
+    """The loads of a row's first drive, all at its phase: the nominal part of each fast corner and every
+    seed of MODE_CORNER."""
+    vswr, phase = row["vswr"], row["phase_deg"]
+    return [(corner, vswr, phase, None) for corner in corners] + [(MODE_CORNER, vswr, phase, seed) for seed in seeds]
+
+
+def side_loads(records, row):
+    """The phases either side of the row's, for the seeds run at its phase whose peak there lies within
+    SIDE_MV of the worst seed's."""
+    at_phase = [record for record in records if record["seed"] is not None and record["phase_deg"] == row["phase_deg"]]
+    if not at_phase:
+        return []
+    worst = max(record["enable_peak_v"] for record in at_phase)
+    close = sorted(record["seed"] for record in at_phase if (worst - record["enable_peak_v"]) * 1e3 <= SIDE_MV + 1e-9)
+    return [(MODE_CORNER, row["vswr"], phase, seed) for seed in close
+            for phase in neighbours(row["phase_deg"]) if phase != row["phase_deg"]]
+
+
+def runs_by_load(records):
+    """Each load's runs by drive step; a load run twice at one drive fails."""
+    runs = {}
+    for record in records:
+        if record["status"] != "measured":
+            key = mode_key(record)
+            raise MeasurementError(f"the mode changes of {describe(*key)} at {record['drive_dbm']:.1f} dBm were "
+                                   f"not measured: {record['status']}")
+        steps = runs.setdefault(mode_key(record), {})
+        step = drive_step(record["drive_dbm"])
+        if step in steps:
+            raise MeasurementError(f"the mode changes of {describe(*mode_key(record))} ran twice at "
+                                   f"{step_drive(step):.1f} dBm")
+        steps[step] = record
+    return runs
+
+
+def load_slope(steps, step, default):
+    """mV/dB of a load's peak: the secant of its two runs nearest step, or default with fewer than two, or
+    where the secant does not rise."""
+    near = sorted(steps, key=lambda each: (abs(each - step), each))[:2]
+    if len(near) < 2:
+        return default
+    low, high = sorted(near)
+    slope = (steps[high]["enable_peak_v"] - steps[low]["enable_peak_v"]) * 1e3 / ((high - low) * RATING_STEP)
+    return slope if slope > 0 else default
+
+
+def predicted(steps, step, default):
+    """A load's peak (V) at step: its own run there, or its nearest run moved by its slope."""
+    if step in steps:
+        return steps[step]["enable_peak_v"]
+    nearest = min(steps, key=lambda each: (abs(each - step), each))
+    slope = load_slope(steps, step, default)
+    return steps[nearest]["enable_peak_v"] + slope * (step - nearest) * RATING_STEP / 1e3
+
+
+def mode_state(records, row, first_keys):
+    """The search of one row from its records: either its rating, the largest step at which every run holds
+    with the step above failing on a run and every load not run there predicted CARRY_MV within its limit,
+    or the next drive and the loads to run there."""
+    limit, slope = limit_of(row), row["allowance"]["slope_mv_db"]
+    runs = runs_by_load(records)
+    first = drive_step(row["rating"])
+    pool = list(first_keys) + side_loads([record for record in records if drive_step(record["drive_dbm"]) == first],
+                                         row)
+    missing = [key for key in pool if first not in runs.get(key, {})]
+    if missing:
+        return {"step": first, "keys": missing}
+    strays = [key for key in runs if key not in pool]
+    if strays:
+        raise MeasurementError(f"the mode changes of {describe(*strays[0])} are not among the row's loads")
+
+    drives = {}
+    for key, steps in runs.items():
+        for step, record in steps.items():
+            drives.setdefault(step, []).append(record)
+    failing = sorted(step for step, found in drives.items() if any(record["enable_peak_v"] > limit for record in found))
+
+    def margins(step):
+        return {key: margin_mv(predicted(runs[key], step, slope), limit) for key in pool}
+
+    if failing:
+        top = failing[0]
+        rated = top - 1
+        if rated in drives:
+            unsure = [key for key, margin in margins(rated).items() if rated not in runs[key] and margin < CARRY_MV]
+            if unsure:
+                return {"step": rated, "keys": unsure}
+            setter = max(drives[rated], key=lambda record: record["enable_peak_v"])
+            above = max(drives[top], key=lambda record: record["enable_peak_v"])
+            return {"rating": step_drive(rated), "setter": setter, "above": above, "limit_v": limit,
+                    "margin_mv": margin_mv(setter["enable_peak_v"], limit), "drives": sorted(drives)}
+        worst = max(drives[top], key=lambda record: record["enable_peak_v"])
+        reach = margin_mv(worst["enable_peak_v"], limit) / load_slope(runs[mode_key(worst)], top, slope)
+        target = min(top + math.floor(round(reach / RATING_STEP, 6)), rated)
+        below = [step for step in drives if step < top]
+        if below:
+            target = max(target, max(below) + 1)
+    else:
+        top = max(drives)
+        found = margins(top)
+        key = min(found, key=lambda name: found[name])
+        reach = found[key] / load_slope(runs[key], top, slope)
+        target = top + max(1, math.floor(round(reach / RATING_STEP, 6)))
+    found = margins(target)
+    keys = [key for key in pool if target not in runs[key] and found[key] < CARRY_MV]
+    return {"step": target, "keys": keys or [min(found, key=lambda name: found[name])]}
+
+
+def mode_rating(records, row, first_keys):
+    """A row's rating across the mode changes from its records, which must hold a finished search."""
+    state = mode_state(records, row, first_keys)
+    if "rating" not in state:
+        where = describe(*state["keys"][0])
+        raise MeasurementError(f"the mode changes at VSWR {row['vswr']:g} are not bracketed: {where} has no run at "
+                               f"{step_drive(state['step']):.1f} dBm")
+    drives = len(state["drives"])
+    if drives > MODE_DRIVES:
+        raise MeasurementError(f"the mode changes at VSWR {row['vswr']:g} ran {drives} drives, more than "
+                               f"{MODE_DRIVES}")
+    return state | {"vswr": row["vswr"], "row": row}
+
+
+def mode_search(root, row, first_keys, headers, pool, runner=None):
+    """The mode changes of one row, one drive at a time from its staircase rating, until its rating is
+    bracketed or MODE_DRIVES drives have run. Returns every run's record."""
+    runner = runner or run_modes
+    records, drives = [], set()
+    while True:
+        state = mode_state(records, row, first_keys)
+        if "rating" in state:
+            return records
+        step = state["step"]
+        if step not in drives and len(drives) == MODE_DRIVES:
+            return records + [mode_failed(state["keys"][0], step, f"not bracketed within {MODE_DRIVES} drives "
+                                          f"from {row['rating']:.1f} dBm")]
+        drives.add(step)
+
+        def task(key):
+            try:
+                return runner(mode_folder(root, key, step), key, headers[(key[0], key[3])], step)
+            except MeasurementError as error:
+                return mode_failed(key, step, error)
+        found = list(pool.map(task, state["keys"]))
+        for record in found:
+            where = describe(*mode_key(record))
+            if record["status"] == "measured":
+                print(f"{where} at {step_drive(step):.1f} dBm: C{record['enable_peak_stage']} "
+                      f"{record['enable_peak_v']:.4f} V after the {ENABLE_RUNS[record['enable_peak_run']]}", flush=True)
+        records += found
+        if failures(found):
+            return records
+
+
+def mode_sweep(root, rows, headers, simultaneous=SIMULTANEOUS, runner=None):
+    """Records of every mismatched row's search, the rows side by side and simultaneous runs at once."""
+    mismatched = [row for row in rows if row["vswr"] != MATCHED]
+    with ThreadPoolExecutor(max_workers=simultaneous) as pool, ThreadPoolExecutor(len(mismatched)) as searches:
+        futures = [searches.submit(mode_search, root, row, first_loads(row), headers, pool, runner)
+                   for row in mismatched]
+        return [record for future in futures for record in future.result()]
+
+
+def mode_ratings(records, rows):
+    """Each mismatched row's rating across the mode changes, from the records of every row."""
+    results = []
+    for row in rows:
+        if row["vswr"] == MATCHED:
+            continue
+        own = [record for record in records if record["vswr"] == row["vswr"]]
+        results.append(mode_rating(own, row, first_loads(row)))
+    stray = sorted({record["vswr"] for record in records} - {row["vswr"] for row in rows if row["vswr"] != MATCHED})
+    if stray:
+        raise MeasurementError(f"the mode records hold VSWR {stray[0]:g}, which has no row")
+    return results
 
 
 # ----------------------------------------------------------------------------
@@ -500,6 +828,55 @@ def read_records(path):
             raise MeasurementError(f"{path} line {number} has no VSWR of 1 or above")
         if any(not math.isfinite(value) for value in record.values() if isinstance(value, float)):
             raise MeasurementError(f"{path} line {number} holds NaN or infinity")
+        records.append(record)
+    return records
+
+
+def write_mode_records(path, records):
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, MODE_FIELDS)
+        writer.writeheader()
+        for record in records:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) and key != "drive_dbm" else value)
+                             for key, value in record.items()})
+
+
+def read_mode_records(path):
+    """Mode change records as write_mode_records leaves them, with their numbers back as numbers."""
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if tuple(reader.fieldnames or ()) != MODE_FIELDS:
+                raise MeasurementError(f"{path} does not start with the header {','.join(MODE_FIELDS)}")
+            rows = list(reader)
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing") from None
+    if not rows:
+        raise MeasurementError(f"{path} holds no run")
+
+    records = []
+    for number, row in enumerate(rows, 2):
+        if None in row or None in row.values():
+            raise MeasurementError(f"{path} line {number} does not have one field a column")
+        record = {"corner": row["corner"], "status": row["status"]}
+        try:
+            record["vswr"] = float(row["vswr"])
+            record["phase_deg"] = int(row["phase_deg"])
+            record["seed"] = int(row["seed"]) if row["seed"] else None
+            record["drive_dbm"] = float(row["drive_dbm"])
+            record["gmin_s"] = float(row["gmin_s"]) if row["gmin_s"] else None
+            if row["status"] == "measured":
+                record.update({name: float(row[name]) for name in MODE_NUMBERS})
+                record.update(enable_peak_stage=int(row["enable_peak_stage"]), enable_peak_run=int(row["enable_peak_run"]))
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} is not a whole record") from None
+        if record["corner"] not in CORNERS or not record["vswr"] > MATCHED:
+            raise MeasurementError(f"{path} line {number} names no fast corner and mismatched load")
+        if any(not math.isfinite(value) for value in record.values() if isinstance(value, float)):
+            raise MeasurementError(f"{path} line {number} holds NaN or infinity")
+        if record["status"] == "measured" and record["enable_peak_run"] not in ENABLE_RUNS:
+            raise MeasurementError(f"{path} line {number} names run {record['enable_peak_run']}, not one of "
+                                   f"{sorted(ENABLE_RUNS)}")
         records.append(record)
     return records
 
@@ -654,7 +1031,7 @@ def rating_table(rows, one_db, compress_input, staircase_input):
                       f"{row['pin_dbm']:.2f}", row["corner"], phase, f"{row['stage']}", seed_text(row["seed"]),
                       f"{part['slope_mv_db']:.1f}", f"{part['regulator_mv']:.1f}", f"{part['db']:.3f}",
                       *(f"{row['pin_dbm'] - pin:+.2f}" for pin in one_db.values())])
-    headings = ["VSWR", "Gamma", "Rating (dBm)", "Crossing (dBm)", "Corner", "Phase (deg)", "Stage", "Seed",
+    headings = ["VSWR", "Gamma", "Staircase rating (dBm)", "Crossing (dBm)", "Corner", "Phase (deg)", "Stage", "Seed",
                 "Slope (mV/dB)", "Regulator (mV)", "Allowance (dB)"]
     headings += [f"Past {corner} 1 dB (dB)" for corner in one_db]
 
@@ -663,9 +1040,9 @@ def rating_table(rows, one_db, compress_input, staircase_input):
     drive = " and ".join(f"{pin:.2f} dBm at {corner}" for corner, pin in one_db.items())
     matched, target = by_vswr[MATCHED]["pin_dbm"], by_vswr[TARGET_VSWR]["pin_dbm"]
     method = (f"Each crossing is the least over the nominal loads of both fast corners and over the "
-              f"{len(SEEDS)} mismatch seeds at the worst corner, at the phase of its nominal crossing and the "
-              f"phases either side. The 50 ohm row also takes the compress runs of both fast corners and their "
-              f"seeds. Each rating is the crossing less an allowance, rounded down to 0.1 dB. The allowance is "
+              f"{len(SEEDS)} mismatch seeds at the worst corner, at the phase of its nominal crossing. The 50 ohm "
+              f"row also takes the compress runs of both fast corners and their seeds. Each staircase rating is "
+              f"the crossing less an allowance, rounded down to 0.1 dB. The allowance is "
               f"{STEP_ERROR_MV:.1f} mV of trap step error, {THERMAL_LAG_MV:.1f} mV of thermal lag and the "
               f"regulator's {GRID_OHMS:g} ohm times the supply current's rise from small signal to the crossing, "
               f"over the slope of the setting collector's peak at the crossing.")
@@ -677,6 +1054,67 @@ def rating_table(rows, one_db, compress_input, staircase_input):
             f"{distances(matched, one_db)}, so the design target of {TARGET_PAST:g} dB above each fast corner's "
             f"1-dB input is {'met' if met['input'] else 'missed'}.")
     return f"{grid(headings, lines)}\n\n{textwrap.fill(method, 76)}\n\n{textwrap.fill(text, 76)}"
+
+
+def run_text(record):
+    return ENABLE_RUNS[record["enable_peak_run"]]
+
+
+def mode_table(results):
+    """One row a mismatched VSWR: its staircase crossing and rating, its rating across the mode changes and
+    the run that sets it, and the highest collector one step above."""
+    lines = []
+    for result in results:
+        row, setter, above = result["row"], result["setter"], result["above"]
+        lines.append([f"{result['vswr']:g}:1", f"{row['pin_dbm']:.2f}", f"{row['rating']:.1f}", f"{result['rating']:.1f}",
+                      run_text(setter), setter["corner"], seed_text(setter["seed"]), f"{setter['phase_deg']}",
+                      f"C{setter['enable_peak_stage']}", f"{setter['enable_peak_v']:.4f}",
+                      f"{result['limit_v']:.4f}", f"{result['margin_mv']:.1f}", f"{above['enable_peak_v']:.4f}"])
+    headings = ["VSWR", "Crossing (dBm)", "Staircase rating (dBm)", "Rating (dBm)", "Set by", "Corner", "Seed",
+                "Phase (deg)", "Collector", "Peak (V)", "Limit (V)", "Margin (mV)", "0.1 dB above (V)"]
+    method = (f"Each mismatched rating is the largest 0.1 dB step at which every collector of every run of the "
+              f"enable bench (the enable from power-down, the burst onset, the burst restart after the gap and the "
+              f"PD command) stays within 1.6 V less the row's allowance, with the bench's 50 ohm load replaced by "
+              f"the ruggedness termination. The search starts at the staircase rating, where the nominal part of "
+              f"both fast corners and the {len(SEEDS)} seeds of {MODE_CORNER} are run at the worst phase, and the "
+              f"phases either side on the seeds within {SIDE_MV:g} mV of the worst seed. A later drive repeats "
+              f"only the runs that come within {CARRY_MV:g} mV of the limit there. The limit is 1.6 V less the "
+              f"row's allowance, and the margin is the limit less the peak.")
+    above = " ".join(f"At {result['vswr']:g}:1 and {result['rating'] + RATING_STEP:.1f} dBm the {run_text(result['above'])} "
+                     f"puts C{result['above']['enable_peak_stage']} at {result['above']['enable_peak_v']:.4f} V on "
+                     f"{'the nominal part' if result['above']['seed'] is None else 'seed ' + str(result['above']['seed'])} "
+                     f"at {result['above']['corner']} and {result['above']['phase_deg']} degrees."
+                     for result in results)
+    matched = "The 50 ohm rating is the enable bench's drive in the sign-off, which is judged there."
+    retried = [record for result in results for record in (result["setter"], result["above"]) if record.get("gmin_s")]
+    if retried:
+        matched += (f" Of the runs in the table, {len(retried)} stopped on a timestep too small and ran again with "
+                    f"gmin at {RETRY_GMIN:g} S.")
+    return (f"{grid(headings, lines)}\n\n{textwrap.fill(method, 76)}\n\n{textwrap.fill(above, 76)}\n\n"
+            f"{textwrap.fill(matched, 76)}")
+
+
+def search_table(records, results):
+    """One row a drive of each mismatched row's search, with its runs and its highest collector."""
+    lines = []
+    for result in results:
+        own = [record for record in records if record["vswr"] == result["vswr"]]
+        for step in sorted({drive_step(record["drive_dbm"]) for record in own}, reverse=True):
+            found = [record for record in own if drive_step(record["drive_dbm"]) == step]
+            worst = max(found, key=lambda record: record["enable_peak_v"])
+            failing = sum(record["enable_peak_v"] > result["limit_v"] for record in found)
+            lines.append([f"{result['vswr']:g}:1", f"{step_drive(step):.1f}", f"{len(found)}", f"{failing}",
+                          f"{worst['enable_peak_v']:.4f}", run_text(worst), worst["corner"], seed_text(worst["seed"]),
+                          f"{worst['phase_deg']}", f"C{worst['enable_peak_stage']}"])
+    headings = ["VSWR", "Drive (dBm)", "Runs", "Above limit", "Highest (V)", "Run", "Corner", "Seed", "Phase (deg)",
+                "Collector"]
+    text = " ".join(f"At {result['vswr']:g}:1 the staircases cross at {result['row']['pin_dbm']:.2f} dBm, and the "
+                    f"mode changes rate {result['rating']:.1f} dBm, set by the {run_text(result['setter'])} on "
+                    f"{'the nominal part' if result['setter']['seed'] is None else 'seed ' + str(result['setter']['seed'])} "
+                    f"at {result['setter']['corner']} and {result['setter']['phase_deg']} degrees, where "
+                    f"C{result['setter']['enable_peak_stage']} lies {result['margin_mv']:.1f} mV within its limit."
+                    for result in results)
+    return f"{grid(headings, lines)}\n\n{textwrap.fill(text, 76)}"
 
 
 def phase_table(found, vswr=TARGET_VSWR, corners=CORNERS, phases=PHASES):
@@ -715,7 +1153,7 @@ def main(arguments=None):
     parser.add_argument("--run", default="make ruggedness", help="name of the run, for the datasheet")
     parser.add_argument("--jobs", type=int, default=SIMULTANEOUS, help="ngspice runs at once")
     parser.add_argument("--from-records", action="store_true",
-                        help="write the tables from the records file of a finished run, with no staircase")
+                        help="write the tables from the records files of a finished run, with no run")
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {options.jobs}")
@@ -743,9 +1181,9 @@ def main(arguments=None):
             records += seeded_sweep(options.root, found, figures, headers, seeded_loads(found), options.jobs)
             write_records(path, records)
 
-        # Tables from the records file as it is kept
+        # Staircase tables from the records file as it is kept
         records = read_records(path)
-        require_measured(records, len(loads()) + len(VSWRS) * (2 * NEIGHBOURS + 1) * len(SEEDS))
+        require_measured(records, len(loads()) + len(VSWRS) * len(SEEDS))
         found = crossings(records)
         seeded = seeded_crossings(records, seeded_loads(found))
         groups = staircases(records)
@@ -758,18 +1196,41 @@ def main(arguments=None):
         print(f"50 ohm row {staircase_input:.2f} dBm, compress crossing {compress_input:.2f} dBm")
         check_matched({"pin_dbm": staircase_input}, compress_input)
         for row in rows:
-            print(f"VSWR {row['vswr']:g}: rating {row['rating']:.1f} dBm, crossing {row['pin_dbm']:.2f} dBm on "
-                  f"C{row['stage']} at {run_name(row['corner'], row['seed'])}"
+            print(f"VSWR {row['vswr']:g}: staircase rating {row['rating']:.1f} dBm, crossing {row['pin_dbm']:.2f} dBm "
+                  f"on C{row['stage']} at {run_name(row['corner'], row['seed'])}"
                   + ("" if row["vswr"] == MATCHED else f", {row['phase_deg']} degrees")
                   + f" ({row['source']}), allowance {row['allowance']['db']:.3f} dB")
         met = targets(rows, one_db)
         print(f"target {TARGET_VSWR:g}:1 at every phase at each 1-dB input: {'met' if met['load'] else 'missed'}")
         print(f"target 50 ohm rating {TARGET_PAST:g} dB above each 1-dB input: {'met' if met['input'] else 'missed'}")
 
+        # Mode changes into each VSWR, from its staircase rating
+        mode_path = options.root / "modes.csv"
+        if not options.from_records:
+            mode_records = mode_sweep(options.root, rows, headers, options.jobs)
+            write_mode_records(mode_path, mode_records)
+            require_measured(mode_records, len(mode_records))
+        mode_records = read_mode_records(mode_path)
+        require_measured(mode_records, len(mode_records))
+        results = mode_ratings(mode_records, rows)
+        for result in results:
+            setter = result["setter"]
+            print(f"VSWR {result['vswr']:g}: rating {result['rating']:.1f} dBm across the mode changes, set by the "
+                  f"{run_text(setter)} at {run_name(setter['corner'], setter['seed'])}, {setter['phase_deg']} degrees, "
+                  f"C{setter['enable_peak_stage']} {setter['enable_peak_v']:.4f} V, {result['margin_mv']:.1f} mV within "
+                  f"{result['limit_v']:.4f} V; {result['above']['enable_peak_v']:.4f} V at "
+                  f"{result['rating'] + RATING_STEP:.1f} dBm", flush=True)
+
         if options.datasheet:
             text = options.datasheet.read_text()
-            blocks = {"ruggedness": phase_table(found),
-                      "ruggedness rating": rating_table(rows, one_db, compress_input, staircase_input)}
+            modes_intro = "The table below gives each mismatched VSWR's rating across the mode changes."
+            search_intro = ("The table below gives every drive of each mismatched VSWR's search across the mode "
+                            "changes, with the number of runs at it, those above the limit, and the highest "
+                            "collector.")
+            blocks = {"ruggedness": f"{phase_table(found)}\n\n{textwrap.fill(search_intro, 76)}\n\n"
+                                    f"{search_table(mode_records, results)}",
+                      "ruggedness rating": f"{rating_table(rows, one_db, compress_input, staircase_input)}\n\n"
+                                           f"{textwrap.fill(modes_intro, 76)}\n\n{mode_table(results)}"}
             for name, body in blocks.items():
                 text = replace_block(text, name, body, options.run, writer="clevra/ruggedness.py",
                                      command="make ruggedness")

@@ -65,16 +65,16 @@ supply, 6 ohm of rppd below VCC inside the core and bypassed there by 4 pF.
 
 The macro clevra_pa has the pins below, in this order.
 
-=====================  ==============  ================================================
+=====================  ==============  ===========================================================================================
 Pin                    Kind            Description
-=====================  ==============  ================================================
+=====================  ==============  ===========================================================================================
 RFIN                   RF input        50 ohm, DC-blocked inside, 2 kohm to GND
 RFOUT                  RF output       50 ohm, DC-blocked inside, 2 kohm to GND
 VCC                    supply          1.08 to 1.32 V
 GND                    ground          emitters, substrate, RF ground
-IREF1, IREF2, IREF3    current input   1.5, 1.5 and 3.0 mA into the pin when enabled
+IREF1, IREF2, IREF3    current input   1.5, 1.5 and 3.0 mA into the pin at 27 C when enabled, proportional to absolute temperature
 PD                     CMOS input      high (VCC) powers down, low enables
-=====================  ==============  ================================================
+=====================  ==============  ===========================================================================================
 
 PD is the gates of the three series and three shunt power-down switches.
 The table below gives the pin's large-signal capacitance, as the charge that
@@ -362,7 +362,7 @@ Condition                  Range                       Note
 =========================  ==========================  ==========================================
 Supply VCC                 1.08 to 1.32 V              at the pin, regulated as section 4.2 states
 Temperature                -20 to 85 C
-IREF1, IREF2, IREF3        1.5, 1.5, 3.0 mA            section 4.1
+IREF1, IREF2, IREF3        1.5, 1.5, 3.0 mA at 27 C    section 4.1
 PD                         0 or VCC                    CMOS levels
 Source and load            50 ohm                      mismatch as section 3.1 rates it
 =========================  ==========================  ==========================================
@@ -374,9 +374,12 @@ and fast_hot and fast_cold (ff, 1.32 V, 85 and -20 C, at bcs).
 4.1 Reference current inputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each stage's mirror copies the current into its IREF pin. The tile's
-source must deliver that current within 1 % with the pin down to the
-compliance below VCC given here, and the rows of section 5 hold for a
+Each stage's mirror copies the current into its IREF pin. The current is
+rated at 27 C and rises in proportion to absolute temperature, as a tile's
+bandgap reference delivers it, so that each stage's transconductance, and
+with it the gain, holds over temperature (1.5 mA at 27 C is 1.265 mA at
+-20 C and 1.790 mA at 85 C). The tile's source must deliver that current
+within 1 % with the pin down to the compliance below VCC given here, and the rows of section 5 hold for a
 source whose capacitance and output resistance on the pin lie in the ranges
 given, the two sources of the mirror bench. The table below gives each requirement with the run that
 shows it.
@@ -825,21 +828,40 @@ the same table and fails where an element is smaller than its route or
 names a pin that the drawing lacks.
 
 .. element routes begin
-.. Written by layout/routes.py from the GDS that make layout draws of commit 55bbe04; make datasheet rewrites it.
+.. Written by layout/routes.py from the GDS that make layout draws; make datasheet rewrites it.
 
-=======  =========  ==========  ==========  ==========  ==========  ============  ==================
-Element  Pins       Value (pH)  Width (um)  Route (um)  Route (pH)  Route (mohm)  In the decks
-=======  =========  ==========  ==========  ==========  ==========  ============  ==================
-Lc1      C1, VD1    160.0       5.0         2.0         0.27        4.4           winding plus route
-Lc2      C2, VD2    65.0        5.0         2.0         0.27        4.4           winding plus route
-Lc3      C3, VO     700.0       5.0         81.5        57.82       179.3         winding plus route
-Ls1      C1, M1     40.0        5.0         2.0         0.27        4.4           winding plus route
-Ls2      C2, M2     10.0        5.0         2.0         0.27        4.4           winding plus route
-TLin     RFIN, INL  576.1       5.0         142.3       97.87       313.1         its own length
-TLout    C3, OUTL   181.4       5.0         140.0       114.08      308.0         its own length
-=======  =========  ==========  ==========  ==========  ==========  ============  ==================
+=======  ===============  ==========  ================  ==========  ==========  ============  ==================
+Element  Pins             Value (pH)  Width (um)        Route (um)  Route (pH)  Route (mohm)  In the decks
+=======  ===============  ==========  ================  ==========  ==========  ============  ==================
+Lc1      C1, VD1          160.0       5.0               2.0         0.27        4.4           winding plus route
+Lc2      C2, VD2          65.0        5.0               2.0         0.27        4.4           winding plus route
+Lc3      C3, VO           700.0       5.0               81.5        57.82       179.3         winding plus route
+Ls1      C1, M1           40.0        5.0               2.0         0.27        4.4           winding plus route
+Ls2      C2, M2           10.0        5.0               2.0         0.27        4.4           winding plus route
+TLin     RFIN, INL        576.1       5.0               132.3       88.85       291.1         its own length
+TLout    C3, OUTL         181.4       5.0               140.0       114.08      308.0         its own length
+E1 link  E1, tile ground  none        10.0              10.0        2.60        11.0          with its return
+E2 link  E2, tile ground  none        10.0, 10.0, 10.0  10.0        0.87        3.7           with its return
+E3 link  E3, tile ground  none        14.0, 14.0        10.0        1.12        3.9           with its return
+=======  ===============  ==========  ================  ==========  ==========  ============  ==================
 
 .. element routes end
+
+Each emitter return, E1 to E3, is joined to the tile's ground by a link
+that the tile draws, TopMetal2 10 um out from the pin at the pin's width
+into a TopMetal2 ground that the tile lays along the edge. No pin that the
+tile must join (E1 to E3, GND and VCC) lies within another element's route
+along the edge or where a coil's winding can sit. A winding is taken to
+cover its outer size from either end of its pin pair, because the coils
+that share C1 and C2 lie side by side, and `make layout` fails on a pin so
+placed. The decks carry each return as its drawn bar-to-pin estimate plus
+its link (le1 to le3 in spice/clevra_pa.sp). The output stage's return is
+the design's steepest sensitivity. The table below gives S21 at 27 GHz,
+the worst S22 in band and OP1dB at slow_hot with 5 and 10 pH more on each
+return, one at a time.
+
+.. return sensitivity begin
+.. return sensitivity end
 
 The DC drop that holds the collector peak at 1.32 V is not in Lc3 but in
 the core's rppd resistor between VCC and VO, whose value moves by about 1 %
@@ -876,10 +898,12 @@ mirror on VCC, 2000 um by 1 um (4000 um for IREF3), whose master is trimmed
 at the operating point so that the pin takes exactly its rated current at
 its own voltage, and held through the run, and whose master current follows
 VCC up to its nominal value and runs in power-down, as a tile's shared
-reference does (benches/references.sp). Every bench prints the VCC pin and
-the three pin currents at its enabled operating point, and a run fails when
-the pin lies more than 1 mV from the corner's supply or a current more than
-1 % from its rating (clevra/fixture.py). PD is driven by the kit's sg13g2_buf_8 on VCC
+reference does (benches/references.sp). The master rises in proportion to
+the simulator's absolute temperature from its rating at 27 C. Every bench
+prints the VCC pin, the simulator's temperature and the three pin currents
+at its enabled operating point, and a run fails when the pin lies more than
+1 mV from the corner's supply or a current more than 1 % from its rating at
+that temperature (clevra/fixture.py). PD is driven by the kit's sg13g2_buf_8 on VCC
 from a command with 100 ps edges. The supply current is the current into VCC
 and the three IREF pins. The supply bench reads the quiescent power and the
 power-down current as operating points. The wakeup, wakeup_gated, burst and

@@ -3,8 +3,8 @@
 # ============================================================================
 
 from bias import bias
-from floorplan import (ARM, ARRAY_X, ARRAYS, CLEAR, HEIGHT, IREF_BAR, KNEE, LANDING, LEAD, LINES, PAD, PIN_DEPTH, PITCH,
-                       PORT_LEADS, ROW, STUB, port_row)
+from floorplan import (ARM, ARM_REACH, ARRAY_X, ARRAYS, CLEAR, HEIGHT, IREF_BAR, KNEE, LANDING, LEAD, LEAD_SHIFT, LINES,
+                       PAD, PIN_DEPTH, PITCH, PORT_LEADS, ROW, STUB, port_row)
 from unit_cells import BAR_TOP, COLLECTOR, EMITTER_STRAP, RETURN, SEGMENT, frame, unit_cell
 
 # ----------------------------------------------------------------------------
@@ -19,11 +19,11 @@ def pieces(low, high, gaps):
     return found
 
 
-def bar(draw, stage, centres, x0, x1, y0, y1, gaps, segment_y):
-    """Emitter bar on Metal1 and Metal2, Metal4 to TopMetal1 between the base
-    jumpers, TopMetal1 along its length and TopMetal2 except at the gaps,
-    where a lead crosses on TopMetal2."""
-    draw.stack("m1", "m2", x0, y0, x1, y1)
+def bar(draw, stage, centres, x0, x1, y0, y1, gaps, segment_y, rail_x0=None):
+    """Emitter bar on Metal1 and Metal2, from rail_x0 if given, Metal4 to
+    TopMetal1 between the base jumpers, TopMetal1 along its length and
+    TopMetal2 except at the gaps, where a lead crosses on TopMetal2."""
+    draw.stack("m1", "m2", x0 if rail_x0 is None else rail_x0, y0, x1, y1)
     for x in centres:
         draw.stack("m4", "tm1", x + SEGMENT[0], segment_y[0], min(x + SEGMENT[1], x1), segment_y[1])
     draw.rect("tm1", x0, y0, x1, y1)
@@ -31,14 +31,16 @@ def bar(draw, stage, centres, x0, x1, y0, y1, gaps, segment_y):
         draw.stack("tm1", "tm2", a, y0, b, y1)
 
 
-def array(draw, stage, cells, heights, ports, order=None, x0=None, ended=False):
+def array(draw, stage, cells, heights, ports, order=None, x0=None, ended=False, shift=0.0, reach=None, right_only=False):
     """Places one stage's row and draws its bar, straps, rail, buses and leads.
     The base feed is fed at its centre by a TopMetal2 lead over the
     references, and the collector port sits beside that lead. The row's order
     and left edge are the core's own unless given. An ended row has its
     collector port past its right end, after its VD pin, and stage 2's feed
     is fed from its left end through the stub, whose lead runs along the top
-    edge to the pin M1 beside C1."""
+    edge to the pin M1 beside C1. A centre-fed lead may be shifted from the
+    centre, the arms may end reach left of the port's right end, and with
+    right_only only those right of the lead reach the top edge."""
     left, middle, right = ARRAYS[stage] if order is None else order
     kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
     x0 = ARRAY_X[stage] if x0 is None else x0
@@ -50,7 +52,7 @@ def array(draw, stage, cells, heights, ports, order=None, x0=None, ended=False):
         draw.refer(cells[kind], x, ROW)
     stub = (x0 - 5.5 - STUB, x0 - 5.5)
     end_fed = ended and stage == 2
-    lead = stub if end_fed else (centre - LEAD[stage] / 2, centre + LEAD[stage] / 2)
+    lead = stub if end_fed else (centre + shift - LEAD[stage] / 2, centre + shift + LEAD[stage] / 2)
     pad = port_row(stage)[1] if ended else (lead[1] + 3.0, lead[1] + 3.0 + PAD[stage])
     gaps = [] if end_fed else [(lead[0] - CLEAR, lead[1] + CLEAR)]
 
@@ -76,6 +78,10 @@ def array(draw, stage, cells, heights, ports, order=None, x0=None, ended=False):
     boxes = [(a, ROW + bottom, b, knee) for a, b in pieces(x0 - 0.5, x1 + 0.5, gaps)]
     spans = [(a, b) for a, b in pieces(x0 - 0.5, x1 + 0.5, [(g0 - 1.0, g1 + 1.0) for g0, g1 in gaps])] if ended \
         else ((x0 - 0.5, gaps[0][0] - 1.0), (pad[1] + 3.0, x1 + 0.5))
+    if reach is not None:
+        spans = [(low, min(high, pad[1] - reach)) for low, high in spans]
+    if right_only:
+        spans = [(low, high) for low, high in spans if low >= lead[1]]
     arms = []
     for low, high in spans:
         if high - low < 4.0:
@@ -131,5 +137,6 @@ def driver(library, band, stage, parts, ties, bypass=None):
     """Stage 1 or 2: its unit and reference cells, its row and its bias block."""
     heights = frame(stage, parts)
     cells = {kind: unit_cell(library, stage, kind == "reference", parts, heights) for kind in ("unit", "reference")}
-    array_ = array(band, stage, cells, heights, PORT_LEADS, ended=True)
+    array_ = array(band, stage, cells, heights, PORT_LEADS, ended=True, shift=LEAD_SHIFT[stage],
+                   reach=ARM_REACH[stage], right_only=stage == 1)
     return array_, bias(band, stage, parts, ties, array_, bypass)

@@ -3,27 +3,33 @@
 # ============================================================================
 
 from drawing import contact_count
-from floorplan import ARRAY_X, BAND_Y, DEVICES, GND_RAIL, PD_LINE, VCC_LINE
+from floorplan import ARRAY_X, BAND_Y, DEVICES, GND_RAIL, PD_LINE, SECTIONS, VCC_LINE
 from supply import ROW_BYPASS, row_top
 
 # ----------------------------------------------------------------------------
 # Bias blocks: series and shunt switches, bypass tap
 # ----------------------------------------------------------------------------
 
-WELL_Y    = 11.5          # NWell tie under each series switch
-SOURCE    = (13.0, 14.6)  # Metal2 and Metal3 source bus under each series switch
-SERIES_Y  = 15.2          # series switch, turned so that its fingers run along x
-SWITCH_Y  = 14.0          # shunt switch
-COLUMN    = (2.0, 4.5)    # width and pitch of the Metal2 and Metal3 straps across the fingers
-BIAS_UP   = 1.6           # Metal3 bias line centre over the series switch
-BYPASS_Y  = 24.0          # bias bypass tap, under the capacitors
-TURN_UP   = 2.4           # stage 1's IREF line turns this far above its bias line
+LOOP_Y      = 5.6           # loop resistor under each series switch, between the ground rail and the lines
+LOOP_END    = 0.6           # height of the stack on each end of the loop resistor
+PIN_LANDING = (10.0, 11.0)  # IREF line's Metal4 to Metal3 landing, between the VCC line and the well tie
+WELL_Y      = 11.5          # NWell tie under each series switch
+SOURCE      = (13.0, 14.6)  # Metal2 and Metal3 source bus under each series switch
+SERIES_Y    = 15.2          # series switch, turned so that its fingers run along x
+SECTION     = 14.0          # pitch of a series switch's sections, so that the well ties keep NBL.b's 1.5 um
+SWITCH_Y    = 14.0          # shunt switch
+COLUMN      = (2.0, 4.5)    # width and pitch of the Metal2 and Metal3 straps across the fingers
+BIAS_UP     = 1.6           # Metal3 bias line centre over the series switch
+BYPASS_Y    = 24.0          # bias bypass tap, under the capacitors
+TURN_UP     = -1.0          # stage 1's IREF line turns on Metal4 over its bias line
 
+# The strap joins the loop resistor's far end to the source bus, and the well
+# tie's stack sits clear of the IREF line, which passes the tie on Metal4.
 BIAS = {
-    # stage   switch x             pin x
-    1:      (28.0,               34.0),
-    2:      (ARRAY_X[2] + 47.0,  ARRAY_X[2] + 55.0),
-    3:      (ARRAY_X[3] + 69.0,  ARRAY_X[3] + 77.0),
+    # stage   switch x             pin x                strap x (from switch x)   tie x (from switch x)
+    1:      (28.0,               34.0,                0.1,                      7.5),
+    2:      (ARRAY_X[2] + 47.0,  ARRAY_X[2] + 55.0,   0.2,                      6.8),
+    3:      (ARRAY_X[3] + 69.0,  ARRAY_X[3] + 77.0,   -1.1,                     4.8),
 }
 
 # Bias pins on the bottom edge of the core: pad x and, for a pin that crosses
@@ -64,54 +70,70 @@ def bottom_pin(core, name, band_x, band_y):
 def bias(draw, stage, parts, ties, array_, bypass=None):
     """One stage's bias block under its array. A stage whose bypass lies in
     the band passes the function that draws it, which returns its taps."""
-    switch_x, pin_x = BIAS[stage]
+    switch_x, pin_x, strap_x, tie_x = BIAS[stage]
     _, width, _, fingers = DEVICES[f"s{stage}_series"]
-    series = draw.place(parts[f"s{stage}_series"], switch_x + width / fingers, SERIES_Y, turned=True)
-    strips, gates = series.pads("m1"), series.pads("poly")
-    left, right, top = strips[0][0], strips[0][2], strips[-1][3] + 0.07
+    sections = [draw.place(parts[f"s{stage}_series"], switch_x + index * SECTION + width / fingers, SERIES_Y,
+                           turned=True) for index in range(SECTIONS[stage])]
+    strips = sections[0].pads("m1")
+    left, first, top = strips[0][0], strips[0][2], strips[-1][3] + 0.07
+    right = sections[-1].pads("m1")[0][2]
     bias_y = top + BIAS_UP
 
-    # source and drain straps across the fingers
+    # source and drain straps across each section's fingers
     # Even strips go down to the source bus and odd ones up to the bias line.
-    middles = [(strip[1] + strip[3]) / 2 for strip in strips]
-    for middle in middles:
-        draw.rect("m1", left, middle - 0.15, right, middle + 0.15)
-    count = int((right - left - COLUMN[0]) // COLUMN[1]) + 1
-    start = (left + right - (count - 1) * COLUMN[1] - COLUMN[0]) / 2
-    crossings = []
-    for column in range(count):
-        x0 = start + column * COLUMN[1]
-        x1 = x0 + COLUMN[0]
-        own = middles[column % 2::2]
-        for middle in own:
-            crossings.append(draw.cuts("m1", x0, middle - 0.15, x1, middle + 0.15))
-        y0, y1 = (SOURCE[0], own[-1] + 0.15) if column % 2 == 0 else (own[0] - 0.15, bias_y + 1.0)
-        draw.rect("m2", x0, y0, x1, y1)
-        draw.rect("m3", x0, y0, x1, y1)
-        draw.cuts("m2", x0, max(y0, SOURCE[1] + 0.25), x1, y1)
+    crossings, bars = [], []
+    for series in sections:
+        strips, gates = series.pads("m1"), series.pads("poly")
+        start_x, end_x = strips[0][0], strips[0][2]
+        middles = [(strip[1] + strip[3]) / 2 for strip in strips]
+        for middle in middles:
+            draw.rect("m1", start_x, middle - 0.15, end_x, middle + 0.15)
+        count = int((end_x - start_x - COLUMN[0]) // COLUMN[1]) + 1
+        start = (start_x + end_x - (count - 1) * COLUMN[1] - COLUMN[0]) / 2
+        for column in range(count):
+            x0 = start + column * COLUMN[1]
+            x1 = x0 + COLUMN[0]
+            own = middles[column % 2::2]
+            for middle in own:
+                crossings.append(draw.cuts("m1", x0, middle - 0.15, x1, middle + 0.15))
+            y0, y1 = (SOURCE[0], own[-1] + 0.15) if column % 2 == 0 else (own[0] - 0.15, bias_y + 1.0)
+            draw.rect("m2", x0, y0, x1, y1)
+            draw.rect("m3", x0, y0, x1, y1)
+            draw.cuts("m2", x0, max(y0, SOURCE[1] + 0.25), x1, y1)
+
+        # gates joined by a poly bar at the section's right end
+        # A 0.13 um gate is narrower than a contact, so the bar and its Metal1
+        # run past the outer contacts.
+        middles = [(gate[1] + gate[3]) / 2 for gate in gates]
+        reach = (min(gates[0][1], middles[0] - 0.15), max(gates[-1][3], middles[-1] + 0.15))
+        if len(sections) > 1:
+            reach = (reach[0], top + 0.5)
+        draw.rect("poly", end_x + 0.10, reach[0], end_x + 0.60, max(gates[-1][3], middles[-1] + 0.15))
+        for middle in middles:
+            draw.rect("cont", end_x + 0.27, middle - 0.08, end_x + 0.43, middle + 0.08)
+        draw.rect("m1", end_x + 0.22, reach[0], end_x + 0.48, reach[1])
+        bars.append(end_x)
     draw.stack("m2", "m3", left, SOURCE[0], right, SOURCE[1])
 
-    # gates joined by a poly bar at the right end
-    # A 0.13 um gate is narrower than a contact, so the bar and its Metal1
-    # run past the outer contacts.
-    middles = [(gate[1] + gate[3]) / 2 for gate in gates]
-    reach = (min(gates[0][1], middles[0] - 0.15), max(gates[-1][3], middles[-1] + 0.15))
-    draw.rect("poly", right + 0.10, reach[0], right + 0.60, reach[1])
-    for middle in middles:
-        draw.rect("cont", right + 0.27, middle - 0.08, right + 0.43, middle + 0.08)
+    # sections' gate bars joined above the fingers
+    if len(sections) > 1:
+        draw.rect("m1", bars[0] + 0.22, top + 0.2, bars[-1] + 0.48, top + 0.5)
+
+    # power-down stub
     stub = (right + 1.4, right + 2.0)
-    draw.rect("m1", right + 0.22, reach[0], right + 0.48, reach[1])
     draw.rect("m1", right + 0.22, SWITCH_Y + 2.6, stub[1] + 0.4, SWITCH_Y + 3.3)
     draw.stack("m1", "m3", stub[0], SWITCH_Y + 2.6, stub[1] + 0.4, SWITCH_Y + 3.3)
     draw.rect("m3", stub[0], PD_LINE[0], stub[1], SWITCH_Y + 3.3)
     draw.stack("m3", "m4", stub[0], PD_LINE[0], stub[1], PD_LINE[1])
 
-    # NWell tie to VCC
-    tie = draw.place(ties[stage], switch_x, WELL_Y)
-    strip = tie.pads("m1")[0]
+    # NWell ties to VCC, one under each section
+    tied = [draw.place(ties[stage], switch_x + index * SECTION, WELL_Y) for index in range(len(sections))]
+    strip, last = tied[0].pads("m1")[0], tied[-1].pads("m1")[0]
+    draw.rect("m1", strip[0], strip[1], last[2], strip[3])
     draw.rect("nwell", left - 0.31, WELL_Y - 0.24, right + 0.31, top + 0.31)
-    draw.stack("m1", "m4", strip[0] + 1.0, strip[1], strip[0] + 3.0, strip[3])
-    draw.rect("m4", strip[0] + 1.0, VCC_LINE[0], strip[0] + 3.0, strip[3])
+    tie_x = switch_x + tie_x
+    draw.stack("m1", "m4", tie_x, strip[1], tie_x + 2.0, strip[3])
+    draw.rect("m4", tie_x, VCC_LINE[0], tie_x + 2.0, strip[3])
 
     # shunt switch, its substrate tie and its gate
     x = right + 4.0
@@ -145,27 +167,40 @@ def bias(draw, stage, parts, ties, array_, bypass=None):
         taps.append(sx + 1.3)
     draw.rect("m3", min(taps) - 1.0, bias_y - 1.0, max(taps) + 1.0, bias_y + 1.0)
 
-    # IREF line from the references' collectors down to the source bus
+    # IREF line from the references' collectors down past the source bus
     drop = iref_x
     if iref_x[0] < left or iref_x[1] > right:
         turn = bias_y + TURN_UP
         drop = (pin_x - 2.0, pin_x + 1.0)
         draw.rect("m4", iref_x[0], turn, iref_x[1], array_["iref_y"])
         draw.rect("m4", drop[0], turn, iref_x[1], turn + 2.0)
-        draw.rect("m4", drop[0], SOURCE[0], drop[1], turn + 2.0)
+        draw.rect("m4", drop[0], PIN_LANDING[0], drop[1], turn + 2.0)
     else:
-        draw.rect("m4", iref_x[0], SOURCE[0], iref_x[1], array_["iref_y"])
-    draw.stack("m3", "m4", drop[0], SOURCE[0], drop[1], SOURCE[1])
+        draw.rect("m4", iref_x[0], PIN_LANDING[0], iref_x[1], array_["iref_y"])
+    landing = draw.stack("m3", "m4", drop[0], PIN_LANDING[0], drop[1], PIN_LANDING[1])
+    draw.rect("m3", min(drop[0], pin_x - 1.0), PIN_LANDING[0], max(drop[1], pin_x + 1.0), PIN_LANDING[1])
 
     # reference current pin, through the channel to the bottom edge
-    draw.rect("m3", pin_x - 1.0, 0.0, pin_x + 1.0, SOURCE[1])
+    draw.rect("m3", pin_x - 1.0, 0.0, pin_x + 1.0, PIN_LANDING[1])
+
+    # loop resistor from the pin's lane to the source bus
+    loop_width = DEVICES[f"s{stage}_loop"][1]
+    loop = draw.place(parts[f"s{stage}_loop"], first + 1.0 - loop_width, LOOP_Y)
+    # each end's stack extends its Metal1 outward, away from the body
+    near, far = loop.pads("m1")
+    pin_end = draw.stack("m1", "m3", pin_x - 1.0, near[3] - LOOP_END, pin_x + 1.0, near[3])
+    strap = (switch_x + strap_x, switch_x + strap_x + COLUMN[0])
+    bus_end = draw.stack("m1", "m3", strap[0], far[1], strap[1], far[1] + LOOP_END)
+    draw.rect("m3", strap[0], far[1], strap[1], SOURCE[1])
     # finger strips, for the current densities
-    contacts = [sum(contact_count(box) for box in series.pads("cont") if a[1] <= (box[1] + box[3]) / 2 <= a[3])
+    strips = sections[0].pads("m1")
+    contacts = [sum(contact_count(box) for box in sections[0].pads("cont") if a[1] <= (box[1] + box[3]) / 2 <= a[3])
                 for a in strips]
-    fingers = {"columns": count, "crossing": min(crossings), "contacts": min(contacts),
+    fingers = {"columns": count, "sections": len(sections), "crossing": min(crossings), "contacts": min(contacts),
                "strip": min(max(b[3] - b[1], 0.3) for b in strips)}
-    return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4, "tie": strip[0] + 3.0,
-            "line": bias_y, "fingers": fingers, "drop": drop}
+    return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4, "tie": tie_x + 2.0,
+            "line": bias_y, "fingers": fingers, "drop": drop, "landing": landing,
+            "loop": {"device": loop, "ends": (pin_end, bus_end)}}
 
 
 def bias_lines(band, core, blocks):

@@ -16,7 +16,8 @@ from drawing import BUILD, NPN_CELL, NPN_GDS, ROOT, Device, Sheet, make_pcell
 from estimates import SIMULATED_LINES, densities, density_report, report
 from floorplan import ARRAYS, BAND_Y, CORE_HEIGHT, DEVICES, WIDTH
 from rf_ports import damping, feedback, input_network, output_network
-from routes import LINES, MeasurementError, drawn_routes, route_names, route_report
+from routes import (LINES, MeasurementError, drawn_routes, drawn_tile_pins, pin_links, pin_report, route_names,
+                    route_report)
 from supply import bypass_row, choke_supply, decoupling, driver_filters, ground_rails
 
 GDS     = os.path.join(BUILD, "clevra_core.gds")
@@ -88,7 +89,6 @@ def build():
 
 # Series paths that spice/clevra_pa.sp carries at the core's ports: the start
 # of the printed name, its parameters and whether the E pin's link is added.
-E_LINK  = (3e-12, 0.010)   # E pin into the tile's TopMetal2 ground (H, ohm), no drawn length
 CARRIED = [
     # path              parameters     link
     ("E1 return",       "le1 re1",     True),
@@ -112,7 +112,7 @@ def written(value, scale, printed, kept):
     return str(figure.quantize(Decimal(1).scaleb(-kept), rounding=ROUND_HALF_UP))
 
 
-def carried_values(found, supply_lines, parts_routes):
+def carried_values(found, supply_lines, parts_routes, links):
     """The .param values of spice/clevra_pa.sp's series wiring, as written there."""
     values = {}
     for start, names, link in CARRIED:
@@ -121,7 +121,10 @@ def carried_values(found, supply_lines, parts_routes):
             sys.exit(f"clevra_core: {len(matched)} printed paths start with {start!r}, not one")
         _, _, _, r, l, _ = matched[0]
         if link:
-            l, r = l + E_LINK[0], r + E_LINK[1]
+            pin = start.split()[0]
+            if pin not in links:
+                sys.exit(f"clevra_core: no link of {pin}")
+            l, r = l + links[pin][2], r + links[pin][3]
         inductor, resistor = names.split()
         values[inductor], values[resistor] = written(l * 1e12, 1, 2, 1) + "p", written(r, 1000, 1, 3)
     values["rvo"] = written(sum(line[3] for line in supply_lines if line[0] in SIMULATED_LINES), 1000, 1, 3)
@@ -139,18 +142,24 @@ def main():
     print()
     try:
         parts = drawn_routes(GDS, PA_DECK)
+        pins = drawn_tile_pins(GDS)
     except MeasurementError as error:
         sys.exit(f"clevra_core: {error}")
     short = route_report(parts, "external coils and lines against the least route between their pins outside the "
                                 "core, TopMetal2 at the part's width, Grover inductance")
     print()
+    covered = pin_report(pins, "pins that the tile joins, against every element's route and winding, and each E "
+                               "pin's link: TopMetal2 10 um out at the pin's width and any run along the edge")
+    print()
     print(CARRIED_TITLE)
-    for name, value in carried_values(found, supply_lines, parts).items():
+    for name, value in carried_values(found, supply_lines, parts, pin_links(pins)).items():
         print(f"  .param {name} = {value}")
     print()
     over = density_report(densities(stages, blocks, drawn))
     if short:
         sys.exit("clevra_core: smaller than the route between its pins: " + ", ".join(short))
+    if covered:
+        sys.exit("clevra_core: pins that the tile cannot reach: " + ", ".join(covered))
     if over:
         sys.exit("clevra_core: above the kit's current density: " + ", ".join(over))
 

@@ -5,8 +5,8 @@
 
 from arrays import bar
 from bias import bias
-from floorplan import (ARRAY_X, ARRAYS, BUS3, CLEAR, DEVICES, E3_STRAP, HEIGHT, LEAD, LINES, MID_GAP, PIN_DEPTH, PITCH,
-                       ROW3, SPACE, STRAP3, TEE, port_row)
+from floorplan import (ARRAY_X, ARRAYS, BUS3, CLEAR, DEVICES, E3_SPACE, E3_STRAP, HEIGHT, LEAD, LINES, MID_GAP,
+                       PIN_DEPTH, PITCH, ROW3, SPACE, STRAP3, TEE, port_row)
 from unit_cells import BAR_TOP, COLLECTOR, EMITTER_STRAP, RETURN, frame, unit_cell
 
 # ----------------------------------------------------------------------------
@@ -17,11 +17,13 @@ def array3(draw, cells, heights, parts):
     """Stage 3: two mirrored rows that share one base feed between them. Each
     row has its own emitter bar and collector bus, the upper bus along the top
     edge. A TopMetal2 strap over the references joins the lower bus to the
-    upper one at the port C3. The feed is fed beside the strap, where a
-    TopMetal2 lead over the feed starts, which leaves the array's left end
-    through its end strap, rises past the VD capacitor of stage 2 and runs
-    along the top edge to the pin M2 beside C2. The stub above the feed point
-    carries only the feedback resistor's tap."""
+    upper one at the port C3. Both bars return through the end strap at the
+    left end and a centre strap left of C3, each to an E3 pin, and the right
+    end strap only joins the two bars. The feed is fed left of the centre
+    strap, where a TopMetal2 lead over the feed starts, which leaves the
+    array's left end through its end strap, rises past the VD capacitor of
+    stage 2 and runs along the top edge to the pin M2 beside C2. The stub
+    above the feed point carries only the feedback resistor's tap."""
     left, middle, right = ARRAYS[3]
     kinds = ["unit"] * left + ["reference"] * middle + ["unit"] * right
     x0 = ARRAY_X[3]
@@ -41,14 +43,20 @@ def array3(draw, cells, heights, parts):
         for kind, x in zip(kinds, centres):
             draw.refer(cells[kind], x, row, mirrored=row == lower)
     strap = (centre - STRAP3, centre + STRAP3)
-    lead = (strap[0] - 5.0 - LEAD[3], strap[0] - 5.0)
-    gaps = {upper: [(lead[0] - CLEAR, strap[1] + CLEAR)], lower: [(strap[0] - CLEAR, strap[1] + CLEAR)]}
+    middle = (strap[0] - E3_SPACE - E3_STRAP, strap[0] - E3_SPACE)
+    lead = (middle[0] - SPACE - LEAD[3], middle[0] - SPACE)
+    gaps = {upper: [(lead[0] - CLEAR, lead[1] + CLEAR), (strap[0] - CLEAR, strap[1] + CLEAR)],
+            lower: [(strap[0] - CLEAR, strap[1] + CLEAR)]}
     ends = ((x0 - 1.0 - E3_STRAP, x0 - 1.0), (x1 + 1.0, x1 + 1.0 + E3_STRAP))
 
     # emitter bars, straps and rails
+    # The bars' Metal1 and Metal2 stop short of the left end strap, so that
+    # the units beside it return through their taps as the others do. Tied
+    # to it, they sat 0.65 mV below the references, which the centre strap
+    # holds through taps alone.
     for row in (upper, lower):
         y0, y1 = flipped(row, bottom, BAR_TOP)
-        bar(draw, 3, centres, ends[0][1], ends[1][0], y0, y1, gaps[row], (y0, y1))
+        bar(draw, 3, centres, ends[0][1], ends[1][0], y0, y1, gaps[row], (y0, y1), rail_x0=x0)
         for x in centres:
             strap_y = flipped(row, BAR_TOP - 0.2, -0.6)
             draw.rect("m2", x + EMITTER_STRAP[0], strap_y[0], x + EMITTER_STRAP[1], strap_y[1])
@@ -74,18 +82,21 @@ def array3(draw, cells, heights, parts):
     draw.rect("m3", *tee)
     draw.stack("m3", "m4", centre + iref[0], tee_y[0], centre + iref[1], tee_y[1])
 
-    # emitter straps at the array ends, up to the pins E3 on the top edge
-    # The left one leaves a gap in its TopMetal2 where the lead M2 crosses.
+    # emitter straps at the array ends and beside C3
+    # The left end strap leaves a gap in its TopMetal2 where the lead M2
+    # crosses. The right one stops at the upper bar, because TLout and Lc3
+    # lie over the top edge right of C3, and the centre strap takes the
+    # right halves' return to the top edge instead.
     crossing = (feed[0] - SPACE, feed[1] + SPACE)
     foot = flipped(lower, bottom, BAR_TOP)[0]
-    for a, b in ends:
-        if (a, b) == ends[0]:
-            draw.stack("m1", "tm1", a, foot, b, HEIGHT)
-            draw.stack("tm1", "tm2", a, foot, b, crossing[0])
-            draw.stack("tm1", "tm2", a, crossing[1], b, HEIGHT)
-        else:
-            draw.stack("m1", "tm2", a, foot, b, HEIGHT)
-    for a, b in ends:
+    top_bar = flipped(upper, bottom, BAR_TOP)[1]
+    left, right = ends
+    draw.stack("m1", "tm1", left[0], foot, left[1], HEIGHT)
+    draw.stack("tm1", "tm2", left[0], foot, left[1], crossing[0])
+    draw.stack("tm1", "tm2", left[0], crossing[1], left[1], HEIGHT)
+    draw.stack("m1", "tm2", right[0], foot, right[1], top_bar)
+    draw.rect("tm2", middle[0], foot, middle[1], HEIGHT)
+    for a, b in (left, middle):
         draw.port("E3", a, HEIGHT - PIN_DEPTH, b, HEIGHT)
 
     # collector buses, the strap between them and the port
@@ -120,7 +131,7 @@ def array3(draw, cells, heights, parts):
     draw.rect("m1", high[0], high[1], high[2], island[1] + 0.5)
     lead_end = draw.stack("m1", "tm1", *island) | {"tm1": draw.cuts("tm1", *island)}
     return {"x0": x0, "x1": x1, "centre": centre, "centres": centres, "kinds": kinds, "lead": lead, "strap": strap,
-            "ends": ends, "crossing": crossing, "descent": descent, "pin": pin, "feed": feed, "rail": rail,
+            "ends": ends, "middle": middle, "crossing": crossing, "descent": descent, "pin": pin, "feed": feed, "rail": rail,
             "bottom": bottom, "bus": bus[0], "bus_end": bus[1],
             "upper": upper, "lower": lower, "low_bus": low_bus, "gaps": gaps, "tee": tee, "entries": len(lanes),
             "feedback_ends": (bus_end, lead_end), "vb_x": (centre + vb[0], centre + vb[1]), "vb_y": bottom_rail[1],

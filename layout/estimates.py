@@ -12,12 +12,12 @@ import scipy.sparse
 import scipy.sparse.linalg
 
 from arrays import pieces
-from bias import BIAS, COLUMN, PINS, SOURCE
+from bias import BIAS, COLUMN, PIN_LANDING, PINS, SOURCE
 from supply import VD_CUTS
 from drawing import METALS, ROOT, VIA, contact_count
 from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DEVICES, E3_STRAP, FEED, GND_RAIL,
-                       HEIGHT, KNEE, LANDING, LEAD, PAD, PD_LINE, PIN_DEPTH, PITCH, PORT_LEADS, ROW, ROWS, SUPPLY_STRAP,
-                       VCC_LINE, VD_PAD, VO_STRAP, VO_X)
+                       HEIGHT, KNEE, LANDING, LEAD, PAD, PD_LINE, PIN_DEPTH, PITCH, PORT_LEADS, ROW, ROWS, SECTIONS,
+                       SUPPLY_STRAP, VCC_LINE, VD_PAD, VO_STRAP, VO_X)
 from unit_cells import BAR_TOP, BASE_PAD, COLLECTOR, EMITTER_STRAP, JUMP, LINK, RETURN, SEGMENT, STACK, TAP
 
 # ----------------------------------------------------------------------------
@@ -29,7 +29,7 @@ SHEET  = {"m1": 0.110, "m2": 0.088, "m3": 0.088, "m4": 0.088, "m5": 0.088, "tm1"
 CUT    = {"m1": 9.0,   "m2": 9.0,   "m3": 9.0,   "m4": 9.0,   "m5": 2.2,   "tm1": 1.1}
 THICK  = {"m1": 0.42,  "m2": 0.49,  "m3": 0.49,  "m4": 0.49,  "m5": 0.49,  "tm1": 2.00,  "tm2": 3.00}
 SLOW   = 1.10
-I_UNIT = 0.70e-3  # A per unit at slow_hot
+I_UNIT = 0.848e-3  # A per unit, sparam at slow_hot on the extracted core, PTAT references (ic3 30.51 mA in 36)
 
 # ----------------------------------------------------------------------------
 # Wiring estimates
@@ -167,30 +167,9 @@ def driver_paths(stage, array_):
 def paths3(array_):
     """Stage 3: emitter straps and bars, the two collector buses and the strap
     between them, and the base lead and shared feed."""
-    found = []
+    found = [return3(array_)]
     units = array_["kinds"].count("unit")
-    count = 2 * len(array_["kinds"])
-    x0, x1, upper, lower = array_["x0"], array_["x1"], array_["upper"], array_["lower"]
-    bottom = array_["bottom"]
-    top_bar = upper + (bottom + BAR_TOP) / 2
-    low_bar = lower - (bottom + BAR_TOP) / 2
-    strap_width = E3_STRAP
-    stack = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], 1.0, 1.0)
-    crossed = parallel(["m1", "m2", "m3", "m4", "m5", "tm1"], 1.0, 1.0)
-    half = (x1 - x0) / 2 + 1.0 + E3_STRAP / 2
-    bar_sheet = parallel(["m1", "m2", "tm1", "tm2"], 1.0, 1.0)
-    taps = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)) / count
-    emitter = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
-    rise, link = HEIGHT - top_bar, top_bar - low_bar
-    gap = array_["crossing"][1] - array_["crossing"][0] if "crossing" in array_ else 0.0
-    r = emitter + taps + 2 * 0.5 ** 2 * stack * rise / strap_width \
-        + 0.25 ** 2 * (2 * stack * (link - gap) + (stack + crossed) * gap) / strap_width \
-        + 4 * 0.25 ** 2 * bar_sheet * half / BAR[3] / 3
-    l = 2 * 0.5 ** 2 * grover(rise, strap_width, THICK["tm2"]) + 2 * 0.25 ** 2 * grover(link, strap_width, THICK["tm2"]) \
-        + 4 * 0.25 ** 2 * grover(half, BAR[3], THICK["tm1"] + THICK["tm2"]) / 3
-    found.append(("E3 return, bars and end straps", rise + half, strap_width, r, l,
-                  f"{count} taps, two bars, straps at both ends to the pins"))
-
+    x0, x1, upper = array_["x0"], array_["x1"], array_["upper"]
     strap = array_["strap"]
     length = upper + COLLECTOR - array_["low_bus"][1] + BUS3 + (HEIGHT - upper - COLLECTOR - BUS3)
     cells = via_count("m1", "tm1", *STACK)
@@ -217,6 +196,65 @@ def paths3(array_):
     found.append(("M2 base feed, centre fed from the left", run + down + along + (x1 - x0) / 2, feed_width, r, l,
                   "TopMetal2 lead along the top edge, down past the VD capacitor and over the feed"))
     return found
+
+
+# The output stage returns through two pins: the left end strap, which
+# takes its share of the left halves of both rows, and the centre strap left
+# of C3, which takes the rest of the left halves and the whole right halves
+# past the C3 crossing. The right end strap only joins the rows, and carries
+# nothing while they share alike. Any split of the left halves gives an upper
+# bound on the inductance, so the least over SPLITS points is taken.
+SPLITS = 200
+
+
+def return3(array_):
+    """The E3 return from the bars to its two pins, each row's share f of the
+    stage's current counted f squared times its path, with the split of the
+    left halves that gives the least inductance."""
+    units = len(array_["kinds"])
+    count = 2 * units
+    x0, x1, upper, lower = array_["x0"], array_["x1"], array_["upper"], array_["lower"]
+    bottom = array_["bottom"]
+    top_bar = upper + (bottom + BAR_TOP) / 2
+    low_bar = lower - (bottom + BAR_TOP) / 2
+    rise, link = HEIGHT - top_bar, top_bar - low_bar
+    end = (array_["ends"][0][0] + array_["ends"][0][1]) / 2
+    middle = (array_["middle"][0] + array_["middle"][1]) / 2
+    crossing = array_["gaps"][lower][0]
+    gap = array_["crossing"][1] - array_["crossing"][0]
+    stack = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], 1.0, 1.0)
+    crossed = parallel(["m1", "m2", "m3", "m4", "m5", "tm1"], 1.0, 1.0)
+    bar_sheet = parallel(["m1", "m2", "tm1", "tm2"], 1.0, 1.0)
+    crossed_bar = parallel(["m1", "m2", "tm1"], 1.0, 1.0)
+    bar_thick = THICK["tm1"] + THICK["tm2"]
+
+    def bar_l(length):
+        return grover(length, BAR[3], bar_thick) / 3 if length > 0.0 else 0.0
+
+    def strap_l(share_rise, share_link):
+        return share_rise ** 2 * grover(rise, E3_STRAP, THICK["tm2"]) + share_link ** 2 * grover(link, E3_STRAP, THICK["tm2"])
+
+    # each row's share of units left of the split, left of the centre strap and right of it
+    right = 0.5 * (x1 - middle) / (x1 - x0)
+    best = None
+    for k in range(SPLITS + 1):
+        split = x0 + (middle - x0) * k / SPLITS
+        outer, inner = 0.5 * (split - x0) / (x1 - x0), 0.5 * (middle - split) / (x1 - x0)
+        l = 2 * (outer ** 2 * bar_l(split - end) + inner ** 2 * bar_l(middle - split) + right ** 2 * bar_l(x1 - middle)) \
+            + strap_l(2 * outer, outer) + strap_l(2 * (inner + right), inner + right)
+        if best is None or l < best[0]:
+            best = l, split, outer, inner
+    l, split, outer, inner = best
+    centre = inner + right
+
+    emitter = sheet("m2", BAR_TOP - 0.2 - (-0.6), 2.2) / count
+    taps = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP)) / count
+    bars = 2 * (outer ** 2 * (split - end) + inner ** 2 * (middle - split) + right ** 2 * (x1 - middle)) \
+        * bar_sheet / BAR[3] / 3 + 2 * right ** 2 * (crossed_bar - bar_sheet) * (crossing[1] - crossing[0]) / BAR[3]
+    straps = ((2 * outer) ** 2 * stack * rise + outer ** 2 * (stack * (link - gap) + crossed * gap)) / E3_STRAP \
+        + ((2 * centre) ** 2 * rise + centre ** 2 * link) * SHEET["tm2"] / E3_STRAP
+    return ("E3 return, end and centre straps", rise + x1 - middle, E3_STRAP, emitter + taps + bars + straps,
+            l, f"{count} taps, two bars, {2 * centre:.2f} of the current up the centre strap")
 
 
 def centre_lead3(array_, lead=None):
@@ -276,7 +314,7 @@ def lines(stages, blocks, drawn):
         across = abs(sum(vb_x) / 2 - sum(block["series"]) / 2)
         r = sheet("m4", down, vb_x[1] - vb_x[0]) + sheet("m3", across, 2.0)
         found.append((f"VB{stage} line, rail to switches", down + across, vb_x[1] - vb_x[0], r))
-        down = array_["iref_y"] - SOURCE[0]
+        down = array_["iref_y"] - PIN_LANDING[0]
         across = abs(sum(iref_x) / 2 - sum(drop) / 2)
         r = sheet("m4", down, min(iref_x[1] - iref_x[0], drop[1] - drop[0])) + sheet("m4", across, 2.0)
         found.append((f"IREF{stage} line, pin to references", down + across, iref_x[1] - iref_x[0], r))
@@ -305,9 +343,10 @@ def bar_offsets(array_):
     """Emitter voltage of each stage 3 unit above the mean of the references
     (V), at slow_hot: a ladder of the Metal1 and Metal2 bar and the TopMetal1
     and TopMetal2 over it (TopMetal1 alone where a lead crosses), joined at
-    each tap, for both rows. The ends of the
-    bars meet the end straps; the lower bar reaches them through the straps'
-    link past the upper row."""
+    each tap, for both rows. The ends of the bars meet the end straps, the
+    left one on TopMetal1 and TopMetal2 only, and the lower bar reaches each
+    through its link past the upper row. The left end strap and the centre
+    strap rise to the E3 pins; the right end strap only joins the bars."""
     kinds, centres = array_["kinds"], array_["centres"]
     count = len(kinds)
     bottom = array_["bottom"]
@@ -317,10 +356,16 @@ def bar_offsets(array_):
     tap = stack_ohm(via_count("m2", "m4", TAP[0], bottom, TAP[1], BAR_TOP), slow=True) \
         + stack_ohm(via_count("m4", "tm1", SEGMENT[0], bottom, SEGMENT[1], BAR_TOP), slow=True)
     end = (PITCH / 2 + 1.0 + E3_STRAP / 2) / PITCH
-    link = parallel(["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"], array_["upper"] - array_["lower"], E3_STRAP, slow=True)
+    metals = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
+    span = array_["upper"] - array_["lower"]
+    rise = HEIGHT - (array_["upper"] + (bottom + BAR_TOP) / 2)
+    link = parallel(metals, span, E3_STRAP, slow=True)
+    middle = (array_["middle"][0] + array_["middle"][1]) / 2
+    landing = min(range(count), key=lambda k: abs(centres[k] - middle))
 
-    # nodes per row: lower rail k, upper rail k; then the two link nodes of the lower row
-    size = 4 * count + 2
+    # nodes per row: lower rail k, upper rail k; then each strap at the upper and lower bar
+    size = 4 * count + 6
+    left, right, centre = (4 * count, 4 * count + 1), (4 * count + 2, 4 * count + 3), (4 * count + 4, 4 * count + 5)
     matrix = scipy.sparse.lil_matrix((size, size))
 
     def join(a, b, ohm):
@@ -331,7 +376,6 @@ def bar_offsets(array_):
             matrix[a, b] -= g
             matrix[b, a] -= g
 
-    links = (4 * count, 4 * count + 1)
     for row, row_ in enumerate((array_["upper"], array_["lower"])):
         base = 2 * count * row
         open_ = [any(x + SEGMENT[0] < b + 1.7 and x + SEGMENT[1] > a - 1.7 for a, b in array_["gaps"][row_]) for x in centres]
@@ -340,12 +384,15 @@ def bar_offsets(array_):
             if k + 1 < count:
                 join(base + k, base + k + 1, lower_rail)
                 join(base + count + k, base + count + k + 1, crossed_rail if open_[k] or open_[k + 1] else upper_rail)
-        for k, side in ((0, 0), (count - 1, 1)):
-            target = links[side] if row == 1 else None
-            join(base + k, target, lower_rail * end)
-            join(base + count + k, target, upper_rail * end)
-    for node in links:
-        join(node, None, link)
+        join(base + count - 1, right[row], lower_rail * end)
+        for k, strap in ((0, left), (count - 1, right)):
+            join(base + count + k, strap[row], upper_rail * end)
+        join(base + count + landing, centre[row], 1e-6)
+    for strap in (left, right):
+        join(strap[1], strap[0], link)
+    join(left[0], None, parallel(metals, rise, E3_STRAP, slow=True))
+    join(centre[1], centre[0], sheet("tm2", span, E3_STRAP, slow=True))
+    join(centre[0], None, sheet("tm2", rise, E3_STRAP, slow=True))
     current = numpy.zeros(size)
     for row in range(2):
         current[2 * count * row:2 * count * row + count] = I_UNIT
@@ -380,7 +427,7 @@ def report(stages, blocks, drawn):
         print(f"{name:38s} {length:10.1f} {width:9.1f} {1e3 * r:8.1f}  {carried}")
     offsets = bar_offsets(stages[3])
     print()
-    print("stage 3 emitter offsets from the drawn bars at slow_hot, 0.70 mA a unit, metals +10 %")
+    print(f"stage 3 emitter offsets from the drawn bars at slow_hot, {1e3 * I_UNIT:.3f} mA a unit, metals +10 %")
     for row, name in ((0, "upper"), (1, "lower")):
         print(f"  {name} " + " ".join(f"{1e3 * v:+.3f}" for r, _, kind, v in offsets if r == row and kind == "unit"))
     worst = max(offsets, key=lambda item: abs(item[3]) if item[2] == "unit" else 0)
@@ -631,7 +678,7 @@ def densities(stages, blocks, drawn):
         # bias and IREF lines, power-down switch
         # The series switch closes the references' diode connection, so its
         # strips, straps and bias line carry base current only.
-        fingers, count = block["fingers"], DEVICES[f"s{stage}_series"][3]
+        fingers, count = block["fingers"], DEVICES[f"s{stage}_series"][3] * SECTIONS[stage]
         strip = 2 * BASES[stage] / count
         drop = block["drop"]
         rows += [
@@ -639,10 +686,15 @@ def densities(stages, blocks, drawn):
             wire(f"{label} bias line", BASES[stage], "m4", vb_x[1] - vb_x[0]),
             wire(f"{label} bias line over the switches", BASES[stage], "m3", 2.0),
             wire(f"{label} IREF line", IREF[stage], "m4", min(iref_x[1] - iref_x[0], drop[1] - drop[0], 2.0)),
-            cuts(f"{label} IREF line to the source bus", IREF[stage],
-                 via_count("m3", "m4", drop[0], SOURCE[0], drop[1], SOURCE[1])),
+            cuts(f"{label} IREF line to the pin's lane", IREF[stage], block["landing"]),
+            cuts(f"{label} loop resistor, pin end", BASES[stage], block["loop"]["ends"][0]),
+            contacts(f"{label} loop resistor contacts", BASES[stage], block["loop"]["device"]),
+            cuts(f"{label} loop resistor, bus end", BASES[stage], block["loop"]["ends"][1]),
+            body(f"{label} loop resistor", BASES[stage], DEVICES[f"s{stage}_loop"][1]),
+            wire(f"{label} loop resistor strap", BASES[stage], "m3", COLUMN[0]),
             wire(f"{label} series switch source bus", IREF[stage], ("m2", "m3"), SOURCE[1] - SOURCE[0]),
-            wire(f"{label} series switch straps", BASES[stage] / max(1, fingers["columns"] // 2), ("m2", "m3"), COLUMN[0]),
+            wire(f"{label} series switch straps", BASES[stage] / (max(1, fingers["columns"] // 2) * fingers["sections"]),
+                 ("m2", "m3"), COLUMN[0]),
             cuts(f"{label} series switch strap to strip", strip, {"m1": fingers["crossing"]}),
             wire(f"{label} series switch strip", strip, "m1", fingers["strip"]),
             cuts(f"{label} series switch contacts, each strip", strip, {"cont": fingers["contacts"]}),
@@ -694,6 +746,7 @@ def densities(stages, blocks, drawn):
     rows += [
         wire("E3 bar under a lead, each row", RETURNS[3] / 2, ("m1", "m2", "tm1"), BAR[3]),
         wire("E3 end strap and pin", RETURNS[3], METALS, E3_STRAP),
+        wire("E3 centre strap and pin", RETURNS[3], "tm2", E3_STRAP),
         wire("E3 left end strap at the M2 crossing", RETURNS[3] / 2, METALS[:-1], E3_STRAP),
     ]
 

@@ -13,18 +13,21 @@ DEVICES = {
     "s1_ballast":   ("rppd",  0.50,    3.62,    None),  # X1.Xu*.Xbal, X1.Xr1.Xbal
     "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
     "s1_bypass":    ("cmim",  57.68,   86.00,   None),  # X1.Xcvb1..Xcvb3
-    "s1_series":    ("pmos",  90.0,    0.13,    9),     # X1.Xsw
+    "s1_series":    ("pmos",  130.0,   0.13,    13),    # X1.Xsw
+    "s1_loop":      ("rppd",  17.00,   0.50,    None),  # X1.Xrl
     "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
     "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
     "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
     "s2_couple":    ("cmim",  2.54,    2.54,    None),  # X2.Xu*.Xcc
     "s2_bypass":    ("cmim",  57.70,   57.70,   None),  # X2.Xcvb1, X2.Xcvb2
-    "s2_series":    ("pmos",  90.0,    0.13,    9),     # X2.Xsw
+    "s2_series":    ("pmos",  130.0,   0.13,    13),    # X2.Xsw
+    "s2_loop":      ("rppd",  17.00,   0.50,    None),  # X2.Xrl
     "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
     "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
     "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
     "s3_bypass":    ("cmim",  57.68,   86.00,   None),  # X3.Xcvb1..Xcvb4
-    "s3_series":    ("pmos",  170.0,   0.13,    17),    # X3.Xsw
+    "s3_series":    ("pmos",  252.0,   0.20,    21),    # X3.Xsw, one of three sections
+    "s3_loop":      ("rppd",  14.30,   0.50,    None),  # X3.Xrl
     "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
     "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
     "in_trim":      ("cmim",  2.60,    2.60,    None),  # Xcin
@@ -47,6 +50,12 @@ DEVICES = {
     "vd2_res":      ("rppd",  23.00,   0.60,    None),  # Xrvd2
     "drop_res":     ("rppd",  63.00,   1.195,   None),  # Xrdrop
 }
+
+# Sections of each series switch, side by side
+# Stage 3's 63 fingers at L = 0.2 um are too tall for the band under the drop
+# resistor, so its switch is drawn as three equal sections and its row above
+# holds one of them.
+SECTIONS = {1: 1, 2: 1, 3: 3}
 
 # Array order: units left, references, units right
 # Stage 3 is two mirrored rows of this order, so its four references sit at
@@ -84,6 +93,15 @@ KNEE      = -2.0    # top of the emitter sheet's full width, from the row centre
 CLEAR     = 2.0     # TopMetal1 and TopMetal2 kept from a crossing lead
 PIN_DEPTH = 6.0     # pin shape on a lead that ends at the top edge
 
+# emitter arms of the drivers at the top edge
+# The tile must reach every E pin, so each arm ends ARM_REACH left of its
+# collector port's right end, past the outer size of the choke's winding in
+# tables/coils.md. TLin's route runs along the top edge to INL, so stage 1
+# has its one arm right of INL, and its lead sits LEAD_SHIFT left of the
+# row's centre to make room for it.
+ARM_REACH  = {1: 41.6, 2: 30.0}
+LEAD_SHIFT = {1: -10.0, 2: 0.0}
+
 # ports between the rows (um)
 # After each driver row, left to right: its VD pin over the tall bypass
 # capacitor, its collector port at the end of the bus, the next stage's base
@@ -113,7 +131,8 @@ def port_row(stage):
 MID_GAP   = 2.5     # between the coupling capacitors of the two rows
 BUS3      = 8.0     # height of each collector bus
 STRAP3    = 5.5     # half width of the collector strap over the references
-E3_STRAP  = 14.0    # width of the emitter straps at the array ends
+E3_STRAP  = 14.0    # width of the emitter straps at the array ends and beside C3
+E3_SPACE  = 5.0     # centre strap to the C3 strap, TopMetal2's space for a long wide run
 TEE       = 3.0     # height of the Metal3 tee that feeds the lower references' lanes
 
 # Left edge of each array. Stage 2's base lead comes down its left end past

@@ -52,8 +52,21 @@ TRACK      = 2.5     # Metal4 track of each 3 mA IREF pin, as wide as IREF3's in
 VD_STRAP   = 2 * SUPPLY_STRAP   # TopMetal1 straps at the ends of Xrvd, for the doubled drivers
 VCC_BAR    = 2 * COMB_BAR       # TopMetal2 bar of the VCC comb, for both arrays and the drivers
 
-# Link from each E pin into the tile's TopMetal2 ground (H, ohm), as clevra_pa carries it
+# Link from each E pin into the tile's TopMetal2 ground (H, ohm), as clevra_pa carried it
 LINK       = (3e-12, 0.010)
+
+# Each array keeps clevra_pa's stage 3 as drawn with its E3 pins at both
+# array ends (commit e5ada4c): its return of 13.4 pH and 0.024 ohm with that
+# link, and its feed fed 5 um left of the strap, where the drawn stage 3 now
+# has its centre E3 strap. clevra_pc's floorplan places no E3 pin yet.
+E3_RETURN  = (13.4e-12, 0.024)
+FEED_GAP   = 5.0
+
+
+def fed_beside_strap(array3):
+    """Stage 3 with its lead 5 um left of the C3 strap."""
+    strap = array3["strap"]
+    return dict(array3, lead=(strap[0] - FEED_GAP - LEAD[3], strap[0] - FEED_GAP))
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -188,14 +201,15 @@ def wiring(rows, stages):
 
     # The arrays carry clevra_pa's figures, and each feed adds its arm.
     emitter, buses, _ = paths3(stages[3])
-    feed = centre_lead3(stages[3])
-    figure = {name: pa_value(name) for name in ("le3", "re3", "lc3", "rc3")}
+    feed = centre_lead3(fed_beside_strap(stages[3]))
+    figure = {name: pa_value(name) for name in ("lc3", "rc3")}
+    figure["le3"], figure["re3"] = E3_RETURN
     figure["rm2"], figure["lm2"] = float(written(feed[3], 1000, 1, 3)), float(written(feed[4] * 1e12, 1, 2, 1)) * 1e-12
     arm_r, arm_l = sheet("tm2", ARM, LEAD[3]), grover(ARM, LEAD[3], THICK["tm2"])
     for side in "ab":
         label = side.upper()
         found += [(f"E3{label} return, as clevra_pa's", *emitter[1:3], figure["re3"], figure["le3"],
-                   "clevra_pa's le3 and re3, with the link", f"le3{side} re3{side}"),
+                   "clevra_pa's le3 and re3 of commit e5ada4c, with the link", f"le3{side} re3{side}"),
                   (f"C3{label} collector buses, as clevra_pa's", *buses[1:3], figure["rc3"], figure["lc3"],
                    "clevra_pa's lc3 and rc3", f"lc3{side} rc3{side}"),
                   (f"M2{label} arm and base feed", feed[1] + ARM, feed[2], figure["rm2"] + arm_r, figure["lm2"] + arm_l,
@@ -482,7 +496,7 @@ def floorplan_pins(rows, stages):
 
     array3 = stages[3]
     shift = ARRAY_A_X - array3["x0"]
-    strap, lead = array3["strap"], array3["lead"]
+    strap, lead = array3["strap"], fed_beside_strap(array3)["lead"]
     vo = (VO_X + shift, VO_X + VO_STRAP + shift)
     pins = {"C1": on_edge(*rows[1]["pad"]), "M1": on_edge(*rows[2]["lead"]), "C2": on_edge(*rows[2]["pad"]),
             "M2": on_edge(lead[0] + shift, lead[1] + shift)}

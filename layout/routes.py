@@ -63,21 +63,34 @@ def part_inductance(text, part, deck):
     raise MeasurementError(f"{deck} gives {part} as neither a clevra_coil with l in pH nor a clevra_line")
 
 
-def coil_widths(section=0, path=COILS_MD):
-    """Winding width (um) of each coil instance in one table of tables/coils.md:
-    0 for clevra_pa's, 1 for clevra_pc's."""
+def coil_column(section, column, path=COILS_MD):
+    """One numeric column of each coil instance in one table of
+    tables/coils.md: 0 for clevra_pa's, 1 for clevra_pc's."""
     with open(path) as table:
         parts = table.read().split("## clevra_pc")
     if len(parts) != 2:
         raise MeasurementError(f"{path} has no clevra_pc section")
-    widths = {}
+    found = {}
     for row in parts[section].splitlines():
         cells = [cell.strip() for cell in row.strip().strip("|").split("|")]
-        if len(cells) > 4 and re.fullmatch(r"X\w+", cells[1]):
-            widths[cells[1]] = float(cells[4])
-    if not widths:
+        if len(cells) > column and re.fullmatch(r"X\w+", cells[1]):
+            try:
+                found[cells[1]] = float(cells[column])
+            except ValueError:
+                raise MeasurementError(f"{path} gives {cells[1]} as {cells[column]!r}") from None
+    if not found:
         raise MeasurementError(f"{path} lists no coil in its table {section}")
-    return widths
+    return found
+
+
+def coil_widths(section=0, path=COILS_MD):
+    """Winding width (um) of each coil instance."""
+    return coil_column(section, 4, path)
+
+
+def coil_sizes(section=0, path=COILS_MD):
+    """Outer size (um) of each coil's winding."""
+    return coil_column(section, 5, path)
 
 
 # ----------------------------------------------------------------------------
@@ -107,19 +120,28 @@ def edge_length(edge, outline):
     return x1 - x0 if edge in ("top", "bottom") else y1 - y0
 
 
-def segments(first, second, outline):
-    """The segments (um) of each way along the edges from one span to another:
-    the gap along a shared edge, or each way round the corners."""
+def stretches(first, second, outline):
+    """The stretches (edge, low, high) of the outline that each way along the
+    edges from one span to another covers: the gap along a shared edge, or
+    each way round the corners."""
     (edge_a, low_a, high_a), (edge_b, low_b, high_b) = first, second
     if edge_a == edge_b:
-        return [[max(0.0, low_b - high_a, low_a - high_b)]]
+        low, high = (high_a, low_b) if high_a <= low_b else (high_b, low_a)
+        return [[(edge_a, low, max(low, high))]]
     i, j = EDGES.index(edge_a), EDGES.index(edge_b)
     ways = []
     between = [EDGES[(i + k) % 4] for k in range(1, (j - i) % 4)]
-    ways.append([edge_length(edge_a, outline) - high_a] + [edge_length(e, outline) for e in between] + [low_b])
+    ways.append([(edge_a, high_a, edge_length(edge_a, outline))]
+                + [(e, 0.0, edge_length(e, outline)) for e in between] + [(edge_b, 0.0, low_b)])
     between = [EDGES[(i - k) % 4] for k in range(1, (i - j) % 4)]
-    ways.append([low_a] + [edge_length(e, outline) for e in between] + [edge_length(edge_b, outline) - high_b])
+    ways.append([(edge_a, 0.0, low_a)] + [(e, 0.0, edge_length(e, outline)) for e in between]
+                + [(edge_b, high_b, edge_length(edge_b, outline))])
     return ways
+
+
+def segments(first, second, outline):
+    """The segments (um) of each way along the edges from one span to another."""
+    return [[high - low for _, low, high in way] for way in stretches(first, second, outline)]
 
 
 def route_of(parts, width):
@@ -130,19 +152,22 @@ def route_of(parts, width):
     return sum(parts), inductance, sum(sheet("tm2", part, width) for part in parts)
 
 
-def least_route(shapes_a, shapes_b, outline, width):
+def least_route(shapes_a, shapes_b, outline, width, covered=False):
     """The route of least inductance between any shape of one pin and any of
-    the other, along the outline's edges."""
+    the other, along the outline's edges. With covered, also the stretches of
+    the outline that it covers and the two pin spans that it joins."""
     best = None
     for shape_a in shapes_a:
         for shape_b in shapes_b:
             for span_a in edge_spans(shape_a, outline):
                 for span_b in edge_spans(shape_b, outline):
-                    for way in segments(span_a, span_b, outline):
-                        found = route_of(way, width)
-                        if best is None or found[1] < best[1]:
-                            best = found
-    return best
+                    for way in stretches(span_a, span_b, outline):
+                        found = route_of([high - low for _, low, high in way], width)
+                        if best is None or found[1] < best[0][1]:
+                            best = found, way, (span_a, span_b)
+    if best is None:
+        return None
+    return best if covered else best[0]
 
 
 def routes(pins, outline, parts, inductances, widths):
@@ -168,6 +193,129 @@ def routes(pins, outline, parts, inductances, widths):
     return found
 
 
+# ----------------------------------------------------------------------------
+# Pins that the tile joins to its own nets
+# ----------------------------------------------------------------------------
+# The tile must reach every pin that joins no element, so each lies clear of
+# every element: of the stretch of the outline that the element's least route
+# covers and, for a coil, of wherever its winding can sit. Two coils share C1
+# and C2 and lie side by side, so a winding can sit on either side of its pin
+# pair, and along the edge it may cover from the far end of the pair less its
+# outer size to the near end plus its outer size. A line has no winding beyond
+# its route. Each E pin's link is a TopMetal2 strap at the pin's width from
+# its edge out to the tile's ground, which the tile lays along any clear
+# stretch of the edge, plus any run along the edge to the nearest such stretch.
+
+TILE_PINS   = ("E1", "E2", "E3", "GND", "VCC")
+LINKED      = ("E1", "E2", "E3")
+LINK_STRAP  = 10.0   # um, the strap that the decks assume
+TOUCH       = 1e-6
+
+
+def covers(pins, outline, parts, widths, sizes):
+    """(part, what, edge, low, high) of each stretch of the outline that a
+    part's route or its winding covers. A part with a missing pin covers
+    nothing here, because its own row fails."""
+    found = []
+    for part, (one, other) in parts.items():
+        if one not in pins or other not in pins:
+            continue
+        shapes = [[shape[1:] for shape in pins[pin]] for pin in (one, other)]
+        best = least_route(*shapes, outline, widths.get(part, LINE_WIDTH), covered=True)
+        if best is None:
+            continue
+        _, way, ends = best
+        found += [(part, "route", edge, low, high) for edge, low, high in way if high - low > TOUCH]
+        if part in LINES:
+            continue
+        if part not in sizes:
+            raise MeasurementError(f"no outer size of {part} in tables/coils.md")
+        if ends[0][0] == ends[1][0]:
+            ends = [(ends[0][0], min(ends[0][1], ends[1][1]), max(ends[0][2], ends[1][2]))]
+        for edge, low, high in ends:
+            reach = sorted((high - sizes[part], low + sizes[part]))
+            found.append((part, "winding", edge, max(0.0, reach[0]), min(edge_length(edge, outline), reach[1])))
+    return found
+
+
+def clear_run(edge, low, high, covered, outline):
+    """Distance (um) along the edge from a span to the nearest stretch that
+    nothing covers: 0 for a clear span. A way that only ends at a corner
+    is taken only if there is no other."""
+    cluster = [low, high]
+    grown = True
+    while grown:
+        grown = False
+        for _, _, on, a, b in covered:
+            if on == edge and a < cluster[1] - TOUCH and b > cluster[0] + TOUCH and (a < cluster[0] or b > cluster[1]):
+                cluster = [min(a, cluster[0]), max(b, cluster[1])]
+                grown = True
+    if cluster == [low, high]:
+        return 0.0
+    ways = [low - cluster[0], cluster[1] - high]
+    open_ = [way for way, end in zip(ways, (cluster[0] > TOUCH, cluster[1] < edge_length(edge, outline) - TOUCH)) if end]
+    return min(open_ or ways)
+
+
+def tile_pins(pins, outline, covered, names=TILE_PINS):
+    """(pin, span, covering, link, problem) of each shape of each pin that the
+    tile joins: its span (edge, low, high) on the edge, the parts that cover
+    it, and for an E pin its link (length um, width um, L H, R ohm). A
+    missing pin has one row with no span."""
+    found = []
+    for name in names:
+        if name not in pins:
+            found.append((name, None, [], None, "no pin"))
+            continue
+        for shape in pins[name]:
+            spans = edge_spans(shape[1:], outline)
+            if not spans:
+                found.append((name, None, [], None, "a pin shape not on the outline's edge"))
+                continue
+            for edge, low, high in spans:
+                over = sorted({f"{part}'s {what}" for part, what, on, a, b in covered
+                               if on == edge and a < high - TOUCH and b > low + TOUCH})
+                link = None
+                if name in LINKED:
+                    run = clear_run(edge, low, high, covered, outline)
+                    length, inductance, resistance = route_of([LINK_STRAP, run], high - low)
+                    link = (length, high - low, inductance, resistance)
+                found.append((name, (edge, low, high), over, link, "covered by " + ", ".join(over) if over else ""))
+    return found
+
+
+def pin_links(found):
+    """Each E pin's link, its shapes in parallel: (length um, widths, L H, R ohm),
+    the length the longest shape's."""
+    links = {}
+    for name, _, _, link, _ in found:
+        if link is not None:
+            links.setdefault(name, []).append(link)
+    return {name: (max(one[0] for one in shapes), [one[1] for one in shapes],
+                   1.0 / sum(1.0 / one[2] for one in shapes), 1.0 / sum(1.0 / one[3] for one in shapes))
+            for name, shapes in links.items()}
+
+
+def pin_report(found, title):
+    """Prints each pin's shapes and each E pin's link, and returns the pins that fail."""
+    print(title)
+    print(f"{'pin':5s} {'edge':6s} {'from um':>8s} {'to um':>8s} {'link um':>8s} {'width um':>9s} {'link pH':>8s} "
+          f"{'link mohm':>9s}  check")
+    failed = []
+    for name, span, _, link, problem in found:
+        where = f"{span[0]:6s} {span[1]:8.1f} {span[2]:8.1f}" if span else f"{'-':6s} {'-':>8s} {'-':>8s}"
+        figures = f"{link[0]:8.1f} {link[1]:9.1f} {1e12 * link[2]:8.2f} {1e3 * link[3]:9.1f}" if link else \
+            f"{'-':>8s} {'-':>9s} {'-':>8s} {'-':>9s}"
+        print(f"{name:5s} {where} {figures}  {problem or 'clear'}")
+        if problem:
+            failed.append(f"{name} ({problem})")
+    for name, (length, widths, inductance, resistance) in pin_links(found).items():
+        print(f"{name} link, {len(widths)} shape{'s' if len(widths) > 1 else ''} in parallel: {length:.1f} um, "
+              f"{' + '.join(f'{width:.1f}' for width in widths)} um wide, {1e12 * inductance:.2f} pH, "
+              f"{1e3 * resistance:.1f} mohm")
+    return failed
+
+
 def deck_inductances(deck, parts):
     """Each part's inductance (H) as the deck gives it."""
     with open(deck) as source:
@@ -179,6 +327,12 @@ def drawn_routes(gds, deck):
     """Each of clevra_pa's external parts against its least route in the drawn core."""
     pins, outline = drawn_pins(gds)
     return routes(pins, outline, PA_PARTS, deck_inductances(deck, PA_PARTS), coil_widths(0))
+
+
+def drawn_tile_pins(gds):
+    """Every pin of the drawn core that the tile joins, against clevra_pa's parts."""
+    pins, outline = drawn_pins(gds)
+    return tile_pins(pins, outline, covers(pins, outline, PA_PARTS, coil_widths(0), coil_sizes(0)))
 
 
 def drawn_pins(gds):
@@ -229,10 +383,20 @@ def route_rows(found):
     return rows
 
 
+def link_rows(found):
+    """The datasheet's rows of each E pin's link. A pin that fails has none."""
+    for name, _, _, _, problem in found:
+        if problem:
+            raise MeasurementError(f"{name}: {problem}")
+    return [(f"{name} link", f"{name}, tile ground", "none", ", ".join(f"{width:.1f}" for width in widths),
+             f"{length:.1f}", f"{1e12 * inductance:.2f}", f"{1e3 * resistance:.1f}", "with its return")
+            for name, (length, widths, inductance, resistance) in pin_links(found).items()]
+
+
 def route_block(gds, deck):
     from clevra.characteristics import grid
 
-    return grid(ROUTE_HEADINGS, route_rows(drawn_routes(gds, deck)))
+    return grid(ROUTE_HEADINGS, route_rows(drawn_routes(gds, deck)) + link_rows(drawn_tile_pins(gds)))
 
 
 def main(arguments=None):

@@ -20,17 +20,18 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD1 VD2 VO GND E1 E2 E3 IREF1 IREF
 * the core's ports. Each value is the drawn path that make layout prints
 * (layout/clevra_core.py, typical sheet and via resistance, Grover's
 * inductance), which also prints the whole list as carried here. Each return
-* also carries its link from the E pin into the tile's TopMetal2 ground,
-* which has no drawn length and is estimated apart as a TopMetal2 strap 10 um
-* long and 14 um wide, 3 pH and 10 mohm.
-.param le1  = 6.4p    re1  = 0.059    $ stage 1 bar to pin 3.4 pH, with the link
-.param le2  = 4.7p    re2  = 0.037    $ stage 2 bar to pin 1.7 pH, with the link
-.param le3  = 13.4p   re3  = 0.024    $ stage 3 bars and end straps 10.4 pH, with the link
-.param linl = 20.3p   rinl = 0.374    $ stage 1 base feed, 60 um, centre fed
+* also carries the link that make layout prints from its E pins into the
+* tile's TopMetal2 ground, a strap 10 um out at each pin's width, the pins in
+* parallel (2.60 pH and 11.0 mohm for E1's one pin, 0.87 pH and 3.7 mohm for
+* E2's three, 1.12 pH and 3.9 mohm for E3's two).
+.param le1  = 8.8p    re1  = 0.069    $ stage 1 bar to its one pin right of INL 6.2 pH, with the link
+.param le2  = 3.1p    re2  = 0.032    $ stage 2 bar to pin 2.2 pH, with the link
+.param le3  = 12.4p   re3  = 0.027    $ stage 3 bars to the end and centre straps 11.3 pH, with the link
+.param linl = 21.7p   rinl = 0.385    $ stage 1 base feed, 60 um, fed 10 um left of the centre
 .param lc1  = 15.7p   rc1  = 0.588    $ stage 1 collector bus, fed past its end, 72 um
 .param lm1  = 48.0p   rm1  = 0.316    $ stage 2 base feed, fed at its left end, 143 um
 .param lc2  = 27.3p   rc2  = 0.365    $ stage 2 collector bus, fed past its end, 116 um
-.param lm2  = 84.0p   rm2  = 0.393    $ stage 3 base feed, centre fed from the left, 193 um
+.param lm2  = 74.9p   rm2  = 0.379    $ stage 3 base feed, fed left of the centre strap, 177 um
 .param lc3  = 13.5p   rc3  = 0.120    $ stage 3 collector buses and strap, 71 um
 .param lvd1 = 4.6p    rvd1 = 0.088    $ VD pin of stage 1 to its bypass, 14 um
 .param lvd2 = 4.6p    rvd2 = 0.088    $ VD pin of stage 2 to its bypass, 14 um

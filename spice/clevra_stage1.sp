@@ -50,14 +50,17 @@ Xcvb1   VB      GND                     cap_cmim w=57.68u l=86.00u $ 7.4 pF, 22 
 Xcvb2   VB      GND                     cap_cmim w=57.68u l=86.00u
 Xcvb3   VB      GND                     cap_cmim w=57.68u l=86.00u
 
-* power-down switches
-* The series switch closes the references' diode connection, so it carries
-* only the stage's base current and drops under 2 mV. It sits in the mirror's
-* loop, and its resistance is held near the IREF pin's own low-frequency
-* impedance, where its zero with the bypass cancels the bypass's pole and the
-* pin stays flat for any source capacitance (doc/notes/mirror-source-range.md).
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=90u l=0.13u ng=9
-+ as=1.86e-11 ad=1.86e-11 ps=103.72u pd=103.72u                $ 43 ohm at ss -20 C, 10 um rows
+* power-down switches and loop resistor
+* The series switch closes the references' diode connection through Xrl, so
+* both carry only the stage's base current and drop under 2 mV. Their sum is
+* held near the IREF pin's own low-frequency impedance, where its zero with
+* the bypass cancels the bypass's pole (doc/notes/mirror-source-range.md).
+* The PTAT references hold that impedance constant over temperature while
+* the switch's resistance rises, so part of the sum is an rppd, which is
+* nearly flat (doc/notes/mirror-reference-law.md).
+Xsw   VB  PD  SW    VCC  sg13_lv_pmos w=130u l=0.13u ng=13
++ as=2.62e-11 ad=2.62e-11 ps=145.2u pd=145.2u                  $ 10 um fingers
+Xrl   SW  IREF  GND              rppd w=17u l=0.5u             $ 11.8 ohm at typical
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1

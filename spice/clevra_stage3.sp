@@ -80,14 +80,20 @@ Xcvb2   VB      GND                     cap_cmim w=57.68u l=86.00u
 Xcvb3   VB      GND                     cap_cmim w=57.68u l=86.00u
 Xcvb4   VB      GND                     cap_cmim w=57.68u l=86.00u
 
-* power-down switches
-* The series switch closes the references' diode connection, so it carries
-* only the stage's base current and drops under 2 mV. It sits in the mirror's
-* loop, and its resistance is held near the IREF pin's own low-frequency
-* impedance, where its zero with the bypass cancels the bypass's pole and the
-* pin stays flat for any source capacitance (doc/notes/mirror-source-range.md).
-Xsw   VB  PD  IREF  VCC  sg13_lv_pmos w=170u l=0.13u ng=17
-+ as=3.38e-11 ad=3.38e-11 ps=186.76u pd=186.76u                $ 23 ohm at ss -20 C, 10 um rows
+* power-down switches and loop resistor
+* The series switch closes the references' diode connection through Xrl, so
+* both carry only the stage's base current and drop under 2 mV. Their sum is
+* held near the IREF pin's own low-frequency impedance, where its zero with
+* the bypass cancels the bypass's pole (doc/notes/mirror-source-range.md).
+* The PTAT references hold that impedance constant over temperature while
+* the switch's resistance rises, so part of the sum is an rppd, which is
+* nearly flat (doc/notes/mirror-reference-law.md). The switch is at
+* L = 0.2 um, where its weak-inversion leakage for a given on-resistance is
+* 2.5 times lower than at 0.13 um, to hold IREF's rating above VCC in
+* power-down.
+Xsw   VB  PD  SW    VCC  sg13_lv_pmos w=756u l=0.2u ng=63
++ as=1.4904e-10 ad=1.4904e-10 ps=816.84u pd=816.84u          $ three sections of 21 fingers of 12 um
+Xrl   SW  IREF  GND              rppd w=14.3u l=0.5u           $ 14.0 ohm at typical
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage3

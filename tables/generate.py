@@ -36,9 +36,11 @@ SEARCH_ITERATIONS = 40
 
 MOS_CORNERS       = ("mos_tt", "mos_ss", "mos_ff")
 SUPPLIES          = (1.08, 1.2, 1.32)
-# (L, finger) in um: 10 um fingers, where the model's current per um is flat
-# and the switches are drawn
-SWITCH_GEOMETRIES = ((0.13, 10.0), (0.3, 10.0))
+# (L, finger) in um, at the fingers that the switches are drawn with
+# The L = 0.2 um switch is drawn at 12 um, where every point of its rows
+# solves, because at 10 um the mos_ff -20 C point fails every stepping and
+# falls to a transient solve.
+SWITCH_GEOMETRIES = ((0.13, 10.0), (0.2, 12.0), (0.3, 10.0))
 SWITCH_LENGTHS_UM = tuple(sorted({length for length, _ in SWITCH_GEOMETRIES}))
 SWITCH_FINGERS_UM = tuple(sorted({finger for _, finger in SWITCH_GEOMETRIES}))
 DIFFUSION_UM      = 0.34
@@ -611,7 +613,7 @@ def switch_markdown(rows, version, solves, stepped):
 
 Each device is sg13_lv_pmos or sg13_lv_nmos with one finger, at {geometries}, and every figure is normalized to 1 um of width. The junctions are given explicitly as AS = AD and PS = PD ({junctions}), for {DIFFUSION_UM} um of diffusion on each side, the values that the kit's model computes for one finger when none is given. VCC is the supply of the column.
 
-The model's current per um of width falls on wide fingers, so a switch is sized from the rows of the finger width that it is drawn with. The series and shunt switches of spice/ are drawn with fingers of 10 um or less.
+The model's current per um of width falls on wide fingers, so a switch is sized from the rows of the finger width that it is drawn with. The series and shunt switches of spice/ are drawn with fingers of {max(SWITCH_FINGERS_UM):g} um or less.
 
 The bias of each figure is given below.
 

@@ -411,7 +411,7 @@ def test_worst_of_no_corner_fails():
 # Command, on synthetic runs
 # ----------------------------------------------------------------------------
 
-FIXTURE_LOG = ("fixture_vcc_v = 1.3199e+00\nfixture_combined = 0\nfixture_iref1_ma = 1.4999\nfixture_iref2_ma = 1.5\nfixture_iref3_ma = 3.0\n"
+FIXTURE_LOG = ("fixture_temp_c = 27\nfixture_vcc_v = 1.3199e+00\nfixture_combined = 0\nfixture_iref1_ma = 1.4999\nfixture_iref2_ma = 1.5\nfixture_iref3_ma = 3.0\n"
                "fixture_iref1_v = 0.82\nfixture_iref2_v = 0.82\nfixture_iref3_v = 0.82\n")
 
 # Each corner's crossings, fine offsets (V), held lags (V) and fine gain offset (dB)

@@ -10,7 +10,7 @@ from test_enable import BUMP, RESTART_CREST, SWING, keyed, narrow, record, settl
 
 GAPS    = (0.25e-9, 0.35e-9)
 CORNERS = ("fast_hot", "fast_cold")
-FIXTURE = ("fixture_vcc_v = 1.3199\nfixture_iref1_ma = 1.5\nfixture_iref2_ma = 1.5\nfixture_iref3_ma = 3.0\n"
+FIXTURE = ("fixture_temp_c = 27\nfixture_vcc_v = 1.3199\nfixture_iref1_ma = 1.5\nfixture_iref2_ma = 1.5\nfixture_iref3_ma = 3.0\n"
            "fixture_iref1_v = 0.889\nfixture_iref2_v = 0.889\nfixture_iref3_v = 0.889\n")
 
 

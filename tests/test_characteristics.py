@@ -127,11 +127,11 @@ def write_network(folder, s):
 
 
 # Supply sweep: S21 at each supply, the VCC pin 10 mV below it
-SUPPLY_GAIN = {1.08: 17.5, 1.14: 17.8, 1.2: 18.0, 1.26: 18.3, 1.32: 18.5}
+SUPPLY_GAIN = {1.08: 17.5, 1.15: 17.8, 1.2: 18.0, 1.26: 18.3, 1.32: 18.5}
 SUPPLY_RUN  = "make supply-sweep run of commit 0000000 on the extracted core"
 
 
-def supply_sweep(folder, gains=SUPPLY_GAIN, driven=None):
+def supply_sweep(folder, gains=SUPPLY_GAIN, driven=None, log="clean_run.log"):
     for level, gain in gains.items():
         run = folder / "spec" / "sparam" / f"typical_vdd_{level:g}"
         run.mkdir(parents=True)
@@ -143,7 +143,7 @@ def supply_sweep(folder, gains=SUPPLY_GAIN, driven=None):
         bias = {"ic1_ma": 4.4, "ic2_ma": 8.9, "ic3_ma": 26.0 + 10 * (level - 1.2), "iref1_v": 0.86,
                 "iref2_v": 0.86, "iref3_v": 0.86, "vcc_v": supply - 0.01, "vsup_v": supply}
         lines = "".join(f"{name} = {value:.10e}\n" for name, value in bias.items())
-        (run / "run.log").write_text(case_text("clean_run.log") + "fixture_combined = 0\n" + lines)
+        (run / "run.log").write_text(case_text(log) + "fixture_combined = 0\n" + lines)
     (folder / "run.txt").write_text(SUPPLY_RUN + "\n")
     return folder
 
@@ -760,6 +760,7 @@ def test_supply_block_is_written_and_names_its_run(tmp_path):
     assert f".. Written by clevra/characteristics.py from the {SUPPLY_RUN}; make datasheet rewrites it." in text
     rows, block = block_rows(text, "supply")
     assert rows["1.08"][1:] == ["1.070", "17.50", "-12.00", "-9.00", "38.1"]
+    assert rows["1.15"][1:] == ["1.140", "17.80", "-12.00", "-9.00", "38.8"]
     assert rows["1.32"][1:] == ["1.310", "18.50", "-12.00", "-9.00", "40.5"]
     assert f"S21 at 27 GHz moves by +1.00 dB from 1.08 to 1.32 V. The figures come from the {SUPPLY_RUN}." in block
 
@@ -808,8 +809,31 @@ def test_supply_that_did_not_move_fails(tmp_path, capsys):
 
 def test_garbled_supply_run_fails(tmp_path, capsys):
     sheet = run(tmp_path)
-    path = tmp_path / "supply_sweep" / "spec" / "sparam" / "typical_vdd_1.14" / "sparam.dat"
+    path = tmp_path / "supply_sweep" / "spec" / "sparam" / "typical_vdd_1.15" / "sparam.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:100]) + "\n")
     assert write_sheet(tmp_path, sheet, "--only", "supply") == 1
-    assert "typical_vdd_1.14/sparam.dat spans" in capsys.readouterr().err
+    assert "typical_vdd_1.15/sparam.dat spans" in capsys.readouterr().err
+
+
+def test_sweep_of_the_old_levels_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    folder = tmp_path / "supply_sweep"
+    old = folder / "spec" / "sparam" / "typical_vdd_1.15"
+    old.rename(old.with_name("typical_vdd_1.14"))
+    assert write_sheet(tmp_path, sheet, "--only", "supply") == 1
+    assert "typical_vdd_1.15 is missing; make supply-sweep runs every supply" in capsys.readouterr().err
+    assert ".. supply begin\n.. supply end" in sheet.read_text()
+
+
+def test_supply_from_a_transient_operating_point_fails(tmp_path, capsys):
+    sheet = run(tmp_path)
+    folder = tmp_path / "supply_sweep"
+    for child in sorted((folder / "spec").rglob("*"), reverse=True):
+        child.unlink() if child.is_file() else child.rmdir()
+    supply_sweep(folder, {1.15: 17.8}, log="fallback_run.log")
+    supply_sweep(folder, {level: gain for level, gain in SUPPLY_GAIN.items() if level != 1.15})
+    assert write_sheet(tmp_path, sheet, "--only", "supply") == 1
+    error = capsys.readouterr().err
+    assert "the operating point came from ngspice's transient fallback" in error
+    assert "typical_vdd_1.15/run.log" in error

@@ -21,11 +21,13 @@ def levels(amplitude_1db, offsets=OFFSETS):
     return amplitude_1db * 10 ** (offsets / 20)
 
 
-def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01), swings=None, chokes=1.0, combined=0):
+def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01), swings=None, chokes=1.0, combined=0, rating=None):
     """Stepped drive through amplifier(vin, step), with vin = src / 2 for a matched input. swings
     replaces a collector by 1.2 V plus a tone of the given amplitude at each step, and chokes
-    scales the chokes' currents. combined = 1 adds clevra_pc's array B, a copy of array A."""
+    scales the chokes' currents. combined = 1 adds clevra_pc's array B, a copy of array A. The run
+    prints the input rating (dBm), by default the third step's input or the last."""
     amplitudes = np.asarray(amplitudes)
+    rating = dbm_available(amplitudes[min(2, len(amplitudes) - 1)]) if rating is None else rating
     time = jittered_time(len(amplitudes) * STEP)
     step = np.minimum((time // STEP).astype(int), len(amplitudes) - 1)
     previous = np.maximum(step - 1, 0)
@@ -64,7 +66,7 @@ def sweep(folder, amplitudes, amplifier, supply=(0.04, 0.01), swings=None, choke
     for name, swing in (swings or {}).items():
         columns[name] = 1.2 + ramped(swing) * np.sin(phase + 0.3)
     write_table(folder / "compress.dat", columns)
-    (folder / "run.log").write_text(f"fixture_combined = {combined}\n")
+    (folder / "run.log").write_text(f"fixture_combined = {combined}\nrating_dbm = {rating:.6f}\n")
     return folder
 
 
@@ -431,4 +433,99 @@ def test_run_without_its_macro_fails(tmp_path):
     sweep(tmp_path, levels(2 * INPUT_1DB), cubic)
     (tmp_path / "run.log").write_text("tran_end_ns = 16.5\n")
     with pytest.raises(MeasurementError, match="fixture_combined"):
+        compress.measure(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Drive window
+# ----------------------------------------------------------------------------
+# A linear amplifier of LINEAR into 50 ohm from a matched source has a power
+# gain of 20 log LINEAR, 12.04 dB, so 4 dBm out needs -8.04 dBm in.
+
+LINEAR_GAIN_DB = 20 * np.log10(LINEAR)
+WINDOW_INPUTS  = np.arange(-14.0, -1.0, 1.0)   # dBm available
+
+
+def available_amplitude(pin_dbm):
+    return np.sqrt(400 * 10 ** (np.asarray(pin_dbm) / 10) / 1e3)
+
+
+def linear(vin, step):
+    return LINEAR * vin
+
+
+def test_window_of_a_linear_amplifier(tmp_path):
+    steps = compress.read_steps(sweep(tmp_path, available_amplitude(WINDOW_INPUTS), linear))
+    found = compress.drive_window(steps, -7.3)
+    assert found["pout_rating_dbm"] == pytest.approx(-7.3 + LINEAR_GAIN_DB, abs=0.01)
+    assert found["pin_4dbm_dbm"] == pytest.approx(4.0 - LINEAR_GAIN_DB, abs=0.01)
+    assert found["window_db"] == pytest.approx(-7.3 - 4.0 + LINEAR_GAIN_DB, abs=0.01)
+    assert found["window_db"] == pytest.approx(0.74, abs=0.01)
+
+
+def test_window_below_the_least_drive_is_negative(tmp_path):
+    steps = compress.read_steps(sweep(tmp_path, available_amplitude(WINDOW_INPUTS), linear))
+    found = compress.drive_window(steps, -9.5)
+    assert found["window_db"] == pytest.approx(-9.5 + 8.04, abs=0.01)
+    assert found["pout_rating_dbm"] < 4.0
+
+
+def test_window_takes_the_first_input_that_reaches_the_output(tmp_path):
+    # The gain dips after 4 dBm is first reached, so a later crossing must not be taken.
+    def dipping(vin, step):
+        return np.where(step == 7, 0.5, 1.0) * LINEAR * vin
+
+    steps = compress.read_steps(sweep(tmp_path, available_amplitude(WINDOW_INPUTS), dipping))
+    assert compress.first_input(steps) == pytest.approx(4.0 - LINEAR_GAIN_DB, abs=0.01)
+
+
+def test_window_in_compress_figures(tmp_path):
+    figures = compress.measure(sweep(tmp_path, levels(2 * INPUT_1DB), cubic, rating=-8.0))
+    assert figures["window_db"] == pytest.approx(-8.0 - figures["pin_4dbm_dbm"], abs=1e-9)
+    assert figures["pin_4dbm_dbm"] < figures["pin1db_dbm"]
+    assert figures["pout_rating_dbm"] < 4.0 < figures["op1db_dbm"]
+
+
+def test_output_short_of_four_dbm_fails(tmp_path):
+    def weak(vin, step):
+        return 0.5 * vin
+
+    steps = compress.read_steps(sweep(tmp_path, available_amplitude(WINDOW_INPUTS), weak))
+    with pytest.raises(MeasurementError, match="never 4 dBm"):
+        compress.drive_window(steps, -10.0)
+
+
+def test_output_at_four_dbm_at_the_lowest_step_fails(tmp_path):
+    def strong(vin, step):
+        return 40 * vin
+
+    steps = compress.read_steps(sweep(tmp_path, available_amplitude(WINDOW_INPUTS), strong))
+    with pytest.raises(MeasurementError, match="lowest step"):
+        compress.drive_window(steps, -10.0)
+
+
+def test_rating_outside_the_drive_fails(tmp_path):
+    steps = compress.read_steps(sweep(tmp_path, available_amplitude(WINDOW_INPUTS), linear))
+    with pytest.raises(MeasurementError, match="outside the drive"):
+        compress.drive_window(steps, 0.0)
+
+
+def test_run_without_its_rating_fails(tmp_path):
+    sweep(tmp_path, levels(2 * INPUT_1DB), cubic)
+    (tmp_path / "run.log").write_text("fixture_combined = 0\n")
+    with pytest.raises(MeasurementError, match="rating_dbm"):
+        compress.measure(tmp_path)
+
+
+def test_rating_printed_two_ways_fails(tmp_path):
+    sweep(tmp_path, levels(2 * INPUT_1DB), cubic)
+    (tmp_path / "run.log").write_text("fixture_combined = 0\nrating_dbm = -10.3\nrating_dbm = -10.1\n")
+    with pytest.raises(MeasurementError, match="not once"):
+        compress.measure(tmp_path)
+
+
+def test_garbled_rating_fails(tmp_path):
+    sweep(tmp_path, levels(2 * INPUT_1DB), cubic)
+    (tmp_path / "run.log").write_text("fixture_combined = 0\nrating_dbm = -10.3e\n")
+    with pytest.raises(MeasurementError, match="not a number"):
         compress.measure(tmp_path)

@@ -8,9 +8,10 @@ from clevra import fixture
 from clevra.waveform import MeasurementError
 
 
-def write_log(path, vcc=1.2, currents=(1.5, 1.5, 3.0), pins=(0.9, 0.9, 0.9), repeat=1, combined=0):
-    lines = ["Doing analysis at TEMP = 85.000000"]
+def write_log(path, vcc=1.2, currents=(1.5, 1.5, 3.0), pins=(0.9, 0.9, 0.9), repeat=1, combined=0, temp=27.0):
+    lines = [f"Doing analysis at TEMP = {temp:f}"]
     for _ in range(repeat):
+        lines.append(f"fixture_temp_c = {temp:.10e}")
         lines.append(f"fixture_vcc_v = {vcc:.10e}")
         lines.append(f"fixture_combined = {combined}")
         lines += [f"fixture_iref{pin}_ma = {value:.10e}" for pin, value in enumerate(currents, 1)]
@@ -67,8 +68,8 @@ def test_worst_pin_is_picked_in_either_order(tmp_path, order):
 def test_every_printed_point_is_held(tmp_path):
     log = tmp_path / "run.log"
     pins = ["fixture_iref1_v = 0.9", "fixture_iref2_v = 0.9", "fixture_iref3_v = 0.9"]
-    good = ["fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.5", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
-    bad = ["fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.38", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
+    good = ["fixture_temp_c = 27", "fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.5", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
+    bad = ["fixture_temp_c = 27", "fixture_vcc_v = 1.2", "fixture_iref1_ma = 1.38", "fixture_iref2_ma = 1.5", "fixture_iref3_ma = 3.0"]
     log.write_text("\n".join(good + pins + bad + pins + ["fixture_combined = 0"]) + "\n")
     with pytest.raises(MeasurementError, match="IREF1"):
         fixture.check(log, 1.2)
@@ -161,3 +162,47 @@ def test_bench_includes_become_absolute(tmp_path):
     assert f".include {fixture.BENCHES / 'fixture.sp'}" in rewritten
     assert f".include {fixture.BENCHES / 'fixture_hold.sp'}" in rewritten
     assert ".include /elsewhere/cells.sp" in rewritten
+
+
+# ----------------------------------------------------------------------------
+# Reference law over temperature
+# ----------------------------------------------------------------------------
+# Each pin's current rises in proportion to absolute temperature from its
+# rating at 27 C: 358.15 / 300.15 = 1.19324 at 85 C, 253.15 / 300.15 =
+# 0.84341 at -20 C.
+
+@pytest.mark.parametrize("temp, law", [(85.0, 1.19324), (-20.0, 0.84341), (27.0, 1.0)])
+def test_reference_law(temp, law):
+    assert fixture.reference_law(temp) == pytest.approx(law, abs=1e-5)
+
+
+@pytest.mark.parametrize("temp, law", [(85.0, 1.19324), (-20.0, 0.84341)])
+def test_currents_are_held_to_the_law(tmp_path, temp, law):
+    currents = (1.5 * law, 1.5 * law, 3.0 * law)
+    figures = fixture.check(write_log(tmp_path / "run.log", currents=currents, temp=temp), 1.2)
+    assert figures["fixture_iref_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+@pytest.mark.parametrize("temp, other", [(85.0, -20.0), (-20.0, 85.0)])
+def test_currents_of_the_other_end_fail(tmp_path, temp, other):
+    law = fixture.reference_law(other)
+    with pytest.raises(MeasurementError, match=f"IREF1 .* at {temp:g} C"):
+        fixture.check(write_log(tmp_path / "run.log", currents=(1.5 * law, 1.5 * law, 3.0 * law), temp=temp), 1.2)
+
+
+def test_rated_currents_at_85_c_fail(tmp_path):
+    # 1.5 mA is 16 % below the 1.79 mA that the law gives at 85 C
+    with pytest.raises(MeasurementError, match="16.2 % below its rated 1.79 mA at 85 C"):
+        fixture.check(write_log(tmp_path / "run.log", temp=85.0), 1.2)
+
+
+def test_run_without_its_temperature_fails(tmp_path):
+    log = write_log(tmp_path / "run.log")
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if "fixture_temp_c" not in line))
+    with pytest.raises(MeasurementError, match="fixture_temp_c"):
+        fixture.check(log, 1.2)
+
+
+def test_temperature_below_absolute_zero_fails():
+    with pytest.raises(MeasurementError, match="absolute zero"):
+        fixture.reference_law(-300.0)

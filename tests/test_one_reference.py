@@ -51,7 +51,7 @@ def with_supplies(path, command=None):
 
 
 def fixture_lines(currents=(3.0, 3.0, 3.0, 3.0), pins=(1.0, 1.0, 1.0, 0.6)):
-    lines = [f"fixture_vcc_v = {SUPPLY:.10e}"]
+    lines = ["fixture_temp_c = 27", f"fixture_vcc_v = {SUPPLY:.10e}"]
     lines += [f"fixture_iref{pin}_ma = {value:.10e}" for pin, value in enumerate(currents, 1)]
     lines += [f"fixture_iref{pin}_v = {value:.10e}" for pin, value in enumerate(pins, 1)]
     return "\n".join(lines) + "\n"

@@ -106,6 +106,91 @@ def test_pin_off_the_edge_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Pins that the tile joins
+# ----------------------------------------------------------------------------
+
+def tile_rows(tmp_path, shapes, parts, sizes=None, names=("E1",)):
+    pins, outline = routes.drawn_pins(drawn(tmp_path, shapes))
+    covered = routes.covers(pins, outline, parts, {}, sizes or {})
+    return routes.tile_pins(pins, outline, covered, names)
+
+
+PAIR = [("C1", 40, 46, 48, 50), ("VD1", 50, 46, 58, 50)]   # a coil's pins, 40 to 58 um along the top
+
+
+def test_pin_inside_a_span_fails(tmp_path):
+    shapes = [("C3", 20, 46, 28, 50), ("OUTL", 70, 44, 78, 50), ("E3", 40, 46, 50, 50)]
+    (row,) = tile_rows(tmp_path, shapes, {"Xtlout": ("C3", "OUTL")}, names=("E3",))
+    assert row[2] == ["Xtlout's route"] and "Xtlout" in row[4]
+    assert routes.pin_report([row], "title") == ["E3 (covered by Xtlout's route)"]
+
+
+@pytest.mark.parametrize("shape", [("E1", 30, 46, 39, 50), ("E1", 59, 46, 65, 50)])
+def test_pin_inside_a_winding_fails_on_either_side(tmp_path, shape):
+    # a 20 um winding may cover 58 - 20 = 38 to 40 + 20 = 60 um
+    (row,) = tile_rows(tmp_path, PAIR + [shape], {"Xlc1": ("C1", "VD1")}, {"Xlc1": 20.0})
+    assert row[2] == ["Xlc1's winding"]
+
+
+def test_winding_half_as_wide_clears_the_same_pins(tmp_path):
+    for shape in (("E1", 30, 46, 39, 50), ("E1", 59, 46, 65, 50)):
+        (row,) = tile_rows(tmp_path, PAIR + [shape], {"Xlc1": ("C1", "VD1")}, {"Xlc1": 10.0})
+        assert row[4] == ""
+
+
+def test_clear_pin_passes_with_its_link(tmp_path):
+    # 10 um of TopMetal2 out at the pin's 5 um width, nothing along the edge
+    shapes = PAIR + [("E1", 62, 46, 67, 50)]
+    (row,) = tile_rows(tmp_path, shapes, {"Xlc1": ("C1", "VD1")}, {"Xlc1": 20.0})
+    name, span, over, link, problem = row
+    assert (name, span, over, problem) == ("E1", ("top", 62.0, 67.0), [], "")
+    assert link[:2] == (pytest.approx(10.0), 5.0)
+    assert link[2] == pytest.approx(strip(10.0, 5.0), rel=1e-9)
+    assert link[3] == pytest.approx(0.011 * 10.0 / 5.0, rel=1e-9)
+    assert routes.pin_report([row], "title") == []
+
+
+def test_shapes_of_one_pin_are_in_parallel(tmp_path):
+    shapes = [("E2", 10, 46, 15, 50), ("E2", 80, 46, 90, 50)]
+    rows = tile_rows(tmp_path, shapes, {}, names=("E2",))
+    length, widths, inductance, resistance = routes.pin_links(rows)["E2"]
+    narrow, wide = strip(10.0, 5.0), routes.grover(10.0, 10.0, 3.0)
+    assert widths == [5.0, 10.0]
+    assert inductance == pytest.approx(narrow * wide / (narrow + wide), rel=1e-9)
+    assert resistance == pytest.approx(1.0 / (5.0 / 0.11 + 10.0 / 0.11), rel=1e-9)
+
+
+def test_run_to_the_nearest_clear_stretch():
+    covered = [("Xa", "route", "top", 20.0, 50.0), ("Xb", "winding", "top", 45.0, 60.0)]
+    assert routes.clear_run("top", 30.0, 40.0, covered, OUTLINE) == pytest.approx(10.0)
+    assert routes.clear_run("top", 52.0, 58.0, covered, OUTLINE) == pytest.approx(2.0)
+    assert routes.clear_run("top", 62.0, 70.0, covered, OUTLINE) == 0.0
+    # a stretch that reaches the corner leaves only the other way
+    assert routes.clear_run("top", 2.0, 6.0, [("Xa", "route", "top", 0.0, 40.0)], OUTLINE) == pytest.approx(34.0)
+
+
+def test_missing_pin_and_pin_off_the_edge_fail(tmp_path):
+    rows = tile_rows(tmp_path, PAIR + [("E2", 62, 30, 67, 36)], {"Xlc1": ("C1", "VD1")}, {"Xlc1": 20.0},
+                     names=("E1", "E2"))
+    assert [row[4] for row in rows] == ["no pin", "a pin shape not on the outline's edge"]
+    assert len(routes.pin_report(rows, "title")) == 2
+    with pytest.raises(MeasurementError, match="E1: no pin"):
+        routes.link_rows(rows)
+
+
+def test_coil_without_its_size_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="Xlc1"):
+        tile_rows(tmp_path, PAIR + [("E1", 62, 46, 67, 50)], {"Xlc1": ("C1", "VD1")}, {})
+
+
+def test_datasheet_rows_give_each_link(tmp_path):
+    rows = tile_rows(tmp_path, [("E3", 10, 46, 15, 50), ("E3", 80, 46, 85, 50)], {}, names=("E3",))
+    (row,) = routes.link_rows(rows)
+    assert row[:5] == ("E3 link", "E3, tile ground", "none", "5.0, 5.0", "10.0")
+    assert float(row[5]) == pytest.approx(1e12 * strip(10.0, 5.0) / 2, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
 # Parts and widths from their files
 # ----------------------------------------------------------------------------
 
@@ -122,6 +207,8 @@ def test_coil_and_line_inductance_from_a_deck():
 def test_coil_widths_from_the_table(tmp_path):
     widths = routes.coil_widths(0)
     assert widths["Xls1"] == 5.0 and "Xlc3" in widths
+    sizes = routes.coil_sizes(0)
+    assert sizes["Xlc3"] > sizes["Xlc1"] > sizes["Xls2"] > widths["Xls2"]
     assert routes.coil_widths(1)["Xlc3a"] == 5.0
     garbled = tmp_path / "coils.md"
     garbled.write_text("# Coil windings\n\nno table\n")
@@ -137,6 +224,16 @@ def test_coil_widths_from_the_table(tmp_path):
 def printed():
     return subprocess.run([sys.executable, str(ROOT / "layout" / "clevra_core.py")], cwd=ROOT,
                           capture_output=True, text=True, timeout=900)
+
+
+def test_script_passes_every_pin_that_the_tile_joins(printed):
+    assert printed.returncode == 0, printed.stdout[-1500:] + printed.stderr[-1500:]
+    rows = re.findall(r"^(E[123]|GND|VCC) +(top|right|bottom|left) +[0-9.]+ +[0-9.]+(?: +\S+){4}  (.+)$",
+                      printed.stdout, re.MULTILINE)
+    assert sorted({name for name, _, _ in rows}) == sorted(routes.TILE_PINS)
+    assert all(check == "clear" for _, _, check in rows)
+    for name in routes.LINKED:
+        assert re.search(rf"^{name} link, \d shapes? in parallel: ", printed.stdout, re.MULTILINE), name
 
 
 def test_script_passes_every_route(printed):

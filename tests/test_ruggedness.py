@@ -6,6 +6,7 @@ import cmath
 import csv
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -650,6 +651,361 @@ def test_deck_that_sets_a_parameter_twice_fails(tmp_path, monkeypatch):
 
 
 # ----------------------------------------------------------------------------
+# Mode changes
+# ----------------------------------------------------------------------------
+
+MODE_LIMIT = 1.588   # V, 1.6 V less the 12 mV allowance of MODE_ROW
+MODE_SLOPE = 0.042   # V/dB of every mode change peak, steeper than the row's staircase slope
+MODE_ROW   = {"vswr": 1.2, "phase_deg": 225, "pin_dbm": -10.80, "rating": -11.1, "stage": 3, "corner": "fast_cold",
+              "seed": 8, "source": "staircase", "allowance": {"total_mv": 12.0, "slope_mv_db": 40.0, "db": 0.3,
+                                                              "regulator_mv": 3.5}}
+NOMINAL    = [("fast_hot", 1.2, 225, None), ("fast_cold", 1.2, 225, None)]
+
+
+def mode_run(key, drive, peak, run=4, stage=3):
+    """A run's record whose highest collector (stage, after run) peaks at peak, the other runs below it."""
+    corner, vswr, phase, seed = key
+    peaks = {name: peak - 0.004 * number for number, name in ruggedness.MODE_PEAKS.items()}
+    peaks[ruggedness.MODE_PEAKS[run]] = peak
+    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "seed": seed, "drive_dbm": drive, "pin_dbm": drive,
+            "gamma_mag": ruggedness.magnitude(vswr), "gamma_deg": float(phase), **peaks, "enable_peak_v": peak,
+            "enable_peak_stage": stage, "enable_peak_run": run, "status": "measured"}
+
+
+def mode_runner(crossing, calls, run=4):
+    """A runner whose highest collector reaches MODE_LIMIT, at MODE_SLOPE, at crossing(key) dBm."""
+    def runner(folder, key, header, step):
+        calls.append((key, step))
+        drive = ruggedness.step_drive(step)
+        return mode_run(key, drive, MODE_LIMIT + MODE_SLOPE * (drive - crossing(key)), run)
+    return runner
+
+
+def search(crossings, first=None, row=MODE_ROW, runner=None, calls=None):
+    """The search of one row on a fake runner, with each load's crossing (dBm) by key, -9 dBm if not given."""
+    calls = [] if calls is None else calls
+    first = first or NOMINAL + [("fast_cold", 1.2, 225, seed) for seed in (3, 8)]
+    runner = runner or mode_runner(lambda key: crossings.get(key, -9.0), calls)
+    headers = {(corner, seed): [] for corner in ruggedness.CORNERS for seed in (None, *range(1, 9))}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        records = ruggedness.mode_search(Path("/nonexistent"), row, first, headers, pool, runner)
+    return records, first
+
+
+def seed_key(seed, phase=225):
+    return ("fast_cold", 1.2, phase, seed)
+
+
+@pytest.mark.parametrize("worst, other", [(8, 3), (3, 8)])
+def test_search_finds_the_step_below_the_worst_crossing(worst, other):
+    records, first = search({seed_key(worst): -11.43, seed_key(other): -11.38, NOMINAL[1]: -11.0})
+    found = ruggedness.mode_rating(records, MODE_ROW, first)
+    assert found["rating"] == pytest.approx(-11.5)
+    assert ruggedness.mode_key(found["setter"]) == seed_key(worst)
+    assert found["margin_mv"] == pytest.approx(1e3 * MODE_SLOPE * 0.07, abs=1e-6)
+
+    # The step above fails on the worst seed
+    assert ruggedness.mode_key(found["above"]) == seed_key(worst) and found["above"]["drive_dbm"] == -11.4
+    assert found["above"]["enable_peak_v"] > MODE_LIMIT
+    assert len(found["drives"]) <= ruggedness.MODE_DRIVES
+
+
+def test_search_starts_at_the_staircase_rating_and_repeats_only_the_near_runs():
+    calls = []
+    records, first = search({seed_key(8): -11.43, seed_key(3): -11.2}, calls=calls)
+    sides = {seed_key(8, phase) for phase in (180, 270)}
+    assert {key for key, step in calls if step == -111} == set(first) | sides
+
+    # fast_hot and the seeds far from the limit are not run again
+    later = {key for key, step in calls if step != -111}
+    assert seed_key(8) in later and NOMINAL[0] not in later and seed_key(3) not in later
+
+
+def test_search_steps_up_from_a_low_staircase_rating():
+    row = dict(MODE_ROW, rating=-12.0)
+    records, first = search({seed_key(8): -11.43}, row=row)
+    found = ruggedness.mode_rating(records, row, first)
+    assert found["rating"] == pytest.approx(-11.5) and found["above"]["drive_dbm"] == -11.4
+    assert min(record["drive_dbm"] for record in records) == -12.0
+
+
+def test_phases_either_side_run_on_the_seeds_near_the_worst():
+    crossings = {seed_key(8): -11.43, seed_key(3): -11.40, seed_key(8, 270): -11.62}
+    records, first = search(crossings, first=NOMINAL + [seed_key(seed) for seed in (1, 3, 8)])
+    sides = {ruggedness.mode_key(record) for record in records if record["phase_deg"] != 225}
+    assert sides == {seed_key(seed, phase) for seed in (3, 8) for phase in (180, 270)}
+
+    # The side phase that is worse sets the rating.
+    found = ruggedness.mode_rating(records, MODE_ROW, first)
+    assert found["rating"] == pytest.approx(-11.7) and found["setter"]["phase_deg"] == 270
+
+
+def test_first_loads_hold_every_seed_at_the_worst_phase():
+    keys = ruggedness.first_loads(dict(MODE_ROW, vswr=1.5, phase_deg=270))
+    assert keys == [("fast_hot", 1.5, 270, None), ("fast_cold", 1.5, 270, None)] + [
+        ("fast_cold", 1.5, 270, seed) for seed in range(1, 9)]
+
+
+def test_a_failed_run_stops_the_search():
+    def runner(folder, key, header, step):
+        if key == seed_key(3):
+            raise MeasurementError("ngspice stopped with code 1")
+        return mode_runner(lambda key: -11.43, [])(folder, key, header, step)
+    records, first = search({}, runner=runner)
+    broken = ruggedness.failures(records)
+    assert [ruggedness.mode_key(record) for record in broken] == [seed_key(3)]
+    assert {record["drive_dbm"] for record in records} == {-11.1}
+    with pytest.raises(MeasurementError, match="not measured: ngspice stopped"):
+        ruggedness.mode_rating(records, MODE_ROW, first)
+
+
+def test_missing_run_fails():
+    records, first = search({seed_key(8): -11.43})
+    kept = [record for record in records if (ruggedness.mode_key(record), record["drive_dbm"]) != (seed_key(8), -11.5)]
+    with pytest.raises(MeasurementError, match="not bracketed: fast_cold at VSWR 1.2, 225 degrees, seed 8 has no run "
+                                               "at -11.5 dBm"):
+        ruggedness.mode_rating(kept, MODE_ROW, first)
+    first_gone = [record for record in records if ruggedness.mode_key(record) != NOMINAL[0]]
+    with pytest.raises(MeasurementError, match="fast_hot at VSWR 1.2, 225 degrees has no run at -11.1 dBm"):
+        ruggedness.mode_rating(first_gone, MODE_ROW, first)
+
+
+def test_runs_twice_at_one_drive_or_off_the_rows_loads_fail():
+    records, first = search({seed_key(8): -11.43})
+    with pytest.raises(MeasurementError, match="ran twice at -11.5 dBm"):
+        ruggedness.mode_rating(records + [records[-2]], MODE_ROW, first)
+    stray = mode_run(seed_key(5), -11.1, 1.55)
+    with pytest.raises(MeasurementError, match="seed 5 are not among the row's loads"):
+        ruggedness.mode_rating(records + [stray], MODE_ROW, first)
+
+
+def test_search_that_cannot_bracket_fails():
+    # Peaks that stay above the limit at every drive
+    def runner(folder, key, header, step):
+        return mode_run(key, ruggedness.step_drive(step), MODE_LIMIT + 0.01)
+    records, first = search({}, runner=runner)
+    measured = [record for record in records if record["status"] == "measured"]
+    assert len({record["drive_dbm"] for record in measured}) == ruggedness.MODE_DRIVES
+    assert "not bracketed within 6 drives from -11.1 dBm" in ruggedness.failures(records)[0]["status"]
+    with pytest.raises(MeasurementError, match="not bracketed"):
+        ruggedness.mode_rating(measured, MODE_ROW, first)
+
+
+def test_next_drive_follows_the_peaks_slope():
+    first = NOMINAL
+    records = [mode_run(NOMINAL[0], -11.1, 1.50), mode_run(NOMINAL[1], -11.1, MODE_LIMIT + 0.0168)]
+    # 16.8 mV over the limit at the row's 40 mV/dB is 0.42 dB, so the next drive is 0.5 dB lower
+    state = ruggedness.mode_state(records, MODE_ROW, first)
+    assert state == {"step": -116, "keys": [NOMINAL[1]]}
+
+    # With a second run the load's own secant, 70 mV/dB, sets the step: 0.24 dB below -11.1 dBm.
+    records.append(mode_run(NOMINAL[1], -11.6, MODE_LIMIT - 0.0182))
+    state = ruggedness.mode_state(records, MODE_ROW, first)
+    assert state == {"step": -114, "keys": [NOMINAL[1]]}
+
+
+def test_load_not_run_at_the_rating_must_be_well_within_its_limit():
+    first = NOMINAL
+    records = [mode_run(NOMINAL[0], -11.1, MODE_LIMIT - 0.002), mode_run(NOMINAL[1], -11.1, MODE_LIMIT + 0.001),
+               mode_run(NOMINAL[1], -11.2, MODE_LIMIT - 0.003)]
+    # fast_hot held at -11.1 dBm by 2 mV, so at -11.2 dBm it is predicted 6 mV within, and need not run.
+    found = ruggedness.mode_rating(records, MODE_ROW, first)
+    assert found["rating"] == pytest.approx(-11.2)
+    records[0] = mode_run(NOMINAL[0], -11.1, MODE_LIMIT - 0.0005)
+    assert ruggedness.mode_state(records, MODE_ROW, first) == {"step": -112, "keys": [NOMINAL[0]]}
+
+
+def test_mode_records_read_back_as_written(tmp_path):
+    records, first = search({seed_key(8): -11.43})
+    records.append(ruggedness.mode_failed(seed_key(2), -115, "ngspice stopped\nwith code 1"))
+    path = tmp_path / "modes.csv"
+    ruggedness.write_mode_records(path, records)
+    found = ruggedness.read_mode_records(path)
+    assert len(found) == len(records) and found[-1]["status"] == "ngspice stopped with code 1"
+    assert found[-1]["drive_dbm"] == -11.5
+    for name in (*ruggedness.MODE_PEAKS.values(), "enable_peak_v", "drive_dbm"):
+        assert found[0][name] == pytest.approx(records[0][name], abs=1e-5)
+    assert ruggedness.mode_rating(found[:-1], MODE_ROW, first)["rating"] == pytest.approx(-11.5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("drive_dbm", "drive"), "does not start with the header"),
+    (lambda text: text.replace(",-11.1,", ",high,", 1), "not a whole record"),
+    (lambda text: text.replace(",4,,measured", ",7,,measured", 1), "names run 7"),
+    (lambda text: text.replace("fast_cold,1.2", "typical,1.2", 1), "names no fast corner"),
+    (lambda text: text.split("\n", 1)[0] + "\n", "holds no run"),
+    (lambda text: text.replace("measured\n", "measured,9\n", 1), "one field a column"),
+])
+def test_garbled_mode_records_fail(tmp_path, change, message):
+    records, _ = search({seed_key(8): -11.43})
+    path = tmp_path / "modes.csv"
+    ruggedness.write_mode_records(path, records)
+    path.write_text(change(path.read_text()))
+    with pytest.raises(MeasurementError, match=message):
+        ruggedness.read_mode_records(path)
+
+
+def test_missing_mode_records_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        ruggedness.read_mode_records(tmp_path / "modes.csv")
+
+
+def test_mode_deck_takes_the_termination_in_place_of_the_load():
+    text = ruggedness.mode_text(ruggedness.ENABLE_DECK.read_text(), ruggedness.DECK.read_text())
+    assert not re.search(r"^Rload", text, re.MULTILINE)
+    for line in ruggedness.termination(ruggedness.DECK.read_text()):
+        assert text.count(line + "\n") == 1
+    assert re.search(r"^Rgen +gen +rfin +50\n\.param phase ", text, re.MULTILINE)
+    assert "Tload  line   0      end  0  z0=50 td={delay}" in text and "Rend   end    0      {50*vswr}" in text
+    assert "save i(vout)\noption rshunt=1e9\n" in text
+    assert "let iout = i(vout)\n  wrdata modes.dat pdin pd env src out vce1 vce2 vce iout\n" in text
+    # Everything else of the enable deck stays as it is.
+    assert len(text.splitlines()) == len(ruggedness.ENABLE_DECK.read_text().splitlines()) + 5 + 1 + 1
+
+
+def test_mode_deck_gets_its_drive_and_load(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    text = ruggedness.mode_text(ruggedness.ENABLE_DECK.read_text(), ruggedness.DECK.read_text())
+    ruggedness.write_run(tmp_path / "run", [".temp -20", ".param vdd=1.32"], ruggedness.ENABLE_DECK,
+                         {"drive_dbm": "-11.5", "phase": "225", "vswr": "1.2"}, text)
+    written = (tmp_path / "run" / "run.sp").read_text()
+    assert written.splitlines()[0].startswith("Clevra collector peaks across the mode changes")
+    assert ".param drive_dbm = -11.5\n" in written and ".param phase = 225\n" in written
+    assert ".param vswr = 1.2\n" in written and ".csparam drive_dbm   = {drive_dbm}" in written
+
+
+@pytest.mark.parametrize("deck, change, message", [
+    ("enable", lambda text: text.replace("Rload  rfout  0      50", "Rload  rfout  0      75"), "one 50 ohm load"),
+    ("enable", lambda text: text.replace("Rgen   gen    rfin   50", "Rgen   gen    rfin   50\nRload rfout 0 50"),
+     "one 50 ohm load"),
+    ("enable", lambda text: text.replace("option rshunt=1e9", "option rshunt=1e12"), "option rshunt=1e9"),
+    ("enable", lambda text: text.replace("vce1 vce2 vce\n", "vce1 vce2 vce vcc\n"), "wrdata modes.dat"),
+    ("rugged", lambda text: text.replace("Rend   end", "Rend   end    0      50\nRend   end"), "'Rend'"),
+    ("rugged", lambda text: text.replace(".param vswr      = 2\n", ""), "'.param vswr'"),
+])
+def test_mode_deck_that_changed_fails(deck, change, message):
+    enable_text, rugged_text = ruggedness.ENABLE_DECK.read_text(), ruggedness.DECK.read_text()
+    if deck == "enable":
+        enable_text = change(enable_text)
+    else:
+        rugged_text = change(rugged_text)
+    with pytest.raises(MeasurementError, match=message):
+        ruggedness.mode_text(enable_text, rugged_text)
+
+
+def modes_record(folder, phase=225, vswr=1.2, current_sign=1):
+    """A modes record under a steady tone into the load of (phase, vswr), with pdin rising at 11 ns."""
+    time = jittered_time(19e-9, step=2e-12)
+    load = ruggedness.impedance(ruggedness.nominal_gamma(phase, vswr))
+    carrier = 0.5 * np.exp(2j * np.pi * FREQUENCY * time)
+    pdin = np.clip((time - 10.95e-9) / 0.1e-9, 0, 1) * 1.32
+    write_table(folder / "modes.dat", {"time": time, "pdin": pdin, "out": (carrier * load / (50 + load)).real,
+                                       "iout": current_sign * (carrier / (50 + load)).real})
+
+
+@pytest.mark.parametrize("phase, vswr", [(225, 1.2), (90, 2.0)])
+def test_load_of_a_modes_record(tmp_path, phase, vswr):
+    modes_record(tmp_path, phase, vswr)
+    gamma = ruggedness.modes_load(tmp_path)
+    assert abs(gamma) == pytest.approx(ruggedness.magnitude(vswr), abs=1e-3)
+    assert ruggedness.angle_difference(math.degrees(cmath.phase(gamma)), phase) == pytest.approx(0, abs=0.2)
+
+
+def test_mode_record_checks_its_drive_and_load(tmp_path):
+    modes_record(tmp_path, 225, 1.2)
+    gamma = ruggedness.modes_load(tmp_path)
+    found = {"pin_dbm": -11.49, **{name: 1.5 for name in ruggedness.MODE_PEAKS.values()}, "enable_peak_v": 1.58,
+             "enable_peak_stage": 3.0, "enable_peak_run": 4}
+    record = ruggedness.mode_record(seed_key(8), -11.5, found, gamma)
+    assert record["enable_peak_v"] == 1.58 and record["enable_peak_stage"] == 3 and record["status"] == "measured"
+    with pytest.raises(MeasurementError, match="driven at -11.460 dBm, not at -11.5 dBm"):
+        ruggedness.mode_record(seed_key(8), -11.5, dict(found, pin_dbm=-11.46), gamma)
+    with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
+        ruggedness.mode_record(seed_key(8, 270), -11.5, found, gamma)
+    with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
+        ruggedness.mode_record(("fast_cold", 2.0, 225, 8), -11.5, found, gamma)
+
+
+def test_swapped_load_current_fails(tmp_path):
+    modes_record(tmp_path, 225, 1.2, current_sign=-1)
+    with pytest.raises(MeasurementError, match="RFOUT sees gamma"):
+        ruggedness.mode_record(seed_key(8), -11.5, {"pin_dbm": -11.5}, ruggedness.modes_load(tmp_path))
+
+
+def test_modes_record_without_the_load_current_fails(tmp_path):
+    modes_record(tmp_path)
+    table = read_table(tmp_path / "modes.dat")
+    write_table(tmp_path / "modes.dat", {name: table.vector(name) for name in ("time", "pdin", "out")})
+    with pytest.raises(MeasurementError, match="iout"):
+        ruggedness.modes_load(tmp_path)
+
+
+@pytest.mark.parametrize("log, retried", [("doAnalyses: TRAN:  Timestep too small; time = 1.38863e-08", True),
+                                          ("Error: no such vector", False)])
+def test_run_that_stalls_runs_again_with_a_larger_gmin(tmp_path, monkeypatch, log, retried):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    decks = []
+
+    def run(folder, what):
+        decks.append((folder / "run.sp").read_text())
+        if len(decks) == 1:
+            (folder / "run.log").write_text(log + "\n")
+            raise MeasurementError(f"ngspice stopped with code 1 on the {what}")
+    monkeypatch.setattr(ruggedness, "run_ngspice", run)
+    monkeypatch.setattr(ruggedness.fixture, "check", lambda log, vdd: {})
+    monkeypatch.setattr(ruggedness.enable, "measure", lambda folder: {
+        "pin_dbm": -10.8, **{name: 1.58 for name in ruggedness.MODE_PEAKS.values()}, "enable_peak_v": 1.5903,
+        "enable_peak_stage": 3.0, "enable_peak_run": 4})
+    monkeypatch.setattr(ruggedness, "modes_load", lambda folder: ruggedness.nominal_gamma(225, 1.2))
+    header = [".temp -20", ".param vdd=1.32"]
+    if not retried:
+        with pytest.raises(MeasurementError, match="ngspice stopped"):
+            ruggedness.run_modes(tmp_path / "run", seed_key(2), header, -108)
+        assert len(decks) == 1
+        return
+    record = ruggedness.run_modes(tmp_path / "run", seed_key(2), header, -108)
+    assert record["gmin_s"] == 1e-11 and record["enable_peak_v"] == 1.5903
+    assert "option rshunt=1e9\n" in decks[0] and "option rshunt=1e9 gmin=1e-11\n" in decks[1]
+    assert decks[0].replace("option rshunt=1e9\n", "option rshunt=1e9 gmin=1e-11\n") == decks[1]
+
+
+def mode_result(vswr, rating, setter, above, limit=MODE_LIMIT, crossing=-10.8, staircase=-11.1):
+    row = dict(MODE_ROW, vswr=vswr, pin_dbm=crossing, rating=staircase)
+    return {"vswr": vswr, "rating": rating, "setter": setter, "above": above, "limit_v": limit,
+            "margin_mv": (limit - setter["enable_peak_v"]) * 1e3, "row": row}
+
+
+def test_mode_table_rows():
+    results = [mode_result(1.2, -11.5, mode_run(seed_key(8), -11.5, 1.5852), mode_run(seed_key(8), -11.4, 1.5894)),
+               mode_result(2.0, -14.6, mode_run(("fast_cold", 2.0, 270, None), -14.6, 1.5861, run=3, stage=2),
+                           mode_run(("fast_cold", 2.0, 225, 4), -14.5, 1.5902, run=1), crossing=-14.02,
+                           staircase=-14.3)]
+    text = ruggedness.mode_table(results)
+    lines = text.splitlines()
+    assert lines[1].split("  ")[0] == "VSWR" and "Margin (mV)" in lines[1]
+    assert lines[3].split() == ["1.2:1", "-10.80", "-11.1", "-11.5", "burst", "restart", "fast_cold", "8", "225", "C3",
+                                "1.5852", "1.5880", "2.8", "1.5894"]
+    assert lines[4].split() == ["2:1", "-14.02", "-14.3", "-14.6", "PD", "command", "fast_cold", "nominal", "270", "C2",
+                                "1.5861", "1.5880", "1.9", "1.5902"]
+    flat = " ".join(text.split())
+    assert "At 1.2:1 and -11.4 dBm the burst restart puts C3 at 1.5894 V on seed 8 at fast_cold and 225 degrees." in flat
+    assert "At 2:1 and -14.5 dBm the enable puts C3 at 1.5902 V on seed 4" in flat
+    assert "the 8 seeds of fast_cold are run at the worst phase" in flat and "drive in the sign-off" in flat
+
+
+def test_search_table_rows():
+    records, first = search({seed_key(8): -11.43})
+    result = ruggedness.mode_rating(records, MODE_ROW, first)
+    text = ruggedness.search_table(records, [result])
+    rows = [line.split() for line in text.splitlines()[3:] if line.startswith("1.2:1")]
+    assert [row[1] for row in rows] == ["-11.1", "-11.4", "-11.5"]
+    assert rows[0][2:4] == ["6", "1"] and rows[-1][3] == "0" and rows[-1][-4:] == ["fast_cold", "8", "225", "C3"]
+    flat = " ".join(text.split())
+    assert ("At 1.2:1 the staircases cross at -10.80 dBm, and the mode changes rate -11.5 dBm, set by the burst "
+            "restart on seed 8 at fast_cold and 225 degrees, where C3 lies 2.9 mV within its limit.") in flat
+
+
+# ----------------------------------------------------------------------------
 # Datasheet blocks and command
 # ----------------------------------------------------------------------------
 
@@ -701,9 +1057,9 @@ def test_seeded_loads_at_the_worst_corner_and_phase(worst):
     found = {(corner, vswr, phase): (-10.0 - vswr - (0.5 if (corner, phase) == ("fast_hot", worst) else 0.0), 3)
              for corner in ruggedness.CORNERS for vswr in ruggedness.VSWRS for phase in ruggedness.PHASES}
     keys = ruggedness.seeded_loads(found)
-    assert len(keys) == 3 * 3 * 8 and len(set(keys)) == len(keys)
+    assert len(keys) == 3 * 8 and len(set(keys)) == len(keys)
     assert {key[0] for key in keys} == {"fast_hot"} and {key[3] for key in keys} == set(range(1, 9))
-    assert {key[2] for key in keys} == set(ruggedness.neighbours(worst))
+    assert {key[2] for key in keys} == {worst}
 
 
 def test_seeded_loads_follow_each_vswr():
@@ -712,12 +1068,9 @@ def test_seeded_loads_follow_each_vswr():
     found[("fast_cold", 1.5, 90)] = (-10.5, 2)
     found[("fast_hot", 2.0, 225)] = (-10.5, 2)
     keys = ruggedness.seeded_loads(found)
-    assert {(key[0], key[2]) for key in keys if key[1] == 1.5} == {("fast_cold", 45), ("fast_cold", 90),
-                                                                   ("fast_cold", 135)}
-    assert {(key[0], key[2]) for key in keys if key[1] == 2.0} == {("fast_hot", 180), ("fast_hot", 225),
-                                                                   ("fast_hot", 270)}
-    assert {(key[0], key[2]) for key in keys if key[1] == 1.2} == {("fast_hot", 315), ("fast_hot", 0),
-                                                                   ("fast_hot", 45)}
+    assert {(key[0], key[2]) for key in keys if key[1] == 1.5} == {("fast_cold", 90)}
+    assert {(key[0], key[2]) for key in keys if key[1] == 2.0} == {("fast_hot", 225)}
+    assert {(key[0], key[2]) for key in keys if key[1] == 1.2} == {("fast_hot", 0)}
 
 
 def test_seeded_start_moves_by_the_seed_into_50_ohm():
@@ -847,6 +1200,12 @@ def run_command(tmp_path, monkeypatch, offset=0.0, broken=None):
         found = crossing(corner, vswr, phase, seed)
         return fake_runner(lambda *_: found, [])(folder, corner, header, first, phase, vswr)
     monkeypatch.setattr(ruggedness, "run_staircase", run)
+
+    # The mode changes reach 1.6 V 0.35 dB below each load's staircase crossing, at 40 mV/dB.
+    def modes(folder, key, header, step):
+        drive = ruggedness.step_drive(step)
+        return mode_run(key, drive, 1.6 + 0.04 * (drive - crossing(*key) + 0.35))
+    monkeypatch.setattr(ruggedness, "run_modes", modes)
     datasheet = tmp_path / "datasheet.rst"
     datasheet.write_text(DATASHEET)
     status = ruggedness.main([str(tmp_path), "--datasheet", str(datasheet), "--run", "test run", "--jobs", "3"])
@@ -874,7 +1233,18 @@ def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
     assert "target 2:1 at every phase at each 1-dB input: missed" in printed
     records = ruggedness.read_records(tmp_path / "ruggedness.csv")
     assert len(ruggedness.crossings(records)) == len(ruggedness.loads()) == 2 + 2 * 3 * 8
-    assert len(ruggedness.seeded_crossings(records, ruggedness.seeded_loads(ruggedness.crossings(records)))) == 72
+    assert len(ruggedness.seeded_crossings(records, ruggedness.seeded_loads(ruggedness.crossings(records)))) == 24
+
+    # Across the mode changes 2:1 holds 10.98 mV within 1.6 V up to -14.41 dBm on seed 8, so -14.4 dBm fails.
+    margin = -(MEASURED + 0.2 * supply) - 40 * (-14.5 - least + 0.35)
+    assert re.search(rf"^2:1 +{least:.2f} +-14\.1 +-14\.5 +burst +restart +fast_cold +8 +225 +C3 +[0-9.]+ +[0-9.]+ "
+                     rf"+{margin:.1f} ", rating, re.MULTILINE)
+    assert "-14.4 dBm the burst restart puts C3 at" in " ".join(rating.split())
+    ruggedness_block = text.split(".. ruggedness begin")[1].split(".. ruggedness end")[0]
+    assert "At 2:1 the staircases cross at -13.79 dBm, and the mode changes rate -14.5 dBm" in " ".join(
+        ruggedness_block.split())
+    modes = ruggedness.read_mode_records(tmp_path / "modes.csv")
+    assert {record["vswr"] for record in modes} == set(ruggedness.VSWRS)
 
 
 def test_command_rewrites_the_tables_from_the_records(tmp_path, monkeypatch):
@@ -924,9 +1294,9 @@ def test_command_records_failures_and_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_command_records_a_failed_seed_and_fails(tmp_path, monkeypatch, capsys):
-    status, text = run_command(tmp_path, monkeypatch, broken=("fast_cold", 2.0, 270, 3))
+    status, text = run_command(tmp_path, monkeypatch, broken=("fast_cold", 2.0, 225, 3))
     assert status == 1 and text == DATASHEET
-    assert "of 122 loads were not measured" in capsys.readouterr().err
+    assert "1 of 74 loads were not measured" in capsys.readouterr().err
 
 
 def test_command_without_compress_runs_fails(tmp_path, capsys):

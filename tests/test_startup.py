@@ -29,7 +29,7 @@ def write_run(folder, difference=None, time=None, combined=1, power_up=True, col
     difference = ring(time, 10.0) if difference is None else difference(time)
     write_table(folder / "odd.dat", {"time": time, column: difference})
     rated = fixture.RATED[combined]
-    fixture_lines = "\n".join(["fixture_vcc_v = 1.2", f"fixture_combined = {combined}"]
+    fixture_lines = "\n".join(["fixture_temp_c = 27", "fixture_vcc_v = 1.2", f"fixture_combined = {combined}"]
                                + [f"fixture_iref{pin}_ma = {current}" for pin, current in rated.items()]
                                + [f"fixture_iref{pin}_v = 0.87" for pin in rated])
     printed = "osc_vpp_mv = 7.9e-04\n" + ("odd_vpp_mv = 6.7e-07\n" if power_up else "")

@@ -64,7 +64,7 @@ The macro clevra_pa has the pins below, in this order.
 | RFOUT | RF output | 50 ohm, DC-blocked inside, 2 kohm to GND |
 | VCC | supply | 1.08 to 1.32 V |
 | GND | ground | emitters, substrate, RF ground |
-| IREF1, IREF2, IREF3 | current input | 1.5, 1.5 and 3.0 mA into the pin when enabled |
+| IREF1, IREF2, IREF3 | current input | 1.5, 1.5 and 3.0 mA into the pin at 27 C when enabled, in proportion to absolute temperature (0.84 times at -20 C, 1.19 times at 85 C) |
 | PD | CMOS input | high (VCC) powers down, low enables |
 
 ## 3. Results

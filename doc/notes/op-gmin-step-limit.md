@@ -141,3 +141,28 @@ transient operating point stopped with "timestep too small". The same deck
 converged at fast_cold and slow_hot, and at typical with any one of several
 unrelated values changed (Lc2 at 80 in place of 65 or 70 pH, for example).
 At itl2 = 100 it converged, with S21 of 18.82 dB at 27 GHz.
+
+## Bound raised to 200 for the references' law
+
+Once the tile's reference currents rose in proportion to absolute
+temperature (1.193 times their rating at 85 C), two operating points failed
+at itl2 = 100, each after dynamic gmin stepping, true gmin stepping, source
+stepping and the transient fallback had all failed. The first was the
+trim's operating point of compress on seed 5 at fast_hot (signoff sim
+compress --samples 8 on the drawing of commit e5ada4c with the new
+references), the second the enable bench's second operating point, after
+the trim, at fast_hot nominal, at every gap of make burst-gap (the drawing
+with the E pins moved). Op-only copies of both decks, with only itl2
+changed, gave the results below.
+
+| itl2 | compress, fast_hot, seed 5 | enable, fast_hot, second operating point |
+|---|---|---|
+| 50 | fails | fails |
+| 100 | fails | fails |
+| 200 | converges, by true gmin stepping | converges, by true gmin stepping |
+| 3000 | converges, by true gmin stepping | converges, by true gmin stepping |
+| 100, gmin 1e-11 S | converges | converges |
+
+At 200 and 3000 the stage 3 collector of each agreed within 0.1 uV. Both
+configurations now bound each gmin step at 200 iterations. A larger gmin
+also converged, but it adds leakage to every node in power-down.

@@ -21,12 +21,30 @@ way in its first operating point.
 
 ## Cause
 
-Not found. The supplies either side, 1.08 and 1.20 V, converged by dynamic
-gmin stepping alone.
+The failure is the simulator's, not a second state of the circuit. The
+review of the redrawn core (Design review of the Clevra plan, section 9)
+ran sparam at 1.13 and 1.15 V, and both converged. A supply ramp to 1.14 V from power-down
+settled midway between the states at 1.08 and 1.20 V, within 0.05 mA and
+0.5 mV, with no second state. Why ngspice's stepping fails at exactly that
+supply was not found.
 
 ## Fix
 
-None yet. The datasheet's table of gain against supply stays that of the
-make supply-sweep run of commit c611a3e, the core drawn before each coil's
-pins were brought side by side, and says so, and signoff/pending lists it
-(supply_sweep).
+The second point of the sweep is moved to 1.15 V, in the Makefile's
+SUPPLY_LEVELS and in clevra/characteristics.py, and both say why. The
+make supply-sweep run of commit e5ada4c, with the tile's references
+proportional to absolute temperature in the tree, converged at every
+supply with no transient fallback. `clevra.characteristics` accepts the
+run and writes the table below, S21 at 27 GHz rising by 0.36 dB from
+1.08 to 1.32 V on the extracted core.
+
+| Supply (V) | VCC pin (V) | S21 at 27 GHz (dB) | S11 in band, worst (dB) | S22 in band, worst (dB) | Lc1 + Lc2 + Lc3 (mA) |
+|---|---|---|---|---|---|
+| 1.08 | 1.080 | 17.90 | -9.81 | -7.78 | 40.1 |
+| 1.15 | 1.150 | 18.02 | -9.83 | -7.73 | 40.5 |
+| 1.20 | 1.200 | 18.09 | -9.83 | -7.70 | 40.8 |
+| 1.26 | 1.260 | 18.18 | -9.84 | -7.67 | 41.1 |
+| 1.32 | 1.320 | 18.27 | -9.85 | -7.64 | 41.4 |
+
+The datasheet's table is rewritten by `make datasheet` from the sweep
+that runs beside the final sign-off run.
