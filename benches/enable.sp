@@ -42,17 +42,7 @@ Clevra collector peaks across the mode changes
 * The gap defaults to the one that lifted the restart's peak most in the
 * sweep of make burst-gap (doc/burst_gap.md).
 *
-* clevra_pa is driven at its input rating, -10.3 dBm, the largest 0.1 dB
-* step at which every collector of every run stays within 1.6 V less the
-* rating's allowance at both fast corners and on the 8 seeds of fast_cold
-* (C3 1.5841 V after the restart on seed 8, and 1.5883 V at -10.2 dBm,
-* signoff sim enable --at drive_dbm of commit 77f3ba0 with this gap).
-* clevra_pc is driven at its stated rating, -10.1 dBm: -9.5 dBm held its
-* enable and modes runs at both fast corners before the burst restart was
-* in the bench (C3A 1.5887 V after the PD command at fast_cold), and its
-* seeds' compress crossing at fast_cold fell up to 0.51 dB below the nominal
-* part's. At -9.7 dBm the restart 0.1 ns after the end took C3A to 1.6017 V
-* at fast_cold (CI run of commit ffa7f66).
+* Each macro is driven at its input rating (benches/rating.sp).
 .param f0           = 27e9
 .param drive_dbm    = {rating_dbm}
 .param agen         = {sqrt(8*50*1e-3*pow(10, drive_dbm/10))}

@@ -20,6 +20,10 @@ from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DEV
                        SUPPLY_STRAP, VCC_LINE, VD_PAD, VO_STRAP, VO_X)
 from unit_cells import BAR_TOP, BASE_PAD, COLLECTOR, EMITTER_STRAP, JUMP, LINK, RETURN, SEGMENT, STACK, TAP
 
+sys.path.insert(0, ROOT)
+
+from clevra.fixture import reference_law  # noqa: E402
+
 # ----------------------------------------------------------------------------
 # Metals and vias
 # ----------------------------------------------------------------------------
@@ -473,27 +477,30 @@ def reference_current(pin, combined=False):
     return 1e-3 * float(choice.group(1 if combined else 2) if choice else plain.group(1))
 
 
-IREF  = {stage: reference_current(f"iref{stage}") for stage in (1, 2, 3)}   # A into each IREF pin
+# The tile's references rise in proportion to absolute temperature, so each
+# pin carries most at 85 C.
+HOTTEST = 85.0                               # C
+IREF  = {stage: reference_current(f"iref{stage}") * reference_law(HOTTEST) for stage in (1, 2, 3)}   # A into each IREF pin
 BETA  = 200                                  # lowest current gain of the corners, at slow_hot
 
 # Each stage's choke current (A), at the input rating's crossing and at the
 # fast corners' 1-dB input, the largest over the nominal runs and the 8 seeds
-# of both fast corners. Typed in from compress on the extracted core in make
-# ruggedness of commit 77f3ba0, whose compress runs are the sign-off's at the
-# fast corners: the crossings of fast_cold, which has the most gain and sets
-# the rating (seed 3 for stages 1 and 2, seed 4 for stage 3), and the 1-dB
-# inputs of fast_hot, whose currents there are the larger (seeds 3, 8 and 4).
-# Both lie above the stated rating of -10.3 dBm, so these currents are the
-# larger. fast_hot's own crossings lie 6 dB and more above the rating, where
+# of both fast corners. Typed in from signoff sim compress --samples 8 at
+# both fast corners on the extracted core of commit f649374, whose decks are
+# the sign-off's: the crossings of fast_cold, which has the most gain and
+# sets the rating (seeds 1, 3 and 5 for stages 1 to 3), and the 1-dB inputs
+# of fast_hot, whose currents there are the larger (seeds 1, 3 and 5). Both
+# lie above the stated rating of -10.0 dBm, so these currents are the
+# larger. fast_hot's own crossings lie 5 dB and more above the rating, where
 # no rated drive reaches. The output choke carries the output stage's
 # collector current less that of Xrf3, so the output collector paths are
 # read low by Xrf3's current, at most 0.6 mA (1.5 %).
-RATED_INPUT = -10.3                          # dBm, set by the burst restart at fast_cold
+RATED_INPUT = -10.0                          # dBm, set by the burst restart at fast_cold
 DRIVEN = {
     # stage   crossing      1-dB input
-    1:       (5.849e-3,     5.974e-3),
-    2:       (15.721e-3,    15.128e-3),
-    3:       (40.271e-3,    36.876e-3),
+    1:       (5.246e-3,     6.964e-3),
+    2:       (14.233e-3,    16.334e-3),
+    3:       (38.132e-3,    41.191e-3),
 }
 
 UNITS      = {stage: ROWS[stage] * (left + right) for stage, (left, _, right) in ARRAYS.items()}

@@ -55,7 +55,15 @@ SEED_LIMITS = {characteristics.run_label(corner, seed): (3, 3.0 + 0.1 * seed)
 # Every run's slope of its first collector's peak at the crossing (mV/dB) and rise of its supply current
 # from small signal to the crossing (mA), so that the allowance is (1.30 + 7.20 + 2.0) mV / 50 mV/dB
 SLOPE    = (50.0, 10.0)
-MEASURED = characteristics.STEP_ERROR_MV + characteristics.THERMAL_LAG_MV
+MEASURED = 1.30 + 7.20
+
+
+@pytest.fixture(autouse=True)
+def measured_parts(monkeypatch):
+    """The allowance's measured parts held at fixed values, so that a new make allowance does not move
+    these known answers."""
+    monkeypatch.setattr(characteristics, "STEP_ERROR_MV", 1.30)
+    monkeypatch.setattr(characteristics, "THERMAL_LAG_MV", 7.20)
 
 
 def compress_log(corner, limit, slope=SLOPE):

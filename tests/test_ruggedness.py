@@ -12,12 +12,23 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from clevra import fixture, ruggedness
-from clevra.characteristics import STEP_ERROR_MV, THERMAL_LAG_MV, stated_rating
+from clevra import characteristics, fixture, ruggedness
+from clevra.characteristics import stated_rating
 from clevra.waveform import MeasurementError, read_table
 from conftest import FREQUENCY, case_text, jittered_time, write_table
 
+# The allowance's measured parts are held at fixed values, so that a new
+# make allowance does not move these known answers.
+STEP_ERROR_MV  = 1.30
+THERMAL_LAG_MV = 7.20
 MEASURED = STEP_ERROR_MV + THERMAL_LAG_MV   # mV, the measured parts of every allowance
+
+
+@pytest.fixture(autouse=True)
+def measured_parts(monkeypatch):
+    for module in (characteristics, ruggedness):
+        monkeypatch.setattr(module, "STEP_ERROR_MV", STEP_ERROR_MV)
+        monkeypatch.setattr(module, "THERMAL_LAG_MV", THERMAL_LAG_MV)
 
 FIRST    = 9        # grid index of the lowest step, -9.0 dBm
 PHASE    = 135      # degrees
