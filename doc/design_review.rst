@@ -884,3 +884,90 @@ stepping note split a printed figure at fast_hot
 (doc/notes/model-run-line-buffering.md). clevra_pc's enable row failed
 once the restart's gap fell to 0.1 ns while its bench still drove above its
 stated rating (doc/notes/pc-enable-restart-gap.md).
+
+11. Review of the redrawn core, its routes and its ratings
+----------------------------------------------------------
+
+The work of commit e5ada4c was read by one reviewer with its clean-clone CI
+run, from short decks on the extracted core that changed only the stimulus,
+a load or one parameter of the CI's own decks. The fixes below change the
+tile's reference law, the E pins and the mirrors. Unless a row names
+another run, the figures of the last column come from the clean-clone CI
+run named in README section 3, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR28
+     - A tile could not reach every pin that it must join. E3's right pin
+       lay between C3 and VO, under Lc3's route and inside TLout's span,
+       E1's left pin inside TLin's route and its right pin where Lc1's
+       winding can sit, and E2's right pin where Lc2's can, while the decks
+       carried each link as a 10 um strap of 3 pH. 4.6 pH more on the
+       output stage's return took OP1dB at slow_hot on seed 1 to 3.98 dBm.
+     - blocks a requirement
+     - `make layout` checks every pin that the tile joins (E1 to E3, GND,
+       VCC) against every element's route along the edge and against every
+       coil's winding, taken to cover its outer size from either end of its
+       pin pair, and fails on a covered pin (layout/routes.py). E1 is one
+       arm right of INL, E2 three arms clear of Lc2, and E3 the left end
+       strap and a centre strap beside C3 that joins both bars. Each link is
+       TopMetal2 10 um out at the pin's width, carried with its return
+       (le1 8.8, le2 3.1, le3 12.4 pH; doc/notes/ground-link-pins.md).
+     - the pin report of `make layout` and tests/test_routes.py (a pin in a
+       span and in a winding on either side fail, a clear pin's link, a
+       missing pin); datasheet section 9, the links and the sensitivity of
+       S21, S22 and OP1dB at slow_hot to 5 and 10 pH more on each return
+       (`make return-sensitivity`); every row with the links carried
+   * - AR29
+     - The ratings into 1.2, 1.5 and 2:1 VSWR came from staircases alone.
+       At fast_cold on seed 8 the burst restart took C3 to 1.6043 and
+       1.6004 V at the 1.2:1 and 1.5:1 ratings, and every mode change lay
+       above 1.6 V less the allowance.
+     - misstates a rating
+     - `make ruggedness` runs the enable bench's four mode changes into
+       each VSWR at its worst phase over the nominal parts of both fast
+       corners and the 8 seeds of fast_cold, and into the phases either side
+       on the seeds within 5 mV of the worst, and rates each VSWR as the
+       largest 0.1 dB step at which every run holds within 1.6 V less its
+       allowance, with the step above shown to fail
+       (doc/notes/vswr-mode-changes.md).
+     - `make ruggedness` (datasheet sections 3.1 and 11) and
+       tests/test_ruggedness.py
+   * - AR30
+     - No single drive served every part. At the 50 ohm rating of
+       -10.3 dBm slow_hot delivered 3.61 to 3.84 dBm on seeds 1, 5 and 6,
+       and the window between the least drive that gives 4 dBm on every
+       part and the rating was about -0.5 dB. A reference current constant
+       over temperature gave 3.3 to 3.6 dB of the 5.3 dB gain spread.
+     - blocks a requirement
+     - The tile's references rise in proportion to absolute temperature
+       from their rating at 27 C (benches/references.sp), and every bench
+       holds each pin to that law. The rating lives in benches/rating.sp,
+       which compress and enable read, and compress prints the output at
+       the rating and the window. The mirrors were re-sized for the new law
+       with an rppd in each loop (doc/notes/mirror-reference-law.md).
+       clevra_pa is rated at -10.0 dBm (doc/notes/drive-window.md,
+       doc/attempts/drive-window.md).
+     - the project's rows pout_rating, pout_rating_mismatch, drive_window
+       and drive_window_mismatch (4 dBm and 1 dB at every corner and over
+       the 8 seeds of slow_hot), enable_peak_mismatch at the rating, and
+       tests/test_compress.py and tests/test_fixture.py
+
+The work met four failures, each with its note. The mirrors peaked above
+1.2 at three corners once the references' 1/gm no longer rose with
+temperature, and the first re-size with wider switches broke the IREF3
+overvoltage rating, so stage 3's switch is at L = 0.2 um
+(doc/notes/mirror-reference-law.md). Two operating points at fast_hot failed
+at the gmin step bound of 100 and converge at 200
+(doc/notes/op-gmin-step-limit.md). The stage 3 emitter offset at slow_hot
+grew to 0.505 mV with the unit current (doc/notes/stage3-offset-ptat-current.md),
+and a mode change into 1.2:1 stalled once after the PD command until gmin
+was raised (doc/notes/mode-change-timestep.md).
+

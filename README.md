@@ -313,9 +313,17 @@ Every port of clevra_core is a TopMetal2 pad on the core's edge, with a pin
 shape (134/2) over the pad and the port's label (134/25) inside it, and a
 prBoundary rectangle (189/4) is the core's outline, so that the tile's
 place-and-route can take the GDS. E1 to E3 have a pin on every emitter arm
-and end strap that reaches the top edge, because the wiring estimates below
-take the return up all of them in parallel. The VCC pin covers the comb bar
-under the comb's first arm, where the estimate of the VCC feed begins.
+and strap that reaches the top edge, because the wiring estimates below take
+the return up all of them in parallel. No pin that the tile must join (E1 to
+E3, GND and VCC) lies within another element's route along the edge or
+where a coil's winding can sit, which a winding is taken to cover for its
+outer size from either end of its pin pair: E1 is one arm right of INL
+(84.3 to 94.3 um), E2 three arms between M1 and Lc2's winding, and E3 the
+left end strap (309.5 to 323.5 um) and a centre strap beside C3 (367.0 to
+381.0 um) that joins both stage 3 bars near the references. `make layout`
+prints each such pin with its link and fails on one that an element covers
+(doc/notes/ground-link-pins.md). The VCC pin covers the comb bar under the
+comb's first arm, where the estimate of the VCC feed begins.
 
 The scripts are split as spice/ is, one block a file, as listed below. `make
 layout` runs layout/clevra_core.py, and `make pc-floorplan` runs
@@ -354,22 +362,23 @@ identical. With the pins added, `strmxor -l` lists differences on 134/2 (24
 shapes) and 189/4 (one) only.
 
 The wiring estimates that clevra_pa carries at the core's ports are printed
-by `make layout` and listed below, as the drawing of commit 77f3ba0 gave them
+by `make layout` and listed below, as the drawing of commit 525f96e gives them
 (typical sheet and via resistance, Grover's inductance). Each emitter return
-also carries a 3 pH and 10 mohm link into the tile's ground, which has no
-drawn length.
+also carries the link that a tile draws from its pin into its TopMetal2
+ground, 10 um out at the pin's width (E1 2.60 pH and 11.0 mohm, E2 0.87 pH
+and 3.7 mohm, E3 1.12 pH and 3.9 mohm).
 
 | Path | Length (um) | Width (um) | R (mohm) | L (pH) |
 |---|---|---|---|---|
-| E1 return, bar to pin | 23.0 | 45.6 | 48.9 | 3.37 |
+| E1 return, bar to pin | 23.0 | 45.6 | 58.1 | 6.19 |
 | C1, stage 1 collector bus, fed past its end | 68.0 | 10.0 | 587.5 | 15.73 |
-| INL, stage 1 base feed | 59.7 | 3.0 | 374.1 | 20.28 |
-| E2 return, bar to pin | 23.0 | 94.8 | 27.1 | 1.74 |
+| INL, stage 1 base feed | 59.7 | 3.0 | 385.3 | 21.68 |
+| E2 return, bar to pin | 23.0 | 94.8 | 28.6 | 2.21 |
 | C2, stage 2 collector bus, fed past its end | 110.1 | 10.0 | 364.5 | 27.34 |
 | M1, stage 2 base feed, fed at its left end | 149.4 | 4.0 | 315.6 | 47.98 |
-| E3 return, two bars and end straps | 102.4 | 14.0 | 13.7 | 10.37 |
+| E3 return, end and centre straps | 111.9 | 14.0 | 23.2 | 11.28 |
 | C3, stage 3 collector buses | 70.6 | 11.0 | 119.5 | 13.52 |
-| M2, stage 3 base feed, centre fed from the left | 192.8 | 5.9 | 392.6 | 83.95 |
+| M2, stage 3 base feed, centre fed from the left | 176.8 | 5.9 | 378.7 | 74.91 |
 | VD1 and VD2, each pin to its bypass | 13.6 | 8.0 | 87.5 | 4.58 |
 
 The coils and lines outside the core add the least route between their
@@ -382,9 +391,11 @@ to the two driver supply resistors (391.3 and 396.4 um, 0.294 and 0.299 ohm,
 are in no deck (doc/notes/external-routes.md).
 
 The extraction has no resistance, so the script also prints each output
-unit's emitter offset from the drawn bars' resistance at slow_hot. On the
-same drawing the worst is -0.375 mV (the first unit of the upper row), about
-0.6 % of its current. The VCC feed to the drop resistor (0.386 ohm on the
+unit's emitter offset from the drawn bars' resistance at slow_hot, at the
+0.848 mA a unit that slow_hot's reference current now gives. On the same
+drawing the worst is -0.505 mV (the first unit of the upper row), about
+1.6 % of its current, just above the plan's 0.5 mV (signoff/pending,
+doc/notes/stage3-offset-ptat-current.md). The VCC feed to the drop resistor (0.386 ohm on the
 drawing of commit 57d7f53, whose bypass row lengthens it) and the strap from
 the resistor to VO (0.170 ohm) carry only the output stage's
 current, so clevra_pa carries them as one series resistance, rvo, between
@@ -397,14 +408,14 @@ input or the fast corners' 1-dB input, whichever is higher, its width or
 cut count and its ratio to the kit's current density (SG13G2 Process
 Specification, section 2.15), and `make layout` fails above a ratio of 1.
 The stage currents are the chokes' currents from compress at fast_cold's
-crossings, which set the input rating, and at the fast corners' 1-dB
-inputs, the largest over the nominal runs and the 8 seeds of both fast
-corners, typed into layout/estimates.py from the compress runs of make
-ruggedness of commit 77f3ba0, which are those of the sign-off. The worst
-path is the kit cell's collector contacts of a stage 2 unit, at 0.873 of
-the limit with 15.7 mA in the stage. fast_hot's own crossings lie 6 dB and
-more above the rating, and at their 18.5 mA the same contacts would carry
-1.027 of the limit, so the input rating also keeps them within the kit's density.
+crossings and at fast_hot's 1-dB inputs, the largest over the nominal runs
+and the 8 seeds of both fast corners (signoff sim compress of commit
+f649374, whose decks are the sign-off's), typed into layout/estimates.py.
+The reference paths carry the IREF pins' current at 85 C, 1.193 times its
+rating. The worst paths are the reference units' 0.9 um Metal1 collector
+links and stage 3's 0.9 um Metal3 reference lane, at 0.994 of the limit,
+and the kit cell's collector contacts of a stage 2 unit carry 0.907 of it
+with 16.3 mA in the stage.
 
 ## 5. Power-combined variant clevra_pc
 
