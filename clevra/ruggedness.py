@@ -85,6 +85,7 @@ CARRY_MV    = 5.0                 # mV
 # 225 degrees and -10.8 dBm stopped 2.9 ns after the PD command with the kit's 1e-12 S and ran with 1e-11 S.
 STALL       = "Timestep too small"
 RETRY_GMIN  = 1e-11               # S
+STAIRCASE_TRAN = "tran 1p 5.80n\n"  # the staircase deck's transient, which a retry precedes with its gmin
 
 MODE_PEAKS  = {run: f"{prefix}_peak_v" for run, prefix in enable.RUNS.items()}
 MODE_FIELDS = ("corner", "vswr", "phase_deg", "seed", "drive_dbm", "pin_dbm", "gamma_mag", "gamma_deg",
@@ -333,9 +334,19 @@ def with_supply(path):
     return text.replace(WRITTEN, f"{SUPPLY_LET}\n{WRITTEN} isup")
 
 
+def staircase_parameters(first, phase, vswr):
+    return {"first_dbm": f"{grid_input(first):g}", "phase": f"{phase}", "vswr": f"{vswr:g}"}
+
+
 def write_deck(folder, header, first, phase, vswr, deck=DECK):
-    write_run(folder, header, deck, {"first_dbm": f"{grid_input(first):g}", "phase": f"{phase}", "vswr": f"{vswr:g}"},
-              with_supply(deck))
+    write_run(folder, header, deck, staircase_parameters(first, phase, vswr), with_supply(deck))
+
+
+def with_gmin(text, deck=DECK):
+    """A staircase deck whose transient runs with gmin at RETRY_GMIN."""
+    if text.count(STAIRCASE_TRAN) != 1:
+        raise MeasurementError(f"{deck} no longer holds '{STAIRCASE_TRAN.strip()}' once")
+    return text.replace(STAIRCASE_TRAN, f"option gmin={RETRY_GMIN:g}\n{STAIRCASE_TRAN}")
 
 
 def run_folder(root, corner, vswr, phase, run, seed=None):
@@ -351,7 +362,14 @@ def run_folder(root, corner, vswr, phase, run, seed=None):
 def run_staircase(folder, corner, header, first, phase, vswr, deck=DECK):
     what = f"ruggedness run of {describe(corner, vswr, phase)} from {grid_input(first):g} dBm"
     write_deck(folder, header, first, phase, vswr, deck)
-    table = simulate(folder, what)
+    try:
+        table = simulate(folder, what)
+    except MeasurementError:
+        if STALL not in (folder / "run.log").read_text(errors="replace"):
+            raise
+        write_run(folder, header, deck, staircase_parameters(first, phase, vswr), with_gmin(with_supply(deck), deck))
+        print(f"{what}: {STALL.lower()}, run again with gmin at {RETRY_GMIN:g} S", flush=True)
+        table = simulate(folder, f"{what}, with gmin at {RETRY_GMIN:g} S")
     fixture.check(folder / "run.log", header_supply(header))
     try:
         # Warnings are errors here too, so that a broken record cannot pass with a NaN.

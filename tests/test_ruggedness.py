@@ -1318,3 +1318,40 @@ def test_command_without_compress_runs_fails(tmp_path, capsys):
 def test_jobs_below_one_fails(tmp_path):
     with pytest.raises(SystemExit):
         ruggedness.main([str(tmp_path), "--jobs", "0"])
+
+
+# ----------------------------------------------------------------------------
+# Staircase that stalls
+# ----------------------------------------------------------------------------
+
+def test_gmin_goes_ahead_of_the_staircase_transient():
+    text = ruggedness.with_gmin(ruggedness.with_supply(ruggedness.DECK))
+    assert text.count("option gmin=1e-11\ntran 1p 5.80n\n") == 1
+    assert text.index("option gmin=1e-11") < text.index("tran 1p 5.80n")
+
+
+def test_deck_without_its_transient_refuses_the_gmin():
+    with pytest.raises(MeasurementError, match="tran 1p 5.80n"):
+        ruggedness.with_gmin("* no transient here\n")
+
+
+@pytest.mark.parametrize("log, runs", [("doAnalyses: TRAN:  Timestep too small; time = 2.4e-09\n", 2),
+                                       ("Error: some other failure\n", 1)])
+def test_only_a_stalled_staircase_runs_again(tmp_path, monkeypatch, log, runs):
+    decks = []
+
+    def simulate(folder, what):
+        decks.append((folder / "run.sp").read_text())
+        if len(decks) == 1:
+            (folder / "run.log").write_text(log)
+            raise MeasurementError(f"ngspice stopped with code 1 on the {what}")
+        raise MeasurementError("second run reached")
+
+    monkeypatch.setattr(ruggedness, "simulate", simulate)
+    monkeypatch.setattr(ruggedness, "write_run", lambda folder, header, deck, parameters, text=None:
+                        (folder / "run.sp").write_text(text if text is not None else deck.read_text()))
+    with pytest.raises(MeasurementError, match="second run reached" if runs == 2 else "code 1"):
+        ruggedness.run_staircase(tmp_path, "fast_hot", "* header\n", 12, 0, 2.0)
+    assert len(decks) == runs
+    if runs == 2:
+        assert "option gmin=1e-11" in decks[1] and "option gmin" not in decks[0]
