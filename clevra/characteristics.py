@@ -451,6 +451,47 @@ def rating_block(printed, found_rating, currents, enable, rows):
 
 
 # ----------------------------------------------------------------------------
+# Drive window
+# ----------------------------------------------------------------------------
+# compress reads the output at the stated rating and the least input that
+# gives 4 dBm from its own staircase. The window is read at every corner and
+# on the seeds of the corner of least gain.
+
+WINDOW_FIGURES = ["pout_rating_dbm", "pin_4dbm_dbm", "window_db"]
+WINDOW_SEEDED  = "slow_hot"
+WINDOW_TARGET  = 1.0     # dB
+
+
+def window_runs(root):
+    """compress's drive window figures at every corner and on the seeds of WINDOW_SEEDED, by run label."""
+    found = {corner: printed_figures(run_folder(root, corner) / "post.log", WINDOW_FIGURES) for corner in CORNERS}
+    for seed in SEEDS:
+        found[run_label(WINDOW_SEEDED, seed)] = printed_figures(run_folder(root, WINDOW_SEEDED, seed) / "post.log",
+                                                                WINDOW_FIGURES)
+    return found
+
+
+def window_block(found, rating):
+    """One row a run with its output at the rating, its least input for 4 dBm and its window, and the
+    least window over every run against the design target."""
+    rows = [[where, f"{figures['pout_rating_dbm']:.2f}", f"{figures['pin_4dbm_dbm']:.2f}", f"{figures['window_db']:.2f}"]
+            for where, figures in found.items()]
+    least = min(found, key=lambda where: found[where]["window_db"])
+    window = found[least]["window_db"]
+    low = min(found, key=lambda where: found[where]["pout_rating_dbm"])
+    text = (f"At the rating of {rating:.1f} dBm the least output is {found[low]['pout_rating_dbm']:.2f} dBm ({low}). "
+            f"The least window is {window:.2f} dB ({least}), so every corner and seed delivers "
+            f"{compress.OUTPUT_DBM:g} dBm from {rating - window:.2f} dBm of available input up to the rating, and the "
+            f"design target of a window of at least {WINDOW_TARGET:g} dB is {'met' if window >= WINDOW_TARGET else 'missed'}.")
+    headings = ["Run", "Output at the rating (dBm)", f"Least input for {compress.OUTPUT_DBM:g} dBm (dBm)", "Window (dB)"]
+    return f"{grid(headings, rows)}\n\n{textwrap.fill(text, 76)}"
+
+
+def window_figures(root):
+    return window_block(window_runs(root), stated_input_rating(root))
+
+
+# ----------------------------------------------------------------------------
 # Reference pins
 # ----------------------------------------------------------------------------
 
@@ -670,6 +711,7 @@ def block_writers(root, label, supply=None):
                                             read_printed(root, "compress", [key for _, _, key in DC_COLUMNS],
                                                          "post.log")),
         "input rating":    lambda: input_rating_block(root),
+        "drive window":    lambda: window_figures(root),
         "overvoltage":     lambda: overvoltage_figures(root),
         "reference interface": lambda: interface_figures(root),
         "small signal":    lambda: small_signal_figures(root),

@@ -185,17 +185,20 @@ stays within 1.6 V at every phase of the load, at both fast corners, where
 the collectors have the least headroom at 1.32 V, on the nominal part and on
 8 fixed mismatch seeds. The crossing is the least input at which the first
 collector reaches 1.6 V, over the nominal runs and over the seeds of the
-corner and phases that set it (`make ruggedness`, section 11). The rating
-is the crossing less an allowance, rounded down to 0.1 dB. The allowance
-covers what a 1 ps staircase does not read: the step error of trap at 1 ps
-against 0.25 ps on the collector peaks (1.30 mV, `make allowance`) and the
-staircase's lag behind a drive held at the crossing (7.2 mV, from
-`make allowance`'s held deck at fast_cold held 81 ns,
+corner and phases that set it (`make ruggedness`, section 11). Every
+rating is then the largest 0.1 dB step, at or below the crossing less an
+allowance, at which every collector also stays within 1.6 V less the
+allowance across the enable bench's four mode changes into that load. The
+allowance covers what a 1 ps staircase does not read: the step error of
+trap at 1 ps against 0.25 ps on the collector peaks (2.49 mV, `make
+allowance`) and the staircase's lag behind a drive held at the crossing
+(8.2 mV, from `make allowance`'s held deck at fast_cold held 81 ns,
 doc/notes/transient-step.md), and a tile regulator that restores the VCC
 pin under a long held drive (0.2 ohm times the rise of the supply current),
 each turned into dB by the slope of the crossing collector's peak. The
 design targets are a 50 ohm rating at least 2 dB above each fast corner's
-1-dB input, and 2:1 VSWR at every phase at the fast corners' 1-dB drive.
+1-dB input, 2:1 VSWR at every phase at the fast corners' 1-dB drive, and a
+drive window of at least 1 dB (section 3.3).
 The table below gives each VSWR with the magnitude of its reflection
 (Gamma), its rating and crossing, the corner, phase, stage and seed that
 set it, the allowance, and the crossing's distance past each fast corner's
@@ -234,11 +237,9 @@ design target of 2 dB above each fast corner's 1-dB input is missed.
 .. ruggedness rating end
 
 The 1:1 row is the rating that the staircases give into 50 ohm. The stated
-50 ohm rating, -10.3 dBm, lies lower, because it must also hold across the
-mode changes below. The mismatched rows come from staircases alone: the
-burst onset, the burst restart and the PD command were run into 50 ohm
-only, where they took the rating 0.6 dB below the staircases', so those
-rows do not yet hold across the mode changes (signoff/pending).
+50 ohm rating, -10.0 dBm, lies lower, because it must also hold across the
+mode changes below. Each mismatched row is rated across the same mode
+changes into its own load, as the next table gives.
 
 The 50 ohm row is also found at every corner by the compress bench of the
 sign-off run, which steps the drive from -24 to 4 dBm, in 0.5 dB steps from
@@ -261,14 +262,13 @@ The restart's gap is the one that lifted a collector most in `make
 burst-gap` (doc/burst_gap.md), which sweeps it from 0.1 to 2 ns at both
 fast corners. The restart sets the rating, because when the burst ends the
 supply current falls and the grid's 0.5 nH rings with the core's
-decoupling, and the restart meets the supply off its settled level. On
-seed 8 at fast_cold C3 overshoots its settled peak by about 19 mV, and by
-about 1 mV with the grid's inductance and resistance removed
-(doc/attempts/input-rating.md). At -10.2 dBm seed 8 at fast_cold peaks at
-1.5883 V on C3 after the restart, above 1.6 V less the allowance (signoff
-sim of the enable bench at fast_cold over its seeds with --at drive_dbm, on
-the extracted core of commit 77f3ba0), so -10.3 dBm is the largest step of
-0.1 dB that holds. The table below gives
+decoupling, and the restart meets the supply off its settled level
+(doc/attempts/input-rating.md). At -9.9 dBm seed 3 at fast_cold peaks at
+1.5856 V on C3 after the restart, above 1.6 V less the allowance of
+14.5 mV (signoff sim of the enable bench at fast_cold over its seeds at
+-9.8 dBm on the extracted core of commit f649374, and the decks of seeds 1
+and 3 at -9.9 and -10.0 dBm), so -10.0 dBm is the largest step of 0.1 dB
+that holds. The table below gives
 each corner's figures, the least seed of each fast corner, and each choke's
 DC current at the crossing, interpolated in the same way. The largest of
 these currents, or that at the fast corners' 1-dB input where it is higher,
@@ -351,6 +351,22 @@ fixture's mirrors are, cannot. A reference rail that comes up before VCC
 would drive its current into the bias nodes and, through the switches'
 NWells, into VCC. VCC must be up first, or the references must follow it.
 
+3.3 Drive window
+~~~~~~~~~~~~~~~~
+
+The tile drives every part at one level, which moves with its own corner,
+so the rating is useful only if a drive below it gives every part its
+output. The drive window is the 50 ohm rating less the least available
+input at which a part delivers 4 dBm into 50 ohm at 27 GHz, read by the
+compress bench from its own staircase, interpolated in dB between the
+steps around each input. The project's rows pout_rating and drive_window
+hold 4 dBm at the rating and a window of 1 dB at every corner and over the
+8 seeds of slow_hot, the corner of least gain. The table below gives each
+corner and seed.
+
+.. drive window begin
+.. drive window end
+
 4. Operating conditions
 -----------------------
 
@@ -432,9 +448,12 @@ The power-down current is the supply and IREF current at the powered-down
 operating point, held at 85 C at slow_hot and fast_hot, where the
 specification holds it. It is 0.018 uA at slow_hot and 1.135 uA at fast_hot.
 It is the off-leakage of the PMOS series switches, which carry the IREF
-pin's voltage in power-down. They are drawn as 9, 9 and 17 fingers of 10 um
-at L = 0.13 um, 350 um in all, the finger width at which tables/switch_mos.md
-is made. That table's 3.25 nA/um at mos_ff and 85 C gives 1.14 uA for them.
+pin's voltage in power-down. They are drawn as 13, 13 and 63 fingers, of
+10 um at L = 0.13 um for stages 1 and 2 and of 12 um at L = 0.2 um for
+stage 3, each with an rppd in series in its mirror's loop, at the finger
+widths at which tables/switch_mos.md is made. That table's 3.25 nA/um at
+L = 0.13 um and 0.73 nA/um at L = 0.2 um, at mos_ff and 85 C, give
+1.40 uA for them.
 
 Each IREF pin sits at least 0.164 V below the VCC pin at every corner (row
 iref_headroom, least at slow_cold, where the VCC pin is lowest), within the

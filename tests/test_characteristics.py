@@ -26,6 +26,8 @@ text between
 .. coil currents end
 .. input rating begin
 .. input rating end
+.. drive window begin
+.. drive window end
 .. overvoltage begin
 .. overvoltage end
 .. reference interface begin
@@ -69,7 +71,7 @@ def measured_parts(monkeypatch):
 def compress_log(corner, limit, slope=SLOPE):
     lines = [f"ilc1_1db_ma = {4 + CORNERS.index(corner)}", "ilc2_1db_ma = 8.25", "ilc3_1db_ma = 4.1e+01",
              "op1db_dbm = 7.1", f"pin1db_dbm = {PIN_1DB:.6g}", f"pin_top_dbm = {PIN_1DB + 10:.6g}",
-             "isup_ss_ma = 41.5"]
+             "isup_ss_ma = 41.5"] + window_lines(5.0 + 0.2 * CORNERS.index(corner), -12.0 - 0.2 * CORNERS.index(corner))
     if limit is None:
         lines += ["vce_limit_found = 0", "top_past_db = 10"]
     else:
@@ -78,6 +80,14 @@ def compress_log(corner, limit, slope=SLOPE):
                   f"vce_limit_stage = {stage}", f"vce_limit_past_db = {past}",
                   f"vce_limit_slope_mv_db = {slope[0]}", f"isup_limit_ma = {41.5 + slope[1]}"]
     return "\n".join(lines) + "\n"
+
+
+def window_lines(pout, pin, rating=-10.0):
+    return [f"pout_rating_dbm = {pout:.6g}", f"pin_4dbm_dbm = {pin:.6g}", f"window_db = {rating - pin:.6g}"]
+
+
+# The slow_hot seeds' drive window: seed 4 has the least, 1.3 dB
+WINDOW_SEEDS = {seed: (4.6 + 0.1 * seed, -11.3 - 0.1 * abs(seed - 4)) for seed in characteristics.SEEDS}
 
 
 def all_limits(limits, seeds=None):
@@ -201,6 +211,10 @@ def run(root, values=None, skip_fit=None, limits=LIMITS, chokes=None, enable=Non
         else:
             shutil.copy(written[scale], compress / "compress.dat")
             shutil.copy(written[scale].parent / "run.log", compress / "run.log")
+    for seed, (pout, pin) in WINDOW_SEEDS.items():
+        folder = spec / "compress" / f"slow_hot_sample_{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "post.log").write_text("\n".join(window_lines(pout, pin)) + "\n")
     for corner in CORNERS:
         folder = spec / "mirror" / corner
         folder.mkdir(parents=True)
@@ -845,3 +859,47 @@ def test_supply_from_a_transient_operating_point_fails(tmp_path, capsys):
     error = capsys.readouterr().err
     assert "the operating point came from ngspice's transient fallback" in error
     assert "typical_vdd_1.15/run.log" in error
+
+
+# ----------------------------------------------------------------------------
+# Drive window
+# ----------------------------------------------------------------------------
+
+def window_figures(pout, pin):
+    return {"pout_rating_dbm": pout, "pin_4dbm_dbm": pin, "window_db": -10.0 - pin}
+
+
+@pytest.mark.parametrize("order", [("slow_hot seed 1", "slow_hot seed 5"), ("slow_hot seed 5", "slow_hot seed 1")])
+def test_window_block_takes_the_least_window_in_either_order(order):
+    figures = {"slow_hot seed 1": window_figures(5.1, -11.9), "slow_hot seed 5": window_figures(5.4, -11.5)}
+    found = {"typical": window_figures(6.8, -13.6)} | {where: figures[where] for where in order}
+    block = characteristics.window_block(found, -10.0)
+    text = " ".join(block.split())
+    assert "The least window is 1.50 dB (slow_hot seed 5)" in text
+    assert "the least output is 5.10 dBm (slow_hot seed 1)" in text
+    assert "from -11.50 dBm of available input up to the rating" in text
+    assert "of at least 1 dB is met" in text
+
+
+def test_window_block_names_a_missed_target():
+    block = characteristics.window_block({"slow_hot": window_figures(4.3, -10.4)}, -10.0)
+    assert "The least window is 0.40 dB (slow_hot)" in " ".join(block.split())
+    assert "is missed" in block
+
+
+def test_window_runs_without_their_figures_fail(tmp_path):
+    folder = tmp_path / "spec" / "compress" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("op1db_dbm = 7.1\n")
+    with pytest.raises(characteristics.MeasurementError, match="pout_rating_dbm"):
+        characteristics.window_runs(tmp_path)
+
+
+def test_drive_window_block_is_written(tmp_path):
+    sheet = run(tmp_path)
+    assert write_sheet(tmp_path, sheet) == 0
+    text = " ".join(block_lines(sheet.read_text(), "drive window").split())
+    assert "The least window is 1.30 dB (slow_hot seed 4)" in text
+    assert "the least output is 4.70 dBm (slow_hot seed 1)" in text
+    assert f"At the rating of {stated(LIMITS):.1f} dBm" in text
+    assert "slow_hot seed 8" in text and "fast_cold" in text
