@@ -163,6 +163,19 @@ changed, gave the results below.
 | 3000 | converges, by true gmin stepping | converges, by true gmin stepping |
 | 100, gmin 1e-11 S | converges | converges |
 
-At 200 and 3000 the stage 3 collector of each agreed within 0.1 uV. Both
-configurations now bound each gmin step at 200 iterations. A larger gmin
-also converged, but it adds leakage to every node in power-down.
+At 200 and 3000 the stage 3 collector of each agreed within 0.1 uV. A
+larger gmin also converged, but it adds leakage to every node in
+power-down.
+
+At 200 the CI run of commit ab7d372 then failed the powered-down operating
+point of the supply bench on seed 6 at typical, after dynamic and true gmin
+stepping and the transient fallback. An op-only copy of that deck failed at
+itl2 = 100, 150 and 200 and with gmin at 1e-11 S, and converged at 400 and
+3000, with the quiescent power 54.76687 and 54.76697 mW. Both configurations
+now bound each gmin step at 400 iterations. Op-only copies of all 122 decks
+of that CI run's two configurations (every transient cut to 3 ps, every
+AC and S-parameter sweep replaced by an operating point) were run at 400,
+and every operating point converged, three of them (compress at fast_hot
+on seed 1 and at slow_hot on seed 3, sparam at slow_hot on seed 3) by true
+gmin stepping once dynamic gmin stepping had failed. The decks of the
+planted faults were not run so.
