@@ -205,34 +205,63 @@ set it, the allowance, and the crossing's distance past each fast corner's
 1-dB input.
 
 .. ruggedness rating begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 77f3ba0 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 85de330 on the extracted core; make ruggedness rewrites it.
 
-=====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
-VSWR   Gamma  Rating (dBm)  Crossing (dBm)  Corner     Phase (deg)  Stage  Seed  Slope (mV/dB)  Regulator (mV)  Allowance (dB)  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
-=====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
-1:1    0.000  -9.7          -9.35           fast_cold               3      8     37.4           3.5             0.321           -2.48                    +1.79
-1.2:1  0.091  -11.1         -10.77          fast_cold  225          3      8     41.8           2.4             0.261           -3.89                    +0.37
-1.5:1  0.200  -12.6         -12.34          fast_cold  225          3      8     43.8           1.5             0.227           -5.46                    -1.20
-2:1    0.333  -14.3         -14.02          fast_cold  225          3      8     47.3           0.8             0.197           -7.15                    -2.88
-=====  =====  ============  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
+=====  =====  ======================  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
+VSWR   Gamma  Staircase rating (dBm)  Crossing (dBm)  Corner     Phase (deg)  Stage  Seed  Slope (mV/dB)  Regulator (mV)  Allowance (dB)  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
+=====  =====  ======================  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
+1:1    0.000  -9.3                    -8.94           fast_cold               3      3     43.0           3.8             0.338           -0.92                    +1.82
+1.2:1  0.091  -10.7                   -10.28          fast_cold  225          3      3     41.9           2.7             0.320           -2.26                    +0.48
+1.5:1  0.200  -12.1                   -11.80          fast_cold  225          3      3     42.6           1.7             0.292           -3.78                    -1.04
+2:1    0.333  -13.8                   -13.50          fast_cold  225          3      3     44.8           1.0             0.261           -5.48                    -2.74
+=====  =====  ======================  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
 
 Each crossing is the least over the nominal loads of both fast corners and
 over the 8 mismatch seeds at the worst corner, at the phase of its nominal
-crossing and the phases either side. The 50 ohm row also takes the compress
-runs of both fast corners and their seeds. Each rating is the crossing less
-an allowance, rounded down to 0.1 dB. The allowance is 1.3 mV of trap step
-error, 7.2 mV of thermal lag and the regulator's 0.2 ohm times the supply
-current's rise from small signal to the crossing, over the slope of the
-setting collector's peak at the crossing.
+crossing. The 50 ohm row also takes the compress runs of both fast corners
+and their seeds. Each staircase rating is the crossing less an allowance,
+rounded down to 0.1 dB. The allowance is 2.5 mV of trap step error, 8.2 mV
+of thermal lag and the regulator's 0.2 ohm times the supply current's rise
+from small signal to the crossing, over the slope of the setting collector's
+peak at the crossing.
 
-The 1-dB inputs into 50 ohm are -6.88 dBm at fast_hot and -11.14 dBm at
-fast_cold. The nominal 50 ohm staircases cross at -8.48 dBm, 0.08 dB from
-the compress runs' nominal crossing of -8.56 dBm. The 2:1 input lies 7.15 dB
-below the 1-dB input of fast_hot and 2.88 dB below the 1-dB input of
+The 1-dB inputs into 50 ohm are -8.02 dBm at fast_hot and -10.76 dBm at
+fast_cold. The nominal 50 ohm staircases cross at -8.27 dBm, 0.06 dB from
+the compress runs' nominal crossing of -8.33 dBm. The 2:1 input lies 5.48 dB
+below the 1-dB input of fast_hot and 2.74 dB below the 1-dB input of
 fast_cold, so the design target of 2:1 VSWR at every phase at the fast
-corners' 1-dB drive is missed. The 50 ohm input lies 2.48 dB below the 1-dB
-input of fast_hot and 1.79 dB above the 1-dB input of fast_cold, so the
+corners' 1-dB drive is missed. The 50 ohm input lies 0.92 dB below the 1-dB
+input of fast_hot and 1.82 dB above the 1-dB input of fast_cold, so the
 design target of 2 dB above each fast corner's 1-dB input is missed.
+
+The table below gives each mismatched VSWR's rating across the mode changes.
+
+=====  ==============  ======================  ============  =============  =========  ====  ===========  =========  ========  =========  ===========  ================
+VSWR   Crossing (dBm)  Staircase rating (dBm)  Rating (dBm)  Set by         Corner     Seed  Phase (deg)  Collector  Peak (V)  Limit (V)  Margin (mV)  0.1 dB above (V)
+=====  ==============  ======================  ============  =============  =========  ====  ===========  =========  ========  =========  ===========  ================
+1.2:1  -10.28          -10.7                   -11.1         burst restart  fast_cold  3     225          C3         1.5856    1.5866     1.0          1.5900
+1.5:1  -11.80          -12.1                   -12.5         burst restart  fast_cold  3     225          C3         1.5842    1.5876     3.3          1.5886
+2:1    -13.50          -13.8                   -14.0         burst restart  fast_cold  3     225          C3         1.5864    1.5883     1.9          1.5908
+=====  ==============  ======================  ============  =============  =========  ====  ===========  =========  ========  =========  ===========  ================
+
+Each mismatched rating is the largest 0.1 dB step at which every collector
+of every run of the enable bench (the enable from power-down, the burst
+onset, the burst restart after the gap and the PD command) stays within 1.6
+V less the row's allowance, with the bench's 50 ohm load replaced by the
+ruggedness termination. The search starts at the staircase rating, where the
+nominal part of both fast corners and the 8 seeds of fast_cold are run at
+the worst phase, and the phases either side on the seeds within 5 mV of the
+worst seed. A later drive repeats only the runs that come within 5 mV of the
+limit there. The limit is 1.6 V less the row's allowance, and the margin is
+the limit less the peak.
+
+At 1.2:1 and -11.0 dBm the burst restart puts C3 at 1.5900 V on seed 3 at
+fast_cold and 225 degrees. At 1.5:1 and -12.4 dBm the burst restart puts C3
+at 1.5886 V on seed 3 at fast_cold and 225 degrees. At 2:1 and -13.9 dBm the
+burst restart puts C3 at 1.5908 V on seed 3 at fast_cold and 225 degrees.
+
+The 50 ohm rating is the enable bench's drive in the sign-off, which is
+judged there.
 
 .. ruggedness rating end
 
@@ -880,7 +909,39 @@ the worst S22 in band and OP1dB at slow_hot with 5 and 10 pH more on each
 return, one at a time.
 
 .. return sensitivity begin
+.. Written by clevra/returns.py from the make return-sensitivity run of commit e0789cb-dirty on the extracted core, from the decks of the CI run of commit ab7d372 on a clean clone; make return-sensitivity rewrites it.
+
+The table below gives S21 at 27 GHz, the worst S22 across the band and OP1dB
+at slow_hot with each emitter return's link as carried and with 5 and 10 pH
+more, one return at a time. The first row holds the figures as carried, and
+every other row the change from them, in dB.
+
+======  ===============  ==========  ==================  =======================  ===========
+Return  le carried (pH)  Added (pH)  S21 at 27 GHz (dB)  S22 in band, worst (dB)  OP1dB (dBm)
+======  ===============  ==========  ==================  =======================  ===========
+all     as carried       0           16.74               -8.05                    6.14
+E1      8.8              +5          -0.04               0.00                     0.00
+E1      8.8              +10         -0.08               0.00                     0.00
+E2      3.1              +5          -0.48               +0.10                    -0.01
+E2      3.1              +10         -0.99               +0.20                    -0.03
+E3      12.4             +5          -1.10               +1.04                    -0.58
+E3      12.4             +10         -2.14               +1.93                    -1.30
+======  ===============  ==========  ==================  =======================  ===========
+
+At slow_hot, with the links as carried, OP1dB is 6.14 dBm, S21 at 27 GHz
+16.74 dB and S22 in the band at most -8.05 dB. E3 moves both most, OP1dB by
+-1.30 dB and S21 by -2.14 dB with 10 pH more. Every figure comes from the
+make return-sensitivity run of commit e0789cb-dirty on the extracted core,
+from the decks of the CI run of commit ab7d372 on a clean clone. Each case
+reruns the sign-off run's own deck with only that return's inductance
+changed.
+
 .. return sensitivity end
+
+The same run reran the compress decks of the 8 seeds of slow_hot with 5 pH
+more on E3 (le3 17.4 pH): the least OP1dB is 5.19 dBm, on seed 5, against
+5.80 dBm as carried, so the row op1db_mismatch would keep 1.19 dB of its
+4 dBm with that much more on the output stage's return.
 
 The DC drop that holds the collector peak at 1.32 V is not in Lc3 but in
 the core's rppd resistor between VCC and VO, whose value moves by about 1 %
@@ -983,23 +1044,51 @@ sees at 27 GHz and the input at which the first collector reaches 1.6 V at
 each fast corner, with the stage of that collector.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 77f3ba0 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit 85de330 on the extracted core; make ruggedness rewrites it.
 
 ===========  ============  ====================  ==============  =====================  ===============
 Phase (deg)  Load (ohm)    fast_hot input (dBm)  fast_hot stage  fast_cold input (dBm)  fast_cold stage
 ===========  ============  ====================  ==============  =====================  ===============
-0            100.0 + j0.0  -3.72                 2               -7.40                  3
-45           69.5 + j36.8  -3.94                 2               -7.05                  2
-90           40.0 + j30.0  -3.69                 2               -6.68                  2
-135          28.1 + j14.9  -3.19                 2               -5.91                  2
-180          25.0 + j0.0   -7.52                 3               -11.74                 3
-225          28.1 - j14.9  -9.12                 3               -13.14                 3
-270          40.0 - j30.0  -8.24                 3               -12.30                 3
-315          69.5 - j36.8  -6.16                 3               -10.29                 3
+0            100.0 + j0.0  -6.25                 2               -7.36                  2
+45           69.5 + j36.8  -6.27                 2               -7.43                  2
+90           40.0 + j30.0  -5.88                 2               -6.99                  2
+135          28.1 + j14.9  -5.35                 2               -6.36                  2
+180          25.0 + j0.0   -8.68                 3               -11.28                 3
+225          28.1 - j14.9  -10.08                3               -12.77                 3
+270          40.0 - j30.0  -9.14                 3               -11.89                 3
+315          69.5 - j36.8  -6.96                 3               -9.94                  3
 ===========  ============  ====================  ==============  =====================  ===============
 
-The least input at 2:1 is -13.14 dBm, where collector C3 reaches 1.6 V at
+The least input at 2:1 is -12.77 dBm, where collector C3 reaches 1.6 V at
 fast_cold and 225 degrees.
+
+The table below gives every drive of each mismatched VSWR's search across
+the mode changes, with the number of runs at it, those above the limit, and
+the highest collector.
+
+=====  ===========  ====  ===========  ===========  =============  =========  ====  ===========  =========
+VSWR   Drive (dBm)  Runs  Above limit  Highest (V)  Run            Corner     Seed  Phase (deg)  Collector
+=====  ===========  ====  ===========  ===========  =============  =========  ====  ===========  =========
+1.2:1  -10.7        12    3            1.6035       burst restart  fast_cold  3     225          C3
+1.2:1  -11.0        2     1            1.5900       burst restart  fast_cold  3     225          C3
+1.2:1  -11.1        1     0            1.5856       burst restart  fast_cold  3     225          C3
+1.2:1  -11.2        1     0            1.5812       burst restart  fast_cold  3     225          C3
+1.5:1  -12.1        12    2            1.6020       burst restart  fast_cold  3     225          C3
+1.5:1  -12.4        1     1            1.5886       burst restart  fast_cold  3     225          C3
+1.5:1  -12.5        1     0            1.5842       burst restart  fast_cold  3     225          C3
+2:1    -13.8        12    1            1.5953       burst restart  fast_cold  3     225          C3
+2:1    -13.9        1     1            1.5908       burst restart  fast_cold  3     225          C3
+2:1    -14.0        1     0            1.5864       burst restart  fast_cold  3     225          C3
+=====  ===========  ====  ===========  ===========  =============  =========  ====  ===========  =========
+
+At 1.2:1 the staircases cross at -10.28 dBm, and the mode changes rate -11.1
+dBm, set by the burst restart on seed 3 at fast_cold and 225 degrees, where
+C3 lies 1.0 mV within its limit. At 1.5:1 the staircases cross at -11.80
+dBm, and the mode changes rate -12.5 dBm, set by the burst restart on seed 3
+at fast_cold and 225 degrees, where C3 lies 3.3 mV within its limit. At 2:1
+the staircases cross at -13.50 dBm, and the mode changes rate -14.0 dBm, set
+by the burst restart on seed 3 at fast_cold and 225 degrees, where C3 lies
+1.9 mV within its limit.
 
 .. ruggedness end
 

@@ -2,36 +2,36 @@
 
 # Collector peaks across the burst restart
 
-make burst-gap run of commit 77f3ba0 with the enable bench at -10.3 dBm, on the extracted core. Each run is the enable bench at -10.3 dBm, nominal parts, with the burst ended once the collectors have settled under the tone and restarted after the gap, timed between the 50 % points of the two 0.1 ns edges. Every collector is read against its own emitter port from the burst's end to the PD command, and the change is against the same run's peak after the first onset.
+make burst-gap run of commit 525f96e on the extracted core. Each run is the enable bench at -10.0 dBm, nominal parts, with the burst ended once the collectors have settled under the tone and restarted after the gap, timed between the 50 % points of the two 0.1 ns edges. Every collector is read against its own emitter port from the burst's end to the PD command, and the change is against the same run's peak after the first onset.
 
 The table below gives every collector's peak across the restart at each gap and corner.
 
 | Gap (ns) | Corner | C1 restart (V) | C2 restart (V) | C3 restart (V) | Highest (V) | Over onset (mV) |
 |---|---|---|---|---|---|---|
-| 0.1 | fast_cold | 1.4234 | 1.5176 | 1.5481 | 1.5481 (C3) | +7.5 |
-| 0.1 | fast_hot | 1.3953 | 1.4355 | 1.3990 | 1.4355 (C2) | +7.6 |
-| 0.15 | fast_cold | 1.4273 | 1.5218 | 1.5461 | 1.5461 (C3) | +5.4 |
-| 0.15 | fast_hot | 1.3974 | 1.4376 | 1.3981 | 1.4376 (C2) | +9.8 |
-| 0.25 | fast_cold | 1.4313 | 1.5228 | 1.5438 | 1.5438 (C3) | +3.2 |
-| 0.25 | fast_hot | 1.3995 | 1.4380 | 1.3982 | 1.4380 (C2) | +10.1 |
-| 0.35 | fast_cold | 1.4318 | 1.5178 | 1.5459 | 1.5459 (C3) | +5.3 |
-| 0.35 | fast_hot | 1.3996 | 1.4352 | 1.3992 | 1.4352 (C2) | +7.3 |
-| 0.5 | fast_cold | 1.4254 | 1.5039 | 1.5474 | 1.5474 (C3) | +6.7 |
-| 0.5 | fast_hot | 1.3968 | 1.4290 | 1.3998 | 1.4290 (C2) | +1.1 |
-| 0.75 | fast_cold | 1.4160 | 1.5019 | 1.5459 | 1.5459 (C3) | +5.3 |
-| 0.75 | fast_hot | 1.3912 | 1.4287 | 1.3992 | 1.4287 (C2) | +0.9 |
-| 1 | fast_cold | 1.4148 | 1.4998 | 1.5428 | 1.5428 (C3) | +2.1 |
-| 1 | fast_hot | 1.3907 | 1.4279 | 1.3980 | 1.4279 (C2) | +0.0 |
-| 1.5 | fast_cold | 1.4157 | 1.4997 | 1.5422 | 1.5422 (C3) | +1.6 |
-| 1.5 | fast_hot | 1.3918 | 1.4278 | 1.3978 | 1.4278 (C2) | -0.0 |
-| 2 | fast_cold | 1.4148 | 1.4999 | 1.5424 | 1.5424 (C3) | +1.8 |
-| 2 | fast_hot | 1.3912 | 1.4280 | 1.3978 | 1.4280 (C2) | +0.1 |
+| 0.1 | fast_cold | 1.4345 | 1.5367 | 1.5538 | 1.5538 (C3) | +9.7 |
+| 0.1 | fast_hot | 1.3959 | 1.4818 | 1.4269 | 1.4818 (C2) | +8.4 |
+| 0.15 | fast_cold | 1.4389 | 1.5414 | 1.5521 | 1.5521 (C3) | +8.1 |
+| 0.15 | fast_hot | 1.3982 | 1.4843 | 1.4261 | 1.4843 (C2) | +10.8 |
+| 0.25 | fast_cold | 1.4433 | 1.5409 | 1.5469 | 1.5469 (C3) | +2.9 |
+| 0.25 | fast_hot | 1.4005 | 1.4846 | 1.4255 | 1.4846 (C2) | +11.2 |
+| 0.35 | fast_cold | 1.4439 | 1.5327 | 1.5493 | 1.5493 (C3) | +5.3 |
+| 0.35 | fast_hot | 1.4005 | 1.4813 | 1.4264 | 1.4813 (C2) | +7.8 |
+| 0.5 | fast_cold | 1.4370 | 1.5212 | 1.5511 | 1.5511 (C3) | +7.0 |
+| 0.5 | fast_hot | 1.3974 | 1.4747 | 1.4271 | 1.4747 (C2) | +1.2 |
+| 0.75 | fast_cold | 1.4260 | 1.5204 | 1.5497 | 1.5497 (C3) | +5.7 |
+| 0.75 | fast_hot | 1.3912 | 1.4745 | 1.4267 | 1.4745 (C2) | +1.0 |
+| 1 | fast_cold | 1.4247 | 1.5181 | 1.5463 | 1.5463 (C3) | +2.3 |
+| 1 | fast_hot | 1.3907 | 1.4737 | 1.4254 | 1.4737 (C2) | +0.2 |
+| 1.5 | fast_cold | 1.4259 | 1.5176 | 1.5457 | 1.5457 (C3) | +1.7 |
+| 1.5 | fast_hot | 1.3913 | 1.4735 | 1.4250 | 1.4735 (C2) | +0.0 |
+| 2 | fast_cold | 1.4248 | 1.5179 | 1.5459 | 1.5459 (C3) | +1.9 |
+| 2 | fast_hot | 1.3908 | 1.4736 | 1.4250 | 1.4736 (C2) | +0.2 |
 
 Each corner's peaks after the first onset, which do not depend on the gap, are given below.
 
 | Corner | C1 onset (V) | C2 onset (V) | C3 onset (V) | Highest (V) |
 |---|---|---|---|---|
-| fast_cold | 1.4146 | 1.4996 | 1.5407 | 1.5407 (C3) |
-| fast_hot | 1.3917 | 1.4279 | 1.3969 | 1.4279 (C2) |
+| fast_cold | 1.4249 | 1.5174 | 1.5440 | 1.5440 (C3) |
+| fast_hot | 1.3911 | 1.4735 | 1.4237 | 1.4735 (C2) |
 
-The restart lifts a collector highest at a gap of 0.1 ns: C3 at 1.5481 V at fast_cold.
+The restart lifts a collector highest at a gap of 0.1 ns: C3 at 1.5538 V at fast_cold.

@@ -137,3 +137,21 @@ rating, so its figure of 24.9 mV is not taken as a lag.
 With the step error, the lag and the regulator's 3.5 mV at the least
 crossing (C3 at fast_cold on seed 8, 37.4 mV/dB), the allowance is 12.0 mV,
 0.32 dB.
+
+## Allowance with the references proportional to absolute temperature
+
+`make allowance` of commit f649374, with the tile's references rising in
+proportion to absolute temperature, the E pins moved and the mirrors
+re-sized, gives the figures below (build/allowance/allowance.csv of that
+run, extracted core). The drive held 81 ns changed by at most 0.001 mV over
+its last ns at both corners.
+
+| Corner | Step error (mV) | Thermal lag (mV) | Slope (mV/dB) |
+|---|---|---|---|
+| fast_hot | 2.494 (C2, upper step) | 7.425 (C3) | 35.93 (C2) |
+| fast_cold | 1.460 (C2, upper step) | 8.202 (C3) | 42.01 (C3) |
+
+The rating's allowance takes the largest of each, 2.49 and 8.20 mV, and the
+regulator's 0.2 ohm times the supply current's 19.13 mA rise at the least
+crossing (C3 at fast_cold on seed 3, 42.98 mV/dB), 3.83 mV: 14.5 mV, or
+0.338 dB.
