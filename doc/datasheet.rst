@@ -83,16 +83,16 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
 =========  ================  =======================  =====================
-typical    0.43              0.18                     0.21
-slow_hot   0.43              0.26                     0.32
-slow_cold  0.45              0.26                     0.31
-fast_hot   0.41              0.14                     0.16
-fast_cold  0.43              0.13                     0.14
+typical    1.43              0.36                     0.53
+slow_hot   1.45              0.56                     0.88
+slow_cold  1.35              0.54                     0.81
+fast_hot   1.36              0.28                     0.42
+fast_cold  1.41              0.26                     0.36
 =========  ================  =======================  =====================
 
 .. pd pin end
@@ -113,7 +113,7 @@ boundary's size, every pin with its direction and use, and one obstruction
 a metal over the rest of the core.
 
 .. core pins begin
-.. Written by clevra/pins.py from the GDS that make layout draws of commit 55bbe04; make datasheet rewrites it.
+.. Written by clevra/pins.py from the GDS that make layout draws of commit fa7e48d; make datasheet rewrites it.
 
 The prBoundary is 581.00 by 436.50 um, with its lower left corner at (0.00, 0.00).
 
@@ -121,7 +121,7 @@ The prBoundary is 581.00 by 436.50 um, with its lower left corner at (0.00, 0.00
 Pin    Layer      Centre x (um)  Centre y (um)  Width (um)  Height (um)
 =====  =========  =============  =============  ==========  ===========
 RFIN   TopMetal2  4.50           374.50         9.00        12.00
-INL    TopMetal2  88.80          433.50         5.00        6.00
+INL    TopMetal2  78.80          433.50         5.00        6.00
 C1     TopMetal2  132.10         433.50         8.00        6.00
 M1     TopMetal2  142.10         433.50         8.00        6.00
 C2     TopMetal2  280.70         433.50         12.00       6.00
@@ -134,14 +134,12 @@ VD1    TopMetal2  122.10         433.50         8.00        6.00
 VD2    TopMetal2  268.70         433.50         8.00        6.00
 VO     TopMetal2  492.00         433.50         27.00       6.00
 GND    TopMetal2  57.00          2.50           8.00        5.00
-E1     TopMetal2  66.50          433.50         10.00       6.00
-E1     TopMetal2  99.30          433.50         10.00       6.00
+E1     TopMetal2  89.30          433.50         10.00       6.00
 E2     TopMetal2  172.90         433.50         10.00       6.00
-E2     TopMetal2  201.16         433.50         10.00       6.00
-E2     TopMetal2  229.44         433.50         10.00       6.00
-E2     TopMetal2  257.70         433.50         10.00       6.00
+E2     TopMetal2  212.30         433.50         10.00       6.00
+E2     TopMetal2  251.70         433.50         10.00       6.00
 E3     TopMetal2  316.50         433.50         14.00       6.00
-E3     TopMetal2  466.50         433.50         14.00       6.00
+E3     TopMetal2  374.00         433.50         14.00       6.00
 IREF1  TopMetal2  34.00          2.50           10.00       5.00
 IREF2  TopMetal2  46.00          2.50           10.00       5.00
 IREF3  TopMetal2  22.00          2.50           10.00       5.00
@@ -304,44 +302,44 @@ these currents, or that at the fast corners' 1-dB input where it is higher,
 is the current of the layout's current-density report (section 8).
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 Corner     Seed     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
-typical    nominal  -9.93             C2              -0.05           9.88            5.03                  12.42                 32.51
-slow_hot   nominal  -9.09             none            above 4.00                      4.81                  10.89                 28.46
-slow_cold  nominal  -11.36            none            above 4.00                      4.84                  11.92                 31.55
-fast_hot   nominal  -6.88             C2              -3.84           3.04            5.23                  12.67                 32.36
-fast_cold  nominal  -11.14            C3              -8.56           2.58            5.29                  14.48                 37.52
-fast_hot   8        -7.65             C3              -4.86           2.79            5.45                  13.81                 32.81
-fast_cold  8        -11.50            C3              -9.35           2.15            5.50                  15.67                 38.96
-largest                                                                               5.50                  15.67                 38.96
+typical    nominal  -10.06            C2              -1.65           8.40            5.06                  12.76                 33.90
+slow_hot   nominal  -9.57             none            above 4.00                      5.62                  12.76                 33.65
+slow_cold  nominal  -11.66            none            above 4.00                      4.26                  10.80                 29.29
+fast_hot   nominal  -8.02             C2              -5.61           2.42            6.12                  15.09                 38.70
+fast_cold  nominal  -10.76            C3              -8.33           2.44            4.67                  13.39                 35.12
+fast_hot   3        -8.60             C2              -6.36           2.24            6.57                  16.06                 39.55
+fast_cold  3        -11.33            C3              -8.94           2.38            4.98                  14.23                 36.57
+largest                                                                               6.57                  16.06                 39.55
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 
 Each seeded row is the fast corner's least crossing over its 8 mismatch
 seeds, with the seed that sets it. The crossing is the least over every row,
--9.35 dBm of available power, set by collector C3 at fast_cold seed 8. It
-lies 2.48 dB below the 1-dB input of fast_hot and 1.79 dB above the 1-dB
+-8.94 dBm of available power, set by collector C3 at fast_cold seed 3. It
+lies 0.92 dB below the 1-dB input of fast_hot and 1.82 dB above the 1-dB
 input of fast_cold, so the design target of 2 dB above each fast corner's
 1-dB input is not met.
 
-The crossing less an allowance of 0.321 dB, rounded down to 0.1 dB, is -9.7
-dBm. The allowance is 12.0 mV over the slope of collector C3's peak at the
-crossing, 37.4 mV/dB (fast_cold seed 8). Its parts are the error of trap at
-1 ps against 0.25 ps on the collector peaks (1.3 mV), the thermal lag of a
-staircase step against a held drive (7.2 mV) and the tile's regulator (3.5
+The crossing less an allowance of 0.338 dB, rounded down to 0.1 dB, is -9.3
+dBm. The allowance is 14.5 mV over the slope of collector C3's peak at the
+crossing, 43.0 mV/dB (fast_cold seed 3). Its parts are the error of trap at
+1 ps against 0.25 ps on the collector peaks (2.5 mV), the thermal lag of a
+staircase step against a held drive (8.2 mV) and the tile's regulator (3.8
 mV). The regulator restores the VCC pin under a long held drive, so it
 raises every collector by the grid's 0.2 ohm times the supply current's rise
-from small signal to the crossing, 17.50 mA.
+from small signal to the crossing, 19.13 mA.
 
-The datasheet states the rating as -10.3 dBm, the drive of the enable bench,
+The datasheet states the rating as -10.0 dBm, the drive of the enable bench,
 which reads every collector across the enable from a long power-down, the
 burst onset with a 0.1 ns edge, the burst's end and restart after the gap
 that lifted the restart most in make burst-gap, and the PD command under the
 drive, at both fast corners and on 8 seeds of fast_cold. The worst is C3
-after the burst restart at fast_cold seed 8, 1.5841 V, which with the
-allowance lies 3.91 mV under 1.6 V.
+after the burst restart at fast_cold seed 3, 1.5813 V, which with the
+allowance lies 4.18 mV under 1.6 V.
 
 .. input rating end
 
@@ -359,14 +357,14 @@ iref_overvoltage). The rating is the voltage above VCC at which the first
 pin takes 1 uA.
 
 .. overvoltage begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
 =====  ===========  =====================
 Pin    At VCC (nA)  Above VCC at 1 uA (V)
 =====  ===========  =====================
-IREF1  291          0.046
-IREF2  291          0.046
-IREF3  550          0.022
+IREF1  420          0.033
+IREF2  420          0.033
+IREF3  536          0.022
 =====  ===========  =====================
 
 The least is 0.022 V, on IREF3, so the rating is VCC + 0.02 V, which the row
@@ -394,6 +392,31 @@ hold 4 dBm at the rating and a window of 1 dB at every corner and over the
 corner and seed.
 
 .. drive window begin
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+
+===============  ==========================  ===========================  ===========
+Run              Output at the rating (dBm)  Least input for 4 dBm (dBm)  Window (dB)
+===============  ==========================  ===========================  ===========
+typical          7.46                        -14.04                       4.04
+slow_hot         5.80                        -12.16                       2.16
+slow_cold        6.56                        -13.26                       3.26
+fast_hot         7.81                        -14.20                       4.20
+fast_cold        8.53                        -15.16                       5.16
+slow_hot seed 1  5.98                        -12.39                       2.39
+slow_hot seed 2  5.98                        -12.38                       2.38
+slow_hot seed 3  6.25                        -12.72                       2.72
+slow_hot seed 4  5.98                        -12.39                       2.39
+slow_hot seed 5  5.43                        -11.73                       1.73
+slow_hot seed 6  5.82                        -12.19                       2.19
+slow_hot seed 7  5.85                        -12.24                       2.24
+slow_hot seed 8  5.64                        -11.97                       1.97
+===============  ==========================  ===========================  ===========
+
+At the rating of -10.0 dBm the least output is 5.43 dBm (slow_hot seed 5).
+The least window is 1.73 dB (slow_hot seed 5), so every corner and seed
+delivers 4 dBm from -11.73 dBm of available input up to the rating, and the
+design target of a window of at least 1 dB is met.
+
 .. drive window end
 
 4. Operating conditions
@@ -430,19 +453,19 @@ given, the two sources of the mirror bench. The table below gives each requireme
 shows it.
 
 .. reference interface begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
-===========================  ==================================================================================  =====================================================================
-Requirement                  Value                                                                               Run
-===========================  ==================================================================================  =====================================================================
-Current into the pin         1.5, 1.5 and 3.0 mA within 1 % at the pin's own voltage, while enabled              every bench prints it and fails beyond 1 % (benches/fixture_trim.sp)
-Compliance below VCC         0.15 V; the pin sits 0.164 V below VCC at least, at slow_cold                       sparam, row iref_headroom
-Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3        mirror, row mirror_peaking: at most 1.162 (fixture) and 1.185 (small)
-Source output resistance     1.34 to 2.09 kohm on IREF1, 1.34 to 2.09 kohm on IREF2, 0.67 to 1.05 kohm on IREF3  the same two sources of the mirror bench
-References in power-down     may run or be gated by PD; wake-up 14.6 ns running and 20.5 ns gated, at slow_cold  wakeup and wakeup_gated
-Pin above VCC                section 3.2                                                                         overvoltage, row iref_overvoltage
-Power-up                     VCC first, or the references from VCC                                               section 3.2
-===========================  ==================================================================================  =====================================================================
+===========================  ======================================================================================================================  =====================================================================
+Requirement                  Value                                                                                                                   Run
+===========================  ======================================================================================================================  =====================================================================
+Current into the pin         1.5, 1.5 and 3.0 mA at 27 C within 1 %, in proportion to absolute temperature, at the pin's own voltage, while enabled  every bench prints it and fails beyond 1 % (benches/fixture_trim.sp)
+Compliance below VCC         0.15 V; the pin sits 0.173 V below VCC at least, at slow_cold                                                           sparam, row iref_headroom
+Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3                                            mirror, row mirror_peaking: at most 1.195 (fixture) and 1.198 (small)
+Source output resistance     1.34 to 2.09 kohm on IREF1, 1.34 to 2.09 kohm on IREF2, 0.67 to 1.05 kohm on IREF3                                      the same two sources of the mirror bench
+References in power-down     may run or be gated by PD; wake-up 17.6 ns running and 24.2 ns gated, at slow_cold                                      wakeup and wakeup_gated
+Pin above VCC                section 3.2                                                                                                             overvoltage, row iref_overvoltage
+Power-up                     VCC first, or the references from VCC                                                                                   section 3.2
+===========================  ======================================================================================================================  =====================================================================
 
 .. reference interface end
 
@@ -489,32 +512,32 @@ iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
-==================  ==================  =============================  =============================  =========  =============================  ============================
-Row                 Limit               typical                        slow_hot                       slow_cold  fast_hot                       fast_cold
-==================  ==================  =============================  =============================  =========  =============================  ============================
-s21_27g             >= 10 dB            18.09                          15.18                          18.48      16.83                          20.44
-s21_band            >= 7 dB             17.51                          14.62                          17.94      15.87                          19.65
-s11_band            <= -7 dB            -9.835                         -9.157                         -9.502     -9.913                         -10.03
-s22_band            <= -5 dB            -7.703                         -7.847                         -8.33      -7.238                         -7.797
-mu                  >= 1                1.053                          1.049                          1.049      1.058                          1.058
-op1db               >= 4 dBm            7.117                          5.041                          6.055      8.946                          8.245
-vce_peak            <= 1.6 V            1.31                           1.104                          1.155      1.5                            1.502
-startup             <= 1 mV             0.0008539                      0.001061                       0.001853   0.003227                       0.003088
-wakeup              <= 50 ns            12.48                          13.74                          14.63      10.3                           11.22
-pd_current          <= 2 uA                                            0.01778                                   1.135
+==================  ==================  ============================  =============================  =========  =============================  =============================
+Row                 Limit               typical                       slow_hot                       slow_cold  fast_hot                       fast_cold
+==================  ==================  ============================  =============================  =========  =============================  =============================
+s21_27g             >= 10 dB            18.51                         16.74                          18.03      18.47                          19.7
+s21_band            >= 7 dB             17.71                         16.32                          17.57      17.4                           18.66
+s11_band            <= -7 dB            -10.01                        -9.438                         -9.575     -10.09                         -10.02
+s22_band            <= -5 dB            -7.657                        -8.053                         -7.807     -7.639                         -7.63
+mu                  >= 1                1.053                         1.049                          1.049      1.058                          1.058
+op1db               >= 4 dBm            7.412                         6.137                          5.293      9.436                          7.883
+vce_peak            <= 1.6 V            1.317                         1.1                            1.155      1.488                          1.507
+startup             <= 1 mV             0.0008131                     0.001846                       0.001437   0.002969                       0.003353
+wakeup              <= 50 ns            12.74                         12                             17.63      8.778                          13.44
+pd_current          <= 2 uA                                           0.04168                                   1.387
 quiescent           <= 60 mW            56.17
-function_typical    >= 10 dB            18.07
-function            >= 10 dB            18.07                          15.17                          18.42      16.85                          20.37
-model_gain          <= 0.5 dB           0.0404                         0.005751                       0.07138    0.009857                       0.08332
-s21_27g_mismatch    >= 10 dB                                           14.72 to 15.88 over 8 samples
-op1db_mismatch      >= 4 dBm                                           4.614 to 5.379 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                     1.496 to 1.527 over 8 samples  1.494 to 1.52 over 8 samples
-quiescent_mismatch  <= 60 mW            52.18 to 57.87 over 8 samples
-pae                 >= 12 % (stretch)   7.671
-op1db_stretch       >= 7 dBm (stretch)  7.117
-==================  ==================  =============================  =============================  =========  =============================  ============================
+function_typical    >= 10 dB            18.48
+function            >= 10 dB            18.48                         16.74                          17.94      18.48                          19.61
+model_gain          <= 0.5 dB           0.06421                       0.05759                        0.05805    0.04879                        0.08701
+s21_27g_mismatch    >= 10 dB                                          16.38 to 17.26 over 8 samples
+op1db_mismatch      >= 4 dBm                                          5.801 to 6.341 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                    1.471 to 1.496 over 8 samples  1.501 to 1.514 over 8 samples
+quiescent_mismatch  <= 60 mW            54.77 to 57.1 over 8 samples
+pae                 >= 12 % (stretch)   8.152
+op1db_stretch       >= 7 dBm (stretch)  7.412
+==================  ==================  ============================  =============================  =========  =============================  =============================
 
 .. characteristics end
 
@@ -527,23 +550,27 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
-====================  ===========================  =======  ========  =========  =============================  =============================
-Row                   Limit                        typical  slow_hot  slow_cold  fast_hot                       fast_cold
-====================  ===========================  =======  ========  =========  =============================  =============================
-wakeup_gated          <= 50 ns                                        20.52
-vce1_peak             <= 1.6 V                     1.275    1.144     1.129      1.45                           1.394
-vce2_peak             <= 1.6 V                     1.298    1.124     1.138      1.494                          1.473
-vce1_peak_mismatch    <= 1.6 V                                                   1.438 to 1.472 over 8 samples  1.386 to 1.405 over 8 samples
-vce2_peak_mismatch    <= 1.6 V                                                   1.483 to 1.513 over 8 samples  1.466 to 1.481 over 8 samples
-enable_peak           <= 1.6 V                                                   1.435                          1.548
-enable_peak_mismatch  <= 1.6 V                                                                                  1.537 to 1.584 over 8 samples
-mirror_peaking        <= 1.2                       1.143    1.185     1.122      1.147                          1.162
-s21_peak              >= 25.5 GHz and <= 28.5 GHz  27.3
-iref_headroom         >= 0.15 V                    0.334    0.2418    0.1641     0.5149                         0.4305
-iref_overvoltage      >= 0.02 V                                                  0.02247
-====================  ===========================  =======  ========  =========  =============================  =============================
+=====================  ===========================  =======  ============================  =========  =============================  =============================
+Row                    Limit                        typical  slow_hot                      slow_cold  fast_hot                       fast_cold
+=====================  ===========================  =======  ============================  =========  =============================  =============================
+wakeup_gated           <= 50 ns                                                            24.19
+vce1_peak              <= 1.6 V                     1.274    1.129                         1.133      1.426                          1.406
+vce2_peak              <= 1.6 V                     1.325    1.151                         1.153      1.522                          1.491
+vce1_peak_mismatch     <= 1.6 V                                                                       1.412 to 1.439 over 8 samples  1.396 to 1.418 over 8 samples
+vce2_peak_mismatch     <= 1.6 V                                                                       1.519 to 1.528 over 8 samples  1.49 to 1.496 over 8 samples
+pout_rating            >= 4 dBm                     7.457    5.8                           6.559      7.807                          8.526
+pout_rating_mismatch   >= 4 dBm                              5.434 to 6.25 over 8 samples
+drive_window           >= 1 dB                      4.038    2.163                         3.257      4.203                          5.163
+drive_window_mismatch  >= 1 dB                               1.728 to 2.72 over 8 samples
+enable_peak            <= 1.6 V                                                                       1.482                          1.554
+enable_peak_mismatch   <= 1.6 V                                                                                                      1.524 to 1.581 over 8 samples
+mirror_peaking         <= 1.2                       1.108    1.15                          1.195      1.198                          1.145
+s21_peak               >= 25.5 GHz and <= 28.5 GHz  27.7
+iref_headroom          >= 0.15 V                    0.3339   0.2296                        0.173      0.5055                         0.437
+iref_overvoltage       >= 0.02 V                                                                      0.02161
+=====================  ===========================  =======  ============================  =========  =============================  =============================
 
 .. project rows end
 
@@ -553,20 +580,20 @@ across the band, and the group delay of S21, -d(phase)/d(omega), at 27 GHz
 and its least and greatest values across the band, at each corner.
 
 .. small signal begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
 =========  ==================  =======================  ========  ====================  =========================  ============================
 Corner     S12 at 27 GHz (dB)  S12 in band, worst (dB)  at (GHz)  Delay at 27 GHz (ps)  Delay in band, least (ps)  Delay in band, greatest (ps)
 =========  ==================  =======================  ========  ====================  =========================  ============================
-typical    -63.27              -62.09                   28.5      80.5                  75.8                       81.9
-slow_hot   -60.48              -59.72                   28.5      83.5                  76.9                       87.3
-slow_cold  -60.97              -60.14                   28.5      81.4                  75.2                       85.0
-fast_hot   -65.55              -64.03                   28.5      78.6                  75.8                       78.9
-fast_cold  -66.54              -65.02                   28.5      75.9                  73.3                       76.3
+typical    -63.73              -62.40                   28.5      80.8                  76.7                       81.5
+slow_hot   -61.27              -60.37                   28.5      83.4                  77.2                       86.1
+slow_cold  -60.84              -59.90                   28.5      83.3                  77.2                       85.7
+fast_hot   -66.82              -65.14                   28.5      77.1                  75.1                       77.2
+fast_cold  -66.58              -64.91                   28.5      76.8                  74.7                       76.8
 =========  ==================  =======================  ========  ====================  =========================  ============================
 
-S12 is highest at slow_hot, -59.72 dB at 28.5 GHz. Across the band and the
-corners the group delay lies between 73.3 ps (fast_cold) and 87.3 ps
+S12 is highest at slow_cold, -59.90 dB at 28.5 GHz. Across the band and the
+corners the group delay lies between 74.7 ps (fast_cold) and 86.1 ps
 (slow_hot). It is a centred difference of the phase of S21 over the sweep's
 0.1 GHz step.
 
@@ -581,20 +608,20 @@ level (an amplitude ratio of 0.1). The specification sets no limit on it.
 The table below gives both times at each corner.
 
 .. wakeup begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
 =========  ============  =============
 Corner     Wake-up (ns)  Turn-off (ns)
 =========  ============  =============
-typical    12.48         1.74
-slow_hot   13.74         3.48
-slow_cold  14.63         2.96
-fast_hot   10.30         1.22
-fast_cold  11.22         0.96
+typical    12.74         2.41
+slow_hot   12.00         4.70
+slow_cold  17.63         3.81
+fast_hot   8.78          1.74
+fast_cold  13.44         1.37
 =========  ============  =============
 
-The wake-up is longest at slow_cold, 14.63 ns, and the turn-off at slow_hot,
-3.48 ns, in the wakeup bench of the CI run of commit 55bbe04 on a clean
+The wake-up is longest at slow_cold, 17.63 ns, and the turn-off at slow_hot,
+4.70 ns, in the wakeup bench of the CI run of commit e0789cb on a clean
 clone.
 
 .. wakeup end
@@ -625,21 +652,20 @@ found no operating point at 1.14 V (doc/notes/supply-sweep-operating-point.md),
 and it does not describe the present core.
 
 .. supply begin
-.. Written by clevra/characteristics.py from the make supply-sweep run of commit c611a3e on the extracted core, the tree differing only in its docs; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the make supply-sweep run of commit 91edb88 on the extracted core; make datasheet rewrites it.
 
 ==========  ===========  ==================  =======================  =======================  ====================
 Supply (V)  VCC pin (V)  S21 at 27 GHz (dB)  S11 in band, worst (dB)  S22 in band, worst (dB)  Lc1 + Lc2 + Lc3 (mA)
 ==========  ===========  ==================  =======================  =======================  ====================
-1.08        1.080        18.37               -11.62                   -9.14                    40.0
-1.14        1.140        18.50               -11.65                   -9.09                    40.3
-1.20        1.200        18.61               -11.68                   -9.04                    40.6
-1.26        1.260        18.72               -11.71                   -9.00                    41.0
-1.32        1.320        18.82               -11.74                   -8.96                    41.3
+1.08        1.080        18.31               -10.00                   -7.73                    40.1
+1.15        1.150        18.43               -10.01                   -7.69                    40.5
+1.20        1.200        18.51               -10.01                   -7.66                    40.8
+1.26        1.260        18.59               -10.01                   -7.63                    41.1
+1.32        1.320        18.68               -10.02                   -7.60                    41.4
 ==========  ===========  ==================  =======================  =======================  ====================
 
-S21 at 27 GHz moves by +0.45 dB from 1.08 to 1.32 V. The figures come from
-the make supply-sweep run of commit c611a3e on the extracted core, the tree
-differing only in its docs.
+S21 at 27 GHz moves by +0.37 dB from 1.08 to 1.32 V. The figures come from
+the make supply-sweep run of commit 91edb88 on the extracted core.
 
 .. supply end
 
@@ -786,16 +812,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.06   11.39       1.147  5.545     0.43      40.9     0.040            12.48                   12.48
-slow_hot   15.16   9.67        1.086  6.074     0.43      39.5     0.006            13.74                   13.74
-slow_cold  18.39   8.96        1.414  6.477     0.45      39.8     0.071            14.63                   14.63
-fast_hot   16.86   15.63       0.881  4.579     0.41      42.2     0.010            10.30                   10.30
-fast_cold  20.39   12.76       1.153  5.000     0.43      42.4     0.083            11.22                   11.22
+typical    18.45   10.87       1.286  5.578     1.43      40.9     0.064            12.74                   12.81
+slow_hot   16.68   8.61        1.466  5.172     1.45      46.8     0.058            12.04                   12.22
+slow_cold  17.97   9.54        1.170  7.719     1.35      33.8     0.058            17.67                   17.59
+fast_hot   18.44   12.22       1.358  3.829     1.36      50.2     0.049            8.78                    8.85
+fast_cold  19.67   13.95       0.972  5.944     1.41      35.9     0.087            13.44                   13.48
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -876,7 +902,7 @@ the same table and fails where an element is smaller than its route or
 names a pin that the drawing lacks.
 
 .. element routes begin
-.. Written by layout/routes.py from the GDS that make layout draws; make datasheet rewrites it.
+.. Written by layout/routes.py from the GDS that make layout draws of commit fa7e48d; make datasheet rewrites it.
 
 =======  ===============  ==========  ================  ==========  ==========  ============  ==================
 Element  Pins             Value (pH)  Width (um)        Route (um)  Route (pH)  Route (mohm)  In the decks
@@ -952,16 +978,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit 55bbe04 on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.62           4.97           9.42           12.07          26.74          31.76
-slow_hot   4.49           4.83           9.11           10.99          25.76          28.63
-slow_cold  4.49           4.70           9.13           10.92          26.05          29.42
-fast_hot   4.77           5.58           9.77           14.59          27.55          36.25
-fast_cold  4.78           5.11           9.77           13.03          27.69          33.95
+typical    4.62           4.96           9.42           12.07          26.74          32.26
+slow_hot   5.34           5.58           10.83          12.51          30.52          33.27
+slow_cold  3.80           4.04           7.73           9.47           22.12          25.94
+fast_hot   5.69           6.22           11.66          15.81          32.71          40.12
+fast_cold  4.03           4.45           8.23           11.84          23.44          31.16
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end

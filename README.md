@@ -101,37 +101,41 @@ every corner.
 
 | Row | Limit | Typical | Worst (where) | Margin | Margin before | Status |
 |---|---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 18.09 dB | 15.18 dB (slow_hot) | 5.18 dB | 5.38 dB | met |
-| s21_band | >= 7 dB | 17.51 dB | 14.62 dB (slow_hot) | 7.62 dB | 7.31 dB | met |
-| s11_band | <= -7 dB | -9.83 dB | -9.16 dB (slow_hot) | 2.16 dB | 3.13 dB | met |
-| s22_band | <= -5 dB | -7.70 dB | -7.24 dB (fast_hot) | 2.24 dB | 3.37 dB | met |
-| mu | > 1 | 1.053 | 1.049 (slow_hot) | 0.049 | 0.048 | met |
-| op1db | >= 4 dBm | 7.12 dBm | 5.04 dBm (slow_hot) | 1.04 dB | 1.34 dB | met |
-| vce_peak | <= 1.6 V | 1.310 V | 1.502 V (fast_cold) | 0.098 V | 0.058 V | met |
-| startup | <= 1 mV | 0.0009 mV | 0.0032 mV (fast_hot) | 0.9968 mV | 0.9968 mV | met |
-| wakeup | <= 50 ns | 12.48 ns | 14.63 ns (slow_cold) | 35.37 ns | 35.37 ns | met |
-| pd_current | <= 2 uA | held at fast_hot and slow_hot | 1.135 uA (fast_hot) | 0.865 uA | 0.865 uA | met |
-| quiescent | <= 60 mW | 56.2 mW | 56.2 mW (typical) | 3.8 mW | 4.0 mW | met |
-| function_typical | >= 10 dB | 18.07 dB | 18.07 dB (typical) | 8.07 dB | 8.57 dB | met |
-| function | >= 10 dB | 18.07 dB | 15.17 dB (slow_hot) | 5.17 dB | 5.36 dB | met |
-| model_gain | <= 0.5 dB | 0.04 dB | 0.08 dB (fast_cold) | 0.42 dB | 0.38 dB | met |
-| s21_27g_mismatch | >= 10 dB | held at slow_hot | 14.72 dB (slow_hot, sample 1) | 4.72 dB | 5.32 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 4.61 dBm (slow_hot, sample 1) | 0.61 dB | 1.26 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_cold and fast_hot | 1.527 V (fast_hot, sample 1) | 0.073 V | 0.046 V | met |
-| quiescent_mismatch | <= 60 mW | held at typical | 57.9 mW (typical, sample 3) | 2.1 mW | 1.9 mW | met |
-| pae (stretch) | >= 12 % | 7.7 % | 7.7 % (typical) | -4.3 % | -3.2 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.12 dBm | 7.12 dBm (typical) | 0.12 dB | 0.70 dB | met, gates nothing |
-| wakeup_gated (project) | <= 50 ns | held at slow_cold | 20.52 ns (slow_cold) | 29.48 ns | 29.48 ns | met |
-| vce1_peak (project) | <= 1.6 V | 1.275 V | 1.450 V (fast_hot) | 0.150 V | 0.252 V | met |
-| vce2_peak (project) | <= 1.6 V | 1.298 V | 1.494 V (fast_hot) | 0.106 V | 0.054 V | met |
-| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.472 V (fast_hot, sample 1) | 0.128 V | 0.245 V | met |
-| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.513 V (fast_hot, sample 1) | 0.087 V | 0.045 V | met |
-| enable_peak (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.548 V (fast_cold) | 0.052 V | 0.027 V | met |
-| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.5841 V (fast_cold, sample 8) | 0.0159 V | 0.008 V | met |
-| s21_peak (project) | 25.5 to 28.5 GHz | 27.3 GHz | 27.3 GHz (typical) | 1.2 GHz | none | met |
-| mirror_peaking (project) | <= 1.2 | 1.143 | 1.185 (slow_hot) | 0.015 | 0.012 | met |
-| iref_headroom (project) | >= 0.15 V | 0.334 V | 0.164 V (slow_cold) | 0.014 V | 0.014 V | met |
+| s21_27g | >= 10 dB | 18.51 dB | 16.74 dB (slow_hot) | 6.74 dB | 5.18 dB | met |
+| s21_band | >= 7 dB | 17.71 dB | 16.32 dB (slow_hot) | 9.32 dB | 7.62 dB | met |
+| s11_band | <= -7 dB | -10.01 dB | -9.44 dB (slow_hot) | 2.44 dB | 2.16 dB | met |
+| s22_band | <= -5 dB | -7.66 dB | -7.63 dB (fast_cold) | 2.63 dB | 2.24 dB | met |
+| mu | >= 1 | 1.053 | 1.049 (slow_hot) | 0.049 | 0.049 | met |
+| op1db | >= 4 dBm | 7.41 dBm | 5.29 dBm (slow_cold) | 1.29 dB | 1.04 dB | met |
+| vce_peak | <= 1.6 V | 1.317 V | 1.507 V (fast_cold) | 0.093 V | 0.098 V | met |
+| startup | <= 1 mV | 0.0008 mV | 0.0034 mV (fast_cold) | 0.9966 mV | 0.9968 mV | met |
+| wakeup | <= 50 ns | 12.74 ns | 17.63 ns (slow_cold) | 32.37 ns | 35.37 ns | met |
+| pd_current | <= 2 uA | held at fast_hot and slow_hot | 1.387 uA (fast_hot) | 0.613 uA | 0.865 uA | met |
+| quiescent | <= 60 mW | 56.2 mW | 56.2 mW (typical) | 3.8 mW | 3.8 mW | met |
+| function_typical | >= 10 dB | 18.48 dB | 18.48 dB (typical) | 8.48 dB | 8.07 dB | met |
+| function | >= 10 dB | 18.48 dB | 16.74 dB (slow_hot) | 6.74 dB | 5.17 dB | met |
+| model_gain | <= 0.5 dB | 0.06 dB | 0.09 dB (fast_cold) | 0.41 dB | 0.42 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 16.38 dB (slow_hot, sample 5) | 6.38 dB | 4.72 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot | 5.80 dBm (slow_hot, sample 5) | 1.80 dB | 0.61 dB | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_cold and fast_hot | 1.514 V (fast_cold, sample 6) | 0.086 V | 0.073 V | met |
+| quiescent_mismatch | <= 60 mW | held at typical | 57.1 mW (typical, sample 3) | 2.9 mW | 2.1 mW | met |
+| pae (stretch) | >= 12 % | 8.2 % | 8.2 % (typical) | -3.8 % | -4.3 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.41 dBm | 7.41 dBm (typical) | 0.41 dB | 0.12 dB | met, gates nothing |
+| wakeup_gated (project) | <= 50 ns | held at slow_cold | 24.19 ns (slow_cold) | 25.81 ns | 29.48 ns | met |
+| vce1_peak (project) | <= 1.6 V | 1.274 V | 1.426 V (fast_hot) | 0.174 V | 0.150 V | met |
+| vce2_peak (project) | <= 1.6 V | 1.325 V | 1.522 V (fast_hot) | 0.078 V | 0.106 V | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.439 V (fast_hot, sample 5) | 0.161 V | 0.128 V | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.528 V (fast_hot, sample 1) | 0.072 V | 0.087 V | met |
+| enable_peak (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.554 V (fast_cold) | 0.046 V | 0.052 V | met |
+| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.581 V (fast_cold, sample 3) | 0.019 V | 0.0159 V | met |
+| s21_peak (project) | 25.5 to 28.5 GHz | 27.7 GHz | 27.7 GHz (typical) | 0.8 GHz | 1.2 GHz | met |
+| mirror_peaking (project) | <= 1.2 | 1.108 | 1.198 (fast_hot) | 0.002 | 0.015 | met |
+| iref_headroom (project) | >= 0.15 V | 0.334 V | 0.173 V (slow_cold) | 0.023 V | 0.014 V | met |
 | iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.022 V (fast_hot) | 0.002 V | 0.002 V | met |
+| pout_rating (project) | >= 4 dBm | 7.46 dBm | 5.80 dBm (slow_hot) | 1.80 dB | none | met |
+| pout_rating_mismatch (project) | >= 4 dBm | held at slow_hot | 5.43 dBm (slow_hot, sample 5) | 1.43 dB | none | met |
+| drive_window (project) | >= 1 dB | 4.04 dB | 2.16 dB (slow_hot) | 1.16 dB | none | met |
+| drive_window_mismatch (project) | >= 1 dB | held at slow_hot | 1.73 dB (slow_hot, sample 5) | 0.73 dB | none | met |
 
 The tile's references now rise in proportion to absolute temperature from
 their rating at 27 C, as a tile's bandgap gives (doc/notes/drive-window.md),
@@ -257,8 +261,8 @@ for the circuit faults, remakes the GDS from. Every one is caught.
 
 | Fault | Row that catches it | Runs | Figure with the fault |
 |---|---|---|---|
-| stage 3 series switch drawn as an NMOS | function_typical | 1 burst | burst gain -4.77 dB at typical |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 7.56 to 12.35 dB, below 10 dB at 2 corners |
+| stage 3 series switch drawn as an NMOS | s21_27g | 5 sparam | S21 -6.57 to -4.08 dB at every corner (signoff run --only faults of the final commit) |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 8.93 to 11.34 dB, below 10 dB at slow_hot (the same run) |
 | stage 2 bias bypass drawn at ten times its value | wakeup | 5 wakeup | wake-up 50.5 to 67.0 ns, above 50 ns at every corner |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | none | port E3 lacks one emitter |
 
@@ -452,7 +456,8 @@ The macro clevra_pc has the pins below, in this order.
 ### 5.3 Results
 
 The table below gives every row of signoff/clevra_pc.toml from the CI run
-of commit 55bbe04 (section 6), on the schematic of clevra_pc with the wiring's series R
+of commit e0789cb (section 6), with the tile's references proportional to
+absolute temperature as clevra_pa's, on the schematic of clevra_pc with the wiring's series R
 and L at its core's ports and the shunt wire loads of its floorplan
 (layout/pc_floorplan.py). Each row runs at typical and at the corners where
 it is worst, with its reason in the configuration, and the rows over
@@ -463,38 +468,38 @@ corner or sample where it fell.
 
 | Row | Limit | Typical | Worst (where) | Margin | Status |
 |---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 20.72 dB | 17.38 dB (slow_hot) | 7.38 dB | met | 
-| s21_band | >= 7 dB | 19.98 dB | 16.48 dB (slow_hot) | 9.48 dB | met | 
-| s11_band | <= -7 dB | -18.18 dB | -15.63 dB (slow_hot) | 8.63 dB | met | 
-| s22_band | <= -5 dB | -10.19 dB | -9.54 dB (fast_hot) | 4.54 dB | met | 
-| mu | > 1 | 1.052 | 1.048 (slow_cold) | 0.048 | met | 
-| iref_headroom | >= 0.15 V | 0.334 V | 0.164 V (slow_cold) | 0.014 V | met | 
-| op1db | >= 7 dBm | 10.71 dBm | 8.32 dBm (slow_hot) | 1.32 dB | met | 
-| vce3a_peak | <= 1.6 V | 1.342 V | 1.547 V (fast_cold) | 0.053 V | met | 
-| vce3b_peak | <= 1.6 V | 1.339 V | 1.543 V (fast_cold) | 0.057 V | met | 
-| vce1_peak | <= 1.6 V | 1.140 V | 1.288 V (fast_hot) | 0.312 V | met | 
-| vce2_peak | <= 1.6 V | 1.271 V | 1.451 V (fast_cold) | 0.149 V | met | 
-| op1db_mismatch | >= 7 dBm | held at slow_hot | 7.98 dBm (slow_hot, sample 8) | 0.98 dB | met | 
-| vce3a_peak_mismatch | <= 1.6 V | held at fast_cold | 1.560 V (fast_cold, sample 6) | 0.040 V | met | 
-| vce3b_peak_mismatch | <= 1.6 V | held at fast_cold | 1.555 V (fast_cold, sample 6) | 0.045 V | met | 
-| vce1_peak_mismatch | <= 1.6 V | held at fast_cold | 1.273 V (fast_cold, sample 8) | 0.327 V | met | 
-| vce2_peak_mismatch | <= 1.6 V | held at fast_cold | 1.459 V (fast_cold, sample 6) | 0.141 V | met | 
-| wakeup | <= 50 ns | 12.96 ns | 15.26 ns (slow_cold) | 34.74 ns | met | 
-| function | >= 10 dB | 20.71 dB | 17.39 dB (slow_hot) | 7.39 dB | met | 
-| pd_current | <= 2 uA | 0.016 uA | 1.379 uA (fast_hot) | 0.621 uA | met | 
-| quiescent | <= 115 mW | 112.0 mW | 112.0 mW (typical) | 3.0 mW | met | 
-| enable_peak | <= 1.6 V | 1.334 V | 1.586 V (fast_cold) | 0.014 V | met | 
-| startup | <= 1 mV | 0.0008 mV | 0.0032 mV (fast_hot) | 0.9968 mV | met | 
-| odd_ring | <= 0.06 mV | 0.026 mV | 0.027 mV (fast_hot) | 0.033 mV | met | 
-| odd_startup | <= 1 mV | 1e-7 mV | 6e-7 mV (fast_hot) | 1 mV | met | 
+| s21_27g | >= 10 dB | 20.72 dB | 18.30 dB (slow_hot) | 8.30 dB | met |
+| s21_band | >= 7 dB | 19.98 dB | 17.40 dB (slow_hot) | 10.40 dB | met |
+| s11_band | <= -7 dB | -18.18 dB | -15.72 dB (slow_hot) | 8.72 dB | met |
+| s22_band | <= -5 dB | -10.19 dB | -9.94 dB (fast_hot) | 4.94 dB | met |
+| mu | >= 1 | 1.052 | 1.048 (slow_cold) | 0.048 | met |
+| iref_headroom | >= 0.15 V | 0.334 V | 0.173 V (slow_cold) | 0.023 V | met |
+| op1db | >= 7 dBm | 10.71 dBm | 9.01 dBm (slow_hot) | 2.01 dB | met |
+| vce3a_peak | <= 1.6 V | 1.342 V | 1.522 V (fast_cold) | 0.078 V | met |
+| vce3b_peak | <= 1.6 V | 1.339 V | 1.518 V (fast_cold) | 0.082 V | met |
+| vce1_peak | <= 1.6 V | 1.140 V | 1.284 V (fast_cold) | 0.316 V | met |
+| vce2_peak | <= 1.6 V | 1.271 V | 1.445 V (fast_cold) | 0.155 V | met |
+| op1db_mismatch | >= 7 dBm | held at slow_hot | 8.77 dBm (slow_hot, sample 4) | 1.77 dB | met |
+| vce3a_peak_mismatch | <= 1.6 V | held at fast_cold | 1.531 V (fast_cold, sample 8) | 0.069 V | met |
+| vce3b_peak_mismatch | <= 1.6 V | held at fast_cold | 1.529 V (fast_cold, sample 7) | 0.071 V | met |
+| vce1_peak_mismatch | <= 1.6 V | held at fast_cold | 1.294 V (fast_cold, sample 4) | 0.306 V | met |
+| vce2_peak_mismatch | <= 1.6 V | held at fast_cold | 1.458 V (fast_cold, sample 7) | 0.142 V | met |
+| wakeup | <= 50 ns | 13.37 ns | 18.56 ns (slow_cold) | 31.44 ns | met |
+| function | >= 10 dB | 20.71 dB | 18.30 dB (slow_hot) | 8.30 dB | met |
+| pd_current | <= 2 uA | 0.019 uA | 1.365 uA (fast_hot) | 0.635 uA | met |
+| quiescent | <= 115 mW | 112.0 mW | 112.0 mW (typical) | 3.0 mW | met |
+| enable_peak | <= 1.6 V | 1.332 V | 1.565 V (fast_cold) | 0.035 V | met |
+| startup | <= 1 mV | 0.0007399 mV | 0.002874 mV (fast_hot) | 0.9971 mV | met |
+| odd_ring | <= 0.06 mV | 0.02633 mV | 0.02678 mV (fast_hot) | 0.03322 mV | met |
+| odd_startup | <= 1 mV | 9.392e-08 mV | 7.352e-07 mV (fast_hot) | 1 mV | met |
 
-OP1dB is 8.32 dBm at slow_hot nominal and 7.98 to 8.45 dBm over its seeds,
-3.0 dB above clevra_pa's, and 10.71 dBm at typical. Stage 1 takes 0.21 dB of
-slow_hot's 1 dB, stage 2 0.32 dB and the arrays 0.48 dB, as compress prints
-them (share1_db to share3_db). Each array's collector peaks at 1.547 V at
-fast_cold and at up to 1.560 V over its seeds. The two arrays' peaks differ
-by up to 11 mV over the seeds of slow_hot and 5 mV over those of fast_cold, which compress prints
-(array_balance_mv) and no row judges. The quiescent power is 112.0 mW at
+OP1dB is 9.01 dBm at slow_hot nominal and at least 8.77 dBm over its
+seeds, and 10.71 dBm at typical (8.32 and 7.98 dBm at slow_hot before the
+references followed temperature). Each array's collector peaks at 1.522 V
+at fast_cold and at up to 1.531 V over its seeds. The figures of the rest
+of this section come from the runs that they name, made before that change,
+except where a run of commit e0789cb is named. The two arrays' peaks differ as compress prints them (array_balance_mv),
+which no row judges. The quiescent power is 112.0 mW at
 typical. The specification's row of 60 mW applies to clevra_pa only, because
 the two output arrays alone take about 65 mW.
 
@@ -591,24 +596,32 @@ run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
-The final CI run, of commit e0789cb on a clean clone with an empty HOME on
-this machine's 8 cores, ended in SIGNOFF PASS for signoff/clevra.toml,
-signoff/clevra_core.toml and signoff/clevra_pc.toml, and every test passed.
-It took CIWALL minutes of wall time and CICPU CPU-minutes of user and system
-time (`/usr/bin/time -v bash .ci/run`), within the 200 CPU-minutes of all
-configurations. It did not run alone: for most of its time `make
-ruggedness` (six ngspice runs at once) and `make return-sensitivity` and
-`make large-signal` shared the cores, so its wall time is longer than an
-alone run's and is no fair comparison with earlier runs. The CI run of
-commit e5ada4c took 25.3 minutes and 120.1 CPU-minutes on 8 cores alone,
-in the review's clean-clone run, which was not repeated on this machine in
-this session. The extracted core now holds 96 MOS devices against 42,
-because every finger of the wider switches is a device of its own, and a
-compress run at fast_cold took 105 s against 78 s before the re-size on
-this machine (signoff sim, beside other runs), so the transients cost more.
-The CI run of commit ab7d372, the design before the gmin step bound was
-raised to 400, failed one operating point of quiescent_mismatch and was
-stopped (doc/notes/op-gmin-step-limit.md).
+The last CI run, of commit e0789cb on a clean clone with an empty HOME on
+this machine's 8 cores, passed every test, ended in SIGNOFF PASS for
+signoff/clevra_core.toml and signoff/clevra_pc.toml, and met all 33 rows of
+signoff/clevra.toml, but its fault stage3_series_switch_nmos was not
+caught: with the switch drawn as an NMOS the burst bench at typical still
+gave 11.4 dB, above function_typical's 10 dB, so signoff/clevra.toml ended
+in SIGNOFF FAIL. The fault is now held to s21_27g, which the NMOS fails at
+the operating point (0.16 mA in the output stage, S21 -5.1 dB at typical in
+a signoff sim on a patched copy), and `signoff run signoff/clevra.toml
+--only faults` of the final commit gave FAULTS_RESULT The whole CI was not run
+again on the final commit. The CI run took 33.6 minutes of wall time and
+161.3 CPU-minutes of user and system time (`/usr/bin/time -v bash
+.ci/run`), within the 200 CPU-minutes of all configurations. It did not run
+alone: for most of its time `make ruggedness` (six ngspice runs at once),
+`make return-sensitivity` and `make large-signal` shared the cores, so its
+wall time, above the 30 minutes, is longer than an alone run's and is no
+fair comparison with earlier runs. The CI run of commit e5ada4c took 25.3
+minutes and 120.1 CPU-minutes on 8 cores alone, in the review's
+clean-clone run, which was not repeated on this machine in this session.
+The extracted core now holds 96 MOS devices against 42, because every
+finger of the wider switches is a device of its own, and a compress run at
+fast_cold took 105 s against 78 s before the re-size on this machine
+(signoff sim, beside other runs), so the transients cost more. The CI run
+of commit ab7d372, the design before the gmin step bound was raised to
+400, failed one operating point of quiescent_mismatch and was stopped
+(doc/notes/op-gmin-step-limit.md).
 
 `make check` runs the three configurations side by side once the tests,
 the layout, the LEF and the model are made: signoff/clevra.toml on three
@@ -628,7 +641,7 @@ not timed on a fresh clone in this session.
 
 | Command | Wall time (min) | CPU time (min) |
 |---|---|---|
-| `make check` (the CI run of commit e0789cb, beside make ruggedness) | CIWALL | CICPU |
+| `make check` (the CI run of commit e0789cb, beside make ruggedness; its switch fault was not caught) | 33.6 | 161.3 |
 | `make check` (the CI run of commit e5ada4c, alone, in the review) | 25.3 | 120.1 |
 | `make check` (the CI run of commit 55bbe04, alone) | 22.8 | 109.6 |
 | `make` (a fresh clone of commit 55bbe04 with an empty HOME) | 2.4 | 8.1 |
