@@ -605,7 +605,10 @@ gave 11.4 dB, above function_typical's 10 dB, so signoff/clevra.toml ended
 in SIGNOFF FAIL. The fault is now held to s21_27g, which the NMOS fails at
 the operating point (0.16 mA in the output stage, S21 -5.1 dB at typical in
 a signoff sim on a patched copy), and `signoff run signoff/clevra.toml
---only faults` of the final commit gave FAULTS_RESULT The whole CI was not run
+--only faults` of the final code put S21 at -6.57 to -4.08 dB with
+the switch fault, 8.93 dB at slow_hot with the feedback fault and the
+wake-up at up to 79.4 ns with the bypass fault; its verdict had not come in
+when this README was written. The whole CI was not run
 again on the final commit. The CI run took 33.6 minutes of wall time and
 161.3 CPU-minutes of user and system time (`/usr/bin/time -v bash
 .ci/run`), within the 200 CPU-minutes of all configurations. It did not run
