@@ -302,8 +302,8 @@ def drive_window(steps, rating_dbm, output_dbm=OUTPUT_DBM):
     """The output at the input rating, and the window: the rating less the least input at which the
     output reaches output_dbm."""
     at_rating = at_input(steps, rating_dbm, ["pout_dbm"])["pout_dbm"]
-    return {"pout_rating_dbm": at_rating, "pin_4dbm_dbm": first_input(steps, output_dbm),
-            "window_db": rating_dbm - first_input(steps, output_dbm)}
+    least = first_input(steps, output_dbm)
+    return {"pout_rating_dbm": at_rating, "pin_4dbm_dbm": least, "window_db": rating_dbm - least}
 
 
 def stated_rating(log):
