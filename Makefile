@@ -33,7 +33,7 @@ venv: $(VENV)/.done
 PC_BENCHES := sparam compress startup wakeup supply mirror burst enable model
 BENCH_RUNS := $(addprefix clevra/,$(BENCHES)) $(addprefix clevra_pc/,$(PC_BENCHES))
 
-benches: venv layout model
+benches: venv extract model
 	@mkdir -p build/benches
 	@printf '%s\n' $(BENCH_RUNS) | xargs -P $$(nproc) -I RUN sh -c \
 	  'config=$${1%%/*}; bench=$${1#*/}; mkdir -p build/benches/$$config; \
@@ -132,8 +132,17 @@ pc-views: venv
 	$(call read_views,clevra_pc_core,pc-lef)
 
 # Extracted netlist of the core, the one that the sign-off simulates
+# signoff extract writes Magic's netlist, with one device for every drawn MOS
+# finger. layout/fingers.py writes it again with each switch's fingers as one
+# device, the netlist that signoff/clevra.toml names as the core's extracted
+# one, because the PSP fingers were half the cost of every transient.
+# signoff checks it against the schematic and Magic's capacitance on every
+# run, and every planted fault of clevra_pa builds it again.
+EXTRACTED := build/extracted/clevra_core_merged.spice
+
 extract: layout
 	signoff extract signoff/clevra_core.toml clevra_core
+	$(PY) layout/fingers.py build/extracted/clevra_core.spice $(EXTRACTED)
 
 # Behavioural model
 model: build/model/clevra_pa.osdi
@@ -188,7 +197,7 @@ SUPPLY_LEVELS := 1.08,1.15,1.2,1.26,1.32
 SUPPLY_SWEEP  := build/supply_sweep
 SUPPLY_RUN     = make supply-sweep run of commit $(shell git describe --always --dirty) on the extracted core
 
-supply-sweep: venv layout
+supply-sweep: venv extract
 	@rm -rf $(SUPPLY_SWEEP)
 	-signoff sim signoff/clevra.toml sparam --corner typical --samples 0 --at vdd=$(SUPPLY_LEVELS) -j 1 \
 	  --out $(SUPPLY_SWEEP)
@@ -231,7 +240,7 @@ RUGGED_OUTPUT   = $(if $(filter pc,$(MACRO)),--macro pc --allowance build/allowa
                   --record doc/clevra_pc_ruggedness.md,--datasheet doc/datasheet.rst)$(if $(RUGGED_NOMINAL), --nominal)
 RUGGED_RUN      = make ruggedness$(if $(filter pc,$(MACRO)), MACRO=pc) run of commit $(shell git describe --always --dirty) on the $(RUGGED_CORE)
 
-ruggedness: venv $(if $(filter pc,$(MACRO)),,layout)
+ruggedness: venv $(if $(filter pc,$(MACRO)),,extract)
 	@case "$(MACRO)" in pa|pc) ;; *) echo "ruggedness: MACRO must be pa or pc, not '$(MACRO)'"; exit 1;; esac
 	@rm -rf $(RUGGED_ROOT)
 	@mkdir -p $(RUGGED_ROOT)
@@ -261,7 +270,7 @@ ALLOWANCE_CORNERS := fast_hot,fast_cold
 ALLOWANCE_CONFIG   = $(if $(filter pc,$(MACRO)),signoff/clevra_pc.toml,signoff/clevra.toml)
 ALLOWANCE_ROOT     = build/allowance$(if $(filter pc,$(MACRO)),_pc)
 
-allowance: venv $(if $(filter pc,$(MACRO)),,layout)
+allowance: venv $(if $(filter pc,$(MACRO)),,extract)
 	@case "$(MACRO)" in pa|pc) ;; *) echo "allowance: MACRO must be pa or pc, not '$(MACRO)'"; exit 1;; esac
 	@rm -rf $(ALLOWANCE_ROOT)
 	@mkdir -p $(ALLOWANCE_ROOT)
@@ -367,7 +376,7 @@ BURST_RECORD    = $(if $(filter pc,$(MACRO)),doc/clevra_pc_burst_gap.md,doc/burs
 BURST_CORE      = $(if $(filter pc,$(MACRO)),schematic with estimated wire loads,extracted core)
 BURST_GAP_RUN  ?= make burst-gap$(if $(filter pc,$(MACRO)), MACRO=pc) run of commit $(shell git describe --always --dirty) on the $(BURST_CORE)
 
-burst-gap: venv $(if $(filter pc,$(MACRO)),,layout)
+burst-gap: venv $(if $(filter pc,$(MACRO)),,extract)
 	@case "$(MACRO)" in pa|pc) ;; *) echo "burst-gap: MACRO must be pa or pc, not '$(MACRO)'"; exit 1;; esac
 	@rm -rf $(BURST_ROOT)
 	@mkdir -p $(BURST_ROOT)
@@ -398,7 +407,7 @@ test: venv model
 # share, because its three faults run last on a third of its cores each.
 CHECK_SHARES ?= clevra:5 clevra_pc:3
 
-check: venv layout lef views model
+check: venv extract lef views model
 	@mkdir -p build/check
 	@cores=$$(nproc); total=0; \
 	for share in $(CHECK_SHARES); do total=$$((total + $${share#*:})); done; \
