@@ -13,14 +13,13 @@ Clevra wake-up from power-down and turn-off
 * ----------------------------------------------------------------------------
 * A third run, after the two of wakeup_runs.sp, starts from the enabled
 * operating point with the same tone, so that its first 3 ns repeat the
-* reference run, and pdin rises at 3 ns. It ends 25 ns after the command.
-* The slowest corner turns off in under 4 ns, but a bias bypass ten times
-* its size turned off in 6.4 ns at slow_hot, past a run that ended 7 ns
-* after the command, and left the wake-up with no value.
+* reference run, and pdin rises at 3 ns. It ends 10 ns after the command,
+* because the slowest corner turns off in under 4 ns and wakeup holds 2 ns
+* of record past the turn-off and 6 ns past the command.
 .control
 alter varm dc = 1
 alter @vpdsel[pwl] = [ 0 0 2.95n 0 3.05n 1 ]
-tran 4p 28n 0 4p
+tran 4p 13n 0 4p
 let turnoff_end_ns = 1e9*time[length(time)-1]
 print turnoff_end_ns
 let src  = v(gen)

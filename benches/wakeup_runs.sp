@@ -9,8 +9,9 @@
 * throughout, and its gain from 2 ns on is the settled reference. The second
 * starts from the powered-down operating point, which stands for a power-down
 * long enough for every bias and bypass node to settle, and is enabled at
-* 5 ns (the fall of pdin). It ends 80 ns after the enable, so that a wake-up
-* slower than the 50 ns limit is still timed and fails its row by its figure.
+* 5 ns (the fall of pdin). It ends 60 ns after the enable, 10 ns past the
+* 50 ns limit, so that a gain that leaves the band again before the limit is
+* seen. A wake-up slower than that has no value and fails its row.
 .param f0 = 27e9
 .param agen = {sqrt(8*50*1e-6)}
 Vsup   vsup   0  {vdd}
@@ -40,7 +41,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata reference.dat src out
 alter varm dc = 1
-tran 4p 85n 0 4p
+tran 4p 65n 0 4p
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 let src  = v(gen)
