@@ -148,8 +148,8 @@ def main():
     short = route_report(parts, "external coils and lines against the least route between their pins outside the "
                                 "core, TopMetal2 at the part's width, Grover inductance")
     print()
-    covered = pin_report(pins, "pins that the tile joins, against every element's route and winding, and each E "
-                               "pin's link: TopMetal2 10 um out at the pin's width and any run along the edge")
+    covered = pin_report(pins, "pins that the tile joins, at the minimum space from every element's pins, route and "
+                               "winding, and each E pin's link on TopMetal2 to the tile's ground")
     print()
     print(CARRIED_TITLE)
     for name, value in carried_values(found, supply_lines, parts, pin_links(pins)).items():

@@ -95,11 +95,12 @@ PIN_DEPTH = 6.0     # pin shape on a lead that ends at the top edge
 
 # emitter arms of the drivers at the top edge
 # The tile must reach every E pin, so each arm ends ARM_REACH left of its
-# collector port's right end, past the outer size of the choke's winding in
-# tables/coils.md. TLin's route runs along the top edge to INL, so stage 1
-# has its one arm right of INL, and its lead sits LEAD_SHIFT left of the
-# row's centre to make room for it.
-ARM_REACH  = {1: 41.6, 2: 30.0}
+# collector port's right end: the outer size of the choke's winding in
+# tables/coils.md (41.1 and 29.3 um) and the kit's TopMetal2 minimum space
+# beyond it. TLin's route runs along the top edge to INL, so stage 1 has its
+# one arm right of INL, and its lead sits LEAD_SHIFT left of the row's
+# centre to make room for it.
+ARM_REACH  = {1: 43.1, 2: 31.3}
 LEAD_SHIFT = {1: -10.0, 2: 0.0}
 
 # ports between the rows (um)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -196,26 +197,36 @@ def routes(pins, outline, parts, inductances, widths):
 # ----------------------------------------------------------------------------
 # Pins that the tile joins to its own nets
 # ----------------------------------------------------------------------------
-# The tile must reach every pin that joins no element, so each lies clear of
-# every element: of the stretch of the outline that the element's least route
-# covers and, for a coil, of wherever its winding can sit. Two coils share C1
-# and C2 and lie side by side, so a winding can sit on either side of its pin
-# pair, and along the edge it may cover from the far end of the pair less its
-# outer size to the near end plus its outer size. A line has no winding beyond
-# its route. Each E pin's link is a TopMetal2 strap at the pin's width from
-# its edge out to the tile's ground, which the tile lays along any clear
-# stretch of the edge, plus any run along the edge to the nearest such stretch.
+# The tile must reach every pin that joins no element, so each keeps the
+# kit's TopMetal2 minimum space from every element: from its pins, from the
+# stretch of the outline that its least route covers and, for a coil, from
+# wherever its winding can sit. Two coils share C1 and C2 and lie side by
+# side, so a winding can sit on either side of its pin pair, and along the
+# edge it may cover from the far end of the pair less its outer size to the
+# near end plus its outer size. A line has no winding beyond its route, but
+# its length lies somewhere out from its pins, so nothing passes over it.
+#
+# Each E pin's link runs out from its edge through the channel that the
+# elements either side of it leave, less the minimum space from each. A coil
+# reaches its outer size out from the edge. A channel at least as wide as it
+# is deep holds a ground of the tile's own 10 um out, and the link is a strap
+# at the pin's width. A narrower channel holds only the link itself, which
+# then runs at the channel's width until it clears the lower of the two
+# sides by the minimum space, where the tile's ground can lie over that side.
 
 TILE_PINS   = ("E1", "E2", "E3", "GND", "VCC")
 LINKED      = ("E1", "E2", "E3")
-LINK_STRAP  = 10.0   # um, the strap that the decks assume
+LINK_STRAP  = 10.0   # um, strap to a ground in the channel
+MIN_SPACE   = 2.0    # um, the kit's TopMetal2 minimum space (rule TM2.b)
+MIN_WIDTH   = 2.0    # um, the kit's TopMetal2 minimum width (rule TM2.a)
 TOUCH       = 1e-6
 
 
 def covers(pins, outline, parts, widths, sizes):
-    """(part, what, edge, low, high) of each stretch of the outline that a
-    part's route or its winding covers. A part with a missing pin covers
-    nothing here, because its own row fails."""
+    """(part, what, edge, low, high, reach) of each stretch of the outline
+    that a part's pins, its route or its winding cover, with how far out from
+    the edge the part reaches (um, infinite for a line). A part with a
+    missing pin covers nothing here, because its own row fails."""
     found = []
     for part, (one, other) in parts.items():
         if one not in pins or other not in pins:
@@ -224,43 +235,84 @@ def covers(pins, outline, parts, widths, sizes):
         best = least_route(*shapes, outline, widths.get(part, LINE_WIDTH), covered=True)
         if best is None:
             continue
+        if part in LINES:
+            reach = math.inf
+        elif part in sizes:
+            reach = sizes[part]
+        else:
+            raise MeasurementError(f"no outer size of {part} in tables/coils.md")
         _, way, ends = best
-        found += [(part, "route", edge, low, high) for edge, low, high in way if high - low > TOUCH]
+        for pin, pin_shapes in zip((one, other), shapes):
+            found += [(part, f"pin {pin}", edge, low, high, reach)
+                      for shape in pin_shapes for edge, low, high in edge_spans(shape, outline)]
+        found += [(part, "route", edge, low, high, reach) for edge, low, high in way if high - low > TOUCH]
         if part in LINES:
             continue
-        if part not in sizes:
-            raise MeasurementError(f"no outer size of {part} in tables/coils.md")
         if ends[0][0] == ends[1][0]:
             ends = [(ends[0][0], min(ends[0][1], ends[1][1]), max(ends[0][2], ends[1][2]))]
         for edge, low, high in ends:
-            reach = sorted((high - sizes[part], low + sizes[part]))
-            found.append((part, "winding", edge, max(0.0, reach[0]), min(edge_length(edge, outline), reach[1])))
+            span = sorted((high - sizes[part], low + sizes[part]))
+            found.append((part, "winding", edge, max(0.0, span[0]), min(edge_length(edge, outline), span[1]), reach))
     return found
 
 
-def clear_run(edge, low, high, covered, outline):
-    """Distance (um) along the edge from a span to the nearest stretch that
-    nothing covers: 0 for a clear span. A way that only ends at a corner
-    is taken only if there is no other."""
-    cluster = [low, high]
+def side(edge, start, toward, covered, outline):
+    """The covers that bound a channel on one side, from start along the edge
+    (toward -1 for lower, +1 for higher): the nearest cover and every one
+    too close to those found for metal to pass between. Returns the
+    channel's end on that side, the side's reach out from the edge and the
+    parts that reach furthest; an open side ends at the edge's end with no
+    reach."""
+    ahead = [one for one in covered if one[2] == edge and
+             (one[4] <= start + TOUCH if toward < 0 else one[3] >= start - TOUCH)]
+    if not ahead:
+        return (0.0 if toward < 0 else edge_length(edge, outline)), 0.0, []
+    nearest = max(ahead, key=lambda one: one[4]) if toward < 0 else min(ahead, key=lambda one: one[3])
+    wall = [nearest]
+    gap = 2 * MIN_SPACE + MIN_WIDTH
+    low, high = nearest[3], nearest[4]
     grown = True
     while grown:
         grown = False
-        for _, _, on, a, b in covered:
-            if on == edge and a < cluster[1] - TOUCH and b > cluster[0] + TOUCH and (a < cluster[0] or b > cluster[1]):
-                cluster = [min(a, cluster[0]), max(b, cluster[1])]
+        for one in ahead:
+            if one not in wall and one[3] < high + gap and one[4] > low - gap:
+                wall.append(one)
+                low, high = min(low, one[3]), max(high, one[4])
                 grown = True
-    if cluster == [low, high]:
-        return 0.0
-    ways = [low - cluster[0], cluster[1] - high]
-    open_ = [way for way, end in zip(ways, (cluster[0] > TOUCH, cluster[1] < edge_length(edge, outline) - TOUCH)) if end]
-    return min(open_ or ways)
+    end = nearest[4] + MIN_SPACE if toward < 0 else nearest[3] - MIN_SPACE
+    reach = max(one[5] for one in wall)
+    return end, reach, sorted({one[0] for one in wall if one[5] == reach})
+
+
+def channel_link(edge, low, high, covered, outline):
+    """The link of one E pin shape: (length um, width um, L H, R ohm, segments,
+    channel), each segment (length um, width um) and the channel (low um,
+    high um, depth um, where the ground lies). None for a narrow channel
+    between two lines, which no link leaves."""
+    left, left_reach, left_names = side(edge, low, -1, covered, outline)
+    right, right_reach, right_names = side(edge, high, +1, covered, outline)
+    width = right - left
+    lower, names = (left_reach, left_names) if left_reach <= right_reach else (right_reach, right_names)
+    depth = lower + MIN_SPACE if lower > 0.0 else 0.0
+    if width < depth and math.isinf(depth):
+        return None
+    if width >= depth:
+        segments = [(LINK_STRAP, high - low)]
+        ground = f"in the channel, {LINK_STRAP:.0f} um out"
+    else:
+        segments = [(max(depth, LINK_STRAP), width)]
+        ground = f"past {' and '.join(names)}, {lower:.1f} um out"
+    inductance = sum(grover(length, across, THICK["tm2"]) for length, across in segments)
+    resistance = sum(sheet("tm2", length, across) for length, across in segments)
+    return (sum(length for length, _ in segments), segments[-1][1], inductance, resistance, segments,
+            (left, right, depth, ground))
 
 
 def tile_pins(pins, outline, covered, names=TILE_PINS):
     """(pin, span, covering, link, problem) of each shape of each pin that the
     tile joins: its span (edge, low, high) on the edge, the parts that cover
-    it, and for an E pin its link (length um, width um, L H, R ohm). A
+    it, and for a clear E pin its link (channel_link). A shape that an element
+    covers, or that lies closer to one than the minimum space, fails. A
     missing pin has one row with no span."""
     found = []
     for name in names:
@@ -273,14 +325,27 @@ def tile_pins(pins, outline, covered, names=TILE_PINS):
                 found.append((name, None, [], None, "a pin shape not on the outline's edge"))
                 continue
             for edge, low, high in spans:
-                over = sorted({f"{part}'s {what}" for part, what, on, a, b in covered
-                               if on == edge and a < high - TOUCH and b > low + TOUCH})
-                link = None
-                if name in LINKED:
-                    run = clear_run(edge, low, high, covered, outline)
-                    length, inductance, resistance = route_of([LINK_STRAP, run], high - low)
-                    link = (length, high - low, inductance, resistance)
-                found.append((name, (edge, low, high), over, link, "covered by " + ", ".join(over) if over else ""))
+                over, near = set(), {}
+                for part, what, on, a, b, _ in covered:
+                    if on != edge:
+                        continue
+                    if a < high - TOUCH and b > low + TOUCH:
+                        over.add(f"{part}'s {what}")
+                    elif a < high + MIN_SPACE - TOUCH and b > low - MIN_SPACE + TOUCH:
+                        label = f"{part}'s {what}"
+                        near[label] = min(near.get(label, math.inf), max(a - high, low - b))
+                over = sorted(over)
+                if over:
+                    problem = "covered by " + ", ".join(over)
+                elif near:
+                    problem = ", ".join(f"{gap:.2f} um from {label}" for label, gap in sorted(near.items(), key=lambda item: (item[1], item[0]))) + \
+                        f", under the {MIN_SPACE:.1f} um minimum space"
+                else:
+                    problem = ""
+                link = channel_link(edge, low, high, covered, outline) if name in LINKED and not problem else None
+                if name in LINKED and not problem and link is None:
+                    problem = "no ground past either side of its channel"
+                found.append((name, (edge, low, high), over, link, problem))
     return found
 
 
@@ -297,7 +362,8 @@ def pin_links(found):
 
 
 def pin_report(found, title):
-    """Prints each pin's shapes and each E pin's link, and returns the pins that fail."""
+    """Prints each pin's shapes, each E pin's link and its route, and returns
+    the pins that fail."""
     print(title)
     print(f"{'pin':5s} {'edge':6s} {'from um':>8s} {'to um':>8s} {'link um':>8s} {'width um':>9s} {'link pH':>8s} "
           f"{'link mohm':>9s}  check")
@@ -309,6 +375,17 @@ def pin_report(found, title):
         print(f"{name:5s} {where} {figures}  {problem or 'clear'}")
         if problem:
             failed.append(f"{name} ({problem})")
+    print()
+    print("E pin routes to the tile's ground: the channel beside each shape, its depth and each segment out from "
+          "the edge")
+    print(f"{'pin':5s} {'from um':>8s} {'to um':>8s} {'channel from':>12s} {'to':>8s} {'depth um':>8s}  "
+          f"segments (length x width um)  ground")
+    for name, span, _, link, _ in found:
+        if link is None:
+            continue
+        left, right, depth, ground = link[5]
+        segments = ", ".join(f"{length:.1f} x {across:.1f}" for length, across in link[4])
+        print(f"{name:5s} {span[1]:8.1f} {span[2]:8.1f} {left:12.1f} {right:8.1f} {depth:8.1f}  {segments:28s}  {ground}")
     for name, (length, widths, inductance, resistance) in pin_links(found).items():
         print(f"{name} link, {len(widths)} shape{'s' if len(widths) > 1 else ''} in parallel: {length:.1f} um, "
               f"{' + '.join(f'{width:.1f}' for width in widths)} um wide, {1e12 * inductance:.2f} pH, "

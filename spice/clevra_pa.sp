@@ -21,10 +21,13 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD1 VD2 VO GND E1 E2 E3 IREF1 IREF
 * (layout/clevra_core.py, typical sheet and via resistance, Grover's
 * inductance), which also prints the whole list as carried here. Each return
 * also carries the link that make layout prints from its E pins into the
-* tile's TopMetal2 ground, a strap 10 um out at each pin's width, the pins in
-* parallel (2.60 pH and 11.0 mohm for E1's one pin, 0.87 pH and 3.7 mohm for
-* E2's three, 1.12 pH and 3.9 mohm for E3's two).
-.param le1  = 8.8p    re1  = 0.069    $ stage 1 bar to its one pin right of INL 6.2 pH, with the link
+* tile's TopMetal2 ground, the pins in parallel, along the route that it
+* prints for each pin (layout/routes.py). E2's three pins and E3's two open
+* into wide channels that hold a ground 10 um out (0.87 pH and 3.7 mohm,
+* 1.12 pH and 3.9 mohm). E1's pin lies in the 9.7 um channel between INL and
+* Lc1's winding, so its link runs 43.1 um out at that width to pass the
+* winding by the minimum space (21.66 pH and 48.9 mohm).
+.param le1  = 28.1p   re1  = 0.110    $ stage 1 bar to its one pin right of INL 6.4 pH, with the link past Lc1
 .param le2  = 3.1p    re2  = 0.032    $ stage 2 bar to pin 2.2 pH, with the link
 .param le3  = 12.4p   re3  = 0.027    $ stage 3 bars to the end and centre straps 11.3 pH, with the link
 .param linl = 21.7p   rinl = 0.385    $ stage 1 base feed, 60 um, fed 10 um left of the centre

@@ -133,7 +133,8 @@ def test_pin_inside_a_winding_fails_on_either_side(tmp_path, shape):
 
 
 def test_winding_half_as_wide_clears_the_same_pins(tmp_path):
-    for shape in (("E1", 30, 46, 39, 50), ("E1", 59, 46, 65, 50)):
+    # 2 um from the pins, the kit's TopMetal2 minimum space
+    for shape in (("E1", 30, 46, 38, 50), ("E1", 60, 46, 65, 50)):
         (row,) = tile_rows(tmp_path, PAIR + [shape], {"Xlc1": ("C1", "VD1")}, {"Xlc1": 10.0})
         assert row[4] == ""
 
@@ -160,13 +161,99 @@ def test_shapes_of_one_pin_are_in_parallel(tmp_path):
     assert resistance == pytest.approx(1.0 / (5.0 / 0.11 + 10.0 / 0.11), rel=1e-9)
 
 
-def test_run_to_the_nearest_clear_stretch():
-    covered = [("Xa", "route", "top", 20.0, 50.0), ("Xb", "winding", "top", 45.0, 60.0)]
-    assert routes.clear_run("top", 30.0, 40.0, covered, OUTLINE) == pytest.approx(10.0)
-    assert routes.clear_run("top", 52.0, 58.0, covered, OUTLINE) == pytest.approx(2.0)
-    assert routes.clear_run("top", 62.0, 70.0, covered, OUTLINE) == 0.0
-    # a stretch that reaches the corner leaves only the other way
-    assert routes.clear_run("top", 2.0, 6.0, [("Xa", "route", "top", 0.0, 40.0)], OUTLINE) == pytest.approx(34.0)
+def mirrored(shapes):
+    """The same pins mirrored about the outline's vertical centre line."""
+    return [(name, OUTLINE[2] - x1, y0, OUTLINE[2] - x0, y1) for name, x0, y0, x1, y1 in shapes]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+@pytest.mark.parametrize("gap, passes", [(0.7, False), (1.99, False), (2.0, True), (2.5, True)])
+def test_minimum_space_from_a_winding_in_either_order(tmp_path, flip, gap, passes):
+    # the winding covers 38 to 60 um, and the pin lies gap beyond its right end
+    shapes = PAIR + [("E1", 60 + gap, 46, 66 + gap, 50)]
+    (row,) = tile_rows(tmp_path, mirrored(shapes) if flip else shapes, {"Xlc1": ("C1", "VD1")}, {"Xlc1": 20.0})
+    assert row[2] == []
+    if passes:
+        assert row[4] == "" and row[3] is not None
+    else:
+        assert row[4] == f"{gap:.2f} um from Xlc1's winding, under the 2.0 um minimum space"
+        assert row[3] is None
+        assert routes.pin_report([row], "title") == [f"E1 ({row[4]})"]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_minimum_space_from_a_route(tmp_path, flip):
+    # TLout's route runs along the top edge from 28 to 70 um
+    line = [("C3", 20, 46, 28, 50), ("OUTL", 70, 44, 78, 50)]
+    near = tile_rows(tmp_path, (mirrored if flip else list)(line + [("E3", 79.3, 46, 86, 50)]),
+                     {"Xtlout": ("C3", "OUTL")}, names=("E3",))
+    clear = tile_rows(tmp_path, (mirrored if flip else list)(line + [("E3", 80, 46, 86, 50)]),
+                      {"Xtlout": ("C3", "OUTL")}, names=("E3",))
+    assert near[0][4] == "1.30 um from Xtlout's pin OUTL, under the 2.0 um minimum space"
+    assert clear[0][4] == ""
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_nearest_of_two_elements_is_named_in_either_order(tmp_path, flip):
+    # a line's pin 1.5 um to one side, a winding 0.7 um to the other, the nearer named first
+    shapes = [("RFIN", 0, 20, 6, 24), ("INL", 20, 44, 25, 50), ("C1", 55, 46, 60, 50), ("VD1", 62, 46, 67, 50),
+              ("E1", 26.5, 46, 36.3, 50)]
+    (row,) = tile_rows(tmp_path, mirrored(shapes) if flip else shapes,
+                       {"Xtlin": ("RFIN", "INL"), "Xlc1": ("C1", "VD1")}, {"Xlc1": 30.0})
+    assert row[4] == "0.70 um from Xlc1's winding, 1.50 um from Xtlin's pin INL, under the 2.0 um minimum space"
+
+
+# A line's pin INL at 20 to 25 um and a coil's pins at 55 to 67 um, whose
+# 30 um winding may cover 37 to 85 um, leave a channel 27 to 35 um along
+# the top edge, 8 um wide and 32 um deep.
+NARROW = [("RFIN", 0, 20, 6, 24), ("INL", 20, 44, 25, 50), ("C1", 55, 46, 60, 50), ("VD1", 62, 46, 67, 50),
+          ("E1", 28, 46, 35, 50)]
+NARROW_PARTS = {"Xtlin": ("RFIN", "INL"), "Xlc1": ("C1", "VD1")}
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_narrow_channel_carries_the_link_past_the_winding(tmp_path, flip, capsys):
+    (row,) = tile_rows(tmp_path, mirrored(NARROW) if flip else NARROW, NARROW_PARTS, {"Xlc1": 30.0})
+    length, width, inductance, resistance, segments, channel = row[3]
+    assert row[4] == ""
+    assert (length, width) == (pytest.approx(32.0), pytest.approx(8.0))
+    assert segments == [(pytest.approx(32.0), pytest.approx(8.0))]
+    assert inductance == pytest.approx(strip(32.0, 8.0), rel=1e-9)
+    assert resistance == pytest.approx(0.011 * 32.0 / 8.0, rel=1e-9)
+    assert channel[1] - channel[0] == pytest.approx(8.0) and channel[2] == pytest.approx(32.0)
+    assert channel[3] == "past Xlc1, 30.0 um out"
+    routes.pin_report([row], "title")
+    assert "32.0 x 8.0" in capsys.readouterr().out
+
+
+def test_channel_as_wide_as_deep_takes_the_strap(tmp_path):
+    # the same pins with a 10 um winding: 45 to 65 um, a channel 27 to 43 um, 16 wide and 12 deep
+    (row,) = tile_rows(tmp_path, NARROW, NARROW_PARTS, {"Xlc1": 10.0})
+    assert row[3][:2] == (pytest.approx(10.0), pytest.approx(7.0))
+    assert row[3][2] == pytest.approx(strip(10.0, 7.0), rel=1e-9)
+    assert row[3][5][3] == "in the channel, 10 um out"
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_link_clears_the_lower_side_in_either_order(tmp_path, flip):
+    # a 20 um winding over 2 to 30 um and a 15 um one over 47 to 65 um leave
+    # a channel 32 to 45 um, 13 wide, which the link leaves past the lower
+    shapes = [("VD1", 10, 46, 15, 50), ("C1", 17, 46, 22, 50), ("C2", 50, 46, 55, 50), ("VD2", 57, 46, 62, 50),
+              ("E2", 33, 46, 44, 50)]
+    (row,) = tile_rows(tmp_path, mirrored(shapes) if flip else shapes,
+                       {"Xlc1": ("C1", "VD1"), "Xlc2": ("C2", "VD2")}, {"Xlc1": 20.0, "Xlc2": 15.0}, names=("E2",))
+    assert row[3][:2] == (pytest.approx(17.0), pytest.approx(13.0))
+    assert row[3][2] == pytest.approx(strip(17.0, 13.0), rel=1e-9)
+    assert row[3][5][3] == "past Xlc2, 15.0 um out"
+
+
+def test_channel_between_two_lines_fails(tmp_path):
+    # TLin's pin INL and TLout's pin C3 on either side, 10 um apart, with no coil to pass
+    shapes = [("RFIN", 0, 20, 6, 24), ("INL", 20, 44, 25, 50), ("C3", 37, 46, 42, 50), ("OUTL", 94, 20, 100, 24),
+              ("E1", 28, 46, 34, 50)]
+    (row,) = tile_rows(tmp_path, shapes, {"Xtlin": ("RFIN", "INL"), "Xtlout": ("C3", "OUTL")})
+    assert (row[3], row[4]) == (None, "no ground past either side of its channel")
+    assert routes.pin_report([row], "title") == ["E1 (no ground past either side of its channel)"]
 
 
 def test_missing_pin_and_pin_off_the_edge_fail(tmp_path):
