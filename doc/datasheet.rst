@@ -973,7 +973,7 @@ the same table and fails where an element is smaller than its route or
 names a pin that the drawing lacks.
 
 .. element routes begin
-.. Written by layout/routes.py from the GDS that make layout draws of commit fa7e48d; make datasheet rewrites it.
+.. Written by layout/routes.py from the GDS that make layout draws of commit e94ae08; make datasheet rewrites it.
 
 =======  ===============  ==========  ================  ==========  ==========  ============  ==================
 Element  Pins             Value (pH)  Width (um)        Route (um)  Route (pH)  Route (mohm)  In the decks
@@ -985,22 +985,33 @@ Ls1      C1, M1           40.0        5.0               2.0         0.27        
 Ls2      C2, M2           10.0        5.0               2.0         0.27        4.4           winding plus route
 TLin     RFIN, INL        576.1       5.0               132.3       88.85       291.1         its own length
 TLout    C3, OUTL         181.4       5.0               140.0       114.08      308.0         its own length
-E1 link  E1, tile ground  none        10.0              10.0        2.60        11.0          with its return
+E1 link  E1, tile ground  none        9.7               43.1        21.66       48.9          with its return
 E2 link  E2, tile ground  none        10.0, 10.0, 10.0  10.0        0.87        3.7           with its return
 E3 link  E3, tile ground  none        14.0, 14.0        10.0        1.12        3.9           with its return
 =======  ===============  ==========  ================  ==========  ==========  ============  ==================
 
 .. element routes end
 
-Each emitter return, E1 to E3, is joined to the tile's ground by a link
-that the tile draws, TopMetal2 10 um out from the pin at the pin's width
-into a TopMetal2 ground that the tile lays along the edge. No pin that the
-tile must join (E1 to E3, GND and VCC) lies within another element's route
-along the edge or where a coil's winding can sit. A winding is taken to
-cover its outer size from either end of its pin pair, because the coils
-that share C1 and C2 lie side by side, and `make layout` fails on a pin so
-placed. The decks carry each return as its drawn bar-to-pin estimate plus
-its link (le1 to le3 in spice/clevra_pa.sp). The output stage's return is
+Each emitter return, E1 to E3, is joined to the tile's ground by a
+TopMetal2 link that the tile draws. Every pin that the tile must join (E1
+to E3, GND and VCC) keeps the kit's TopMetal2 minimum space of 2.0 um from
+every element's pins, from its route along the edge and from wherever a
+coil's winding can sit. A winding is taken to cover its outer size from
+either end of its pin pair, because the coils that share C1 and C2 lie side
+by side, and `make layout` fails on a pin closer than that. Each link runs
+out from its pin through the channel that the elements on either side
+leave, less the minimum space from each. A coil reaches its outer size out
+from the edge, and a line is taken to reach further than any coil, because
+its length lies somewhere beyond its pins. A channel at least as wide as it
+is deep holds a ground of the tile's own 10 um out. E2's three pins open
+into a channel of 94.2 um and E3's two into one of 87.3 um, each 31.3 um
+deep, so each of their links is a 10 um strap at the pin's width. E1's pin
+lies in a channel of 9.7 um between INL and Lc1's winding, so its link runs
+43.1 um out at that width, past the winding's 41.1 um by the minimum space,
+to a ground that the tile lays beyond the winding. The decks carry each
+return as its drawn bar-to-pin estimate plus its link (le1 to le3 in
+spice/clevra_pa.sp), so le1 is 28.1 pH (6.45 pH of bar and 21.66 pH of
+link) and re1 0.110 ohm. The output stage's return is
 the design's steepest sensitivity. The table below gives S21 at 27 GHz,
 the worst S22 in band and OP1dB at slow_hot with 5 and 10 pH more on each
 return, one at a time.

@@ -307,15 +307,17 @@ shape (134/2) over the pad and the port's label (134/25) inside it, and a
 prBoundary rectangle (189/4) is the core's outline, so that the tile's
 place-and-route can take the GDS. E1 to E3 have a pin on every emitter arm
 and strap that reaches the top edge, because the wiring estimates below take
-the return up all of them in parallel. No pin that the tile must join (E1 to
-E3, GND and VCC) lies within another element's route along the edge or
-where a coil's winding can sit, which a winding is taken to cover for its
-outer size from either end of its pin pair: E1 is one arm right of INL
-(84.3 to 94.3 um), E2 three arms between M1 and Lc2's winding, and E3 the
-left end strap (309.5 to 323.5 um) and a centre strap beside C3 (367.0 to
-381.0 um) that joins both stage 3 bars near the references. `make layout`
-prints each such pin with its link and fails on one that an element covers
-(doc/notes/ground-link-pins.md). The VCC pin covers the comb bar under the
+the return up all of them in parallel. Every pin that the tile must join
+(E1 to E3, GND and VCC) keeps the kit's TopMetal2 minimum space of 2.0 um
+from every element's pins, its route along the edge and wherever a coil's
+winding can sit, which a winding is taken to cover for its outer size from
+either end of its pin pair: E1 is one arm right of INL (84.3 to 93.0 um),
+E2 three arms between M1 and Lc2's winding, the last ending at 255.4 um, and
+E3 the left end strap (309.5 to 323.5 um) and a centre strap beside C3
+(367.0 to 381.0 um) that joins both stage 3 bars near the references. `make
+layout` prints each such pin with the route of its link and fails on one
+closer to an element than that space (doc/notes/ground-link-pins.md,
+doc/notes/ground-link-routes.md). The VCC pin covers the comb bar under the
 comb's first arm, where the estimate of the VCC feed begins.
 
 The scripts are split as spice/ is, one block a file, as listed below. `make
@@ -356,14 +358,17 @@ shapes) and 189/4 (one) only.
 
 The wiring estimates that clevra_pa carries at the core's ports are printed
 by `make layout` and listed below, as the drawing of commit 525f96e gives them
-(typical sheet and via resistance, Grover's inductance). Each emitter return
-also carries the link that a tile draws from its pin into its TopMetal2
-ground, 10 um out at the pin's width (E1 2.60 pH and 11.0 mohm, E2 0.87 pH
-and 3.7 mohm, E3 1.12 pH and 3.9 mohm).
+(typical sheet and via resistance, Grover's inductance), with E1's return as
+the drawing of commit e94ae08 gives it. Each emitter return also carries
+the link that a tile draws from its pin to its TopMetal2 ground. E2 and E3
+open into wide channels that hold a ground 10 um out, a strap at the pin's
+width (E2 0.87 pH and 3.7 mohm, E3 1.12 pH and 3.9 mohm). E1 lies in a
+9.7 um channel between INL and Lc1's winding, so its link runs 43.1 um out
+at that width to pass the winding (21.66 pH and 48.9 mohm).
 
 | Path | Length (um) | Width (um) | R (mohm) | L (pH) |
 |---|---|---|---|---|
-| E1 return, bar to pin | 23.0 | 45.6 | 58.1 | 6.19 |
+| E1 return, bar to pin | 23.0 | 45.6 | 60.8 | 6.45 |
 | C1, stage 1 collector bus, fed past its end | 68.0 | 10.0 | 587.5 | 15.73 |
 | INL, stage 1 base feed | 59.7 | 3.0 | 385.3 | 21.68 |
 | E2 return, bar to pin | 23.0 | 94.8 | 28.6 | 2.21 |

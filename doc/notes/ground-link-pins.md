@@ -28,7 +28,9 @@ coil also covers from the far end of its pin pair less its outer size to
 the near end plus its outer size, because a winding can sit on either side
 of its pins. Each E pin's link is a TopMetal2 strap 10 um out at the pin's
 width, plus any run along the edge to a clear stretch, and the shapes of
-one pin are taken in parallel.
+one pin are taken in parallel. The rule now keeps the kit's TopMetal2
+minimum space from every element and carries each link along its channel
+(doc/notes/ground-link-routes.md).
 
 ## Fix
 
@@ -36,8 +38,8 @@ The pins are now as follows.
 
 | Pin | Shapes on the top edge (um) | Change |
 |---|---|---|
-| E1 | 84.3 to 94.3 | one arm right of INL, whose lead sits 10 um left of the row's centre (INL 76.3 to 81.3) |
-| E2 | 167.9 to 177.9, 207.3 to 217.3, 246.7 to 256.7 | three arms, the last ending 30 um left of C2's right end |
+| E1 | 84.3 to 93.0 | one arm right of INL, whose lead sits 10 um left of the row's centre (INL 76.3 to 81.3) |
+| E2 | 167.9 to 177.9, 206.7 to 216.7, 245.4 to 255.4 | three arms, the last ending 31.3 um left of C2's right end |
 | E3 | 309.5 to 323.5, 367.0 to 381.0 | the left end strap and a new 14 um centre strap 5 um left of C3 |
 
 The centre strap runs on TopMetal2 from the top edge down to the lower bar
@@ -50,8 +52,10 @@ Metal2 now stop short of that strap (worst -0.417 mV).
 
 ## Figures
 
-`make layout` gives these returns and links (typical sheet resistance,
-Grover's inductance), which spice/clevra_pa.sp carries.
+`make layout` of commit f649374 gave these returns and links (typical
+sheet resistance, Grover's inductance), which spice/clevra_pa.sp carried
+until E1's link was carried past Lc1's winding at 28.1 pH and 0.110 ohm
+(doc/notes/ground-link-routes.md).
 
 | Return | Bar to pin (pH, mohm) | Link (pH, mohm) | Carried (pH, mohm), was |
 |---|---|---|---|
