@@ -407,6 +407,10 @@ test: venv model
 # share, because its three faults run last on a third of its cores each.
 CHECK_SHARES ?= clevra:5 clevra_pc:3
 
+# Each run's user and system time, its children's included, and its wall
+# time, in seconds on one line
+TIMED := /usr/bin/time -f "%U %S %e"
+
 check: venv extract lef views model
 	@mkdir -p build/check
 	@cores=$$(nproc); total=0; \
@@ -418,11 +422,20 @@ check: venv extract lef views model
 	  done; \
 	  [ $$jobs -ge 1 ] || jobs=1; \
 	  echo "signoff run $$config -j $$jobs" > build/check/$$name.cmd; \
-	  signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & pids="$$pids $$!"; \
+	  $(TIMED) -o build/check/$$name.time signoff run $$config -j $$jobs > build/check/$$name.log 2>&1 & \
+	  pids="$$pids $$!"; \
 	done; \
 	status=0; \
-	CLEVRA_LAYOUT_DIR=$(CURDIR)/build/check/layout $(PY) -m pytest -q tests tables > build/check/test.log 2>&1 || status=1; \
+	CLEVRA_LAYOUT_DIR=$(CURDIR)/build/check/layout $(TIMED) -o build/check/test.time \
+	  $(PY) -m pytest -q tests tables > build/check/test.log 2>&1 || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== CPU and wall time, minutes"; \
+	for name in test $(notdir $(CONFIGS:.toml=)); do \
+	  if [ -s build/check/$$name.time ]; then \
+	    tail -n 1 build/check/$$name.time \
+	      | awk -v name=$$name '{ printf "%-12s %7.1f CPU %6.1f wall\n", name, ($$1 + $$2) / 60, $$3 / 60 }'; \
+	  else echo "$$name: no time was recorded"; status=1; fi; \
+	done; \
 	echo "== pytest -q tests tables"; cat build/check/test.log; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	for config in $(CONFIGS); do \
