@@ -29,15 +29,16 @@ Clevra collector peaks across the mode changes
 * after the onset. The carrier runs on through the gap, and its phase is
 * zero at the restart's 50 % point. pdin rises from 10.95 to 11.05 ns under
 * the tone (the PD command), 4 ns after the restart, and the run ends 8 ns
-* after the command. In a trial run at -9.5 dBm that went on 30 ns after the
-* onset and 25 ns after the command, each collector's peak moved at most
-* 0.6 mV between the two 1 ns windows before 4 ns after the onset, at
-* fast_cold and fast_hot, and 0.8 mV before 7 ns after the command (fast_hot,
-* the slower turn-off; 0.2 mV at 8 ns), against the 2 mV of enable's checks.
+* after the command at the fast corners (pd_run, below). In a trial run at
+* -9.5 dBm that went on 30 ns after the onset and 25 ns after the command,
+* each collector's peak moved at most 0.6 mV between the two 1 ns windows
+* before 4 ns after the onset, at fast_cold and fast_hot, and 0.8 mV before
+* 7 ns after the command (fast_hot, the slower turn-off; 0.2 mV at 8 ns),
+* against the 2 mV of enable's checks.
 * The arrays' slower heating leaves the PD peak 0.7 mV (fast_cold) and
 * 0.4 mV (fast_hot) below that trial's, whose command came 30 ns after the
-* onset. These trials ran on clevra_pa, and clevra_pc's modes run goes on
-* 22 ns past the command, which comes 6 ns after the restart (below).
+* onset. These trials ran on clevra_pa, and clevra_pc's command comes 6 ns
+* after the restart (below).
 *
 * The gap defaults to each macro's own that lifted the restart's peak most in
 * the sweep of make burst-gap (doc/burst_gap.md, and with MACRO=pc
@@ -51,6 +52,23 @@ Clevra collector peaks across the mode changes
 .csparam drive_dbm   = {drive_dbm}
 .param gap          = {combined ? 0.15e-9 : 0.1e-9}
 .csparam gap        = {gap}
+
+* Run after the PD command
+* Each macro's first driver is the last to turn off, as its 2 um shunt
+* empties the largest bias bypass, and its collector's peak settles last,
+* first falling with its swing and then rising with its DC level. That tail
+* is slower at the lower supplies and slower processes, and the corners are
+* told apart by their supply (1.32 V fast, 1.2 V typical, 1.08 V slow), the
+* only corner figure besides temperature that the deck can read. clevra_pa's
+* C1 moved 3.06 mV over the last 1 ns at typical 8 ns after the command and
+* 0.92 mV 9 ns after it, and 1.07 mV 17 ns after it at slow_hot, the slower
+* slow corner. clevra_pc's C1 moved 0.99 mV 12 ns after its command at
+* typical. Its fast corners keep the 22 ns of its slow corners, because its
+* fast_cold seeds have not been read at a shorter run
+* (doc/notes/enable-typical-settle.md).
+.param pd_run       = {combined ? (vdd > 1.26 ? 22e-9 : vdd > 1.14 ? 12e-9 : 22e-9)
++                               : (vdd > 1.26 ? 8e-9 : vdd > 1.14 ? 9e-9 : 17e-9)}
+.csparam pd_run     = {pd_run}
 Vsup   vsup   0  {vdd}
 Vpdsel pdsel  0  pwl(0 1 2.35n 1 2.45n 0)
 Varm   arm    0  1
@@ -134,12 +152,16 @@ save v(ramp)
 * clevra_pc's drivers turn off more slowly. With the drivers' damped
 * mirrors, C1 at slow_cold still moved 4.2 mV and C2 at slow_hot 2.3 mV
 * between the two 1 ns windows before 16 ns after the command, and both
-* settle within enable's 2 mV by 22 ns.
+* settle within enable's 2 mV by 22 ns. The stop is printed, because
+* clevra/enable.py checks the run's end against it.
 if combined = 1
-  tran 1p 35n
+  let modes_stop = 13e-9 + pd_run
 else
-  tran 1p 19n
+  let modes_stop = 11e-9 + pd_run
 end
+let modes_stop_ns = 1e9*modes_stop
+print modes_stop_ns
+tran 1p $&modes_stop
 let modes_end_ns = 1e9*time[length(time)-1]
 print modes_end_ns
 let pdin  = v(pdin)

@@ -75,7 +75,17 @@ def read_text(path):
         raise MeasurementError(f"{path} cannot be read ({error})") from None
 
 
-def deck_stops(path, count=len(RUN_ENDS), macro=0):
+def stop_value(word, deck, log=None):
+    """A transient's stop in s. A stop given as a vector ($&NAME) is read from the run's log, where the deck
+    prints it in ns as NAME_ns."""
+    if not word.startswith("$&"):
+        return spice_number(word)
+    if log is None:
+        raise MeasurementError(f"{deck} stops a transient at {word}, which only its run's log gives")
+    return printed_end(log, f"{word[2:]}_ns") * 1e-9
+
+
+def deck_stops(path, count=len(RUN_ENDS), macro=0, log=None):
     """The stop of each transient analysis that the deck runs on the macro (0 clevra_pa, 1 clevra_pc), in
     order. One under 'if combined = 1' runs on clevra_pc only, and one under its else on clevra_pa only."""
     stops, blocks = [], []    # each open control block: whether it tests the macro, and whether it runs
@@ -95,7 +105,7 @@ def deck_stops(path, count=len(RUN_ENDS), macro=0):
             stops.append(match[1])
     if len(stops) != count:
         raise MeasurementError(f"{path} holds {len(stops)} transient analyses, not {count}")
-    return [spice_number(stop) for stop in stops]
+    return [stop_value(stop, path, log) for stop in stops]
 
 
 def deck_stop(path):
@@ -115,7 +125,7 @@ def printed_end(path, name="tran_end_ns"):
 
 def check_run_end(folder, macro=0):
     """Every transient of the deck ran to its stop."""
-    stops = deck_stops(folder / "run.sp", macro=macro)
+    stops = deck_stops(folder / "run.sp", macro=macro, log=folder / "run.log")
     for name, stop in zip(RUN_ENDS, stops):
         stop_ns = stop * 1e9
         end_ns = printed_end(folder / "run.log", name)

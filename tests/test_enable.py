@@ -580,6 +580,50 @@ def test_clevra_pa_run_reads_its_own_stop(tmp_path):
     assert enable.measure(tmp_path)["enable_peak_stage"] == 2
 
 
+# A modes run whose stop the deck computes and prints, as benches/enable.sp does
+VECTOR_DECK = "title\n.control\ntran 1p 12n\nprint modes_stop_ns\ntran 1p $&modes_stop\n.endc\n.end\n"
+
+
+def test_stop_given_as_a_vector_is_read_from_the_log(tmp_path):
+    (tmp_path / "run.sp").write_text(VECTOR_DECK)
+    (tmp_path / "run.log").write_text("modes_stop_ns = 2.000000e+01\n")
+    assert enable.deck_stops(tmp_path / "run.sp", log=tmp_path / "run.log") == pytest.approx([12e-9, 20e-9],
+                                                                                            rel=1e-12)
+
+
+def test_run_short_of_a_printed_stop_fails(tmp_path):
+    record(tmp_path)
+    (tmp_path / "run.sp").write_text(VECTOR_DECK)
+    with (tmp_path / "run.log").open("a") as log:
+        log.write("modes_stop_ns = 2.000000e+01\n")
+    with pytest.raises(MeasurementError, match=r"the run of modes_end_ns ended at 19\.000 ns, short of the deck's "
+                                               r"stop at 20\.000 ns"):
+        enable.measure(tmp_path)
+
+
+def test_run_at_its_printed_stop_is_read(tmp_path):
+    record(tmp_path)
+    (tmp_path / "run.sp").write_text(VECTOR_DECK)
+    with (tmp_path / "run.log").open("a") as log:
+        log.write("modes_stop_ns = 1.900000e+01\n")
+    assert enable.measure(tmp_path)["enable_peak_stage"] == 2
+
+
+@pytest.mark.parametrize("printed", ["", "modes_stop_ns = 1.9e+01\nmodes_stop_ns = 2.0e+01\n",
+                                     "modes_stop_ns = soon\n"])
+def test_vector_stop_not_printed_once_fails(tmp_path, printed):
+    (tmp_path / "run.sp").write_text(VECTOR_DECK)
+    (tmp_path / "run.log").write_text(printed)
+    with pytest.raises(MeasurementError, match="prints modes_stop_ns"):
+        enable.deck_stops(tmp_path / "run.sp", log=tmp_path / "run.log")
+
+
+def test_vector_stop_without_a_log_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(VECTOR_DECK)
+    with pytest.raises(MeasurementError, match=r"stops a transient at \$&modes_stop, which only its run's log"):
+        enable.deck_stops(tmp_path / "run.sp")
+
+
 def test_deck_with_an_unopened_end_fails(tmp_path):
     (tmp_path / "run.sp").write_text("title\n.control\ntran 1p 12n\nend\ntran 1p 14n\n.endc\n")
     with pytest.raises(MeasurementError, match="line 4 ends a control block that it never opened"):
