@@ -26,25 +26,32 @@ $(VENV)/.done: requirements.txt
 venv: $(VENV)/.done
 
 # Benches at one corner, nominal only
-# The benches of clevra_pa and of clevra_pc run side by side, at most one a
-# core, and each prints the summary and row lines of its signoff sim.
-# signoff sim exits non-zero on a missed row, so every bench runs, and a bench
-# whose log has no summary line shows its tail.
+# The benches of clevra_pa and of clevra_pc run side by side, BENCH_JOBS at a
+# time (one a core by default), and each prints the summary and row lines of
+# its signoff sim, or the tail of a log that has no summary line. Each run's
+# exit code is kept beside its log, and clevra.bench_summary then fails the
+# target on a bench that gave no value (a run that failed, a figure printed
+# as none, a row not measured or not printed, a log cut short) or missed a
+# binding row, naming each. A stretch row is printed and gates nothing.
 PC_BENCHES := sparam compress startup wakeup supply mirror burst enable model
 BENCH_RUNS := $(addprefix clevra/,$(BENCHES)) $(addprefix clevra_pc/,$(PC_BENCHES))
+BENCH_JOBS ?= $(shell nproc)
 
 benches: venv extract model
+	@rm -rf build/benches
 	@mkdir -p build/benches
-	@printf '%s\n' $(BENCH_RUNS) | xargs -P $$(nproc) -I RUN sh -c \
+	@printf '%s\n' $(BENCH_RUNS) | xargs -P $(BENCH_JOBS) -I RUN sh -c \
 	  'config=$${1%%/*}; bench=$${1#*/}; mkdir -p build/benches/$$config; \
 	   signoff sim signoff/$$config.toml $$bench --corner $(CORNER) --samples 0 -j 1 \
-	     --out build/benches/$$config/$$bench > build/benches/$$config/$$bench.$(CORNER).log 2>&1; exit 0' sh RUN
+	     --out build/benches/$$config/$$bench > build/benches/$$config/$$bench.$(CORNER).log 2>&1; \
+	   echo $$? > build/benches/$$config/$$bench.$(CORNER).exit' sh RUN
 	@for run in $(BENCH_RUNS); do \
 	  config=$${run%%/*}; bench=$${run#*/}; \
 	  echo "== $$config $$bench at $(CORNER)"; \
 	  grep -E "^($$bench $(CORNER):|row )" build/benches/$$config/$$bench.$(CORNER).log \
-	    || tail -5 build/benches/$$config/$$bench.$(CORNER).log; \
+	    || tail -5 build/benches/$$config/$$bench.$(CORNER).log || true; \
 	done
+	@$(PY) -m clevra.bench_summary build/benches $(CORNER) $(BENCH_RUNS)
 
 # Device tables
 tables: venv

@@ -616,7 +616,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment, draws the core, runs every bench of clevra_pa (signoff/clevra.toml, on the extracted core) and of clevra_pc (signoff/clevra_pc.toml, on its schematic) once at the typical corner, nominal, no mismatch, at most one bench a core, and prints the summary and row lines that `signoff sim` gives for each |
+| `make` | creates the Python environment, draws the core, runs every bench of clevra_pa (signoff/clevra.toml, on the extracted core) and of clevra_pc (signoff/clevra_pc.toml, on its schematic) once at the typical corner, nominal, no mismatch, BENCH_JOBS benches at a time (by default one a core), and prints the summary and row lines that `signoff sim` gives for each; it then exits non-zero, naming each bench and row at fault, if a bench gave no value (a failed or crashed run, a figure printed as none, a row not measured or not printed, a log cut short) or missed a binding row, while a missed stretch row (pae, op1db_stretch) is printed and gates nothing |
 | `make check` | draws the core and its LEF, checks its views (`make views`), compiles the model, then runs `signoff run` on each configuration in signoff/, side by side, with clevra.toml on five eighths of the cores, clevra_pc.toml on three eighths and clevra_core.toml on one core beside them (CHECK_SHARES), and the tests beside them with their own drawing in build/check/layout, and prints the tests' log, signoff/pending and each configuration's log in turn once all have ended |
 | `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
 | `make pc-floorplan` | prints clevra_pc's floorplan estimates and current densities (layout/pc_floorplan.py), which spice/clevra_pc.sp and spice/clevra_pc_core.sp carry, and fails on a ratio above 1 |
