@@ -63,10 +63,10 @@ Clevra collector peaks across the mode changes
 * C1 moved 3.06 mV over the last 1 ns at typical 8 ns after the command and
 * 0.92 mV 9 ns after it, and 1.07 mV 17 ns after it at slow_hot, the slower
 * slow corner. clevra_pc's C1 moved 0.99 mV 12 ns after its command at
-* typical. Its fast corners keep the 22 ns of its slow corners, because its
-* fast_cold seeds have not been read at a shorter run
-* (doc/notes/enable-typical-settle.md).
-.param pd_run       = {combined ? (vdd > 1.26 ? 22e-9 : vdd > 1.14 ? 12e-9 : 22e-9)
+* typical, and at the fast corners its collectors moved 0.25 mV at most
+* 10 ns after it, on the nominal parts and the 8 seeds of fast_cold, with
+* every peak as at 22 ns (doc/notes/enable-typical-settle.md).
+.param pd_run       = {combined ? (vdd > 1.26 ? 10e-9 : vdd > 1.14 ? 12e-9 : 22e-9)
 +                               : (vdd > 1.26 ? 8e-9 : vdd > 1.14 ? 9e-9 : 17e-9)}
 .csparam pd_run     = {pd_run}
 Vsup   vsup   0  {vdd}

@@ -42,15 +42,23 @@ modes_stop_ns, and clevra/enable.py checks the run's end against it.
 | Macro | Fast corners | Typical | Slow corners |
 |---|---|---|---|
 | clevra_pa | 8 ns (unchanged) | 9 ns (was 8) | 17 ns (was 8) |
-| clevra_pc | 22 ns (unchanged) | 12 ns (was 22) | 22 ns (unchanged) |
+| clevra_pc | 10 ns (was 22) | 12 ns (was 22) | 22 ns (unchanged) |
 
 clevra_pa's fast corners, the only ones where the CI runs its enable bench,
 keep their run, so the CI's cost for it is unchanged and every figure of
 both fast corners is the same to the last printed digit. clevra_pc's
-typical run, which the CI runs once, is 10 ns shorter. Its fast corners
-could also end sooner (its C1 settles within 1 mV about 8 ns after the
-command at fast_cold, nominal), but its 8 fast_cold seeds, which the CI
-runs, have not been read at a shorter run, so they keep 22 ns.
+typical run, which the CI runs once, is 10 ns shorter, and so are its
+nine fast_cold runs, 12 ns shorter each. Each modes run steps at 1 ps with
+the same breakpoints whatever its stop, so a shorter run is the longer
+one's record cut short. The modes records of the clean-clone CI run of
+commit 1737ab4 at fast_cold (the nominal part and its 8 seeds, 22 ns after
+the command), cut 10 ns after the command, give a last-window change of
+0.22 to 0.25 mV and every peak after the command as it was. A signoff sim
+of clevra_pc's enable bench at fast_hot on commit 1caf51e, nominal, cut in
+the same way, gives 5.65 mV at 8 ns and 0.23 mV at 10 ns, so both fast
+corners stop 10 ns after the command. The figures read at the record's end
+(vce1_off_v to vce4_off_v, pd_settle_change_mv, pd_swing_left_pct) move
+with the stop, and none is a row.
 
 ## Runs
 
