@@ -3,7 +3,7 @@
 # ============================================================================
 
 from drawing import contact_count
-from floorplan import ARRAY_X, BAND_Y, DEVICES, GND_RAIL, PD_LINE, SECTIONS, VCC_LINE
+from floorplan import ARRAY_X, BAND_Y, DEVICES, GND_RAIL, PD_LINE, SECTIONS
 from supply import ROW_BYPASS, row_top
 
 # ----------------------------------------------------------------------------
@@ -24,7 +24,7 @@ BYPASS_Y    = 24.0          # bias bypass tap, under the capacitors
 TURN_UP     = -1.0          # stage 1's IREF line turns on Metal4 over its bias line
 
 # The strap joins the loop resistor's far end to the source bus, and the well
-# tie's stack sits clear of the IREF line, which passes the tie on Metal4.
+# tie's strap sits clear of the IREF line, which passes the tie on Metal4.
 BIAS = {
     # stage   switch x             pin x                strap x (from switch x)   tie x (from switch x)
     1:      (28.0,               34.0,                0.1,                      7.5),
@@ -126,14 +126,17 @@ def bias(draw, stage, parts, ties, array_, bypass=None):
     draw.rect("m3", stub[0], PD_LINE[0], stub[1], SWITCH_Y + 3.3)
     draw.stack("m3", "m4", stub[0], PD_LINE[0], stub[1], PD_LINE[1])
 
-    # NWell ties to VCC, one under each section
+    # NWell ties to the source bus, one under each section
+    # The well follows the pin side rather than VCC, so that the switch's
+    # threshold does not rise with VCC less the pin voltage, which at fast_hot
+    # is three times that at slow_cold and raised the loop there.
     tied = [draw.place(ties[stage], switch_x + index * SECTION, WELL_Y) for index in range(len(sections))]
     strip, last = tied[0].pads("m1")[0], tied[-1].pads("m1")[0]
     draw.rect("m1", strip[0], strip[1], last[2], strip[3])
     draw.rect("nwell", left - 0.31, WELL_Y - 0.24, right + 0.31, top + 0.31)
     tie_x = switch_x + tie_x
-    draw.stack("m1", "m4", tie_x, strip[1], tie_x + 2.0, strip[3])
-    draw.rect("m4", tie_x, VCC_LINE[0], tie_x + 2.0, strip[3])
+    draw.stack("m1", "m2", tie_x, strip[1], tie_x + 2.0, strip[3])
+    draw.rect("m2", tie_x, strip[1], tie_x + 2.0, SOURCE[1])
 
     # shunt switch, its substrate tie and its gate
     x = right + 4.0
@@ -198,18 +201,17 @@ def bias(draw, stage, parts, ties, array_, bypass=None):
                 for a in strips]
     fingers = {"columns": count, "sections": len(sections), "crossing": min(crossings), "contacts": min(contacts),
                "strip": min(max(b[3] - b[1], 0.3) for b in strips)}
-    return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4, "tie": tie_x + 2.0,
+    return {"series": (left, right), "shunt": x, "pin": pin_x, "stub": stub[1] + 0.4,
             "line": bias_y, "fingers": fingers, "drop": drop, "landing": landing,
             "loop": {"device": loop, "ends": (pin_end, bus_end)}}
 
 
 def bias_lines(band, core, blocks):
-    """The power-down and VCC lines along the bias blocks, and the bias pins.
+    """The power-down line along the bias blocks, and the bias pins.
     Returns the cuts of each pin's stack and of its track's ends."""
     pd_x = PINS["PD"][0]
     band.rect("m4", pd_x - 1.0, PD_LINE[0], max(block["stub"] for block in blocks.values()), PD_LINE[1])
     band.stack("m3", "m4", pd_x - 1.0, PD_LINE[0], pd_x + 1.0, PD_LINE[1])
-    band.rect("m4", BIAS[1][0], VCC_LINE[0], max(block["tie"] for block in blocks.values()), VCC_LINE[1])
     pins = {"PD": bottom_pin(core, "PD", pd_x, PD_LINE[1])}
     for stage, block in blocks.items():
         pins[f"IREF{stage}"] = bottom_pin(core, f"IREF{stage}", block["pin"], 1.0)

@@ -12,12 +12,12 @@ import scipy.sparse
 import scipy.sparse.linalg
 
 from arrays import pieces
-from bias import BIAS, COLUMN, PIN_LANDING, PINS, SOURCE
+from bias import COLUMN, PIN_LANDING, PINS, SOURCE
 from supply import VD_CUTS
 from drawing import METALS, ROOT, VIA, contact_count
 from floorplan import (ARRAYS, BAND_Y, BAR, BUS3, CLEAR, COMB_ARM, COMB_BAR, DEVICES, E3_STRAP, FEED, GND_RAIL,
                        HEIGHT, KNEE, LANDING, LEAD, PAD, PD_LINE, PIN_DEPTH, PITCH, PORT_LEADS, ROW, ROWS, SECTIONS,
-                       SUPPLY_STRAP, VCC_LINE, VD_PAD, VO_STRAP, VO_X)
+                       SUPPLY_STRAP, VD_PAD, VO_STRAP, VO_X)
 from unit_cells import BAR_TOP, BASE_PAD, COLLECTOR, EMITTER_STRAP, JUMP, LINK, RETURN, SEGMENT, STACK, TAP
 
 sys.path.insert(0, ROOT)
@@ -324,8 +324,6 @@ def lines(stages, blocks, drawn):
         found.append((f"IREF{stage} line, pin to references", down + across, iref_x[1] - iref_x[0], r))
     reach = max(block["stub"] for block in blocks.values()) - PINS["PD"][0] + BAND_Y
     found.append(("PD line, Metal4 and Metal3", reach, 1.0, sheet("m4", reach, 1.0)))
-    reach = max(block["tie"] for block in blocks.values()) - BIAS[1][0]
-    found.append(("VCC line to the NWell ties, Metal4", reach, 1.0, sheet("m4", reach, 1.0)))
 
     # from the VCC label on column 2's arm along the comb bar and up the arm,
     # and from the resistor's VO end to the pin
@@ -820,7 +818,6 @@ def densities(stages, blocks, drawn):
     # lines that carry no DC in operation
     rows += [
         wire("PD line, gate current only", 0.0, "m4", PD_LINE[1] - PD_LINE[0]),
-        wire("VCC line to the well ties, no DC", 0.0, "m4", VCC_LINE[1] - VCC_LINE[0]),
         wire("GND rail, no DC", 0.0, ("m1", "m2"), GND_RAIL[1] - GND_RAIL[0]),
     ]
     return rows

@@ -14,20 +14,20 @@ DEVICES = {
     "s1_couple":    ("cmim",  2.96,    2.96,    None),  # X1.Xu*.Xcc
     "s1_bypass":    ("cmim",  57.68,   86.00,   None),  # X1.Xcvb1..Xcvb3
     "s1_series":    ("pmos",  130.0,   0.13,    13),    # X1.Xsw
-    "s1_loop":      ("rppd",  17.00,   0.50,    None),  # X1.Xrl
+    "s1_loop":      ("rppd",  12.00,   0.50,    None),  # X1.Xrl
     "s1_shunt":     ("nmos",  2.00,    0.13,    1),     # X1.Xsh
     "s2_ballast":   ("rppd",  0.50,    0.70,    None),  # X2.Xu*.Xbal, X2.Xr*.Xbal
     "s2_loss":      ("rsil",  2.00,    1.51,    None),  # X2.Xu*.Xrs
     "s2_couple":    ("cmim",  2.54,    2.54,    None),  # X2.Xu*.Xcc
     "s2_bypass":    ("cmim",  57.70,   57.70,   None),  # X2.Xcvb1, X2.Xcvb2
     "s2_series":    ("pmos",  130.0,   0.13,    13),    # X2.Xsw
-    "s2_loop":      ("rppd",  17.00,   0.50,    None),  # X2.Xrl
+    "s2_loop":      ("rppd",  12.00,   0.50,    None),  # X2.Xrl
     "s2_shunt":     ("nmos",  2.00,    0.13,    1),     # X2.Xsh
     "s3_ballast":   ("rppd",  0.50,    3.62,    None),  # X3.Xu*.Xbal, X3.Xr*.Xbal
     "s3_couple":    ("cmim",  1.77,    1.77,    None),  # X3.Xu*.Xcc
     "s3_bypass":    ("cmim",  57.68,   86.00,   None),  # X3.Xcvb1..Xcvb4
     "s3_series":    ("pmos",  252.0,   0.20,    21),    # X3.Xsw, one of three sections
-    "s3_loop":      ("rppd",  14.30,   0.50,    None),  # X3.Xrl
+    "s3_loop":      ("rppd",  13.00,   0.50,    None),  # X3.Xrl
     "s3_shunt":     ("nmos",  2.00,    0.13,    1),     # X3.Xsh
     "in_term":      ("rppd",  0.50,    3.62,    None),  # Xrin
     "in_trim":      ("cmim",  2.60,    2.60,    None),  # Xcin
@@ -178,10 +178,9 @@ OUTPUT_X     = VO_X + 50.5
 WIDTH        = OUTPUT_X + 52.0
 CORE_HEIGHT  = BAND_Y + HEIGHT
 
-# ground rail, power-down and VCC lines
+# ground rail and power-down line
 GND_RAIL  = (0.5, 4.5)    # Metal1 and Metal2 ground rail over a substrate tie, in the band and below
 PD_LINE   = (6.0, 7.0)    # Metal4
-VCC_LINE  = (8.5, 9.5)    # Metal4
 
 # base leads of stages 1 to 3
 PORT_LEADS = {1: "INL", 2: "M1", 3: "M2"}

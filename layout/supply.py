@@ -4,7 +4,7 @@
 
 from drawing import ground
 from floorplan import (ARRAY_X, BAND_Y, BYPASS_ROW, COMB_ARM, COMB_BAR, DECAP_PITCH, DECAP_TOP, DECAP_X, DEVICES, DROP,
-                       DROP_ARM, DROP_GAP, DROP_STACK, GND_RAIL, HEIGHT, PIN_DEPTH, SUPPLY_STRAP, VCC_LINE, VD_TOP,
+                       DROP_ARM, DROP_GAP, DROP_STACK, GND_RAIL, HEIGHT, PIN_DEPTH, SUPPLY_STRAP, VD_TOP,
                        VO_LANE, VO_STRAP, VO_X, WIDTH, port_row)
 
 # ----------------------------------------------------------------------------
@@ -121,11 +121,6 @@ def decoupling(draw, parts):
 
     rf_bottom = plates[2, 1][1]
     ground(draw, x + 30.0, x + 33.0, rf_bottom[1] + 1.0)
-
-    # VCC up to the band's Metal4 line, clear of the damping capacitor's ground
-    middle = x + 29.4
-    draw.rect("tm2", middle - 12.5, DECAP_TOP - 10.0, middle, BAND_Y + VCC_LINE[1] + 1.1)
-    draw.stack("m4", "tm2", middle - 12.5, BAND_Y + VCC_LINE[0] - 0.9, middle, BAND_Y + VCC_LINE[1] + 1.1)
     return {"vcc_vias": vias[2, 1], "arms": comb}
 
 

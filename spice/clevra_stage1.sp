@@ -57,10 +57,14 @@ Xcvb3   VB      GND                     cap_cmim w=57.68u l=86.00u
 * the bypass cancels the bypass's pole (doc/notes/mirror-source-range.md).
 * The PTAT references hold that impedance constant over temperature while
 * the switch's resistance rises, so part of the sum is an rppd, which is
-* nearly flat (doc/notes/mirror-reference-law.md).
-Xsw   VB  PD  SW    VCC  sg13_lv_pmos w=130u l=0.13u ng=13
+* nearly flat (doc/notes/mirror-reference-law.md). The switch's NWell is tied
+* to its source at SW, because with the well at VCC the pin's fall in
+* voltage at fast_hot raised the switch's threshold and the loop there, and
+* the seeds' spread of the pin impedance then left no room at either end of
+* the corners (doc/notes/mirror-seed-spread.md).
+Xsw   VB  PD  SW    SW   sg13_lv_pmos w=130u l=0.13u ng=13
 + as=2.62e-11 ad=2.62e-11 ps=145.2u pd=145.2u                  $ 10 um fingers
-Xrl   SW  IREF  GND              rppd w=17u l=0.5u             $ 11.8 ohm at typical
+Xrl   SW  IREF  GND              rppd w=12u l=0.5u             $ 16.7 ohm at typical, loop centred over the seeds
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage1

@@ -87,13 +87,17 @@ Xcvb4   VB      GND                     cap_cmim w=57.68u l=86.00u
 * the bypass cancels the bypass's pole (doc/notes/mirror-source-range.md).
 * The PTAT references hold that impedance constant over temperature while
 * the switch's resistance rises, so part of the sum is an rppd, which is
-* nearly flat (doc/notes/mirror-reference-law.md). The switch is at
+* nearly flat (doc/notes/mirror-reference-law.md). The switch's NWell is tied
+* to its source at SW, because with the well at VCC the pin's fall in
+* voltage at fast_hot raised the switch's threshold and the loop there, and
+* the seeds' spread of the pin impedance then left no room at either end of
+* the corners (doc/notes/mirror-seed-spread.md). The switch is at
 * L = 0.2 um, where its weak-inversion leakage for a given on-resistance is
 * 2.5 times lower than at 0.13 um, to hold IREF's rating above VCC in
 * power-down.
-Xsw   VB  PD  SW    VCC  sg13_lv_pmos w=756u l=0.2u ng=63
+Xsw   VB  PD  SW    SW   sg13_lv_pmos w=756u l=0.2u ng=63
 + as=1.4904e-10 ad=1.4904e-10 ps=816.84u pd=816.84u          $ three sections of 21 fingers of 12 um
-Xrl   SW  IREF  GND              rppd w=14.3u l=0.5u           $ 14.0 ohm at typical
+Xrl   SW  IREF  GND              rppd w=13u l=0.5u             $ 15.4 ohm at typical, loop centred over the seeds
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=2u l=0.13u ng=1
 + as=6.8e-13 ad=6.8e-13 ps=4.68u pd=4.68u                      $ empties VB and the bases
 .ends clevra_stage3
