@@ -12,7 +12,7 @@ Clevra IREF pins above VCC in power-down
 * ----------------------------------------------------------------------------
 * PD is asserted, and every IREF pin is held dv above the VCC pin, as a
 * reference source on another rail would hold it. In power-down a pin's only
-* path is its series switch's source junction to the NWell at VCC.
+* path is its series switch, whose NWell is tied to its source on the pin side.
 Vsup   vsup   0  {vdd}
 Bpdin  pdin   0  V = v(vsup)
 Rgen   rfin   0  50

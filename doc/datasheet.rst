@@ -385,9 +385,10 @@ allowance lies 4.18 mV under 1.6 V.
 
 In power-down each IREF pin's only paths are its PMOS series switch, off
 with its gate at VCC, into the bias node that the NMOS shunt holds at
-ground, and the switch's source junction to its NWell at VCC. A pin held at
-VCC takes the switch's off-leakage. A pin held above VCC turns the switch on
-in weak inversion, so its current rises about tenfold every 90 mV. The
+ground, and the switch's NWell, which is tied to the switch's source on the
+pin side, to the substrate. A pin held at VCC takes the switch's
+off-leakage. A pin held above VCC turns the switch on
+in weak inversion, so its current rises about tenfold every 100 mV. The
 overvoltage bench holds every pin above the VCC pin in power-down at
 fast_hot, 85 C at the fast corner, where the switches leak most (row
 iref_overvoltage). The rating is the voltage above VCC at which the first
@@ -412,8 +413,8 @@ iref_overvoltage holds (overvoltage bench at fast_hot).
 A reference source must therefore never drive an IREF pin above VCC, in
 power-down or while VCC is absent or ramping. A source on VCC, as the test
 fixture's mirrors are, cannot. A reference rail that comes up before VCC
-would drive its current into the bias nodes and, through the switches'
-NWells, into VCC. VCC must be up first, or the references must follow it.
+would drive its current into the bias nodes through switches that are on
+while PD is low. VCC must be up first, or the references must follow it.
 
 3.3 Drive window
 ~~~~~~~~~~~~~~~~

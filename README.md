@@ -238,17 +238,27 @@ the mirror bench sweeps each IREF pin's impedance from 10 MHz to 200 GHz,
 driven from the fixture's mirrors and from the least capacitive kit mirror
 that keeps 0.15 V of compliance (tables/source_mos.md), each trimmed to its
 rated current. The project's row mirror_peaking holds the worst pin's peak
-over its minimum from 10 MHz to 1 GHz within 1.2 with both sources: 1.198
-at most (fast_hot). With the references proportional to absolute
-temperature the pins' 1/gm no longer rises with temperature while a
-switch's resistance does, so part of each loop is a nearly flat rppd: 13,
-13 and 63 fingers of switch (10 um at L = 0.13 um for stages 1 and 2, 12 um
-at L = 0.2 um for stage 3) with 11.8, 11.8 and 14.0 ohm of rppd, and bias
-bypasses of 22, 10 and 30 pF (doc/notes/mirror-reference-law.md). Stage 3's
-switch is long because its leakage sets the overvoltage rating: in
-power-down an IREF pin takes 1 uA at 22 mV above VCC at fast_hot (row
-iref_overvoltage), so the datasheet rates the pins at VCC + 0.02 V and asks
-for VCC before the references. The switches' off-leakage sets the
+over its minimum from 10 MHz to 1 GHz within 1.2 with both sources, and
+mirror_peaking_mismatch holds it over the 8 seeds at fast_hot and
+slow_cold, the two ends of the loop's range. With the references
+proportional to absolute temperature the pins' 1/gm no longer rises with
+temperature while a switch's resistance does, so part of each loop is a
+nearly flat rppd: 13, 13 and 63 fingers of switch (10 um at L = 0.13 um for
+stages 1 and 2, 12 um at L = 0.2 um for stage 3), each with its NWell tied
+to its source, with 16.7, 16.7 and 15.4 ohm of rppd, and bias bypasses of
+22, 10 and 30 pF (doc/notes/mirror-reference-law.md,
+doc/notes/mirror-seed-spread.md). With the well at VCC the switch's
+threshold rose at fast_hot, where the pin sits lowest, and the seeds' spread
+of the pins' impedance then put 5 of 8 seeds above 1.2 at fast_hot. On the
+extracted core of commit 99ac404 (`signoff sim signoff/clevra.toml mirror`)
+the nominal parts peak at 1.1655 at most (IREF3, fast_hot) and 1.1541 at
+slow_cold, and the seeds at 1.1923 and 1.1729, so IREF3 misses the plan's
+0.05 of margin at both ends while IREF1 and IREF2 keep 0.09
+(doc/attempts/mirror-seeds.md). Stage 3's switch is long because its
+leakage sets the overvoltage rating: in power-down an IREF pin takes 1 uA
+at 26 mV above VCC at fast_hot (row iref_overvoltage, 0.0249 V on its worst
+seed, the same runs), so the datasheet rates the pins at VCC + 0.02 V and
+asks for VCC before the references. The switches' off-leakage sets the
 power-down current, 1.387 uA at fast_hot, which meets the specification's
 2 uA and misses the plan's 0.5 uA (signoff/pending).
 
