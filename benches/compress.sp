@@ -20,8 +20,21 @@ Clevra compression at 27 GHz
 * second half of its step, and 50 ps separate the steps. The envelope holds
 * the open-circuit amplitude, sqrt(8 x 50 ohm x P). clevra_pc's two arrays
 * take 3 dB more drive, so its staircase runs 3 dB higher.
+*
+* Two corners stop their 0.5 dB steps early, each after its own figures,
+* because every step costs 0.75 ns at 1 ps. The slow corners' collectors
+* stay near 1.2 V at every drive, so after -7.5 dBm, 1.9 dB past the highest
+* 1-dB input over their seeds (-9.39 dBm, slow_hot; clevra_pc's -8.13 dBm
+* lies 3.6 dB below its own step), they go straight to the 1 and 4 dBm
+* steps, which hold the drive 10 dB past compression. At fast_cold the
+* first collector reaches 1.6 V at -7.90 dBm at most over the seeds
+* (clevra_pc -6.83 dBm), and the run ends after the step at -6.5 dBm
+* (clevra_pc -5.5 dBm), 1.4 and 1.3 dB past it. Every step up to those
+* points is the same at any stop (make check of commit db9dfe3).
 .param f0 = 27e9
 .param drive_offset_db = {combined ? 3 : 0}
+.param staircase = {vdd > 1.26 ? 1 : vdd < 1.14 ? -1 : 0}
+.csparam staircase = {staircase}
 Vsup   vsup   0  {vdd}
 Vpdin  pdin   0  0
 Venv   env    0  pwl(
@@ -59,7 +72,28 @@ if combined = 1
 else
   save v(xdut.c3) v(xdut.e3) i(l.xdut.lc3w) i(l.xdut.xlc3.lw)
 end
-tran 1p 16.50n
+let compress_stop = 16.5e-9
+if staircase = -1
+  alter @venv[pwl] = [ 0 0 0.300n 0 0.500n 0.03991 1.000n 0.03991 2.000n 0.12619
++   2.050n 0.13367 2.750n 0.13367 2.800n 0.14159 3.500n 0.14159 3.550n 0.14998 4.250n 0.14998
++   4.300n 0.15887 5.000n 0.15887 5.050n 0.16828 5.750n 0.16828 5.800n 0.17825 6.500n 0.17825
++   6.550n 0.18881 7.250n 0.18881 7.300n 0.20000 8.000n 0.20000 8.050n 0.21185 8.750n 0.21185
++   8.800n 0.22440 9.500n 0.22440 9.550n 0.23770 10.250n 0.23770 10.300n 0.25179 11.000n 0.25179
++   11.050n 0.26670 11.750n 0.26670 11.800n 0.70963 12.250n 0.70963 12.300n 1.00237 12.750n 1.00237 ]
+  let compress_stop = 12.75e-9
+end
+if staircase = 1
+  if $temp < 27
+    if combined = 1
+      let compress_stop = 10.25e-9
+    else
+      let compress_stop = 13.25e-9
+    end
+  end
+end
+let compress_stop_ns = 1e9*compress_stop
+print compress_stop_ns
+tran 1p $&compress_stop
 let tran_end_ns = 1e9*time[length(time)-1]
 print tran_end_ns
 print rating_dbm

@@ -27,10 +27,11 @@ ROOT    = Path(__file__).resolve().parent.parent
 DECK    = ROOT / "benches" / "compress.sp"
 CORNERS = FAST_CORNERS
 
-# The compress deck's transient and record, which both runs here change
-TRAN       = "tran 1p 16.50n"
+# The compress deck's transient and record, which both runs here change, and
+# the end of its staircase, which the deck chooses by corner and prints
+TRAN       = "tran 1p $&compress_stop"
 RECORD     = "wrdata compress.dat "
-STAIRCASE  = 16.5e-9                     # s, the staircase's end, as TRAN
+STOP       = "compress_stop_ns"
 FINE_PS    = 0.25                        # transient step of the staircase's second run, ps
 FINE       = f"{FINE_PS:g}p"
 
@@ -73,6 +74,10 @@ def spice_time(word):
 
 
 ENVELOPE = re.compile(r"^Venv\s+env\s+0\s+pwl\((?P<body>[^)]*)\)[ \t]*$", re.MULTILINE)
+
+# The slow corners' shorter staircase, which the deck sets by alter before its
+# transient and the held drive must not take
+SLOW_STAIRCASE = re.compile(r"^if staircase = -1\n(?:(?!if ).*\n)*?end\n", re.MULTILINE)
 
 
 def envelope_points(text):
@@ -131,6 +136,10 @@ def held_text(text, held_dbm):
                         "Venv   env    0  pwl(",
                         "+ " + "  ".join(corners) + " )"])
     text = ENVELOPE.sub(lambda match: source, text, count=1)
+    text, found = SLOW_STAIRCASE.subn("", text)
+    if found != 1:
+        raise MeasurementError(f"the compress deck must set the slow corners' staircase in one "
+                               f"'if staircase = -1' block, not {found}, for the held drive")
     text = replace_once(text, TRAN, f"tran 1p {end * 1e9:.2f}n", "held drive")
     return replace_once(text, RECORD, "wrdata run.dat ", "held drive")
 
@@ -163,8 +172,16 @@ def collectors(combined):
     return (PEAKS_PC, VECTORS_PC) if combined else (PEAKS, VECTORS)
 
 
-def table_steps(table, end=STAIRCASE, combined=False):
-    """compress's step figures of a staircase record, as compress.read_steps reads them."""
+def staircase_end(log):
+    """The end of the staircase that a compress run prints, once, in s."""
+    values = fixture.read_points(log, [STOP])[STOP]
+    if len(values) != 1:
+        raise MeasurementError(f"{log} prints {STOP} {len(values)} times, not once")
+    return values[0] * 1e-9
+
+
+def table_steps(table, end, combined=False):
+    """compress's step figures of a staircase record that reaches end, as compress.read_steps reads them."""
     time = table.require_scale("time")
     require_end(time, end, "staircase")
     names = compress.VECTORS + (compress.ARRAY_B if combined else ())
@@ -468,7 +485,8 @@ def measure_corner(root, corner, reuse=False, macro="pa", keep=False):
 
     table = run_deck(run_folder(root, corner, "fine"), header, fine_text,
                      f"compress staircase at {corner} at a {FINE_PS:g} ps step", reuse, keep)
-    steps = step_errors(coarse, table_steps(table, combined=combined), keys)
+    end = staircase_end(folder / "run.log")
+    steps = step_errors(coarse, table_steps(table, end, combined=combined), keys)
 
     _, start = held_timing(DECK.read_text())
     table = run_deck(run_folder(root, corner, "held"), header, lambda text: held_text(text, crossing),

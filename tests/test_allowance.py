@@ -17,6 +17,8 @@ SLOPE = 0.04        # V/dB of every collector peak near its crossing
 IDLE  = 1.2         # V, every collector's idle, below which no peak is drawn
 TAU   = 4.9e-9      # s, the held drive's settling
 
+STAIRCASE_END = 16.5e-9   # s, the whole staircase of the compress deck, as fast_hot runs it
+
 # Input (dBm) at which each collector's staircase peak reaches 1.6 V, by stage
 CROSSINGS = {1: -4.0, 2: -8.9, 3: -9.62}
 
@@ -64,7 +66,7 @@ def columns_of(time, envelope, peaks, gain_db):
     return columns
 
 
-def staircase(path, crossings=CROSSINGS, offsets=None, gain_offset=0.0, seed=1, stop=allowance.STAIRCASE,
+def staircase(path, crossings=CROSSINGS, offsets=None, gain_offset=0.0, seed=1, stop=STAIRCASE_END,
               drop=None):
     """The compress staircase into an amplifier of known gain, with each collector's peak linear in dB."""
     times, levels = staircase_points()
@@ -101,7 +103,7 @@ def held_record(path, held_dbm, finals, lags, tau=TAU, level_offset=0.0, stop=No
 
 
 def steps_of(path):
-    return allowance.table_steps(read_table(path))
+    return allowance.table_steps(read_table(path), STAIRCASE_END)
 
 
 def settled_peak(final, lag, tau=TAU):
@@ -120,7 +122,7 @@ HELD_END_NS = 2 + allowance.HOLD * 1e9
 def test_fine_deck_steps_at_a_quarter_picosecond():
     text = allowance.DECK.read_text()
     fine = allowance.fine_text(text)
-    assert "tran 0.25p 16.50n" in fine and allowance.TRAN not in fine
+    assert "tran 0.25p $&compress_stop" in fine and allowance.TRAN not in fine
     assert "wrdata run.dat src out vce vce1 vce2" in fine and "compress.dat" not in fine
     assert allowance.envelope_points(fine) == allowance.envelope_points(text)
 
@@ -131,7 +133,7 @@ def test_held_deck_leads_as_compress_and_holds():
     assert ("+ 0.000n 0.00000  0.300n 0.00000  0.500n 0.03991  1.000n 0.03991  2.000n {held}  "
             f"{HELD_END_NS:.3f}n {{held}} )") in text
     assert f"tran 1p {HELD_END_NS:.2f}n" in text and "wrdata run.dat " in text
-    assert "0.12619" not in text and "1.00237" not in text
+    assert "0.12619" not in text and "1.00237" not in text and "staircase = -1" not in text
     # The lead is compress's -24 dBm step, and the envelope holds the open-circuit amplitude.
     lead, start = allowance.held_timing(allowance.DECK.read_text())
     assert 10 * math.log10(lead[-1][1] ** 2 / 0.4) == pytest.approx(-24, abs=2e-3)
@@ -141,12 +143,13 @@ def test_held_deck_leads_as_compress_and_holds():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("tran 1p 16.50n", "tran 1p 17n"), "tran 1p 16.50n"),
+    (lambda text: text.replace("tran 1p $&compress_stop", "tran 1p 17n"), re.escape("tran 1p $&compress_stop")),
     (lambda text: text.replace("wrdata compress.dat", "wrdata other.dat"), "wrdata compress.dat"),
     (lambda text: text.replace("Venv   env", "Venv   envelope"), "Venv env 0 pwl"),
     (lambda text: text.replace("0.500n 0.03991  1.000n 0.03991", "0.500n 0.03991  1.000n 0.04"), "small-signal"),
     (lambda text: text.replace("16.500n 1.00237 )", "16.500n )"), "a time with no level"),
     (lambda text: text.replace("2.750n", "2.75x"), "not a number"),
+    (lambda text: text.replace("if staircase = -1", "if staircase < 0"), "slow corners' staircase"),
 ])
 def test_changed_compress_deck_fails(change, message):
     text = change(allowance.DECK.read_text())
@@ -172,7 +175,7 @@ def test_deck_of_clevra_pc_keeps_the_whole_macro_file(tmp_path, monkeypatch):
     allowance.write_deck(tmp_path / "fine", header, allowance.fine_text)
     text = (tmp_path / "fine" / "run.sp").read_text()
     assert f".param combined=1\n.include /cells.spice\n.include {allowance.ROOT / 'spice' / 'clevra_pa.sp'}" in text
-    assert "tran 0.25p 16.50n" in text
+    assert "tran 0.25p $&compress_stop" in text
     # The tile sets combined to 0 after the header, so the macro's value must be set again at the end.
     assert text.rstrip().endswith(".param combined=1\n.end")
 
@@ -309,7 +312,7 @@ CROSSINGS_PC = CROSSINGS | {4: -9.72}
 def pc_staircase(path, crossings=CROSSINGS_PC, offsets=None, seed=1):
     """The compress staircase of clevra_pc, with array B's collector beside the others."""
     times, levels = staircase_points()
-    time = jittered_time(allowance.STAIRCASE, seed=seed)
+    time = jittered_time(STAIRCASE_END, seed=seed)
     envelope = np.interp(time, times, levels)
     pin = envelope_dbm(envelope)
     quiet = envelope <= 0
@@ -324,9 +327,9 @@ def pc_staircase(path, crossings=CROSSINGS_PC, offsets=None, seed=1):
 
 
 def test_array_b_of_clevra_pc_sets_the_bracket(tmp_path):
-    coarse = allowance.table_steps(read_table(pc_staircase(tmp_path / "coarse.dat")), combined=True)
+    coarse = allowance.table_steps(read_table(pc_staircase(tmp_path / "coarse.dat")), STAIRCASE_END, combined=True)
     fine = allowance.table_steps(read_table(pc_staircase(tmp_path / "fine.dat", offsets={4: 0.003}, seed=4)),
-                                 combined=True)
+                                 STAIRCASE_END, combined=True)
     found = allowance.step_errors(coarse, fine, allowance.PEAKS_PC)
     assert found["stage"] == 4 and found["pin_dbm"] == pytest.approx(-9.72, abs=2e-3)
     assert found["collectors"][4]["lower_mv"] == pytest.approx(3.0, abs=0.25)
@@ -335,9 +338,30 @@ def test_array_b_of_clevra_pc_sets_the_bracket(tmp_path):
     assert allowance.step_errors(coarse, fine)["stage"] == 3
 
 
+def test_staircase_end_is_read_once_from_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("compress_stop_ns = 1.325000e+01\nrating_dbm = -1.0e+01\n")
+    assert allowance.staircase_end(log) == pytest.approx(13.25e-9)
+    log.write_text("rating_dbm = -1.0e+01\n")
+    with pytest.raises(MeasurementError):
+        allowance.staircase_end(log)
+    log.write_text("compress_stop_ns = 13.25\ncompress_stop_ns = 16.5\n")
+    with pytest.raises(MeasurementError, match="2 times"):
+        allowance.staircase_end(log)
+
+
+def test_fine_staircase_short_of_the_coarse_end_fails(tmp_path):
+    full = steps_of(staircase(tmp_path / "full.dat"))
+    short = staircase(tmp_path / "run.dat", stop=13.25e-9)
+    # fast_cold's stop leaves out the steps at -6, -5.5, -5, 1 and 4 dBm
+    assert len(allowance.table_steps(read_table(short), 13.25e-9)) == len(full) - 5
+    with pytest.raises(MeasurementError, match="short of 16.5 ns"):
+        allowance.table_steps(read_table(short), STAIRCASE_END)
+
+
 def test_staircase_of_clevra_pc_without_array_b_fails(tmp_path):
     with pytest.raises(MeasurementError, match="vceb"):
-        allowance.table_steps(read_table(staircase(tmp_path / "run.dat")), combined=True)
+        allowance.table_steps(read_table(staircase(tmp_path / "run.dat")), STAIRCASE_END, combined=True)
 
 
 # ----------------------------------------------------------------------------
@@ -528,7 +552,7 @@ def test_worst_of_no_corner_fails():
 # Command, on synthetic runs
 # ----------------------------------------------------------------------------
 
-FIXTURE_LOG = ("fixture_temp_c = 27\nfixture_vcc_v = 1.3199e+00\nfixture_combined = 0\nfixture_iref1_ma = 1.4999\nfixture_iref2_ma = 1.5\nfixture_iref3_ma = 3.0\n"
+FIXTURE_LOG = ("compress_stop_ns = 16.5\nfixture_temp_c = 27\nfixture_vcc_v = 1.3199e+00\nfixture_combined = 0\nfixture_iref1_ma = 1.4999\nfixture_iref2_ma = 1.5\nfixture_iref3_ma = 3.0\n"
                "fixture_iref1_v = 0.82\nfixture_iref2_v = 0.82\nfixture_iref3_v = 0.82\n")
 
 # Each corner's crossings, fine offsets (V), held lags (V) and fine gain offset (dB)
