@@ -409,10 +409,10 @@ test: venv model
 # reads. Any configuration or test run that exits non-zero fails the check.
 # Those of CHECK_SHARES (NAME:WEIGHT) split the cores by weight, at least one
 # each, and any other runs on one core beside them. The shares follow the two
-# configurations' CPU time, about 120 and 70 CPU-minutes since clevra_pc's
-# rows took its model, mirror and enable seeds. clevra.toml keeps the larger
-# share, because its three faults run last on a third of its cores each.
-CHECK_SHARES ?= clevra:5 clevra_pc:3
+# configurations' CPU time, each about 70 CPU-minutes once clevra.toml
+# simulates each switch as one device (make check of commit db9dfe3, 78 and
+# 79 CPU-minutes before the staircase stopped after each corner's figures).
+CHECK_SHARES ?= clevra:4 clevra_pc:4
 
 # Each run's user and system time, its children's included, and its wall
 # time, in seconds on one line
