@@ -34,3 +34,16 @@ commit, though, the staircase's own operating point at typical failed at
 that tolerance, so the change was taken back. gear in the same place would
 leave the operating point alone, at about 40 % more CPU time for each of
 clevra_pc's 21 compress runs, and has been run on seed 5 only.
+
+## Since the slow corners' shorter staircase
+
+With the mirror loops' well tie (commit 99ac404), which clevra_pc's output
+arrays take from spice/clevra_stage3.sp, the same stop moved to seed 3 at
+the same time (make check of commit db9dfe3). The slow corners' staircase
+now leaves its 0.5 dB steps after -4.5 dBm (clevra_pc's drive) at 11.75 ns
+and goes straight to the overdrive steps, so the drive at which the stop
+came, between the steps at -3 and -2.5 dBm, is no longer run at slow_hot.
+`signoff sim signoff/clevra_pc.toml compress --corner slow_hot --samples 8`
+on commit 43a10bb ran every seed through, with OP1dB from 8.817 dBm
+(seed 1) to 9.028 dBm, and the row left signoff/pending. The cause of the
+stop was not found, so a step of the same kind may stall elsewhere.
