@@ -984,3 +984,76 @@ grew to 0.505 mV with the unit current (doc/notes/stage3-offset-ptat-current.md)
 and a mode change into 1.2:1 stalled once after the PD command until gmin
 was raised (doc/notes/mode-change-timestep.md).
 
+
+12. Review of the reference law, the drive window and the sign-off's cost
+-------------------------------------------------------------------------
+
+The work of commits e5ada4c to 1737ab4 was read by one reviewer with its
+clean-clone CI run, from `signoff sim` runs of the CI's own benches over
+seeds and on copies of a netlist with one named change. The review also
+found faults in clevra_pc (AR32, AR34), which belong to its drawing and are
+not repaired here. Unless a row names another run, the figures of the last
+column come from the clean-clone CI run named in README section 3, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR31
+     - mirror_peaking held on the nominal parts only, with 0.002 of margin.
+       Over 8 seeds 5 exceeded 1.2 at fast_hot (IREF3 at 1.2180 at most)
+       and 6 at slow_cold (IREF1 at 1.2597 on seed 1), each at 10 MHz.
+     - likely to fail a row
+     - Each series switch's NWell is tied to its source, so that its body
+       effect no longer grows from slow_cold to fast_hot, and the loop
+       rppds are re-centred to 16.7, 16.7 and 15.4 ohm
+       (doc/notes/mirror-seed-spread.md). IREF3 keeps 0.035 and 0.046 of
+       margin nominal at fast_hot and slow_cold, not the plan's 0.05,
+       after six recorded attempts (doc/attempts/mirror-seeds.md,
+       signoff/pending). iref_overvoltage rises to 0.026 V.
+     - the project's row mirror_peaking_mismatch (8 seeds at fast_hot and
+       slow_cold, 1.1923 at most), mirror_peaking, iref_overvoltage,
+       pd_current and iref_headroom
+   * - AR33
+     - OP1dB over mismatch was judged at slow_hot only, while slow_cold,
+       which carries 0.84 times its reference current, holds the least
+       nominal OP1dB: 4.925 to 5.613 dBm over its seeds.
+     - weakens margin
+     - The locked file runs op1db_mismatch at slow_hot and slow_cold.
+     - op1db_mismatch (16 seeds, 4.99 dBm at least, slow_cold seed 2)
+   * - AR35
+     - E1's link could not be drawn as carried. The pin rule passed E1 and
+       E2's right shape 0.7 um from a winding's reach, under TopMetal2's
+       2.0 um space, and a ground 10 um out from E1 lay in a 13.7 um
+       channel beside Lc1's winding, whose drawable link is about 21 pH
+       against the 2.6 pH carried.
+     - weakens margin
+     - The pin rule keeps the kit's TopMetal2 minimum space from every
+       element's pins, route and winding reach, and E1's and E2's arms stop
+       2.0 um clear of the windings. Each E link runs through the channel
+       that the elements leave, at its width, until it passes the deeper
+       side by the minimum space: E1's is 43.1 by 9.7 um, 21.66 pH, and le1
+       is 28.1 pH (doc/notes/ground-link-routes.md). S21 falls by 0.18 to
+       0.38 dB and OP1dB by 0.01 to 0.26 dB over the corners.
+     - the route report of `make layout` and tests/test_routes.py; every
+       row with the link carried; datasheet section 9
+   * - AR36
+     - The sign-off had spent its cost budget with clevra_pc still a
+       schematic: 30.6 minutes and 196.8 CPU-minutes on 8 cores for the CI
+       of commit 1737ab4, against 25.3 and 120.1 for commit e5ada4c.
+     - blocks the next drawn block
+     - clevra.toml simulates its own netlist of the extraction, with each
+       switch's fingers as one device (layout/fingers.py). The bias bypass
+       fault is caught by the function row's five bursts in place of five
+       80 ns wake-ups. The wake-up and turn-off runs, clevra_pc's modes run
+       at its fast corners, and compress at the slow corners and fast_cold
+       end after their own figures, and clevra_core.toml takes
+       clevra.toml's solver options (doc/notes/signoff-cost-budget.md).
+     - the CPU and wall time of each configuration in README section 6,
+       printed by `make check`
