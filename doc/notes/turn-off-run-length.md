@@ -17,7 +17,7 @@ about 15 s of CPU time a run more, and the fault's wake-up is judged again.
 ## A shorter run, and the fault on another row
 
 Once the fault was held to the function row, the turn-off run was cut to
-10 ns after the command, where clevra_pa's slowest corner still has 6 ns to
+10 ns after the command, where clevra_pa's slowest corner still has about 4 ns to
 spare. In make check of commit db9dfe3 clevra_pc's wakeup at slow_cold then
 had no value: its output fell 20 dB below settled 9.37 ns after the
 command, 0.63 ns before the record's end, against the 2 ns that
