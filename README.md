@@ -632,7 +632,7 @@ Two commands do all the set-up on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make` | creates the Python environment, draws the core, runs every bench of clevra_pa (signoff/clevra.toml, on the extracted core) and of clevra_pc (signoff/clevra_pc.toml, on its schematic) once at the typical corner, nominal, no mismatch, BENCH_JOBS benches at a time (by default one a core), and prints the summary and row lines that `signoff sim` gives for each; it then exits non-zero, naming each bench and row at fault, if a bench gave no value (a failed or crashed run, a figure printed as none, a row not measured or not printed, a log cut short) or missed a binding row, while a missed stretch row (pae, op1db_stretch) is printed and gates nothing |
-| `make check` | draws the core and its LEF, checks its views (`make views`), compiles the model, then runs `signoff run` on each configuration in signoff/, side by side, with clevra.toml on five eighths of the cores, clevra_pc.toml on three eighths and clevra_core.toml on one core beside them (CHECK_SHARES), and the tests beside them with their own drawing in build/check/layout, and prints the tests' log, signoff/pending and each configuration's log in turn once all have ended |
+| `make check` | draws the core, writes its merged netlist and its LEF, checks its views (`make views`), compiles the model, then runs `signoff run` on each configuration in signoff/, side by side, with clevra.toml and clevra_pc.toml on half of the cores each and clevra_core.toml on one core beside them (CHECK_SHARES), and the tests beside them with their own drawing in build/check/layout, and prints each run's CPU and wall minutes (`/usr/bin/time`), the tests' log, signoff/pending and each configuration's log in turn once all have ended |
 | `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
 | `make pc-floorplan` | prints clevra_pc's floorplan estimates and current densities (layout/pc_floorplan.py), which spice/clevra_pc.sp and spice/clevra_pc_core.sp carry, and fails on a ratio above 1 |
 | `make layout-picture` | writes doc/clevra_core_layout.png from the GDS |
@@ -640,7 +640,7 @@ Two commands do all the set-up on a fresh machine.
 | `make pc-lef` | writes clevra_pc_core's LEF abstract build/lef/clevra_pc_core.lef in the same way from build/layout/clevra_pc_core.gds of `make pc-layout`, with the pins of layout/clevra_pc_core.pins |
 | `make views` | writes clevra_core's timing-free Liberty view, its Verilog black box and a netlist of one instance into build/views/ from layout/clevra_core.pins, links the netlist against the black box with Yosys, and has OpenROAD read the kit's technology LEF, the core's LEF and Liberty view, link the netlist and place the core fixed in a floorplan; any warning or error, or a pin read otherwise than its row gives, fails it |
 | `make pc-views` | does the same for clevra_pc_core from the LEF of `make pc-lef`, and fails while build/lef/clevra_pc_core.lef does not exist |
-| `make extract` | writes the extracted netlist build/extracted/clevra_core.spice with `signoff extract` |
+| `make extract` | writes Magic's extracted netlist build/extracted/clevra_core.spice with `signoff extract`, and build/extracted/clevra_core_merged.spice, the same netlist with each switch's fingers as one device (layout/fingers.py), which signoff/clevra.toml simulates |
 | `make model` | compiles model/clevra_pa.va with OpenVAF into build/model/clevra_pa.osdi |
 | `make datasheet` | after `make check` and `make supply-sweep`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records, and the core pin table and each external element's pins and route from the GDS |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
