@@ -155,3 +155,21 @@ The rating's allowance takes the largest of each, 2.49 and 8.20 mV, and the
 regulator's 0.2 ohm times the supply current's 19.13 mA rise at the least
 crossing (C3 at fast_cold on seed 3, 42.98 mV/dB), 3.83 mV: 14.5 mV, or
 0.338 dB.
+
+## Allowance with the merged switches, E1's route and the mirrors' well tie
+
+`make allowance` of commit 43a10bb, whose core simulates each switch as one
+device, carries E1's link past Lc1 and ties each mirror switch's well to its
+source, gives the figures below (build/allowance/allowance.csv of that run,
+extracted core). The drive held 81 ns changed by at most 0.001 mV over its
+last ns at both corners. The run took 13.9 minutes and 13.9 CPU-minutes,
+one ngspice run at a time, beside make ruggedness.
+
+| Corner | Step error (mV) | Thermal lag (mV) | Slope (mV/dB) |
+|---|---|---|---|
+| fast_hot | 2.158 (C2, upper step) | 7.793 (C3) | 36.76 (C2) |
+| fast_cold | 1.314 (C2, lower step) | 8.381 (C3) | 41.10 (C3) |
+
+The rating's allowance takes the largest of each, 2.16 and 8.38 mV, and the
+regulator's 0.2 ohm times the supply current's 19.47 mA rise at fast_cold's
+crossing, 3.89 mV: 14.43 mV against 14.5 mV before.
