@@ -85,6 +85,9 @@ CARRY_MV    = 5.0                 # mV
 # 225 degrees and -10.8 dBm stopped 2.9 ns after the PD command with the kit's 1e-12 S and ran with 1e-11 S.
 STALL       = "Timestep too small"
 RETRY_GMIN  = 1e-11               # S
+# A staircase at fast_hot into 1.5:1 at 180 degrees from -6.5 dBm stopped at 4.88 ns on a core HBT with the
+# raised gmin too, and ran through with the enable bench's 1 Gohm from every node to ground (commit 43a10bb).
+RETRY_SHUNT = 1e9                 # ohm, a staircase's retry only
 STAIRCASE_TRAN = "tran 1p 5.80n\n"  # the staircase deck's transient, which a retry precedes with its gmin
 
 MODE_PEAKS  = {run: f"{prefix}_peak_v" for run, prefix in enable.RUNS.items()}
@@ -428,10 +431,10 @@ def write_deck(folder, header, first, phase, vswr, deck=DECK):
 
 
 def with_gmin(text, deck=DECK):
-    """A staircase deck whose transient runs with gmin at RETRY_GMIN."""
+    """A staircase deck whose transient runs with gmin at RETRY_GMIN and the enable bench's RETRY_SHUNT."""
     if text.count(STAIRCASE_TRAN) != 1:
         raise MeasurementError(f"{deck} no longer holds '{STAIRCASE_TRAN.strip()}' once")
-    return text.replace(STAIRCASE_TRAN, f"option gmin={RETRY_GMIN:g}\n{STAIRCASE_TRAN}")
+    return text.replace(STAIRCASE_TRAN, f"option gmin={RETRY_GMIN:g} rshunt={RETRY_SHUNT:g}\n{STAIRCASE_TRAN}")
 
 
 def run_folder(root, corner, vswr, phase, run, seed=None):
@@ -453,8 +456,9 @@ def run_staircase(folder, corner, header, first, phase, vswr, deck=DECK):
         if STALL not in (folder / "run.log").read_text(errors="replace"):
             raise
         write_run(folder, header, deck, staircase_parameters(first, phase, vswr), with_gmin(with_supply(deck), deck))
-        print(f"{what}: {STALL.lower()}, run again with gmin at {RETRY_GMIN:g} S", flush=True)
-        table = simulate(folder, f"{what}, with gmin at {RETRY_GMIN:g} S")
+        print(f"{what}: {STALL.lower()}, run again with gmin at {RETRY_GMIN:g} S and rshunt at {RETRY_SHUNT:g} ohm",
+              flush=True)
+        table = simulate(folder, f"{what}, with gmin at {RETRY_GMIN:g} S and rshunt at {RETRY_SHUNT:g} ohm")
     fixture.check(folder / "run.log", header_supply(header))
     try:
         # Warnings are errors here too, so that a broken record cannot pass with a NaN.

@@ -1330,8 +1330,8 @@ def test_jobs_below_one_fails(tmp_path):
 
 def test_gmin_goes_ahead_of_the_staircase_transient():
     text = ruggedness.with_gmin(ruggedness.with_supply(ruggedness.DECK))
-    assert text.count("option gmin=1e-11\ntran 1p 5.80n\n") == 1
-    assert text.index("option gmin=1e-11") < text.index("tran 1p 5.80n")
+    assert text.count("option gmin=1e-11 rshunt=1e+09\ntran 1p 5.80n\n") == 1
+    assert text.index("option gmin=1e-11 rshunt=1e+09") < text.index("tran 1p 5.80n")
 
 
 def test_deck_without_its_transient_refuses_the_gmin():

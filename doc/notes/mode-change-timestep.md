@@ -26,3 +26,15 @@ once more with gmin at 1e-11 S, and records that gmin with the run. On
 seed 2 at -10.9 dBm the raised gmin moved every run's highest collector by
 at most 0.01 mV (C3 1.58598 V after the restart with both). A run that
 fails for another reason, or stops again, still fails make ruggedness.
+
+## A staircase that stopped with the raised gmin
+
+In make ruggedness of commit 43a10bb the staircase at fast_hot into 1.5:1
+at 180 degrees, from -6.5 dBm, stopped at 4.877 ns on an HBT of the core
+with the kit's gmin and again with 1e-11 S, so the run had no rating for
+1.5:1 and 2:1. Its deck ran to its end with rshunt at 1 Gohm, with or
+without the raised gmin, and also with reltol 5e-5 or abstol 1e-11 A in
+place of the shunt (ngspice on copies of the run's deck). A staircase's
+retry now takes gmin at 1e-11 S and rshunt at 1 Gohm together, as every
+enable run of the bench already has its shunt. The cause of the stop was
+not found.
