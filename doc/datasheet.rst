@@ -240,33 +240,33 @@ set it, the allowance, and the crossing's distance past each fast corner's
 1-dB input.
 
 .. ruggedness rating begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 85de330 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit f5d4143 on the extracted core; make ruggedness rewrites it.
 
 =====  =====  ======================  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
 VSWR   Gamma  Staircase rating (dBm)  Crossing (dBm)  Corner     Phase (deg)  Stage  Seed  Slope (mV/dB)  Regulator (mV)  Allowance (dB)  Past fast_hot 1 dB (dB)  Past fast_cold 1 dB (dB)
 =====  =====  ======================  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
-1:1    0.000  -9.3                    -8.94           fast_cold               3      3     43.0           3.8             0.338           -0.92                    +1.82
-1.2:1  0.091  -10.7                   -10.28          fast_cold  225          3      3     41.9           2.7             0.320           -2.26                    +0.48
-1.5:1  0.200  -12.1                   -11.80          fast_cold  225          3      3     42.6           1.7             0.292           -3.78                    -1.04
-2:1    0.333  -13.8                   -13.50          fast_cold  225          3      3     44.8           1.0             0.261           -5.48                    -2.74
+1:1    0.000  -8.9                    -8.46           fast_cold               3      1     38.7           3.8             0.371           -0.63                    +2.20
+1.2:1  0.091  -10.2                   -9.82           fast_cold  225          3      1     40.9           2.7             0.323           -1.99                    +0.84
+1.5:1  0.200  -11.7                   -11.37          fast_cold  225          3      1     42.2           1.7             0.291           -3.55                    -0.71
+2:1    0.333  -13.4                   -13.07          fast_cold  225          3      1     44.9           1.0             0.256           -5.25                    -2.41
 =====  =====  ======================  ==============  =========  ===========  =====  ====  =============  ==============  ==============  =======================  ========================
 
 Each crossing is the least over the nominal loads of both fast corners and
 over the 8 mismatch seeds at the worst corner, at the phase of its nominal
 crossing. The 50 ohm row also takes the compress runs of both fast corners
 and their seeds. Each staircase rating is the crossing less an allowance,
-rounded down to 0.1 dB. The allowance is 2.5 mV of trap step error, 8.2 mV
+rounded down to 0.1 dB. The allowance is 2.2 mV of trap step error, 8.4 mV
 of thermal lag and the regulator's 0.2 ohm times the supply current's rise
 from small signal to the crossing, over the slope of the setting collector's
 peak at the crossing.
 
-The 1-dB inputs into 50 ohm are -8.02 dBm at fast_hot and -10.76 dBm at
-fast_cold. The nominal 50 ohm staircases cross at -8.27 dBm, 0.06 dB from
-the compress runs' nominal crossing of -8.33 dBm. The 2:1 input lies 5.48 dB
-below the 1-dB input of fast_hot and 2.74 dB below the 1-dB input of
+The 1-dB inputs into 50 ohm are -7.82 dBm at fast_hot and -10.66 dBm at
+fast_cold. The nominal 50 ohm staircases cross at -7.85 dBm, 0.06 dB from
+the compress runs' nominal crossing of -7.90 dBm. The 2:1 input lies 5.25 dB
+below the 1-dB input of fast_hot and 2.41 dB below the 1-dB input of
 fast_cold, so the design target of 2:1 VSWR at every phase at the fast
-corners' 1-dB drive is missed. The 50 ohm input lies 0.92 dB below the 1-dB
-input of fast_hot and 1.82 dB above the 1-dB input of fast_cold, so the
+corners' 1-dB drive is missed. The 50 ohm input lies 0.63 dB below the 1-dB
+input of fast_hot and 2.20 dB above the 1-dB input of fast_cold, so the
 design target of 2 dB above each fast corner's 1-dB input is missed.
 
 The table below gives each mismatched VSWR's rating across the mode changes.
@@ -274,9 +274,9 @@ The table below gives each mismatched VSWR's rating across the mode changes.
 =====  ==============  ======================  ============  =============  =========  ====  ===========  =========  ========  =========  ===========  ================
 VSWR   Crossing (dBm)  Staircase rating (dBm)  Rating (dBm)  Set by         Corner     Seed  Phase (deg)  Collector  Peak (V)  Limit (V)  Margin (mV)  0.1 dB above (V)
 =====  ==============  ======================  ============  =============  =========  ====  ===========  =========  ========  =========  ===========  ================
-1.2:1  -10.28          -10.7                   -11.1         burst restart  fast_cold  3     225          C3         1.5856    1.5866     1.0          1.5900
-1.5:1  -11.80          -12.1                   -12.5         burst restart  fast_cold  3     225          C3         1.5842    1.5876     3.3          1.5886
-2:1    -13.50          -13.8                   -14.0         burst restart  fast_cold  3     225          C3         1.5864    1.5883     1.9          1.5908
+1.2:1  -9.82           -10.2                   -10.7         burst restart  fast_cold  1     225          C3         1.5826    1.5868     4.2          1.5870
+1.5:1  -11.37          -11.7                   -12.0         burst restart  fast_cold  1     225          C3         1.5865    1.5877     1.2          1.5910
+2:1    -13.07          -13.4                   -13.6         burst restart  fast_cold  1     225          C3         1.5844    1.5885     4.1          1.5888
 =====  ==============  ======================  ============  =============  =========  ====  ===========  =========  ========  =========  ===========  ================
 
 Each mismatched rating is the largest 0.1 dB step at which every collector
@@ -290,10 +290,10 @@ worst seed. A later drive repeats only the runs that come within 5 mV of the
 limit there. The limit is 1.6 V less the row's allowance, and the margin is
 the limit less the peak.
 
-At 1.2:1 and -11.0 dBm the burst restart puts C3 at 1.5900 V on seed 3 at
-fast_cold and 225 degrees. At 1.5:1 and -12.4 dBm the burst restart puts C3
-at 1.5886 V on seed 3 at fast_cold and 225 degrees. At 2:1 and -13.9 dBm the
-burst restart puts C3 at 1.5908 V on seed 3 at fast_cold and 225 degrees.
+At 1.2:1 and -10.6 dBm the burst restart puts C3 at 1.5870 V on seed 1 at
+fast_cold and 225 degrees. At 1.5:1 and -11.9 dBm the burst restart puts C3
+at 1.5910 V on seed 1 at fast_cold and 225 degrees. At 2:1 and -13.5 dBm the
+burst restart puts C3 at 1.5888 V on seed 1 at fast_cold and 225 degrees.
 
 The 50 ohm rating is the enable bench's drive in the sign-off, which is
 judged there.
@@ -1153,22 +1153,22 @@ sees at 27 GHz and the input at which the first collector reaches 1.6 V at
 each fast corner, with the stage of that collector.
 
 .. ruggedness begin
-.. Written by clevra/ruggedness.py from the make ruggedness run of commit 85de330 on the extracted core; make ruggedness rewrites it.
+.. Written by clevra/ruggedness.py from the make ruggedness run of commit f5d4143 on the extracted core; make ruggedness rewrites it.
 
 ===========  ============  ====================  ==============  =====================  ===============
 Phase (deg)  Load (ohm)    fast_hot input (dBm)  fast_hot stage  fast_cold input (dBm)  fast_cold stage
 ===========  ============  ====================  ==============  =====================  ===============
-0            100.0 + j0.0  -6.25                 2               -7.36                  2
-45           69.5 + j36.8  -6.27                 2               -7.43                  2
-90           40.0 + j30.0  -5.88                 2               -6.99                  2
-135          28.1 + j14.9  -5.35                 2               -6.36                  2
-180          25.0 + j0.0   -8.68                 3               -11.28                 3
-225          28.1 - j14.9  -10.08                3               -12.77                 3
-270          40.0 - j30.0  -9.14                 3               -11.89                 3
-315          69.5 - j36.8  -6.96                 3               -9.94                  3
+0            100.0 + j0.0  -6.00                 2               -7.06                  2
+45           69.5 + j36.8  -6.02                 2               -7.16                  2
+90           40.0 + j30.0  -5.64                 2               -6.72                  2
+135          28.1 + j14.9  -5.12                 2               -6.18                  2
+180          25.0 + j0.0   -8.31                 3               -10.87                 3
+225          28.1 - j14.9  -9.72                 3               -12.38                 3
+270          40.0 - j30.0  -8.77                 3               -11.50                 3
+315          69.5 - j36.8  -6.59                 3               -9.54                  3
 ===========  ============  ====================  ==============  =====================  ===============
 
-The least input at 2:1 is -12.77 dBm, where collector C3 reaches 1.6 V at
+The least input at 2:1 is -12.38 dBm, where collector C3 reaches 1.6 V at
 fast_cold and 225 degrees.
 
 The table below gives every drive of each mismatched VSWR's search across
@@ -1178,26 +1178,25 @@ the highest collector.
 =====  ===========  ====  ===========  ===========  =============  =========  ====  ===========  =========
 VSWR   Drive (dBm)  Runs  Above limit  Highest (V)  Run            Corner     Seed  Phase (deg)  Collector
 =====  ===========  ====  ===========  ===========  =============  =========  ====  ===========  =========
-1.2:1  -10.7        12    3            1.6035       burst restart  fast_cold  3     225          C3
-1.2:1  -11.0        2     1            1.5900       burst restart  fast_cold  3     225          C3
-1.2:1  -11.1        1     0            1.5856       burst restart  fast_cold  3     225          C3
-1.2:1  -11.2        1     0            1.5812       burst restart  fast_cold  3     225          C3
-1.5:1  -12.1        12    2            1.6020       burst restart  fast_cold  3     225          C3
-1.5:1  -12.4        1     1            1.5886       burst restart  fast_cold  3     225          C3
-1.5:1  -12.5        1     0            1.5842       burst restart  fast_cold  3     225          C3
-2:1    -13.8        12    1            1.5953       burst restart  fast_cold  3     225          C3
-2:1    -13.9        1     1            1.5908       burst restart  fast_cold  3     225          C3
-2:1    -14.0        1     0            1.5864       burst restart  fast_cold  3     225          C3
+1.2:1  -10.2        16    7            1.6048       burst restart  fast_cold  1     225          C3
+1.2:1  -10.6        4     1            1.5870       burst restart  fast_cold  1     225          C3
+1.2:1  -10.7        1     0            1.5826       burst restart  fast_cold  1     225          C3
+1.5:1  -11.7        16    3            1.5998       burst restart  fast_cold  1     225          C3
+1.5:1  -11.9        3     2            1.5910       burst restart  fast_cold  1     225          C3
+1.5:1  -12.0        3     0            1.5865       burst restart  fast_cold  1     225          C3
+2:1    -13.4        16    3            1.5934       burst restart  fast_cold  1     225          C3
+2:1    -13.5        3     1            1.5888       burst restart  fast_cold  1     225          C3
+2:1    -13.6        1     0            1.5844       burst restart  fast_cold  1     225          C3
 =====  ===========  ====  ===========  ===========  =============  =========  ====  ===========  =========
 
-At 1.2:1 the staircases cross at -10.28 dBm, and the mode changes rate -11.1
-dBm, set by the burst restart on seed 3 at fast_cold and 225 degrees, where
-C3 lies 1.0 mV within its limit. At 1.5:1 the staircases cross at -11.80
-dBm, and the mode changes rate -12.5 dBm, set by the burst restart on seed 3
-at fast_cold and 225 degrees, where C3 lies 3.3 mV within its limit. At 2:1
-the staircases cross at -13.50 dBm, and the mode changes rate -14.0 dBm, set
-by the burst restart on seed 3 at fast_cold and 225 degrees, where C3 lies
-1.9 mV within its limit.
+At 1.2:1 the staircases cross at -9.82 dBm, and the mode changes rate -10.7
+dBm, set by the burst restart on seed 1 at fast_cold and 225 degrees, where
+C3 lies 4.2 mV within its limit. At 1.5:1 the staircases cross at -11.37
+dBm, and the mode changes rate -12.0 dBm, set by the burst restart on seed 1
+at fast_cold and 225 degrees, where C3 lies 1.2 mV within its limit. At 2:1
+the staircases cross at -13.07 dBm, and the mode changes rate -13.6 dBm, set
+by the burst restart on seed 1 at fast_cold and 225 degrees, where C3 lies
+4.1 mV within its limit.
 
 .. ruggedness end
 
