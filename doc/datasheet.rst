@@ -225,9 +225,10 @@ rating is then the largest 0.1 dB step, at or below the crossing less an
 allowance, at which every collector also stays within 1.6 V less the
 allowance across the enable bench's four mode changes into that load. The
 allowance covers what a 1 ps staircase does not read: the step error of
-trap at 1 ps against 0.25 ps on the collector peaks (2.49 mV, `make
-allowance`) and the staircase's lag behind a drive held at the crossing
-(8.2 mV, from `make allowance`'s held deck at fast_cold held 81 ns,
+trap at 1 ps against 0.25 ps on the collector peaks (2.16 mV, `make
+allowance` of commit 43a10bb) and the staircase's lag behind a drive held
+at the crossing (8.38 mV, from `make allowance`'s held deck at fast_cold
+held 81 ns,
 doc/notes/transient-step.md), and a tile regulator that restores the VCC
 pin under a long held drive (0.2 ohm times the rise of the supply current),
 each turned into dB by the slope of the crossing collector's peak. The
@@ -327,12 +328,15 @@ burst-gap` (doc/burst_gap.md), which sweeps it from 0.1 to 2 ns at both
 fast corners. The restart sets the rating, because when the burst ends the
 supply current falls and the grid's 0.5 nH rings with the core's
 decoupling, and the restart meets the supply off its settled level
-(doc/attempts/input-rating.md). At -9.9 dBm seed 3 at fast_cold peaks at
-1.5856 V on C3 after the restart, above 1.6 V less the allowance of
-14.5 mV (signoff sim of the enable bench at fast_cold over its seeds at
--9.8 dBm on the extracted core of commit f649374, and the decks of seeds 1
-and 3 at -9.9 and -10.0 dBm), so -10.0 dBm is the largest step of 0.1 dB
-that holds. The table below gives
+(doc/attempts/input-rating.md). On the extracted core of commit f649374
+seed 3 at fast_cold peaked at 1.5856 V on C3 after the restart at -9.9 dBm,
+above 1.6 V less the allowance, so -10.0 dBm was the largest step of 0.1 dB
+that held. With E1's link carried past Lc1 and the mirrors' wells on their
+sources, seed 1 at fast_cold peaks at 1.5612 V on C3 after the restart at
+-10.0 dBm, 24 mV within 1.6 V less the allowance of 14.43 mV (CI run of
+commit bb21612, extracted core). The rating stays at -10.0 dBm, because no
+enable run over the seeds was made above it on this core. The table below
+gives
 each corner's figures, the least seed of each fast corner, and each choke's
 DC current at the crossing, interpolated in the same way. The largest of
 these currents, or that at the fast corners' 1-dB input where it is higher,
@@ -1546,8 +1550,8 @@ ratings.
 ======================================  ===========  ================================================================================
 Rating                                  Value        Set by
 ======================================  ===========  ================================================================================
-Available input power into 50 ohm       -10.1 dBm    the PD command on seed 6 of fast_cold, C3A 1.5782 V (1.5814 V at -10.0 dBm)
-Allowance below 1.6 V                   20.5 mV      step error 6.88 mV, thermal lag 5.31 mV, regulator 8.34 mV (make allowance MACRO=pc)
+Available input power into 50 ohm       -10.1 dBm    the PD command on seed 6 of fast_cold, C3A 1.5780 V (1.5814 V at -10.0 dBm)
+Allowance below 1.6 V                   20.6 mV      step error 6.87 mV, thermal lag 5.39 mV, regulator 8.34 mV (make allowance MACRO=pc)
 Burst restart gap                       0.15 ns      the gap of make burst-gap MACRO=pc that lifts the restart most (doc/clevra_pc_burst_gap.md)
 ======================================  ===========  ================================================================================
 
@@ -1555,9 +1559,12 @@ The allowance covers the staircase's step error at 1 ps against 0.25 ps
 (C2 at fast_hot), the thermal lag of a drive held at the crossing (C3A at
 fast_cold) and the regulator's 0.2 ohm times the supply current's rise of
 41.7 mA to the least compress crossing (seed 6 of fast_cold), so every
-collector must stay within 1.5795 V. The rating comes from signoff sim of
-the enable bench at fast_cold over its 8 seeds (commit 3d20b70), and the row
-enable_peak_mismatch of signoff/clevra_pc.toml holds it. At fast_hot the
+collector must stay within 1.5794 V. The step error and the lag come from
+make allowance MACRO=pc of commit f5d4143, and the regulator's term from the
+run before it. The rating comes from signoff sim of the enable bench at
+fast_cold over its 8 seeds (commit 3d20b70), and the row
+enable_peak_mismatch of signoff/clevra_pc.toml holds it (1.5780 V on seed 6
+in the CI run of commit bb21612). At fast_hot the
 nominal part peaks at 1.4501 V. The least compress crossing less the
 allowance gives -8.2 dBm, so compress does not bind. clevra_pc's PD command
 comes 6 ns after the restart, because its first driver settles more slowly
@@ -1566,8 +1573,12 @@ after a restart (doc/notes/pc-restart-settle.md).
 Each driver's mirror loop has a 1010 um series switch at L = 0.3 um and an
 rppd of about 12.5 ohm (12.2 ohm in the second), which holds the drivers' IREF pins' peak ratio
 within 1.180 over the five corners (doc/notes/pc-mirror-damping.md). The
-output arrays' pins, clevra_pa's stage 3 on clevra_pc's wire loads, peak at
-1.2056 at fast_hot, past 1.2, which stays open in signoff/pending. The
+output arrays' pins, clevra_pa's stage 3 on clevra_pc's wire loads, peaked
+at 1.2056 at fast_hot. With stage 3's switch well on its source (clevra_pa's
+mirror fix, doc/notes/mirror-seed-spread.md) they peak at 1.170 at
+fast_hot, and every pin of clevra_pc within 1.180 (CI run of commit bb21612).
+The arrays' own loop for clevra_pc's decoupling (design review AR32) and the
+pins over the seeds wait for the drawn variant. The
 switches raise the power-down current at fast_hot to 1.884 uA, within
 2 uA.
 

@@ -1056,4 +1056,21 @@ extracted core.
        end after their own figures, and clevra_core.toml takes
        clevra.toml's solver options (doc/notes/signoff-cost-budget.md).
      - the CPU and wall time of each configuration in README section 6,
-       printed by `make check`
+       printed by `make check`: 19.7 minutes and 136.4 CPU-minutes for the
+       CI of commit bb21612, 6.4 CPU-minutes over the plan's 130
+       (signoff/pending)
+
+The work met five failures, each with its note. The enable bench at typical
+and at the slow corners ended before the first driver settled after the PD
+command, so `make` printed no value for it
+(doc/notes/enable-typical-settle.md). The bias bypass fault held to
+wakeup_gated gave that row no value, which signoff does not count as a
+catch (doc/notes/bypass-fault-catch.md). A turn-off run cut to 10 ns left
+clevra_pc's wakeup at slow_cold with no value
+(doc/notes/turn-off-run-length.md). A ruggedness staircase at fast_hot into
+1.5:1 stalled with the raised gmin as well
+(doc/notes/mode-change-timestep.md). The mirror loops could not be centred
+for the seeds by their rppds alone while the switches' wells sat at VCC
+(doc/notes/mirror-seed-spread.md). clevra_pc's compress seed that stopped on
+a timestep at slow_hot no longer meets that drive
+(doc/notes/pc-transient-step.md).

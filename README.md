@@ -70,124 +70,122 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit e0789cb on a clean
+`signoff run signoff/clevra.toml`, the CI run of commit bb21612 on a clean
 clone, at the five corners, with 8 fixed mismatch seeds at the corners where
-each mismatch row is worst (slow_hot for S21 and OP1dB, fast_hot and
-fast_cold for the collector peaks, typical for the quiescent power,
-fast_cold for the collectors across the mode changes). The last fifteen rows
-are the project's own, on the drivers' collectors, the collectors across
-the enable, the burst onset, the burst restart and the PD command, the
+each mismatch row is worst (slow_hot for S21, slow_hot and slow_cold for
+OP1dB, fast_hot and fast_cold for the collector peaks, typical for the
+quiescent power, fast_cold for the collectors across the mode changes,
+fast_hot and slow_cold for the mirror pins). The last sixteen rows are the
+project's own, on the drivers' collectors, the collectors across the
+enable, the burst onset, the burst restart and the PD command, the
 passband's centre, the bias mirrors, the reference pins, and the output and
-the drive window at the input rating. Every bench
-runs the macro in a tile as rated: the tile's regulator holds the VCC pin
-at the corner's supply at the enabled operating point, with the grid's
-0.5 nH and 0.2 ohm in series for every transient, and each reference is
-trimmed to deliver its rated current at the pin's own voltage, rising in
-proportion to absolute temperature from its rating at 27 C, which every
-bench prints and checks within 1 mV and 1 % (datasheet sections 4.1, 4.2
-and 10). Every figure of that run comes from the extracted core between its
-lumped coils and lines, with each coil's least route between its pins and
-the drawn wiring's series R and L in clevra_pa, except model_gain, which
-compares the Verilog-A model with a transistor run of the extracted core.
-signoff's own table labels these figures "schematic" in a configuration of
-kind models, but its netlists are the extraction, and the extracted S21 of
-`signoff run signoff/clevra_core.toml` in the same CI run equals the
+the drive window at the input rating. Every bench runs the macro in a tile
+as rated: the tile's regulator holds the VCC pin at the corner's supply at
+the enabled operating point, with the grid's 0.5 nH and 0.2 ohm in series
+for every transient, and each reference is trimmed to deliver its rated
+current at the pin's own voltage, rising in proportion to absolute
+temperature from its rating at 27 C, which every bench prints and checks
+within 1 mV and 1 % (datasheet sections 4.1, 4.2 and 10). Every figure of
+that run comes from the extracted core between its lumped coils and lines,
+with each coil's least route between its pins and the drawn wiring's series
+R and L in clevra_pa, except model_gain, which compares the Verilog-A model
+with a transistor run of the extracted core. The extracted core is Magic's
+netlist with each switch's fingers written as one device
+(layout/fingers.py), which signoff checks against the schematic and Magic's
+capacitance on every run. signoff's own table labels these figures
+"schematic" in a configuration of kind models, but its netlists are the
+extraction, and the extracted S21 of `signoff run signoff/clevra_core.toml`
+in the same CI run, on Magic's netlist with every finger, equals the
 s21_27g row at every corner. The worst figure is the one nearest its limit,
 with the corner or sample where it fell, and the margin is its distance
-from the limit. The margin before is that of commit e5ada4c, with a
-reference current constant over temperature (the CI run of commit 55bbe04,
-whose figures the CI runs up to e5ada4c repeated). The datasheet gives
-every corner.
+from the limit. The margin before is that of commit 1737ab4, from its
+clean-clone CI run on this machine. The datasheet gives every corner.
 
 | Row | Limit | Typical | Worst (where) | Margin | Margin before | Status |
 |---|---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 18.51 dB | 16.74 dB (slow_hot) | 6.74 dB | 5.18 dB | met |
-| s21_band | >= 7 dB | 17.71 dB | 16.32 dB (slow_hot) | 9.32 dB | 7.62 dB | met |
-| s11_band | <= -7 dB | -10.01 dB | -9.44 dB (slow_hot) | 2.44 dB | 2.16 dB | met |
-| s22_band | <= -5 dB | -7.66 dB | -7.63 dB (fast_cold) | 2.63 dB | 2.24 dB | met |
-| mu | >= 1 | 1.053 | 1.049 (slow_hot) | 0.049 | 0.049 | met |
-| op1db | >= 4 dBm | 7.41 dBm | 5.29 dBm (slow_cold) | 1.29 dB | 1.04 dB | met |
-| vce_peak | <= 1.6 V | 1.317 V | 1.507 V (fast_cold) | 0.093 V | 0.098 V | met |
-| startup | <= 1 mV | 0.0008 mV | 0.0034 mV (fast_cold) | 0.9966 mV | 0.9968 mV | met |
-| wakeup | <= 50 ns | 12.74 ns | 17.63 ns (slow_cold) | 32.37 ns | 35.37 ns | met |
-| pd_current | <= 2 uA | held at fast_hot and slow_hot | 1.387 uA (fast_hot) | 0.613 uA | 0.865 uA | met |
-| quiescent | <= 60 mW | 56.2 mW | 56.2 mW (typical) | 3.8 mW | 3.8 mW | met |
-| function_typical | >= 10 dB | 18.48 dB | 18.48 dB (typical) | 8.48 dB | 8.07 dB | met |
-| function | >= 10 dB | 18.48 dB | 16.74 dB (slow_hot) | 6.74 dB | 5.17 dB | met |
-| model_gain | <= 0.5 dB | 0.06 dB | 0.09 dB (fast_cold) | 0.41 dB | 0.42 dB | met |
-| s21_27g_mismatch | >= 10 dB | held at slow_hot | 16.38 dB (slow_hot, sample 5) | 6.38 dB | 4.72 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot | 5.80 dBm (slow_hot, sample 5) | 1.80 dB | 0.61 dB | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_cold and fast_hot | 1.514 V (fast_cold, sample 6) | 0.086 V | 0.073 V | met |
-| quiescent_mismatch | <= 60 mW | held at typical | 57.1 mW (typical, sample 3) | 2.9 mW | 2.1 mW | met |
-| pae (stretch) | >= 12 % | 8.2 % | 8.2 % (typical) | -3.8 % | -4.3 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.41 dBm | 7.41 dBm (typical) | 0.41 dB | 0.12 dB | met, gates nothing |
-| wakeup_gated (project) | <= 50 ns | held at slow_cold | 24.19 ns (slow_cold) | 25.81 ns | 29.48 ns | met |
-| vce1_peak (project) | <= 1.6 V | 1.274 V | 1.426 V (fast_hot) | 0.174 V | 0.150 V | met |
-| vce2_peak (project) | <= 1.6 V | 1.325 V | 1.522 V (fast_hot) | 0.078 V | 0.106 V | met |
-| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.439 V (fast_hot, sample 5) | 0.161 V | 0.128 V | met |
-| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.528 V (fast_hot, sample 1) | 0.072 V | 0.087 V | met |
-| enable_peak (project) | <= 1.6 V | held at fast_cold and fast_hot | 1.554 V (fast_cold) | 0.046 V | 0.052 V | met |
-| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.581 V (fast_cold, sample 3) | 0.019 V | 0.0159 V | met |
-| s21_peak (project) | 25.5 to 28.5 GHz | 27.7 GHz | 27.7 GHz (typical) | 0.8 GHz | 1.2 GHz | met |
-| mirror_peaking (project) | <= 1.2 | 1.108 | 1.198 (fast_hot) | 0.002 | 0.015 | met |
-| iref_headroom (project) | >= 0.15 V | 0.334 V | 0.173 V (slow_cold) | 0.023 V | 0.014 V | met |
-| iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.022 V (fast_hot) | 0.002 V | 0.002 V | met |
-| pout_rating (project) | >= 4 dBm | 7.46 dBm | 5.80 dBm (slow_hot) | 1.80 dB | none | met |
-| pout_rating_mismatch (project) | >= 4 dBm | held at slow_hot | 5.43 dBm (slow_hot, sample 5) | 1.43 dB | none | met |
-| drive_window (project) | >= 1 dB | 4.04 dB | 2.16 dB (slow_hot) | 1.16 dB | none | met |
-| drive_window_mismatch (project) | >= 1 dB | held at slow_hot | 1.73 dB (slow_hot, sample 5) | 0.73 dB | none | met |
+| s21_27g | >= 10 dB | 18.23 dB | 16.56 dB (slow_hot) | 6.556 dB | 6.744 dB | met |
+| s21_band | >= 7 dB | 17.33 dB | 16.07 dB (slow_hot) | 9.07 dB | 9.32 dB | met |
+| s11_band | <= -7 dB | -11.13 dB | -10.4 dB (slow_hot) | 3.404 dB | 2.438 dB | met |
+| s22_band | <= -5 dB | -7.658 dB | -7.629 dB (fast_cold) | 2.629 dB | 2.63 dB | met |
+| mu | >= 1 | 1.053 | 1.049 (slow_hot) | 0.04852 | 0.04852 | met |
+| op1db | >= 4 dBm | 7.323 dBm | 5.253 dBm (slow_cold) | 1.253 dBm | 1.293 dBm | met |
+| vce_peak | <= 1.6 V | 1.314 V | 1.498 V (fast_cold) | 0.1023 V | 0.09268 V | met |
+| startup | <= 1 mV | 0.0008226 mV | 0.003362 mV (fast_cold) | 0.9966 mV | 0.9966 mV | met |
+| wakeup | <= 50 ns | 12.56 ns | 17.37 ns (slow_cold) | 32.63 ns | 32.37 ns | met |
+| pd_current | <= 2 uA | held at slow_hot and fast_hot | 1.387 uA (fast_hot) | 0.6134 uA | 0.6135 uA | met |
+| quiescent | <= 60 mW | 56.17 mW | 56.17 mW (typical) | 3.833 mW | 3.834 mW | met |
+| function_typical | >= 10 dB | 18.21 dB | 18.21 dB (typical) | 8.21 dB | 8.477 dB | met |
+| function | >= 10 dB | 18.21 dB | 16.56 dB (slow_hot) | 6.555 dB | 6.737 dB | met |
+| model_gain | <= 0.5 dB | 0.05222 dB | 0.06373 dB (fast_cold) | 0.4363 dB | 0.413 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 16.5 dB (slow_hot, sample 2) | 6.503 dB | 6.376 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot and slow_cold | 4.991 dBm (slow_cold, sample 2) | 0.9915 dBm | 1.801 dBm | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.512 V (fast_cold, sample 1) | 0.08836 V | 0.08578 V | met |
+| quiescent_mismatch | <= 60 mW | held at typical | 58.48 mW (typical, sample 7) | 1.516 mW | 2.903 mW | met |
+| pae (stretch) | >= 12 % | 8.015 % | 8.015 % (typical) | -3.985 % | -3.848 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.323 dBm | 7.323 dBm (typical) | 0.3234 dBm | 0.4116 dBm | met, gates nothing |
+| wakeup_gated (project) | <= 50 ns | held at slow_cold | 23.93 ns (slow_cold) | 26.07 ns | 25.81 ns | met |
+| vce1_peak (project) | <= 1.6 V | 1.271 V | 1.423 V (fast_hot) | 0.1773 V | 0.1742 V | met |
+| vce2_peak (project) | <= 1.6 V | 1.324 V | 1.521 V (fast_hot) | 0.07906 V | 0.0778 V | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.423 V (fast_hot, sample 2) | 0.1769 V | 0.1607 V | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.527 V (fast_hot, sample 5) | 0.07338 V | 0.07204 V | met |
+| pout_rating (project) | >= 4 dBm | 7.226 dBm | 5.653 dBm (slow_hot) | 1.653 dBm | 1.8 dBm | met |
+| pout_rating_mismatch (project) | >= 4 dBm | held at slow_hot | 5.574 dBm (slow_hot, sample 2) | 1.574 dBm | 1.434 dBm | met |
+| drive_window (project) | >= 1 dB | 3.777 dB | 1.978 dB (slow_hot) | 0.9784 dB | 1.163 dB | met |
+| drive_window_mismatch (project) | >= 1 dB | held at slow_hot | 1.895 dB (slow_hot, sample 2) | 0.8949 dB | 0.7281 dB | met |
+| enable_peak (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.537 V (fast_cold) | 0.06304 V | 0.04624 V | met |
+| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.561 V (fast_cold, sample 1) | 0.03883 V | 0.0187 V | met |
+| mirror_peaking (project) | <= 1.2 | 1.105 | 1.166 (fast_hot) | 0.03448 | 0.0017 | met |
+| mirror_peaking_mismatch (project) | <= 1.2 | held at slow_cold and fast_hot | 1.192 (fast_hot, sample 5) | 0.0077 | none | met |
+| s21_peak (project) | 25.5 to 28.5 GHz | 27.9 GHz | 27.9 GHz (typical) | 0.6 GHz | 0.8 GHz | met |
+| iref_headroom (project) | >= 0.15 V | 0.3339 V | 0.1729 V (slow_cold) | 0.02294 V | 0.02297 V | met |
+| iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.02615 V (fast_hot) | 0.006153 V | 0.00161 V | met |
 
-The tile's references now rise in proportion to absolute temperature from
-their rating at 27 C, as a tile's bandgap gives (doc/notes/drive-window.md),
-so each stage's gm holds over temperature. The small-signal gain spans 16.7
-dB at slow_hot to 19.6 dB at fast_cold, against 15.1 to 20.4 dB before.
-Every corner but typical moved, and the margins follow. S21 at slow_hot
-rises by 1.6 dB and OP1dB over the slow_hot seeds by 1.2 dB, because
-slow_hot's stages carry 1.19 times their current. The slow_cold corner,
-which carries 0.84 times its current, now holds the least OP1dB (5.29
-against 6.25 dBm before) and the longest wake-up (17.6 ns, 3 ns more),
-because its bias bypasses charge more slowly. fast_hot's stage 2 collector
-swings more for the same reason and keeps 78 mV where it kept 106 mV. The
-E pins were moved clear of every element (README section 4), which shortened
-the stage 3 base feed by 9 pH and lifted S21 at typical from 18.09 to
-18.51 dB, and the passband peak to 27.7 GHz. The mirrors' switches were
-re-sized for the new law with an rppd in each loop
-(doc/notes/mirror-reference-law.md), and mirror_peaking and iref_overvoltage
-are met with 0.002 and 0.002 of margin, the two rows trading against each
-other through stage 3's switch width. The wider switches raise the
-power-down current at fast_hot from 1.135 to 1.387 uA and the PD pin's gate
-charge from 0.45 to 1.67 pC. The new rows pout_rating and drive_window read
-the output at the 50 ohm rating and the window below it from compress's own
-staircase, at every corner and on the 8 seeds of slow_hot: the least output
-at the rating is 5.43 dBm and the least window 1.73 dB (slow_hot, seed 5),
-where the review found about -0.5 dB (design review AR30). The new mirror
-resistors are new instances, which move the kit's mismatch draws of every
-later device (doc/notes/mismatch-draws-and-if-blocks.md), so each seed is
-another sample than before. The sign-off integrates by trap at 1 ps steps
+Three changes since commit 1737ab4 move the figures. E1's link to the
+tile's ground is carried along the channel that it must take past Lc1's
+winding, 28.1 pH in place of 8.8 pH (section 4, doc/notes/ground-link-routes.md),
+which takes 0.18 to 0.38 dB off S21 and up to 0.26 dB off OP1dB over the
+corners, most at fast_cold, and lowers fast_cold's collector peaks. Each
+mirror switch's NWell sits on its source and the loop rppds are re-centred
+(doc/notes/mirror-seed-spread.md), so that every seed of the mirror pins
+stays within 1.2 at both ends of the loop's range. IREF3 keeps 0.034 of
+margin nominal at fast_hot and 0.046 at slow_cold, short of the plan's
+0.05 (signoff/pending, doc/attempts/mirror-seeds.md), and iref_overvoltage
+rises to 0.026 V, because a pin above VCC no longer biases the switch's
+body forward. Each switch is simulated as one device of its fingers
+(section 6), which leaves S21 and OP1dB as they were within 0.001 dB and
+moves the wake-up by about 0.1 ns. It also draws the kit's mismatch numbers
+in another order, so every seed is another sample than before. OP1dB over
+mismatch now runs at slow_cold as well as slow_hot (design review AR33),
+and its least seed, 4.99 dBm on seed 2 at slow_cold, sets its margin, where
+slow_hot's least seed gives 5.96 dBm. The quiescent power's highest seed
+rises to 58.5 mW (seed 7). The sign-off integrates by trap at 1 ps steps
 wherever the 27 GHz tone is on, which reads the collector peaks within
-2.49 mV of a 0.25 ps run (make allowance, doc/notes/transient-step.md).
+2.16 mV of a 0.25 ps run (make allowance of commit 43a10bb,
+doc/notes/transient-step.md).
 
 The datasheet rates the available input at RFIN at -10.0 dBm into 50 ohm,
-0.3 dB above the -10.3 dBm of the commit before, as the largest step of
-0.1 dB at which every collector stays within 1.6 V less the rating's
-allowance, in compress and across every mode change, on the nominal parts
-of both fast corners and on every seed of fast_cold. The allowance covers
-what the staircase does not read: trap's step error (2.49 mV, `make
-allowance`), the staircase's lag behind a drive held 81 ns at the crossing
-(8.2 mV), and a tile regulator that restores the VCC pin under a long held
-drive (0.2 ohm times the rise of the supply current, 3.8 mV at the
-crossing), 14.5 mV in all. compress's least crossing is C3 at fast_cold on
-seed 3, at -8.94 dBm, and less its allowance of 0.34 dB it would rate the
-input at -9.3 dBm. The enable bench lowers that, with the enable from a
-long power-down, a burst onset with the burst bench's 0.1 ns edge, the
-burst's end and its restart 0.1 ns later (the gap that lifted a collector
-most in `make burst-gap`, doc/burst_gap.md), and PD raised under the drive.
-The restart overshoots most, because the supply rings up when the current
-falls: at -10.0 dBm C3 peaks at 1.5813 V after the restart on seed 3 at
-fast_cold, and at -9.9 dBm at 1.5856 V, above 1.6 V less the allowance. The
-rating misses its target of 2 dB above both fast corners' 1-dB inputs
-(-6.0 dBm), and three recorded attempts with larger drops reached -8.25 dBm
-at most on an older fixture (signoff/pending).
+a step of 0.1 dB at which every collector stays within 1.6 V less the
+rating's allowance, in compress and across every mode change, on the
+nominal parts of both fast corners and on every seed of fast_cold. The
+allowance covers what the staircase does not read: trap's step error
+(2.16 mV, `make allowance` of commit 43a10bb), the staircase's lag behind a
+drive held 81 ns at the crossing (8.38 mV), and a tile regulator that
+restores the VCC pin under a long held drive (0.2 ohm times the rise of the
+supply current, 3.89 mV at fast_cold's crossing), 14.43 mV in all.
+compress's least crossing is C3 at fast_cold on seed 1, at -8.46 dBm, and
+less its allowance of 0.37 dB it would rate the input at -8.9 dBm (make
+ruggedness of commit f5d4143). The enable bench binds first, with the
+enable from a long power-down, a burst onset with the burst bench's 0.1 ns
+edge, the burst's end and its restart 0.1 ns later (the gap that lifted a
+collector most in `make burst-gap`, doc/burst_gap.md), and PD raised under
+the drive. The restart overshoots most, because the supply rings up when
+the current falls: at -10.0 dBm C3 peaks at 1.5612 V after the restart on
+seed 1 at fast_cold, 24 mV within 1.6 V less the allowance, where commit
+1737ab4 put C3 at 1.5813 V on seed 3. The rating was not raised, because
+no enable run over the seeds was made above -10.0 dBm on this core. It
+misses its target of 2 dB above both fast corners' 1-dB inputs
+(-5.8 dBm), and three recorded attempts with larger drops reached
+-8.25 dBm at most on an older fixture (signoff/pending).
 
 `make ruggedness` rates the input into a mismatched load in the same way:
 for 1.2, 1.5 and 2:1 VSWR at eight phases at both fast corners it finds the
@@ -197,22 +195,27 @@ enable bench's four mode changes into each load at its worst phase over the
 nominal parts of both fast corners and the 8 seeds of fast_cold (the
 phases either side on the seeds within 5 mV of the worst), and rates each
 row as the largest 0.1 dB step that every run holds within 1.6 V less its
-allowance. In its run of commit 85de330 on the extracted core every row is set by the
-output collector at fast_cold on seed 3 at 225 degrees: the staircases
-cross at -10.28, -11.80 and -13.50 dBm into 1.2, 1.5 and 2:1 (-8.94 dBm
-into 50 ohm, from compress), which less their allowances rate -10.7, -12.1
-and -13.8 dBm, and the burst restart lowers the ratings to -11.1, -12.5
-and -14.0 dBm (-11.1, -12.6 and -14.3 dBm before, from staircases alone;
-C3 at 1.5856, 1.5842 and 1.5864 V, and 1.5900, 1.5886 and 1.5908 V at the
-step above). A staircase at fast_hot into 2:1 at 0 degrees stalled on a
-timestep and ran again with gmin at 1e-11 S (doc/notes/mode-change-timestep.md). The plan's target of every collector within 1.6 V into
-2:1 at the fast corners' 1-dB drive is missed: into 2:1 the staircase
-crossing lies 2.74 dB below fast_cold's 1-dB input (signoff/pending).
+allowance. In its run of commit f5d4143 on the extracted core every row is
+set by the output collector at fast_cold on seed 1 at 225 degrees: the
+staircases cross at -9.82, -11.37 and -13.07 dBm into 1.2, 1.5 and 2:1
+(-8.46 dBm into 50 ohm, from compress), which less their allowances rate
+-10.2, -11.7 and -13.4 dBm, and the burst restart lowers the ratings to
+-10.7, -12.0 and -13.6 dBm (-11.1, -12.5 and -14.0 dBm in the run of commit
+85de330; C3 at 1.5826, 1.5865 and 1.5844 V, and 1.5870, 1.5910 and
+1.5888 V at the step above). A staircase at fast_hot into 1.5:1 at
+180 degrees stalled on a timestep with the raised gmin as well, and ran
+with the enable bench's 1 Gohm shunt added to its retry
+(doc/notes/mode-change-timestep.md). The run took 25.9 minutes and 160.4
+CPU-minutes with RUGGED_JOBS=7. The plan's target of every collector within
+1.6 V into 2:1 at the fast corners' 1-dB drive is missed: into 2:1 the
+staircase crossing lies 2.41 dB below fast_cold's 1-dB input
+(signoff/pending).
 
 The datasheet also gives what a PA's user needs past the rows. `make
 large-signal` drives each corner's extracted core from 20 dB below its 1-dB
 input to 6 dB past it (run of commit e0789cb on the decks of the clean-clone
-CI run of commit ab7d372, whose design is that of e0789cb). No corner
+CI run of commit ab7d372, whose design is that of e0789cb, before E1's
+longer link and the mirrors' well tie; it was not run on this core). No corner
 saturates there: the largest output reached is 9.07 dBm at slow_hot to
 12.08 dBm at fast_hot, with PAE still rising to 10.8 to 15.7 %. At the 1-dB
 input the output stage's collector efficiency is 11.5 to 16.6 %, AM-PM is
@@ -222,7 +225,7 @@ is at most 4.23 degrees (fast_cold). The staircase puts C3 at 1.6 V at
 -8.34 dBm at fast_cold, 1.66 dB above the rating, and C2 at -5.61 dBm at
 fast_hot. The model's AM-AM records lie on the transistor curves up to the
 1-dB point (datasheet section 6.1). The table of gain against supply comes
-from `make supply-sweep` of commit 91edb88 on the current core, with its
+from `make supply-sweep` of commit f5d4143 on the current core, with its
 second point at 1.15 V, because ngspice finds no operating point at 1.14 V
 by any stepping while a supply ramp to 1.14 V settles between its
 neighbours (doc/notes/supply-sweep-operating-point.md).
@@ -263,32 +266,33 @@ power-down current, 1.387 uA at fast_hot, which meets the specification's
 2 uA and misses the plan's 0.5 uA (signoff/pending).
 
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
-error, an LVS match, a LEF that covers the core, and S21 at 27 GHz of 15.18
-to 20.44 dB on the extracted core, equal to the s21_27g row at every
-corner. Four faults are planted,
-each a patch under tests/faults that the sign-off applies to a copy and,
-for the circuit faults, remakes the GDS from. Every one is caught.
+error, an LVS match, a LEF that covers the core, and S21 at 27 GHz of 16.56
+to 19.32 dB on Magic's extracted core with every switch finger, equal to
+the s21_27g row at every corner. Four faults are planted, each a patch
+under tests/faults that the sign-off applies to a copy and, for the circuit
+faults, remakes the GDS and the merged netlist from. Every one is caught.
 
 | Fault | Row that catches it | Runs | Figure with the fault |
 |---|---|---|---|
-| stage 3 series switch drawn as an NMOS | s21_27g | 5 sparam | S21 -6.57 to -4.08 dB at every corner (signoff run --only faults of the final commit) |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 8.93 to 11.34 dB, below 10 dB at slow_hot (the same run) |
-| stage 2 bias bypass drawn at ten times its value | wakeup | 5 wakeup | wake-up 50.5 to 67.0 ns, above 50 ns at every corner |
+| stage 3 series switch drawn as an NMOS | s21_27g | 5 sparam | S21 -6.91 to -4.26 dB at every corner |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 8.59 to 10.78 dB, below 10 dB at four corners |
+| stage 2 bias bypass drawn at ten times its value | function | 5 burst | burst gain -11.97 and -11.28 dB at slow_cold and fast_cold, 10.76 dB at typical |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | none | port E3 lacks one emitter |
 
 Each circuit fault is caught by the row of least CPU time that catches it.
 The NMOS switch leaves stage 3 unbiased and its IREF3 pin at VCC, beyond the
 reference's compliance, so the fixture leaves that pin untrimmed and
-unjudged (the macro's fault, not the tile's) and the single burst run of
-function_typical shows the lost gain. The feedback resistor moves only the
-small-signal gain, and the five AC runs of s21_27g catch it. The bypass
-moves only the wake-up. A signoff sim run on a patched copy of commit
-572420e found that the burst run at typical passes with the feedback fault
-(10.005 dB), and that the mirror bench, the one shorter bench that drives
-IREF2, finds no peak at IREF2 with the bypass fault at typical. Neither
-check was repeated on the resized bias or the trimmed fixture. The feedback
-fault moves the model's fitted gain from 18.45 dB to 10.32 dB at typical
-(signoff sim of the model bench on a patched copy of commit d76100b).
+unjudged (the macro's fault, not the tile's), and the five AC runs of
+s21_27g show the lost gain. The feedback resistor moves only the
+small-signal gain, and the same five AC runs catch it. The bypass holds the
+second stage unbiased long after the enable, so the burst that the function
+row reads 50 ns after it loses its gain at the cold corners
+(doc/notes/bypass-fault-catch.md). The wakeup row would catch it too, but
+only with five runs of 80 ns at 4 ps, and wakeup_gated, with one run at
+slow_cold, gives it no value, which signoff does not count as a catch. The
+feedback fault moves the model's fitted gain from 18.45 dB to 10.32 dB at
+typical (signoff sim of the model bench on a patched copy of commit
+d76100b).
 
 ## 4. Layout
 
@@ -471,53 +475,57 @@ The macro clevra_pc has the pins below, in this order.
 ### 5.3 Results
 
 The table below gives every row of signoff/clevra_pc.toml from the
-clean-clone CI run of commit 6e9b627 (section 6), whose figures the CI
-run of commit fea6ecc repeated exactly, with the tile's references proportional to absolute
-temperature, on the schematic of clevra_pc with the wiring's series R and L
-at its core's ports and the shunt wire loads of its floorplan
-(layout/pc_floorplan.py). Each row runs at typical and at the corners where
-it is worst, with its reason in the configuration, and the rows over
-mismatch use the 8 fixed seeds of slow_hot for OP1dB and of fast_cold for
-the collectors and the mode changes. These are the project's own rows and
-limits, not the specification's. The worst figure is the one nearest its
-limit, with the corner or sample where it fell. mirror_peaking and
-op1db_mismatch are open in signoff/pending: the output arrays' pins peak at
-1.2056 at fast_hot, and compress on seed 5 at slow_hot stops at 13.25 ns
-with a timestep too small, so that seed has no value (the other seven give
-8.82 dBm at least).
+clean-clone CI run of commit bb21612 (section 6), with the tile's
+references proportional to absolute temperature, on the schematic of
+clevra_pc with the wiring's series R and L at its core's ports and the
+shunt wire loads of its floorplan (layout/pc_floorplan.py). Each row runs
+at typical and at the corners where it is worst, with its reason in the
+configuration, and the rows over mismatch use the 8 fixed seeds of slow_hot
+for OP1dB and of fast_cold for the collectors and the mode changes. These
+are the project's own rows and limits, not the specification's. The worst
+figure is the one nearest its limit, with the corner or sample where it
+fell, and the margin before is that of commit 1737ab4, from its clean-clone
+CI run on this machine. Both rows that stood open before are now met.
+clevra_pc's output arrays are clevra_stage3 blocks, so they took clevra_pa's
+mirror fix, each switch's well on its source, and their pins peak at 1.170
+at fast_hot against 1.2056. The arrays' own loop for clevra_pc's decoupling
+(design review AR32) waits for the drawn variant. The slow corners'
+shorter compress staircase no longer runs the drive at which seed 5, and
+then seed 3, of slow_hot stopped on a timestep, so op1db_mismatch has a
+value on every seed (doc/notes/pc-transient-step.md).
 
-| Row | Limit | Typical | Worst (where) | Margin | Status |
-|---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 20.73 dB | 18.30 dB (slow_hot) | 8.30 dB | met |
-| s21_band | >= 7 dB | 19.99 dB | 17.40 dB (slow_hot) | 10.40 dB | met |
-| s11_band | <= -7 dB | -18.17 dB | -15.72 dB (slow_hot) | 8.72 dB | met |
-| s22_band | <= -5 dB | -10.19 dB | -9.94 dB (fast_hot) | 4.94 dB | met |
-| mu | >= 1 | 1.052 | 1.048 (slow_cold) | 0.048 | met |
-| iref_headroom | >= 0.15 V | 0.334 V | 0.173 V (slow_cold) | 0.023 V | met |
-| mirror_peaking | <= 1.2 | 1.101 | 1.2056 (fast_hot) | -0.0056 | missed, pending |
-| op1db | >= 7 dBm | 10.72 dBm | 8.82 dBm (slow_cold) | 1.82 dB | met |
-| vce3a_peak | <= 1.6 V | 1.342 V | 1.523 V (fast_cold) | 0.077 V | met |
-| vce3b_peak | <= 1.6 V | 1.339 V | 1.520 V (fast_cold) | 0.080 V | met |
-| vce1_peak | <= 1.6 V | 1.140 V | 1.285 V (fast_cold) | 0.315 V | met |
-| vce2_peak | <= 1.6 V | 1.271 V | 1.446 V (fast_cold) | 0.154 V | met |
-| op1db_mismatch | >= 7 dBm | held at slow_hot | 8.82 dBm (slow_hot sample 1), no value on sample 5 | 1.82 dB | not measured on sample 5, pending |
-| vce3a_peak_mismatch | <= 1.6 V | held at fast_cold | 1.523 V (fast_cold sample 5) | 0.077 V | met |
-| vce3b_peak_mismatch | <= 1.6 V | held at fast_cold | 1.521 V (fast_cold sample 5) | 0.079 V | met |
-| vce1_peak_mismatch | <= 1.6 V | held at fast_cold | 1.292 V (fast_cold sample 1) | 0.308 V | met |
-| vce2_peak_mismatch | <= 1.6 V | held at fast_cold | 1.453 V (fast_cold sample 4) | 0.147 V | met |
-| wakeup | <= 50 ns | 14.15 ns | 19.74 ns (slow_cold) | 30.26 ns | met |
-| function | >= 10 dB | 20.72 dB | 18.31 dB (slow_hot) | 8.31 dB | met |
-| pd_current | <= 2 uA | 0.026 uA | 1.884 uA (fast_hot) | 0.116 uA | met |
-| quiescent | <= 115 mW | 111.98 mW | 111.98 mW (typical) | 3.02 mW | met |
-| enable_peak | <= 1.6 V | 1.333 V | 1.572 V (fast_cold) | 0.028 V | met |
-| enable_peak_mismatch | <= 1.6 V | held at fast_cold | 1.578 V (fast_cold sample 6) | 0.022 V | met |
-| startup | <= 1 mV | 0.0007338 mV | 0.002873 mV (fast_hot) | 0.997 mV | met |
-| odd_ring | <= 0.06 mV | 0.0263 mV | 0.0275 mV (fast_hot) | 0.0325 mV | met |
-| odd_startup | <= 1 mV | 1.121e-07 mV | 7.945e-07 mV (fast_hot) | 1.000 mV | met |
-| model_gain | <= 0.5 dB | 0.042 dB | 0.042 dB (typical) | 0.458 dB | met |
+| Row | Limit | Typical | Worst (where) | Margin | Margin before | Status |
+|---|---|---|---|---|---|---|
+| s21_27g | >= 10 dB | 20.73 dB | 18.3 dB (slow_hot) | 8.298 dB | 8.298 dB | met |
+| s21_band | >= 7 dB | 19.99 dB | 17.4 dB (slow_hot) | 10.4 dB | 10.4 dB | met |
+| s11_band | <= -7 dB | -18.17 dB | -15.72 dB (slow_hot) | 8.716 dB | 8.716 dB | met |
+| s22_band | <= -5 dB | -10.19 dB | -9.937 dB (fast_hot) | 4.937 dB | 4.938 dB | met |
+| mu | >= 1 | 1.052 | 1.048 (slow_cold) | 0.04821 | 0.04821 | met |
+| iref_headroom | >= 0.15 V | 0.334 V | 0.173 V (slow_cold) | 0.02297 V | 0.02301 V | met |
+| mirror_peaking | <= 1.2 | 1.108 | 1.18 (slow_cold) | 0.02021 | -0.00559 | met |
+| op1db | >= 7 dBm | 10.72 dBm | 8.82 dBm (slow_cold) | 1.82 dBm | 1.823 dBm | met |
+| vce3a_peak | <= 1.6 V | 1.342 V | 1.523 V (fast_cold) | 0.07697 V | 0.07669 V | met |
+| vce3b_peak | <= 1.6 V | 1.339 V | 1.519 V (fast_cold) | 0.08065 V | 0.08036 V | met |
+| vce1_peak | <= 1.6 V | 1.14 V | 1.284 V (fast_cold) | 0.3155 V | 0.3154 V | met |
+| vce2_peak | <= 1.6 V | 1.271 V | 1.446 V (fast_cold) | 0.1544 V | 0.1541 V | met |
+| op1db_mismatch | >= 7 dBm | held at slow_hot | 8.817 dBm (slow_hot, sample 1) | 1.817 dBm | 1.82 dBm on 7 seeds, no value on seed 5 | met |
+| vce3a_peak_mismatch | <= 1.6 V | held at fast_cold | 1.522 V (fast_cold, sample 5) | 0.07753 V | 0.07713 V | met |
+| vce3b_peak_mismatch | <= 1.6 V | held at fast_cold | 1.52 V (fast_cold, sample 5) | 0.07968 V | 0.07935 V | met |
+| vce1_peak_mismatch | <= 1.6 V | held at fast_cold | 1.292 V (fast_cold, sample 1) | 0.3079 V | 0.3078 V | met |
+| vce2_peak_mismatch | <= 1.6 V | held at fast_cold | 1.453 V (fast_cold, sample 4) | 0.1471 V | 0.1467 V | met |
+| wakeup | <= 50 ns | 14.15 ns | 19.7 ns (slow_cold) | 30.3 ns | 30.26 ns | met |
+| function | >= 10 dB | 20.72 dB | 18.31 dB (slow_hot) | 8.305 dB | 8.305 dB | met |
+| pd_current | <= 2 uA | 0.02605 uA | 1.884 uA (fast_hot) | 0.1161 uA | 0.1162 uA | met |
+| quiescent | <= 115 mW | 112 mW | 112 mW (typical) | 3.016 mW | 3.016 mW | met |
+| enable_peak | <= 1.6 V | 1.333 V | 1.572 V (fast_cold) | 0.0281 V | 0.0279 V | met |
+| enable_peak_mismatch | <= 1.6 V | held at fast_cold | 1.578 V (fast_cold, sample 6) | 0.02197 V | 0.02179 V | met |
+| startup | <= 1 mV | 0.0007405 mV | 0.002883 mV (fast_hot) | 0.9971 mV | 0.9971 mV | met |
+| odd_ring | <= 0.06 mV | 0.02634 mV | 0.02691 mV (fast_hot) | 0.03309 mV | 0.03249 mV | met |
+| odd_startup | <= 1 mV | 1.064e-07 mV | 7.952e-07 mV (fast_hot) | 1 mV | 1 mV | met |
+| model_gain | <= 0.5 dB | 0.0424 dB | 0.0424 dB (typical) | 0.4576 dB | 0.4577 dB | met |
 
 OP1dB is least at slow_cold, 8.82 dBm nominal, against 9.02 dBm at
-slow_hot, where it is at least 8.82 dBm over the seven seeds that ran, and
+slow_hot, where it is at least 8.82 dBm over its 8 seeds (seed 1), and
 10.72 dBm at typical. Each array's collector peaks at 1.523 V at fast_cold
 and at up to 1.523 V over its seeds. The two arrays' peaks differ as
 compress prints them (array_balance_mv, datasheet section 12.5), which no
@@ -528,21 +536,23 @@ section come from the runs that they name.
 
 clevra_pc is rated at -10.1 dBm into 50 ohm, from its own allowance and its
 own runs of the enable bench, on its schematic with estimated wire loads.
-The allowance is 20.5 mV, clevra_pc's own (clevra_pa's 14.5 mV is not
-used). Its parts are the largest step error of `make allowance MACRO=pc`
-(6.88 mV, C2 at fast_hot, whose crossing of -1.81 dBm lies 5.5 dB above
-fast_cold's), its largest thermal lag (5.31 mV, C3A at fast_cold) and the
+The allowance is 20.6 mV, clevra_pc's own (clevra_pa's 14.43 mV is not
+used). Its parts are the largest step error of `make allowance MACRO=pc` of
+commit f5d4143 (6.87 mV, C2 at fast_hot, whose crossing of -1.81 dBm lies
+5.5 dB above fast_cold's), its largest thermal lag (5.39 mV, C3A at
+fast_cold) and, from the run before it, the
 regulator's 0.2 ohm times the supply current's 41.7 mA rise to the least
 compress crossing, C3A at -7.42 dBm on seed 6 of fast_cold (8.34 mV, and
 8.10 mV on the nominal part). Every collector must therefore stay within
-1.5795 V. The enable bench restarts clevra_pc's burst 0.15 ns after its
+1.5794 V. The enable bench restarts clevra_pc's burst 0.15 ns after its
 end, the gap that lifted the restart most in `make burst-gap MACRO=pc`
 (doc/clevra_pc_burst_gap.md, C3A at 1.5666 V at fast_cold), and its PD
 command comes 6 ns after the restart, because its first driver settles more
 slowly (note clevra_pc's first driver after a burst restart). At -10.1 dBm
 the worst run is the PD command on seed 6 of fast_cold, with C3A at
-1.5782 V, and at -10.0 dBm the same run puts C3A at 1.5814 V, past the
-limit. These come from signoff sim of the enable bench at fast_cold over its
+1.5782 V, and 1.5780 V in the CI run of commit bb21612 with the arrays'
+switch wells on their sources, and at -10.0 dBm the same run put C3A at
+1.5814 V, past the limit. These come from signoff sim of the enable bench at fast_cold over its
 8 seeds at both drives (commit 3d20b70 at -10.1 dBm, and the 0.1 ns gap of
 commit 715e2d7 at -10.0 dBm, whose restarts lie 5 to 12 mV under the PD
 command's peaks), and at fast_hot, nominal, 1.4501 and 1.4536 V. The row
@@ -668,46 +678,69 @@ that everything that failed is listed in signoff/pending, which CI prints.
 
 CI (.ci/run) installs the system packages it uses and calls `make check`.
 `make check` runs the three configurations side by side once the layout,
-the LEF, the views and the model are made, with signoff/clevra.toml on five
-eighths of the cores, signoff/clevra_pc.toml on three eighths and
-signoff/clevra_core.toml on one core beside them, and the tests beside them,
-each into its own log in build/check/, printed in order once all have
-ended. Every operating point bounds each gmin step at 400 iterations (itl2,
+the merged netlist, the LEF, the views and the model are made, with
+signoff/clevra.toml and signoff/clevra_pc.toml on half of the cores each
+and signoff/clevra_core.toml on one core beside them, and the tests beside
+them, each into its own log in build/check/, and prints each run's CPU and
+wall minutes and then the logs in order once all have ended. Every
+operating point bounds each gmin step at 400 iterations (itl2,
 doc/notes/op-gmin-step-limit.md). CI was not run on 2 cores.
 
-The last CI run, of commit fea6ecc on a clean clone with an empty HOME on
-this machine's 8 cores, alone, passed every test, ended in SIGNOFF PASS for
-signoff/clevra.toml and signoff/clevra_core.toml, with all of their planted
-faults caught, and in SIGNOFF OPEN for signoff/clevra_pc.toml, whose only
-failures are its two rows in signoff/pending (mirror_peaking and
-op1db_mismatch), with its Riso fault caught. `make check` exited 0. It took
-29.5 minutes of wall time and 184.7 CPU-minutes of user and system time
-(`/usr/bin/time -v bash .ci/run`), within the 30 minutes and 200
-CPU-minutes.
+signoff/clevra.toml simulates the core as Magic extracts it, with one
+change made by the build: layout/fingers.py writes each switch's drawn
+fingers, which Magic gives as one PSP device a finger, as one device of the
+summed width, areas and perimeters with ng the finger count, as the
+schematic gives it, and the cell's `extracted` key names that netlist.
+signoff checks it against the schematic and against Magic's capacitance on
+every run, and every planted fault of clevra_pa builds it again.
+signoff/clevra_core.toml keeps Magic's own netlist, and its S21 equals
+clevra.toml's at every corner within 0.0001 dB.
 
-Three clean-clone CI runs came before it in this session, each alone on the
-8 cores except the first. Commit 56eac34, the commit before this work, ran
-beside up to four ngspice runs of other work and passed every
-configuration in 39.3 minutes and 156.0 CPU-minutes, so its CPU time
-compares and its wall time does not. Commit 6e9b627 took 33.3 minutes and
-183.9 CPU-minutes. It passed signoff/clevra.toml and clevra_core.toml, but
-clevra_pc.toml failed: its Riso fault found no operating point at typical
-(doc/notes/riso-fault-operating-point.md), and compress on seed 5 at
-slow_hot stopped at 13.25 ns (doc/notes/pc-transient-step.md). Commit
-0e6482b took 30.1 minutes and 194.5 CPU-minutes, with the tests beside the
-sign-off, and its tighter tolerance for clevra_pc's staircase lost the
-staircase's operating point at typical, so it was taken back. The cost
-grew from 156 to about 185 CPU-minutes with clevra_pc's model at every
-corner, its mirror rows, its enable bench over 8 seeds, OP1dB at slow_cold
-and its longer modes run.
+The last CI run, of commit bb21612 on a clean clone with an empty HOME on
+this machine's 8 cores, alone, passed every test (1368) and ended in
+SIGNOFF PASS for all three configurations, with every planted fault caught.
+`make check` exited 0. It took 19.7 minutes of wall time and 136.4
+CPU-minutes of user and system time (`/usr/bin/time -v bash .ci/run`),
+within the 20 minutes of the plan's budget for this step and 6.4
+CPU-minutes over its 130 (signoff/pending). The clean-clone CI of commit
+1737ab4, the commit before this work, took 30.6 minutes and 196.8
+CPU-minutes alone on the same machine (design review section 12), and 53.8
+minutes and 231.6 CPU-minutes when it was run again here beside up to six
+ngspice runs of other work. The levers and what each saved are in
+doc/notes/signoff-cost-budget.md.
+
+The table below gives each configuration's CPU time and that of its
+largest benches. After is the CI run of commit bb21612, whose `make check`
+printed each configuration's time. Before is the CI run of commit 1737ab4,
+read from its run folders, one thread a run, in the design review. The
+benches' figures after are read in the same way, from the run folders of
+the CI run of commit bb21612, where ten runs shared the 8 cores.
+
+| Configuration or bench | Before (CPU-min) | After (CPU-min) | Runs after |
+|---|---|---|---|
+| signoff/clevra.toml, rows and faults | about 134 | 65.3 | |
+| compress | 44 | 25.0 | 37 (29 before) |
+| enable | 31 | 16.4 | 10 |
+| mirror | 3 | 6.6 | 21 (5 before) |
+| wakeup | 9 | 4.3 | 5 |
+| model | 9 | 5.7 | 10 transistor runs and 10 model runs |
+| the bias bypass fault | 21 (6 wake-ups) | 2.6 (5 bursts) | 5 |
+| signoff/clevra_pc.toml | about 78 | 62.7 | |
+| compress | 31 | 23.0 | 21 |
+| enable | 30 | 26.1 | 10 |
+| model | 7 | 7.3 | 10 transistor runs and 10 model runs |
+| signoff/clevra_core.toml | about 7 | 2.4 | |
+| tests, on one core | about 5 | 5.0 | 1368 tests |
 
 The commands that a user runs took the times below on this machine's 8
 cores. The figures of earlier commits are those that this README gave, and
-runs made beside other runs are marked so. `make` was not timed on a fresh
-clone in this session.
+runs made beside other runs are marked so.
 
 | Command | Wall time (min) | CPU time (min) |
 |---|---|---|
+| `make check` (the CI run of commit bb21612, alone) | 19.7 | 136.4 |
+| `make check` (the CI run of commit 1737ab4, alone, in the review) | 30.6 | 196.8 |
+| `make check` (the CI run of commit 1737ab4, again, beside other runs) | 53.8 | 231.6 |
 | `make check` (the CI run of commit fea6ecc, alone) | 29.5 | 184.7 |
 | `make check` (the CI run of commit 0e6482b, alone; clevra_pc failed) | 30.1 | 194.5 |
 | `make check` (the CI run of commit 6e9b627, alone; clevra_pc failed) | 33.3 | 183.9 |
@@ -715,11 +748,15 @@ clone in this session.
 | `make check` (the CI run of commit e0789cb, beside make ruggedness; its switch fault was not caught) | 33.6 | 161.3 |
 | `make check` (the CI run of commit e5ada4c, alone, in the review) | 25.3 | 120.1 |
 | `make check` (the CI run of commit 55bbe04, alone) | 22.8 | 109.6 |
+| `make` (a fresh clone of commit bb21612 with an empty HOME) | MAKE_WALL | MAKE_CPU |
 | `make` (a fresh clone of commit 55bbe04 with an empty HOME) | 2.4 | 8.1 |
 | `make supply-sweep` (commit 91edb88) | 1.5 | not timed |
+| `make allowance` (commit 43a10bb, beside make ruggedness) | 13.9 | 14.0 |
 | `make allowance` (commit f649374, 81 ns hold, beside other runs) | 13 | not timed |
 | `make burst-gap` (commit 525f96e, BURST_GAP_JOBS=2, beside other runs) | 36 | not timed |
+| `make ruggedness` (commit f5d4143, RUGGED_JOBS=7, beside make allowance MACRO=pc) | 25.9 | 160.4 |
 | `make ruggedness` (commit 85de330, RUGGED_JOBS=6, beside the CI runs) | about 60 | not timed |
+| `make allowance MACRO=pc` (commit f5d4143, beside make ruggedness) | 21.6 | 21.1 |
 | `make allowance MACRO=pc` (commit 2a154b8's design, summed from its parts, whose held drives ran again after a fix, beside other runs) | about 26 | about 26 |
 | `make burst-gap MACRO=pc` (commit 715e2d7, BURST_GAP_JOBS=2, beside other runs) | 21.4 | 40.9 |
 | `make pc-one-reference` (commit 0510667, beside other runs) | 9.0 | 8.4 |

@@ -49,5 +49,15 @@ schematic for clevra_pc.
 
 ## Result
 
-The CPU and wall time of each configuration before and after are in
-README section 6.
+The clean-clone CI run of commit bb21612 took 19.7 minutes and 136.4
+CPU-minutes alone on this machine's 8 cores, with signoff/clevra.toml at
+65.3, signoff/clevra_pc.toml at 62.7 and signoff/clevra_core.toml at 2.4
+CPU-minutes and the tests at 5.0, every row, corner, seed and fault of
+commit 1737ab4 kept, and the 8 new seeds of op1db_mismatch at slow_cold and
+the 16 of mirror_peaking_mismatch added. The wall time is within the 20
+minutes of the budget and the CPU time 6.4 CPU-minutes over its 130, so the
+budget stays open in signoff/pending. clevra_pc's enable bench (26.1
+CPU-minutes over 10 runs of 50 ns at 1 ps on its 124 HBTs) and the two
+compress benches (25.0 and 23.0) are most of what is left. Each
+configuration's figures and those of its largest benches, before and
+after, are in README section 6.
