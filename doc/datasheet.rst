@@ -1318,7 +1318,7 @@ with estimated wire loads (doc/clevra_pc_corners.md), with the tile's
 references proportional to absolute temperature and the damped drivers of
 section 12.7. An asterisk marks a corner at which the sign-off runs the row,
 and MISSED a figure past its limit. The quiescent row is held at typical
-only, and the mirror row at fast_hot is open in signoff/pending. The rows
+only. The rows
 over mismatch run on their 8 seeds in the sign-off only, OP1dB at slow_hot
 and the collectors at fast_cold.
 
@@ -1349,7 +1349,10 @@ model_gain      at most 0.5 dB   0.04233*    0.03376*    0.02669*   0.03817*    
 ==============  ===============  ==========  ==========  =========  =============  =========
 
 OP1dB is least at slow_cold, 8.82 dBm, against 9.02 dBm at slow_hot, so the
-sign-off holds the row at both.
+sign-off holds the row at both. The table was not run again once the output
+arrays' mirror switches took their wells on their sources. In the CI run of
+commit bb21612 mirror_peaking is 1.108 at typical, 1.180 at slow_cold and
+1.174 at fast_hot, and the row has left signoff/pending.
 
 12.4 Large signal
 ~~~~~~~~~~~~~~~~~
@@ -1575,8 +1578,8 @@ rppd of about 12.5 ohm (12.2 ohm in the second), which holds the drivers' IREF p
 within 1.180 over the five corners (doc/notes/pc-mirror-damping.md). The
 output arrays' pins, clevra_pa's stage 3 on clevra_pc's wire loads, peaked
 at 1.2056 at fast_hot. With stage 3's switch well on its source (clevra_pa's
-mirror fix, doc/notes/mirror-seed-spread.md) they peak at 1.170 at
-fast_hot, and every pin of clevra_pc within 1.180 (CI run of commit bb21612).
+mirror fix, doc/notes/mirror-seed-spread.md) every pin of clevra_pc peaks
+within 1.174 at fast_hot and 1.180 at slow_cold (CI run of commit bb21612).
 The arrays' own loop for clevra_pc's decoupling (design review AR32) and the
 pins over the seeds wait for the drawn variant. The
 switches raise the power-down current at fast_hot to 1.884 uA, within

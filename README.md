@@ -487,8 +487,8 @@ figure is the one nearest its limit, with the corner or sample where it
 fell, and the margin before is that of commit 1737ab4, from its clean-clone
 CI run on this machine. Both rows that stood open before are now met.
 clevra_pc's output arrays are clevra_stage3 blocks, so they took clevra_pa's
-mirror fix, each switch's well on its source, and their pins peak at 1.170
-at fast_hot against 1.2056. The arrays' own loop for clevra_pc's decoupling
+mirror fix, each switch's well on its source, and clevra_pc's pins peak at
+1.174 at most at fast_hot against 1.2056. The arrays' own loop for clevra_pc's decoupling
 (design review AR32) waits for the drawn variant. The slow corners'
 shorter compress staircase no longer runs the drive at which seed 5, and
 then seed 3, of slow_hot stopped on a timestep, so op1db_mismatch has a
@@ -748,7 +748,7 @@ runs made beside other runs are marked so.
 | `make check` (the CI run of commit e0789cb, beside make ruggedness; its switch fault was not caught) | 33.6 | 161.3 |
 | `make check` (the CI run of commit e5ada4c, alone, in the review) | 25.3 | 120.1 |
 | `make check` (the CI run of commit 55bbe04, alone) | 22.8 | 109.6 |
-| `make` (a fresh clone of commit bb21612 with an empty HOME) | MAKE_WALL | MAKE_CPU |
+| `make` (a fresh clone of commit bb21612 with an empty HOME) | 4.0 | 15.7 |
 | `make` (a fresh clone of commit 55bbe04 with an empty HOME) | 2.4 | 8.1 |
 | `make supply-sweep` (commit 91edb88) | 1.5 | not timed |
 | `make allowance` (commit 43a10bb, beside make ruggedness) | 13.9 | 14.0 |
