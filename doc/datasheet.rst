@@ -83,16 +83,16 @@ enable edge over the swing, and the edge that this buffer gives the pin. It
 comes from the transistor run of the model bench at each corner.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
 =========  ================  =======================  =====================
-typical    1.43              0.36                     0.53
-slow_hot   1.45              0.56                     0.88
-slow_cold  1.35              0.54                     0.81
-fast_hot   1.36              0.28                     0.42
-fast_cold  1.41              0.26                     0.36
+typical    1.17              0.31                     0.41
+slow_hot   1.19              0.47                     0.68
+slow_cold  1.11              0.45                     0.63
+fast_hot   1.11              0.24                     0.32
+fast_cold  1.17              0.22                     0.27
 =========  ================  =======================  =====================
 
 .. pd pin end
@@ -113,7 +113,7 @@ boundary's size, every pin with its direction and use, and one obstruction
 a metal over the rest of the core.
 
 .. core pins begin
-.. Written by clevra/pins.py from the GDS that make layout draws of commit fa7e48d; make datasheet rewrites it.
+.. Written by clevra/pins.py from the GDS that make layout draws of commit fa5ab8c; make datasheet rewrites it.
 
 The prBoundary is 581.00 by 436.50 um, with its lower left corner at (0.00, 0.00).
 
@@ -134,10 +134,10 @@ VD1    TopMetal2  122.10         433.50         8.00        6.00
 VD2    TopMetal2  268.70         433.50         8.00        6.00
 VO     TopMetal2  492.00         433.50         27.00       6.00
 GND    TopMetal2  57.00          2.50           8.00        5.00
-E1     TopMetal2  89.30          433.50         10.00       6.00
+E1     TopMetal2  88.65          433.50         8.70        6.00
 E2     TopMetal2  172.90         433.50         10.00       6.00
-E2     TopMetal2  212.30         433.50         10.00       6.00
-E2     TopMetal2  251.70         433.50         10.00       6.00
+E2     TopMetal2  211.65         433.50         10.00       6.00
+E2     TopMetal2  250.40         433.50         10.00       6.00
 E3     TopMetal2  316.50         433.50         14.00       6.00
 E3     TopMetal2  374.00         433.50         14.00       6.00
 IREF1  TopMetal2  34.00          2.50           10.00       5.00
@@ -333,7 +333,7 @@ seed 3 at fast_cold peaked at 1.5856 V on C3 after the restart at -9.9 dBm,
 above 1.6 V less the allowance, so -10.0 dBm was the largest step of 0.1 dB
 that held. With E1's link carried past Lc1 and the mirrors' wells on their
 sources, seed 1 at fast_cold peaks at 1.5612 V on C3 after the restart at
--10.0 dBm, 24 mV within 1.6 V less the allowance of 14.43 mV (CI run of
+-10.0 dBm, 24.5 mV within 1.6 V less the allowance of 14.3 mV (CI run of
 commit bb21612, extracted core). The rating stays at -10.0 dBm, because no
 enable run over the seeds was made above it on this core. The table below
 gives
@@ -343,44 +343,44 @@ these currents, or that at the fast corners' 1-dB input where it is higher,
 is the current of the layout's current-density report (section 8).
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 Corner     Seed     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
-typical    nominal  -10.06            C2              -1.65           8.40            5.06                  12.76                 33.90
-slow_hot   nominal  -9.57             none            above 4.00                      5.62                  12.76                 33.65
-slow_cold  nominal  -11.66            none            above 4.00                      4.26                  10.80                 29.29
-fast_hot   nominal  -8.02             C2              -5.61           2.42            6.12                  15.09                 38.70
-fast_cold  nominal  -10.76            C3              -8.33           2.44            4.67                  13.39                 35.12
-fast_hot   3        -8.60             C2              -6.36           2.24            6.57                  16.06                 39.55
-fast_cold  3        -11.33            C3              -8.94           2.38            4.98                  14.23                 36.57
-largest                                                                               6.57                  16.06                 39.55
+typical    nominal  -9.88             C2              -1.48           8.39            5.07                  12.90                 34.17
+slow_hot   nominal  -9.39             none            above 4.00                      5.63                  12.89                 33.82
+slow_cold  nominal  -11.50            none            above 4.00                      4.29                  10.95                 29.66
+fast_hot   nominal  -7.82             C2              -5.38           2.45            6.12                  15.17                 38.81
+fast_cold  nominal  -10.66            C3              -7.90           2.76            4.68                  13.45                 35.13
+fast_hot   7        -8.18             C2              -5.95           2.23            6.39                  16.72                 40.11
+fast_cold  1        -10.87            C3              -8.46           2.41            4.32                  14.52                 36.53
+largest                                                                               6.39                  16.72                 40.11
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 
 Each seeded row is the fast corner's least crossing over its 8 mismatch
 seeds, with the seed that sets it. The crossing is the least over every row,
--8.94 dBm of available power, set by collector C3 at fast_cold seed 3. It
-lies 0.92 dB below the 1-dB input of fast_hot and 1.82 dB above the 1-dB
+-8.46 dBm of available power, set by collector C3 at fast_cold seed 1. It
+lies 0.63 dB below the 1-dB input of fast_hot and 2.20 dB above the 1-dB
 input of fast_cold, so the design target of 2 dB above each fast corner's
 1-dB input is not met.
 
-The crossing less an allowance of 0.338 dB, rounded down to 0.1 dB, is -9.3
-dBm. The allowance is 14.5 mV over the slope of collector C3's peak at the
-crossing, 43.0 mV/dB (fast_cold seed 3). Its parts are the error of trap at
-1 ps against 0.25 ps on the collector peaks (2.5 mV), the thermal lag of a
-staircase step against a held drive (8.2 mV) and the tile's regulator (3.8
+The crossing less an allowance of 0.371 dB, rounded down to 0.1 dB, is -8.9
+dBm. The allowance is 14.3 mV over the slope of collector C3's peak at the
+crossing, 38.7 mV/dB (fast_cold seed 1). Its parts are the error of trap at
+1 ps against 0.25 ps on the collector peaks (2.2 mV), the thermal lag of a
+staircase step against a held drive (8.4 mV) and the tile's regulator (3.8
 mV). The regulator restores the VCC pin under a long held drive, so it
 raises every collector by the grid's 0.2 ohm times the supply current's rise
-from small signal to the crossing, 19.13 mA.
+from small signal to the crossing, 18.91 mA.
 
 The datasheet states the rating as -10.0 dBm, the drive of the enable bench,
 which reads every collector across the enable from a long power-down, the
 burst onset with a 0.1 ns edge, the burst's end and restart after the gap
 that lifted the restart most in make burst-gap, and the PD command under the
 drive, at both fast corners and on 8 seeds of fast_cold. The worst is C3
-after the burst restart at fast_cold seed 3, 1.5813 V, which with the
-allowance lies 4.18 mV under 1.6 V.
+after the burst restart at fast_cold seed 1, 1.5612 V, which with the
+allowance lies 24.51 mV under 1.6 V.
 
 .. input rating end
 
@@ -399,17 +399,17 @@ iref_overvoltage). The rating is the voltage above VCC at which the first
 pin takes 1 uA.
 
 .. overvoltage begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 =====  ===========  =====================
 Pin    At VCC (nA)  Above VCC at 1 uA (V)
 =====  ===========  =====================
-IREF1  420          0.033
-IREF2  420          0.033
-IREF3  536          0.022
+IREF1  422          0.038
+IREF2  422          0.038
+IREF3  544          0.026
 =====  ===========  =====================
 
-The least is 0.022 V, on IREF3, so the rating is VCC + 0.02 V, which the row
+The least is 0.026 V, on IREF3, so the rating is VCC + 0.02 V, which the row
 iref_overvoltage holds (overvoltage bench at fast_hot).
 
 .. overvoltage end
@@ -434,29 +434,29 @@ hold 4 dBm at the rating and a window of 1 dB at every corner and over the
 corner and seed.
 
 .. drive window begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 ===============  ==========================  ===========================  ===========
 Run              Output at the rating (dBm)  Least input for 4 dBm (dBm)  Window (dB)
 ===============  ==========================  ===========================  ===========
-typical          7.46                        -14.04                       4.04
-slow_hot         5.80                        -12.16                       2.16
-slow_cold        6.56                        -13.26                       3.26
-fast_hot         7.81                        -14.20                       4.20
-fast_cold        8.53                        -15.16                       5.16
-slow_hot seed 1  5.98                        -12.39                       2.39
-slow_hot seed 2  5.98                        -12.38                       2.38
-slow_hot seed 3  6.25                        -12.72                       2.72
-slow_hot seed 4  5.98                        -12.39                       2.39
-slow_hot seed 5  5.43                        -11.73                       1.73
-slow_hot seed 6  5.82                        -12.19                       2.19
-slow_hot seed 7  5.85                        -12.24                       2.24
-slow_hot seed 8  5.64                        -11.97                       1.97
+typical          7.23                        -13.78                       3.78
+slow_hot         5.65                        -11.98                       1.98
+slow_cold        6.40                        -13.05                       3.05
+fast_hot         7.49                        -13.86                       3.86
+fast_cold        8.17                        -14.79                       4.79
+slow_hot seed 1  6.13                        -12.54                       2.54
+slow_hot seed 2  5.57                        -11.89                       1.89
+slow_hot seed 3  5.90                        -12.28                       2.28
+slow_hot seed 4  5.74                        -12.09                       2.09
+slow_hot seed 5  5.76                        -12.12                       2.12
+slow_hot seed 6  5.79                        -12.14                       2.14
+slow_hot seed 7  6.09                        -12.49                       2.49
+slow_hot seed 8  5.68                        -12.02                       2.02
 ===============  ==========================  ===========================  ===========
 
-At the rating of -10.0 dBm the least output is 5.43 dBm (slow_hot seed 5).
-The least window is 1.73 dB (slow_hot seed 5), so every corner and seed
-delivers 4 dBm from -11.73 dBm of available input up to the rating, and the
+At the rating of -10.0 dBm the least output is 5.57 dBm (slow_hot seed 2).
+The least window is 1.89 dB (slow_hot seed 2), so every corner and seed
+delivers 4 dBm from -11.89 dBm of available input up to the rating, and the
 design target of a window of at least 1 dB is met.
 
 .. drive window end
@@ -495,16 +495,16 @@ given, the two sources of the mirror bench. The table below gives each requireme
 shows it.
 
 .. reference interface begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 ===========================  ======================================================================================================================  =====================================================================
 Requirement                  Value                                                                                                                   Run
 ===========================  ======================================================================================================================  =====================================================================
 Current into the pin         1.5, 1.5 and 3.0 mA at 27 C within 1 %, in proportion to absolute temperature, at the pin's own voltage, while enabled  every bench prints it and fails beyond 1 % (benches/fixture_trim.sp)
 Compliance below VCC         0.15 V; the pin sits 0.173 V below VCC at least, at slow_cold                                                           sparam, row iref_headroom
-Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3                                            mirror, row mirror_peaking: at most 1.195 (fixture) and 1.198 (small)
+Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3                                            mirror, row mirror_peaking: at most 1.154 (fixture) and 1.166 (small)
 Source output resistance     1.34 to 2.09 kohm on IREF1, 1.34 to 2.09 kohm on IREF2, 0.67 to 1.05 kohm on IREF3                                      the same two sources of the mirror bench
-References in power-down     may run or be gated by PD; wake-up 17.6 ns running and 24.2 ns gated, at slow_cold                                      wakeup and wakeup_gated
+References in power-down     may run or be gated by PD; wake-up 17.4 ns running and 23.9 ns gated, at slow_cold                                      wakeup and wakeup_gated
 Pin above VCC                section 3.2                                                                                                             overvoltage, row iref_overvoltage
 Power-up                     VCC first, or the references from VCC                                                                                   section 3.2
 ===========================  ======================================================================================================================  =====================================================================
@@ -554,32 +554,32 @@ iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
-==================  ==================  ============================  =============================  =========  =============================  =============================
-Row                 Limit               typical                       slow_hot                       slow_cold  fast_hot                       fast_cold
-==================  ==================  ============================  =============================  =========  =============================  =============================
-s21_27g             >= 10 dB            18.51                         16.74                          18.03      18.47                          19.7
-s21_band            >= 7 dB             17.71                         16.32                          17.57      17.4                           18.66
-s11_band            <= -7 dB            -10.01                        -9.438                         -9.575     -10.09                         -10.02
-s22_band            <= -5 dB            -7.657                        -8.053                         -7.807     -7.639                         -7.63
-mu                  >= 1                1.053                         1.049                          1.049      1.058                          1.058
-op1db               >= 4 dBm            7.412                         6.137                          5.293      9.436                          7.883
-vce_peak            <= 1.6 V            1.317                         1.1                            1.155      1.488                          1.507
-startup             <= 1 mV             0.0008131                     0.001846                       0.001437   0.002969                       0.003353
-wakeup              <= 50 ns            12.74                         12                             17.63      8.778                          13.44
-pd_current          <= 2 uA                                           0.04168                                   1.387
+==================  ==================  =============================  =============================  =============================  =============================  =============================
+Row                 Limit               typical                        slow_hot                       slow_cold                      fast_hot                       fast_cold
+==================  ==================  =============================  =============================  =============================  =============================  =============================
+s21_27g             >= 10 dB            18.23                          16.56                          17.82                          18.11                          19.32
+s21_band            >= 7 dB             17.33                          16.07                          17.27                          16.94                          18.17
+s11_band            <= -7 dB            -11.13                         -10.4                          -10.57                         -11.33                         -11.28
+s22_band            <= -5 dB            -7.658                         -8.059                         -7.809                         -7.64                          -7.629
+mu                  >= 1                1.053                          1.049                          1.049                          1.058                          1.058
+op1db               >= 4 dBm            7.323                          6.126                          5.253                          9.289                          7.615
+vce_peak            <= 1.6 V            1.314                          1.1                            1.154                          1.482                          1.498
+startup             <= 1 mV             0.0008226                      0.00183                        0.001413                       0.002977                       0.003362
+wakeup              <= 50 ns            12.56                          11.78                          17.37                          8.667                          13.3
+pd_current          <= 2 uA                                            0.04168                                                       1.387
 quiescent           <= 60 mW            56.17
-function_typical    >= 10 dB            18.48
-function            >= 10 dB            18.48                         16.74                          17.94      18.48                          19.61
-model_gain          <= 0.5 dB           0.06421                       0.05759                        0.05805    0.04879                        0.08701
-s21_27g_mismatch    >= 10 dB                                          16.38 to 17.26 over 8 samples
-op1db_mismatch      >= 4 dBm                                          5.801 to 6.341 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                    1.471 to 1.496 over 8 samples  1.501 to 1.514 over 8 samples
-quiescent_mismatch  <= 60 mW            54.77 to 57.1 over 8 samples
-pae                 >= 12 % (stretch)   8.152
-op1db_stretch       >= 7 dBm (stretch)  7.412
-==================  ==================  ============================  =============================  =========  =============================  =============================
+function_typical    >= 10 dB            18.21
+function            >= 10 dB            18.21                          16.56                          17.74                          18.13                          19.24
+model_gain          <= 0.5 dB           0.05222                        0.05379                        0.04842                        0.03655                        0.06373
+s21_27g_mismatch    >= 10 dB                                           16.5 to 17.05 over 8 samples
+op1db_mismatch      >= 4 dBm                                           5.959 to 6.489 over 8 samples  4.991 to 5.833 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                                         1.479 to 1.497 over 8 samples  1.498 to 1.512 over 8 samples
+quiescent_mismatch  <= 60 mW            54.03 to 58.48 over 8 samples
+pae                 >= 12 % (stretch)   8.015
+op1db_stretch       >= 7 dBm (stretch)  7.323
+==================  ==================  =============================  =============================  =============================  =============================  =============================
 
 .. characteristics end
 
@@ -592,27 +592,28 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
-=====================  ===========================  =======  ============================  =========  =============================  =============================
-Row                    Limit                        typical  slow_hot                      slow_cold  fast_hot                       fast_cold
-=====================  ===========================  =======  ============================  =========  =============================  =============================
-wakeup_gated           <= 50 ns                                                            24.19
-vce1_peak              <= 1.6 V                     1.274    1.129                         1.133      1.426                          1.406
-vce2_peak              <= 1.6 V                     1.325    1.151                         1.153      1.522                          1.491
-vce1_peak_mismatch     <= 1.6 V                                                                       1.412 to 1.439 over 8 samples  1.396 to 1.418 over 8 samples
-vce2_peak_mismatch     <= 1.6 V                                                                       1.519 to 1.528 over 8 samples  1.49 to 1.496 over 8 samples
-pout_rating            >= 4 dBm                     7.457    5.8                           6.559      7.807                          8.526
-pout_rating_mismatch   >= 4 dBm                              5.434 to 6.25 over 8 samples
-drive_window           >= 1 dB                      4.038    2.163                         3.257      4.203                          5.163
-drive_window_mismatch  >= 1 dB                               1.728 to 2.72 over 8 samples
-enable_peak            <= 1.6 V                                                                       1.482                          1.554
-enable_peak_mismatch   <= 1.6 V                                                                                                      1.524 to 1.581 over 8 samples
-mirror_peaking         <= 1.2                       1.108    1.15                          1.195      1.198                          1.145
-s21_peak               >= 25.5 GHz and <= 28.5 GHz  27.7
-iref_headroom          >= 0.15 V                    0.3339   0.2296                        0.173      0.5055                         0.437
-iref_overvoltage       >= 0.02 V                                                                      0.02161
-=====================  ===========================  =======  ============================  =========  =============================  =============================
+=======================  ===========================  =======  =============================  =============================  =============================  =============================
+Row                      Limit                        typical  slow_hot                       slow_cold                      fast_hot                       fast_cold
+=======================  ===========================  =======  =============================  =============================  =============================  =============================
+wakeup_gated             <= 50 ns                                                             23.93
+vce1_peak                <= 1.6 V                     1.271    1.126                          1.131                          1.423                          1.402
+vce2_peak                <= 1.6 V                     1.324    1.15                           1.153                          1.521                          1.488
+vce1_peak_mismatch       <= 1.6 V                                                                                            1.411 to 1.423 over 8 samples  1.394 to 1.403 over 8 samples
+vce2_peak_mismatch       <= 1.6 V                                                                                            1.523 to 1.527 over 8 samples  1.49 to 1.493 over 8 samples
+pout_rating              >= 4 dBm                     7.226    5.653                          6.396                          7.487                          8.166
+pout_rating_mismatch     >= 4 dBm                              5.574 to 6.125 over 8 samples
+drive_window             >= 1 dB                      3.777    1.978                          3.046                          3.857                          4.788
+drive_window_mismatch    >= 1 dB                               1.895 to 2.537 over 8 samples
+enable_peak              <= 1.6 V                                                                                            1.474                          1.537
+enable_peak_mismatch     <= 1.6 V                                                                                                                           1.538 to 1.561 over 8 samples
+mirror_peaking           <= 1.2                       1.105    1.141                          1.154                          1.166                          1.149
+mirror_peaking_mismatch  <= 1.2                                                               1.115 to 1.173 over 8 samples  1.154 to 1.192 over 8 samples
+s21_peak                 >= 25.5 GHz and <= 28.5 GHz  27.9
+iref_headroom            >= 0.15 V                    0.3339   0.2296                         0.1729                         0.5055                         0.437
+iref_overvoltage         >= 0.02 V                                                                                           0.02615
+=======================  ===========================  =======  =============================  =============================  =============================  =============================
 
 .. project rows end
 
@@ -622,20 +623,20 @@ across the band, and the group delay of S21, -d(phase)/d(omega), at 27 GHz
 and its least and greatest values across the band, at each corner.
 
 .. small signal begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 =========  ==================  =======================  ========  ====================  =========================  ============================
 Corner     S12 at 27 GHz (dB)  S12 in band, worst (dB)  at (GHz)  Delay at 27 GHz (ps)  Delay in band, least (ps)  Delay in band, greatest (ps)
 =========  ==================  =======================  ========  ====================  =========================  ============================
-typical    -63.73              -62.40                   28.5      80.8                  76.7                       81.5
-slow_hot   -61.27              -60.37                   28.5      83.4                  77.2                       86.1
-slow_cold  -60.84              -59.90                   28.5      83.3                  77.2                       85.7
-fast_hot   -66.82              -65.14                   28.5      77.1                  75.1                       77.2
-fast_cold  -66.58              -64.91                   28.5      76.8                  74.7                       76.8
+typical    -63.90              -62.50                   28.5      82.1                  78.3                       82.5
+slow_hot   -61.49              -60.54                   28.5      84.6                  78.6                       86.9
+slow_cold  -61.03              -60.04                   28.5      84.6                  78.6                       86.6
+fast_hot   -66.96              -65.19                   28.5      78.3                  76.6                       78.3
+fast_cold  -66.68              -64.91                   28.5      78.0                  76.4                       78.0
 =========  ==================  =======================  ========  ====================  =========================  ============================
 
-S12 is highest at slow_cold, -59.90 dB at 28.5 GHz. Across the band and the
-corners the group delay lies between 74.7 ps (fast_cold) and 86.1 ps
+S12 is highest at slow_cold, -60.04 dB at 28.5 GHz. Across the band and the
+corners the group delay lies between 76.4 ps (fast_cold) and 86.9 ps
 (slow_hot). It is a centred difference of the phase of S21 over the sweep's
 0.1 GHz step.
 
@@ -650,21 +651,20 @@ level (an amplitude ratio of 0.1). The specification sets no limit on it.
 The table below gives both times at each corner.
 
 .. wakeup begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 =========  ============  =============
 Corner     Wake-up (ns)  Turn-off (ns)
 =========  ============  =============
-typical    12.74         2.41
-slow_hot   12.00         4.70
-slow_cold  17.63         3.81
-fast_hot   8.78          1.74
-fast_cold  13.44         1.37
+typical    12.56         2.30
+slow_hot   11.78         4.52
+slow_cold  17.37         3.59
+fast_hot   8.67          1.67
+fast_cold  13.30         1.30
 =========  ============  =============
 
-The wake-up is longest at slow_cold, 17.63 ns, and the turn-off at slow_hot,
-4.70 ns, in the wakeup bench of the CI run of commit e0789cb on a clean
-clone.
+The wake-up is longest at slow_cold, 17.37 ns, and the turn-off at slow_hot,
+4.52 ns, in the wakeup bench of the clean-clone CI run of commit bb21612.
 
 .. wakeup end
 
@@ -694,20 +694,20 @@ found no operating point at 1.14 V (doc/notes/supply-sweep-operating-point.md),
 and it does not describe the present core.
 
 .. supply begin
-.. Written by clevra/characteristics.py from the make supply-sweep run of commit 91edb88 on the extracted core; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the make supply-sweep run of commit f5d4143 on the extracted core; make datasheet rewrites it.
 
 ==========  ===========  ==================  =======================  =======================  ====================
 Supply (V)  VCC pin (V)  S21 at 27 GHz (dB)  S11 in band, worst (dB)  S22 in band, worst (dB)  Lc1 + Lc2 + Lc3 (mA)
 ==========  ===========  ==================  =======================  =======================  ====================
-1.08        1.080        18.31               -10.00                   -7.73                    40.1
-1.15        1.150        18.43               -10.01                   -7.69                    40.5
-1.20        1.200        18.51               -10.01                   -7.66                    40.8
-1.26        1.260        18.59               -10.01                   -7.63                    41.1
-1.32        1.320        18.68               -10.02                   -7.60                    41.4
+1.08        1.080        18.04               -11.10                   -7.73                    40.1
+1.15        1.150        18.16               -11.12                   -7.69                    40.5
+1.20        1.200        18.23               -11.13                   -7.66                    40.8
+1.26        1.260        18.32               -11.15                   -7.63                    41.1
+1.32        1.320        18.40               -11.16                   -7.60                    41.4
 ==========  ===========  ==================  =======================  =======================  ====================
 
-S21 at 27 GHz moves by +0.37 dB from 1.08 to 1.32 V. The figures come from
-the make supply-sweep run of commit 91edb88 on the extracted core.
+S21 at 27 GHz moves by +0.36 dB from 1.08 to 1.32 V. The figures come from
+the make supply-sweep run of commit f5d4143 on the extracted core.
 
 .. supply end
 
@@ -855,16 +855,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.45   10.87       1.286  5.578     1.43      40.9     0.064            12.74                   12.81
-slow_hot   16.68   8.61        1.466  5.172     1.45      46.8     0.058            12.04                   12.22
-slow_cold  17.97   9.54        1.170  7.719     1.35      33.8     0.058            17.67                   17.59
-fast_hot   18.44   12.22       1.358  3.829     1.36      50.2     0.049            8.78                    8.85
-fast_cold  19.67   13.95       0.972  5.944     1.41      35.9     0.087            13.44                   13.48
+typical    18.19   11.04       1.235  5.521     1.17      40.9     0.052            12.56                   12.63
+slow_hot   16.50   8.67        1.446  5.097     1.19      46.8     0.054            11.78                   11.93
+slow_cold  17.77   9.61        1.147  7.625     1.11      33.8     0.048            17.37                   17.30
+fast_hot   18.10   12.56       1.267  3.800     1.11      50.2     0.037            8.67                    8.70
+fast_cold  19.33   14.69       0.876  5.896     1.17      35.9     0.064            13.30                   13.33
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -978,7 +978,7 @@ the same table and fails where an element is smaller than its route or
 names a pin that the drawing lacks.
 
 .. element routes begin
-.. Written by layout/routes.py from the GDS that make layout draws of commit e94ae08; make datasheet rewrites it.
+.. Written by layout/routes.py from the GDS that make layout draws of commit fa5ab8c; make datasheet rewrites it.
 
 =======  ===============  ==========  ================  ==========  ==========  ============  ==================
 Element  Pins             Value (pH)  Width (um)        Route (um)  Route (pH)  Route (mohm)  In the decks
@@ -1022,7 +1022,7 @@ the worst S22 in band and OP1dB at slow_hot with 5 and 10 pH more on each
 return, one at a time.
 
 .. return sensitivity begin
-.. Written by clevra/returns.py from the make return-sensitivity run of commit e0789cb-dirty on the extracted core, from the decks of the CI run of commit ab7d372 on a clean clone; make return-sensitivity rewrites it.
+.. Written by clevra/returns.py from the make return-sensitivity run of commit fa5ab8c-dirty on the extracted core, from the decks of the clean-clone CI run of commit bb21612; make return-sensitivity rewrites it.
 
 The table below gives S21 at 27 GHz, the worst S22 across the band and OP1dB
 at slow_hot with each emitter return's link as carried and with 5 and 10 pH
@@ -1032,29 +1032,30 @@ every other row the change from them, in dB.
 ======  ===============  ==========  ==================  =======================  ===========
 Return  le carried (pH)  Added (pH)  S21 at 27 GHz (dB)  S22 in band, worst (dB)  OP1dB (dBm)
 ======  ===============  ==========  ==================  =======================  ===========
-all     as carried       0           16.74               -8.05                    6.14
-E1      8.8              +5          -0.04               0.00                     0.00
-E1      8.8              +10         -0.08               0.00                     0.00
-E2      3.1              +5          -0.48               +0.10                    -0.01
-E2      3.1              +10         -0.99               +0.20                    -0.03
-E3      12.4             +5          -1.10               +1.04                    -0.58
+all     as carried       0           16.56               -8.06                    6.13
+E1      28.1             +5          -0.06               0.00                     0.00
+E1      28.1             +10         -0.13               0.00                     -0.01
+E2      3.1              +5          -0.49               +0.10                    0.00
+E2      3.1              +10         -1.01               +0.20                    -0.02
+E3      12.4             +5          -1.09               +1.04                    -0.58
 E3      12.4             +10         -2.14               +1.93                    -1.30
 ======  ===============  ==========  ==================  =======================  ===========
 
-At slow_hot, with the links as carried, OP1dB is 6.14 dBm, S21 at 27 GHz
-16.74 dB and S22 in the band at most -8.05 dB. E3 moves both most, OP1dB by
+At slow_hot, with the links as carried, OP1dB is 6.13 dBm, S21 at 27 GHz
+16.56 dB and S22 in the band at most -8.06 dB. E3 moves both most, OP1dB by
 -1.30 dB and S21 by -2.14 dB with 10 pH more. Every figure comes from the
-make return-sensitivity run of commit e0789cb-dirty on the extracted core,
-from the decks of the CI run of commit ab7d372 on a clean clone. Each case
-reruns the sign-off run's own deck with only that return's inductance
-changed.
+make return-sensitivity run of commit fa5ab8c-dirty on the extracted core,
+from the decks of the clean-clone CI run of commit bb21612. Each case reruns
+the sign-off run's own deck with only that return's inductance changed.
 
 .. return sensitivity end
 
 The same run reran the compress decks of the 8 seeds of slow_hot with 5 pH
-more on E3 (le3 17.4 pH): the least OP1dB is 5.19 dBm, on seed 5, against
-5.80 dBm as carried, so the row op1db_mismatch would keep 1.19 dB of its
-4 dBm with that much more on the output stage's return.
+more on E3 (le3 17.4 pH): the least OP1dB is 5.37 dBm, on seed 2, against
+5.96 dBm as carried, so the row op1db_mismatch would keep 1.37 dB of its
+4 dBm at slow_hot with that much more on the output stage's return. Its
+seeds at slow_cold, where the row is now least (4.99 dBm as carried), were
+not rerun with the added inductance.
 
 The DC drop that holds the collector peak at 1.32 V is not in Lc3 but in
 the core's rppd resistor between VCC and VO, whose value moves by about 1 %
@@ -1065,16 +1066,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the CI run of commit e0789cb on a clean clone; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.62           4.96           9.42           12.07          26.74          32.26
-slow_hot   5.34           5.58           10.83          12.51          30.52          33.27
-slow_cold  3.80           4.04           7.73           9.47           22.12          25.94
-fast_hot   5.69           6.22           11.66          15.81          32.71          40.12
-fast_cold  4.03           4.45           8.23           11.84          23.44          31.16
+typical    4.62           4.94           9.42           12.01          26.74          32.09
+slow_hot   5.34           5.57           10.83          12.50          30.52          33.25
+slow_cold  3.80           4.03           7.73           9.44           22.12          25.87
+fast_hot   5.69           6.19           11.66          15.67          32.71          39.78
+fast_cold  4.03           4.41           8.23           11.63          23.44          30.55
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end

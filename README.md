@@ -171,7 +171,8 @@ allowance covers what the staircase does not read: trap's step error
 (2.16 mV, `make allowance` of commit 43a10bb), the staircase's lag behind a
 drive held 81 ns at the crossing (8.38 mV), and a tile regulator that
 restores the VCC pin under a long held drive (0.2 ohm times the rise of the
-supply current, 3.89 mV at fast_cold's crossing), 14.43 mV in all.
+supply current, 3.78 mV at the least crossing, seed 1 of fast_cold), 14.3 mV
+in all.
 compress's least crossing is C3 at fast_cold on seed 1, at -8.46 dBm, and
 less its allowance of 0.37 dB it would rate the input at -8.9 dBm (make
 ruggedness of commit f5d4143). The enable bench binds first, with the
@@ -180,7 +181,7 @@ edge, the burst's end and its restart 0.1 ns later (the gap that lifted a
 collector most in `make burst-gap`, doc/burst_gap.md), and PD raised under
 the drive. The restart overshoots most, because the supply rings up when
 the current falls: at -10.0 dBm C3 peaks at 1.5612 V after the restart on
-seed 1 at fast_cold, 24 mV within 1.6 V less the allowance, where commit
+seed 1 at fast_cold, 24.5 mV within 1.6 V less the allowance, where commit
 1737ab4 put C3 at 1.5813 V on seed 3. The rating was not raised, because
 no enable run over the seeds was made above -10.0 dBm on this core. It
 misses its target of 2 dB above both fast corners' 1-dB inputs
@@ -536,7 +537,7 @@ section come from the runs that they name.
 
 clevra_pc is rated at -10.1 dBm into 50 ohm, from its own allowance and its
 own runs of the enable bench, on its schematic with estimated wire loads.
-The allowance is 20.6 mV, clevra_pc's own (clevra_pa's 14.43 mV is not
+The allowance is 20.6 mV, clevra_pc's own (clevra_pa's 14.3 mV is not
 used). Its parts are the largest step error of `make allowance MACRO=pc` of
 commit f5d4143 (6.87 mV, C2 at fast_hot, whose crossing of -1.81 dBm lies
 5.5 dB above fast_cold's), its largest thermal lag (5.39 mV, C3A at
