@@ -29,10 +29,10 @@ venv: $(VENV)/.done
 # The benches of clevra_pa and of clevra_pc run side by side, BENCH_JOBS at a
 # time (one a core by default), and each prints the summary and row lines of
 # its signoff sim, or the tail of a log that has no summary line. Each run's
-# exit code is kept beside its log, and clevra.bench_summary then fails the
-# target on a bench that gave no value (a run that failed, a figure printed
-# as none, a row not measured or not printed, a log cut short) or missed a
-# binding row, naming each. A stretch row is printed and gates nothing.
+# exit code is kept beside its log, and the target then fails, naming each
+# bench whose signoff sim exited non-zero. signoff sim exits non-zero on a
+# bench that gave no value and on a missed binding row, and 0 where only a
+# stretch row is missed, which is printed and gates nothing.
 PC_BENCHES := sparam compress startup wakeup supply mirror burst enable model
 BENCH_RUNS := $(addprefix clevra/,$(BENCHES)) $(addprefix clevra_pc/,$(PC_BENCHES))
 BENCH_JOBS ?= $(shell nproc)
@@ -51,7 +51,12 @@ benches: venv extract model
 	  grep -E "^($$bench $(CORNER):|row )" build/benches/$$config/$$bench.$(CORNER).log \
 	    || tail -5 build/benches/$$config/$$bench.$(CORNER).log || true; \
 	done
-	@$(PY) -m clevra.bench_summary build/benches $(CORNER) $(BENCH_RUNS)
+	@failed=""; for run in $(BENCH_RUNS); do \
+	  code=$$(cat build/benches/$$run.$(CORNER).exit 2>/dev/null || echo none); \
+	  [ "$$code" = 0 ] || failed="$$failed $$run (exit $$code)"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "benches: signoff sim failed at $(CORNER) for$$failed"; exit 1; fi; \
+	echo "benches: every signoff sim at $(CORNER) exited 0"
 
 # Device tables
 tables: venv

@@ -642,7 +642,7 @@ Two commands do all the set-up on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make` | creates the Python environment, draws the core, runs every bench of clevra_pa (signoff/clevra.toml, on the extracted core) and of clevra_pc (signoff/clevra_pc.toml, on its schematic) once at the typical corner, nominal, no mismatch, BENCH_JOBS benches at a time (by default one a core), and prints the summary and row lines that `signoff sim` gives for each; it then exits non-zero, naming each bench and row at fault, if a bench gave no value (a failed or crashed run, a figure printed as none, a row not measured or not printed, a log cut short) or missed a binding row, while a missed stretch row (pae, op1db_stretch) is printed and gates nothing |
+| `make` | creates the Python environment, draws the core, runs every bench of clevra_pa (signoff/clevra.toml, on the extracted core) and of clevra_pc (signoff/clevra_pc.toml, on its schematic) once at the typical corner, nominal, no mismatch, BENCH_JOBS benches at a time (by default one a core), and prints the summary and row lines that `signoff sim` gives for each; it then exits non-zero, naming each bench whose `signoff sim` exited non-zero, which it does on a bench that gave no value and on a missed binding row, while a missed stretch row (pae, op1db_stretch) is printed and gates nothing |
 | `make check` | draws the core, writes its merged netlist and its LEF, checks its views (`make views`), compiles the model, then runs `signoff run` on each configuration in signoff/, side by side, with clevra.toml and clevra_pc.toml on half of the cores each and clevra_core.toml on one core beside them (CHECK_SHARES), and the tests beside them with their own drawing in build/check/layout, and prints each run's CPU and wall minutes (`/usr/bin/time`), the tests' log, signoff/pending and each configuration's log in turn once all have ended |
 | `make layout` | draws the core into build/layout/clevra_core.gds and prints the wiring estimates |
 | `make pc-floorplan` | prints clevra_pc's floorplan estimates and current densities (layout/pc_floorplan.py), which spice/clevra_pc.sp and spice/clevra_pc_core.sp carry, and fails on a ratio above 1 |
