@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clevra import compress, fixture
+from clevra import compress, enable, fixture
 from clevra.characteristics import FAST_CORNERS, GRID_OHMS, grid
 from clevra.model import require_end, simulate
 from clevra.ruggedness import compress_folder, kit_header, write_run
@@ -170,14 +170,6 @@ def write_deck(folder, header, change):
 def collectors(combined):
     """The step keys and record vectors of the macro's collectors, by stage."""
     return (PEAKS_PC, VECTORS_PC) if combined else (PEAKS, VECTORS)
-
-
-def staircase_end(log):
-    """The end of the staircase that a compress run prints, once, in s."""
-    values = fixture.read_points(log, [STOP])[STOP]
-    if len(values) != 1:
-        raise MeasurementError(f"{log} prints {STOP} {len(values)} times, not once")
-    return values[0] * 1e-9
 
 
 def table_steps(table, end, combined=False):
@@ -485,7 +477,7 @@ def measure_corner(root, corner, reuse=False, macro="pa", keep=False):
 
     table = run_deck(run_folder(root, corner, "fine"), header, fine_text,
                      f"compress staircase at {corner} at a {FINE_PS:g} ps step", reuse, keep)
-    end = staircase_end(folder / "run.log")
+    end = enable.printed_end(folder / "run.log", STOP) * 1e-9
     steps = step_errors(coarse, table_steps(table, end, combined=combined), keys)
 
     _, start = held_timing(DECK.read_text())

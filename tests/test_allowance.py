@@ -9,7 +9,7 @@ import re
 import numpy as np
 import pytest
 
-from clevra import allowance, compress
+from clevra import allowance, compress, enable
 from clevra.waveform import MeasurementError, read_table
 from conftest import FREQUENCY, case_text, jittered_time, write_table
 
@@ -341,13 +341,13 @@ def test_array_b_of_clevra_pc_sets_the_bracket(tmp_path):
 def test_staircase_end_is_read_once_from_the_log(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("compress_stop_ns = 1.325000e+01\nrating_dbm = -1.0e+01\n")
-    assert allowance.staircase_end(log) == pytest.approx(13.25e-9)
+    assert enable.printed_end(log, allowance.STOP) * 1e-9 == pytest.approx(13.25e-9)
     log.write_text("rating_dbm = -1.0e+01\n")
     with pytest.raises(MeasurementError):
-        allowance.staircase_end(log)
+        enable.printed_end(log, allowance.STOP)
     log.write_text("compress_stop_ns = 13.25\ncompress_stop_ns = 16.5\n")
     with pytest.raises(MeasurementError, match="2 times"):
-        allowance.staircase_end(log)
+        enable.printed_end(log, allowance.STOP)
 
 
 def test_fine_staircase_short_of_the_coarse_end_fails(tmp_path):
