@@ -13,11 +13,11 @@ import clevra_stage2
 import clevra_stage3
 from bias import bias_lines
 from drawing import BUILD, NPN_CELL, NPN_GDS, ROOT, Device, Sheet, make_pcell
-from estimates import SIMULATED_LINES, densities, density_report, report
+from estimates import SIMULATED_LINES, densities, density_report, report, return_arms
 from floorplan import ARRAYS, BAND_Y, CORE_HEIGHT, DEVICES, WIDTH
 from rf_ports import damping, feedback, input_network, output_network
-from routes import (LINES, MeasurementError, drawn_routes, drawn_tile_pins, pin_links, pin_report, route_names,
-                    route_report)
+from routes import (LINES, MeasurementError, drawn_mutuals, drawn_routes, drawn_tile_pins, mutual_report, pin_links,
+                    pin_report, route_names, route_report)
 from supply import bypass_row, choke_supply, decoupling, driver_filters, ground_rails
 
 GDS     = os.path.join(BUILD, "clevra_core.gds")
@@ -112,7 +112,7 @@ def written(value, scale, printed, kept):
     return str(figure.quantize(Decimal(1).scaleb(-kept), rounding=ROUND_HALF_UP))
 
 
-def carried_values(found, supply_lines, parts_routes, links):
+def carried_values(found, supply_lines, parts_routes, links, coupled):
     """The .param values of spice/clevra_pa.sp's series wiring, as written there."""
     values = {}
     for start, names, link in CARRIED:
@@ -133,6 +133,8 @@ def carried_values(found, supply_lines, parts_routes, links):
             continue
         inductor, resistor = route_names(part)
         values[inductor], values[resistor] = written(route_l * 1e12, 1, 2, 1) + "p", written(route_r, 1000, 1, 3)
+    for name, _, link_mutual, return_mutual, _ in coupled:
+        values[f"m{name.lower()}"] = written((link_mutual + return_mutual) * 1e12, 1, 2, 1) + "p"
     return values
 
 
@@ -143,6 +145,7 @@ def main():
     try:
         parts = drawn_routes(GDS, PA_DECK)
         pins = drawn_tile_pins(GDS)
+        coupled = drawn_mutuals(GDS, {"E1": return_arms(stages[1])})
     except MeasurementError as error:
         sys.exit(f"clevra_core: {error}")
     short = route_report(parts, "external coils and lines against the least route between their pins outside the "
@@ -151,8 +154,13 @@ def main():
     covered = pin_report(pins, "pins that the tile joins, at the minimum space from every element's pins, route and "
                                "winding, and each E pin's link on TopMetal2 to the tile's ground")
     print()
+    carried = carried_values(found, supply_lines, parts, pin_links(pins), coupled)
+    inductances = {part[0]: part[2] for part in parts}
+    inductances |= {name: float(carried[f"l{name.lower()}"][:-1]) * 1e-12 for name, *_ in coupled}
+    mutual_report(coupled, inductances)
+    print()
     print(CARRIED_TITLE)
-    for name, value in carried_values(found, supply_lines, parts, pin_links(pins)).items():
+    for name, value in carried.items():
         print(f"  .param {name} = {value}")
     print()
     over = density_report(densities(stages, blocks, drawn))

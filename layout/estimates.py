@@ -168,6 +168,16 @@ def driver_paths(stage, array_):
     return found
 
 
+def return_arms(array_):
+    """Each arm of a driver's emitter return from the sheet's knee up to its
+    pin, as (share of the current, strips) in the frame of the top edge (along
+    it, out from it), the arms sharing as their inductances do."""
+    knee = ROW + KNEE - HEIGHT
+    arms = [(a, b, 1.0 / grover(-knee, b - a, THICK["tm2"])) for a, b in array_["arms"]]
+    total = sum(inverse for _, _, inverse in arms)
+    return [(inverse / total, [(((a + b) / 2, knee), ((a + b) / 2, 0.0), b - a)]) for a, b, inverse in arms]
+
+
 def paths3(array_):
     """Stage 3: emitter straps and bars, the two collector buses and the strap
     between them, and the base lead and shared feed."""
@@ -566,7 +576,7 @@ def feedback_currents():
         text = deck.read()
     drops, filtered = {}, {}
     for stage, (choke, wiring, drop) in CHOKES.items():
-        ohm = deck_value(text, rf"^{choke}\s.*\bclevra_coil\b.*\brdc=([0-9.]+)", f"winding of {choke}")
+        ohm = deck_value(text, rf"^{choke}\s.*\bclevra_coil(?:_coupled)?\b.*\brdc=([0-9.]+)", f"winding of {choke}")
         for name in wiring:
             ohm += deck_value(text, rf"^\.param\b.*\b{name}\s*=\s*([0-9.]+)", f"parameter {name}")
         if drop:

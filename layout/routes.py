@@ -8,8 +8,10 @@ import os
 import re
 import sys
 
+import numpy
+
 from drawing import ROOT
-from estimates import THICK, grover, sheet
+from estimates import MU0, THICK, grover, sheet
 
 sys.path.insert(0, ROOT)
 
@@ -54,7 +56,7 @@ def part_inductance(text, part, deck):
     line = re.search(rf"^{part}\s[^$\n]*", text, re.MULTILINE)
     if line is None:
         raise MeasurementError(f"{deck} has no {part}")
-    coil = re.search(r"\bclevra_coil\b.*\bl=([0-9.]+)p\b", line.group(0))
+    coil = re.search(r"\bclevra_coil(?:_coupled)?\b.*\bl=([0-9.]+)p\b", line.group(0))
     if coil:
         return float(coil.group(1)) * 1e-12
     z0 = re.search(r"\bclevra_line\b.*\bz0=([0-9.]+)", line.group(0))
@@ -92,6 +94,11 @@ def coil_widths(section=0, path=COILS_MD):
 def coil_sizes(section=0, path=COILS_MD):
     """Outer size (um) of each coil's winding."""
     return coil_column(section, 5, path)
+
+
+def coil_turns(section=0, path=COILS_MD):
+    """Turns of each coil's winding."""
+    return coil_column(section, 3, path)
 
 
 # ----------------------------------------------------------------------------
@@ -393,6 +400,195 @@ def pin_report(found, title):
     return failed
 
 
+# ----------------------------------------------------------------------------
+# Coupling of a link to the winding beside it
+# ----------------------------------------------------------------------------
+# Neumann's integral over straight filaments in closed form: Grover's formula
+# for two parallel filaments of any lengths and offset, and none between
+# perpendicular ones. Each conductor is a list of strips (start, end, width),
+# each point (along the edge, out from the edge) in um and each strip drawn
+# in the direction of its current. A strip is taken as FILAMENTS filaments
+# spread across its width, in the plane of TopMetal2.
+#
+# The winding is the square of the route rules, its outer size out from the
+# edge, on the side of its pin pair that bounds the link's channel and flush
+# with the pair's far end. It is wound as a square spiral of its turns,
+# width and 2 um spacing from tables/coils.md. Its outer end is the pin at
+# that far end, from which it leaves the edge and turns toward the link, the
+# sense of a single turn from that pin round the square to the other pin,
+# which is the one sense that does not cross itself. The inner end crosses
+# under the turns straight to the edge and runs along it to the other pin.
+
+FILAMENTS   = 16
+COIL_SPACE  = 2.0    # um between turns, as tables/coils.md winds them
+MUTUAL      = {"E1": "Xlc1"}
+
+
+def filament_mutual(first, second):
+    """Mutual inductance (H) of two straight filaments, each ((u0, v0), (u1,
+    v1)) in um from its start to its end."""
+    try:
+        points = numpy.array([first, second], dtype=float)
+    except (TypeError, ValueError):
+        points = numpy.full(1, math.nan)
+    if points.shape != (2, 2, 2) or not numpy.all(numpy.isfinite(points)):
+        raise MeasurementError(f"filaments {first!r} and {second!r} are not two pairs of points")
+    (a0, a1), (b0, b1) = points
+    length_a, length_b = numpy.hypot(*(a1 - a0)), numpy.hypot(*(b1 - b0))
+    if length_a < TOUCH or length_b < TOUCH:
+        raise MeasurementError(f"a filament of no length in {first!r} and {second!r}")
+    axis, other = (a1 - a0) / length_a, (b1 - b0) / length_b
+    cosine, sine = float(axis @ other), float(axis[0] * other[1] - axis[1] * other[0])
+    if abs(cosine) < 1e-9:
+        return 0.0
+    if abs(sine) > 1e-9:
+        raise MeasurementError(f"filaments {first!r} and {second!r} are neither parallel nor perpendicular")
+    offset = b0 - a0
+    distance = abs(float(axis[0] * offset[1] - axis[1] * offset[0]))
+    low, high = sorted((float(axis @ offset), float(axis @ (b1 - a0))))
+    if distance < TOUCH:
+        if low < length_a - TOUCH and high > TOUCH:
+            raise MeasurementError(f"filaments {first!r} and {second!r} overlap on one line")
+
+        def double(x):
+            x = abs(x)
+            return x * math.log(x) - x if x > 0.0 else 0.0
+    else:
+        def double(x):
+            return x * math.asinh(x / distance) - math.hypot(x, distance)
+
+    total = double(length_a - low) - double(length_a - high) - double(-low) + double(-high)
+    return math.copysign(MU0 / (4 * math.pi) * 1e-6 * total, cosine)
+
+
+def strip_mutual(first, second, filaments=FILAMENTS):
+    """Mutual inductance (H) of two strips (start, end, width), the mean over
+    filaments spread evenly across each width."""
+    lines = []
+    for start, end, width in (first, second):
+        start, end = numpy.asarray(start, dtype=float), numpy.asarray(end, dtype=float)
+        if not (math.isfinite(width) and width > 0.0):
+            raise MeasurementError(f"a strip of width {width!r}")
+        along = end - start
+        length = numpy.hypot(*along)
+        if length < TOUCH:
+            raise MeasurementError(f"a strip of no length from {tuple(start)}")
+        across = numpy.array([-along[1], along[0]]) / length
+        shifts = ((numpy.arange(filaments) + 0.5) / filaments - 0.5) * width
+        lines.append([(start + shift * across, end + shift * across) for shift in shifts])
+    return sum(filament_mutual(a, b) for a in lines[0] for b in lines[1]) / filaments ** 2
+
+
+def conductor_mutual(first, second, filaments=FILAMENTS):
+    """Mutual inductance (H) of two conductors, each a list of strips."""
+    if not first or not second:
+        raise MeasurementError("a conductor of no strips")
+    return sum(strip_mutual(a, b, filaments) for a in first for b in second)
+
+
+def link_strips(span, link):
+    """The strips of an E pin's link, out from the edge in the direction of
+    its current: on the pin's centre for a strap, on the channel's for a link
+    at the channel's width."""
+    _, low, high = span
+    left, right, depth, _ = link[5]
+    centre = (low + high) / 2 if right - left >= depth else (left + right) / 2
+    strips, out = [], 0.0
+    for length, width in link[4]:
+        strips.append(((centre, out), (centre, out + length), width))
+        out += length
+    return strips
+
+
+def winding_strips(first, second, toward, size, width, turns, spacing=COIL_SPACE):
+    """The strips of a coil's winding from its first pin to its second, each
+    pin a span (edge, low, high), on the side of the pair toward the given
+    position along the edge."""
+    pair = (min(first[1], second[1]), max(first[2], second[2]))
+    if pair[0] - TOUCH < toward < pair[1] + TOUCH:
+        raise MeasurementError(f"the link at {toward:.1f} um lies within the pins' {pair[0]:.1f} to {pair[1]:.1f} um")
+    sides = round(4 * turns)
+    if sides < 1 or abs(sides - 4 * turns) > 1e-9:
+        raise MeasurementError(f"a winding of {turns!r} turns")
+    pitch, half = width + spacing, width / 2
+    if size - width - (2 * math.ceil(sides / 4) - 1) * pitch <= 0.0:
+        raise MeasurementError(f"{turns:g} turns of {width:g} um do not fit in {size:.1f} um")
+    way = -1.0 if toward < pair[0] else 1.0
+    corner = pair[1] if way < 0 else pair[0]
+
+    def at(inset, out):
+        return corner + way * inset, out
+
+    points = [at(half, 0.0)]
+    for side in range(sides):
+        ring, turn = divmod(side, 4)
+        near, far = half + ring * pitch, size - half - ring * pitch
+        points.append((at(near, far), at(far, far), at(far, half + ring * pitch),
+                       at(near + pitch, half + ring * pitch))[turn])
+    points.append((points[-1][0], 0.0))
+
+    def centre(span):
+        return (span[1] + span[2]) / 2
+
+    outer, inner = sorted((first, second), key=lambda span: abs(centre(span) - corner))
+    points = [(centre(outer), 0.0)] + points + [(centre(inner), 0.0)]
+    strips = [(a, b, width) for a, b in zip(points, points[1:]) if math.dist(a, b) > TOUCH]
+    if outer is second:
+        strips = [(b, a, across) for a, b, across in reversed(strips)]
+    return strips
+
+
+def link_mutuals(pins, outline, found, parts, sizes, widths, turns, inside=None, coupled=MUTUAL):
+    """(pin, part, M of the link H, M of the return inside the core H,
+    conductors) of each E pin's link with the winding of the part that the
+    route rules place beside it. The conductors are (label, share, strips) of
+    the link's shapes, of the return's arms inside the core that inside gives
+    as (share, strips) for the pin, and of the winding. A pin's shapes share
+    its current as their inductances do."""
+    links = pin_links(found)
+    inside = inside or {}
+    result = []
+    for name, part in coupled.items():
+        shapes = [(span, link) for pin, span, _, link, _ in found if pin == name and link is not None]
+        if not shapes:
+            raise MeasurementError(f"no link of {name} beside {part}")
+        if part not in sizes or part not in widths or part not in turns:
+            raise MeasurementError(f"no winding of {part} in tables/coils.md")
+        ends = []
+        for pin in parts[part]:
+            spans = [span for shape in pins.get(pin, []) for span in edge_spans(shape[1:], outline)]
+            if len(spans) != 1:
+                raise MeasurementError(f"{part}'s pin {pin} has {len(spans)} spans on the outline's edge, not one")
+            ends += spans
+        if not all(end[0] == span[0] for end in ends for span, _ in shapes):
+            raise MeasurementError(f"{part}'s pins {' and '.join(parts[part])} are not on {name}'s edge")
+        conductors = [(f"{name} link", links[name][2] / link[2], link_strips(span, link)) for span, link in shapes]
+        winding = winding_strips(*ends, conductors[0][2][0][0][0], sizes[part], widths[part], turns[part])
+        returns = [(f"{name} arm", share, strips) for share, strips in inside.get(name, [])]
+        link_mutual = sum(share * conductor_mutual(strips, winding) for _, share, strips in conductors)
+        return_mutual = sum(share * conductor_mutual(strips, winding) for _, share, strips in returns)
+        result.append((name, part, link_mutual, return_mutual,
+                       conductors + returns + [(f"{part} winding", 1.0, winding)]))
+    return result
+
+
+def mutual_report(coupled, inductances):
+    """Prints each conductor's strips and each link's mutual inductance with
+    the winding beside it, with their coupling against the inductances (H)
+    of the return and the coil as the deck carries them."""
+    print("E pin links beside a coil's winding, Neumann's integral over the drawn strips (along the edge, out from "
+          "it, um), each from its pin out to the tile's ground and the winding from its first pin to its second")
+    for name, part, link_mutual, return_mutual, conductors in coupled:
+        for label, share, strips in conductors:
+            print(f"  {label:14s} {share:5.2f}  " + ", ".join(
+                f"({a[0]:.1f}, {a[1]:.1f}) to ({b[0]:.1f}, {b[1]:.1f}) x {width:.1f}" for a, b, width in strips))
+        mutual = link_mutual + return_mutual
+        own, coil = inductances[name], inductances[part]
+        print(f"{name} return and {part}'s winding: M {1e12 * link_mutual:+.2f} pH of the link and "
+              f"{1e12 * return_mutual:+.2f} pH inside the core, {1e12 * mutual:+.2f} pH, "
+              f"k {mutual / math.sqrt(own * coil):+.3f} against {1e12 * own:.1f} and {1e12 * coil:.1f} pH")
+
+
 def deck_inductances(deck, parts):
     """Each part's inductance (H) as the deck gives it."""
     with open(deck) as source:
@@ -410,6 +606,13 @@ def drawn_tile_pins(gds):
     """Every pin of the drawn core that the tile joins, against clevra_pa's parts."""
     pins, outline = drawn_pins(gds)
     return tile_pins(pins, outline, covers(pins, outline, PA_PARTS, coil_widths(0), coil_sizes(0)))
+
+
+def drawn_mutuals(gds, inside=None):
+    """Each coupled E pin's link in the drawn core with the winding beside it."""
+    pins, outline = drawn_pins(gds)
+    found = tile_pins(pins, outline, covers(pins, outline, PA_PARTS, coil_widths(0), coil_sizes(0)))
+    return link_mutuals(pins, outline, found, PA_PARTS, coil_sizes(0), coil_widths(0), coil_turns(0), inside)
 
 
 def drawn_pins(gds):

@@ -26,8 +26,14 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD1 VD2 VO GND E1 E2 E3 IREF1 IREF
 * into wide channels that hold a ground 10 um out (0.87 pH and 3.7 mohm,
 * 1.12 pH and 3.9 mohm). E1's pin lies in the 9.7 um channel between INL and
 * Lc1's winding, so its link runs 43.1 um out at that width to pass the
-* winding by the minimum space (21.66 pH and 48.9 mohm).
+* winding by the minimum space (21.66 pH and 48.9 mohm). The link and E1's
+* arm up to its pin run beside the winding, whose nearest sides carry Lc1's
+* current toward the edge while E1's flows away from it, so their mutual
+* inductance me1 is negative. It is the value that make layout prints from
+* Neumann's integral over the drawn link and arm and the winding wound from
+* C1 to VD1 where the route rules place it (layout/routes.py).
 .param le1  = 28.1p   re1  = 0.110    $ stage 1 bar to its one pin right of INL 6.4 pH, with the link past Lc1
+.param me1  = -12.2p                  $ E1's link and arm against Lc1's winding
 .param le2  = 3.1p    re2  = 0.032    $ stage 2 bar to pin 2.2 pH, with the link
 .param le3  = 12.4p   re3  = 0.027    $ stage 3 bars to the end and centre straps 11.3 pH, with the link
 .param linl = 21.7p   rinl = 0.385    $ stage 1 base feed, 60 um, fed 10 um left of the centre
@@ -50,8 +56,9 @@ Xcore  RFIN INL C1 M1 C2 M2 C3 OUTL RFOUT VCC VD1 VD2 VO GND E1 E2 E3 IREF1 IREF
 .param lls2   = 0.3p    rls2   = 0.004   $ Xls2, C2 to M2, 2 um
 
 * emitter returns
+* E1's return runs beside Lc1's winding, so its inductance le1 sits in Xlc1
+* with their mutual inductance me1.
 Re1     E1      e1w     {re1}
-Le1     e1w     GND     {le1}
 Re2     E2      e2w     {re2}
 Le2     e2w     GND     {le2}
 Re3     E3      e3w     {re3}
@@ -106,7 +113,7 @@ Xtlin   RFIN    INLX    GND             clevra_line z0=56 deg=100 $ with Cin, ma
 * Each winding resistance is that of a TopMetal2 spiral that carries its
 * current, from tables/coils.md. The output choke returns to VO, behind the
 * core's drop resistor.
-Xlc1    lc1x    VD1X                    clevra_coil l=160p rdc=0.511 $ tunes the first collector at 27 GHz
+Xlc1    lc1x    VD1X    e1w     GND     clevra_coil_coupled l=160p rdc=0.511 lside={le1} m={me1} $ tunes the first collector at 27 GHz
 Xlc2    lc2x    VD2X                    clevra_coil l=65p rdc=0.275 $ tunes the second collector at 27 GHz
 Xlc3    lc3x    vow                     clevra_coil l=700p rdc=1.463 $ 2 turns of 5 um, 43 mA under drive
 

@@ -80,7 +80,7 @@ def test_every_coil_has_its_winding_within_the_models_loss():
     # and a transient unstable, once the winding alone gives a Q below 15 at 27 GHz.
     found = []
     for deck in sorted((coils.TABLES.parent / "spice").glob("*.sp")):
-        for instance, inductance, rdc in re.findall(r"^(X\w+)\s.*clevra_coil l=([0-9.]+)p rdc=([0-9.]+)",
+        for instance, inductance, rdc in re.findall(r"^(X\w+)\s.*clevra_coil(?:_coupled)? l=([0-9.]+)p rdc=([0-9.]+)",
                                                      deck.read_text(), re.MULTILINE):
             reactance = 2 * math.pi * 27e9 * float(inductance) * 1e-12
             found.append(instance)

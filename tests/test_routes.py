@@ -55,14 +55,14 @@ def test_span_along_one_edge(tmp_path):
     found = one_route(tmp_path, [("C1", 20, 46, 28, 50), ("M1", 38, 44, 44, 50)], {"Xls1": ("C1", "M1")})
     _, _, _, width, length, inductance, resistance, problem = found[0]
     assert (width, length, problem) == (5.0, pytest.approx(10.0), "")
-    assert inductance == pytest.approx(strip(10.0), rel=1e-9)
-    assert resistance == pytest.approx(0.011 * 10.0 / 5.0, rel=1e-9)
+    assert inductance == pytest.approx(strip(10.0), rel=1e-9, abs=0.0)
+    assert resistance == pytest.approx(0.011 * 10.0 / 5.0, rel=1e-9, abs=0.0)
 
 
 def test_span_twice_as_long_is_not_the_same(tmp_path):
     found = one_route(tmp_path, [("C1", 20, 46, 28, 50), ("M1", 48, 44, 54, 50)], {"Xls1": ("C1", "M1")})
     assert found[0][4] == pytest.approx(20.0)
-    assert found[0][5] == pytest.approx(strip(20.0), rel=1e-9)
+    assert found[0][5] == pytest.approx(strip(20.0), rel=1e-9, abs=0.0)
     assert found[0][5] > 2 * strip(10.0)
 
 
@@ -70,7 +70,7 @@ def test_route_round_the_corner_adds_its_segments(tmp_path):
     # RFIN on the left edge, 26 um below the top; INL on the top edge, 30 um from the corner
     found = one_route(tmp_path, [("RFIN", 0, 20, 6, 24), ("INL", 30, 44, 35, 50)], {"Xtlin": ("RFIN", "INL")})
     assert found[0][4] == pytest.approx(56.0)
-    assert found[0][5] == pytest.approx(strip(26.0) + strip(30.0), rel=1e-9)
+    assert found[0][5] == pytest.approx(strip(26.0) + strip(30.0), rel=1e-9, abs=0.0)
 
 
 def test_route_takes_the_nearer_way_round(tmp_path):
@@ -146,8 +146,8 @@ def test_clear_pin_passes_with_its_link(tmp_path):
     name, span, over, link, problem = row
     assert (name, span, over, problem) == ("E1", ("top", 62.0, 67.0), [], "")
     assert link[:2] == (pytest.approx(10.0), 5.0)
-    assert link[2] == pytest.approx(strip(10.0, 5.0), rel=1e-9)
-    assert link[3] == pytest.approx(0.011 * 10.0 / 5.0, rel=1e-9)
+    assert link[2] == pytest.approx(strip(10.0, 5.0), rel=1e-9, abs=0.0)
+    assert link[3] == pytest.approx(0.011 * 10.0 / 5.0, rel=1e-9, abs=0.0)
     assert routes.pin_report([row], "title") == []
 
 
@@ -157,8 +157,8 @@ def test_shapes_of_one_pin_are_in_parallel(tmp_path):
     length, widths, inductance, resistance = routes.pin_links(rows)["E2"]
     narrow, wide = strip(10.0, 5.0), routes.grover(10.0, 10.0, 3.0)
     assert widths == [5.0, 10.0]
-    assert inductance == pytest.approx(narrow * wide / (narrow + wide), rel=1e-9)
-    assert resistance == pytest.approx(1.0 / (5.0 / 0.11 + 10.0 / 0.11), rel=1e-9)
+    assert inductance == pytest.approx(narrow * wide / (narrow + wide), rel=1e-9, abs=0.0)
+    assert resistance == pytest.approx(1.0 / (5.0 / 0.11 + 10.0 / 0.11), rel=1e-9, abs=0.0)
 
 
 def mirrored(shapes):
@@ -218,8 +218,8 @@ def test_narrow_channel_carries_the_link_past_the_winding(tmp_path, flip, capsys
     assert row[4] == ""
     assert (length, width) == (pytest.approx(32.0), pytest.approx(8.0))
     assert segments == [(pytest.approx(32.0), pytest.approx(8.0))]
-    assert inductance == pytest.approx(strip(32.0, 8.0), rel=1e-9)
-    assert resistance == pytest.approx(0.011 * 32.0 / 8.0, rel=1e-9)
+    assert inductance == pytest.approx(strip(32.0, 8.0), rel=1e-9, abs=0.0)
+    assert resistance == pytest.approx(0.011 * 32.0 / 8.0, rel=1e-9, abs=0.0)
     assert channel[1] - channel[0] == pytest.approx(8.0) and channel[2] == pytest.approx(32.0)
     assert channel[3] == "past Xlc1, 30.0 um out"
     routes.pin_report([row], "title")
@@ -230,7 +230,7 @@ def test_channel_as_wide_as_deep_takes_the_strap(tmp_path):
     # the same pins with a 10 um winding: 45 to 65 um, a channel 27 to 43 um, 16 wide and 12 deep
     (row,) = tile_rows(tmp_path, NARROW, NARROW_PARTS, {"Xlc1": 10.0})
     assert row[3][:2] == (pytest.approx(10.0), pytest.approx(7.0))
-    assert row[3][2] == pytest.approx(strip(10.0, 7.0), rel=1e-9)
+    assert row[3][2] == pytest.approx(strip(10.0, 7.0), rel=1e-9, abs=0.0)
     assert row[3][5][3] == "in the channel, 10 um out"
 
 
@@ -243,7 +243,7 @@ def test_link_clears_the_lower_side_in_either_order(tmp_path, flip):
     (row,) = tile_rows(tmp_path, mirrored(shapes) if flip else shapes,
                        {"Xlc1": ("C1", "VD1"), "Xlc2": ("C2", "VD2")}, {"Xlc1": 20.0, "Xlc2": 15.0}, names=("E2",))
     assert row[3][:2] == (pytest.approx(17.0), pytest.approx(13.0))
-    assert row[3][2] == pytest.approx(strip(17.0, 13.0), rel=1e-9)
+    assert row[3][2] == pytest.approx(strip(17.0, 13.0), rel=1e-9, abs=0.0)
     assert row[3][5][3] == "past Xlc2, 15.0 um out"
 
 
@@ -275,6 +275,158 @@ def test_datasheet_rows_give_each_link(tmp_path):
     (row,) = routes.link_rows(rows)
     assert row[:5] == ("E3 link", "E3, tile ground", "none", "5.0, 5.0", "10.0")
     assert float(row[5]) == pytest.approx(1e12 * strip(10.0, 5.0) / 2, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Mutual inductance of a link and a winding
+# ----------------------------------------------------------------------------
+
+def grover_parallel(length, distance):
+    """Grover's two equal parallel filaments side by side, H, lengths in um."""
+    l, d = length * 1e-6, distance * 1e-6
+    return 2e-7 * l * (math.log(l / d + math.sqrt(1 + l * l / (d * d))) - math.sqrt(1 + d * d / (l * l)) + d / l)
+
+
+def grover_offset(first, second, gap, distance):
+    """Grover's parallel filaments of lengths first and second whose near ends
+    lie gap apart along their axis, H, lengths in um."""
+    d = distance * 1e-6
+    alpha, beta, gamma, delta = (x * 1e-6 for x in (first + second + gap, first + gap, second + gap, gap))
+
+    def term(x):
+        return x * math.asinh(x / d) - math.hypot(x, d)
+
+    return 1e-7 * (term(alpha) - term(beta) - term(gamma) + term(delta))
+
+
+def test_equal_parallel_filaments_give_grovers_closed_form():
+    found = routes.filament_mutual(((0.0, 0.0), (0.0, 40.0)), ((9.0, 0.0), (9.0, 40.0)))
+    assert found == pytest.approx(grover_parallel(40.0, 9.0), rel=1e-9, abs=0.0)
+    assert found == pytest.approx(11.18e-12, rel=1e-3, abs=0.0)
+    assert routes.filament_mutual(((0.0, 0.0), (0.0, 80.0)), ((9.0, 0.0), (9.0, 80.0))) > 2 * found
+
+
+@pytest.mark.parametrize("order", [False, True])
+def test_offset_filaments_of_unequal_lengths_in_either_order(order):
+    # 30 um from 0 to 30 and 12 um from 35 to 47 along the axis, 6 um apart
+    pair = [((0.0, 0.0), (0.0, 30.0)), ((6.0, 35.0), (6.0, 47.0))]
+    found = routes.filament_mutual(*(reversed(pair) if order else pair))
+    assert found == pytest.approx(grover_offset(30.0, 12.0, 5.0, 6.0), rel=1e-9, abs=0.0)
+    assert 0.0 < found < routes.filament_mutual(pair[0], ((6.0, 10.0), (6.0, 22.0)))
+
+
+def test_collinear_filaments_give_grovers_form_without_distance():
+    # 20 and 10 um on one line with 4 um between their ends
+    found = routes.filament_mutual(((0.0, 0.0), (20.0, 0.0)), ((24.0, 0.0), (34.0, 0.0)))
+    l, m, s = 20e-6, 10e-6, 4e-6
+    assert found == pytest.approx(1e-7 * ((l + m + s) * math.log(l + m + s) - (l + s) * math.log(l + s)
+                                          - (m + s) * math.log(m + s) + s * math.log(s)), rel=1e-9, abs=0.0)
+    assert found == pytest.approx(routes.filament_mutual(((0.0, 0.0), (20.0, 0.0)), ((24.0, 1e-3), (34.0, 1e-3))),
+                                  rel=1e-3, abs=0.0)
+
+
+def test_reversed_segment_flips_the_sign():
+    link = [((0.0, 0.0), (0.0, 40.0), 9.7)]
+    side = [((12.0, 35.0), (12.0, 5.0), 5.0)]
+    reversed_side = [((12.0, 5.0), (12.0, 35.0), 5.0)]
+    down = routes.conductor_mutual(link, side)
+    assert down < 0.0
+    assert routes.conductor_mutual(link, reversed_side) == pytest.approx(-down, rel=1e-12, abs=0.0)
+    assert routes.conductor_mutual(side, link) == pytest.approx(down, rel=1e-12, abs=0.0)
+
+
+def test_perpendicular_segments_give_zero():
+    assert routes.filament_mutual(((0.0, 0.0), (0.0, 40.0)), ((5.0, 10.0), (30.0, 10.0))) == 0.0
+    assert routes.conductor_mutual([((0.0, 0.0), (0.0, 40.0), 9.7)], [((8.0, 38.0), (40.0, 38.0), 5.0)]) == 0.0
+
+
+def test_wide_strips_approach_their_filaments_far_apart():
+    near = routes.strip_mutual(((0.0, 0.0), (0.0, 40.0), 9.7), ((9.35, 0.0), (9.35, 40.0), 5.0))
+    far = routes.strip_mutual(((0.0, 0.0), (0.0, 40.0), 9.7), ((200.0, 0.0), (200.0, 40.0), 5.0))
+    assert far == pytest.approx(grover_parallel(40.0, 200.0), rel=1e-3, abs=0.0)
+    assert near != pytest.approx(grover_parallel(40.0, 9.35), rel=0.01, abs=0.0)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    (((0.0, 0.0), (0.0, 40.0)), ((5.0, 0.0), (25.0, 30.0)), "neither parallel nor perpendicular"),
+    (((0.0, 0.0), (0.0, 0.0)), ((5.0, 0.0), (5.0, 30.0)), "no length"),
+    (((0.0, 0.0), (0.0, math.nan)), ((5.0, 0.0), (5.0, 30.0)), "not two pairs of points"),
+    (((0.0, 0.0), (0.0, 40.0, 1.0)), ((5.0, 0.0), (5.0, 30.0)), "not two pairs of points"),
+    (((0.0, 0.0), (0.0, 40.0)), ((0.0, 30.0), (0.0, 50.0)), "overlap on one line"),
+])
+def test_garbled_filaments_fail(first, second, message):
+    with pytest.raises(MeasurementError, match=message):
+        routes.filament_mutual(first, second)
+
+
+def test_garbled_strips_fail():
+    with pytest.raises(MeasurementError, match="width"):
+        routes.strip_mutual(((0.0, 0.0), (0.0, 40.0), 0.0), ((9.0, 0.0), (9.0, 40.0), 5.0))
+    with pytest.raises(MeasurementError, match="no strips"):
+        routes.conductor_mutual([], [((9.0, 0.0), (9.0, 40.0), 5.0)])
+
+
+# A coil's pins C1 at 30 to 38 um and VD1 at 20 to 28 um, the first and
+# second pins of Xlc1, with a link left of the pair
+PINS_C1, PINS_VD1 = ("top", 30.0, 38.0), ("top", 20.0, 28.0)
+
+
+def test_winding_leaves_its_outer_pin_away_from_the_edge_and_turns_toward_the_link():
+    strips = routes.winding_strips(PINS_C1, PINS_VD1, 8.0, 30.0, 5.0, 2.0)
+    # from C1's centre to the outer side at the corner, up it, and over the top toward the link
+    assert [a for a, _, _ in strips][:3] == [(34.0, 0.0), (35.5, 0.0), (35.5, 27.5)]
+    assert strips[2][1] == (pytest.approx(10.5), 27.5)
+    # the inner end crosses to the edge and runs along it to VD1's centre
+    assert strips[-2][1] == (pytest.approx(21.5), 0.0) and strips[-1][1] == (24.0, 0.0)
+    # eight sides of two turns of 5 um at a 7 um pitch in a 30 um square, less the lead in at the edge
+    sides = [math.dist(a, b) for a, b, _ in strips[1:-2]]
+    assert sides == pytest.approx([27.5, 25.0, 25.0, 18.0, 18.0, 11.0, 11.0, 4.0], abs=1e-9)
+    # the side nearest the link carries the current toward the edge
+    near = min(strips[1:-2], key=lambda strip: strip[0][0] + strip[1][0])
+    assert near[0][0] == near[1][0] == 10.5 and near[1][1] < near[0][1]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_link_beside_a_winding_couples_against_it_in_either_order(flip):
+    def place(span):
+        return (span[0], 60.0 - span[2], 60.0 - span[1]) if flip else span
+
+    link = [((58.0 if flip else 2.0, 0.0), (58.0 if flip else 2.0, 32.0), 6.0)]
+    unflipped = [((2.0, 0.0), (2.0, 32.0), 6.0)]
+    winding = routes.winding_strips(place(PINS_C1), place(PINS_VD1), link[0][0][0], 30.0, 5.0, 2.0)
+    found = routes.conductor_mutual(link, winding)
+    assert found < 0.0
+    assert found == pytest.approx(
+        routes.conductor_mutual(unflipped, routes.winding_strips(PINS_C1, PINS_VD1, 2.0, 30.0, 5.0, 2.0)),
+        rel=1e-9, abs=0.0)
+    swapped = routes.winding_strips(place(PINS_VD1), place(PINS_C1), link[0][0][0], 30.0, 5.0, 2.0)
+    assert routes.conductor_mutual(link, swapped) == pytest.approx(-found, rel=1e-9, abs=0.0)
+
+
+@pytest.mark.parametrize("toward, size, turns, message", [
+    (25.0, 30.0, 2.0, "lies within the pins"),
+    (2.0, 30.0, 1.3, "turns"),
+    (2.0, 25.0, 2.0, "do not fit"),
+])
+def test_garbled_winding_fails(toward, size, turns, message):
+    with pytest.raises(MeasurementError, match=message):
+        routes.winding_strips(PINS_C1, PINS_VD1, toward, size, 5.0, turns)
+
+
+def test_link_without_its_winding_fails(tmp_path):
+    rows = tile_rows(tmp_path, NARROW, NARROW_PARTS, {"Xlc1": 30.0})
+    pins, outline = routes.drawn_pins(drawn(tmp_path, NARROW))
+    found = routes.link_mutuals(pins, outline, rows, NARROW_PARTS, {"Xlc1": 30.0}, {"Xlc1": 5.0}, {"Xlc1": 2.0})
+    ((name, part, link_mutual, return_mutual, conductors),) = found
+    assert (name, part, return_mutual) == ("E1", "Xlc1", 0.0)
+    assert [label for label, _, _ in conductors] == ["E1 link", "Xlc1 winding"]
+    # C1 lies nearer the link here, so the winding starts from VD1's end and
+    # its side nearest the link carries C1's current away from the edge
+    assert link_mutual > 0.0
+    with pytest.raises(MeasurementError, match="no winding of Xlc1"):
+        routes.link_mutuals(pins, outline, rows, NARROW_PARTS, {"Xlc1": 30.0}, {"Xlc1": 5.0}, {})
+    with pytest.raises(MeasurementError, match="no link of E1"):
+        routes.link_mutuals(pins, outline, [], NARROW_PARTS, {"Xlc1": 30.0}, {"Xlc1": 5.0}, {"Xlc1": 2.0})
 
 
 # ----------------------------------------------------------------------------
@@ -351,6 +503,28 @@ def test_series_wiring_of_the_deck_is_the_printed_figures(printed):
     for part in routes.PA_PARTS:
         carried = set(routes.route_names(part)) <= set(deck)
         assert carried == (part not in routes.LINES), part
+
+
+def test_deck_couples_e1s_return_to_lc1s_winding_as_printed(printed):
+    assert printed.returncode == 0, printed.stdout[-1500:] + printed.stderr[-1500:]
+    found = re.search(r"^E1 return and Xlc1's winding: M ([-+][0-9.]+) pH of the link and ([-+][0-9.]+) pH inside "
+                      r"the core, ([-+][0-9.]+) pH, k ([-+][0-9.]+) against ([0-9.]+) and ([0-9.]+) pH$",
+                      printed.stdout, re.MULTILINE)
+    assert found, "the script printed no coupling of E1's return"
+    link, inside, total, k, own, coil = map(float, found.groups())
+    assert total == pytest.approx(link + inside, abs=0.011)
+    assert k == pytest.approx(total / math.sqrt(own * coil), abs=0.0011)
+    assert total < 0.0 and abs(link) > abs(inside)
+
+    # E1's side first, so that the sign of me1 holds from E1 out to the ground
+    text = (ROOT / "spice" / "clevra_pa.sp").read_text()
+    line = re.search(r"^Xlc1\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+clevra_coil_coupled\b(.*)$", text, re.MULTILINE)
+    assert line, "Xlc1 is not a clevra_coil_coupled"
+    assert line.group(1) == re.search(r"^Llc1\s+\S+\s+(\S+)", text, re.MULTILINE).group(1)
+    assert line.group(3) == re.search(r"^Re1\s+E1\s+(\S+)", text, re.MULTILINE).group(1)
+    assert line.group(4) == "GND"
+    assert re.search(r"\blside=\{le1\}", line.group(5)) and re.search(r"\bm=\{me1\}", line.group(5))
+    assert re.search(r"^Le1\s", text, re.MULTILINE) is None
 
 
 # ----------------------------------------------------------------------------
