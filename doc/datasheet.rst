@@ -1013,11 +1013,23 @@ into a channel of 94.2 um and E3's two into one of 87.3 um, each 31.3 um
 deep, so each of their links is a 10 um strap at the pin's width. E1's pin
 lies in a channel of 9.7 um between INL and Lc1's winding, so its link runs
 43.1 um out at that width, past the winding's 41.1 um by the minimum space,
-to a ground that the tile lays beyond the winding. The decks carry each
-return as its drawn bar-to-pin estimate plus its link (le1 to le3 in
-spice/clevra_pa.sp), so le1 is 28.1 pH (6.45 pH of bar and 21.66 pH of
-link) and re1 0.110 ohm. The output stage's return is
-the design's steepest sensitivity. The table below gives S21 at 27 GHz,
+to a ground that the tile lays beyond the winding.
+
+Lc1 is wound on the side of its pins toward E1, its square from 95.0 to
+136.1 um along the top edge and 41.1 um out. Its outer end is C1, from
+which the winding leaves the edge, turns toward E1 and winds inward, and
+its inner end crosses under the turns to VD1. E1's link and its arm inside
+the core then run beside the winding's sides that carry Lc1's current
+toward the edge, and their mutual inductance is -12.16 pH (-10.51 pH from
+the link, -1.65 pH from the arm), k = -0.181 against le1 and Lc1, from
+Neumann's integral over the drawn strips that `make layout` of commit
+78c7f87 prints. The decks carry it (me1 in spice/clevra_pa.sp). A winding
+of the other sense reverses its sign, which the decks do not cover.
+
+The decks carry each return as its drawn bar-to-pin estimate plus its link
+(le1 to le3 in spice/clevra_pa.sp), so le1 is 28.1 pH (6.45 pH of bar and
+21.66 pH of link) and re1 0.110 ohm. The output stage's return is the
+design's steepest sensitivity. The table below gives S21 at 27 GHz,
 the worst S22 in band and OP1dB at slow_hot with 5 and 10 pH more on each
 return, one at a time.
 

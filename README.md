@@ -394,6 +394,38 @@ at that width to pass the winding (21.66 pH and 48.9 mohm).
 | M2, stage 3 base feed, centre fed from the left | 176.8 | 5.9 | 378.7 | 74.91 |
 | VD1 and VD2, each pin to its bypass | 13.6 | 8.0 | 87.5 | 4.58 |
 
+E1's link and the arm that brings its return up to the pin run beside Lc1's
+winding, and `make layout` prints their mutual inductance after the route
+report. It is Neumann's integral over the drawn TopMetal2 strips, each
+drawn in the direction of its current and spread over 16 filaments across
+its width, with Grover's closed form for parallel filaments and none
+between perpendicular ones (layout/routes.py). The winding is the square
+that the route rules take, on the side of C1 and VD1 that bounds E1's
+channel, wound as tables/coils.md gives it. It leaves C1 away from the edge
+and turns toward E1, the sense of a single turn from C1 round the square
+to VD1, and its inner end crosses under the turns to VD1. Its sides nearest
+E1 then carry Lc1's current toward the edge while E1's flows out, so the
+mutual inductance is negative, -10.51 pH from the link and -1.65 pH from
+the arm, -12.16 pH in all (make layout of commit 78c7f87), or k = -0.181
+against le1 (28.1 pH) and Lc1 (160 pH). A winding of the other sense
+reverses the sign, so the datasheet asks for this one.
+
+clevra_pa carries the coupling as me1 = -12.2 pH in Xlc1, a
+clevra_coil_coupled that holds le1 beside Lc1's winding. It couples the two
+by current copies, not by a K element, because ngspice loads a K element's
+coupling into an operating point with the integration coefficient of the
+last transient, which put about 24 ohm between the two inductors at the
+start of the enable bench's second run (doc/notes/e1-link-coupling.md). In
+`signoff sim` runs of commit 78c7f87 on the extracted core the coupling
+takes 0.52 to 0.77 dB off S21 at 27 GHz over the corners and raises each
+1-dB input by 0.56 to 0.76 dB, while OP1dB moves by 0.05 dB at most. The
+drive window loses 0.5 to 0.7 dB (1.47 dB nominal and 1.37 dB on seed 2 at
+slow_hot), C1 peaks 13 to 20 mV higher at the 1-dB input, and across the
+enable bench's mode changes at fast_cold C3's highest falls by 28 to 29 mV
+on the nominal part and seeds 1 and 2 (1.5322 V on seed 1, 1.5612 V
+before). The figures of section 3 and the datasheet are those of the CI run
+of commit bb21612, without the coupling.
+
 The coils and lines outside the core add the least route between their
 pins, which `make layout` prints beside each element's value (datasheet
 section 9): 2.0 um, 0.27 pH and 4.4 mohm for each driver choke and series
