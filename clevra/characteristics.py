@@ -62,14 +62,14 @@ TARGET_PAST       = 2.0     # dB, rating above each fast corner's 1-dB input
 # to RATING_STEP, and the enable bench must have been driven there. The
 # allowance is the sum of three voltages over the slope of the crossing
 # collector's peak against input.
-# Both measured by make allowance on the extracted core of commit 43a10bb
-# (doc/notes/transient-step.md). The step error is the largest over the fast
-# corners and collectors, C2 at fast_hot. The lag is fast_cold's, the corner
-# whose crossing sets every rating: the drive held 81 ns puts C3 8.38 mV
-# above the staircase over its last ns. At fast_hot the held drive's lag is
-# 7.79 mV on C3.
-STEP_ERROR_MV  = 2.16    # trap at 1 ps against 0.25 ps on the peaks, C2 at fast_hot
-THERMAL_LAG_MV = 8.38    # staircase step against a drive held 81 ns, C3 at fast_cold
+# Both measured by make allowance on the extracted core of commit c4f3508,
+# with E1's return coupled to Lc1's winding (doc/notes/transient-step.md).
+# Each is the largest over the fast corners and collectors. The step error is
+# C2's at fast_hot's upper step. The drive held 81 ns puts C3 9.53 mV above
+# the staircase over its last ns at fast_hot and 8.07 mV at fast_cold, whose
+# crossing sets every rating, and the larger is carried.
+STEP_ERROR_MV  = 3.24    # trap at 1 ps against 0.25 ps on the peaks, C2 at fast_hot
+THERMAL_LAG_MV = 9.53    # staircase step against a drive held 81 ns, C3 at fast_hot
 GRID_OHMS      = 0.2     # tile's grid from the regulator to the VCC pin
 RATING_MARGIN  = 0.1     # dB, the allowance of a rating that has no slope of its own (make large-signal)
 RATING_STEP    = 0.1     # dB

@@ -366,10 +366,10 @@ input of fast_cold, so the design target of 2 dB above each fast corner's
 1-dB input is not met.
 
 The crossing less an allowance of 0.371 dB, rounded down to 0.1 dB, is -8.9
-dBm. The allowance is 14.3 mV over the slope of collector C3's peak at the
+dBm. The allowance is 16.7 mV over the slope of collector C3's peak at the
 crossing, 38.7 mV/dB (fast_cold seed 1). Its parts are the error of trap at
-1 ps against 0.25 ps on the collector peaks (2.2 mV), the thermal lag of a
-staircase step against a held drive (8.4 mV) and the tile's regulator (3.8
+1 ps against 0.25 ps on the collector peaks (3.2 mV), the thermal lag of a
+staircase step against a held drive (9.5 mV) and the tile's regulator (3.9
 mV). The regulator restores the VCC pin under a long held drive, so it
 raises every collector by the grid's 0.2 ohm times the supply current's rise
 from small signal to the crossing, 18.91 mA.
