@@ -221,17 +221,21 @@ supply-sweep: venv extract
 # extracted core, its 1-dB input and its crossing into 50 ohm. On these
 # clevra.ruggedness runs short drive staircases, RUGGED_JOBS at a time, into
 # 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, until each brackets
-# the first collector at 1.6 V, and then the seeds on their own kit headers
-# at each VSWR's worst corner and phase. Each VSWR is then rated across the
-# enable bench's four mode changes, on its deck with the ruggedness load,
-# from the staircase rating in 0.1 dB steps until the step above fails on a
-# run: the nominal part of both fast corners and the 8 fast_cold seeds at
-# the worst phase, and the seeds within 5 mV of the worst at the phases
-# either side. An enable run costs about 1.8 CPU-minutes, so these are left
-# out: the phases either side on the other seeds, the runs more than 5 mV
-# within the limit at each later drive, and the seeded staircases at the
-# phases either side. From single runs, make ruggedness is estimated at
-# about 150 CPU-minutes (no full run has been made).
+# the first collector at 1.6 V. Each VSWR's worst phase is refined at its
+# corner by 22.5 and then 11.25 degrees either side of the worst so far, and
+# the seeds run on their own kit headers at each VSWR's worst corner and
+# refined phase. Each VSWR is then rated across the enable bench's four mode
+# changes, on its deck with its load set to the VSWR and phase, from the
+# staircase rating in 0.1 dB steps until the step above fails on a run: the
+# nominal part of both fast corners and the 8 fast_cold seeds at the refined
+# phase, and the seeds within 5 mV of the worst at 11.25 degrees either side.
+# An enable run costs about 1.8 CPU-minutes, so these are left out: the
+# phases either side on the other seeds, the runs more than 5 mV within the
+# limit at each later drive, and the seeded staircases at the phases either
+# side. The ratings across the mode changes, with the phase and limit of the
+# run that sets each, go into RUGGED_ROOT/ratings.csv, which make sigma
+# reads. The run of commit f5d4143, before the refinement, took 160.4
+# CPU-minutes.
 # signoff sim exits non-zero on a missed row, which is let pass, because
 # clevra.ruggedness reads and checks every run itself. A load that is not
 # bracketed, a mode change search that is not bracketed within 6 drives, or
@@ -241,16 +245,28 @@ supply-sweep: venv extract
 # MACRO=pc rates clevra_pc from its own configuration into build/ruggedness_pc
 # and doc/clevra_pc_ruggedness.md, with the step error and thermal lag of its
 # own make allowance MACRO=pc, which must have run first. RUGGED_NOMINAL=1
-# runs the nominal parts only, with no seed.
-RUGGED_CORNERS := fast_hot,fast_cold
+# runs the nominal parts only, with no seed. RUGGED_CORNERS and RUGGED_VSWRS
+# limit a run to some of the fast corners and VSWRs (the seeds need
+# fast_cold), whose tables rate no load, so such a run writes them into
+# RUGGED_ROOT/ruggedness.md and leaves the datasheet and the record in doc/
+# as they were.
+RUGGED_ALL_CORNERS := fast_hot,fast_cold
+RUGGED_ALL_VSWRS   := 1.2,1.5,2
+RUGGED_CORNERS     ?= $(RUGGED_ALL_CORNERS)
+RUGGED_VSWRS       ?= $(RUGGED_ALL_VSWRS)
+RUGGED_LIMITED      = $(filter-out $(RUGGED_ALL_CORNERS)/$(RUGGED_ALL_VSWRS),$(RUGGED_CORNERS)/$(RUGGED_VSWRS))
 RUGGED_SAMPLES  = $(if $(RUGGED_NOMINAL),0,8)
 RUGGED_JOBS    ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 RUGGED_CONFIG   = $(if $(filter pc,$(MACRO)),signoff/clevra_pc.toml,signoff/clevra.toml)
 RUGGED_ROOT     = build/ruggedness$(if $(filter pc,$(MACRO)),_pc)
 RUGGED_CORE     = $(if $(filter pc,$(MACRO)),schematic with estimated wire loads,extracted core)
-RUGGED_OUTPUT   = $(if $(filter pc,$(MACRO)),--macro pc --allowance build/allowance_pc/allowance.csv \
-                  --record doc/clevra_pc_ruggedness.md,--datasheet doc/datasheet.rst)$(if $(RUGGED_NOMINAL), --nominal)
-RUGGED_RUN      = make ruggedness$(if $(filter pc,$(MACRO)), MACRO=pc) run of commit $(shell git describe --always --dirty) on the $(RUGGED_CORE)
+RUGGED_DOC      = $(if $(filter pc,$(MACRO)),--record doc/clevra_pc_ruggedness.md,--datasheet doc/datasheet.rst)
+RUGGED_OUTPUT   = $(if $(filter pc,$(MACRO)),--macro pc --allowance build/allowance_pc/allowance.csv) \
+                  $(if $(RUGGED_LIMITED),--record $(RUGGED_ROOT)/ruggedness.md,$(RUGGED_DOC)) \
+                  --corners $(RUGGED_CORNERS) --vswrs $(RUGGED_VSWRS)$(if $(RUGGED_NOMINAL), --nominal)
+RUGGED_OPTIONS  = $(if $(filter pc,$(MACRO)), MACRO=pc)$(if $(RUGGED_NOMINAL), RUGGED_NOMINAL=1)$(if \
+                  $(RUGGED_LIMITED), RUGGED_CORNERS=$(RUGGED_CORNERS) RUGGED_VSWRS=$(RUGGED_VSWRS))
+RUGGED_RUN      = make ruggedness$(RUGGED_OPTIONS) run of commit $(shell git describe --always --dirty) on the $(RUGGED_CORE)
 
 ruggedness: venv $(if $(filter pc,$(MACRO)),,extract)
 	@case "$(MACRO)" in pa|pc) ;; *) echo "ruggedness: MACRO must be pa or pc, not '$(MACRO)'"; exit 1;; esac
@@ -264,6 +280,42 @@ ruggedness: venv $(if $(filter pc,$(MACRO)),,extract)
 # make ruggedness, with no run
 ruggedness-tables: venv
 	$(PY) -m clevra.ruggedness $(RUGGED_ROOT) --from-records $(RUGGED_OUTPUT) --run "$(RUGGED_RUN)"
+
+# Mirror pins and input ratings at 3 sigma, not in CI
+# clevra.sigma runs signoff sim of the mirror bench at fast_hot, slow_cold and
+# slow_hot and of the enable bench at fast_cold, each over SIGMA_SAMPLES seeds
+# with SIGMA_JOBS runs at once, and takes each figure's mean, sample standard
+# deviation and mean plus three of them over the seeds. Each IREF pin's peak
+# ratio, the worse of its two sources, is judged against 1.2. The highest
+# collector across the mode changes is judged at the 50 ohm rating against
+# 1.6 V less the allowance that the datasheet states for the macro, and for
+# clevra_pa into each VSWR of SIGMA_VSWRS at the phase and rating of the run
+# that sets its rating in the ratings.csv of make ruggedness, which must have
+# run first, against 1.6 V less that row's allowance. A rating that misses is
+# run again 0.1 dB lower, up to 5 steps, and past them the target fails. A
+# seed with no value, from a failed operating point, transient or measurement,
+# fails the target by name, and no record is written. signoff sim exits
+# non-zero on a missed row, which clevra.sigma lets pass, because it reads and
+# checks every run itself. One enable run at fast_cold took 3.0 CPU-minutes
+# and one mirror run 0.5 (commit c2008c7), so the 33 runs a case make the
+# whole record about 400 CPU-minutes for clevra_pa with no rating lowered.
+SIGMA_SAMPLES ?= 32
+SIGMA_JOBS    ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+SIGMA_VSWRS   ?= $(RUGGED_ALL_VSWRS)
+SIGMA_CONFIG   = $(if $(filter pc,$(MACRO)),signoff/clevra_pc.toml,signoff/clevra.toml)
+SIGMA_ROOT     = build/sigma$(if $(filter pc,$(MACRO)),_pc)
+SIGMA_RECORD  ?= $(if $(filter pc,$(MACRO)),doc/clevra_pc_three_sigma.md,doc/three_sigma.md)
+SIGMA_LOADS    = $(if $(filter pc,$(MACRO)),,--ratings build/ruggedness/ratings.csv --vswrs $(SIGMA_VSWRS))
+SIGMA_OPTIONS  = $(if $(filter pc,$(MACRO)), MACRO=pc)$(if $(filter-out 32,$(SIGMA_SAMPLES)), SIGMA_SAMPLES=$(SIGMA_SAMPLES))$(if \
+                 $(filter-out $(RUGGED_ALL_VSWRS),$(SIGMA_VSWRS)),$(if $(filter pc,$(MACRO)),, SIGMA_VSWRS=$(SIGMA_VSWRS)))
+SIGMA_RUN      = make sigma$(SIGMA_OPTIONS) run of commit $(shell git describe --always --dirty)
+
+.PHONY: sigma
+sigma: venv $(if $(filter pc,$(MACRO)),,extract)
+	@case "$(MACRO)" in pa|pc) ;; *) echo "sigma: MACRO must be pa or pc, not '$(MACRO)'"; exit 1;; esac
+	@rm -rf $(SIGMA_ROOT)
+	$(PY) -m clevra.sigma $(SIGMA_CONFIG) $(SIGMA_ROOT) $(SIGMA_RECORD) --macro $(MACRO) --samples $(SIGMA_SAMPLES) \
+	  --jobs $(SIGMA_JOBS) --datasheet doc/datasheet.rst $(SIGMA_LOADS) --run "$(SIGMA_RUN)"
 
 # Allowances of the input rating, not in CI
 # Each fast corner's compress run gives its kit header, the core and the

@@ -76,7 +76,31 @@ Bpdin  pdin   0  V = v(vsup)*v(arm)*v(pdsel)
 Vramp  ramp   0  pwl(0 0 0.1n 0 0.3n 1)
 Bgen   gen    0  V = {agen}*v(ramp)*sin(6.283185307*f0*time)
 Rgen   gen    rfin   50
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+* The termination of benches/ruggedness.sp: gamma = (vswr - 1)/(vswr + 1) at
+* the angle phase (degrees), seen at RFOUT through a lossless 50 ohm line into
+* vswr x 50 ohm, whose current is written with the modes run so that the
+* reflection that RFOUT saw can be read back. At the default vswr = 1 RFOUT
+* sees the plain 50 ohm resistor instead. A matched line gave the same load,
+* but its own timestep control moved the collector peaks at typical by up to
+* 0.3 mV and cost 26 % more CPU time. Both are control parameters as well,
+* because signoff sim --at sets only a parameter that the deck writes in braces
+* of its own.
+.param phase        = 0
+.param vswr         = 1
+.param delay        = {(180 - phase/2)/(360*f0)}
+.csparam vswr       = {vswr}
+.csparam phase      = {phase}
+.if (vswr == 1)
 Rload  rfout  0      50
+.else
+Vout   rfout  line   0
+Tload  line   0      end  0  z0=50 td={delay}
+Rend   end    0      {50*vswr}
+.endif
 
 * The tone is on for all but the first 0.1 ns of the enable run and the first
 * 0.9 ns of the modes run, so both step at 1 ps, as compress does for the
@@ -96,6 +120,9 @@ op
 .include fixture_hold.sp
 alter varm dc = 1
 save v(gen) v(rfout) v(pdin) v(pd) v(iref1) v(iref2) v(iref3)
+if vswr > 1
+  save i(vout)
+end
 
 * clevra_pc's array A is written as vce, as clevra_pa's output stage, and
 * array B as vceb. Each array's VO is written with the VCC pin, for its drop,
@@ -169,6 +196,12 @@ let pd    = v(pd)
 let env   = v(ramp)
 let src   = v(gen)
 let out   = v(rfout)
+if vswr > 1
+  let iout = i(vout)
+  set load_current = ( iout )
+else
+  set load_current = ( )
+end
 let vce1  = v(xdut.c1) - v(xdut.e1)
 let vce2  = v(xdut.c2) - v(xdut.e2)
 if combined = 1
@@ -178,10 +211,10 @@ if combined = 1
   let voa   = v(xdut.voa)
   let vob   = v(xdut.vob)
   let viso  = v(xdut.c3a) - v(xdut.c3b)
-  wrdata modes.dat pdin pd env src out vce1 vce2 vce vceb vcc voa vob viso
+  wrdata modes.dat pdin pd env src out $load_current vce1 vce2 vce vceb vcc voa vob viso
 else
   let vce   = v(xdut.c3) - v(xdut.e3)
-  wrdata modes.dat pdin pd env src out vce1 vce2 vce
+  wrdata modes.dat pdin pd env src out $load_current vce1 vce2 vce
 end
 .endc
 .end

@@ -39,7 +39,13 @@ VSWRS        = (1.2, 1.5, 2.0)            # run in this order, each estimated fr
 TARGET_VSWR  = 2.0                        # held at every phase at the 1-dB drive
 DESIGN_PEAK  = compress.VCE_LIMIT         # V, collector-emitter
 SIMULTANEOUS = 2                          # ngspice runs at once
-NEIGHBOURS   = 1                          # phases either side of a VSWR's worst, run in the mode changes
+
+# Each VSWR's worst step of the sweep is refined at its corner, nominal, by these offsets either side in
+# turn, keeping the worse of the three each time, so that its worst phase is known to the last of them.
+# The mode changes run at the refined phase and, on the seeds nearest the limit, the last offset either
+# side, because their worst phase can lie that far off the staircase's (design review AR40).
+REFINEMENT   = (22.5, 11.25)              # degrees
+SIDE_STEP    = REFINEMENT[-1]             # degrees either side of the refined phase, run in the mode changes
 
 # The deck's staircase, on compress's grid of -13.5 + 0.5 k dBm
 GRID_START   = -13.5                      # dBm
@@ -70,7 +76,7 @@ SUPPLY_SAVE = "save i(vicc) i(viref1) i(viref2) i(viref3)"
 SUPPLY_LET  = "let isup = i(vicc) + i(viref1) + i(viref2) + i(viref3)"
 WRITTEN     = "wrdata run.dat src out iout vce vce1 vce2"
 
-# Mode changes into each VSWR, on the enable deck with the ruggedness deck's termination. An enable run
+# Mode changes into each VSWR, on the enable deck with its load set to the VSWR and phase. An enable run
 # costs about 1.8 CPU-minutes against 22 s for a staircase, so the phases either side of the worst are run
 # only on the seeds within SIDE_MV of the worst seed there, and a later drive only on the runs whose peak,
 # moved there by its own slope, comes within CARRY_MV of the limit. Every seed is run at the worst phase,
@@ -95,33 +101,47 @@ MODE_FIELDS = ("corner", "vswr", "phase_deg", "seed", "drive_dbm", "pin_dbm", "g
                *MODE_PEAKS.values(), "enable_peak_v", "enable_peak_stage", "enable_peak_run", "gmin_s", "status")
 MODE_NUMBERS = ("drive_dbm", "pin_dbm", "gamma_mag", "gamma_deg", *MODE_PEAKS.values(), "enable_peak_v")
 
-# The enable deck's load, the ruggedness deck's lines that replace it, and the load current that is
-# saved and written with the modes run so that the load can be checked
-ENABLE_LOAD   = re.compile(r"^Rload\s+rfout\s+0\s+50[ \t]*$", re.MULTILINE)
-TERMINATION   = (".param phase ", ".param vswr ", ".param delay ", "Vout ", "Tload ", "Rend ")
-LOAD_SAVE     = ("option rshunt=1e9\n", "save i(vout)\noption rshunt=1e9\n")
-MODES_WRITTEN = ("wrdata modes.dat pdin pd env src out vce1 vce2 vce\n",
-                 "let iout = i(vout)\n  wrdata modes.dat pdin pd env src out vce1 vce2 vce iout\n")
-MODES_WRITTEN_PC = ("wrdata modes.dat pdin pd env src out vce1 vce2 vce vceb vcc voa vob viso\n",
-                    "let iout = i(vout)\n  wrdata modes.dat pdin pd env src out vce1 vce2 vce vceb vcc voa vob viso iout\n")
+# The enable deck's line that a stalled run's retry adds its gmin to
+SHUNT_OPTION = "option rshunt=1e9\n"
+
+# Each mismatched row's rating across the mode changes, as make sigma reads it
+RATING_FIELDS = ("vswr", "rating_dbm", "phase_deg", "staircase_phase_deg", "corner", "seed", "stage", "set_by",
+                 "peak_v", "allowance_mv", "limit_v", "seeds", "corners", "source")
+RATINGS       = "ratings.csv"
 
 # The macro's own collectors, supply and seeds, which configure() sets for clevra_pc, whose output
 # array B is stage 4, and its own allowance's step error and thermal lag (mV) where one is given
 MACRO_NAME = "pa"
 OWN_PARTS  = None
 ALL_SEEDS  = SEEDS
+ALL_VSWRS  = VSWRS
 
 
 # ----------------------------------------------------------------------------
 # Load
 # ----------------------------------------------------------------------------
 
-def configure(macro="pa", seeds=None, parts=None):
-    """Set the collectors, the supply current and the seeds of the macro's runs, and the allowance's
-    step error and thermal lag (mV) where they are measured for it."""
+def configure(macro="pa", seeds=None, parts=None, corners=None, vswrs=None):
+    """Set the collectors, the supply current and the seeds of the macro's runs, the allowance's step
+    error and thermal lag (mV) where they are measured for it, and the corners and VSWRs where a run is
+    limited to some of them."""
     global MACRO_NAME, STAGES, PEAKS, VECTORS, FIELDS, NUMBERS, SUPPLY_SAVE, SUPPLY_LET, SEEDS, OWN_PARTS
+    global CORNERS, VSWRS
     if macro not in ("pa", "pc"):
         raise MeasurementError(f"the macro must be pa or pc, not '{macro}'")
+    corners = FAST_CORNERS if corners is None else tuple(corners)
+    vswrs = ALL_VSWRS if vswrs is None else tuple(vswrs)
+    if not corners or any(corner not in FAST_CORNERS for corner in corners):
+        raise MeasurementError(f"the corners must be among {', '.join(FAST_CORNERS)}, not '{', '.join(corners)}'")
+    if not vswrs or any(vswr not in ALL_VSWRS for vswr in vswrs):
+        raise MeasurementError(f"the VSWRs must be among {', '.join(f'{vswr:g}' for vswr in ALL_VSWRS)}, not "
+                               f"'{', '.join(f'{vswr:g}' for vswr in vswrs)}'")
+    corners = tuple(corner for corner in FAST_CORNERS if corner in corners)
+    vswrs = tuple(vswr for vswr in ALL_VSWRS if vswr in vswrs)
+    seeds = tuple(ALL_SEEDS if seeds is None else seeds)
+    if seeds and MODE_CORNER not in corners:
+        raise MeasurementError(f"the seeds run at {MODE_CORNER}, which the corners must hold")
+    CORNERS, VSWRS = corners, vswrs
     MACRO_NAME = macro
     STAGES = {1: "vce1", 2: "vce2", 3: "vce"} | ({4: "vceb"} if macro == "pc" else {})
     PEAKS = {stage: f"{name}_peak_v" for stage, name in STAGES.items()}
@@ -132,8 +152,13 @@ def configure(macro="pa", seeds=None, parts=None):
     pins = (1, 2, 3, 4) if macro == "pc" else (1, 2, 3)
     SUPPLY_SAVE = "save i(vicc) " + " ".join(f"i(viref{pin})" for pin in pins)
     SUPPLY_LET = "let isup = i(vicc) + " + " + ".join(f"i(viref{pin})" for pin in pins)
-    SEEDS = tuple(ALL_SEEDS if seeds is None else seeds)
+    SEEDS = seeds
     OWN_PARTS = parts
+
+
+def limited():
+    """Whether the run leaves out a corner or a VSWR, so that its tables are no rating."""
+    return CORNERS != FAST_CORNERS or VSWRS != ALL_VSWRS
 
 
 def own_allowance(path):
@@ -177,6 +202,11 @@ def magnitude(vswr):
     return (vswr - 1) / (vswr + 1)
 
 
+def phase_text(phase):
+    """A phase (degrees) as the deck, the folders and the tables give it: 225, 236.25."""
+    return f"{phase:g}"
+
+
 def line_end(vswr):
     """The deck's termination, whose reflection the line rotates to the phase."""
     return RESISTANCE * vswr
@@ -207,7 +237,7 @@ def check_load(gamma, phase, vswr, where):
         wrong = wrong or abs(angle_difference(angle, phase)) > ANGLE_ERROR
     if wrong:
         raise MeasurementError(f"RFOUT sees gamma {abs(gamma):.4f} at {angle:.1f} degrees {where}, "
-                               f"not {abs(expected):.4f} at {phase} degrees")
+                               f"not {abs(expected):.4f} at {phase_text(phase)} degrees")
 
 
 # ----------------------------------------------------------------------------
@@ -272,7 +302,7 @@ def first_crossing(steps):
 
 
 def describe(corner, vswr, phase, seed=None):
-    where = f"{corner} into 50 ohm" if vswr == MATCHED else f"{corner} at VSWR {vswr:g}, {phase} degrees"
+    where = f"{corner} into 50 ohm" if vswr == MATCHED else f"{corner} at VSWR {vswr:g}, {phase_text(phase)} degrees"
     return where if seed is None else f"{where}, seed {seed}"
 
 
@@ -311,11 +341,11 @@ def compress_folder(root, corner, seed=None):
     return root / "compress" / "spec" / "compress" / (corner if seed is None else f"{corner}_sample_{seed}")
 
 
-def compress_figures(root, corners=CORNERS, seeds=None):
+def compress_figures(root, corners=None, seeds=None):
     """Each corner's and seed's 1-dB input and first collector at DESIGN_PEAK into 50 ohm, from its
     compress run, by (corner, seed), seed None for the nominal run."""
     figures = {}
-    for corner in corners:
+    for corner in CORNERS if corners is None else corners:
         for seed in (None, *(SEEDS if seeds is None else seeds)):
             folder = compress_folder(root, corner, seed)
             header = kit_header(folder, seed)
@@ -423,7 +453,7 @@ def with_supply(path):
 
 
 def staircase_parameters(first, phase, vswr):
-    return {"first_dbm": f"{grid_input(first):g}", "phase": f"{phase}", "vswr": f"{vswr:g}"}
+    return {"first_dbm": f"{grid_input(first):g}", "phase": phase_text(phase), "vswr": f"{vswr:g}"}
 
 
 def write_deck(folder, header, first, phase, vswr, deck=DECK):
@@ -443,7 +473,7 @@ def run_folder(root, corner, vswr, phase, run, seed=None):
         folder = folder / f"seed_{seed}"
     folder = folder / f"vswr_{vswr:g}"
     if vswr != MATCHED:
-        folder = folder / f"phase_{phase:03d}"
+        folder = folder / f"phase_{phase_text(phase)}"
     return folder / f"run_{run}"
 
 
@@ -521,9 +551,10 @@ def matched_task(root, corner, header, start, runner=None):
     return steps
 
 
-def phase_task(root, corner, header, start, phase, vswrs=VSWRS, runner=None):
+def phase_task(root, corner, header, start, phase, vswrs=None, runner=None):
     """Every VSWR of one corner and phase, smallest first, each placed from the crossings below it."""
     records, known = [], [(0.0, start)]
+    vswrs = VSWRS if vswrs is None else vswrs
     for vswr in vswrs:
         try:
             steps, crossing, runs = bracket(root, corner, header, estimate(known, vswr), phase, vswr, runner)
@@ -538,9 +569,10 @@ def phase_task(root, corner, header, start, phase, vswrs=VSWRS, runner=None):
     return records
 
 
-def sweep(root, figures, headers, corners=CORNERS, phases=PHASES, vswrs=VSWRS, simultaneous=SIMULTANEOUS,
+def sweep(root, figures, headers, corners=None, phases=PHASES, vswrs=None, simultaneous=SIMULTANEOUS,
           runner=None):
     """Step records of the 50 ohm load and every VSWR and phase, at each corner."""
+    corners = CORNERS if corners is None else corners
     with ThreadPoolExecutor(max_workers=simultaneous) as pool:
         futures = [pool.submit(matched_task, root, corner, headers[corner],
                                figures[corner]["pin_vce_limit_dbm"], runner) for corner in corners]
@@ -550,22 +582,100 @@ def sweep(root, figures, headers, corners=CORNERS, phases=PHASES, vswrs=VSWRS, s
 
 
 # ----------------------------------------------------------------------------
+# Refinement
+# ----------------------------------------------------------------------------
+
+def turned(phase, offset):
+    """A phase turned by offset (degrees), round the circle."""
+    return (phase + offset) % 360
+
+
+def refinement(found, vswr, phases=PHASES):
+    """One VSWR's worst phase, refined from the sweep's worst step at its corner by each offset of
+    REFINEMENT either side in turn, the worse of the three kept each time (the kept one of equals): its
+    corner, phase, crossing and every phase tried, or the loads that must run first."""
+    row = least({key: value for key, value in found.items() if key[2] in phases}, vswr)
+    corner, phase, tried = row["corner"], row["phase_deg"], [row["phase_deg"]]
+    for offset in REFINEMENT:
+        keys = [(corner, vswr, turned(phase, side)) for side in (-offset, offset)]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            return {"keys": missing}
+        phase = min([(corner, vswr, phase)] + keys, key=lambda key: found[key][0])[2]
+        tried += [key[2] for key in keys]
+    return {"corner": corner, "vswr": vswr, "phase_deg": phase, "crossing": found[(corner, vswr, phase)],
+            "tried": tried}
+
+
+def refined(found, vswrs=None, phases=PHASES):
+    """Each VSWR's refinement, by VSWR, which the crossings must hold whole, with no other load off the
+    sweep's phases."""
+    states, tried = {}, set()
+    for vswr in VSWRS if vswrs is None else vswrs:
+        state = refinement(found, vswr, phases)
+        if "keys" in state:
+            raise MeasurementError(f"{missing_loads(state['keys'])}, so the worst phase at VSWR {vswr:g} is not "
+                                   f"refined")
+        states[vswr] = state
+        tried |= {(state["corner"], vswr, phase) for phase in state["tried"]}
+    strays = [key for key in found if key[2] not in phases and key not in tried]
+    if strays:
+        raise MeasurementError(f"the records hold {describe(*strays[0])}, which is neither in the sweep nor in "
+                               f"its refinement")
+    return states
+
+
+def nearest_start(found, key):
+    """A refinement load's estimate: the crossing of the nearest phase run at its corner and VSWR."""
+    corner, vswr, phase = key
+    known = [other for other in found if other[:2] == (corner, vswr)]
+    return found[min(known, key=lambda other: abs(angle_difference(other[2], phase)))][0]
+
+
+def refined_task(root, key, header, start, runner=None):
+    corner, vswr, phase = key
+    try:
+        steps, crossing, runs = bracket(root, corner, header, start, phase, vswr, runner)
+    except MeasurementError as error:
+        return [failed(corner, vswr, phase, error)]
+    report(corner, vswr, phase, crossing, runs)
+    return steps
+
+
+def refine(root, records, headers, vswrs=None, simultaneous=SIMULTANEOUS, runner=None):
+    """Step records of each VSWR's refinement about its worst step of the sweep in records, nominal, the
+    VSWRs side by side, until every worst phase is refined or a load fails."""
+    vswrs = VSWRS if vswrs is None else vswrs
+    added = []
+    with ThreadPoolExecutor(max_workers=simultaneous) as pool:
+        while True:
+            found = crossings(records + added)
+            keys = [key for vswr in vswrs for key in refinement(found, vswr).get("keys", [])]
+            if not keys:
+                return added
+            futures = [pool.submit(refined_task, root, key, headers[key[0]], nearest_start(found, key), runner)
+                       for key in keys]
+            done = [record for future in futures for record in future.result()]
+            added += done
+            if failures(done):
+                return added
+
+
+# ----------------------------------------------------------------------------
 # Seeds
 # ----------------------------------------------------------------------------
 
-def neighbours(phase, phases=PHASES, count=NEIGHBOURS):
-    """The phase and count phases either side of it, round the circle."""
-    index = phases.index(phase)
-    return [phases[(index + offset) % len(phases)] for offset in range(-count, count + 1)]
+def neighbours(phase, step=SIDE_STEP):
+    """The phase and the phases step either side of it, round the circle."""
+    return [turned(phase, -step), phase, turned(phase, step)]
 
 
-def seeded_loads(found, vswrs=VSWRS, seeds=None):
-    """Every (corner, VSWR, phase, seed) run over the seeds: at each VSWR's nominal worst corner and phase.
+def seeded_loads(found, vswrs=None, seeds=None):
+    """Every (corner, VSWR, phase, seed) run over the seeds: at each VSWR's worst corner and refined phase.
     The phases either side are left to the mode changes, which run them on the seeds nearest the limit."""
     keys = []
-    for vswr in vswrs:
-        row = least(found, vswr)
-        keys += [(row["corner"], vswr, row["phase_deg"], seed) for seed in (SEEDS if seeds is None else seeds)]
+    for vswr, state in refined(found, vswrs).items():
+        keys += [(state["corner"], vswr, state["phase_deg"], seed) for seed in (SEEDS if seeds is None else seeds)]
     return keys
 
 
@@ -598,28 +708,11 @@ def seeded_sweep(root, found, figures, headers, keys, simultaneous=SIMULTANEOUS,
 # Mode changes
 # ----------------------------------------------------------------------------
 
-def termination(text, deck=DECK):
-    """The ruggedness deck's load lines: its phase and VSWR, the line's delay, and the line and its end."""
-    lines = []
-    for start in TERMINATION:
-        found = [line for line in text.splitlines() if line.startswith(start)]
-        if len(found) != 1:
-            raise MeasurementError(f"{deck} must hold one line that starts '{start.strip()}', not {len(found)}")
-        lines += found
-    return lines
-
-
-def mode_text(enable_text, rugged_text, deck=ENABLE_DECK):
-    """The enable deck with its 50 ohm load replaced by the ruggedness deck's termination, and the current
-    into that load saved and written with the modes run."""
-    if len(ENABLE_LOAD.findall(enable_text)) != 1:
-        raise MeasurementError(f"{deck} no longer holds one 50 ohm load 'Rload rfout 0 50'")
-    text = ENABLE_LOAD.sub(lambda match: "\n".join(termination(rugged_text)), enable_text)
-    for old, new in (LOAD_SAVE, MODES_WRITTEN, MODES_WRITTEN_PC):
-        if text.count(old) != 1:
-            raise MeasurementError(f"{deck} no longer holds '{old.strip()}' once")
-        text = text.replace(old, new)
-    return text
+def with_retry_gmin(text, gmin=RETRY_GMIN, deck=ENABLE_DECK):
+    """The enable deck's text with gmin raised beside its rshunt, for a run that stalled."""
+    if text.count(SHUNT_OPTION) != 1:
+        raise MeasurementError(f"{deck} no longer holds '{SHUNT_OPTION.strip()}' once")
+    return text.replace(SHUNT_OPTION, SHUNT_OPTION.replace("\n", f" gmin={gmin:g}\n"))
 
 
 def drive_step(drive):
@@ -636,7 +729,7 @@ def mode_folder(root, key, step):
     folder = root / "modes" / corner
     if seed is not None:
         folder = folder / f"seed_{seed}"
-    return folder / f"vswr_{vswr:g}" / f"phase_{phase:03d}" / f"drive_{step_drive(step):.1f}"
+    return folder / f"vswr_{vswr:g}" / f"phase_{phase_text(phase)}" / f"drive_{step_drive(step):.1f}"
 
 
 def modes_load(folder):
@@ -668,12 +761,16 @@ def mode_record(key, drive, found, gamma):
 
 
 def run_modes(folder, key, header, step):
-    """The enable deck's four mode changes into one load at one drive, on a compress run's kit header."""
+    """The enable deck's four mode changes into one load at one drive, on a compress run's kit header.
+
+    The search runs one corner and seed at a time, at drives of its own choosing, and runs a stalled run
+    again with a larger gmin, so each deck is written here rather than run by signoff sim, which runs
+    every sample of a corner at once."""
     corner, vswr, phase, seed = key
     drive = step_drive(step)
     what = f"mode changes of {describe(corner, vswr, phase, seed)} at {drive:.1f} dBm"
-    parameters = {"drive_dbm": f"{drive:.1f}", "phase": f"{phase}", "vswr": f"{vswr:g}"}
-    text = mode_text(ENABLE_DECK.read_text(), DECK.read_text())
+    parameters = {"drive_dbm": f"{drive:.1f}", "phase": phase_text(phase), "vswr": f"{vswr:g}"}
+    text = ENABLE_DECK.read_text()
     write_run(folder, header, ENABLE_DECK, parameters, text)
     gmin = None
     try:
@@ -682,8 +779,7 @@ def run_modes(folder, key, header, step):
         if STALL not in (folder / "run.log").read_text(errors="replace"):
             raise
         gmin = RETRY_GMIN
-        old, new = LOAD_SAVE[1], LOAD_SAVE[1].replace("rshunt=1e9", f"rshunt=1e9 gmin={gmin:g}")
-        write_run(folder, header, ENABLE_DECK, parameters, text.replace(old, new))
+        write_run(folder, header, ENABLE_DECK, parameters, with_retry_gmin(text, gmin))
         run_ngspice(folder, f"{what}, with gmin at {gmin:g} S")
     try:
         with warnings.catch_warnings(), np.errstate(all="raise", under="ignore"):
@@ -714,11 +810,12 @@ def margin_mv(peak, limit):
     return (limit - peak) * 1e3
 
 
-def first_loads(row, seeds=None, corners=CORNERS):
+def first_loads(row, seeds=None, corners=None):
     """The loads of a row's first drive, all at its phase: the nominal part of each fast corner and every
     seed of MODE_CORNER."""
     vswr, phase = row["vswr"], row["phase_deg"]
     seeds = SEEDS if seeds is None else seeds
+    corners = CORNERS if corners is None else corners
     return [(corner, vswr, phase, None) for corner in corners] + [(MODE_CORNER, vswr, phase, seed) for seed in seeds]
 
 
@@ -925,7 +1022,7 @@ def read_records(path):
         record = {"corner": row["corner"], "status": row["status"]}
         try:
             record["vswr"] = float(row["vswr"])
-            record["phase_deg"] = int(row["phase_deg"])
+            record["phase_deg"] = float(row["phase_deg"])
             record["seed"] = int(row["seed"]) if row["seed"] else None
             if row["status"] == "measured":
                 record.update(run=int(row["run"]), grid_step=int(row["grid_step"]))
@@ -969,7 +1066,7 @@ def read_mode_records(path):
         record = {"corner": row["corner"], "status": row["status"]}
         try:
             record["vswr"] = float(row["vswr"])
-            record["phase_deg"] = int(row["phase_deg"])
+            record["phase_deg"] = float(row["phase_deg"])
             record["seed"] = int(row["seed"]) if row["seed"] else None
             record["drive_dbm"] = float(row["drive_dbm"])
             record["gmin_s"] = float(row["gmin_s"]) if row["gmin_s"] else None
@@ -989,8 +1086,73 @@ def read_mode_records(path):
     return records
 
 
-def loads(corners=CORNERS, phases=PHASES, vswrs=VSWRS):
+def write_ratings(path, results, run):
+    """Each mismatched row's rating across the mode changes, with the phase, run and limit of the run that
+    sets it, for make sigma."""
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, RATING_FIELDS)
+        writer.writeheader()
+        for result in results:
+            setter = result["setter"]
+            writer.writerow({"vswr": f"{result['vswr']:g}", "rating_dbm": f"{result['rating']:.1f}",
+                             "phase_deg": phase_text(setter["phase_deg"]),
+                             "staircase_phase_deg": phase_text(result["row"]["phase_deg"]), "corner": setter["corner"],
+                             "seed": "" if setter["seed"] is None else setter["seed"],
+                             "stage": setter["enable_peak_stage"], "set_by": run_text(setter),
+                             "peak_v": f"{setter['enable_peak_v']:.6g}",
+                             "allowance_mv": f"{result['row']['allowance']['total_mv']:.8g}",
+                             "limit_v": f"{result['limit_v']:.8g}", "seeds": len(SEEDS), "corners": " ".join(CORNERS),
+                             "source": run})
+
+
+def read_ratings(path):
+    """The rows of write_ratings, by VSWR, with their numbers back as numbers."""
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            if tuple(reader.fieldnames or ()) != RATING_FIELDS:
+                raise MeasurementError(f"{path} does not start with the header {','.join(RATING_FIELDS)}")
+            rows = list(reader)
+    except FileNotFoundError:
+        raise MeasurementError(f"{path} is missing, so no VSWR has a rating and a worst phase") from None
+    found = {}
+    for number, row in enumerate(rows, 2):
+        if None in row or None in row.values():
+            raise MeasurementError(f"{path} line {number} does not have one field a column")
+        try:
+            rating = dict(row, vswr=float(row["vswr"]), rating_dbm=float(row["rating_dbm"]),
+                          phase_deg=float(row["phase_deg"]), staircase_phase_deg=float(row["staircase_phase_deg"]),
+                          seed=int(row["seed"]) if row["seed"] else None, stage=int(row["stage"]),
+                          peak_v=float(row["peak_v"]), allowance_mv=float(row["allowance_mv"]),
+                          limit_v=float(row["limit_v"]), seeds=int(row["seeds"]))
+        except ValueError:
+            raise MeasurementError(f"{path} line {number} is not a whole rating") from None
+        if any(not math.isfinite(value) for value in rating.values() if isinstance(value, float)):
+            raise MeasurementError(f"{path} line {number} holds NaN or infinity")
+        if not rating["vswr"] > MATCHED or not 0 <= rating["phase_deg"] < 360:
+            raise MeasurementError(f"{path} line {number} names no mismatched load at a phase from 0 to 360 degrees")
+        if abs(DESIGN_PEAK - rating["allowance_mv"] / 1e3 - rating["limit_v"]) > 1e-6:
+            raise MeasurementError(f"{path} line {number} gives a limit of {rating['limit_v']:g} V, not "
+                                   f"{DESIGN_PEAK:g} V less its allowance of {rating['allowance_mv']:g} mV")
+        if rating["vswr"] in found:
+            raise MeasurementError(f"{path} rates VSWR {rating['vswr']:g} twice")
+        found[rating["vswr"]] = rating
+    if not found:
+        raise MeasurementError(f"{path} holds no rating")
+    return found
+
+
+def listed_vswrs(text):
+    """VSWRs given with commas between them."""
+    try:
+        return [float(word) for word in text.split(",")]
+    except ValueError:
+        raise MeasurementError(f"'{text}' is not a list of VSWRs with commas between them") from None
+
+
+def loads(corners=None, phases=PHASES, vswrs=None):
     """Every (corner, VSWR, phase) of the sweep, the 50 ohm load at phase 0."""
+    corners, vswrs = (CORNERS if corners is None else corners), (VSWRS if vswrs is None else vswrs)
     keys = [(corner, MATCHED, 0) for corner in corners]
     return keys + [(corner, vswr, phase) for vswr in vswrs for corner in corners for phase in phases]
 
@@ -1014,16 +1176,20 @@ def missing_loads(keys):
             + (f" or of {len(keys) - 1} more loads" if len(keys) > 1 else ""))
 
 
-def crossings(records, corners=CORNERS, phases=PHASES, vswrs=VSWRS):
-    """The first collector at DESIGN_PEAK of every nominal load, as (input, stage), from the step records."""
+def crossings(records, corners=None, phases=PHASES, vswrs=None):
+    """The first collector at DESIGN_PEAK of every nominal load, as (input, stage), from the step records:
+    every load of the sweep, then those off its phases at a swept corner and mismatched VSWR, which
+    refined() holds to the refinement."""
+    corners, vswrs = (CORNERS if corners is None else corners), (VSWRS if vswrs is None else vswrs)
     swept, groups = loads(corners, phases, vswrs), staircases(records)
-    for key in groups:
-        if key[3] is None and key[:3] not in swept:
+    between = [key[:3] for key in groups if key[3] is None and key[:3] not in swept]
+    for key in between:
+        if key[0] not in corners or key[1] not in vswrs or key[2] in phases:
             raise MeasurementError(f"the records hold {describe(*key)}, which is not in the sweep")
     missing = [key for key in swept if key + (None,) not in groups]
     if missing:
         raise MeasurementError(missing_loads(missing))
-    return {key: crossing_of(groups[key + (None,)], *key) for key in swept}
+    return {key: crossing_of(groups[key + (None,)], *key) for key in swept + between}
 
 
 def seeded_crossings(records, keys):
@@ -1069,13 +1235,13 @@ def least(found, vswr):
             "seed": more[0] if more else None, "source": more[1] if len(more) > 1 else "staircase"}
 
 
-def ratings(found, vswrs=(MATCHED, *VSWRS), seeded=None, figures=None):
+def ratings(found, vswrs=None, seeded=None, figures=None):
     """Each VSWR's least crossing over its nominal and seeded loads, and for 50 ohm over compress's
     runs as well."""
     pool = dict(found) | dict(seeded or {})
     pool |= {(corner, MATCHED, 0, seed, "compress"): (run["pin_vce_limit_dbm"], int(run["vce_limit_stage"]))
              for (corner, seed), run in (figures or {}).items()}
-    return [least(pool, vswr) for vswr in vswrs]
+    return [least(pool, vswr) for vswr in ((MATCHED, *VSWRS) if vswrs is None else vswrs)]
 
 
 def row_allowance(row, groups, figures):
@@ -1101,13 +1267,18 @@ def check_matched(row, rating):
 
 
 def targets(rows, one_db):
-    """Whether the target VSWR holds at every phase at each 1-dB input, and the 50 ohm rating lies
-    TARGET_PAST above each."""
+    """Whether the target VSWR holds at every phase at each 1-dB input, None where it was not run, and
+    whether the 50 ohm rating lies TARGET_PAST above each."""
     by_vswr = {row["vswr"]: row for row in rows}
     return {
-        "load":  all(by_vswr[TARGET_VSWR]["pin_dbm"] >= value for value in one_db.values()),
+        "load":  (all(by_vswr[TARGET_VSWR]["pin_dbm"] >= value for value in one_db.values())
+                  if TARGET_VSWR in by_vswr else None),
         "input": all(by_vswr[MATCHED]["pin_dbm"] >= value + TARGET_PAST for value in one_db.values()),
     }
+
+
+def verdict(met):
+    return "not run" if met is None else "met" if met else "missed"
 
 
 # ----------------------------------------------------------------------------
@@ -1133,7 +1304,7 @@ def rating_table(rows, one_db, compress_input, staircase_input):
     design targets."""
     lines = []
     for row in rows:
-        phase = "" if row["vswr"] == MATCHED else f"{row['phase_deg']}"
+        phase = "" if row["vswr"] == MATCHED else phase_text(row["phase_deg"])
         part = row["allowance"]
         lines.append([f"{row['vswr']:g}:1", f"{magnitude(row['vswr']):.3f}", f"{row['rating']:.1f}",
                       f"{row['pin_dbm']:.2f}", row["corner"], phase, f"{row['stage']}", seed_text(row["seed"]),
@@ -1148,21 +1319,25 @@ def rating_table(rows, one_db, compress_input, staircase_input):
     step_mv, lag_mv = ((STEP_ERROR_MV, THERMAL_LAG_MV) if OWN_PARTS is None
                        else (max(OWN_PARTS["step_error_mv"], 0.0), max(OWN_PARTS["thermal_lag_mv"], 0.0)))
     drive = " and ".join(f"{pin:.2f} dBm at {corner}" for corner, pin in one_db.items())
-    matched, target = by_vswr[MATCHED]["pin_dbm"], by_vswr[TARGET_VSWR]["pin_dbm"]
+    matched = by_vswr[MATCHED]["pin_dbm"]
+    refined_by = " and then ".join(f"{offset:g}" for offset in REFINEMENT)
     method = (f"Each crossing is the least over the nominal loads of both fast corners and over the "
-              f"{len(SEEDS)} mismatch seeds at the worst corner, at the phase of its nominal crossing. The 50 ohm "
-              f"row also takes the compress runs of both fast corners and their seeds. Each staircase rating is "
+              f"{len(SEEDS)} mismatch seeds at the worst corner, at the phase of its nominal crossing, which is "
+              f"refined from the worst {PHASES[1] - PHASES[0]} degree step by {refined_by} degrees either side. "
+              f"The 50 ohm row also takes the compress runs of both fast corners and their seeds. Each staircase rating is "
               f"the crossing less an allowance, rounded down to 0.1 dB. The allowance is "
               f"{step_mv:.1f} mV of trap step error, {lag_mv:.1f} mV of thermal lag and the "
               f"regulator's {GRID_OHMS:g} ohm times the supply current's rise from small signal to the crossing, "
               f"over the slope of the setting collector's peak at the crossing.")
     text = (f"The 1-dB inputs into 50 ohm are {drive}. The nominal 50 ohm staircases cross at "
             f"{staircase_input:.2f} dBm, {abs(staircase_input - compress_input):.2f} dB from the compress runs' "
-            f"nominal crossing of {compress_input:.2f} dBm. The {TARGET_VSWR:g}:1 input lies "
-            f"{distances(target, one_db)}, so the design target of {TARGET_VSWR:g}:1 VSWR at every phase at the "
-            f"fast corners' 1-dB drive is {'met' if met['load'] else 'missed'}. The 50 ohm input lies "
-            f"{distances(matched, one_db)}, so the design target of {TARGET_PAST:g} dB above each fast corner's "
-            f"1-dB input is {'met' if met['input'] else 'missed'}.")
+            f"nominal crossing of {compress_input:.2f} dBm.")
+    if met["load"] is not None:
+        text += (f" The {TARGET_VSWR:g}:1 input lies {distances(by_vswr[TARGET_VSWR]['pin_dbm'], one_db)}, so the "
+                 f"design target of {TARGET_VSWR:g}:1 VSWR at every phase at the fast corners' 1-dB drive is "
+                 f"{verdict(met['load'])}.")
+    text += (f" The 50 ohm input lies {distances(matched, one_db)}, so the design target of {TARGET_PAST:g} dB "
+             f"above each fast corner's 1-dB input is {verdict(met['input'])}.")
     return f"{grid(headings, lines)}\n\n{textwrap.fill(method, 76)}\n\n{textwrap.fill(text, 76)}"
 
 
@@ -1177,23 +1352,24 @@ def mode_table(results):
     for result in results:
         row, setter, above = result["row"], result["setter"], result["above"]
         lines.append([f"{result['vswr']:g}:1", f"{row['pin_dbm']:.2f}", f"{row['rating']:.1f}", f"{result['rating']:.1f}",
-                      run_text(setter), setter["corner"], seed_text(setter["seed"]), f"{setter['phase_deg']}",
+                      run_text(setter), setter["corner"], seed_text(setter["seed"]), phase_text(setter["phase_deg"]),
                       f"C{setter['enable_peak_stage']}", f"{setter['enable_peak_v']:.4f}",
                       f"{result['limit_v']:.4f}", f"{result['margin_mv']:.1f}", f"{above['enable_peak_v']:.4f}"])
     headings = ["VSWR", "Crossing (dBm)", "Staircase rating (dBm)", "Rating (dBm)", "Set by", "Corner", "Seed",
                 "Phase (deg)", "Collector", "Peak (V)", "Limit (V)", "Margin (mV)", "0.1 dB above (V)"]
     method = (f"Each mismatched rating is the largest 0.1 dB step at which every collector of every run of the "
               f"enable bench (the enable from power-down, the burst onset, the burst restart after the gap and the "
-              f"PD command) stays within 1.6 V less the row's allowance, with the bench's 50 ohm load replaced by "
-              f"the ruggedness termination. The search starts at the staircase rating, where the nominal part of "
-              f"both fast corners and the {len(SEEDS)} seeds of {MODE_CORNER} are run at the worst phase, and the "
-              f"phases either side on the seeds within {SIDE_MV:g} mV of the worst seed. A later drive repeats "
+              f"PD command) stays within 1.6 V less the row's allowance, with the bench's load set to the row's "
+              f"VSWR and phase. The search starts at the staircase rating, where the nominal part of "
+              f"both fast corners and the {len(SEEDS)} seeds of {MODE_CORNER} are run at the refined worst phase, "
+              f"and the phases {SIDE_STEP:g} degrees either side on the seeds within {SIDE_MV:g} mV of the worst "
+              f"seed. A later drive repeats "
               f"only the runs that come within {CARRY_MV:g} mV of the limit there. The limit is 1.6 V less the "
               f"row's allowance, and the margin is the limit less the peak.")
     above = " ".join(f"At {result['vswr']:g}:1 and {result['rating'] + RATING_STEP:.1f} dBm the {run_text(result['above'])} "
                      f"puts C{result['above']['enable_peak_stage']} at {result['above']['enable_peak_v']:.4f} V on "
                      f"{'the nominal part' if result['above']['seed'] is None else 'seed ' + str(result['above']['seed'])} "
-                     f"at {result['above']['corner']} and {result['above']['phase_deg']} degrees."
+                     f"at {result['above']['corner']} and {phase_text(result['above']['phase_deg'])} degrees."
                      for result in results)
     matched = "The 50 ohm rating is the enable bench's drive in the sign-off, which is judged there."
     retried = [record for result in results for record in (result["setter"], result["above"]) if record.get("gmin_s")]
@@ -1215,23 +1391,26 @@ def search_table(records, results):
             failing = sum(record["enable_peak_v"] > result["limit_v"] for record in found)
             lines.append([f"{result['vswr']:g}:1", f"{step_drive(step):.1f}", f"{len(found)}", f"{failing}",
                           f"{worst['enable_peak_v']:.4f}", run_text(worst), worst["corner"], seed_text(worst["seed"]),
-                          f"{worst['phase_deg']}", f"C{worst['enable_peak_stage']}"])
+                          phase_text(worst["phase_deg"]), f"C{worst['enable_peak_stage']}"])
     headings = ["VSWR", "Drive (dBm)", "Runs", "Above limit", "Highest (V)", "Run", "Corner", "Seed", "Phase (deg)",
                 "Collector"]
     text = " ".join(f"At {result['vswr']:g}:1 the staircases cross at {result['row']['pin_dbm']:.2f} dBm, and the "
                     f"mode changes rate {result['rating']:.1f} dBm, set by the {run_text(result['setter'])} on "
                     f"{'the nominal part' if result['setter']['seed'] is None else 'seed ' + str(result['setter']['seed'])} "
-                    f"at {result['setter']['corner']} and {result['setter']['phase_deg']} degrees, where "
+                    f"at {result['setter']['corner']} and {phase_text(result['setter']['phase_deg'])} degrees, where "
                     f"C{result['setter']['enable_peak_stage']} lies {result['margin_mv']:.1f} mV within its limit."
                     for result in results)
     return f"{grid(headings, lines)}\n\n{textwrap.fill(text, 76)}"
 
 
-def phase_table(found, vswr=TARGET_VSWR, corners=CORNERS, phases=PHASES):
-    """One row a phase of one VSWR, with each corner's crossing and its stage."""
+def phase_table(found, vswr=None, corners=None, phases=PHASES):
+    """One row a phase of one VSWR, the target's or else the largest run, with each corner's crossing and
+    its stage."""
+    vswr = (TARGET_VSWR if TARGET_VSWR in VSWRS else VSWRS[-1]) if vswr is None else vswr
+    corners = CORNERS if corners is None else corners
     lines = []
     for phase in phases:
-        line = [f"{phase}", ohms(impedance(nominal_gamma(phase, vswr)))]
+        line = [phase_text(phase), ohms(impedance(nominal_gamma(phase, vswr)))]
         for corner in corners:
             pin, stage = found[(corner, vswr, phase)]
             line += [f"{pin:.2f}", f"{stage}"]
@@ -1241,24 +1420,50 @@ def phase_table(found, vswr=TARGET_VSWR, corners=CORNERS, phases=PHASES):
         headings += [f"{corner} input (dBm)", f"{corner} stage"]
     row = least({key: value for key, value in found.items() if key[0] in corners and key[2] in phases}, vswr)
     text = (f"The least input at {vswr:g}:1 is {row['pin_dbm']:.2f} dBm, where collector C{row['stage']} "
-            f"reaches {DESIGN_PEAK:g} V at {row['corner']} and {row['phase_deg']} degrees.")
+            f"reaches {DESIGN_PEAK:g} V at {row['corner']} and {phase_text(row['phase_deg'])} degrees.")
+    return f"{grid(headings, lines)}\n\n{textwrap.fill(text, 76)}"
+
+
+def refinement_table(found, states):
+    """One row a VSWR, with its sweep's worst step, every phase of its refinement and the refined phase."""
+    lines = []
+    for vswr, state in states.items():
+        corner, first = state["corner"], state["tried"][0]
+        tried = ", ".join(f"{phase_text(phase)} ({found[(corner, vswr, phase)][0]:.2f})"
+                          for phase in sorted(state["tried"][1:]))
+        pin, stage = state["crossing"]
+        lines.append([f"{vswr:g}:1", corner, phase_text(first), f"{found[(corner, vswr, first)][0]:.2f}", tried,
+                      phase_text(state["phase_deg"]), f"{pin:.2f}", f"{stage}"])
+    headings = ["VSWR", "Corner", "Sweep's worst (deg)", "Input there (dBm)", "Refinement, deg (dBm)",
+                "Refined (deg)", "Input (dBm)", "Stage"]
+    text = (f"Each VSWR's worst step of the {PHASES[1] - PHASES[0]} degree sweep is run again at its corner, "
+            f"nominal, {' and then '.join(f'{offset:g}' for offset in REFINEMENT)} degrees either side, and the "
+            f"least of the three inputs is kept each time, so the refined phase lies within {REFINEMENT[-1]:g} "
+            f"degrees of the worst. The seeds and the mode changes run at the refined phase.")
     return f"{grid(headings, lines)}\n\n{textwrap.fill(text, 76)}"
 
 
 def printed_table(found):
-    lines = [[f"{vswr:g}", corner, "" if vswr == MATCHED else f"{phase}", seed_text(seed[0] if seed else None),
+    order = {corner: index for index, corner in enumerate(FAST_CORNERS)}
+    lines = [[f"{vswr:g}", corner, "" if vswr == MATCHED else phase_text(phase), seed_text(seed[0] if seed else None),
               ohms(impedance(nominal_gamma(phase, vswr))), f"{pin:.2f}", f"{stage}"]
-             for (corner, vswr, phase, *seed), (pin, stage) in found.items()]
+             for (corner, vswr, phase, *seed), (pin, stage)
+             in sorted(found.items(), key=lambda item: (item[0][1], order[item[0][0]], len(item[0]) > 3,
+                                                        item[0][3] if len(item[0]) > 3 else 0, item[0][2]))]
     return grid(["VSWR", "Corner", "Phase (deg)", "Seed", "Load (ohm)", "Input (dBm)", "Stage"], lines)
 
 
-def write_record(path, run, found, seeded, rows, one_db, compress_input, staircase_input, mode_records, results):
-    """The tables of the run as a Markdown record, for a macro that has no datasheet section."""
+def write_record(path, run, found, seeded, states, rows, one_db, compress_input, staircase_input, mode_records,
+                 results):
+    """The tables of the run as a Markdown record, for a macro that has no datasheet section or a run
+    limited to some corners or VSWRs."""
     seeds = f"the {len(SEEDS)} seeds of {MODE_CORNER}" if SEEDS else "no mismatch seed"
     parts = ("its own make allowance" if OWN_PARTS is not None else "clevra_pa's carried figures")
+    corners = " and ".join(CORNERS)
     sections = [
-        (f"Every staircase crossing, nominal at both fast corners and on {seeds}.", printed_table(found | seeded)),
-        ("The crossings at each phase of the target VSWR are given below.", phase_table(found)),
+        (f"Every staircase crossing, nominal at {corners} and on {seeds}.", printed_table(found | seeded)),
+        ("The crossings at each phase of one VSWR are given below.", phase_table(found)),
+        ("Each VSWR's refinement about its worst step is given below.", refinement_table(found, states)),
         (f"Each VSWR's staircase crossing and rating, with the allowance's step error and thermal lag from "
          f"{parts}, is given below.", rating_table(rows, one_db, compress_input, staircase_input)),
         ("Each mismatched VSWR's rating across the enable bench's mode changes is given below.",
@@ -1267,6 +1472,8 @@ def write_record(path, run, found, seeded, rows, one_db, compress_input, stairca
     ]
     lines = [f"<!-- Generated by clevra/ruggedness.py (make ruggedness MACRO={MACRO_NAME}). Do not edit by hand. -->",
              "", f"# clevra_{MACRO_NAME} into mismatched loads", "", f"{run}, with {seeds}."
+             + (f" The run is limited to {corners} and VSWR {', '.join(f'{vswr:g}' for vswr in VSWRS)}, so it "
+                f"rates no load." if limited() else "")
              + (" Stage 3 is output array A (C3A) and stage 4 array B (C3B)." if MACRO_NAME == "pc" else ""), ""]
     for intro, body in sections:
         lines += [textwrap.fill(intro, 100), "", "```text", body, "```", ""]
@@ -1290,6 +1497,8 @@ def main(arguments=None):
                         help="make allowance's allowance.csv, whose step error and lag the ratings take")
     parser.add_argument("--nominal", action="store_true", help="run the nominal parts only, with no seed")
     parser.add_argument("--record", type=Path, help="Markdown record of the tables, in place of a datasheet")
+    parser.add_argument("--corners", help="fast corners to run, with commas between them, in place of both")
+    parser.add_argument("--vswrs", help="mismatched VSWRs to run, with commas between them, in place of all")
     options = parser.parse_args(arguments)
     if options.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {options.jobs}")
@@ -1297,7 +1506,12 @@ def main(arguments=None):
         if options.macro == "pc" and options.allowance is None:
             raise MeasurementError("clevra_pc is rated with its own allowance, so --allowance must be given")
         configure(options.macro, seeds=() if options.nominal else None,
-                  parts=own_allowance(options.allowance) if options.allowance else None)
+                  parts=own_allowance(options.allowance) if options.allowance else None,
+                  corners=options.corners.split(",") if options.corners else None,
+                  vswrs=listed_vswrs(options.vswrs) if options.vswrs else None)
+        if limited() and options.datasheet:
+            raise MeasurementError(f"a run of {', '.join(CORNERS)} at VSWR {', '.join(f'{vswr:g}' for vswr in VSWRS)} "
+                                   f"rates no load at every corner and VSWR, so it rewrites no datasheet")
 
         # Compress runs, nominal and seeded
         figures = compress_figures(options.root)
@@ -1311,26 +1525,32 @@ def main(arguments=None):
                   flush=True)
         print(f"compress crossing: {compress_input:.2f} dBm ({setter})", flush=True)
 
-        # Nominal staircases, then the seeded ones that their crossings place
+        # Nominal staircases, each VSWR's worst phase refined, then the seeded ones that their crossings place
         path = options.root / "ruggedness.csv"
+        refinements = len(VSWRS) * 2 * len(REFINEMENT)
         if not options.from_records:
-            records = sweep(options.root, nominal, {corner: headers[(corner, None)] for corner in CORNERS},
-                            simultaneous=options.jobs)
+            nominal_headers = {corner: headers[(corner, None)] for corner in CORNERS}
+            records = sweep(options.root, nominal, nominal_headers, simultaneous=options.jobs)
             write_records(path, records)
             require_measured(records, len(loads()))
+            records += refine(options.root, records, nominal_headers, simultaneous=options.jobs)
+            write_records(path, records)
+            require_measured(records, len(loads()) + refinements)
             found = crossings(records)
             records += seeded_sweep(options.root, found, figures, headers, seeded_loads(found), options.jobs)
             write_records(path, records)
 
         # Staircase tables from the records file as it is kept
         records = read_records(path)
-        require_measured(records, len(loads()) + len(VSWRS) * len(SEEDS))
+        require_measured(records, len(loads()) + refinements + len(VSWRS) * len(SEEDS))
         found = crossings(records)
+        states = refined(found)
         seeded = seeded_crossings(records, seeded_loads(found))
         groups = staircases(records)
         rows = [row_allowance(row, groups, figures) for row in ratings(found, seeded=seeded, figures=figures)]
         staircase_input = least(found, MATCHED)["pin_dbm"]
         print(printed_table(found | seeded))
+        print(refinement_table(found, states))
         print(rating_table(rows, one_db, compress_input, staircase_input))
 
         # Nominal 50 ohm staircases against compress, then the design targets
@@ -1339,11 +1559,11 @@ def main(arguments=None):
         for row in rows:
             print(f"VSWR {row['vswr']:g}: staircase rating {row['rating']:.1f} dBm, crossing {row['pin_dbm']:.2f} dBm "
                   f"on C{row['stage']} at {run_name(row['corner'], row['seed'])}"
-                  + ("" if row["vswr"] == MATCHED else f", {row['phase_deg']} degrees")
+                  + ("" if row["vswr"] == MATCHED else f", {phase_text(row['phase_deg'])} degrees")
                   + f" ({row['source']}), allowance {row['allowance']['db']:.3f} dB")
         met = targets(rows, one_db)
-        print(f"target {TARGET_VSWR:g}:1 at every phase at each 1-dB input: {'met' if met['load'] else 'missed'}")
-        print(f"target 50 ohm rating {TARGET_PAST:g} dB above each 1-dB input: {'met' if met['input'] else 'missed'}")
+        print(f"target {TARGET_VSWR:g}:1 at every phase at each 1-dB input: {verdict(met['load'])}")
+        print(f"target 50 ohm rating {TARGET_PAST:g} dB above each 1-dB input: {verdict(met['input'])}")
 
         # Mode changes into each VSWR, from its staircase rating
         mode_path = options.root / "modes.csv"
@@ -1357,21 +1577,25 @@ def main(arguments=None):
         for result in results:
             setter = result["setter"]
             print(f"VSWR {result['vswr']:g}: rating {result['rating']:.1f} dBm across the mode changes, set by the "
-                  f"{run_text(setter)} at {run_name(setter['corner'], setter['seed'])}, {setter['phase_deg']} degrees, "
+                  f"{run_text(setter)} at {run_name(setter['corner'], setter['seed'])}, {phase_text(setter['phase_deg'])} degrees, "
                   f"C{setter['enable_peak_stage']} {setter['enable_peak_v']:.4f} V, {result['margin_mv']:.1f} mV within "
                   f"{result['limit_v']:.4f} V; {result['above']['enable_peak_v']:.4f} V at "
                   f"{result['rating'] + RATING_STEP:.1f} dBm", flush=True)
+        write_ratings(options.root / RATINGS, results, options.run)
 
         if options.record:
-            write_record(options.record, options.run, found, seeded, rows, one_db, compress_input, staircase_input,
-                         mode_records, results)
+            write_record(options.record, options.run, found, seeded, states, rows, one_db, compress_input,
+                         staircase_input, mode_records, results)
         if options.datasheet:
             text = options.datasheet.read_text()
             modes_intro = "The table below gives each mismatched VSWR's rating across the mode changes."
             search_intro = ("The table below gives every drive of each mismatched VSWR's search across the mode "
                             "changes, with the number of runs at it, those above the limit, and the highest "
                             "collector.")
-            blocks = {"ruggedness": f"{phase_table(found)}\n\n{textwrap.fill(search_intro, 76)}\n\n"
+            refinement_intro = ("The table below gives each VSWR's worst step of the sweep, every phase of its "
+                                "refinement with its input, and the refined phase.")
+            blocks = {"ruggedness": f"{phase_table(found)}\n\n{textwrap.fill(refinement_intro, 76)}\n\n"
+                                    f"{refinement_table(found, states)}\n\n{textwrap.fill(search_intro, 76)}\n\n"
                                     f"{search_table(mode_records, results)}",
                       "ruggedness rating": f"{rating_table(rows, one_db, compress_input, staircase_input)}\n\n"
                                            f"{textwrap.fill(modes_intro, 76)}\n\n{mode_table(results)}"}

@@ -278,7 +278,7 @@ def test_further_runs_take_the_next_steps(tmp_path, crossing, firsts):
 
 def test_crossing_that_is_never_bracketed_fails(tmp_path):
     calls = []
-    with pytest.raises(MeasurementError, match=r"fast_hot at VSWR 2, 45 degrees \(.*vswr_2/phase_045\) does "
+    with pytest.raises(MeasurementError, match=r"fast_hot at VSWR 2, 45 degrees \(.*vswr_2/phase_45\) does "
                                                r"not bracket .* in 4 runs"):
         ruggedness.bracket(tmp_path, "fast_hot", [], -6.4, 45, 2.0, fake_runner(lambda *_: 20.0, calls))
     assert len(calls) == 1 + ruggedness.FURTHER_RUNS
@@ -312,6 +312,124 @@ def test_failed_vswr_stops_its_phase(tmp_path):
     broken = ruggedness.failures(records)
     assert [(record["vswr"], record["status"]) for record in broken] == [
         (1.5, "ngspice stopped with code 1"), (2.0, "not run, as VSWR 1.5 failed")]
+
+
+# ----------------------------------------------------------------------------
+# Refinement
+# ----------------------------------------------------------------------------
+
+def dip(worst, corner_worst="fast_cold", depth=4.0):
+    """Crossings (dBm) that dip by depth at the phase worst, at corner_worst only, 3 dB lower at fast_cold."""
+    def crossing(corner, vswr, phase):
+        base = -10.0 - 3.0 * (corner == "fast_cold") - vswr
+        turn = math.radians(ruggedness.angle_difference(phase, worst))
+        return base - (depth * (1 + math.cos(turn)) / 2 if corner == corner_worst else 0.0)
+    return crossing
+
+
+def refined_found(crossing, corners=ruggedness.CORNERS, vswrs=ruggedness.VSWRS):
+    """Every load of the sweep and then of each VSWR's refinement, with crossings from crossing()."""
+    found = {(corner, vswr, phase): (crossing(corner, vswr, phase), 3) for corner in corners for vswr in vswrs
+             for phase in ruggedness.PHASES}
+    for vswr in vswrs:
+        while "keys" in (state := ruggedness.refinement(found, vswr)):
+            found |= {key: (crossing(*key), 3) for key in state["keys"]}
+    return found
+
+
+@pytest.mark.parametrize("worst, tried, refined", [
+    (236.25, [225, 202.5, 247.5, 213.75, 236.25], 236.25),
+    (200.0, [180, 157.5, 202.5, 191.25, 213.75], 202.5),
+    (350.0, [0, 337.5, 22.5, 348.75, 11.25], 348.75),
+    (92.0, [90, 67.5, 112.5, 78.75, 101.25], 90),
+])
+def test_refinement_keeps_the_worse_of_each_step(worst, tried, refined):
+    found = refined_found(dip(worst))
+    state = ruggedness.refinement(found, 2.0)
+    assert (state["corner"], state["vswr"]) == ("fast_cold", 2.0)
+    assert state["tried"] == pytest.approx(tried) and state["phase_deg"] == pytest.approx(refined)
+    assert state["crossing"][0] == pytest.approx(dip(worst)("fast_cold", 2.0, refined))
+    # fast_hot is not run off the sweep's phases.
+    assert all(key[2] in ruggedness.PHASES for key in found if key[0] == "fast_hot")
+
+
+@pytest.mark.parametrize("worst", [float(phase) for phase in np.arange(0.0, 360.0, 7.3)])
+def test_refined_phase_lies_within_the_last_step_of_the_worst(worst):
+    state = ruggedness.refinement(refined_found(dip(worst)), 1.5)
+    assert abs(ruggedness.angle_difference(state["phase_deg"], worst)) <= ruggedness.REFINEMENT[-1] / 2 + 1e-9
+
+
+@pytest.mark.parametrize("corner_worst", ["fast_hot", "fast_cold"])
+def test_refinement_runs_at_the_worst_corner(corner_worst):
+    # fast_hot dips 5 dB at 45 degrees, below fast_cold's base, where it is the worst.
+    crossing = dip(45.0, corner_worst, depth=5.0 if corner_worst == "fast_hot" else 1.0)
+    found = refined_found(crossing)
+    off = {key[0] for key in found if key[2] not in ruggedness.PHASES}
+    assert off == {corner_worst if corner_worst == "fast_cold" else "fast_hot"}
+
+
+def test_refinement_asks_for_each_step_in_turn():
+    crossing = dip(236.25)
+    found = {(corner, 2.0, phase): (crossing(corner, 2.0, phase), 3) for corner in ruggedness.CORNERS
+             for phase in ruggedness.PHASES}
+    assert ruggedness.refinement(found, 2.0) == {"keys": [("fast_cold", 2.0, 202.5), ("fast_cold", 2.0, 247.5)]}
+    found[("fast_cold", 2.0, 202.5)] = (crossing("fast_cold", 2.0, 202.5), 3)
+    assert ruggedness.refinement(found, 2.0) == {"keys": [("fast_cold", 2.0, 247.5)]}
+    found[("fast_cold", 2.0, 247.5)] = (crossing("fast_cold", 2.0, 247.5), 3)
+    assert ruggedness.refinement(found, 2.0) == {"keys": [("fast_cold", 2.0, 213.75), ("fast_cold", 2.0, 236.25)]}
+
+
+def test_refined_loads_must_all_be_there_and_no_other():
+    found = refined_found(dip(236.25))
+    assert set(ruggedness.refined(found)) == set(ruggedness.VSWRS)
+    with pytest.raises(MeasurementError, match=r"no step of fast_cold at VSWR 1\.5, 213\.75 degrees.*not refined"):
+        ruggedness.refined({key: value for key, value in found.items() if key != ("fast_cold", 1.5, 213.75)})
+    with pytest.raises(MeasurementError, match="fast_cold at VSWR 2, 260 degrees, which is neither in the sweep"):
+        ruggedness.refined(found | {("fast_cold", 2.0, 260.0): (-20.0, 3)})
+
+
+def test_refine_runs_each_step_from_the_nearest_crossing(tmp_path):
+    crossing = dip(236.25)
+    records = []
+    for corner in ruggedness.CORNERS:
+        records += steps_of({3: -9.0}, first=ruggedness.first_step(-9.0), corner=corner, vswr=1.0, phase=0)
+        for vswr in ruggedness.VSWRS:
+            for phase in ruggedness.PHASES:
+                records += steps_of({3: crossing(corner, vswr, phase)}, first=ruggedness.first_step(crossing(
+                    corner, vswr, phase)), corner=corner, vswr=vswr, phase=phase)
+    calls = []
+    added = ruggedness.refine(tmp_path, records, {corner: [] for corner in ruggedness.CORNERS},
+                              runner=fake_runner(crossing, calls))
+    assert len(calls) == 2 * len(ruggedness.REFINEMENT) * len(ruggedness.VSWRS)
+    assert {call[0].parts[-2] for call in calls} == {"phase_202.5", "phase_247.5", "phase_213.75", "phase_236.25"}
+    assert {record["corner"] for record in added} == {"fast_cold"}
+    found = ruggedness.crossings(records + added)
+    for vswr, state in ruggedness.refined(found).items():
+        assert state["phase_deg"] == 236.25 and state["crossing"][0] == pytest.approx(crossing("fast_cold", vswr, 236.25))
+
+    # The second step starts from the kept phase's crossing, 225 degrees for 213.75 and 247.5 for 236.25.
+    start = {call[0].parts[-3:-1]: call[1] for call in calls}
+    assert start[("vswr_2", "phase_213.75")] == ruggedness.first_step(crossing("fast_cold", 2.0, 225))
+    assert start[("vswr_2", "phase_236.25")] == ruggedness.first_step(crossing("fast_cold", 2.0, 247.5))
+
+
+def test_refine_stops_on_a_failed_load(tmp_path):
+    crossing = dip(236.25)
+    records = []
+    for corner in ruggedness.CORNERS:
+        records += steps_of({3: -9.0}, first=ruggedness.first_step(-9.0), corner=corner, vswr=1.0, phase=0)
+        for vswr in ruggedness.VSWRS:
+            for phase in ruggedness.PHASES:
+                records += steps_of({3: crossing(corner, vswr, phase)}, first=ruggedness.first_step(crossing(
+                    corner, vswr, phase)), corner=corner, vswr=vswr, phase=phase)
+
+    def runner(folder, corner, header, first, phase, vswr):
+        if phase == 247.5 and vswr == 1.5:
+            raise MeasurementError("ngspice stopped with code 1")
+        return fake_runner(crossing, [])(folder, corner, header, first, phase, vswr)
+    added = ruggedness.refine(tmp_path, records, {corner: [] for corner in ruggedness.CORNERS}, runner=runner)
+    assert [(record["vswr"], record["phase_deg"]) for record in ruggedness.failures(added)] == [(1.5, 247.5)]
+    assert {record["phase_deg"] for record in added} == {202.5, 247.5}
 
 
 # ----------------------------------------------------------------------------
@@ -523,7 +641,8 @@ def test_crossing_between_two_runs():
 
 @pytest.mark.parametrize("change, message", [
     (lambda records: records + records[:1], "two steps at -9 dBm"),
-    (lambda records: records + [dict(records[-1], phase_deg=45)], "VSWR 2, 45 degrees, which is not in"),
+    (lambda records: records + [dict(records[-1], vswr=1.5)], "VSWR 1.5, 180 degrees, which is not in"),
+    (lambda records: records + [dict(records[-1], corner="fast_cold")], "fast_cold at VSWR 2, 180 degrees, which"),
     (lambda records: [record for record in records if record["phase_deg"] != 180], "no step of fast_hot at VSWR 2, 180"),
     (lambda records: records[:-1] + [ruggedness.failed("fast_hot", 2.0, 180, "ngspice stopped")], "not measured"),
     (lambda records: [record for record in records if record["pin_dbm"] > -7.2 or record["vswr"] != 1.0],
@@ -726,7 +845,7 @@ def test_search_finds_the_step_below_the_worst_crossing(worst, other):
 def test_search_starts_at_the_staircase_rating_and_repeats_only_the_near_runs():
     calls = []
     records, first = search({seed_key(8): -11.43, seed_key(3): -11.2}, calls=calls)
-    sides = {seed_key(8, phase) for phase in (180, 270)}
+    sides = {seed_key(8, phase) for phase in (213.75, 236.25)}
     assert {key for key, step in calls if step == -111} == set(first) | sides
 
     # fast_hot and the seeds far from the limit are not run again
@@ -743,14 +862,14 @@ def test_search_steps_up_from_a_low_staircase_rating():
 
 
 def test_phases_either_side_run_on_the_seeds_near_the_worst():
-    crossings = {seed_key(8): -11.43, seed_key(3): -11.40, seed_key(8, 270): -11.62}
+    crossings = {seed_key(8): -11.43, seed_key(3): -11.40, seed_key(8, 236.25): -11.62}
     records, first = search(crossings, first=NOMINAL + [seed_key(seed) for seed in (1, 3, 8)])
     sides = {ruggedness.mode_key(record) for record in records if record["phase_deg"] != 225}
-    assert sides == {seed_key(seed, phase) for seed in (3, 8) for phase in (180, 270)}
+    assert sides == {seed_key(seed, phase) for seed in (3, 8) for phase in (213.75, 236.25)}
 
     # The side phase that is worse sets the rating.
     found = ruggedness.mode_rating(records, MODE_ROW, first)
-    assert found["rating"] == pytest.approx(-11.7) and found["setter"]["phase_deg"] == 270
+    assert found["rating"] == pytest.approx(-11.7) and found["setter"]["phase_deg"] == 236.25
 
 
 def test_first_loads_hold_every_seed_at_the_worst_phase():
@@ -863,48 +982,52 @@ def test_missing_mode_records_fail(tmp_path):
         ruggedness.read_mode_records(tmp_path / "modes.csv")
 
 
-def test_mode_deck_takes_the_termination_in_place_of_the_load():
-    text = ruggedness.mode_text(ruggedness.ENABLE_DECK.read_text(), ruggedness.DECK.read_text())
-    assert not re.search(r"^Rload", text, re.MULTILINE)
-    for line in ruggedness.termination(ruggedness.DECK.read_text()):
-        assert text.count(line + "\n") == 1
-    assert re.search(r"^Rgen +gen +rfin +50\n\.param phase ", text, re.MULTILINE)
-    assert "Tload  line   0      end  0  z0=50 td={delay}" in text and "Rend   end    0      {50*vswr}" in text
-    assert "save i(vout)\noption rshunt=1e9\n" in text
-    assert "let iout = i(vout)\n  wrdata modes.dat pdin pd env src out vce1 vce2 vce iout\n" in text
-    assert "let iout = i(vout)\n  wrdata modes.dat pdin pd env src out vce1 vce2 vce vceb vcc voa vob viso iout\n" in text
-    # Everything else of the enable deck stays as it is.
-    assert len(text.splitlines()) == len(ruggedness.ENABLE_DECK.read_text().splitlines()) + 5 + 1 + 1 + 1
+def test_enable_deck_is_terminated_as_the_ruggedness_deck():
+    enable_lines = ruggedness.ENABLE_DECK.read_text().splitlines()
+    rugged_lines = ruggedness.DECK.read_text().splitlines()
+    for start in (".param delay", "Vout ", "Tload ", "Rend "):
+        found = [" ".join(line.split()) for line in enable_lines if line.startswith(start)]
+        assert found == [" ".join(line.split()) for line in rugged_lines if line.startswith(start)] and len(found) == 1
+
+    # The default is the plain 50 ohm load, and a mismatched load's current is written with the modes run.
+    assert [" ".join(line.split()) for line in enable_lines if line.startswith((".param vswr", ".param phase"))] == [
+        ".param phase = 0", ".param vswr = 1"]
+    text = ruggedness.ENABLE_DECK.read_text()
+    load = text.split(".if (vswr == 1)\n")[1].split(".endif\n")[0]
+    assert load.startswith("Rload  rfout  0      50\n.else\nVout ")
+    assert "if vswr > 1\n  save i(vout)\nend\n" in text.split("tran 1p 27.4n")[0]
+    assert "if vswr > 1\n  let iout = i(vout)\n  set load_current = ( iout )\n" in text
+    assert text.count("wrdata modes.dat pdin pd env src out $load_current ") == 2
 
 
 def test_mode_deck_gets_its_drive_and_load(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    text = ruggedness.mode_text(ruggedness.ENABLE_DECK.read_text(), ruggedness.DECK.read_text())
     ruggedness.write_run(tmp_path / "run", [".temp -20", ".param vdd=1.32"], ruggedness.ENABLE_DECK,
-                         {"drive_dbm": "-11.5", "phase": "225", "vswr": "1.2"}, text)
+                         {"drive_dbm": "-11.5", "phase": ruggedness.phase_text(236.25), "vswr": "1.2"})
     written = (tmp_path / "run" / "run.sp").read_text()
     assert written.splitlines()[0].startswith("Clevra collector peaks across the mode changes")
-    assert ".param drive_dbm = -11.5\n" in written and ".param phase = 225\n" in written
+    assert ".param drive_dbm = -11.5\n" in written and ".param phase = 236.25\n" in written
     assert ".param vswr = 1.2\n" in written and ".csparam drive_dbm   = {drive_dbm}" in written
 
 
-@pytest.mark.parametrize("deck, change, message", [
-    ("enable", lambda text: text.replace("Rload  rfout  0      50", "Rload  rfout  0      75"), "one 50 ohm load"),
-    ("enable", lambda text: text.replace("Rgen   gen    rfin   50", "Rgen   gen    rfin   50\nRload rfout 0 50"),
-     "one 50 ohm load"),
-    ("enable", lambda text: text.replace("option rshunt=1e9", "option rshunt=1e12"), "option rshunt=1e9"),
-    ("enable", lambda text: text.replace("vce1 vce2 vce\n", "vce1 vce2 vce vcc\n"), "wrdata modes.dat"),
-    ("rugged", lambda text: text.replace("Rend   end", "Rend   end    0      50\nRend   end"), "'Rend'"),
-    ("rugged", lambda text: text.replace(".param vswr      = 2\n", ""), "'.param vswr'"),
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(".param vswr         = 1\n", ""), ".param vswr"),
+    (lambda text: text.replace(".param phase        = 0\n", ".param phase = 0\n.param phase = 90\n"), ".param phase"),
 ])
-def test_mode_deck_that_changed_fails(deck, change, message):
-    enable_text, rugged_text = ruggedness.ENABLE_DECK.read_text(), ruggedness.DECK.read_text()
-    if deck == "enable":
-        enable_text = change(enable_text)
-    else:
-        rugged_text = change(rugged_text)
+def test_mode_deck_without_its_load_parameters_fails(tmp_path, monkeypatch, change, message):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    deck = tmp_path / "enable.sp"
+    deck.write_text(change(ruggedness.ENABLE_DECK.read_text()))
     with pytest.raises(MeasurementError, match=message):
-        ruggedness.mode_text(enable_text, rugged_text)
+        ruggedness.write_run(tmp_path / "run", [".temp -20", ".param vdd=1.32"], deck,
+                             {"drive_dbm": "-11.5", "phase": "225", "vswr": "1.2"})
+
+
+def test_retry_gmin_goes_beside_the_shunt_once():
+    text = ruggedness.ENABLE_DECK.read_text()
+    assert ruggedness.with_retry_gmin(text).count("option rshunt=1e9 gmin=1e-11\n") == 1
+    with pytest.raises(MeasurementError, match="option rshunt=1e9"):
+        ruggedness.with_retry_gmin(text.replace("option rshunt=1e9", "option rshunt=1e12"))
 
 
 def modes_record(folder, phase=225, vswr=1.2, current_sign=1):
@@ -1004,7 +1127,8 @@ def test_mode_table_rows():
     flat = " ".join(text.split())
     assert "At 1.2:1 and -11.4 dBm the burst restart puts C3 at 1.5894 V on seed 8 at fast_cold and 225 degrees." in flat
     assert "At 2:1 and -14.5 dBm the enable puts C3 at 1.5902 V on seed 4" in flat
-    assert "the 8 seeds of fast_cold are run at the worst phase" in flat and "drive in the sign-off" in flat
+    assert "the 8 seeds of fast_cold are run at the refined worst phase" in flat and "drive in the sign-off" in flat
+    assert "the phases 11.25 degrees either side on the seeds within 5 mV" in flat
 
 
 def test_search_table_rows():
@@ -1061,15 +1185,16 @@ def test_rating_table_with_the_targets_met():
 # Seeds
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("phase, expected", [(0, [315, 0, 45]), (315, [270, 315, 0]), (135, [90, 135, 180])])
+@pytest.mark.parametrize("phase, expected", [(0, [348.75, 0, 11.25]), (355, [343.75, 355, 6.25]),
+                                             (236.25, [225, 236.25, 247.5])])
 def test_neighbouring_phases_wrap_round(phase, expected):
-    assert ruggedness.neighbours(phase) == expected
+    assert ruggedness.neighbours(phase) == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("worst", [0, 315])
 def test_seeded_loads_at_the_worst_corner_and_phase(worst):
-    found = {(corner, vswr, phase): (-10.0 - vswr - (0.5 if (corner, phase) == ("fast_hot", worst) else 0.0), 3)
-             for corner in ruggedness.CORNERS for vswr in ruggedness.VSWRS for phase in ruggedness.PHASES}
+    found = refined_found(lambda corner, vswr, phase: -10.0 - vswr - (0.5 if (corner, phase) == ("fast_hot", worst)
+                                                                      else 0.0))
     keys = ruggedness.seeded_loads(found)
     assert len(keys) == 3 * 8 and len(set(keys)) == len(keys)
     assert {key[0] for key in keys} == {"fast_hot"} and {key[3] for key in keys} == set(range(1, 9))
@@ -1077,14 +1202,17 @@ def test_seeded_loads_at_the_worst_corner_and_phase(worst):
 
 
 def test_seeded_loads_follow_each_vswr():
-    found = {(corner, vswr, phase): (-10.0, 3) for corner in ruggedness.CORNERS for vswr in ruggedness.VSWRS
-             for phase in ruggedness.PHASES}
-    found[("fast_cold", 1.5, 90)] = (-10.5, 2)
-    found[("fast_hot", 2.0, 225)] = (-10.5, 2)
+    lower = {("fast_cold", 1.5, 90): -10.5, ("fast_hot", 2.0, 225): -10.5}
+    found = refined_found(lambda *key: lower.get(key, -10.0))
     keys = ruggedness.seeded_loads(found)
     assert {(key[0], key[2]) for key in keys if key[1] == 1.5} == {("fast_cold", 90)}
     assert {(key[0], key[2]) for key in keys if key[1] == 2.0} == {("fast_hot", 225)}
     assert {(key[0], key[2]) for key in keys if key[1] == 1.2} == {("fast_hot", 0)}
+
+
+def test_seeded_loads_at_the_refined_phase():
+    keys = ruggedness.seeded_loads(refined_found(dip(236.25)))
+    assert {(key[0], key[2]) for key in keys} == {("fast_cold", 236.25)} and len(keys) == 3 * 8
 
 
 def test_seeded_start_moves_by_the_seed_into_50_ohm():
@@ -1190,9 +1318,12 @@ Between.
 """
 
 
-def run_command(tmp_path, monkeypatch, offset=0.0, broken=None, extra=()):
-    """The command on fake compress runs and staircases, with the nominal 50 ohm staircases offset (dB)
-    and each seed's crossings 0.05 dB a seed below its corner's."""
+WORST_PHASE = 236.25   # degrees, between the sweep's steps, which the refinement finds
+
+
+def run_command(tmp_path, monkeypatch, offset=0.0, broken=None, extra=(), rewrite=True):
+    """The command on fake compress runs and staircases, with the nominal 50 ohm staircases offset (dB),
+    each seed's crossings 0.05 dB a seed below its corner's and every VSWR worst at WORST_PHASE."""
     figures = {}
     for corner, one_db, limit in (("fast_hot", -8.05, -6.39), ("fast_cold", -11.24, -9.39)):
         for seed in (None, *range(1, 9)):
@@ -1204,7 +1335,7 @@ def run_command(tmp_path, monkeypatch, offset=0.0, broken=None, extra=()):
         if broken in ((corner, vswr, phase), (corner, vswr, phase, seed)):
             raise MeasurementError("ngspice stopped with code 1")
         matched = figures[(corner, seed)]["pin_vce_limit_dbm"] + (offset if vswr == 1.0 else 0.0)
-        return matched - 6 * ruggedness.magnitude(vswr) * (1 + math.cos(math.radians(phase - 225)))
+        return matched - 6 * ruggedness.magnitude(vswr) * (1 + math.cos(math.radians(phase - WORST_PHASE)))
 
     monkeypatch.setattr(ruggedness, "compress_figures", lambda root: figures)
     monkeypatch.setattr(ruggedness, "kit_header", lambda folder, seed=None: [] if seed is None else [f"* seed {seed}"])
@@ -1222,8 +1353,8 @@ def run_command(tmp_path, monkeypatch, offset=0.0, broken=None, extra=()):
     monkeypatch.setattr(ruggedness, "run_modes", modes)
     datasheet = tmp_path / "datasheet.rst"
     datasheet.write_text(DATASHEET)
-    status = ruggedness.main([str(tmp_path), "--datasheet", str(datasheet), "--run", "test run", "--jobs", "3",
-                              *extra])
+    status = ruggedness.main([str(tmp_path), *(("--datasheet", str(datasheet)) if rewrite else ()), "--run",
+                              "test run", "--jobs", "3", *extra])
     return status, datasheet.read_text()
 
 
@@ -1233,11 +1364,11 @@ def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
     assert text.count(".. Written by clevra/ruggedness.py from the test run; make ruggedness rewrites it.") == 2
     rating = text.split(".. ruggedness rating begin")[1]
 
-    # 2:1 is set by seed 8 at fast_cold and 225 degrees, the staircase's output collector at 40 mV/dB
+    # 2:1 is set by seed 8 at fast_cold and the refined 236.25 degrees, the staircase's output collector at 40 mV/dB
     least = -9.39 - 0.4 - 12 / 3
     supply = supply_ma(least) - 30.0
     allowance = (MEASURED + 0.2 * supply) / 40.0
-    assert re.search(rf"^2:1 +0\.333 +{stated_rating(least, allowance):.1f} +{least:.2f} +fast_cold +225 +3 +8 +40\.0 "
+    assert re.search(rf"^2:1 +0\.333 +{stated_rating(least, allowance):.1f} +{least:.2f} +fast_cold +236\.25 +3 +8 +40\.0 "
                      rf"+{0.2 * supply:.1f} +{allowance:.3f} ", rating, re.MULTILINE)
 
     # 50 ohm is set by compress's seed 8 at fast_cold, C2 at 41 mV/dB and 10 mA
@@ -1247,12 +1378,16 @@ def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
     assert "50 ohm row -9.39 dBm, compress crossing -9.39 dBm" in printed
     assert "target 2:1 at every phase at each 1-dB input: missed" in printed
     records = ruggedness.read_records(tmp_path / "ruggedness.csv")
-    assert len(ruggedness.crossings(records)) == len(ruggedness.loads()) == 2 + 2 * 3 * 8
+    assert len(ruggedness.loads()) == 2 + 2 * 3 * 8
+    assert len(ruggedness.crossings(records)) == len(ruggedness.loads()) + 3 * 2 * len(ruggedness.REFINEMENT)
     assert len(ruggedness.seeded_crossings(records, ruggedness.seeded_loads(ruggedness.crossings(records)))) == 24
+    refinement = text.split(".. ruggedness begin")[1]
+    assert re.search(r"^2:1 +fast_cold +225 +-13\.35 +202\.5 \(-13\.05\), 213\.75 \(-13\.24\), 236\.25 \(-13\.39\), "
+                     r"247\.5 \(-13\.35\) +236\.25 +-13\.39 +3$", refinement, re.MULTILINE)
 
     # Across the mode changes 2:1 holds 10.98 mV within 1.6 V up to -14.41 dBm on seed 8, so -14.4 dBm fails.
     margin = -(MEASURED + 0.2 * supply) - 40 * (-14.5 - least + 0.35)
-    assert re.search(rf"^2:1 +{least:.2f} +-14\.1 +-14\.5 +burst +restart +fast_cold +8 +225 +C3 +[0-9.]+ +[0-9.]+ "
+    assert re.search(rf"^2:1 +{least:.2f} +-14\.1 +-14\.5 +burst +restart +fast_cold +8 +236\.25 +C3 +[0-9.]+ +[0-9.]+ "
                      rf"+{margin:.1f} ", rating, re.MULTILINE)
     assert "-14.4 dBm the burst restart puts C3 at" in " ".join(rating.split())
     ruggedness_block = text.split(".. ruggedness begin")[1].split(".. ruggedness end")[0]
@@ -1260,6 +1395,14 @@ def test_command_writes_both_blocks(tmp_path, monkeypatch, capsys):
         ruggedness_block.split())
     modes = ruggedness.read_mode_records(tmp_path / "modes.csv")
     assert {record["vswr"] for record in modes} == set(ruggedness.VSWRS)
+    assert {record["phase_deg"] for record in modes} == {225, 236.25, 247.5}
+
+    # make sigma's ratings: each VSWR at the phase of the run that sets it, with its limit
+    rated = ruggedness.read_ratings(tmp_path / "ratings.csv")
+    assert set(rated) == set(ruggedness.VSWRS)
+    assert (rated[2.0]["rating_dbm"], rated[2.0]["phase_deg"], rated[2.0]["seed"]) == (-14.5, 236.25, 8)
+    assert rated[2.0]["limit_v"] == pytest.approx(1.6 - (MEASURED + 0.2 * supply) / 1e3, abs=1e-6)
+    assert rated[2.0]["source"] == "test run" and rated[2.0]["seeds"] == 8
 
 
 def test_command_rewrites_the_tables_from_the_records(tmp_path, monkeypatch):
@@ -1309,9 +1452,9 @@ def test_command_records_failures_and_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_command_records_a_failed_seed_and_fails(tmp_path, monkeypatch, capsys):
-    status, text = run_command(tmp_path, monkeypatch, broken=("fast_cold", 2.0, 225, 3))
+    status, text = run_command(tmp_path, monkeypatch, broken=("fast_cold", 2.0, 236.25, 3))
     assert status == 1 and text == DATASHEET
-    assert "1 of 74 loads were not measured" in capsys.readouterr().err
+    assert "1 of 86 loads were not measured" in capsys.readouterr().err
 
 
 def test_command_without_compress_runs_fails(tmp_path, capsys):
@@ -1470,3 +1613,78 @@ def test_command_of_clevra_pc_without_its_allowance_fails(tmp_path, monkeypatch,
     status, _ = run_command(tmp_path, monkeypatch, extra=("--macro", "pc", "--nominal"))
     assert status == 1
     assert "--allowance must be given" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Runs limited to some corners and VSWRs
+# ----------------------------------------------------------------------------
+
+def test_limits_of_a_run():
+    ruggedness.configure("pa", corners=["fast_cold"], vswrs=[2.0, 1.2])
+    assert ruggedness.CORNERS == ("fast_cold",) and ruggedness.VSWRS == (1.2, 2.0) and ruggedness.limited()
+    assert ruggedness.loads() == [("fast_cold", 1.0, 0)] + [("fast_cold", vswr, phase) for vswr in (1.2, 2.0)
+                                                           for phase in ruggedness.PHASES]
+    ruggedness.configure("pa", corners=["fast_cold", "fast_hot"], vswrs=[2.0, 1.5, 1.2])
+    assert ruggedness.CORNERS == ("fast_hot", "fast_cold") and not ruggedness.limited()
+
+
+@pytest.mark.parametrize("corners, vswrs, seeds, message", [
+    (["slow_hot"], None, None, "among fast_hot, fast_cold"),
+    (None, [3.0], None, "among 1.2, 1.5, 2"),
+    (["fast_hot"], None, None, "the seeds run at fast_cold"),
+    ([], None, None, "among fast_hot"),
+])
+def test_limits_off_the_sweep_fail(corners, vswrs, seeds, message):
+    with pytest.raises(MeasurementError, match=message):
+        ruggedness.configure("pa", seeds=seeds, corners=corners, vswrs=vswrs)
+
+
+def test_limited_command_rewrites_no_datasheet(tmp_path, monkeypatch, capsys):
+    status, text = run_command(tmp_path, monkeypatch, extra=("--corners", "fast_cold", "--vswrs", "2"))
+    assert status == 1 and text == DATASHEET
+    assert "rewrites no datasheet" in capsys.readouterr().err
+
+
+def test_limited_command_at_one_corner_and_vswr(tmp_path, monkeypatch):
+    record = tmp_path / "ruggedness.md"
+    status, _ = run_command(tmp_path, monkeypatch, rewrite=False,
+                            extra=("--record", str(record), "--corners", "fast_cold", "--vswrs", "2"))
+    assert status == 0
+    text = " ".join(record.read_text().split())
+    assert "test run, with the 8 seeds of fast_cold. The run is limited to fast_cold and VSWR 2, so it rates no load." in text
+    assert "Each VSWR's refinement about its worst step is given below." in text
+    records = ruggedness.read_records(tmp_path / "ruggedness.csv")
+    assert {record["corner"] for record in records} == {"fast_cold"}
+    assert {record["vswr"] for record in records} == {1.0, 2.0}
+    rated = ruggedness.read_ratings(tmp_path / "ratings.csv")
+    assert list(rated) == [2.0] and rated[2.0]["phase_deg"] == 236.25 and rated[2.0]["corners"] == "fast_cold"
+
+    # The same tables again from the records, limited as the run was
+    written = record.read_text()
+    assert ruggedness.main([str(tmp_path), "--from-records", "--record", str(record), "--run", "test run",
+                            "--corners", "fast_cold", "--vswrs", "2"]) == 0
+    assert record.read_text() == written
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1], "holds no rating"),
+    (lambda lines: [lines[0].replace("limit_v", "limit")] + lines[1:], "header"),
+    (lambda lines: [lines[0], lines[1].replace(",236.25,", ",x,", 1)], "line 2 is not a whole rating"),
+    (lambda lines: [lines[0], lines[1].replace(",236.25,", ",nan,", 1)], "NaN"),
+    (lambda lines: [lines[0], lines[1].replace(",236.25,", ",400,", 1)], "at a phase from 0 to 360"),
+    (lambda lines: [lines[0], lines[1].replace("1.5885", "1.5895")], "not 1.6 V less its allowance"),
+    (lambda lines: [lines[0], lines[1], lines[1]], "rates VSWR 2 twice"),
+    (lambda lines: [lines[0], lines[1].rsplit(",", 2)[0]], "one field a column"),
+])
+def test_garbled_ratings_fail(tmp_path, change, message):
+    path = tmp_path / "ratings.csv"
+    lines = [",".join(ruggedness.RATING_FIELDS),
+             "2,-13.6,236.25,225,fast_cold,1,3,burst restart,1.5844,11.5,1.5885,8,fast_hot fast_cold,a run"]
+    path.write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(MeasurementError, match=message):
+        ruggedness.read_ratings(path)
+
+
+def test_missing_ratings_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        ruggedness.read_ratings(tmp_path / "ratings.csv")
