@@ -384,6 +384,14 @@ allowance lies 24.51 mV under 1.6 V.
 
 .. input rating end
 
+The ratings at 3 sigma are recorded in doc/three_sigma.md, which `make
+sigma` writes. It runs the enable bench over 32 seeds of fast_cold at the
+50 ohm rating and into each VSWR at the phase and rating that set its row
+above, gives the mean, standard deviation and mean plus three standard
+deviations of the highest collector across the mode changes against the
+row's limit, and gives the 0.1 dB step below the rating at which each row
+holds at 3 sigma.
+
 3.2 Reference current pins in power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -510,6 +518,11 @@ Power-up                     VCC first, or the references from VCC              
 ===========================  ======================================================================================================================  =====================================================================
 
 .. reference interface end
+
+The mirror pins at 3 sigma are recorded in doc/three_sigma.md, which `make
+sigma` writes from the mirror bench over 32 seeds at fast_hot, slow_cold and
+slow_hot, with each pin's mean, standard deviation and mean plus three
+standard deviations of its peak ratio against 1.2.
 
 4.2 Supply regulation
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1572,7 +1585,9 @@ in the CI run of commit bb21612). At fast_hot the
 nominal part peaks at 1.4501 V. The least compress crossing less the
 allowance gives -8.2 dBm, so compress does not bind. clevra_pc's PD command
 comes 6 ns after the restart, because its first driver settles more slowly
-after a restart (doc/notes/pc-restart-settle.md).
+after a restart (doc/notes/pc-restart-settle.md). Its 50 ohm rating and its
+four mirror pins at 3 sigma, over 32 seeds as for clevra_pa, are recorded
+in doc/clevra_pc_three_sigma.md, which `make sigma MACRO=pc` writes.
 
 Each driver's mirror loop has a 1010 um series switch at L = 0.3 um and an
 rppd of about 12.5 ohm (12.2 ohm in the second), which holds the drivers' IREF pins' peak ratio
