@@ -291,7 +291,8 @@ ruggedness-tables: venv
 # 1.6 V less the allowance that the datasheet states for the macro, and for
 # clevra_pa into each VSWR of SIGMA_VSWRS at the phase and rating of the run
 # that sets its rating in the ratings.csv of make ruggedness, which must have
-# run first, against 1.6 V less that row's allowance. A rating that misses is
+# run first, against 1.6 V less that row's allowance. SIGMA_VSWRS= leaves the
+# mismatched loads out. A rating that misses is
 # run again 0.1 dB lower, up to 5 steps, and past them the target fails. A
 # seed with no value, from a failed operating point, transient or measurement,
 # fails the target by name, and no record is written. signoff sim exits
@@ -305,9 +306,9 @@ SIGMA_VSWRS   ?= $(RUGGED_ALL_VSWRS)
 SIGMA_CONFIG   = $(if $(filter pc,$(MACRO)),signoff/clevra_pc.toml,signoff/clevra.toml)
 SIGMA_ROOT     = build/sigma$(if $(filter pc,$(MACRO)),_pc)
 SIGMA_RECORD  ?= $(if $(filter pc,$(MACRO)),doc/clevra_pc_three_sigma.md,doc/three_sigma.md)
-SIGMA_LOADS    = $(if $(filter pc,$(MACRO)),,--ratings build/ruggedness/ratings.csv --vswrs $(SIGMA_VSWRS))
+SIGMA_LOADS    = $(if $(filter pc,$(MACRO)),,$(if $(SIGMA_VSWRS),--ratings build/ruggedness/ratings.csv --vswrs $(SIGMA_VSWRS)))
 SIGMA_OPTIONS  = $(if $(filter pc,$(MACRO)), MACRO=pc)$(if $(filter-out 32,$(SIGMA_SAMPLES)), SIGMA_SAMPLES=$(SIGMA_SAMPLES))$(if \
-                 $(filter-out $(RUGGED_ALL_VSWRS),$(SIGMA_VSWRS)),$(if $(filter pc,$(MACRO)),, SIGMA_VSWRS=$(SIGMA_VSWRS)))
+                 $(filter pc,$(MACRO))$(filter $(RUGGED_ALL_VSWRS),$(SIGMA_VSWRS)),, SIGMA_VSWRS=$(SIGMA_VSWRS))
 SIGMA_RUN      = make sigma$(SIGMA_OPTIONS) run of commit $(shell git describe --always --dirty)
 
 .PHONY: sigma

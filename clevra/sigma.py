@@ -323,7 +323,7 @@ def record(macro, run, samples, pins, cases, commands, ruggedness_source=None):
         lines.append(f"Every pin holds {MIRROR_LIMIT:g} at {SIGMAS} sigma at every corner.")
     phases = (f" Each mismatched load is run at the phase and rating of the run that sets its rating across the mode "
               f"changes in the {ruggedness_source}, and its limit is 1.6 V less that row's allowance."
-              if ruggedness_source else "")
+              if ruggedness_source else " No mismatched load was run." if macro == "pa" else "")
     lines += ["", "## 2. Input ratings", "",
               f"The table below gives the highest collector across the enable bench's four mode changes (the enable "
               f"from power-down, the burst onset, the burst restart and the PD command) at {RATING_CORNER}, at each "

@@ -419,3 +419,9 @@ def test_command_of_mismatched_loads_needs_the_ratings(tmp_path, monkeypatch, ca
     assert status == 1 and "--ratings" in capsys.readouterr().err
     status, record, _ = command(tmp_path, monkeypatch, extra=["--ratings", str(tmp_path / "none.csv"), "--vswrs", "2"])
     assert status == 1 and "none.csv is missing" in capsys.readouterr().err
+
+
+def test_command_of_clevra_pa_without_mismatched_loads(tmp_path, monkeypatch):
+    status, record, calls = command(tmp_path, monkeypatch, peak=lambda drive, vswr, seed: 1.55 + spread(seed), extra=[])
+    assert status == 0 and [call[0] for call in calls] == ["mirror", "enable"]
+    assert "No mismatched load was run." in " ".join(record.read_text().split())
