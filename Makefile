@@ -297,9 +297,12 @@ ruggedness-tables: venv
 # seed with no value, from a failed operating point, transient or measurement,
 # fails the target by name, and no record is written. signoff sim exits
 # non-zero on a missed row, which clevra.sigma lets pass, because it reads and
-# checks every run itself. One enable run at fast_cold took 3.0 CPU-minutes
-# and one mirror run 0.5 (commit c2008c7), so the 33 runs a case make the
-# whole record about 400 CPU-minutes for clevra_pa with no rating lowered.
+# checks every run itself. signoff sim also runs each corner's nominal part,
+# which the statistics leave out. Beside other runs, a mirror run took 0.7
+# CPU-minutes and an enable run at fast_cold 3.7 for clevra_pa, and 1.3 and
+# 5.1 for clevra_pc (commits c81a066 and 9416bae), so with 33 runs a case the
+# record takes about 560 CPU-minutes for clevra_pa and 300 for clevra_pc with
+# no rating lowered, and 120 and 170 more for each step lowered.
 SIGMA_SAMPLES ?= 32
 SIGMA_JOBS    ?= $(shell n=$$(( $$(nproc) - 2 )); [ $$n -ge 1 ] && echo $$n || echo 1)
 SIGMA_VSWRS   ?= $(RUGGED_ALL_VSWRS)

@@ -30,6 +30,7 @@ MACROS         = {"pa": 0, "pc": 1}
 SOURCES        = {"pa": "extracted core", "pc": "schematic with estimated wire loads"}
 ENABLE_FIGURES = ["pin_dbm", "enable_peak_v", "enable_peak_stage", "enable_peak_run"]
 SAMPLE_FOLDER  = re.compile(r"_sample_(\d+)$")
+COLLECTORS     = {"pa": {1: "C1", 2: "C2", 3: "C3"}, "pc": {1: "C1", 2: "C2", 3: "C3A", 4: "C3B"}}
 
 # Where the datasheet states each macro's 50 ohm allowance (mV): clevra_pa's in the input rating block
 # that make datasheet writes, clevra_pc's in its ratings table
@@ -43,8 +44,8 @@ ALLOWANCE_PART = {"pa": (".. input rating begin", ".. input rating end"), "pc": 
 # ----------------------------------------------------------------------------
 
 def statistics(values):
-    """Mean, sample standard deviation and the mean plus SIGMAS of them of values by seed, with the
-    highest seed and its value (the lower seed of equals)."""
+    """The mean, sample standard deviation and mean plus SIGMAS standard deviations of values by seed,
+    with the highest seed and its value (the lower seed of equals)."""
     if len(values) < 2:
         raise MeasurementError(f"{len(values)} seeds give no standard deviation")
     seeds = sorted(values)
@@ -189,7 +190,10 @@ def enable_case(config, out, macro, samples, jobs, drive=None, vswr=ruggedness.M
     stated = shared_drive({f"seed {seed}": found for seed, found in figures.items()})
     found = statistics({seed: figures[seed]["enable_peak_v"] for seed in figures})
     worst = figures[found["worst_seed"]]
-    return found | {"drive_dbm": stated, "stage": int(worst["enable_peak_stage"]),
+    stage = int(worst["enable_peak_stage"])
+    if stage not in COLLECTORS[macro]:
+        raise MeasurementError(f"{where} seed {found['worst_seed']} names collector {stage}, not one of clevra_{macro}'s")
+    return found | {"drive_dbm": stated, "collector": COLLECTORS[macro][stage],
                     "run": ENABLE_RUNS[int(worst["enable_peak_run"])], "command": command}
 
 
@@ -280,7 +284,7 @@ def rating_lines(cases):
             lines.append([load_name(case["vswr"]), "" if case["vswr"] == ruggedness.MATCHED
                           else ruggedness.phase_text(case["phase_deg"]), f"{found['drive_dbm']:.1f}",
                           f"{found['mean']:.4f}", f"{1e3 * found['sd']:.1f}", f"{found['bound']:.4f}",
-                          f"{found['worst_seed']}", f"{found['worst']:.4f}", f"C{found['stage']}", found["run"],
+                          f"{found['worst_seed']}", f"{found['worst']:.4f}", found["collector"], found["run"],
                           f"{case['limit_v']:.4f}", verdict(found, case["limit_v"])])
     return lines
 

@@ -220,7 +220,7 @@ def test_enable_case_reads_every_seed(tmp_path, monkeypatch):
     fake_signoff(monkeypatch, lambda drive, vswr, seed: 1.56 + spread(seed))
     found = sigma.enable_case("config.toml", tmp_path / "enable", "pa", 4, 2)
     assert found["drive_dbm"] == pytest.approx(-10.0) and found["mean"] == pytest.approx(1.56 - 0.00075)
-    assert (found["worst_seed"], found["stage"], found["run"]) == (3, 3, "burst restart")
+    assert (found["worst_seed"], found["collector"], found["run"]) == (3, "C3", "burst restart")
 
 
 def test_enable_case_into_a_load_checks_the_load(tmp_path, monkeypatch):
@@ -404,7 +404,7 @@ def test_command_of_clevra_pc_has_no_mismatched_load(tmp_path, monkeypatch):
     assert status == 0 and len(calls) == 2
     text = record.read_text()
     assert "# clevra_pc at 3 sigma" in text and "schematic with estimated wire loads" in text
-    assert "| IREF3B | fast_hot |" in text and "| 1.5794 | holds |" in text
+    assert "| IREF3B | fast_hot |" in text and "| C3A | burst restart | 1.5794 | holds |" in text
 
 
 def test_command_with_a_seed_of_no_value_writes_no_record(tmp_path, monkeypatch, capsys):
@@ -425,3 +425,16 @@ def test_command_of_clevra_pa_without_mismatched_loads(tmp_path, monkeypatch):
     status, record, calls = command(tmp_path, monkeypatch, peak=lambda drive, vswr, seed: 1.55 + spread(seed), extra=[])
     assert status == 0 and [call[0] for call in calls] == ["mirror", "enable"]
     assert "No mismatched load was run." in " ".join(record.read_text().split())
+
+
+def test_collector_that_the_macro_lacks_fails(tmp_path, monkeypatch):
+    fake_signoff(monkeypatch, lambda drive, vswr, seed: 1.56 + spread(seed))
+    written = sigma.simulate
+
+    def simulate(config, bench, corner, samples, jobs, out, at=()):
+        command = written(config, bench, corner, samples, jobs, out, at)
+        enable_post(out / "spec" / "enable" / "fast_cold_sample_3", 1.57, stage=4)
+        return command
+    monkeypatch.setattr(sigma, "simulate", simulate)
+    with pytest.raises(MeasurementError, match="seed 3 names collector 4, not one of clevra_pa's"):
+        sigma.enable_case("config.toml", tmp_path / "enable", "pa", 4, 2)

@@ -656,7 +656,8 @@ Two commands do all the set-up on a fresh machine.
 | `make datasheet` | after `make check` and `make supply-sweep`, writes the datasheet's plots and tables from the sign-off run in build/signoff/clevra, with the model records, and the core pin table and each external element's pins and route from the GDS |
 | `make model-records` | runs the fitted model of each corner over the long AM-AM and wake-up records into build/records/ |
 | `make touchstone` | writes one Touchstone file a corner into build/touchstone/ from the same run |
-| `make ruggedness` | not in CI: on the extracted core at fast_hot and fast_cold, finds the largest available input at which every collector stays within 1.6 V into 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, from short drive staircases that bracket each crossing, then over the 8 seeds at each VSWR's worst corner and phase, with compress's own seeds for 50 ohm, then runs the enable bench's four mode changes into each VSWR at its worst phase over the nominal parts of both fast corners and the 8 seeds of fast_cold (and the phases either side on the seeds within 5 mV of the worst), rates each VSWR as the largest 0.1 dB step that every run holds within 1.6 V less its allowance, records each run in build/ruggedness/, and rewrites the datasheet's rating and ruggedness tables; RUGGED_JOBS (default the cores less two) sets how many runs go at once; `MACRO=pc` rates clevra_pc on its schematic with its own allowance (after `make allowance MACRO=pc`) into build/ruggedness_pc/ and doc/clevra_pc_ruggedness.md, and `RUGGED_NOMINAL=1` runs the nominal parts only |
+| `make ruggedness` | not in CI: on the extracted core at fast_hot and fast_cold, finds the largest available input at which every collector stays within 1.6 V into 50 ohm and into 1.2, 1.5 and 2:1 VSWR at eight phases, from short drive staircases that bracket each crossing, refines each VSWR's worst phase at its corner by 22.5 and then 11.25 degrees either side of the worst so far, so that it is known to within 11.25 degrees, then runs the 8 seeds at each VSWR's worst corner and refined phase, with compress's own seeds for 50 ohm, then runs the enable bench's four mode changes into each VSWR at its refined phase over the nominal parts of both fast corners and the 8 seeds of fast_cold (and 11.25 degrees either side on the seeds within 5 mV of the worst), with the bench's own load set to the VSWR and phase, rates each VSWR as the largest 0.1 dB step that every run holds within 1.6 V less its allowance, records each run and each VSWR's rating with the phase and limit of the run that sets it (ratings.csv, which `make sigma` reads) in build/ruggedness/, and rewrites the datasheet's rating and ruggedness tables; RUGGED_JOBS (default the cores less two) sets how many runs go at once; `MACRO=pc` rates clevra_pc on its schematic with its own allowance (after `make allowance MACRO=pc`) into build/ruggedness_pc/ and doc/clevra_pc_ruggedness.md, `RUGGED_NOMINAL=1` runs the nominal parts only, and RUGGED_CORNERS and RUGGED_VSWRS limit a run to some fast corners and VSWRs, whose tables rate no load and go into build/ruggedness/ruggedness.md only |
+| `make sigma` | not in CI: runs the mirror bench over SIGMA_SAMPLES seeds (32) at fast_hot, slow_cold and slow_hot, and the enable bench over the same seeds at fast_cold at the 50 ohm rating and, for clevra_pa, into 1.2, 1.5 and 2:1 at the phase and rating that make ruggedness's ratings.csv gives each (after `make ruggedness`; SIGMA_VSWRS chooses the loads), and writes each IREF pin's peak ratio, the worse of its two sources, and the highest collector across the mode changes, as mean, sample standard deviation, mean plus three standard deviations and worst seed, against 1.2, 1.6 V less the datasheet's allowance, and 1.6 V less each VSWR row's allowance, into doc/three_sigma.md; a rating that misses at 3 sigma runs again 0.1 dB lower until it holds, at most 5 steps, and a seed with no value fails the target by name with no record written; SIGMA_JOBS (default the cores less two) sets how many runs go at once; `MACRO=pc` records clevra_pc's four pins and 50 ohm rating on its schematic into doc/clevra_pc_three_sigma.md; about 560 CPU-minutes for clevra_pa and 300 for clevra_pc with no rating lowered, and 120 and 170 more for each step lowered (a mirror run took 0.7 and 1.3 CPU-minutes and an enable run at fast_cold 3.7 and 5.1, beside other runs, in the four-seed runs of the table of command times below); not yet run over 32 seeds |
 | `make return-sensitivity` | not in CI: after `make check`, reruns the sparam and compress decks of the sign-off run at slow_hot with 5 and 10 pH more on each emitter return's link, one at a time, and the compress decks of the 8 slow_hot seeds with 5 pH more on E3, and rewrites the datasheet's return sensitivity block |
 | `make ruggedness-tables` | rewrites the same tables from the records of a finished `make ruggedness`, with no run |
 | `make allowance` | not in CI: on the extracted core at fast_hot and fast_cold, runs compress, then its staircase again at a 0.25 ps step and a drive held 81 ns at its crossing, one run at a time, and prints each collector's peaks at 1 ps and 0.25 ps at the two steps around the crossing, the held drive's settled peaks against the staircase's, the slope of the setting collector's peak, the regulator's term of the supply current's rise to the crossing, and the largest of each over the corners (mV, positive where the staircase reads low) with their sum, the rating's allowance, into build/allowance/allowance.csv; `MACRO=pc` measures clevra_pc from signoff/clevra_pc.toml into build/allowance_pc/ |
@@ -757,6 +758,9 @@ runs made beside other runs are marked so.
 | `make burst-gap` (commit 525f96e, BURST_GAP_JOBS=2, beside other runs) | 36 | not timed |
 | `make ruggedness` (commit f5d4143, RUGGED_JOBS=7, beside make allowance MACRO=pc) | 25.9 | 160.4 |
 | `make ruggedness` (commit 85de330, RUGGED_JOBS=6, beside the CI runs) | about 60 | not timed |
+| `make ruggedness RUGGED_CORNERS=fast_cold RUGGED_VSWRS=2 RUGGED_NOMINAL=1` (commit f11fcd1, RUGGED_JOBS=2, with make extract, beside other runs) | 18.8 | 24.8 |
+| `make sigma SIGMA_SAMPLES=4 SIGMA_VSWRS=` (commit 9416bae, SIGMA_JOBS=2, 15 mirror and 10 enable runs, with make extract, beside other runs) | 21.0 | 34.6 |
+| `make sigma MACRO=pc SIGMA_SAMPLES=4` (commit 9416bae, SIGMA_JOBS=2, 15 mirror and 5 enable runs, beside other runs) | 25.1 | 45.2 |
 | `make allowance MACRO=pc` (commit f5d4143, beside make ruggedness) | 21.6 | 21.1 |
 | `make allowance MACRO=pc` (commit 2a154b8's design, summed from its parts, whose held drives ran again after a fix, beside other runs) | about 26 | about 26 |
 | `make burst-gap MACRO=pc` (commit 715e2d7, BURST_GAP_JOBS=2, beside other runs) | 21.4 | 40.9 |
