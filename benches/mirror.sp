@@ -22,15 +22,20 @@ Rload  rfout  0  50
 * The fixture's mirrors, and the least capacitive 1:1 kit mirror that keeps
 * 0.15 V of compliance at slow_cold (tables/source_mos.md). The control block
 * connects one set at a time through its resistors, 10 mohm closed and 1 Gohm
-* open, and turns the other set's masters off. clevra_pc's IREF1 and IREF2
+* open, and runs the other set's masters at 1 %. clevra_pc's IREF1 and IREF2
 * take 3.0 mA, so their mirrors are those of IREF3, and its IREF3B (the
 * tile's pin 4) has a pair of its own.
+*
+* The open set is not turned off. With no current its diodes and output
+* devices held their nodes on picoamperes of leakage, and on some seeds gmin
+* stepping then failed and the operating point came from the transient
+* fallback (Well tie of clevra_pc's driver switches).
 .param fixw12    = {combined ? 4000u : 2000u}
 .param fixng12   = {combined ? 400 : 200}
 .param smallw12  = {combined ? 1660u : 830u}
 .param smallng12 = {combined ? 166 : 83}
 Vfixon         fixon         0  1
-Vsmallon       smallon       0  0
+Vsmallon       smallon       0  0.01
 Vheldfixture1  heldfixture1  0  0
 Vheldfixture2  heldfixture2  0  0
 Vheldfixture3  heldfixture3  0  0
@@ -117,7 +122,7 @@ foreach source fixture small
     alter rfix$pin resistance = 1e9
     alter rsmall$pin resistance = 1e-2
   end
-  alter vfixon dc = 0
+  alter vfixon dc = 0.01
   alter vsmallon dc = 1
 end
 

@@ -53,9 +53,14 @@ Xcvb6   VB      GND                     cap_cmim w=57.68u l=86.00u
 * while the PTAT references' 1/gm does not, so most of the sum is the nearly
 * flat rppd, and the wide switch is at L = 0.3 um, which leaks 0.40 nA/um at
 * mos_ff and 85 C against 3.25 at 0.13 um (Mirror damping of clevra_pc).
-Xsw   VB  PD  SW    VCC  sg13_lv_pmos w=1010u l=0.3u ng=101
+* The switch's NWell is tied to its source at SW, as in clevra_stage1,
+* because with the well at VCC its threshold rose at fast_hot, where the
+* pin sits lowest under VCC, and the seeds' spread of the pin impedance
+* then left no room at either end of the corners (Well tie of clevra_pc's
+* driver switches).
+Xsw   VB  PD  SW    SW   sg13_lv_pmos w=1010u l=0.3u ng=101
 + as=1.934e-10 ad=1.934e-10 ps=1058.68u pd=1058.68u            $ 10 um fingers
-Xrl   SW  IREF  GND              rppd w=16u l=0.5u             $ 12.5 ohm at typical
+Xrl   SW  IREF  GND              rppd w=14.6u l=0.5u           $ 13.7 ohm at typical, loop centred over the seeds
 Xsh   VB  PD  GND   GND  sg13_lv_nmos w=4u l=0.13u ng=1
 + as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u                    $ empties the 44 pF as fast as clevra_pa's
 .ends clevra_pc_stage1
