@@ -1074,3 +1074,92 @@ for the seeds by their rppds alone while the switches' wells sat at VCC
 (doc/notes/mirror-seed-spread.md). clevra_pc's compress seed that stopped on
 a timestep at slow_hot no longer meets that drive
 (doc/notes/pc-transient-step.md).
+
+13. Review of the mirror pins, the ratings at 3 sigma and the E1 link
+--------------------------------------------------------------------
+
+The work of commits 1737ab4 to c2008c7 was read by one reviewer with its
+clean-clone CI run and further draws of seeds (the plan's design review,
+section 11). Its runs are `signoff sim` of the CI's own benches over more
+seeds or at other corners, and copies of the enable bench with its load
+changed. The fixes below were run on the extracted core of the commit that
+each names, and the records of `make sigma` are doc/three_sigma.md and
+doc/clevra_pc_three_sigma.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR37
+     - mirror_peaking_mismatch holds on its own 8 seeds only. Another draw
+       put IREF3 at 1.2160 at fast_hot, and over 16 samples a part 3 sigma
+       out reached about 1.235.
+     - likely to fail a row
+     - Not fixed in the drawing. Over 32 seeds at fast_hot, slow_cold and
+       slow_hot every pin's spread was measured (signoff sim mirror
+       --samples 32 of commit c2008c7): at slow_cold each pin spreads by
+       about 0.036, and IREF3 reaches 1.2717 at 3 sigma. The spread is the
+       references' own area mismatch acting on their emitter resistance
+       (doc/notes/mirror-three-sigma.md), so the loop's resistance cannot
+       remove it. Five attempts on the loop and the bypass moved the means
+       only. Twice the references, each with a 2.45 um rppd in its emitter,
+       keeps the mirror ratio and holds every pin within 1.1763 at 3 sigma
+       on copies of the extracted netlist (doc/attempts/mirror-seeds.md,
+       attempt 11), and is the design to draw. The target stays open as
+       mirror_sigma_target, beside mirror_margin_target.
+     - `make sigma` (doc/three_sigma.md); the 8-seed row
+       mirror_peaking_mismatch and mirror_peaking, unchanged in CI
+   * - AR38
+     - clevra_pc's drivers keep their switch wells at VCC, and no row of
+       clevra_pc.toml runs the mirror bench over seeds. Seed 7's operating
+       point at fast_hot stopped on a timestep.
+     - blocks a row of clevra_pc
+     - The drivers' switches take clevra_pa's well tie and their loop
+       rppds are re-centred. The mirror bench runs the open set of sources
+       at 1 % of their current rather than off, because with none their
+       nodes hung on leakage and gmin stepping failed on some seeds of
+       both macros (doc/notes/pc-driver-well-tie.md). The row
+       mirror_peaking_mismatch of clevra_pc.toml holds 8 seeds at fast_hot
+       and slow_cold.
+     - clevra_pc's row mirror_peaking_mismatch; make sigma MACRO=pc
+   * - AR39
+     - IREF2 peaks highest at slow_hot, a corner that the seeded row did
+       not run.
+     - weakens margin
+     - `make sigma` runs slow_hot with fast_hot and slow_cold over 32
+       seeds. IREF2 reaches 1.2438 at 3 sigma there on the present
+       loops, and the fix is that of AR37.
+     - `make sigma` (doc/three_sigma.md)
+   * - AR40
+     - The VSWR ratings hold on the 8 seeds at the sweep's own phases
+       only. Into 2:1 at -13.6 dBm, 236.25 degrees put C3 at 1.58817 V
+       on seed 1, and about 1.609 V at 3 sigma.
+     - misstates a rating
+     - make ruggedness refines each VSWR's worst phase by 22.5 and 11.25
+       degrees either side of the sweep's worst step, and runs its seeds
+       and mode changes there, with the enable bench's own load set to
+       the VSWR and phase. `make sigma` runs each VSWR's rating over 32
+       seeds and lowers it by 0.1 dB steps until it holds at 3 sigma.
+       On the present core neither the refined make ruggedness nor the
+       VSWR rows of make sigma have run over the seeds (signoff/pending,
+       vswr_sigma).
+     - make ruggedness and `make sigma`, not yet run in full
+   * - weak
+     - E1's 43 um link runs 2 um from Lc1's winding reach, and no deck
+       carried their mutual inductance (about 10 pH by the review's
+       estimate). With k = +0.15 the enable bench at fast_cold stopped.
+     - misstates every figure by up to 0.5 dB
+     - layout/routes.py computes the mutual inductance from the drawn
+       strips by Neumann's integral, -12.16 pH (k = -0.181, the winding
+       wound from C1 toward E1), and spice/clevra_pa.sp carries it in
+       Xlc1 by current copies, because ngspice 45 loads a K element's
+       coupling into an operating point after a transient with the last
+       step's coefficient (doc/notes/e1-link-coupling.md). S21 at 27 GHz
+       falls by 0.52 to 0.77 dB, and the enable bench runs through on
+       every seed of fast_cold.
+     - every row of clevra.toml, on the carried coupling

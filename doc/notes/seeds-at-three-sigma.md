@@ -47,12 +47,15 @@ fast_cold takes 3 sigma past that margin.
 
 ## Fix
 
-None here. Each IREF pin is to hold 1.2 at 3 sigma from a loop whose
-resistance follows the pin's impedance (architecture section 4), and
-clevra_pc's drivers are to take clevra_pa's well tie. The record over 32
-seeds is made by `make sigma` on that design, and where a rating misses it
-is lowered in 0.1 dB steps to where it holds, which on these four seeds
-would put clevra_pa's 50 ohm rating at -10.1 dBm.
+The figures above come before two changes, which the 32-seed record of
+`make sigma` (doc/three_sigma.md) was made after. E1's return is now
+coupled to Lc1's winding, which lowers the gain and every collector across
+the mode changes (doc/notes/e1-link-coupling.md), and the rating's
+allowance is 16.7 mV from `make allowance` on that core. clevra_pc's
+drivers take clevra_pa's well tie (doc/notes/pc-driver-well-tie.md). The
+mirror pins' spread has its own note (doc/notes/mirror-three-sigma.md),
+whose cause is the references' area mismatch and whose fix is not drawn
+yet.
 
 ## Runs
 
