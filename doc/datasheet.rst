@@ -390,7 +390,12 @@ sigma` writes. It runs the enable bench over 32 seeds of fast_cold at the
 above, gives the mean, standard deviation and mean plus three standard
 deviations of the highest collector across the mode changes against the
 row's limit, and gives the 0.1 dB step below the rating at which each row
-holds at 3 sigma.
+holds at 3 sigma. Over the 32 seeds of fast_cold at -10.0 dBm the highest
+collector has a mean of 1.5165 V and a standard deviation of 11.6 mV, so the
+50 ohm rating holds at 3 sigma at 1.5513 V, 32.0 mV within 1.6 V less the
+allowance (make sigma of commit 656653d, extracted core). The VSWR rows are
+not in the record yet (signoff/pending, vswr_sigma), because the refined
+make ruggedness that gives their phases has not run on this core.
 
 3.2 Reference current pins in power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1598,8 +1603,9 @@ nominal part peaks at 1.4501 V. The least compress crossing less the
 allowance gives -8.2 dBm, so compress does not bind. clevra_pc's PD command
 comes 6 ns after the restart, because its first driver settles more slowly
 after a restart (doc/notes/pc-restart-settle.md). Its 50 ohm rating and its
-four mirror pins at 3 sigma, over 32 seeds as for clevra_pa, are recorded
-in doc/clevra_pc_three_sigma.md, which `make sigma MACRO=pc` writes.
+four mirror pins at 3 sigma, over 32 seeds as for clevra_pa, are to be
+recorded in doc/clevra_pc_three_sigma.md by `make sigma MACRO=pc`, which has
+not run over 32 seeds yet (signoff/pending, pc_sigma).
 
 Each driver's mirror loop has a 1010 um series switch at L = 0.3 um and an
 rppd of about 12.5 ohm (12.2 ohm in the second), which holds the drivers' IREF pins' peak ratio

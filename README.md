@@ -522,7 +522,14 @@ CI run on this machine. Both rows that stood open before are now met.
 clevra_pc's output arrays are clevra_stage3 blocks, so they took clevra_pa's
 mirror fix, each switch's well on its source, and clevra_pc's pins peak at
 1.174 at most at fast_hot against 1.2056. The arrays' own loop for clevra_pc's decoupling
-(design review AR32) waits for the drawn variant. The slow corners'
+(design review AR32) waits for the drawn variant. The drivers' series
+switches now have their wells on their sources as well, with their loop
+rppds re-centred at 14.6 and 15.1 um, and the row mirror_peaking_mismatch
+holds clevra_pc's four pins over 8 seeds at fast_hot and slow_cold
+(doc/notes/pc-driver-well-tie.md). The mirror bench runs the open set of
+sources at 1 % of their current rather than off, because with none their
+nodes hung on picoamperes of leakage and some seeds' operating points of
+both macros fell to the transient fallback. The slow corners'
 shorter compress staircase no longer runs the drive at which seed 5, and
 then seed 3, of slow_hot stopped on a timestep, so op1db_mismatch has a
 value on every seed (doc/notes/pc-transient-step.md).
