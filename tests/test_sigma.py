@@ -13,7 +13,7 @@ from clevra import ruggedness, sigma
 from clevra.waveform import MeasurementError
 from conftest import FREQUENCY, jittered_time, write_table
 
-DATASHEET = Path(__file__).resolve().parent.parent / "doc" / "datasheet.rst"
+DATASHEET = Path(__file__).resolve().parent / "cases" / "sigma_datasheet.rst"
 
 
 # ----------------------------------------------------------------------------
