@@ -80,7 +80,9 @@ PD is the gates of the three series and three shunt power-down switches.
 The table below gives the pin's large-signal capacitance, as the charge that
 the kit buffer sg13g2_buf_8 of the test fixture takes from the pin on the
 enable edge over the swing, and the edge that this buffer gives the pin. It
-comes from the transistor run of the model bench at each corner.
+comes from the transistor run of the model bench at each corner, on the
+netlist with each switch's fingers merged into one device, which gives the
+pin less charge than the drawn fingers.
 
 .. pd pin begin
 .. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
@@ -170,9 +172,9 @@ no timing arc, because the core has no clocked logic and its RF and bias
 pins are not timed. VCC and GND are the primary supply and ground pg_pins.
 VD1, VD2 and VO are internal_power pg_pins, because the core makes them from
 VCC for the chokes, and E1 to E3 are primary_ground pg_pins, because the
-tile joins each to its ground. PD takes 1.43 pF, the typical figure of the
-table in section 2 (model bench, CI run of commit e0789cb, extracted core),
-and no other pin carries a capacitance.
+tile joins each to its ground. PD takes 1.43 pF, its typical figure on
+Magic's netlist with every finger (model bench, CI run of commit e0789cb,
+extracted core), and no other pin carries a capacitance.
 
 `make views` checks the three views together, and `make check` runs it.
 Yosys links a netlist of one clevra_core instance against the black box.

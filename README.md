@@ -423,8 +423,7 @@ drive window loses 0.5 to 0.7 dB (1.47 dB nominal and 1.37 dB on seed 2 at
 slow_hot), C1 peaks 13 to 20 mV higher at the 1-dB input, and across the
 enable bench's mode changes at fast_cold C3's highest falls by 28 to 29 mV
 on the nominal part and seeds 1 and 2 (1.5322 V on seed 1, 1.5612 V
-before). The figures of section 3 and the datasheet are those of the CI run
-of commit bb21612, without the coupling.
+before).
 
 The coils and lines outside the core add the least route between their
 pins, which `make layout` prints beside each element's value (datasheet
@@ -828,7 +827,8 @@ netlist and Touchstone files are built, not committed.
 Each Liberty view holds every pin with its direction, the supply and
 ground pins as pg_pins, and no timing arc, and gives the PD pin its
 capacitance at typical. clevra_core's 1.43 pF is the model bench's figure
-(CI run of commit e0789cb, extracted core). No bench of
+on Magic's netlist with every finger (CI run of commit e0789cb, extracted
+core). No bench of
 signoff/clevra_pc.toml measures clevra_pc's PD pin, so its 3.76 pF was taken
 by the same method, the model bench's wake-up deck at typical run on the
 netlist and kit header of a signoff sim of clevra_pc's wakeup bench of
