@@ -11,19 +11,20 @@ and each stage has its own current-mirror bias with MOS power-down switches.
 Every figure in this datasheet names the run that made it and says whether
 it comes from the extracted core, the schematic or the Verilog-A model.
 Unless a section says otherwise, the figures come from one whole sign-off
-run, the CI run of commit 55bbe04 on a clean clone, in which every row
+run, the CI run of commit 0f26fdb on a clean clone, in which every row
 simulated the extracted core between the lumped coils and lines, with each
-coil's least route between its pins and the drawn wiring's series R and L
-at the core's ports. Each plot's caption names
-that run. The tables of sections 2, 5, 7 and 9, the 50 ohm input table of
-section 3.1, and the tables of sections 3.2 and 4.1 are written from its run
-folders by `make datasheet` (clevra/characteristics.py), and the plots by
-clevra/plots.py and clevra/records.py. The rating table of section 3.1 and
-the table of section 11 come from a run of their own, named there, and are
-written by `make ruggedness` (clevra/ruggedness.py). The table of gain
-against supply in section 6 is still that of the core drawn before, named
-there, because the supply sweep of commit 55bbe04 found no operating point
-at 1.14 V (doc/notes/supply-sweep-operating-point.md).
+coil's least route between its pins, the drawn wiring's series R and L at
+the core's ports and E1's return coupled to Lc1's winding (section 9). Each
+plot's caption names that run. The tables of sections 2, 5, 7 and 9, the
+50 ohm input table of section 3.1, and the tables of sections 3.2, 3.3 and
+4.1 are written from its run folders by `make datasheet`
+(clevra/characteristics.py), and the plots by clevra/plots.py and
+clevra/records.py. The rating tables of section 3.1 and the table of
+section 11 come from a run of their own, named there, and are written by
+`make ruggedness` (clevra/ruggedness.py). The table of gain against supply
+in section 6, the large-signal tables of section 6.1 and the return
+sensitivity of section 9 also come from runs of their own, named there,
+made before E1's return was coupled to Lc1.
 
 1. Block diagram
 ----------------
@@ -85,7 +86,7 @@ netlist with each switch's fingers merged into one device, which gives the
 pin less charge than the drawn fingers.
 
 .. pd pin begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =========  ================  =======================  =====================
 Corner     capacitance (pF)  delay from command (ns)  fall, 90 to 10 % (ns)
@@ -115,7 +116,7 @@ boundary's size, every pin with its direction and use, and one obstruction
 a metal over the rest of the core.
 
 .. core pins begin
-.. Written by clevra/pins.py from the GDS that make layout draws of commit fa5ab8c; make datasheet rewrites it.
+.. Written by clevra/pins.py from the GDS that make layout draws of commit 0f26fdb; make datasheet rewrites it.
 
 The prBoundary is 581.00 by 436.50 um, with its lower left corner at (0.00, 0.00).
 
@@ -227,13 +228,15 @@ rating is then the largest 0.1 dB step, at or below the crossing less an
 allowance, at which every collector also stays within 1.6 V less the
 allowance across the enable bench's four mode changes into that load. The
 allowance covers what a 1 ps staircase does not read: the step error of
-trap at 1 ps against 0.25 ps on the collector peaks (2.16 mV, `make
-allowance` of commit 43a10bb) and the staircase's lag behind a drive held
-at the crossing (8.38 mV, from `make allowance`'s held deck at fast_cold
-held 81 ns,
-doc/notes/transient-step.md), and a tile regulator that restores the VCC
-pin under a long held drive (0.2 ohm times the rise of the supply current),
-each turned into dB by the slope of the crossing collector's peak. The
+trap at 1 ps against 0.25 ps on the collector peaks, the staircase's lag
+behind a drive held 81 ns at the crossing (doc/notes/transient-step.md),
+and a tile regulator that restores the VCC pin under a long held drive
+(0.2 ohm times the rise of the supply current), each turned into dB by the
+slope of the crossing collector's peak. The make ruggedness run of the
+tables below carried a step error of 2.16 mV and a lag of 8.38 mV (`make
+allowance` of commit 43a10bb and its held deck at fast_cold), and the
+50 ohm input table further below carries 3.24 and 9.53 mV (`make
+allowance` of commit c4f3508, with E1's return coupled to Lc1). The
 design targets are a 50 ohm rating at least 2 dB above each fast corner's
 1-dB input, 2:1 VSWR at every phase at the fast corners' 1-dB drive, and a
 drive window of at least 1 dB (section 3.3).
@@ -310,79 +313,82 @@ changes into its own load, as the next table gives.
 
 The 50 ohm row is also found at every corner by the compress bench of the
 sign-off run, which steps the drive from -24 to 4 dBm, in 0.5 dB steps from
--13.5 to -5 dBm and then at 1 and 4 dBm, at least 10 dB past every
-corner's 1-dB input, and over the 8 seeds of both fast corners. The
-crossing is interpolated between two steps, linear in dB, and a corner at
-which no collector reaches 1.6 V holds up to the top of the drive. At
-fast_hot the crossing lies between the steps at -5 and 1 dBm, where a drive
-held 81 ns at the interpolated crossing puts C3 24.9 mV above the
-interpolation (doc/notes/transient-step.md), so fast_hot's crossing is read
-high, and section 6.1's finer staircase puts C3 at 1.6 V at -4.06 dBm. It
-lies more than 4 dB above fast_cold's and sets no rating. The
-50 ohm rating must also hold across every mode change. The enable bench
-drives it through the enable from a long power-down, a burst that starts
-with a 0.1 ns envelope edge into the settled amplifier, the burst's end and
-its restart 0.1 ns later, as a link that keys its carrier does, and the PD
-command under the drive, at both fast corners and on the 8 seeds of
-fast_cold, and every collector must stay within 1.6 V less the allowance.
-The restart's gap is the one that lifted a collector most in `make
-burst-gap` (doc/burst_gap.md), which sweeps it from 0.1 to 2 ns at both
-fast corners. The restart sets the rating, because when the burst ends the
-supply current falls and the grid's 0.5 nH rings with the core's
-decoupling, and the restart meets the supply off its settled level
-(doc/attempts/input-rating.md). On the extracted core of commit f649374
-seed 3 at fast_cold peaked at 1.5856 V on C3 after the restart at -9.9 dBm,
-above 1.6 V less the allowance, so -10.0 dBm was the largest step of 0.1 dB
-that held. With E1's link carried past Lc1 and the mirrors' wells on their
-sources, seed 1 at fast_cold peaks at 1.5612 V on C3 after the restart at
--10.0 dBm, 24.5 mV within 1.6 V less the allowance of 14.3 mV (CI run of
-commit bb21612, extracted core). The rating stays at -10.0 dBm, because no
-enable run over the seeds was made above it on this core. The table below
-gives
-each corner's figures, the least seed of each fast corner, and each choke's
-DC current at the crossing, interpolated in the same way. The largest of
-these currents, or that at the fast corners' 1-dB input where it is higher,
-is the current of the layout's current-density report (section 8).
+-13.5 to -5 dBm and then at 1 and 4 dBm, at least 10 dB past every corner's
+1-dB input, and over the 8 seeds of both fast corners. The crossing is
+interpolated between two steps, linear in dB, and a corner at which no
+collector reaches 1.6 V holds up to the top of the drive. At fast_hot the
+crossing lies between the steps at -5 and 1 dBm, where a drive held 81 ns at
+the interpolated crossing puts C3 24.9 mV above the interpolation
+(doc/notes/transient-step.md), so fast_hot's crossing is read high, and
+section 6.1's finer staircase puts C3 at 1.6 V at -4.06 dBm. It lies more
+than 4 dB above fast_cold's and sets no rating. The 50 ohm rating must also
+hold across every mode change. The enable bench drives it through the enable
+from a long power-down, a burst that starts with a 0.1 ns envelope edge into
+the settled amplifier, the burst's end and its restart 0.1 ns later, as a
+link that keys its carrier does, and the PD command under the drive, at both
+fast corners and on the 8 seeds of fast_cold, and every collector must stay
+within 1.6 V less the allowance. The restart's gap is the one that lifted a
+collector most in `make burst-gap` (doc/burst_gap.md), which sweeps it from
+0.1 to 2 ns at both fast corners. The restart sets the rating, because when
+the burst ends the supply current falls and the grid's 0.5 nH rings with the
+core's decoupling, and the restart meets the supply off its settled level
+(doc/attempts/input-rating.md). On the extracted core of commit f649374 seed
+3 at fast_cold peaked at 1.5856 V on C3 after the restart at -9.9 dBm, above
+1.6 V less the allowance, so -10.0 dBm was the largest step of 0.1 dB that
+held. With E1's link carried past Lc1, the mirrors' wells on their sources
+and E1's return coupled to Lc1's winding, seed 1 at fast_cold peaks at
+1.5322 V on C3 after the restart at -10.0 dBm, 51.2 mV within 1.6 V less the
+allowance of 16.5 mV (CI run of commit 0f26fdb, extracted core). The rating
+stays at -10.0 dBm, because no enable run over the seeds was made above it
+on this core. The table below gives each corner's figures, the least seed of
+each fast corner, and each choke's DC current at the crossing, interpolated
+in the same way. The layout's current-density report (section 8) carries the
+larger of each stage's current at fast_cold's crossing and at fast_hot's
+1-dB input from the compress runs of commit f649374, 6.96, 16.33 and 41.19
+mA, typed into layout/estimates.py. In the CI run of commit 0f26fdb stage 2
+reaches 16.74 mA at the crossing of fast_hot seed 7 and 16.99 mA at the 1-dB
+input of fast_hot seed 1, both above the rating of -10.0 dBm, and the report
+has not been made with these currents.
 
 .. input rating begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 Corner     Seed     1-dB input (dBm)  First at 1.6 V  Crossing (dBm)  Past 1 dB (dB)  Lc1 at crossing (mA)  Lc2 at crossing (mA)  Lc3 at crossing (mA)
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
-typical    nominal  -9.88             C2              -1.48           8.39            5.07                  12.90                 34.17
-slow_hot   nominal  -9.39             none            above 4.00                      5.63                  12.89                 33.82
-slow_cold  nominal  -11.50            none            above 4.00                      4.29                  10.95                 29.66
-fast_hot   nominal  -7.82             C2              -5.38           2.45            6.12                  15.17                 38.81
-fast_cold  nominal  -10.66            C3              -7.90           2.76            4.68                  13.45                 35.13
-fast_hot   7        -8.18             C2              -5.95           2.23            6.39                  16.72                 40.11
-fast_cold  1        -10.87            C3              -8.46           2.41            4.32                  14.52                 36.53
-largest                                                                               6.39                  16.72                 40.11
+typical    nominal  -9.19             C2              -0.99           8.20            5.04                  12.98                 34.32
+slow_hot   nominal  -8.83             none            above 4.00                      5.61                  13.00                 33.96
+slow_cold  nominal  -10.89            none            above 4.00                      4.26                  11.09                 29.98
+fast_hot   nominal  -7.08             C2              -4.85           2.23            6.07                  15.20                 38.82
+fast_cold  nominal  -9.90             C3              -7.17           2.73            4.61                  13.46                 35.05
+fast_hot   7        -7.44             C2              -5.31           2.13            6.34                  16.74                 40.11
+fast_cold  1        -10.11            C3              -7.72           2.39            4.25                  14.54                 36.47
+largest                                                                               6.34                  16.74                 40.11
 =========  =======  ================  ==============  ==============  ==============  ====================  ====================  ====================
 
 Each seeded row is the fast corner's least crossing over its 8 mismatch
 seeds, with the seed that sets it. The crossing is the least over every row,
--8.46 dBm of available power, set by collector C3 at fast_cold seed 1. It
-lies 0.63 dB below the 1-dB input of fast_hot and 2.20 dB above the 1-dB
+-7.72 dBm of available power, set by collector C3 at fast_cold seed 1. It
+lies 0.64 dB below the 1-dB input of fast_hot and 2.18 dB above the 1-dB
 input of fast_cold, so the design target of 2 dB above each fast corner's
 1-dB input is not met.
 
-The crossing less an allowance of 0.371 dB, rounded down to 0.1 dB, is -8.9
-dBm. The allowance is 16.7 mV over the slope of collector C3's peak at the
-crossing, 38.7 mV/dB (fast_cold seed 1). Its parts are the error of trap at
+The crossing less an allowance of 0.426 dB, rounded down to 0.1 dB, is -8.2
+dBm. The allowance is 16.5 mV over the slope of collector C3's peak at the
+crossing, 38.8 mV/dB (fast_cold seed 1). Its parts are the error of trap at
 1 ps against 0.25 ps on the collector peaks (3.2 mV), the thermal lag of a
-staircase step against a held drive (9.5 mV) and the tile's regulator (3.9
+staircase step against a held drive (9.5 mV) and the tile's regulator (3.8
 mV). The regulator restores the VCC pin under a long held drive, so it
 raises every collector by the grid's 0.2 ohm times the supply current's rise
-from small signal to the crossing, 18.91 mA.
+from small signal to the crossing, 18.85 mA.
 
 The datasheet states the rating as -10.0 dBm, the drive of the enable bench,
 which reads every collector across the enable from a long power-down, the
 burst onset with a 0.1 ns edge, the burst's end and restart after the gap
 that lifted the restart most in make burst-gap, and the PD command under the
 drive, at both fast corners and on 8 seeds of fast_cold. The worst is C3
-after the burst restart at fast_cold seed 1, 1.5612 V, which with the
-allowance lies 24.51 mV under 1.6 V.
+after the burst restart at fast_cold seed 1, 1.5322 V, which with the
+allowance lies 51.23 mV under 1.6 V.
 
 .. input rating end
 
@@ -414,7 +420,7 @@ iref_overvoltage). The rating is the voltage above VCC at which the first
 pin takes 1 uA.
 
 .. overvoltage begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =====  ===========  =====================
 Pin    At VCC (nA)  Above VCC at 1 uA (V)
@@ -449,29 +455,29 @@ hold 4 dBm at the rating and a window of 1 dB at every corner and over the
 corner and seed.
 
 .. drive window begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 ===============  ==========================  ===========================  ===========
 Run              Output at the rating (dBm)  Least input for 4 dBm (dBm)  Window (dB)
 ===============  ==========================  ===========================  ===========
-typical          7.23                        -13.78                       3.78
-slow_hot         5.65                        -11.98                       1.98
-slow_cold        6.40                        -13.05                       3.05
-fast_hot         7.49                        -13.86                       3.86
-fast_cold        8.17                        -14.79                       4.79
-slow_hot seed 1  6.13                        -12.54                       2.54
-slow_hot seed 2  5.57                        -11.89                       1.89
-slow_hot seed 3  5.90                        -12.28                       2.28
-slow_hot seed 4  5.74                        -12.09                       2.09
-slow_hot seed 5  5.76                        -12.12                       2.12
-slow_hot seed 6  5.79                        -12.14                       2.14
-slow_hot seed 7  6.09                        -12.49                       2.49
-slow_hot seed 8  5.68                        -12.02                       2.02
+typical          6.71                        -13.14                       3.14
+slow_hot         5.25                        -11.47                       1.47
+slow_cold        5.99                        -12.49                       2.49
+fast_hot         6.86                        -13.14                       3.14
+fast_cold        7.53                        -14.07                       4.07
+slow_hot seed 1  5.74                        -12.04                       2.04
+slow_hot seed 2  5.15                        -11.37                       1.37
+slow_hot seed 3  5.49                        -11.77                       1.76
+slow_hot seed 4  5.33                        -11.57                       1.57
+slow_hot seed 5  5.34                        -11.59                       1.59
+slow_hot seed 6  5.36                        -11.61                       1.61
+slow_hot seed 7  5.68                        -11.98                       1.98
+slow_hot seed 8  5.28                        -11.51                       1.51
 ===============  ==========================  ===========================  ===========
 
-At the rating of -10.0 dBm the least output is 5.57 dBm (slow_hot seed 2).
-The least window is 1.89 dB (slow_hot seed 2), so every corner and seed
-delivers 4 dBm from -11.89 dBm of available input up to the rating, and the
+At the rating of -10.0 dBm the least output is 5.15 dBm (slow_hot seed 2).
+The least window is 1.37 dB (slow_hot seed 2), so every corner and seed
+delivers 4 dBm from -11.37 dBm of available input up to the rating, and the
 design target of a window of at least 1 dB is met.
 
 .. drive window end
@@ -510,7 +516,7 @@ given, the two sources of the mirror bench. The table below gives each requireme
 shows it.
 
 .. reference interface begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 ===========================  ======================================================================================================================  =====================================================================
 Requirement                  Value                                                                                                                   Run
@@ -519,7 +525,7 @@ Current into the pin         1.5, 1.5 and 3.0 mA at 27 C within 1 %, in proporti
 Compliance below VCC         0.15 V; the pin sits 0.173 V below VCC at least, at slow_cold                                                           sparam, row iref_headroom
 Source capacitance at 1 GHz  0.67 to 1.35 pF on IREF1, 0.67 to 1.35 pF on IREF2, 1.34 to 2.69 pF on IREF3                                            mirror, row mirror_peaking: at most 1.154 (fixture) and 1.166 (small)
 Source output resistance     1.34 to 2.09 kohm on IREF1, 1.34 to 2.09 kohm on IREF2, 0.67 to 1.05 kohm on IREF3                                      the same two sources of the mirror bench
-References in power-down     may run or be gated by PD; wake-up 17.4 ns running and 23.9 ns gated, at slow_cold                                      wakeup and wakeup_gated
+References in power-down     may run or be gated by PD; wake-up 17.3 ns running and 23.9 ns gated, at slow_cold                                      wakeup and wakeup_gated
 Pin above VCC                section 3.2                                                                                                             overvoltage, row iref_overvoltage
 Power-up                     VCC first, or the references from VCC                                                                                   section 3.2
 ===========================  ======================================================================================================================  =====================================================================
@@ -560,7 +566,7 @@ time step.
 
 The power-down current is the supply and IREF current at the powered-down
 operating point, held at 85 C at slow_hot and fast_hot, where the
-specification holds it. It is 0.018 uA at slow_hot and 1.135 uA at fast_hot.
+specification holds it. It is 0.042 uA at slow_hot and 1.387 uA at fast_hot.
 It is the off-leakage of the PMOS series switches, which carry the IREF
 pin's voltage in power-down. They are drawn as 13, 13 and 63 fingers, of
 10 um at L = 0.13 um for stages 1 and 2 and of 12 um at L = 0.2 um for
@@ -569,36 +575,36 @@ widths at which tables/switch_mos.md is made. That table's 3.25 nA/um at
 L = 0.13 um and 0.73 nA/um at L = 0.2 um, at mos_ff and 85 C, give
 1.40 uA for them.
 
-Each IREF pin sits at least 0.164 V below the VCC pin at every corner (row
+Each IREF pin sits at least 0.173 V below the VCC pin at every corner (row
 iref_headroom, least at slow_cold, where the VCC pin is lowest), within the
 0.15 V of compliance of section 4.
 
 .. characteristics begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 ==================  ==================  =============================  =============================  =============================  =============================  =============================
 Row                 Limit               typical                        slow_hot                       slow_cold                      fast_hot                       fast_cold
 ==================  ==================  =============================  =============================  =============================  =============================  =============================
-s21_27g             >= 10 dB            18.23                          16.56                          17.82                          18.11                          19.32
-s21_band            >= 7 dB             17.33                          16.07                          17.27                          16.94                          18.17
-s11_band            <= -7 dB            -11.13                         -10.4                          -10.57                         -11.33                         -11.28
-s22_band            <= -5 dB            -7.658                         -8.059                         -7.809                         -7.64                          -7.629
+s21_27g             >= 10 dB            17.57                          16.03                          17.24                          17.38                          18.54
+s21_band            >= 7 dB             16.62                          15.46                          16.61                          16.19                          17.38
+s11_band            <= -7 dB            -10.75                         -10.02                         -10.17                         -11.24                         -11.32
+s22_band            <= -5 dB            -7.613                         -7.999                         -7.742                         -7.611                         -7.596
 mu                  >= 1                1.053                          1.049                          1.049                          1.058                          1.058
-op1db               >= 4 dBm            7.323                          6.126                          5.253                          9.289                          7.615
-vce_peak            <= 1.6 V            1.314                          1.1                            1.154                          1.482                          1.498
+op1db               >= 4 dBm            7.363                          6.175                          5.303                          9.312                          7.617
+vce_peak            <= 1.6 V            1.316                          1.102                          1.155                          1.484                          1.498
 startup             <= 1 mV             0.0008226                      0.00183                        0.001413                       0.002977                       0.003362
-wakeup              <= 50 ns            12.56                          11.78                          17.37                          8.667                          13.3
+wakeup              <= 50 ns            12.44                          11.67                          17.26                          8.593                          13.22
 pd_current          <= 2 uA                                            0.04168                                                       1.387
 quiescent           <= 60 mW            56.17
-function_typical    >= 10 dB            18.21
-function            >= 10 dB            18.21                          16.56                          17.74                          18.13                          19.24
-model_gain          <= 0.5 dB           0.05222                        0.05379                        0.04842                        0.03655                        0.06373
-s21_27g_mismatch    >= 10 dB                                           16.5 to 17.05 over 8 samples
-op1db_mismatch      >= 4 dBm                                           5.959 to 6.489 over 8 samples  4.991 to 5.833 over 8 samples
-vce_peak_mismatch   <= 1.6 V                                                                                                         1.479 to 1.497 over 8 samples  1.498 to 1.512 over 8 samples
+function_typical    >= 10 dB            17.57
+function            >= 10 dB            17.57                          16.05                          17.19                          17.42                          18.5
+model_gain          <= 0.5 dB           0.03483                        0.04398                        0.03805                        0.02864                        0.03438
+s21_27g_mismatch    >= 10 dB                                           15.96 to 16.54 over 8 samples
+op1db_mismatch      >= 4 dBm                                           6.001 to 6.545 over 8 samples  5.036 to 5.881 over 8 samples
+vce_peak_mismatch   <= 1.6 V                                                                                                         1.481 to 1.498 over 8 samples  1.498 to 1.512 over 8 samples
 quiescent_mismatch  <= 60 mW            54.03 to 58.48 over 8 samples
-pae                 >= 12 % (stretch)   8.015
-op1db_stretch       >= 7 dBm (stretch)  7.323
+pae                 >= 12 % (stretch)   8.055
+op1db_stretch       >= 7 dBm (stretch)  7.363
 ==================  ==================  =============================  =============================  =============================  =============================  =============================
 
 .. characteristics end
@@ -612,25 +618,25 @@ well damped. iref_headroom is the least distance of an IREF pin below the
 VCC pin.
 
 .. project rows begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =======================  ===========================  =======  =============================  =============================  =============================  =============================
 Row                      Limit                        typical  slow_hot                       slow_cold                      fast_hot                       fast_cold
 =======================  ===========================  =======  =============================  =============================  =============================  =============================
-wakeup_gated             <= 50 ns                                                             23.93
-vce1_peak                <= 1.6 V                     1.271    1.126                          1.131                          1.423                          1.402
-vce2_peak                <= 1.6 V                     1.324    1.15                           1.153                          1.521                          1.488
-vce1_peak_mismatch       <= 1.6 V                                                                                            1.411 to 1.423 over 8 samples  1.394 to 1.403 over 8 samples
-vce2_peak_mismatch       <= 1.6 V                                                                                            1.523 to 1.527 over 8 samples  1.49 to 1.493 over 8 samples
-pout_rating              >= 4 dBm                     7.226    5.653                          6.396                          7.487                          8.166
-pout_rating_mismatch     >= 4 dBm                              5.574 to 6.125 over 8 samples
-drive_window             >= 1 dB                      3.777    1.978                          3.046                          3.857                          4.788
-drive_window_mismatch    >= 1 dB                               1.895 to 2.537 over 8 samples
-enable_peak              <= 1.6 V                                                                                            1.474                          1.537
-enable_peak_mismatch     <= 1.6 V                                                                                                                           1.538 to 1.561 over 8 samples
+wakeup_gated             <= 50 ns                                                             23.85
+vce1_peak                <= 1.6 V                     1.287    1.142                          1.144                          1.443                          1.417
+vce2_peak                <= 1.6 V                     1.326    1.152                          1.154                          1.524                          1.489
+vce1_peak_mismatch       <= 1.6 V                                                                                            1.43 to 1.443 over 8 samples   1.408 to 1.418 over 8 samples
+vce2_peak_mismatch       <= 1.6 V                                                                                            1.526 to 1.529 over 8 samples  1.492 to 1.495 over 8 samples
+pout_rating              >= 4 dBm                     6.707    5.246                          5.99                           6.862                          7.532
+pout_rating_mismatch     >= 4 dBm                              5.154 to 5.738 over 8 samples
+drive_window             >= 1 dB                      3.139    1.471                          2.49                           3.14                           4.066
+drive_window_mismatch    >= 1 dB                               1.37 to 2.043 over 8 samples
+enable_peak              <= 1.6 V                                                                                            1.455                          1.509
+enable_peak_mismatch     <= 1.6 V                                                                                                                           1.51 to 1.532 over 8 samples
 mirror_peaking           <= 1.2                       1.105    1.141                          1.154                          1.166                          1.149
 mirror_peaking_mismatch  <= 1.2                                                               1.115 to 1.173 over 8 samples  1.154 to 1.192 over 8 samples
-s21_peak                 >= 25.5 GHz and <= 28.5 GHz  27.9
+s21_peak                 >= 25.5 GHz and <= 28.5 GHz  28.1
 iref_headroom            >= 0.15 V                    0.3339   0.2296                         0.1729                         0.5055                         0.437
 iref_overvoltage         >= 0.02 V                                                                                           0.02615
 =======================  ===========================  =======  =============================  =============================  =============================  =============================
@@ -643,20 +649,20 @@ across the band, and the group delay of S21, -d(phase)/d(omega), at 27 GHz
 and its least and greatest values across the band, at each corner.
 
 .. small signal begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =========  ==================  =======================  ========  ====================  =========================  ============================
 Corner     S12 at 27 GHz (dB)  S12 in band, worst (dB)  at (GHz)  Delay at 27 GHz (ps)  Delay in band, least (ps)  Delay in band, greatest (ps)
 =========  ==================  =======================  ========  ====================  =========================  ============================
-typical    -63.90              -62.50                   28.5      82.1                  78.3                       82.5
-slow_hot   -61.49              -60.54                   28.5      84.6                  78.6                       86.9
-slow_cold  -61.03              -60.04                   28.5      84.6                  78.6                       86.6
-fast_hot   -66.96              -65.19                   28.5      78.3                  76.6                       78.3
-fast_cold  -66.68              -64.91                   28.5      78.0                  76.4                       78.0
+typical    -65.77              -64.31                   28.5      79.3                  76.3                       79.6
+slow_hot   -63.33              -62.33                   28.5      82.2                  77.0                       83.9
+slow_cold  -62.88              -61.83                   28.5      82.1                  76.9                       83.5
+fast_hot   -68.84              -67.03                   28.5      75.6                  73.8                       75.6
+fast_cold  -68.61              -66.79                   28.5      75.3                  73.5                       75.3
 =========  ==================  =======================  ========  ====================  =========================  ============================
 
-S12 is highest at slow_cold, -60.04 dB at 28.5 GHz. Across the band and the
-corners the group delay lies between 76.4 ps (fast_cold) and 86.9 ps
+S12 is highest at slow_cold, -61.83 dB at 28.5 GHz. Across the band and the
+corners the group delay lies between 73.5 ps (fast_cold) and 83.9 ps
 (slow_hot). It is a centred difference of the phase of S21 over the sweep's
 0.1 GHz step.
 
@@ -671,20 +677,20 @@ level (an amplitude ratio of 0.1). The specification sets no limit on it.
 The table below gives both times at each corner.
 
 .. wakeup begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =========  ============  =============
 Corner     Wake-up (ns)  Turn-off (ns)
 =========  ============  =============
-typical    12.56         2.30
-slow_hot   11.78         4.52
-slow_cold  17.37         3.59
-fast_hot   8.67          1.67
-fast_cold  13.30         1.30
+typical    12.44         2.30
+slow_hot   11.67         4.52
+slow_cold  17.26         3.59
+fast_hot   8.59          1.70
+fast_cold  13.22         1.30
 =========  ============  =============
 
-The wake-up is longest at slow_cold, 17.37 ns, and the turn-off at slow_hot,
-4.52 ns, in the wakeup bench of the clean-clone CI run of commit bb21612.
+The wake-up is longest at slow_cold, 17.26 ns, and the turn-off at slow_hot,
+4.52 ns, in the wakeup bench of the clean-clone CI run of commit 0f26fdb.
 
 .. wakeup end
 
@@ -705,13 +711,14 @@ The curves below come from the run folders of the same sign-off run
 The gain against supply comes from a run of its own, `make supply-sweep`,
 which is not part of CI. It runs the sparam bench on the extracted core at
 typical process and temperature with the supply behind the tile's grid at
-1.08, 1.14, 1.20, 1.26 and 1.32 V. The tile's reference mirrors and PD
-buffer are fed from the same supply. The table below gives the VCC pin's
-voltage, S21 at 27 GHz, the worst S11 and S22 across the band, and the sum
-of the three chokes' DC currents. It is that of the core drawn before each
-coil's pins were brought side by side, because the sweep of commit 55bbe04
-found no operating point at 1.14 V (doc/notes/supply-sweep-operating-point.md),
-and it does not describe the present core.
+1.08, 1.15, 1.20, 1.26 and 1.32 V. The second point sits at 1.15 V, because
+ngspice finds no operating point at 1.14 V by any stepping
+(doc/notes/supply-sweep-operating-point.md). The tile's reference mirrors
+and PD buffer are fed from the same supply. The table below gives the VCC
+pin's voltage, S21 at 27 GHz, the worst S11 and S22 across the band, and
+the sum of the three chokes' DC currents. Its run is of the present core
+without E1's return coupled to Lc1, which at typical takes 0.66 dB off S21
+at 27 GHz (section 5), and it was not run again with the coupling.
 
 .. supply begin
 .. Written by clevra/characteristics.py from the make supply-sweep run of commit f5d4143 on the extracted core; make datasheet rewrites it.
@@ -875,16 +882,16 @@ transistors' 1-dB input, which the fit did not see. The specification
 holds it to 0.5 dB.
 
 .. model begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 Corner     G (dB)  Psat (dBm)  p      tau (ns)  Cpd (pF)  Iq (mA)  gain error (dB)  wake, transistors (ns)  wake, model (ns)
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
-typical    18.19   11.04       1.235  5.521     1.17      40.9     0.052            12.56                   12.63
-slow_hot   16.50   8.67        1.446  5.097     1.19      46.8     0.054            11.78                   11.93
-slow_cold  17.77   9.61        1.147  7.625     1.11      33.8     0.048            17.37                   17.30
-fast_hot   18.10   12.56       1.267  3.800     1.11      50.2     0.037            8.67                    8.70
-fast_cold  19.33   14.69       0.876  5.896     1.17      35.9     0.064            13.30                   13.33
+typical    17.56   11.51       1.156  5.471     1.17      40.9     0.035            12.44                   12.52
+slow_hot   15.99   8.86        1.402  5.064     1.19      46.8     0.044            11.70                   11.85
+slow_cold  17.21   9.93        1.103  7.592     1.11      33.8     0.038            17.30                   17.22
+fast_hot   17.39   13.21       1.164  3.766     1.11      50.2     0.029            8.59                    8.63
+fast_cold  18.60   16.09       0.777  5.846     1.17      35.9     0.034            13.19                   13.22
 =========  ======  ==========  =====  ========  ========  =======  ===============  ======================  ================
 
 .. model end
@@ -998,7 +1005,7 @@ the same table and fails where an element is smaller than its route or
 names a pin that the drawing lacks.
 
 .. element routes begin
-.. Written by layout/routes.py from the GDS that make layout draws of commit fa5ab8c; make datasheet rewrites it.
+.. Written by layout/routes.py from the GDS that make layout draws of commit 0f26fdb; make datasheet rewrites it.
 
 =======  ===============  ==========  ================  ==========  ==========  ============  ==================
 Element  Pins             Value (pH)  Width (um)        Route (um)  Route (pH)  Route (mohm)  In the decks
@@ -1082,12 +1089,13 @@ the sign-off run's own deck with only that return's inductance changed.
 
 .. return sensitivity end
 
-The same run reran the compress decks of the 8 seeds of slow_hot with 5 pH
-more on E3 (le3 17.4 pH): the least OP1dB is 5.37 dBm, on seed 2, against
-5.96 dBm as carried, so the row op1db_mismatch would keep 1.37 dB of its
-4 dBm at slow_hot with that much more on the output stage's return. Its
-seeds at slow_cold, where the row is now least (4.99 dBm as carried), were
-not rerun with the added inductance.
+The decks of that run are without E1's return coupled to Lc1. The same run
+reran the compress decks of the 8 seeds of slow_hot with 5 pH more on E3
+(le3 17.4 pH): the least OP1dB is 5.37 dBm, on seed 2, against 5.96 dBm as
+carried, so the row op1db_mismatch would keep 1.37 dB of its 4 dBm at
+slow_hot with that much more on the output stage's return. Its seeds at
+slow_cold, where the row is least (5.04 dBm in the CI run of commit
+0f26fdb), were not rerun with the added inductance.
 
 The DC drop that holds the collector peak at 1.32 V is not in Lc3 but in
 the core's rppd resistor between VCC and VO, whose value moves by about 1 %
@@ -1098,16 +1106,16 @@ bench (the winding's current averaged over the step, interpolated to the
 1-dB input as OP1dB is).
 
 .. coil currents begin
-.. Written by clevra/characteristics.py from the clean-clone CI run of commit bb21612; make datasheet rewrites it.
+.. Written by clevra/characteristics.py from the clean-clone CI run of commit 0f26fdb; make datasheet rewrites it.
 
 =========  =============  =============  =============  =============  =============  =============
 Corner     Lc1 rest (mA)  Lc1 1 dB (mA)  Lc2 rest (mA)  Lc2 1 dB (mA)  Lc3 rest (mA)  Lc3 1 dB (mA)
 =========  =============  =============  =============  =============  =============  =============
-typical    4.62           4.94           9.42           12.01          26.74          32.09
-slow_hot   5.34           5.57           10.83          12.50          30.52          33.25
-slow_cold  3.80           4.03           7.73           9.44           22.12          25.87
-fast_hot   5.69           6.19           11.66          15.67          32.71          39.78
-fast_cold  4.03           4.41           8.23           11.63          23.44          30.55
+typical    4.62           4.91           9.42           12.05          26.74          32.14
+slow_hot   5.34           5.55           10.83          12.53          30.52          33.28
+slow_cold  3.80           4.01           7.73           9.47           22.12          25.92
+fast_hot   5.69           6.14           11.66          15.70          32.71          39.79
+fast_cold  4.03           4.37           8.23           11.65          23.44          30.52
 =========  =============  =============  =============  =============  =============  =============
 
 .. coil currents end

@@ -1057,8 +1057,9 @@ extracted core.
        clevra.toml's solver options (doc/notes/signoff-cost-budget.md).
      - the CPU and wall time of each configuration in README section 6,
        printed by `make check`: 19.7 minutes and 136.4 CPU-minutes for the
-       CI of commit bb21612, 6.4 CPU-minutes over the plan's 130
-       (signoff/pending)
+       CI of commit bb21612, 6.4 CPU-minutes over the plan's 130, and
+       18.2 minutes and 126.5 CPU-minutes for the CI of commit 0f26fdb in a
+       later session, within the plan's 20 minutes and 130 CPU-minutes
 
 The work met five failures, each with its note. The enable bench at typical
 and at the slow corners ended before the first driver settled after the PD

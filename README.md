@@ -70,7 +70,7 @@ The macro clevra_pa has the pins below, in this order.
 ## 3. Results
 
 The table below gives every row of the specification from one whole run of
-`signoff run signoff/clevra.toml`, the CI run of commit bb21612 on a clean
+`signoff run signoff/clevra.toml`, the CI run of commit 0f26fdb on a clean
 clone, at the five corners, with 8 fixed mismatch seeds at the corners where
 each mismatch row is worst (slow_hot for S21, slow_hot and slow_cold for
 OP1dB, fast_hot and fast_cold for the collector peaks, typical for the
@@ -98,94 +98,91 @@ extraction, and the extracted S21 of `signoff run signoff/clevra_core.toml`
 in the same CI run, on Magic's netlist with every finger, equals the
 s21_27g row at every corner. The worst figure is the one nearest its limit,
 with the corner or sample where it fell, and the margin is its distance
-from the limit. The margin before is that of commit 1737ab4, from its
+from the limit. The margin before is that of commit bb21612, from its
 clean-clone CI run on this machine. The datasheet gives every corner.
 
 | Row | Limit | Typical | Worst (where) | Margin | Margin before | Status |
 |---|---|---|---|---|---|---|
-| s21_27g | >= 10 dB | 18.23 dB | 16.56 dB (slow_hot) | 6.556 dB | 6.744 dB | met |
-| s21_band | >= 7 dB | 17.33 dB | 16.07 dB (slow_hot) | 9.07 dB | 9.32 dB | met |
-| s11_band | <= -7 dB | -11.13 dB | -10.4 dB (slow_hot) | 3.404 dB | 2.438 dB | met |
-| s22_band | <= -5 dB | -7.658 dB | -7.629 dB (fast_cold) | 2.629 dB | 2.63 dB | met |
+| s21_27g | >= 10 dB | 17.57 dB | 16.03 dB (slow_hot) | 6.032 dB | 6.556 dB | met |
+| s21_band | >= 7 dB | 16.62 dB | 15.46 dB (slow_hot) | 8.462 dB | 9.07 dB | met |
+| s11_band | <= -7 dB | -10.75 dB | -10.02 dB (slow_hot) | 3.021 dB | 3.404 dB | met |
+| s22_band | <= -5 dB | -7.613 dB | -7.596 dB (fast_cold) | 2.596 dB | 2.629 dB | met |
 | mu | >= 1 | 1.053 | 1.049 (slow_hot) | 0.04852 | 0.04852 | met |
-| op1db | >= 4 dBm | 7.323 dBm | 5.253 dBm (slow_cold) | 1.253 dBm | 1.293 dBm | met |
-| vce_peak | <= 1.6 V | 1.314 V | 1.498 V (fast_cold) | 0.1023 V | 0.09268 V | met |
+| op1db | >= 4 dBm | 7.363 dBm | 5.303 dBm (slow_cold) | 1.303 dBm | 1.253 dBm | met |
+| vce_peak | <= 1.6 V | 1.316 V | 1.498 V (fast_cold) | 0.1018 V | 0.1023 V | met |
 | startup | <= 1 mV | 0.0008226 mV | 0.003362 mV (fast_cold) | 0.9966 mV | 0.9966 mV | met |
-| wakeup | <= 50 ns | 12.56 ns | 17.37 ns (slow_cold) | 32.63 ns | 32.37 ns | met |
-| pd_current | <= 2 uA | held at slow_hot and fast_hot | 1.387 uA (fast_hot) | 0.6134 uA | 0.6135 uA | met |
-| quiescent | <= 60 mW | 56.17 mW | 56.17 mW (typical) | 3.833 mW | 3.834 mW | met |
-| function_typical | >= 10 dB | 18.21 dB | 18.21 dB (typical) | 8.21 dB | 8.477 dB | met |
-| function | >= 10 dB | 18.21 dB | 16.56 dB (slow_hot) | 6.555 dB | 6.737 dB | met |
-| model_gain | <= 0.5 dB | 0.05222 dB | 0.06373 dB (fast_cold) | 0.4363 dB | 0.413 dB | met |
-| s21_27g_mismatch | >= 10 dB | held at slow_hot | 16.5 dB (slow_hot, sample 2) | 6.503 dB | 6.376 dB | met |
-| op1db_mismatch | >= 4 dBm | held at slow_hot and slow_cold | 4.991 dBm (slow_cold, sample 2) | 0.9915 dBm | 1.801 dBm | met |
-| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.512 V (fast_cold, sample 1) | 0.08836 V | 0.08578 V | met |
-| quiescent_mismatch | <= 60 mW | held at typical | 58.48 mW (typical, sample 7) | 1.516 mW | 2.903 mW | met |
-| pae (stretch) | >= 12 % | 8.015 % | 8.015 % (typical) | -3.985 % | -3.848 % | missed, gates nothing |
-| op1db_stretch (stretch) | >= 7 dBm | 7.323 dBm | 7.323 dBm (typical) | 0.3234 dBm | 0.4116 dBm | met, gates nothing |
-| wakeup_gated (project) | <= 50 ns | held at slow_cold | 23.93 ns (slow_cold) | 26.07 ns | 25.81 ns | met |
-| vce1_peak (project) | <= 1.6 V | 1.271 V | 1.423 V (fast_hot) | 0.1773 V | 0.1742 V | met |
-| vce2_peak (project) | <= 1.6 V | 1.324 V | 1.521 V (fast_hot) | 0.07906 V | 0.0778 V | met |
-| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.423 V (fast_hot, sample 2) | 0.1769 V | 0.1607 V | met |
-| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.527 V (fast_hot, sample 5) | 0.07338 V | 0.07204 V | met |
-| pout_rating (project) | >= 4 dBm | 7.226 dBm | 5.653 dBm (slow_hot) | 1.653 dBm | 1.8 dBm | met |
-| pout_rating_mismatch (project) | >= 4 dBm | held at slow_hot | 5.574 dBm (slow_hot, sample 2) | 1.574 dBm | 1.434 dBm | met |
-| drive_window (project) | >= 1 dB | 3.777 dB | 1.978 dB (slow_hot) | 0.9784 dB | 1.163 dB | met |
-| drive_window_mismatch (project) | >= 1 dB | held at slow_hot | 1.895 dB (slow_hot, sample 2) | 0.8949 dB | 0.7281 dB | met |
-| enable_peak (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.537 V (fast_cold) | 0.06304 V | 0.04624 V | met |
-| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.561 V (fast_cold, sample 1) | 0.03883 V | 0.0187 V | met |
-| mirror_peaking (project) | <= 1.2 | 1.105 | 1.166 (fast_hot) | 0.03448 | 0.0017 | met |
-| mirror_peaking_mismatch (project) | <= 1.2 | held at slow_cold and fast_hot | 1.192 (fast_hot, sample 5) | 0.0077 | none | met |
-| s21_peak (project) | 25.5 to 28.5 GHz | 27.9 GHz | 27.9 GHz (typical) | 0.6 GHz | 0.8 GHz | met |
-| iref_headroom (project) | >= 0.15 V | 0.3339 V | 0.1729 V (slow_cold) | 0.02294 V | 0.02297 V | met |
-| iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.02615 V (fast_hot) | 0.006153 V | 0.00161 V | met |
+| wakeup | <= 50 ns | 12.44 ns | 17.26 ns (slow_cold) | 32.74 ns | 32.63 ns | met |
+| pd_current | <= 2 uA | held at slow_hot and fast_hot | 1.387 uA (fast_hot) | 0.6134 uA | 0.6134 uA | met |
+| quiescent | <= 60 mW | 56.17 mW | 56.17 mW (typical) | 3.833 mW | 3.833 mW | met |
+| function_typical | >= 10 dB | 17.57 dB | 17.57 dB (typical) | 7.57 dB | 8.21 dB | met |
+| function | >= 10 dB | 17.57 dB | 16.05 dB (slow_hot) | 6.045 dB | 6.555 dB | met |
+| model_gain | <= 0.5 dB | 0.03483 dB | 0.04398 dB (slow_hot) | 0.456 dB | 0.4363 dB | met |
+| s21_27g_mismatch | >= 10 dB | held at slow_hot | 15.96 dB (slow_hot, sample 2) | 5.963 dB | 6.503 dB | met |
+| op1db_mismatch | >= 4 dBm | held at slow_hot and slow_cold | 5.036 dBm (slow_cold, sample 2) | 1.036 dBm | 0.9915 dBm | met |
+| vce_peak_mismatch | <= 1.6 V | held at fast_hot and fast_cold | 1.512 V (fast_cold, sample 1) | 0.08758 V | 0.08836 V | met |
+| quiescent_mismatch | <= 60 mW | held at typical | 58.48 mW (typical, sample 7) | 1.516 mW | 1.516 mW | met |
+| pae (stretch) | >= 12 % | 8.055 % | 8.055 % (typical) | -3.945 % | -3.985 % | missed, gates nothing |
+| op1db_stretch (stretch) | >= 7 dBm | 7.363 dBm | 7.363 dBm (typical) | 0.3632 dBm | 0.3234 dBm | met, gates nothing |
+| wakeup_gated (project) | <= 50 ns | held at slow_cold | 23.85 ns (slow_cold) | 26.15 ns | 26.07 ns | met |
+| vce1_peak (project) | <= 1.6 V | 1.287 V | 1.443 V (fast_hot) | 0.1574 V | 0.1773 V | met |
+| vce2_peak (project) | <= 1.6 V | 1.326 V | 1.524 V (fast_hot) | 0.07623 V | 0.07906 V | met |
+| vce1_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.443 V (fast_hot, sample 2) | 0.1568 V | 0.1769 V | met |
+| vce2_peak_mismatch (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.529 V (fast_hot, sample 3) | 0.07102 V | 0.07338 V | met |
+| pout_rating (project) | >= 4 dBm | 6.707 dBm | 5.246 dBm (slow_hot) | 1.246 dBm | 1.653 dBm | met |
+| pout_rating_mismatch (project) | >= 4 dBm | held at slow_hot | 5.154 dBm (slow_hot, sample 2) | 1.154 dBm | 1.574 dBm | met |
+| drive_window (project) | >= 1 dB | 3.139 dB | 1.471 dB (slow_hot) | 0.4706 dB | 0.9784 dB | met |
+| drive_window_mismatch (project) | >= 1 dB | held at slow_hot | 1.37 dB (slow_hot, sample 2) | 0.3702 dB | 0.8949 dB | met |
+| enable_peak (project) | <= 1.6 V | held at fast_hot and fast_cold | 1.509 V (fast_cold) | 0.09111 V | 0.06304 V | met |
+| enable_peak_mismatch (project) | <= 1.6 V | held at fast_cold | 1.532 V (fast_cold, sample 1) | 0.06777 V | 0.03883 V | met |
+| mirror_peaking (project) | <= 1.2 | 1.105 | 1.166 (fast_hot) | 0.03448 | 0.03448 | met |
+| mirror_peaking_mismatch (project) | <= 1.2 | held at slow_cold and fast_hot | 1.192 (fast_hot, sample 5) | 0.00771 | 0.0077 | met |
+| s21_peak (project) | 25.5 to 28.5 GHz | 28.1 GHz | 28.1 GHz (typical) | 0.4 GHz | 0.6 GHz | met |
+| iref_headroom (project) | >= 0.15 V | 0.3339 V | 0.1729 V (slow_cold) | 0.02294 V | 0.02294 V | met |
+| iref_overvoltage (project) | >= 0.02 V | held at fast_hot | 0.02615 V (fast_hot) | 0.006153 V | 0.006153 V | met |
 
-Three changes since commit 1737ab4 move the figures. E1's link to the
-tile's ground is carried along the channel that it must take past Lc1's
-winding, 28.1 pH in place of 8.8 pH (section 4, doc/notes/ground-link-routes.md),
-which takes 0.18 to 0.38 dB off S21 and up to 0.26 dB off OP1dB over the
-corners, most at fast_cold, and lowers fast_cold's collector peaks. Each
-mirror switch's NWell sits on its source and the loop rppds are re-centred
-(doc/notes/mirror-seed-spread.md), so that every seed of the mirror pins
-stays within 1.2 at both ends of the loop's range. IREF3 keeps 0.034 of
-margin nominal at fast_hot and 0.046 at slow_cold, short of the plan's
-0.05 (signoff/pending, doc/attempts/mirror-seeds.md), and iref_overvoltage
-rises to 0.026 V, because a pin above VCC no longer biases the switch's
-body forward. Each switch is simulated as one device of its fingers
-(section 6), which leaves S21 and OP1dB as they were within 0.001 dB and
-moves the wake-up by about 0.1 ns. It also draws the kit's mismatch numbers
-in another order, so every seed is another sample than before. OP1dB over
-mismatch now runs at slow_cold as well as slow_hot (design review AR33),
-and its least seed, 4.99 dBm on seed 2 at slow_cold, sets its margin, where
-slow_hot's least seed gives 5.96 dBm. The quiescent power's highest seed
-rises to 58.5 mW (seed 7). The sign-off integrates by trap at 1 ps steps
-wherever the 27 GHz tone is on, which reads the collector peaks within
-2.16 mV of a 0.25 ps run (make allowance of commit 43a10bb,
-doc/notes/transient-step.md).
+One change to clevra_pa since commit bb21612 moves the figures. E1's return
+is coupled to Lc1's winding by me1 = -12.2 pH (section 4,
+doc/notes/e1-link-coupling.md). Against the CI run of commit bb21612 it
+takes 0.53 to 0.78 dB off S21 at 27 GHz over the corners, moves the
+passband's peak at typical from 27.9 to 28.1 GHz and raises S11 in the band
+at slow_hot from -10.40 to -10.02 dB. The lower gain raises each 1-dB input
+by 0.56 to 0.76 dB, while OP1dB rises by 0.05 dB at most, so the output at
+the input rating falls by 0.40 to 0.64 dB and the drive window by 0.51 to
+0.72 dB, to 1.47 dB at slow_hot and 1.37 dB on its seed 2. The first
+driver's collector peaks 13 to 20 mV higher at its higher 1-dB input, and
+across the enable bench's mode changes at fast_cold the highest collector
+falls by 28 mV on the nominal part and 29 mV on seed 1. The model's fit
+follows the transistors at each corner, so model_gain is 0.044 dB at most.
+The coupling carries no direct current, so the quiescent power, the
+power-down current and the reference pins' rows give the figures of commit
+bb21612. The mirror bench now runs the open one of its two sources at 1 %
+rather than off, which leaves every figure of the mirror rows as it was in
+that run. The sign-off integrates by trap at 1 ps steps wherever the 27 GHz
+tone is on, which reads the collector peaks within 3.24 mV of a 0.25 ps run
+(make allowance of commit c4f3508, doc/notes/transient-step.md).
 
 The datasheet rates the available input at RFIN at -10.0 dBm into 50 ohm,
 a step of 0.1 dB at which every collector stays within 1.6 V less the
 rating's allowance, in compress and across every mode change, on the
 nominal parts of both fast corners and on every seed of fast_cold. The
 allowance covers what the staircase does not read: trap's step error
-(2.16 mV, `make allowance` of commit 43a10bb), the staircase's lag behind a
-drive held 81 ns at the crossing (8.38 mV), and a tile regulator that
-restores the VCC pin under a long held drive (0.2 ohm times the rise of the
-supply current, 3.78 mV at the least crossing, seed 1 of fast_cold), 14.3 mV
-in all.
-compress's least crossing is C3 at fast_cold on seed 1, at -8.46 dBm, and
-less its allowance of 0.37 dB it would rate the input at -8.9 dBm (make
-ruggedness of commit f5d4143). The enable bench binds first, with the
+(3.24 mV, `make allowance` of commit c4f3508), the staircase's lag behind a
+drive held 81 ns at the crossing (9.53 mV, at fast_hot), and a tile
+regulator that restores the VCC pin under a long held drive (0.2 ohm times
+the rise of the supply current, 3.77 mV at the least crossing, seed 1 of
+fast_cold), 16.5 mV in all. compress's least crossing is C3 at fast_cold on
+seed 1, at -7.72 dBm, and less its allowance of 0.43 dB it would rate the
+input at -8.2 dBm. The enable bench binds first, with the
 enable from a long power-down, a burst onset with the burst bench's 0.1 ns
 edge, the burst's end and its restart 0.1 ns later (the gap that lifted a
 collector most in `make burst-gap`, doc/burst_gap.md), and PD raised under
 the drive. The restart overshoots most, because the supply rings up when
-the current falls: at -10.0 dBm C3 peaks at 1.5612 V after the restart on
-seed 1 at fast_cold, 24.5 mV within 1.6 V less the allowance, where commit
-1737ab4 put C3 at 1.5813 V on seed 3. The rating was not raised, because
-no enable run over the seeds was made above -10.0 dBm on this core. It
-misses its target of 2 dB above both fast corners' 1-dB inputs
-(-5.8 dBm), and three recorded attempts with larger drops reached
+the current falls: at -10.0 dBm C3 peaks at 1.5322 V after the restart on
+seed 1 at fast_cold, 51.2 mV within 1.6 V less the allowance, where commit
+bb21612 put it at 1.5612 V. The rating was not raised, because no enable
+run over the seeds was made above -10.0 dBm on this core. It misses its
+target of 2 dB above both fast corners' 1-dB inputs (-5.1 dBm, from
+fast_hot's -7.08 dBm), and three recorded attempts with larger drops reached
 -8.25 dBm at most on an older fixture (signoff/pending).
 
 `make ruggedness` rates the input into a mismatched load in the same way:
@@ -196,7 +193,8 @@ enable bench's four mode changes into each load at its worst phase over the
 nominal parts of both fast corners and the 8 seeds of fast_cold (the
 phases either side on the seeds within 5 mV of the worst), and rates each
 row as the largest 0.1 dB step that every run holds within 1.6 V less its
-allowance. In its run of commit f5d4143 on the extracted core every row is
+allowance. Its run of commit f5d4143 is on the extracted core without
+E1's coupling to Lc1, and was not repeated with it. In that run every row is
 set by the output collector at fast_cold on seed 1 at 225 degrees: the
 staircases cross at -9.82, -11.37 and -13.07 dBm into 1.2, 1.5 and 2:1
 (-8.46 dBm into 50 ohm, from compress), which less their allowances rate
@@ -267,17 +265,17 @@ power-down current, 1.387 uA at fast_hot, which meets the specification's
 2 uA and misses the plan's 0.5 uA (signoff/pending).
 
 In the same CI run, signoff/clevra_core.toml ended in SIGNOFF PASS: no DRC
-error, an LVS match, a LEF that covers the core, and S21 at 27 GHz of 16.56
-to 19.32 dB on Magic's extracted core with every switch finger, equal to
+error, an LVS match, a LEF that covers the core, and S21 at 27 GHz of 16.03
+to 18.54 dB on Magic's extracted core with every switch finger, equal to
 the s21_27g row at every corner. Four faults are planted, each a patch
 under tests/faults that the sign-off applies to a copy and, for the circuit
 faults, remakes the GDS and the merged netlist from. Every one is caught.
 
 | Fault | Row that catches it | Runs | Figure with the fault |
 |---|---|---|---|
-| stage 3 series switch drawn as an NMOS | s21_27g | 5 sparam | S21 -6.91 to -4.26 dB at every corner |
-| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 8.59 to 10.78 dB, below 10 dB at four corners |
-| stage 2 bias bypass drawn at ten times its value | function | 5 burst | burst gain -11.97 and -11.28 dB at slow_cold and fast_cold, 10.76 dB at typical |
+| stage 3 series switch drawn as an NMOS | s21_27g | 5 sparam | S21 -7.66 to -4.86 dB at every corner |
+| stage 2 feedback resistor drawn ten times as wide (110 ohm) | s21_27g | 5 sparam | S21 8.59 to 10.73 dB, below 10 dB at four corners |
+| stage 2 bias bypass drawn at ten times its value | function | 5 burst | burst gain -12.50 and -12.28 dB at slow_cold and fast_cold, 10.10 dB at typical |
 | one stage 3 emitter strap short of the E3 bar | LVS, in signoff/clevra_core.toml | none | port E3 lacks one emitter |
 
 Each circuit fault is caught by the row of least CPU time that catches it.
@@ -736,48 +734,49 @@ every run, and every planted fault of clevra_pa builds it again.
 signoff/clevra_core.toml keeps Magic's own netlist, and its S21 equals
 clevra.toml's at every corner within 0.0001 dB.
 
-The last CI run, of commit bb21612 on a clean clone with an empty HOME on
-this machine's 8 cores, alone, passed every test (1368) and ended in
+The last CI run, of commit 0f26fdb on a clean clone with an empty HOME on
+this machine's 8 cores, alone, passed every test (1481) and ended in
 SIGNOFF PASS for all three configurations, with every planted fault caught.
-`make check` exited 0. It took 19.7 minutes of wall time and 136.4
+`make check` exited 0. It took 18.2 minutes of wall time and 126.5
 CPU-minutes of user and system time (`/usr/bin/time -v bash .ci/run`),
-within the 20 minutes of the plan's budget for this step and 6.4
-CPU-minutes over its 130 (signoff/pending). The clean-clone CI of commit
-1737ab4, the commit before this work, took 30.6 minutes and 196.8
-CPU-minutes alone on the same machine (design review section 12), and 53.8
-minutes and 231.6 CPU-minutes when it was run again here beside up to six
-ngspice runs of other work. The levers and what each saved are in
-doc/notes/signoff-cost-budget.md.
+within the 20 minutes and 130 CPU-minutes of the plan's budget for this
+step. The CI run of commit bb21612 took 19.7 minutes and 136.4 CPU-minutes
+in an earlier session, on a machine of the same kind, and commit bb21612
+was not run again on this one, so the 9.9 CPU-minutes between the two are
+not put down to the design. Since then clevra_pa carries E1's coupling to Lc1 and clevra_pc
+runs 16 more mirror runs over its seeds. The levers and what each saved are
+in doc/notes/signoff-cost-budget.md.
 
 The table below gives each configuration's CPU time and that of its
-largest benches. After is the CI run of commit bb21612, whose `make check`
-printed each configuration's time. Before is the CI run of commit 1737ab4,
-read from its run folders, one thread a run, in the design review. The
-benches' figures after are read in the same way, from the run folders of
-the CI run of commit bb21612, where ten runs shared the 8 cores.
+largest benches in the CI run of commit 0f26fdb. Each configuration's time
+is the one that its `make check` printed. The benches' figures are read
+from the run folders, one thread a run, where up to nine ngspice runs and
+the tests shared the 8 cores.
 
-| Configuration or bench | Before (CPU-min) | After (CPU-min) | Runs after |
-|---|---|---|---|
-| signoff/clevra.toml, rows and faults | about 134 | 65.3 | |
-| compress | 44 | 25.0 | 37 (29 before) |
-| enable | 31 | 16.4 | 10 |
-| mirror | 3 | 6.6 | 21 (5 before) |
-| wakeup | 9 | 4.3 | 5 |
-| model | 9 | 5.7 | 10 transistor runs and 10 model runs |
-| the bias bypass fault | 21 (6 wake-ups) | 2.6 (5 bursts) | 5 |
-| signoff/clevra_pc.toml | about 78 | 62.7 | |
-| compress | 31 | 23.0 | 21 |
-| enable | 30 | 26.1 | 10 |
-| model | 7 | 7.3 | 10 transistor runs and 10 model runs |
-| signoff/clevra_core.toml | about 7 | 2.4 | |
-| tests, on one core | about 5 | 5.0 | 1368 tests |
+| Configuration or bench | CPU-min | Runs |
+|---|---|---|
+| signoff/clevra.toml, rows and faults | 56.8 | |
+| compress | 20.4 | 37 |
+| enable | 14.0 | 10 |
+| mirror | 6.2 | 21 |
+| wakeup | 3.9 | 5 |
+| model | 5.0 | 10 transistor runs and 10 model runs |
+| the bias bypass fault | 1.4 | 5 bursts |
+| signoff/clevra_pc.toml | 62.2 | |
+| enable | 22.3 | 10 |
+| compress | 16.9 | 21 |
+| mirror | 13.7 | 19 |
+| model | 6.3 | 10 transistor runs and 10 model runs |
+| signoff/clevra_core.toml | 2.0 | |
+| tests, on one core | 4.6 | 1481 tests |
 
-The commands that a user runs took the times below on this machine's 8
-cores. The figures of earlier commits are those that this README gave, and
-runs made beside other runs are marked so.
+The commands that a user runs took the times below on 8 cores. The
+figures of earlier commits are those that this README gave, each measured
+in the session that ran it, and runs made beside other runs are marked so.
 
 | Command | Wall time (min) | CPU time (min) |
 |---|---|---|
+| `make check` (the CI run of commit 0f26fdb, alone) | 18.2 | 126.5 |
 | `make check` (the CI run of commit bb21612, alone) | 19.7 | 136.4 |
 | `make check` (the CI run of commit 1737ab4, alone, in the review) | 30.6 | 196.8 |
 | `make check` (the CI run of commit 1737ab4, again, beside other runs) | 53.8 | 231.6 |

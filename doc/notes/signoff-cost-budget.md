@@ -58,6 +58,15 @@ the 16 of mirror_peaking_mismatch added. The wall time is within the 20
 minutes of the budget and the CPU time 6.4 CPU-minutes over its 130, so the
 budget stays open in signoff/pending. clevra_pc's enable bench (26.1
 CPU-minutes over 10 runs of 50 ns at 1 ps on its 124 HBTs) and the two
-compress benches (25.0 and 23.0) are most of what is left. Each
-configuration's figures and those of its largest benches, before and
-after, are in README section 6.
+compress benches (25.0 and 23.0) are most of what is left.
+
+The clean-clone CI run of commit 0f26fdb, in a later session on a machine
+of the same kind, took 18.2 minutes and 126.5 CPU-minutes alone on its 8
+cores, with signoff/clevra.toml at 56.8, signoff/clevra_pc.toml at 62.2 and
+signoff/clevra_core.toml at 2.0 CPU-minutes and the tests at 4.6. It keeps
+every row, corner, seed and fault of commit bb21612, and adds E1's
+coupling to Lc1 in clevra_pa and 16 seeded mirror runs of clevra_pc. Both
+figures are within the budget, so signoff/pending no longer lists it.
+Commit bb21612 was not run again on that machine, so the two runs' costs
+are not compared. The figures of the run of commit 0f26fdb and of its
+largest benches are in README section 6.
