@@ -146,16 +146,16 @@ doc/notes/e1-link-coupling.md). Against the CI run of commit bb21612 it
 takes 0.53 to 0.78 dB off S21 at 27 GHz over the corners, moves the
 passband's peak at typical from 27.9 to 28.1 GHz and raises S11 in the band
 at slow_hot from -10.40 to -10.02 dB. The lower gain raises each 1-dB input
-by 0.56 to 0.76 dB, while OP1dB rises by 0.05 dB at most, so the output at
+by 0.56 to 0.76 dB, while OP1dB rises by 0.05 dB at most. The output at
 the input rating falls by 0.40 to 0.64 dB and the drive window by 0.51 to
 0.72 dB, to 1.47 dB at slow_hot and 1.37 dB on its seed 2. The first
 driver's collector peaks 13 to 20 mV higher at its higher 1-dB input, and
 across the enable bench's mode changes at fast_cold the highest collector
 falls by 28 mV on the nominal part and 29 mV on seed 1. The model's fit
 follows the transistors at each corner, so model_gain is 0.044 dB at most.
-The coupling carries no direct current, so the quiescent power, the
-power-down current and the reference pins' rows give the figures of commit
-bb21612. The mirror bench now runs the open one of its two sources at 1 %
+The coupling leaves the operating point as it was, so the quiescent
+power, the power-down current and the reference pins' rows give the figures
+of commit bb21612. The mirror bench now runs the open one of its two sources at 1 %
 rather than off, which leaves every figure of the mirror rows as it was in
 that run. The sign-off integrates by trap at 1 ps steps wherever the 27 GHz
 tone is on, which reads the collector peaks within 3.24 mV of a 0.25 ps run
@@ -743,8 +743,8 @@ within the 20 minutes and 130 CPU-minutes of the plan's budget for this
 step. The CI run of commit bb21612 took 19.7 minutes and 136.4 CPU-minutes
 in an earlier session, on a machine of the same kind, and commit bb21612
 was not run again on this one, so the 9.9 CPU-minutes between the two are
-not put down to the design. Since then clevra_pa carries E1's coupling to Lc1 and clevra_pc
-runs 16 more mirror runs over its seeds. The levers and what each saved are
+not put down to the design. Since then clevra_pa carries E1's coupling
+to Lc1 and clevra_pc runs 16 more mirror runs over its seeds. The levers and what each saved are
 in doc/notes/signoff-cost-budget.md.
 
 The table below gives each configuration's CPU time and that of its

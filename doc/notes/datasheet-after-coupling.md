@@ -9,8 +9,9 @@ Three of its statements were then false for the macro as built.
 
 - Section 7 gave G = 18.19 dB at typical. The model bench of the CI run of
   commit 0f26fdb fits 17.56 dB to the transistors of the coupled core, and
-  the older G lies 0.51 to 0.73 dB above the new one over the corners, past
-  the specification's 0.5 dB agreement at every corner.
+  the older G lies 0.51 to 0.73 dB above the new one over the corners. That
+  is past the specification's 0.5 dB agreement at four corners, and at
+  slow_hot (0.51 dB) within the rounding of the two tables.
 - Section 3.3 said that every corner and seed delivers 4 dBm from
   -11.89 dBm of available input. With the coupling, seed 2 at slow_hot needs
   -11.37 dBm, a window of 1.37 dB against 1.89 dB.
